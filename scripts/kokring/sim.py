@@ -1,0 +1,241 @@
+"""Corner set-up and ngspice runs for the block and lane benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "kokringcdr.limits.toml"
+CONFIG = ROOT / "signoff" / "kokringcdr.toml"
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+
+# ngspice prints these on a failed or aborted run, sometimes with exit code 0
+FATAL = re.compile(
+    r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
+    r"no convergence|doAnalyses|cannot recover|fatal|segmentation).*$")
+BENIGN = re.compile(r"(?i)(unrecognized parameter|ignored|warning)")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    @property
+    def res_scale(self):
+        return float(self.params.get("res_scale", 1.0))
+
+    @property
+    def cap_scale(self):
+        return float(self.params.get("cap_scale", 1.0))
+
+    @property
+    def wire_scale(self):
+        return float(self.params.get("wire_scale", 1.0))
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set")
+    return root
+
+
+def locked_corners():
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]),
+                              float(c["temp"]), dict(c.get("params", {})))
+            for c in data["corner"]}
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as handle:
+        data = tomllib.load(handle)
+    return [cell["name"] for cell in data.get("cell", [])]
+
+
+def current_corner(name=None, wire_scale=None):
+    """The corner from signoff's environment, else the named locked corner."""
+    env = os.environ
+    if name is None and env.get("SIGNOFF_CORNER"):
+        params = {"res_scale": float(env.get("SIGNOFF_RES_SCALE", 1.0)),
+                  "cap_scale": float(env.get("SIGNOFF_CAP_SCALE", 1.0)),
+                  "wire_scale": float(env.get("SIGNOFF_WIRE_SCALE", 1.0))}
+        return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"],
+                      float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                      params)
+    corners = locked_corners()
+    if (name or "tt") not in corners:
+        raise SimError(f"no corner named {name!r} in {LIMITS.name}")
+    corner = corners[name or "tt"]
+    if wire_scale is not None:
+        corner.params["wire_scale"] = float(wire_scale)
+    return corner
+
+
+def header_text(corner):
+    """signoff's header where it gave one, else the same lines for standalone runs."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path and os.environ.get("SIGNOFF_CORNER") == corner.name:
+        return Path(path).read_text()
+    model = f"{pdk_root()}/asap7/models/ngspice/7nm_{corner.process.upper()}.pm"
+    lines = [f"* {corner.name}", f".include {model}", ".option seed=1",
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {key}={value:g}" for key, value in
+              {"res_scale": corner.res_scale, "cap_scale": corner.cap_scale,
+               "wire_scale": corner.wire_scale}.items()]
+    return "\n".join(lines) + "\n"
+
+
+KIT_CELL = re.compile(r"\b(\w+_ASAP7_75t_[RLS]+)\b")
+
+
+def kit_cells(text):
+    """Definitions of the kit standard cells that text instantiates, with
+    the parasitic subcircuits they call, from the kit's SPICE netlists."""
+    wanted = set(KIT_CELL.findall("\n".join(
+        line for line in text.splitlines()
+        if line.strip().lower().startswith("x"))))
+    if not wanted:
+        return ""
+    blocks = {}
+    for flavour in sorted({name.rsplit("_", 1)[1] for name in wanted}):
+        source = Path(pdk_root()) / "asap7" / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
+        name, lines = None, []
+        text = re.sub(r"\n\+", " ", source.read_text())
+        for line in text.splitlines():
+            if re.match(r"(?i)m\w* ", line):
+                # OSDI devices take the N prefix, and W follows from nfin
+                line = "N" + re.sub(r"(?i)\s+w=\S+", "", line)
+            head = line.split()
+            if head and head[0].lower() == ".subckt":
+                name, lines = head[1], [line]
+            elif name is not None:
+                lines.append(line)
+                if head and head[0].lower() == ".ends":
+                    blocks[name] = "\n".join(lines)
+                    name = None
+    done, todo = [], sorted(wanted)
+    while todo:
+        name = todo.pop()
+        if name in done:
+            continue
+        if name not in blocks:
+            raise SimError(f"kit cell {name} not found")
+        done.append(name)
+        for line in blocks[name].splitlines():
+            if line.strip().lower().startswith("x"):
+                parts = [p for p in line.split() if "=" not in p and not p.startswith("$")]
+                if parts[-1] in blocks:
+                    todo.append(parts[-1])
+    return "\n".join(blocks[name] for name in reversed(done))
+
+
+def netlist_text(cells=None):
+    """The leaf cells: signoff's netlist where it gave one, else spice/<cell>.sp
+    for the cells named (all leaf cells by default)."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    parts = []
+    for cell in cells or leaf_cells():
+        source = ROOT / "spice" / f"{cell}.sp"
+        if not source.exists():
+            raise SimError(f"leaf cell {cell} has no file {source}")
+        parts.append(source.read_text())
+    text = "\n".join(parts)
+    return kit_cells(text) + "\n" + text
+
+
+def level_includes(*names):
+    """.include lines for the levels above the leaves and the bench parts."""
+    lines = []
+    for name in names:
+        path = ROOT / name
+        if not path.exists():
+            raise SimError(f"missing {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def run_dir(tag):
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench")
+    path = base / tag
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def prepare(folder, corner, deck_body, title, cells=None):
+    """Write header, leaf netlist and deck into folder; return the deck path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text(corner))
+    (folder / "cells.spice").write_text(netlist_text(cells))
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {OSDI.replace('$PDK_ROOT', pdk_root())}\n")
+    deck = folder / "deck.sp"
+    deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n"
+                    f"{deck_body}\n.end\n")
+    return deck
+
+
+def check_log(log, folder):
+    for line in log.splitlines():
+        if FATAL.search(line) and not BENIGN.search(line):
+            raise SimError(f"ngspice in {folder}: {line.strip()}")
+
+
+def run(folder, corner, deck_body, title="* kokringcdr bench", cells=None):
+    """Run one ngspice deck in its own folder; return the log text."""
+    deck = prepare(folder, corner, deck_body, title, cells)
+    folder = deck.parent
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True, env=_env())
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise SimError(f"ngspice exit {result.returncode} in {folder}")
+    check_log(log, folder)
+    return log
+
+
+def _env():
+    env = dict(os.environ)
+    env["HOME"] = env.get("HOME") or "/tmp"
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def figures(log, names):
+    """Values printed as 'name = number' by echo or print; every name must appear."""
+    found = {}
+    for name in names:
+        match = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
+        if not match:
+            raise SimError(f"no value printed for {name}")
+        found[name] = float(match[-1])
+    return found
+
+
+def read_table(path):
+    """Columns of a wrdata file: x1 y1 x2 y2 ...; returns x and the y columns."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimError(f"no data in {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"non-finite values in {path}")
+    return data[:, 0], data[:, 1::2]
