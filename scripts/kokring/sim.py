@@ -149,7 +149,7 @@ def netlist_text(cells=None):
     if path:
         return Path(path).read_text()
     parts = []
-    for cell in cells or leaf_cells():
+    for cell in (leaf_cells() if cells is None else cells):
         source = ROOT / "spice" / f"{cell}.sp"
         if not source.exists():
             raise SimError(f"leaf cell {cell} has no file {source}")

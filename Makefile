@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/kokringcdr.toml
+
+.PHONY: deps unit lane blocks test plots clean
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+lane: deps
+	$(PYTHON) scripts/lane.py --corner $(CORNER)
+
+blocks: deps
+	$(PYTHON) scripts/blocks.py --corner $(CORNER)
+
+test: unit
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_lane.py
+
+clean:
+	rm -rf build spec

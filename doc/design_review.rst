@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - QPD polarity taken from C0 gives a 25/75 beat whose edge coincides with the PD's, and the FD pushes the same way for both signs of frequency error.
+     - Serious
+     - QPD polarity from its own latch pair on C135 (QPOL), so that sign(C45)·sign(C135) is a 50% beat in quadrature with the PD.
+     - ``fd_dc`` in the ``blocks`` bench at every corner: FD output at +3%, +6%, -3% and -6% (rows ``fd_sign_3pct`` and ``fd_sign_6pct``). The model's odd-symmetry check and ``lock_from_fast``/``lock_from_slow`` are not built yet.
+   * - R2
+     - Stacked latches driven from one common mode leave the lower pairs near Vds = 0 at 0.665 V, and the detector latch no longer switches its tail.
+     - Serious
+     - Two levels about 0.12 V apart, ``data_shift`` for the detectors, separate sampler-clock buffers, and lower-level inputs for pol_mult and fd_mux.
+     - Row ``stack_headroom`` (``blocks.stack_headroom_mv``) at every corner.
+   * - R3
+     - A fixed bench current through loads at res_scale = 1.2 raises the swing to 0.36 V and leaves 5 mV of headroom at the slow corners.
+     - Serious
+     - R-referenced tail currents (``vbn``) and a constant-gm line (``vbgm``) for the detector latches.
+     - Row ``stack_headroom`` at ss_hot and ss_cold, and the bias bench's I·R check over the corners.
+   * - R4
+     - The transistor lane cannot settle in 32 bits from an arbitrary ring phase, and a noiseless transient may not start a balanced ring.
+     - Serious
+     - Initial conditions on the ring from a snapshot of the running ring, and an alignment run that places the first data edge at the detector on the lock phase.
+     - Row ``lane_settled`` (``lane.settle_phase_error_ui``). ``ring_model_agreement`` and the DAC segment wait for the model.
+   * - R5
+     - Counting ring/8 against the reference to 0.1% takes 8 us for four windows, so the 3 us lock row cannot be met, and centring removes the offset that the row is about.
+     - Serious
+     - clk2g through a 2-bit prescaler, two windows, TRACK time-out at twice the lock time, lock time measured on the model from hold release with the centring code overridden.
+     - *Not built yet*: rows ``lock_from_fast`` and ``lock_from_slow``, and the declared-lock latency in the logic bench.
+   * - R6
+     - A DAC code near full scale during TRACK outweighs the FD and runs vctrl to a rail.
+     - Serious
+     - The sequencer forces the DAC to zero outside LOCKED and clears it on loss of lock.
+     - *Not built yet*: logic-bench cases with code +31 written before start and a forced loss of lock at code -31.
+   * - R7
+     - Ideal capacitors setting the ring's delay move the frequency by x0.69 to x1.56 over the R and C spread, beyond the band table.
+     - Serious
+     - The ring's delay is set by device capacitance (MOS loads and varactors) and a tail current derived from ``vbn``.
+     - Row ``ring_band_margin`` (``blocks.band_margin``) at every corner. The doubled-wire-load rerun of the band table is not built yet.
+   * - R8
+     - The bathtub taken from one locked sampling phase leaves out the recovered clock's dither and pattern wander.
+     - Serious
+     - The bathtub takes the model's sampling-instant distribution with the loop running, and the eye target at the slow corners is 0.72 UI.
+     - *Not built yet*: row ``horizontal_margin``.
+   * - R9
+     - A missing reference stops the sequencer without a FAIL.
+     - Minor
+     - A watchdog on the word clock with cause NO_REF.
+     - *Not built yet*: a no-reference case in the logic bench.
+   * - R10
+     - All-zero data from a stuck deserialiser passes a self-synchronising checker.
+     - Minor
+     - An all-zero or stuck checker state counts as loss of sync.
+     - *Not built yet*: a stuck-data case in the logic bench.
+   * - R11
+     - The PD linear region rests on a regeneration gain that moves with temperature.
+     - Minor
+     - Constant-gm bias for the detector latches and a degenerated regeneration pair whose gain is set by a resistor ratio.
+     - ``pd_linear`` in the ``blocks`` bench sweeps the regeneration-to-sample ratio (0.2, 0.3, 0.4) at every corner, and rows ``pd_linear`` at ss_hot and ss_cold.
+   * - S1
+     - In lock C45 and C135 have opposite signs at both kinds of boundary, so the quadrature product is low, and an FD passed while Qq is low keeps driving vctrl at the lock point.
+     - Serious
+     - fd_mux passes the FD state only while Qq is high and gives a balanced zero while Qq is low, with the FD sign derived again by simulation.
+     - ``fd_dc`` runs the complete detector at +6%, -6% and in lock, and row ``fd_zero_at_lock`` holds the FD output at lock to 10 mV. The FD current into vctrl follows from the summer's balanced-input current (under 3 uA over vctrl 0.2 to 0.5 V).
+   * - S2
+     - The horizontal margin row leaves out the skew between the detector's sampling of the ring and the samplers' sampling of the data, whose apertures add.
+     - Serious
+     - The samplers' effective sampling instant relative to the data crossings at DAC code zero, measured on transistors at each corner, becomes the mean sampling phase of the bathtub.
+     - *Not built yet*: the model's bathtub (pending entry ``review_sampler_skew``). The lane already prints ``phase_offset_ui``, the mean data-edge offset from the c90 crossings.
+   * - S3
+     - Loss of lock from checker errors clears the DAC in the middle of a margin scan and makes payload data look like a failed link.
+     - Serious
+     - Loss of lock is defined by consecutive out-of-range frequency windows only, and a loss during a scan aborts and flags the scan.
+     - *Not built yet*: logic cases for a scan with errors and for payload data (pending entry ``review_loss_of_lock``).

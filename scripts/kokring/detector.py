@@ -1,0 +1,557 @@
+"""Detector benches: PD characteristic, FD pull and supply current."""
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from kokring import sim
+else:
+    from . import sim
+
+CELLS = ["det_latch", "det_mux", "pol_mult", "fd_mux"]
+BIAS = "bias"
+UI = 125e-12
+RING_HZ = 4e9
+RING_SWING = 0.15       # V per side, 0.6 Vppd differential
+DATA_SWING = 0.0625     # V per side, 0.25 Vppd differential
+DATA_EDGE = 30e-12      # linear ramp, 0 to 100%
+SOURCE_OHMS = 300.0
+SETTLE = 1e-9
+RATIOS = (0.2, 0.3, 0.4)
+DESIGN_RATIO = 0.3
+FD_OFFSETS = {"p3": 0.03, "p6": 0.06, "m3": -0.03, "m6": -0.06}
+
+# Trial copies of the cells can be benched from another folder into another area.
+SPICE_DIR = sim.ROOT / "spice"
+AREA = "detector"
+
+
+# MEASUREMENT ARITHMETIC
+
+def _finite_array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D sequence")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def window_average(times, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], trapezoidal
+    between the simulator's own (uneven) time points."""
+    times = _finite_array(times, "times")
+    values = _finite_array(values, "values")
+    if times.size != values.size or times.size < 2:
+        raise ValueError("times and values must match and hold two points or more")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("times must not decrease")
+    slack = 1e-6 * (stop - start)     # wrdata rounds the last time point
+    if not (times[0] - slack <= start < stop <= times[-1] + slack):
+        raise ValueError(f"window {start:g}..{stop:g} lies outside the waveform")
+    start, stop = max(start, times[0]), min(stop, times[-1])
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    level = np.interp(grid, times, values)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def zero_crossing(delays, outputs):
+    """Delay at which a rising characteristic crosses zero, by linear
+    interpolation next to the sign change closest to the sweep's centre."""
+    delays = _finite_array(delays, "delays")
+    outputs = _finite_array(outputs, "outputs")
+    if delays.size != outputs.size or delays.size < 3:
+        raise ValueError("delays and outputs must match and hold three points or more")
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("delays must increase")
+    rising = np.nonzero((outputs[:-1] <= 0) & (outputs[1:] > 0))[0]
+    if rising.size == 0:
+        raise ValueError("the characteristic never rises through zero")
+    centre = 0.5 * (delays[0] + delays[-1])
+    k = rising[np.argmin(np.abs(delays[rising] - centre))]
+    x0, x1, y0, y1 = delays[k], delays[k + 1], outputs[k], outputs[k + 1]
+    return float(x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def linear_region(delays, outputs, central=2.0, tolerance=0.10, ends=3):
+    """Fit a line through the points within +/-central of the zero crossing
+    and walk outward while every point stays within tolerance of the fit.
+
+    "Within 10%" is judged against the saturated output: a point passes when
+    its deviation from the fit is at most tolerance times the saturated level,
+    taken as the mean magnitude of the `ends` outermost points on each side.
+    Returns the zero crossing, slope, saturated level, and the left and right
+    extents measured from the zero crossing to the last passing point.
+    A falling characteristic (the wrong sign) raises."""
+    delays = _finite_array(delays, "delays")
+    outputs = _finite_array(outputs, "outputs")
+    if delays.size < 2 * ends + 3:
+        raise ValueError("too few points for a fit and the saturated level")
+    zero = zero_crossing(delays, outputs)
+    near = np.abs(delays - zero) <= central
+    if np.count_nonzero(near) < 3:
+        raise ValueError("fewer than three points inside the central window")
+    slope, intercept = np.polyfit(delays[near], outputs[near], 1)
+    if slope <= 0:
+        raise ValueError("the characteristic falls through its zero (sign swapped)")
+    low = outputs[:ends].mean()
+    high = outputs[-ends:].mean()
+    if not (low < 0 < high):
+        raise ValueError("the sweep does not reach both saturated sides")
+    saturated = 0.5 * (abs(low) + high)
+    passing = np.abs(outputs - (slope * delays + intercept)) <= tolerance * saturated
+
+    right = 0.0
+    for k in np.nonzero(delays > zero)[0]:
+        if not passing[k]:
+            break
+        right = delays[k] - zero
+    left = 0.0
+    for k in np.nonzero(delays < zero)[0][::-1]:
+        if not passing[k]:
+            break
+        left = zero - delays[k]
+    return {"zero": zero, "slope": float(slope), "saturated": float(saturated),
+            "left": float(left), "right": float(right),
+            "region": float(min(left, right))}
+
+
+def per_edge_averages(times, values, edges, delays, latency=20e-12):
+    """Average of the output over each UI that follows a data edge (shifted
+    by the detector latency), combined in pairs so that every point holds
+    one even and one odd boundary. Returns the pair delays and averages."""
+    edges = _finite_array(edges, "edges")
+    delays = _finite_array(delays, "delays")
+    if edges.size != delays.size or edges.size < 4:
+        raise ValueError("edges and delays must match and hold four points or more")
+    level = [window_average(times, values, edge + latency, edge + latency + UI)
+             for edge in edges]
+    pairs = edges.size // 2
+    level = np.asarray(level[:2 * pairs]).reshape(pairs, 2).mean(axis=1)
+    delay = delays[:2 * pairs].reshape(pairs, 2).mean(axis=1)
+    order = np.argsort(delay)
+    return delay[order], level[order]
+
+
+def beat_period(offset):
+    """Time in which the ring slips half its period against the data."""
+    if offset == 0:
+        raise ValueError("no beat at zero offset")
+    return UI / abs(offset)
+
+
+# STIMULUS
+
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def data_sources(corner, bits, start):
+    """Lower-level data through the source resistance; bit k's leading edge
+    is centred at start + k*UI."""
+    common = corner.vdd - 0.25
+    times, levels = [0.0], [-1.0 if bits[0] == 0 else 1.0]
+    previous = levels[0]
+    for k, bit in enumerate(bits):
+        level = 1.0 if bit else -1.0
+        if level != previous:
+            centre = start + k * UI
+            times += [centre - DATA_EDGE / 2, centre + DATA_EDGE / 2]
+            levels += [previous, level]
+            previous = level
+    pwl_p = " ".join(f"{t:.6e} {common + DATA_SWING * v:.5f}" for t, v in zip(times, levels))
+    pwl_n = " ".join(f"{t:.6e} {common - DATA_SWING * v:.5f}" for t, v in zip(times, levels))
+    return (f"Vdatap dsp 0 PWL({pwl_p})\nVdatan dsn 0 PWL({pwl_n})\n"
+            f"Rdatap dsp dp {SOURCE_OHMS:g}\nRdatan dsn dn {SOURCE_OHMS:g}\n")
+
+
+def edge_times(bits, start):
+    previous = bits[0]
+    edges = []
+    for k, bit in enumerate(bits):
+        if k and bit != previous:
+            edges.append(start + k * UI)
+        previous = bit
+    return np.asarray(edges)
+
+
+def ring_sources(corner, frequency, crossing):
+    """Four differential phases; c90 rises through zero at `crossing`,
+    c(45k) lags c0 by k eighths of the period."""
+    common = corner.vdd - RING_SWING
+    lines = []
+    for k, name in enumerate(("c0", "c45", "c90", "c135")):
+        phase = math.degrees(-2 * math.pi * frequency * crossing + (2 - k) * math.pi / 4)
+        for side, extra in (("p", 0.0), ("n", 180.0)):
+            lines.append(f"V{name}{side} {name}{side}_s 0 SIN({common:.5f} {RING_SWING} "
+                         f"{frequency:.6e} 0 0 {phase + extra:.4f})")
+            lines.append(f"R{name}{side} {name}{side}_s {name}{side} {SOURCE_OHMS:g}")
+    return "\n".join(lines) + "\n"
+
+
+def ring_delays(edges, frequency, crossing):
+    """Delay from each data edge to the nearest c90 zero crossing."""
+    half = 0.5 / frequency
+    index = np.round((edges - crossing) / half)
+    return crossing + index * half - edges
+
+
+def _summer_load():
+    # the summer's input pairs, four fins each, as the load
+    return ("Nldpp sl1 pdp sl0 0 nmos_slvt l=20n nfin=4\n"
+            "Nldpn sl2 pdn sl0 0 nmos_slvt l=20n nfin=4\n"
+            "Nldfp sl1 fdp sl3 0 nmos_slvt l=20n nfin=4\n"
+            "Nldfn sl2 fdn sl3 0 nmos_slvt l=20n nfin=4\n"
+            "Rld1 vdd sl1 5k\nRld2 vdd sl2 5k\nIld0 sl0 0 20u\nIld3 sl3 0 20u\n")
+
+
+def deck(corner, bits, frequency, crossing, stop, ratio=DESIGN_RATIO, extra="",
+         enable_until=None, step=5e-12):
+    enable = f"{corner.vdd:g}"
+    if enable_until is None:
+        en_source = f"Ven fd_en 0 {enable}\n"
+    else:
+        en_source = (f"Ven fd_en 0 PWL(0 {enable} {enable_until:.6e} {enable} "
+                     f"{enable_until + 20e-12:.6e} 0)\n")
+    body = [
+        _includes(),
+        f"Vdd vdd 0 {corner.vdd:g}",
+        # the bias block itself, because the PD's regeneration rests on its constant-gm line
+        "Ibias bsup ibias_in 50u",
+        f"Vbias bsup 0 {corner.vdd:g}",
+        "xbias ibias_in vbn vbgm bsup 0 bias",
+        "Cbn vbn 0 1p",
+        "Cbgm vbgm 0 1p",
+        en_source,
+        data_sources(corner, bits, SETTLE),
+        ring_sources(corner, frequency, crossing),
+        f"xdet dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn "
+        f"vbn vbgm vdd 0 detector ratio={ratio} {extra}",
+        _summer_load(),
+        f".tran {step:g} {stop:.6e}",
+        ".control",
+        "run",
+        "wrdata out.txt v(pdp)-v(pdn) v(fdp)-v(fdn) i(vdd) v(dp)-v(dn) v(c90p)-v(c90n)",
+        f"meas tran idd avg i(vdd) from={SETTLE:.4e} to={stop:.6e}",
+        "echo \"idd_ma = $&idd\"",
+        ".endc",
+    ]
+    return "\n".join(body)
+
+
+def _includes(names=("detector",)):
+    lines = [f".include {SPICE_DIR / name}.sp" for name in names]
+    if SPICE_DIR != sim.ROOT / "spice":
+        lines += [f".include {SPICE_DIR / name}.sp" for name in CELLS]
+        lines.append(f".include {sim.ROOT / 'spice' / BIAS}.sp")
+    return "\n".join(lines)
+
+
+def _cells():
+    return CELLS + [BIAS] if SPICE_DIR == sim.ROOT / "spice" else []
+
+
+def _run(tag, corner, text):
+    folder = sim.run_dir(f"{AREA}/{corner.name}/{tag}")
+    log = sim.run(folder, corner, text, title="* detector bench", cells=_cells())
+    times, columns = sim.read_table(folder / "out.txt")
+    current = -sim.figures(log, ["idd_ma"])["idd_ma"] * 1e3
+    return times, columns, current
+
+
+def _cpu_seconds():
+    t = os.times()
+    return t.children_user + t.children_system
+
+
+# BENCHES
+
+SWEEP_PS = 38.0         # the far end stays inside the 62.5 ps at which delays wrap
+SWEEP_CENTRE_PS = 22.0  # the latency of the data buffer and latches puts lock near here
+SWEEP_STEP_PS = 0.25    # drift of the delay per UI
+SWEEP_LEAD = 24         # edges let go by while the detector settles
+
+
+def _sweep_run(corner, ratio, step_ps=SWEEP_STEP_PS):
+    """One transient whose slow frequency offset walks the delay down
+    through SWEEP_CENTRE_PS +/- SWEEP_PS at step_ps a UI, alternating data."""
+    count = int(round(2 * SWEEP_PS / step_ps)) + SWEEP_LEAD + 8
+    bits = [k % 2 for k in range(count)]
+    offset = step_ps * 1e-12 / UI
+    frequency = RING_HZ * (1 + offset)
+    first_edge = SETTLE + UI
+    # the first edge of the sweep window sees the latest ring
+    crossing = first_edge + (SWEEP_CENTRE_PS + SWEEP_PS + SWEEP_LEAD * step_ps) * 1e-12
+    stop = SETTLE + count * UI
+    text = deck(corner, bits, frequency, crossing, stop, ratio=ratio)
+    times, columns, current = _run(f"pd_ratio{ratio:g}", corner, text)
+    edges = edge_times(bits, SETTLE)
+    edges = edges[edges + UI + 20e-12 < stop]
+    delays = ring_delays(edges, frequency, crossing) * 1e12
+    keep = np.abs(delays - SWEEP_CENTRE_PS) <= SWEEP_PS
+    delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges[keep], delays[keep])
+    return delay, level, current
+
+
+def pd_linear(corner_name=None, ratios=RATIOS):
+    """PD characteristic per regeneration ratio: linear region (ps), lock
+    delay (ps), slope (mV/ps) and saturated output (mV) at the design ratio."""
+    corner = sim.current_corner(corner_name)
+    # the other ratios only need the region, so they take a coarser sweep
+    steps = [SWEEP_STEP_PS if r == DESIGN_RATIO else 2 * SWEEP_STEP_PS for r in ratios]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, *job),
+                                          zip(ratios, steps))))
+    result = {}
+    for ratio, (delay, level, current) in runs.items():
+        try:
+            fit = linear_region(delay, level)
+        except ValueError as error:
+            if ratio == DESIGN_RATIO:
+                raise
+            print(f"ratio {ratio:g}: {error}", file=sys.stderr)
+            result[f"pd_linear_ratio{ratio:g}_ps"] = float("nan")
+            continue
+        result[f"pd_linear_ratio{ratio:g}_ps"] = fit["region"]
+        if ratio == DESIGN_RATIO:
+            result.update(pd_linear_ps=fit["region"], pd_linear_left_ps=fit["left"],
+                          pd_linear_right_ps=fit["right"], pd_lock_delay_ps=fit["zero"],
+                          pd_slope_mv_per_ps=fit["slope"], pd_saturated_mv=fit["saturated"],
+                          detector_idd_ma=current)
+            np.savetxt(sim.run_dir(f"{AREA}/{corner.name}") / "pd_characteristic.txt",
+                       np.column_stack([delay, level]), header="delay_ps pd_mv")
+    if "pd_linear_ps" not in result:
+        raise sim.SimError("the design ratio was not among the swept ratios")
+    return result
+
+
+FD_BEATS = 2
+
+
+def _fd_run(corner, name, offset):
+    frequency = RING_HZ * (1 + offset)
+    span = FD_BEATS * beat_period(0.03)
+    count = int(math.ceil(span / UI)) + 16
+    bits = prbs7(count)
+    stop = SETTLE + count * UI
+    enable_until = None
+    if name == "p6":
+        enable_until = stop
+        stop += 1.0e-9
+    text = deck(corner, bits, frequency, SETTLE + UI / 2, stop, enable_until=enable_until)
+    times, columns, _ = _run(f"fd_{name}", corner, text)
+    start = SETTLE + 8 * UI
+    out = {f"fd_dc_{name}_mv": window_average(times, columns[:, 1] * 1e3, start, start + span),
+           f"pd_dc_{name}_mv": window_average(times, columns[:, 0] * 1e3, start, start + span)}
+    if enable_until is not None:
+        out["fd_disabled_mv"] = window_average(times, columns[:, 1] * 1e3,
+                                               enable_until + 0.2e-9, stop)
+    return out
+
+
+LOCK_BITS = 64
+
+
+def _lock_run(corner):
+    count = LOCK_BITS + 16
+    bits = prbs7(count)
+    stop = SETTLE + count * UI
+    edges = edge_times(bits, SETTLE)
+    text = deck(corner, bits, RING_HZ, SETTLE, stop)
+    times, columns, current = _run("lock", corner, text)
+    start, end = SETTLE + 8 * UI, SETTLE + (8 + LOCK_BITS) * UI
+    inside = (times >= start) & (times <= end)
+    pd = columns[:, 0] * 1e3
+    skew = _pin_skew(times, columns[:, 3], columns[:, 4], edges[(edges > start) & (edges < end)])
+    return {"fd_dc_lock_mv": window_average(times, columns[:, 1] * 1e3, start, end),
+            "pd_lock_mv": window_average(times, pd, start, end),
+            "pd_lock_pp_mv": float(pd[inside].max() - pd[inside].min()),
+            "pin_skew_ps": skew, "detector_idd_lock_ma": current}
+
+
+def _pin_skew(times, data, clock, edges):
+    """Mean delay from the data zero crossing to the nearest c90 zero
+    crossing, both at the detector pins, for source edges placed on c90."""
+    def crossings(signal):
+        k = np.nonzero(np.sign(signal[:-1]) != np.sign(signal[1:]))[0]
+        return times[k] - signal[k] * (times[k + 1] - times[k]) / (signal[k + 1] - signal[k])
+    data_cross = crossings(data)
+    clock_cross = crossings(clock)
+    if data_cross.size == 0 or clock_cross.size == 0:
+        raise sim.SimError("no zero crossings at the detector pins")
+    skews = []
+    for edge in edges:
+        d = data_cross[np.argmin(np.abs(data_cross - edge))]
+        c = clock_cross[np.argmin(np.abs(clock_cross - d))]
+        skews.append(c - d)
+    return float(np.mean(skews) * 1e12)
+
+
+def fd_dc(corner_name=None):
+    """FD average (mV) at +/-3% and +/-6% and at lock, with the PD at lock."""
+    corner = sim.current_corner(corner_name)
+    jobs = list(FD_OFFSETS.items()) + [("lock", None)]
+
+    def work(job):
+        name, offset = job
+        return _lock_run(corner) if name == "lock" else _fd_run(corner, name, offset)
+
+    result = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for part in pool.map(work, jobs):
+            result.update(part)
+    return result
+
+
+# STACK HEADROOM
+
+STACKED = {
+    "det_latch": ("Ntail", "Nckp", "Nckn", "Nckm", "Nsp", "Nsn", "Nrp", "Nrn"),
+    "det_mux": ("Ntail", "Nsa", "Nsb", "Nap", "Nan", "Nbp", "Nbn"),
+    "pol_mult": ("Ntail", "Npp", "Npn", "Nxp", "Nxn", "Nwp", "Nwn"),
+    "fd_mux": ("Ntail", "Nqp", "Nqn", "Ndis", "Nfp", "Nfn", "Nzp", "Nzn"),
+}
+
+# instance, cell, ports, parameters, held outputs (high side first)
+# The PD latches take the data buffer's swing, the others the data itself.
+STATES = [
+    ("pdtrack", "det_latch", "uh ul lh ll pdtq1 pdtq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100", None),
+    ("pdhold", "det_latch", "uh ul ll lh pdhq1 pdhq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100",
+     ("pdhq1", "pdhq2")),
+    ("pdzero", "det_latch", "uc uc lh ll pdzq1 pdzq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100", None),
+    ("track", "det_latch", "uh ul dh dl trq1 trq2 vbgm vdd 0", "ratio=1.5", None),
+    ("hold", "det_latch", "uh ul dl dh hoq1 hoq2 vbgm vdd 0", "ratio=1.5", ("hoq1", "hoq2")),
+    ("mux", "det_mux", "uh ul ul uh lh ll mxy1 mxy2 vbn vdd 0", "", None),
+    ("lowmux", "det_mux", "uh ul ul uh dh dl lmy1 lmy2 vbn vdd 0", "drop=540 rload=770", None),
+    ("buffer", "det_mux", "vdd 0 0 vdd dh dl bfy1 bfy2 vbn vdd 0", "drop=300 rload=1540", None),
+    ("mult", "pol_mult", "uh ul lh ll muy1 muy2 vbn vdd 0", "", None),
+    ("qmult", "pol_mult", "uh ul lh ll qmy1 qmy2 vbn vdd 0", "drop=470 rload=1000", None),
+    ("fdpass", "fd_mux", "uh ul lh ll uh ul vdd fpy1 fpy2 vbn vdd 0", "", None),
+    ("fdzero", "fd_mux", "uh ul ll lh uh ul vdd fzy1 fzy2 vbn vdd 0", "", None),
+]
+
+
+def device_terminals(text, cell):
+    """Drain and source nets of the listed devices of one subcircuit."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", text)
+    if body is None:
+        raise sim.SimError(f"no subcircuit {cell}")
+    found = {}
+    for line in body.group(1).splitlines():
+        parts = line.split()
+        if parts and parts[0] in STACKED[cell]:
+            found[parts[0]] = (parts[1], parts[3])
+    missing = set(STACKED[cell]) - set(found)
+    if missing:
+        raise sim.SimError(f"{cell} lacks {sorted(missing)}")
+    return found
+
+
+def headroom_margin(rows, share=0.2):
+    """Smallest Vds - Vdsat (V) over the devices that carry at least `share`
+    of their tail current; rows are (label, vds, vdsat, ids, tail_ids).
+    Returns the margin and the label of the device that sets it."""
+    worst = None
+    for label, vds, vdsat, ids, tail in rows:
+        values = (vds, vdsat, ids, tail)
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise ValueError(f"{label}: non-finite operating point")
+        if tail <= 0:
+            raise ValueError(f"{label}: the tail carries no current")
+        if abs(ids) < share * tail:
+            continue
+        margin = vds - vdsat
+        if worst is None or margin < worst[0]:
+            worst = (margin, label)
+    if worst is None:
+        raise ValueError("no conducting device in the table")
+    return worst
+
+
+def stack_headroom(corner_name=None):
+    """Smallest Vds - Vdsat (mV) of the conducting tails, select or clock
+    pairs and input pairs of every detector cell, at an operating point in
+    each state of the cell; the per-device table goes to headroom.txt."""
+    corner = sim.current_corner(corner_name)
+    if _cells():
+        text = sim.netlist_text(CELLS)
+    else:
+        text = "\n".join((SPICE_DIR / f"{cell}.sp").read_text() for cell in CELLS)
+    upper, lower = corner.vdd - 0.15, corner.vdd - 0.25
+    levels = {"uh": upper + 0.15, "ul": upper - 0.15, "dh": lower + DATA_SWING,
+              "dl": lower - DATA_SWING, "lh": lower + 0.1, "ll": lower - 0.1, "uc": upper}
+    lines = [_includes(()), f"Vdd vdd 0 {corner.vdd:g}", "Ibias vdd ibias_in 50u",
+             "xbias ibias_in vbn vbgm vdd 0 bias"]
+    lines += [f"V{net} {net} 0 {value:.5f}" for net, value in levels.items()]
+    nodeset, probes = [], []
+    for name, cell, ports, params, held in STATES:
+        lines.append(f"x{name} {ports} {cell} {params}")
+        if held:
+            nodeset += [f"v({held[0]})={corner.vdd:.4f}", f"v({held[1]})={corner.vdd - 0.3:.4f}"]
+        port_names = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)", text).group(1).split()
+        nets = dict(zip(port_names, ports.split()))
+        for device, (drain, source) in device_terminals(text, cell).items():
+            path = f"x{name}.{device}".lower()
+            node = {}
+            for end, net in (("d", drain), ("s", source)):
+                outer = nets.get(net, None)
+                node[end] = ("0" if outer == "0" else f"v({outer})") if outer \
+                    else f"v(x{name}.{net})"
+            probes.append((f"{name}.{device}", path, node["d"], node["s"]))
+    if nodeset:
+        lines.append(".nodeset " + " ".join(nodeset))
+    lines += [".control", "op"]
+    for k, (label, path, drain, source) in enumerate(probes):
+        lines.append(f"let hv{k} = {drain} - {source}")
+        lines.append(f"let hs{k} = @n.{path}[vdssat]")
+        lines.append(f"let hi{k} = @n.{path}[ids]")
+        lines.append(f"echo \"hv{k} = $&hv{k}\"\necho \"hs{k} = $&hs{k}\"\necho \"hi{k} = $&hi{k}\"")
+    lines.append(".endc")
+    folder = sim.run_dir(f"{AREA}/{corner.name}/headroom")
+    log = sim.run(folder, corner, "\n".join(lines), title="* detector stack headroom",
+                  cells=_cells())
+    values = sim.figures(log, [f"h{kind}{k}" for k in range(len(probes)) for kind in "vsi"])
+    tails = {label.split(".")[0]: abs(values[f"hi{k}"])
+             for k, (label, *_rest) in enumerate(probes) if label.endswith(".Ntail")}
+    rows = [(label, values[f"hv{k}"], values[f"hs{k}"], abs(values[f"hi{k}"]),
+             tails[label.split(".")[0]]) for k, (label, *_rest) in enumerate(probes)]
+    with open(folder / "headroom.txt", "w") as handle:
+        handle.write("device vds_mv vdsat_mv margin_mv ids_ua\n")
+        for label, vds, vdsat, ids, _tail in rows:
+            handle.write(f"{label} {vds * 1e3:.1f} {vdsat * 1e3:.1f} "
+                         f"{(vds - vdsat) * 1e3:.1f} {ids * 1e6:.1f}\n")
+    margin, label = headroom_margin(rows)
+    print(f"stack headroom set by {label}", file=sys.stderr)
+    return {"stack_headroom_mv": margin * 1e3}
+
+
+def bench(corner_name=None):
+    """Every detector figure at one corner, with the CPU seconds it took."""
+    before = _cpu_seconds()
+    result = pd_linear(corner_name)
+    result.update(fd_dc(corner_name))
+    result.update(stack_headroom(corner_name))
+    result["pd_lock_delay_pins_ps"] = result["pd_lock_delay_ps"] + result["pin_skew_ps"]
+    result["detector_cpu_s"] = _cpu_seconds() - before
+    return result
+
+
+if __name__ == "__main__":
+    for key, value in bench(sys.argv[1] if len(sys.argv) > 1 else None).items():
+        print(f"{key} = {value:.4g}")

@@ -1,0 +1,503 @@
+"""Benches of the summer, the phase-offset DAC and the loop filter."""
+
+import argparse
+import math
+import resource
+
+import numpy as np
+
+from . import sim
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+VCTRL_POINTS = (0.20, 0.35, 0.50)
+CML_SWING = 0.30                     # single-ended I*R of the detector outputs
+FILTER_R = 400.0
+DAC_CODES = 31
+CELLS = ["summer", "offset_dac", "loop_filter"]
+
+BIAS = """Ibias 0 vbn {40u/res_scale}
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+"""
+
+
+# MEASUREMENTS
+
+def _series(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be 1-D arrays of equal length >= 2")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    return time, values
+
+
+def crossing_time(time, values, level, after=None, rising=True):
+    """First time after `after` at which values cross level in the given direction."""
+    time, values = _series(time, values)
+    start = time[0] if after is None else after
+    above = values > level
+    if rising:
+        hits = np.where(~above[:-1] & above[1:] & (time[1:] > start))[0]
+    else:
+        hits = np.where(above[:-1] & ~above[1:] & (time[1:] > start))[0]
+    if hits.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    k = hits[0]
+    frac = (level - values[k]) / (values[k + 1] - values[k])
+    return float(max(time[k] + frac * (time[k + 1] - time[k]), start))
+
+
+def response_time(time, current, edge, stop=None, fraction=0.9, min_step=1e-7):
+    """Time from an input edge until the output has made `fraction` of its step.
+
+    The step runs from the value at the edge to the value at `stop` (the end by
+    default), so the caller cuts the record before the next input edge.
+    """
+    time, current = _series(time, current)
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= edge < stop <= time[-1]:
+        raise ValueError("edge and stop must lie inside the record, edge first")
+    if not 0 < fraction < 1:
+        raise ValueError("fraction must lie between 0 and 1")
+    start_value = float(np.interp(edge, time, current))
+    end_value = float(np.interp(stop, time, current))
+    step = end_value - start_value
+    if abs(step) < min_step:
+        raise ValueError(f"no step in the output ({step:g})")
+    level = start_value + fraction * step
+    window = time <= stop
+    return crossing_time(time[window], current[window], level, edge, step > 0) - edge
+
+
+def settling_time(time, values, target, tolerance, start):
+    """Time from start after which values stay within tolerance of target."""
+    time, values = _series(time, values)
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    if not time[0] <= start < time[-1]:
+        raise ValueError("start lies outside the record")
+    outside = np.abs(values - target) > tolerance
+    if outside[-1]:
+        raise ValueError("the record ends outside the band")
+    later = np.where(outside & (time >= start))[0]
+    if later.size == 0:
+        return 0.0
+    k = later[-1]
+    return float(time[k + 1] - start)
+
+
+def dac_linearity(codes, currents):
+    """Transfer figures of a signed DAC sweep.
+
+    codes are signed integers covering every value from -full to +full (code 0
+    may appear twice, once for each sign, and is then averaged). Returns the
+    endpoint LSB, both full-scale currents, the worst INL and DNL in LSB and
+    whether the transfer rises at every step.
+    """
+    codes = np.asarray(codes)
+    currents = np.asarray(currents, dtype=float)
+    if codes.ndim != 1 or codes.shape != currents.shape or codes.size < 3:
+        raise ValueError("codes and currents must be 1-D arrays of equal length >= 3")
+    if not np.all(np.isfinite(currents)):
+        raise ValueError("non-finite current")
+    if not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError("codes must be integers")
+    levels = np.arange(codes.min(), codes.max() + 1)
+    if levels.size < 3 or set(levels) != set(codes.tolist()):
+        raise ValueError("codes must cover a contiguous range")
+    mean = np.array([currents[codes == level].mean() for level in levels])
+    lsb = (mean[-1] - mean[0]) / (levels[-1] - levels[0])
+    if lsb == 0:
+        raise ValueError("flat transfer")
+    ideal = mean[0] + lsb * (levels - levels[0])
+    inl = (mean - ideal) / lsb
+    dnl = np.diff(mean) / lsb - 1.0
+    return {"lsb": float(lsb),
+            "full_scale_pos": float(mean[-1]),
+            "full_scale_neg": float(mean[0]),
+            "inl_lsb": float(np.max(np.abs(inl))),
+            "dnl_lsb": float(np.max(np.abs(dnl))),
+            "monotonic": bool(np.all(np.diff(mean) * np.sign(lsb) > 0))}
+
+
+def headroom(devices):
+    """Smallest |Vds| - |Vdsat| over devices, given as name -> (vds, vdsat).
+
+    Returns the margin in volts and the name of the device that sets it.
+    """
+    if not devices:
+        raise ValueError("no devices")
+    worst_name, worst = None, math.inf
+    for name, pair in devices.items():
+        vds, vdsat = (float(value) for value in pair)
+        if not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise ValueError(f"non-finite operating point for {name}")
+        margin = abs(vds) - abs(vdsat)
+        if margin < worst:
+            worst_name, worst = name, margin
+    return worst, worst_name
+
+
+def summer_split(currents):
+    """PD and FD weights of the summer from its six input states.
+
+    currents maps (pd, fd) with pd in +1/-1 and fd in +1/0/-1 to the output
+    current. Returns the PD current (half the swing with the FD at zero), the
+    FD current (half the swing with the PD positive) and the offset with the FD
+    at zero, which is what a balanced FD adds.
+    """
+    needed = [(pd, fd) for pd in (1, -1) for fd in (1, 0, -1)]
+    missing = [key for key in needed if key not in currents]
+    if missing:
+        raise ValueError(f"missing input states {missing}")
+    value = {key: float(currents[key]) for key in needed}
+    if not all(math.isfinite(v) for v in value.values()):
+        raise ValueError("non-finite current")
+    return {"pd": (value[(1, 0)] - value[(-1, 0)]) / 2,
+            "fd": (value[(1, 1)] - value[(1, -1)]) / 2,
+            "zero": (value[(1, 0)] + value[(-1, 0)]) / 2}
+
+
+# BENCH HELPERS
+
+def _levels(corner, sign):
+    """CML input pair (p, n) for a positive, negative or balanced output."""
+    high, low = corner.vdd, corner.vdd - CML_SWING
+    middle = corner.vdd - CML_SWING / 2
+    return {1: (high, low), -1: (low, high), 0: (middle, middle)}[sign]
+
+
+def _dac_bits(corner, sign, code):
+    bits = [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
+    return [corner.vdd * sign] + [corner.vdd * bit for bit in bits]
+
+
+def _dac_sources(corner, prefix, sign, code):
+    pins = ["s", "d4", "d3", "d2", "d1", "d0"]
+    return "".join(f"V{prefix}{pin} {prefix}{pin} 0 {level:g}\n"
+                   for pin, level in zip(pins, _dac_bits(corner, sign, code)))
+
+
+def _dac_pins(prefix):
+    return " ".join(f"{prefix}{pin}" for pin in ["s", "d4", "d3", "d2", "d1", "d0"])
+
+
+def _mv(volts):
+    return int(round(volts * 1000))
+
+
+def _sign_name(sign):
+    return {1: "pos", 0: "zero", -1: "neg"}[sign]
+
+
+# SUMMER
+
+def summer_currents(corner, tag="summer_dc"):
+    """Output current (uA, into vctrl) for every input state at each vctrl point."""
+    pdp, pdn = _levels(corner, 1)
+    body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}",
+            f"Vpdp pdp 0 {pdp:g}", f"Vpdn pdn 0 {pdn:g}",
+            f"Vfdp fdp 0 {pdp:g}", f"Vfdn fdn 0 {pdn:g}",
+            "Vout vctrl 0 0.35",
+            "Xsum pdp pdn fdp fdn vctrl vbn vdd 0 summer",
+            ".control"]
+    names = []
+    for vctrl in VCTRL_POINTS:
+        body.append(f"alter vout dc={vctrl:g}")
+        for pd in (1, -1):
+            for fd in (1, 0, -1):
+                p, n = _levels(corner, pd)
+                fp, fn = _levels(corner, fd)
+                name = f"summer_pd{_sign_name(pd)}_fd{_sign_name(fd)}_{_mv(vctrl)}mv_ua"
+                names.append((name, vctrl, pd, fd))
+                body += [f"alter vpdp dc={p:g}", f"alter vpdn dc={n:g}",
+                         f"alter vfdp dc={fp:g}", f"alter vfdn dc={fn:g}",
+                         "op", "let out = 1e6*i(vout)", f'echo "{name} = $&out"']
+    fp, fn = _levels(corner, 0)
+    body += ["alter vout dc=0.35", f"alter vfdp dc={fp:g}", f"alter vfdn dc={fn:g}",
+             "op", "let supply = -1e6*i(vdd)", 'echo "summer_supply_ua = $&supply"',
+             ".endc"]
+    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, "\n".join(body),
+                  cells=["summer"])
+    values = sim.figures(log, [name for name, *_ in names] + ["summer_supply_ua"])
+    figures = dict(values)
+    for vctrl in VCTRL_POINTS:
+        split = summer_split({(pd, fd): values[name] for name, v, pd, fd in names
+                              if v == vctrl})
+        for key, value in split.items():
+            figures[f"summer_{key}_{_mv(vctrl)}mv_ua"] = value
+    return figures
+
+
+def summer_transfer(corner, tag="summer_transfer"):
+    """Output current (uA) against the differential PD input (V) with the FD at
+    zero and vctrl at 0.35 V, and the input (mV) at which the current reaches 90% of its positive end value."""
+    folder = sim.run_dir(f"loop/{tag}_{corner.name}")
+    middle = _levels(corner, 0)[0]
+    body = f"""{BIAS}Vdd vdd 0 {corner.vdd:g}
+Vdiff diff 0 0
+Vpdp pdp 0 {middle:g}
+Vpdn pdn 0 {middle:g}
+Vout vctrl 0 0.35
+Xsum pdp pdn mid mid vctrl vbn vdd 0 summer
+Vmid mid 0 {middle:g}
+.control
+let step = 0
+let points = 61
+while step < points
+  let half = ({CML_SWING:g}/2)*(2*step/(points-1) - 1)
+  alter vpdp dc=$&half+{middle:g}
+  alter vpdn dc=-$&half+{middle:g}
+  op
+  let out = 1e6*i(vout)
+  let diff = 2*half
+  echo "point $&step $&diff $&out"
+  let step = step + 1
+end
+.endc
+"""
+    log = sim.run(folder, corner, body, cells=["summer"])
+    rows = [line.split()[2:4] for line in log.splitlines() if line.startswith("point ")]
+    if len(rows) != 61:
+        raise sim.SimError(f"summer transfer gave {len(rows)} of 61 points")
+    data = np.array(rows, dtype=float)
+    drive, current = data[:, 0], data[:, 1]
+    low, high = current[0], current[-1]
+    level = low + 0.95 * (high - low)
+    v90 = crossing_time(drive, current, level, rising=high > low)
+    return drive, current, {"summer_pd_input_90pct_mv": v90 * 1e3}
+
+
+def _step_deck(corner, folder):
+    """Summer into the real filter and DAC, with the PD flipped twice. Each
+    state lasts ten time constants of the ripple capacitor and R.
+
+    The inductor pins vctrl at 0.35 V for the operating point, which an .ic
+    on a node with no DC path did not do reliably, and then carries its
+    starting current unchanged for the few ns of the run.
+    """
+    high, low = _levels(corner, 1)
+    middle = _levels(corner, 0)[0]
+    return f"""{BIAS}Vdd vdd 0 {corner.vdd:g}
+Vpdp dpdp 0 pulse({low:g} {high:g} 200p 20p 20p 1.48n 4n)
+Vpdn dpdn 0 pulse({high:g} {low:g} 200p 20p 20p 1.48n 4n)
+Rpdp dpdp pdp {{1k*res_scale}}
+Rpdn dpdn pdn {{1k*res_scale}}
+Vfdp fdp 0 {middle:g}
+Vfdn fdn 0 {middle:g}
+Xsum pdp pdn fdp fdn sout vbn vdd 0 summer
+Vmeter sout vctrl 0
+{_dac_sources(corner, "dac", 0, 0)}Xdac {_dac_pins("dac")} vctrl vbn vdd 0 offset_dac
+Vhold hold 0 0
+Xfilter vctrl hold vdd 0 loop_filter
+Vset set 0 0.35
+Lset set vctrl 1m
+.tran 0.5p 3.2n
+.control
+run
+wrdata {folder}/step.txt v(pdp) v(pdn) i(vmeter) v(vctrl) v(xfilter.cap)
+.endc
+"""
+
+
+def summer_step(corner, tag="summer_step"):
+    """Response time (ps) of the summer to a PD flip each way, and the
+    proportional step I_pd x R (mV) seen across the filter resistor."""
+    folder = sim.run_dir(f"loop/{tag}_{corner.name}")
+    sim.run(folder, corner, _step_deck(corner, folder), cells=CELLS)
+    time, columns = sim.read_table(folder / "step.txt")
+    drive = columns[:, 0] - columns[:, 1]
+    current = columns[:, 2]
+    across = columns[:, 3] - columns[:, 4]
+    rise_edge = crossing_time(time, drive, 0.0, after=150e-12, rising=True)
+    fall_edge = crossing_time(time, drive, 0.0, after=rise_edge + 1e-9, rising=False)
+    rise = response_time(time, current, rise_edge, stop=rise_edge + 400e-12)
+    fall = response_time(time, current, fall_edge, stop=fall_edge + 400e-12)
+    hold_high = (time > rise_edge + 1.3e-9) & (time < rise_edge + 1.45e-9)
+    hold_low = (time > fall_edge + 1.3e-9) & (time < fall_edge + 1.45e-9)
+    step = (across[hold_high].mean() - across[hold_low].mean()) / 2
+    return {"summer_rise_ps": rise * 1e12, "summer_fall_ps": fall * 1e12,
+            "summer_response_ps": max(rise, fall) * 1e12,
+            "loop_step_mv": float(step) * 1e3}
+
+
+# OFFSET DAC
+
+def dac_currents(corner, vctrl=0.35, tag="dac_dc"):
+    """Output current (uA, into vctrl) for every sign and code."""
+    body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}", _dac_sources(corner, "", 1, 0),
+            f"Vout vctrl 0 {vctrl:g}",
+            f"Xdac {_dac_pins('')} vctrl vbn vdd 0 offset_dac", ".control"]
+    names = []
+    pins = ["vs", "vd4", "vd3", "vd2", "vd1", "vd0"]
+    for sign in (1, 0):
+        for code in range(DAC_CODES + 1):
+            name = f"dac_s{sign}_code{code}_ua"
+            names.append(name)
+            body += [f"alter {pin} dc={level:g}"
+                     for pin, level in zip(pins, _dac_bits(corner, sign, code))]
+            body += ["op", "let out = 1e6*i(vout)", f'echo "{name} = $&out"']
+    body.append(".endc")
+    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, "\n".join(body),
+                  cells=["offset_dac"])
+    return sim.figures(log, names)
+
+
+def dac_figures(corner):
+    raw = dac_currents(corner)
+    codes = list(range(-DAC_CODES, DAC_CODES + 1)) + [0]
+    currents = ([raw[f"dac_s0_code{k}_ua"] for k in range(DAC_CODES, 0, -1)]
+                + [raw["dac_s0_code0_ua"]]
+                + [raw[f"dac_s1_code{k}_ua"] for k in range(1, DAC_CODES + 1)]
+                + [raw["dac_s1_code0_ua"]])
+    linearity = dac_linearity(np.array(codes), np.array(currents))
+    return {"dac_lsb_ua": linearity["lsb"],
+            "dac_full_scale_pos_ua": linearity["full_scale_pos"],
+            "dac_full_scale_neg_ua": linearity["full_scale_neg"],
+            "dac_inl_lsb": linearity["inl_lsb"],
+            "dac_dnl_lsb": linearity["dnl_lsb"],
+            "dac_monotonic": float(linearity["monotonic"]),
+            "dac_zero_ua": max(abs(raw["dac_s0_code0_ua"]), abs(raw["dac_s1_code0_ua"]))}
+
+
+# LOOP FILTER
+
+def filter_hold(corner, tag="filter_hold", tolerance=5e-3, stop=400e-9):
+    """Time (ns) for hold to pull vctrl from 0.20 and 0.50 V to its held value,
+    that value's error against vdd/2 (mV), and the leakage with hold low (uA)."""
+    folder = sim.run_dir(f"loop/{tag}_{corner.name}")
+    leak = "".join(f"Vleak{_mv(v)} vl{_mv(v)} 0 {v:g}\n"
+                   f"Xleak{_mv(v)} vl{_mv(v)} 0 vdd 0 loop_filter\n" for v in VCTRL_POINTS)
+    body = f"""Vdd vdd 0 {corner.vdd:g}
+Vhold dhold 0 pwl(0 0 1n 0 1.05n {corner.vdd:g})
+Rhold dhold hold 100
+Xlow vlow hold vdd 0 loop_filter
+Xhigh vhigh hold vdd 0 loop_filter
+{leak}.ic v(vlow)=0.2 v(xlow.cap)=0.2 v(vhigh)=0.5 v(xhigh.cap)=0.5
+.tran 10p {stop:g} 0 20p
+.control
+run
+wrdata {folder}/hold.txt v(vlow) v(vhigh)
+""" + "".join(f"meas tran leak{_mv(v)} find i(vleak{_mv(v)}) at={stop * 0.99:g}\n"
+               f'let leakua = 1e6*leak{_mv(v)}\necho "filter_leak_{_mv(v)}mv_ua = $&leakua"\n'
+               for v in VCTRL_POINTS) + ".endc\n"
+    log = sim.run(folder, corner, body, cells=["loop_filter"])
+    time, columns = sim.read_table(folder / "hold.txt")
+    edge = 1.025e-9
+    held = float(columns[-1].mean())
+    figures = {"filter_settle_from_200mv_ns":
+               settling_time(time, columns[:, 0], held, tolerance, edge) * 1e9,
+               "filter_settle_from_500mv_ns":
+               settling_time(time, columns[:, 1], held, tolerance, edge) * 1e9,
+               "filter_held_error_mv": (held - corner.vdd / 2) * 1e3}
+    leaks = sim.figures(log, [f"filter_leak_{_mv(v)}mv_ua" for v in VCTRL_POINTS])
+    figures.update(leaks)
+    figures["filter_leak_ua"] = max(abs(value) for value in leaks.values())
+    return figures
+
+
+# HEADROOM
+
+SUMMER_STACK = {"ntpd": ("tpd", "0"), "ntfd": ("tfd", "0"),
+                "npd1": ("srca", "tpd"), "npd2": ("srcb", "tpd"),
+                "nfd1": ("srca", "tfd"), "nfd2": ("srcb", "tfd")}
+
+
+def _dac_stack(instance, sign):
+    # the drain device of every enabled current-source stack; the lower one of
+    # a stack works as the source end of one long device and is in triode by design
+    devices = {"nref": ("vbp", "0")}
+    for k in range(5):
+        if sign:
+            devices[f"npa{k}"] = ("vctrl", f"xp{k}")
+        else:
+            devices[f"nna{k}"] = ("vctrl", f"xn{k}")
+    return {f"{instance}.{name}": nodes for name, nodes in devices.items()}
+
+
+def stack_operating(corner, vctrl=0.35, tag="headroom"):
+    """Vds and Vdsat (V) of the tails and pairs of the summer and the current
+    sources of the DAC, with both detector inputs balanced at their common
+    mode and the DAC at code 31 of each sign."""
+    middle = _levels(corner, 0)[0]
+    body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}",
+            f"Vmid mid 0 {middle:g}",
+            f"Vout vctrl 0 {vctrl:g}",
+            "Xsum mid mid mid mid vctrl vbn vdd 0 summer",
+            _dac_sources(corner, "up", 1, DAC_CODES),
+            f"Xup {_dac_pins('up')} vctrl vbn vdd 0 offset_dac",
+            _dac_sources(corner, "dn", 0, DAC_CODES),
+            f"Xdn {_dac_pins('dn')} vctrl vbn vdd 0 offset_dac",
+            ".control", "op"]
+    devices = {f"xsum.{name}": nodes for name, nodes in SUMMER_STACK.items()}
+    devices.update(_dac_stack("xup", 1))
+    devices.update(_dac_stack("xdn", 0))
+    probes = {}
+    for index, (device, (drain, source)) in enumerate(devices.items()):
+        prefix = device.rsplit(".", 1)[0]
+        vd = "vctrl" if drain == "vctrl" else f"{prefix}.{drain}"
+        vs = "0" if source == "0" else f"{prefix}.{source}"
+        body += [f"let vds{index} = v({vd}) - v({vs})" if vs != "0" else f"let vds{index} = v({vd})",
+                 f'echo "vds{index} = $&vds{index}"',
+                 f"let sat{index} = @n.{device}[vdssat]",
+                 f'echo "sat{index} = $&sat{index}"']
+        probes[device] = index
+    body.append(".endc")
+    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, "\n".join(body),
+                  cells=["summer", "offset_dac"])
+    names = [f"{kind}{index}" for index in probes.values() for kind in ("vds", "sat")]
+    values = sim.figures(log, names)
+    return {device: (values[f"vds{index}"], values[f"sat{index}"])
+            for device, index in probes.items()}
+
+
+def stack_headroom(corner):
+    """Smallest Vds - Vdsat (mV) over the stacked devices of the summer and DAC."""
+    if isinstance(corner, str):
+        corner = sim.current_corner(corner)
+    margin, _ = headroom(stack_operating(corner))
+    return margin * 1e3
+
+
+# ALL FIGURES
+
+def characterise(corner_name=None):
+    corner = sim.current_corner(corner_name)
+    figures = {}
+    figures.update(summer_currents(corner))
+    figures.update(summer_transfer(corner)[2])
+    figures.update(summer_step(corner))
+    figures.update(dac_figures(corner))
+    figures.update(filter_hold(corner))
+    figures["stack_headroom_mv"] = stack_headroom(corner)
+    pd = figures["summer_pd_350mv_ua"]
+    figures["loop_step_estimate_mv"] = pd * 1e-6 * FILTER_R * corner.res_scale * 1e3
+    figures["dac_to_pd_ratio"] = (
+        (figures["dac_full_scale_pos_ua"] - figures["dac_full_scale_neg_ua"]) / 2 / pd)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="*", default=["tt"])
+    args = parser.parse_args(argv)
+    for name in args.corners:
+        began = _cpu_seconds()
+        figures = characterise(name)
+        print(f"# corner {name}")
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+        print(f"# cpu {_cpu_seconds() - began:.1f} s")
+
+
+def _cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,398 @@
+"""Ring oscillator benches: band table, centring, gain, start-up snapshot and supply current."""
+
+import os
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import sim
+
+CELLS = ["ring_cell", "centre_dac", "phase_buf"]
+NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
+BANDS = 16
+CODES = 32
+CEN_MID = 16
+VCTRL_MID = 0.35
+VCTRL_SWEEP = (0.20, 0.30, 0.35, 0.40, 0.50)
+CEN_SWEEP = (0, 8, 15, 16, 17, 24, 31)
+F_TARGET = 4e9
+
+# Detector phases see two latch data pairs, s0 five sampler clock pairs and a converter.
+LOAD_DETECTOR = 2.5e-15
+LOAD_SAMPLER = 4e-15
+
+# Start-up phases: stage k lags by 45k degrees, with the amplitude of each side
+# close to the settled one, which falls as the band code raises the auxiliary share.
+START_DROP = 0.12
+
+
+def start_amplitude(band):
+    return 0.11 - 0.004 * band
+
+T_SETTLE = 0.4e-9
+T_STOP = 1.5e-9
+T_STEP = 4e-12
+
+
+class RingError(ValueError):
+    pass
+
+
+# DECK
+
+def _bits(prefix, code, width):
+    return {f"{prefix}{i}": (code >> i) & 1 for i in range(width)}
+
+
+def _start_values(vdd, band):
+    values = {}
+    for k in range(4):
+        swing = start_amplitude(band) * np.cos(np.pi / 4 * k)
+        values[f"p{k}"] = vdd - START_DROP + swing
+        values[f"n{k}"] = vdd - START_DROP - swing
+    return values
+
+
+def _start_ic(prefix="xring."):
+    """Initial conditions on the stage outputs, taken from parameters so that a
+    sweep can change them between runs."""
+    return ".ic " + " ".join(f"v({prefix}{n})={{ic_{n}}}" for n in NODES)
+
+
+def _params(vdd, band, cen, vctrl):
+    values = {"ctl_vctrl": vctrl}
+    for name, bit in {**_bits("b", band, 4), **_bits("cen", cen, 5)}.items():
+        values[f"ctl_{name}"] = vdd * bit
+    for node, volts in _start_values(vdd, band).items():
+        values[f"ic_{node}"] = volts
+    return values
+
+
+def _fixture(wire_loads=True):
+    """Supply, bias line stand-in, controls and loads around one ring instance."""
+    pins = " ".join(["vctrl", "b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1",
+                     "cen0", "vbn", "c0p", "c0n", "c45p", "c45n", "c90p", "c90n",
+                     "c135p", "c135n", "s0p", "s0n", "vdd", "0"])
+    lines = [sim.level_includes("spice/ring.sp").strip(),
+             "Vdd vdd 0 {vdd}",
+             "Ibias vdd vbn {40u/res_scale}",
+             "Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4",
+             "Vctrl vctrl 0 {ctl_vctrl}"]
+    for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
+        lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
+    lines.append(f"xring {pins} ring")
+    for phase in ["c0", "c45", "c90", "c135"]:
+        for side in "pn":
+            lines.append(f"Cl{phase}{side} {phase}{side} 0 {LOAD_DETECTOR:g}")
+    for side in "pn":
+        lines.append(f"Cls0{side} s0{side} 0 {LOAD_SAMPLER:g}")
+    return "\n".join(lines)
+
+
+def _sweep_deck(corner, points, tstop=T_STOP, saves=("v(xring.p0)", "v(xring.n0)")):
+    """One deck that reruns the transient for each (band, cen, vctrl) point, the
+    controls and start values being parameters changed with alterparam and reset."""
+    first = _params(corner.vdd, *points[0])
+    params = [".param " + " ".join(f"{k}={v:.6g}" for k, v in first.items())]
+    control = [".control", "save " + " ".join(saves)]
+    for index, point in enumerate(points):
+        if index:
+            control += [f"alterparam {k}={v:.6g}"
+                        for k, v in _params(corner.vdd, *point).items()]
+            control.append("reset")
+            control.append("save " + " ".join(saves))
+        control.append(f"tran {T_STEP:g} {tstop:g} 0 {T_STEP:g}")
+        control.append(f"wrdata point{index}.txt " + " ".join(saves))
+        control.append("destroy all")
+    control.append(".endc")
+    return "\n".join(params + [_fixture(), _start_ic()] + control)
+
+
+# MEASUREMENT
+
+def crossings(t, y, rising=True):
+    """Times at which y crosses zero (linear interpolation), rising or falling."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 3:
+        raise RingError("waveform needs matching time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise RingError("waveform has non-finite samples")
+    if rising:
+        index = np.where((y[:-1] < 0) & (y[1:] >= 0))[0]
+    else:
+        index = np.where((y[:-1] > 0) & (y[1:] <= 0))[0]
+    t0, t1, y0, y1 = t[index], t[index + 1], y[index], y[index + 1]
+    return t0 - y0 * (t1 - t0) / (y1 - y0)
+
+
+def frequency(t, y, t_settle=T_SETTLE, min_periods=2):
+    """Mean frequency from rising zero crossings after t_settle; raises if the ring
+    has not run for min_periods whole periods there or the periods disagree."""
+    edges = crossings(t, y)
+    edges = edges[edges >= t_settle]
+    if edges.size < min_periods + 1:
+        raise RingError(f"only {edges.size} rising crossings after {t_settle:g} s")
+    periods = np.diff(edges)
+    if periods.max() > 1.02 * periods.min():
+        raise RingError("periods vary by more than 2%, the ring has not settled")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def _run_points(folder, corner, points, **kwargs):
+    deck = _sweep_deck(corner, points, **kwargs)
+    sim.run(folder, corner, deck, title="* ring sweep", cells=CELLS)
+    result = []
+    for index in range(len(points)):
+        t, y = sim.read_table(Path(folder) / f"point{index}.txt")
+        result.append(frequency(t, y[:, 0] - y[:, 1]))
+    return result
+
+
+def _run_split(folder, corner, points):
+    """Points in two decks run side by side, two ngspice processes at most."""
+    from concurrent.futures import ThreadPoolExecutor
+    half = (len(points) + 1) // 2
+    parts = [points[:half], points[half:]]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(_run_points, Path(folder) / f"part{i}", corner, part)
+                for i, part in enumerate(parts) if part]
+        return [f for job in jobs for f in job.result()]
+
+
+# TABLE
+
+def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
+          f_target=F_TARGET):
+    """Loaded ring frequency over bands, centring codes and vctrl at one corner.
+
+    Bands run at the middle code and vctrl 0.35 V. Codes and vctrl run at the band
+    nearest f_target, vctrl at the middle code. Frequencies in Hz, CPU time in s."""
+    corner = sim.current_corner(corner_name)
+    start = time.process_time()
+    folder = sim.run_dir(f"ring/{tag}_{corner.name}")
+    child = _child_cpu()
+
+    band_points = [(band, CEN_MID, VCTRL_MID) for band in range(BANDS)]
+    band_freq = _run_split(folder / "bands", corner, band_points)
+    chosen = int(np.argmin(np.abs(np.log(np.asarray(band_freq) / f_target))))
+
+    code_points = [(chosen, code, VCTRL_MID) for code in codes]
+    vctrl_points = [(chosen, CEN_MID, v) for v in vctrls]
+    trims = _run_split(folder / "trim", corner, code_points + vctrl_points)
+
+    result = {
+        "corner": corner.name,
+        "cen_mid": CEN_MID,
+        "vctrl_mid": VCTRL_MID,
+        "band_freq": [float(f) for f in band_freq],
+        "sweep_band": chosen,
+        "cen_freq": {int(c): float(f) for c, f in zip(codes, trims[:len(codes)])},
+        "vctrl_freq": {float(v): float(f) for v, f in zip(vctrls, trims[len(codes):])},
+    }
+    result["cpu_s"] = time.process_time() - start + _child_cpu() - child
+    return result
+
+
+def _child_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def summary(tab, f_target=F_TARGET):
+    """Figures of one table: spacing, bracketing band, margin, gain and centring step."""
+    _check_table(tab)
+    freq = np.asarray(tab["band_freq"])
+    steps = freq[1:] / freq[:-1] - 1
+    band = bracket_band(tab, f_target)
+    codes = sorted(tab["cen_freq"])
+    cen = np.asarray([tab["cen_freq"][c] for c in codes])
+    lsb = np.abs(np.diff(cen) / cen[:-1] / np.diff(codes))
+    vmid = tab["vctrl_mid"]
+    vctrl = sorted(tab["vctrl_freq"])
+    fv = np.asarray([tab["vctrl_freq"][v] for v in vctrl])
+    f_mid = tab["vctrl_freq"][vmid]
+    return {
+        "band_step_max_pct": 100 * float(steps.max()),
+        "band_step_min_pct": 100 * float(steps.min()),
+        "bracket_band": band,
+        "band_margin": band_margin(tab, f_target),
+        "kvco_hz_per_v": gain(tab),
+        "tune_low_pct": 100 * float(fv[0] / f_mid - 1),
+        "tune_high_pct": 100 * float(fv[-1] / f_mid - 1),
+        "cen_lsb_max_pct": 100 * float(lsb.max()),
+        "cen_range_pct": 100 * float(cen.max() / cen.min() - 1),
+        "cpu_s": float(tab.get("cpu_s", float("nan"))),
+    }
+
+
+# PURE FIGURES
+
+def _check_table(tab):
+    try:
+        freq = np.asarray(tab["band_freq"], dtype=float)
+        cen = {int(k): float(v) for k, v in tab["cen_freq"].items()}
+        vct = {float(k): float(v) for k, v in tab["vctrl_freq"].items()}
+        vmid = float(tab["vctrl_mid"])
+        int(tab["cen_mid"])
+        int(tab["sweep_band"])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise RingError(f"garbled ring table: {error}") from error
+    if freq.ndim != 1 or freq.size < 2:
+        raise RingError("band table needs at least two bands")
+    values = np.concatenate([freq, list(cen.values()), list(vct.values())])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise RingError("ring table holds a non-positive or non-finite frequency")
+    if np.any(np.diff(freq) <= 0):
+        raise RingError("band frequencies do not rise with the band code")
+    if vmid not in vct or len(vct) < 2:
+        raise RingError("vctrl sweep must hold the middle point and one more")
+    if len(cen) < 2:
+        raise RingError("centring sweep needs at least two codes")
+
+
+def bracket_band(tab, f_target=F_TARGET):
+    """Band nearest f_target of the two adjacent bands that bracket it at the middle
+    code and vctrl; raises when no pair of bands brackets f_target."""
+    _check_table(tab)
+    freq = np.asarray(tab["band_freq"], dtype=float)
+    below = np.where(freq <= f_target)[0]
+    above = np.where(freq > f_target)[0]
+    if below.size == 0 or above.size == 0:
+        side = "above" if below.size == 0 else "below"
+        raise RingError(f"no band brackets {f_target:g} Hz: every band is {side} it")
+    low, high = int(below[-1]), int(above[0])
+    return low if f_target / freq[low] <= freq[high] / f_target else high
+
+
+def band_margin(tab, f_target=F_TARGET):
+    """Spare bands on the nearer side of the bracketing band."""
+    band = bracket_band(tab, f_target)
+    return int(min(band, len(tab["band_freq"]) - 1 - band))
+
+
+def gain(tab):
+    """Ring gain at the middle vctrl, Hz/V, from the neighbouring sweep points."""
+    _check_table(tab)
+    points = sorted((float(v), float(f)) for v, f in tab["vctrl_freq"].items())
+    volts = [v for v, _ in points]
+    index = volts.index(float(tab["vctrl_mid"]))
+    low = points[max(index - 1, 0)]
+    high = points[min(index + 1, len(points) - 1)]
+    return (high[1] - low[1]) / (high[0] - low[0])
+
+
+def nearest(tab, f_target=F_TARGET):
+    """(band, cen, vctrl) that puts the ring on f_target: nearest band and code at
+    vctrl 0.35 V, then vctrl interpolated on the measured sweep, scaled to that point."""
+    _check_table(tab)
+    bracket_band(tab, f_target)
+    mid = int(tab["cen_mid"])
+    sweep_band = int(tab["sweep_band"])
+    candidates = {(band, mid): float(f) for band, f in enumerate(tab["band_freq"])}
+    for code, f in tab["cen_freq"].items():
+        candidates[(sweep_band, int(code))] = float(f)
+    (band, cen), f_point = min(candidates.items(),
+                               key=lambda item: abs(np.log(item[1] / f_target)))
+
+    points = sorted((float(v), float(f)) for v, f in tab["vctrl_freq"].items())
+    volts = np.asarray([v for v, _ in points])
+    ratio = np.asarray([f for _, f in points]) / tab["vctrl_freq"][float(tab["vctrl_mid"])]
+    if np.any(np.diff(ratio) <= 0):
+        raise RingError("frequency does not rise with vctrl over the sweep")
+    wanted = f_target / f_point
+    if not ratio[0] <= wanted <= ratio[-1]:
+        raise RingError(f"vctrl sweep does not reach {f_target:g} Hz from band {band} "
+                        f"code {cen}")
+    return band, cen, float(np.interp(wanted, ratio, volts))
+
+
+# SNAPSHOT
+
+def snapshot(corner_name, band, cen, vctrl, phase=0.0, tag="snapshot"):
+    """Node voltages of p0..n3 with the running ring at a known phase.
+
+    The instant is phase (a fraction of the period) after a rising zero crossing of
+    p0 - n0 late in the run. Returns the voltages, the period and offset_s, the time
+    after that crossing that the voltages belong to."""
+    if not 0.0 <= phase < 1.0:
+        raise RingError("phase must lie in [0, 1)")
+    corner = sim.current_corner(corner_name)
+    folder = sim.run_dir(f"ring/{tag}_{corner.name}")
+    saves = tuple(f"v(xring.{n})" for n in NODES)
+    deck = _sweep_deck(corner, [(band, cen, vctrl)], saves=saves)
+    sim.run(folder, corner, deck, title="* ring snapshot", cells=CELLS)
+    t, y = sim.read_table(folder / "point0.txt")
+    return snapshot_from(t, {n: y[:, i] for i, n in enumerate(NODES)}, phase)
+
+
+def snapshot_from(t, waves, phase=0.0, t_settle=T_SETTLE):
+    """Pure part of snapshot: voltages at phase after the last full period's start."""
+    missing = [n for n in NODES if n not in waves]
+    if missing:
+        raise RingError(f"snapshot needs {', '.join(missing)}")
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(waves["p0"]) - np.asarray(waves["n0"])
+    edges = crossings(t, diff)
+    edges = edges[edges >= t_settle]
+    if edges.size < 3:
+        raise RingError("ring did not run long enough for a snapshot")
+    period = float(np.mean(np.diff(edges)))
+    at = edges[-2] + phase * period
+    volts = {n: float(np.interp(at, t, waves[n])) for n in NODES}
+    return {"volts": volts, "period_s": period, "offset_s": phase * period}
+
+
+# SUPPLY CURRENT AND BUFFER LEVELS
+
+def supply(corner_name=None, band=7, cen=CEN_MID, vctrl=VCTRL_MID, tag="supply"):
+    """Supply current (A) of the ring cells, the centring DAC and the phase buffers
+    (dummies included) from separate rails with the ring running, and the common
+    mode and differential peak-to-peak swing (V) of c0 and s0 at the loads."""
+    corner = sim.current_corner(corner_name)
+    text = (sim.ROOT / "spice" / "ring.sp").read_text()
+    match = re.search(r"(?ms)^\.subckt ring\b.*?\n(?!\+)(.*?)^\.ends", text)
+    if not match:
+        raise RingError("ring.sp holds no ring subcircuit")
+    rails = {"ring_cell": "vddr", "centre_dac": "vddc", "phase_buf": "vddb"}
+    lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in
+                                  _params(corner.vdd, band, cen, vctrl).items()),
+             "Vddr vddr 0 {vdd}", "Vddc vddc 0 {vdd}", "Vddb vddb 0 {vdd}",
+             "Ibias vdd vbn {40u/res_scale}", "Vdd vdd 0 {vdd}",
+             "Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4", "Vctrl vctrl 0 {ctl_vctrl}"]
+    for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
+        lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
+    for line in match.group(1).splitlines():
+        if line.startswith("+"):
+            continue
+        for cell, rail in rails.items():
+            if re.search(rf"\b{cell}\b", line):
+                line = line.replace(" vdd vss ", f" {rail} 0 ")
+        lines.append(line)
+    for phase in ["c0", "c45", "c90", "c135"]:
+        for side in "pn":
+            lines.append(f"Cl{phase}{side} {phase}{side} 0 {LOAD_DETECTOR:g}")
+    for side in "pn":
+        lines.append(f"Cls0{side} s0{side} 0 {LOAD_SAMPLER:g}")
+    lines.append(_start_ic(prefix=""))
+    lines += [".control", f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}"]
+    names = []
+    for rail in ["vddr", "vddc", "vddb"]:
+        lines += [f"meas tran {rail}_i avg i({rail}) from={T_SETTLE:g}"]
+        names.append(f"{rail}_i")
+    for phase in ["c0", "s0"]:
+        lines += [f"let {phase}d = v({phase}p) - v({phase}n)",
+                  f"let {phase}c = (v({phase}p) + v({phase}n)) / 2",
+                  f"meas tran {phase}_cm avg {phase}c from={T_SETTLE:g}",
+                  f"meas tran {phase}_pp pp {phase}d from={T_SETTLE:g}"]
+        names += [f"{phase}_cm", f"{phase}_pp"]
+    lines += [f"echo {n} = $&{n}" for n in names] + [".endc"]
+    log = sim.run(sim.run_dir(f"ring/{tag}_{corner.name}"), corner, "\n".join(lines),
+                  title="* ring supply", cells=CELLS)
+    found = sim.figures(log, names)
+    return {"ring_a": -found["vddr_i"], "centre_dac_a": -found["vddc_i"],
+            "phase_buf_a": -found["vddb_i"],
+            "c0_cm_v": found["c0_cm"], "c0_swing_vppd": found["c0_pp"],
+            "s0_cm_v": found["s0_cm"], "s0_swing_vppd": found["s0_pp"]}

@@ -1,0 +1,322 @@
+"""Sampler chain bench: samp_latch, cml2cmos and deser_1to4 as they sit in the slice."""
+
+import numpy as np
+
+from kokring import sim
+
+UI = 125e-12
+SETTLE_BITS = 32
+CHECK_BITS = 127
+TAIL_BITS = 16                    # covers the chain latency of about 7 UI
+FIRST_EDGE = 200e-12
+RAMP = 100e-12
+MAX_STEP = 4e-12
+DATA_SWING = 0.25                 # Vppd, CTLE stand-in
+DATA_EDGE = 30e-12
+CLOCK_EDGE = 40e-12
+SOURCE_OHMS = 300
+MAX_LATENCY_UI = 24               # under half a PRBS7 period, so the search is unambiguous
+CELLS = ["samp_latch", "cml2cmos", "deser_1to4"]
+
+
+# LEVELS
+
+def upper_cm(vdd):
+    """Data common mode at the upper level (0.535 V at 0.665 V)."""
+    return vdd - 0.13
+
+
+def lower_cm(vdd):
+    """Sampler clock common mode at the lower level (0.415 V at 0.665 V)."""
+    return vdd - 0.25
+
+
+def headroom_cm(vdd):
+    """Bottom of the upper level, where the stack is tightest."""
+    return vdd - 0.145
+
+
+# STIMULUS
+
+def prbs7(count, seed=0x7F):
+    """x^7 + x^6 + 1, first bit from the seed's top bit."""
+    state, bits = seed & 0x7F, []
+    if state == 0:
+        raise ValueError("PRBS7 seed must be nonzero")
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | bit) & 0x7F
+    return bits
+
+
+def data_pwl(bits, centre, swing):
+    """PWL points of the two sides of an NRZ stream, edges centred on the bit boundaries."""
+    level = [centre + swing / 4 * (2 * b - 1) for b in bits]
+    points_p, points_n = [(0.0, level[0])], [(0.0, 2 * centre - level[0])]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        edge = FIRST_EDGE + index * UI
+        for time, value in ((edge - DATA_EDGE / 2, level[index - 1]),
+                            (edge + DATA_EDGE / 2, level[index])):
+            points_p.append((time, value))
+            points_n.append((time, 2 * centre - value))
+
+    def text(points):
+        return " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in points)
+
+    return text(points_p), text(points_n)
+
+
+def clock_source(name, node, rise, vdd, invert):
+    """4 GHz trapezoid at the lower level, full swing, differential crossing at rise."""
+    low, high = lower_cm(vdd) - 0.15, lower_cm(vdd) + 0.15
+    period = 2 * UI
+    delay = rise - CLOCK_EDGE / 2
+    if invert:
+        low, high = high, low
+    while delay < 0:
+        delay += period
+    width = UI - CLOCK_EDGE
+    return (f"{name} {node} 0 pulse({low:.4f} {high:.4f} {delay * 1e12:.3f}p "
+            f"{CLOCK_EDGE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {width * 1e12:.3f}p "
+            f"{period * 1e12:g}p)")
+
+
+def chain_deck(corner, bits, phase_ui, max_step=MAX_STEP):
+    vdd = corner.vdd
+    data_p, data_n = data_pwl(bits, upper_cm(vdd), DATA_SWING)
+    rise = FIRST_EDGE + 0.5 * UI + phase_ui * UI      # even bit centres sit on the rise of s0
+    tstop = FIRST_EDGE + len(bits) * UI
+    start = FIRST_EDGE + SETTLE_BITS * UI
+    return f"""
+* SUPPLIES AND BIAS
+* Supplies ramp up from zero because the operating point of the flop loops does not converge.
+Vlatch vddl 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
+Vconv vddc 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
+Vdeser vddd 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
+Ibias vddl vbn pwl(0 0 {RAMP * 1e12:g}p {{40u/res_scale}})
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+Cbias vbn 0 100f                      ; line decoupling, avoids a time-step failure on vbn at ff_cold
+
+* CTLE STAND-IN
+Vdatap datasp 0 pwl({data_p})
+Vdatan datasn 0 pwl({data_n})
+Rdatap datasp ctp {SOURCE_OHMS}
+Rdatan datasn ctn {SOURCE_OHMS}
+Cdetp ctp 0 3f
+Cdetn ctn 0 3f
+
+* CLOCK STAND-IN
+{clock_source("Vclockp", "clocksp", rise, vdd, False)}
+{clock_source("Vclockn", "clocksn", rise, vdd, True)}
+Rclockp clocksp s0p {SOURCE_OHMS}
+Rclockn clocksn s0n {SOURCE_OHMS}
+
+* SAMPLERS
+xevenm ctp ctn s0n s0p evmp evmn vbn vddl 0 samp_latch
+xevens evmp evmn s0p s0n evp evn vbn vddl 0 samp_latch
+xoddm ctp ctn s0p s0n odmp odmn vbn vddl 0 samp_latch
+xodds odmp odmn s0n s0p odsp odsn vbn vddl 0 samp_latch
+xoddr odsp odsn s0p s0n odp odn vbn vddl 0 samp_latch
+
+* CONVERTERS AND DESERIALISER
+xcmoseven evp evn de vddc 0 cml2cmos
+xcmosodd odp odn do vddc 0 cml2cmos
+xcmosclk s0p s0n ck vddc 0 cml2cmos
+xdeser de do ck dout3 dout2 dout1 dout0 clk2g vddd 0 deser_1to4
+
+* LOGIC INPUT LOADS
+xload0 0 vddd dout0 load0 INVx1_ASAP7_75t_R
+xload1 0 vddd dout1 load1 INVx1_ASAP7_75t_R
+xload2 0 vddd dout2 load2 INVx1_ASAP7_75t_R
+xload3 0 vddd dout3 load3 INVx1_ASAP7_75t_R
+xloadclk 0 vddd clk2g loadclk INVx2_ASAP7_75t_R
+
+.tran 1p {tstop * 1e12:.1f}p 0 {max_step * 1e12:g}p
+.control
+run
+meas tran latch_ma avg i(vlatch) from={start * 1e12:.1f}p to={tstop * 1e12:.1f}p
+meas tran conv_ma avg i(vconv) from={start * 1e12:.1f}p to={tstop * 1e12:.1f}p
+meas tran deser_ma avg i(vdeser) from={start * 1e12:.1f}p to={tstop * 1e12:.1f}p
+let latch_ma = -1000 * latch_ma
+let conv_ma = -1000 * conv_ma
+let deser_ma = -1000 * deser_ma
+echo "latch_ma = $&latch_ma"
+echo "conv_ma = $&conv_ma"
+echo "deser_ma = $&deser_ma"
+wrdata wave.txt v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(evp,evn) v(odp,odn) v(ck) v(de) v(do)
+.endc
+"""
+
+
+# BIT RECOVERY
+
+def falling_edges(time, wave, threshold):
+    """Times where wave crosses threshold going down, linearly interpolated."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise ValueError("time and wave must be 1-D of equal length, at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise ValueError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    above = wave > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (wave[index] - threshold) / (wave[index] - wave[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def recover_bits(time, clk2g, douts, vdd):
+    """Bits read at every falling clk2g edge, dout0 first (earliest in time).
+
+    Returns the read time of every bit and the bits, four per edge."""
+    if len(douts) != 4:
+        raise ValueError("need dout0 to dout3")
+    edges = falling_edges(time, clk2g, vdd / 2)
+    if len(edges) == 0:
+        raise ValueError("clk2g never falls")
+    times, bits = [], []
+    for edge in edges:
+        for wave in douts:
+            wave = np.asarray(wave, float)
+            if wave.shape != np.shape(time) or not np.all(np.isfinite(wave)):
+                raise ValueError("dout wave garbled")
+            times.append(edge)
+            bits.append(int(np.interp(edge, time, wave) > vdd / 2))
+    return np.array(times), np.array(bits, dtype=int)
+
+
+def count_errors(sent, received, offset, settle, check):
+    """Mismatches between sent[i] and received[i - offset] over the checked bits."""
+    first, last = settle - offset, settle + check - offset
+    if first < 0 or last > len(received):
+        raise ValueError(f"offset {offset} leaves checked bits outside the received stream")
+    sent_part = np.asarray(sent[settle:settle + check])
+    return int(np.count_nonzero(sent_part != np.asarray(received[first:last])))
+
+
+def search_latency(sent, received, settle, check, candidates):
+    """The candidate offset with the fewest errors; returns (offset, errors, checked)."""
+    sent, received = np.asarray(sent), np.asarray(received)
+    for name, stream in (("sent", sent), ("received", received)):
+        if stream.ndim != 1 or not np.all((stream == 0) | (stream == 1)):
+            raise ValueError(f"{name} bits must be a 1-D stream of 0 and 1")
+    if settle < 0 or check <= 0 or settle + check > len(sent):
+        raise ValueError("checked bits lie outside the sent stream")
+    best = None
+    for offset in candidates:
+        errors = count_errors(sent, received, offset, settle, check)
+        if best is None or errors < best[1]:
+            best = (offset, errors)
+    if best is None:
+        raise ValueError("no latency candidate")
+    return best[0], best[1], check
+
+
+def causal_offsets(bit_centres, read_times, settle, check, max_latency):
+    """Offsets i - j for which every checked bit is read after it was sent and within max_latency."""
+    offsets = []
+    for offset in range(settle + check - len(read_times), settle + 1):
+        reads = read_times[settle - offset:settle + check - offset]
+        delay = reads - bit_centres[settle:settle + check]
+        if np.all(delay > 0) and np.all(delay < max_latency):
+            offsets.append(offset)
+    if not offsets:
+        raise ValueError("no causal latency within the run")
+    return offsets
+
+
+# BENCHES
+
+def run_chain(corner, phase_ui=0.0, tag=None):
+    """Errors, bits checked, latency (UI) and supply currents (mA) of the chain."""
+    bits = prbs7(SETTLE_BITS + CHECK_BITS + TAIL_BITS)
+    folder = sim.run_dir(f"sampler/{tag or 'chain_' + corner.name}")
+    try:
+        log = sim.run(folder, corner, chain_deck(corner, bits, phase_ui), cells=CELLS)
+    except sim.SimError:
+        # ff_cold stalls at a data crossing with a 4 ps step limit, so retry at 1 ps (three times the CPU)
+        log_file = folder / "ngspice.log"
+        if not log_file.exists() or "timestep too small" not in log_file.read_text().lower():
+            raise
+        log = sim.run(folder, corner, chain_deck(corner, bits, phase_ui, max_step=1e-12),
+                      cells=CELLS)
+    return evaluate_chain(folder, log, bits, corner.vdd)
+
+
+def evaluate_chain(folder, log, bits, vdd):
+    figures = sim.figures(log, ["latch_ma", "conv_ma", "deser_ma"])
+    time, columns = sim.read_table(folder / "wave.txt")
+    read_times, received = recover_bits(time, columns[:, 0],
+                                        [columns[:, k] for k in range(1, 5)], vdd)
+    centres = FIRST_EDGE + (np.arange(len(bits)) + 0.5) * UI
+    candidates = causal_offsets(centres, read_times, SETTLE_BITS, CHECK_BITS,
+                                MAX_LATENCY_UI * UI)
+    offset, errors, checked = search_latency(bits, received, SETTLE_BITS, CHECK_BITS, candidates)
+    reads = read_times[SETTLE_BITS - offset:SETTLE_BITS + CHECK_BITS - offset]
+    latency = float(np.mean(reads - centres[SETTLE_BITS:SETTLE_BITS + CHECK_BITS]) / UI)
+    figures.update({"errors": errors, "bits_checked": checked, "latency_ui": latency})
+    return figures
+
+
+def sampling_window(corner, phases):
+    """Clock phases (UI from the even eye centre) that give zero errors."""
+    passed = []
+    for phase in phases:
+        result = run_chain(corner, phase, tag=f"phase_{corner.name}_{phase:+.3f}")
+        if result["errors"] == 0:
+            passed.append(phase)
+    return passed
+
+
+def stack_headroom(corner):
+    """Smallest Vds - vdssat (mV) of the tail, clock pair and data pair of samp_latch.
+
+    The transparent state has the clock fully on and the data balanced at the bottom
+    of the upper level, the decision point. The hold state has the latch regenerated."""
+    vdd = corner.vdd
+    data, clock = headroom_cm(vdd), lower_cm(vdd)
+    states = {"transparent": (data, data, clock + 0.15, clock - 0.15),
+              "hold": (data + 0.0625, data - 0.0625, clock - 0.15, clock + 0.15)}
+    devices = {"transparent": {"ntail": ("x1.tail", None), "ncks": ("x1.xs", "x1.tail"),
+                               "ndp": ("qn", "x1.xs"), "ndn": ("qp", "x1.xs")},
+               "hold": {"ntail": ("x1.tail", None), "nckh": ("x1.xh", "x1.tail")}}
+    control = []
+    for state, (dp, dn, ckp, ckn) in states.items():
+        control += [f"alter vdp dc={dp:.4f}", f"alter vdn dc={dn:.4f}",
+                    f"alter vckp dc={ckp:.4f}", f"alter vckn dc={ckn:.4f}", "op"]
+        for device, (drain, source) in devices[state].items():
+            vds = f"v({drain})" + (f"-v({source})" if source else "")
+            control += [f"let margin = 1000*({vds}-@n.x1.{device}[vdssat])",
+                        f'echo "{state}_{device} = $&margin"']
+    body = f"""
+Vdd vdd 0 {vdd}
+Ibias vdd vbn {{40u/res_scale}}
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+Vdp dp 0 {data}
+Vdn dn 0 {data}
+Vckp ckp 0 {clock}
+Vckn ckn 0 {clock}
+* regenerated state for the hold point, qp high
+.nodeset v(qp)={vdd} v(qn)={vdd - 0.3:.4f}
+x1 dp dn ckp ckn qp qn vbn vdd 0 samp_latch
+.control
+{chr(10).join(control)}
+.endc
+"""
+    names = [f"{state}_{device}" for state in states for device in devices[state]]
+    log = sim.run(sim.run_dir(f"sampler/headroom_{corner.name}"), corner, body,
+                  cells=["samp_latch"])
+    return min(sim.figures(log, names).values())
+
+
+def measure(corner):
+    """Chain errors, bits and currents at the corner, and the latch headroom."""
+    chain = run_chain(corner)
+    return {"sampler_errors": chain["errors"],
+            "sampler_bits_checked": chain["bits_checked"],
+            "sampler_latency_ui": chain["latency_ui"],
+            "sampler_latch_ma": chain["latch_ma"],
+            "sampler_conv_deser_ma": chain["conv_ma"] + chain["deser_ma"]}

@@ -1,0 +1,40 @@
+.subckt detector dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn vbn vbgm vdd vss ratio=0.3 pdrdeg=1100
+* EPD ON C0, LOWER-LEVEL OUTPUT
+xepda c0p c0n dp dn epap epan vbgm vdd vss det_latch ratio=1.5
+xepdb c0p c0n dn dp epbp epbn vbgm vdd vss det_latch ratio=1.5
+xepdm epbp epbn epap epan dp dn polp poln vbn vdd vss det_mux drop=540 rload=770
+
+* PD DATA BUFFER
+* A mux with fixed inputs limits the data to about 0.35 Vppd at the lower level. The PD latches
+* hold for a whole UI with little regeneration, so the 0.25 Vppd data alone leaks enough ring
+* phase through the clock pair to swamp the held level.
+xpdbuf vdd vss vss vdd dp dn pdckp pdckn vbn vdd vss det_mux drop=300 rload=1540
+
+* PD ON C90
+* Half the usual tail current and a degenerated regeneration pair keep the held level
+* proportional to the sampled phase.
+xpda c90p c90n pdckp pdckn pdap pdan vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
+xpdb c90p c90n pdckn pdckp pdbp pdbn vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
+xpdm pdbp pdbn pdap pdan pdckp pdckn phip phin vbn vdd vss det_mux
+
+* QPD ON C45
+xqpda c45p c45n dp dn qpap qpan vbgm vdd vss det_latch ratio=1.5
+xqpdb c45p c45n dn dp qpbp qpbn vbgm vdd vss det_latch ratio=1.5
+xqpdm qpbp qpbn qpap qpan dp dn quap quan vbn vdd vss det_mux
+
+* QPOL ON C135, LOWER-LEVEL OUTPUT
+xqpla c135p c135n dp dn qlap qlan vbgm vdd vss det_latch ratio=1.5
+xqplb c135p c135n dn dp qlbp qlbn vbgm vdd vss det_latch ratio=1.5
+xqplm qlbp qlbn qlap qlan dp dn qpolp qpoln vbn vdd vss det_mux drop=540 rload=770
+
+* POLARITY CORRECTION
+* The PD product is taken with its sides swapped so that a late ring gives a positive output.
+xpdmult phip phin polp poln pdn pdp vbn vdd vss pol_mult
+xqmult quap quan qpolp qpoln qqp qqn vbn vdd vss pol_mult drop=470 rload=1000
+
+* FREQUENCY DETECTOR
+* Full regeneration in the FD latches, because they hold the state for half a beat.
+xfdm pdp pdn qqn qqp fmp fmn vbgm vdd vss det_latch ratio=1.5
+xfds fmp fmn qqp qqn fsp fsn vbgm vdd vss det_latch ratio=1.5
+xfdmux pdp pdn qqp qqn fsp fsn fd_en fdp fdn vbn vdd vss fd_mux
+.ends detector

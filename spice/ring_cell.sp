@@ -1,0 +1,83 @@
+.subckt ring_cell inp inn auxp auxn outp outn vctrl b3 b2 b1 b0 ibias vdd vss
+* LOADS
+R1 vdd outp {1000*res_scale}  ; 0.34 V at the 0.34 mA cell current at tt
+R2 vdd outn {1000*res_scale}
+
+* DELAY CAPACITANCE
+* Gate capacitance sets the stage delay, so the period follows R and not cap_scale.
+Ncp vss outp vss vss nmos_lvt l=20n nfin=4 nf=160  ; 640 fins in inversion, about 23 fF
+Ncn vss outn vss vss nmos_lvt l=20n nfin=4 nf=160
+
+* TUNING VARACTORS
+* Source and drain sit on vctrl: raising vctrl depletes the channel and speeds the ring.
+Nvp vctrl outp vctrl vss nmos_slvt l=20n nfin=3 nf=110  ; 330 fins, 3.2 GHz/V at tt
+Nvn vctrl outn vctrl vss nmos_slvt l=20n nfin=3 nf=110
+
+* MAIN PAIR
+Nm1 outn inp sm vss nmos_slvt l=20n nfin=4 nf=16  ; 64 fins keep the overdrive low, so the stage has gain to spare at ss_hot
+Nm2 outp inn sm vss nmos_slvt l=20n nfin=4 nf=16
+
+* AUXILIARY PAIR
+Na1 outn auxp sa vss nmos_slvt l=20n nfin=4 nf=16  ; as the main pair, so the band code alone sets the weight
+Na2 outp auxn sa vss nmos_slvt l=20n nfin=4 nf=16
+
+* FIXED MAIN TAIL
+Ntm sm ibias vss vss nmos_lvt l=20n nfin=4 nf=6  ; 24 fins hold the auxiliary share to 0.38, where the top band still has gain at ss_hot
+
+* BAND SLICES
+* Each slice steers its tail between the main and auxiliary pairs by switching the tail gates,
+* so the cell current and swing stay fixed and no switch sits in the tail's headroom.
+Nip0 bb0 b0 vdd vdd pmos_lvt l=20n nfin=2  ; minimum inverter
+Nin0 bb0 b0 vss vss nmos_lvt l=20n nfin=2
+Npa0 ga0 b0 ibias vss nmos_lvt l=20n nfin=2  ; gate pass, no DC current
+Nda0 ga0 bb0 vss vss nmos_lvt l=20n nfin=2
+Npm0 gm0 bb0 ibias vss nmos_lvt l=20n nfin=2
+Ndm0 gm0 b0 vss vss nmos_lvt l=20n nfin=2
+Nta0 sa ga0 vss vss nmos_lvt l=20n nfin=1 nf=1  ; weight 1
+Ntm0 sm gm0 vss vss nmos_lvt l=20n nfin=1 nf=1
+
+Nip1 bb1 b1 vdd vdd pmos_lvt l=20n nfin=2  ; minimum inverter
+Nin1 bb1 b1 vss vss nmos_lvt l=20n nfin=2
+Npa1 ga1 b1 ibias vss nmos_lvt l=20n nfin=2  ; gate pass, no DC current
+Nda1 ga1 bb1 vss vss nmos_lvt l=20n nfin=2
+Npm1 gm1 bb1 ibias vss nmos_lvt l=20n nfin=2
+Ndm1 gm1 b1 vss vss nmos_lvt l=20n nfin=2
+Nta1 sa ga1 vss vss nmos_lvt l=20n nfin=1 nf=2  ; weight 2
+Ntm1 sm gm1 vss vss nmos_lvt l=20n nfin=1 nf=2
+
+Nip2 bb2 b2 vdd vdd pmos_lvt l=20n nfin=2  ; minimum inverter
+Nin2 bb2 b2 vss vss nmos_lvt l=20n nfin=2
+Npa2 ga2 b2 ibias vss nmos_lvt l=20n nfin=2  ; gate pass, no DC current
+Nda2 ga2 bb2 vss vss nmos_lvt l=20n nfin=2
+Npm2 gm2 bb2 ibias vss nmos_lvt l=20n nfin=2
+Ndm2 gm2 b2 vss vss nmos_lvt l=20n nfin=2
+Nta2 sa ga2 vss vss nmos_lvt l=20n nfin=1 nf=4  ; weight 4
+Ntm2 sm gm2 vss vss nmos_lvt l=20n nfin=1 nf=4
+
+Nip3 bb3 b3 vdd vdd pmos_lvt l=20n nfin=2  ; minimum inverter
+Nin3 bb3 b3 vss vss nmos_lvt l=20n nfin=2
+Npa3 ga3 b3 ibias vss nmos_lvt l=20n nfin=2  ; gate pass, no DC current
+Nda3 ga3 bb3 vss vss nmos_lvt l=20n nfin=2
+Npm3 gm3 bb3 ibias vss nmos_lvt l=20n nfin=2
+Ndm3 gm3 b3 vss vss nmos_lvt l=20n nfin=2
+Nta3 sa ga3 vss vss nmos_lvt l=20n nfin=1 nf=8  ; weight 8
+Ntm3 sm gm3 vss vss nmos_lvt l=20n nfin=1 nf=8
+
+* WIRE LOAD
+Cw_outp outp vss {0.15f*wire_scale}
+Cw_outn outn vss {0.15f*wire_scale}
+Cw_sm sm vss {0.15f*wire_scale}
+Cw_sa sa vss {0.15f*wire_scale}
+Cw_bb0 bb0 vss {0.15f*wire_scale}
+Cw_ga0 ga0 vss {0.15f*wire_scale}
+Cw_gm0 gm0 vss {0.15f*wire_scale}
+Cw_bb1 bb1 vss {0.15f*wire_scale}
+Cw_ga1 ga1 vss {0.15f*wire_scale}
+Cw_gm1 gm1 vss {0.15f*wire_scale}
+Cw_bb2 bb2 vss {0.15f*wire_scale}
+Cw_ga2 ga2 vss {0.15f*wire_scale}
+Cw_gm2 gm2 vss {0.15f*wire_scale}
+Cw_bb3 bb3 vss {0.15f*wire_scale}
+Cw_ga3 ga3 vss {0.15f*wire_scale}
+Cw_gm3 gm3 vss {0.15f*wire_scale}
+.ends ring_cell

@@ -1,0 +1,176 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+from kokring import ring  # noqa: E402
+from kokring.ring import RingError  # noqa: E402
+
+
+def make_table(first=3.0e9, step=0.05, bands=16, sweep_band=None):
+    freq = [first * (1 + step) ** k for k in range(bands)]
+    if sweep_band is None:
+        sweep_band = bands // 2
+    f0 = freq[sweep_band]
+    return {
+        "corner": "tt",
+        "cen_mid": 16,
+        "vctrl_mid": 0.35,
+        "band_freq": freq,
+        "sweep_band": sweep_band,
+        "cen_freq": {c: f0 * (1 + 0.002 * (c - 16)) for c in (0, 8, 16, 24, 31)},
+        "vctrl_freq": {v: f0 * (1 + 0.5 * (v - 0.35)) for v in (0.2, 0.3, 0.35, 0.4, 0.5)},
+    }
+
+
+# ZERO CROSSINGS AND FREQUENCY
+
+def test_frequency_of_known_sine():
+    t = np.arange(0, 3e-9, 1e-12)
+    y = 0.2 * np.sin(2 * np.pi * 4.1e9 * t)
+    assert ring.frequency(t, y, t_settle=0.3e-9) == pytest.approx(4.1e9, rel=1e-4)
+
+
+def test_rising_and_falling_crossings_differ_by_half_period():
+    t = np.arange(0, 2e-9, 1e-12)
+    y = np.sin(2 * np.pi * 2e9 * t + 0.3)
+    rise = ring.crossings(t, y)
+    fall = ring.crossings(t, y, rising=False)
+    period = 0.5e-9
+    assert rise[0] == pytest.approx(period * (1 - 0.3 / (2 * np.pi)), abs=1e-14)
+    assert (fall[0] - rise[0]) % period == pytest.approx(period / 2, abs=1e-14)
+
+
+def test_frequency_raises_on_dead_ring():
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(RingError):
+        ring.frequency(t, 1e-3 * np.ones_like(t))
+
+
+def test_frequency_raises_on_drifting_period():
+    t = np.arange(0, 3e-9, 1e-13)
+    y = np.sin(2 * np.pi * (3e9 * t + 0.5e18 * t ** 2))
+    with pytest.raises(RingError):
+        ring.frequency(t, y, t_settle=0)
+
+
+def test_crossings_raise_on_garbled_input():
+    with pytest.raises(RingError):
+        ring.crossings([0, 1, 2], [0, 1])
+    with pytest.raises(RingError):
+        ring.crossings([0, 1, 2, 3], [0, np.nan, 1, -1])
+
+
+# BRACKETING BAND AND MARGIN
+
+def test_bracket_band_picks_nearer_of_pair():
+    tab = make_table(first=3.0e9, step=0.05)
+    freq = tab["band_freq"]
+    low = max(k for k, f in enumerate(freq) if f <= 4e9)
+    expected = low if 4e9 / freq[low] <= freq[low + 1] / 4e9 else low + 1
+    assert ring.bracket_band(tab) == expected == 6
+
+
+def test_band_margin_counts_nearer_side_both_ways():
+    slow = make_table(first=2.2e9)  # 4 GHz high in the table
+    fast = make_table(first=3.6e9)  # 4 GHz low in the table
+    assert ring.bracket_band(slow) == 12
+    assert ring.band_margin(slow) == 3
+    assert ring.bracket_band(fast) == 2
+    assert ring.band_margin(fast) == 2
+
+
+def test_band_margin_zero_at_table_edge():
+    tab = make_table(first=3.95e9, step=0.05)
+    assert ring.bracket_band(tab) == 0
+    assert ring.band_margin(tab) == 0
+
+
+def test_no_bracketing_band_fails_clearly():
+    for first in (4.2e9, 1.0e9):
+        with pytest.raises(RingError, match="no band brackets"):
+            ring.band_margin(make_table(first=first))
+
+
+@pytest.mark.parametrize("breaker", [
+    lambda t: t.pop("band_freq"),
+    lambda t: t.pop("vctrl_freq"),
+    lambda t: t.update(band_freq="fast"),
+    lambda t: t.update(band_freq=[4e9]),
+    lambda t: t["band_freq"].__setitem__(5, -1.0),
+    lambda t: t["band_freq"].__setitem__(5, float("nan")),
+    lambda t: t["band_freq"].reverse(),
+    lambda t: t["vctrl_freq"].pop(0.35),
+])
+def test_garbled_table_raises(breaker):
+    tab = make_table()
+    breaker(tab)
+    with pytest.raises(RingError):
+        ring.band_margin(tab)
+
+
+# GAIN AND NEAREST POINT
+
+def test_gain_of_linear_sweep():
+    tab = make_table()
+    f0 = tab["band_freq"][tab["sweep_band"]]
+    assert ring.gain(tab) == pytest.approx(0.5 * f0, rel=1e-9)
+
+
+def test_nearest_lands_on_target():
+    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
+    band, cen, vctrl = ring.nearest(tab)
+    assert band == 6
+    f_point = tab["cen_freq"][cen] if band == 6 and cen in tab["cen_freq"] else None
+    assert f_point is not None
+    assert f_point * (1 + 0.5 * (vctrl - 0.35)) == pytest.approx(4e9, rel=1e-6)
+    assert (vctrl > 0.35) == (f_point < 4e9)
+
+
+def test_nearest_picks_code_over_band_when_closer():
+    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
+    f6 = tab["band_freq"][6]
+    tab["cen_freq"][31] = 4e9 * 1.0005
+    band, cen, _ = ring.nearest(tab)
+    assert (band, cen) == (6, 31)
+    assert f6 != tab["cen_freq"][31]
+
+
+def test_nearest_fails_out_of_vctrl_range():
+    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
+    tab["vctrl_freq"] = {0.2: 1.0, 0.35: 1.001, 0.5: 1.002}
+    tab["vctrl_freq"] = {v: f * tab["band_freq"][6] for v, f in tab["vctrl_freq"].items()}
+    tab["band_freq"][6] = 3.95e9
+    tab["cen_freq"] = {0: 3.9e9, 16: 3.95e9}
+    with pytest.raises(RingError, match="does not reach"):
+        ring.nearest(tab)
+
+
+# SNAPSHOT
+
+def test_snapshot_phase_and_values():
+    t = np.arange(0, 2e-9, 1e-12)
+    f = 4e9
+    waves = {}
+    for k in range(4):
+        x = 0.1 * np.sin(2 * np.pi * f * t - np.pi / 4 * k)
+        waves[f"p{k}"] = 0.58 + x
+        waves[f"n{k}"] = 0.58 - x
+    snap = ring.snapshot_from(t, waves, phase=0.25, t_settle=0.2e-9)
+    assert snap["period_s"] == pytest.approx(250e-12, rel=1e-4)
+    assert snap["offset_s"] == pytest.approx(62.5e-12, rel=1e-4)
+    assert snap["volts"]["p0"] == pytest.approx(0.68, abs=1e-3)
+    assert snap["volts"]["n0"] == pytest.approx(0.48, abs=1e-3)
+    # stage 2 lags by a quarter period, so it crosses zero rising at this instant
+    assert snap["volts"]["p2"] == pytest.approx(0.58, abs=1e-3)
+    assert snap["volts"]["p1"] > snap["volts"]["n1"]
+
+
+def test_snapshot_needs_every_node():
+    t = np.arange(0, 2e-9, 1e-12)
+    waves = {n: np.sin(2 * np.pi * 4e9 * t) for n in ring.NODES if n != "n3"}
+    with pytest.raises(RingError, match="n3"):
+        ring.snapshot_from(t, waves)
