@@ -24,7 +24,7 @@ def numeric(figures, prefix):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             continue
         key = name if name in OWN_NAMES or name.startswith(prefix) else f"{prefix}{name}"
-        printed[key] = float(value)
+        printed[key.replace(".", "p")] = float(value)
     return printed
 
 
@@ -79,9 +79,9 @@ def measure(corner, name):
         return figures
 
     def sampler_figures():
-        figures = sampler.measure(corner)
+        # The sampler chain itself runs in the lane at every corner.
         margins["sampler"] = headroom(sampler.stack_headroom(corner))
-        return figures
+        return {}
 
     bench("channel", "channel_", lambda: channel.measure(name))
     bench("frontend", "frontend_", frontend_figures)

@@ -2,6 +2,7 @@
 """Transistor lane: driver, channel and the whole kokringcdr_rx slice at one corner."""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ from kokring import driver, measure, ring, sim
 UI = 125e-12
 SETTLE_BITS = 32
 CHECK_BITS = 127
-TAIL_BITS = 28                # deserialiser and word latency
+TAIL_BITS = 16                # deserialiser and word latency
 BIAS_CURRENT = 50e-6
 JITTER_UI = 0.01
 DRIVER_SEED = 7
@@ -101,6 +102,7 @@ def main():
     parser.add_argument("--codes", help="band,centre,vctrl instead of the ring table, for reruns")
     args = parser.parse_args()
     corner = sim.current_corner(args.corner, args.wire_scale)
+    tag = f"{corner.name}_wire{corner.wire_scale:g}"
     bits = bits_sent()
 
     # RING TABLE AND CODES
@@ -116,8 +118,8 @@ def main():
     print(f"vctrl_start_v = {codes[2]:.4f}")
 
     # PHASE ALIGNMENT RUN
-    probe_stop = START + 1.5e-9 + 8 * UI
-    time, wave, edges = simulate(corner, sim.run_dir("lane/align"), codes, snapshot,
+    probe_stop = START + CHANNEL_DELAY + FRONT_END_DELAY + 6 * UI
+    time, wave, edges = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes, snapshot,
                                  START, probe_stop, bits)
     data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
     clock = measure.crossings(time, wave["c90"], 0.0, 0)
@@ -129,13 +131,13 @@ def main():
     delay = START + (first - LOCK_OFFSET_UI) * UI
 
     # LANE RUN
-    tstop = delay + 1.5e-9 + len(bits) * UI
-    time, wave, edges = simulate(corner, sim.run_dir("lane/run"), codes, snapshot,
-                                 delay, tstop, bits)
-    report(corner, time, wave, edges, bits, delay)
+    folder = sim.run_dir(f"lane/{tag}/run")
+    tstop = delay + len(bits) * UI + CHANNEL_DELAY + FRONT_END_DELAY
+    time, wave, edges = simulate(corner, folder, codes, snapshot, delay, tstop, bits)
+    report(corner, time, wave, edges, bits, delay, folder)
 
 
-def report(corner, time, wave, edges, bits, delay):
+def report(corner, time, wave, edges, bits, delay, folder):
     """The lane's figures over the checked bits."""
     settle_end = delay + SETTLE_BITS * UI
     check_end = settle_end + CHECK_BITS * UI
@@ -187,10 +189,17 @@ def report(corner, time, wave, edges, bits, delay):
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+    timing = {"corner": corner.name, "ui": UI, "delay": delay, "eye_start": eye_start,
+              "eye_stop": eye_stop, "first_bit_centre": centre, "first_bit": first,
+              "settle_end": settle_end + latency,
+              "offset_times": inside.tolist(), "offsets": offsets.tolist()}
+    (folder / "timing.json").write_text(json.dumps({**timing, "figures": figures}))
     return figures
 
 
-LOCK_OFFSET_UI = 0.0
+# c90 crossing minus data edge at which the transistor detector settles, from the
+# lane at tt (phase_offset_ui); it stands in for the model's lock phase
+LOCK_OFFSET_UI = 0.19
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6

@@ -5,10 +5,10 @@
 * UNIT STACKS
 * Four single-fin devices in series give a unit near 2.5 uA, a quarter of a line fin,
 * so the LSB stays near 0.7% of the line current without a wide mirror ratio.
-Nb1 sb1 ibias vss vss nmos_lvt l=20n nfin=4 nf=30  ; base of 120 units against 31 for the full code
-Nb2 sb2 ibias sb1 vss nmos_lvt l=20n nfin=4 nf=30
-Nb3 sb3 ibias sb2 vss nmos_lvt l=20n nfin=4 nf=30
-Nb4 pd ibias sb3 vss nmos_lvt l=20n nfin=4 nf=30
+Nb1 sb1 ibias vss vss nmos_lvt l=20n nfin=4 nf=24  ; base of 96 units against 31 for the full code, so the code spans more than a band step
+Nb2 sb2 ibias sb1 vss nmos_lvt l=20n nfin=4 nf=24
+Nb3 sb3 ibias sb2 vss nmos_lvt l=20n nfin=4 nf=24
+Nb4 pd ibias sb3 vss nmos_lvt l=20n nfin=4 nf=24
 
 * BIT 0
 Nu01 s01 ibias vss vss nmos_lvt l=20n nfin=1 nf=1  ; 1 unit
@@ -46,9 +46,9 @@ Nu44 s44 ibias s43 vss nmos_lvt l=20n nfin=4 nf=4
 Nsw4 pd c4 s44 vss nmos_lvt l=20n nfin=4 nf=2  ; switch, small drop against the stack
 
 * OUTPUT MIRROR AND LINE DIODE
-Npd pd pd vdd vdd pmos_lvt l=20n nfin=4 nf=10  ; carries up to 0.38 mA with 0.3 V of gate drive
-Npo iout pd vdd vdd pmos_lvt l=20n nfin=4 nf=10  ; one-to-one copy into the line
-Nd iout iout vss vss nmos_lvt l=20n nfin=4 nf=9  ; 36 fins, so the line sits at 10 uA a fin at mid code
+Npd pd pd vdd vdd pmos_lvt l=20n nfin=4 nf=18  ; wide, so pd stays high enough for the unit stacks at the top code
+Npo iout pd vdd vdd pmos_lvt l=20n nfin=4 nf=18  ; one-to-one copy into the line
+Nd iout iout vss vss nmos_lvt l=20n nfin=3 nf=10  ; 30 fins, so the line sits at 10 uA a fin at mid code
 
 * WIRE LOAD
 Cw_pd pd vss {0.15f*wire_scale}

@@ -10,11 +10,16 @@ xepdm epbp epbn epap epan dp dn polp poln vbn vdd vss det_mux drop=540 rload=770
 * phase through the clock pair to swamp the held level.
 xpdbuf vdd vss vss vdd dp dn pdckp pdckn vbn vdd vss det_mux drop=300 rload=1540
 
+* PD PHASE DELAY
+* The data buffer and the slow clock edge of the PD latches sample c90 about 20 ps late, which
+* moved the lock point off the c90 crossing. A loaded mux delays c90 by the same amount.
+xc90buf c90p c90n c90p c90n vdd vss pc90p pc90n vbn vdd vss det_mux cload=12f
+
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level
 * proportional to the sampled phase.
-xpda c90p c90n pdckp pdckn pdap pdan vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
-xpdb c90p c90n pdckn pdckp pdbp pdbn vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
+xpda pc90p pc90n pdckp pdckn pdap pdan vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
+xpdb pc90p pc90n pdckn pdckp pdbp pdbn vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
 xpdm pdbp pdbn pdap pdan pdckp pdckn phip phin vbn vdd vss det_mux
 
 * QPD ON C45
@@ -32,9 +37,17 @@ xqplm qlbp qlbn qlap qlan dp dn qpolp qpoln vbn vdd vss det_mux drop=540 rload=7
 xpdmult phip phin polp poln pdn pdp vbn vdd vss pol_mult
 xqmult quap quan qpolp qpoln qqp qqn vbn vdd vss pol_mult drop=470 rload=1000
 
+* QUADRATURE BUFFERS
+* The FD latches and the FD mux take the quadrature product two stages late, so that the PD
+* product has settled after the same data edge when the FD samples it. The two stages also
+* restore the product to a full swing, because the held QPOL level sags at ss_hot and a weak
+* select let the FD state leak through the FD mux at lock.
+xqqbuf vdd vss vss vdd qqp qqn qap qan vbn vdd vss det_mux drop=300 rload=1540
+xqdbuf vdd vss vss vdd qap qan qdp qdn vbn vdd vss det_mux drop=300 rload=1540
+
 * FREQUENCY DETECTOR
 * Full regeneration in the FD latches, because they hold the state for half a beat.
-xfdm pdp pdn qqn qqp fmp fmn vbgm vdd vss det_latch ratio=1.5
-xfds fmp fmn qqp qqn fsp fsn vbgm vdd vss det_latch ratio=1.5
-xfdmux pdp pdn qqp qqn fsp fsn fd_en fdp fdn vbn vdd vss fd_mux
+xfdm pdp pdn qdn qdp fmp fmn vbgm vdd vss det_latch ratio=1.5
+xfds fmp fmn qdp qdn fsp fsn vbgm vdd vss det_latch ratio=1.5
+xfdmux pdp pdn qdp qdn fsp fsn fd_en fdp fdn vbn vdd vss fd_mux
 .ends detector

@@ -17,11 +17,11 @@ Nzn yp vdd sb vss nmos_slvt l=20n nfin=4 nf=4
 * QUADRATURE SELECT AND TAIL
 Nqp sa qqp t vss nmos_slvt l=20n nfin=4 nf=24  $ weak inversion, so Qq steers cleanly at lock
 Nqn sb qqn t vss nmos_slvt l=20n nfin=4 nf=24
-Ndis sb enb t vss nmos_slvt l=20n nfin=4 nf=16  $ full-rail gate takes the tail from Nqp
+Ndis sb enb t vss nmos_slvt l=20n nfin=4 nf=32  $ full-rail gate takes the tail from Nqp, even against a full-swing select
 Ntail t ibias vss vss nmos_lvt l=20n nfin=4 nf=7  $ about 0.26 mA at tt
 
 * DISABLE SHORT
-Nshort yp en yn vdd pmos_slvt l=20n nfin=4 nf=12 $ shorts the outputs while en is low, so leakage through Nqp cannot unbalance them
+Nshort yp en yn vdd pmos_slvt l=20n nfin=4 nf=24 $ shorts the outputs while en is low, so leakage through Nqp cannot unbalance them
 
 * ENABLE INVERTER
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=2 nf=1  $ static control

@@ -7,8 +7,8 @@ R1 top outn {480*res_scale}  ; 0.28 V at the 0.58 mA tail keeps the upper level 
 R2 top outp {480*res_scale}
 
 * INPUT PAIR
-Nip outn inp s vss nmos_slvt l=20n nfin=4 nf=8  ; 32 fins switch the tail on the ring's 0.25 V swing
-Nin outp inn s vss nmos_slvt l=20n nfin=4 nf=8
+Nip outn inp s vss nmos_slvt l=20n nfin=4 nf=12  ; 48 fins switch the tail fully on the ring swing and keep the tail out of triode
+Nin outp inn s vss nmos_slvt l=20n nfin=4 nf=12
 
 * TAIL
 Ntail s ibias vss vss nmos_lvt l=20n nfin=4 nf=16  ; 64 fins, about 0.58 mA at tt

@@ -4,14 +4,35 @@ R1 vdd outp {1000*res_scale}  ; 0.34 V at the 0.34 mA cell current at tt
 R2 vdd outn {1000*res_scale}
 
 * DELAY CAPACITANCE
-* Gate capacitance sets the stage delay, so the period follows R and not cap_scale.
-Ncp vss outp vss vss nmos_lvt l=20n nfin=4 nf=160  ; 640 fins in inversion, about 23 fF
-Ncn vss outn vss vss nmos_lvt l=20n nfin=4 nf=160
+* Gate capacitance sets the stage delay, so the period follows R and hardly cap_scale.
+Ncp vss outp vss vss nmos_lvt l=20n nfin=4 nf=138  ; 552 fins in inversion, about 20 fF
+Ncn vss outn vss vss nmos_lvt l=20n nfin=4 nf=138
 
 * TUNING VARACTORS
-* Source and drain sit on vctrl: raising vctrl depletes the channel and speeds the ring.
-Nvp vctrl outp vctrl vss nmos_slvt l=20n nfin=3 nf=110  ; 330 fins, 3.2 GHz/V at tt
-Nvn vctrl outn vctrl vss nmos_slvt l=20n nfin=3 nf=110
+* Source and drain sit on vctrl, so raising vctrl depletes the channel and speeds the ring.
+* The gates are coupled to the outputs and biased at three levels, which spreads the tuning
+* over 0.2 to 0.5 V and keeps two groups inside that range at every corner.
+Rbt vdd vbm {3.6k*res_scale}  ; taps at 0.82 and 0.64 of vdd, stiff against the gate resistors
+Rbm vbm vbl {3.6k*res_scale}
+Rbb vbl vss {12.8k*res_scale}
+Cchp outp ghp {50f*cap_scale}  ; over three times the largest varactor, so cap_scale moves the period little
+Cchn outn ghn {50f*cap_scale}
+Ccmp outp gmp {50f*cap_scale}
+Ccmn outn gmn {50f*cap_scale}
+Cclp outp glp {50f*cap_scale}
+Ccln outn gln {50f*cap_scale}
+Rghp ghp vdd {15k*res_scale}  ; about 1 ns with the coupling capacitor and varactor, so start-up offsets clear in a few periods
+Rghn ghn vdd {15k*res_scale}
+Rgmp gmp vbm {15k*res_scale}
+Rgmn gmn vbm {15k*res_scale}
+Rglp glp vbl {15k*res_scale}
+Rgln gln vbl {15k*res_scale}
+Nvhp vctrl ghp vctrl vss nmos_slvt l=20n nfin=4 nf=58  ; 232 fins, turns off near 0.45 V at tt and sets the top of the range at ss
+Nvhn vctrl ghn vctrl vss nmos_slvt l=20n nfin=4 nf=58
+Nvmp vctrl gmp vctrl vss nmos_slvt l=20n nfin=4 nf=26  ; 104 fins, a small middle group keeps the gain near 0.35 V down
+Nvmn vctrl gmn vctrl vss nmos_slvt l=20n nfin=4 nf=26
+Nvlp vctrl glp vctrl vss nmos_slvt l=20n nfin=4 nf=62  ; 248 fins, sets the bottom of the range at ff
+Nvln vctrl gln vctrl vss nmos_slvt l=20n nfin=4 nf=62
 
 * MAIN PAIR
 Nm1 outn inp sm vss nmos_slvt l=20n nfin=4 nf=16  ; 64 fins keep the overdrive low, so the stage has gain to spare at ss_hot
@@ -66,6 +87,14 @@ Ntm3 sm gm3 vss vss nmos_lvt l=20n nfin=1 nf=8
 * WIRE LOAD
 Cw_outp outp vss {0.15f*wire_scale}
 Cw_outn outn vss {0.15f*wire_scale}
+Cw_vbl vbl vss {0.15f*wire_scale}
+Cw_vbm vbm vss {0.15f*wire_scale}
+Cw_gmp gmp vss {0.15f*wire_scale}
+Cw_gmn gmn vss {0.15f*wire_scale}
+Cw_glp glp vss {0.15f*wire_scale}
+Cw_gln gln vss {0.15f*wire_scale}
+Cw_ghp ghp vss {0.15f*wire_scale}
+Cw_ghn ghn vss {0.15f*wire_scale}
 Cw_sm sm vss {0.15f*wire_scale}
 Cw_sa sa vss {0.15f*wire_scale}
 Cw_bb0 bb0 vss {0.15f*wire_scale}

@@ -186,3 +186,21 @@ def test_device_terminals_missing_device_or_cell_raises():
         detector.device_terminals(CELL_TEXT.replace("Nrn", "Xrn"), "det_latch")
     with pytest.raises(detector.sim.SimError):
         detector.device_terminals(CELL_TEXT, "det_mux")
+
+
+# SWEEP SET-UP
+
+@pytest.mark.parametrize("step", [detector.SWEEP_STEP_PS, detector.RATIO_STEP_PS])
+def test_sweep_step_leaves_three_points_in_the_central_window(step):
+    # per_edge_averages pairs two edges, so points lie two steps apart
+    delays = np.arange(-10.0, 10.01, 2 * step) + 0.37
+    y = np.clip(10.0 * delays, -80.0, 80.0)
+    fit = detector.linear_region(delays, y)
+    assert fit["slope"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_coarse_sweep_is_refused():
+    delays = np.arange(-10.0, 10.01, 2.0) + 0.37
+    with pytest.raises(ValueError):
+        detector.linear_region(delays, np.clip(10.0 * delays, -80.0, 80.0))
+

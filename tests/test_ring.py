@@ -174,3 +174,89 @@ def test_snapshot_needs_every_node():
     waves = {n: np.sin(2 * np.pi * 4e9 * t) for n in ring.NODES if n != "n3"}
     with pytest.raises(RingError, match="n3"):
         ring.snapshot_from(t, waves)
+
+
+# STACK HEADROOM
+
+CELL_TEXT = """.subckt pair inp inn outp outn ibias vdd vss
+R1 vdd outn {500*res_scale}
+Nip outn inp s vss nmos_slvt l=20n nfin=4 nf=8
+Nin outp inn s vss nmos_slvt l=20n nfin=4
++ nf=8
+Ntail s ibias vss vss nmos_lvt l=20n nfin=4 nf=16
+Nmir vdd ibias outp vdd pmos_lvt l=20n nfin=4
+.ends pair
+"""
+RING_TEXT = """.subckt ring a b c0p c0n vbn vdd vss
+xb0 a b c0p c0n vbn vdd vss pair lower=1
+.ends ring
+"""
+STACK = {"pair": ["Nip", "Nin", "Ntail", "Nmir"]}
+
+
+def test_stacked_devices_map_nodes_through_both_levels():
+    devices = {d["name"]: d for d in ring.stacked_devices(RING_TEXT, [CELL_TEXT], stacked=STACK)}
+    assert devices["n.xring.xb0.nin"] == {"name": "n.xring.xb0.nin", "kind": "n",
+                                          "d": "c0p", "s": "xring.xb0.s"}
+    assert devices["n.xring.xb0.ntail"]["s"] == "0"
+    assert devices["n.xring.xb0.nmir"]["kind"] == "p"
+    assert devices["n.xring.xb0.nmir"]["s"] == "c0p"
+
+
+def test_stacked_devices_raise_on_missing_device_or_ports():
+    with pytest.raises(RingError, match="Nbad"):
+        ring.stacked_devices(RING_TEXT, [CELL_TEXT], stacked={"pair": ["Nbad"]})
+    with pytest.raises(RingError, match="does not match"):
+        ring.stacked_devices(RING_TEXT.replace(" vbn ", " "), [CELL_TEXT], stacked=STACK)
+    with pytest.raises(RingError):
+        ring.stacked_devices("* nothing", [CELL_TEXT], stacked=STACK)
+
+
+def headroom_case(tail_source=0.20, pmos_drain=0.40):
+    devices = [{"name": "tail", "kind": "n", "d": "s", "s": "0"},
+               {"name": "pair", "kind": "n", "d": "out", "s": "s"},
+               {"name": "mirror", "kind": "p", "d": "pd", "s": "vdd"},
+               {"name": "off", "kind": "n", "d": "x", "s": "0"}]
+    volts = {"s": tail_source, "0": 0.0, "out": 0.5, "vdd": 0.7, "pd": pmos_drain, "x": 0.0}
+    vdssat = {"tail": 0.10, "pair": 0.09, "mirror": 0.15, "off": 0.05}
+    ids = {"tail": 3e-4, "pair": 1.5e-4, "mirror": -3e-4, "off": 1e-9}
+    return devices, volts, vdssat, ids
+
+
+def test_headroom_known_values_and_worst_device():
+    found = ring.headroom_from(*headroom_case())
+    assert found["headroom_v"] == pytest.approx(0.10)
+    assert found["device"] == "tail"
+    assert found["margins"]["pair"] == pytest.approx(0.21)
+    assert found["margins"]["mirror"] == pytest.approx(0.15)
+    assert "off" not in found["margins"]
+
+
+def test_headroom_picks_worst_in_either_order():
+    devices, volts, vdssat, ids = headroom_case(tail_source=0.15, pmos_drain=0.52)
+    first = ring.headroom_from(devices, volts, vdssat, ids)
+    second = ring.headroom_from(devices[::-1], volts, vdssat, ids)
+    assert first["device"] == second["device"] == "mirror"
+    assert first["headroom_v"] == second["headroom_v"] == pytest.approx(0.03)
+    assert first["margins"]["tail"] == pytest.approx(0.05)
+
+
+def test_headroom_pmos_sign():
+    # a pmos with its drain above its source has no headroom at all
+    found = ring.headroom_from(*headroom_case(pmos_drain=0.75))
+    assert found["device"] == "mirror"
+    assert found["headroom_v"] == pytest.approx(-0.20)
+
+
+def test_headroom_raises_on_missing_or_garbled_input():
+    devices, volts, vdssat, ids = headroom_case()
+    volts.pop("out")
+    with pytest.raises(RingError, match="pair"):
+        ring.headroom_from(devices, volts, vdssat, ids)
+    devices, volts, vdssat, ids = headroom_case()
+    vdssat["tail"] = float("nan")
+    with pytest.raises(RingError, match="non-finite"):
+        ring.headroom_from(devices, volts, vdssat, ids)
+    devices, volts, vdssat, ids = headroom_case()
+    with pytest.raises(RingError, match="conducts"):
+        ring.headroom_from(devices, volts, vdssat, {k: 0.0 for k in ids})

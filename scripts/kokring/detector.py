@@ -244,6 +244,9 @@ def deck(corner, bits, frequency, crossing, stop, ratio=DESIGN_RATIO, extra="",
         f"xdet dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn "
         f"vbn vbgm vdd 0 detector ratio={ratio} {extra}",
         _summer_load(),
+        # gear, because the long PD sweep at ff_cold stops on a too-small time step with
+        # trapezoidal integration
+        ".options method=gear",
         f".tran {step:g} {stop:.6e}",
         ".control",
         "run",
@@ -283,28 +286,30 @@ def _cpu_seconds():
 # BENCHES
 
 SWEEP_PS = 38.0         # the far end stays inside the 62.5 ps at which delays wrap
-SWEEP_CENTRE_PS = 22.0  # the latency of the data buffer and latches puts lock near here
+SWEEP_CENTRE_PS = 8.0   # lock lies near here at every corner
 SWEEP_STEP_PS = 0.25    # drift of the delay per UI
+RATIO_STEP_PS = 0.5     # coarser drift and a narrower sweep for the other ratios
+RATIO_SWEEP_PS = 28.0
 SWEEP_LEAD = 24         # edges let go by while the detector settles
 
 
-def _sweep_run(corner, ratio, step_ps=SWEEP_STEP_PS):
+def _sweep_run(corner, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_PS):
     """One transient whose slow frequency offset walks the delay down
-    through SWEEP_CENTRE_PS +/- SWEEP_PS at step_ps a UI, alternating data."""
-    count = int(round(2 * SWEEP_PS / step_ps)) + SWEEP_LEAD + 8
+    through SWEEP_CENTRE_PS +/- span_ps at step_ps a UI, alternating data."""
+    count = int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
     bits = [k % 2 for k in range(count)]
     offset = step_ps * 1e-12 / UI
     frequency = RING_HZ * (1 + offset)
     first_edge = SETTLE + UI
     # the first edge of the sweep window sees the latest ring
-    crossing = first_edge + (SWEEP_CENTRE_PS + SWEEP_PS + SWEEP_LEAD * step_ps) * 1e-12
+    crossing = first_edge + (SWEEP_CENTRE_PS + span_ps + SWEEP_LEAD * step_ps) * 1e-12
     stop = SETTLE + count * UI
     text = deck(corner, bits, frequency, crossing, stop, ratio=ratio)
     times, columns, current = _run(f"pd_ratio{ratio:g}", corner, text)
     edges = edge_times(bits, SETTLE)
     edges = edges[edges + UI + 20e-12 < stop]
     delays = ring_delays(edges, frequency, crossing) * 1e12
-    keep = np.abs(delays - SWEEP_CENTRE_PS) <= SWEEP_PS
+    keep = np.abs(delays - SWEEP_CENTRE_PS) <= span_ps
     delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges[keep], delays[keep])
     return delay, level, current
 
@@ -314,10 +319,10 @@ def pd_linear(corner_name=None, ratios=RATIOS):
     delay (ps), slope (mV/ps) and saturated output (mV) at the design ratio."""
     corner = sim.current_corner(corner_name)
     # the other ratios only need the region, so they take a coarser sweep
-    steps = [SWEEP_STEP_PS if r == DESIGN_RATIO else 2 * SWEEP_STEP_PS for r in ratios]
+    jobs = [(r, SWEEP_STEP_PS, SWEEP_PS) if r == DESIGN_RATIO
+            else (r, RATIO_STEP_PS, RATIO_SWEEP_PS) for r in ratios]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, *job),
-                                          zip(ratios, steps))))
+        runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, *job), jobs)))
     result = {}
     for ratio, (delay, level, current) in runs.items():
         try:
@@ -346,7 +351,7 @@ FD_BEATS = 2
 
 def _fd_run(corner, name, offset):
     frequency = RING_HZ * (1 + offset)
-    span = FD_BEATS * beat_period(0.03)
+    span = FD_BEATS * beat_period(offset)
     count = int(math.ceil(span / UI)) + 16
     bits = prbs7(count)
     stop = SETTLE + count * UI
@@ -365,7 +370,7 @@ def _fd_run(corner, name, offset):
     return out
 
 
-LOCK_BITS = 64
+LOCK_BITS = 48
 
 
 def _lock_run(corner):
@@ -440,6 +445,7 @@ STATES = [
     ("mux", "det_mux", "uh ul ul uh lh ll mxy1 mxy2 vbn vdd 0", "", None),
     ("lowmux", "det_mux", "uh ul ul uh dh dl lmy1 lmy2 vbn vdd 0", "drop=540 rload=770", None),
     ("buffer", "det_mux", "vdd 0 0 vdd dh dl bfy1 bfy2 vbn vdd 0", "drop=300 rload=1540", None),
+    ("delay", "det_mux", "uh ul uh ul vdd 0 dly1 dly2 vbn vdd 0", "cload=12f", None),
     ("mult", "pol_mult", "uh ul lh ll muy1 muy2 vbn vdd 0", "", None),
     ("qmult", "pol_mult", "uh ul lh ll qmy1 qmy2 vbn vdd 0", "drop=470 rload=1000", None),
     ("fdpass", "fd_mux", "uh ul lh ll uh ul vdd fpy1 fpy2 vbn vdd 0", "", None),

@@ -1,4 +1,4 @@
-"""Ring oscillator benches: band table, centring, gain, start-up snapshot and supply current."""
+"""Ring oscillator benches: band table, centring, gain, start-up snapshot, supply current and stack headroom."""
 
 import os
 import re
@@ -19,13 +19,43 @@ VCTRL_SWEEP = (0.20, 0.30, 0.35, 0.40, 0.50)
 CEN_SWEEP = (0, 8, 15, 16, 17, 24, 31)
 F_TARGET = 4e9
 
-# Detector phases see two latch data pairs, s0 five sampler clock pairs and a converter.
-LOAD_DETECTOR = 2.5e-15
-LOAD_SAMPLER = 4e-15
+# LOADS
+# Each detector phase drives the data pairs of two det_latch cells and s0 the clock pairs
+# of five samp_latch cells and a cml2cmos input. The bench lumps each group into one pair
+# of the same flavour and fin count on its own tail, with the drains where the cells hold
+# them: the detector pairs into their load resistors and the sampler clock pairs into a
+# stand-in for the upper pairs' sources.
+LOADS = {
+    "c": {"model": "nmos_slvt", "fins": 120, "tail_fins": 14, "rload": 575},
+    "s": {"model": "nmos_rvt", "fins": 360, "tail_fins": 120, "rload": 0},
+}
+UPPER_SOURCE_DROP = 0.34
+CONVERTER_FINS = 12
+
+
+def _load_lines():
+    lines = [f"Vxs xs 0 {{vdd-{UPPER_SOURCE_DROP}}}"]
+    for phase in ["c0", "c45", "c90", "c135", "s0"]:
+        load = LOADS["s" if phase == "s0" else "c"]
+        nf = load["fins"] // 4
+        for side, other in (("p", "n"), ("n", "p")):
+            drain = f"l{phase}{other}" if load["rload"] else "xs"
+            lines.append(f"Nl{phase}{side} {drain} {phase}{side} t{phase} 0 {load['model']} "
+                         f"l=20n nfin=4 nf={nf}")
+            if load["rload"]:
+                lines.append(f"Rl{phase}{other} vdd l{phase}{other} {{{load['rload']}*res_scale}}")
+        lines.append(f"Nt{phase} t{phase} vbn 0 0 nmos_lvt l=20n nfin=4 nf={load['tail_fins'] // 4}")
+    lines += [f"Nconvp cvm s0p cvt 0 nmos_slvt l=20n nfin=4 nf={CONVERTER_FINS // 4}",
+              f"Nconvn cva s0n cvt 0 nmos_slvt l=20n nfin=4 nf={CONVERTER_FINS // 4}",
+              "Rconv cvt 0 {1.5k*res_scale}", "Vconv cvm 0 {vdd-0.25}", "Vconva cva 0 {vdd-0.25}"]
+    return lines
+
 
 # Start-up phases: stage k lags by 45k degrees, with the amplitude of each side
 # close to the settled one, which falls as the band code raises the auxiliary share.
-START_DROP = 0.12
+# The start common mode must sit near the running one (about 0.17 V below vdd), because
+# the varactor coupling capacitors hold any error and pull the frequency for a few periods.
+START_DROP = 0.17
 
 
 def start_amplitude(band):
@@ -83,11 +113,7 @@ def _fixture(wire_loads=True):
     for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
         lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
     lines.append(f"xring {pins} ring")
-    for phase in ["c0", "c45", "c90", "c135"]:
-        for side in "pn":
-            lines.append(f"Cl{phase}{side} {phase}{side} 0 {LOAD_DETECTOR:g}")
-    for side in "pn":
-        lines.append(f"Cls0{side} s0{side} 0 {LOAD_SAMPLER:g}")
+    lines += _load_lines()
     return "\n".join(lines)
 
 
@@ -179,9 +205,11 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
     band_freq = _run_split(folder / "bands", corner, band_points)
     chosen = int(np.argmin(np.abs(np.log(np.asarray(band_freq) / f_target))))
 
-    code_points = [(chosen, code, VCTRL_MID) for code in codes]
-    vctrl_points = [(chosen, CEN_MID, v) for v in vctrls]
-    trims = _run_split(folder / "trim", corner, code_points + vctrl_points)
+    # the middle code at the middle vctrl is the band point already run
+    known = {(chosen, CEN_MID, VCTRL_MID): band_freq[chosen]}
+    points = [(chosen, code, VCTRL_MID) for code in codes] + [(chosen, CEN_MID, v) for v in vctrls]
+    fresh = [p for p in dict.fromkeys(points) if p not in known]
+    known.update(zip(fresh, _run_split(folder / "trim", corner, fresh)))
 
     result = {
         "corner": corner.name,
@@ -189,8 +217,8 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
         "vctrl_mid": VCTRL_MID,
         "band_freq": [float(f) for f in band_freq],
         "sweep_band": chosen,
-        "cen_freq": {int(c): float(f) for c, f in zip(codes, trims[:len(codes)])},
-        "vctrl_freq": {float(v): float(f) for v, f in zip(vctrls, trims[len(codes):])},
+        "cen_freq": {int(c): float(known[(chosen, c, VCTRL_MID)]) for c in codes},
+        "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]) for v in vctrls},
     }
     result["cpu_s"] = time.process_time() - start + _child_cpu() - child
     return result
@@ -371,11 +399,7 @@ def supply(corner_name=None, band=7, cen=CEN_MID, vctrl=VCTRL_MID, tag="supply")
             if re.search(rf"\b{cell}\b", line):
                 line = line.replace(" vdd vss ", f" {rail} 0 ")
         lines.append(line)
-    for phase in ["c0", "c45", "c90", "c135"]:
-        for side in "pn":
-            lines.append(f"Cl{phase}{side} {phase}{side} 0 {LOAD_DETECTOR:g}")
-    for side in "pn":
-        lines.append(f"Cls0{side} s0{side} 0 {LOAD_SAMPLER:g}")
+    lines += _load_lines()
     lines.append(_start_ic(prefix=""))
     lines += [".control", f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}"]
     names = []
@@ -396,3 +420,156 @@ def supply(corner_name=None, band=7, cen=CEN_MID, vctrl=VCTRL_MID, tag="supply")
             "phase_buf_a": -found["vddb_i"],
             "c0_cm_v": found["c0_cm"], "c0_swing_vppd": found["c0_pp"],
             "s0_cm_v": found["s0_cm"], "s0_swing_vppd": found["s0_pp"]}
+
+
+# STACK HEADROOM
+
+# Tails, pairs and current sources whose Vds must stay above Vdsat. In the centring
+# DAC only the top device of each series stack saturates, and the switches sit in triode.
+STACKED = {
+    "ring_cell": ["Nm1", "Nm2", "Na1", "Na2", "Ntm"]
+                 + [f"N{side}{k}" for k in range(4) for side in ("ta", "tm")],
+    "phase_buf": ["Nip", "Nin", "Ntail"],
+    "centre_dac": ["Nb4", "Nu04", "Nu14", "Nu24", "Nu34", "Nu44", "Npo"],
+}
+HEADROOM_POINTS = [(band, cen, VCTRL_MID) for band in (0, 7, 15) for cen in (0, 31)]
+I_CONDUCTING = 0.5e-6
+
+
+def _subckts(text):
+    """Port lists and body lines of every subcircuit in a SPICE text."""
+    text = re.sub(r"\n\+", " ", text)
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = {"ports": [w for w in words[2:] if "=" not in w], "body": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None and not words[0].startswith("*"):
+            found[name]["body"].append(words)
+    return found
+
+
+def stacked_devices(ring_text, cell_texts, top="xring", stacked=STACKED):
+    """Stacked devices of the ring level with their drain and source as top-level
+    node names, for the ring instance named top with its ports on same-named nets."""
+    cells = {}
+    for text in cell_texts:
+        cells.update(_subckts(text))
+    level = _subckts(ring_text).get("ring")
+    if level is None:
+        raise RingError("no ring subcircuit")
+    outer = {port: ("0" if port == "vss" else port) for port in level["ports"]}
+    devices = []
+    for words in level["body"]:
+        if not words[0].lower().startswith("x"):
+            continue
+        nets = [w for w in words[1:] if "=" not in w]
+        cell = nets.pop()
+        if cell not in stacked:
+            continue
+        if cell not in cells or len(cells[cell]["ports"]) != len(nets):
+            raise RingError(f"instance {words[0]} does not match subcircuit {cell}")
+        ports = {p: outer.get(n, f"{top}.{n}") for p, n in zip(cells[cell]["ports"], nets)}
+        body = {w[0]: w for w in cells[cell]["body"]}
+        for name in stacked[cell]:
+            if name not in body:
+                raise RingError(f"{cell} holds no device {name}")
+            drain, source, model = body[name][1], body[name][3], body[name][5]
+            node = lambda n: ports.get(n, f"{top}.{words[0].lower()}.{n}")
+            devices.append({"name": f"n.{top}.{words[0]}.{name}".lower(),
+                            "kind": model[0].lower(), "d": node(drain), "s": node(source)})
+    if not devices:
+        raise RingError("ring level instantiates no stacked device")
+    return devices
+
+
+def headroom_from(devices, volts, vdssat, ids, i_min=I_CONDUCTING):
+    """Smallest Vds - Vdsat (V) over the conducting devices, with the device that
+    sets it. Vds is taken source to drain for a pmos."""
+    worst, margins = None, {}
+    for device in devices:
+        name = device["name"]
+        try:
+            vd, vs = float(volts[device["d"]]), float(volts[device["s"]])
+            sat, current = float(vdssat[name]), float(ids[name])
+        except KeyError as error:
+            raise RingError(f"no operating point for {name}: {error}") from error
+        values = [vd, vs, sat, current]
+        if not np.all(np.isfinite(values)):
+            raise RingError(f"non-finite operating point for {name}")
+        if device["kind"] not in "np":
+            raise RingError(f"unknown device kind for {name}")
+        if abs(current) < i_min:
+            continue
+        vds = vd - vs if device["kind"] == "n" else vs - vd
+        margin = vds - sat
+        margins[name] = margin
+        if worst is None or margin < worst[0]:
+            worst = (margin, name)
+    if worst is None:
+        raise RingError("no stacked device conducts")
+    return {"headroom_v": worst[0], "device": worst[1], "margins": margins}
+
+
+def _cell_minima(margins):
+    """Smallest margin (mV) for each instance kind: ring stage, buffer, DAC."""
+    kinds = {"xs": "ring_cell", "xb": "phase_buf", "xd": "phase_buf", "xc": "centre_dac"}
+    minima = {}
+    for name, margin in margins.items():
+        kind = kinds.get(name.split(".")[2][:2], "other")
+        minima[kind] = min(minima.get(kind, np.inf), 1e3 * margin)
+    return minima
+
+
+def stack_headroom(corner_name=None, points=HEADROOM_POINTS, tag="headroom"):
+    """Smallest Vds - Vdsat (mV) over the ring cells, centring DAC and phase buffers
+    at the ring's balanced DC point, over (band, cen, vctrl) points. The balanced point
+    is the operating point that ngspice finds without initial conditions, every stage
+    with equal inputs, so each pair device carries half its tail."""
+    corner = sim.current_corner(corner_name)
+    ring_text = (sim.ROOT / "spice" / "ring.sp").read_text()
+    cell_texts = [(sim.ROOT / "spice" / f"{c}.sp").read_text() for c in STACKED]
+    devices = stacked_devices(ring_text, cell_texts)
+    nodes = sorted({d[t] for d in devices for t in "ds"} - {"0"})
+
+    first = _params(corner.vdd, *points[0])
+    lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in first.items()), _fixture(),
+             ".control"]
+    for index, point in enumerate(points):
+        if index:
+            lines += [f"alterparam {k}={v:.6g}"
+                      for k, v in _params(corner.vdd, *point).items()]
+            lines.append("reset")
+        lines += ["op", f"echo point {index}"]
+        lines += [f"print v({n})" for n in nodes]
+        for device in devices:
+            lines += [f"print @{device['name']}[vdssat]", f"print @{device['name']}[ids]"]
+    lines.append(".endc")
+    log = sim.run(sim.run_dir(f"ring/{tag}_{corner.name}"), corner, "\n".join(lines),
+                  title="* ring headroom", cells=CELLS)
+
+    parts = re.split(r"(?m)^point (\d+)\s*$", log)
+    if len(parts) != 2 * len(points) + 1:
+        raise RingError("headroom run printed the wrong number of points")
+    result = {"corner": corner.name, "points": []}
+    for index, point in enumerate(points):
+        text = parts[2 + 2 * index]
+        values = dict(re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text))
+        volts = {n: values[f"v({n})"] for n in nodes if f"v({n})" in values}
+        volts["0"] = 0.0
+        sat = {d["name"]: values.get(f"@{d['name']}[vdssat]") for d in devices}
+        current = {d["name"]: values.get(f"@{d['name']}[ids]") for d in devices}
+        found = headroom_from(devices, volts, {k: v for k, v in sat.items() if v},
+                              {k: v for k, v in current.items() if v})
+        result["points"].append({"band": point[0], "cen": point[1], "vctrl": point[2],
+                                 "headroom_mv": 1e3 * found["headroom_v"],
+                                 "device": found["device"],
+                                 "cells": _cell_minima(found["margins"])})
+    worst = min(result["points"], key=lambda p: p["headroom_mv"])
+    result.update(headroom_mv=worst["headroom_mv"], device=worst["device"])
+    return result

@@ -1,0 +1,52 @@
+# kokringcdr
+
+kokringcdr is an 8 GBd NRZ receiver slice on ASAP7 at 0.7 V for the host link of an accelerator. A 100 ohm termination feeds one source-degenerated CML CTLE. The CTLE data goes to half-rate CML samplers and to a dynamic phase and frequency detector in which the data edges themselves clock the latches that sample the phases of a four-stage ring at 4 GHz. The detector and a phase-offset DAC drive an R-C loop filter whose voltage tunes the ring, and a CMOS 1:4 deserialiser hands 4-bit words at 2 GHz to the logic. Circuits are hand-written SPICE for ngspice on the kit's BSIM-CMG models.
+
+## Block diagram
+
+```
+ driver -> pads, channel -> rx_term -> ctle -+-> samplers (c0, c180) -> cml2cmos -> deser_1to4 -> dout[3:0], clk2g
+                                             |
+                                             +-> data_shift -> detector: EPD (c0), PD (c90), QPD (c45), QPOL (c135), FD
+                                                                   |
+                                    offset_dac -> summer <---------+
+                                                     |
+                              ring (4 x ring_cell, bands, centre_dac) <- vctrl <- loop_filter
+                                |
+                              phase_buf x5 -> c0, c45, c90, c135 to the detector, s0 to the samplers
+```
+
+Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/ring.sp` and `spice/kokringcdr_rx.sp` are the levels above them. The levels, bias lines, signs and node names that the blocks share are in `doc/interfaces.md`.
+
+## Results at the typical corner
+
+RESULTS_TABLE
+
+A lane run simulates 32 settling bits and one PRBS7 period (127 bits) on transistors. ngspice's devices are silent in a transient, so a run of 127 bits proves no low error rate. The only noise in the lane is the driver's seeded edge jitter of 0.01 UI rms.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine with the kit, ngspice and `signoff` installed (Python packages come from PyPI):
+
+| command | what it does |
+|---|---|
+| `make lane` | runs the transistor lane at tt (about 20 CPU minutes) and prints its figures |
+| `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
+
+`make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches, and `make plots` redraws the PNGs in `doc/` from the last runs.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `spice/` | leaf subcircuits and the detector, ring and slice levels |
+| `bench/channel.sp` | channel (RLGC ladder with skin and dielectric branches, bump, via, ball) and pads |
+| `scripts/blocks.py`, `scripts/lane.py` | the `blocks` and `lane` benches |
+| `scripts/kokring/` | block benches, driver, channel and lane measurements |
+| `tests/` | unit tests of the measurement code |
+| `signoff/` | the configuration, the locked limits and the open items |
+| `doc/` | interfaces, design review, design failures and plots |
