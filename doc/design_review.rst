@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - In lock C45 and C135 have opposite signs at both kinds of boundary, so the quadrature product is low, and an FD passed while Qq is low keeps driving vctrl at the lock point.
      - Serious
      - fd_mux passes the FD state only while Qq is high and gives a balanced zero while Qq is low, with the FD sign derived again by simulation.
-     - ``fd_dc`` runs the complete detector at +6%, -6% and in lock, and row ``fd_zero_at_lock`` holds the FD output at lock to 10 mV. The FD current into vctrl follows from the summer's balanced-input current (under 3 uA over vctrl 0.2 to 0.5 V).
+     - ``fd_dc`` runs the complete detector at +6%, -6% and in lock, and row ``fd_zero_at_lock`` holds the FD output at lock to 10 mV. The detector bench reads the FD output voltage, not its current into vctrl. With a balanced FD input the summer's bench gives its own offset, at most 2.8 uA over vctrl 0.20 to 0.50 V at every corner.
    * - S2
      - The horizontal margin row leaves out the skew between the detector's sampling of the ring and the samplers' sampling of the data, whose apertures add.
      - Serious

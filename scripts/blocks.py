@@ -51,6 +51,7 @@ def measure(corner, name):
         summary = ring.summary(table)
         summary["band_margin"] = ring.band_margin(table)
         summary["bracket_freq_ghz"] = table["band_freq"][summary["bracket_band"]] / 1e9
+        margins["ring"] = ring.stack_headroom(name)["headroom_mv"]
         return summary
 
     def frontend_figures():
@@ -91,7 +92,7 @@ def measure(corner, name):
     bench("sampler", "sampler_", sampler_figures)
     for block, margin in margins.items():
         print(f"headroom_{block}_mv = {margin:.6g}")
-    wanted = {"ctle", "detector", "loop", "sampler"}
+    wanted = {"ctle", "detector", "ring", "loop", "sampler"}
     if wanted <= margins.keys():
         print(f"stack_headroom_mv = {min(margins.values()):.6g}")
     else:

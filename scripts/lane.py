@@ -51,7 +51,7 @@ def code_bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def deck(corner, codes, snapshot, delay, tstop, bits):
+def deck(corner, codes, snapshot, delay, tstop, bits, max_step):
     band, cen, vctrl = codes
     vdd = corner.vdd
     text, edges = driver.spice(bits, UI, delay, JITTER_UI, DRIVER_SEED,
@@ -76,8 +76,9 @@ def deck(corner, codes, snapshot, delay, tstop, bits):
               "", "* START NEAR LOCK",
               f".ic v(xrx.xfilter.cap)={vctrl:.5f} v(xrx.vctrl)={vctrl:.5f}"]
     lines += [f".ic v(xrx.xring.{node})={value:.5f}" for node, value in snapshot.items()]
-    # The kit flops of the deserialiser stall the operating point without a shunt on every node.
-    lines += ["", ".options rshunt=1e10", f".tran 1p {tstop:.4g} 0 4p",
+    # The kit flops of the deserialiser stall the operating point without a shunt on every node,
+    # and trapezoidal integration stops on the bias pin at ff_cold.
+    lines += ["", ".options rshunt=1e10 method=gear", f".tran 1p {tstop:.4g} 0 {max_step:g}",
               ".control", "run", "let supply = -i(vsupply)",
               "wrdata lane.txt " + " ".join(PROBES.values()),
               ".endc"]
@@ -87,8 +88,17 @@ def deck(corner, codes, snapshot, delay, tstop, bits):
 
 
 def simulate(corner, folder, codes, snapshot, delay, tstop, bits):
-    body, edges = deck(corner, codes, snapshot, delay, tstop, bits)
-    sim.run(folder, corner, body, title="* kokringcdr lane", cells=LEVELS)
+    """Run the lane deck, again at a 1 ps step limit where 4 ps stops on a time step."""
+    for max_step in (4e-12, 1e-12):
+        body, edges = deck(corner, codes, snapshot, delay, tstop, bits, max_step)
+        try:
+            sim.run(folder, corner, body, title="* kokringcdr lane", cells=LEVELS)
+            break
+        except sim.SimError:
+            log = (Path(folder) / "ngspice.log").read_text()
+            if max_step == 1e-12 or "Timestep too small" not in log:
+                raise
+            print(f"time step failure at {max_step:g} s, rerun at 1 ps", file=sys.stderr)
     time, columns = sim.read_table(Path(folder) / "lane.txt")
     if columns.shape[1] != len(PROBES):
         raise sim.SimError(f"lane.txt has {columns.shape[1]} signals, not {len(PROBES)}")
@@ -199,7 +209,7 @@ def report(corner, time, wave, edges, bits, delay, folder):
 
 # c90 crossing minus data edge at which the transistor detector settles, from the
 # lane at tt (phase_offset_ui); it stands in for the model's lock phase
-LOCK_OFFSET_UI = 0.19
+LOCK_OFFSET_UI = 0.10
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6

@@ -123,12 +123,6 @@ def test_ring_delays_sign():
     assert np.allclose(early * 1e12, [-5.0, -5.0])
 
 
-def test_prbs7_period_and_balance():
-    bits = detector.prbs7(254)
-    assert bits[:127] == bits[127:]
-    assert sum(bits[:127]) == 64
-
-
 # STACK HEADROOM
 
 def test_headroom_margin_picks_smallest_conducting():

@@ -7,8 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from kokring import frontend  # noqa: E402
+from kokring.driver import prbs7  # noqa: E402
 from kokring.frontend import (boost_figures, driver_pwl, eye_fold, ir_spread,  # noqa: E402
-                              prbs7, settle_time, worst_headroom)
+                              settle_time, worst_headroom)
 
 UI = 125e-12
 
@@ -23,18 +24,6 @@ def nrz(bits, amplitude, edge, delay, offset=0.0, step=1e-12, tail=2e-9):
 
 
 # PRBS AND DRIVER
-
-def test_prbs7_period_and_balance():
-    bits = prbs7(254)
-    assert bits[:127] == bits[127:]
-    assert sum(bits[:127]) == 64
-    assert all(list(np.roll(bits[:127], k)) != bits[:127] for k in range(1, 127))
-
-
-def test_prbs7_rejects_zero_state():
-    with pytest.raises(ValueError):
-        prbs7(10, state=0)
-
 
 def test_driver_edges_sit_on_bit_boundaries():
     text = driver_pwl([1, 0, 0, 1], 0.2, -0.2, edge=20e-12, delay=100e-12, idle=0.0)

@@ -12,8 +12,10 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from kokring import sim
+    from kokring.driver import prbs7
 else:
     from . import sim
+    from .driver import prbs7
 
 CELLS = ["det_latch", "det_mux", "pol_mult", "fd_mux"]
 BIAS = "bias"
@@ -152,15 +154,6 @@ def beat_period(offset):
 
 
 # STIMULUS
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
 
 def data_sources(corner, bits, start):
     """Lower-level data through the source resistance; bit k's leading edge

@@ -3,6 +3,7 @@
 import numpy as np
 
 from kokring import sim
+from kokring.driver import prbs7
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 CELLS = ["rx_term", "ctle", "data_shift", "bias"]
@@ -15,18 +16,6 @@ CHANNEL = sim.ROOT / "bench" / "channel.sp"
 
 
 # MEASUREMENTS
-
-def prbs7(count, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1) bits, first bit from the seed state."""
-    if not 0 < state < 128:
-        raise ValueError("PRBS7 state must be 1 to 127")
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
 
 def driver_pwl(bits, high, low, ui=UI, edge=EDGE, delay=0.0, idle=None):
     """PWL points for an NRZ bit stream with linear edges centred on the bit

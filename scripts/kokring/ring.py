@@ -9,7 +9,8 @@ import numpy as np
 
 from . import sim
 
-CELLS = ["ring_cell", "centre_dac", "phase_buf"]
+CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias"]
+BENCH_CURRENT = 50e-6
 NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
 BANDS = 16
 CODES = 32
@@ -101,14 +102,18 @@ def _params(vdd, band, cen, vctrl):
 
 
 def _fixture(wire_loads=True):
-    """Supply, bias line stand-in, controls and loads around one ring instance."""
+    """Supply, the slice's own bias block, controls and loads around one ring instance.
+
+    The bias block's vbn differs from an ideal 40 uA/res_scale line by up to 6% at
+    the slow and fast corners, which moves the ring by nearly 1%, so the table
+    that the lane starts from must use it."""
     pins = " ".join(["vctrl", "b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1",
                      "cen0", "vbn", "c0p", "c0n", "c45p", "c45n", "c90p", "c90n",
                      "c135p", "c135n", "s0p", "s0n", "vdd", "0"])
     lines = [sim.level_includes("spice/ring.sp").strip(),
              "Vdd vdd 0 {vdd}",
-             "Ibias vdd vbn {40u/res_scale}",
-             "Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4",
+             f"Ibench vdd ibias {BENCH_CURRENT:g}",
+             "xbias ibias vbn vbgm vdd 0 bias",
              "Vctrl vctrl 0 {ctl_vctrl}"]
     for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
         lines.append(f"V{name} {name} 0 {{ctl_{name}}}")

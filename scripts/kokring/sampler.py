@@ -3,6 +3,7 @@
 import numpy as np
 
 from kokring import sim
+from kokring.driver import prbs7
 
 UI = 125e-12
 SETTLE_BITS = 32
@@ -37,18 +38,6 @@ def headroom_cm(vdd):
 
 
 # STIMULUS
-
-def prbs7(count, seed=0x7F):
-    """x^7 + x^6 + 1, first bit from the seed's top bit."""
-    state, bits = seed & 0x7F, []
-    if state == 0:
-        raise ValueError("PRBS7 seed must be nonzero")
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | bit) & 0x7F
-    return bits
-
 
 def data_pwl(bits, centre, swing):
     """PWL points of the two sides of an NRZ stream, edges centred on the bit boundaries."""

@@ -24,6 +24,10 @@ RESULTS_TABLE
 
 A lane run simulates 32 settling bits and one PRBS7 period (127 bits) on transistors. ngspice's devices are silent in a transient, so a run of 127 bits proves no low error rate. The only noise in the lane is the driver's seeded edge jitter of 0.01 UI rms.
 
+## How the lane runs
+
+The lane bench (`scripts/lane.py`) measures the ring's band table at its corner, picks the band and centring code nearest 4 GHz with vctrl interpolated to the target, and starts the loop-filter capacitor at that vctrl. Until the logic and the model exist, this nearest search stands in for the codes that the logic will find on the model. The ring nodes start from a snapshot of the running ring. A short alignment run measures where the first data edge lands against the c90 crossings, and the driver's start is then shifted so that the first edge arrives at the detector's lock phase. The lane run itself carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit.
+
 ## Running it
 
 Two commands do all the set-up on a fresh machine with the kit, ngspice and `signoff` installed (Python packages come from PyPI):
