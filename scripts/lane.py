@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from kokring import driver, measure, ring, sim
+from kokring import alignment, driver, measure, ring, sim
 
 UI = 125e-12
 SETTLE_BITS = 32
@@ -21,7 +21,10 @@ BIAS_CURRENT = 50e-6
 JITTER_UI = 0.01
 DRIVER_SEED = 7
 PRBS_SEED = 0x5A
-START = 0.3e-9                # ring runs free from its initial conditions until here
+START = 1.2e-9                # ring runs free from its initial conditions until here
+FREE_FROM = 0.3e-9            # start-up from the snapshot is over by here
+KVCO_GUESS = 2.4e9            # Hz/V, for reruns with --codes only
+MAX_STEPS = (4e-12, 2e-12, 1e-12)  # ff_cold can stop on a time step at 4 ps
 EDGE_BAND = 0.02              # V, hysteresis against the balanced start
 LEVELS = ["rx_term", "ctle", "data_shift", "det_latch", "det_mux", "pol_mult",
           "fd_mux", "summer", "offset_dac", "loop_filter", "ring_cell",
@@ -33,6 +36,7 @@ PROBES = {
     "c90": "v(xrx.c90p)-v(xrx.c90n)",
     "s0": "v(xrx.s0p)-v(xrx.s0n)",
     "vctrl": "v(xrx.vctrl)",
+    "cap": "v(xrx.xfilter.cap)",
     "clk2g": "v(clk2g)",
     "dout0": "v(dout0)",
     "dout1": "v(dout1)",
@@ -88,17 +92,17 @@ def deck(corner, codes, snapshot, delay, tstop, bits, max_step):
 
 
 def simulate(corner, folder, codes, snapshot, delay, tstop, bits):
-    """Run the lane deck, again at a 1 ps step limit where 4 ps stops on a time step."""
-    for max_step in (4e-12, 1e-12):
+    """Run the lane deck, again at a smaller step limit where one stops on a time step."""
+    for max_step in MAX_STEPS:
         body, edges = deck(corner, codes, snapshot, delay, tstop, bits, max_step)
         try:
             sim.run(folder, corner, body, title="* kokringcdr lane", cells=LEVELS)
             break
         except sim.SimError:
             log = (Path(folder) / "ngspice.log").read_text()
-            if max_step == 1e-12 or "Timestep too small" not in log:
+            if max_step == MAX_STEPS[-1] or "Timestep too small" not in log:
                 raise
-            print(f"time step failure at {max_step:g} s, rerun at 1 ps", file=sys.stderr)
+            print(f"time step failure at a {max_step:g} s limit, rerun", file=sys.stderr)
     time, columns = sim.read_table(Path(folder) / "lane.txt")
     if columns.shape[1] != len(PROBES):
         raise sim.SimError(f"lane.txt has {columns.shape[1]} signals, not {len(PROBES)}")
@@ -119,26 +123,36 @@ def main():
     name = None if os.environ.get("SIGNOFF_CORNER") else corner.name
     if args.codes:
         band, cen, vctrl = args.codes.split(",")
-        codes = (int(band), int(cen), float(vctrl))
+        codes, kvco = (int(band), int(cen), float(vctrl)), KVCO_GUESS
     else:
-        codes = ring.nearest(ring.table(name), 1 / (2 * UI))
+        table = ring.table(name)
+        codes, kvco = ring.nearest(table, 1 / (2 * UI)), ring.gain(table)
     snapshot = ring.snapshot(name, *codes)["volts"]
     print(f"band = {codes[0]}")
     print(f"centre_code = {codes[1]}")
-    print(f"vctrl_start_v = {codes[2]:.4f}")
+    print(f"vctrl_table_v = {codes[2]:.4f}")
 
-    # PHASE ALIGNMENT RUN
+    # ALIGNMENT RUN
+    # The ring runs free until the first data edge, which gives its period in the
+    # slice and the phase that edge meets. vctrl is then retuned onto 4 GHz and the
+    # driver shifted so that the first edge arrives on the lock phase.
     probe_stop = START + CHANNEL_DELAY + FRONT_END_DELAY + 6 * UI
     time, wave, edges = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes, snapshot,
                                  START, probe_stop, bits)
     data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
-    clock = measure.crossings(time, wave["c90"], 0.0, 0)
-    data_edges = data_edges[(data_edges > edges[0] + CHANNEL_DELAY - UI / 2)
-                            & (data_edges > clock[0])]
+    data_edges = data_edges[data_edges > edges[0] + CHANNEL_DELAY - UI / 2]
     if len(data_edges) == 0:
         raise sim.SimError("no data edge reached the detector in the alignment run")
-    first = measure.phase_errors(data_edges[:1], clock, UI)[0]
-    delay = START + (first - LOCK_OFFSET_UI) * UI
+    step = measure.window_mean(time, wave["vctrl"] - wave["cap"], FREE_FROM, data_edges[0])
+    rises = measure.crossings(time, wave["s0"], 0.0, +1)
+    start = alignment.plan(rises[rises > FREE_FROM],
+                           measure.crossings(time, wave["c90"], 0.0, 0),
+                           data_edges[0], UI, kvco, LOCK_OFFSET_UI.get(corner.name, 0.0),
+                           step)
+    codes = (codes[0], codes[1], codes[2] + start["dvctrl"])
+    delay = START + start["shift"]
+    print(f"ring_free_error_pct = {100 * (2 * UI / start['period'] - 1):.4g}")
+    print(f"vctrl_start_v = {codes[2]:.4f}")
 
     # LANE RUN
     folder = sim.run_dir(f"lane/{tag}/run")
@@ -207,9 +221,10 @@ def report(corner, time, wave, edges, bits, delay, folder):
     return figures
 
 
-# c90 crossing minus data edge at which the transistor detector settles, from the
-# lane at tt (phase_offset_ui); it stands in for the model's lock phase
-LOCK_OFFSET_UI = 0.10
+# c90 crossing minus data edge at which the transistor loop settles (phase_offset_ui
+# of the lane at each corner, ff_cold not yet measured); it stands in for the
+# model's lock phase until the model exists
+LOCK_OFFSET_UI = {"tt": 0.015, "ss_hot": -0.059, "ss_cold": -0.002, "ff_hot": -0.002}
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6
