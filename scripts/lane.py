@@ -91,22 +91,23 @@ def deck(corner, codes, snapshot, delay, tstop, bits, max_step):
     return includes + "\n".join(lines), edges
 
 
-def simulate(corner, folder, codes, snapshot, delay, tstop, bits):
-    """Run the lane deck, again at a smaller step limit where one stops on a time step."""
-    for max_step in MAX_STEPS:
+def simulate(corner, folder, codes, snapshot, delay, tstop, bits, steps=MAX_STEPS):
+    """Run the lane deck, again at a smaller step limit where one stops on a time step.
+    Returns the step limit that ran too, so that a later run can start from it."""
+    for max_step in steps:
         body, edges = deck(corner, codes, snapshot, delay, tstop, bits, max_step)
         try:
             sim.run(folder, corner, body, title="* kokringcdr lane", cells=LEVELS)
             break
         except sim.SimError:
             log = (Path(folder) / "ngspice.log").read_text()
-            if max_step == MAX_STEPS[-1] or "Timestep too small" not in log:
+            if max_step == steps[-1] or "Timestep too small" not in log:
                 raise
             print(f"time step failure at a {max_step:g} s limit, rerun", file=sys.stderr)
     time, columns = sim.read_table(Path(folder) / "lane.txt")
     if columns.shape[1] != len(PROBES):
         raise sim.SimError(f"lane.txt has {columns.shape[1]} signals, not {len(PROBES)}")
-    return time, dict(zip(PROBES, columns.T)), edges
+    return time, dict(zip(PROBES, columns.T)), edges, max_step
 
 
 def main():
@@ -137,8 +138,8 @@ def main():
     # slice and the phase that edge meets. vctrl is then retuned onto 4 GHz and the
     # driver shifted so that the first edge arrives on the lock phase.
     probe_stop = START + CHANNEL_DELAY + FRONT_END_DELAY + 6 * UI
-    time, wave, edges = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes, snapshot,
-                                 START, probe_stop, bits)
+    time, wave, edges, step = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes,
+                                       snapshot, START, probe_stop, bits)
     data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
     data_edges = data_edges[data_edges > edges[0] + CHANNEL_DELAY - UI / 2]
     if len(data_edges) == 0:
@@ -157,7 +158,8 @@ def main():
     # LANE RUN
     folder = sim.run_dir(f"lane/{tag}/run")
     tstop = delay + len(bits) * UI + CHANNEL_DELAY + FRONT_END_DELAY
-    time, wave, edges = simulate(corner, folder, codes, snapshot, delay, tstop, bits)
+    time, wave, edges, _ = simulate(corner, folder, codes, snapshot, delay, tstop, bits,
+                                    MAX_STEPS[MAX_STEPS.index(step):])
     report(corner, time, wave, edges, bits, delay, folder)
 
 
@@ -222,9 +224,10 @@ def report(corner, time, wave, edges, bits, delay, folder):
 
 
 # c90 crossing minus data edge at which the transistor loop settles (phase_offset_ui
-# of the lane at each corner, ff_cold not yet measured); it stands in for the
-# model's lock phase until the model exists
-LOCK_OFFSET_UI = {"tt": 0.015, "ss_hot": -0.059, "ss_cold": -0.002, "ff_hot": -0.002}
+# of the lane at each corner, ff_cold from its run with doubled wire loads); it
+# stands in for the model's lock phase until the model exists
+LOCK_OFFSET_UI = {"tt": 0.015, "ss_hot": -0.059, "ss_cold": -0.002, "ff_hot": -0.002,
+                  "ff_cold": 0.06}
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6

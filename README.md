@@ -27,8 +27,8 @@ Every figure below comes from the schematic (no layout is drawn on this kit) at 
 | PRBS7 errors through the channel | 0 in 127 bits checked | 0 | lane |
 | eye height at the sampler input | 277 mVppd | at least 80 (slow corners) | lane |
 | eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | lane |
-| recovered-clock jitter over the checked bits | 0.040 UIpp | at most 0.15 (slow corners) | lane |
-| phase error left after 32 settling bits | 0.034 UI | at most 0.05 | lane |
+| recovered-clock jitter over the checked bits | 0.085 UIpp | at most 0.15 (slow corners) | lane |
+| phase error left after 32 settling bits | 0.029 UI | at most 0.05 | lane |
 | energy, every block on vdd and the bias current | 1.25 pJ/bit | at most 5 | lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | blocks |
 | channel pulse response against the IFFT of S21 | 0.023% of the peak | at most 5% | blocks |
@@ -39,9 +39,15 @@ Every figure below comes from the schematic (no layout is drawn on this kit) at 
 | spare bands beside the band that brackets 4 GHz | 6 | at least 1 | blocks |
 | smallest Vds - Vdsat of the stacked devices | -215 mV | at least 20 | blocks |
 
-The lane figures at tt are from `python3 scripts/lane.py --corner tt` on the committed design, and the block figures from `python3 scripts/blocks.py --corner tt`. At the other corners the lane carried the same 127 bits with no error at ss_hot, ss_cold and ff_hot, with eye heights of 297, 324 and 216 mV, eye widths of 0.85, 0.84 and 0.92 UI, and jitter of 0.108, 0.038 and 0.051 UIpp; those runs started the first edge 0.10 UI from the lock phase. The stack headroom is not met and stands in `signoff/pending` with its reason, as do the model, logic, flow and mismatch rows that are not built yet.
+The figures are from the `lane` and `blocks` benches of `signoff run signoff/kokringcdr.toml` on a clean clone of this design, the same scripts that `make lane` and `make blocks` run. At the other corners the lane carried the same 127 bits with no error:
 
-A lane run simulates 32 settling bits and one PRBS7 period (127 bits) on transistors. ngspice's devices are silent in a transient, so a run of 127 bits proves no low error rate. The only noise in the lane is the driver's seeded edge jitter of 0.01 UI rms.
+| corner | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | energy (pJ/bit) |
+|---|---|---|---|---|---|
+| ss_hot | 297 | 0.84 | 0.024 | 0.026 | 0.95 |
+| ss_cold | 325 | 0.84 | 0.082 | 0.027 | 0.90 |
+| ff_hot | 216 | 0.92 | 0.089 | 0.014 | 1.85 |
+
+With every wire load doubled the lane also carried the 127 bits without error at tt, ss_hot, ss_cold, ff_hot and ff_cold. The ff_cold lane with the nominal wire load needs a step limit of 2 ps or less and ran out of its time limit in that run. The PD linear region is 10.3 ps at ss_hot and 6.7 ps at ss_cold. The stack headroom is not met and stands in `signoff/pending` with its reason, as do the FD's zero at lock at ff_hot (10.9 mV) and the model, logic, flow and mismatch rows that are not built yet.
 
 ## How the lane runs
 

@@ -57,3 +57,6 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Hold-state headroom.** The regenerated device pulled its source to 0.26 V and left the hold-side clock device 58 mV below Vdsat at ss_hot. A wider slvt regeneration pair fixed it (sampler headroom op at ss_hot).
 - **Chain operating point.** The flop loops and latches of the sampler chain would not solve at t = 0. The chain bench ramps its supplies from zero (sampler chain at tt, first run).
 - **Time step at ff_cold.** At a 4 ps step limit the chain stopped with "timestep too small" on vbn at a data crossing. The chain bench retries at 1 ps (sampler chain at ff_cold).
+- **Lost lock away from tt.** At ss_cold and ff_hot the lane slipped cycles (14 and 18 errors, over 0.9 UIpp of clock jitter), with the ring running 0.8% slow and fast. The ring table had been measured on an ideal 40 uA/res_scale bias line, while the slice's own bias block gives 6% less current at ss and 6% more at ff, and a 0.8% error is beyond the 0.5% reach of the proportional path. The ring table now runs on the bias block, and an alignment run measures the free-running ring in the slice and retunes the filter capacitor before the lane run (lanes at ss_cold and ff_hot).
+- **Start phase away from the lock phase.** With the first edge placed 0.10 UI from the c90 crossing, the settling error after 32 bits was 0.089 UI at ss_hot and 0.058 UI at ff_hot, because the loop settles within 0.06 UI of the crossing. The first edge is now placed on the lane's own settled phase at each corner (lanes at ss_hot and ff_hot).
+- **Time step at ff_cold.** The lane stopped with "Timestep too small" at a 4 ps step limit at ff_cold, on the bias pin under trapezoidal integration and on a channel node under gear. The lane retries at 2 ps and then 1 ps where that happens (lane at ff_cold).
