@@ -138,8 +138,8 @@ def main():
     # slice and the phase that edge meets. vctrl is then retuned onto 4 GHz and the
     # driver shifted so that the first edge arrives on the lock phase.
     probe_stop = START + CHANNEL_DELAY + FRONT_END_DELAY + 6 * UI
-    time, wave, edges, step = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes,
-                                       snapshot, START, probe_stop, bits)
+    time, wave, edges, max_step = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes,
+                                           snapshot, START, probe_stop, bits)
     data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
     data_edges = data_edges[data_edges > edges[0] + CHANNEL_DELAY - UI / 2]
     if len(data_edges) == 0:
@@ -159,7 +159,7 @@ def main():
     folder = sim.run_dir(f"lane/{tag}/run")
     tstop = delay + len(bits) * UI + CHANNEL_DELAY + FRONT_END_DELAY
     time, wave, edges, _ = simulate(corner, folder, codes, snapshot, delay, tstop, bits,
-                                    MAX_STEPS[MAX_STEPS.index(step):])
+                                    MAX_STEPS[MAX_STEPS.index(max_step):])
     report(corner, time, wave, edges, bits, delay, folder)
 
 
