@@ -49,6 +49,8 @@ The figures are from the `lane` and `blocks` benches of `signoff run signoff/kok
 
 With every wire load doubled the lane also carried the 127 bits without error at tt, ss_hot, ss_cold, ff_hot and ff_cold. The ff_cold lane with the nominal wire load stops on a time step at a 4 ps step limit, ran out of its 30-minute limit at 2 ps in that run, and now starts at 2 ps with 75 minutes; its figures are not in this table. The PD linear region is 10.3 ps at ss_hot and 6.7 ps at ss_cold. The stack headroom is not met and stands in `signoff/pending` with its reason, as do the FD's zero at lock at ff_hot (10.9 mV) and the model, logic, flow and mismatch rows that are not built yet.
 
+`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, and `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench. The trace shows the filter voltage still relaxing by about 3 mV after the retune and the phase drifting by about 0.1 UI over the checked bits.
+
 ## How the lane runs
 
 The lane bench (`scripts/lane.py`) measures the ring's band table at its corner, picks the band and centring code nearest 4 GHz with vctrl interpolated to the target, and starts the loop-filter capacitor at that vctrl. Until the logic and the model exist, this nearest search stands in for the codes that the logic will find on the model. The ring nodes start from a snapshot of the running ring. A short alignment run lets the ring run free for 1.2 ns in the slice, which gives its real period and the phase that the first data edge meets. The filter capacitor is then retuned onto 4 GHz through the ring's gain, and the driver's start shifted so that the first edge arrives on the lock phase, which is the lane's own settled phase at that corner until the model gives it. The lane run itself carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit, or 2 ps and then 1 ps where a run stops on a time step.
