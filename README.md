@@ -46,8 +46,9 @@ The figures are from the `lane` and `blocks` benches of `signoff run signoff/kok
 | ss_hot | 297 | 0.84 | 0.024 | 0.026 | 0.95 |
 | ss_cold | 325 | 0.84 | 0.082 | 0.027 | 0.90 |
 | ff_hot | 216 | 0.92 | 0.089 | 0.014 | 1.85 |
+| ff_cold | 232 | 0.92 | 0.069 | 0.008 | 1.71 |
 
-With every wire load doubled the lane also carried the 127 bits without error at tt, ss_hot, ss_cold, ff_hot and ff_cold. The ff_cold lane with the nominal wire load stops on a time step at a 4 ps step limit, ran out of its 30-minute limit at 2 ps in that run, and now starts at 2 ps with 75 minutes; its figures are not in this table. The PD linear region is 10.3 ps at ss_hot and 6.7 ps at ss_cold. The stack headroom is not met and stands in `signoff/pending` with its reason, as do the FD's zero at lock at ff_hot (10.9 mV) and the model, logic, flow and mismatch rows that are not built yet.
+With every wire load doubled the lane also carried the 127 bits without error at tt, ss_hot, ss_cold, ff_hot and ff_cold. The ff_cold lane with the nominal wire load stops on a time step at a 4 ps step limit and runs at 2 ps. That run ended with SIGNOFF OPEN: 21 of the 40 rows met, and every other row listed in `signoff/pending`. The PD linear region is 10.3 ps at ss_hot and 6.7 ps at ss_cold. The stack headroom is not met and stands in `signoff/pending` with its reason, as do the FD's zero at lock at ff_hot (10.9 mV) and the model, logic, flow and mismatch rows that are not built yet.
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, and `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench. The trace shows the filter voltage still relaxing by about 3 mV after the retune and the phase drifting by about 0.1 UI over the checked bits.
 
