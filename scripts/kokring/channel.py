@@ -125,8 +125,8 @@ def loss_db(f, s21, at):
     return -20.0 * np.log10(np.abs(s21[index]))
 
 
-def read_ac(path):
-    """Frequency and complex values of one vector written by wrdata after .ac."""
+def _load(path, columns, what):
+    """The rows of a wrdata file, which must hold exactly the given columns."""
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise ChannelError(f"no data in {path}")
@@ -134,22 +134,20 @@ def read_ac(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ChannelError(f"garbled data in {path}") from error
-    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise ChannelError(f"{path} is not one complex vector")
+    if data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise ChannelError(f"{path} is not {what}")
+    return data
+
+
+def read_ac(path):
+    """Frequency and complex values of one vector written by wrdata after .ac."""
+    data = _load(path, 3, "one complex vector")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
 def read_tran(path):
     """Time and values of one vector written by wrdata after a transient."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise ChannelError(f"no data in {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ChannelError(f"garbled data in {path}") from error
-    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise ChannelError(f"{path} is not one real vector")
+    data = _load(path, 2, "one real vector")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ChannelError(f"time in {path} does not rise")
     return data[:, 0], data[:, 1]
