@@ -260,3 +260,162 @@ def test_headroom_raises_on_missing_or_garbled_input():
     devices, volts, vdssat, ids = headroom_case()
     with pytest.raises(RingError, match="conducts"):
         ring.headroom_from(devices, volts, vdssat, {k: 0.0 for k in ids})
+
+
+# BUFFERED PHASE FIGURES
+
+def sine_waves(f=4e9, stop=1.5e-9, step=1e-12, stage=0.06, phase=0.28, s0=0.26):
+    """Waves of every TABLE_SAVES node: stage outputs about 0.5 V and buffered phases
+    of known single-ended amplitude about 0.52 V (s0 about 0.41 V)."""
+    t = np.arange(0, stop, step)
+    waves = {}
+    for k in range(4):
+        x = np.sin(2 * np.pi * f * t - np.pi / 4 * k)
+        waves[f"p{k}"], waves[f"n{k}"] = 0.5 + stage * x, 0.5 - stage * x
+        name = f"c{45 * k}"
+        waves[f"{name}p"], waves[f"{name}n"] = 0.52 + phase / 2 * x, 0.52 - phase / 2 * x
+    x = np.sin(2 * np.pi * f * t)
+    waves["s0p"], waves["s0n"] = 0.41 + s0 / 2 * x, 0.41 - s0 / 2 * x
+    return t, waves
+
+
+def test_swing_takes_smallest_settled_period():
+    t = np.arange(2000) * 1e-12
+    x = np.sin(2 * np.pi * 4e9 * t)
+    # growing: the first whole period after 1 ns has its peak at 1.0625 ns and trough at 1.1875 ns
+    growing = (0.2 + 0.05e9 * t) * x
+    assert ring.swing_pp(t, growing, t_settle=1e-9) == pytest.approx(0.5125, abs=1e-3)
+    # shrinking: the last whole period, 1.5 to 1.75 ns, is the smallest
+    shrinking = (0.3 - 0.05e9 * t) * x
+    assert ring.swing_pp(t, shrinking, t_settle=0.2e-9) == pytest.approx(0.4375, abs=1e-3)
+
+
+def test_swing_raises_on_dead_or_short_wave():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(RingError):
+        ring.swing_pp(t, 1e-3 * np.ones_like(t))
+    with pytest.raises(RingError):
+        ring.swing_pp(t, np.sin(2 * np.pi * 4e9 * t), t_settle=1.6e-9)
+
+
+def test_levels_of_offset_sine():
+    t = np.arange(0, 2e-9, 1e-12)
+    x = np.sin(2 * np.pi * 4e9 * t)
+    high, low = ring.levels(t, 0.6 + 0.1 * x, x)
+    assert high == pytest.approx(0.7, abs=1e-3)
+    assert low == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(RingError):
+        ring.levels(t, (0.6 + 0.1 * x)[:-1], x)
+
+
+def test_rise_time_of_trapezoid_and_sine():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    period, edge = 250e-12, 40e-12
+    phase = t % period
+    ramp = np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1)
+    trapezoid = 0.6 * ramp - 0.3
+    # linear edge: 20% to 80% is 0.6 of the edge
+    assert 1e12 * ring.rise_time(t, trapezoid) == pytest.approx(24.0, abs=0.5)
+    slow = 0.6 * (np.clip(phase / (2 * edge), 0, 1)
+                  - np.clip((phase - period / 2) / (2 * edge), 0, 1)) - 0.3
+    assert 1e12 * ring.rise_time(t, slow) == pytest.approx(48.0, abs=0.5)
+    sine = np.sin(2 * np.pi * 4e9 * t)
+    expected = 2 * np.arcsin(0.6) / (2 * np.pi * 4e9)
+    assert ring.rise_time(t, sine) == pytest.approx(expected, rel=1e-3)
+
+
+def test_point_figures_known_waves():
+    t, waves = sine_waves()
+    found = ring.point_figures(t, waves)
+    assert found["freq"] == pytest.approx(4e9, rel=1e-4)
+    for phase in ("c0", "c45", "c90", "c135"):
+        assert found["swing"][phase] == pytest.approx(0.56, abs=2e-3)
+    assert found["swing"]["s0"] == pytest.approx(0.52, abs=2e-3)
+    assert found["amplitude_v"] == pytest.approx(0.06, abs=1e-3)
+    assert found["common_v"] == pytest.approx(0.5, abs=1e-3)
+    assert found["phase_high_v"] == pytest.approx(0.66, abs=1e-3)
+    assert found["phase_low_v"] == pytest.approx(0.38, abs=1e-3)
+    assert found["s0_high_v"] == pytest.approx(0.54, abs=1e-3)
+    assert found["s0_low_v"] == pytest.approx(0.28, abs=1e-3)
+    assert found["c90_rise_ps"] == pytest.approx(1e12 * 2 * np.arcsin(0.6) / (2 * np.pi * 4e9),
+                                                 rel=2e-3)
+
+
+def test_point_figures_need_every_phase():
+    t, waves = sine_waves()
+    waves.pop("c135n")
+    with pytest.raises(RingError, match="c135n"):
+        ring.point_figures(t, waves)
+
+
+def swing_points(first, second):
+    return [{"band": 3, "cen": 16, "vctrl": 0.35,
+             "swing": {"c0": 0.56, "c45": 0.56, "c90": first, "c135": 0.56, "s0": 0.53}},
+            {"band": 15, "cen": 16, "vctrl": 0.35,
+             "swing": {"c0": 0.55, "c45": 0.55, "c90": 0.55, "c135": 0.55, "s0": second}}]
+
+
+def test_weakest_phase_in_either_order():
+    points = swing_points(0.50, 0.52)
+    assert ring.weakest_phase(points) == (0.50, "c90", (3, 16, 0.35))
+    assert ring.weakest_phase(points[::-1]) == (0.50, "c90", (3, 16, 0.35))
+    points = swing_points(0.54, 0.51)
+    assert ring.weakest_phase(points) == (0.51, "s0", (15, 16, 0.35))
+    assert ring.weakest_phase(points[::-1]) == (0.51, "s0", (15, 16, 0.35))
+
+
+def test_weakest_phase_raises_on_garbled_points():
+    points = swing_points(0.50, 0.52)
+    points[1]["swing"].pop("s0")
+    with pytest.raises(RingError):
+        ring.weakest_phase(points)
+    points = swing_points(float("nan"), 0.52)
+    with pytest.raises(RingError):
+        ring.weakest_phase(points)
+    with pytest.raises(RingError):
+        ring.weakest_phase([])
+
+
+def test_summary_names_weakest_phase():
+    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
+    tab["phase_points"] = swing_points(0.54, 0.51)
+    found = ring.summary(tab)
+    assert found["phase_swing_min_vppd"] == pytest.approx(0.51)
+    assert (found["phase_swing_phase"], found["phase_swing_band"]) == ("s0", 15)
+    tab.pop("phase_points")
+    with pytest.raises(RingError, match="phase"):
+        ring.summary(tab)
+
+
+def test_stage_drive_from_table():
+    tab = make_table()
+    drive = {key: 1.0 for key in ring.DRIVE_KEYS}
+    drive.update(amplitude_v=0.07, source_ohms=1200.0, frequency_hz=4.05e9)
+    tab["drive"] = drive
+    assert ring.stage_drive(tab)["amplitude_v"] == 0.07
+    tab["drive"] = {k: v for k, v in drive.items() if k != "s0_low_v"}
+    with pytest.raises(RingError, match="s0_low_v"):
+        ring.stage_drive(tab)
+    tab["drive"] = dict(drive, amplitude_v=float("nan"))
+    with pytest.raises(RingError):
+        ring.stage_drive(tab)
+    tab.pop("drive")
+    with pytest.raises(RingError):
+        ring.stage_drive(tab)
+
+
+def test_load_ohms_reads_cell(tmp_path):
+    cell = tmp_path / "ring_cell.sp"
+    cell.write_text(".subckt ring_cell outp outn vdd\nR1 vdd outp {1000*res_scale}  ; load\n.ends\n")
+    assert ring.load_ohms(1.2, cell) == pytest.approx(1200.0)
+    assert ring.load_ohms(0.8) == pytest.approx(800.0)
+    cell.write_text(".subckt ring_cell outp outn vdd\nR1 vdd outp 1k\n.ends\n")
+    with pytest.raises(RingError):
+        ring.load_ohms(1.0, cell)
+
+
+def test_node_names_of_saves():
+    assert ring._node("v(xring.p2)") == "p2"
+    assert ring._node("v(c90n)") == "c90n"
+    with pytest.raises(RingError):
+        ring._node("i(vdd)")

@@ -138,3 +138,80 @@ def test_causal_offsets_exclude_early_reads():
     assert min(offsets) > -64 and max(offsets) <= 0
     with pytest.raises(ValueError):
         sampler.causal_offsets(centres, reads[:100], 32, 127, 64 * 125e-12)
+
+
+# CLOCK FROM THE PHASE BUFFER
+
+DRIVE = {"amplitude_v": 0.073, "common_v": 0.50, "source_ohms": 1200.0}
+
+
+def sine_of(line):
+    """Offset, amplitude, frequency and phase (degrees) of a sin() source line."""
+    values = line.split("sin(")[1].rstrip(")").split()
+    offset, amplitude, frequency, _, _, phase = (float(v) for v in values)
+    return offset, amplitude, frequency, phase
+
+
+@pytest.mark.parametrize("rise", [0.0, 30e-12, 180e-12, 260e-12])
+def test_clock_lines_cross_rising_at_rise(rise):
+    lines = sampler.clock_lines(DRIVE, rise).splitlines()
+    offset_p, amplitude_p, frequency, phase = sine_of(lines[0])
+    offset_n, amplitude_n, _, _ = sine_of(lines[1])
+    assert (offset_p, offset_n) == (0.5, 0.5)
+    assert amplitude_p == pytest.approx(0.073) and amplitude_n == pytest.approx(-0.073)
+    assert frequency == pytest.approx(4e9)
+    t = np.arange(0, 1e-9, 0.1e-12)
+    diff = 2 * amplitude_p * np.sin(2 * np.pi * frequency * t + np.radians(phase))
+    edges = sampler.falling_edges(t, -diff, 0.0)
+    assert edges.size >= 3
+    offset = ((edges - rise) / 250e-12 + 0.5) % 1 - 0.5
+    assert np.abs(offset).max() < 1e-3
+    assert "1200.00" in lines[2] and "phase_buf lower=1" in lines[4]
+
+
+def test_clock_lines_garbled_drive_raises():
+    with pytest.raises(ValueError):
+        sampler.clock_lines({"amplitude_v": 0.07, "common_v": 0.5}, 0.0)
+    with pytest.raises(ValueError):
+        sampler.clock_lines(dict(DRIVE, amplitude_v=float("nan")), 0.0)
+    with pytest.raises(ValueError):
+        sampler.clock_lines(dict(DRIVE, source_ohms=-1.0), 0.0)
+
+
+def test_rise_delay_known_shift():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    source = np.sin(2 * np.pi * 4e9 * t)
+    late = np.sin(2 * np.pi * 4e9 * (t - 60e-12))
+    assert sampler.rise_delay(t, source, late) == pytest.approx(60e-12, abs=0.1e-12)
+    # an inverted clock is half a period away, not the same edge
+    assert sampler.rise_delay(t, source, -late) == pytest.approx(185e-12, abs=0.1e-12)
+
+
+def test_rise_delay_raises_on_dead_or_drifting_clock():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    source = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(ValueError):
+        sampler.rise_delay(t, source, 1e-3 * np.ones_like(t))
+    drifting = np.sin(2 * np.pi * 4.4e9 * t)
+    with pytest.raises(ValueError):
+        sampler.rise_delay(t, source, drifting)
+
+
+def test_clock_phase_of_shifted_clock():
+    t = np.arange(0, 12e-9, 1e-12)
+    centre = sampler.FIRST_EDGE + 0.5 * sampler.UI
+    for shift in (0.0, 0.1, -0.2):
+        clock = np.sin(2 * np.pi * 4e9 * (t - centre - shift * sampler.UI))
+        assert sampler.clock_phase(t, clock, settle=8) == pytest.approx(shift, abs=2e-3)
+    with pytest.raises(ValueError):
+        sampler.clock_phase(t, np.ones_like(t), settle=8)
+
+
+def test_stack_headroom_rejects_garbled_clock_levels():
+    corner = sampler.sim.Corner("tt", "tt", 0.7, 25.0)
+    with pytest.raises(ValueError):
+        sampler.stack_headroom(corner, {"s0_high_v": 0.55})
+    with pytest.raises(ValueError):
+        sampler.stack_headroom(corner, {"s0_high_v": 0.28, "s0_low_v": 0.55})
+    with pytest.raises(ValueError):
+        sampler.stack_headroom(corner, {"s0_high_v": float("nan"), "s0_low_v": 0.28})

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 import time
 from pathlib import Path
 
@@ -172,25 +173,156 @@ def frequency(t, y, t_settle=T_SETTLE, min_periods=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def _run_points(folder, corner, points, **kwargs):
+def _run_points(folder, corner, points, saves=None, **kwargs):
+    """Frequency of every point, or with saves given, the figures of point_figures."""
+    if saves:
+        kwargs["saves"] = saves
     deck = _sweep_deck(corner, points, **kwargs)
     sim.run(folder, corner, deck, title="* ring sweep", cells=CELLS)
     result = []
     for index in range(len(points)):
         t, y = sim.read_table(Path(folder) / f"point{index}.txt")
-        result.append(frequency(t, y[:, 0] - y[:, 1]))
+        if saves:
+            result.append(point_figures(t, {_node(s): y[:, i] for i, s in enumerate(saves)}))
+        else:
+            result.append(frequency(t, y[:, 0] - y[:, 1]))
     return result
 
 
-def _run_split(folder, corner, points):
+def _run_split(folder, corner, points, saves=None):
     """Points in two decks run side by side, two ngspice processes at most."""
     from concurrent.futures import ThreadPoolExecutor
     half = (len(points) + 1) // 2
     parts = [points[:half], points[half:]]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(_run_points, Path(folder) / f"part{i}", corner, part)
+        jobs = [pool.submit(_run_points, Path(folder) / f"part{i}", corner, part, saves)
                 for i, part in enumerate(parts) if part]
         return [f for job in jobs for f in job.result()]
+
+
+def _node(save):
+    """Node name of a save vector, v(xring.p2) giving p2 and v(c0p) giving c0p."""
+    match = re.fullmatch(r"v\((?:xring\.)?(\w+)\)", save)
+    if not match:
+        raise RingError(f"cannot name the node of {save}")
+    return match.group(1)
+
+
+# BUFFERED PHASES
+
+PHASES = ("c0", "c45", "c90", "c135", "s0")
+TABLE_SAVES = (("v(xring.p0)", "v(xring.n0)", "v(xring.p2)", "v(xring.n2)")
+               + tuple(f"v({phase}{side})" for phase in PHASES for side in "pn"))
+
+
+def _cycles(t, diff, t_settle):
+    """Index ranges of the whole periods of diff after t_settle, between rising crossings."""
+    t = np.asarray(t, dtype=float)
+    edges = crossings(t, diff)
+    edges = edges[edges >= t_settle]
+    if edges.size < 3:
+        raise RingError(f"only {edges.size} rising crossings after {t_settle:g} s")
+    bounds = np.searchsorted(t, edges)
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
+def swing_pp(t, diff, t_settle=T_SETTLE):
+    """Smallest peak-to-peak of diff over its whole periods after t_settle (V)."""
+    diff = np.asarray(diff, dtype=float)
+    return float(min(np.ptp(diff[a:b]) for a, b in _cycles(t, diff, t_settle)))
+
+
+def levels(t, wave, diff, t_settle=T_SETTLE):
+    """Mean high and low of a single-ended wave over the whole periods of diff."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.shape != np.shape(diff) or not np.all(np.isfinite(wave)):
+        raise RingError("single-ended wave garbled")
+    cycles = _cycles(t, diff, t_settle)
+    high = np.mean([wave[a:b].max() for a, b in cycles])
+    low = np.mean([wave[a:b].min() for a, b in cycles])
+    return float(high), float(low)
+
+
+def rise_time(t, diff, t_settle=T_SETTLE, low=0.2, high=0.8):
+    """Mean 20-80% rise time (s) of diff over its rising edges after t_settle, the
+    levels taken from the settled minimum and maximum."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    cycles = _cycles(t, diff, t_settle)
+    top = np.mean([diff[a:b].max() for a, b in cycles])
+    bottom = np.mean([diff[a:b].min() for a, b in cycles])
+    if top <= bottom:
+        raise RingError("flat waveform has no rise time")
+    start = crossings(t, diff - (bottom + low * (top - bottom)))
+    stop = crossings(t, diff - (bottom + high * (top - bottom)))
+    start = start[start >= t_settle]
+    rises = []
+    for first, second in zip(start[:-1], start[1:]):
+        inside = stop[(stop > first) & (stop < second)]
+        if inside.size:
+            rises.append(inside[0] - first)
+    if not rises:
+        raise RingError("no whole rising edge after settling")
+    return float(np.mean(rises))
+
+
+def point_figures(t, waves, t_settle=T_SETTLE):
+    """Ring frequency, buffered phase swings (Vppd) and the stage and phase levels
+    of one run, from the waves of TABLE_SAVES keyed by node name."""
+    missing = [_node(s) for s in TABLE_SAVES if _node(s) not in waves]
+    if missing:
+        raise RingError(f"point needs {', '.join(missing)}")
+    w = {name: np.asarray(wave, dtype=float) for name, wave in waves.items()}
+    stage = w["p2"] - w["n2"]
+    c90, s0 = w["c90p"] - w["c90n"], w["s0p"] - w["s0n"]
+    stage_high, stage_low = levels(t, w["p2"], stage, t_settle)
+    cycles = _cycles(t, stage, t_settle)
+    common = np.mean([np.mean(w["p2"][a:b] + w["n2"][a:b]) / 2 for a, b in cycles])
+    phase_high, phase_low = levels(t, w["c90p"], c90, t_settle)
+    s0_high, s0_low = levels(t, w["s0p"], s0, t_settle)
+    return {
+        "freq": frequency(t, w["p0"] - w["n0"], t_settle),
+        "swing": {p: swing_pp(t, w[f"{p}p"] - w[f"{p}n"], t_settle) for p in PHASES},
+        "amplitude_v": (stage_high - stage_low) / 2,
+        "common_v": float(common),
+        "phase_high_v": phase_high, "phase_low_v": phase_low,
+        "s0_high_v": s0_high, "s0_low_v": s0_low,
+        "c90_rise_ps": 1e12 * rise_time(t, c90, t_settle),
+        "s0_rise_ps": 1e12 * rise_time(t, s0, t_settle),
+    }
+
+
+def weakest_phase(points):
+    """(swing, phase, point) of the smallest buffered swing over a list of points,
+    each a dict holding band, cen, vctrl and swing {phase: Vppd}."""
+    worst = None
+    for point in points:
+        try:
+            swings = {p: float(point["swing"][p]) for p in PHASES}
+            where = (int(point["band"]), int(point["cen"]), float(point["vctrl"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise RingError(f"garbled phase swing point: {error}") from error
+        for phase, swing in swings.items():
+            if not np.isfinite(swing) or swing < 0:
+                raise RingError(f"bad swing {swing} for {phase}")
+            if worst is None or swing < worst[0]:
+                worst = (swing, phase, where)
+    if worst is None:
+        raise RingError("no phase swing points")
+    return worst
+
+
+def load_ohms(res_scale, path=None):
+    """ring_cell load resistance at a corner's res_scale, read from the cell."""
+    path = Path(path or sim.ROOT / "spice" / "ring_cell.sp")
+    match = re.search(r"(?m)^R1\s+vdd\s+outp\s+\{([0-9.eE+-]+)\*res_scale\}", path.read_text())
+    if not match:
+        raise RingError(f"no load resistor R1 in {path}")
+    return float(match.group(1)) * float(res_scale)
+
+
+DRIVE_KEYS = ("amplitude_v", "common_v", "source_ohms", "frequency_hz", "phase_high_v",
+              "phase_low_v", "s0_high_v", "s0_low_v", "c90_rise_ps", "s0_rise_ps")
 
 
 # TABLE
@@ -200,30 +332,42 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
     """Loaded ring frequency over bands, centring codes and vctrl at one corner.
 
     Bands run at the middle code and vctrl 0.35 V. Codes and vctrl run at the band
-    nearest f_target, vctrl at the middle code. Frequencies in Hz, CPU time in s."""
+    nearest f_target, vctrl at the middle code. Frequencies in Hz, CPU time in s.
+    Every point also gives the settled swing of the five buffered phases (phase_points),
+    and the band point nearest f_target gives the stage drive (see stage_drive)."""
     corner = sim.current_corner(corner_name)
     start = time.process_time()
     folder = sim.run_dir(f"ring/{tag}_{corner.name}")
     child = _child_cpu()
 
     band_points = [(band, CEN_MID, VCTRL_MID) for band in range(BANDS)]
-    band_freq = _run_split(folder / "bands", corner, band_points)
+    band_figures = _run_split(folder / "bands", corner, band_points, TABLE_SAVES)
+    band_freq = [f["freq"] for f in band_figures]
     chosen = int(np.argmin(np.abs(np.log(np.asarray(band_freq) / f_target))))
 
     # the middle code at the middle vctrl is the band point already run
-    known = {(chosen, CEN_MID, VCTRL_MID): band_freq[chosen]}
+    known = {(chosen, CEN_MID, VCTRL_MID): band_figures[chosen]}
     points = [(chosen, code, VCTRL_MID) for code in codes] + [(chosen, CEN_MID, v) for v in vctrls]
     fresh = [p for p in dict.fromkeys(points) if p not in known]
-    known.update(zip(fresh, _run_split(folder / "trim", corner, fresh)))
+    known.update(zip(fresh, _run_split(folder / "trim", corner, fresh, TABLE_SAVES)))
+    every = dict(zip(band_points, band_figures))
+    every.update(known)
 
+    drive = {key: float(band_figures[chosen][key]) for key in DRIVE_KEYS
+             if key in band_figures[chosen]}
+    drive["source_ohms"] = load_ohms(corner.res_scale)
+    drive["frequency_hz"] = float(band_freq[chosen])
     result = {
         "corner": corner.name,
         "cen_mid": CEN_MID,
         "vctrl_mid": VCTRL_MID,
         "band_freq": [float(f) for f in band_freq],
         "sweep_band": chosen,
-        "cen_freq": {int(c): float(known[(chosen, c, VCTRL_MID)]) for c in codes},
-        "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]) for v in vctrls},
+        "cen_freq": {int(c): float(known[(chosen, c, VCTRL_MID)]["freq"]) for c in codes},
+        "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]["freq"]) for v in vctrls},
+        "phase_points": [{"band": b, "cen": c, "vctrl": v, "swing": dict(f["swing"])}
+                         for (b, c, v), f in every.items()],
+        "drive": drive,
     }
     result["cpu_s"] = time.process_time() - start + _child_cpu() - child
     return result
@@ -235,7 +379,8 @@ def _child_cpu():
 
 
 def summary(tab, f_target=F_TARGET):
-    """Figures of one table: spacing, bracketing band, margin, gain and centring step."""
+    """Figures of one table: spacing, bracketing band, margin, gain, centring step and
+    the smallest buffered phase swing with the phase and point that set it."""
     _check_table(tab)
     freq = np.asarray(tab["band_freq"])
     steps = freq[1:] / freq[:-1] - 1
@@ -247,6 +392,11 @@ def summary(tab, f_target=F_TARGET):
     vctrl = sorted(tab["vctrl_freq"])
     fv = np.asarray([tab["vctrl_freq"][v] for v in vctrl])
     f_mid = tab["vctrl_freq"][vmid]
+    if "phase_points" not in tab:
+        raise RingError("ring table holds no buffered phase swings")
+    swing, phase, (band_at, cen_at, vctrl_at) = weakest_phase(tab["phase_points"])
+    print(f"phase swing minimum {swing:.4f} Vppd on {phase} at band {band_at} code {cen_at} "
+          f"vctrl {vctrl_at:g}", file=sys.stderr)
     return {
         "band_step_max_pct": 100 * float(steps.max()),
         "band_step_min_pct": 100 * float(steps.min()),
@@ -258,7 +408,26 @@ def summary(tab, f_target=F_TARGET):
         "cen_lsb_max_pct": 100 * float(lsb.max()),
         "cen_range_pct": 100 * float(cen.max() / cen.min() - 1),
         "cpu_s": float(tab.get("cpu_s", float("nan"))),
+        "phase_swing_min_vppd": swing,
+        "phase_swing_band": band_at,
+        "phase_swing_cen": cen_at,
+        "phase_swing_vctrl": vctrl_at,
+        "phase_swing_phase": phase,
     }
+
+
+def stage_drive(tab):
+    """Ring stage output (p2/n2) and buffered phase figures at the band nearest 4 GHz,
+    middle code and vctrl 0.35 V, for the detector and sampler benches to drive from."""
+    try:
+        drive = {key: float(tab["drive"][key]) for key in DRIVE_KEYS}
+    except (KeyError, TypeError, ValueError) as error:
+        raise RingError(f"ring table holds no stage drive: {error}") from error
+    if not all(np.isfinite(v) for v in drive.values()):
+        raise RingError("non-finite stage drive")
+    if drive["amplitude_v"] <= 0 or drive["source_ohms"] <= 0 or drive["frequency_hz"] <= 0:
+        raise RingError("stage drive needs a positive amplitude, source and frequency")
+    return drive
 
 
 # PURE FIGURES
@@ -434,7 +603,7 @@ def supply(corner_name=None, band=7, cen=CEN_MID, vctrl=VCTRL_MID, tag="supply")
 STACKED = {
     "ring_cell": ["Nm1", "Nm2", "Na1", "Na2", "Ntm"]
                  + [f"N{side}{k}" for k in range(4) for side in ("ta", "tm")],
-    "phase_buf": ["Nip", "Nin", "Ntail"],
+    "phase_buf": ["Nap", "Nan", "Nat", "Nbp", "Nbn", "Nbt", "Nip", "Nin", "Ntail"],
     "centre_dac": ["Nb4", "Nu04", "Nu14", "Nu24", "Nu34", "Nu44", "Npo"],
 }
 HEADROOM_POINTS = [(band, cen, VCTRL_MID) for band in (0, 7, 15) for cen in (0, 31)]

@@ -1,8 +1,10 @@
 """Sampler chain bench: samp_latch, cml2cmos and deser_1to4 as they sit in the slice."""
 
+import os
+
 import numpy as np
 
-from kokring import sim
+from kokring import ring, sim
 from kokring.driver import prbs7
 
 UI = 125e-12
@@ -14,10 +16,10 @@ RAMP = 100e-12
 MAX_STEP = 4e-12
 DATA_SWING = 0.25                 # Vppd, CTLE stand-in
 DATA_EDGE = 30e-12
-CLOCK_EDGE = 40e-12
 SOURCE_OHMS = 300
+DELAY_PERIODS = 20                # clock delay run, the bench bias line settles in about 2 ns
 MAX_LATENCY_UI = 24               # under half a PRBS7 period, so the search is unambiguous
-CELLS = ["samp_latch", "cml2cmos", "deser_1to4"]
+CELLS = ["samp_latch", "cml2cmos", "deser_1to4", "phase_buf"]
 
 
 # LEVELS
@@ -25,11 +27,6 @@ CELLS = ["samp_latch", "cml2cmos", "deser_1to4"]
 def upper_cm(vdd):
     """Data common mode at the upper level (0.535 V at 0.665 V)."""
     return vdd - 0.13
-
-
-def lower_cm(vdd):
-    """Sampler clock common mode at the lower level (0.415 V at 0.665 V)."""
-    return vdd - 0.25
 
 
 def headroom_cm(vdd):
@@ -58,25 +55,92 @@ def data_pwl(bits, centre, swing):
     return text(points_p), text(points_n)
 
 
-def clock_source(name, node, rise, vdd, invert):
-    """4 GHz trapezoid at the lower level, full swing, differential crossing at rise."""
-    low, high = lower_cm(vdd) - 0.15, lower_cm(vdd) + 0.15
+def measured_drive(corner):
+    """The ring stage drive at the corner, from a ring table run there."""
+    name = None if os.environ.get("SIGNOFF_CORNER") == corner.name else corner.name
+    return ring.stage_drive(ring.table(name, tag="sampler_drive"))
+
+
+def clock_lines(drive, rise):
+    """s0 from a phase_buf lower=1 whose inputs are sines of the ring stage amplitude
+    about its common mode through the stage source resistance. The sines run at the
+    chain's 4 GHz and cross rising at rise, modulo the period."""
+    try:
+        amplitude = float(drive["amplitude_v"])
+        common = float(drive["common_v"])
+        source = float(drive["source_ohms"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"clock drive garbled: {error}") from error
+    if not (np.isfinite([amplitude, common, source]).all() and amplitude > 0 and source > 0):
+        raise ValueError("clock drive needs a finite positive amplitude and source")
     period = 2 * UI
-    delay = rise - CLOCK_EDGE / 2
-    if invert:
-        low, high = high, low
-    while delay < 0:
-        delay += period
-    width = UI - CLOCK_EDGE
-    return (f"{name} {node} 0 pulse({low:.4f} {high:.4f} {delay * 1e12:.3f}p "
-            f"{CLOCK_EDGE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {width * 1e12:.3f}p "
-            f"{period * 1e12:g}p)")
+    phase = (-360.0 * rise / period) % 360.0
+    return "\n".join([
+        f"Vclockp clocksp 0 sin({common:.5f} {amplitude:.5f} {1 / period:g} 0 0 {phase:.4f})",
+        f"Vclockn clocksn 0 sin({common:.5f} {-amplitude:.5f} {1 / period:g} 0 0 {phase:.4f})",
+        f"Rclockp clocksp ringp {source:.2f}",
+        f"Rclockn clocksn ringn {source:.2f}",
+        "xclock ringp ringn s0p s0n vbn vddk 0 phase_buf lower=1"])
 
 
-def chain_deck(corner, bits, phase_ui, max_step=MAX_STEP):
+def rise_delay(time, source, clock, period=2 * UI, periods=4):
+    """Mean delay (s) from each rising zero crossing of source to the next one of
+    clock, over the last periods crossings of source that clock follows."""
+    starts = ring.crossings(time, source)
+    stops = ring.crossings(time, clock)
+    delays = []
+    for start in starts:
+        later = stops[stops > start]
+        if later.size:
+            delays.append(later[0] - start)
+    if len(delays) < periods:
+        raise ValueError(f"only {len(delays)} clock edges follow the source")
+    delays = np.asarray(delays[-periods:])
+    if np.ptp(delays) > 0.01 * period:
+        raise ValueError("clock delay is not settled")
+    return float(np.mean(delays))
+
+
+def clock_delay(corner, drive, tag=None):
+    """Delay (s) from the source sines to s0 through phase_buf, with the chain's
+    clock loads: five samp_latch clock pairs and the clock converter."""
+    vdd = corner.vdd
+    tstop = DELAY_PERIODS * 2 * UI
+    data = upper_cm(vdd)
+    body = f"""
+Vlatch vddl 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
+Vconv vddc 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
+Vclock vddk 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
+Ibias vddl vbn pwl(0 0 {RAMP * 1e12:g}p {{40u/res_scale}})
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+Cbias vbn 0 100f
+Vdp ctp 0 {data + 0.0625:.4f}
+Vdn ctn 0 {data - 0.0625:.4f}
+{clock_lines(drive, 0.0)}
+x1 ctp ctn s0n s0p q1p q1n vbn vddl 0 samp_latch
+x2 q1p q1n s0p s0n q2p q2n vbn vddl 0 samp_latch
+x3 ctp ctn s0p s0n q3p q3n vbn vddl 0 samp_latch
+x4 q3p q3n s0n s0p q4p q4n vbn vddl 0 samp_latch
+x5 q4p q4n s0p s0n q5p q5n vbn vddl 0 samp_latch
+xck s0p s0n ck vddc 0 cml2cmos
+.tran 1p {tstop * 1e12:.1f}p 0 1p
+.control
+run
+wrdata clock.txt v(clocksp,clocksn) v(s0p,s0n)
+.endc
+"""
+    folder = sim.run_dir(f"sampler/{tag or 'clock_' + corner.name}")
+    sim.run(folder, corner, body, cells=CELLS)
+    time, columns = sim.read_table(folder / "clock.txt")
+    return rise_delay(time, columns[:, 0], columns[:, 1])
+
+
+def chain_deck(corner, bits, phase_ui, drive, delay, max_step=MAX_STEP):
+    """The chain with its clock from a real phase_buf; the source sines lead by delay,
+    so that s0 rises on the even bit centres (shifted by phase_ui)."""
     vdd = corner.vdd
     data_p, data_n = data_pwl(bits, upper_cm(vdd), DATA_SWING)
-    rise = FIRST_EDGE + 0.5 * UI + phase_ui * UI      # even bit centres sit on the rise of s0
+    rise = FIRST_EDGE + 0.5 * UI + phase_ui * UI
     tstop = FIRST_EDGE + len(bits) * UI
     start = FIRST_EDGE + SETTLE_BITS * UI
     return f"""
@@ -85,6 +149,7 @@ def chain_deck(corner, bits, phase_ui, max_step=MAX_STEP):
 Vlatch vddl 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
 Vconv vddc 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
 Vdeser vddd 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
+Vclock vddk 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
 Ibias vddl vbn pwl(0 0 {RAMP * 1e12:g}p {{40u/res_scale}})
 Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
 Cbias vbn 0 100f                      ; line decoupling, avoids a time-step failure on vbn at ff_cold
@@ -97,11 +162,8 @@ Rdatan datasn ctn {SOURCE_OHMS}
 Cdetp ctp 0 3f
 Cdetn ctn 0 3f
 
-* CLOCK STAND-IN
-{clock_source("Vclockp", "clocksp", rise, vdd, False)}
-{clock_source("Vclockn", "clocksn", rise, vdd, True)}
-Rclockp clocksp s0p {SOURCE_OHMS}
-Rclockn clocksn s0n {SOURCE_OHMS}
+* CLOCK BUFFER
+{clock_lines(drive, rise - delay)}
 
 * SAMPLERS
 xevenm ctp ctn s0n s0p evmp evmn vbn vddl 0 samp_latch
@@ -135,7 +197,7 @@ let deser_ma = -1000 * deser_ma
 echo "latch_ma = $&latch_ma"
 echo "conv_ma = $&conv_ma"
 echo "deser_ma = $&deser_ma"
-wrdata wave.txt v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(evp,evn) v(odp,odn) v(ck) v(de) v(do)
+wrdata wave.txt v(clk2g) v(dout0) v(dout1) v(dout2) v(dout3) v(evp,evn) v(odp,odn) v(ck) v(de) v(do) v(s0p,s0n)
 .endc
 """
 
@@ -219,20 +281,27 @@ def causal_offsets(bit_centres, read_times, settle, check, max_latency):
 
 # BENCHES
 
-def run_chain(corner, phase_ui=0.0, tag=None):
-    """Errors, bits checked, latency (UI) and supply currents (mA) of the chain."""
+def run_chain(corner, phase_ui=0.0, tag=None, drive=None):
+    """Errors, bits checked, latency (UI), supply currents (mA) and the measured
+    clock phase (UI from the even bit centres) of the chain. Without drive the
+    ring stage drive is measured with a ring table at the corner."""
+    drive = drive or measured_drive(corner)
+    delay = clock_delay(corner, drive)
     bits = prbs7(SETTLE_BITS + CHECK_BITS + TAIL_BITS)
     folder = sim.run_dir(f"sampler/{tag or 'chain_' + corner.name}")
     try:
-        log = sim.run(folder, corner, chain_deck(corner, bits, phase_ui), cells=CELLS)
+        log = sim.run(folder, corner, chain_deck(corner, bits, phase_ui, drive, delay),
+                      cells=CELLS)
     except sim.SimError:
         # ff_cold stalls at a data crossing with a 4 ps step limit, so retry at 1 ps (three times the CPU)
         log_file = folder / "ngspice.log"
         if not log_file.exists() or "timestep too small" not in log_file.read_text().lower():
             raise
-        log = sim.run(folder, corner, chain_deck(corner, bits, phase_ui, max_step=1e-12),
-                      cells=CELLS)
-    return evaluate_chain(folder, log, bits, corner.vdd)
+        log = sim.run(folder, corner, chain_deck(corner, bits, phase_ui, drive, delay,
+                                                 max_step=1e-12), cells=CELLS)
+    figures = evaluate_chain(folder, log, bits, corner.vdd)
+    figures["clock_delay_ps"] = 1e12 * delay
+    return figures
 
 
 def evaluate_chain(folder, log, bits, vdd):
@@ -246,29 +315,54 @@ def evaluate_chain(folder, log, bits, vdd):
     offset, errors, checked = search_latency(bits, received, SETTLE_BITS, CHECK_BITS, candidates)
     reads = read_times[SETTLE_BITS - offset:SETTLE_BITS + CHECK_BITS - offset]
     latency = float(np.mean(reads - centres[SETTLE_BITS:SETTLE_BITS + CHECK_BITS]) / UI)
-    figures.update({"errors": errors, "bits_checked": checked, "latency_ui": latency})
+    settled = FIRST_EDGE + SETTLE_BITS * UI
+    figures.update({"errors": errors, "bits_checked": checked, "latency_ui": latency,
+                    "clock_phase_ui": clock_phase(time, columns[:, 10]),
+                    "clock_swing_vppd": ring.swing_pp(time, columns[:, 10], settled)})
     return figures
 
 
-def sampling_window(corner, phases):
+def clock_phase(time, clock, settle=SETTLE_BITS):
+    """Mean offset (UI) of the rising zero crossings of s0 from the even bit centres
+    after the settling bits."""
+    edges = ring.crossings(time, clock)
+    edges = edges[edges >= FIRST_EDGE + settle * UI]
+    if edges.size < 2:
+        raise ValueError("s0 has too few rising edges after settling")
+    offset = (edges - FIRST_EDGE - 0.5 * UI) / UI
+    offset = (offset + 1) % 2 - 1
+    return float(np.mean(offset))
+
+
+def sampling_window(corner, phases, drive=None):
     """Clock phases (UI from the even eye centre) that give zero errors."""
+    drive = drive or measured_drive(corner)
     passed = []
     for phase in phases:
-        result = run_chain(corner, phase, tag=f"phase_{corner.name}_{phase:+.3f}")
+        result = run_chain(corner, phase, tag=f"phase_{corner.name}_{phase:+.3f}", drive=drive)
         if result["errors"] == 0:
             passed.append(phase)
     return passed
 
 
-def stack_headroom(corner):
+def stack_headroom(corner, clock=None):
     """Smallest Vds - vdssat (mV) of the tail, clock pair and data pair of samp_latch.
 
-    The transparent state has the clock fully on and the data balanced at the bottom
-    of the upper level, the decision point. The hold state has the latch regenerated."""
+    The transparent state has the clock on at the s0 levels that phase_buf gives
+    (s0_high_v and s0_low_v of ring.stage_drive, measured at the corner when clock is
+    None) and the data balanced at the bottom of the upper level, the decision point.
+    The hold state has the clock off and the latch regenerated."""
     vdd = corner.vdd
-    data, clock = headroom_cm(vdd), lower_cm(vdd)
-    states = {"transparent": (data, data, clock + 0.15, clock - 0.15),
-              "hold": (data + 0.0625, data - 0.0625, clock - 0.15, clock + 0.15)}
+    clock = clock or measured_drive(corner)
+    try:
+        high, low = float(clock["s0_high_v"]), float(clock["s0_low_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"clock levels garbled: {error}") from error
+    if not (np.isfinite([high, low]).all() and 0 < low < high < vdd):
+        raise ValueError(f"clock levels {high}, {low} are not inside the supply")
+    data, middle = headroom_cm(vdd), (high + low) / 2
+    states = {"transparent": (data, data, high, low),
+              "hold": (data + 0.0625, data - 0.0625, low, high)}
     devices = {"transparent": {"ntail": ("x1.tail", None), "ncks": ("x1.xs", "x1.tail"),
                                "ndp": ("qn", "x1.xs"), "ndn": ("qp", "x1.xs")},
                "hold": {"ntail": ("x1.tail", None), "nckh": ("x1.xh", "x1.tail")}}
@@ -286,8 +380,8 @@ Ibias vdd vbn {{40u/res_scale}}
 Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
 Vdp dp 0 {data}
 Vdn dn 0 {data}
-Vckp ckp 0 {clock}
-Vckn ckn 0 {clock}
+Vckp ckp 0 {middle:.4f}
+Vckn ckn 0 {middle:.4f}
 * regenerated state for the hold point, qp high
 .nodeset v(qp)={vdd} v(qn)={vdd - 0.3:.4f}
 x1 dp dn ckp ckn qp qn vbn vdd 0 samp_latch
@@ -301,9 +395,9 @@ x1 dp dn ckp ckn qp qn vbn vdd 0 samp_latch
     return min(sim.figures(log, names).values())
 
 
-def measure(corner):
-    """Chain errors, bits and currents at the corner, and the latch headroom."""
-    chain = run_chain(corner)
+def measure(corner, drive=None):
+    """Chain errors, bits and currents at the corner."""
+    chain = run_chain(corner, drive=drive)
     return {"sampler_errors": chain["errors"],
             "sampler_bits_checked": chain["bits_checked"],
             "sampler_latency_ui": chain["latency_ui"],
