@@ -5,15 +5,16 @@ xepdb c0p c0n dn dp epbp epbn vbgm vdd vss det_latch ratio=1.5
 xepdm epbp epbn epap epan dp dn polp poln vbn vdd vss det_mux drop=540 rload=770
 
 * PD DATA BUFFER
-* A mux with fixed inputs limits the data to about 0.35 Vppd at the lower level. The PD latches
-* hold for a whole UI with little regeneration, so the 0.25 Vppd data alone leaks enough ring
-* phase through the clock pair to swamp the held level.
-xpdbuf vdd vss vss vdd dp dn pdckp pdckn vbn vdd vss det_mux drop=300 rload=1540
+* The buffer raises the data to about 0.35 Vppd at the lower level. The PD latches hold for a
+* whole UI with little regeneration, so the 0.25 Vppd data alone leaks enough ring phase
+* through the clock pair to swamp the held level.
+xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=520 rload=900 pair_fingers=7
 
 * PD PHASE DELAY
 * The data buffer and the slow clock edge of the PD latches sample c90 about 20 ps late, which
-* moved the lock point off the c90 crossing. A loaded mux delays c90 by the same amount.
-xc90buf c90p c90n c90p c90n vdd vss pc90p pc90n vbn vdd vss det_mux cload=12f
+* moved the lock point off the c90 crossing. A loaded buffer delays c90 by the same amount.
+* Its swing is held near 0.3 Vppd so the on side of the pair stays saturated with c90 at vdd.
+xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=600 cload=44f pair_fingers=4
 
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level
@@ -41,9 +42,11 @@ xqmult quap quan qpolp qpoln qqp qqn vbn vdd vss pol_mult drop=470 rload=1000
 * The FD latches and the FD mux take the quadrature product two stages late, so that the PD
 * product has settled after the same data edge when the FD samples it. The two stages also
 * restore the product to a full swing, because the held QPOL level sags at ss_hot and a weak
-* select let the FD state leak through the FD mux at lock.
-xqqbuf vdd vss vss vdd qqp qqn qap qan vbn vdd vss det_mux drop=300 rload=1540
-xqdbuf vdd vss vss vdd qap qan qdp qdn vbn vdd vss det_mux drop=300 rload=1540
+* select let the FD state leak through the FD mux at lock. The on side of both stages runs in
+* triode at this swing. Loads small enough to keep it saturated left -17.6 mV of FD output at
+* lock at ss_hot.
+xqqbuf qqp qqn qap qan vbn vdd vss det_buf drop=300 rload=1540 pair_fingers=4
+xqdbuf qap qan qdp qdn vbn vdd vss det_buf drop=300 rload=1540 pair_fingers=8
 
 * FREQUENCY DETECTOR
 * Full regeneration in the FD latches, because they hold the state for half a beat.

@@ -113,16 +113,6 @@ def test_beat_period():
         detector.beat_period(0.0)
 
 
-# STIMULUS
-
-def test_ring_delays_sign():
-    edges = np.array([1e-9, 1.125e-9])
-    late = detector.ring_delays(edges, 4e9, 1e-9 + 3e-12)
-    assert np.allclose(late * 1e12, [3.0, 3.0])
-    early = detector.ring_delays(edges, 4e9, 1e-9 - 5e-12)
-    assert np.allclose(early * 1e12, [-5.0, -5.0])
-
-
 # STACK HEADROOM
 
 def test_headroom_margin_picks_smallest_conducting():
@@ -198,3 +188,147 @@ def test_coarse_sweep_is_refused():
     with pytest.raises(ValueError):
         detector.linear_region(delays, np.clip(10.0 * delays, -80.0, 80.0))
 
+
+# RING STAGE DRIVE
+
+DRIVE = {"amplitude_v": 0.08, "common_v": 0.5, "source_ohms": 1200.0}
+
+
+def test_check_drive_returns_floats():
+    drive = detector.check_drive({**DRIVE, "frequency_hz": 4e9, "source_ohms": "1000"})
+    assert drive == {"amplitude_v": 0.08, "common_v": 0.5, "source_ohms": 1000.0}
+
+
+@pytest.mark.parametrize("drive", [
+    None,
+    {"amplitude_v": 0.08, "common_v": 0.5},
+    {**DRIVE, "amplitude_v": float("nan")},
+    {**DRIVE, "source_ohms": 0.0},
+    {**DRIVE, "common_v": "high"},
+    {**DRIVE, "amplitude_v": 0.6},
+])
+def test_check_drive_bad_input_raises(drive):
+    with pytest.raises(ValueError):
+        detector.check_drive(drive)
+
+
+def _sine_sources(text):
+    """Amplitude, frequency and phase (deg) of each SIN source, by node."""
+    found = {}
+    for line in text.splitlines():
+        if "SIN(" in line:
+            fields = line.split("SIN(")[1].rstrip(")").split()
+            found[line.split()[1][:-2]] = (float(fields[1]), float(fields[2]), float(fields[5]))
+    return found
+
+
+def test_ring_sources_place_c90_and_the_lag():
+    crossing = 1.03e-9
+    text = detector.ring_sources(DRIVE, 4e9, crossing)
+    sines = _sine_sources(text)
+    assert set(sines) == {f"c{k}{side}" for k in (0, 45, 90, 135) for side in "pn"}
+    assert all(amplitude == pytest.approx(0.08) for amplitude, _f, _p in sines.values())
+    assert "SIN(0.50000 0.08000" in text
+
+    def differential(name, t):
+        a, f, phase_p = sines[f"{name}p"]
+        _a, _f, phase_n = sines[f"{name}n"]
+        return (a * np.sin(2 * np.pi * f * t + np.radians(phase_p))
+                - a * np.sin(2 * np.pi * f * t + np.radians(phase_n)))
+
+    assert differential("c90", crossing) == pytest.approx(0.0, abs=1e-6)
+    assert differential("c90", crossing + 5e-12) > 0.0
+    # c45 lags c0 by an eighth of the period
+    eighth = 1 / 4e9 / 8
+    t = np.linspace(0, 1e-9, 7)
+    assert np.allclose(differential("c45", t + eighth), differential("c0", t), atol=1e-9)
+    assert "Rc90p c90p_s c90p_r 1200" in text
+    assert text.count("phase_buf") == 4
+
+
+# PIN DELAYS
+
+def test_zero_crossings_of_a_sine():
+    t = np.linspace(0, 1e-9, 4001)
+    found = detector.zero_crossings(t, np.sin(2 * np.pi * 4e9 * (t - 10e-12)))
+    expected = 10e-12 + np.arange(found.size) * 125e-12
+    assert np.allclose(found, expected, atol=0.05e-12)
+
+
+@pytest.mark.parametrize("lag_ps", [6.0, -9.0])
+def test_pin_delays_sign_and_size(lag_ps):
+    t = np.linspace(0, 2e-9, 20001)
+    edges = np.array([0.5e-9, 0.625e-9, 1.0e-9])
+    data = np.ones_like(t)
+    for k, edge in enumerate(edges):
+        data = np.where(t >= edge + 2e-12, (-1.0) ** (k + 1), data)
+    clock = np.sin(2 * np.pi * 4e9 * (t - lag_ps * 1e-12))
+    delays = detector.pin_delays(t, data, clock, edges)
+    assert np.allclose(delays * 1e12, lag_ps - 2.0, atol=0.1)
+
+
+def test_pin_delays_without_data_edge_raises():
+    t = np.linspace(0, 2e-9, 2001)
+    data = np.where(t > 0.5e-9, 1.0, -1.0)
+    clock = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(ValueError):
+        detector.pin_delays(t, data, clock, [1.5e-9])
+    with pytest.raises(ValueError):
+        detector.pin_delays(t, np.ones_like(t), clock, [0.5e-9])
+
+
+@pytest.mark.parametrize("lag_ps", [4.0, 37.0, 121.0])
+def test_feed_delay_folds_into_a_half_period(lag_ps):
+    t = np.linspace(0, 3e-9, 30001)
+    crossing = 0.2e-9
+    clock = np.sin(2 * np.pi * 4e9 * (t - crossing - lag_ps * 1e-12))
+    clock += 0.02 * np.sin(2 * np.pi * 16e9 * t)
+    delay = detector.feed_delay(t, clock, 4e9, crossing, 0.5e-9)
+    assert delay * 1e12 == pytest.approx(lag_ps, abs=0.5)
+
+
+def test_feed_delay_needs_a_steady_clock():
+    t = np.linspace(0, 3e-9, 30001)
+    with pytest.raises(ValueError):
+        detector.feed_delay(t, np.sin(2 * np.pi * 3e9 * t), 4e9, 0.0, 0.5e-9)
+    with pytest.raises(ValueError):
+        detector.feed_delay(t, np.ones_like(t), 4e9, 0.0, 0.5e-9)
+
+
+# WORST DEVICE
+
+ROWS = [("a.Ntail", 0.20, 0.15, 250e-6, 250e-6), ("a.Nip", 0.10, 0.20, 240e-6, 250e-6),
+        ("b.Ntail", 0.17, 0.15, 200e-6, 200e-6), ("b.Nip", 0.30, 0.10, 200e-6, 200e-6)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_device_reads_its_own_tail(order):
+    rows = ROWS[::order]
+    margin, label = detector.headroom_margin(rows)
+    assert label == "a.Nip"
+    worst = detector.worst_device(rows, label)
+    assert worst["vds"] == pytest.approx(0.10)
+    assert worst["ids"] == pytest.approx(240e-6)
+    assert worst["share"] == pytest.approx(0.96)
+    assert worst["tail_margin"] == pytest.approx(0.05)
+
+
+def test_worst_device_without_tail_raises():
+    with pytest.raises(ValueError):
+        detector.worst_device(ROWS[1:2], "a.Nip")
+
+
+def test_buffer_states_match_the_detector():
+    text = (detector.sim.ROOT / "spice" / "detector.sp").read_text()
+    states = {name: params for name, cell, _ports, params, _held in detector.STATES
+              if cell == "det_buf"}
+    assert set(states) == {"pdbuf", "c90buf", "qqbuf", "qdbuf"}
+    for name, params in states.items():
+        expected = dict(part.split("=") for part in params.split())
+        assert detector.instance_parameters(text, f"x{name}") == expected
+
+
+def test_instance_parameters_missing_instance_raises():
+    with pytest.raises(detector.sim.SimError):
+        detector.instance_parameters("xa a b cell drop=1\n", "xb")
+    assert detector.instance_parameters("xa a b cell drop=1 $ note x=2\n", "xa") == {"drop": "1"}

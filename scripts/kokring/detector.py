@@ -11,17 +11,19 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from kokring import sim
+    from kokring import ring, sim
     from kokring.driver import prbs7
 else:
-    from . import sim
+    from . import ring, sim
     from .driver import prbs7
 
-CELLS = ["det_latch", "det_mux", "pol_mult", "fd_mux"]
+CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
+SLICE_CELLS = ["phase_buf", "summer"]   # the cells that feed and load the detector
 BIAS = "bias"
 UI = 125e-12
 RING_HZ = 4e9
-RING_SWING = 0.15       # V per side, 0.6 Vppd differential
+DRIVE_KEYS = ("amplitude_v", "common_v", "source_ohms")
+SUMMER_VCTRL = 0.35
 DATA_SWING = 0.0625     # V per side, 0.25 Vppd differential
 DATA_EDGE = 30e-12      # linear ramp, 0 to 100%
 SOURCE_OHMS = 300.0
@@ -168,6 +170,8 @@ def data_sources(corner, bits, start):
             times += [centre - DATA_EDGE / 2, centre + DATA_EDGE / 2]
             levels += [previous, level]
             previous = level
+    times.append(start + len(bits) * UI)
+    levels.append(previous)
     pwl_p = " ".join(f"{t:.6e} {common + DATA_SWING * v:.5f}" for t, v in zip(times, levels))
     pwl_n = " ".join(f"{t:.6e} {common - DATA_SWING * v:.5f}" for t, v in zip(times, levels))
     return (f"Vdatap dsp 0 PWL({pwl_p})\nVdatan dsn 0 PWL({pwl_n})\n"
@@ -184,37 +188,93 @@ def edge_times(bits, start):
     return np.asarray(edges)
 
 
-def ring_sources(corner, frequency, crossing):
-    """Four differential phases; c90 rises through zero at `crossing`,
-    c(45k) lags c0 by k eighths of the period."""
-    common = corner.vdd - RING_SWING
+def check_drive(drive):
+    """The ring stage drive as floats: amplitude and common mode (V) and
+    source resistance (ohm) of one stage output."""
+    if not isinstance(drive, dict):
+        raise ValueError("the ring stage drive must be a dict")
+    try:
+        values = {key: float(drive[key]) for key in DRIVE_KEYS}
+    except KeyError as error:
+        raise ValueError(f"the ring stage drive lacks {error}") from error
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"the ring stage drive is not numeric: {error}") from error
+    if not all(math.isfinite(v) and v > 0 for v in values.values()):
+        raise ValueError(f"the ring stage drive must be finite and positive: {values}")
+    if values["amplitude_v"] >= values["common_v"]:
+        raise ValueError("the ring stage swings below ground")
+    return values
+
+
+def ring_sources(drive, frequency, crossing):
+    """Ring stage outputs feeding four phase_buf cells; the stage that makes
+    c90 rises through zero at `crossing` and stage k lags stage 0 by k
+    eighths of the period. The buffers add their own delay."""
+    drive = check_drive(drive)
     lines = []
     for k, name in enumerate(("c0", "c45", "c90", "c135")):
         phase = math.degrees(-2 * math.pi * frequency * crossing + (2 - k) * math.pi / 4)
         for side, extra in (("p", 0.0), ("n", 180.0)):
-            lines.append(f"V{name}{side} {name}{side}_s 0 SIN({common:.5f} {RING_SWING} "
-                         f"{frequency:.6e} 0 0 {phase + extra:.4f})")
-            lines.append(f"R{name}{side} {name}{side}_s {name}{side} {SOURCE_OHMS:g}")
+            lines.append(f"V{name}{side} {name}{side}_s 0 SIN({drive['common_v']:.5f} "
+                         f"{drive['amplitude_v']:.5f} {frequency:.6e} 0 0 {phase + extra:.4f})")
+            lines.append(f"R{name}{side} {name}{side}_s {name}{side}_r {drive['source_ohms']:g}")
+        lines.append(f"xb{name} {name}p_r {name}n_r {name}p {name}n vbn vfeed 0 phase_buf")
     return "\n".join(lines) + "\n"
 
 
-def ring_delays(edges, frequency, crossing):
-    """Delay from each data edge to the nearest c90 zero crossing."""
+def zero_crossings(times, signal):
+    """Times at which a sampled signal changes sign, by linear interpolation."""
+    times = _finite_array(times, "times")
+    signal = _finite_array(signal, "signal")
+    if times.size != signal.size or times.size < 2:
+        raise ValueError("times and signal must match and hold two points or more")
+    positive = signal > 0
+    k = np.nonzero(positive[:-1] != positive[1:])[0]
+    return times[k] - signal[k] * (times[k + 1] - times[k]) / (signal[k + 1] - signal[k])
+
+
+def pin_delays(times, data, clock, edges):
+    """For each source edge, the delay from the data zero crossing nearest
+    it to the c90 zero crossing nearest that, both at the detector pins.
+    Positive when c90 crosses after the data (a late ring)."""
+    edges = _finite_array(edges, "edges")
+    data_cross = zero_crossings(times, data)
+    clock_cross = zero_crossings(times, clock)
+    if data_cross.size == 0 or clock_cross.size == 0:
+        raise ValueError("no zero crossings at the detector pins")
+    delays = []
+    for edge in edges:
+        d = data_cross[np.argmin(np.abs(data_cross - edge))]
+        if abs(d - edge) > UI / 2:
+            raise ValueError(f"no data crossing at the pins near the edge at {edge:.4e} s")
+        delays.append(clock_cross[np.argmin(np.abs(clock_cross - d))] - d)
+    return np.asarray(delays)
+
+
+def feed_delay(times, clock, frequency, crossing, start):
+    """Delay of the c90 zero crossings at the pins after those of the ring
+    stage that feeds them, folded into one half period."""
     half = 0.5 / frequency
-    index = np.round((edges - crossing) / half)
-    return crossing + index * half - edges
+    arrivals = zero_crossings(times, clock)
+    arrivals = arrivals[arrivals >= start]
+    if arrivals.size < 4:
+        raise ValueError("too few c90 crossings at the pins")
+    # fold about the first arrival so that no delay straddles the wrap
+    lag = np.mod(arrivals - crossing, half)
+    reference = lag[0]
+    lag = reference + np.mod(lag - reference + half / 2, half) - half / 2
+    if np.ptp(lag) > 0.1 * half:
+        raise ValueError(f"c90 at the pins wanders by {np.ptp(lag) * 1e12:.1f} ps")
+    return float(np.mod(np.mean(lag), half))
 
 
-def _summer_load():
-    # the summer's input pairs, four fins each, as the load
-    return ("Nldpp sl1 pdp sl0 0 nmos_slvt l=20n nfin=4\n"
-            "Nldpn sl2 pdn sl0 0 nmos_slvt l=20n nfin=4\n"
-            "Nldfp sl1 fdp sl3 0 nmos_slvt l=20n nfin=4\n"
-            "Nldfn sl2 fdn sl3 0 nmos_slvt l=20n nfin=4\n"
-            "Rld1 vdd sl1 5k\nRld2 vdd sl2 5k\nIld0 sl0 0 20u\nIld3 sl3 0 20u\n")
+def _summer():
+    # the real summer as the load, with its vctrl held mid-range
+    return (f"Vsumctrl sumctrl 0 {SUMMER_VCTRL:g}\n"
+            "xsummer pdp pdn fdp fdn sumctrl vbn vfeed 0 summer\n")
 
 
-def deck(corner, bits, frequency, crossing, stop, ratio=DESIGN_RATIO, extra="",
+def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, extra="",
          enable_until=None, step=5e-12):
     enable = f"{corner.vdd:g}"
     if enable_until is None:
@@ -225,6 +285,8 @@ def deck(corner, bits, frequency, crossing, stop, ratio=DESIGN_RATIO, extra="",
     body = [
         _includes(),
         f"Vdd vdd 0 {corner.vdd:g}",
+        # the phase buffers and the summer draw from their own supply, so idd is the detector's
+        f"Vfeed vfeed 0 {corner.vdd:g}",
         # the bias block itself, because the PD's regeneration rests on its constant-gm line
         "Ibias bsup ibias_in 50u",
         f"Vbias bsup 0 {corner.vdd:g}",
@@ -233,10 +295,10 @@ def deck(corner, bits, frequency, crossing, stop, ratio=DESIGN_RATIO, extra="",
         "Cbgm vbgm 0 1p",
         en_source,
         data_sources(corner, bits, SETTLE),
-        ring_sources(corner, frequency, crossing),
+        ring_sources(drive, frequency, crossing),
         f"xdet dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn "
         f"vbn vbgm vdd 0 detector ratio={ratio} {extra}",
-        _summer_load(),
+        _summer(),
         # gear, because the long PD sweep at ff_cold stops on a too-small time step with
         # trapezoidal integration
         ".options method=gear",
@@ -255,17 +317,33 @@ def _includes(names=("detector",)):
     lines = [f".include {SPICE_DIR / name}.sp" for name in names]
     if SPICE_DIR != sim.ROOT / "spice":
         lines += [f".include {SPICE_DIR / name}.sp" for name in CELLS]
-        lines.append(f".include {sim.ROOT / 'spice' / BIAS}.sp")
+        lines += [f".include {sim.ROOT / 'spice' / name}.sp" for name in SLICE_CELLS + [BIAS]]
     return "\n".join(lines)
 
 
 def _cells():
-    return CELLS + [BIAS] if SPICE_DIR == sim.ROOT / "spice" else []
+    return CELLS + SLICE_CELLS + [BIAS] if SPICE_DIR == sim.ROOT / "spice" else []
+
+
+RETRY_STEPS = (2e-12, 1e-12)
 
 
 def _run(tag, corner, text):
     folder = sim.run_dir(f"{AREA}/{corner.name}/{tag}")
-    log = sim.run(folder, corner, text, title="* detector bench", cells=_cells())
+    steps = iter(RETRY_STEPS)
+    while True:
+        try:
+            log = sim.run(folder, corner, text, title="* detector bench", cells=_cells())
+            break
+        except sim.SimError:
+            # The bias pin can stop the transient on a time step with the slice's summer and
+            # phase buffers in the deck, so the run is repeated at a smaller step limit.
+            log = (folder / "ngspice.log").read_text() if (folder / "ngspice.log").exists() else ""
+            step = next(steps, None)
+            if step is None or "timestep too small" not in log.lower():
+                raise
+            print(f"{tag}: time step too small, rerun at {step * 1e12:g} ps", file=sys.stderr)
+            text = re.sub(r"(?m)^\.tran \S+", f".tran {step:g}", text)
     times, columns = sim.read_table(folder / "out.txt")
     current = -sim.figures(log, ["idd_ma"])["idd_ma"] * 1e3
     return times, columns, current
@@ -286,37 +364,71 @@ RATIO_SWEEP_PS = 28.0
 SWEEP_LEAD = 24         # edges let go by while the detector settles
 
 
-def _sweep_run(corner, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_PS):
-    """One transient whose slow frequency offset walks the delay down
-    through SWEEP_CENTRE_PS +/- span_ps at step_ps a UI, alternating data."""
+def stage_drive(corner_name=None):
+    """Ring stage drive measured on the loaded ring at the corner."""
+    return ring.stage_drive(ring.table(corner_name, tag="detector_drive"))
+
+
+FEED_BITS = 16
+
+
+def _feed_run(corner, drive):
+    """Delays (s) from the sources to the detector pins: c90 from its ring
+    stage and the data from its source edges, alternating data."""
+    bits = [k % 2 for k in range(FEED_BITS)]
+    stop = SETTLE + FEED_BITS * UI
+    text = deck(corner, bits, RING_HZ, SETTLE, stop, drive)
+    times, columns, _ = _run("feed", corner, text)
+    edges = edge_times(bits, SETTLE)
+    arrivals = zero_crossings(times, columns[:, 3])
+    data = [arrivals[np.argmin(np.abs(arrivals - edge))] - edge for edge in edges]
+    if max(abs(d) for d in data) > UI / 2:
+        raise sim.SimError("data crossings at the pins do not follow the source edges")
+    return {"clock": feed_delay(times, columns[:, 4], RING_HZ, SETTLE, SETTLE),
+            "data": float(np.mean(data))}
+
+
+def _lag(feed):
+    # c90 at the pins minus the data at the pins, for a c90 stage crossing on a source edge
+    return feed["clock"] - feed["data"]
+
+
+def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_PS):
+    """One transient whose slow frequency offset walks the delay at the pins
+    down through SWEEP_CENTRE_PS +/- span_ps at step_ps a UI, alternating data."""
     count = int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
     bits = [k % 2 for k in range(count)]
     offset = step_ps * 1e-12 / UI
     frequency = RING_HZ * (1 + offset)
     first_edge = SETTLE + UI
-    # the first edge of the sweep window sees the latest ring
-    crossing = first_edge + (SWEEP_CENTRE_PS + span_ps + SWEEP_LEAD * step_ps) * 1e-12
+    # the first edge of the sweep window sees the latest ring at the pins
+    latest = first_edge + (SWEEP_CENTRE_PS + span_ps + SWEEP_LEAD * step_ps) * 1e-12
     stop = SETTLE + count * UI
-    text = deck(corner, bits, frequency, crossing, stop, ratio=ratio)
+    text = deck(corner, bits, frequency, latest - _lag(feed), stop, drive, ratio=ratio)
     times, columns, current = _run(f"pd_ratio{ratio:g}", corner, text)
     edges = edge_times(bits, SETTLE)
     edges = edges[edges + UI + 20e-12 < stop]
-    delays = ring_delays(edges, frequency, crossing) * 1e12
+    delays = pin_delays(times, columns[:, 3], columns[:, 4], edges) * 1e12
     keep = np.abs(delays - SWEEP_CENTRE_PS) <= span_ps
     delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges[keep], delays[keep])
     return delay, level, current
 
 
-def pd_linear(corner_name=None, ratios=RATIOS):
+def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
     """PD characteristic per regeneration ratio: linear region (ps), lock
-    delay (ps), slope (mV/ps) and saturated output (mV) at the design ratio."""
+    delay at the pins (ps), slope (mV/ps) and saturated output (mV) at the
+    design ratio."""
     corner = sim.current_corner(corner_name)
+    drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    if feed is None:
+        feed = _feed_run(corner, drive)
     # the other ratios only need the region, so they take a coarser sweep
     jobs = [(r, SWEEP_STEP_PS, SWEEP_PS) if r == DESIGN_RATIO
             else (r, RATIO_STEP_PS, RATIO_SWEEP_PS) for r in ratios]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, *job), jobs)))
-    result = {}
+        runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, drive, feed, *job),
+                                         jobs)))
+    result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
     for ratio, (delay, level, current) in runs.items():
         try:
             fit = linear_region(delay, level)
@@ -329,7 +441,7 @@ def pd_linear(corner_name=None, ratios=RATIOS):
         result[f"pd_linear_ratio{ratio:g}_ps"] = fit["region"]
         if ratio == DESIGN_RATIO:
             result.update(pd_linear_ps=fit["region"], pd_linear_left_ps=fit["left"],
-                          pd_linear_right_ps=fit["right"], pd_lock_delay_ps=fit["zero"],
+                          pd_linear_right_ps=fit["right"], pd_lock_delay_pins_ps=fit["zero"],
                           pd_slope_mv_per_ps=fit["slope"], pd_saturated_mv=fit["saturated"],
                           detector_idd_ma=current)
             np.savetxt(sim.run_dir(f"{AREA}/{corner.name}") / "pd_characteristic.txt",
@@ -342,7 +454,7 @@ def pd_linear(corner_name=None, ratios=RATIOS):
 FD_BEATS = 2
 
 
-def _fd_run(corner, name, offset):
+def _fd_run(corner, drive, name, offset):
     frequency = RING_HZ * (1 + offset)
     span = FD_BEATS * beat_period(offset)
     count = int(math.ceil(span / UI)) + 16
@@ -352,7 +464,8 @@ def _fd_run(corner, name, offset):
     if name == "p6":
         enable_until = stop
         stop += 1.0e-9
-    text = deck(corner, bits, frequency, SETTLE + UI / 2, stop, enable_until=enable_until)
+    text = deck(corner, bits, frequency, SETTLE + UI / 2, stop, drive,
+                enable_until=enable_until)
     times, columns, _ = _run(f"fd_{name}", corner, text)
     start = SETTLE + 8 * UI
     out = {f"fd_dc_{name}_mv": window_average(times, columns[:, 1] * 1e3, start, start + span),
@@ -366,49 +479,38 @@ def _fd_run(corner, name, offset):
 LOCK_BITS = 48
 
 
-def _lock_run(corner):
+def _lock_run(corner, drive, feed):
+    """Data edges on the c90 crossings at the pins, with the ring at 4 GHz."""
     count = LOCK_BITS + 16
     bits = prbs7(count)
     stop = SETTLE + count * UI
     edges = edge_times(bits, SETTLE)
-    text = deck(corner, bits, RING_HZ, SETTLE, stop)
+    text = deck(corner, bits, RING_HZ, SETTLE - _lag(feed), stop, drive)
     times, columns, current = _run("lock", corner, text)
     start, end = SETTLE + 8 * UI, SETTLE + (8 + LOCK_BITS) * UI
     inside = (times >= start) & (times <= end)
     pd = columns[:, 0] * 1e3
-    skew = _pin_skew(times, columns[:, 3], columns[:, 4], edges[(edges > start) & (edges < end)])
+    skew = pin_delays(times, columns[:, 3], columns[:, 4],
+                      edges[(edges > start) & (edges < end)])
     return {"fd_dc_lock_mv": window_average(times, columns[:, 1] * 1e3, start, end),
             "pd_lock_mv": window_average(times, pd, start, end),
             "pd_lock_pp_mv": float(pd[inside].max() - pd[inside].min()),
-            "pin_skew_ps": skew, "detector_idd_lock_ma": current}
+            "pin_skew_ps": float(np.mean(skew) * 1e12), "detector_idd_lock_ma": current}
 
 
-def _pin_skew(times, data, clock, edges):
-    """Mean delay from the data zero crossing to the nearest c90 zero
-    crossing, both at the detector pins, for source edges placed on c90."""
-    def crossings(signal):
-        k = np.nonzero(np.sign(signal[:-1]) != np.sign(signal[1:]))[0]
-        return times[k] - signal[k] * (times[k + 1] - times[k]) / (signal[k + 1] - signal[k])
-    data_cross = crossings(data)
-    clock_cross = crossings(clock)
-    if data_cross.size == 0 or clock_cross.size == 0:
-        raise sim.SimError("no zero crossings at the detector pins")
-    skews = []
-    for edge in edges:
-        d = data_cross[np.argmin(np.abs(data_cross - edge))]
-        c = clock_cross[np.argmin(np.abs(clock_cross - d))]
-        skews.append(c - d)
-    return float(np.mean(skews) * 1e12)
-
-
-def fd_dc(corner_name=None):
+def fd_dc(corner_name=None, drive=None, feed=None):
     """FD average (mV) at +/-3% and +/-6% and at lock, with the PD at lock."""
     corner = sim.current_corner(corner_name)
+    drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    if feed is None:
+        feed = _feed_run(corner, drive)
     jobs = list(FD_OFFSETS.items()) + [("lock", None)]
 
     def work(job):
         name, offset = job
-        return _lock_run(corner) if name == "lock" else _fd_run(corner, name, offset)
+        if name == "lock":
+            return _lock_run(corner, drive, feed)
+        return _fd_run(corner, drive, name, offset)
 
     result = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -422,12 +524,14 @@ def fd_dc(corner_name=None):
 STACKED = {
     "det_latch": ("Ntail", "Nckp", "Nckn", "Nckm", "Nsp", "Nsn", "Nrp", "Nrn"),
     "det_mux": ("Ntail", "Nsa", "Nsb", "Nap", "Nan", "Nbp", "Nbn"),
+    "det_buf": ("Ntail", "Nip", "Nin"),
     "pol_mult": ("Ntail", "Npp", "Npn", "Nxp", "Nxn", "Nwp", "Nwn"),
     "fd_mux": ("Ntail", "Nqp", "Nqn", "Ndis", "Nfp", "Nfn", "Nzp", "Nzn"),
 }
 
 # instance, cell, ports, parameters, held outputs (high side first)
-# The PD latches take the data buffer's swing, the others the data itself.
+# The PD latches take the data buffer's swing, the others the data itself. The quadrature
+# buffers take the polarity product from qmult in turn, as in the detector.
 STATES = [
     ("pdtrack", "det_latch", "uh ul lh ll pdtq1 pdtq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100", None),
     ("pdhold", "det_latch", "uh ul ll lh pdhq1 pdhq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100",
@@ -437,8 +541,12 @@ STATES = [
     ("hold", "det_latch", "uh ul dl dh hoq1 hoq2 vbgm vdd 0", "ratio=1.5", ("hoq1", "hoq2")),
     ("mux", "det_mux", "uh ul ul uh lh ll mxy1 mxy2 vbn vdd 0", "", None),
     ("lowmux", "det_mux", "uh ul ul uh dh dl lmy1 lmy2 vbn vdd 0", "drop=540 rload=770", None),
-    ("buffer", "det_mux", "vdd 0 0 vdd dh dl bfy1 bfy2 vbn vdd 0", "drop=300 rload=1540", None),
-    ("delay", "det_mux", "uh ul uh ul vdd 0 dly1 dly2 vbn vdd 0", "cload=12f", None),
+    ("pdbuf", "det_buf", "dh dl pby1 pby2 vbn vdd 0", "drop=520 rload=900 pair_fingers=7", None),
+    ("c90buf", "det_buf", "uh ul c9y1 c9y2 vbn vdd 0", "rload=600 cload=44f pair_fingers=4", None),
+    ("qqbuf", "det_buf", "qmy1 qmy2 qby1 qby2 vbn vdd 0", "drop=300 rload=1540 pair_fingers=4",
+     None),
+    ("qdbuf", "det_buf", "qby1 qby2 qdy1 qdy2 vbn vdd 0", "drop=300 rload=1540 pair_fingers=8",
+     None),
     ("mult", "pol_mult", "uh ul lh ll muy1 muy2 vbn vdd 0", "", None),
     ("qmult", "pol_mult", "uh ul lh ll qmy1 qmy2 vbn vdd 0", "drop=470 rload=1000", None),
     ("fdpass", "fd_mux", "uh ul lh ll uh ul vdd fpy1 fpy2 vbn vdd 0", "", None),
@@ -462,6 +570,15 @@ def device_terminals(text, cell):
     return found
 
 
+def instance_parameters(text, instance):
+    """Parameters of one instance line of a netlist, as a dict of strings."""
+    for line in text.splitlines():
+        parts = line.split("$")[0].split()
+        if parts and parts[0].lower() == instance.lower():
+            return dict(part.split("=", 1) for part in parts[1:] if "=" in part)
+    raise sim.SimError(f"no instance {instance}")
+
+
 def headroom_margin(rows, share=0.2):
     """Smallest Vds - Vdsat (V) over the devices that carry at least `share`
     of their tail current; rows are (label, vds, vdsat, ids, tail_ids).
@@ -483,10 +600,23 @@ def headroom_margin(rows, share=0.2):
     return worst
 
 
+def worst_device(rows, label):
+    """Vds and current of the device that sets the margin, its share of the
+    tail current and the margin of the tail under it (V, A)."""
+    table = {row[0]: row for row in rows}
+    tail_label = label.split(".")[0] + ".Ntail"
+    if label not in table or tail_label not in table:
+        raise ValueError(f"no rows for {label} and its tail")
+    _label, vds, _vdsat, ids, tail = table[label]
+    _tail, tail_vds, tail_vdsat, _ids, _current = table[tail_label]
+    return {"vds": vds, "ids": ids, "share": ids / tail, "tail_margin": tail_vds - tail_vdsat}
+
+
 def stack_headroom(corner_name=None):
     """Smallest Vds - Vdsat (mV) of the conducting tails, select or clock
     pairs and input pairs of every detector cell, at an operating point in
-    each state of the cell; the per-device table goes to headroom.txt."""
+    each state of the cell, with the Vds and current of the device that sets
+    it and the margin of its tail; the per-device table goes to headroom.txt."""
     corner = sim.current_corner(corner_name)
     if _cells():
         text = sim.netlist_text(CELLS)
@@ -536,17 +666,24 @@ def stack_headroom(corner_name=None):
             handle.write(f"{label} {vds * 1e3:.1f} {vdsat * 1e3:.1f} "
                          f"{(vds - vdsat) * 1e3:.1f} {ids * 1e6:.1f}\n")
     margin, label = headroom_margin(rows)
-    print(f"stack headroom set by {label}", file=sys.stderr)
-    return {"stack_headroom_mv": margin * 1e3}
+    worst = worst_device(rows, label)
+    print(f"stack headroom set by {label}, carrying {100 * worst['share']:.0f}% of its tail",
+          file=sys.stderr)
+    return {"stack_headroom_mv": margin * 1e3, "detector_worst_vds_mv": worst["vds"] * 1e3,
+            "detector_worst_ids_ua": worst["ids"] * 1e6,
+            "detector_worst_tail_margin_mv": worst["tail_margin"] * 1e3}
 
 
-def bench(corner_name=None):
-    """Every detector figure at one corner, with the CPU seconds it took."""
+def bench(corner_name=None, drive=None):
+    """Every detector figure at one corner, with the CPU seconds it took. The
+    ring stage drive is measured on the loaded ring when none is given."""
     before = _cpu_seconds()
-    result = pd_linear(corner_name)
-    result.update(fd_dc(corner_name))
+    corner = sim.current_corner(corner_name)
+    drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    feed = _feed_run(corner, drive)
+    result = pd_linear(corner_name, drive, feed=feed)
+    result.update(fd_dc(corner_name, drive, feed=feed))
     result.update(stack_headroom(corner_name))
-    result["pd_lock_delay_pins_ps"] = result["pd_lock_delay_ps"] + result["pin_skew_ps"]
     result["detector_cpu_s"] = _cpu_seconds() - before
     return result
 
