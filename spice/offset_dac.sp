@@ -2,13 +2,13 @@
 
 * REFERENCES
 Nref vbp ibias vss vss nmos_lvt l=20n nfin=1           $ 10 uA from vbn
-Nrp1 vbp vbp xrp vdd pmos_lvt l=20n nfin=1 nf=20       $ 20 units, so code 31 gives 0.8 of the PD current
-Nrp2 xrp vbp trp vdd pmos_lvt l=20n nfin=1 nf=20
-Nwrp trp vss vdd vdd pmos_rvt l=20n nfin=1 nf=20        $ always-on copy of the bit switches
-Ncp1 vbq vbp xcp vdd pmos_lvt l=20n nfin=1 nf=19       $ 19 units into 20 trims the sink bank to the source bank
+Nrp1 vbp vbp xrp vdd pmos_lvt l=20n nfin=1 nf=26       $ 26 units, so code 31 gives 0.65 to 0.75 of the saturated PD current
+Nrp2 xrp vbp trp vdd pmos_lvt l=20n nfin=1 nf=26
+Nwrp trp vss vdd vdd pmos_rvt l=20n nfin=1 nf=26        $ always-on copy of the bit switches
+Ncp1 vbq vbp xcp vdd pmos_lvt l=20n nfin=1 nf=19       $ 19 units into the 20 of Nrn trim the sink unit to 0.95 of the source unit
 Ncp2 xcp vbp tcp vdd pmos_lvt l=20n nfin=1 nf=19
 Nwcp tcp vss vdd vdd pmos_rvt l=20n nfin=1 nf=19
-Nrn1 vbq vbq xrn vss nmos_lvt l=20n nfin=1 nf=20       $ 20 units, as the source side
+Nrn1 vbq vbq xrn vss nmos_lvt l=20n nfin=1 nf=20
 Nrn2 xrn vbq trn vss nmos_lvt l=20n nfin=1 nf=20
 Nwrn trn vdd vss vss nmos_rvt l=20n nfin=1 nf=20
 

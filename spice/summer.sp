@@ -1,44 +1,60 @@
 .subckt summer pdp pdn fdp fdn vctrl ibias vdd vss
 
+* PD PREAMP
+* The PD output saturates at only 50 to 80 mV, so a gain stage brings it to a
+* swing that steers the PD pair fully. Its tail is the sram flavour because that
+* current rises with temperature, which holds the weak-inversion gain from
+* -10 to 105 C and so keeps the offset low at the cold corners.
+Ntpre tpre ibias vss vss nmos_sram l=20n nfin=4 nf=8   $ about 24 uA at tt, 33 to 50 uA at 105 C
+Npre1 ym pdp tpre vss nmos_rvt l=20n nfin=4 nf=64      $ 256 fins because its offset sees the full gain, rvt keeps it saturated at ff_hot
+Npre2 yp pdn tpre vss nmos_rvt l=20n nfin=4 nf=64
+Rpre1 vdd ym {8.5k*res_scale}                           $ 0.34 V swing at 105 C, where the pair still saturates
+Rpre2 vdd yp {8.5k*res_scale}
+
 * PD PAIR
-Ntpd tpd ibias vss vss nmos_lvt l=20n nfin=2           $ 20 uA from vbn, same flavour as the bias diode
-Npd1 srca pdp tpd vss nmos_slvt l=20n nfin=4           $ low Vgs holds the tail in saturation at the 0.515 V common mode
-Npd2 srcb pdn tpd vss nmos_slvt l=20n nfin=4
+Ntpd tpd ibias vss vss nmos_lvt l=20n nfin=2           $ 19 uA at tt, so I x Rz stays near 7.5 mV
+Npd1 srca yp tpd vss nmos_rvt l=20n nfin=4 nf=32       $ steers fully on the preamp swing, rvt lowers tpd for headroom when cold
+Npd2 srcb ym tpd vss nmos_rvt l=20n nfin=4 nf=32
 
 * FD PAIR
-Ntfd tfd ibias vss vss nmos_lvt l=20n nfin=2           $ 20 uA, so a full FD output weighs as much as the PD
-Nfd1 srca fdp tfd vss nmos_slvt l=20n nfin=4
-Nfd2 srcb fdn tfd vss nmos_slvt l=20n nfin=4
+Ntfd tfd ibias vss vss nmos_lvt l=20n nfin=2           $ the same tail as the PD pair
+Nfd1 srca fdp sf1 vss nmos_lvt l=20n nfin=4 nf=16      $ degenerated, so its offset gives little current
+Nfd2 srcb fdn sf2 vss nmos_lvt l=20n nfin=4 nf=16
+Rf1 sf1 tfd {10k*res_scale}                             $ 0.3 V gives 85% of the PD current, and the offset current stays small
+Rf2 sf2 tfd {10k*res_scale}
 
 * SOURCE MIRROR
-* Every mirror device is two in series, which doubles the length for output
-* resistance, with 32 fins each so that the stack still saturates at vctrl 0.55 V.
-Npa1 srca srca xpa vdd pmos_slvt l=20n nfin=4 nf=8     $ low Vsg lifts the pair drains
-Npa2 xpa srca vdd vdd pmos_slvt l=20n nfin=4 nf=8
-Nps1 vctrl srca xps vdd pmos_slvt l=20n nfin=4 nf=8    $ 1:1 copy of the srca side
-Nps2 xps srca vdd vdd pmos_slvt l=20n nfin=4 nf=8
+Rsa vdd ra {4k*res_scale}                               $ 80 mV of degeneration, which still holds the current at vctrl 0.5 V
+Rss vdd rs {4k*res_scale}
+Npa srca srca ra vdd pmos_slvt l=20n nfin=4 nf=64      $ wide for matching, low Vsg lifts the pair drains
+Nps vctrl srca rs vdd pmos_slvt l=20n nfin=4 nf=64
 
 * SINK MIRROR
-Npb1 srcb srcb xpb vdd pmos_slvt l=20n nfin=4 nf=8
-Npb2 xpb srcb vdd vdd pmos_slvt l=20n nfin=4 nf=8
-Npf1 snk srcb xpf vdd pmos_slvt l=20n nfin=4 nf=8
-Npf2 xpf srcb vdd vdd pmos_slvt l=20n nfin=4 nf=8
-Nnd1 snk snk xnd vss nmos_lvt l=20n nfin=4 nf=2        $ lvt puts snk near mid-rail, so source and sink errors cancel at vctrl 0.35 V
-Nnd2 xnd snk vss vss nmos_lvt l=20n nfin=4 nf=2
-Nns1 vctrl snk xns vss nmos_lvt l=20n nfin=4 nf=2
-Nns2 xns snk vss vss nmos_lvt l=20n nfin=4 nf=2
+Rsb vdd rb {4k*res_scale}
+Rsf vdd rf {4k*res_scale}
+Npb srcb srcb rb vdd pmos_slvt l=20n nfin=4 nf=64
+Npf snk srcb rf vdd pmos_slvt l=20n nfin=4 nf=64
+Rnd nd vss {4k*res_scale}
+Rns ns vss {4k*res_scale}
+Nnd snk snk nd vss nmos_rvt l=20n nfin=4 nf=64         $ rvt lifts snk near vctrl, so Npf sees about the drain voltage of Nps
+Nns vctrl snk ns vss nmos_rvt l=20n nfin=4 nf=64
 
 * WIRE LOAD
+Cw_tpre tpre vss {0.15f*wire_scale}
+Cw_ym ym vss {0.15f*wire_scale}
+Cw_yp yp vss {0.15f*wire_scale}
 Cw_tpd tpd vss {0.15f*wire_scale}
 Cw_tfd tfd vss {0.15f*wire_scale}
+Cw_sf1 sf1 vss {0.15f*wire_scale}
+Cw_sf2 sf2 vss {0.15f*wire_scale}
 Cw_srca srca vss {0.15f*wire_scale}
 Cw_srcb srcb vss {0.15f*wire_scale}
 Cw_snk snk vss {0.15f*wire_scale}
-Cw_xpa xpa vss {0.15f*wire_scale}
-Cw_xps xps vss {0.15f*wire_scale}
-Cw_xpb xpb vss {0.15f*wire_scale}
-Cw_xpf xpf vss {0.15f*wire_scale}
-Cw_xnd xnd vss {0.15f*wire_scale}
-Cw_xns xns vss {0.15f*wire_scale}
+Cw_ra ra vss {0.15f*wire_scale}
+Cw_rs rs vss {0.15f*wire_scale}
+Cw_rb rb vss {0.15f*wire_scale}
+Cw_rf rf vss {0.15f*wire_scale}
+Cw_nd nd vss {0.15f*wire_scale}
+Cw_ns ns vss {0.15f*wire_scale}
 Cw_vctrl vctrl vss {0.15f*wire_scale}
 .ends

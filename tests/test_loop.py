@@ -234,3 +234,231 @@ def test_summer_split_nan_raises():
     states[(1, 1)] = float("nan")
     with pytest.raises(ValueError):
         loop.summer_split(states)
+
+
+# PD SATURATION AND GAIN
+
+@pytest.mark.parametrize("positive, negative", [(18e-6, -19e-6), (19e-6, -18e-6)])
+def test_pd_saturation_takes_smaller_magnitude_either_side(positive, negative):
+    assert loop.pd_saturation(positive, negative) == pytest.approx(18e-6)
+
+
+@pytest.mark.parametrize("positive, negative", [
+    (-18.0, 19.0), (18.0, 19.0), (-18.0, -19.0), (float("nan"), -19.0), (18.0, float("inf"))])
+def test_pd_saturation_swapped_sign_or_garbage_raises(positive, negative):
+    with pytest.raises(ValueError):
+        loop.pd_saturation(positive, negative)
+
+
+def test_pd_gain_is_slope_times_summer_gain_below_the_cap():
+    # 2.64 mV/ps into 0.25 uA/mV, below the cap of 16 uA x 2.64 / 53.8 = 0.785
+    assert loop.pd_gain(2.64, 0.25, 16.0, 53.8) == pytest.approx(0.66)
+    assert loop.pd_gain(5.28, 0.25, 32.0, 53.8) == pytest.approx(1.32)
+
+
+def test_pd_gain_is_capped_by_saturation():
+    # 81 mV over a 6 ps region (13.5 mV/ps) with 1.2 uA/mV would give 16.2 uA/ps,
+    # but 18 uA cannot be spread over less than 6 ps
+    assert loop.pd_gain(13.5, 1.2, 18.0, 81.0) == pytest.approx(3.0)
+
+
+def test_pd_gain_cap_follows_a_doubled_current():
+    assert loop.pd_gain(13.5, 1.2, 36.0, 81.0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("args", [(0, 0.3, 16, 53.8), (2.64, -0.3, 16, 53.8),
+                                  (2.64, 0.3, float("nan"), 53.8), (2.64, 0.3, 16, 0)])
+def test_pd_gain_garbage_raises(args):
+    with pytest.raises(ValueError):
+        loop.pd_gain(*args)
+
+
+# LOOP DYNAMICS
+
+def second_order(kpd, kvco, ring, rz, cz):
+    wn = np.sqrt(kpd * kvco / (ring * cz))
+    return wn / (2 * np.pi), rz * cz * wn / 2
+
+
+def test_loop_dynamics_second_order_without_ripple_cap():
+    fn, damping = loop.loop_dynamics(1.43e6, 2.4e9, 4e9, 400.0, 20e-12, 0.0)
+    want_fn, want_damping = second_order(1.43e6, 2.4e9, 4e9, 400.0, 20e-12)
+    assert fn == pytest.approx(want_fn, rel=1e-6)
+    assert damping == pytest.approx(want_damping, rel=1e-6)
+    assert fn == pytest.approx(33e6, rel=0.01)
+    assert damping == pytest.approx(0.83, rel=0.01)
+
+
+def test_loop_dynamics_fourfold_gain_doubles_fn_and_damping():
+    fn, damping = loop.loop_dynamics(1.43e6, 2.4e9, 4e9, 400.0, 20e-12, 0.0)
+    fn4, damping4 = loop.loop_dynamics(4 * 1.43e6, 2.4e9, 4e9, 400.0, 20e-12, 0.0)
+    assert fn4 == pytest.approx(2 * fn, rel=1e-6)
+    assert damping4 == pytest.approx(2 * damping, rel=1e-6)
+
+
+def test_loop_dynamics_doubled_resistor_doubles_damping():
+    _, damping = loop.loop_dynamics(1.43e6, 2.4e9, 4e9, 400.0, 20e-12, 0.0)
+    _, damping2 = loop.loop_dynamics(1.43e6, 2.4e9, 4e9, 800.0, 20e-12, 0.0)
+    assert damping2 == pytest.approx(2 * damping, rel=1e-6)
+
+
+def test_loop_dynamics_small_ripple_cap_stays_near_second_order():
+    fn, damping = loop.loop_dynamics(1.43e6, 2.4e9, 4e9, 400.0, 20e-12, 0.4e-12)
+    assert fn == pytest.approx(33.6e6, rel=0.01)
+    assert damping == pytest.approx(0.826, rel=0.01)
+
+
+def test_loop_dynamics_overdamped_reads_two_slow_real_roots():
+    # damping 2 in the second-order case: roots at wn (2 +/- sqrt(3))
+    kpd, kvco, ring, cz = 1e6, 2.4e9, 4e9, 20e-12
+    wn = np.sqrt(kpd * kvco / (ring * cz))
+    rz = 4.0 / (cz * wn)
+    fn, damping = loop.loop_dynamics(kpd, kvco, ring, rz, cz, 0.0)
+    assert fn == pytest.approx(wn / (2 * np.pi), rel=1e-6)
+    assert damping == pytest.approx(2.0, rel=1e-6)
+
+
+def test_loop_dynamics_third_order_against_direct_roots():
+    kpd, kvco, ring, rz, cz, cr = 0.8e6, 2.45e9, 4e9, 480.0, 24e-12, 4e-12
+    cs = cz * cr / (cz + cr)
+    roots = np.roots([ring * (cz + cr) * rz * cs, ring * (cz + cr),
+                      kpd * kvco * rz * cz, kpd * kvco])
+    pole = roots[roots.imag > 0][0]
+    fn, damping = loop.loop_dynamics(kpd, kvco, ring, rz, cz, cr)
+    assert fn == pytest.approx(abs(pole) / (2 * np.pi), rel=1e-6)
+    assert damping == pytest.approx(-pole.real / abs(pole), rel=1e-6)
+
+
+@pytest.mark.parametrize("args", [
+    (0.0, 2.4e9, 4e9, 400.0, 20e-12, 0.4e-12),
+    (1e6, -2.4e9, 4e9, 400.0, 20e-12, 0.4e-12),
+    (1e6, 2.4e9, 4e9, 400.0, 20e-12, -0.4e-12),
+    (1e6, 2.4e9, float("nan"), 400.0, 20e-12, 0.4e-12),
+    (1e6, 2.4e9, 4e9, 400.0, float("inf"), 0.4e-12),
+])
+def test_loop_dynamics_garbage_raises(args):
+    with pytest.raises(ValueError):
+        loop.loop_dynamics(*args)
+
+
+def test_step_percent_of_design_point():
+    # 20 uA x 400 ohm = 8 mV, at 2.4 GHz/V on 4 GHz
+    assert loop.step_percent(20.0, 400.0, 2.4e9, 4e9) == pytest.approx(0.48)
+    assert loop.step_percent(-20.0, 400.0, 2.4e9, 4e9) == pytest.approx(0.48)
+    with pytest.raises(ValueError):
+        loop.step_percent(20.0, 400.0, 2.4e9, 0.0)
+
+
+def test_lsb_in_ui():
+    # 0.5 uA against 4 uA/ps is 0.125 ps, a thousandth of the 125 ps UI
+    assert loop.lsb_in_ui(0.5, 4.0, 4e9) == pytest.approx(1e-3)
+    assert loop.lsb_in_ui(0.5, 2.0, 4e9) == pytest.approx(2e-3)
+    with pytest.raises(ValueError):
+        loop.lsb_in_ui(0.5, 0.0, 4e9)
+
+
+# FILTER AND DEVICE PARSING
+
+FILTER = """.subckt loop_filter vctrl hold vdd vss
+Rz vctrl cap {400*res_scale}
+Cz cap vss {20p*cap_scale}
+Cr vctrl vss {0.4p*cap_scale}
+Rdt dtop mid {2k*res_scale}
+.ends
+"""
+
+
+def test_filter_values_read_from_cell():
+    assert loop.filter_values(FILTER) == pytest.approx((400.0, 20e-12, 0.4e-12))
+
+
+def test_filter_values_follow_the_cell():
+    text = FILTER.replace("{20p*", "{40p*").replace("{400*", "{0.8k*")
+    assert loop.filter_values(text) == pytest.approx((800.0, 40e-12, 0.4e-12))
+
+
+@pytest.mark.parametrize("text", [
+    FILTER.replace("Cr vctrl vss {0.4p*cap_scale}\n", ""),
+    FILTER.replace("{20p*", "{2x0p*"),
+    FILTER.replace(".ends\n", ""),
+    "",
+])
+def test_filter_values_missing_or_garbled_raise(text):
+    with pytest.raises(ValueError):
+        loop.filter_values(text)
+
+
+def test_spice_number_suffixes():
+    assert loop.spice_number("8.5k") == pytest.approx(8.5e3)
+    assert loop.spice_number("2meg") == pytest.approx(2e6)
+    assert loop.spice_number("0.15f") == pytest.approx(0.15e-15)
+    assert loop.spice_number("1e-12") == pytest.approx(1e-12)
+
+
+CELL = """.subckt pair a b t vss
+Ntail t bias vss vss nmos_lvt l=20n nfin=2
+N1 a b t vss nmos_lvt l=20n nfin=4 nf=16   $ wide
+R1 vdd a {1k*res_scale}
+.ends
+"""
+
+
+def test_device_fins_counts_nfin_times_nf():
+    assert loop.device_fins(CELL, "pair") == {"ntail": 2, "n1": 64}
+
+
+def test_device_fins_without_nfin_raises():
+    with pytest.raises(ValueError):
+        loop.device_fins(CELL.replace("nfin=2", ""), "pair")
+    with pytest.raises(ValueError):
+        loop.device_fins(CELL, "other")
+
+
+def test_shifted_cell_renames_and_shifts_one_device():
+    text = loop.shifted_cell(CELL, "pair", "N1", -0.005, "pair_minus0")
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "pair_minus0"]
+    assert [line for line in lines if "delvtrand" in line] == [
+        "N1 a b t vss nmos_lvt l=20n nfin=4 nf=16 delvtrand=-0.005"]
+    with pytest.raises(ValueError):
+        loop.shifted_cell(CELL, "pair", "N9", 0.005, "pair_plus9")
+
+
+# OFFSET SIGMA
+
+def test_offset_sigma_of_known_sensitivities():
+    # 1 uA/mV on 64 fins (1.875 mV) and 0.2 uA/mV on 4 fins (7.5 mV)
+    fins = {"pair": 64, "mirror": 4}
+    plus = {"pair": 5.0, "mirror": 1.0}
+    minus = {"pair": -5.0, "mirror": -1.0}
+    sigma, parts = loop.offset_sigma(plus, minus, fins, step=5.0e-3)
+    assert parts["pair"] == pytest.approx(1.875, rel=1e-6)
+    assert parts["mirror"] == pytest.approx(1.5, rel=1e-6)
+    assert sigma == pytest.approx(np.hypot(1.875, 1.5), rel=1e-6)
+
+
+def test_offset_sigma_catches_fourfold_fins():
+    plus, minus = {"pair": 5.0}, {"pair": -5.0}
+    sigma, _ = loop.offset_sigma(plus, minus, {"pair": 64}, step=5e-3)
+    sigma4, _ = loop.offset_sigma(plus, minus, {"pair": 256}, step=5e-3)
+    assert sigma4 == pytest.approx(sigma / 2)
+
+
+def test_offset_sigma_sign_of_sensitivity_does_not_matter():
+    fins = {"a": 16, "b": 16}
+    first, _ = loop.offset_sigma({"a": 2.0, "b": -1.0}, {"a": -2.0, "b": 1.0}, fins)
+    second, _ = loop.offset_sigma({"a": -2.0, "b": 1.0}, {"a": 2.0, "b": -1.0}, fins)
+    assert first == pytest.approx(second)
+    assert first > 0
+
+
+@pytest.mark.parametrize("plus, minus, fins", [
+    ({"a": 1.0}, {"a": -1.0}, {}),
+    ({"a": 1.0}, {}, {"a": 4}),
+    ({"a": float("nan")}, {"a": -1.0}, {"a": 4}),
+    ({"a": 1.0}, {"a": -1.0}, {"a": 0}),
+    ({"a": 1.0, "b": 1.0}, {"a": -1.0}, {"a": 4}),
+])
+def test_offset_sigma_garbled_input_raises(plus, minus, fins):
+    with pytest.raises(ValueError):
+        loop.offset_sigma(plus, minus, fins)

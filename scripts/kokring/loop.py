@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import resource
 
 import numpy as np
@@ -11,9 +12,13 @@ from . import sim
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 VCTRL_POINTS = (0.20, 0.35, 0.50)
 CML_SWING = 0.30                     # single-ended I*R of the detector outputs
-FILTER_R = 400.0
 DAC_CODES = 31
 CELLS = ["summer", "offset_dac", "loop_filter"]
+RING_HZ = 4e9
+KVCO_DEFAULT = 2.4e9                 # Hz/V, where no ring table was run
+SIGMA_ONE_FIN = 15e-3                # threshold sigma of a one-fin device
+DELVT_STEP = 5e-3                    # threshold shift for the offset sensitivities
+GAIN_STEP_MV = 1.0
 
 BIAS = """Ibias 0 vbn {40u/res_scale}
 Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
@@ -161,6 +166,186 @@ def summer_split(currents):
             "zero": (value[(1, 0)] + value[(-1, 0)]) / 2}
 
 
+def pd_saturation(positive, negative):
+    """Saturated PD current of the summer from its outputs at the positive and
+    negative saturated PD input: the smaller magnitude of the two, so that an
+    offset in the summer never flatters the PD's reach."""
+    positive, negative = float(positive), float(negative)
+    if not (math.isfinite(positive) and math.isfinite(negative)):
+        raise ValueError("non-finite current")
+    if positive <= 0 or negative >= 0:
+        raise ValueError(f"PD currents {positive:g} and {negative:g} do not have "
+                         "the signs of a positive and a negative input")
+    return min(positive, -negative)
+
+
+def pd_gain(slope_mv_per_ps, summer_gain_ua_per_mv, saturated_ua, saturated_mv):
+    """PD gain (uA/ps) seen by the filter: the PD slope times the summer gain,
+    capped at the saturated current spread over the PD's linear region
+    (saturated_mv / slope_mv_per_ps), which is all the saturation allows."""
+    values = [float(v) for v in (slope_mv_per_ps, summer_gain_ua_per_mv,
+                                 saturated_ua, saturated_mv)]
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"PD gain needs positive finite inputs, got {values}")
+    slope, gain, current, saturated = values
+    return min(slope * gain, current * slope / saturated)
+
+
+def loop_dynamics(kpd, kvco, ring_hz, rz, cz, cr):
+    """Natural frequency (Hz) and damping of the loop from the PD gain kpd
+    (A/s), the ring gain kvco (Hz/V), the ring frequency (Hz) and the filter.
+
+    The timing error obeys dt/dt = (kvco / ring_hz) V with V = Z(s) kpd t, and
+    Z(s) = (1 + s rz cz) / (s (cz + cr) (1 + s rz cs)) with cs = cz cr / (cz + cr).
+    The complex pair of the third-order roots gives fn and damping. With no
+    complex pair, the two slowest real roots a and b are read as (s + a)(s + b).
+    """
+    values = [float(v) for v in (kpd, kvco, ring_hz, rz, cz, cr)]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("non-finite loop parameter")
+    kpd, kvco, ring_hz, rz, cz, cr = values
+    if min(kpd, kvco, ring_hz, rz, cz) <= 0 or cr < 0:
+        raise ValueError(f"loop parameters must be positive, got {values}")
+    ctotal = cz + cr
+    cs = cz * cr / ctotal
+    gain = kpd * kvco
+
+    # Roots in units of the second-order natural frequency, which keeps the
+    # coefficients near one.
+    scale = math.sqrt(gain / (ring_hz * ctotal))
+    coefficients = [ring_hz * ctotal * rz * cs * scale ** 3, ring_hz * ctotal * scale ** 2,
+                    gain * rz * cz * scale, gain]
+    roots = np.roots(coefficients) * scale
+    if np.any(roots.real >= 0):
+        raise ValueError(f"unstable loop, roots {roots}")
+    pair = roots[np.abs(roots.imag) > 1e-9 * np.abs(roots)]
+    if pair.size:
+        pole = pair[0]
+        return abs(pole) / (2 * math.pi), -pole.real / abs(pole)
+    slow = np.sort(-roots.real)[:2]
+    a, b = float(slow[0]), float(slow[1])
+    return math.sqrt(a * b) / (2 * math.pi), (a + b) / (2 * math.sqrt(a * b))
+
+
+def step_percent(current_ua, rz, kvco, ring_hz):
+    """Proportional step of the ring frequency (%): I x Rz x kvco / f."""
+    values = [float(v) for v in (current_ua, rz, kvco, ring_hz)]
+    if not all(math.isfinite(v) for v in values) or min(values[1:]) <= 0:
+        raise ValueError(f"bad proportional-step input {values}")
+    return abs(values[0]) * 1e-6 * values[1] * values[2] / values[3] * 100
+
+
+def lsb_in_ui(lsb_ua, pd_gain_ua_per_ps, ring_hz=RING_HZ):
+    """Static phase offset (UI) that one DAC LSB sets against the PD gain."""
+    lsb, gain, ring = float(lsb_ua), float(pd_gain_ua_per_ps), float(ring_hz)
+    if not all(math.isfinite(v) for v in (lsb, gain, ring)) or gain <= 0 or ring <= 0:
+        raise ValueError("LSB in UI needs a finite LSB and a positive PD gain")
+    unit_ps = 1e12 / (2 * ring)
+    return abs(lsb) / (gain * unit_ps)
+
+
+SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+                "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SUFFIX.get(match.group(2), 1.0)
+
+
+def subckt_lines(text, cell):
+    """Lines of one subcircuit in a netlist text, .subckt and .ends included."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt" and len(head) > 1 and head[1] == cell:
+            inside = True
+        if inside:
+            lines.append(line)
+            if head and head[0].lower() == ".ends":
+                return lines
+    raise ValueError(f"no complete subcircuit {cell}")
+
+
+def filter_values(text):
+    """Rz (ohm), Cz and Cr (F) of the loop_filter cell before corner scaling."""
+    found = {}
+    for line in subckt_lines(text, "loop_filter"):
+        match = re.match(r"(?i)^(Rz|Cz|Cr)\s+\S+\s+\S+\s+\{([^*}]+)\*(res|cap)_scale\}",
+                         line.strip())
+        if match:
+            found[match.group(1).lower()] = spice_number(match.group(2))
+    missing = {"rz", "cz", "cr"} - found.keys()
+    if missing:
+        raise ValueError(f"loop filter lacks {sorted(missing)}")
+    return found["rz"], found["cz"], found["cr"]
+
+
+# MISMATCH
+
+def device_fins(text, cell):
+    """Fin count (nfin x nf) of every BSIM-CMG device of a subcircuit."""
+    devices = {}
+    for line in subckt_lines(text, cell):
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("N"):
+            continue
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if "nfin" not in params:
+            raise ValueError(f"device {words[0]} has no nfin")
+        devices[words[0].lower()] = int(params["nfin"]) * int(params.get("nf", 1))
+    if not devices:
+        raise ValueError(f"no devices in {cell}")
+    return devices
+
+
+def shifted_cell(text, cell, device, shift, name):
+    """The subcircuit renamed to name, with delvtrand=shift on one device."""
+    lines = subckt_lines(text, cell)
+    out, hits = [], 0
+    for line in lines:
+        code, _, _ = line.partition("$")
+        words = code.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = name
+            out.append(" ".join(words))
+        elif words and words[0].lower() == device.lower():
+            out.append(f"{' '.join(words)} delvtrand={shift:.6g}")
+            hits += 1
+        else:
+            out.append(code.rstrip())
+    if hits != 1:
+        raise ValueError(f"device {device} found {hits} times in {cell}")
+    return "\n".join(out) + "\n"
+
+
+def offset_sigma(plus, minus, fins, step=DELVT_STEP, sigma_one=SIGMA_ONE_FIN):
+    """RSS offset sigma of an output over threshold mismatch.
+
+    plus and minus map each device to the output with its threshold shifted by
+    +step and -step, fins maps it to its fin count. Returns the sigma and the
+    contribution of each device, in the unit of the output.
+    """
+    if not fins:
+        raise ValueError("no devices")
+    if set(plus) != set(fins) or set(minus) != set(fins):
+        raise ValueError("every device needs a shift of each sign")
+    if not step > 0:
+        raise ValueError("step must be positive")
+    parts = {}
+    for device, count in fins.items():
+        high, low = float(plus[device]), float(minus[device])
+        if not (math.isfinite(high) and math.isfinite(low)):
+            raise ValueError(f"non-finite output for {device}")
+        if count < 1:
+            raise ValueError(f"{device} has {count} fins")
+        parts[device] = (high - low) / (2 * step) * sigma_one / math.sqrt(count)
+    return math.sqrt(sum(value ** 2 for value in parts.values())), parts
+
+
 # BENCH HELPERS
 
 def _levels(corner, sign):
@@ -234,7 +419,8 @@ def summer_currents(corner, tag="summer_dc"):
 
 def summer_transfer(corner, tag="summer_transfer"):
     """Output current (uA) against the differential PD input (V) with the FD at
-    zero and vctrl at 0.35 V, and the input (mV) at which the current reaches 90% of its positive end value."""
+    zero and vctrl at 0.35 V, and the input (mV) at which the current first
+    reaches 90% of its value at the positive end."""
     folder = sim.run_dir(f"loop/{tag}_{corner.name}")
     middle = _levels(corner, 0)[0]
     body = f"""{BIAS}Vdd vdd 0 {corner.vdd:g}
@@ -265,9 +451,10 @@ end
         raise sim.SimError(f"summer transfer gave {len(rows)} of 61 points")
     data = np.array(rows, dtype=float)
     drive, current = data[:, 0], data[:, 1]
-    low, high = current[0], current[-1]
-    level = low + 0.95 * (high - low)
-    v90 = crossing_time(drive, current, level, rising=high > low)
+    high = current[-1]
+    if not high > 0:
+        raise sim.SimError(f"summer gives {high:g} uA at the positive end")
+    v90 = crossing_time(drive, current, 0.9 * high, rising=True)
     return drive, current, {"summer_pd_input_90pct_mv": v90 * 1e3}
 
 
@@ -322,6 +509,86 @@ def summer_step(corner, tag="summer_step"):
     return {"summer_rise_ps": rise * 1e12, "summer_fall_ps": fall * 1e12,
             "summer_response_ps": max(rise, fall) * 1e12,
             "loop_step_mv": float(step) * 1e3}
+
+
+def pd_common_mode(corner, tag="pd_common"):
+    """Common mode (V) of the PD output, pol_mult balanced on its inputs."""
+    upper = corner.vdd - CML_SWING / 2
+    lower = upper - 0.12
+    body = f"""{BIAS}Vdd vdd 0 {corner.vdd:g}
+Va a 0 {upper:g}
+Vp p 0 {lower:g}
+Xmult a a p p yp yn vbn vdd 0 pol_mult
+.control
+op
+let common = (v(yp) + v(yn))/2
+echo "pd_common_v = $&common"
+.endc
+"""
+    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, body,
+                  cells=["pol_mult"])
+    return sim.figures(log, ["pd_common_v"])["pd_common_v"]
+
+
+def summer_pd_points(corner, inputs_mv, pd_common_v, vctrl=0.35, tag="summer_pd"):
+    """Output current (uA) at each differential PD input (mV) about the PD
+    common mode, with the FD balanced at its own common mode."""
+    if not inputs_mv:
+        raise ValueError("no PD inputs")
+    middle = _levels(corner, 0)[0]
+    body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}",
+            f"Vpdp pdp 0 {pd_common_v:g}", f"Vpdn pdn 0 {pd_common_v:g}",
+            f"Vfdp fdp 0 {middle:g}", f"Vfdn fdn 0 {middle:g}",
+            f"Vout vctrl 0 {vctrl:g}",
+            "Xsum pdp pdn fdp fdn vctrl vbn vdd 0 summer", ".control"]
+    names = []
+    for index, value in enumerate(inputs_mv):
+        half = float(value) * 1e-3 / 2
+        name = f"summer_point{index}_ua"
+        names.append(name)
+        body += [f"alter vpdp dc={pd_common_v + half:.9g}",
+                 f"alter vpdn dc={pd_common_v - half:.9g}",
+                 "op", "let out = 1e6*i(vout)", f'echo "{name} = $&out"']
+    body.append(".endc")
+    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, "\n".join(body),
+                  cells=["summer"])
+    values = sim.figures(log, names)
+    return [values[name] for name in names]
+
+
+def summer_offset(corner, pd_common_v, vctrl=0.35, step=DELVT_STEP, tag="summer_offset"):
+    """Offset sigma (uA) of the summer output over threshold mismatch, with
+    the contribution of each device.
+
+    Every device gets its own pair of summer copies, one with its threshold
+    raised by step and one with it lowered, all at the same balanced inputs in
+    one operating point.
+    """
+    text = sim.netlist_text(["summer"])
+    fins = device_fins(text, "summer")
+    middle = _levels(corner, 0)[0]
+    body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}",
+            f"Vpd pd 0 {pd_common_v:g}", f"Vfd fd 0 {middle:g}"]
+    copies, probes = [], {}
+    for index, device in enumerate(fins):
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            copy = f"{label}{index}"
+            copies.append(shifted_cell(text, "summer", device, sign * step,
+                                       f"summer_{copy}"))
+            body += [f"Vout_{copy} out_{copy} 0 {vctrl:g}",
+                     f"X{copy} pd pd fd fd out_{copy} vbn vdd 0 summer_{copy}"]
+            probes[(device, label)] = copy
+    body += copies + [".control", "op"]
+    for copy in probes.values():
+        body += [f"let out = 1e6*i(vout_{copy})",
+                 f'echo "offset_{copy}_ua = $&out"']
+    body.append(".endc")
+    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, "\n".join(body),
+                  cells=["summer"])
+    values = sim.figures(log, [f"offset_{name}_ua" for name in probes.values()])
+    plus = {device: values[f"offset_{probes[(device, 'plus')]}_ua"] for device in fins}
+    minus = {device: values[f"offset_{probes[(device, 'minus')]}_ua"] for device in fins}
+    return offset_sigma(plus, minus, fins, step)
 
 
 # OFFSET DAC
@@ -401,9 +668,11 @@ wrdata {folder}/hold.txt v(vlow) v(vhigh)
 
 # HEADROOM
 
-SUMMER_STACK = {"ntpd": ("tpd", "0"), "ntfd": ("tfd", "0"),
+SUMMER_STACK = {"ntpre": ("tpre", "0"), "ntpd": ("tpd", "0"), "ntfd": ("tfd", "0"),
+                "npre1": ("ym", "tpre"), "npre2": ("yp", "tpre"),
                 "npd1": ("srca", "tpd"), "npd2": ("srcb", "tpd"),
-                "nfd1": ("srca", "tfd"), "nfd2": ("srcb", "tfd")}
+                "nfd1": ("srca", "sf1"), "nfd2": ("srcb", "sf2"),
+                "nps": ("vctrl", "rs"), "npf": ("snk", "rf"), "nns": ("vctrl", "ns")}
 
 
 def _dac_stack(instance, sign):
@@ -419,9 +688,9 @@ def _dac_stack(instance, sign):
 
 
 def stack_operating(corner, vctrl=0.35, tag="headroom"):
-    """Vds and Vdsat (V) of the tails and pairs of the summer and the current
-    sources of the DAC, with both detector inputs balanced at their common
-    mode and the DAC at code 31 of each sign."""
+    """Vds and Vdsat (V) of the tails, pairs and mirror outputs of the summer
+    and the current sources of the DAC, with both detector inputs balanced at
+    their common mode and the DAC at code 31 of each sign."""
     middle = _levels(corner, 0)[0]
     body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}",
             f"Vmid mid 0 {middle:g}",
@@ -464,6 +733,64 @@ def stack_headroom(corner):
 
 # ALL FIGURES
 
+def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
+                 kvco_hz_per_v=KVCO_DEFAULT, ring_hz=RING_HZ):
+    """Summer reach, DAC scale, offset and loop dynamics against the PD
+    figures of the detector bench, at vctrl 0.35 V.
+
+    pd_current_sat_ua is the smaller magnitude of the outputs at the positive
+    and negative saturated PD input, and the proportional step takes the larger.
+    """
+    if isinstance(corner, str):
+        corner = sim.current_corner(corner)
+    if pd_common_v is None:
+        pd_common_v = pd_common_mode(corner)
+    saturated = float(pd_saturated_mv)
+    if not (math.isfinite(saturated) and 0 < saturated < 1e3 * CML_SWING):
+        raise ValueError(f"PD saturated output {pd_saturated_mv!r} mV out of range")
+    full_mv = 1e3 * CML_SWING
+
+    inputs = [saturated, -saturated, GAIN_STEP_MV, -GAIN_STEP_MV, full_mv, -full_mv]
+    positive, negative, up, down, full_pos, full_neg = summer_pd_points(
+        corner, inputs, pd_common_v)
+    current = pd_saturation(positive, negative)
+    full = pd_saturation(full_pos, full_neg)
+    gain = (up - down) / (2 * GAIN_STEP_MV)
+    kpd = pd_gain(pd_slope_mv_per_ps, gain, current, saturated)
+
+    dac = dac_figures(corner)
+    dac_full = max(abs(dac["dac_full_scale_pos_ua"]), abs(dac["dac_full_scale_neg_ua"]))
+
+    rz, cz, cr = filter_values(sim.netlist_text(["loop_filter"]))
+    rz *= corner.res_scale
+    fn, damping = loop_dynamics(kpd * 1e6, kvco_hz_per_v, ring_hz, rz,
+                                cz * corner.cap_scale, cr * corner.cap_scale)
+    sigma, _ = summer_offset(corner, pd_common_v)
+
+    figures = {"pd_common_v": pd_common_v,
+               "pd_current_sat_ua": current,
+               "pd_current_full_ua": full,
+               "pd_reach": current / full,
+               "summer_zero_ua": (positive + negative) / 2,
+               "summer_gain_ua_per_mv": gain,
+               "pd_gain_ua_per_ps": kpd,
+               "dac_full_scale_ua": dac_full,
+               "dac_to_pd_ratio": dac_full / current,
+               "dac_lsb_ua": dac["dac_lsb_ua"],
+               "dac_lsb_ui": lsb_in_ui(dac["dac_lsb_ua"], kpd, ring_hz),
+               "dac_inl_lsb": dac["dac_inl_lsb"],
+               "dac_dnl_lsb": dac["dac_dnl_lsb"],
+               "dac_monotonic": dac["dac_monotonic"],
+               "loop_kvco_hz_per_v": float(kvco_hz_per_v),
+               "loop_fn_mhz": fn * 1e-6,
+               "loop_damping": damping,
+               "loop_step_pct": step_percent(max(positive, -negative), rz,
+                                             kvco_hz_per_v, ring_hz),
+               "summer_offset_sigma_ua": sigma,
+               "summer_offset_ratio": sigma / current}
+    return figures
+
+
 def characterise(corner_name=None):
     corner = sim.current_corner(corner_name)
     figures = {}
@@ -473,20 +800,28 @@ def characterise(corner_name=None):
     figures.update(dac_figures(corner))
     figures.update(filter_hold(corner))
     figures["stack_headroom_mv"] = stack_headroom(corner)
-    pd = figures["summer_pd_350mv_ua"]
-    figures["loop_step_estimate_mv"] = pd * 1e-6 * FILTER_R * corner.res_scale * 1e3
-    figures["dac_to_pd_ratio"] = (
-        (figures["dac_full_scale_pos_ua"] - figures["dac_full_scale_neg_ua"]) / 2 / pd)
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=["tt"])
+    parser.add_argument("--pd-saturated-mv", type=float,
+                        help="PD saturated mean output; with --pd-slope-mv-per-ps "
+                             "adds the loop figures")
+    parser.add_argument("--pd-slope-mv-per-ps", type=float)
+    parser.add_argument("--kvco-hz-per-v", type=float, default=KVCO_DEFAULT)
+    parser.add_argument("--loop-only", action="store_true")
     args = parser.parse_args(argv)
+    if (args.pd_saturated_mv is None) != (args.pd_slope_mv_per_ps is None):
+        parser.error("give both PD figures or neither")
     for name in args.corners:
         began = _cpu_seconds()
-        figures = characterise(name)
+        figures = {} if args.loop_only else characterise(name)
+        if args.pd_saturated_mv is not None:
+            figures.update(loop_figures(name, args.pd_saturated_mv,
+                                        args.pd_slope_mv_per_ps,
+                                        kvco_hz_per_v=args.kvco_hz_per_v))
         print(f"# corner {name}")
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
