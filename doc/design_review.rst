@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added three more (L1 to L3). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,18 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Serious
      - Loss of lock is defined by consecutive out-of-range frequency windows only, and a loss during a scan aborts and flags the scan.
      - *Not built yet*: logic cases for a scan with errors and for payload data (pending entry ``review_loss_of_lock``).
+   * - L1
+     - The ring phases reach the detector and samplers at about half swing at ss_hot (c90 0.35 Vppd, s0 0.29 Vppd in the lane), while the detector and sampler benches drove ideal 0.6 Vppd sines, so the PD, FD and sampler figures were taken with 1.7 times the real phase amplitude.
+     - Serious
+     - phase_buf limits: two low-current gain stages sit ahead of the output stage. The detector and sampler benches drive real phase_buf cells from sines of the ring stage amplitude and common mode through the ring stage's source impedance, as the loaded ring gives them at the corner.
+     - Row ``phase_swing`` (``blocks.phase_swing_min_vppd``, every phase at every band and trim point of the ring table, every corner). ``pd_linear``, ``fd_sign_3pct``, ``fd_sign_6pct``, ``fd_zero_at_lock`` and the sampler's part of ``stack_headroom`` are measured from the real phases.
+   * - L2
+     - The PD's saturated mean output (51 to 81 mV) drives the summer's pair to 0.40 to 0.66 of its current, so the loop runs near 14 to 19 MHz with a damping of 0.48 to 0.51, the ss_hot lane sits 0.13 UI off lock, and the DAC's full scale outweighs the PD above about code 14.
+     - Serious
+     - A gain stage ahead of the summer's PD pair, and a DAC whose full scale is 0.65 to 0.76 of the saturated PD current, both from vbn.
+     - Rows ``dac_to_pd_ratio`` and ``loop_damping`` (``blocks``, every corner), and ``lane_mean_phase`` (``lane.phase_offset_abs_ui``, every corner).
+   * - L3
+     - Mismatch in the summer (4-fin pairs, undegenerated mirrors) gives about 4.5 uA sigma of offset current against a PD reach of 4 to 10 uA, a static phase offset of roughly 0.07 UI sigma.
+     - Serious
+     - A 256-fin preamp pair, a 128-fin PD pair, a degenerated FD pair and 256-fin mirrors with source resistors.
+     - ``blocks`` prints ``loop_summer_offset_sigma_ua`` and ``loop_summer_offset_ratio`` at every corner, estimated from each device's threshold sensitivity and 15 mV over the root of its fin count. The seeded draws of the summer, the fd_mux zero pair and the DAC are *not built yet* (pending entry ``mismatch_bench``).

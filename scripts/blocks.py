@@ -15,7 +15,9 @@ from kokring import channel, detector, frontend, loop, ring, sampler, sim
 OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band_margin",
              "stack_headroom_mv", "fd_dc_p3_mv", "fd_dc_p6_mv", "fd_dc_m3_mv",
              "fd_dc_m6_mv", "fd_dc_lock_mv", "fd_opposite_3pct", "fd_opposite_6pct",
-             "fd_lock_abs_mv"}
+             "fd_lock_abs_mv", "phase_swing_min_vppd", "pd_current_sat_ua",
+             "dac_full_scale_ua", "dac_to_pd_ratio", "dac_lsb_ui", "loop_fn_mhz",
+             "loop_damping"}
 
 
 def numeric(figures, prefix):
@@ -28,13 +30,11 @@ def numeric(figures, prefix):
     return printed
 
 
-def headroom(value):
-    return value["stack_headroom_mv"] if isinstance(value, dict) else float(value)
-
-
 def measure(corner, name):
-    """Every block bench in turn; a bench that fails is reported and fails the run."""
-    failed, margins = [], {}
+    """Every block bench in turn; a bench that fails is reported and fails the run.
+    The ring runs first, because the detector and sampler benches take its phases
+    and the loop figures take its gain and the detector's characteristic."""
+    failed, margins, found = [], {}, {}
 
     def bench(label, prefix, function):
         try:
@@ -51,7 +51,10 @@ def measure(corner, name):
         summary = ring.summary(table)
         summary["band_margin"] = ring.band_margin(table)
         summary["bracket_freq_ghz"] = table["band_freq"][summary["bracket_band"]] / 1e9
+        found["drive"] = ring.stage_drive(table)
+        found["kvco"] = ring.gain(table)
         margins["ring"] = ring.stack_headroom(name)["headroom_mv"]
+        summary.update({f"drive_{key}": value for key, value in found["drive"].items()})
         return summary
 
     def frontend_figures():
@@ -64,7 +67,8 @@ def measure(corner, name):
         return figures
 
     def detector_figures():
-        figures = detector.bench(name)
+        figures = detector.bench(name, drive=found["drive"])
+        found["pd"] = figures
         margins["detector"] = figures.pop("stack_headroom_mv")
         for step in (3, 6):
             fast, slow = figures[f"fd_dc_p{step}_mv"], figures[f"fd_dc_m{step}_mv"]
@@ -76,18 +80,22 @@ def measure(corner, name):
         figures = {}
         figures.update(loop.summer_currents(corner))
         figures.update(loop.summer_step(corner))
+        pd = found["pd"]
+        figures.update(loop.loop_figures(corner, pd["pd_saturated_mv"],
+                                         pd["pd_slope_mv_per_ps"],
+                                         kvco_hz_per_v=found["kvco"]))
         margins["loop"] = loop.stack_headroom(corner)
         return figures
 
     def sampler_figures():
         # The sampler chain itself runs in the lane at every corner.
-        margins["sampler"] = headroom(sampler.stack_headroom(corner))
+        margins["sampler"] = sampler.stack_headroom(corner, found["drive"])
         return {}
 
     bench("channel", "channel_", lambda: channel.measure(name))
     bench("frontend", "frontend_", frontend_figures)
-    bench("detector", "detector_", detector_figures)
     bench("ring", "ring_", ring_figures)
+    bench("detector", "detector_", detector_figures)
     bench("loop", "loop_", loop_figures)
     bench("sampler", "sampler_", sampler_figures)
     for block, margin in margins.items():

@@ -26,7 +26,7 @@ FREE_FROM = 0.3e-9            # start-up from the snapshot is over by here
 KVCO_GUESS = 2.4e9            # Hz/V, for reruns with --codes only
 MAX_STEPS = (4e-12, 2e-12, 1e-12)  # ff_cold can stop on a time step at 4 ps
 EDGE_BAND = 0.02              # V, hysteresis against the balanced start
-LEVELS = ["rx_term", "ctle", "data_shift", "det_latch", "det_mux", "pol_mult",
+LEVELS = ["rx_term", "ctle", "data_shift", "det_latch", "det_mux", "det_buf", "pol_mult",
           "fd_mux", "summer", "offset_dac", "loop_filter", "ring_cell",
           "centre_dac", "phase_buf", "samp_latch", "cml2cmos", "deser_1to4",
           "bias"]
@@ -187,6 +187,11 @@ def report(corner, time, wave, edges, bits, delay, folder):
     offsets = measure.phase_errors(inside, c90, UI)
     settle = measure.settle_error(inside, offsets, settle_end + latency, SETTLE_WINDOW,
                                   check_end + latency)
+    in_check = inside > settle_end + latency
+    split = measure.edge_phase_split(inside[in_check],
+                                     measure.crossings(time, wave["c90"], 0.0, +1),
+                                     measure.crossings(time, wave["c90"], 0.0, -1), UI)
+    mean_phase = float(np.mean(offsets[in_check]))
 
     # BITS AT THE DESERIALISER
     samples = measure.sample_bits(time, np.column_stack(
@@ -209,7 +214,9 @@ def report(corner, time, wave, edges, bits, delay, folder):
         "clock_jitter_pp_ui": jitter,
         "energy_pj_per_bit": energy,
         "settle_phase_error_ui": settle,
-        "phase_offset_ui": float(np.mean(offsets[inside > settle_end + latency])),
+        "phase_offset_ui": mean_phase,
+        "phase_offset_abs_ui": abs(mean_phase),
+        "even_odd_phase_ui": split["difference_ui"],
         "eye_first_bit": first,
         "word_latency_bits": word_latency,
     }

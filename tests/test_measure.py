@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from kokring.measure import (MeasureError, align_bits, bit_errors,  # noqa: E402
-                             clock_jitter_pp, crossings, energy_pj_per_bit, eye,
+                             clock_jitter_pp, crossings, edge_phase_split,
+                             energy_pj_per_bit, eye,
                              phase_errors, resample, sample_bits, settle_error,
                              time_interval_error, words_to_bits)
 
@@ -370,6 +371,32 @@ def test_phase_errors_reject_garbled_input():
         phase_errors([2 * UI, UI], CLOCK, UI)
     with pytest.raises(MeasureError):
         phase_errors([2 * UI], CLOCK[::-1], UI)
+
+
+def test_edge_split_separates_rising_and_falling_crossings():
+    rising = np.arange(0, 40, 2) * UI
+    falling = np.arange(1, 40, 2) * UI + 10 * PS
+    edges = np.arange(2, 38) * UI - 5 * PS
+    split = edge_phase_split(edges, rising, falling, UI)
+    assert split["rising_ui"] == pytest.approx(5 / 125)
+    assert split["falling_ui"] == pytest.approx(15 / 125)
+    assert split["difference_ui"] == pytest.approx(-10 / 125)
+    assert split["rising_count"] == 18 and split["falling_count"] == 18
+    swapped = edge_phase_split(edges, falling, rising, UI)
+    assert swapped["difference_ui"] == pytest.approx(+10 / 125)
+
+
+def test_edge_split_rejects_one_kind_and_garbled_input():
+    rising = np.arange(0, 40, 2) * UI
+    falling = np.arange(1, 40, 2) * UI
+    with pytest.raises(MeasureError):
+        edge_phase_split(np.arange(2, 38, 2) * UI, rising, falling, UI)
+    with pytest.raises(MeasureError):
+        edge_phase_split(np.arange(2, 38) * UI, rising, [], UI)
+    with pytest.raises(MeasureError):
+        edge_phase_split(np.arange(2, 38) * UI, rising, rising, UI)
+    with pytest.raises(MeasureError):
+        edge_phase_split([3 * UI, np.nan], rising, falling, UI)
 
 
 def settle_case(before, after):

@@ -394,6 +394,38 @@ def phase_errors(data_edges, clock_crossings, ui):
     return np.where(-early <= late, early, late) / ui
 
 
+def edge_phase_split(data_edges, rising, falling, ui):
+    """Mean offsets (UI) of the data edges whose nearest clock crossing rises and
+    of those whose nearest crossing falls, and their difference (rising minus
+    falling).
+
+    At half rate the two kinds of crossing of c90 meet the even and the odd bit
+    boundaries, so the difference is the even/odd skew of the lock point.
+    Offsets are clock minus data, as in phase_errors. Both kinds must be met
+    by at least one edge.
+    """
+    edges = _time("data_edges", data_edges, 1)
+    up = _time("rising", rising, 1)
+    down = _time("falling", falling, 1)
+    clock = np.concatenate([up, down])
+    kind = np.concatenate([np.ones(up.size, dtype=bool), np.zeros(down.size, dtype=bool)])
+    order = np.argsort(clock)
+    clock, kind = clock[order], kind[order]
+    if np.any(np.diff(clock) <= 0):
+        raise MeasureError("rising and falling crossings coincide")
+    offsets = phase_errors(edges, clock, ui)
+    after = np.clip(np.searchsorted(clock, edges), 1, clock.size - 1)
+    take_early = -(clock[after - 1] - edges) <= clock[after] - edges
+    on_rising = kind[np.where(take_early, after - 1, after)]
+    if on_rising.all() or not on_rising.any():
+        raise MeasureError("the edges meet only one kind of clock crossing")
+    mean_rising = float(offsets[on_rising].mean())
+    mean_falling = float(offsets[~on_rising].mean())
+    return {"rising_ui": mean_rising, "falling_ui": mean_falling,
+            "difference_ui": mean_rising - mean_falling,
+            "rising_count": int(on_rising.sum()), "falling_count": int((~on_rising).sum())}
+
+
 def settle_error(offsets_times, offsets, t_settle_end, window, t_check_end):
     """Phase left to settle (UI) at the end of the settling bits.
 

@@ -34,6 +34,14 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The FD state leaked at lock.** At ss_hot the FD output at lock averaged -33.8 mV. The held QPOL level sags to +/-100 mV while c135 disagrees with it, so the quadrature product reached only +/-94 mV and the FD mux select leaked. The same two-stage buffer restores the swing, giving +4.1 mV (fd_dc lock run at ss_hot). At ff_hot it is still +10.9 mV, just over the 10 mV bound. Open.
 - **The lock point moved late.** The data buffer and the slow clock edge of the PD latches sampled c90 about 20 ps late (24 ps at tt, 26 to 32 ps at the slow corners, at the sources). Unloaded buffers on c90 added only about 3 ps each and narrowed the linear region, so one buffer stage loaded with 12 fF a side now delays c90 into the PD latches, and the lock point is within 3.2 ps of the c90 crossing at the pins at tt and the slow corners. At ff_hot it is still 16.8 ps late. Open (pd_linear bench at every corner).
 - **Time step at ff_cold.** The long PD sweep stopped with "Timestep too small" under trapezoidal integration. The detector benches use gear (pd_linear at ff_cold).
+- **The PD barely drove the summer.** In the first lanes the filter-resistor current never exceeded 10.5 uA at tt and stayed between -6.8 and +0.7 uA at ss_hot, with the PD pinned at one end and the phase 0.13 UI off lock. The PD's saturated mean output is only 51 to 81 mV, and the summer's 4-fin pair reached 0.66 of its current at tt and 0.40 at ss_hot, so the loop ran near 14 MHz with a damping of 0.51 at ss_hot and the DAC's full scale was 1.2 to 2 times what the PD could answer. A gain stage now sits ahead of the PD pair inside the summer, which reaches 0.97 to 0.996 of its full current at the PD's saturated output at every corner (summer PD transfer at every corner, and the committed design's lane at ss_hot).
+- **Summer preamp pair in triode.** With a slvt preamp pair and a common-mode drop resistor the pair sat at 53 mV Vds against 86 mV Vdsat, the summer gain fell to 0.33 uA/mV and 45 mV gave 70% of full current. The pair became rvt and the drop resistor was removed, giving 0.94 of full current at 45 mV at ss_hot (summer operating point and PD transfer at ss_hot).
+- **Summer offset high at the cold corners.** With a constant-current preamp tail the two weak-inversion stages had 1.5 times the gain per uA at 25 C that they had at 105 C, and at the gain that reaches 90% at ss_hot the estimated offset current was 0.16 to 0.21 of the PD current at tt. An sram-flavour preamp tail, whose current rises with temperature, and a 256-fin pair give 0.085 to 0.089 at every corner (summer offset bench at tt and ss_hot).
+- **Preamp tail overcompensated at ff_hot.** With 12 fingers the preamp swing at ff_hot was 0.43 V, its pair sat exactly at Vdsat and 45 mV gave 0.89 of full current. The tail became 8 fingers with 8.5 kohm loads (summer operating point at ff_hot).
+- **Sink mirror gave excess current.** The slvt sink-side pmos mirror output sat at 0.40 V Vds against 0.30 V on the source side, which gave -1.2 to -1.5 uA of systematic offset at ff_hot. An rvt sink diode lifts its drain node, and the offset is -0.74 uA (PD transfer at ff_hot).
+- **Summer pairs below Vdsat at the cold corners.** With lvt pairs the PD pair margin was 8 mV at ss_cold and -7 mV at ff_cold, because the small cold preamp swing raises its output common mode. rvt pairs keep 54 mV or more (loop headroom at ss_cold and ff_cold).
+- **DAC sink trim raised the INL.** Scaling the sink reference with the source (25 into 26 units) raised the INL to 0.29 and 0.35 LSB. The 19 into 20 trim was restored, giving 0.11 and 0.17 LSB at tt and ss_hot, and 0.44 LSB at ff_hot against 0.27 LSB with the old DAC (DAC bench at tt, ss_hot and ff_hot).
+- **Headroom deck failed once at ff_cold.** ngspice reported a singular matrix at `xup.xp0` and a failed transient operating point with lvt summer pairs and the 26-unit DAC. It converged after the rvt change and in every later run (loop headroom at ff_cold).
 
 ## Lane
 
@@ -50,6 +58,9 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Start-up drift from the coupled varactors.** The frequency drifted about 1% over 6 ns after start-up, because the gate bias divider and resistors had a time constant near 7 ns. A stiff divider and 15 kohm gate resistors hold the drift under 0.06% over 6 ns (settling runs at tt and ss_cold).
 - **Centring range below one band step.** After the gate-resistor change the centring range was 4.06% against a 4.66% band step at ss_hot. The DAC's fixed part went from 120 to 96 units (ring table at ss_hot).
 - **Stack headroom in the centring DAC and s0 buffer.** A unit stack of the DAC sat 18 mV below the rule at code 31 and the s0 buffer's tail was in triode at ss_hot. The DAC's pmos mirror became 72 fins and the buffer's input pair 48 fins (ring headroom op at ss_hot).
+- **Half-swing phases at ss_hot.** The committed lane had c90 at 0.35 Vppd and s0 at 0.29 Vppd at ss_hot, and the ring table gave 0.175 Vppd on s0 and 0.200 Vppd on the c phases at band 15. The ring stage swings only 0.13 Vppd there and the one-stage buffer had a gain near 1.2. Two low-current gain stages now sit ahead of the output stage in phase_buf, and every phase is at least 0.555 Vppd at every corner and band (ring table before at ss_hot, after at every corner).
+- **One gain stage was not enough.** One 0.11 mA stage on 2.4 kohm loads gave 0.49 Vppd on c0 and 0.40 Vppd on s0 at band 7, because a weak-inversion stage at this swing has a gain near 2.5 at 4 GHz and the 48-fin output pair needs +/-0.3 V to switch fully. A second stage was added and the output pair widened to 96 fins (ring fixture and DC sweep at ss_hot).
+- **s0 output stage in triode.** With both gain stages the c phases reached 0.544 Vppd but s0 only 0.48 at band 15, because the on-side source follows the high gate level and the drain could not reach the lower level's low side. Lowering the second stage's level for the s0 buffer cut the swing and put that pair 27 mV below Vdsat, and a faster second stage changed nothing. Larger stage loads (3.3 and 3.9 kohm) raised s0 to 0.517 Vppd, and 40 ohm more load on s0 with a smaller drop resistor to 0.557 (ring fixture and headroom op at ss_hot).
 
 ## Samplers and deserialiser
 
@@ -60,3 +71,5 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Lost lock away from tt.** At ss_cold and ff_hot the lane slipped cycles (14 and 18 errors, over 0.9 UIpp of clock jitter), with the ring running 0.8% slow and fast. The ring table had been measured on an ideal 40 uA/res_scale bias line, while the slice's own bias block gives 6% less current at ss and 6% more at ff, and a 0.8% error is beyond the 0.5% reach of the proportional path. The ring table now runs on the bias block, and an alignment run measures the free-running ring in the slice and retunes the filter capacitor before the lane run (lanes at ss_cold and ff_hot).
 - **Start phase away from the lock phase.** With the first edge placed 0.10 UI from the c90 crossing, the settling error after 32 bits was 0.089 UI at ss_hot and 0.058 UI at ff_hot, because the loop settles within 0.06 UI of the crossing. The first edge is now placed on the lane's own settled phase at each corner (lanes at ss_hot and ff_hot).
 - **Time step at ff_cold.** The lane stopped with "Timestep too small" at a 4 ps step limit at ff_cold, on the bias pin under trapezoidal integration and on a channel node under gear. The lane retries at 2 ps and then 1 ps where that happens (lane at ff_cold).
+- **Sampler tail headroom with the real clock levels.** With the s0 high level at 0.5495 V the samp_latch tail margin was 11.4 mV at ss_hot and 14.0 mV at ss_cold, which the ideal +/-0.15 V bench clock had hidden. The s0 buffer now puts the high level near 0.565 V, where the tail and clock-pair margins are about equal, 24.1 and 22.8 mV at ss_hot (sampler headroom op at ss_hot and ss_cold).
+- **Clock delay measured before the bias line settled.** In a 2 ns delay run s0 swung only 0.30 Vppd and the delay was 0.8 ps off, because the chain bench's vbn (100 fF fed by 40 uA) takes about 2 ns to settle. The delay run is now 5 ns and its last four periods must agree within 2.5 ps (sampler clock run at ss_hot).

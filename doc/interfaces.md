@@ -24,8 +24,8 @@ CML stages use resistive loads to vdd with a tail swing of I·R = 0.30 V, so a f
 |---|---|---|
 | CTLE output | upper, 0.25 to 0.4 Vppd | ctle |
 | detector data | lower | data_shift |
-| ring phases to the detector (c0, c45, c90, c135) | upper, full swing | phase_buf |
-| sampler clock (s0) | lower, full swing | phase_buf with its common-mode drop |
+| ring phases to the detector (c0, c45, c90, c135) | upper, full swing, at least 0.5 Vppd at every band | phase_buf |
+| sampler clock (s0) | lower, full swing, high level near 0.565 V at 0.665 V | phase_buf with its common-mode drop |
 | latch and mux outputs | upper, full swing | CML loads |
 | polarity and select inputs inside the detector | lower | a stage with a common-mode drop |
 
@@ -58,13 +58,13 @@ The bias block turns the bench current (50 uA into `ibias_in`) into two gate-vol
 | ring gain | about 2 GHz/V, so that 0.20 to 0.50 V covers at least +/-8% |
 | bands | 16, at most 6% apart, the band that brackets 4 GHz near the middle |
 | centring | 5 bits, LSB at most 0.5%, range wider than one band step |
-| PD current into vctrl | +/-20 uA |
+| PD current into vctrl | +/-19 uA, reached at the PD's saturated output through the summer's gain stage |
 | FD current into vctrl | +/-20 uA while gated on |
-| DAC full scale | 16 uA (80% of the PD current), 5-bit magnitude and a sign |
+| DAC full scale | 12.6 uA (at most 80% of the PD current at every corner, both from vbn), 5-bit magnitude and a sign |
 | loop filter | 400 ohm in series with 20 pF to vss, 0.4 pF from vctrl to vss |
 | hold | vctrl tied to vdd/2 through a switch while hold is high |
 
-The proportional step is 20 uA x 400 ohm = 8 mV, about 0.4% of the ring frequency.
+The proportional step is 19 uA x 400 ohm = 7.5 mV, under 0.5% of the ring frequency.
 
 ## Slice instance and node names
 
