@@ -24,7 +24,11 @@ PRBS_SEED = 0x5A
 START = 1.2e-9                # ring runs free from its initial conditions until here
 FREE_FROM = 0.3e-9            # start-up from the snapshot is over by here
 KVCO_GUESS = 2.4e9            # Hz/V, for reruns with --codes only
-MAX_STEPS = (4e-12, 2e-12, 1e-12)  # ff_cold can stop on a time step at 4 ps
+# Step limit and relative tolerance of each try. ff_cold can stop on a time step at 4 ps, and
+# at ff_hot the operating point at the default tolerance can settle on a point that draws
+# megaamperes, after which the transient stops on a time step.
+SETTINGS = ((4e-12, 1e-3), (4e-12, 1e-4), (2e-12, 1e-4), (1e-12, 1e-4))
+SUPPLY_LIMIT = 1.0            # A, far above the slice's few tens of mA
 EDGE_BAND = 0.02              # V, hysteresis against the balanced start
 LEVELS = ["rx_term", "ctle", "data_shift", "det_latch", "det_mux", "det_buf", "pol_mult",
           "fd_mux", "summer", "offset_dac", "loop_filter", "ring_cell",
@@ -55,7 +59,8 @@ def code_bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def deck(corner, codes, snapshot, delay, tstop, bits, max_step):
+def deck(corner, codes, snapshot, delay, tstop, bits, setting):
+    max_step, reltol = setting
     band, cen, vctrl = codes
     vdd = corner.vdd
     text, edges = driver.spice(bits, UI, delay, JITTER_UI, DRIVER_SEED,
@@ -82,7 +87,8 @@ def deck(corner, codes, snapshot, delay, tstop, bits, max_step):
     lines += [f".ic v(xrx.xring.{node})={value:.5f}" for node, value in snapshot.items()]
     # The kit flops of the deserialiser stall the operating point without a shunt on every node,
     # and trapezoidal integration stops on the bias pin at ff_cold.
-    lines += ["", ".options rshunt=1e10 method=gear", f".tran 1p {tstop:.4g} 0 {max_step:g}",
+    lines += ["", f".options rshunt=1e10 method=gear reltol={reltol:g}",
+              f".tran 1p {tstop:.4g} 0 {max_step:g}",
               ".control", "run", "let supply = -i(vsupply)",
               "wrdata lane.txt " + " ".join(PROBES.values()),
               ".endc"]
@@ -91,23 +97,33 @@ def deck(corner, codes, snapshot, delay, tstop, bits, max_step):
     return includes + "\n".join(lines), edges
 
 
-def simulate(corner, folder, codes, snapshot, delay, tstop, bits, steps=MAX_STEPS):
-    """Run the lane deck, again at a smaller step limit where one stops on a time step.
-    Returns the step limit that ran too, so that a later run can start from it."""
-    for max_step in steps:
-        body, edges = deck(corner, codes, snapshot, delay, tstop, bits, max_step)
+def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTINGS):
+    """Run the lane deck, again at the next setting where one stops on a time step.
+    Returns the setting that ran too, so that a later run can start from it."""
+    for setting in settings:
+        body, edges = deck(corner, codes, snapshot, delay, tstop, bits, setting)
         try:
             sim.run(folder, corner, body, title="* kokringcdr lane", cells=LEVELS)
-            break
         except sim.SimError:
             log = (Path(folder) / "ngspice.log").read_text()
-            if max_step == steps[-1] or "Timestep too small" not in log:
+            if setting == settings[-1] or "Timestep too small" not in log:
                 raise
-            print(f"time step failure at a {max_step:g} s limit, rerun", file=sys.stderr)
-    time, columns = sim.read_table(Path(folder) / "lane.txt")
-    if columns.shape[1] != len(PROBES):
-        raise sim.SimError(f"lane.txt has {columns.shape[1]} signals, not {len(PROBES)}")
-    return time, dict(zip(PROBES, columns.T)), edges, max_step
+            print(f"time step failure at a {setting[0]:g} s limit and reltol {setting[1]:g}, "
+                  "rerun", file=sys.stderr)
+            continue
+        time, columns = sim.read_table(Path(folder) / "lane.txt")
+        if columns.shape[1] != len(PROBES):
+            raise sim.SimError(f"lane.txt has {columns.shape[1]} signals, not {len(PROBES)}")
+        wave = dict(zip(PROBES, columns.T))
+        peak = float(np.max(np.abs(wave["supply"])))
+        if peak > SUPPLY_LIMIT:
+            if setting == settings[-1]:
+                raise sim.SimError(f"supply current reaches {peak:.3g} A in {folder}, "
+                                   "a false operating point")
+            print(f"supply current reaches {peak:.3g} A, rerun", file=sys.stderr)
+            continue
+        return time, wave, edges, setting
+    raise sim.SimError("no setting left")
 
 
 def main():
@@ -138,7 +154,7 @@ def main():
     # slice and the phase that edge meets. vctrl is then retuned onto 4 GHz and the
     # driver shifted so that the first edge arrives on the lock phase.
     probe_stop = START + CHANNEL_DELAY + FRONT_END_DELAY + 6 * UI
-    time, wave, edges, max_step = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes,
+    time, wave, edges, setting = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes,
                                            snapshot, START, probe_stop, bits)
     data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
     data_edges = data_edges[data_edges > edges[0] + CHANNEL_DELAY - UI / 2]
@@ -159,7 +175,7 @@ def main():
     folder = sim.run_dir(f"lane/{tag}/run")
     tstop = delay + len(bits) * UI + CHANNEL_DELAY + FRONT_END_DELAY
     time, wave, edges, _ = simulate(corner, folder, codes, snapshot, delay, tstop, bits,
-                                    MAX_STEPS[MAX_STEPS.index(max_step):])
+                                    SETTINGS[SETTINGS.index(setting):])
     report(corner, time, wave, edges, bits, delay, folder)
 
 

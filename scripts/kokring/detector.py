@@ -305,7 +305,7 @@ def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, ext
         f".tran {step:g} {stop:.6e}",
         ".control",
         "run",
-        "wrdata out.txt v(pdp)-v(pdn) v(fdp)-v(fdn) i(vdd) v(dp)-v(dn) v(c90p)-v(c90n)",
+        "wrdata out.txt v(pdp)-v(pdn) v(fdp)-v(fdn) i(vdd) v(dp)-v(dn) v(c90p)-v(c90n) i(vsumctrl)",
         f"meas tran idd avg i(vdd) from={SETTLE:.4e} to={stop:.6e}",
         "echo \"idd_ma = $&idd\"",
         ".endc",
@@ -411,7 +411,9 @@ def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_
     delays = pin_delays(times, columns[:, 3], columns[:, 4], edges) * 1e12
     keep = np.abs(delays - SWEEP_CENTRE_PS) <= span_ps
     delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges[keep], delays[keep])
-    return delay, level, current
+    # summer output into vctrl, positive when it sources current
+    _, summer = per_edge_averages(times, columns[:, 5] * 1e6, edges[keep], delays[keep])
+    return delay, level, current, summer
 
 
 def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
@@ -429,7 +431,7 @@ def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
         runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, drive, feed, *job),
                                          jobs)))
     result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
-    for ratio, (delay, level, current) in runs.items():
+    for ratio, (delay, level, current, summer) in runs.items():
         try:
             fit = linear_region(delay, level)
         except ValueError as error:
@@ -444,8 +446,14 @@ def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
                           pd_linear_right_ps=fit["right"], pd_lock_delay_pins_ps=fit["zero"],
                           pd_slope_mv_per_ps=fit["slope"], pd_saturated_mv=fit["saturated"],
                           detector_idd_ma=current)
+            # the loop's own PD gain, taken at the summer output around its zero
+            loop_fit = linear_region(delay, summer)
+            result.update(pd_current_slope_ua_per_ps=loop_fit["slope"],
+                          pd_current_saturated_ua=loop_fit["saturated"],
+                          pd_current_lock_delay_ps=loop_fit["zero"])
             np.savetxt(sim.run_dir(f"{AREA}/{corner.name}") / "pd_characteristic.txt",
-                       np.column_stack([delay, level]), header="delay_ps pd_mv")
+                       np.column_stack([delay, level, summer]),
+                       header="delay_ps pd_mv summer_ua")
     if "pd_linear_ps" not in result:
         raise sim.SimError("the design ratio was not among the swept ratios")
     return result

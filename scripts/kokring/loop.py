@@ -734,12 +734,15 @@ def stack_headroom(corner):
 # ALL FIGURES
 
 def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
-                 kvco_hz_per_v=KVCO_DEFAULT, ring_hz=RING_HZ):
+                 kvco_hz_per_v=KVCO_DEFAULT, ring_hz=RING_HZ, measured_gain_ua_per_ps=None):
     """Summer reach, DAC scale, offset and loop dynamics against the PD
     figures of the detector bench, at vctrl 0.35 V.
 
     pd_current_sat_ua is the smaller magnitude of the outputs at the positive
     and negative saturated PD input, and the proportional step takes the larger.
+    The loop dynamics and the DAC's LSB in UI take measured_gain_ua_per_ps, the
+    slope of the summer's output against phase from the detector bench, where it
+    is given, and else the estimate from the PD slope and the summer's gain.
     """
     if isinstance(corner, str):
         corner = sim.current_corner(corner)
@@ -756,7 +759,10 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
     current = pd_saturation(positive, negative)
     full = pd_saturation(full_pos, full_neg)
     gain = (up - down) / (2 * GAIN_STEP_MV)
-    kpd = pd_gain(pd_slope_mv_per_ps, gain, current, saturated)
+    estimate = pd_gain(pd_slope_mv_per_ps, gain, current, saturated)
+    kpd = estimate if measured_gain_ua_per_ps is None else float(measured_gain_ua_per_ps)
+    if not (math.isfinite(kpd) and kpd > 0):
+        raise ValueError(f"PD gain {kpd!r} uA/ps must be positive")
 
     dac = dac_figures(corner)
     dac_full = max(abs(dac["dac_full_scale_pos_ua"]), abs(dac["dac_full_scale_neg_ua"]))
@@ -774,6 +780,7 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
                "summer_zero_ua": (positive + negative) / 2,
                "summer_gain_ua_per_mv": gain,
                "pd_gain_ua_per_ps": kpd,
+               "pd_gain_estimate_ua_per_ps": estimate,
                "dac_full_scale_ua": dac_full,
                "dac_to_pd_ratio": dac_full / current,
                "dac_lsb_ua": dac["dac_lsb_ua"],

@@ -21,6 +21,12 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **A failed operating point raised no error.** An op on a bare latch gave node voltages of 1e23 V with no error in the log, because the bistable latch had no nodeset. Latch benches set `.nodeset` (detector op at tt).
 - **FD not fully disabled.** With en low the FD output averaged -39 mV, because the vdd-gated device did not take the whole tail from the Qq pair. A 12-fin pmos now shorts the outputs while en is low, giving -4.9 mV (fd_dc bench at ss_cold).
 - **PD has almost no linear region.** The PD chain of latch, mux and Gilbert cell limits at every stage and behaves as a bang-bang detector, with 0.45 ps of linear region at tt and 0 at ss_cold. A lower-gain PD path became linear, but the tracking latch leaks through the mux at about 10%, correlated with the polarity, and moved the zero crossing beyond +40 ps. Open (pd_linear bench at tt, ss_cold and ss_hot).
+- **Stack headroom, second attempt.** The PD data buffer, the two quadrature buffers and the c90 delay stage were det_mux cells with a fixed select, and the row was set by the delay stage's select switch at -189 to -252 mV (first cut). They are now a two-high buffer cell, det_buf. The row still misses 20 mV at every corner, at -122 to -188 mV, now set by the on side of the second quadrature buffer (qdbuf.Nip at tt, ss_cold and ff_cold, about 60 mV Vds at 0.19 to 0.33 mA with its tail 34 to 43 mV above Vdsat) and by the det_latch pairs (hold.Nrp at ss_hot, track.Nsp at ff_hot). Open (detector headroom op at every corner).
+- **Saturated quadrature buffers let the FD state leak.** With the quadrature buffers at drop=540 and rload=770 the FD output at lock was -38.5 mV at ss_hot and the -6% output had the wrong sign (-21.4 mV, as at +6%). At drop=450 and rload=1000 the lock output was still -17.6 mV, because a smaller product swing lets the FD mux select leak the FD state. The buffers went back to full swing (drop=300, rload=1540), which gives -2.1 mV at ss_hot and -5.7 mV at ff_hot, with the on side of both stages in triode (fd_dc lock runs at ss_hot and ff_hot).
+- **The lock point moved late with the real phases.** With the c90 stage at cload=24f the PD lock point at the pins was 15.0 ps at ss_hot. 40f gave 6.5 ps and 44f gives 4.7 ps (pd_linear at ss_hot, phases from real phase buffers).
+- **The lock point tracks temperature less well.** With det_buf stages the PD lock point at the pins is -11.8 ps at ss_cold and +12.3 ps at ff_hot. The committed buffers, run with the real phases, gave 1.9 ps at ss_cold and 5.7 ps at ss_hot, and the det_mux c90 stage behind the det_buf data buffer gave -1.0, 15.7 and 17.9 ps at ss_cold, ss_hot and ff_hot. A lower output common mode (-11.9 ps at ss_cold) and a larger swing (-10.5 ps) did not help. Open (pd_linear at ss_cold, ss_hot and ff_hot).
+- **Time step with the slice's cells in the detector bench.** fd_p3 at tt stopped with "Timestep too small" on `ibias_in` at 5.27 ns after gmin stepping failed at the operating point. The bench repeats such a run at 2 ps and then 1 ps, which fd_p3 at tt and the feed and fd_m6 runs at ff_cold needed (fd_dc at tt and ff_cold).
+- **Lower-level buffers cannot meet 20 mV on both devices.** A stage with a lower-level input and a lower-level output leaves about 55 mV, less the two Vdsat, to share between pair and tail. The data buffer's tail is at 8 mV at ss_hot and its pair at -0.9 mV at ff_hot, and no pair width fixes both. Open (detector headroom op at every corner).
 
 ## Loop
 
