@@ -208,6 +208,9 @@ def report(corner, time, wave, edges, bits, delay, folder):
                                      measure.crossings(time, wave["c90"], 0.0, +1),
                                      measure.crossings(time, wave["c90"], 0.0, -1), UI)
     mean_phase = float(np.mean(offsets[in_check]))
+    c90_skew = measure.half_period_skew(measure.crossings(time, wave["c90"], 0.0, +1),
+                                        measure.crossings(time, wave["c90"], 0.0, -1),
+                                        eye_start, eye_stop)
 
     # BITS AT THE DESERIALISER
     samples = measure.sample_bits(time, np.column_stack(
@@ -233,6 +236,7 @@ def report(corner, time, wave, edges, bits, delay, folder):
         "phase_offset_ui": mean_phase,
         "phase_offset_abs_ui": abs(mean_phase),
         "even_odd_phase_ui": split["difference_ui"],
+        "c90_half_period_skew_ps": c90_skew * 1e12,
         "eye_first_bit": first,
         "word_latency_bits": word_latency,
     }

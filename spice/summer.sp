@@ -1,13 +1,21 @@
 .subckt summer pdp pdn fdp fdn vctrl ibias vdd vss
 
+* PD AVERAGING
+* The PD output swings over 250 mV within each UI around a mean of a few tens of mV.
+* The gain stage below saturates on such peaks, which moved the lock point and cut the
+* loop gain at ff_hot, so the PD output is averaged over about two UI ahead of it.
+Rinp pdp gp {5k*res_scale}                              $ with Cin, 250 ps at tt
+Rinn pdn gn {5k*res_scale}
+Cin gp gn {25f*cap_scale}
+
 * PD PREAMP
 * The PD output saturates at only 50 to 80 mV, so a gain stage brings it to a
 * swing that steers the PD pair fully. Its tail is the sram flavour because that
 * current rises with temperature, which holds the weak-inversion gain from
 * -10 to 105 C and so keeps the offset low at the cold corners.
 Ntpre tpre ibias vss vss nmos_sram l=20n nfin=4 nf=8   $ about 24 uA at tt, 33 to 50 uA at 105 C
-Npre1 ym pdp tpre vss nmos_rvt l=20n nfin=4 nf=64      $ 256 fins because its offset sees the full gain, rvt keeps it saturated at ff_hot
-Npre2 yp pdn tpre vss nmos_rvt l=20n nfin=4 nf=64
+Npre1 ym gp tpre vss nmos_rvt l=20n nfin=4 nf=64       $ 256 fins because its offset sees the full gain, rvt keeps it saturated at ff_hot
+Npre2 yp gn tpre vss nmos_rvt l=20n nfin=4 nf=64
 Rpre1 vdd ym {8.5k*res_scale}                           $ 0.34 V swing at 105 C, where the pair still saturates
 Rpre2 vdd yp {8.5k*res_scale}
 
@@ -40,6 +48,8 @@ Nnd snk snk nd vss nmos_rvt l=20n nfin=4 nf=64         $ rvt lifts snk near vctr
 Nns vctrl snk ns vss nmos_rvt l=20n nfin=4 nf=64
 
 * WIRE LOAD
+Cw_gp gp vss {0.15f*wire_scale}
+Cw_gn gn vss {0.15f*wire_scale}
 Cw_tpre tpre vss {0.15f*wire_scale}
 Cw_ym ym vss {0.15f*wire_scale}
 Cw_yp yp vss {0.15f*wire_scale}

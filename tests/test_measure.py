@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from kokring.measure import (MeasureError, align_bits, bit_errors,  # noqa: E402
-                             clock_jitter_pp, crossings, edge_phase_split,
+                             clock_jitter_pp, crossings, edge_phase_split, half_period_skew,
                              energy_pj_per_bit, eye,
                              phase_errors, resample, sample_bits, settle_error,
                              time_interval_error, words_to_bits)
@@ -397,6 +397,26 @@ def test_edge_split_rejects_one_kind_and_garbled_input():
         edge_phase_split(np.arange(2, 38) * UI, rising, rising, UI)
     with pytest.raises(MeasureError):
         edge_phase_split([3 * UI, np.nan], rising, falling, UI)
+
+
+def test_half_period_skew_known_and_swapped():
+    rising = np.arange(20) * 2 * UI
+    falling = rising + UI + 3 * PS
+    assert half_period_skew(rising, falling, 0, 40 * UI) == pytest.approx(3 * PS)
+    assert half_period_skew(falling, rising + 2 * UI, 0, 40 * UI) == pytest.approx(-3 * PS)
+    assert half_period_skew(rising, rising + UI, 0, 40 * UI) == pytest.approx(0, abs=1e-18)
+
+
+def test_half_period_skew_rejects_missing_crossings():
+    rising = np.arange(20) * 2 * UI
+    with pytest.raises(MeasureError):
+        half_period_skew(rising, rising[:3] + UI, 0, 40 * UI)
+    with pytest.raises(MeasureError):
+        half_period_skew(rising, [], 0, 40 * UI)
+    with pytest.raises(MeasureError):
+        half_period_skew(rising[:2], rising[:2] + UI, 0, 40 * UI)
+    with pytest.raises(MeasureError):
+        half_period_skew(rising, rising + UI, 0, np.nan)
 
 
 def settle_case(before, after):

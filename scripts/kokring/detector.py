@@ -275,8 +275,8 @@ def _summer():
 
 
 def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, extra="",
-         enable_until=None, step=5e-12):
-    enable = f"{corner.vdd:g}"
+         enable_until=None, step=5e-12, fd_enabled=True):
+    enable = f"{corner.vdd:g}" if fd_enabled else "0"
     if enable_until is None:
         en_source = f"Ven fd_en 0 {enable}\n"
     else:
@@ -404,7 +404,9 @@ def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_
     # the first edge of the sweep window sees the latest ring at the pins
     latest = first_edge + (SWEEP_CENTRE_PS + span_ps + SWEEP_LEAD * step_ps) * 1e-12
     stop = SETTLE + count * UI
-    text = deck(corner, bits, frequency, latest - _lag(feed), stop, drive, ratio=ratio)
+    # fd_en low, as in lock, so the summer current is the PD's alone
+    text = deck(corner, bits, frequency, latest - _lag(feed), stop, drive, ratio=ratio,
+                fd_enabled=False)
     times, columns, current = _run(f"pd_ratio{ratio:g}", corner, text)
     edges = edge_times(bits, SETTLE)
     edges = edges[edges + UI + 20e-12 < stop]

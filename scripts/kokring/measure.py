@@ -426,6 +426,27 @@ def edge_phase_split(data_edges, rising, falling, ui):
             "rising_count": int(on_rising.sum()), "falling_count": int((~on_rising).sum())}
 
 
+def half_period_skew(rising, falling, t_start, t_stop):
+    """Mean time (s) from each rising crossing to the next falling one, less half
+    the mean period of the rising crossings, over [t_start, t_stop]. Zero for a
+    clock whose two halves are equal."""
+    up = _time("rising", rising, 2)
+    down = _time("falling", falling, 1)
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+    up = up[(up >= t_start) & (up <= t_stop)]
+    if up.size < 3:
+        raise MeasureError(f"{up.size} rising crossings in the window, need at least 3")
+    period = float(np.mean(np.diff(up)))
+    after = np.searchsorted(down, up[:-1], side="right")
+    if np.any(after >= down.size):
+        raise MeasureError("a rising crossing has no falling crossing after it")
+    high = down[after] - up[:-1]
+    if np.any(high >= period):
+        raise MeasureError("falling crossings missing between rising ones")
+    return float(np.mean(high) - period / 2)
+
+
 def settle_error(offsets_times, offsets, t_settle_end, window, t_check_end):
     """Phase left to settle (UI) at the end of the settling bits.
 

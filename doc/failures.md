@@ -46,6 +46,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Preamp tail overcompensated at ff_hot.** With 12 fingers the preamp swing at ff_hot was 0.43 V, its pair sat exactly at Vdsat and 45 mV gave 0.89 of full current. The tail became 8 fingers with 8.5 kohm loads (summer operating point at ff_hot).
 - **Sink mirror gave excess current.** The slvt sink-side pmos mirror output sat at 0.40 V Vds against 0.30 V on the source side, which gave -1.2 to -1.5 uA of systematic offset at ff_hot. An rvt sink diode lifts its drain node, and the offset is -0.74 uA (PD transfer at ff_hot).
 - **Summer pairs below Vdsat at the cold corners.** With lvt pairs the PD pair margin was 8 mV at ss_cold and -7 mV at ff_cold, because the small cold preamp swing raises its output common mode. rvt pairs keep 54 mV or more (loop headroom at ss_cold and ff_cold).
+- **The summer compressed the PD ripple.** With the gain stage driven straight from the PD output, the loop's PD gain taken from the summer current in the detector sweep was 0.68 uA/ps at ff_hot, against 0.77 estimated from the PD slope, the damping was 0.40, and the summer current crossed zero 7 ps later than the PD voltage. The PD output swings about 250 mV peak to peak within each UI around a mean of a few tens of mV, and the gain stage saturated on the peaks, so the mean current was not the gain times the mean voltage. The PD output is now averaged by 5 kohm and 25 fF (about 250 ps) ahead of the gain stage, which gives 3.4 uA/ps at ff_hot with the current's zero within 0.5 ps of the PD's (detector sweep and blocks bench at ff_hot).
 - **DAC sink trim raised the INL.** Scaling the sink reference with the source (25 into 26 units) raised the INL to 0.29 and 0.35 LSB. The 19 into 20 trim was restored, giving 0.11 and 0.17 LSB at tt and ss_hot, and 0.44 LSB at ff_hot against 0.27 LSB with the old DAC (DAC bench at tt, ss_hot and ff_hot).
 - **Headroom deck failed once at ff_cold.** ngspice reported a singular matrix at `xup.xp0` and a failed transient operating point with lvt summer pairs and the 26-unit DAC. It converged after the rvt change and in every later run (loop headroom at ff_cold).
 
