@@ -501,8 +501,8 @@ def summer_step(corner, tag="summer_step"):
     across = columns[:, 3] - columns[:, 4]
     rise_edge = crossing_time(time, drive, 0.0, after=150e-12, rising=True)
     fall_edge = crossing_time(time, drive, 0.0, after=rise_edge + 1e-9, rising=False)
-    rise = response_time(time, current, rise_edge, stop=rise_edge + 400e-12)
-    fall = response_time(time, current, fall_edge, stop=fall_edge + 400e-12)
+    rise = response_time(time, current, rise_edge, stop=rise_edge + 1.2e-9)
+    fall = response_time(time, current, fall_edge, stop=fall_edge + 1.2e-9)
     hold_high = (time > rise_edge + 1.3e-9) & (time < rise_edge + 1.45e-9)
     hold_low = (time > fall_edge + 1.3e-9) & (time < fall_edge + 1.45e-9)
     step = (across[hold_high].mean() - across[hold_low].mean()) / 2

@@ -101,6 +101,19 @@ def rise_delay(time, source, clock, period=2 * UI, periods=4):
     return float(np.mean(delays))
 
 
+RAILS = {"vddl": "Vlatch", "vddc": "Vconv", "vddd": "Vdeser", "vddk": "Vclock"}
+
+
+def _supplies(vdd, rails):
+    """Supplies ramped from zero, and the bias line on the latch rail."""
+    lines = [f"{RAILS[rail]} {rail} 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})" for rail in rails]
+    lines += [f"Ibias vddl vbn pwl(0 0 {RAMP * 1e12:g}p {{40u/res_scale}})",
+              "Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4",
+              "Cbias vbn 0 100f                      ; line decoupling, avoids a time-step "
+              "failure on vbn at ff_cold"]
+    return "\n".join(lines)
+
+
 def clock_delay(corner, drive, tag=None):
     """Delay (s) from the source sines to s0 through phase_buf, with the chain's
     clock loads: five samp_latch clock pairs and the clock converter."""
@@ -108,12 +121,7 @@ def clock_delay(corner, drive, tag=None):
     tstop = DELAY_PERIODS * 2 * UI
     data = upper_cm(vdd)
     body = f"""
-Vlatch vddl 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
-Vconv vddc 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
-Vclock vddk 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
-Ibias vddl vbn pwl(0 0 {RAMP * 1e12:g}p {{40u/res_scale}})
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
-Cbias vbn 0 100f
+{_supplies(vdd, ("vddl", "vddc", "vddk"))}
 Vdp ctp 0 {data + 0.0625:.4f}
 Vdn ctn 0 {data - 0.0625:.4f}
 {clock_lines(drive, 0.0)}
@@ -146,13 +154,7 @@ def chain_deck(corner, bits, phase_ui, drive, delay, max_step=MAX_STEP):
     return f"""
 * SUPPLIES AND BIAS
 * Supplies ramp up from zero because the operating point of the flop loops does not converge.
-Vlatch vddl 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
-Vconv vddc 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
-Vdeser vddd 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
-Vclock vddk 0 pwl(0 0 {RAMP * 1e12:g}p {vdd})
-Ibias vddl vbn pwl(0 0 {RAMP * 1e12:g}p {{40u/res_scale}})
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
-Cbias vbn 0 100f                      ; line decoupling, avoids a time-step failure on vbn at ff_cold
+{_supplies(vdd, ("vddl", "vddc", "vddd", "vddk"))}
 
 * CTLE STAND-IN
 Vdatap datasp 0 pwl({data_p})
