@@ -24,10 +24,12 @@ PRBS_SEED = 0x5A
 START = 1.2e-9                # ring runs free from its initial conditions until here
 FREE_FROM = 0.3e-9            # start-up from the snapshot is over by here
 KVCO_GUESS = 2.4e9            # Hz/V, for reruns with --codes only
-# Step limit and relative tolerance of each try. ff_cold can stop on a time step at 4 ps, and
-# at ff_hot the operating point at the default tolerance can settle on a point that draws
-# megaamperes, after which the transient stops on a time step.
-SETTINGS = ((4e-12, 1e-3), (4e-12, 1e-4), (2e-12, 1e-4), (1e-12, 1e-4))
+# Step limit, relative tolerance and node shunt of each try. ff_cold can stop on a time step
+# at 4 ps. At ff_hot the operating point at the default tolerance can settle on a point that
+# draws megaamperes, after which the transient stops on a time step, and at ff_cold the
+# tighter tolerance finds no operating point unless the node shunts are stronger.
+SETTINGS = ((4e-12, 1e-3, 1e10), (2e-12, 1e-3, 1e10), (4e-12, 1e-4, 1e9), (2e-12, 1e-4, 1e9),
+            (1e-12, 1e-4, 1e9))
 SUPPLY_LIMIT = 1.0            # A, far above the slice's few tens of mA
 EDGE_BAND = 0.02              # V, hysteresis against the balanced start
 LEVELS = ["rx_term", "ctle", "data_shift", "det_latch", "det_mux", "det_buf", "pol_mult",
@@ -60,7 +62,7 @@ def code_bits(value, width):
 
 
 def deck(corner, codes, snapshot, delay, tstop, bits, setting):
-    max_step, reltol = setting
+    max_step, reltol, shunt = setting
     band, cen, vctrl = codes
     vdd = corner.vdd
     text, edges = driver.spice(bits, UI, delay, JITTER_UI, DRIVER_SEED,
@@ -87,7 +89,7 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting):
     lines += [f".ic v(xrx.xring.{node})={value:.5f}" for node, value in snapshot.items()]
     # The kit flops of the deserialiser stall the operating point without a shunt on every node,
     # and trapezoidal integration stops on the bias pin at ff_cold.
-    lines += ["", f".options rshunt=1e10 method=gear reltol={reltol:g}",
+    lines += ["", f".options rshunt={shunt:g} method=gear reltol={reltol:g}",
               f".tran 1p {tstop:.4g} 0 {max_step:g}",
               ".control", "run", "let supply = -i(vsupply)",
               "wrdata lane.txt " + " ".join(PROBES.values()),
@@ -108,8 +110,8 @@ def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTI
             log = (Path(folder) / "ngspice.log").read_text()
             if setting == settings[-1] or "Timestep too small" not in log:
                 raise
-            print(f"time step failure at a {setting[0]:g} s limit and reltol {setting[1]:g}, "
-                  "rerun", file=sys.stderr)
+            print(f"time step failure at a {setting[0]:g} s limit, reltol {setting[1]:g} "
+                  f"and rshunt {setting[2]:g}, rerun", file=sys.stderr)
             continue
         time, columns = sim.read_table(Path(folder) / "lane.txt")
         if columns.shape[1] != len(PROBES):
@@ -165,7 +167,7 @@ def main():
     start = alignment.plan(rises[rises > FREE_FROM],
                            measure.crossings(time, wave["c90"], 0.0, 0),
                            data_edges[0], UI, kvco, LOCK_OFFSET_UI.get(corner.name, 0.0),
-                           step)
+                           step, SETTLED_TRIM_V.get(corner.name, 0.0))
     codes = (codes[0], codes[1], codes[2] + start["dvctrl"])
     delay = START + start["shift"]
     print(f"ring_free_error_pct = {100 * (2 * UI / start['period'] - 1):.4g}")
@@ -250,11 +252,16 @@ def report(corner, time, wave, edges, bits, delay, folder):
     return figures
 
 
-# c90 crossing minus data edge at which the transistor loop settles (phase_offset_ui
-# of the lane at each corner, ff_cold from its run with doubled wire loads); it
-# stands in for the model's lock phase until the model exists
-LOCK_OFFSET_UI = {"tt": 0.015, "ss_hot": -0.059, "ss_cold": -0.002, "ff_hot": -0.002,
-                  "ff_cold": 0.06}
+# c90 crossing minus data edge at which the transistor loop settles, and the filter
+# capacitor's move from the alignment's start to where it settles (the lane at each corner
+# with the nominal wire load, the mean over its last 4 ns and 3 ns; ff_cold from the
+# other corners and its detector bench). In lock the ring runs about 0.2% faster than the
+# free-running ring of the alignment run at the same filter voltage. Both stand in for
+# the model's lock phase and settled voltage until the model exists.
+LOCK_OFFSET_UI = {"tt": -0.022, "ss_hot": -0.018, "ss_cold": -0.064, "ff_hot": 0.050,
+                  "ff_cold": -0.02}
+SETTLED_TRIM_V = {"tt": -3.3e-3, "ss_hot": -4.0e-3, "ss_cold": -3.2e-3, "ff_hot": -2.5e-3,
+                  "ff_cold": -3.0e-3}
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6
