@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - L2
      - The PD's saturated mean output (51 to 81 mV) drives the summer's pair to 0.40 to 0.66 of its current, so the loop runs near 14 to 19 MHz with a damping of 0.48 to 0.51, the ss_hot lane sits 0.13 UI off lock, and the DAC's full scale outweighs the PD above about code 14.
      - Serious
-     - A gain stage ahead of the summer's PD pair, and a DAC whose full scale is 0.65 to 0.76 of the saturated PD current, both from vbn.
+     - A gain stage ahead of the summer's PD pair, fed through an R-C that averages the PD output over about two UI so that the stage does not clip its ripple, and a DAC whose full scale is 0.65 to 0.76 of the saturated PD current, both from vbn. The loop's PD gain is taken from the summer current in the detector sweep.
      - Rows ``dac_to_pd_ratio`` and ``loop_damping`` (``blocks``, every corner), and ``lane_mean_phase`` (``lane.phase_offset_abs_ui``, every corner).
    * - L3
      - Mismatch in the summer (4-fin pairs, undegenerated mirrors) gives about 4.5 uA sigma of offset current against a PD reach of 4 to 10 uA, a static phase offset of roughly 0.07 UI sigma.

@@ -258,7 +258,7 @@ def report(corner, time, wave, edges, bits, delay, folder):
 # other corners and its detector bench). In lock the ring runs about 0.2% faster than the
 # free-running ring of the alignment run at the same filter voltage. Both stand in for
 # the model's lock phase and settled voltage until the model exists.
-LOCK_OFFSET_UI = {"tt": -0.022, "ss_hot": -0.018, "ss_cold": -0.064, "ff_hot": 0.050,
+LOCK_OFFSET_UI = {"tt": -0.022, "ss_hot": -0.018, "ss_cold": -0.066, "ff_hot": 0.035,
                   "ff_cold": -0.02}
 SETTLED_TRIM_V = {"tt": -3.3e-3, "ss_hot": -4.0e-3, "ss_cold": -3.2e-3, "ff_hot": -2.5e-3,
                   "ff_cold": -3.0e-3}

@@ -176,6 +176,20 @@ def test_snapshot_needs_every_node():
         ring.snapshot_from(t, waves)
 
 
+def test_snapshot_carries_extra_nodes_and_needs_them():
+    t = np.arange(0, 2e-9, 1e-12)
+    waves = {}
+    for k in range(4):
+        x = 0.1 * np.sin(2 * np.pi * 4e9 * t - np.pi / 4 * k)
+        waves[f"p{k}"], waves[f"n{k}"] = 0.58 + x, 0.58 - x
+    waves["xs0.ghp"] = 0.7 + 0.02 * np.sin(2 * np.pi * 4e9 * t)
+    snap = ring.snapshot_from(t, waves, phase=0.25, t_settle=0.2e-9, nodes=["xs0.ghp"])
+    assert snap["volts"]["xs0.ghp"] == pytest.approx(0.72, abs=1e-3)
+    assert set(ring.NODES) <= set(snap["volts"])
+    with pytest.raises(RingError, match="xs1.ghp"):
+        ring.snapshot_from(t, waves, nodes=["xs1.ghp"])
+
+
 # STACK HEADROOM
 
 CELL_TEXT = """.subckt pair inp inn outp outn ibias vdd vss

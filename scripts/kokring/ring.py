@@ -13,6 +13,10 @@ from . import sim
 CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias"]
 BENCH_CURRENT = 50e-6
 NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
+# Varactor gates of every stage. Their coupling capacitors hold the gate a swing-dependent
+# amount off its bias, so a start that leaves them at the bias skews the ring's two halves
+# for a few ns.
+GATES = [f"xs{k}.{gate}" for k in range(4) for gate in ("ghp", "ghn", "gmp", "gmn", "glp", "gln")]
 BANDS = 16
 CODES = 32
 CEN_MID = 16
@@ -523,16 +527,19 @@ def snapshot(corner_name, band, cen, vctrl, phase=0.0, tag="snapshot"):
         raise RingError("phase must lie in [0, 1)")
     corner = sim.current_corner(corner_name)
     folder = sim.run_dir(f"ring/{tag}_{corner.name}")
-    saves = tuple(f"v(xring.{n})" for n in NODES)
+    saves = tuple(f"v(xring.{n})" for n in NODES + GATES)
     deck = _sweep_deck(corner, [(band, cen, vctrl)], saves=saves)
     sim.run(folder, corner, deck, title="* ring snapshot", cells=CELLS)
     t, y = sim.read_table(folder / "point0.txt")
-    return snapshot_from(t, {n: y[:, i] for i, n in enumerate(NODES)}, phase)
+    return snapshot_from(t, {n: y[:, i] for i, n in enumerate(NODES + GATES)}, phase,
+                         nodes=NODES + GATES)
 
 
-def snapshot_from(t, waves, phase=0.0, t_settle=T_SETTLE):
-    """Pure part of snapshot: voltages at phase after the last full period's start."""
-    missing = [n for n in NODES if n not in waves]
+def snapshot_from(t, waves, phase=0.0, t_settle=T_SETTLE, nodes=NODES):
+    """Pure part of snapshot: voltages of nodes (p0..n3 among them) at phase after the
+    last full period's start."""
+    nodes = list(dict.fromkeys(list(NODES) + list(nodes)))
+    missing = [n for n in nodes if n not in waves]
     if missing:
         raise RingError(f"snapshot needs {', '.join(missing)}")
     t = np.asarray(t, dtype=float)
@@ -543,7 +550,7 @@ def snapshot_from(t, waves, phase=0.0, t_settle=T_SETTLE):
         raise RingError("ring did not run long enough for a snapshot")
     period = float(np.mean(np.diff(edges)))
     at = edges[-2] + phase * period
-    volts = {n: float(np.interp(at, t, waves[n])) for n in NODES}
+    volts = {n: float(np.interp(at, t, waves[n])) for n in nodes}
     return {"volts": volts, "period_s": period, "offset_s": phase * period}
 
 
