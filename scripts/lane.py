@@ -252,16 +252,15 @@ def report(corner, time, wave, edges, bits, delay, folder):
     return figures
 
 
-# c90 crossing minus data edge at which the transistor loop settles, and the filter
-# capacitor's move from the alignment's start to where it settles (the lane at each corner
-# with the nominal wire load, the mean over its last 4 ns and 3 ns; ff_cold from the
-# other corners and its detector bench). In lock the ring runs about 0.2% faster than the
-# free-running ring of the alignment run at the same filter voltage. Both stand in for
-# the model's lock phase and settled voltage until the model exists.
+# c90 crossing minus data edge at which the transistor loop settles (the mean over the
+# checked bits of the lane at each corner with the nominal wire load; ff_cold's from its
+# detector bench), and the filter capacitor's move from the alignment's start to where the
+# loop settles (the lane at tt and ss_hot with the varactor gates started from the
+# snapshot, the mean over its last 3 ns; not measured yet at the other corners). Both
+# stand in for the model's lock phase and settled voltage until the model exists.
 LOCK_OFFSET_UI = {"tt": -0.022, "ss_hot": -0.018, "ss_cold": -0.066, "ff_hot": 0.035,
                   "ff_cold": -0.02}
-SETTLED_TRIM_V = {"tt": -3.3e-3, "ss_hot": -4.0e-3, "ss_cold": -3.2e-3, "ff_hot": -2.5e-3,
-                  "ff_cold": -3.0e-3}
+SETTLED_TRIM_V = {"tt": 1.0e-3, "ss_hot": -4.5e-3}
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6

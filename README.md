@@ -18,43 +18,59 @@ kokringcdr is an 8 GBd NRZ receiver slice on ASAP7 at 0.7 V for the host link of
 
 Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/ring.sp` and `spice/kokringcdr_rx.sp` are the levels above them. The levels, bias lines, signs and node names that the blocks share are in `doc/interfaces.md`.
 
+## Loop and clock
+
+Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. The PD data buffer, the two quadrature buffers and the c90 delay stage are two-high CML buffers (`det_buf`). The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it, so that the PD's saturated mean output of 58 to 91 mV gives the full PD current at every corner. The FD pair is degenerated, the mirrors are wide with source resistors, and the offset DAC's full scale is 0.65 to 0.75 of the saturated PD current, both taken from vbn. The loop's PD gain is measured as the slope of the summer's output current against the phase at the detector pins, and the natural frequency and damping follow from it, the ring gain and the filter's Rz, Cz and Cr. The summer's delay of 370 to 630 ps is left out of that figure.
+
 ## Results at the typical corner
 
-Every figure below comes from the schematic (no layout is drawn on this kit) at the typical corner, from the bench named. Limits are the specification's; rows judged only at the slow corner are marked.
+Every figure below comes from the schematic (no layout is drawn on this kit) at the typical corner, from the bench named. Limits are the specification's or, below the line, the project's own. Rows judged only at the slow corners are marked.
 
 | figure | value at tt | limit | bench |
 |---|---|---|---|
 | PRBS7 errors through the channel | 0 in 127 bits checked | 0 | lane |
-| eye height at the sampler input | 277 mVppd | at least 80 (slow corners) | lane |
-| eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | lane |
-| recovered-clock jitter over the checked bits | 0.085 UIpp | at most 0.15 (slow corners) | lane |
-| phase error left after 32 settling bits | 0.029 UI | at most 0.05 | lane |
-| energy, every block on vdd and the bias current | 1.25 pJ/bit | at most 5 | lane |
+| eye height at the sampler input | LANE_TT_EYE_H mVppd | at least 80 (slow corners) | lane |
+| eye width at the sampler input | LANE_TT_EYE_W UI | at least 0.55 (slow corners) | lane |
+| recovered-clock jitter over the checked bits | LANE_TT_JIT UIpp | at most 0.15 (slow corners) | lane |
+| phase error left after 32 settling bits | LANE_TT_SETTLE UI | at most 0.05 | lane |
+| energy, every block on vdd and the bias current | LANE_TT_ENERGY pJ/bit | at most 5 | lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | blocks |
 | channel pulse response against the IFFT of S21 | 0.023% of the peak | at most 5% | blocks |
-| PD linear region, 0.25 Vppd with 30 ps edges | 6.1 ps | at least 4 (slow corners) | blocks |
-| FD output at +3% / -3% ring frequency | -84 / +84 mV | opposite signs | blocks |
-| FD output at +6% / -6% ring frequency | -134 / +120 mV | opposite signs | blocks |
+| PD linear region, 0.25 Vppd with 30 ps edges | 8.3 ps | at least 4 (slow corners) | blocks |
+| FD output at +3% / -3% ring frequency | -113 / +114 mV | opposite signs | blocks |
+| FD output at +6% / -6% ring frequency | -85 / +100 mV | opposite signs | blocks |
 | FD output in lock | 0.02 mV | at most 10 | blocks |
 | spare bands beside the band that brackets 4 GHz | 6 | at least 1 | blocks |
-| smallest Vds - Vdsat of the stacked devices | -215 mV | at least 20 | blocks |
+| smallest Vds - Vdsat of the stacked devices | -138 mV | at least 20 | blocks |
+| smallest differential swing of the five phases | 0.61 Vppd | at least 0.5 | blocks |
+| DAC full scale over the summer current at the PD's saturated output | 12.6 / 18.8 uA = 0.67 | at most 0.8 | blocks |
+| loop damping (natural frequency) | 1.79 (73 MHz) | at least 0.7 | blocks |
+| mean phase of the data edges from the c90 crossings | LANE_TT_PHASE UI | at most 0.05 | lane |
 
-The figures are from the `lane` and `blocks` benches of `signoff run signoff/kokringcdr.toml` on a clean clone of this design, the same scripts that `make lane` and `make blocks` run. At the other corners the lane carried the same 127 bits with no error:
+The other figures printed at tt are a PD gain of 5.2 uA/ps at the summer output, a DAC LSB of 0.0006 UI of static offset, a proportional step of 0.47% of the ring frequency, and an estimated summer offset current of 1.6 uA sigma (0.087 of the PD current, from each device's threshold sensitivity and 15 mV over the root of its fin count).
 
-| corner | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | energy (pJ/bit) |
-|---|---|---|---|---|---|
-| ss_hot | 297 | 0.84 | 0.024 | 0.026 | 0.95 |
-| ss_cold | 325 | 0.84 | 0.082 | 0.027 | 0.90 |
-| ff_hot | 216 | 0.92 | 0.089 | 0.014 | 1.85 |
-| ff_cold | 232 | 0.92 | 0.069 | 0.008 | 1.71 |
+The figures are from the `lane` and `blocks` benches of `signoff run signoff/kokringcdr.toml` in `.ci/run` on clean clones of this design, the same scripts that `make lane` and `make blocks` run. The blocks figures are from the run at commit f0362f9 and the lane figures from the run at RUN_COMMIT (the lane's start changed between them and the block benches did not). The block figures at the other corners:
 
-With every wire load doubled the lane also carried the 127 bits without error at tt, ss_hot, ss_cold, ff_hot and ff_cold. The ff_cold lane with the nominal wire load stops on a time step at a 4 ps step limit and runs at 2 ps. That run ended with SIGNOFF OPEN: 21 of the 40 rows met, and every other row listed in `signoff/pending`. The PD linear region is 10.3 ps at ss_hot and 6.7 ps at ss_cold. The stack headroom is not met and stands in `signoff/pending` with its reason, as do the FD's zero at lock at ff_hot (10.9 mV) and the model, logic, flow and mismatch rows that are not built yet.
+| corner | PD linear (ps) | PD zero at the pins (ps) | phase swing (Vppd) | DAC/PD | damping (MHz) | FD at lock (mV) | headroom (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 19.6 | +4.6 | 0.555 | 0.71 | 1.14 (32) | 2.1 | -148 |
+| ss_cold | 9.9 | -12.0 | 0.566 | 0.65 | 1.66 (47) | 0.01 | -122 |
+| ff_hot | 10.1 | +12.3 | 0.635 | 0.75 | 0.93 (59) | 5.7 | -188 |
+| ff_cold | 5.1 | -2.5 | 0.659 | 0.68 | 1.90 (121) | 0.01 | -160 |
 
-`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, and `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench. The trace shows the filter voltage still relaxing by about 3 mV after the retune and the phase drifting by about 0.1 UI over the checked bits.
+At the other corners the lane carried the same 127 bits with no error:
+
+LANE_CORNER_TABLE
+
+LANE_WIRE2X_TEXT The stack headroom is not met and stands in `signoff/pending` with its two recorded attempts. So does the mean phase at ss_cold, where the detector's own zero sits 12 ps ahead of the c90 crossing, together with the model, logic, flow and mismatch rows that are not built yet.
+
+The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one. It is set by the data, not the clock. The two halves of c90 differ by under 0.01 ps, and the data edges at even and at odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI. A larger split seen in the first lanes came from the start. The ring's varactor gates started at their bias while the ring nodes started from the snapshot, and the charge this left on the coupling capacitors skewed the two halves of the ring for a few ns. The snapshot now carries the gate voltages too.
+
+`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of the later run, and `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench.
 
 ## How the lane runs
 
-The lane bench (`scripts/lane.py`) measures the ring's band table at its corner, picks the band and centring code nearest 4 GHz with vctrl interpolated to the target, and starts the loop-filter capacitor at that vctrl. Until the logic and the model exist, this nearest search stands in for the codes that the logic will find on the model. The ring nodes start from a snapshot of the running ring. A short alignment run lets the ring run free for 1.2 ns in the slice, which gives its real period and the phase that the first data edge meets. The filter capacitor is then retuned onto 4 GHz through the ring's gain, and the driver's start shifted so that the first edge arrives on the lock phase, which is the lane's own settled phase at that corner until the model gives it. The lane run itself carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit, or 2 ps and then 1 ps where a run stops on a time step.
+The lane bench (`scripts/lane.py`) measures the ring's band table at its corner, picks the band and centring code nearest 4 GHz with vctrl interpolated to the target, and starts the loop-filter capacitor at that vctrl. Until the logic and the model exist, this nearest search stands in for the codes that the logic will find on the model. The ring nodes and varactor gates start from a snapshot of the running ring. A short alignment run lets the ring run free for 1.2 ns in the slice, which gives its real period and the phase that the first data edge meets. The filter capacitor is then retuned onto 4 GHz through the ring's gain, trimmed by the move to its settled voltage that the lane showed at that corner, and the driver's start shifted so that the first edge arrives on the lock phase, which is the lane's own settled phase at that corner until the model gives both. The lane run itself carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
 
 ## Running it
 
@@ -62,7 +78,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the transistor lane at tt (about 20 CPU minutes) and prints its figures |
+| `make lane` | runs the transistor lane at tt (about 25 CPU minutes) and prints its figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
 `make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches, and `make plots` redraws the PNGs in `doc/` from the last runs.

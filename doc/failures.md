@@ -54,6 +54,9 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 
 - **Operating point stalled.** The lane's operating point ran for over 10 minutes without converging and the transient stopped with "Timestep too small" on the bias pin. Bisection showed that the kit flops of the deserialiser stall gmin and source stepping. A shunt of 10 Gohm on every node (`.options rshunt=1e10`) lets it converge in about a minute, and draws at most 70 pA a node (lane operating point at tt).
 - **Lane too slow at a 1 ps step.** With a 1 ps maximum step the lane cost about 2 CPU minutes a simulated ns. A 4 ps maximum step costs about 27 s a ns, which the sampler chain had already shown to give the same bits (lane alignment run at tt).
+- **False operating point at ff_hot.** With the limiting phase buffers and the new summer the ff_hot lane stopped on a time step at 1.33 ns, "trouble with node padp", at 4, 2 and 1 ps. The operating point at the default relative tolerance had converged on a point that drew 5.7 MA from the supply. At a relative tolerance of 1e-4 it is 22.6 mA and the transient runs. The lane now repeats a run that stops on a time step at a tighter tolerance, and fails a run whose supply current passes 1 A (lane at ff_hot, operating-point trials).
+- **No operating point at ff_cold at the tighter tolerance.** At a relative tolerance of 1e-4 every gmin and source-stepping method failed at ff_cold ("trouble with node ibias"). With 1 Gohm node shunts instead of 10 Gohm it converges, so the tighter settings of the lane's retries take the stronger shunts (lane at ff_cold, operating-point trials).
+- **Even/odd skew and a fast start from the varactor gates.** In the lanes with the repaired loop the first 20 data edges alternated between two phases about 0.08 UI apart, the settling error at ss_hot was 0.051 UI, and at every corner the filter capacitor fell 2.5 to 4 mV from its start, as if the ring ran 0.2% faster in lock than in the alignment run. The lane started the ring nodes from a snapshot but left the varactor gates at their bias, so the coupling capacitors carried a differential charge that skewed the ring's two halves and moved its frequency for a few ns, during the alignment run too. The snapshot now carries the 24 gate voltages (lanes at every corner, and tt and ss_hot again with the gates started).
 
 ## Ring
 
