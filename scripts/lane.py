@@ -167,7 +167,7 @@ def main():
     start = alignment.plan(rises[rises > FREE_FROM],
                            measure.crossings(time, wave["c90"], 0.0, 0),
                            data_edges[0], UI, kvco, LOCK_OFFSET_UI.get(corner.name, 0.0),
-                           step, SETTLED_TRIM_V.get(corner.name, 0.0))
+                           step)
     codes = (codes[0], codes[1], codes[2] + start["dvctrl"])
     delay = START + start["shift"]
     print(f"ring_free_error_pct = {100 * (2 * UI / start['period'] - 1):.4g}")
@@ -254,13 +254,9 @@ def report(corner, time, wave, edges, bits, delay, folder):
 
 # c90 crossing minus data edge at which the transistor loop settles (the mean over the
 # checked bits of the lane at each corner with the nominal wire load; ff_cold's from its
-# detector bench), and the filter capacitor's move from the alignment's start to where the
-# loop settles (the lane at tt and ss_hot with the varactor gates started from the
-# snapshot, the mean over its last 3 ns; not measured yet at the other corners). Both
-# stand in for the model's lock phase and settled voltage until the model exists.
+# detector bench); it stands in for the model's lock phase until the model exists
 LOCK_OFFSET_UI = {"tt": -0.022, "ss_hot": -0.018, "ss_cold": -0.066, "ff_hot": 0.035,
                   "ff_cold": -0.02}
-SETTLED_TRIM_V = {"tt": 1.0e-3, "ss_hot": -4.5e-3}
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6

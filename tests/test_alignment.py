@@ -78,16 +78,3 @@ def test_static_step_moves_capacitor_and_free_period():
     opposite = alignment.plan(rises, c90, edge, UI, kvco, 0.0, step_v=-step)
     assert opposite["dvctrl"] == pytest.approx(-step)
     assert opposite["phase_ui"] > 0 > result["phase_ui"]
-
-
-def test_trim_moves_capacitor_and_rerun_period():
-    rises, c90 = ring(250e-12)
-    trim, kvco = -3e-3, 2.5e9
-    edge = c90[8]
-    result = alignment.plan(rises, c90, edge, UI, kvco, 0.0, trim_v=trim)
-    assert result["dvctrl"] == pytest.approx(trim)
-    rerun = 1 / (1 / 250e-12 + kvco * trim)
-    assert rerun > 250e-12
-    assert result["phase_ui"] == pytest.approx((c90[8] * rerun / 250e-12 - edge) / UI)
-    with pytest.raises(alignment.AlignmentError):
-        alignment.plan(rises, c90, edge, UI, kvco, 0.0, trim_v=np.nan)

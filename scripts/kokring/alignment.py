@@ -23,7 +23,7 @@ def free_period(rises, before, min_periods=3):
     return float(np.mean(steps))
 
 
-def plan(rises, c90, data_edge, ui, kvco, lock_offset_ui, step_v=0.0, trim_v=0.0):
+def plan(rises, c90, data_edge, ui, kvco, lock_offset_ui, step_v=0.0):
     """Filter-capacitor step and driver shift that put the ring on 1/(2 ui) and the
     first data edge on the lock phase.
 
@@ -34,21 +34,20 @@ def plan(rises, c90, data_edge, ui, kvco, lock_offset_ui, step_v=0.0, trim_v=0.0
     run keeps the step and runs at 1/(2 ui) + kvco * step_v. Its crossing times
     stretch about zero, where the ring starts, by the ratio of the two periods.
     The shift (s) moves the driver later; the phase is the c90 crossing minus the
-    data edge, in UI, as in measure.phase_errors. trim_v moves the capacitor further
-    by a known amount, which the rerun's free-running ring carries too.
+    data edge, in UI, as in measure.phase_errors.
     """
     if not (np.isfinite(kvco) and kvco > 0):
         raise AlignmentError("ring gain must be positive")
     if not (np.isfinite(ui) and ui > 0):
         raise AlignmentError("UI must be positive")
-    if not (np.isfinite(step_v) and np.isfinite(trim_v)):
-        raise AlignmentError("step and trim must be finite")
+    if not np.isfinite(step_v):
+        raise AlignmentError("step must be finite")
     target = 2 * ui
     period = free_period(rises, data_edge)
-    rerun = 1 / (1 / target + kvco * (step_v + trim_v))
+    rerun = 1 / (1 / target + kvco * step_v)
     c90 = np.asarray(c90, dtype=float) * rerun / period
     phase = measure.phase_errors(np.array([data_edge]), c90, ui)[0]
     return {"period": period,
-            "dvctrl": step_v + trim_v + (1 / target - 1 / period) / kvco,
+            "dvctrl": step_v + (1 / target - 1 / period) / kvco,
             "phase_ui": float(phase),
             "shift": float((phase - lock_offset_ui) * ui)}
