@@ -24,16 +24,16 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (no layout is drawn on this kit) at the typical corner, from the bench named. Limits are the specification's or, below the line, the project's own. Rows judged only at the slow corners are marked.
+Every figure below comes from the schematic (no layout is drawn on this kit) at the typical corner, from the bench named. Limits are the specification's, except the FD, phase-swing, DAC, damping and mean-phase rows, which are the project's own. Rows judged only at the slow corners are marked.
 
 | figure | value at tt | limit | bench |
 |---|---|---|---|
 | PRBS7 errors through the channel | 0 in 127 bits checked | 0 | lane |
-| eye height at the sampler input | LANE_TT_EYE_H mVppd | at least 80 (slow corners) | lane |
-| eye width at the sampler input | LANE_TT_EYE_W UI | at least 0.55 (slow corners) | lane |
-| recovered-clock jitter over the checked bits | LANE_TT_JIT UIpp | at most 0.15 (slow corners) | lane |
-| phase error left after 32 settling bits | LANE_TT_SETTLE UI | at most 0.05 | lane |
-| energy, every block on vdd and the bias current | LANE_TT_ENERGY pJ/bit | at most 5 | lane |
+| eye height at the sampler input | 278 mVppd | at least 80 (slow corners) | lane |
+| eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | lane |
+| recovered-clock jitter over the checked bits | 0.030 UIpp | at most 0.15 (slow corners) | lane |
+| phase error left after 32 settling bits | 0.005 UI | at most 0.05 | lane |
+| energy, every block on vdd and the bias current | 1.43 pJ/bit | at most 5 | lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | blocks |
 | channel pulse response against the IFFT of S21 | 0.023% of the peak | at most 5% | blocks |
 | PD linear region, 0.25 Vppd with 30 ps edges | 8.3 ps | at least 4 (slow corners) | blocks |
@@ -45,11 +45,11 @@ Every figure below comes from the schematic (no layout is drawn on this kit) at 
 | smallest differential swing of the five phases | 0.61 Vppd | at least 0.5 | blocks |
 | DAC full scale over the summer current at the PD's saturated output | 12.6 / 18.8 uA = 0.67 | at most 0.8 | blocks |
 | loop damping (natural frequency) | 1.79 (73 MHz) | at least 0.7 | blocks |
-| mean phase of the data edges from the c90 crossings | LANE_TT_PHASE UI | at most 0.05 | lane |
+| mean phase of the data edges from the c90 crossings | -0.019 UI | at most 0.05 | lane |
 
 The other figures printed at tt are a PD gain of 5.2 uA/ps at the summer output, a DAC LSB of 0.0006 UI of static offset, a proportional step of 0.47% of the ring frequency, and an estimated summer offset current of 1.6 uA sigma (0.087 of the PD current, from each device's threshold sensitivity and 15 mV over the root of its fin count).
 
-The figures are from the `lane` and `blocks` benches of `signoff run signoff/kokringcdr.toml` in `.ci/run` on clean clones of this design, the same scripts that `make lane` and `make blocks` run. The blocks figures are from the run at commit f0362f9 and the lane figures from the run at RUN_COMMIT (the lane's start changed between them and the block benches did not). The block figures at the other corners:
+The figures are from the `lane` and `blocks` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit 817f3c1, the same scripts that `make lane` and `make blocks` run. The block figures at the other corners:
 
 | corner | PD linear (ps) | PD zero at the pins (ps) | phase swing (Vppd) | DAC/PD | damping (MHz) | FD at lock (mV) | headroom (mV) |
 |---|---|---|---|---|---|---|---|
@@ -58,19 +58,25 @@ The figures are from the `lane` and `blocks` benches of `signoff run signoff/kok
 | ff_hot | 10.1 | +12.3 | 0.635 | 0.75 | 0.93 (59) | 5.7 | -188 |
 | ff_cold | 5.1 | -2.5 | 0.659 | 0.68 | 1.90 (121) | 0.01 | -160 |
 
-At the other corners the lane carried the same 127 bits with no error:
+The lane carried the same 127 bits with no error at every corner:
 
-LANE_CORNER_TABLE
+| corner | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | even/odd (UI) | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| tt | 278 | 0.89 | 0.030 | 0.005 | -0.019 | -0.015 | 1.43 |
+| ss_hot | 297 | 0.85 | 0.095 | 0.014 | -0.086 | -0.012 | 1.09 |
+| ss_cold | 328 | 0.84 | 0.057 | 0.043 | -0.071 | -0.018 | 1.04 |
+| ff_hot | 216 | 0.92 | 0.051 | 0.013 | +0.050 | -0.010 | 2.10 |
+| ff_cold | 233 | 0.92 | 0.062 | 0.048 | +0.001 | -0.008 | 1.96 |
 
-LANE_WIRE2X_TEXT The stack headroom is not met and stands in `signoff/pending` with its two recorded attempts. So does the mean phase at ss_cold, where the detector's own zero sits 12 ps ahead of the c90 crossing, together with the model, logic, flow and mismatch rows that are not built yet.
+With every wire load doubled the lane carried the 127 bits with no error at every corner, with an eye of 298 and 329 mV, 0.85 and 0.84 UI and a jitter of 0.092 and 0.115 UIpp at ss_hot and ss_cold, and 1.43 pJ/bit at tt. That run took 40 minutes on 8 cores and ended with SIGNOFF OPEN: 25 of the 44 rows met, and every other row listed in `signoff/pending`. The stack headroom is not met and stands in `signoff/pending` with its two recorded attempts. So does the mean phase at ss_hot, ss_cold and ff_hot (0.086, 0.071 and 0.050 UI against 0.05). At ss_cold and ff_hot the detector's own zero sits 12 ps from the c90 crossing, because the data buffer and the c90 delay stage no longer track each other over temperature, and at ss_hot the lane starts about 0.3% fast and is still pulling in. The model, logic, flow and mismatch rows that are not built yet are listed there too.
 
-The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one. It is set by the data, not the clock. The two halves of c90 differ by under 0.01 ps, and the data edges at even and at odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI. A larger split seen in the first lanes came from the start. The ring's varactor gates started at their bias while the ring nodes started from the snapshot, and the charge this left on the coupling capacitors skewed the two halves of the ring for a few ns. The snapshot now carries the gate voltages too.
+The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one, over the checked bits. It is set by the data, not the clock. The two halves of c90 differ by under 0.01 ps, and the data edges at even and at odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI. In the first 15 or so edges after the driver leaves its rest, rising and falling edges reach the detector up to 0.1 UI apart, because the data still carries duty-cycle distortion there, which the settling bits absorb.
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of the later run, and `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench.
 
 ## How the lane runs
 
-The lane bench (`scripts/lane.py`) measures the ring's band table at its corner, picks the band and centring code nearest 4 GHz with vctrl interpolated to the target, and starts the loop-filter capacitor at that vctrl. Until the logic and the model exist, this nearest search stands in for the codes that the logic will find on the model. The ring nodes and varactor gates start from a snapshot of the running ring. A short alignment run lets the ring run free for 1.2 ns in the slice, which gives its real period and the phase that the first data edge meets. The filter capacitor is then retuned onto 4 GHz through the ring's gain, trimmed by the move to its settled voltage that the lane showed at that corner, and the driver's start shifted so that the first edge arrives on the lock phase, which is the lane's own settled phase at that corner until the model gives both. The lane run itself carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
+The lane bench (`scripts/lane.py`) measures the ring's band table at its corner, picks the band and centring code nearest 4 GHz with vctrl interpolated to the target, and starts the loop-filter capacitor at that vctrl. Until the logic and the model exist, this nearest search stands in for the codes that the logic will find on the model. The ring nodes and varactor gates start from a snapshot of the running ring. A short alignment run lets the ring run free for 1.2 ns in the slice, which gives its real period and the phase that the first data edge meets. The filter capacitor is then retuned onto 4 GHz through the ring's gain, and the driver's start shifted so that the first edge arrives on the lock phase, which is the lane's own settled phase at that corner until the model gives it. At ss_hot the free-running ring reads about 0.3% slower than the locked one, so that lane starts fast and its loop is still pulling in during the checked bits. The lane run itself carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
 
 ## Running it
 

@@ -56,7 +56,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Lane too slow at a 1 ps step.** With a 1 ps maximum step the lane cost about 2 CPU minutes a simulated ns. A 4 ps maximum step costs about 27 s a ns, which the sampler chain had already shown to give the same bits (lane alignment run at tt).
 - **False operating point at ff_hot.** With the limiting phase buffers and the new summer the ff_hot lane stopped on a time step at 1.33 ns, "trouble with node padp", at 4, 2 and 1 ps. The operating point at the default relative tolerance had converged on a point that drew 5.7 MA from the supply. At a relative tolerance of 1e-4 it is 22.6 mA and the transient runs. The lane now repeats a run that stops on a time step at a tighter tolerance, and fails a run whose supply current passes 1 A (lane at ff_hot, operating-point trials).
 - **No operating point at ff_cold at the tighter tolerance.** At a relative tolerance of 1e-4 every gmin and source-stepping method failed at ff_cold ("trouble with node ibias"). With 1 Gohm node shunts instead of 10 Gohm it converges, so the tighter settings of the lane's retries take the stronger shunts (lane at ff_cold, operating-point trials).
-- **Even/odd skew and a fast start from the varactor gates.** In the lanes with the repaired loop the first 20 data edges alternated between two phases about 0.08 UI apart, the settling error at ss_hot was 0.051 UI, and at every corner the filter capacitor fell 2.5 to 4 mV from its start, as if the ring ran 0.2% faster in lock than in the alignment run. The lane started the ring nodes from a snapshot but left the varactor gates at their bias, so the coupling capacitors carried a differential charge that skewed the ring's two halves and moved its frequency for a few ns, during the alignment run too. The snapshot now carries the 24 gate voltages (lanes at every corner, and tt and ss_hot again with the gates started).
+- **Start from the varactor gates.** The lane started the ring nodes from a snapshot but left the varactor gates at their bias, so the coupling capacitors carried a charge that moved the free-running ring's frequency in the alignment run, and in the lanes with the repaired loop the filter capacitor fell 2.5 to 4 mV from its start at every corner. The snapshot now carries the 24 gate voltages, and at tt the capacitor stays within 1 mV of its start. At ss_hot it still falls 4.5 mV, so the lane starts about 0.3% fast there and the loop is still pulling the phase in during the checked bits. Open until the model hands the lane its settled voltage (lanes at every corner, tt and ss_hot again with the gates started).
+- **Settling error at ss_hot with the capacitor trimmed.** A per-corner trim of the start onto the settled capacitor voltage made the ss_hot lane's first 20 edges fall 0.05 to 0.1 UI early and recover only in the checked bits, a settling error of 0.051 UI against 0.05 (clean-clone run at f0362f9). The trim was dropped, which gives 0.014 UI (lane at ss_hot with the gates started). The first edges also alternate by up to 0.1 UI between rising and falling ones, because the data reaches the detector with duty-cycle distortion for about 15 edges after the driver leaves its rest.
 
 ## Ring
 
