@@ -206,13 +206,11 @@ def report(corner, time, wave, edges, bits, delay, folder):
     settle = measure.settle_error(inside, offsets, settle_end + latency, SETTLE_WINDOW,
                                   check_end + latency)
     in_check = inside > settle_end + latency
-    split = measure.edge_phase_split(inside[in_check],
-                                     measure.crossings(time, wave["c90"], 0.0, +1),
-                                     measure.crossings(time, wave["c90"], 0.0, -1), UI)
+    c90_rising = measure.crossings(time, wave["c90"], 0.0, +1)
+    c90_falling = measure.crossings(time, wave["c90"], 0.0, -1)
+    split = measure.edge_phase_split(inside[in_check], c90_rising, c90_falling, UI)
     mean_phase = float(np.mean(offsets[in_check]))
-    c90_skew = measure.half_period_skew(measure.crossings(time, wave["c90"], 0.0, +1),
-                                        measure.crossings(time, wave["c90"], 0.0, -1),
-                                        eye_start, eye_stop)
+    c90_skew = measure.half_period_skew(c90_rising, c90_falling, eye_start, eye_stop)
 
     # BITS AT THE DESERIALISER
     samples = measure.sample_bits(time, np.column_stack(

@@ -388,10 +388,14 @@ def phase_errors(data_edges, clock_crossings, ui):
     if edges[0] < clock[0] or edges[-1] > clock[-1]:
         raise MeasureError(f"data edges [{edges[0]:g}, {edges[-1]:g}] reach outside the "
                            f"clock crossings [{clock[0]:g}, {clock[-1]:g}]")
+    return (clock[_nearest(edges, clock)] - edges) / ui
+
+
+def _nearest(edges, clock):
+    """Index of the clock crossing nearest each edge, the earlier one on a tie."""
     after = np.clip(np.searchsorted(clock, edges), 1, clock.size - 1)
-    late = clock[after] - edges
-    early = clock[after - 1] - edges
-    return np.where(-early <= late, early, late) / ui
+    take_early = -(clock[after - 1] - edges) <= clock[after] - edges
+    return np.where(take_early, after - 1, after)
 
 
 def edge_phase_split(data_edges, rising, falling, ui):
@@ -414,9 +418,7 @@ def edge_phase_split(data_edges, rising, falling, ui):
     if np.any(np.diff(clock) <= 0):
         raise MeasureError("rising and falling crossings coincide")
     offsets = phase_errors(edges, clock, ui)
-    after = np.clip(np.searchsorted(clock, edges), 1, clock.size - 1)
-    take_early = -(clock[after - 1] - edges) <= clock[after] - edges
-    on_rising = kind[np.where(take_early, after - 1, after)]
+    on_rising = kind[_nearest(edges, clock)]
     if on_rising.all() or not on_rising.any():
         raise MeasureError("the edges meet only one kind of clock crossing")
     mean_rising = float(offsets[on_rising].mean())
