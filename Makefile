@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kokringcdr.toml
 
-.PHONY: deps unit lane blocks test plots clean
+.PHONY: deps unit lane blocks logic test plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
@@ -16,6 +16,9 @@ lane: deps
 blocks: deps
 	$(PYTHON) scripts/blocks.py --corner $(CORNER)
 
+logic: deps
+	$(PYTHON) scripts/logic.py
+
 test: unit
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
@@ -25,6 +28,7 @@ plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_lane.py
+	$(PYTHON) scripts/plot_training.py
 
 clean:
 	rm -rf build spec

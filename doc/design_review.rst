@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added three more (L1 to L3). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - QPD polarity taken from C0 gives a 25/75 beat whose edge coincides with the PD's, and the FD pushes the same way for both signs of frequency error.
      - Serious
      - QPD polarity from its own latch pair on C135 (QPOL), so that sign(C45)·sign(C135) is a 50% beat in quadrature with the PD.
-     - ``fd_dc`` in the ``blocks`` bench at every corner: FD output at +3%, +6%, -3% and -6% (rows ``fd_sign_3pct`` and ``fd_sign_6pct``). The model's odd-symmetry check and ``lock_from_fast``/``lock_from_slow`` are not built yet.
+     - ``fd_dc`` in the ``blocks`` bench at every corner: FD output at +3%, +6%, -3% and -6% (rows ``fd_sign_3pct`` and ``fd_sign_6pct``). The model's fit refuses an FD that is not odd in the frequency error (``fit.fd_fast_sign``), the model asserts that the FD pulls towards the data rate, and rows ``lock_from_fast``/``lock_from_slow`` run the model from 6% fast and slow at every corner. The fault ``summer_fd_crossed`` crosses the FD inputs of the summer and must fail ``lock_from_fast``.
    * - R2
      - Stacked latches driven from one common mode leave the lower pairs near Vds = 0 at 0.665 V, and the detector latch no longer switches its tail.
      - Serious
@@ -30,18 +30,18 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - R4
      - The transistor lane cannot settle in 32 bits from an arbitrary ring phase, and a noiseless transient may not start a balanced ring.
      - Serious
-     - Initial conditions on the ring from a snapshot of the running ring, and an alignment run that places the first data edge at the detector on the lock phase.
-     - Row ``lane_settled`` (``lane.settle_phase_error_ui``). ``ring_model_agreement`` and the DAC segment wait for the model.
+     - Initial conditions on the ring from a snapshot of the running ring, the band, centring code and filter voltage that rx_logic finds on the model at the corner, and a driver start that places the first data edge at the detector on the model's lock phase, predicted from the pulse response.
+     - Rows ``lane_settled`` (``lane.settle_phase_error_ui``) and ``ring_model_agreement`` (``lane.ring_freq_model_error_pct``, the ring run free in the slice at the handed codes against the model) at every corner. The lane prints how far its first edge fell from the model's lock phase (``lane.start_phase_error_ui``).
    * - R5
      - Counting ring/8 against the reference to 0.1% takes 8 us for four windows, so the 3 us lock row cannot be met, and centring removes the offset that the row is about.
      - Serious
      - clk2g through a 2-bit prescaler, two windows, TRACK time-out at twice the lock time, lock time measured on the model from hold release with the centring code overridden.
-     - *Not built yet*: rows ``lock_from_fast`` and ``lock_from_slow``, and the declared-lock latency in the logic bench.
+     - Rows ``lock_from_fast`` and ``lock_from_slow`` (``blocks.model_lock_fast_us``, ``blocks.model_lock_slow_us``): the model from hold release with band and centring overridden 6% off, at every corner. The logic bench prints the declared-lock latency (``lock_latency_fast_us``, ``lock_latency_slow_us``) in its cases ``lock_fast`` and ``lock_slow``.
    * - R6
      - A DAC code near full scale during TRACK outweighs the FD and runs vctrl to a rail.
      - Serious
      - The sequencer forces the DAC to zero outside LOCKED and clears it on loss of lock.
-     - *Not built yet*: logic-bench cases with code +31 written before start and a forced loss of lock at code -31.
+     - Logic-bench cases ``dac_before_start`` (+31 written before start, DAC outputs zero on every TRACK cycle, ends LOCKED) and ``loss_at_minus31`` (forced loss of lock at -31, DAC cleared, ends LOCKED). The fault ``dac_in_track`` applies the DAC in TRACK and must fail ``logic_bench``.
    * - R7
      - Ideal capacitors setting the ring's delay move the frequency by x0.69 to x1.56 over the R and C spread, beyond the band table.
      - Serious
@@ -51,17 +51,17 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - The bathtub taken from one locked sampling phase leaves out the recovered clock's dither and pattern wander.
      - Serious
      - The bathtub takes the model's sampling-instant distribution with the loop running, and the eye target at the slow corners is 0.72 UI.
-     - *Not built yet*: row ``horizontal_margin``.
+     - Row ``horizontal_margin`` (``blocks.model_margin_ui``): the bathtub takes the model's sampling instants over 4096 bits with the loop running, besides the pulse-response ISI, 0.01 UI rms random jitter and the ring's phase noise from ``.noise`` shaped by the loop.
    * - R9
      - A missing reference stops the sequencer without a FAIL.
      - Minor
      - A watchdog on the word clock with cause NO_REF.
-     - *Not built yet*: a no-reference case in the logic bench.
+     - Logic-bench cases ``no_ref`` (reference stopped in LOCKED) and ``no_ref_track`` (stopped in TRACK): fail with cause NO_REF within the watchdog's count, no unknown output.
    * - R10
      - All-zero data from a stuck deserialiser passes a self-synchronising checker.
      - Minor
      - An all-zero or stuck checker state counts as loss of sync.
-     - *Not built yet*: a stuck-data case in the logic bench.
+     - Logic-bench cases ``stuck_zero`` (never LOCKED, TRACK time-out, never in sync) and ``stuck_locked`` (stuck after lock, every bit an error).
    * - R11
      - The PD linear region rests on a regeneration gain that moves with temperature.
      - Minor
@@ -76,12 +76,12 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - The horizontal margin row leaves out the skew between the detector's sampling of the ring and the samplers' sampling of the data, whose apertures add.
      - Serious
      - The samplers' effective sampling instant relative to the data crossings at DAC code zero, measured on transistors at each corner, becomes the mean sampling phase of the bathtub.
-     - *Not built yet*: the model's bathtub (pending entry ``review_sampler_skew``). The lane already prints ``phase_offset_ui``, the mean data-edge offset from the c90 crossings.
+     - ``sampler.sampling_instants`` measures the even and odd samplers' own sampling instants on transistors at DAC code zero at every corner (``blocks.sampler_sampling_sample_even_s``, ``sampler_sampling_sample_odd_s``), and the model's bathtub places each sampler at its own instant (``blocks.model_budget_even_margin_ui``, ``model_budget_odd_margin_ui``; row ``horizontal_margin`` takes the smaller).
    * - S3
      - Loss of lock from checker errors clears the DAC in the middle of a margin scan and makes payload data look like a failed link.
      - Serious
      - Loss of lock is defined by consecutive out-of-range frequency windows only, and a loss during a scan aborts and flags the scan.
-     - *Not built yet*: logic cases for a scan with errors and for payload data (pending entry ``review_loss_of_lock``).
+     - Logic-bench cases ``payload`` (random data after lock, errors count, stays LOCKED), ``scan_edges`` (errors at the end codes, both edges found, lock kept) and ``scan_loss`` (forced loss of lock during a scan: aborted, flagged, DAC cleared, back to LOCKED).
    * - L1
      - The ring phases reach the detector and samplers at about half swing at ss_hot (c90 0.35 Vppd, s0 0.29 Vppd in the lane), while the detector and sampler benches drove ideal 0.6 Vppd sines, so the PD, FD and sampler figures were taken with 1.7 times the real phase amplitude.
      - Serious
@@ -97,3 +97,18 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Serious
      - A 256-fin preamp pair, a 128-fin PD pair, a degenerated FD pair and 256-fin mirrors with source resistors.
      - ``blocks`` prints ``loop_summer_offset_sigma_ua`` and ``loop_summer_offset_ratio`` at every corner, estimated from each device's threshold sensitivity and 15 mV over the root of its fin count. The seeded draws of the summer, the fd_mux zero pair and the DAC are *not built yet* (pending entry ``mismatch_bench``).
+   * - L4
+     - The slice's free-running ring sits 0.52% off its own ring table at tt (0.3% at ss_hot), more than ``ring_model_agreement`` allows, so a lane started at the model's settled vctrl starts off frequency.
+     - Serious
+     - The cause is the integration, not the loads. Gear at a 4 ps step runs the ring 0.37% slower than 1 ps steps and the table ran trapezoidal, so the table now runs the lane's method and first step setting, with its retry ladder. A fixture of the slice's own cells moved the frequency by under 0.005%, and the table keeps stand-in loads matched to it (``ring.fixture_check``).
+     - Row ``ring_model_agreement`` (``lane.ring_freq_model_error_pct``, the slice's free-running ring at the handed codes and vctrl against the model, every corner). ``ring.slice_check`` compares the table with the slice itself (-0.040% at tt, -0.033% at ss_hot, runs outside CI).
+   * - L5
+     - The even and odd data edges meet the ring 0.07 to 0.12 UI apart in the first lane, and one sampling phase in the bathtub hides that.
+     - Minor
+     - Each sampler's own sampling instant is measured and carried into the bathtub, and each sampler gets its own margin.
+     - ``blocks.model_budget_even_margin_ui`` and ``model_budget_odd_margin_ui`` under row ``horizontal_margin``. The lane prints ``even_odd_phase_ui`` over the checked bits.
+   * - L6
+     - Tracking was shown only by runs outside CI (the PD crossed at the summer gave 31 errors, a start 0.15 UI off lock pulled in within about 10 ns).
+     - Minor
+     - A pull-in case kept as two rows of the project.
+     - Row ``pull_in_model`` (``blocks.model_pullin_ns``, the model from 0.15 UI off its lock phase to within 0.05 UI, every corner) and row ``pull_in_agreement`` (``lane.pullin_model_error_pct``, the tt lane from 0.15 UI off its own mean phase against the model).

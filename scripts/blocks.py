@@ -2,6 +2,7 @@
 """Block benches of kokringcdr at one corner, printed as signoff figures."""
 
 import argparse
+import json
 import os
 import sys
 import traceback
@@ -9,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kokring import channel, detector, frontend, loop, ring, sampler, sim
+from kokring import budget, channel, detector, fit, frontend, loop, model, ring, sampler, sim
 
 # Figures that the limits name keep their names, the rest carry their bench's prefix.
 OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band_margin",
@@ -51,6 +52,7 @@ def measure(corner, name):
         summary = ring.summary(table)
         summary["band_margin"] = ring.band_margin(table)
         summary["bracket_freq_ghz"] = table["band_freq"][summary["bracket_band"]] / 1e9
+        found["ring_table"] = table
         found["drive"] = ring.stage_drive(table)
         found["kvco"] = ring.gain(table)
         margins["ring"] = ring.stack_headroom(name)["headroom_mv"]
@@ -80,6 +82,7 @@ def measure(corner, name):
         figures = {}
         figures.update(loop.summer_currents(corner))
         figures.update(loop.summer_step(corner))
+        found["loop"] = figures
         pd = found["pd"]
         figures.update(loop.loop_figures(corner, pd["pd_saturated_mv"],
                                          pd["pd_slope_mv_per_ps"],
@@ -91,7 +94,15 @@ def measure(corner, name):
     def sampler_figures():
         # The sampler chain itself runs in the lane at every corner.
         margins["sampler"] = sampler.stack_headroom(corner, found["drive"])
-        return {}
+        found["sampling"] = sampler.sampling_instants(corner, found["drive"])
+        return {f"sampling_{key}": value for key, value in found["sampling"].items()}
+
+    def model_figures():
+        inputs = fit.model_inputs(corner, found["drive"], known=found)
+        params = fit.parameters(inputs, corner)
+        folder = sim.run_dir("model")
+        model.write_params(params, folder / "params.txt")
+        return model_rows(params, inputs, folder)
 
     bench("channel", "channel_", lambda: channel.measure(name))
     bench("frontend", "frontend_", frontend_figures)
@@ -99,6 +110,8 @@ def measure(corner, name):
     bench("detector", "detector_", detector_figures)
     bench("loop", "loop_", loop_figures)
     bench("sampler", "sampler_", sampler_figures)
+    bench("model", "model_", model_figures)
+    (sim.run_dir("blocks") / "found.json").write_text(json.dumps(found, default=float))
     for block, margin in margins.items():
         print(f"headroom_{block}_mv = {margin:.6g}")
     wanted = {"ctle", "detector", "ring", "loop", "sampler"}
@@ -107,6 +120,67 @@ def measure(corner, name):
     else:
         failed.append("stack_headroom")
     return failed
+
+
+SAMPLING_BITS = 4096
+JTOL_HZ = 20e6
+
+
+def model_rows(params, inputs, folder):
+    """The model's rows at the corner: bring-up through the logic, lock from 6% fast
+    and slow, pull-in from 0.15 UI, and the jitter budget. The lock runs keep going
+    when an assertion fires, so that a loop that cannot lock prints its figure."""
+    figures = {"model_fit_cpu_s": inputs["cpu_s"],
+               "model_pulse_peak_v": inputs["pulse"]["peak_v"],
+               "model_det_delay_ps": params["det_delay_s"] * 1e12,
+               "model_sample_even_ps": params["sample_even_s"] * 1e12,
+               "model_sample_odd_ps": params["sample_odd_s"] * 1e12}
+    trained = model.train(params, folder, limit_ui=240000, allow_assertions=True)
+    figures.update({"model_band": trained["band"], "model_cen": trained["cen"],
+                    "model_vctrl_v": trained["vctrl_v"],
+                    "model_lock_phase_ui": trained["lock_phase_ui"],
+                    "model_locked_us": trained["locked_time_us"],
+                    "model_fail_cause": trained["fail_cause"],
+                    "model_train_assertions_failed": trained["model_assertions_failed"]})
+    asserted = 0
+    for offset, name in ((6, "fast"), (-6, "slow")):
+        lock = model.lock_time(params, folder, offset, allow_assertions=True)
+        settled = bool(lock["lock_settled"])
+        run_us = LOCK_RUN_UI * params["ui_s"] * 1e6
+        # A loop that never settles prints the whole run, which fails the row.
+        figures[f"model_lock_{name}_us"] = lock["lock_time_us"] if settled else run_us
+        figures[f"model_lock_{name}_settled"] = int(settled)
+        figures[f"model_lock_{name}_start_pct"] = lock["start_error_pct"]
+        figures[f"model_declared_lock_{name}_us"] = lock["declared_lock_us"]
+        asserted += int(lock["model_assertions_failed"])
+    figures["model_lock_assertions_failed"] = asserted
+
+    band, cen, vctrl = int(trained["band"]), int(trained["cen"]), trained["vctrl_v"]
+    pull = model.pull_in(params, folder, band, cen, vctrl, 0.15, trained["lock_phase_ui"])
+    figures["model_pullin_ns"] = pull["pullin_ns"] if pull["pullin_settled"] else \
+        PULLIN_RUN_UI * params["ui_s"] * 1e9
+
+    sampled = model.sampling(params, folder, SAMPLING_BITS, band, cen, vctrl,
+                             trained["lock_phase_ui"])
+    instants = sampled["offsets_ui"] * params["ui_s"]
+    kappa = inputs["phase_noise"]["kappa_s_per_sqrt_s"]
+    tub = budget.from_parameters(params, instants, kappa)
+    figures["model_margin_ui"] = tub["margin_ui"]
+    for key, value in tub.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            figures[f"model_budget_{key}"] = value
+    figures["model_ring_kappa_s_per_sqrt_s"] = kappa
+    figures["model_sampling_rms_ui"] = sampled["sampling_rms_ui"]
+
+    tolerance = model.jitter_tolerance(params, folder, JTOL_HZ, band=band, cen=cen,
+                                       vctrl=vctrl, phase_ui=trained["lock_phase_ui"])
+    figures["model_jtol_20mhz_uipp"] = tolerance["sj_tolerance_ui_pp"]
+    figures["model_jtol_bracketed"] = int(tolerance["bracketed"])
+    return figures
+
+
+LOCK_RUN_UI = 40000
+PULLIN_RUN_UI = 2048
 
 
 def main():

@@ -1,29 +1,43 @@
 #!/usr/bin/env python3
-"""Transistor lane: driver, channel and the whole kokringcdr_rx slice at one corner."""
+"""Transistor lane: driver, channel and the whole kokringcdr_rx slice at one corner,
+started from the model's codes and lock phase and compared with the model."""
 
 import argparse
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from kokring import alignment, driver, measure, ring, sim
+from kokring import alignment, driver, fit, measure, model, ring, sim
 
 UI = 125e-12
+RING_HZ = 4e9
 SETTLE_BITS = 32
 CHECK_BITS = 127
 TAIL_BITS = 16                # deserialiser and word latency
+DAC_SETTLE_BITS = 48          # the loop moves the phase before the DAC window opens
+DAC_CODE = 31
+DAC_SIGN = 1                  # the DAC sources current, so the ring locks early
+PULLIN_BITS = 128
+PULLIN_OFFSET_UI = 0.15
+PULLIN_TOLERANCE_UI = 0.05
+PULLIN_WINDOW = 4             # trailing edges averaged, here and in the model's pull-in
+PULLIN_HOLD = 16              # edges that must follow the last one outside
+START_TOLERANCE_UI = 0.05
+WAVE_MARGIN_BITS = 4          # the model's waveform reaches past the checked bits
 BIAS_CURRENT = 50e-6
 JITTER_UI = 0.01
 DRIVER_SEED = 7
 PRBS_SEED = 0x5A
-START = 1.2e-9                # ring runs free from its initial conditions until here
+EARLIEST_START = 0.2e-9       # driver start before the shift onto the lock phase
 FREE_FROM = 0.3e-9            # start-up from the snapshot is over by here
-KVCO_GUESS = 2.4e9            # Hz/V, for reruns with --codes only
+FREE_STOP = 1.6e-9
+CONTROL_EDGE = 20e-12
 # Step limit, relative tolerance and node shunt of each try. ff_cold can stop on a time step
 # at 4 ps. At ff_hot the operating point at the default tolerance can settle on a point that
 # draws megaamperes, after which the transient stops on a time step, and at ff_cold the
@@ -50,18 +64,35 @@ PROBES = {
     "dout3": "v(dout3)",
     "supply": "supply",
 }
+DAC_PINS = ["dac4", "dac3", "dac2", "dac1", "dac0"]
 
 
-def bits_sent():
-    total = SETTLE_BITS + CHECK_BITS + TAIL_BITS
-    return driver.prbs7(total, PRBS_SEED)
+class LaneError(RuntimeError):
+    pass
+
+
+def segments(check_bits=CHECK_BITS, dac_settle_bits=DAC_SETTLE_BITS):
+    """Bit boundaries of the lane run: the checked bits, the DAC step after the
+    deserialiser's tail, and the DAC window. A window (a, b) holds the data edges at
+    the boundaries k with a < k <= b, and the bits run two past the last window."""
+    check = (SETTLE_BITS, SETTLE_BITS + check_bits)
+    step = check[1] + TAIL_BITS
+    window = (step + dac_settle_bits, step + dac_settle_bits + check_bits)
+    return {"check": check, "dac_step": step, "dac_window": window, "count": window[1] + 2}
+
+
+def bits_sent(count):
+    return driver.prbs7(count, PRBS_SEED)
 
 
 def code_bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def deck(corner, codes, snapshot, delay, tstop, bits, setting):
+# DECK
+
+def deck(corner, codes, snapshot, delay, tstop, bits, setting, dac=None):
+    """dac is (time, code, sign): the DAC pins step from code zero at that time."""
     max_step, reltol, shunt = setting
     band, cen, vctrl = codes
     vdd = corner.vdd
@@ -75,7 +106,17 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting):
     levels = code_bits(band, 4) + code_bits(cen, 5)
     for name, level in zip(names, levels):
         lines.append(f"v{name} {name} 0 {vdd * level:g}")
-    for name in ["dac_s", "dac4", "dac3", "dac2", "dac1", "dac0", "hold", "fd_en"]:
+    steps = dict.fromkeys(["dac_s"] + DAC_PINS, 0)
+    if dac is not None:
+        at, code, sign = dac
+        steps.update(zip(["dac_s"] + DAC_PINS, [int(bool(sign))] + code_bits(int(code), 5)))
+    for name, level in steps.items():
+        if level:
+            lines.append(f"v{name} {name} 0 PWL(0 0 {at:.6e} 0 {at + CONTROL_EDGE:.6e} "
+                         f"{vdd:g})")
+        else:
+            lines.append(f"v{name} {name} 0 0")
+    for name in ["hold", "fd_en"]:
         lines.append(f"v{name} {name} 0 0")
     lines += ["", "* DRIVER, PADS AND CHANNEL", text,
               "xpadtp txp 0 pad", "xpadtn txn 0 pad",
@@ -84,7 +125,7 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting):
               "", "* SLICE",
               "xrx padp padn ibias b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 dac_s dac4 dac3 "
               "dac2 dac1 dac0 hold fd_en dout3 dout2 dout1 dout0 clk2g vdd 0 kokringcdr_rx",
-              "", "* START NEAR LOCK",
+              "", "* START AT THE MODEL'S LOCK",
               f".ic v(xrx.xfilter.cap)={vctrl:.5f} v(xrx.vctrl)={vctrl:.5f}"]
     lines += [f".ic v(xrx.xring.{node})={value:.5f}" for node, value in snapshot.items()]
     # The kit flops of the deserialiser stall the operating point without a shunt on every node,
@@ -99,11 +140,11 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting):
     return includes + "\n".join(lines), edges
 
 
-def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTINGS):
+def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTINGS, dac=None):
     """Run the lane deck, again at the next setting where one stops on a time step.
     Returns the setting that ran too, so that a later run can start from it."""
     for setting in settings:
-        body, edges = deck(corner, codes, snapshot, delay, tstop, bits, setting)
+        body, edges = deck(corner, codes, snapshot, delay, tstop, bits, setting, dac)
         try:
             sim.run(folder, corner, body, title="* kokringcdr lane", cells=LEVELS)
         except sim.SimError:
@@ -111,7 +152,7 @@ def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTI
             if setting == settings[-1] or "Timestep too small" not in log:
                 raise
             print(f"time step failure at a {setting[0]:g} s limit, reltol {setting[1]:g} "
-                  f"and rshunt {setting[2]:g}, rerun", file=sys.stderr)
+                  f"and rshunt {setting[2]:g} in {folder}, rerun", file=sys.stderr)
             continue
         time, columns = sim.read_table(Path(folder) / "lane.txt")
         if columns.shape[1] != len(PROBES):
@@ -122,75 +163,345 @@ def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTI
             if setting == settings[-1]:
                 raise sim.SimError(f"supply current reaches {peak:.3g} A in {folder}, "
                                    "a false operating point")
-            print(f"supply current reaches {peak:.3g} A, rerun", file=sys.stderr)
+            print(f"supply current reaches {peak:.3g} A in {folder}, rerun", file=sys.stderr)
             continue
         return time, wave, edges, setting
     raise sim.SimError("no setting left")
+
+
+# START
+
+def pulse_record(response):
+    """(t0_s, dt_s, v) of the pulse response at the sampler input, and the data delay
+    (s) from there to the detector pins."""
+    try:
+        record = (float(response["t0_s"]), float(response["dt_s"]),
+                  np.asarray(response["v"], dtype=float))
+        det_delay = float(response["det_delay_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LaneError(f"garbled pulse response: {error}") from error
+    if not np.isfinite(det_delay) or abs(det_delay) >= UI:
+        raise LaneError(f"data delay to the detector pins of {det_delay:g} s")
+    return record, det_delay
+
+
+def plan_start(bits, pulse, det_delay, c90_s, half_period_s, phase_ui, earliest=EARLIEST_START):
+    """Driver start (s) that puts the first data edge at the detector pins phase_ui
+    from a c90 crossing (c90 minus data), with the predicted edge time at that start."""
+    drive = driver.driver_text(bits, UI, earliest, JITTER_UI, DRIVER_SEED, ("txp", "txn"))
+    if drive.edges.size == 0:
+        raise LaneError("the bits hold no transition")
+    levels = np.where(np.asarray(bits) == 1, 1.0, -1.0)
+    changes = np.flatnonzero(np.diff(levels)) + 1
+    # the first bit leaves the rest level, then each transition steps by twice the level
+    count = min(changes.size, 4)
+    times = np.concatenate([[earliest], drive.edges[:count]])
+    sizes = np.concatenate([[levels[0]], levels[changes[:count]] - levels[changes[:count] - 1]])
+    arrival = alignment.edge_arrival(*pulse, UI, times, sizes, 1) + det_delay
+    shift = alignment.start_shift(c90_s, half_period_s, arrival, phase_ui, UI)
+    return {"delay": earliest + shift, "edge": arrival + shift, "c90": c90_s,
+            "latency": arrival - drive.edges[0]}
+
+
+def data_path_arrivals(bits, pulse, det_delay, delay):
+    """Predicted arrival (s) at the detector pins of every transition of bits sent by
+    the lane's driver from delay on, and each one's nominal boundary (s)."""
+    drive = driver.driver_text(bits, UI, delay, JITTER_UI, DRIVER_SEED, ("txp", "txn"))
+    arrivals = alignment.transition_arrivals(*pulse, UI, bits, delay, drive.edges)
+    return arrivals + det_delay, drive.ideal_edges
+
+
+def pattern_free(edge_times, offsets, arrivals, nominal, latency_s):
+    """Offsets (UI) with the data path's own delay of each edge taken out, which leaves
+    the loop's phase. Each measured edge takes the nearest predicted arrival, which
+    must lie within a quarter UI, and moves by that arrival's delay from its nominal
+    boundary less latency_s."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    arrivals = np.asarray(arrivals, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if (edge_times.shape != offsets.shape or arrivals.shape != nominal.shape
+            or arrivals.ndim != 1 or arrivals.size == 0):
+        raise LaneError("edges, offsets and predicted arrivals do not match")
+    nearest = np.argmin(np.abs(arrivals[None, :] - edge_times[:, None]), axis=1)
+    if np.any(np.abs(arrivals[nearest] - edge_times) > UI / 4):
+        raise LaneError("a data edge lies more than a quarter UI from every predicted one")
+    return offsets + (arrivals[nearest] - nominal[nearest] - latency_s) / UI
+
+
+def model_windows(windows, latency_s):
+    """The model's step windows [start, stop) that hold the data edges at the bit
+    boundaries k, a < k <= b, of each lane window (a, b). The model steps once a UI
+    from the first bit's start at the driver, and handles an edge in the step in
+    which it reaches the detector pins, latency_s after its boundary."""
+    latency_s = float(latency_s)
+    if not np.isfinite(latency_s) or latency_s < 0:
+        raise LaneError(f"edge latency {latency_s:g} s")
+    lag = int(np.floor(latency_s / UI))
+    found = []
+    for start, stop in windows:
+        if int(start) != start or int(stop) != stop or stop <= start or start < 0:
+            raise LaneError(f"window ({start}, {stop}) is not a span of bit boundaries")
+        found.append((int(start) + 1 + lag, int(stop) + 1 + lag))
+    return found
+
+
+def feed_delay(inputs):
+    """Delay (s) from the c90 ring stage to the c90 pins of the detector through
+    phase_buf, from the detector bench among the model's inputs."""
+    try:
+        found = float(inputs["detector"]["feed_delay_ps"]) * 1e-12
+    except (KeyError, TypeError, ValueError) as error:
+        raise LaneError(f"the model's inputs hold no detector feed delay: {error}") from error
+    if not np.isfinite(found):
+        raise LaneError("the feed delay is not finite")
+    return found
+
+
+# MEASUREMENT
+
+def clock_offsets(time, wave, first_edge):
+    """Data edges at the detector pins from first_edge on, inside the c90 crossings,
+    with their offsets (UI, c90 minus data) and the c90 crossings."""
+    data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
+    c90 = measure.crossings(time, wave["c90"], 0.0, 0)
+    data_edges = data_edges[data_edges > first_edge]
+    inside = data_edges[(data_edges > c90[0]) & (data_edges < c90[-1])]
+    if inside.size == 0:
+        raise LaneError("no data edge reached the detector between c90 crossings")
+    return inside, measure.phase_errors(inside, c90, UI), c90
+
+
+def start_figures(inside, offsets, c90, plan, lock_ui):
+    """First edge's phase against the lock phase, and how far its c90 crossing and
+    its own arrival were from the prediction (UI)."""
+    edge = inside[0]
+    nearest = c90[np.argmin(np.abs(c90 - edge))]
+    grid = plan["c90"] + np.round((nearest - plan["c90"]) / UI) * UI
+    return {"start_phase_error_ui": alignment.phase_difference(offsets[0], lock_ui),
+            "start_c90_error_ui": (nearest - grid) / UI,
+            "start_edge_error_ui": (edge - plan["edge"]) / UI}
+
+
+def model_window(centre, eye_start, eye_stop, model_centre):
+    """The eye window on the model's waveform that covers the same bits at the same
+    phase as [eye_start, eye_stop] on the transistors', given each one's centre of
+    bits[0]."""
+    values = [float(v) for v in (centre, eye_start, eye_stop, model_centre)]
+    if not all(np.isfinite(values)) or values[2] <= values[1]:
+        raise LaneError("eye window garbled")
+    start = values[3] + values[1] - values[0]
+    return start, start + values[2] - values[1]
+
+
+def model_eye(wave_t, wave_v, bits, centre, eye_start, eye_stop):
+    """Eye of the model's sampler-input waveform over the checked bits, by the
+    transistor eye's own measure.eye call."""
+    t = np.asarray(wave_t, dtype=float)
+    v = np.asarray(wave_v, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise LaneError("the model's waveform holds no record")
+    model_centre = measure.align_bits(t, v, UI, bits, t[0] + UI, t[-1] - UI,
+                                      max_errors=int(round((eye_stop - eye_start) / UI)))
+    start, stop = model_window(centre, eye_start, eye_stop, model_centre)
+    return measure.eye(t, v, UI, start, stop, bits=bits, first_bit_centre=model_centre)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--wire-scale", type=float)
-    parser.add_argument("--codes", help="band,centre,vctrl instead of the ring table, for reruns")
+    parser.add_argument("--check-bits", type=int, default=CHECK_BITS,
+                        help="checked bits and DAC window, fewer for short trial runs")
+    parser.add_argument("--dac-settle-bits", type=int, default=DAC_SETTLE_BITS)
+    parser.add_argument("--no-pullin", action="store_true", help="leave out the pull-in run")
     args = parser.parse_args()
     corner = sim.current_corner(args.corner, args.wire_scale)
     tag = f"{corner.name}_wire{corner.wire_scale:g}"
-    bits = bits_sent()
-
-    # RING TABLE AND CODES
     name = None if os.environ.get("SIGNOFF_CORNER") else corner.name
-    if args.codes:
-        band, cen, vctrl = args.codes.split(",")
-        codes, kvco = (int(band), int(cen), float(vctrl)), KVCO_GUESS
-    else:
-        table = ring.table(name)
-        codes, kvco = ring.nearest(table, 1 / (2 * UI)), ring.gain(table)
-    snapshot = ring.snapshot(name, *codes)["volts"]
-    print(f"band = {codes[0]}")
-    print(f"centre_code = {codes[1]}")
-    print(f"vctrl_table_v = {codes[2]:.4f}")
+    check, dac_settle = args.check_bits, args.dac_settle_bits
+    if check < 16 or dac_settle < 0:
+        raise LaneError("need at least 16 checked bits and a non-negative DAC settle count")
+    parts = segments(check, dac_settle)
+    bits = bits_sent(parts["count"])
+    pullin_run = corner.name == "tt" and corner.wire_scale == 1 and not args.no_pullin
+    pullin_bits = bits_sent(PULLIN_BITS)
+    cpu = Cpu()
 
-    # ALIGNMENT RUN
-    # The ring runs free until the first data edge, which gives its period in the
-    # slice and the phase that edge meets. vctrl is then retuned onto 4 GHz and the
-    # driver shifted so that the first edge arrives on the lock phase.
-    probe_stop = START + CHANNEL_DELAY + FRONT_END_DELAY + 6 * UI
-    time, wave, edges, setting = simulate(corner, sim.run_dir(f"lane/{tag}/align"), codes,
-                                           snapshot, START, probe_stop, bits)
-    data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
-    data_edges = data_edges[data_edges > edges[0] + CHANNEL_DELAY - UI / 2]
-    if len(data_edges) == 0:
-        raise sim.SimError("no data edge reached the detector in the alignment run")
-    step = measure.window_mean(time, wave["vctrl"] - wave["cap"], FREE_FROM, data_edges[0])
-    rises = measure.crossings(time, wave["s0"], 0.0, +1)
-    start = alignment.plan(rises[rises > FREE_FROM],
-                           measure.crossings(time, wave["c90"], 0.0, 0),
-                           data_edges[0], UI, kvco, LOCK_OFFSET_UI.get(corner.name, 0.0),
-                           step)
-    codes = (codes[0], codes[1], codes[2] + start["dvctrl"])
-    delay = START + start["shift"]
-    print(f"ring_free_error_pct = {100 * (2 * UI / start['period'] - 1):.4g}")
-    print(f"vctrl_start_v = {codes[2]:.4f}")
+    # MODEL
+    table = ring.table(name)
+    drive = ring.stage_drive(table)
+    kvco = ring.gain(table)
+    inputs = fit.model_inputs(corner, drive, known={"ring_table": table})
+    params = fit.parameters(inputs, corner)
+    model_folder = sim.run_dir(f"lane/{tag}/model")
+    trained = model.train(params, model_folder)
+    if trained["fail"]:
+        raise LaneError(f"the model's bring-up failed at {corner.name}, cause "
+                        f"{int(trained['fail_cause'])}")
+    codes = (int(trained["band"]), int(trained["cen"]), float(trained["vctrl_v"]))
+    lock = float(trained["lock_phase_ui"])
+    ring_hz = RING_HZ * (1 + float(trained["freq_error_pct"]) / 100)
+    for label, value in (("band", codes[0]), ("centre_code", codes[1]),
+                         ("vctrl_model_v", codes[2]), ("lock_phase_model_ui", lock),
+                         ("model_locked_us", float(trained["locked_time_us"]))):
+        print(f"{label} = {value:.6g}", flush=True)
 
-    # LANE RUN
-    folder = sim.run_dir(f"lane/{tag}/run")
-    tstop = delay + len(bits) * UI + CHANNEL_DELAY + FRONT_END_DELAY
-    time, wave, edges, _ = simulate(corner, folder, codes, snapshot, delay, tstop, bits,
-                                    SETTINGS[SETTINGS.index(setting):])
-    report(corner, time, wave, edges, bits, delay, folder)
+    # START
+    # The ring starts from a snapshot at the handed codes and vctrl, the first data
+    # edge's arrival is predicted from the pulse response, and the driver is shifted
+    # so that the edge meets a c90 crossing at the lock phase.
+    snapshot = ring.snapshot(name, *codes)
+    pulse, det_delay = pulse_record(inputs.get("pulse"))
+    period = 1 / ring_hz
+    c90 = alignment.c90_crossing(snapshot["offset_s"], period, feed_delay(inputs))
+    plan = plan_start(bits, pulse, det_delay, c90, period / 2, lock)
+    print(f"driver_start_ps = {plan['delay'] * 1e12:.6g}", flush=True)
+
+    # MODEL RUNS FROM THE SAME START
+    latency = CHANNEL_DELAY + FRONT_END_DELAY
+    signed_code = DAC_CODE if DAC_SIGN else -DAC_CODE
+    segment = model.segment(
+        params, model_folder, bits, model_windows([parts["check"], parts["dac_window"]],
+                                                  plan["latency"]),
+        signed_code, parts["dac_step"] + int(round(latency / UI)), band=codes[0],
+        cen=codes[1], vctrl=codes[2], phase_ui=lock,
+        wave=(SETTLE_BITS - WAVE_MARGIN_BITS, check + 2 * WAVE_MARGIN_BITS))
+    pullin_model = None
+    if pullin_run:
+        pullin_model = model.pull_in(params, model_folder, band=codes[0], cen=codes[1],
+                                     vctrl=codes[2], offset_ui=PULLIN_OFFSET_UI,
+                                     lock_phase_ui=lock, average_edges=PULLIN_WINDOW)
+        if not pullin_model["pullin_settled"]:
+            raise LaneError("the model's phase did not stay within the pull-in tolerance")
+
+    # TRANSIENTS
+    # The lane run takes one worker and the free-running ring the other. The pull-in
+    # run follows the lane run, because it starts from the lane's own settled phase.
+    def at(boundary, start=plan["delay"]):
+        return start + boundary * UI + latency
+
+    dac = (at(parts["dac_step"]), DAC_CODE, DAC_SIGN)
+    lane_stop = at(parts["dac_window"][1]) + UI
+    first_change = int(np.flatnonzero(np.diff(bits))[0]) + 1
+
+    def lane_job():
+        folder = sim.run_dir(f"lane/{tag}/run")
+        return folder, simulate(corner, folder, codes, snapshot["volts"], plan["delay"],
+                                lane_stop, bits, dac=dac)
+
+    def free_job():
+        folder = sim.run_dir(f"lane/{tag}/free")
+        return simulate(corner, folder, codes, snapshot["volts"], plan["delay"], FREE_STOP,
+                        bits[:first_change])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lane_future, free_future = pool.submit(lane_job), pool.submit(free_job)
+        folder, (time, wave, edges, setting) = lane_future.result()
+        free = free_future.result()
+
+    # FREE-RUNNING RING
+    free_time, free_wave = free[0], free[1]
+    rises = measure.crossings(free_time, free_wave["s0"], 0.0, +1)
+    rises = rises[rises > FREE_FROM]
+    free_period = alignment.free_period(rises, FREE_STOP)
+    vctrl_mean = measure.window_mean(free_time, free_wave["vctrl"], rises[0], rises[-1])
+    ring_free = alignment.frequency_at(free_period, vctrl_mean, codes[2], kvco)
+    ring_error = measure.error_pct(ring_free, ring_hz, positive=True)
+
+    # LANE FIGURES
+    figures, timing = report(corner, time, wave, edges, bits, plan["delay"], folder, check)
+    inside, offsets, c90_crossings = clock_offsets(time, wave, edges[0] + CHANNEL_DELAY - UI / 2)
+    extra = start_figures(inside, offsets, c90_crossings, plan, lock)
+    extra.update({"ring_freq_model_error_pct": abs(ring_error),
+                  "ring_freq_model_error_signed_pct": ring_error,
+                  "ring_free_error_pct": 100 * (2 * UI / free_period - 1),
+                  "vctrl_start_v": codes[2],
+                  "vctrl_free_step_mv": 1e3 * (vctrl_mean - codes[2])})
+
+    # EYE AGAINST THE MODEL
+    model_wave = np.asarray(segment["wave"], dtype=float)
+    model_opening = model_eye(model_wave[:, 0], model_wave[:, 1], bits,
+                              timing["first_bit_centre"], timing["eye_start"],
+                              timing["eye_stop"])
+    eye_error = measure.error_pct(model_opening.height_mv, figures["eye_height_mv"],
+                                  positive=True)
+    extra.update({"eye_height_model_mv": model_opening.height_mv,
+                  "eye_height_model_error_pct": abs(eye_error),
+                  "eye_height_model_error_signed_pct": eye_error})
+
+    # DAC SEGMENT
+    dac_window = [at(boundary) for boundary in parts["dac_window"]]
+    zero_code = measure.edge_window_mean(inside, offsets, *[at(b) for b in parts["check"]])
+    dac_offset = measure.edge_window_mean(inside, offsets, *dac_window) - zero_code
+    model_phases = [float(v) for v in segment["phase_windows_ui"]]
+    dac_model = model_phases[1] - model_phases[0]
+    dac_error = measure.error_pct(dac_model, dac_offset)
+    extra.update({"dac_offset_ui": dac_offset, "dac_offset_model_ui": dac_model,
+                  "dac_offset_model_error_pct": abs(dac_error),
+                  "dac_offset_model_error_signed_pct": dac_error,
+                  "phase_offset_model_ui": model_phases[0]})
+    for label, value in extra.items():
+        print(f"{label} = {value:.6g}", flush=True)
+    timing.update({"dac_step": dac[0], "dac_window": dac_window, "lock_phase_model_ui": lock,
+                   "model_window_phase_ui": model_phases, "figures": {**figures, **extra}})
+    (folder / "timing.json").write_text(json.dumps(timing))
+
+    # PULL-IN
+    # Each data edge's own delay through the data path, predicted from the pulse
+    # response, is taken out of its offset, because the pattern spreads the edges by
+    # about 0.1 UI pp and a few edges' mean would otherwise leave the tolerance long
+    # after the loop has pulled in. With those delays out, an offset reads as the
+    # first edge's phase, which is what a start is planned on. The run starts
+    # PULLIN_OFFSET_UI from the lane run's own mean over the checked bits, not from the
+    # model's lock phase, and its lock phase is its own final one.
+    if pullin_run:
+        checked = (inside > at(parts["check"][0])) & (inside <= at(parts["check"][1]))
+        settled = float(np.mean(pattern_free(
+            inside[checked], offsets[checked],
+            *data_path_arrivals(bits, pulse, det_delay, plan["delay"]), plan["latency"])))
+        pullin_plan = plan_start(pullin_bits, pulse, det_delay, c90, period / 2,
+                                 settled + PULLIN_OFFSET_UI)
+        pull_folder = sim.run_dir(f"lane/{tag}/pullin")
+        pull_time, pull_wave, pull_edges, _ = simulate(
+            corner, pull_folder, codes, snapshot["volts"], pullin_plan["delay"],
+            at(PULLIN_BITS, pullin_plan["delay"]), pullin_bits,
+            SETTINGS[SETTINGS.index(setting):])
+        pull_inside, pull_offsets, _ = clock_offsets(pull_time, pull_wave,
+                                                     pull_edges[0] + CHANNEL_DELAY - UI / 2)
+        pull_free = pattern_free(pull_inside, pull_offsets,
+                                 *data_path_arrivals(pullin_bits, pulse, det_delay,
+                                                     pullin_plan["delay"]),
+                                 pullin_plan["latency"])
+        final = float(np.mean(pull_free[-PULLIN_HOLD:]))
+        pullin = measure.pull_in_time(pull_inside, pull_free, final, PULLIN_TOLERANCE_UI,
+                                      PULLIN_WINDOW, PULLIN_HOLD)
+        model_ns = float(pullin_model["pullin_ns"])
+        pullin_error = measure.error_pct(model_ns, pullin * 1e9, positive=True)
+        pull_start = alignment.phase_difference(pull_offsets[0], settled + PULLIN_OFFSET_UI)
+        for label, value in (("pullin_settled_ui", settled),
+                             ("pullin_start_error_ui", pull_start),
+                             ("pullin_start_offset_ui", pull_free[0] - final),
+                             ("pullin_ns", pullin * 1e9),
+                             ("pullin_model_ns", model_ns),
+                             ("pullin_model_error_pct", abs(pullin_error))):
+            print(f"{label} = {value:.6g}", flush=True)
+    print(f"lane_cpu_s = {cpu.seconds():.6g}", flush=True)
+    if abs(extra["start_phase_error_ui"]) > START_TOLERANCE_UI:
+        print(f"first data edge {extra['start_phase_error_ui']:+.3f} UI off the model's lock "
+              "phase", file=sys.stderr)
 
 
-def report(corner, time, wave, edges, bits, delay, folder):
+def report(corner, time, wave, edges, bits, delay, folder, check_bits=CHECK_BITS):
     """The lane's figures over the checked bits."""
     settle_end = delay + SETTLE_BITS * UI
-    check_end = settle_end + CHECK_BITS * UI
+    check_end = settle_end + check_bits * UI
     latency = CHANNEL_DELAY + FRONT_END_DELAY
 
     # EYE AT THE SAMPLER INPUT
     eye_start, eye_stop = settle_end + latency, check_end + latency
     centre = measure.align_bits(time, wave["eye"], UI, bits, eye_start, eye_stop,
-                                max_errors=CHECK_BITS)
+                                max_errors=check_bits)
     first = int(round((centre - (delay + 0.5 * UI)) / UI))
     opening = measure.eye(time, wave["eye"], UI, eye_start, eye_stop,
                           bits=bits, first_bit_centre=centre)
@@ -198,14 +509,10 @@ def report(corner, time, wave, edges, bits, delay, folder):
     # RECOVERED CLOCK
     rises = measure.crossings(time, wave["s0"], 0.0, +1)
     jitter = measure.clock_jitter_pp(rises, 2 * UI, eye_start, eye_stop, UI)
-    data_edges = measure.crossings(time, wave["data"], 0.0, 0, EDGE_BAND)
-    c90 = measure.crossings(time, wave["c90"], 0.0, 0)
-    data_edges = data_edges[data_edges > edges[0] + CHANNEL_DELAY - UI / 2]
-    inside = data_edges[(data_edges > c90[0]) & (data_edges < c90[-1])]
-    offsets = measure.phase_errors(inside, c90, UI)
+    inside, offsets, _ = clock_offsets(time, wave, edges[0] + CHANNEL_DELAY - UI / 2)
     settle = measure.settle_error(inside, offsets, settle_end + latency, SETTLE_WINDOW,
                                   check_end + latency)
-    in_check = inside > settle_end + latency
+    in_check = (inside > settle_end + latency) & (inside <= check_end + TAIL_BITS * UI + latency)
     c90_rising = measure.crossings(time, wave["c90"], 0.0, +1)
     c90_falling = measure.crossings(time, wave["c90"], 0.0, -1)
     split = measure.edge_phase_split(inside[in_check], c90_rising, c90_falling, UI)
@@ -213,13 +520,16 @@ def report(corner, time, wave, edges, bits, delay, folder):
     c90_skew = measure.half_period_skew(c90_rising, c90_falling, eye_start, eye_stop)
 
     # BITS AT THE DESERIALISER
+    # read up to the tail of the checked bits only, so the DAC segment that follows
+    # leaves the latency search as it was
     samples = measure.sample_bits(time, np.column_stack(
         [wave[f"dout{index}"] for index in range(4)]), time, wave["clk2g"],
-        corner.vdd / 2, edge=SAMPLE_EDGE, vdd=corner.vdd, t_start=settle_end)
+        corner.vdd / 2, edge=SAMPLE_EDGE, vdd=corner.vdd, t_start=settle_end,
+        t_stop=min(time[-1], check_end + TAIL_BITS * UI + latency))
     received = measure.words_to_bits(samples, BIT_ORDER)
     errors, checked, word_latency = measure.bit_errors(
-        bits[SETTLE_BITS:SETTLE_BITS + CHECK_BITS], received, len(received) - CHECK_BITS,
-        CHECK_BITS)
+        bits[SETTLE_BITS:SETTLE_BITS + check_bits], received, len(received) - check_bits,
+        check_bits)
 
     # ENERGY
     energy = measure.energy_pj_per_bit(time, wave["supply"], corner.vdd, 1 / UI,
@@ -247,14 +557,24 @@ def report(corner, time, wave, edges, bits, delay, folder):
               "settle_end": settle_end + latency,
               "offset_times": inside.tolist(), "offsets": offsets.tolist()}
     (folder / "timing.json").write_text(json.dumps({**timing, "figures": figures}))
-    return figures
+    return figures, timing
 
 
-# c90 crossing minus data edge at which the transistor loop settles (the mean over the
-# checked bits of the lane at each corner with the nominal wire load; ff_cold's from its
-# detector bench); it stands in for the model's lock phase until the model exists
-LOCK_OFFSET_UI = {"tt": -0.022, "ss_hot": -0.018, "ss_cold": -0.066, "ff_hot": 0.035,
-                  "ff_cold": -0.02}
+class Cpu:
+    """CPU seconds of this process and its finished children since it was made."""
+
+    def __init__(self):
+        self.start = self._now()
+
+    @staticmethod
+    def _now():
+        times = os.times()
+        return times.user + times.system + times.children_user + times.children_system
+
+    def seconds(self):
+        return self._now() - self.start
+
+
 CHANNEL_DELAY = 190e-12
 FRONT_END_DELAY = 30e-12
 SETTLE_WINDOW = 6

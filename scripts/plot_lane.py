@@ -44,7 +44,7 @@ def main():
     fig.savefig(ROOT / "doc" / f"eye_{corner}.png", dpi=110)
 
     # SETTLING
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
     start = timing["delay"]
     top.plot(1e9 * (time - start), 1e3 * wave["vctrl"], color="tab:green")
     top.set_ylabel("vctrl (mV)")
@@ -52,9 +52,21 @@ def main():
     times = np.array(timing["offset_times"])
     bottom.plot(1e9 * (times - start), offsets, ".", color="tab:red", markersize=3)
     bottom.axvline(1e9 * (timing["settle_end"] - start), color="grey", linestyle="--")
+    bottom.axhline(timing["lock_phase_model_ui"], color="tab:blue", linewidth=0.8,
+                   label="model lock phase")
+
+    # DAC SEGMENT
+    first, last = (1e9 * (edge - start) for edge in timing["dac_window"])
+    for axis in (top, bottom):
+        axis.axvline(1e9 * (timing["dac_step"] - start), color="grey", linestyle=":")
+    bottom.axvspan(first, last, color="tab:orange", alpha=0.15,
+                   label=f"DAC window, offset {figures['dac_offset_ui']:+.3f} UI "
+                         f"(model {figures['dac_offset_model_ui']:+.3f} UI)")
+    bottom.legend(fontsize=7, loc="lower left")
     bottom.set_ylabel("c90 crossing minus data edge (UI)")
     bottom.set_xlabel("time from the first bit (ns)")
-    top.set_title(f"Loop settling, transistor lane at {corner} (schematic)", fontsize=9)
+    top.set_title(f"Loop settling and DAC step, transistor lane at {corner} (schematic)",
+                  fontsize=9)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     fig.tight_layout()

@@ -106,6 +106,26 @@ def test_per_edge_averages_pairs_and_sorts():
     assert np.allclose(y, [5.5, 3.5, 1.5], atol=0.01)
 
 
+def test_sweep_arrays_in_si_units():
+    arrays = detector.sweep_arrays([-2.0, 0.5, 3.0], [-40.0, 5.0, 60.0], [-18.0, 2.0, 19.0])
+    assert arrays["pd_sweep_phase_s"] == pytest.approx([-2e-12, 0.5e-12, 3e-12])
+    assert arrays["pd_sweep_output_v"] == pytest.approx([-0.04, 0.005, 0.06])
+    assert arrays["pd_sweep_current_a"] == pytest.approx([-18e-6, 2e-6, 19e-6])
+    assert all(isinstance(value, list) for value in arrays.values())
+
+
+@pytest.mark.parametrize("delay, output, summer", [
+    ([-2.0, 0.5, 0.5], [-40.0, 5.0, 60.0], [-18.0, 2.0, 19.0]),
+    ([3.0, 0.5, -2.0], [-40.0, 5.0, 60.0], [-18.0, 2.0, 19.0]),
+    ([-2.0, 0.5, 3.0], [-40.0, 5.0], [-18.0, 2.0, 19.0]),
+    ([-2.0, 0.5, 3.0], [-40.0, 5.0, 60.0], [-18.0, float("nan"), 19.0]),
+    ([-2.0, 3.0], [-40.0, 60.0], [-18.0, 19.0]),
+])
+def test_sweep_arrays_garbled_raise(delay, output, summer):
+    with pytest.raises(ValueError):
+        detector.sweep_arrays(delay, output, summer)
+
+
 def test_beat_period():
     assert detector.beat_period(0.03) == pytest.approx(detector.UI / 0.03)
     assert detector.beat_period(-0.06) == pytest.approx(detector.UI / 0.06)
@@ -332,3 +352,49 @@ def test_instance_parameters_missing_instance_raises():
     with pytest.raises(detector.sim.SimError):
         detector.instance_parameters("xa a b cell drop=1\n", "xb")
     assert detector.instance_parameters("xa a b cell drop=1 $ note x=2\n", "xa") == {"drop": "1"}
+
+
+# PRBS sweep: time averages against a linearly walking delay
+
+def _walk(gain):
+    ui = detector.UI
+    edges = ui * np.arange(40)
+    delays = 5.0 - 0.25 * np.arange(40)            # ps, walking down
+    times = np.linspace(0, 40 * ui, 4001)
+    values = gain * (5.0 - 0.25 * times / ui)
+    return times, values, edges, delays
+
+
+def test_walk_averages_known_slope_and_order():
+    times, values, edges, delays = _walk(3.0)
+    delay, level = detector.walk_averages(times, values, edges, delays, 8 * detector.UI,
+                                          detector.UI)
+    assert np.all(np.diff(delay) > 0)
+    assert np.polyfit(delay, level, 1)[0] == pytest.approx(3.0, rel=1e-6)
+    assert level == pytest.approx(3.0 * delay, abs=1e-9)
+    # the first window spans edges 0 to 8, centred at a delay of 4 ps
+    assert delay[-1] == pytest.approx(4.0)
+
+
+def test_walk_averages_sign_follows_the_output():
+    times, values, edges, delays = _walk(-3.0)
+    delay, level = detector.walk_averages(times, values, edges, delays, 8 * detector.UI,
+                                          detector.UI)
+    assert np.polyfit(delay, level, 1)[0] == pytest.approx(-3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda a: a.update(delays=a["delays"][:-1]),
+    lambda a: a.update(delays=np.where(np.arange(40) == 3, np.nan, a["delays"])),
+    lambda a: a.update(window=41 * detector.UI),
+    lambda a: a.update(window=0.0),
+    lambda a: a.update(step=-detector.UI),
+    lambda a: a.update(edges=a["edges"][:3], delays=a["delays"][:3]),
+])
+def test_walk_averages_garbled_raise(change):
+    times, values, edges, delays = _walk(3.0)
+    args = dict(times=times, values=values, edges=edges, delays=delays,
+                window=8 * detector.UI, step=detector.UI)
+    change(args)
+    with pytest.raises(ValueError):
+        detector.walk_averages(**args)

@@ -357,6 +357,81 @@ def test_lsb_in_ui():
         loop.lsb_in_ui(0.5, 0.0, 4e9)
 
 
+# SUMMER LAG
+
+def test_mean_delay_of_first_order_step_is_tau():
+    time, value = first_order(40e-12)
+    assert loop.mean_delay(time, value, 100e-12, 50e-12, 1e-9) == \
+        pytest.approx(40e-12, rel=1e-3)
+
+
+def test_mean_delay_catches_doubled_tau_and_adds_a_dead_time():
+    time, value = first_order(80e-12)
+    assert loop.mean_delay(time, value, 100e-12, 50e-12, 1e-9) == \
+        pytest.approx(80e-12, rel=1e-3)
+    time, value = first_order(40e-12, edge=130e-12)
+    assert loop.mean_delay(time, value, 100e-12, 50e-12, 1e-9) == \
+        pytest.approx(70e-12, rel=1e-3)
+
+
+def test_mean_delay_falling_step():
+    time, value = first_order(40e-12, start=20e-6, end=-20e-6)
+    assert loop.mean_delay(time, value, 100e-12, 50e-12, 1e-9) == \
+        pytest.approx(40e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("before, edge, stop", [(150e-12, 100e-12, 1e-9),
+                                                (50e-12, 100e-12, 2e-9),
+                                                (50e-12, 100e-12, 80e-12)])
+def test_mean_delay_outside_record_raises(before, edge, stop):
+    time, value = first_order(40e-12)
+    with pytest.raises(ValueError):
+        loop.mean_delay(time, value, edge, before, stop)
+
+
+def test_mean_delay_without_step_or_with_garbage_raises():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        loop.mean_delay(time, np.full(101, 3e-6), 100e-12, 50e-12, 1e-9)
+    value = np.where(time > 1e-10, 1e-5, 0.0)
+    value[40] = np.nan
+    with pytest.raises(ValueError):
+        loop.mean_delay(time, value, 100e-12, 50e-12, 1e-9)
+
+
+# DAC TRANSFER
+
+def dac_sweep(lsb=0.4, offset=0.0):
+    raw = {}
+    for code in range(32):
+        raw[f"dac_s1_code{code}_ua"] = offset + lsb * code
+        raw[f"dac_s0_code{code}_ua"] = offset - lsb * code
+    return raw
+
+
+def test_dac_transfer_orders_the_signed_codes():
+    codes, currents = loop.dac_transfer(dac_sweep(offset=0.1))
+    assert codes.tolist() == list(range(-31, 32)) + [0]
+    assert currents[0] == pytest.approx(0.1 - 0.4 * 31)
+    assert currents[-1] == pytest.approx(0.1) and currents[31] == pytest.approx(0.1)
+    assert loop.dac_linearity(codes, currents)["lsb"] == pytest.approx(0.4)
+
+
+def test_dac_transfer_of_a_crossed_dac_reads_negative():
+    codes, currents = loop.dac_transfer(dac_sweep(lsb=-0.4))
+    assert loop.dac_linearity(codes, currents)["lsb"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("change", [lambda raw: raw.pop("dac_s0_code31_ua"),
+                                    lambda raw: raw.update(dac_s1_code3_ua="x"),
+                                    lambda raw: raw.update(dac_s1_code3_ua=float("inf"))])
+def test_dac_transfer_garbled_raises(change):
+    raw = dac_sweep()
+    change(raw)
+    with pytest.raises(ValueError):
+        loop.dac_transfer(raw)
+
+
 # FILTER AND DEVICE PARSING
 
 FILTER = """.subckt loop_filter vctrl hold vdd vss
@@ -386,6 +461,12 @@ def test_filter_values_follow_the_cell():
 def test_filter_values_missing_or_garbled_raise(text):
     with pytest.raises(ValueError):
         loop.filter_values(text)
+
+
+def test_filter_scaled_to_the_corner():
+    corner = loop.sim.Corner("ss_hot", "ss", 0.665, 105.0, {"res_scale": 1.2, "cap_scale": 0.8})
+    values = loop.filter_scaled(corner, FILTER)
+    assert values == pytest.approx({"rz_ohm": 480.0, "cz_f": 16e-12, "cr_f": 0.32e-12})
 
 
 def test_spice_number_suffixes():

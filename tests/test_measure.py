@@ -625,3 +625,140 @@ def test_energy_rejects_garbled_current():
         energy_pj_per_bit(t, np.full(t.size, np.nan), 0.7, 8e9, 0.1e-9, 1.9e-9)
     with pytest.raises(MeasureError):
         energy_pj_per_bit(t, np.full(t.size, 20e-3), 0.7, 0.0, 0.1e-9, 1.9e-9)
+
+
+# LANE AGAINST THE MODEL
+
+from kokring.measure import edge_window_mean, error_pct, pull_in_time  # noqa: E402
+
+
+def test_window_mean_takes_edges_after_start_up_to_stop():
+    times = np.array([1.0, 2.0, 3.0, 4.0, 5.0]) * UI
+    offsets = np.array([0.5, -0.1, -0.3, 0.2, 0.9])
+    assert edge_window_mean(times, offsets, 1.0 * UI, 4.0 * UI) == pytest.approx(
+        (-0.1 - 0.3 + 0.2) / 3)
+    assert edge_window_mean(times, offsets, 3.0 * UI, 5.0 * UI) == pytest.approx(0.55)
+
+
+def test_window_mean_of_an_offset_step():
+    # code zero over the first ten edges, then the DAC moves the phase by -0.08 UI
+    times = np.arange(1, 21) * UI
+    offsets = np.where(times > 10 * UI, -0.1, -0.02)
+    before = edge_window_mean(times, offsets, 0.0, 10 * UI)
+    after = edge_window_mean(times, offsets, 10 * UI, 20 * UI)
+    assert after - before == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("times, offsets, start, stop", [
+    ([1e-10, 2e-10], [0.1, 0.2], 3e-10, 4e-10),
+    ([1e-10, 2e-10], [0.1], 0.0, 3e-10),
+    ([1e-10, 2e-10], [0.1, np.nan], 0.0, 3e-10),
+    ([2e-10, 1e-10], [0.1, 0.2], 0.0, 3e-10),
+    ([1e-10, 2e-10], [0.1, 0.2], 3e-10, 0.0),
+    (None, [0.1], 0.0, 1.0),
+    ([1e-10, 2e-10], "garbled", 0.0, 3e-10),
+])
+def test_window_mean_rejects_empty_or_garbled(times, offsets, start, stop):
+    with pytest.raises(MeasureError):
+        edge_window_mean(times, offsets, start, stop)
+
+
+def test_error_pct_known_and_both_orders():
+    assert error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert error_pct(90.0, 100.0) == pytest.approx(-10.0)
+    assert error_pct(100.0, 110.0) == pytest.approx(-100 * 10 / 110)
+    # negative offsets: the model less negative than the transistors reads positive
+    assert error_pct(-0.08, -0.1) == pytest.approx(20.0)
+    assert error_pct(-0.12, -0.1) == pytest.approx(-20.0)
+    assert abs(error_pct(-0.08, -0.1)) == pytest.approx(abs(error_pct(-0.12, -0.1)))
+
+
+@pytest.mark.parametrize("value, reference, positive", [
+    (1.0, 0.0, False), (1.0, -5.0, True), (1.0, 0.0, True), (np.nan, 1.0, False),
+    (1.0, np.inf, False), (None, 1.0, False), ("eye", 1.0, False)])
+def test_error_pct_rejects_no_scale_or_garbled(value, reference, positive):
+    with pytest.raises(MeasureError):
+        error_pct(value, reference, positive)
+
+
+def decay(start, tau, count=120, spacing=2 * UI, spread=0.0, target=0.0):
+    times = 1e-9 + spacing * np.arange(count)
+    offsets = target + start * np.exp(-(times - times[0]) / tau)
+    offsets += spread * np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
+    return times, offsets
+
+
+def last_outside(tau, start, spacing=2 * UI):
+    """Time of the last edge of an exponential still outside 0.05 UI."""
+    return np.floor(tau * np.log(abs(start) / 0.05) / spacing) * spacing
+
+
+def test_pull_in_of_an_exponential():
+    tau = 5e-9
+    times, offsets = decay(0.15, tau)
+    assert pull_in_time(times, offsets, 0.0, 0.05, 1, 4) == pytest.approx(last_outside(tau, 0.15))
+
+
+@pytest.mark.parametrize("start", [0.15, -0.15])
+def test_pull_in_from_either_side_about_a_lock_point(start):
+    tau = 4e-9
+    times, offsets = decay(start, tau, target=-0.02)
+    found = pull_in_time(times, offsets, -0.02, 0.05, 1, 4)
+    assert found == pytest.approx(last_outside(tau, start))
+
+
+def test_pull_in_window_takes_out_the_pattern_spread():
+    tau = 5e-9
+    times, offsets = decay(0.15, tau, spread=0.04)
+    single = pull_in_time(times, offsets, 0.0, 0.05, 1, 4)
+    paired = pull_in_time(times, offsets, 0.0, 0.05, 2, 4)
+    assert single > 2 * tau * np.log(3.0)
+    # the trailing pair lags the exponential by half an edge spacing
+    assert paired == pytest.approx(tau * np.log(3.0), abs=2 * UI)
+
+
+def test_pull_in_window_is_trailing():
+    # one late outlier: a window of three keeps it for two more edges
+    times = np.arange(20) * 2 * UI
+    offsets = np.zeros(20)
+    offsets[5] = 0.3
+    assert pull_in_time(times, offsets, 0.0, 0.05, 3, 4) == pytest.approx(times[7])
+    assert pull_in_time(times, offsets, 0.0, 0.05, 1, 4) == pytest.approx(times[5])
+
+
+def test_pull_in_inside_from_the_start_is_zero():
+    times, offsets = decay(0.04, 5e-9)
+    assert pull_in_time(times, offsets, 0.0, 0.05, 4, 4) == 0.0
+
+
+def test_pull_in_against_the_wrong_target_raises():
+    times, offsets = decay(0.15, 5e-9)
+    with pytest.raises(MeasureError):
+        pull_in_time(times, offsets, 0.2, 0.05, 1, 4)
+
+
+def test_pull_in_needs_a_held_phase_at_the_end():
+    times, offsets = decay(0.15, 5e-9)
+    offsets[-3:] = 0.2
+    with pytest.raises(MeasureError):
+        pull_in_time(times, offsets, 0.0, 0.05, 1, 4)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "length", "tolerance", "window", "hold"])
+def test_pull_in_rejects_garbled_input(change):
+    times, offsets = decay(0.15, 5e-9)
+    tolerance, window, hold = 0.05, 1, 4
+    if change == "short":
+        times, offsets = times[:1], offsets[:1]
+    elif change == "nan":
+        offsets[5] = np.nan
+    elif change == "length":
+        offsets = offsets[:-1]
+    elif change == "tolerance":
+        tolerance = 0.0
+    elif change == "window":
+        window = 0
+    else:
+        hold = 0
+    with pytest.raises(MeasureError):
+        pull_in_time(times, offsets, 0.0, tolerance, window, hold)

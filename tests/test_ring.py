@@ -433,3 +433,241 @@ def test_node_names_of_saves():
     assert ring._node("v(c90n)") == "c90n"
     with pytest.raises(RingError):
         ring._node("i(vdd)")
+
+
+# SLEW AND PHASE DELAYS
+
+def test_crossing_slew_of_sine_and_its_inverse():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    y = 0.2 * np.sin(2 * np.pi * 4e9 * t)
+    expected = 0.2 * 2 * np.pi * 4e9
+    assert ring.crossing_slew(t, y) == pytest.approx(expected, rel=2e-3)
+    assert ring.crossing_slew(t, -y) == pytest.approx(expected, rel=2e-3)
+    assert ring.crossing_slew(t, 2 * y) == pytest.approx(2 * expected, rel=2e-3)
+
+
+def test_crossing_slew_raises_on_flat_or_garbled_wave():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(RingError):
+        ring.crossing_slew(t, 0.1 + 0 * t)
+    with pytest.raises(RingError):
+        ring.crossing_slew(t, np.full_like(t, np.nan))
+
+
+def test_edge_delay_picks_direction_of_each_wave():
+    t = np.arange(0, 3e-9, 0.25e-12)
+    c90 = np.sin(2 * np.pi * 4e9 * t - np.pi / 2)     # rises at 62.5 ps, falls at 187.5 ps
+    s0 = np.sin(2 * np.pi * 4e9 * (t - 10e-12))        # rises at 10 ps, falls at 135 ps
+    assert ring.edge_delay(t, c90, s0, False, True) == pytest.approx(72.5e-12, abs=0.1e-12)
+    assert ring.edge_delay(t, c90, s0, True, False) == pytest.approx(72.5e-12, abs=0.1e-12)
+    # the swapped direction finds the edges half a period away
+    assert ring.edge_delay(t, c90, s0, True, True) == pytest.approx(197.5e-12, abs=0.1e-12)
+    with pytest.raises(RingError):
+        ring.edge_delay(t, c90, 0.1 + 0 * t, True, True)
+
+
+def test_point_figures_give_skew_and_slew():
+    t, waves = sine_waves()
+    found = ring.point_figures(t, waves)
+    # c90 is stage 2 of the sine set, a quarter period after s0
+    assert found["c90_to_s0_rise_s"] == pytest.approx(62.5e-12, abs=0.2e-12)
+    assert found["c90_to_s0_fall_s"] == pytest.approx(62.5e-12, abs=0.2e-12)
+    assert found["stage_slew_v_per_s"] == pytest.approx(2 * 0.06 * 2 * np.pi * 4e9, rel=5e-3)
+
+
+# PHASE NOISE
+
+def test_integrated_noise_of_white_and_single_pole_density():
+    freq = np.logspace(5, 11, 121)
+    white = np.full_like(freq, 1e-9)
+    assert ring.integrated_noise(freq, white, (1e8, 1e10)) == pytest.approx(
+        1e-9 * np.sqrt(1e10 - 1e8), rel=1e-6)
+    pole = 2e9
+    density = 4e-9 / np.sqrt(1 + (freq / pole) ** 2)
+    expected = 4e-9 * np.sqrt(pole * (np.arctan(1e11 / pole) - np.arctan(1e8 / pole)))
+    assert ring.integrated_noise(freq, density, (1e8, 1e11)) == pytest.approx(expected, rel=1e-3)
+    assert ring.integrated_noise(freq, 2 * density, (1e8, 1e11)) == pytest.approx(
+        2 * expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("breaker", [
+    lambda f, d: (f, d[:-1]),
+    lambda f, d: (f[::-1], d),
+    lambda f, d: (f, np.where(f > 1e9, np.nan, d)),
+    lambda f, d: (f, -d),
+    lambda f, d: (f[f < 1e9], d[f < 1e9]),
+])
+def test_integrated_noise_raises_on_garbled_spectrum(breaker):
+    freq = np.logspace(5, 11, 61)
+    with pytest.raises(RingError):
+        ring.integrated_noise(*breaker(freq, np.full_like(freq, 1e-9)), (1e8, 1e10))
+
+
+def test_ring_jitter_known_figures():
+    found = ring.ring_jitter(1e-3, 5e9, 4e9)
+    stage = 1e-3 / 5e9
+    assert found["stage_jitter_s"] == pytest.approx(stage)
+    assert found["period_jitter_s"] == pytest.approx(np.sqrt(8) * stage)
+    kappa = np.sqrt(8) * stage * np.sqrt(4e9)
+    assert found["kappa_s_per_sqrt_s"] == pytest.approx(kappa)
+    assert found["l_1mhz_dbc_hz"] == pytest.approx(10 * np.log10(16e18 * kappa ** 2 / 1e12))
+    # twice the noise or half the slew is 6 dB worse
+    assert ring.ring_jitter(2e-3, 5e9, 4e9)["l_1mhz_dbc_hz"] == pytest.approx(
+        found["l_1mhz_dbc_hz"] + 20 * np.log10(2))
+    assert ring.ring_jitter(1e-3, 2.5e9, 4e9)["kappa_s_per_sqrt_s"] == pytest.approx(2 * kappa)
+
+
+def test_ring_jitter_raises_on_bad_input():
+    for args in ((1e-3, 0.0, 4e9), (-1e-3, 5e9, 4e9), (1e-3, 5e9, float("nan"))):
+        with pytest.raises(RingError):
+            ring.ring_jitter(*args)
+
+
+# SLICE FIXTURE AND CHECK
+
+SLICE_TEXT = """.subckt kokringcdr_rx padp padn ibias vctrl vdd vss
+xbias ibias vbn vbgm vdd vss bias
+* RING
+xring vctrl b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 vbn c0p c0n c45p c45n c90p c90n c135p c135n
++ s0p s0n vdd vss ring
+xfilter vctrl hold vdd vss loop_filter
+xdeser de do ck dout3 dout2 dout1 dout0 clk2g vdd vss deser_1to4
+.ends
+"""
+
+
+def test_slice_lines_drop_and_ground():
+    lines = ring.slice_lines(SLICE_TEXT)
+    assert [line.split()[0] for line in lines] == ["xbias", "xring"]
+    assert lines[1].endswith("s0p s0n vdd 0 ring")
+    assert "vss" not in " ".join(lines)
+
+
+def test_slice_lines_raise_without_ring_or_dropped_instance():
+    with pytest.raises(RingError, match="xring"):
+        ring.slice_lines(SLICE_TEXT.replace("xring", "xother"))
+    with pytest.raises(RingError, match="xdeser"):
+        ring.slice_lines(SLICE_TEXT.replace("xdeser", "xdes"))
+    with pytest.raises(RingError):
+        ring.slice_lines("* nothing")
+
+
+def test_fixture_keeps_ring_and_samplers_and_stands_in_for_the_detector():
+    text = ring._fixture()
+    assert "xring vctrl" in text and "xevenm ctp ctn" in text and "xcmosclk s0p s0n" in text
+    assert "xc90buf c90p c90n" in text and "Nlc0_sp lc0_qn c0p lc0_s" in text
+    for name in ("xdet ", "xsum ", "xdac ", "xdeser", "xfilter", "xcmoseven"):
+        assert name not in text
+    assert "method=gear" in text
+
+
+def test_slice_fixture_is_the_slice_without_deserialiser_and_filter():
+    text = ring._slice_fixture()
+    assert "xring vctrl" in text and "xdet dsp dsn" in text and "xevenm ctp ctn" in text
+    assert "xdeser" not in text and "xfilter" not in text
+    assert "method=gear" in text
+
+
+def test_kept_lines_keep_named_instances_in_order():
+    lines = ring.kept_lines(SLICE_TEXT, keep=("xring", "xbias"))
+    assert [line.split()[0] for line in lines] == ["xbias", "xring"]
+    assert lines[1].endswith("vdd 0 ring")
+    with pytest.raises(RingError, match="xsum"):
+        ring.kept_lines(SLICE_TEXT, keep=("xring", "xsum"))
+
+
+def device_fins(lines):
+    fins = {}
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("N"):
+            values = dict(word.split("=") for word in words[6:])
+            fins[words[0]] = int(values["nfin"]) * int(values["nf"])
+    return fins
+
+
+def test_latch_stand_in_scales_with_count():
+    single = device_fins(ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), 1, 1.5, 7, 1))
+    double = device_fins(ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), 2, 1.5, 7, 1))
+    assert single == {"Na_sp": 60, "Na_sn": 60, "Na_rp": 90, "Na_rn": 90, "Na_ckp": 64,
+                      "Na_ckn": 32, "Na_ckm": 32, "Na_tail": 28}
+    assert double == {name: 2 * fins for name, fins in single.items()}
+    weak = device_fins(ring.latch_lines("b", ("xp", "xn"), ("kp", "kn"), 1, 0.3, 4, 1100))
+    assert weak["Nb_rp"] == 18 and weak["Nb_tail"] == 16
+    text = "\n".join(ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), 2, 0.3, 4, 1100))
+    assert "Ra_1 vdd a_qn {575*res_scale}" in text and "Ra_deg a_r a_rn {550*res_scale}" in text
+    assert "Na_sp a_qn xp a_s" in text and "Na_ckp a_s kp a_t" in text
+    assert "Na_tail a_t vbgm 0 0" in text
+
+
+def test_latch_stand_in_raises_on_bad_sizes():
+    for args in ((0, 1.5, 7, 1), (1, 0.01, 7, 1), (1, 1.5, 0, 1), (1, 1.5, 7, 0)):
+        with pytest.raises(RingError):
+            ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), *args)
+
+
+def figures(freq=4.0e9, rise=66e-12, fall=70e-12, swing=0.6):
+    return {"freq": freq, "c90_to_s0_rise_s": rise, "c90_to_s0_fall_s": fall,
+            "swing": {phase: swing for phase in ring.PHASES}}
+
+
+def test_fixture_agreement_within_and_outside_limits():
+    whole = figures()
+    close = figures(freq=4.0e9 * (1 + 1e-4), rise=66.2e-12, fall=69.9e-12, swing=0.605)
+    found = ring.fixture_agreement(close, whole)
+    assert found["freq_pct"] == pytest.approx(0.01)
+    assert found["c90_to_s0_rise_s"] == pytest.approx(0.2e-12)
+    assert found["c90_to_s0_fall_s"] == pytest.approx(-0.1e-12)
+    assert found["swing_v"] == pytest.approx(0.005) and found["within"]
+    assert not ring.fixture_agreement(figures(freq=4.0e9 * 1.0003), whole)["within"]
+    assert not ring.fixture_agreement(figures(fall=70.4e-12), whole)["within"]
+    assert not ring.fixture_agreement(figures(swing=0.589), whole)["within"]
+    assert ring.fixture_agreement(whole, close)["freq_pct"] < 0
+
+
+def test_fixture_agreement_takes_the_largest_swing_gap_in_either_order():
+    whole = figures()
+    lumped = figures()
+    lumped["swing"].update(c45=0.604, s0=0.592)
+    found = ring.fixture_agreement(lumped, whole)
+    assert found["swing_phase"] == "s0" and found["swing_v"] == pytest.approx(-0.008)
+    lumped["swing"].update(c45=0.591, s0=0.604)
+    found = ring.fixture_agreement(lumped, whole)
+    assert found["swing_phase"] == "c45" and found["swing_v"] == pytest.approx(-0.009)
+
+
+def test_fixture_agreement_raises_on_garbled_figures():
+    whole = figures()
+    with pytest.raises(RingError):
+        ring.fixture_agreement({"freq": 4e9}, whole)
+    with pytest.raises(RingError):
+        ring.fixture_agreement(figures(freq=float("nan")), whole)
+    with pytest.raises(RingError):
+        ring.fixture_agreement(figures(), figures(freq=0.0))
+
+
+def test_start_lag_of_a_delayed_cosine():
+    t = np.arange(0, 1.5e-9, 0.25e-12)
+    for lag in (3e-12, -11e-12, 0.0):
+        y = np.cos(2 * np.pi * 4.15e9 * (t - lag))
+        assert ring.start_lag(t, y, 4.15e9) == pytest.approx(lag, abs=0.05e-12)
+    late = np.cos(2 * np.pi * 4e9 * (t - 200e-12))
+    assert ring.start_lag(t, late, 4e9) == pytest.approx(-50e-12, abs=0.05e-12)
+    with pytest.raises(RingError):
+        ring.start_lag(t, np.cos(2 * np.pi * 4e9 * t), 0.0)
+    with pytest.raises(RingError):
+        ring.start_lag(t, np.ones_like(t), 4e9)
+
+
+def test_table_at_scales_along_vctrl():
+    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
+    f6 = tab["band_freq"][6]
+    assert ring.table_at(tab, 6, 16, 0.35) == pytest.approx(tab["cen_freq"][16])
+    assert ring.table_at(tab, 3, 16, 0.4) == pytest.approx(tab["band_freq"][3] * 1.025 / 1.0)
+    assert ring.table_at(tab, 6, 24, 0.3) == pytest.approx(tab["cen_freq"][24] * 0.975)
+    assert ring.table_at(tab, 6, 16, 0.4) > ring.table_at(tab, 6, 16, 0.3)
+    assert f6 > 0
+    with pytest.raises(RingError):
+        ring.table_at(tab, 3, 24, 0.35)
+    with pytest.raises(RingError):
+        ring.table_at(tab, 6, 16, 0.6)

@@ -215,3 +215,128 @@ def test_stack_headroom_rejects_garbled_clock_levels():
         sampler.stack_headroom(corner, {"s0_high_v": 0.28, "s0_low_v": 0.55})
     with pytest.raises(ValueError):
         sampler.stack_headroom(corner, {"s0_high_v": float("nan"), "s0_low_v": 0.28})
+
+
+# SAMPLING INSTANTS
+
+UI = sampler.UI
+
+
+def test_sweep_pwl_places_both_edges_each_period():
+    plus, minus, stop = sampler.sweep_pwl(500e-12, [-10e-12, 0.0, 10e-12], +1, 0.5, 0.25,
+                                          lead=1)
+    times = [float(t[:-1]) * 1e-12 for t in plus.split()[0::2]]
+    values = [float(v) for v in plus.split()[1::2]]
+    # lead period at the first offset, then the sweep; each edge is 30 ps long
+    centres = [(a + b) / 2 for a, b in zip(times[1::2], times[2::2])]
+    expected = [500e-12 + 2 * k * UI + half * UI + offset
+                for k, offset in enumerate([-10e-12, -10e-12, 0.0, 10e-12]) for half in (0, 1)]
+    assert centres == pytest.approx(expected, abs=1e-15)
+    assert values[0] == pytest.approx(0.4375) and values[2] == pytest.approx(0.5625)
+    assert stop == pytest.approx(500e-12 + 10 * UI)
+    inverted, _, _ = sampler.sweep_pwl(500e-12, [0.0], -1, 0.5, 0.25, lead=1)
+    assert float(inverted.split()[1]) == pytest.approx(0.5625)
+    assert [float(v) for v in minus.split()[1::2]] == pytest.approx([1 - v for v in values])
+
+
+def test_sweep_pwl_rejects_bad_polarity_and_overlap():
+    with pytest.raises(ValueError):
+        sampler.sweep_pwl(500e-12, [0.0], 0, 0.5, 0.25)
+    with pytest.raises(ValueError):
+        sampler.sweep_pwl(500e-12, [0.0, -120e-12], 1, 0.5, 0.25, lead=0)
+
+
+def ideal_sweep(instant=3e-12, offsets=np.arange(-20e-12, 21e-12, 2e-12), polarity=1):
+    """Clock, data and an ideal latch that takes the data instant after each rising
+    clock crossing and holds it for half a period."""
+    t = np.arange(0, (len(offsets) + 1) * 2 * UI, 0.25e-12)
+    clock = np.sin(2 * np.pi * t / (2 * UI))
+    data = np.full_like(t, -polarity * 0.125)
+    latch = np.zeros_like(t)
+    for k, offset in enumerate(offsets):
+        rise = k * 2 * UI
+        high = (t >= rise + offset) & (t < rise + UI + offset)
+        data[high] = polarity * 0.125
+        hold = (t >= rise) & (t < rise + UI)
+        latch[hold] = 0.3 * (polarity if offset < instant else -polarity)
+    return t, data, clock, latch
+
+
+def test_edge_samples_and_flip_of_ideal_latch():
+    offsets = np.arange(-20e-12, 21e-12, 2e-12)
+    t, data, clock, latch = ideal_sweep(3e-12, offsets)
+    pins, at_edge, decided = sampler.edge_samples(t, data, clock, latch, True, read_before=5e-12)
+    # the clock's first rise is at zero and has no crossing before it, so sample k is
+    # offset k + 1; a step edge on a 0.25 ps grid crosses within half a point
+    assert pins.size == offsets.size - 1
+    assert pins == pytest.approx(offsets[1:], abs=0.13e-12)
+    assert at_edge[0] > 0 > at_edge[-1]
+    assert sampler.flip_offset(pins, decided, +1) == pytest.approx(3e-12, abs=1.01e-12)
+    # falling data edges: the new level after the edge is low
+    t, data, clock, latch = ideal_sweep(-7e-12, offsets, polarity=-1)
+    pins, _, decided = sampler.edge_samples(t, data, clock, latch, True, read_before=5e-12)
+    assert sampler.flip_offset(pins, decided, -1) == pytest.approx(-7e-12, abs=1.01e-12)
+
+
+def test_edge_samples_raise_on_garbled_waves():
+    t, data, clock, latch = ideal_sweep()
+    with pytest.raises(ValueError):
+        sampler.edge_samples(t, data[:-1], clock, latch, True)
+    with pytest.raises(ValueError):
+        sampler.edge_samples(t, np.full_like(t, 0.1), clock, latch, True)
+    with pytest.raises(ValueError):
+        sampler.edge_samples(t, np.where(t > 1e-9, np.nan, data), clock, latch, True)
+
+
+def test_flip_offset_in_either_order_and_swapped_edge_raises():
+    offsets = np.arange(0, 10) * 0.5e-12
+    decisions = np.where(offsets < 2.2e-12, 1.0, -1.0)
+    assert sampler.flip_offset(offsets, decisions, +1) == pytest.approx(2.25e-12)
+    assert sampler.flip_offset(offsets[::-1], decisions[::-1], +1) == pytest.approx(2.25e-12)
+    with pytest.raises(ValueError, match="old level"):
+        sampler.flip_offset(offsets, decisions, -1)
+    with pytest.raises(ValueError):
+        sampler.flip_offset(offsets, np.ones_like(offsets), +1)
+    twice = decisions.copy()
+    twice[-1] = 1.0
+    with pytest.raises(ValueError):
+        sampler.flip_offset(offsets, twice, +1)
+
+
+def test_transition_width_of_ramps():
+    offsets = np.arange(-50e-12, 51e-12, 1e-12)
+    ramp = np.clip(offsets / 20e-12, -1, 1)        # 40 ps from end to end
+    assert sampler.transition_width(offsets, ramp) == pytest.approx(32e-12, abs=0.1e-12)
+    assert sampler.transition_width(offsets, -ramp) == pytest.approx(32e-12, abs=0.1e-12)
+    wide = np.clip(offsets / 40e-12, -1, 1)
+    assert sampler.transition_width(offsets, wide) == pytest.approx(64e-12, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        sampler.transition_width(offsets, np.zeros_like(offsets))
+    with pytest.raises(ValueError):
+        sampler.transition_width(offsets[:52], ramp[:52])
+
+
+def test_sampling_phase_adds_skew_and_moves_to_4ghz():
+    drive = {"c90_to_s0_rise_s": 66e-12, "c90_to_s0_fall_s": 64e-12, "frequency_hz": 4e9}
+    found = sampler.sampling_phase({"even_s": -3e-12, "odd_s": -2e-12}, drive, 18e-12)
+    assert found["sample_even_s"] == pytest.approx(63e-12)
+    assert found["sample_odd_s"] == pytest.approx(62e-12)
+    assert found["ideal_s"] == pytest.approx(44.5e-12)
+    assert found["eye_even_s"] == pytest.approx(81e-12)
+    # a ring 2% slow has a quarter period 1.25 ps too long
+    slow = dict(drive, frequency_hz=4e9 / 1.02)
+    moved = sampler.sampling_phase({"even_s": -3e-12, "odd_s": -2e-12}, slow)
+    assert moved["sample_even_s"] == pytest.approx(63e-12 - 1.25e-12)
+
+
+def test_sampling_phase_raises_on_missing_or_garbled_input():
+    drive = {"c90_to_s0_rise_s": 66e-12, "c90_to_s0_fall_s": 64e-12, "frequency_hz": 4e9}
+    with pytest.raises(ValueError):
+        sampler.sampling_phase({"even_s": 0.0}, drive)
+    with pytest.raises(ValueError):
+        sampler.sampling_phase({"even_s": 0.0, "odd_s": 0.0},
+                               {k: v for k, v in drive.items() if k != "c90_to_s0_fall_s"})
+    with pytest.raises(ValueError):
+        sampler.sampling_phase({"even_s": float("nan"), "odd_s": 0.0}, drive)
+    with pytest.raises(ValueError):
+        sampler.sampling_phase({"even_s": 0.0, "odd_s": 0.0}, dict(drive, c90_to_s0_rise_s=200e-12))

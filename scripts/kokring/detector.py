@@ -148,6 +148,44 @@ def per_edge_averages(times, values, edges, delays, latency=20e-12):
     return delay[order], level[order]
 
 
+def walk_averages(times, values, edges, delays, window, step):
+    """Time averages of the output over windows of `window` seconds, one every
+    `step` seconds from the first edge to the last, against the delay at each
+    window's centre. The delay walks linearly with time in a sweep, so it is
+    taken from a line fitted through the delays at the edges. Returns the
+    delays (rising) and the averages."""
+    edges = _finite_array(edges, "edges")
+    delays = _finite_array(delays, "delays")
+    if edges.size != delays.size or edges.size < 4:
+        raise ValueError("edges and delays must match and hold four points or more")
+    if not (math.isfinite(window) and math.isfinite(step) and window > 0 and step > 0):
+        raise ValueError("window and step must be positive")
+    if edges[-1] - edges[0] < window:
+        raise ValueError("the edges span less than one window")
+    slope, intercept = np.polyfit(edges, delays, 1)
+    starts = np.arange(edges[0], edges[-1] - window + 0.5 * step, step)
+    level = [window_average(times, values, start, start + window) for start in starts]
+    delay = slope * (starts + window / 2) + intercept
+    order = np.argsort(delay)
+    return delay[order], np.asarray(level)[order]
+
+
+def sweep_arrays(delay_ps, output_mv, summer_ua):
+    """The PD sweep in SI units as plain lists: phase (s, c90 crossing minus
+    data edge at the pins, strictly rising), PD output (V) and summer output
+    current into vctrl (A)."""
+    delay = _finite_array(delay_ps, "delays")
+    output = _finite_array(output_mv, "PD outputs")
+    summer = _finite_array(summer_ua, "summer currents")
+    if not delay.size == output.size == summer.size or delay.size < 3:
+        raise ValueError("the sweep arrays must match and hold three points or more")
+    if np.any(np.diff(delay) <= 0):
+        raise ValueError("the sweep phases must rise")
+    return {"pd_sweep_phase_s": (delay * 1e-12).tolist(),
+            "pd_sweep_output_v": (output * 1e-3).tolist(),
+            "pd_sweep_current_a": (summer * 1e-6).tolist()}
+
+
 def beat_period(offset):
     """Time in which the ring slips half its period against the data."""
     if offset == 0:
@@ -362,6 +400,7 @@ SWEEP_STEP_PS = 0.25    # drift of the delay per UI
 RATIO_STEP_PS = 0.5     # coarser drift and a narrower sweep for the other ratios
 RATIO_SWEEP_PS = 28.0
 SWEEP_LEAD = 24         # edges let go by while the detector settles
+PRBS_WINDOW = 8         # UI averaged a point in the PRBS7 sweep, 2 ps of walk
 
 
 def stage_drive(corner_name=None):
@@ -418,10 +457,33 @@ def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_
     return delay, level, current, summer
 
 
+def _prbs_sweep_run(corner, drive, feed, ratio=DESIGN_RATIO, step_ps=SWEEP_STEP_PS,
+                    span_ps=SWEEP_PS):
+    """The design sweep with PRBS7 data instead of alternating data: the mean
+    summer current (uA) over PRBS_WINDOW UI against the delay at the pins (ps).
+    This is the characteristic that the loop sees in traffic, where a PD latch
+    holds its level through runs of up to seven bits."""
+    count = int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
+    bits = prbs7(count)
+    frequency = RING_HZ * (1 + step_ps * 1e-12 / UI)
+    first_edge = SETTLE + UI
+    latest = first_edge + (SWEEP_CENTRE_PS + span_ps + SWEEP_LEAD * step_ps) * 1e-12
+    stop = SETTLE + count * UI
+    text = deck(corner, bits, frequency, latest - _lag(feed), stop, drive, ratio=ratio,
+                fd_enabled=False)
+    times, columns, _ = _run(f"pd_prbs_ratio{ratio:g}", corner, text)
+    edges = edge_times(bits, SETTLE)
+    edges = edges[edges + UI + 20e-12 < stop]
+    delays = pin_delays(times, columns[:, 3], columns[:, 4], edges) * 1e12
+    keep = np.abs(delays - SWEEP_CENTRE_PS) <= span_ps
+    return walk_averages(times, columns[:, 5] * 1e6, edges[keep], delays[keep],
+                         PRBS_WINDOW * UI, UI)
+
+
 def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
     """PD characteristic per regeneration ratio: linear region (ps), lock
     delay at the pins (ps), slope (mV/ps) and saturated output (mV) at the
-    design ratio."""
+    design ratio, with the design ratio's sweep itself as lists (sweep_arrays)."""
     corner = sim.current_corner(corner_name)
     drive = check_drive(stage_drive(corner_name) if drive is None else drive)
     if feed is None:
@@ -430,8 +492,10 @@ def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
     jobs = [(r, SWEEP_STEP_PS, SWEEP_PS) if r == DESIGN_RATIO
             else (r, RATIO_STEP_PS, RATIO_SWEEP_PS) for r in ratios]
     with ThreadPoolExecutor(max_workers=2) as pool:
+        prbs = pool.submit(_prbs_sweep_run, corner, drive, feed)
         runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, drive, feed, *job),
                                          jobs)))
+        prbs_delay, prbs_summer = prbs.result()
     result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
     for ratio, (delay, level, current, summer) in runs.items():
         try:
@@ -453,6 +517,14 @@ def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
             result.update(pd_current_slope_ua_per_ps=loop_fit["slope"],
                           pd_current_saturated_ua=loop_fit["saturated"],
                           pd_current_lock_delay_ps=loop_fit["zero"])
+            result.update(sweep_arrays(delay, level, summer))
+            # the same sweep in PRBS7 traffic, which the model takes
+            prbs_fit = linear_region(prbs_delay, prbs_summer)
+            result.update(pd_prbs_current_slope_ua_per_ps=prbs_fit["slope"],
+                          pd_prbs_current_saturated_ua=prbs_fit["saturated"],
+                          pd_prbs_current_lock_delay_ps=prbs_fit["zero"],
+                          pd_prbs_sweep_phase_s=(prbs_delay * 1e-12).tolist(),
+                          pd_prbs_sweep_current_a=(prbs_summer * 1e-6).tolist())
             np.savetxt(sim.run_dir(f"{AREA}/{corner.name}") / "pd_characteristic.txt",
                        np.column_stack([delay, level, summer]),
                        header="delay_ps pd_mv summer_ua")
@@ -684,6 +756,19 @@ def stack_headroom(corner_name=None):
             "detector_worst_tail_margin_mv": worst["tail_margin"] * 1e3}
 
 
+def design_bench(corner_name=None, drive=None):
+    """The PD sweep at the design ratio and the FD figures alone, without the
+    other ratios and the headroom run, with the CPU seconds it took."""
+    before = _cpu_seconds()
+    corner = sim.current_corner(corner_name)
+    drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    feed = _feed_run(corner, drive)
+    result = pd_linear(corner_name, drive, ratios=(DESIGN_RATIO,), feed=feed)
+    result.update(fd_dc(corner_name, drive, feed=feed))
+    result["detector_cpu_s"] = _cpu_seconds() - before
+    return result
+
+
 def bench(corner_name=None, drive=None):
     """Every detector figure at one corner, with the CPU seconds it took. The
     ring stage drive is measured on the loaded ring when none is given."""
@@ -700,4 +785,5 @@ def bench(corner_name=None, drive=None):
 
 if __name__ == "__main__":
     for key, value in bench(sys.argv[1] if len(sys.argv) > 1 else None).items():
-        print(f"{key} = {value:.4g}")
+        if isinstance(value, (int, float)):
+            print(f"{key} = {value:.4g}")

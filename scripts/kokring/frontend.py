@@ -1,8 +1,12 @@
-"""Benches of the receiver front end (rx_term, ctle, data_shift) and the bias block."""
+"""Benches of the receiver front end (rx_term, ctle, data_shift), the bias block, and the
+pulse response at the sampler input with its check against the whole slice."""
+
+import os
+import re
 
 import numpy as np
 
-from kokring import sim
+from kokring import channel, driver, loop, ring, sim
 from kokring.driver import prbs7
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -514,3 +518,358 @@ echo "ctle_out = $&ctle_out"
 """)
     log = sim.run(_folder("dc", corner), corner, body, cells=CELLS)
     return sim.figures(log, ["ctle_out"])["ctle_out"]
+
+
+# PULSE RESPONSE
+
+PULSE_START = 100e-12          # first bit boundary at the driver
+PULSE_ZEROS = 16               # zeros ahead of the lone one
+PULSE_TAIL = 16                # zeros after it
+PULSE_DT = UI / 32
+PULSE_BEFORE_UI = 2
+PULSE_AFTER_UI = 12
+# Band and centring code of the ring, held by the filter. The ring only has to run near
+# 4 GHz, so that the samplers and detector load the CTLE as they do in the lane.
+PULSE_CODES = (7, 16)
+# Step limit, relative tolerance and node shunt of each try, as in the lane
+PULSE_SETTINGS = ((4e-12, 1e-3, 1e10), (2e-12, 1e-3, 1e10), (4e-12, 1e-4, 1e9),
+                  (2e-12, 1e-4, 1e9), (1e-12, 1e-4, 1e9))
+CHECK_BITS = 48
+CHECK_SKIP = 12                # bits before the superposition is compared
+
+
+class PulseError(ValueError):
+    pass
+
+
+def _checked_wave(t, wave, name):
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.ndim != 1 or t.shape != wave.shape or t.size < 3:
+        raise PulseError(f"{name} needs matching time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(wave))):
+        raise PulseError(f"{name} has non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise PulseError(f"time of {name} does not rise")
+    return t, wave
+
+
+def symbol_response(t, one, zero, bit_start, ui=UI, dt=PULSE_DT, before_ui=PULSE_BEFORE_UI,
+                    after_ui=PULSE_AFTER_UI):
+    """Response to symbol +1 from the waves of a lone one and of all zeros on the same
+    time points: half their difference, sampled every dt from t0 after the bit's start
+    at the driver, 2 UI ahead of the cursor (the peak) and after_ui UI after it.
+    Returns t0_s, the samples and the cursor's time after the bit start."""
+    t, one = _checked_wave(t, one, "lone-one wave")
+    _, zero = _checked_wave(t, zero, "all-zero wave")
+    if dt <= 0 or dt > ui / 16:
+        raise PulseError("the step must lie in (0, UI/16]")
+    grid = np.arange(t[0], t[-1], dt / 4)
+    half = np.interp(grid, t, (one - zero) / 2)
+    late = grid >= bit_start
+    if not np.any(late):
+        raise PulseError("the run ends before the bit")
+    top, bottom = half[late].max(), half[late].min()
+    if top <= 0 or top < abs(bottom):
+        raise PulseError("the response to a one is not a positive pulse")
+    cursor = float(grid[late][np.argmax(half[late])] - bit_start)
+    t0 = np.floor((cursor - before_ui * ui) / dt) * dt
+    count = int(np.ceil((before_ui + after_ui) * ui / dt)) + 1
+    if bit_start + t0 < t[0] or bit_start + t0 + (count - 1) * dt > t[-1]:
+        raise PulseError("the run does not cover the pulse response")
+    times = bit_start + t0 + dt * np.arange(count)
+    values = np.interp(times, t, (one - zero) / 2)
+    return {"t0_s": float(t0), "v": [float(v) for v in values], "cursor_s": cursor}
+
+
+def stage_delay(t, upstream, downstream, after, ui=UI):
+    """Delay (s) of a lone pulse from upstream to downstream: the mean of the delays of
+    its rising and its falling zero crossing, the first ones after the time given, so
+    that an offset of either wave cancels."""
+    t, upstream = _checked_wave(t, upstream, "upstream wave")
+    _, downstream = _checked_wave(t, downstream, "downstream wave")
+    delays = []
+    for direction in (+1, -1):
+        first = [crossing for crossing in _crossings(t, upstream, direction) if crossing > after]
+        if not first:
+            raise PulseError("the upstream wave does not cross after the bit")
+        later = [crossing for crossing in _crossings(t, downstream, direction)
+                 if crossing > first[0] - ui / 2]
+        if not later or abs(later[0] - first[0]) > ui / 2:
+            raise PulseError("the downstream wave has no matching crossing")
+        delays.append(later[0] - first[0])
+    return float(np.mean(delays))
+
+
+def _crossings(t, wave, direction):
+    if direction > 0:
+        index = np.where((wave[:-1] < 0) & (wave[1:] >= 0))[0]
+    else:
+        index = np.where((wave[:-1] > 0) & (wave[1:] <= 0))[0]
+    return t[index] - wave[index] * (t[index + 1] - t[index]) / (wave[index + 1] - wave[index])
+
+
+def superpose(bits, pulse, times, start, ui=UI):
+    """Sum of b_k v(t - start - k UI) at times, with b = +1 for a one and -1 for a zero
+    and v the response of symbol_response (dict with t0_s, dt_s and v), zero outside
+    its span."""
+    try:
+        t0, dt = float(pulse["t0_s"]), float(pulse["dt_s"])
+        values = np.asarray(pulse["v"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise PulseError(f"garbled pulse response: {error}") from error
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or dt <= 0:
+        raise PulseError("the pulse response needs finite samples and a positive step")
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise PulseError("bits must be a 1-D stream of 0 and 1")
+    times = np.asarray(times, dtype=float)
+    span = t0 + dt * np.arange(values.size)
+    total = np.zeros_like(times)
+    for k, bit in enumerate(bits):
+        total += (2 * int(bit) - 1) * np.interp(times - start - k * ui, span, values,
+                                                left=0.0, right=0.0)
+    return total
+
+
+# PULSE FIXTURE
+# The front end with the cells on its outputs: the samplers and the clock converter, and
+# the detector cells that take the data. Their phase buffers are driven by sine sources in
+# place of the ring, at the frequency, stage swing, common mode and phase of a ring run
+# from the slice's start values. The phase must be right to a picosecond or so, because
+# the samplers' kickback moves the flat top of the response by a few ps when a clock
+# edge meets the lone one's edge. The clock converter on s0 is left out, because its
+# unloaded output stops gear at the 4 ps step, and its 12 fins are 3% of the s0 load.
+FIXTURE_SLICE_KEEP = ("xbias", "xterm", "xctle", "xshift", "xevenm", "xevens", "xoddm", "xodds",
+                      "xoddr")
+FIXTURE_DATA_PINS = ("dp", "dn")
+FIXTURE_PHASES = {"c0": 0, "c45": 1, "c135": 3}   # ring stage of each detector phase
+
+
+def _instances(text, subckt):
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ms)^\.subckt\s+{subckt}\b[^\n]*\n(.*?)^\.ends", text)
+    if not match:
+        raise PulseError(f"no {subckt} subcircuit")
+    return [line.split() for line in match.group(1).splitlines()
+            if line.split() and line.split()[0].lower().startswith("x")]
+
+
+def fixture_text(slice_text, detector_text, keep=FIXTURE_SLICE_KEEP):
+    """Subcircuit pulse_rx (padp padn ibias p0 n0 p1 n1 p3 n3 vdd vss): the slice's
+    instances in keep and the detector's instances on the data pins, dp and dn renamed
+    dsp and dsn, with phase buffers as in the ring from the stage pins to c0, c45, c135
+    and s0."""
+    kept = [words for words in _instances(slice_text, "kokringcdr_rx")
+            if words[0].lower() in keep]
+    missing = set(keep) - {words[0].lower() for words in kept}
+    if missing:
+        raise PulseError(f"the slice has no instance {', '.join(sorted(missing))}")
+    rename = {"dp": "dsp", "dn": "dsn"}
+    detector = [[rename.get(word, word) for word in words]
+                for words in _instances(detector_text, "detector")
+                if set(words[1:]) & set(FIXTURE_DATA_PINS)]
+    if not detector:
+        raise PulseError("no detector instance takes the data")
+    phases = {word[:-1] for words in detector for word in words[1:]
+              if re.fullmatch(r"c\d+[pn]", word)}
+    unknown = phases - set(FIXTURE_PHASES)
+    if unknown:
+        raise PulseError(f"detector phase pins {', '.join(sorted(unknown))} have no source")
+    lines = [".subckt pulse_rx padp padn ibias p0 n0 p1 n1 p3 n3 vdd vss"]
+    lines += [" ".join(words) for words in kept + detector]
+    lines.append("* PHASE BUFFERS")
+    lines += [f"xb{phase[1:]} p{stage} n{stage} {phase}p {phase}n vbn vdd vss phase_buf"
+              for phase, stage in FIXTURE_PHASES.items() if phase in phases]
+    lines += ["xbs0 p0 n0 s0p s0n vbn vdd vss phase_buf lower=1", ".ends pulse_rx"]
+    return "\n".join(lines)
+
+
+def ring_sources(frequency_hz, amplitude_v, common_v, advance_s=0.0):
+    """Sine sources on the ring stage nodes p0, n0, p1, n1, p3 and n3, stage k lagging by
+    45k degrees and p0 at its top at time -advance_s."""
+    values = (frequency_hz, amplitude_v, common_v)
+    if not all(np.isfinite(v) and v > 0 for v in values) or not np.isfinite(advance_s):
+        raise PulseError("ring sources need a positive frequency, swing and common mode")
+    lines = []
+    for stage in (0, 1, 3):
+        for side, turn in (("p", 0), ("n", 180)):
+            phase = (90 - 45 * stage + turn + 360 * frequency_hz * advance_s) % 360
+            lines.append(f"vring_{side}{stage} {side}{stage} 0 SIN({common_v:.6g} "
+                         f"{amplitude_v:.6g} {frequency_hz:.9g} 0 0 {phase:.6g})")
+    return lines
+
+
+def _slice_lines(name, corner, codes, bits, start):
+    """Driver, pads, channel and one slice (instance x<name>) with its ring started
+    running, vctrl held, the DAC at zero and the FD off."""
+    band, cen = codes
+    tx, pad = (f"tx_{name}p", f"tx_{name}n"), (f"pad_{name}p", f"pad_{name}n")
+    drive = driver.driver_text(bits, UI, start, 0.0, nodes=tx, prefix=f"drv_{name}")
+    outputs = " ".join(f"{pin}_{name}" for pin in ("dout3", "dout2", "dout1", "dout0", "clk2g"))
+    lines = [drive.text.strip(),
+             channel.link_text(source=tx, sink=pad, prefix=f"ch_{name}").strip(),
+             f"ibench_{name} vdd ibias_{name} 50u",
+             f"x{name} {pad[0]} {pad[1]} ibias_{name} b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 "
+             f"dac_s dac4 dac3 dac2 dac1 dac0 hold fd_en {outputs} vdd 0 kokringcdr_rx"]
+    lines += [f".ic v(x{name}.xring.{node})={volts:.5f}"
+              for node, volts in ring._start_values(corner.vdd, band).items()]
+    return lines
+
+
+def _controls(corner, codes):
+    band, cen = codes
+    vdd = corner.vdd
+    lines = [f"vsupply vdd 0 {vdd:g}"]
+    for index in range(4):
+        lines.append(f"vb{index} b{index} 0 {vdd * ((band >> index) & 1):g}")
+    for index in range(5):
+        lines.append(f"vcen{index} cen{index} 0 {vdd * ((cen >> index) & 1):g}")
+    lines += [f"v{name} {name} 0 0" for name in
+              ("dac_s", "dac4", "dac3", "dac2", "dac1", "dac0", "fd_en")]
+    lines.append(f"vhold hold 0 {vdd:g}")
+    return lines
+
+
+SLICE_INCLUDES = ("bench/channel.sp", "spice/detector.sp", "spice/ring.sp",
+                  "spice/kokringcdr_rx.sp")
+FIXTURE_CELLS = ["bias", "rx_term", "ctle", "data_shift", "samp_latch", "det_latch", "det_mux",
+                 "det_buf", "phase_buf"]
+
+
+def _slice_run(folder, corner, body, stop, saves, includes=None, cells=None):
+    """Run a deck of whole slices (or of the cells given), again at the next setting where
+    one stops on a time step; returns the time and the saved columns."""
+    includes = includes if includes is not None else sim.level_includes(*SLICE_INCLUDES)
+    for index, (step, reltol, shunt) in enumerate(PULSE_SETTINGS):
+        text = includes + "\n".join(body + [
+            # The kit flops of the deserialiser stall the operating point without node
+            # shunts, and trapezoidal integration stops on the bias pin at ff_cold.
+            f".options rshunt={shunt:g} method=gear reltol={reltol:g}",
+            f".tran 1p {stop:.6g} 0 {step:g}",
+            ".control", "run", "wrdata wave.txt " + " ".join(saves), ".endc"])
+        try:
+            sim.run(folder, corner, text, title="* kokringcdr pulse", cells=cells)
+        except sim.SimError:
+            log = (folder / "ngspice.log").read_text() if (folder / "ngspice.log").exists() else ""
+            if index == len(PULSE_SETTINGS) - 1 or "timestep too small" not in log.lower():
+                raise
+            continue
+        time, columns = sim.read_table(folder / "wave.txt")
+        if columns.shape[1] != len(saves):
+            raise sim.SimError(f"wave.txt has {columns.shape[1]} signals, not {len(saves)}")
+        if time[-1] < 0.99 * stop:
+            raise sim.SimError(f"the run in {folder} stopped at {time[-1]:g} s")
+        return time, columns
+    raise sim.SimError("no setting left")
+
+
+def _cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def _fixture_lines(name, bits, start):
+    """Driver, pads, channel and one pulse fixture (instance x<name>)."""
+    tx, pad = (f"tx_{name}p", f"tx_{name}n"), (f"pad_{name}p", f"pad_{name}n")
+    drive = driver.driver_text(bits, UI, start, 0.0, nodes=tx, prefix=f"drv_{name}")
+    return [drive.text.strip(),
+            channel.link_text(source=tx, sink=pad, prefix=f"ch_{name}").strip(),
+            f"ibench_{name} vdd ibias_{name} 50u",
+            f"x{name} {pad[0]} {pad[1]} ibias_{name} p0 n0 p1 n1 p3 n3 vdd 0 pulse_rx"]
+
+
+def pulse_response(corner_name=None, codes=PULSE_CODES, tag="pulse"):
+    """Response at the sampler input (ctp - ctn) to symbol +1 from the bench driver,
+    through pads, channel, the front end and the cells on its outputs (see fixture_text).
+
+    Two fixtures run side by side in one deck, one sent a lone one after 16 zeros and the
+    other all zeros, and half the difference of their CTLE outputs is the response.
+    v holds it every dt_s from t0_s after the bit's start at the driver (the 50% point
+    of its edge), 2 UI ahead of the cursor to 12 UI after it. det_delay_s is the delay
+    of data_shift, from the CTLE output to the detector data pins, from the lone one's
+    crossings in the same run.
+
+    The phase sources take the frequency, swing, common mode and start lag of a ring point
+    in the table's fixture at codes and the filter's held vctrl, where the slice's ring
+    runs with hold high. Times in s, volts in V, CPU time in s."""
+    corner = sim.current_corner(corner_name)
+    before = _cpu_seconds()
+    held = loop.held_voltage(corner, tag=f"{tag}_held")
+    clock = ring.point(corner.name, codes[0], codes[1], held, tag=f"{tag}_ring")
+    bits = {"one": [0] * PULSE_ZEROS + [1] + [0] * PULSE_TAIL,
+            "zero": [0] * (PULSE_ZEROS + 1 + PULSE_TAIL)}
+    body = [fixture_text((sim.ROOT / "spice" / "kokringcdr_rx.sp").read_text(),
+                         (sim.ROOT / "spice" / "detector.sp").read_text()),
+            f"vsupply vdd 0 {corner.vdd:g}"]
+    body += ring_sources(clock["freq"], clock["amplitude_v"], clock["common_v"],
+                         -clock["lag_s"])
+    for name, stream in bits.items():
+        body += _fixture_lines(name, stream, PULSE_START)
+    stop = PULSE_START + len(bits["one"]) * UI
+    saves = ["v(xone.ctp,xone.ctn)", "v(xzero.ctp,xzero.ctn)", "v(xone.dsp,xone.dsn)",
+             "v(xzero.dsp,xzero.dsn)"]
+    folder = sim.run_dir(f"frontend/{tag}_{corner.name}")
+    time, columns = _slice_run(folder, corner, body, stop, saves,
+                               includes=sim.level_includes("bench/channel.sp"),
+                               cells=FIXTURE_CELLS)
+
+    bit_start = PULSE_START + PULSE_ZEROS * UI
+    response = symbol_response(time, columns[:, 0], columns[:, 1], bit_start)
+    delay = stage_delay(time, columns[:, 0], columns[:, 2], bit_start)
+    shifted = symbol_response(time, columns[:, 2], columns[:, 3], bit_start)
+    return {"ui_s": UI, "dt_s": PULSE_DT, "t0_s": response["t0_s"], "v": response["v"],
+            "cursor_s": response["cursor_s"], "peak_v": float(max(response["v"])),
+            "det_delay_s": delay, "shift_peak_v": float(max(shifted["v"])),
+            "codes": list(codes), "cpu_s": _cpu_seconds() - before}
+
+
+def eye_at(times, wave, bits, start, phase, skip, ui=UI):
+    """Eye height (V) of wave sampled phase after each bit's start, over the bits after
+    skip: the lowest one less the highest zero."""
+    bits = np.asarray(bits)
+    keep = np.arange(skip, bits.size)
+    samples = np.interp(start + keep * ui + phase, times, wave)
+    ones, zeros = samples[bits[keep] == 1], samples[bits[keep] == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise PulseError("the checked bits need both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def pulse_check(corner_name=None, pulse=None, count=CHECK_BITS, tag="pulse_check"):
+    """The CTLE output of a PRBS7 stretch against the sum of the pulse response over its
+    bits, after the first CHECK_SKIP bits. Gives the largest and rms gap over every
+    time point and the largest gap at the cursor instants (V), each also as a percentage
+    of the simulated eye height at the cursor, and the data_shift delay over every edge."""
+    corner = sim.current_corner(corner_name)
+    pulse = pulse or pulse_response(corner_name)
+    before = _cpu_seconds()
+    bits = prbs7(count)
+    codes = tuple(pulse.get("codes", PULSE_CODES))
+    body = _controls(corner, codes) + _slice_lines("rx", corner, codes, bits, PULSE_START)
+    stop = PULSE_START + (count + 2) * UI
+    folder = sim.run_dir(f"frontend/{tag}_{corner.name}")
+    time, columns = _slice_run(folder, corner, body, stop,
+                               ["v(xrx.ctp,xrx.ctn)", "v(xrx.dsp,xrx.dsn)"])
+    model = superpose(bits, pulse, time, PULSE_START)
+    first = PULSE_START + CHECK_SKIP * UI + pulse["cursor_s"] - UI / 2
+    last = PULSE_START + count * UI
+    window = (time >= first) & (time <= last)
+    gap = columns[window, 0] - model[window]
+    centres = PULSE_START + np.arange(CHECK_SKIP, count) * UI + pulse["cursor_s"]
+    at_centres = np.interp(centres, time, columns[:, 0]) - np.interp(centres, time, model)
+    height = eye_at(time, columns[:, 0], bits, PULSE_START, pulse["cursor_s"], CHECK_SKIP)
+    model_height = eye_at(time, model, bits, PULSE_START, pulse["cursor_s"], CHECK_SKIP)
+    edges_ct = _crossings(time, columns[:, 0], +1).tolist() + _crossings(time, columns[:, 0], -1).tolist()
+    edges_ds = np.sort(_crossings(time, columns[:, 1], +1).tolist()
+                       + _crossings(time, columns[:, 1], -1).tolist())
+    delays = [edges_ds[np.argmin(np.abs(edges_ds - edge - pulse["det_delay_s"]))] - edge
+              for edge in edges_ct if edge > first]
+    return {"gap_max_v": float(np.max(np.abs(gap))),
+            "gap_rms_v": float(np.sqrt(np.mean(gap ** 2))),
+            "gap_centres_max_v": float(np.max(np.abs(at_centres))),
+            "eye_height_v": height, "model_eye_height_v": model_height,
+            "gap_max_pct": 100 * float(np.max(np.abs(gap))) / height,
+            "gap_centres_pct": 100 * float(np.max(np.abs(at_centres))) / height,
+            "det_delay_edges_s": float(np.mean(delays)), "bits": count - CHECK_SKIP,
+            "cpu_s": _cpu_seconds() - before}

@@ -94,6 +94,30 @@ def settling_time(time, values, target, tolerance, start):
     return float(time[k + 1] - start)
 
 
+def mean_delay(time, values, edge, before, stop):
+    """Delay (s) of a step response from an input edge, as the area between
+    the final value and the normalised response.
+
+    The step runs from the value at `before` (ahead of the edge, with the output
+    still settled) to the value at `stop`. For a first-order lag this is its
+    time constant, and a pure delay adds to it, so it is the single lag that
+    keeps the low-frequency phase of the response.
+    """
+    time, values = _series(time, values)
+    if not time[0] <= before < edge < stop <= time[-1]:
+        raise ValueError("before, edge and stop must lie inside the record in that order")
+    start_value = float(np.interp(before, time, values))
+    end_value = float(np.interp(stop, time, values))
+    step = end_value - start_value
+    if abs(step) < 1e-12 or abs(step) < 1e-3 * float(np.max(np.abs(values))):
+        raise ValueError(f"no step in the output ({step:g})")
+    inside = (time > before) & (time < stop)
+    grid = np.concatenate(([before], time[inside], [stop]))
+    remaining = 1.0 - (np.interp(grid, time, values) - start_value) / step
+    area = float(np.sum(0.5 * (remaining[1:] + remaining[:-1]) * np.diff(grid)))
+    return area - (edge - before)
+
+
 def dac_linearity(codes, currents):
     """Transfer figures of a signed DAC sweep.
 
@@ -282,6 +306,16 @@ def filter_values(text):
     if missing:
         raise ValueError(f"loop filter lacks {sorted(missing)}")
     return found["rz"], found["cz"], found["cr"]
+
+
+def filter_scaled(corner, text=None):
+    """Rz (ohm), Cz and Cr (F) of the loop_filter cell at the corner's
+    res_scale and cap_scale."""
+    if isinstance(corner, str):
+        corner = sim.current_corner(corner)
+    rz, cz, cr = filter_values(sim.netlist_text(["loop_filter"]) if text is None else text)
+    return {"rz_ohm": rz * corner.res_scale, "cz_f": cz * corner.cap_scale,
+            "cr_f": cr * corner.cap_scale}
 
 
 # MISMATCH
@@ -490,9 +524,13 @@ wrdata {folder}/step.txt v(pdp) v(pdn) i(vmeter) v(vctrl) v(xfilter.cap)
 """
 
 
+STEP_LEAD = 100e-12                  # settled output ahead of each PD flip
+
+
 def summer_step(corner, tag="summer_step"):
-    """Response time (ps) of the summer to a PD flip each way, and the
-    proportional step I_pd x R (mV) seen across the filter resistor."""
+    """Response time (ps) of the summer to a PD flip each way, its lag as one
+    time constant (ps, the mean delay of the two flips), and the proportional
+    step I_pd x R (mV) seen across the filter resistor."""
     folder = sim.run_dir(f"loop/{tag}_{corner.name}")
     sim.run(folder, corner, _step_deck(corner, folder), cells=CELLS)
     time, columns = sim.read_table(folder / "step.txt")
@@ -506,8 +544,11 @@ def summer_step(corner, tag="summer_step"):
     hold_high = (time > rise_edge + 1.3e-9) & (time < rise_edge + 1.45e-9)
     hold_low = (time > fall_edge + 1.3e-9) & (time < fall_edge + 1.45e-9)
     step = (across[hold_high].mean() - across[hold_low].mean()) / 2
+    lags = [mean_delay(time, current, edge, edge - STEP_LEAD, edge + 1.2e-9)
+            for edge in (rise_edge, fall_edge)]
     return {"summer_rise_ps": rise * 1e12, "summer_fall_ps": fall * 1e12,
             "summer_response_ps": max(rise, fall) * 1e12,
+            "summer_tau_ps": float(np.mean(lags)) * 1e12,
             "loop_step_mv": float(step) * 1e3}
 
 
@@ -613,14 +654,28 @@ def dac_currents(corner, vctrl=0.35, tag="dac_dc"):
     return sim.figures(log, names)
 
 
-def dac_figures(corner):
-    raw = dac_currents(corner)
+def dac_transfer(raw):
+    """Signed codes and currents (uA into vctrl) from the output of
+    dac_currents: s = 1 gives the positive codes and s = 0 the negative ones,
+    and code 0 appears once for each sign."""
+    try:
+        negative = [float(raw[f"dac_s0_code{k}_ua"]) for k in range(DAC_CODES, 0, -1)]
+        positive = [float(raw[f"dac_s1_code{k}_ua"]) for k in range(1, DAC_CODES + 1)]
+        zeros = [float(raw["dac_s0_code0_ua"]), float(raw["dac_s1_code0_ua"])]
+    except KeyError as error:
+        raise ValueError(f"DAC sweep lacks {error}") from error
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"DAC sweep is not numeric: {error}") from error
     codes = list(range(-DAC_CODES, DAC_CODES + 1)) + [0]
-    currents = ([raw[f"dac_s0_code{k}_ua"] for k in range(DAC_CODES, 0, -1)]
-                + [raw["dac_s0_code0_ua"]]
-                + [raw[f"dac_s1_code{k}_ua"] for k in range(1, DAC_CODES + 1)]
-                + [raw["dac_s1_code0_ua"]])
-    linearity = dac_linearity(np.array(codes), np.array(currents))
+    currents = negative + zeros[:1] + positive + zeros[1:]
+    if not all(math.isfinite(value) for value in currents):
+        raise ValueError("non-finite DAC current")
+    return np.array(codes), np.array(currents)
+
+
+def dac_figures(corner, raw=None):
+    raw = dac_currents(corner) if raw is None else raw
+    linearity = dac_linearity(*dac_transfer(raw))
     return {"dac_lsb_ua": linearity["lsb"],
             "dac_full_scale_pos_ua": linearity["full_scale_pos"],
             "dac_full_scale_neg_ua": linearity["full_scale_neg"],
@@ -664,6 +719,23 @@ wrdata {folder}/hold.txt v(vlow) v(vhigh)
     figures.update(leaks)
     figures["filter_leak_ua"] = max(abs(value) for value in leaks.values())
     return figures
+
+
+def held_voltage(corner, tag="filter_held"):
+    """vctrl (V) that the filter's hold switch sets, from an operating point
+    with hold high."""
+    body = f"""Vdd vdd 0 {corner.vdd:g}
+Vhold hold 0 {corner.vdd:g}
+Xfilter vctrl hold vdd 0 loop_filter
+.control
+op
+let held = v(vctrl)
+echo "filter_held_v = $&held"
+.endc
+"""
+    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, body,
+                  cells=["loop_filter"])
+    return sim.figures(log, ["filter_held_v"])["filter_held_v"]
 
 
 # HEADROOM
@@ -743,6 +815,7 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
     The loop dynamics and the DAC's LSB in UI take measured_gain_ua_per_ps, the
     slope of the summer's output against phase from the detector bench, where it
     is given, and else the estimate from the PD slope and the summer's gain.
+    dac_currents_ua holds the DAC sweep itself (dac_currents) for the model's fit.
     """
     if isinstance(corner, str):
         corner = sim.current_corner(corner)
@@ -764,7 +837,8 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
     if not (math.isfinite(kpd) and kpd > 0):
         raise ValueError(f"PD gain {kpd!r} uA/ps must be positive")
 
-    dac = dac_figures(corner)
+    dac_raw = dac_currents(corner)
+    dac = dac_figures(corner, dac_raw)
     dac_full = max(abs(dac["dac_full_scale_pos_ua"]), abs(dac["dac_full_scale_neg_ua"]))
 
     rz, cz, cr = filter_values(sim.netlist_text(["loop_filter"]))
@@ -794,7 +868,8 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
                "loop_step_pct": step_percent(max(positive, -negative), rz,
                                              kvco_hz_per_v, ring_hz),
                "summer_offset_sigma_ua": sigma,
-               "summer_offset_ratio": sigma / current}
+               "summer_offset_ratio": sigma / current,
+               "dac_currents_ua": dict(dac_raw)}
     return figures
 
 
@@ -831,7 +906,8 @@ def main(argv=None):
                                         kvco_hz_per_v=args.kvco_hz_per_v))
         print(f"# corner {name}")
         for key, value in figures.items():
-            print(f"{key} = {value:.6g}")
+            if isinstance(value, (int, float)):
+                print(f"{key} = {value:.6g}")
         print(f"# cpu {_cpu_seconds() - began:.1f} s")
 
 

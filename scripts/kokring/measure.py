@@ -611,3 +611,65 @@ def energy_pj_per_bit(t, i_supply, vdd, bitrate, t_start, t_stop, i_extra=0.0):
         raise MeasureError(f"mean supply current {current:g} A is not positive "
                            "(sign slip or dead supply)")
     return (current + i_extra) * vdd / bitrate * 1e12
+
+
+# LANE AGAINST THE MODEL
+
+def edge_window_mean(edge_times, offsets, t_start, t_stop):
+    """Mean offset (UI) of the data edges in (t_start, t_stop], the offsets from
+    phase_errors and their times the data edges."""
+    times = _time("edge_times", edge_times, 1)
+    values = _vector("offsets", offsets, 1)
+    if values.size != times.size:
+        raise MeasureError(f"edge_times has {times.size} values but offsets has {values.size}")
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise MeasureError(f"empty window [{t_start:g}, {t_stop:g}]")
+    inside = (times > t_start) & (times <= t_stop)
+    if not np.any(inside):
+        raise MeasureError(f"no data edge in ({t_start:g}, {t_stop:g}]")
+    return float(values[inside].mean())
+
+
+def error_pct(value, reference, positive=False):
+    """Signed error (%) of value against reference, 100 * (value - reference) /
+    |reference|. A zero reference raises, and so does one at or below zero when
+    positive is set, because a closed eye gives no scale to compare with."""
+    value = _number("value", value)
+    reference = _number("reference", reference)
+    if reference == 0 or (positive and reference < 0):
+        raise MeasureError(f"reference {reference:g} gives no scale for an error")
+    return 100 * (value - reference) / abs(reference)
+
+
+def pull_in_time(edge_times, offsets, target, tolerance, window, hold):
+    """Time (s) from the first data edge to the last one at which the phase lies more
+    than tolerance (UI) from target, zero when none does.
+
+    The phase at an edge is the mean offset over it and the window - 1 edges before
+    it (fewer at the start), as the model's pull-in scenario takes it, which takes
+    out part of the pattern's own spread of edge times. Fewer than hold edges after
+    the last one outside means the phase has not been seen to stay, and raises.
+    """
+    times = _time("edge_times", edge_times, 2)
+    values = _vector("offsets", offsets, 2)
+    if values.size != times.size:
+        raise MeasureError(f"edge_times has {times.size} values but offsets has {values.size}")
+    target = _number("target", target)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    window = _count("window", window, 1)
+    hold = _count("hold", hold, 1)
+
+    running = np.concatenate(([0.0], np.cumsum(values)))
+    index = np.arange(values.size)
+    first = np.maximum(index + 1 - window, 0)
+    means = (running[index + 1] - running[first]) / (index + 1 - first)
+    outside = np.flatnonzero(np.abs(means - target) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if values.size - 1 - last < hold:
+        raise MeasureError(f"the phase is within {tolerance:g} UI of {target:g} UI for only "
+                           f"{values.size - 1 - last} edges at the end of the record")
+    return float(times[last] - times[0])

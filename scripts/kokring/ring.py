@@ -1,4 +1,5 @@
-"""Ring oscillator benches: band table, centring, gain, start-up snapshot, supply current and stack headroom."""
+"""Ring oscillator benches: band table, centring, gain, start-up snapshot, supply current,
+stack headroom, phase noise and the check of the table against the slice."""
 
 import os
 import re
@@ -10,7 +11,10 @@ import numpy as np
 
 from . import sim
 
-CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias"]
+CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias", "rx_term", "ctle", "data_shift",
+         "det_buf", "samp_latch", "cml2cmos"]
+SLICE_CELLS = CELLS + ["det_latch", "det_mux", "pol_mult", "fd_mux", "summer", "offset_dac"]
+SUPPLY_CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias"]
 BENCH_CURRENT = 50e-6
 NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
 # Varactor gates of every stage. Their coupling capacitors hold the gate a swing-dependent
@@ -25,7 +29,7 @@ VCTRL_SWEEP = (0.20, 0.30, 0.35, 0.40, 0.50)
 CEN_SWEEP = (0, 8, 15, 16, 17, 24, 31)
 F_TARGET = 4e9
 
-# LOADS
+# LOADS OF THE SUPPLY BENCH
 # Each detector phase drives the data pairs of two det_latch cells and s0 the clock pairs
 # of five samp_latch cells and a cml2cmos input. The bench lumps each group into one pair
 # of the same flavour and fin count on its own tail, with the drains where the cells hold
@@ -71,6 +75,19 @@ T_SETTLE = 0.4e-9
 T_STOP = 1.5e-9
 T_STEP = 4e-12
 
+# INTEGRATION
+# The simulated ring frequency depends on the integration method and step limit: at tt,
+# band 6, gear runs 0.29% slower at a 4 ps limit than at 2 ps and 0.37% slower than at 1 ps,
+# and trapezoidal 0.10% slower at 4 ps than at 1 ps. The table therefore runs with the
+# lane's method and first step limit, so that it gives the frequency of the ring in the lane.
+METHOD = "gear"
+MAX_STEP = 4e-12
+# Node shunt and relative tolerance of each try. With the samplers and loads around the
+# ring, gear stops on a time step at the bench current pin at a few bands, which a tighter
+# tolerance or stronger shunts cure. The 10 nS shunts slow the ring by 0.05% at tt, the tolerance
+# moves it by under 0.01%.
+TRIES = ((1e10, 1e-3), (1e10, 1e-4), (1e9, 1e-4), (1e8, 1e-4))
+
 
 class RingError(ValueError):
     pass
@@ -106,28 +123,132 @@ def _params(vdd, band, cen, vctrl):
     return values
 
 
-def _fixture(wire_loads=True):
-    """Supply, the slice's own bias block, controls and loads around one ring instance.
+SLICE = "spice/kokringcdr_rx.sp"
+SLICE_LEVELS = ("spice/detector.sp", "spice/ring.sp")
+SLICE_DROPS = ("xdeser", "xfilter")
+SLICE_CONTROLS = ("dac_s", "dac4", "dac3", "dac2", "dac1", "dac0", "fd_en")
 
-    The bias block's vbn differs from an ideal 40 uA/res_scale line by up to 6% at
-    the slow and fast corners, which moves the ring by nearly 1%, so the table
-    that the lane starts from must use it."""
-    pins = " ".join(["vctrl", "b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1",
-                     "cen0", "vbn", "c0p", "c0n", "c45p", "c45n", "c90p", "c90n",
-                     "c135p", "c135n", "s0p", "s0n", "vdd", "0"])
-    lines = [sim.level_includes("spice/ring.sp").strip(),
-             "Vdd vdd 0 {vdd}",
+
+def slice_lines(text, drop=SLICE_DROPS):
+    """Instance lines of the kokringcdr_rx subcircuit in text, continuation lines joined,
+    without the dropped instances and with vss on ground."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(r"(?ms)^\.subckt\s+kokringcdr_rx\b[^\n]*\n(.*?)^\.ends", text)
+    if not match:
+        raise RingError("no kokringcdr_rx subcircuit")
+    lines, names = [], set()
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        names.add(words[0].lower())
+        if words[0].lower() in drop:
+            continue
+        lines.append(" ".join("0" if word == "vss" else word for word in words))
+    missing = {"xring", *drop} - names
+    if missing:
+        raise RingError(f"the slice has no instance {', '.join(sorted(missing))}")
+    return lines
+
+
+# Instances of the slice kept in the table's fixture: the ring, its bias, the samplers and
+# clock converter on s0, and the front end at rest, which sets the samplers' data level and
+# the detector's data pins.
+FIXTURE_KEEP = ("xbias", "xterm", "xctle", "xshift", "xring", "xevenm", "xevens", "xoddm",
+                "xodds", "xoddr", "xcmosclk")
+
+# DETECTOR STAND-IN
+# Each of c0, c45 and c135 drives the sample pairs of two det_latch cells whose clock pairs
+# sit on the resting data, so both cells of a pair stay in the same state and one latch of
+# twice the width stands in for them. c90 drives the detector's own delay buffer, whose
+# outputs carry the two PD latches (merged the same way) clocked by the PD data buffer.
+DETECTOR_LATCHES = {
+    "c0": {"count": 2, "ratio": 1.5, "ntail": 7, "rdeg": 1, "clock": ("dsp", "dsn")},
+    "c45": {"count": 2, "ratio": 1.5, "ntail": 7, "rdeg": 1, "clock": ("dsp", "dsn")},
+    "c135": {"count": 2, "ratio": 1.5, "ntail": 7, "rdeg": 1, "clock": ("dsp", "dsn")},
+    "pc90": {"count": 2, "ratio": 0.3, "ntail": 4, "rdeg": 1100, "clock": ("pdckp", "pdckn")},
+}
+
+
+def latch_lines(name, inputs, clock, count=1, ratio=0.3, ntail=7, rdeg=1, rload=1150):
+    """A det_latch of count cells in parallel, on vbgm, its outputs left open."""
+    if count < 1 or ntail < 1 or rdeg <= 0 or rload <= 0:
+        raise RingError(f"latch stand-in {name} needs a positive count, tail and resistors")
+    regen = int(np.floor(30 * ratio + 0.5)) * count
+    if regen < 1:
+        raise RingError(f"latch stand-in {name} has no regeneration pair")
+    (inp, inn), (ckp, ckn) = inputs, clock
+    q, s, r, rn, t = (f"{name}_{node}" for node in ("q", "s", "r", "rn", "t"))
+    lines = [f"R{name}_1 vdd {q}n {{{rload / count:g}*res_scale}}",
+             f"R{name}_2 vdd {q}p {{{rload / count:g}*res_scale}}",
+             f"N{name}_sp {q}n {inp} {s} 0 nmos_slvt l=20n nfin=4 nf={15 * count}",
+             f"N{name}_sn {q}p {inn} {s} 0 nmos_slvt l=20n nfin=4 nf={15 * count}",
+             f"N{name}_rp {q}n {q}p {r} 0 nmos_slvt l=20n nfin=2 nf={regen}",
+             f"N{name}_rn {q}p {q}n {rn} 0 nmos_slvt l=20n nfin=2 nf={regen}",
+             f"R{name}_deg {r} {rn} {{{rdeg / count:g}*res_scale}}",
+             f"N{name}_ckp {s} {ckp} {t} 0 nmos_slvt l=20n nfin=4 nf={16 * count}",
+             f"N{name}_ckn {r} {ckn} {t} 0 nmos_slvt l=20n nfin=4 nf={8 * count}",
+             f"N{name}_ckm {rn} {ckn} {t} 0 nmos_slvt l=20n nfin=4 nf={8 * count}",
+             f"N{name}_tail {t} vbgm 0 0 nmos_lvt l=20n nfin=4 nf={ntail * count}"]
+    lines += [f"C{name}_w{node} {node} 0 {{{0.15 * count:g}f*wire_scale}}"
+              for node in (f"{q}p", f"{q}n", s, r, rn, t)]
+    return lines
+
+
+def _detector_lines():
+    lines = ["xc90buf c90p c90n pc90p pc90n vbn vdd 0 det_buf rload=600 cload=44f "
+             "pair_fingers=4",
+             "xpdbuf dsp dsn pdckp pdckn vbn vdd 0 det_buf drop=520 rload=900 pair_fingers=7"]
+    for phase, load in DETECTOR_LATCHES.items():
+        lines += latch_lines(f"l{phase}", (f"{phase}p", f"{phase}n"), load["clock"],
+                             load["count"], load["ratio"], load["ntail"], load["rdeg"])
+    return lines
+
+
+def _controls():
+    lines = ["Vdd vdd 0 {vdd}",
              f"Ibench vdd ibias {BENCH_CURRENT:g}",
-             "xbias ibias vbn vbgm vdd 0 bias",
              "Vctrl vctrl 0 {ctl_vctrl}"]
     for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
         lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
-    lines.append(f"xring {pins} ring")
-    lines += _load_lines()
+    return lines
+
+
+def kept_lines(text, keep=FIXTURE_KEEP):
+    """Instance lines of the slice named in keep, in the slice's order, vss on ground."""
+    lines = [line for line in slice_lines(text, drop=())
+             if line.split()[0].lower() in keep]
+    missing = set(keep) - {line.split()[0].lower() for line in lines}
+    if missing:
+        raise RingError(f"the slice has no instance {', '.join(sorted(missing))}")
+    return lines
+
+
+def _fixture(setting=TRIES[0]):
+    """The ring on the slice's bias block, loaded as in the slice: samplers and clock
+    converter on s0 as cells, the detector by its stand-in, with vctrl, the band and
+    centring codes held by sources. The pads see only the termination, as in the lane
+    before its first bit."""
+    lines = [sim.level_includes("spice/ring.sp").strip()] + _controls()
+    lines += kept_lines((sim.ROOT / SLICE).read_text())
+    lines += _detector_lines()
+    lines.append(f".options method={METHOD} rshunt={setting[0]:g} reltol={setting[1]:g}")
     return "\n".join(lines)
 
 
-def _sweep_deck(corner, points, tstop=T_STOP, saves=("v(xring.p0)", "v(xring.n0)")):
+def _slice_fixture(setting=TRIES[0]):
+    """The slice around its ring, less the deserialiser and the loop filter, with vctrl,
+    the band and centring codes held by sources and the DAC and FD off. vctrl is a source
+    because the slice's filter holds it to under 0.1 mV of ripple with the ring running."""
+    lines = [sim.level_includes(*SLICE_LEVELS).strip()] + _controls()
+    lines += [f"V{name} {name} 0 0" for name in SLICE_CONTROLS]
+    lines += slice_lines((sim.ROOT / SLICE).read_text())
+    lines.append(f".options method={METHOD} rshunt={setting[0]:g} reltol={setting[1]:g}")
+    return "\n".join(lines)
+
+
+def _sweep_deck(corner, points, tstop=T_STOP, saves=("v(xring.p0)", "v(xring.n0)"),
+                setting=TRIES[0], whole=False):
     """One deck that reruns the transient for each (band, cen, vctrl) point, the
     controls and start values being parameters changed with alterparam and reset."""
     first = _params(corner.vdd, *points[0])
@@ -139,11 +260,47 @@ def _sweep_deck(corner, points, tstop=T_STOP, saves=("v(xring.p0)", "v(xring.n0)
                         for k, v in _params(corner.vdd, *point).items()]
             control.append("reset")
             control.append("save " + " ".join(saves))
-        control.append(f"tran {T_STEP:g} {tstop:g} 0 {T_STEP:g}")
+        control.append(f"tran 1p {tstop:g} 0 {MAX_STEP:g}")
         control.append(f"wrdata point{index}.txt " + " ".join(saves))
         control.append("destroy all")
     control.append(".endc")
-    return "\n".join(params + [_fixture(), _start_ic()] + control)
+    fixture = _slice_fixture(setting) if whole else _fixture(setting)
+    return "\n".join(params + [fixture, _start_ic()] + control)
+
+
+def _point_waves(folder, corner, points, saves, tstop=T_STOP, title="* ring sweep",
+                 whole=False):
+    """(time, saved columns, setting) of every point, in the table's fixture or with whole
+    set in the slice's. Points whose transient stops on a time step run again at the next
+    setting of TRIES."""
+    waves = {}
+    for attempt, setting in enumerate(TRIES):
+        todo = [index for index in range(len(points)) if index not in waves]
+        if not todo:
+            break
+        where = Path(folder) if attempt == 0 else Path(folder) / f"try{attempt}"
+        where.mkdir(parents=True, exist_ok=True)
+        for old in where.glob("point*.txt"):
+            old.unlink()
+        deck = _sweep_deck(corner, [points[index] for index in todo], tstop, saves, setting,
+                           whole)
+        try:
+            sim.run(where, corner, deck, title=title, cells=SLICE_CELLS if whole else CELLS)
+        except sim.SimError:
+            log = where / "ngspice.log"
+            if not log.exists() or "timestep too small" not in log.read_text().lower():
+                raise
+        for position, index in enumerate(todo):
+            try:
+                t, y = sim.read_table(where / f"point{position}.txt")
+            except sim.SimError:
+                continue
+            if t[-1] >= 0.99 * tstop and y.shape[1] == len(saves):
+                waves[index] = (t, y, setting)
+    missing = [points[index] for index in range(len(points)) if index not in waves]
+    if missing:
+        raise RingError(f"points {missing} stop on a time step at every setting")
+    return [waves[index] for index in range(len(points))]
 
 
 # MEASUREMENT
@@ -178,19 +335,11 @@ def frequency(t, y, t_settle=T_SETTLE, min_periods=2):
 
 
 def _run_points(folder, corner, points, saves=None, **kwargs):
-    """Frequency of every point, or with saves given, the figures of point_figures."""
-    if saves:
-        kwargs["saves"] = saves
-    deck = _sweep_deck(corner, points, **kwargs)
-    sim.run(folder, corner, deck, title="* ring sweep", cells=CELLS)
-    result = []
-    for index in range(len(points)):
-        t, y = sim.read_table(Path(folder) / f"point{index}.txt")
-        if saves:
-            result.append(point_figures(t, {_node(s): y[:, i] for i, s in enumerate(saves)}))
-        else:
-            result.append(frequency(t, y[:, 0] - y[:, 1]))
-    return result
+    """The figures of point_figures for every point, with the setting it ran at."""
+    saves = saves or TABLE_SAVES
+    return [{**point_figures(t, {_node(s): y[:, i] for i, s in enumerate(saves)}),
+             "setting": setting}
+            for t, y, setting in _point_waves(folder, corner, points, saves, **kwargs)]
 
 
 def _run_split(folder, corner, points, saves=None):
@@ -270,9 +419,44 @@ def rise_time(t, diff, t_settle=T_SETTLE, low=0.2, high=0.8):
     return float(np.mean(rises))
 
 
+def crossing_slew(t, diff, t_settle=T_SETTLE):
+    """Mean magnitude (V/s) of the slope of diff at its zero crossings after t_settle,
+    rising and falling alike."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    crossings(t, diff)
+    index = np.where(np.sign(diff[:-1]) * np.sign(diff[1:]) < 0)[0]
+    index = index[t[index] >= t_settle]
+    if index.size < 4:
+        raise RingError(f"only {index.size} zero crossings after {t_settle:g} s")
+    steps = np.diff(t)[index]
+    if np.any(steps <= 0):
+        raise RingError("time does not rise")
+    return float(np.mean(np.abs(diff[index + 1] - diff[index]) / steps))
+
+
+def edge_delay(t, source, target, source_rising, target_rising, t_settle=T_SETTLE):
+    """Mean time (s) from each zero crossing of source in the given direction after
+    t_settle to the next crossing of target in its given direction."""
+    starts = crossings(t, source, rising=source_rising)
+    stops = crossings(t, target, rising=target_rising)
+    starts = starts[starts >= t_settle]
+    delays = [stops[stops > start][0] - start for start in starts if np.any(stops > start)]
+    if len(delays) < 2:
+        raise RingError(f"only {len(delays)} target crossings follow the source after "
+                        f"{t_settle:g} s")
+    return float(np.mean(delays))
+
+
 def point_figures(t, waves, t_settle=T_SETTLE):
     """Ring frequency, buffered phase swings (Vppd) and the stage and phase levels
-    of one run, from the waves of TABLE_SAVES keyed by node name."""
+    of one run, from the waves of TABLE_SAVES keyed by node name.
+
+    The stage slew is that of p2 - n2 at its crossings. c90_to_s0_rise_s runs from each
+    falling crossing of c90 to the next rising one of s0 (the even sampler's clock edge),
+    and c90_to_s0_fall_s from each rising crossing of c90 to the next falling one of s0
+    (the odd sampler's), both at the buffer outputs, which are the detector and sampler
+    clock pins in the slice."""
     missing = [_node(s) for s in TABLE_SAVES if _node(s) not in waves]
     if missing:
         raise RingError(f"point needs {', '.join(missing)}")
@@ -293,6 +477,9 @@ def point_figures(t, waves, t_settle=T_SETTLE):
         "s0_high_v": s0_high, "s0_low_v": s0_low,
         "c90_rise_ps": 1e12 * rise_time(t, c90, t_settle),
         "s0_rise_ps": 1e12 * rise_time(t, s0, t_settle),
+        "stage_slew_v_per_s": crossing_slew(t, stage, t_settle),
+        "c90_to_s0_rise_s": edge_delay(t, c90, s0, False, True, t_settle),
+        "c90_to_s0_fall_s": edge_delay(t, c90, s0, True, False, t_settle),
     }
 
 
@@ -326,7 +513,8 @@ def load_ohms(res_scale, path=None):
 
 
 DRIVE_KEYS = ("amplitude_v", "common_v", "source_ohms", "frequency_hz", "phase_high_v",
-              "phase_low_v", "s0_high_v", "s0_low_v", "c90_rise_ps", "s0_rise_ps")
+              "phase_low_v", "s0_high_v", "s0_low_v", "c90_rise_ps", "s0_rise_ps",
+              "stage_slew_v_per_s", "c90_to_s0_rise_s", "c90_to_s0_fall_s")
 
 
 # TABLE
@@ -371,10 +559,86 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
         "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]["freq"]) for v in vctrls},
         "phase_points": [{"band": b, "cen": c, "vctrl": v, "swing": dict(f["swing"])}
                          for (b, c, v), f in every.items()],
+        "retried_points": [{"band": b, "cen": c, "vctrl": v, "rshunt_ohm": f["setting"][0],
+                            "reltol": f["setting"][1]}
+                           for (b, c, v), f in every.items() if f["setting"] != TRIES[0]],
         "drive": drive,
+        "method": METHOD,
+        "max_step_s": MAX_STEP,
     }
     result["cpu_s"] = time.process_time() - start + _child_cpu() - child
     return result
+
+
+def start_lag(t, diff, frequency_hz, t_settle=T_SETTLE):
+    """Mean time (s) by which the rising zero crossings of diff after t_settle lag those
+    of a cosine of the given frequency at its top at time 0, within half a period."""
+    if not (np.isfinite(frequency_hz) and frequency_hz > 0):
+        raise RingError("start lag needs a positive frequency")
+    edges = crossings(t, diff)
+    edges = edges[edges >= t_settle]
+    if edges.size < 2:
+        raise RingError(f"only {edges.size} rising crossings after {t_settle:g} s")
+    period = 1 / frequency_hz
+    offset = edges - 0.75 * period
+    return float(np.mean(offset - np.round(offset / period) * period))
+
+
+def point(corner_name, band, cen, vctrl, tag="point"):
+    """The figures of point_figures at one band, code and vctrl in the table's fixture,
+    with the node shunt and tolerance it ran at and the start lag of p0 - n0 (s)."""
+    corner = sim.current_corner(corner_name)
+    folder = sim.run_dir(f"ring/{tag}_{corner.name}")
+    [(t, y, setting)] = _point_waves(folder, corner, [(int(band), int(cen), float(vctrl))],
+                                     TABLE_SAVES)
+    waves = {_node(save): y[:, index] for index, save in enumerate(TABLE_SAVES)}
+    figures = point_figures(t, waves)
+    lag = start_lag(t, waves["p0"] - waves["n0"], figures["freq"])
+    return {**figures, "setting": list(setting), "lag_s": lag}
+
+
+FIXTURE_LIMITS = {"freq_pct": 0.02, "delay_s": 0.3e-12, "swing_v": 0.010}
+
+
+def fixture_agreement(lumped, whole, limits=FIXTURE_LIMITS):
+    """Gaps of the table's fixture from the slice's at one point, from the figures of
+    point_figures: frequency in percent, c90 to s0 rise and fall times (s) and the largest
+    phase swing gap (V), each signed as lumped less whole, and whether all lie in limits."""
+    try:
+        freq = 100 * (float(lumped["freq"]) / float(whole["freq"]) - 1)
+        rise = float(lumped["c90_to_s0_rise_s"]) - float(whole["c90_to_s0_rise_s"])
+        fall = float(lumped["c90_to_s0_fall_s"]) - float(whole["c90_to_s0_fall_s"])
+        swings = {p: float(lumped["swing"][p]) - float(whole["swing"][p]) for p in PHASES}
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise RingError(f"garbled fixture figures: {error}") from error
+    values = [freq, rise, fall, *swings.values()]
+    if not all(np.isfinite(v) for v in values) or float(whole["freq"]) <= 0:
+        raise RingError("fixture figures are not finite")
+    phase = max(swings, key=lambda name: abs(swings[name]))
+    result = {"freq_pct": freq, "c90_to_s0_rise_s": rise, "c90_to_s0_fall_s": fall,
+              "swing_v": swings[phase], "swing_phase": phase}
+    result["within"] = bool(abs(freq) <= limits["freq_pct"]
+                            and max(abs(rise), abs(fall)) <= limits["delay_s"]
+                            and abs(swings[phase]) <= limits["swing_v"])
+    return result
+
+
+def fixture_check(corner_name, band, whole=None, tag="fixture_check"):
+    """The table's fixture against the slice's at one band (the table's sweep band in
+    sign-off), the middle code and vctrl 0.35 V. whole holds the slice fixture's figures
+    of an earlier run, which are otherwise simulated here. CPU time in s."""
+    corner = sim.current_corner(corner_name)
+    folder = sim.run_dir(f"ring/{tag}_{corner.name}")
+    child = _child_cpu()
+    point = [(int(band), CEN_MID, VCTRL_MID)]
+    [lumped] = _run_points(folder / "table", corner, point, TABLE_SAVES)
+    lumped_cpu = _child_cpu() - child
+    if whole is None:
+        [whole] = _run_points(folder / "slice", corner, point, TABLE_SAVES, whole=True)
+    return {**fixture_agreement(lumped, whole), "band": int(band),
+            "lumped": {k: v for k, v in lumped.items() if k != "setting"},
+            "whole": {k: v for k, v in whole.items() if k != "setting"},
+            "lumped_cpu_s": lumped_cpu, "cpu_s": _child_cpu() - child}
 
 
 def _child_cpu():
@@ -528,9 +792,8 @@ def snapshot(corner_name, band, cen, vctrl, phase=0.0, tag="snapshot"):
     corner = sim.current_corner(corner_name)
     folder = sim.run_dir(f"ring/{tag}_{corner.name}")
     saves = tuple(f"v(xring.{n})" for n in NODES + GATES)
-    deck = _sweep_deck(corner, [(band, cen, vctrl)], saves=saves)
-    sim.run(folder, corner, deck, title="* ring snapshot", cells=CELLS)
-    t, y = sim.read_table(folder / "point0.txt")
+    [(t, y, _)] = _point_waves(folder, corner, [(band, cen, vctrl)], saves,
+                               title="* ring snapshot")
     return snapshot_from(t, {n: y[:, i] for i, n in enumerate(NODES + GATES)}, phase,
                          nodes=NODES + GATES)
 
@@ -595,7 +858,7 @@ def supply(corner_name=None, band=7, cen=CEN_MID, vctrl=VCTRL_MID, tag="supply")
         names += [f"{phase}_cm", f"{phase}_pp"]
     lines += [f"echo {n} = $&{n}" for n in names] + [".endc"]
     log = sim.run(sim.run_dir(f"ring/{tag}_{corner.name}"), corner, "\n".join(lines),
-                  title="* ring supply", cells=CELLS)
+                  title="* ring supply", cells=SUPPLY_CELLS)
     found = sim.figures(log, names)
     return {"ring_a": -found["vddr_i"], "centre_dac_a": -found["vddc_i"],
             "phase_buf_a": -found["vddb_i"],
@@ -754,3 +1017,225 @@ def stack_headroom(corner_name=None, points=HEADROOM_POINTS, tag="headroom"):
     worst = min(result["points"], key=lambda p: p["headroom_mv"])
     result.update(headroom_mv=worst["headroom_mv"], device=worst["device"])
     return result
+
+
+# PHASE NOISE
+
+NOISE_CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias"]
+NOISE_SWEEP = (1e5, 2e11)          # Hz, the .noise sweep
+NOISE_BAND = (1e7, 1e11)           # Hz, integrated into the voltage noise at a crossing
+NOISE_POINTS = 20                  # a decade
+CROSSINGS = 8                      # two a stage in each period of the four stages
+OFFSET_HZ = 1e6
+
+
+def integrated_noise(freq, density, band=NOISE_BAND):
+    """RMS voltage (V) of a noise density (V/sqrt(Hz)) over band, the power density
+    taken as a power of frequency between sweep points (straight in log-log)."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 3:
+        raise RingError("noise spectrum needs matching frequency and density arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise RingError("noise spectrum has non-finite points")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0 or np.any(density < 0):
+        raise RingError("noise spectrum needs rising positive frequencies and densities")
+    low, high = float(band[0]), float(band[1])
+    if not freq[0] <= low < high <= freq[-1]:
+        raise RingError(f"band {low:g} to {high:g} Hz lies outside the sweep")
+    inside = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[inside], [high]))
+    floor = np.maximum(density, 1e-30)
+    power = np.exp(2 * np.interp(np.log(grid), np.log(freq), np.log(floor)))
+    ratio = grid[1:] / grid[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    flat = np.abs(slope + 1) < 1e-9
+    area = np.where(flat, power[:-1] * grid[:-1] * np.log(ratio),
+                    power[:-1] * grid[:-1] * (ratio ** np.where(flat, 0, slope + 1) - 1)
+                    / np.where(flat, 1, slope + 1))
+    return float(np.sqrt(np.sum(area)))
+
+
+def ring_jitter(noise_rms_v, slew_v_per_s, ring_hz, f0=F_TARGET, offset_hz=OFFSET_HZ,
+                crossings_per_period=CROSSINGS):
+    """Free-running jitter of the ring from the voltage noise and slew at a crossing.
+
+    Each crossing moves by the noise over the slew, the crossings of a period are taken
+    as independent, and the period deviation grows as kappa * sqrt(t). For that random
+    walk L(f) = f0^2 kappa^2 / f^2."""
+    values = [noise_rms_v, slew_v_per_s, ring_hz, f0, offset_hz]
+    if not all(np.isfinite(v) for v in values):
+        raise RingError("jitter needs finite noise, slew and frequencies")
+    if noise_rms_v < 0 or min(slew_v_per_s, ring_hz, f0, offset_hz) <= 0:
+        raise RingError("jitter needs a non-negative noise and positive slew and frequencies")
+    stage = noise_rms_v / slew_v_per_s
+    period = np.sqrt(crossings_per_period) * stage
+    kappa = period * np.sqrt(ring_hz)
+    level = f0 ** 2 * kappa ** 2 / offset_hz ** 2
+    return {"stage_jitter_s": float(stage), "period_jitter_s": float(period),
+            "kappa_s_per_sqrt_s": float(kappa),
+            "l_1mhz_dbc_hz": float(10 * np.log10(level)) if level > 0 else float("-inf")}
+
+
+def _noise_deck(corner, band, cen, vctrl, common):
+    """One ring_cell with its inputs held at the running ring's common mode, loaded by the
+    next stage's main pair, the auxiliary pair two stages on and two phase buffers, on the
+    slice's bias block and centring DAC with a fourth stage on the tail line."""
+    values = {k: v for k, v in _params(corner.vdd, band, cen, vctrl).items()
+              if not k.startswith("ic_")}
+    lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in values.items()),
+             "Vdd vdd 0 {vdd}",
+             f"Ibench vdd ibias {BENCH_CURRENT:g}",
+             "xbias ibias vbn vbgm vdd 0 bias",
+             "Vctrl vctrl 0 {ctl_vctrl}"]
+    for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
+        lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
+    controls = "vctrl b3 b2 b1 b0 rbias vdd 0 ring_cell"
+    lines += ["xcen cen4 cen3 cen2 cen1 cen0 rbias vbn vdd 0 centre_dac",
+              f"Vcm cm 0 {common:.5f}",
+              "Vin inp cm 0 ac 1",
+              f"xs0 inp cm cm cm outp outn {controls}",
+              f"xs1 outp outn cm cm next_p next_n {controls}",
+              f"xs2 cm cm outp outn aux_p aux_n {controls}",
+              f"xs3 cm cm cm cm last_p last_n {controls}",
+              "xb0 outp outn bufp bufn vbn vdd 0 phase_buf",
+              "xd0 outp outn dump dumn vbn vdd 0 phase_buf",
+              # KLU gives wrong .noise results, so the deck takes the Sparse solver
+              ".options sparse",
+              ".control",
+              f"noise v(outp,outn) vin dec {NOISE_POINTS} {NOISE_SWEEP[0]:g} {NOISE_SWEEP[1]:g}",
+              "setplot noise1",
+              "wrdata noise.txt onoise_spectrum",
+              "setplot noise2",
+              "print onoise_total",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def phase_noise(corner_name=None, tab=None, band_hz=NOISE_BAND, tag="noise"):
+    """Free-running jitter of the ring from the .noise output of one delay cell.
+
+    The cell runs at the band of the table nearest 4 GHz, the middle code and vctrl
+    0.35 V, its inputs at the ring's common mode and its output loaded as in the ring
+    (see _noise_deck). The differential output noise is integrated over band_hz and
+    divided by the slew of a ring stage at its crossing, from the same table point,
+    for the jitter of one crossing. Eight crossings a period are taken as independent.
+    The density given is the white level at the bottom of the band, and the noise
+    bandwidth the one that gives the integrated noise at that level.
+
+    The estimate leaves out the cyclostationary weighting of the noise over the cycle
+    and the upconversion of the flicker noise below band_hz (its corner lies near 1 MHz
+    at tt), which adds a 1/f^3 region close to the carrier, so L(f) is a white-noise
+    figure. Without tab a table is run.
+    Returns kappa (s/sqrt(s)), L(1 MHz) at 4 GHz (dBc/Hz), the noise and slew used,
+    the band, the stage and period jitter (s), and the CPU seconds of the .noise run."""
+    corner = sim.current_corner(corner_name)
+    tab = tab if tab is not None else table(corner_name, tag=f"{tag}_table")
+    drive = stage_drive(tab)
+    band, cen, vctrl = int(tab["sweep_band"]), int(tab["cen_mid"]), float(tab["vctrl_mid"])
+    child = _child_cpu()
+    folder = sim.run_dir(f"ring/{tag}_{corner.name}")
+    (folder / "noise.txt").unlink(missing_ok=True)
+    log = sim.run(folder, corner, _noise_deck(corner, band, cen, vctrl, drive["common_v"]),
+                  title="* ring cell noise", cells=NOISE_CELLS)
+    data = np.loadtxt(folder / "noise.txt", ndmin=2) if (folder / "noise.txt").exists() \
+        else np.empty((0, 2))
+    if data.shape[0] < 3 or data.shape[1] != 2:
+        raise RingError(f"no noise spectrum in {folder}")
+    freq, density = data[:, 0], data[:, 1]
+    total = sim.figures(log, ["onoise_total"])["onoise_total"]
+    rms = integrated_noise(freq, density, band_hz)
+    jitter = ring_jitter(rms, drive["stage_slew_v_per_s"], drive["frequency_hz"])
+    plateau = float(np.interp(np.log(band_hz[0]), np.log(freq), density))
+    return {**jitter,
+            "noise_rms_v": rms,
+            "noise_density_v_per_sqrt_hz": plateau,
+            "noise_bandwidth_hz": rms ** 2 / plateau ** 2,
+            "noise_density_4ghz_v_per_sqrt_hz": float(np.interp(np.log(F_TARGET),
+                                                                np.log(freq), density)),
+            "noise_total_sweep_v": float(total),
+            "slew_v_per_s": drive["stage_slew_v_per_s"],
+            "band_hz": [float(band_hz[0]), float(band_hz[1])],
+            "ring_hz": drive["frequency_hz"],
+            "band": band, "cen": cen, "vctrl": vctrl,
+            "cpu_s": _child_cpu() - child}
+
+
+# TABLE AGAINST THE SLICE
+
+SLICE_LEVELS_RUN = ("bench/channel.sp", "spice/detector.sp", "spice/ring.sp", SLICE)
+
+
+def slice_deck(corner, band, cen, vctrl, tstop=T_STOP):
+    """The lane's deck with the driver idle: driver, pads, channel and the whole slice,
+    the filter capacitor and vctrl started at vctrl, hold, the DAC and fd_en low, and the
+    ring started as in the table."""
+    from . import channel, driver
+    vdd = corner.vdd
+    lines = [sim.level_includes(*SLICE_LEVELS_RUN).strip(),
+             f"vsupply vdd 0 {vdd:g}", f"ibench vdd ibias {BENCH_CURRENT:g}"]
+    for name, bit in {**_bits("b", band, 4), **_bits("cen", cen, 5)}.items():
+        lines.append(f"v{name} {name} 0 {vdd * bit:g}")
+    lines += [f"v{name} {name} 0 0" for name in SLICE_CONTROLS + ("hold",)]
+    # the first bit comes after the run, so the line rests at its mid level throughout
+    lines.append(driver.driver_text([0], start=2 * tstop, jitter_rms_ui=0.0,
+                                    nodes=("txp", "txn")).text.strip())
+    lines.append(channel.link_text(source=("txp", "txn"), sink=("padp", "padn")).strip())
+    lines += ["xrx padp padn ibias b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 dac_s dac4 dac3 dac2 "
+              "dac1 dac0 hold fd_en dout3 dout2 dout1 dout0 clk2g vdd 0 kokringcdr_rx",
+              f".ic v(xrx.xfilter.cap)={vctrl:.5f} v(xrx.vctrl)={vctrl:.5f}"]
+    lines += [f".ic v(xrx.xring.{node})={volts:.5f}"
+              for node, volts in _start_values(vdd, band).items()]
+    lines += [f".options rshunt={TRIES[0][0]:g} method={METHOD}",
+              f".tran 1p {tstop:g} 0 {MAX_STEP:g}",
+              ".control", "run",
+              "wrdata slice.txt v(xrx.xring.p0) v(xrx.xring.n0) v(xrx.vctrl)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def table_at(tab, band, cen, vctrl):
+    """Table frequency (Hz) at a band and code of the table, scaled along the vctrl sweep
+    to vctrl (interpolated linearly between sweep points)."""
+    _check_table(tab)
+    if int(band) == int(tab["sweep_band"]) and int(cen) in tab["cen_freq"]:
+        base = float(tab["cen_freq"][int(cen)])
+    elif int(cen) == int(tab["cen_mid"]) and 0 <= int(band) < len(tab["band_freq"]):
+        base = float(tab["band_freq"][int(band)])
+    else:
+        raise RingError(f"band {band} code {cen} is not a table point")
+    points = sorted((float(v), float(f)) for v, f in tab["vctrl_freq"].items())
+    volts = [v for v, _ in points]
+    if not volts[0] <= vctrl <= volts[-1]:
+        raise RingError(f"vctrl {vctrl:g} V lies outside the sweep")
+    ratio = np.interp(vctrl, volts, [f for _, f in points]) / tab["vctrl_freq"][float(tab["vctrl_mid"])]
+    return float(base * ratio)
+
+
+def slice_check(corner_name=None, tab=None, tag="slice_check"):
+    """Ring frequency in the whole slice against the table, at the table's band nearest
+    4 GHz, the middle code and vctrl 0.35 V.
+
+    The slice runs as the lane's deck with the driver idle over the table's own window
+    and start. Its summer holds the static detector output across the filter resistor,
+    so vctrl sits a few mV off the capacitor, and the table is read at the mean vctrl of
+    the window. Frequencies in Hz, the residual in percent of the table, CPU in s."""
+    corner = sim.current_corner(corner_name)
+    tab = tab if tab is not None else table(corner_name, tag=f"{tag}_table")
+    band, cen, vctrl = int(tab["sweep_band"]), int(tab["cen_mid"]), float(tab["vctrl_mid"])
+    child = _child_cpu()
+    folder = sim.run_dir(f"ring/{tag}_{corner.name}")
+    sim.run(folder, corner, slice_deck(corner, band, cen, vctrl), title="* ring in the slice",
+            cells=None)
+    t, y = sim.read_table(folder / "slice.txt")
+    if y.shape[1] != 3 or t[-1] < 0.99 * T_STOP:
+        raise RingError(f"the slice run in {folder} is incomplete")
+    frequency_hz = frequency(t, y[:, 0] - y[:, 1])
+    window = t >= T_SETTLE
+    held = float(np.trapezoid(y[window, 2], t[window]) / (t[window][-1] - t[window][0]))
+    expected = table_at(tab, band, cen, held)
+    return {"band": band, "cen": cen, "vctrl_start_v": vctrl, "vctrl_mean_v": held,
+            "slice_hz": frequency_hz, "table_hz": expected,
+            "table_point_hz": table_at(tab, band, cen, vctrl),
+            "residual_pct": 100 * (frequency_hz / expected - 1),
+            "cpu_s": _child_cpu() - child}

@@ -1,6 +1,8 @@
-"""Sampler chain bench: samp_latch, cml2cmos and deser_1to4 as they sit in the slice."""
+"""Sampler benches: the chain of samp_latch, cml2cmos and deser_1to4 as it sits in the slice,
+and the samplers' own sampling instants."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -405,3 +407,282 @@ def measure(corner, drive=None):
             "sampler_latency_ui": chain["latency_ui"],
             "sampler_latch_ma": chain["latch_ma"],
             "sampler_conv_deser_ma": chain["conv_ma"] + chain["deser_ma"]}
+
+
+# SAMPLING INSTANTS
+
+SWEEP_LEAD = 10                   # periods at the first offset while the bias line settles
+COARSE_STEP = 2e-12
+COARSE_SPAN = 50e-12
+FINE_STEP = 0.25e-12
+FINE_SPAN = 2e-12
+FINE_LEAD = 8
+READ_BEFORE = 15e-12              # decision read this long before the latch tracks again
+SWEEP_MAX_STEP = 1e-12
+GUESS_DELAY = 30e-12              # phase_buf delay less the data pin delay, centres the sweep
+
+
+def sweep_pwl(first_rise, offsets, polarity, centre, swing, lead=SWEEP_LEAD):
+    """PWL text of the two data sides for an offset sweep.
+
+    Period k of the 4 GHz clock (rising at first_rise + 2kUI at the sources) carries an
+    edge at first_rise + 2kUI + offset_k into the bit that the even sampler takes and the
+    opposite edge one UI later into the odd sampler's bit, so that each sampler meets one
+    edge a clock edge. polarity +1 gives the even sampler rising edges and the odd one
+    falling edges, -1 the reverse. The first offset is held for lead periods."""
+    if polarity not in (-1, 1):
+        raise ValueError("polarity must be +1 or -1")
+    offsets = [offsets[0]] * lead + list(offsets)
+    level = [centre + polarity * swing / 4 * side for side in (-1, 1)]
+    points = [(0.0, level[0])]
+    for k, offset in enumerate(offsets):
+        for half, (before, after) in enumerate(((level[0], level[1]), (level[1], level[0]))):
+            edge = first_rise + 2 * k * UI + half * UI + offset
+            if edge - DATA_EDGE / 2 <= points[-1][0]:
+                raise ValueError("sweep edges overlap")
+            points += [(edge - DATA_EDGE / 2, before), (edge + DATA_EDGE / 2, after)]
+    text_p = " ".join(f"{t * 1e12:.4f}p {v:.5f}" for t, v in points)
+    text_n = " ".join(f"{t * 1e12:.4f}p {2 * centre - v:.5f}" for t, v in points)
+    return text_p, text_n, first_rise + 2 * (len(offsets) + 1) * UI
+
+
+def sweep_deck(corner, drive, offsets, polarity, lead=SWEEP_LEAD, first_rise=4 * UI,
+               max_step=SWEEP_MAX_STEP):
+    """The slice's five sampler latches and three converters, the clock from a real
+    phase_buf lower=1 on the ring stage drive, and a swept data edge (sweep_pwl)."""
+    data_p, data_n, stop = sweep_pwl(first_rise + GUESS_DELAY, offsets, polarity,
+                                     upper_cm(corner.vdd), DATA_SWING, lead)
+    return f"""
+{_supplies(corner.vdd, ("vddl", "vddc", "vddk"))}
+Vdatap datasp 0 pwl({data_p})
+Vdatan datasn 0 pwl({data_n})
+Rdatap datasp ctp {SOURCE_OHMS}
+Rdatan datasn ctn {SOURCE_OHMS}
+Cdetp ctp 0 3f
+Cdetn ctn 0 3f
+{clock_lines(drive, first_rise)}
+xevenm ctp ctn s0n s0p evmp evmn vbn vddl 0 samp_latch
+xevens evmp evmn s0p s0n evp evn vbn vddl 0 samp_latch
+xoddm ctp ctn s0p s0n odmp odmn vbn vddl 0 samp_latch
+xodds odmp odmn s0n s0p odsp odsn vbn vddl 0 samp_latch
+xoddr odsp odsn s0p s0n odp odn vbn vddl 0 samp_latch
+xcmoseven evp evn de vddc 0 cml2cmos
+xcmosodd odp odn do vddc 0 cml2cmos
+xcmosclk s0p s0n ck vddc 0 cml2cmos
+.tran 0.5p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p
+.control
+run
+wrdata sweep.txt v(ctp,ctn) v(s0p,s0n) v(evmp,evmn) v(odmp,odmn)
+.endc
+"""
+
+
+def edge_samples(time, data, clock, latch, clock_rising, start=0.0, read_before=READ_BEFORE):
+    """For every clock crossing of the given direction after start: the data crossing
+    nearest it less the clock crossing (s), the latch output at the clock crossing and
+    the latch output read_before ahead of the next opposite clock crossing (V)."""
+    time = np.asarray(time, float)
+    series = [np.asarray(wave, float) for wave in (data, clock, latch)]
+    if time.ndim != 1 or any(wave.shape != time.shape for wave in series) or time.size < 3:
+        raise ValueError("sweep waves must be 1-D and match the time points")
+    if not all(np.all(np.isfinite(wave)) for wave in [time] + series):
+        raise ValueError("sweep waves hold non-finite samples")
+    data, clock, latch = series
+    edges = ring.crossings(time, clock, rising=clock_rising)
+    others = ring.crossings(time, clock, rising=not clock_rising)
+    arrivals = np.sort(np.concatenate([ring.crossings(time, data, rising=True),
+                                       ring.crossings(time, data, rising=False)]))
+    if arrivals.size == 0:
+        raise ValueError("the data never crosses")
+    offsets, at_edge, decided = [], [], []
+    for edge in edges[edges > start]:
+        later = others[others > edge]
+        if later.size == 0 or edge > arrivals[-1] + UI / 2:
+            break
+        nearest = arrivals[np.argmin(np.abs(arrivals - edge))]
+        if abs(nearest - edge) > UI / 2:
+            raise ValueError(f"no data edge near the clock edge at {edge:.4e} s")
+        offsets.append(nearest - edge)
+        at_edge.append(float(np.interp(edge, time, latch)))
+        decided.append(float(np.interp(later[0] - read_before, time, latch)))
+    if len(offsets) < 3:
+        raise ValueError("too few clock edges in the sweep")
+    return np.array(offsets), np.array(at_edge), np.array(decided)
+
+
+def flip_offset(offsets, decisions, new_level):
+    """Edge offset (s) at which the decision flips, halfway between the two sweep points
+    around the flip. new_level (+1 or -1) is the level after the edge, which an early
+    edge must give; a flip the other way, none or several raise."""
+    offsets = np.asarray(offsets, float)
+    decisions = np.sign(np.asarray(decisions, float))
+    if offsets.ndim != 1 or offsets.shape != decisions.shape or offsets.size < 2:
+        raise ValueError("offsets and decisions must be 1-D and match")
+    if not (np.all(np.isfinite(offsets)) and np.all(decisions != 0)):
+        raise ValueError("decisions must be finite and nonzero")
+    order = np.argsort(offsets)
+    offsets, decisions = offsets[order], decisions[order]
+    change = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if change.size != 1:
+        raise ValueError(f"the decision flips {change.size} times over the sweep")
+    k = int(change[0])
+    if decisions[k] != new_level:
+        raise ValueError("an early edge gives the old level: wrong clock edge or sign")
+    return float(0.5 * (offsets[k] + offsets[k + 1]))
+
+
+def transition_width(offsets, levels, low=0.1, high=0.9, ends=3):
+    """Span of offsets (s) over which a monotonic S-curve moves from low to high of its
+    swing, either direction, the end levels taken as the mean of the outermost points."""
+    offsets = np.asarray(offsets, float)
+    levels = np.asarray(levels, float)
+    if offsets.ndim != 1 or offsets.shape != levels.shape or offsets.size < 2 * ends + 2:
+        raise ValueError("too few points for a transition")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(levels))):
+        raise ValueError("non-finite transition points")
+    order = np.argsort(offsets)
+    offsets, levels = offsets[order], levels[order]
+    first, last = levels[:ends].mean(), levels[-ends:].mean()
+    if abs(last - first) < 1e-6:
+        raise ValueError("the levels do not move over the sweep")
+    if max(np.ptp(levels[:ends]), np.ptp(levels[-ends:])) > 0.05 * abs(last - first):
+        raise ValueError("the levels have not settled at the ends of the sweep")
+    fraction = (levels - first) / (last - first)
+    marks = []
+    for mark in (low, high):
+        above = np.nonzero(fraction >= mark)[0]
+        if above.size == 0 or above[0] == 0:
+            raise ValueError("the transition is not inside the sweep")
+        k = above[0]
+        marks.append(offsets[k - 1] + (mark - fraction[k - 1]) * (offsets[k] - offsets[k - 1])
+                     / (fraction[k] - fraction[k - 1]))
+    return float(marks[1] - marks[0])
+
+
+def _sweep_run(corner, drive, offsets, polarity, tag, lead=SWEEP_LEAD, first_rise=4 * UI):
+    """Offsets at the pins, latch levels at the clock edge and decisions of both
+    samplers over one sweep, each paired with its offset at the sources, and the data's
+    10-90% edge time at the pins."""
+    folder = sim.run_dir(f"sampler/{tag}")
+    sim.run(folder, corner, sweep_deck(corner, drive, offsets, polarity, lead, first_rise),
+            cells=CELLS)
+    time, columns = sim.read_table(folder / "sweep.txt")
+    # the first swept period's s0 rise (even) and fall (odd) come after these
+    starts = {"even": first_rise + (2 * lead - 1) * UI, "odd": first_rise + 2 * lead * UI}
+    found = {}
+    for name, column, rising in (("even", 2, True), ("odd", 3, False)):
+        pins, at_edge, decided = edge_samples(time, columns[:, 0], columns[:, 1],
+                                              columns[:, column], rising, starts[name])
+        count = min(pins.size, len(offsets))
+        shift = pins[:count] - np.asarray(offsets[:count])
+        if count < len(offsets) - 1 or np.ptp(shift) > 2e-12:
+            raise ValueError(f"the {name} sampler's edges do not follow the sweep")
+        found[name] = {"pins": pins, "at_edge": at_edge, "decided": decided,
+                       "shift": float(np.mean(shift))}
+    found["edge_s"] = ring.rise_time(time, polarity * columns[:, 0], starts["even"], 0.1, 0.9)
+    return found
+
+
+def sampling_phase(instants, drive, det_delay_s=None, ui=UI):
+    """Sampling instants from the c90 zero crossing at the detector pins, as the model
+    takes them: the time from a c90 crossing at the detector pins (the c90 phase_buf
+    output, ahead of the detector's own c90 delay stage, where the detector bench
+    measures its characteristic) to the next s0 edge at the sampler clock pins, plus the
+    sampler's own instant from that edge. The even sampler counts from a falling c90
+    crossing to a rising s0 one, the odd one from a rising c90 crossing to a falling s0
+    one. The c90-to-s0 times come from the loaded ring of the table at its own frequency
+    and are moved to 4 GHz by a quarter of the period change.
+
+    With det_delay_s (sampler input to detector data pins) the instants are also given
+    from the data edge at the sampler input for a data edge on the c90 crossing at the
+    detector pins (eye_*_s, ideally half a UI), and the ideal sample_*_s is half a UI
+    less det_delay_s."""
+    try:
+        even, odd = float(instants["even_s"]), float(instants["odd_s"])
+        rise, fall = float(drive["c90_to_s0_rise_s"]), float(drive["c90_to_s0_fall_s"])
+        frequency = float(drive["frequency_hz"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"sampling phase input garbled: {error}") from error
+    values = [even, odd, rise, fall, frequency]
+    if not all(np.isfinite(v) for v in values) or frequency <= 0:
+        raise ValueError("sampling phase needs finite instants and a positive frequency")
+    move = (2 * ui - 1 / frequency) / 4
+    if not (0 < rise + move < ui and 0 < fall + move < ui):
+        raise ValueError("the c90-to-s0 times lie outside one UI")
+    result = {"c90_to_s0_rise_s": rise + move, "c90_to_s0_fall_s": fall + move,
+              "sample_even_s": rise + move + even, "sample_odd_s": fall + move + odd}
+    if det_delay_s is not None:
+        delay = float(det_delay_s)
+        if not np.isfinite(delay):
+            raise ValueError("det_delay_s must be finite")
+        result.update(det_delay_s=delay, ideal_s=ui / 2 - delay,
+                      eye_even_s=result["sample_even_s"] + delay,
+                      eye_odd_s=result["sample_odd_s"] + delay)
+    return result
+
+
+def sampling_instants(corner, drive=None, tag=None):
+    """Effective sampling instants (s) of the even sampler (from the rising s0 zero
+    crossing at its clock pins) and the odd sampler (from the falling one), at DAC code
+    zero, with the clock from a real phase_buf lower=1 on the ring stage drive.
+
+    A 0.25 Vppd data edge with 30 ps ramps is swept across the clock edges, first in 2 ps
+    steps over +/-50 ps and then in 0.25 ps steps about the flip, once with the even
+    sampler meeting rising edges and once falling ones. Each instant is the mean of the
+    rising and falling flips, each flip halfway between the two offsets around it. The
+    aperture is the 10-90% span of edge offsets over which the master latch's output at
+    the clock crossing moves, less the data's own 10-90% edge time in quadrature.
+    sample_even_s and sample_odd_s follow from sampling_phase. Without drive a ring
+    table is run for it."""
+    drive = drive or measured_drive(corner)
+    tag = tag or f"instants_{corner.name}"
+    before = _child_cpu()
+
+    def sweep(stage, offsets, lead):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {polarity: pool.submit(_sweep_run, corner, drive, list(offsets), polarity,
+                                          f"{tag}/{stage}_{'rise' if polarity > 0 else 'fall'}",
+                                          lead)
+                    for polarity in (1, -1)}
+            return {polarity: job.result() for polarity, job in jobs.items()}
+
+    def flips(runs):
+        found = {}
+        for polarity, run in runs.items():
+            for name, sign in (("even", 1), ("odd", -1)):
+                edge = "rise" if sign * polarity > 0 else "fall"
+                found[(name, edge)] = (flip_offset(run[name]["pins"], run[name]["decided"],
+                                                   sign * polarity), run[name]["shift"])
+        return found
+
+    coarse = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
+    runs = sweep("coarse", coarse, SWEEP_LEAD)
+    first = flips(runs)
+    widths = [transition_width(run[name]["pins"], run[name]["at_edge"])
+              for run in runs.values() for name in ("even", "odd")]
+    edge = float(np.mean([run["edge_s"] for run in runs.values()]))
+
+    # the fine sweep covers every flip, in source offsets
+    sources = [flip - shift for flip, shift in first.values()]
+    centre = 0.5 * (min(sources) + max(sources))
+    span = max(FINE_SPAN, 0.5 * (max(sources) - min(sources)) + FINE_SPAN)
+    fine = centre + np.arange(-span, span + FINE_STEP / 2, FINE_STEP)
+    found = {key: value[0] for key, value in flips(sweep("fine", fine, FINE_LEAD)).items()}
+
+    transition = float(np.mean(widths))
+    result = {"even_s": 0.5 * (found[("even", "rise")] + found[("even", "fall")]),
+              "odd_s": 0.5 * (found[("odd", "rise")] + found[("odd", "fall")]),
+              "even_rise_s": found[("even", "rise")], "even_fall_s": found[("even", "fall")],
+              "odd_rise_s": found[("odd", "rise")], "odd_fall_s": found[("odd", "fall")],
+              "transition_s": transition, "data_edge_s": edge,
+              "aperture_s": float(np.sqrt(max(transition ** 2 - edge ** 2, 0.0))),
+              "step_s": FINE_STEP}
+    result["skew_s"] = result["odd_s"] - result["even_s"]
+    result.update(sampling_phase(result, drive))
+    result["cpu_s"] = _child_cpu() - before
+    return result
+
+
+def _child_cpu():
+    times = os.times()
+    return times.children_user + times.children_system

@@ -1,0 +1,308 @@
+"""Parameters of the real-number model, fitted from the block benches at one corner."""
+
+import math
+import os
+import resource
+
+import numpy as np
+
+from . import detector, frontend, loop, ring, sampler, sim
+
+UI = 125e-12
+RJ_UI = 0.01
+SEED = 1
+# The mismatch bench does not exist yet, so the model's samplers have no offset.
+SAMPLER_OFFSET_V = 0.0
+
+KEYS = ("ui_s", "vdd_v", "rj_ui", "seed", "pulse_dt_s", "pulse_t0_s", "pulse_v",
+        "sampler_offset_v", "det_delay_s", "sample_even_s", "sample_odd_s",
+        "pd_phase_s", "pd_current_a", "fd_current_a", "fd_fast_sign", "summer_tau_s",
+        "dac_lsb_a", "rz_ohm", "cz_f", "cr_f", "hold_v", "vctrl_min_v", "vctrl_max_v",
+        "band_freq_hz", "cen_mid", "cen_codes", "cen_ratio", "vctrl_mid_v",
+        "vctrl_points_v", "vctrl_ratio")
+
+SUMMER_KEYS = [(pd, fd) for pd in (1, -1) for fd in (1, 0, -1)]
+SIGN_NAMES = {1: "pos", 0: "zero", -1: "neg"}
+
+
+class FitError(ValueError):
+    pass
+
+
+# CHECKS
+
+def _section(inputs, name):
+    if not isinstance(inputs, dict):
+        raise FitError("model inputs must be a dict")
+    part = inputs.get(name)
+    if not isinstance(part, dict):
+        raise FitError(f"model inputs lack the {name} section")
+    return part
+
+
+def _number(part, key, where, positive=False):
+    if key not in part:
+        raise FitError(f"{where} lacks {key}")
+    value = part[key]
+    if isinstance(value, bool):
+        raise FitError(f"{where}.{key} is not a number")
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise FitError(f"{where}.{key} is not a number: {value!r}") from error
+    if not math.isfinite(value):
+        raise FitError(f"{where}.{key} is not finite")
+    if positive and value <= 0:
+        raise FitError(f"{where}.{key} must be positive, got {value:g}")
+    return value
+
+
+def _vector(values, name, minimum=2, rising=False):
+    if isinstance(values, (str, bytes, dict)) or values is None:
+        raise FitError(f"{name} must be a list of numbers")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FitError(f"{name} is not numeric") from error
+    if array.ndim != 1 or array.size < minimum:
+        raise FitError(f"{name} must hold {minimum} values or more")
+    if not np.all(np.isfinite(array)):
+        raise FitError(f"{name} holds non-finite values")
+    if rising and np.any(np.diff(array) <= 0):
+        raise FitError(f"{name} must rise")
+    return array
+
+
+def _corner(corner):
+    if corner is None or isinstance(corner, str):
+        return sim.current_corner(corner)
+    if not all(hasattr(corner, key) for key in ("name", "vdd", "res_scale", "cap_scale")):
+        raise FitError(f"not a corner: {corner!r}")
+    return corner
+
+
+# PARTS
+
+def pd_characteristic(part):
+    """Phase (s, c90 crossing minus data edge at the pins, rising) and summer
+    current into vctrl (A) of the PD sweep in PRBS7 traffic, passed on as measured.
+    The alternating-data sweep reads a PD gain about 1.4 times higher at tt, because
+    the PD latches' held level decays through long runs."""
+    phase = _vector(part.get("pd_prbs_sweep_phase_s"), "detector.pd_prbs_sweep_phase_s", 8,
+                    rising=True)
+    current = _vector(part.get("pd_prbs_sweep_current_a"),
+                      "detector.pd_prbs_sweep_current_a", 8)
+    if current.size != phase.size:
+        raise FitError(f"the PD sweep holds {phase.size} phases and {current.size} currents")
+    return phase, current
+
+
+def fd_fast_sign(part):
+    """Sign of the FD output with the ring 6% fast. The model's FD is odd in
+    the frequency error, so an FD that pushes the same way at both signs of
+    error at 3% or 6% cannot be fitted and raises."""
+    values = {name: _number(part, f"fd_dc_{name}_mv", "detector")
+              for name in ("p3", "m3", "p6", "m6")}
+    for step in (3, 6):
+        fast, slow = values[f"p{step}"], values[f"m{step}"]
+        if fast * slow >= 0:
+            raise FitError(f"the FD gives {fast:.3g} mV at +{step}% and {slow:.3g} mV at "
+                           f"-{step}%, not opposite signs")
+    return 1 if values["p6"] > 0 else -1
+
+
+def summer_states(part, vctrl_mv):
+    """The summer's six input states at one vctrl point, keyed (pd, fd)."""
+    states = {}
+    for pd_sign, fd_sign in SUMMER_KEYS:
+        key = f"summer_pd{SIGN_NAMES[pd_sign]}_fd{SIGN_NAMES[fd_sign]}_{vctrl_mv}mv_ua"
+        states[(pd_sign, fd_sign)] = _number(part, key, "summer")
+    return states
+
+
+def fd_current(part, vctrl_v):
+    """Summer current into vctrl (A) for a full positive FD input, signed."""
+    split = loop.summer_split(summer_states(part, int(round(vctrl_v * 1e3))))
+    if split["fd"] == 0:
+        raise FitError("the summer gives no FD current")
+    return split["fd"] * 1e-6
+
+
+def dac_lsb(part):
+    """DAC current per LSB (A), positive when s = 1 sources current."""
+    try:
+        return loop.dac_linearity(*loop.dac_transfer(part))["lsb"] * 1e-6
+    except ValueError as error:
+        raise FitError(f"DAC sweep: {error}") from error
+
+
+def ring_curves(table):
+    """Band table, centring and vctrl curves of a ring table, the last two as
+    ratios to their middle point. Keys may be strings, as a table read back
+    from JSON has them."""
+    if not isinstance(table, dict):
+        raise FitError("the ring table must be a dict")
+    bands = _vector(table.get("band_freq"), "ring_table.band_freq", ring.BANDS, rising=True)
+    if bands.size != ring.BANDS or np.any(bands <= 0):
+        raise FitError(f"the band table must hold {ring.BANDS} positive frequencies")
+    try:
+        cen = {int(code): float(f) for code, f in table["cen_freq"].items()}
+        vct = {round(float(v), 6): float(f) for v, f in table["vctrl_freq"].items()}
+        cen_mid = int(table["cen_mid"])
+        vctrl_mid = round(float(table["vctrl_mid"]), 6)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise FitError(f"garbled ring table: {error}") from error
+
+    codes = sorted(cen)
+    cen_freq = _vector([cen[c] for c in codes], "ring_table.cen_freq", 2)
+    if cen_mid not in cen or codes[0] < 0 or codes[-1] >= ring.CODES:
+        raise FitError("the centring sweep must hold the middle code, all within the DAC")
+    if np.any(cen_freq <= 0):
+        raise FitError("ring_table.cen_freq holds a non-positive frequency")
+
+    volts = sorted(vct)
+    vctrl_freq = _vector([vct[v] for v in volts], "ring_table.vctrl_freq", 2, rising=True)
+    if vctrl_mid not in vct or vctrl_freq[0] <= 0:
+        raise FitError("the vctrl sweep must hold the middle point and positive frequencies")
+    return {"band_freq_hz": bands.tolist(), "cen_mid": cen_mid, "cen_codes": codes,
+            "cen_ratio": (cen_freq / cen[cen_mid]).tolist(), "vctrl_mid_v": vctrl_mid,
+            "vctrl_points_v": volts, "vctrl_ratio": (vctrl_freq / vct[vctrl_mid]).tolist(),
+            "vctrl_min_v": volts[0], "vctrl_max_v": volts[-1]}
+
+
+def pulse_shape(part):
+    """Pulse response at the sampler input as the model steps it."""
+    ui = _number(part, "ui_s", "pulse", positive=True)
+    if abs(ui - UI) > 1e-3 * UI:
+        raise FitError(f"the pulse response was taken at a UI of {ui:g} s")
+    step = _number(part, "dt_s", "pulse", positive=True)
+    if step > UI / 4:
+        raise FitError(f"the pulse response step {step:g} s is too coarse")
+    values = _vector(part.get("v"), "pulse.v", int(math.ceil(3 * UI / step)))
+    if not np.max(np.abs(values)) > 0:
+        raise FitError("the pulse response is flat")
+    return {"pulse_dt_s": step, "pulse_t0_s": _number(part, "t0_s", "pulse"),
+            "pulse_v": values.tolist(),
+            "det_delay_s": _number(part, "det_delay_s", "pulse")}
+
+
+# FIT
+
+def parameters(inputs, corner):
+    """Every model parameter at the corner (SI units), from the inputs that
+    model_inputs collects. Only ui_s, rj_ui, seed and sampler_offset_v are
+    set rather than measured."""
+    corner = _corner(corner)
+    table = inputs.get("ring_table") if isinstance(inputs, dict) else None
+    curves = ring_curves(table)
+    detector_part = _section(inputs, "detector")
+    summer = _section(inputs, "summer")
+    filter_part = _section(inputs, "filter")
+    sampling = _section(inputs, "sampling")
+
+    phase, current = pd_characteristic(detector_part)
+    hold = _number(filter_part, "hold_v", "filter")
+    if not curves["vctrl_min_v"] <= hold <= curves["vctrl_max_v"]:
+        raise FitError(f"the held vctrl {hold:g} V lies outside the measured vctrl sweep")
+    tau = _number(summer, "summer_tau_ps", "summer", positive=True) * 1e-12
+    instants = {key: _number(sampling, key, "sampling") for key in
+                ("sample_even_s", "sample_odd_s")}
+    for key, value in instants.items():
+        if abs(value) >= 2 * UI:
+            raise FitError(f"sampling.{key} = {value:g} s lies beyond a ring period")
+
+    params = {"ui_s": UI, "vdd_v": float(corner.vdd), "rj_ui": RJ_UI, "seed": SEED,
+              "sampler_offset_v": SAMPLER_OFFSET_V}
+    params.update(pulse_shape(_section(inputs, "pulse")))
+    params.update(instants)
+    params.update(pd_phase_s=phase.tolist(), pd_current_a=current.tolist(),
+                  fd_current_a=fd_current(summer, curves["vctrl_mid_v"]),
+                  fd_fast_sign=fd_fast_sign(detector_part), summer_tau_s=tau,
+                  dac_lsb_a=dac_lsb(_section(inputs, "dac")),
+                  rz_ohm=_number(filter_part, "rz_ohm", "filter", positive=True),
+                  cz_f=_number(filter_part, "cz_f", "filter", positive=True),
+                  cr_f=_number(filter_part, "cr_f", "filter", positive=True),
+                  hold_v=hold)
+    params.update(curves)
+    if set(params) != set(KEYS):
+        raise FitError(f"parameter set differs from the model's: {sorted(set(params) ^ set(KEYS))}")
+    return {key: params[key] for key in KEYS}
+
+
+# BENCH RUNS
+
+def _cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def _has(part, keys):
+    return isinstance(part, dict) and all(key in part for key in keys)
+
+
+DETECTOR_KEYS = ("pd_prbs_sweep_phase_s", "pd_prbs_sweep_current_a", "fd_dc_p3_mv",
+                 "fd_dc_m3_mv",
+                 "fd_dc_p6_mv", "fd_dc_m6_mv")
+
+
+def model_inputs(corner=None, drive=None, known=None):
+    """Bench results that the fit needs at the corner, running only what
+    known does not already hold.
+
+    known takes the results that the blocks bench has collected in the same
+    run, under its own names: ring_table (ring.table), pd (detector.bench) and
+    loop (the summer, step and loop figures), and may also hold pulse,
+    sampling and phase_noise. The detector runs at the design ratio alone.
+    Returns the inputs of parameters() with the CPU seconds spent here."""
+    corner = _corner(corner)
+    name = None if os.environ.get("SIGNOFF_CORNER") == corner.name else corner.name
+    known = dict(known or {})
+    before = _cpu_seconds()
+
+    table = known.get("ring_table") or ring.table(name)
+
+    def stage_drive():
+        return ring.stage_drive(table) if drive is None else drive
+
+    pd = known.get("pd")
+    if not _has(pd, DETECTOR_KEYS):
+        pd = detector.design_bench(name, stage_drive())
+
+    found = known.get("loop") or {}
+    summer = {key: value for key, value in found.items() if key.startswith("summer_")}
+    vctrl_mv = int(round(float(table["vctrl_mid"]) * 1e3))
+    states = [f"summer_pd{SIGN_NAMES[pd_sign]}_fd{SIGN_NAMES[fd_sign]}_{vctrl_mv}mv_ua"
+              for pd_sign, fd_sign in SUMMER_KEYS]
+    if not _has(summer, states):
+        summer.update(loop.summer_currents(corner))
+    if "summer_tau_ps" not in summer:
+        summer.update(loop.summer_step(corner))
+    dac = found.get("dac_currents_ua") or loop.dac_currents(corner)
+
+    filter_part = loop.filter_scaled(corner)
+    filter_part["hold_v"] = loop.held_voltage(corner)
+
+    pulse = known.get("pulse") or frontend.pulse_response(name)
+    sampling = known.get("sampling") or sampler.sampling_instants(corner, stage_drive())
+    noise = known.get("phase_noise") or ring.phase_noise(name, tab=table)
+
+    return {"corner": corner.name, "ring_table": table, "detector": pd, "summer": summer,
+            "dac": dac, "filter": filter_part, "pulse": pulse, "sampling": sampling,
+            "phase_noise": noise, "cpu_s": _cpu_seconds() - before}
+
+
+
+# TYPICAL CASE
+
+def write_case(path, corner_name="tt"):
+    """Fit the model at a corner from fresh bench runs and write it as a parameter
+    set for the logic bench and the tests."""
+    import json
+    from pathlib import Path
+    corner = sim.current_corner(corner_name)
+    params = parameters(model_inputs(corner), corner)
+    source = (f"scripts/model_case.py: the model fitted at {corner.name} "
+              "from its block benches (fit.model_inputs and fit.parameters)")
+    Path(path).write_text(json.dumps({"generated_by": source, "params": params}, indent=1) + "\n")
+    return params

@@ -1,0 +1,261 @@
+import copy
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from kokring import fit, sim  # noqa: E402
+
+UI = 125e-12
+CORNER = sim.Corner("tt", "tt", 0.7, 25.0, {"res_scale": 1.0, "cap_scale": 1.0})
+PD_SLOPE = 5.0e6          # A/s, 5 uA/ps
+PD_ZERO = -6e-12
+PD_SATURATED = 19e-6
+
+
+def pd_curve(slope=PD_SLOPE, zero=PD_ZERO):
+    phase = np.linspace(-30e-12, 46e-12, 152)
+    return phase, np.clip(slope * (phase - zero), -PD_SATURATED, PD_SATURATED)
+
+
+def summer(pd=19.0, fd=16.5, zero=-0.15, vctrl_mv=350):
+    states = {}
+    for p, p_name in ((1, "pos"), (-1, "neg")):
+        for f, f_name in ((1, "pos"), (0, "zero"), (-1, "neg")):
+            states[f"summer_pd{p_name}_fd{f_name}_{vctrl_mv}mv_ua"] = zero + p * pd + f * fd
+    states["summer_tau_ps"] = 200.0
+    return states
+
+
+def dac(lsb=0.4):
+    raw = {}
+    for code in range(32):
+        raw[f"dac_s1_code{code}_ua"] = lsb * code
+        raw[f"dac_s0_code{code}_ua"] = -lsb * code
+    return raw
+
+
+def ring_table():
+    return {"corner": "tt", "cen_mid": 16, "vctrl_mid": 0.35, "sweep_band": 6,
+            "band_freq": [3.27e9 * 1.04 ** k for k in range(16)],
+            "cen_freq": {0: 3.88e9, 8: 3.94e9, 15: 3.993e9, 16: 4.0e9, 17: 4.008e9,
+                         24: 4.06e9, 31: 4.12e9},
+            "vctrl_freq": {0.2: 3.62e9, 0.3: 3.87e9, 0.35: 4.0e9, 0.4: 4.12e9, 0.5: 4.37e9}}
+
+
+def pulse():
+    step = UI / 32
+    t = np.arange(-4 * UI, 6 * UI, step)
+    v = 0.2 * np.clip((UI / 2 + 10e-12 - np.abs(t)) / 20e-12, 0, 1)
+    return {"ui_s": UI, "dt_s": step, "t0_s": -4 * UI, "v": v.tolist(),
+            "det_delay_s": 12e-12, "peak_v": 0.2}
+
+
+def inputs():
+    phase, current = pd_curve()
+    return {"corner": "tt", "ring_table": ring_table(),
+            "detector": {"pd_prbs_sweep_phase_s": phase.tolist(),
+                         "pd_prbs_sweep_current_a": current.tolist(),
+                         "fd_dc_p3_mv": -113.0, "fd_dc_m3_mv": 114.0,
+                         "fd_dc_p6_mv": -85.0, "fd_dc_m6_mv": 100.0, "fd_dc_lock_mv": 0.02},
+            "summer": summer(), "dac": dac(),
+            "filter": {"rz_ohm": 400.0, "cz_f": 20e-12, "cr_f": 0.4e-12, "hold_v": 0.35},
+            "pulse": pulse(),
+            "sampling": {"sample_even_s": 44.5e-12, "sample_odd_s": 44e-12},
+            "phase_noise": {"kappa_s_per_sqrt_s": 8e-9}}
+
+
+def slope_at_zero(params):
+    phase = np.asarray(params["pd_phase_s"])
+    current = np.asarray(params["pd_current_a"])
+    near = np.abs(phase - PD_ZERO) < 2e-12
+    return np.polyfit(phase[near], current[near], 1)[0]
+
+
+# WHOLE SET
+
+def test_keys_are_exactly_the_model_s():
+    params = fit.parameters(inputs(), CORNER)
+    assert list(params) == list(fit.KEYS)
+    assert params["ui_s"] == UI and params["rj_ui"] == 0.01
+    assert isinstance(params["seed"], int)
+    assert params["sampler_offset_v"] == 0.0
+
+
+def test_values_come_from_the_inputs():
+    params = fit.parameters(inputs(), CORNER)
+    assert params["vdd_v"] == 0.7
+    assert params["summer_tau_s"] == pytest.approx(200e-12)
+    assert params["rz_ohm"] == 400.0 and params["cz_f"] == 20e-12 and params["cr_f"] == 0.4e-12
+    assert params["hold_v"] == 0.35
+    assert params["det_delay_s"] == 12e-12
+    assert params["sample_even_s"] == 44.5e-12 and params["sample_odd_s"] == 44e-12
+    assert params["pulse_dt_s"] == UI / 32 and params["pulse_t0_s"] == -4 * UI
+    assert len(params["pulse_v"]) == len(pulse()["v"])
+
+
+def test_corner_supply_is_taken():
+    corner = sim.Corner("ss_hot", "ss", 0.665, 105.0, {"res_scale": 1.2, "cap_scale": 1.2})
+    assert fit.parameters(inputs(), corner)["vdd_v"] == 0.665
+
+
+# PD
+
+def test_pd_slope_and_sign_come_through():
+    params = fit.parameters(inputs(), CORNER)
+    assert slope_at_zero(params) == pytest.approx(PD_SLOPE, rel=1e-6)
+    assert params["pd_phase_s"] == sorted(params["pd_phase_s"])
+
+
+def test_doubled_or_swapped_pd_comes_through():
+    case = inputs()
+    phase, current = pd_curve(slope=2 * PD_SLOPE)
+    case["detector"]["pd_prbs_sweep_current_a"] = (-current).tolist()
+    params = fit.parameters(case, CORNER)
+    assert slope_at_zero(params) == pytest.approx(-2 * PD_SLOPE, rel=1e-6)
+
+
+# FD AND SUMMER
+
+def test_fd_current_and_fast_sign():
+    params = fit.parameters(inputs(), CORNER)
+    assert params["fd_current_a"] == pytest.approx(16.5e-6)
+    assert params["fd_fast_sign"] == -1
+
+
+def test_crossed_summer_fd_input_flips_the_fd_current():
+    case = inputs()
+    case["summer"] = summer(fd=-16.5)
+    assert fit.parameters(case, CORNER)["fd_current_a"] == pytest.approx(-16.5e-6)
+
+
+def test_fd_with_both_signs_swapped_flips_the_fast_sign():
+    case = inputs()
+    part = case["detector"]
+    part.update(fd_dc_p3_mv=113.0, fd_dc_m3_mv=-114.0, fd_dc_p6_mv=85.0, fd_dc_m6_mv=-100.0)
+    assert fit.parameters(case, CORNER)["fd_fast_sign"] == 1
+
+
+@pytest.mark.parametrize("p6, m6", [(-85.0, -100.0), (85.0, 100.0), (-85.0, 0.0)])
+def test_fd_pushing_one_way_raises(p6, m6):
+    case = inputs()
+    case["detector"].update(fd_dc_p6_mv=p6, fd_dc_m6_mv=m6)
+    with pytest.raises(fit.FitError, match="opposite"):
+        fit.parameters(case, CORNER)
+
+
+def test_fd_one_way_at_three_percent_raises():
+    case = inputs()
+    case["detector"]["fd_dc_m3_mv"] = -20.0
+    with pytest.raises(fit.FitError, match="3%"):
+        fit.parameters(case, CORNER)
+
+
+# DAC
+
+@pytest.mark.parametrize("lsb", [0.4, 0.8, -0.4])
+def test_dac_lsb_keeps_scale_and_sign(lsb):
+    case = inputs()
+    case["dac"] = dac(lsb)
+    assert fit.parameters(case, CORNER)["dac_lsb_a"] == pytest.approx(lsb * 1e-6)
+
+
+# RING
+
+def test_ring_curves():
+    params = fit.parameters(inputs(), CORNER)
+    assert len(params["band_freq_hz"]) == 16
+    assert params["cen_mid"] == 16 and params["cen_codes"] == [0, 8, 15, 16, 17, 24, 31]
+    assert params["cen_ratio"][3] == 1.0
+    assert params["cen_ratio"][0] == pytest.approx(3.88 / 4.0)
+    assert params["vctrl_mid_v"] == 0.35
+    assert params["vctrl_points_v"] == [0.2, 0.3, 0.35, 0.4, 0.5]
+    assert params["vctrl_ratio"][-1] == pytest.approx(4.37 / 4.0)
+    assert (params["vctrl_min_v"], params["vctrl_max_v"]) == (0.2, 0.5)
+
+
+def test_table_read_back_from_json_gives_the_same_fit():
+    case = inputs()
+    case["ring_table"] = json.loads(json.dumps(case["ring_table"]))
+    assert fit.parameters(case, CORNER) == fit.parameters(inputs(), CORNER)
+
+
+# GARBLED INPUTS
+
+def _without(section, key):
+    def change(case):
+        del case[section][key]
+    return change
+
+
+def _set(section, key, value):
+    def change(case):
+        case[section][key] = value
+    return change
+
+
+def _drop_section(section):
+    def change(case):
+        del case[section]
+    return change
+
+
+def _table(key, value):
+    def change(case):
+        case["ring_table"][key] = value
+    return change
+
+
+GARBLED = {
+    "no detector": _drop_section("detector"),
+    "no pulse": _drop_section("pulse"),
+    "no sampling": _drop_section("sampling"),
+    "no ring table": _drop_section("ring_table"),
+    "no pd phases": _without("detector", "pd_prbs_sweep_phase_s"),
+    "nan pd current": _set("detector", "pd_prbs_sweep_current_a", [float("nan")] * 152),
+    "short pd current": _set("detector", "pd_prbs_sweep_current_a", [0.0] * 151),
+    "falling pd phases": _set("detector", "pd_prbs_sweep_phase_s",
+                              np.linspace(46e-12, -30e-12, 152).tolist()),
+    "text fd": _set("detector", "fd_dc_p6_mv", "low"),
+    "no fd": _without("detector", "fd_dc_m6_mv"),
+    "missing summer state": _without("summer", "summer_pdpos_fdneg_350mv_ua"),
+    "negative lag": _set("summer", "summer_tau_ps", -5.0),
+    "no lag": _without("summer", "summer_tau_ps"),
+    "missing dac code": _without("dac", "dac_s1_code17_ua"),
+    "zero rz": _set("filter", "rz_ohm", 0.0),
+    "infinite cz": _set("filter", "cz_f", float("inf")),
+    "hold outside sweep": _set("filter", "hold_v", 0.6),
+    "boolean hold": _set("filter", "hold_v", True),
+    "pulse at another rate": _set("pulse", "ui_s", 100e-12),
+    "short pulse": _set("pulse", "v", [0.0, 0.1, 0.0]),
+    "coarse pulse": _set("pulse", "dt_s", 50e-12),
+    "no detector delay": _without("pulse", "det_delay_s"),
+    "far sampling instant": _set("sampling", "sample_odd_s", 300e-12),
+    "fifteen bands": _table("band_freq", [3.27e9 * 1.04 ** k for k in range(15)]),
+    "falling bands": _table("band_freq", [3.27e9 * 1.04 ** -k for k in range(16)]),
+    "vctrl not rising": _table("vctrl_freq", {0.2: 3.62e9, 0.35: 4.0e9, 0.5: 3.9e9}),
+    "no middle vctrl": _table("vctrl_freq", {0.2: 3.62e9, 0.5: 4.37e9}),
+    "no middle code": _table("cen_freq", {0: 3.88e9, 31: 4.12e9}),
+    "code beyond dac": _table("cen_freq", {0: 3.88e9, 16: 4.0e9, 40: 4.2e9}),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_garbled_input_raises(name):
+    case = copy.deepcopy(inputs())
+    GARBLED[name](case)
+    with pytest.raises(fit.FitError):
+        fit.parameters(case, CORNER)
+
+
+def test_inputs_that_are_not_a_dict_raise():
+    with pytest.raises(fit.FitError):
+        fit.parameters([], CORNER)
+
+
+def test_not_a_corner_raises():
+    with pytest.raises(fit.FitError):
+        fit.parameters(inputs(), 0.7)

@@ -1,0 +1,164 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import logic  # noqa: E402
+
+GOOD_LOG = """\
+lock_latency_fast_us = 1.7480
+case lock_fast pass
+failures = 0
+cases = 1
+checks = 20
+case_ui = 18577
+/work/main/tb/logic_tb.sv:960: $finish called at 2322000000 (1fs)
+"""
+
+FAILED_LOG = """\
+model assertion at 91.875 ns: FD mean current 3.75 uA over a beat pulls a 4.89% frequency error
+check failed at 4819.000 ns: LOCKED kept through 8 steps of 10.0%
+check failed at 4823.000 ns: in TRACK after the loss: fd_en 0, expected 1
+case loss_at_minus31 fail: LOCKED kept through 8 steps of 10.0%; in TRACK: fd_en 0, expected 1
+failures = 2
+cases = 1
+checks = 15
+"""
+
+RESET_LOG = "VCD info: nothing\nreset_unknown_outputs = 0\nreset_test.sv:60: $finish called at 0\n"
+
+
+# LOG PARSING
+
+def test_good_log():
+    result = logic.parse_case_log(GOOD_LOG, "lock_fast")
+    assert result["failures"] == 0
+    assert result["cases"] == 1
+    assert result["failed"] == []
+    assert result["lines"] == ["case lock_fast pass"]
+    assert result["figures"]["lock_latency_fast_us"] == pytest.approx(1.748)
+
+
+def test_failed_case_is_counted():
+    result = logic.parse_case_log(FAILED_LOG, "loss_at_minus31")
+    assert result["failures"] == 2
+    assert result["failed"] == ["loss_at_minus31"]
+    total = logic.summarise([logic.parse_case_log(GOOD_LOG), result])
+    assert total["failures"] == 2
+    assert total["cases"] == 2
+    assert total["failed"] == ["loss_at_minus31"]
+    assert total["lines"][1].startswith("case loss_at_minus31 fail: LOCKED kept")
+
+
+def test_missing_failures_line_raises():
+    text = GOOD_LOG.replace("failures = 0\n", "")
+    with pytest.raises(logic.LogicError, match="failures"):
+        logic.parse_case_log(text)
+
+
+def test_missing_cases_line_raises():
+    with pytest.raises(logic.LogicError, match="cases"):
+        logic.parse_case_log(GOOD_LOG.replace("cases = 1\n", ""))
+
+
+@pytest.mark.parametrize("line", ["failures = O", "failures = 1.5", "failures = -1",
+                                  "failures = nan", "failures = ", "cases = 1x"])
+def test_garbled_count_raises(line):
+    name = line.split(" ")[0]
+    text = re.sub(rf"^{name} = .*$", line, GOOD_LOG, flags=re.MULTILINE)
+    with pytest.raises(logic.LogicError):
+        logic.parse_case_log(text)
+
+
+def test_garbled_figure_raises():
+    with pytest.raises(logic.LogicError, match="garbled"):
+        logic.parse_case_log(GOOD_LOG.replace("1.7480", "1.74.80"))
+
+
+def test_fail_line_with_no_failures_raises():
+    with pytest.raises(logic.LogicError, match="failed with failures = 0"):
+        logic.parse_case_log(FAILED_LOG.replace("failures = 2", "failures = 0"))
+
+
+def test_failures_with_every_case_passing_raise():
+    with pytest.raises(logic.LogicError, match="every case passing"):
+        logic.parse_case_log(GOOD_LOG.replace("failures = 0", "failures = 1"))
+
+
+def test_garbled_case_line_raises():
+    with pytest.raises(logic.LogicError, match="garbled case line"):
+        logic.parse_case_log(GOOD_LOG.replace("case lock_fast pass", "case lock_fast passed"))
+
+
+def test_case_count_must_match_the_case_lines():
+    with pytest.raises(logic.LogicError, match="case lines"):
+        logic.parse_case_log(GOOD_LOG.replace("cases = 1", "cases = 2"))
+
+
+def test_log_of_another_case_raises():
+    with pytest.raises(logic.LogicError, match="reports"):
+        logic.parse_case_log(GOOD_LOG, "lock_slow")
+
+
+def test_figure_printed_twice_raises():
+    with pytest.raises(logic.LogicError, match="twice"):
+        logic.parse_case_log(GOOD_LOG + "failures = 0\n")
+
+
+def test_reset_log():
+    assert logic.parse_reset_log(RESET_LOG) == 0
+    assert logic.parse_reset_log(RESET_LOG.replace("= 0", "= 12")) == 12
+    with pytest.raises(logic.LogicError):
+        logic.parse_reset_log("reset_test.sv:60: $finish called at 0\n")
+    with pytest.raises(logic.LogicError):
+        logic.parse_reset_log("reset_unknown_outputs = many\n")
+
+
+def test_every_case_has_a_branch_in_the_bench():
+    text = logic.BENCH.read_text()
+    in_bench = re.findall(r'case_name == "([a-z0-9_]+)"', text)
+    assert sorted(in_bench) == sorted(logic.CASES)
+    assert len(set(logic.CASES)) == len(logic.CASES)
+
+
+# BENCH RUNS
+# The whole bench takes about 4.5 CPU minutes, so one short case runs here: the band search with
+# the ring scaled above the target, which must end in FAIL with cause NO_BAND.
+
+@pytest.fixture(scope="module")
+def short_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    return folder, logic.run(folder, cases=("no_band_fast",), jobs=1)
+
+
+def test_short_case_passes(short_run):
+    _, summary = short_run
+    assert summary["failures"] == 0
+    assert summary["cases"] == 1
+    assert summary["lines"] == ["case no_band_fast pass"]
+    assert summary["reset_unknown_outputs"] == 0
+    assert summary["latencies"] == {}
+
+
+def test_unknown_case_is_a_crash(short_run):
+    folder, _ = short_run
+    with pytest.raises(logic.LogicError, match="stopped with code"):
+        logic.run_case(folder / "logic.vvp", folder / "params.txt", folder, "nocase")
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["--case", "no_band_fast"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["case no_band_fast pass", "failures = 0", "cases = 1",
+                     "reset_unknown_outputs = 0"]
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert logic.main(["--case", "no_band_fast"]) == 1
+    assert "iverilog is not on PATH" in capsys.readouterr().err

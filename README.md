@@ -74,9 +74,17 @@ The even/odd figure is the mean phase of the edges that meet a rising c90 crossi
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of the later run, and `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench.
 
+## Training
+
+`rtl/` holds rx_logic, the synthesisable SystemVerilog that trains the slice, one module a file. On the reference clock the sequencer (`sequencer.sv`) runs BAND, CENTRE, TRACK and LOCKED. A frequency meter counts clk2g through a 2-bit prescaler over 256 reference cycles, 1024 counts on rate. The band search rises from band 0, stops at the first band above the rate and keeps the nearer of the bracketing pair in ratio. The centring code is found by a 5-bit successive approximation. TRACK releases hold and enables the FD, and two windows within one count of the target with 1024 error-free checked bits make LOCKED. Only two consecutive windows more than 8 counts off end a lock, never checker errors, and the DAC register is then cleared. The DAC is forced to zero outside LOCKED. FAIL carries a cause: NO_BAND (1), NO_REF (2, from a watchdog in the word domain), and the band, centring and tracking time-outs (3, 4, 5). In the word domain the 4:16 step aligns words, a self-synchronising PRBS7/31 checker counts errors and bits and takes an all-zero or stuck state as loss of sync, and the margin scan steps the DAC over a code range and finds the edges where errors start. A loss of lock aborts a scan and flags it. Counts cross between the domains Gray-coded or by toggle handshakes, and the registers (CTRL, STATUS, BAND, CENTRE, DAC, ERRORS, BITS, SCAN_CFG, SCAN_EDGES, SCAN_COUNT) sit on the reference clock.
+
+`model/` is the real-number model of the slice in SystemVerilog, stepped once a UI: the pulse response at the sampler input, each data edge's crossing from it, the samplers' decisions with an offset at their own sampling instants, the detector (the PD's summer current against the phase at the pins, and the EPD, QPD and QPOL signs at each data edge that form the FD state), the summer's lag, the DAC current, the Rz-Cz-Cr filter, the ring's band table, centring and vctrl curves, and the 1:4 deserialiser. It hands words to rx_logic and takes its codes back, and it asserts on lock, band and the sign of the frequency error. `scripts/kokring/fit.py` fits every parameter from the block benches at the corner in use, in the same command run: the pulse response from the transistor driver, channel, termination and CTLE, the PD curve from a detector sweep with PRBS7 data, the FD and DAC currents and the summer's lag from the loop benches, the filter from its scaled R and C, the ring table from the loaded ring, and the samplers' sampling instants at DAC code zero from the sampler chain.
+
+The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`); Verilator lints rx_logic with `-Wall` in the unit tests. The `logic` bench (`scripts/logic.py`, `tb/logic_tb.sv`) closes rx_logic's loops around the model on the tt parameter set in `tests/cases/model_tt.json`, which `scripts/model_case.py` writes from a fit at tt. Its cases: lock from +6% and -6%, a full bring-up, no band that brackets the rate (from below and above), the reference stopped in LOCKED and in TRACK, a deserialiser stuck at zero before and after lock, PRBS31, payload data after lock, a scan with errors at its end codes, a loss of lock during a scan, DAC code +31 written before start, and a forced loss of lock at -31. The reset test (`tb/reset_test.sv`) drives every input but clock and reset to X in Icarus and counts the outputs left unknown. `doc/training_tt.png`, drawn by `scripts/plot_training.py` on the same parameter set, shows the band search, centring, vctrl and phase to lock.
+
 ## How the lane runs
 
-The lane bench (`scripts/lane.py`) measures the ring's band table at its corner, picks the band and centring code nearest 4 GHz with vctrl interpolated to the target, and starts the loop-filter capacitor at that vctrl. Until the logic and the model exist, this nearest search stands in for the codes that the logic will find on the model. The ring nodes and varactor gates start from a snapshot of the running ring. A short alignment run lets the ring run free for 1.2 ns in the slice, which gives its real period and the phase that the first data edge meets. The filter capacitor is then retuned onto 4 GHz through the ring's gain, and the driver's start shifted so that the first edge arrives on the lock phase, which is the lane's own settled phase at that corner until the model gives it. At ss_hot the free-running ring reads about 0.3% slower than the locked one, so that lane starts fast and its loop is still pulling in during the checked bits. The lane run itself carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
+The lane bench (`scripts/lane.py`) first fits the model at its corner from fresh block bench runs and runs rx_logic on it through the whole bring-up. The band, centring code and filter voltage that the logic leaves in LOCKED start the transistor lane, and the model's lock phase places its first data edge: the ring nodes and varactor gates start from a snapshot of the running ring at those codes, the edge's arrival at the detector is predicted from the pulse response, and the driver's start is shifted so that the edge meets a c90 crossing at that phase. A free-running run of the ring in the slice at the same codes gives `ring_freq_model_error_pct` and is a measurement only; nothing in it corrects the start. The lane run carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The model runs the same bits from the same start, which gives `eye_height_model_error_pct` over the same bits at the sampler input. After the checked bits and the deserialiser's 16-bit tail the DAC steps to +31 on the transistors and on the model, and after 48 more bits the mean phase over one PRBS7 period, less that at code zero, gives `dac_offset_model_error_pct`. At tt a pull-in run follows, started 0.15 UI from the lane run's own mean phase, and is timed against the model started 0.15 UI from its own. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
 
 ## Running it
 
@@ -87,11 +95,11 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 | `make lane` | runs the transistor lane at tt (about 25 CPU minutes) and prints its figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
-`make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches, and `make plots` redraws the PNGs in `doc/` from the last runs.
+`make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches and the model rows, `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and the `logic` bench once, holds each figure to the specification, and applies each fault patch in `tests/faults/` to a copy and reruns the row it must fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
 
 ## Repository
 
@@ -99,8 +107,13 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 |---|---|
 | `spice/` | leaf subcircuits and the detector, ring and slice levels |
 | `bench/channel.sp` | channel (RLGC ladder with skin and dielectric branches, bump, via, ball) and pads |
-| `scripts/blocks.py`, `scripts/lane.py` | the `blocks` and `lane` benches |
-| `scripts/kokring/` | block benches, driver, channel and lane measurements |
-| `tests/` | unit tests of the measurement code |
+| `rtl/` | rx_logic, synthesisable SystemVerilog |
+| `model/` | the real-number model of the slice |
+| `tb/` | the logic bench, the model's scenario harness and the reset test |
+| `scripts/blocks.py`, `scripts/lane.py`, `scripts/logic.py` | the `blocks`, `lane` and `logic` benches |
+| `scripts/kokring/` | block benches, driver, channel, lane measurements, the model's fit and its jitter budget |
+| `scripts/model_case.py` | writes `tests/cases/model_tt.json`, the model fitted at tt for the logic bench and the tests |
+| `tests/` | unit tests of the measurement code, the model and the logic |
+| `tests/faults/` | deliberate test bugs, applied to a copy by the sign-off |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | interfaces, design review, design failures and plots |

@@ -84,3 +84,9 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Time step at ff_cold.** The lane stopped with "Timestep too small" at a 4 ps step limit at ff_cold, on the bias pin under trapezoidal integration and on a channel node under gear. The lane retries at 2 ps and then 1 ps where that happens (lane at ff_cold).
 - **Sampler tail headroom with the real clock levels.** With the s0 high level at 0.5495 V the samp_latch tail margin was 11.4 mV at ss_hot and 14.0 mV at ss_cold, which the ideal +/-0.15 V bench clock had hidden. The s0 buffer now puts the high level near 0.565 V, where the tail and clock-pair margins are about equal, 24.1 and 22.8 mV at ss_hot (sampler headroom op at ss_hot and ss_cold).
 - **Clock delay measured before the bias line settled.** In a 2 ns delay run s0 swung only 0.30 Vppd and the delay was 0.8 ps off, because the chain bench's vbn (100 fF fed by 40 uA) takes about 2 ns to settle. The delay run is now 5 ns and its last four periods must agree within 2.5 ps (sampler clock run at ss_hot).
+
+## Logic and model
+
+- **Ring table slower than the ring in the slice.** The first lane found the slice's free-running ring 0.52% slower than its own ring table at tt (0.3% at ss_hot), more than the 0.5% that the model's ring may miss by. Loads of the slice's own cells moved the table by under 0.005%. The cause was the integration: the lane runs gear at a 4 ps step, which runs the ring 0.37% slower than 1 ps steps, and the table ran trapezoidal. The table now runs the lane's method and step setting, and the ring in the slice sits 0.04% from the model at the handed codes (ring fixture and slice checks at tt and ss_hot; lane at tt from the logic's codes).
+- **PD gain in traffic.** The first lane started from the logic's codes moved its mean phase by -0.063 UI at DAC code +31 against -0.038 UI on the model, an error of 39% where 20% is allowed. The model's PD curve came from the detector sweep with alternating data, in which each PD latch holds its level for one UI. In PRBS7 a latch holds through runs of up to seven bits, and the degenerated regeneration pair lets the held level decay, so the mean summer current against phase is shallower: 3.3 uA/ps against 5.2 uA/ps at tt. The detector bench now also sweeps with PRBS7 data, the model takes that curve, and the tt lane gives -0.066 UI against -0.068 UI on the model, 4.1% (lanes at tt before and after; PD sweeps at tt with both patterns).
+- **Pull-in compared from different starts.** The first transistor pull-in run was started 0.15 UI from the model's lock phase, which lay 0.065 UI from where the transistor loop settles, so it started only 0.085 UI off and came within 0.05 UI in 0.76 ns against 3.5 ns on the model. The pull-in run now follows the lane run and starts 0.15 UI from the lane's own mean phase (0.144 UI off, 2.26 ns, tt lane). The model was still timed against its PD zero, 0.012 UI from where its own loop settles, and with an 8-edge mean against the lane's 4 edges, which gave 3.6 ns. The model now times its pull-in from 0.15 UI off its own settled phase with the lane's 4-edge mean (tt lane and model runs on the tt fit).
