@@ -8,6 +8,10 @@ module model_tb;
   localparam int  WINDOW_UI = 4096;        // one frequency window of the logic
   localparam int  LOCK_PHASE_UI = 1024;
   localparam int  LOCK_EDGES = 16;         // edges averaged for the phase error
+  localparam int  SETTLED_EDGES = 1024;    // edges at the end of a lock run that give its settled phase
+  localparam int  MAX_LOCK_EDGES = 65536;  // edges kept in a lock run
+  real lock_edge_ps [0:MAX_LOCK_EDGES-1];
+  real lock_edge_phase [0:MAX_LOCK_EDGES-1];
   localparam real LOCK_PHASE_LIMIT_UI = 0.1;
   localparam real LOCK_FREQ_LIMIT = 0.001;
   localparam real PULLIN_LIMIT_UI = 0.05;
@@ -255,8 +259,8 @@ module model_tb;
   // Codes overridden so that the ring starts off frequency, then lock time from hold release.
   task automatic lock();
     int band_code, cen_code, after, release_limit, waited, block_steps;
-    real release_ps, last_bad_ps, start_error, error, phase_error;
-    int edges_seen;
+    real release_ps, last_bad_ps, start_error, error, settled;
+    int edges_seen, kept;
 
     band_code = 0;
     cen_code = 16;
@@ -297,16 +301,22 @@ module model_tb;
     locked_at_ps = -1.0;
     last_bad_ps = release_ps;
     edges_seen = slice.edges;
+    kept = 0;
     error = start_error;
     mark();
     block_steps = 0;
     repeat (after) begin
       @(slice.stepped);
+      // The loop's phase is taken with each edge's own delay through the channel out, so
+      // that the pattern's spread of edge times is not read as a phase error, and it is
+      // judged against where the loop settles at the end of the run.
       if (slice.edges != edges_seen) begin
         edges_seen = slice.edges;
-        phase_error = slice.recent_phase_ui(LOCK_EDGES) - slice.pd_zero_ui();
-        if (phase_error > LOCK_PHASE_LIMIT_UI || phase_error < -LOCK_PHASE_LIMIT_UI)
-          last_bad_ps = $realtime;
+        if (kept == MAX_LOCK_EDGES)
+          $fatal(1, "harness: more than %0d edges in the lock run", MAX_LOCK_EDGES);
+        lock_edge_ps[kept] = $realtime;
+        lock_edge_phase[kept] = slice.recent_clean_phase_ui(LOCK_EDGES);
+        kept++;
       end
       block_steps++;
       if (block_steps == BLOCK_UI) begin
@@ -318,11 +328,21 @@ module model_tb;
       end
     end
 
+    if (kept < SETTLED_EDGES)
+      $fatal(1, "harness: %0d edges in the lock run, %0d needed", kept, SETTLED_EDGES);
+    settled = 0.0;
+    for (int k = kept - SETTLED_EDGES; k < kept; k++)
+      settled += lock_edge_phase[k] / SETTLED_EDGES;
+    for (int k = 0; k < kept; k++)
+      if ((lock_edge_phase[k] - settled > LOCK_PHASE_LIMIT_UI
+           || settled - lock_edge_phase[k] > LOCK_PHASE_LIMIT_UI) && lock_edge_ps[k] > last_bad_ps)
+        last_bad_ps = lock_edge_ps[k];
+
     $display("lock_time_us = %.6f", (last_bad_ps - release_ps) * 1.0e-6);
     $display("lock_settled = %0d", $realtime - last_bad_ps >= BLOCK_UI * slice.step_s * 1.0e12);
     $display("start_error_pct = %.6f", 100.0 * start_error);
     $display("freq_error_pct = %.6f", 100.0 * error);
-    $display("final_phase_ui = %.6f", slice.recent_phase_ui(32));
+    $display("final_phase_ui = %.6f", settled);
     $display("declared_lock_us = %.6f",
              locked_at_ps < 0.0 ? -1.0 : (locked_at_ps - release_ps) * 1.0e-6);
     $display("fail = %0d", direct ? 0 : fail);
