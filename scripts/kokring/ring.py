@@ -82,11 +82,14 @@ T_STEP = 4e-12
 # lane's method and first step limit, so that it gives the frequency of the ring in the lane.
 METHOD = "gear"
 MAX_STEP = 4e-12
-# Node shunt and relative tolerance of each try. With the samplers and loads around the
-# ring, gear stops on a time step at the bench current pin at a few bands, which a tighter
-# tolerance or stronger shunts cure. The 10 nS shunts slow the ring by 0.05% at tt, the tolerance
-# moves it by under 0.01%.
-TRIES = ((1e10, 1e-3), (1e10, 1e-4), (1e9, 1e-4), (1e8, 1e-4))
+# Node shunt, relative tolerance and step limit of each try. With the samplers and loads
+# around the ring, gear stops on a time step at the bench current pin at a few bands, which a
+# tighter tolerance or stronger shunts cure. The 10 nS shunts slow the ring by 0.05% at tt, the
+# tolerance moves it by under 0.01%. At ff_hot and ff_cold the top band stops at every shunt at
+# a 4 ps limit, and runs at 2 ps, which moves the frequency by up to 0.37% (the lane retries
+# the same way).
+TRIES = ((1e10, 1e-3, MAX_STEP), (1e10, 1e-4, MAX_STEP), (1e9, 1e-4, MAX_STEP),
+         (1e8, 1e-4, MAX_STEP), (1e9, 1e-4, 2e-12), (1e9, 1e-4, 1e-12))
 
 
 class RingError(ValueError):
@@ -260,7 +263,7 @@ def _sweep_deck(corner, points, tstop=T_STOP, saves=("v(xring.p0)", "v(xring.n0)
                         for k, v in _params(corner.vdd, *point).items()]
             control.append("reset")
             control.append("save " + " ".join(saves))
-        control.append(f"tran 1p {tstop:g} 0 {MAX_STEP:g}")
+        control.append(f"tran 1p {tstop:g} 0 {setting[2]:g}")
         control.append(f"wrdata point{index}.txt " + " ".join(saves))
         control.append("destroy all")
     control.append(".endc")
@@ -560,7 +563,7 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
         "phase_points": [{"band": b, "cen": c, "vctrl": v, "swing": dict(f["swing"])}
                          for (b, c, v), f in every.items()],
         "retried_points": [{"band": b, "cen": c, "vctrl": v, "rshunt_ohm": f["setting"][0],
-                            "reltol": f["setting"][1]}
+                            "reltol": f["setting"][1], "max_step_s": f["setting"][2]}
                            for (b, c, v), f in every.items() if f["setting"] != TRIES[0]],
         "drive": drive,
         "method": METHOD,
