@@ -112,41 +112,12 @@ def test_garbled_table_raises(breaker):
         ring.band_margin(tab)
 
 
-# GAIN AND NEAREST POINT
+# GAIN
 
 def test_gain_of_linear_sweep():
     tab = make_table()
     f0 = tab["band_freq"][tab["sweep_band"]]
     assert ring.gain(tab) == pytest.approx(0.5 * f0, rel=1e-9)
-
-
-def test_nearest_lands_on_target():
-    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
-    band, cen, vctrl = ring.nearest(tab)
-    assert band == 6
-    f_point = tab["cen_freq"][cen] if band == 6 and cen in tab["cen_freq"] else None
-    assert f_point is not None
-    assert f_point * (1 + 0.5 * (vctrl - 0.35)) == pytest.approx(4e9, rel=1e-6)
-    assert (vctrl > 0.35) == (f_point < 4e9)
-
-
-def test_nearest_picks_code_over_band_when_closer():
-    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
-    f6 = tab["band_freq"][6]
-    tab["cen_freq"][31] = 4e9 * 1.0005
-    band, cen, _ = ring.nearest(tab)
-    assert (band, cen) == (6, 31)
-    assert f6 != tab["cen_freq"][31]
-
-
-def test_nearest_fails_out_of_vctrl_range():
-    tab = make_table(first=3.0e9, step=0.05, sweep_band=6)
-    tab["vctrl_freq"] = {0.2: 1.0, 0.35: 1.001, 0.5: 1.002}
-    tab["vctrl_freq"] = {v: f * tab["band_freq"][6] for v, f in tab["vctrl_freq"].items()}
-    tab["band_freq"][6] = 3.95e9
-    tab["cen_freq"] = {0: 3.9e9, 16: 3.95e9}
-    with pytest.raises(RingError, match="does not reach"):
-        ring.nearest(tab)
 
 
 # SNAPSHOT

@@ -757,31 +757,6 @@ def gain(tab):
     return (high[1] - low[1]) / (high[0] - low[0])
 
 
-def nearest(tab, f_target=F_TARGET):
-    """(band, cen, vctrl) that puts the ring on f_target: nearest band and code at
-    vctrl 0.35 V, then vctrl interpolated on the measured sweep, scaled to that point."""
-    _check_table(tab)
-    bracket_band(tab, f_target)
-    mid = int(tab["cen_mid"])
-    sweep_band = int(tab["sweep_band"])
-    candidates = {(band, mid): float(f) for band, f in enumerate(tab["band_freq"])}
-    for code, f in tab["cen_freq"].items():
-        candidates[(sweep_band, int(code))] = float(f)
-    (band, cen), f_point = min(candidates.items(),
-                               key=lambda item: abs(np.log(item[1] / f_target)))
-
-    points = sorted((float(v), float(f)) for v, f in tab["vctrl_freq"].items())
-    volts = np.asarray([v for v, _ in points])
-    ratio = np.asarray([f for _, f in points]) / tab["vctrl_freq"][float(tab["vctrl_mid"])]
-    if np.any(np.diff(ratio) <= 0):
-        raise RingError("frequency does not rise with vctrl over the sweep")
-    wanted = f_target / f_point
-    if not ratio[0] <= wanted <= ratio[-1]:
-        raise RingError(f"vctrl sweep does not reach {f_target:g} Hz from band {band} "
-                        f"code {cen}")
-    return band, cen, float(np.interp(wanted, ratio, volts))
-
-
 # SNAPSHOT
 
 def snapshot(corner_name, band, cen, vctrl, phase=0.0, tag="snapshot"):
