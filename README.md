@@ -24,55 +24,96 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (no layout is drawn on this kit) at the typical corner, from the bench named. Limits are the specification's, except the FD, phase-swing, DAC, damping and mean-phase rows, which are the project's own. Rows judged only at the slow corners are marked.
+The figures below are from the `lane`, `blocks` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit f232dc1 ({CI_TIME}), the same scripts that `make lane`, `make blocks` and `make logic` run. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, mean-phase and pull-in rows, which are the project's own. Rows judged only at the slow corners are marked.
 
-| figure | value at tt | limit | bench |
+| figure | value at tt | limit | source, bench |
 |---|---|---|---|
-| PRBS7 errors through the channel | 0 in 127 bits checked | 0 | lane |
-| eye height at the sampler input | 278 mVppd | at least 80 (slow corners) | lane |
-| eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | lane |
-| recovered-clock jitter over the checked bits | 0.030 UIpp | at most 0.15 (slow corners) | lane |
-| phase error left after 32 settling bits | 0.005 UI | at most 0.05 | lane |
-| energy, every block on vdd and the bias current | 1.43 pJ/bit | at most 5 | lane |
-| channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | blocks |
-| channel pulse response against the IFFT of S21 | 0.023% of the peak | at most 5% | blocks |
-| PD linear region, 0.25 Vppd with 30 ps edges | 8.3 ps | at least 4 (slow corners) | blocks |
-| FD output at +3% / -3% ring frequency | -113 / +114 mV | opposite signs | blocks |
-| FD output at +6% / -6% ring frequency | -85 / +100 mV | opposite signs | blocks |
-| FD output in lock | 0.02 mV | at most 10 | blocks |
-| spare bands beside the band that brackets 4 GHz | 6 | at least 1 | blocks |
-| smallest Vds - Vdsat of the stacked devices | -138 mV | at least 20 | blocks |
-| smallest differential swing of the five phases | 0.61 Vppd | at least 0.5 | blocks |
-| DAC full scale over the summer current at the PD's saturated output | 12.6 / 18.8 uA = 0.67 | at most 0.8 | blocks |
-| loop damping (natural frequency) | 1.79 (73 MHz) | at least 0.7 | blocks |
-| mean phase of the data edges from the c90 crossings | -0.019 UI | at most 0.05 | lane |
+| PRBS7 errors through the channel, from the logic's codes | 0 in 127 bits checked | 0 | schematic, lane |
+| eye height at the sampler input | 277 mVppd | at least 80 (slow corners) | schematic, lane |
+| eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | schematic, lane |
+| recovered-clock jitter over the checked bits | 0.054 UIpp | at most 0.15 (slow corners) | schematic, lane |
+| phase error left after 32 settling bits | 0.037 UI | at most 0.05 | schematic, lane |
+| energy, every block on vdd and the bias current | 1.43 pJ/bit | at most 5 | schematic, lane |
+| channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | schematic, blocks |
+| channel pulse response against the IFFT of S21 | 0.023% of the peak | at most 5% | schematic, blocks |
+| PD linear region, 0.25 Vppd with 30 ps edges | 8.3 ps | at least 4 (slow corners) | schematic, blocks |
+| FD output at +3% / -3% ring frequency | -113 / +114 mV | opposite signs | schematic, blocks |
+| FD output at +6% / -6% ring frequency | -85 / +100 mV | opposite signs | schematic, blocks |
+| FD output in lock | 0.02 mV | at most 10 | schematic, blocks |
+| spare bands beside the band that brackets 4 GHz | 6 | at least 1 | schematic, blocks |
+| smallest Vds - Vdsat of the stacked devices | -138 mV | at least 20 | schematic, blocks |
+| smallest differential swing of the five phases | 0.61 Vppd | at least 0.5 | schematic, blocks |
+| DAC full scale over the summer current at the PD's saturated output | 0.67 | at most 0.8 | schematic, blocks |
+| loop damping (natural frequency) | 1.78 (73 MHz) | at least 0.7 | schematic, blocks |
+| mean phase of the data edges from the c90 crossings | -0.014 UI | at most 0.05 | schematic, lane |
+| lock time from hold release, ring 6% fast / 6% slow | 0.22 / 0.21 us | at most 3 | model, blocks |
+| horizontal margin to the 1e-12 bathtub (estimate) | 0.278 UI | at least 0.20 | model, blocks |
+| sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.62 UIpp | at least 0.15 | model, blocks |
+| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.75 ns | at most 20 | model, blocks |
+| ring frequency in the slice against the model, at the handed codes | 0.04% | at most 0.5% | schematic and model, lane |
+| eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
+| phase offset at DAC code +31, model against transistors | 4% (-0.068 / -0.066 UI) | at most 20% | schematic and model, lane |
+| pull-in time, model against transistors | 66% (3.75 / 2.26 ns) | at most 20% | schematic and model, lane |
+| failed checks of the logic bench, cases run | 0, 15 | 0, at least 6 | RTL on the model, logic |
+| outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
-The other figures printed at tt are a PD gain of 5.2 uA/ps at the summer output, a DAC LSB of 0.0006 UI of static offset, a proportional step of 0.47% of the ring frequency, and an estimated summer offset current of 1.6 uA sigma (0.087 of the PD current, from each device's threshold sensitivity and 15 mV over the root of its fin count).
+The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop (0.005 UI rms at tt), the model's own sampling instants over 4096 bits with the loop running (0.015 UI rms), and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run; the phase at an edge is a 16-edge mean with each edge's delay through the channel taken out. The logic's own bring-up on the model at tt, band search and centring included, declares LOCKED 8.7 us after start.
 
-The figures are from the `lane` and `blocks` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit 817f3c1, the same scripts that `make lane` and `make blocks` run. The block figures at the other corners:
+The other figures printed at tt are a PD gain of 5.2 uA/ps at the summer output with alternating data and 3.3 uA/ps with PRBS7 data (the model takes the latter), a DAC LSB of 0.0006 UI of static offset, a proportional step of 0.47% of the ring frequency, and an estimated summer offset current of 1.6 uA sigma (0.087 of the PD current, from each device's threshold sensitivity and 15 mV over the root of its fin count). The block figures at every corner, schematic:
 
 | corner | PD linear (ps) | PD zero at the pins (ps) | phase swing (Vppd) | DAC/PD | damping (MHz) | FD at lock (mV) | headroom (mV) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 19.6 | +4.6 | 0.555 | 0.71 | 1.14 (32) | 2.1 | -148 |
-| ss_cold | 9.9 | -12.0 | 0.566 | 0.65 | 1.66 (47) | 0.01 | -122 |
-| ff_hot | 10.1 | +12.3 | 0.635 | 0.75 | 0.93 (59) | 5.7 | -188 |
-| ff_cold | 5.1 | -2.5 | 0.659 | 0.68 | 1.90 (121) | 0.01 | -160 |
+| tt | 8.3 | -5.4 | 0.609 | 0.67 | 1.78 (73) | 0.02 | -138 |
+| ss_hot | 19.6 | +4.6 | 0.548 | 0.71 | 1.13 (32) | 2.12 | -148 |
+| ss_cold | 9.9 | -12.0 | 0.565 | 0.65 | 1.66 (47) | 0.01 | -122 |
+| ff_hot | 10.2 | +12.3 | 0.634 | 0.75 | 0.92 (59) | 5.73 | -188 |
+| ff_cold | 5.1 | -2.5 | 0.657 | 0.68 | 1.97 (126) | 0.01 | -160 |
 
-The lane carried the same 127 bits with no error at every corner:
+The model's rows at every corner, each from the model fitted in that corner's `blocks` run:
 
-| corner | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | even/odd (UI) | energy (pJ/bit) |
+| corner | lock from +6% / -6% (us) | margin (UI) | even / odd margin (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code | PD gain in PRBS7 / alternating data (uA/ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 278 | 0.89 | 0.030 | 0.005 | -0.019 | -0.015 | 1.43 |
-| ss_hot | 297 | 0.85 | 0.095 | 0.014 | -0.086 | -0.012 | 1.09 |
-| ss_cold | 328 | 0.84 | 0.057 | 0.043 | -0.071 | -0.018 | 1.04 |
-| ff_hot | 216 | 0.92 | 0.051 | 0.013 | +0.050 | -0.010 | 2.10 |
-| ff_cold | 233 | 0.92 | 0.062 | 0.048 | +0.001 | -0.008 | 1.96 |
+| tt | 0.22 / 0.21 | 0.278 | 0.278 / 0.304 | 0.62 | 3.75 | 6, 16 | 3.33 / 5.18 |
+| ss_hot | 0.39 / 0.33 | 0.258 | 0.258 / 0.301 | 0.54 | 6.25 | 7, 13 | 2.02 / 1.43 |
+| ss_cold | 0.39 / 0.26 | 0.182 | 0.182 / 0.226 | 0.54 | 4.25 | 8, 9 | 1.09 / 2.74 |
+| ff_hot | 0.13 / 0.19 | 0.341 | 0.355 / 0.341 | 0.62 | 4.00 | 3, 9 | 1.55 / 3.38 |
+| ff_cold | 0.12 / 0.14 | 0.328 | 0.328 / 0.340 | 1.04 | 8.00 | 4, 16 | 5.72 / 10.50 |
 
-With every wire load doubled the lane carried the 127 bits with no error at every corner, with an eye of 298 and 329 mV, 0.85 and 0.84 UI and a jitter of 0.092 and 0.115 UIpp at ss_hot and ss_cold, and 1.43 pJ/bit at tt. That run took 40 minutes on 8 cores and ended with SIGNOFF OPEN: 25 of the 44 rows met, and every other row listed in `signoff/pending`. The stack headroom is not met and stands in `signoff/pending` with its two recorded attempts. So does the mean phase at ss_hot, ss_cold and ff_hot (0.086, 0.071 and 0.050 UI against 0.05). At ss_cold and ff_hot the detector's own zero sits 12 ps from the c90 crossing, because the data buffer and the c90 delay stage no longer track each other over temperature, and at ss_hot the lane starts about 0.3% fast and is still pulling in. The model, logic, flow and mismatch rows that are not built yet are listed there too.
+The lane at every corner, schematic, each started from the codes that rx_logic found on the model fitted in that corner's own run:
 
-The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one, over the checked bits. It is set by the data, not the clock. The two halves of c90 differ by under 0.01 ps, and the data edges at even and at odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI. In the first 15 or so edges after the driver leaves its rest, rising and falling edges reach the detector up to 0.1 UI apart, because the data still carries duty-cycle distortion there, which the settling bits absorb.
+| corner | errors | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | even/odd (UI) | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 in 127 | 277 | 0.89 | 0.054 | 0.037 | -0.014 | +0.018 | 1.43 |
+| ss_hot | 0 in 127 | 293 | 0.85 | 0.139 | 0.041 | -0.111 | +0.010 | 1.10 |
+| ss_cold | 24 in 127 | 320 | 0.83 | 0.180 | 0.084 | -0.189 | -0.027 | 1.02 |
+| ff_hot | 0 in 127 | 215 | 0.93 | 0.087 | 0.019 | +0.066 | +0.012 | 2.09 |
+| ff_cold | - in - | - | - | - | - | - | - | - |
+| tt, wire loads doubled | - in - | - | - | - | - | - | - | - |
+| ss_hot, wire loads doubled | - in - | - | - | - | - | - | - | - |
+| ss_cold, wire loads doubled | - in - | - | - | - | - | - | - | - |
+| ff_hot, wire loads doubled | - in - | - | - | - | - | - | - | - |
+| ff_cold, wire loads doubled | - in - | - | - | - | - | - | - | - |
 
-`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of the later run, and `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench.
+and against the model over the same bits:
+
+| corner | ring against the model (%) | eye height, model against transistors (%) | DAC +31 offset, transistors / model (UI) | error (%) | first edge from the model's lock phase (UI) |
+|---|---|---|---|---|---|
+| tt | -0.038 | +0.3 | -0.066 / -0.068 | 4 | -0.015 |
+| ss_hot | +0.162 | -8.9 | -0.050 / -0.245 | 386 | -0.017 |
+| ss_cold | +0.380 | -6.1 | +0.129 / -0.095 | 173 | -0.021 |
+| ff_hot | -0.203 | +1.9 | -0.251 / -0.258 | 3 | -0.018 |
+| ff_cold | - | - | - / - | - | - |
+| tt, wire loads doubled | - | - | - / - | - | - |
+| ss_hot, wire loads doubled | - | - | - / - | - | - |
+| ss_cold, wire loads doubled | - | - | - / - | - | - |
+| ff_hot, wire loads doubled | - | - | - / - | - | - |
+| ff_cold, wire loads doubled | - | - | - / - | - | - |
+
+At ss_cold the lane started from the logic's codes made 24 errors in 127 bits: its ring ran 0.38% faster than the model at band 8 and code 9, because the ring table measures the centring and vctrl curves on band 7, the band nearest 4 GHz at the middle code, and the model applies them to band 8, so the loop slipped cycles while it pulled that in. The lane before, which retuned its start from its own alignment run, had carried the bits with no error there. The model's phase offset at DAC code +31 agrees with the transistors within 4% at tt and 3% at ff_hot, but not at ss_hot, where the DAC's full scale comes to 0.92 of the saturated PD current of the PRBS7 sweep and the model settles at the knee of that curve. The pull-in times differ by 66%, although the small-signal loop agrees. These rows, the horizontal margin at ss_cold (0.182 UI, set by the PD's zero 12.8 ps from the c90 crossing there), the mean phase, the stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
+
+The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one, over the checked bits. It is set by the data, not the clock: the two halves of c90 differ by under 0.01 ps, and the data edges at even and odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI.
+
+`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model at tt.
 
 ## Training
 
@@ -92,7 +133,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the transistor lane at tt (about 25 CPU minutes) and prints its figures |
+| `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 33 CPU minutes), and prints the figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
 `make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches and the model rows, `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
