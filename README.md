@@ -87,12 +87,12 @@ The lane at every corner, schematic, each started from the codes that rx_logic f
 | ss_hot | 0 in 127 | 293 | 0.85 | 0.139 | 0.041 | -0.111 | +0.010 | 1.10 |
 | ss_cold | 24 in 127 | 320 | 0.83 | 0.180 | 0.084 | -0.189 | -0.027 | 1.02 |
 | ff_hot | 0 in 127 | 215 | 0.93 | 0.087 | 0.019 | +0.066 | +0.012 | 2.09 |
-| ff_cold | - in - | - | - | - | - | - | - | - |
-| tt, wire loads doubled | - in - | - | - | - | - | - | - | - |
-| ss_hot, wire loads doubled | - in - | - | - | - | - | - | - | - |
+| ff_cold | 0 in 127 | 234 | 0.92 | 0.053 | 0.038 | +0.012 | +0.007 | 1.97 |
+| tt, wire loads doubled | 0 in 127 | 277 | 0.89 | 0.047 | 0.025 | -0.007 | +0.017 | 1.44 |
+| ss_hot, wire loads doubled | 0 in 127 | 299 | 0.85 | 0.115 | 0.079 | -0.042 | +0.013 | 1.10 |
 | ss_cold, wire loads doubled | - in - | - | - | - | - | - | - | - |
-| ff_hot, wire loads doubled | - in - | - | - | - | - | - | - | - |
-| ff_cold, wire loads doubled | - in - | - | - | - | - | - | - | - |
+| ff_hot, wire loads doubled | 0 in 127 | 215 | 0.93 | 0.096 | 0.015 | +0.068 | +0.013 | 2.09 |
+| ff_cold, wire loads doubled | 0 in 127 | 234 | 0.92 | 0.029 | 0.012 | +0.008 | +0.006 | 1.98 |
 
 and against the model over the same bits:
 
@@ -102,14 +102,14 @@ and against the model over the same bits:
 | ss_hot | +0.162 | -8.9 | -0.050 / -0.245 | 386 | -0.017 |
 | ss_cold | +0.380 | -6.1 | +0.129 / -0.095 | 173 | -0.021 |
 | ff_hot | -0.203 | +1.9 | -0.251 / -0.258 | 3 | -0.018 |
-| ff_cold | - | - | - / - | - | - |
-| tt, wire loads doubled | - | - | - / - | - | - |
-| ss_hot, wire loads doubled | - | - | - / - | - | - |
+| ff_cold | -0.739 | +3.6 | -0.047 / -0.073 | 55 | -0.008 |
+| tt, wire loads doubled | -0.089 | -0.6 | -0.069 / -0.068 | 1 | -0.015 |
+| ss_hot, wire loads doubled | +0.066 | -9.7 | -0.130 / -0.252 | 94 | -0.015 |
 | ss_cold, wire loads doubled | - | - | - / - | - | - |
-| ff_hot, wire loads doubled | - | - | - / - | - | - |
-| ff_cold, wire loads doubled | - | - | - / - | - | - |
+| ff_hot, wire loads doubled | -0.237 | +6.9 | -0.252 / -0.256 | 2 | -0.015 |
+| ff_cold, wire loads doubled | -0.266 | +3.0 | -0.041 / -0.065 | 60 | -0.036 |
 
-At ss_cold the lane started from the logic's codes made 24 errors in 127 bits: its ring ran 0.38% faster than the model at band 8 and code 9, because the ring table measures the centring and vctrl curves on band 7, the band nearest 4 GHz at the middle code, and the model applies them to band 8, so the loop slipped cycles while it pulled that in. The lane before, which retuned its start from its own alignment run, had carried the bits with no error there. The model's phase offset at DAC code +31 agrees with the transistors within 4% at tt and 3% at ff_hot, but not at ss_hot, where the DAC's full scale comes to 0.92 of the saturated PD current of the PRBS7 sweep and the model settles at the knee of that curve. The pull-in times differ by 66%, although the small-signal loop agrees. These rows, the horizontal margin at ss_cold (0.182 UI, set by the PD's zero 12.8 ps from the c90 crossing there), the mean phase, the stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
+At ss_cold the lane started from the logic's codes made 24 errors in 127 bits: its ring ran 0.38% faster than the model at band 8 and code 9, because the ring table measures the centring and vctrl curves on band 7, the band nearest 4 GHz at the middle code, and the model applies them to band 8, so the loop slipped cycles while it pulled that in. The lane before, which retuned its start from its own alignment run, had carried the bits with no error there. With the wire loads doubled, the ss_cold lane printed no figure: its run stopped on a time step at every setting of its retries. The model's phase offset at DAC code +31 agrees with the transistors within 4% at tt and 3% at ff_hot, but not at ss_hot (386%), where the DAC's full scale comes to 0.92 of the saturated PD current of the PRBS7 sweep and the model settles at the knee of that curve, at ss_cold (173%), where the transistor loop was slipping, or at ff_cold (55%). At ff_cold the ring in the slice runs 0.74% slower than the model, more than the 0.5% allowed, because the table's points there run at a 2 ps step and the lane's free ring at 4 ps. The pull-in times differ by 66%, although the small-signal loop agrees. These rows, the ring agreement at ff_cold, the horizontal margin at ss_cold (0.182 UI, set by the PD's zero 12.8 ps from the c90 crossing there), the mean phase, the stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
 
 The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one, over the checked bits. It is set by the data, not the clock: the two halves of c90 differ by under 0.01 ps, and the data edges at even and odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI.
 

@@ -92,4 +92,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Pull-in compared from different starts.** The first transistor pull-in run was started 0.15 UI from the model's lock phase, which lay 0.065 UI from where the transistor loop settles, so it started only 0.085 UI off and came within 0.05 UI in 0.76 ns against 3.5 ns on the model. The pull-in run now follows the lane run and starts 0.15 UI from the lane's own mean phase (0.144 UI off, 2.26 ns, tt lane). The model was still timed against its PD zero, 0.012 UI from where its own loop settles, and with an 8-edge mean against the lane's 4 edges, which gave 3.6 ns. The model now times its pull-in from 0.15 UI off its own settled phase, with the lane's 4-edge mean and each edge's delay through the channel taken out as the lane takes it, which gives 3.75 ns against the lane's 2.26 ns, still 66% apart. Open: the small-signal loop agrees within 4% at tt, so the gap lies in the large-signal path that a 0.15 UI start drives (tt lane and model runs on the tt fit, second clean-clone run of the model rows).
 - **Lock time read from the pattern.** The first model rows gave 4.43 us from both 6% fast and 6% slow at ss_hot, the same to the nanosecond, against 3 us. The lock run judged a 16-edge mean of the raw edge phases against the PD's zero, and at ss_hot the channel spreads the edges by 0.12 UI pp, so a stretch of the pattern took that mean 0.1 UI off long after both runs had settled into the same state. The lock run now takes each edge's phase with its own delay through the channel taken out, as the lane does, and judges it against the phase where the run settles (mean of its last 1024 edges): 0.39 and 0.33 us at ss_hot (clean-clone run of the first model rows; lock runs at ss_hot on that run's fit).
 - **Ring at ff corners.** With the ring table on gear at a 4 ps step, the top band at ff_hot and bands 0 to 7 at ff_cold stopped on a time step at the bias pin at every node shunt and tolerance, and the blocks and lane benches failed there. The table's retries now go on to 2 and 1 ps step limits, as the lane's do, and those points run at 2 ps (first clean-clone run of the model rows; ring points at ff_hot and ff_cold). At ff_cold that leaves the ring in the lane, which runs its free ring at 4 ps, 0.74% slower than the model at band 4, against the 0.5% allowed. Open: the table's points and the lane need one step setting (third clean-clone run of the model rows).
-- **Lane at ss_cold from the logic's codes.** Started from the codes and filter voltage that the logic found on the model, the ss_cold lane carried 24 errors in 127 bits, with 0.18 UIpp of clock jitter. Its ring ran 0.38% faster than the model at those codes, within the 0.5% that the model may miss by but more than the loop pulls in without slipping there. The lane before retuned its start onto 4 GHz from an alignment run, which the lane no longer does. The ring table of that run measures the centring and vctrl curves on band 7, the band nearest 4 GHz at the middle code, and the model applies them to band 8 at code 9, seven codes below the middle. Open: the table needs those curves on both bands that can bracket the rate (second clean-clone run of the model rows; its ss_cold ring table read).
+- **Lane at ss_cold from the logic's codes.** Started from the codes and filter voltage that the logic found on the model, the ss_cold lane carried 24 errors in 127 bits, with 0.18 UIpp of clock jitter. Its ring ran 0.38% faster than the model at those codes, within the 0.5% that the model may miss by but more than the loop pulls in without slipping there. The lane before retuned its start onto 4 GHz from an alignment run, which the lane no longer does. The ring table of that run measures the centring and vctrl curves on band 7, the band nearest 4 GHz at the middle code, and the model applies them to band 8 at code 9, seven codes below the middle. Open: the table needs those curves on both bands that can bracket the rate (second clean-clone run of the model rows; its ss_cold ring table read). With the wire loads doubled, the ss_cold lane stopped on a time step at every setting of its retries, and at 1 ps its operating point failed on the bias pin; open (third clean-clone run of the model rows).
