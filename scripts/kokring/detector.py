@@ -432,28 +432,40 @@ def _lag(feed):
     return feed["clock"] - feed["data"]
 
 
-def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_PS):
-    """One transient whose slow frequency offset walks the delay at the pins
-    down through SWEEP_CENTRE_PS +/- span_ps at step_ps a UI, alternating data."""
-    count = int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
-    bits = [k % 2 for k in range(count)]
-    offset = step_ps * 1e-12 / UI
-    frequency = RING_HZ * (1 + offset)
+def _walk_run(tag, corner, drive, feed, ratio, bits, step_ps, span_ps):
+    """One transient whose slow frequency offset walks the delay at the pins down
+    through SWEEP_CENTRE_PS +/- span_ps at step_ps a UI, with the given bits. Returns
+    the waveforms, the detector current, and the source edges inside the sweep with
+    their delays at the pins (ps)."""
+    frequency = RING_HZ * (1 + step_ps * 1e-12 / UI)
     first_edge = SETTLE + UI
     # the first edge of the sweep window sees the latest ring at the pins
     latest = first_edge + (SWEEP_CENTRE_PS + span_ps + SWEEP_LEAD * step_ps) * 1e-12
-    stop = SETTLE + count * UI
+    stop = SETTLE + len(bits) * UI
     # fd_en low, as in lock, so the summer current is the PD's alone
     text = deck(corner, bits, frequency, latest - _lag(feed), stop, drive, ratio=ratio,
                 fd_enabled=False)
-    times, columns, current = _run(f"pd_ratio{ratio:g}", corner, text)
+    times, columns, current = _run(tag, corner, text)
     edges = edge_times(bits, SETTLE)
     edges = edges[edges + UI + 20e-12 < stop]
     delays = pin_delays(times, columns[:, 3], columns[:, 4], edges) * 1e12
     keep = np.abs(delays - SWEEP_CENTRE_PS) <= span_ps
-    delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges[keep], delays[keep])
+    return times, columns, current, edges[keep], delays[keep]
+
+
+def _sweep_count(step_ps, span_ps):
+    return int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
+
+
+def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_PS):
+    """The sweep with alternating data: PD output (mV) and summer current (uA)
+    averaged over the UI after each edge, against the delay at the pins (ps)."""
+    bits = [k % 2 for k in range(_sweep_count(step_ps, span_ps))]
+    times, columns, current, edges, delays = _walk_run(
+        f"pd_ratio{ratio:g}", corner, drive, feed, ratio, bits, step_ps, span_ps)
+    delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges, delays)
     # summer output into vctrl, positive when it sources current
-    _, summer = per_edge_averages(times, columns[:, 5] * 1e6, edges[keep], delays[keep])
+    _, summer = per_edge_averages(times, columns[:, 5] * 1e6, edges, delays)
     return delay, level, current, summer
 
 
@@ -463,21 +475,10 @@ def _prbs_sweep_run(corner, drive, feed, ratio=DESIGN_RATIO, step_ps=SWEEP_STEP_
     summer current (uA) over PRBS_WINDOW UI against the delay at the pins (ps).
     This is the characteristic that the loop sees in traffic, where a PD latch
     holds its level through runs of up to seven bits."""
-    count = int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
-    bits = prbs7(count)
-    frequency = RING_HZ * (1 + step_ps * 1e-12 / UI)
-    first_edge = SETTLE + UI
-    latest = first_edge + (SWEEP_CENTRE_PS + span_ps + SWEEP_LEAD * step_ps) * 1e-12
-    stop = SETTLE + count * UI
-    text = deck(corner, bits, frequency, latest - _lag(feed), stop, drive, ratio=ratio,
-                fd_enabled=False)
-    times, columns, _ = _run(f"pd_prbs_ratio{ratio:g}", corner, text)
-    edges = edge_times(bits, SETTLE)
-    edges = edges[edges + UI + 20e-12 < stop]
-    delays = pin_delays(times, columns[:, 3], columns[:, 4], edges) * 1e12
-    keep = np.abs(delays - SWEEP_CENTRE_PS) <= span_ps
-    return walk_averages(times, columns[:, 5] * 1e6, edges[keep], delays[keep],
-                         PRBS_WINDOW * UI, UI)
+    bits = prbs7(_sweep_count(step_ps, span_ps))
+    times, columns, _, edges, delays = _walk_run(
+        f"pd_prbs_ratio{ratio:g}", corner, drive, feed, ratio, bits, step_ps, span_ps)
+    return walk_averages(times, columns[:, 5] * 1e6, edges, delays, PRBS_WINDOW * UI, UI)
 
 
 def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
