@@ -24,7 +24,7 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-The figures below are from the `lane`, `blocks` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit f232dc1 (98 minutes on 8 cores). That run ended SIGNOFF FAIL, with both faults caught, because three failing rows were not yet in `signoff/pending`: the ring against the model at ff_cold and the eye height and width of the ss_cold lane with doubled wire loads, which printed no figure. They are listed now, with no change to code or benches since, and no run has been made with the list as it stands. The benches are the same scripts that `make lane`, `make blocks` and `make logic` run. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, mean-phase and pull-in rows, which are the project's own. Rows judged only at the slow corners are marked.
+The figures below are from the `lane`, `blocks` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit f232dc1 (98 minutes on 8 cores). That run ended SIGNOFF FAIL, with both faults caught, because three failing rows were not yet in `signoff/pending`: the ring against the model at ff_cold and the eye height and width of the ss_cold lane with doubled wire loads, which printed no figure. They are listed now. Since then the two PD sweeps share one transient helper, with the same tt figures in a detector run outside CI; no clean-clone run has been made with the list and code as they stand. The benches are the same scripts that `make lane`, `make blocks` and `make logic` run. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, mean-phase and pull-in rows, which are the project's own. Rows judged only at the slow corners are marked.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
