@@ -527,6 +527,7 @@ def test_fixture_keeps_ring_and_samplers_and_stands_in_for_the_detector():
     text = ring._fixture()
     assert "xring vctrl" in text and "xevenm ctp ctn" in text and "xcmosclk s0p s0n" in text
     assert "xc90buf c90p c90n" in text and "Nlc0_sp lc0_qn c0p lc0_s" in text
+    assert "Cck ck 0 1.7e-15" in text
     for name in ("xdet ", "xsum ", "xdac ", "xdeser", "xfilter", "xcmoseven"):
         assert name not in text
     assert "method=gear" in text
@@ -537,6 +538,21 @@ def test_slice_fixture_is_the_slice_without_deserialiser_and_filter():
     assert "xring vctrl" in text and "xdet dsp dsn" in text and "xevenm ctp ctn" in text
     assert "xdeser" not in text and "xfilter" not in text
     assert "method=gear" in text
+
+
+def test_sweep_deck_starts_each_point_on_its_balanced_common_mode():
+    corner = type("Corner", (), {"vdd": 0.7})()
+    deck = ring._sweep_deck(corner, [(6, 16, 0.35), (7, 9, 0.3)])
+    lines = deck.splitlines()
+    ops = [k for k, line in enumerate(lines) if line == "op"]
+    trans = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    sets = [k for k, line in enumerate(lines) if line == "alterparam ic_cm = $&ring_cm"]
+    assert len(ops) == len(trans) == len(sets) == 2
+    assert all(o < s < t for o, s, t in zip(ops, sets, trans))
+    assert trans[0] < ops[1]
+    assert "v(xring.p0)={ic_cm+ic_p0}" in deck and "v(xring.n3)={ic_cm+ic_n3}" in deck
+    swings = ring._params(0.7, 6, 16, 0.35)
+    assert swings["ic_p0"] == pytest.approx(-swings["ic_n0"]) and swings["ic_p0"] > 0
 
 
 def test_kept_lines_keep_named_instances_in_order():

@@ -63,8 +63,10 @@ def _load_lines():
 
 # Start-up phases: stage k lags by 45k degrees, with the amplitude of each side
 # close to the settled one, which falls as the band code raises the auxiliary share.
-# The start common mode must sit near the running one (about 0.17 V below vdd), because
-# the varactor coupling capacitors hold any error and pull the frequency for a few periods.
+# The start common mode must sit on the running one, because the varactor coupling
+# capacitors hold any error and pull the frequency with their 1.5 ns time constant (0.9%
+# over 6 ns at ss_cold from a start 23 mV high). The sweep decks therefore take it from the
+# balanced operating point of each point; START_DROP is the guess of the decks that don't.
 START_DROP = 0.17
 
 
@@ -83,11 +85,12 @@ T_STEP = 4e-12
 METHOD = "gear"
 MAX_STEP = 4e-12
 # Node shunt, relative tolerance and step limit of each try. With the samplers and loads
-# around the ring, gear stops on a time step at the bench current pin at a few bands, which a
-# tighter tolerance or stronger shunts cure. The 10 nS shunts slow the ring by 0.05% at tt, the
-# tolerance moves it by under 0.01%. At ff_hot and ff_cold the top band stops at every shunt at
-# a 4 ps limit, and runs at 2 ps, which moves the frequency by up to 0.37% (the lane retries
-# the same way).
+# around the ring, gear stops on a time step at a few bands, which a tighter tolerance or
+# stronger shunts cure. The stops fall on edges of the clock converter xcmosclk; the log
+# names ibias only because it is the first node checked. The 10 nS shunts slow the ring by
+# 0.05% at tt, the tolerance moves it by under 0.01%. At ff_hot the top band stops at every
+# shunt at a 4 ps limit, and runs at 2 ps, which moves the frequency by up to 0.37% (the lane
+# retries the same way).
 TRIES = ((1e10, 1e-3, MAX_STEP), (1e10, 1e-4, MAX_STEP), (1e9, 1e-4, MAX_STEP),
          (1e8, 1e-4, MAX_STEP), (1e9, 1e-4, 2e-12), (1e9, 1e-4, 1e-12))
 
@@ -102,27 +105,40 @@ def _bits(prefix, code, width):
     return {f"{prefix}{i}": (code >> i) & 1 for i in range(width)}
 
 
-def _start_values(vdd, band):
-    values = {}
+def _start_swings(band):
+    swings = {}
     for k in range(4):
         swing = start_amplitude(band) * np.cos(np.pi / 4 * k)
-        values[f"p{k}"] = vdd - START_DROP + swing
-        values[f"n{k}"] = vdd - START_DROP - swing
-    return values
+        swings[f"p{k}"] = swing
+        swings[f"n{k}"] = -swing
+    return swings
+
+
+def _start_values(vdd, band):
+    return {node: vdd - START_DROP + swing for node, swing in _start_swings(band).items()}
 
 
 def _start_ic(prefix="xring."):
-    """Initial conditions on the stage outputs, taken from parameters so that a
-    sweep can change them between runs."""
-    return ".ic " + " ".join(f"v({prefix}{n})={{ic_{n}}}" for n in NODES)
+    """Initial conditions on the stage outputs, about the common mode ic_cm, taken
+    from parameters so that a sweep can change them between runs."""
+    return ".ic " + " ".join(f"v({prefix}{n})={{ic_cm+ic_{n}}}" for n in NODES)
+
+
+def _start_common_mode(prefix="xring."):
+    """Control lines that set ic_cm to the mean of the stage outputs at the balanced
+    operating point, which is also their mean with the ring running (each load carries
+    half the cell current on average)."""
+    mean = " + ".join(f"v({prefix}{n})" for n in NODES)
+    return ["op", f"let ring_cm = ({mean}) / {len(NODES)}",
+            "echo start_cm = $&ring_cm", "alterparam ic_cm = $&ring_cm", "reset"]
 
 
 def _params(vdd, band, cen, vctrl):
-    values = {"ctl_vctrl": vctrl}
+    values = {"ctl_vctrl": vctrl, "ic_cm": vdd - START_DROP}
     for name, bit in {**_bits("b", band, 4), **_bits("cen", cen, 5)}.items():
         values[f"ctl_{name}"] = vdd * bit
-    for node, volts in _start_values(vdd, band).items():
-        values[f"ic_{node}"] = volts
+    for node, swing in _start_swings(band).items():
+        values[f"ic_{node}"] = swing
     return values
 
 
@@ -159,6 +175,10 @@ def slice_lines(text, drop=SLICE_DROPS):
 # the detector's data pins.
 FIXTURE_KEEP = ("xbias", "xterm", "xctle", "xshift", "xring", "xevenm", "xevens", "xoddm",
                 "xodds", "xoddr", "xcmosclk")
+# A capacitor stands in for the clock pins of the five deserialiser flops on ck. Bare, ck
+# swings within one 4 ps step at ff_cold, and the converter's Newton iteration then fails at
+# every smaller step as well.
+CLOCK_PIN_LOAD = 1.7e-15      # F at tt, 1.6 to 1.9 fF over the corners
 
 # DETECTOR STAND-IN
 # Each of c0, c45 and c135 drives the sample pairs of two det_latch cells whose clock pairs
@@ -234,6 +254,7 @@ def _fixture(setting=TRIES[0]):
     before its first bit."""
     lines = [sim.level_includes("spice/ring.sp").strip()] + _controls()
     lines += kept_lines((sim.ROOT / SLICE).read_text())
+    lines.append(f"Cck ck 0 {CLOCK_PIN_LOAD:g}")
     lines += _detector_lines()
     lines.append(f".options method={METHOD} rshunt={setting[0]:g} reltol={setting[1]:g}")
     return "\n".join(lines)
@@ -256,13 +277,14 @@ def _sweep_deck(corner, points, tstop=T_STOP, saves=("v(xring.p0)", "v(xring.n0)
     controls and start values being parameters changed with alterparam and reset."""
     first = _params(corner.vdd, *points[0])
     params = [".param " + " ".join(f"{k}={v:.6g}" for k, v in first.items())]
-    control = [".control", "save " + " ".join(saves)]
+    control = [".control"]
     for index, point in enumerate(points):
         if index:
             control += [f"alterparam {k}={v:.6g}"
                         for k, v in _params(corner.vdd, *point).items()]
             control.append("reset")
-            control.append("save " + " ".join(saves))
+        control += _start_common_mode()
+        control.append("save " + " ".join(saves))
         control.append(f"tran 1p {tstop:g} 0 {setting[2]:g}")
         control.append(f"wrdata point{index}.txt " + " ".join(saves))
         control.append("destroy all")
@@ -823,7 +845,8 @@ def supply(corner_name=None, band=7, cen=CEN_MID, vctrl=VCTRL_MID, tag="supply")
         lines.append(line)
     lines += _load_lines()
     lines.append(_start_ic(prefix=""))
-    lines += [".control", f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}"]
+    lines += [".control", *_start_common_mode(prefix=""),
+              f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}"]
     names = []
     for rail in ["vddr", "vddc", "vddb"]:
         lines += [f"meas tran {rail}_i avg i({rail}) from={T_SETTLE:g}"]
