@@ -94,3 +94,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Ring at ff corners.** With the ring table on gear at a 4 ps step, the top band at ff_hot and bands 0 to 7 at ff_cold stopped on a time step at the bias pin at every node shunt and tolerance, and the blocks and lane benches failed there. The table's retries now go on to 2 and 1 ps step limits, as the lane's do, and those points run at 2 ps (first clean-clone run of the model rows; ring points at ff_hot and ff_cold). At ff_cold that leaves the ring in the lane, which runs its free ring at 4 ps, 0.74% slower than the model at band 4, against the 0.5% allowed. The stops were not at the bias pin, which the log names only because ngspice checks it first. They fall on edges of the clock converter that the fixture keeps, whose output ck carried only its wire capacitance there, because the fixture leaves out the deserialiser. Bare, ck swung within one 4 ps step and the kit's transistor model gave no Newton solution at any smaller step. A 1.7 fF capacitor now stands in for the clock pins of the five deserialiser flops (1.6 to 1.9 fF over the corners by AC runs), and every ff_cold band runs at 4 ps, bands 6, 7, 11 and 12 at the tighter tolerance, which moves the frequency by under 0.01%. Bands 0, 4 and 7 run 0.30 to 0.35% slower than at 2 ps, and the tt points are unchanged (third clean-clone run of the model rows; ring points at ff_cold and tt before and after).
 - **Lane at ss_cold from the logic's codes.** Started from the codes and filter voltage that the logic found on the model, the ss_cold lane carried 24 errors in 127 bits, with 0.18 UIpp of clock jitter, and its ring ran 0.38% faster than the model at band 8 and code 9. We first blamed the centring curve, which the table measures on band 7 only, but band 7 and band 8 give the same ratio at code 9 within 0.008%. The cause was the ring's start. Every table point started its outputs 0.17 V below vdd, while the running common mode at ss_cold is 24 mV higher, and the varactor coupling capacitors carried that step onto the varactor gates and let it decay with a 1.5 ns time constant. The fixture's ring crept from 4026 to 4064 MHz over 6 ns at band 8, code 9, so the table's 1.1 ns window read it 0.7% slow and the lane, which starts from a snapshot taken at the end of such a run, crept on into its bits. Each table point now takes its start common mode from the ring's balanced operating point, the same deck's `op`, which holds the mean of the running outputs because each load carries half the cell current on average. The fixture's ring then settles within 1 ns and drifts under 0.03% over the next 5 ns, and the ss_cold lane carries the 127 bits with no error, 0.099 UIpp of jitter and its ring 0.04% from the model at band 8, code 4 (6 ns ring runs at ss_cold, ss_hot and tt before and after; lane at ss_cold after). The settling and mean-phase rows stay open there (0.087 and 0.070 UI).
 - **Doubled wire loads at ss_cold.** With the wire loads doubled, the ss_cold lane of the third clean-clone run of the model rows printed no figure. Its decks failed at every setting of the retries, which read the failure as a time step, but it was the operating point: gmin and source stepping both failed, and every node was NaN, so the bias pin that the log names was only the first node listed. The operating point needs the handed vctrl (0.336 V) and the ring snapshot together to fail, and with the deserialiser left out it converges. The deserialiser has no reset, and its kit flops clocked by ck and clk2g together send Newton's method away from the snapshot's start, while a DC sweep of vctrl into the same point converges. Started on the ring's running common mode, the same lane runs at the third setting (4 ps, 1e-4, 1 Gohm shunts) and carries the bits with no error, 0.131 UIpp of jitter (fourth clean-clone run of the model rows). A fixed start word on the deserialiser's nets ran the lane of the earlier start at the first setting in a run outside CI; it is not in the lane's deck yet.
+- **Model pull-in at ss_hot.** In the fourth clean-clone run of the model rows the model took 30 ns to bring the phase from 0.15 UI off its settled phase to within 0.05 UI at ss_hot, against 20 ns, where the run before took 6.25 ns. The settled phase had moved from -0.0035 to +0.0035 UI with the ring table's new start, so the run started 0.153 UI off instead of 0.147. The PRBS7 PD curve that the model takes at ss_hot is not monotonic near there (-8.0 uA at -20 ps, +0.3 uA at -15 ps, -7.3 uA at -10 ps), which we suspect of a false zero from the sweep's 8-UI averaging window; the run that would show the loop lingering there has not been made. Open.
