@@ -24,15 +24,15 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-The figures below are from the `lane`, `blocks` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit f232dc1 (98 minutes on 8 cores). That run ended SIGNOFF FAIL, with both faults caught, because three failing rows were not yet in `signoff/pending`: the ring against the model at ff_cold and the eye height and width of the ss_cold lane with doubled wire loads, which printed no figure. They are listed now. Since then the two PD sweeps share one transient helper, with the same tt figures in a detector run outside CI; no clean-clone run has been made with the list and code as they stand. The benches are the same scripts that `make lane`, `make blocks` and `make logic` run. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, mean-phase and pull-in rows, which are the project's own. Rows judged only at the slow corners are marked.
+The figures below are from the `lane`, `blocks` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit a14d1d0 (88 minutes on 8 cores), which ended SIGNOFF OPEN: every failing row stands in `signoff/pending`, and both faults were caught. After that run only this README, its eye and lane-trace plots (redrawn from that run's tt lane) and one reason in `signoff/pending` changed. The benches are the same scripts that `make lane`, `make blocks` and `make logic` run. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, mean-phase and pull-in rows, which are the project's own. Rows judged only at the slow corners are marked.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
 | PRBS7 errors through the channel, from the logic's codes | 0 in 127 bits checked | 0 | schematic, lane |
-| eye height at the sampler input | 277 mVppd | at least 80 (slow corners) | schematic, lane |
+| eye height at the sampler input | 278 mVppd | at least 80 (slow corners) | schematic, lane |
 | eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | schematic, lane |
-| recovered-clock jitter over the checked bits | 0.054 UIpp | at most 0.15 (slow corners) | schematic, lane |
-| phase error left after 32 settling bits | 0.037 UI | at most 0.05 | schematic, lane |
+| recovered-clock jitter over the checked bits | 0.065 UIpp | at most 0.15 (slow corners) | schematic, lane |
+| phase error left after 32 settling bits | 0.045 UI | at most 0.05 | schematic, lane |
 | energy, every block on vdd and the bias current | 1.43 pJ/bit | at most 5 | schematic, lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | schematic, blocks |
 | channel pulse response against the IFFT of S21 | 0.023% of the peak | at most 5% | schematic, blocks |
@@ -45,19 +45,19 @@ The figures below are from the `lane`, `blocks` and `logic` benches of `signoff 
 | smallest differential swing of the five phases | 0.61 Vppd | at least 0.5 | schematic, blocks |
 | DAC full scale over the summer current at the PD's saturated output | 0.67 | at most 0.8 | schematic, blocks |
 | loop damping (natural frequency) | 1.78 (73 MHz) | at least 0.7 | schematic, blocks |
-| mean phase of the data edges from the c90 crossings | -0.014 UI | at most 0.05 | schematic, lane |
-| lock time from hold release, ring 6% fast / 6% slow | 0.22 / 0.21 us | at most 3 | model, blocks |
+| mean phase of the data edges from the c90 crossings | -0.016 UI | at most 0.05 | schematic, lane |
+| lock time from hold release, ring 6% fast / 6% slow | 0.22 / 0.19 us | at most 3 | model, blocks |
 | horizontal margin to the 1e-12 bathtub (estimate) | 0.278 UI | at least 0.20 | model, blocks |
 | sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.62 UIpp | at least 0.15 | model, blocks |
 | pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.75 ns | at most 20 | model, blocks |
-| ring frequency in the slice against the model, at the handed codes | 0.04% | at most 0.5% | schematic and model, lane |
-| eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
-| phase offset at DAC code +31, model against transistors | 4% (-0.068 / -0.066 UI) | at most 20% | schematic and model, lane |
-| pull-in time, model against transistors | 66% (3.75 / 2.26 ns) | at most 20% | schematic and model, lane |
+| ring frequency in the slice against the model, at the handed codes | 0.006% | at most 0.5% | schematic and model, lane |
+| eye height, model against transistors, same bits | 0.2% | at most 20% | schematic and model, lane |
+| phase offset at DAC code +31, model against transistors | 9% (-0.069 / -0.063 UI) | at most 20% | schematic and model, lane |
+| pull-in time, model against transistors | 76% (3.75 / 2.13 ns) | at most 20% | schematic and model, lane |
 | failed checks of the logic bench, cases run | 0, 15 | 0, at least 6 | RTL on the model, logic |
 | outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
-The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop (0.005 UI rms at tt), the model's own sampling instants over 4096 bits with the loop running (0.015 UI rms), and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run; the phase at an edge is a 16-edge mean with each edge's delay through the channel taken out. The logic's own bring-up on the model at tt, band search and centring included, declares LOCKED 8.7 us after start.
+The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop (0.005 UI rms at tt), the model's own sampling instants over 4096 bits with the loop running (0.015 UI rms), and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run; the phase at an edge is a 16-edge mean with each edge's delay through the channel taken out. The logic's own bring-up on the model at tt, band search and centring included, declares LOCKED 8.2 us after start.
 
 The other figures printed at tt are a PD gain of 5.2 uA/ps at the summer output with alternating data and 3.3 uA/ps with PRBS7 data (the model takes the latter), a DAC LSB of 0.0006 UI of static offset, a proportional step of 0.47% of the ring frequency, and an estimated summer offset current of 1.6 uA sigma (0.087 of the PD current, from each device's threshold sensitivity and 15 mV over the root of its fin count). The block figures at every corner, schematic:
 
@@ -65,51 +65,51 @@ The other figures printed at tt are a PD gain of 5.2 uA/ps at the summer output 
 |---|---|---|---|---|---|---|---|
 | tt | 8.3 | -5.4 | 0.609 | 0.67 | 1.78 (73) | 0.02 | -138 |
 | ss_hot | 19.6 | +4.6 | 0.548 | 0.71 | 1.13 (32) | 2.12 | -148 |
-| ss_cold | 9.9 | -12.0 | 0.565 | 0.65 | 1.66 (47) | 0.01 | -122 |
-| ff_hot | 10.2 | +12.3 | 0.634 | 0.75 | 0.92 (59) | 5.73 | -188 |
-| ff_cold | 5.1 | -2.5 | 0.657 | 0.68 | 1.97 (126) | 0.01 | -160 |
+| ss_cold | 9.9 | -12.0 | 0.565 | 0.65 | 1.64 (46) | 0.01 | -122 |
+| ff_hot | 10.1 | +12.3 | 0.634 | 0.75 | 0.93 (59) | 5.72 | -188 |
+| ff_cold | 5.1 | -2.5 | 0.657 | 0.68 | 1.90 (122) | 0.01 | -160 |
 
 The model's rows at every corner, each from the model fitted in that corner's `blocks` run:
 
 | corner | lock from +6% / -6% (us) | margin (UI) | even / odd margin (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code | PD gain in PRBS7 / alternating data (uA/ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.22 / 0.21 | 0.278 | 0.278 / 0.304 | 0.62 | 3.75 | 6, 16 | 3.33 / 5.18 |
-| ss_hot | 0.39 / 0.33 | 0.258 | 0.258 / 0.301 | 0.54 | 6.25 | 7, 13 | 2.02 / 1.43 |
-| ss_cold | 0.39 / 0.26 | 0.182 | 0.182 / 0.226 | 0.54 | 4.25 | 8, 9 | 1.09 / 2.74 |
-| ff_hot | 0.13 / 0.19 | 0.341 | 0.355 / 0.341 | 0.62 | 4.00 | 3, 9 | 1.55 / 3.38 |
-| ff_cold | 0.12 / 0.14 | 0.328 | 0.328 / 0.340 | 1.04 | 8.00 | 4, 16 | 5.72 / 10.50 |
+| tt | 0.22 / 0.19 | 0.278 | 0.278 / 0.303 | 0.62 | 3.75 | 6, 16 | 3.33 / 5.18 |
+| ss_hot | 0.40 / 0.31 | 0.254 | 0.254 / 0.297 | 0.54 | 30.00 | 7, 12 | 2.02 / 1.43 |
+| ss_cold | 0.42 / 0.25 | 0.179 | 0.179 / 0.223 | 0.54 | 4.25 | 8, 4 | 1.09 / 2.74 |
+| ff_hot | 0.14 / 0.18 | 0.346 | 0.361 / 0.346 | 0.62 | 4.25 | 3, 10 | 1.53 / 3.39 |
+| ff_cold | 0.10 / 0.14 | 0.333 | 0.333 / 0.345 | 0.91 | 8.25 | 4, 20 | 5.73 / 10.50 |
 
 The lane at every corner, schematic, each started from the codes that rx_logic found on the model fitted in that corner's own run:
 
 | corner | errors | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | even/odd (UI) | energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 in 127 | 277 | 0.89 | 0.054 | 0.037 | -0.014 | +0.018 | 1.43 |
-| ss_hot | 0 in 127 | 293 | 0.85 | 0.139 | 0.041 | -0.111 | +0.010 | 1.10 |
-| ss_cold | 24 in 127 | 320 | 0.83 | 0.180 | 0.084 | -0.189 | -0.027 | 1.02 |
-| ff_hot | 0 in 127 | 215 | 0.93 | 0.087 | 0.019 | +0.066 | +0.012 | 2.09 |
-| ff_cold | 0 in 127 | 234 | 0.92 | 0.053 | 0.038 | +0.012 | +0.007 | 1.97 |
-| tt, wire loads doubled | 0 in 127 | 277 | 0.89 | 0.047 | 0.025 | -0.007 | +0.017 | 1.44 |
-| ss_hot, wire loads doubled | 0 in 127 | 299 | 0.85 | 0.115 | 0.079 | -0.042 | +0.013 | 1.10 |
-| ss_cold, wire loads doubled | - in - | - | - | - | - | - | - | - |
-| ff_hot, wire loads doubled | 0 in 127 | 215 | 0.93 | 0.096 | 0.015 | +0.068 | +0.013 | 2.09 |
-| ff_cold, wire loads doubled | 0 in 127 | 234 | 0.92 | 0.029 | 0.012 | +0.008 | +0.006 | 1.98 |
+| tt | 0 in 127 | 278 | 0.89 | 0.065 | 0.045 | -0.016 | +0.018 | 1.43 |
+| ss_hot | 0 in 127 | 299 | 0.85 | 0.104 | 0.084 | -0.025 | +0.014 | 1.09 |
+| ss_cold | 0 in 127 | 328 | 0.84 | 0.099 | 0.087 | -0.070 | +0.018 | 1.02 |
+| ff_hot | 0 in 127 | 216 | 0.92 | 0.050 | 0.042 | +0.045 | +0.008 | 2.09 |
+| ff_cold | 0 in 127 | 234 | 0.92 | 0.078 | 0.072 | -0.002 | +0.008 | 1.98 |
+| tt, wire loads doubled | 0 in 127 | 277 | 0.89 | 0.065 | 0.045 | -0.014 | +0.018 | 1.44 |
+| ss_hot, wire loads doubled | 0 in 127 | 299 | 0.85 | 0.104 | 0.084 | -0.024 | +0.014 | 1.10 |
+| ss_cold, wire loads doubled | 0 in 127 | 329 | 0.84 | 0.131 | 0.097 | -0.083 | +0.016 | 1.02 |
+| ff_hot, wire loads doubled | 0 in 127 | 216 | 0.92 | 0.050 | 0.045 | +0.045 | +0.008 | 2.10 |
+| ff_cold, wire loads doubled | 0 in 127 | 233 | 0.92 | 0.104 | 0.089 | -0.004 | +0.008 | 1.98 |
 
 and against the model over the same bits:
 
 | corner | ring against the model (%) | eye height, model against transistors (%) | DAC +31 offset, transistors / model (UI) | error (%) | first edge from the model's lock phase (UI) |
 |---|---|---|---|---|---|
-| tt | -0.038 | +0.3 | -0.066 / -0.068 | 4 | -0.015 |
-| ss_hot | +0.162 | -8.9 | -0.050 / -0.245 | 386 | -0.017 |
-| ss_cold | +0.380 | -6.1 | +0.129 / -0.095 | 173 | -0.021 |
-| ff_hot | -0.203 | +1.9 | -0.251 / -0.258 | 3 | -0.018 |
-| ff_cold | -0.739 | +3.6 | -0.047 / -0.073 | 55 | -0.008 |
-| tt, wire loads doubled | -0.089 | -0.6 | -0.069 / -0.068 | 1 | -0.015 |
-| ss_hot, wire loads doubled | +0.066 | -9.7 | -0.130 / -0.252 | 94 | -0.015 |
-| ss_cold, wire loads doubled | - | - | - / - | - | - |
-| ff_hot, wire loads doubled | -0.237 | +6.9 | -0.252 / -0.256 | 2 | -0.015 |
-| ff_cold, wire loads doubled | -0.266 | +3.0 | -0.041 / -0.065 | 60 | -0.036 |
+| tt | -0.006 | +0.2 | -0.063 / -0.069 | 9 | -0.017 |
+| ss_hot | +0.029 | -9.5 | -0.148 / -0.233 | 57 | -0.011 |
+| ss_cold | +0.042 | -8.1 | -0.078 / -0.093 | 20 | -0.009 |
+| ff_hot | -0.014 | +6.5 | -0.225 / -0.255 | 13 | -0.023 |
+| ff_cold | -0.033 | +4.8 | -0.032 / -0.068 | 111 | -0.043 |
+| tt, wire loads doubled | -0.004 | -0.6 | -0.063 / -0.068 | 7 | -0.018 |
+| ss_hot, wire loads doubled | +0.028 | -9.1 | -0.146 / -0.250 | 71 | -0.014 |
+| ss_cold, wire loads doubled | -0.018 | -9.8 | -0.061 / -0.097 | 59 | -0.008 |
+| ff_hot, wire loads doubled | -0.014 | +5.5 | -0.225 / -0.251 | 12 | -0.027 |
+| ff_cold, wire loads doubled | +0.026 | +2.6 | -0.028 / -0.062 | 123 | -0.047 |
 
-At ss_cold the lane started from the logic's codes made 24 errors in 127 bits: its ring ran 0.38% faster than the model at band 8 and code 9, because the ring table measures the centring and vctrl curves on band 7, the band nearest 4 GHz at the middle code, and the model applies them to band 8, so the loop slipped cycles while it pulled that in. The lane before, which retuned its start from its own alignment run, had carried the bits with no error there. With the wire loads doubled, the ss_cold lane printed no figure: its run stopped on a time step at every setting of its retries. The model's phase offset at DAC code +31 agrees with the transistors within 4% at tt and 3% at ff_hot, but not at ss_hot (386%), where the DAC's full scale comes to 0.92 of the saturated PD current of the PRBS7 sweep and the model settles at the knee of that curve, at ss_cold (173%), where the transistor loop was slipping, or at ff_cold (55%). At ff_cold the ring in the slice runs 0.74% slower than the model, more than the 0.5% allowed, because the table's points there run at a 2 ps step and the lane's free ring at 4 ps. The pull-in times differ by 66%, although the small-signal loop agrees. These rows, the ring agreement at ff_cold, the horizontal margin at ss_cold (0.182 UI, set by the PD's zero 12.8 ps from the c90 crossing there), the mean phase, the stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
+Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the ring in the slice sits within 0.05% of the model at the handed codes. The ring table had read the ring up to 0.7% slow at ss_cold, and the lane there had slipped cycles (24 errors), because each table point started the ring's outputs on a fixed common mode and the varactor coupling capacitors carried the error onto the varactor gates for a few nanoseconds. Each point now starts on the common mode of the ring's balanced operating point, and the table's fixture loads the clock converter as the deserialiser does, so that every ff_cold point runs at the lane's 4 ps step. The ss_cold and ff_cold lanes with doubled wire loads still stop on a time step at their first setting and run at a later one (4 ps at a tighter tolerance, and 2 ps). The model's phase offset at DAC code +31 agrees with the transistors within 9% at tt, 13% at ff_hot and 20% at ss_cold, but not at ss_hot (57%), where the DAC's full scale comes to 0.92 of the saturated PD current of the PRBS7 sweep and the model settles near the knee of that curve, or at ff_cold (111%). The pull-in times differ by 76%, although the small-signal loop agrees, and the model's own pull-in at ss_hot takes 30 ns against 20, where the PRBS7 PD curve that it takes has a kink near -15 ps. The phase left after the settling bits misses 0.05 UI at ss_hot, ss_cold and ff_cold (0.084, 0.087 and 0.072 UI), because the lane starts on the model's lock phase and the transistor loop settles elsewhere. At ss_cold the mean phase (0.070 UI) and the horizontal margin (0.179 UI) are both set by the PD's zero 12.8 ps from the c90 crossing there. These rows, the stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
 
 The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one, over the checked bits. It is set by the data, not the clock: the two halves of c90 differ by under 0.01 ps, and the data edges at even and odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI.
 
