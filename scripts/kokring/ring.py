@@ -65,7 +65,7 @@ def _load_lines():
 # close to the settled one, which falls as the band code raises the auxiliary share.
 # The start common mode must sit on the running one, because the varactor coupling
 # capacitors hold any error and pull the frequency with their 1.5 ns time constant (0.9%
-# over 6 ns at ss_cold from a start 23 mV high). The sweep decks therefore take it from the
+# over 6 ns at ss_cold from a start 24 mV low). The sweep decks therefore take it from the
 # balanced operating point of each point; START_DROP is the guess of the decks that don't.
 START_DROP = 0.17
 
