@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kokringcdr.toml
 
-.PHONY: deps unit lane blocks logic test plots clean
+.PHONY: deps unit lane blocks fd logic test plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
@@ -15,6 +15,9 @@ lane: deps
 
 blocks: deps
 	$(PYTHON) scripts/blocks.py --corner $(CORNER)
+
+fd: deps
+	$(PYTHON) scripts/fd_pull.py --corner $(CORNER)
 
 logic: deps
 	$(PYTHON) scripts/logic.py

@@ -31,10 +31,11 @@ def numeric(figures, prefix):
     return printed
 
 
-def measure(corner, name):
+def measure(corner, name, every=True):
     """Every block bench in turn; a bench that fails is reported and fails the run.
     The ring runs first, because the detector and sampler benches take its phases
-    and the loop figures take its gain and the detector's characteristic."""
+    and the loop figures take its gain and the detector's characteristic. With every
+    false only the ring and the PD sweep run, the benches judged at doubled wire loads."""
     failed, margins, found = [], {}, {}
 
     def bench(label, prefix, function):
@@ -103,6 +104,14 @@ def measure(corner, name):
         folder = sim.run_dir("model")
         model.write_params(params, folder / "params.txt")
         return model_rows(params, inputs, folder)
+
+    def pd_figures():
+        return detector.pd_linear(name, found["drive"], ratios=(detector.DESIGN_RATIO,))
+
+    if not every:
+        bench("ring", "ring_", ring_figures)
+        bench("detector", "detector_", pd_figures)
+        return failed
 
     bench("channel", "channel_", lambda: channel.measure(name))
     bench("frontend", "frontend_", frontend_figures)
@@ -186,10 +195,17 @@ PULLIN_RUN_UI = 2048
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--every-bench", action="store_true",
+                        help="run every bench at doubled wire loads too")
     args = parser.parse_args()
-    corner = sim.current_corner(args.corner)
-    name = None if os.environ.get("SIGNOFF_CORNER") else corner.name
-    failed = measure(corner, name)
+    corner = sim.current_corner(args.corner, args.wire_scale)
+    sim.export_corner(corner)
+    # Only pd_linear is judged at doubled wire loads.
+    failed = measure(corner, None, every=corner.wire_scale == 1 or args.every_bench)
+    times = os.times()
+    cpu = times.user + times.system + times.children_user + times.children_system
+    print(f"cpu_min = {cpu / 60:.6g}", flush=True)
     if failed:
         print(f"failed benches: {' '.join(failed)}", file=sys.stderr)
         sys.exit(1)

@@ -65,18 +65,27 @@ PROBES = {
     "supply": "supply",
 }
 DAC_PINS = ["dac4", "dac3", "dac2", "dac1", "dac0"]
+# A consistent stored word on the deserialiser's inner nets (every flop holding zero, the
+# divider low).
+# The flops have no reset, and left free they can send the operating point away from the
+# ring snapshot's start, which at ss_cold with doubled wire loads failed at every setting.
+DESER_START = {"half": 0, "even1n": 1, "even2": 0, "even2n": 1, "odd1n": 1,
+               "odd2": 0, "odd2n": 1}
 
 
 class LaneError(RuntimeError):
     pass
 
 
-def segments(check_bits=CHECK_BITS, dac_settle_bits=DAC_SETTLE_BITS):
+def segments(check_bits=CHECK_BITS, dac_settle_bits=DAC_SETTLE_BITS, dac=True):
     """Bit boundaries of the lane run: the checked bits, the DAC step after the
     deserialiser's tail, and the DAC window. A window (a, b) holds the data edges at
-    the boundaries k with a < k <= b, and the bits run two past the last window."""
+    the boundaries k with a < k <= b, and the bits run two past the last window.
+    Without the DAC segment the run ends two bits after the deserialiser's tail."""
     check = (SETTLE_BITS, SETTLE_BITS + check_bits)
     step = check[1] + TAIL_BITS
+    if not dac:
+        return {"check": check, "dac_step": None, "dac_window": None, "count": step + 2}
     window = (step + dac_settle_bits, step + dac_settle_bits + check_bits)
     return {"check": check, "dac_step": step, "dac_window": window, "count": window[1] + 2}
 
@@ -128,6 +137,7 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting, dac=None):
               "", "* START AT THE MODEL'S LOCK",
               f".ic v(xrx.xfilter.cap)={vctrl:.5f} v(xrx.vctrl)={vctrl:.5f}"]
     lines += [f".ic v(xrx.xring.{node})={value:.5f}" for node, value in snapshot.items()]
+    lines += [f".ic v(xrx.xdeser.{node})={level * vdd:g}" for node, level in DESER_START.items()]
     # The kit flops of the deserialiser stall the operating point without a shunt on every node,
     # and trapezoidal integration stops on the bias pin at ff_cold.
     lines += ["", f".options rshunt={shunt:g} method=gear reltol={reltol:g}",
@@ -315,16 +325,23 @@ def main():
                         help="checked bits and DAC window, fewer for short trial runs")
     parser.add_argument("--dac-settle-bits", type=int, default=DAC_SETTLE_BITS)
     parser.add_argument("--no-pullin", action="store_true", help="leave out the pull-in run")
+    parser.add_argument("--dac-segment", action="store_true",
+                        help="run the DAC segment at doubled wire loads too")
     args = parser.parse_args()
     corner = sim.current_corner(args.corner, args.wire_scale)
+    sim.export_corner(corner)
     tag = f"{corner.name}_wire{corner.wire_scale:g}"
-    name = None if os.environ.get("SIGNOFF_CORNER") else corner.name
+    name = None
     check, dac_settle = args.check_bits, args.dac_settle_bits
     if check < 16 or dac_settle < 0:
         raise LaneError("need at least 16 checked bits and a non-negative DAC settle count")
-    parts = segments(check, dac_settle)
+    # No row judged at doubled wire loads reads the DAC segment or the pull-in, which
+    # would double the run there.
+    nominal_wires = corner.wire_scale == 1
+    parts = segments(check, dac_settle, dac=nominal_wires or args.dac_segment)
+    dac_run = parts["dac_window"] is not None
     bits = bits_sent(parts["count"])
-    pullin_run = corner.name == "tt" and corner.wire_scale == 1 and not args.no_pullin
+    pullin_run = corner.name == "tt" and nominal_wires and not args.no_pullin
     pullin_bits = bits_sent(PULLIN_BITS)
     cpu = Cpu()
 
@@ -360,12 +377,15 @@ def main():
 
     # MODEL RUNS FROM THE SAME START
     latency = CHANNEL_DELAY + FRONT_END_DELAY
-    signed_code = DAC_CODE if DAC_SIGN else -DAC_CODE
+    if dac_run:
+        windows = [parts["check"], parts["dac_window"]]
+        signed_code = DAC_CODE if DAC_SIGN else -DAC_CODE
+        dac_from = parts["dac_step"] + int(round(latency / UI))
+    else:
+        windows, signed_code, dac_from = [parts["check"]], 0, parts["count"]
     segment = model.segment(
-        params, model_folder, bits, model_windows([parts["check"], parts["dac_window"]],
-                                                  plan["latency"]),
-        signed_code, parts["dac_step"] + int(round(latency / UI)), band=codes[0],
-        cen=codes[1], vctrl=codes[2], phase_ui=lock,
+        params, model_folder, bits, model_windows(windows, plan["latency"]),
+        signed_code, dac_from, band=codes[0], cen=codes[1], vctrl=codes[2], phase_ui=lock,
         wave=(SETTLE_BITS - WAVE_MARGIN_BITS, check + 2 * WAVE_MARGIN_BITS))
     pullin_model = None
     if pullin_run:
@@ -381,8 +401,11 @@ def main():
     def at(boundary, start=plan["delay"]):
         return start + boundary * UI + latency
 
-    dac = (at(parts["dac_step"]), DAC_CODE, DAC_SIGN)
-    lane_stop = at(parts["dac_window"][1]) + UI
+    if dac_run:
+        dac = (at(parts["dac_step"]), DAC_CODE, DAC_SIGN)
+        lane_stop = at(parts["dac_window"][1]) + UI
+    else:
+        dac, lane_stop = None, at(parts["count"] - 2) + UI
     first_change = int(np.flatnonzero(np.diff(bits))[0]) + 1
 
     def lane_job():
@@ -430,21 +453,32 @@ def main():
                   "eye_height_model_error_pct": abs(eye_error),
                   "eye_height_model_error_signed_pct": eye_error})
 
-    # DAC SEGMENT
-    dac_window = [at(boundary) for boundary in parts["dac_window"]]
+    # LOCK PHASE AT CODE ZERO
+    # Model and transistors run the same bits from the same start, so their means over
+    # the checked bits hold the same edges and the same channel delays.
     zero_code = measure.edge_window_mean(inside, offsets, *[at(b) for b in parts["check"]])
-    dac_offset = measure.edge_window_mean(inside, offsets, *dac_window) - zero_code
     model_phases = [float(v) for v in segment["phase_windows_ui"]]
-    dac_model = model_phases[1] - model_phases[0]
-    dac_error = measure.error_pct(dac_model, dac_offset)
-    extra.update({"dac_offset_ui": dac_offset, "dac_offset_model_ui": dac_model,
-                  "dac_offset_model_error_pct": abs(dac_error),
-                  "dac_offset_model_error_signed_pct": dac_error,
-                  "phase_offset_model_ui": model_phases[0]})
+    lock_error = alignment.phase_difference(model_phases[0], zero_code)
+    extra.update({"phase_offset_model_ui": model_phases[0],
+                  "phase_offset_check_ui": zero_code,
+                  "lock_phase_model_error_ui": abs(lock_error),
+                  "lock_phase_model_error_signed_ui": lock_error})
+
+    # DAC SEGMENT
+    dac_window = None
+    if dac_run:
+        dac_window = [at(boundary) for boundary in parts["dac_window"]]
+        dac_offset = measure.edge_window_mean(inside, offsets, *dac_window) - zero_code
+        dac_model = model_phases[1] - model_phases[0]
+        dac_error = measure.error_pct(dac_model, dac_offset)
+        extra.update({"dac_offset_ui": dac_offset, "dac_offset_model_ui": dac_model,
+                      "dac_offset_model_error_pct": abs(dac_error),
+                      "dac_offset_model_error_signed_pct": dac_error})
     for label, value in extra.items():
         print(f"{label} = {value:.6g}", flush=True)
-    timing.update({"dac_step": dac[0], "dac_window": dac_window, "lock_phase_model_ui": lock,
-                   "model_window_phase_ui": model_phases, "figures": {**figures, **extra}})
+    timing.update({"dac_step": dac[0] if dac_run else None, "dac_window": dac_window,
+                   "lock_phase_model_ui": lock, "model_window_phase_ui": model_phases,
+                   "figures": {**figures, **extra}})
     (folder / "timing.json").write_text(json.dumps(timing))
 
     # PULL-IN
@@ -487,6 +521,7 @@ def main():
                              ("pullin_model_error_pct", abs(pullin_error))):
             print(f"{label} = {value:.6g}", flush=True)
     print(f"lane_cpu_s = {cpu.seconds():.6g}", flush=True)
+    print(f"cpu_min = {cpu.seconds() / 60:.6g}", flush=True)
     if abs(extra["start_phase_error_ui"]) > START_TOLERANCE_UI:
         print(f"first data edge {extra['start_phase_error_ui']:+.3f} UI off the model's lock "
               "phase", file=sys.stderr)

@@ -214,6 +214,9 @@ def main(argv=None):
     print(f"reset_unknown_outputs = {summary['reset_unknown_outputs']}")
     for figure, value in summary["latencies"].items():
         print(f"{figure} = {value:.4f}")
+    times = os.times()
+    cpu = times.user + times.system + times.children_user + times.children_system
+    print(f"cpu_min = {cpu / 60:.4f}")
     return 0
 
 

@@ -398,3 +398,28 @@ def test_walk_averages_garbled_raise(change):
     change(args)
     with pytest.raises(ValueError):
         detector.walk_averages(**args)
+
+
+# FD PULL
+
+def test_pull_towards_the_rate_with_a_rising_ring_gain():
+    # a current into vctrl raises the ring, so a fast ring needs current out of vctrl
+    assert detector.pulls_to_rate(-7.9, 3.5, 2.4e9) == 1
+    assert detector.pulls_to_rate(3.5, -7.9, 2.4e9) == 0
+
+
+def test_pull_follows_the_sign_of_the_ring_gain():
+    assert detector.pulls_to_rate(3.5, -7.9, -2.4e9) == 1
+    assert detector.pulls_to_rate(-7.9, 3.5, -2.4e9) == 0
+
+
+def test_pull_the_same_way_at_both_errors_fails():
+    assert detector.pulls_to_rate(-7.9, -3.5, 2.4e9) == 0
+    assert detector.pulls_to_rate(7.9, 3.5, 2.4e9) == 0
+
+
+def test_pull_with_garbled_figures_raises():
+    with pytest.raises(ValueError):
+        detector.pulls_to_rate(float("nan"), 3.5, 2.4e9)
+    with pytest.raises(ValueError):
+        detector.pulls_to_rate(-7.9, 3.5, 0.0)

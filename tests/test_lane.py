@@ -38,6 +38,21 @@ def test_segments_of_a_short_run():
     assert parts == {"check": (32, 48), "dac_step": 64, "dac_window": (72, 88), "count": 90}
 
 
+def test_segments_without_the_dac_segment_end_after_the_tail():
+    parts = lane.segments(dac=False)
+    assert parts == {"check": (32, 159), "dac_step": None, "dac_window": None,
+                     "count": 159 + lane.TAIL_BITS + 2}
+
+
+def test_deserialiser_start_word_is_one_stored_word():
+    start = lane.DESER_START
+    assert start["half"] == 0
+    # each second flop holds the inverse of the first, and the inverters follow
+    for side in ("even", "odd"):
+        assert start[f"{side}1n"] == 1 and start[f"{side}2"] == 0
+        assert start[f"{side}2n"] == 1 - start[f"{side}2"]
+
+
 # START
 
 def test_plan_puts_the_first_edge_on_the_phase():

@@ -153,8 +153,10 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main(["--case", "no_band_fast"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["case no_band_fast pass", "failures = 0", "cases = 1",
-                     "reset_unknown_outputs = 0"]
+    assert lines[:-1] == ["case no_band_fast pass", "failures = 0", "cases = 1",
+                          "reset_unknown_outputs = 0"]
+    assert lines[-1].startswith("cpu_min = ")
+    assert float(lines[-1].split("=")[1]) >= 0
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):

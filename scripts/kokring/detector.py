@@ -552,7 +552,9 @@ def _fd_run(corner, drive, name, offset):
     times, columns, _ = _run(f"fd_{name}", corner, text)
     start = SETTLE + 8 * UI
     out = {f"fd_dc_{name}_mv": window_average(times, columns[:, 1] * 1e3, start, start + span),
-           f"pd_dc_{name}_mv": window_average(times, columns[:, 0] * 1e3, start, start + span)}
+           f"pd_dc_{name}_mv": window_average(times, columns[:, 0] * 1e3, start, start + span),
+           f"fd_summer_{name}_ua": window_average(times, columns[:, 5] * 1e6, start,
+                                                  start + span)}
     if enable_until is not None:
         out["fd_disabled_mv"] = window_average(times, columns[:, 1] * 1e3,
                                                enable_until + 0.2e-9, stop)
@@ -599,6 +601,31 @@ def fd_dc(corner_name=None, drive=None, feed=None):
     with ThreadPoolExecutor(max_workers=2) as pool:
         for part in pool.map(work, jobs):
             result.update(part)
+    return result
+
+
+def pulls_to_rate(fast_ua, slow_ua, kvco_hz_per_v):
+    """1 when the summer's mean current moves vctrl so that the ring slows with the ring
+    fast and speeds up with it slow, else 0. A current into vctrl raises it."""
+    values = [float(v) for v in (fast_ua, slow_ua, kvco_hz_per_v)]
+    if not all(math.isfinite(v) for v in values) or values[2] == 0:
+        raise ValueError(f"FD pull figures {values} are not usable")
+    fast, slow, kvco = values
+    return int(fast * kvco < 0 < slow * kvco)
+
+
+def fd_pull(corner_name=None, drive=None, kvco_hz_per_v=None):
+    """Summer current (uA) averaged over two beats with the ring 3% and 6% fast and
+    slow, FD enabled, and whether it pulls the ring towards the data rate."""
+    corner = sim.current_corner(corner_name)
+    drive = check_drive(drive)
+    result = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for part in pool.map(lambda job: _fd_run(corner, drive, *job), FD_OFFSETS.items()):
+            result.update(part)
+    for step in (3, 6):
+        result[f"fd_pull_{step}pct"] = pulls_to_rate(
+            result[f"fd_summer_p{step}_ua"], result[f"fd_summer_m{step}_ua"], kvco_hz_per_v)
     return result
 
 

@@ -84,6 +84,19 @@ def current_corner(name=None, wire_scale=None):
     return corner
 
 
+def export_corner(corner):
+    """Outside signoff, hand the corner on to every bench function through signoff's own
+    variables, so that a wire scale given on the command line reaches each of them."""
+    if os.environ.get("SIGNOFF_CORNER"):
+        return
+    os.environ.update({
+        "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
+        "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
+        "SIGNOFF_RES_SCALE": f"{corner.res_scale:g}",
+        "SIGNOFF_CAP_SCALE": f"{corner.cap_scale:g}",
+        "SIGNOFF_WIRE_SCALE": f"{corner.wire_scale:g}"})
+
+
 def header_text(corner):
     """signoff's header where it gave one, else the same lines for standalone runs."""
     path = os.environ.get("SIGNOFF_HEADER")
