@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kokringcdr.toml
 
-.PHONY: deps unit lane blocks logic test plots clean
+.PHONY: deps unit lane blocks logic pd-ratio test plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
@@ -18,6 +18,9 @@ blocks: deps
 
 logic: deps
 	$(PYTHON) scripts/logic.py
+
+pd-ratio: deps
+	$(PYTHON) scripts/pd_ratio.py
 
 test: unit
 	@echo "OPEN ITEMS (signoff/pending)"

@@ -18,7 +18,10 @@ OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band
              "fd_dc_m6_mv", "fd_dc_lock_mv", "fd_opposite_3pct", "fd_opposite_6pct",
              "fd_lock_abs_mv", "phase_swing_min_vppd", "pd_current_sat_ua",
              "dac_full_scale_ua", "dac_to_pd_ratio", "dac_lsb_ui", "loop_fn_mhz",
-             "loop_damping", "pd_current_slope_ua_per_ps"}
+             "loop_damping", "pd_current_slope_ua_per_ps", "pd_fixed_zero_ps",
+             "pd_fixed_slope_ua_per_ps", "pd_fixed_reach_pos_ua", "pd_fixed_reach_neg_ua",
+             "pd_fixed_rising_zeros", "pd_fixed_zero_alternating_ps", "pd_fixed_zero_prbs31_ps",
+             "pd_fixed_cpu_s", "pd_zero_pattern_spread_ps"}
 
 
 def numeric(figures, prefix):

@@ -354,47 +354,112 @@ def test_instance_parameters_missing_instance_raises():
     assert detector.instance_parameters("xa a b cell drop=1 $ note x=2\n", "xa") == {"drop": "1"}
 
 
-# PRBS sweep: time averages against a linearly walking delay
+# FIXED-PHASE CURVE
 
-def _walk(gain):
-    ui = detector.UI
-    edges = ui * np.arange(40)
-    delays = 5.0 - 0.25 * np.arange(40)            # ps, walking down
-    times = np.linspace(0, 40 * ui, 4001)
-    values = gain * (5.0 - 0.25 * times / ui)
-    return times, values, edges, delays
+def _fixed(slope=0.8, zero=-4.5, low=-18.0, high=15.0):
+    phase_ps = np.array([-42.0, -30.0, -19.0, -9.0, -7.5, -4.5, -1.5, 1.0, 11.0, 23.0, 37.0])
+    current_ua = np.clip(slope * (phase_ps - zero), low, high)
+    return phase_ps * 1e-12, current_ua * 1e-6, current_ua * 3e-3
 
 
-def test_walk_averages_known_slope_and_order():
-    times, values, edges, delays = _walk(3.0)
-    delay, level = detector.walk_averages(times, values, edges, delays, 8 * detector.UI,
-                                          detector.UI)
-    assert np.all(np.diff(delay) > 0)
-    assert np.polyfit(delay, level, 1)[0] == pytest.approx(3.0, rel=1e-6)
-    assert level == pytest.approx(3.0 * delay, abs=1e-9)
-    # the first window spans edges 0 to 8, centred at a delay of 4 ps
-    assert delay[-1] == pytest.approx(4.0)
+def test_fixed_curve_known_zero_slope_and_reach():
+    phase, current, voltage = _fixed()
+    curve = detector.fixed_curve(phase[::-1], current[::-1], voltage[::-1])
+    assert curve["pd_fixed_zero_ps"] == pytest.approx(-4.5)
+    assert curve["pd_fixed_slope_ua_per_ps"] == pytest.approx(0.8)
+    assert curve["pd_fixed_reach_pos_ua"] == pytest.approx(15.0)
+    assert curve["pd_fixed_reach_neg_ua"] == pytest.approx(18.0)
+    assert curve["pd_fixed_phase_s"] == pytest.approx(phase.tolist())
+    assert curve["pd_fixed_current_a"] == pytest.approx(current.tolist())
+    assert curve["pd_fixed_voltage_v"] == pytest.approx(voltage.tolist())
+    assert curve["pd_fixed_rising_zeros"] == 1
 
 
-def test_walk_averages_sign_follows_the_output():
-    times, values, edges, delays = _walk(-3.0)
-    delay, level = detector.walk_averages(times, values, edges, delays, 8 * detector.UI,
-                                          detector.UI)
-    assert np.polyfit(delay, level, 1)[0] == pytest.approx(-3.0, rel=1e-6)
+def test_fixed_curve_doubled_slope_is_seen():
+    phase, current, voltage = _fixed(slope=1.6)
+    assert detector.fixed_curve(phase, current, voltage)["pd_fixed_slope_ua_per_ps"] == \
+        pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("low, high", [(-18.0, 12.0), (-12.0, 18.0)])
+def test_fixed_curve_unequal_reaches_in_both_orders(low, high):
+    curve = detector.fixed_curve(*_fixed(low=low, high=high))
+    assert curve["pd_fixed_reach_pos_ua"] == pytest.approx(high)
+    assert curve["pd_fixed_reach_neg_ua"] == pytest.approx(-low)
+
+
+def test_fixed_curve_swapped_sign_raises():
+    phase, current, voltage = _fixed()
+    with pytest.raises(ValueError):
+        detector.fixed_curve(phase, -current, -voltage)
 
 
 @pytest.mark.parametrize("change", [
-    lambda a: a.update(delays=a["delays"][:-1]),
-    lambda a: a.update(delays=np.where(np.arange(40) == 3, np.nan, a["delays"])),
-    lambda a: a.update(window=41 * detector.UI),
-    lambda a: a.update(window=0.0),
-    lambda a: a.update(step=-detector.UI),
-    lambda a: a.update(edges=a["edges"][:3], delays=a["delays"][:3]),
+    lambda a: a.update(current=a["current"][:-1]),
+    lambda a: a.update(current=np.where(np.arange(11) == 4, np.nan, a["current"])),
+    lambda a: a.update(phase=np.where(np.arange(11) == 5, a["phase"][4], a["phase"])),
+    lambda a: a.update(phase=["a"] * 11),
+    lambda a: a.update(phase=[], current=[], voltage=[]),
+    lambda a: a.update(current=np.abs(a["current"])),
+    lambda a: a.update(phase=a["phase"][[0, 1, 2, 3, 8, 9, 10]],
+                       current=a["current"][[0, 1, 2, 3, 8, 9, 10]],
+                       voltage=a["voltage"][[0, 1, 2, 3, 8, 9, 10]]),
 ])
-def test_walk_averages_garbled_raise(change):
-    times, values, edges, delays = _walk(3.0)
-    args = dict(times=times, values=values, edges=edges, delays=delays,
-                window=8 * detector.UI, step=detector.UI)
+def test_fixed_curve_garbled_raise(change):
+    phase, current, voltage = _fixed()
+    args = dict(phase=phase, current=current, voltage=voltage)
     change(args)
     with pytest.raises(ValueError):
-        detector.walk_averages(**args)
+        detector.fixed_curve(args["phase"], args["current"], args["voltage"])
+
+
+def _window(phase_s, ui=detector.UI):
+    """Alternating data crossing zero at every UI, a 4 GHz clock crossing phase_s
+    later, a PD output of 3 mV and a summer current of -2 uA."""
+    times = np.linspace(0, 40 * ui, 40001)
+    data = np.sin(np.pi * times / ui - 0.3)
+    clock = np.sin(np.pi * (times - phase_s) / ui - 0.3)
+    return times, data, clock, np.full(times.size, 3e-3), np.full(times.size, -2e-6)
+
+
+@pytest.mark.parametrize("phase", [-20e-12, 7e-12])
+def test_fixed_point_reads_the_phase_and_the_means(phase):
+    times, data, clock, pd, summer = _window(phase)
+    got = detector.fixed_point(times, data, clock, pd, summer, 5 * detector.UI,
+                               37 * detector.UI)
+    assert got[0] == pytest.approx(phase, abs=0.05e-12)
+    assert got[1] == pytest.approx(3e-3) and got[2] == pytest.approx(-2e-6)
+
+
+def test_fixed_point_without_data_or_with_glitches_raises():
+    times, data, clock, pd, summer = _window(5e-12)
+    with pytest.raises(ValueError):
+        detector.fixed_point(times, np.ones(times.size), clock, pd, summer, 0.0, 30e-9 / 8)
+    glitch = data + 0.05 * np.sin(2 * np.pi * times / 4e-12)     # ringing through zero
+    with pytest.raises(ValueError):
+        detector.fixed_point(times, glitch, clock, pd, summer, 0.0, 39 * detector.UI)
+
+
+def test_bracket_zero_and_next_phase():
+    assert detector.bracket_zero([2.0, -4.0], [3.0, -1.0]) == pytest.approx(-2.5)
+    assert detector.bracket_zero([0.0, 3.0], [1.0, 4.0]) is None
+    assert detector.bracket_zero([0.0, 3.0], [1.0, -4.0]) is None    # falling only
+    # 1 uA/ps projects the zero 2 ps below the lowest point; 2 ps more, at least 3
+    assert detector.next_phase([0.0, 3.0], [2.0, 5.0], step_ps=3.0) == pytest.approx(-4.0)
+    assert detector.next_phase([0.0, 3.0], [-5.0, -2.0], step_ps=3.0) == pytest.approx(7.0)
+    assert detector.next_phase([0.0, 3.0], [5.0, 2.0]) == pytest.approx(-8.0)
+    assert detector.next_phase([0.0, 3.0], [60.0, 63.0]) == pytest.approx(-20.0)
+    with pytest.raises(ValueError):
+        detector.next_phase([0.0, 3.0], [-1.0, 1.0])
+    with pytest.raises(ValueError):
+        detector.bracket_zero([0.0], [1.0])
+
+
+def test_prbs31_recurrence_and_seed():
+    bits = detector.prbs31(400)
+    assert set(bits) == {0, 1}
+    assert all(bits[k] == bits[k - 31] ^ bits[k - 28] for k in range(31, 400))
+    assert detector.prbs31(64, seed=1) != detector.prbs31(64, seed=2)
+    for n, seed in ((-1, 1), (4, 0), (4, 2 ** 31)):
+        with pytest.raises(ValueError):
+            detector.prbs31(n, seed)

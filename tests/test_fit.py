@@ -57,8 +57,8 @@ def pulse():
 def inputs():
     phase, current = pd_curve()
     return {"corner": "tt", "ring_table": ring_table(),
-            "detector": {"pd_prbs_sweep_phase_s": phase.tolist(),
-                         "pd_prbs_sweep_current_a": current.tolist(),
+            "detector": {"pd_fixed_phase_s": phase.tolist(),
+                         "pd_fixed_current_a": current.tolist(),
                          "fd_dc_p3_mv": -113.0, "fd_dc_m3_mv": 114.0,
                          "fd_dc_p6_mv": -85.0, "fd_dc_m6_mv": 100.0, "fd_dc_lock_mv": 0.02},
             "summer": summer(), "dac": dac(),
@@ -113,9 +113,22 @@ def test_pd_slope_and_sign_come_through():
 def test_doubled_or_swapped_pd_comes_through():
     case = inputs()
     phase, current = pd_curve(slope=2 * PD_SLOPE)
-    case["detector"]["pd_prbs_sweep_current_a"] = (-current).tolist()
+    case["detector"]["pd_fixed_current_a"] = (-current).tolist()
     params = fit.parameters(case, CORNER)
     assert slope_at_zero(params) == pytest.approx(-2 * PD_SLOPE, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(-18e-6, 12e-6), (-12e-6, 18e-6)])
+def test_fixed_phase_points_pass_as_measured(low, high):
+    case = inputs()
+    phase = np.array([-42.0, -30.0, -19.0, -9.0, -7.5, -4.5, -1.5, 1.0, 11.0, 23.0, 37.0]) * 1e-12
+    current = np.clip(0.8e6 * (phase + 4.5e-12), low, high)
+    case["detector"].update(pd_fixed_phase_s=phase.tolist(), pd_fixed_current_a=current.tolist())
+    params = fit.parameters(case, CORNER)
+    assert params["pd_phase_s"] == pytest.approx(phase.tolist())
+    assert params["pd_current_a"] == pytest.approx(current.tolist())
+    assert max(params["pd_current_a"]) == pytest.approx(high)
+    assert min(params["pd_current_a"]) == pytest.approx(low)
 
 
 # FD AND SUMMER
@@ -197,6 +210,12 @@ def _set(section, key, value):
     return change
 
 
+def _rename(section, key, name):
+    def change(case):
+        case[section][name] = case[section].pop(key)
+    return change
+
+
 def _drop_section(section):
     def change(case):
         del case[section]
@@ -214,11 +233,15 @@ GARBLED = {
     "no pulse": _drop_section("pulse"),
     "no sampling": _drop_section("sampling"),
     "no ring table": _drop_section("ring_table"),
-    "no pd phases": _without("detector", "pd_prbs_sweep_phase_s"),
-    "nan pd current": _set("detector", "pd_prbs_sweep_current_a", [float("nan")] * 152),
-    "short pd current": _set("detector", "pd_prbs_sweep_current_a", [0.0] * 151),
-    "falling pd phases": _set("detector", "pd_prbs_sweep_phase_s",
+    "no pd phases": _without("detector", "pd_fixed_phase_s"),
+    "no pd currents": _without("detector", "pd_fixed_current_a"),
+    "nan pd current": _set("detector", "pd_fixed_current_a", [float("nan")] * 152),
+    "short pd current": _set("detector", "pd_fixed_current_a", [0.0] * 151),
+    "text pd current": _set("detector", "pd_fixed_current_a", "flat"),
+    "four pd points": _set("detector", "pd_fixed_phase_s", [-2e-11, -1e-11, 0.0, 1e-11]),
+    "falling pd phases": _set("detector", "pd_fixed_phase_s",
                               np.linspace(46e-12, -30e-12, 152).tolist()),
+    "walking sweep only": _rename("detector", "pd_fixed_phase_s", "pd_prbs_sweep_phase_s"),
     "text fd": _set("detector", "fd_dc_p6_mv", "low"),
     "no fd": _without("detector", "fd_dc_m6_mv"),
     "missing summer state": _without("summer", "summer_pdpos_fdneg_350mv_ua"),

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,14 +12,14 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from kokring import ring, sim
+    from kokring import channel, driver, ring, sim
     from kokring.driver import prbs7
 else:
-    from . import ring, sim
+    from . import channel, driver, ring, sim
     from .driver import prbs7
 
 CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
-SLICE_CELLS = ["phase_buf", "summer"]   # the cells that feed and load the detector
+SLICE_CELLS = ["phase_buf", "summer", "rx_term", "ctle", "data_shift"]  # feed and load the detector
 BIAS = "bias"
 UI = 125e-12
 RING_HZ = 4e9
@@ -148,28 +149,6 @@ def per_edge_averages(times, values, edges, delays, latency=20e-12):
     return delay[order], level[order]
 
 
-def walk_averages(times, values, edges, delays, window, step):
-    """Time averages of the output over windows of `window` seconds, one every
-    `step` seconds from the first edge to the last, against the delay at each
-    window's centre. The delay walks linearly with time in a sweep, so it is
-    taken from a line fitted through the delays at the edges. Returns the
-    delays (rising) and the averages."""
-    edges = _finite_array(edges, "edges")
-    delays = _finite_array(delays, "delays")
-    if edges.size != delays.size or edges.size < 4:
-        raise ValueError("edges and delays must match and hold four points or more")
-    if not (math.isfinite(window) and math.isfinite(step) and window > 0 and step > 0):
-        raise ValueError("window and step must be positive")
-    if edges[-1] - edges[0] < window:
-        raise ValueError("the edges span less than one window")
-    slope, intercept = np.polyfit(edges, delays, 1)
-    starts = np.arange(edges[0], edges[-1] - window + 0.5 * step, step)
-    level = [window_average(times, values, start, start + window) for start in starts]
-    delay = slope * (starts + window / 2) + intercept
-    order = np.argsort(delay)
-    return delay[order], np.asarray(level)[order]
-
-
 def sweep_arrays(delay_ps, output_mv, summer_ua):
     """The PD sweep in SI units as plain lists: phase (s, c90 crossing minus
     data edge at the pins, strictly rising), PD output (V) and summer output
@@ -184,6 +163,112 @@ def sweep_arrays(delay_ps, output_mv, summer_ua):
     return {"pd_sweep_phase_s": (delay * 1e-12).tolist(),
             "pd_sweep_output_v": (output * 1e-3).tolist(),
             "pd_sweep_current_a": (summer * 1e-6).tolist()}
+
+
+def fixed_point(times, data, clock, pd, summer, start, stop):
+    """Phase at the pins (s), mean PD output (V) and mean summer current (A) of
+    one fixed-phase run over [start, stop]. The phase is the mean over the data
+    crossings at the pins inside the window of the nearest c90 crossing less
+    the data crossing."""
+    crossings = zero_crossings(times, data)
+    inside = crossings[(crossings >= start) & (crossings < stop)]
+    if inside.size < 2:
+        raise ValueError("fewer than two data crossings at the pins inside the window")
+    if np.any(np.diff(inside) < UI / 2):
+        raise ValueError("data crossings at the pins closer than half a UI")
+    delays = pin_delays(times, data, clock, inside)
+    # a phase near the wrap splits between both ends of the half period
+    if np.ptp(delays) > UI / 2:
+        raise ValueError(f"the phase at the pins spreads over {np.ptp(delays) * 1e12:.1f} ps")
+    return (float(np.mean(delays)), window_average(times, pd, start, stop),
+            window_average(times, summer, start, stop))
+
+
+FIT_PS = 6.0    # half width of the slope fit about the zero
+
+
+def fixed_curve(phases_s, currents_a, voltages_v, fit_ps=FIT_PS):
+    """The fixed-phase PD curve, sorted by phase, with its zero (ps), slope
+    about the zero (uA/ps) and reach on each side (uA, both positive)."""
+    phase = _finite_array(phases_s, "fixed phases")
+    current = _finite_array(currents_a, "fixed currents")
+    voltage = _finite_array(voltages_v, "fixed PD outputs")
+    if not phase.size == current.size == voltage.size:
+        raise ValueError("the fixed-phase arrays must match")
+    order = np.argsort(phase)
+    phase, current, voltage = phase[order], current[order], voltage[order]
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("two fixed-phase points sit at one phase")
+    ps, ua = phase * 1e12, current * 1e6
+    zero = zero_crossing(ps, ua)
+    near = np.abs(ps - zero) <= fit_ps
+    if np.count_nonzero(near) < 3:
+        raise ValueError(f"fewer than three points within {fit_ps:g} ps of the zero")
+    slope = float(np.polyfit(ps[near], ua[near], 1)[0])
+    if slope <= 0:
+        raise ValueError("the fixed-phase curve falls through its zero")
+    reach_pos, reach_neg = float(ua.max()), float(-ua.min())
+    if reach_pos <= 0 or reach_neg <= 0:
+        raise ValueError("the fixed-phase curve does not reach both signs")
+    rising = np.count_nonzero((ua[:-1] <= 0) & (ua[1:] > 0))
+    return {"pd_fixed_phase_s": phase.tolist(), "pd_fixed_current_a": current.tolist(),
+            "pd_fixed_voltage_v": voltage.tolist(), "pd_fixed_zero_ps": zero,
+            "pd_fixed_slope_ua_per_ps": slope, "pd_fixed_reach_pos_ua": reach_pos,
+            "pd_fixed_reach_neg_ua": reach_neg, "pd_fixed_rising_zeros": int(rising)}
+
+
+def bracket_zero(phases_ps, currents):
+    """Zero of a few fixed-phase points by interpolation across the first
+    rising sign change, or None when no pair of neighbours brackets one."""
+    phase = _finite_array(phases_ps, "phases")
+    current = _finite_array(currents, "currents")
+    if phase.size != current.size or phase.size < 2:
+        raise ValueError("phases and currents must match and hold two points or more")
+    order = np.argsort(phase)
+    phase, current = phase[order], current[order]
+    rising = np.nonzero((current[:-1] <= 0) & (current[1:] > 0))[0]
+    if rising.size == 0:
+        return None
+    k = rising[0]
+    return float(phase[k] - current[k] * (phase[k + 1] - phase[k]) / (current[k + 1] - current[k]))
+
+
+def next_phase(phases_ps, currents, step_ps=8.0, limit_ps=20.0):
+    """Where to place the next point of a zero search that has not bracketed
+    the zero yet: beyond the zero that the two points nearest it project, by
+    2 ps, and at least step_ps and at most limit_ps past the outermost point."""
+    phase = _finite_array(phases_ps, "phases")
+    current = _finite_array(currents, "currents")
+    if phase.size != current.size or phase.size < 2:
+        raise ValueError("phases and currents must match and hold two points or more")
+    if np.all(current > 0) == np.all(current <= 0):
+        raise ValueError("the points already bracket a zero")
+    order = np.argsort(phase)
+    phase, current = phase[order], current[order]
+    below = bool(np.all(current > 0))     # zero below the lowest point
+    pair = slice(0, 2) if below else slice(-2, None)
+    slope = np.polyfit(phase[pair], current[pair], 1)[0]
+    edge = phase[0] if below else phase[-1]
+    reach = step_ps
+    if slope > 0:
+        reach = abs(current[0 if below else -1] / slope) + 2.0
+    reach = float(np.clip(reach, step_ps, limit_ps))
+    return edge - reach if below else edge + reach
+
+
+def prbs31(n, seed=0x12345678):
+    """n bits of PRBS31 (x^31 + x^28 + 1) from a nonzero 31-bit seed."""
+    if not isinstance(n, (int, np.integer)) or n < 0:
+        raise ValueError("bit count must be a non-negative integer")
+    if not isinstance(seed, (int, np.integer)) or not 0 < seed < 2 ** 31:
+        raise ValueError("PRBS31 seed must be an integer from 1 to 2**31 - 1")
+    state = int(seed)
+    bits = []
+    for _ in range(n):
+        bit = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | bit) & 0x7FFFFFFF
+        bits.append(bit)
+    return bits
 
 
 def beat_period(offset):
@@ -214,6 +299,23 @@ def data_sources(corner, bits, start):
     pwl_n = " ".join(f"{t:.6e} {common - DATA_SWING * v:.5f}" for t, v in zip(times, levels))
     return (f"Vdatap dsp 0 PWL({pwl_p})\nVdatan dsn 0 PWL({pwl_n})\n"
             f"Rdatap dsp dp {SOURCE_OHMS:g}\nRdatan dsn dn {SOURCE_OHMS:g}\n")
+
+
+DRIVER_START = 100e-12
+
+
+def traffic_sources(bits, start=DRIVER_START):
+    """The bench driver's data through pads, channel and the front end onto the
+    detector's data pins; bit k leaves the driver at start + k*UI. The front end
+    draws from the slice supply, so idd stays the detector's."""
+    drive = driver.driver_text(bits, UI, start, nodes=("txp", "txn"))
+    return "\n".join([
+        sim.level_includes("bench/channel.sp").strip(),
+        drive.text.strip(),
+        channel.link_text(source=("txp", "txn"), sink=("padp", "padn")).strip(),
+        "xterm padp padn vfeed 0 rx_term",
+        "xctle padp padn ctp ctn vbn vfeed 0 ctle",
+        "xshift ctp ctn dp dn vfeed 0 data_shift"]) + "\n"
 
 
 def edge_times(bits, start):
@@ -313,7 +415,9 @@ def _summer():
 
 
 def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, extra="",
-         enable_until=None, step=5e-12, fd_enabled=True):
+         enable_until=None, step=5e-12, fd_enabled=True, data=None):
+    """The detector between its data source (the ideal source by default, or the
+    text given as data) and the real summer, with ring phases from phase_buf cells."""
     enable = f"{corner.vdd:g}" if fd_enabled else "0"
     if enable_until is None:
         en_source = f"Ven fd_en 0 {enable}\n"
@@ -332,7 +436,7 @@ def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, ext
         "Cbn vbn 0 1p",
         "Cbgm vbgm 0 1p",
         en_source,
-        data_sources(corner, bits, SETTLE),
+        data_sources(corner, bits, SETTLE) if data is None else data,
         ring_sources(drive, frequency, crossing),
         f"xdet dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn "
         f"vbn vbgm vdd 0 detector ratio={ratio} {extra}",
@@ -346,6 +450,7 @@ def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, ext
         "wrdata out.txt v(pdp)-v(pdn) v(fdp)-v(fdn) i(vdd) v(dp)-v(dn) v(c90p)-v(c90n) i(vsumctrl)",
         f"meas tran idd avg i(vdd) from={SETTLE:.4e} to={stop:.6e}",
         "echo \"idd_ma = $&idd\"",
+        "rusage time",
         ".endc",
     ]
     return "\n".join(body)
@@ -364,6 +469,9 @@ def _cells():
 
 
 RETRY_STEPS = (2e-12, 1e-12)
+# Runs come from several threads, so a semaphore keeps two ngspice processes at most.
+SLOTS = threading.BoundedSemaphore(2)
+RUN_SECONDS = {}        # analysis CPU seconds of each run, by corner and tag
 
 
 def _run(tag, corner, text):
@@ -371,7 +479,8 @@ def _run(tag, corner, text):
     steps = iter(RETRY_STEPS)
     while True:
         try:
-            log = sim.run(folder, corner, text, title="* detector bench", cells=_cells())
+            with SLOTS:
+                log = sim.run(folder, corner, text, title="* detector bench", cells=_cells())
             break
         except sim.SimError:
             # The bias pin can stop the transient on a time step with the slice's summer and
@@ -384,6 +493,8 @@ def _run(tag, corner, text):
             text = re.sub(r"(?m)^\.tran \S+", f".tran {step:g}", text)
     times, columns = sim.read_table(folder / "out.txt")
     current = -sim.figures(log, ["idd_ma"])["idd_ma"] * 1e3
+    spent = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    RUN_SECONDS[f"{corner.name}/{tag}"] = float(spent[-1]) if spent else float("nan")
     return times, columns, current
 
 
@@ -400,7 +511,6 @@ SWEEP_STEP_PS = 0.25    # drift of the delay per UI
 RATIO_STEP_PS = 0.5     # coarser drift and a narrower sweep for the other ratios
 RATIO_SWEEP_PS = 28.0
 SWEEP_LEAD = 24         # edges let go by while the detector settles
-PRBS_WINDOW = 8         # UI averaged a point in the PRBS7 sweep, 2 ps of walk
 
 
 def stage_drive(corner_name=None):
@@ -432,11 +542,16 @@ def _lag(feed):
     return feed["clock"] - feed["data"]
 
 
-def _walk_run(tag, corner, drive, feed, ratio, bits, step_ps, span_ps):
-    """One transient whose slow frequency offset walks the delay at the pins down
-    through SWEEP_CENTRE_PS +/- span_ps at step_ps a UI, with the given bits. Returns
-    the waveforms, the detector current, and the source edges inside the sweep with
-    their delays at the pins (ps)."""
+def _sweep_count(step_ps, span_ps):
+    return int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
+
+
+def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_PS):
+    """One transient with alternating data whose slow frequency offset walks the
+    delay at the pins down through SWEEP_CENTRE_PS +/- span_ps at step_ps a UI. Returns
+    the PD output (mV) and summer current (uA) averaged over the UI after each edge
+    against the delay at the pins (ps), and the detector current."""
+    bits = [k % 2 for k in range(_sweep_count(step_ps, span_ps))]
     frequency = RING_HZ * (1 + step_ps * 1e-12 / UI)
     first_edge = SETTLE + UI
     # the first edge of the sweep window sees the latest ring at the pins
@@ -445,92 +560,193 @@ def _walk_run(tag, corner, drive, feed, ratio, bits, step_ps, span_ps):
     # fd_en low, as in lock, so the summer current is the PD's alone
     text = deck(corner, bits, frequency, latest - _lag(feed), stop, drive, ratio=ratio,
                 fd_enabled=False)
-    times, columns, current = _run(tag, corner, text)
+    times, columns, current = _run(f"pd_ratio{ratio:g}", corner, text)
     edges = edge_times(bits, SETTLE)
     edges = edges[edges + UI + 20e-12 < stop]
     delays = pin_delays(times, columns[:, 3], columns[:, 4], edges) * 1e12
     keep = np.abs(delays - SWEEP_CENTRE_PS) <= span_ps
-    return times, columns, current, edges[keep], delays[keep]
-
-
-def _sweep_count(step_ps, span_ps):
-    return int(round(2 * span_ps / step_ps)) + SWEEP_LEAD + 8
-
-
-def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_PS):
-    """The sweep with alternating data: PD output (mV) and summer current (uA)
-    averaged over the UI after each edge, against the delay at the pins (ps)."""
-    bits = [k % 2 for k in range(_sweep_count(step_ps, span_ps))]
-    times, columns, current, edges, delays = _walk_run(
-        f"pd_ratio{ratio:g}", corner, drive, feed, ratio, bits, step_ps, span_ps)
-    delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges, delays)
+    delay, level = per_edge_averages(times, columns[:, 0] * 1e3, edges[keep], delays[keep])
     # summer output into vctrl, positive when it sources current
-    _, summer = per_edge_averages(times, columns[:, 5] * 1e6, edges, delays)
+    _, summer = per_edge_averages(times, columns[:, 5] * 1e6, edges[keep], delays[keep])
     return delay, level, current, summer
 
 
-def _prbs_sweep_run(corner, drive, feed, ratio=DESIGN_RATIO, step_ps=SWEEP_STEP_PS,
-                    span_ps=SWEEP_PS):
-    """The design sweep with PRBS7 data instead of alternating data: the mean
-    summer current (uA) over PRBS_WINDOW UI against the delay at the pins (ps).
-    This is the characteristic that the loop sees in traffic, where a PD latch
-    holds its level through runs of up to seven bits."""
-    bits = prbs7(_sweep_count(step_ps, span_ps))
-    times, columns, _, edges, delays = _walk_run(
-        f"pd_prbs_ratio{ratio:g}", corner, drive, feed, ratio, bits, step_ps, span_ps)
-    return walk_averages(times, columns[:, 5] * 1e6, edges, delays, PRBS_WINDOW * UI, UI)
-
-
-def pd_linear(corner_name=None, drive=None, ratios=RATIOS, feed=None):
-    """PD characteristic per regeneration ratio: linear region (ps), lock
-    delay at the pins (ps), slope (mV/ps) and saturated output (mV) at the
-    design ratio, with the design ratio's sweep itself as lists (sweep_arrays)."""
+def pd_linear(corner_name=None, drive=None, feed=None, patterns=True):
+    """PD characteristic at the design ratio from the ideal source: linear region
+    (ps), lock delay at the pins (ps), slope (mV/ps) and saturated output (mV), the
+    summer current's slope about its zero, and the sweep itself as lists
+    (sweep_arrays). The fixed-phase curve in traffic (pd_fixed) runs alongside."""
     corner = sim.current_corner(corner_name)
     drive = check_drive(stage_drive(corner_name) if drive is None else drive)
     if feed is None:
         feed = _feed_run(corner, drive)
-    # the other ratios only need the region, so they take a coarser sweep
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweep = pool.submit(_sweep_run, corner, drive, feed, DESIGN_RATIO)
+        fixed = pool.submit(pd_fixed, corner, drive, feed, patterns)
+        delay, level, current, summer = sweep.result()
+        result = fixed.result()
+    fit = linear_region(delay, level)
+    result.update(feed_delay_ps=feed["clock"] * 1e12, data_pin_delay_ps=feed["data"] * 1e12,
+                  pd_linear_ps=fit["region"], pd_linear_left_ps=fit["left"],
+                  pd_linear_right_ps=fit["right"], pd_lock_delay_pins_ps=fit["zero"],
+                  pd_slope_mv_per_ps=fit["slope"], pd_saturated_mv=fit["saturated"],
+                  detector_idd_ma=current)
+    # the summer current's slope with alternating data from the ideal source
+    loop_fit = linear_region(delay, summer)
+    result.update(pd_current_slope_ua_per_ps=loop_fit["slope"],
+                  pd_current_saturated_ua=loop_fit["saturated"],
+                  pd_current_lock_delay_ps=loop_fit["zero"])
+    result.update(sweep_arrays(delay, level, summer))
+    np.savetxt(sim.run_dir(f"{AREA}/{corner.name}") / "pd_characteristic.txt",
+               np.column_stack([delay, level, summer]), header="delay_ps pd_mv summer_ua")
+    return result
+
+
+def ratio_regions(corner_name=None, drive=None, ratios=RATIOS):
+    """PD linear region per regeneration ratio from the ideal source, as the fit of
+    linear_region, or the error text where a sweep cannot be fitted. The other
+    ratios only need the region, so they take a coarser and narrower sweep."""
+    corner = sim.current_corner(corner_name)
+    drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    feed = _feed_run(corner, drive)
     jobs = [(r, SWEEP_STEP_PS, SWEEP_PS) if r == DESIGN_RATIO
             else (r, RATIO_STEP_PS, RATIO_SWEEP_PS) for r in ratios]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        prbs = pool.submit(_prbs_sweep_run, corner, drive, feed)
-        runs = dict(zip(ratios, pool.map(lambda job: _sweep_run(corner, drive, feed, *job),
-                                         jobs)))
-        prbs_delay, prbs_summer = prbs.result()
-    result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
-    for ratio, (delay, level, current, summer) in runs.items():
+        runs = list(pool.map(lambda job: _sweep_run(corner, drive, feed, *job), jobs))
+    regions = {}
+    for ratio, (delay, level, _current, _summer) in zip(ratios, runs):
         try:
-            fit = linear_region(delay, level)
+            regions[ratio] = linear_region(delay, level)
         except ValueError as error:
-            if ratio == DESIGN_RATIO:
-                raise
-            print(f"ratio {ratio:g}: {error}", file=sys.stderr)
-            result[f"pd_linear_ratio{ratio:g}_ps"] = float("nan")
-            continue
-        result[f"pd_linear_ratio{ratio:g}_ps"] = fit["region"]
-        if ratio == DESIGN_RATIO:
-            result.update(pd_linear_ps=fit["region"], pd_linear_left_ps=fit["left"],
-                          pd_linear_right_ps=fit["right"], pd_lock_delay_pins_ps=fit["zero"],
-                          pd_slope_mv_per_ps=fit["slope"], pd_saturated_mv=fit["saturated"],
-                          detector_idd_ma=current)
-            # the loop's own PD gain, taken at the summer output around its zero
-            loop_fit = linear_region(delay, summer)
-            result.update(pd_current_slope_ua_per_ps=loop_fit["slope"],
-                          pd_current_saturated_ua=loop_fit["saturated"],
-                          pd_current_lock_delay_ps=loop_fit["zero"])
-            result.update(sweep_arrays(delay, level, summer))
-            # the same sweep in PRBS7 traffic, which the model takes
-            prbs_fit = linear_region(prbs_delay, prbs_summer)
-            result.update(pd_prbs_current_slope_ua_per_ps=prbs_fit["slope"],
-                          pd_prbs_current_saturated_ua=prbs_fit["saturated"],
-                          pd_prbs_current_lock_delay_ps=prbs_fit["zero"],
-                          pd_prbs_sweep_phase_s=(prbs_delay * 1e-12).tolist(),
-                          pd_prbs_sweep_current_a=(prbs_summer * 1e-6).tolist())
-            np.savetxt(sim.run_dir(f"{AREA}/{corner.name}") / "pd_characteristic.txt",
-                       np.column_stack([delay, level, summer]),
-                       header="delay_ps pd_mv summer_ua")
-    if "pd_linear_ps" not in result:
-        raise sim.SimError("the design ratio was not among the swept ratios")
+            regions[ratio] = str(error)
+    return regions
+
+
+# FIXED-PHASE CURVE IN TRAFFIC
+
+FIXED_LEAD = 16         # bits at the pins ahead of the averaged window
+FIXED_TAIL = 12         # bits after it, more than the delay from the driver to the pins
+PATTERN_BITS = {"prbs7": 127, "alternating": 64, "prbs31": 254}
+PRBS31_SEED = 0x5EED1
+# Wanted phases at the pins (ps): the coarse grid spans the curve out to where it
+# saturates at every corner, and the fine points sit about the zero that it finds.
+COARSE_PS = (-42.0, -30.0, -19.0, -9.0, 1.0, 11.0, 23.0, 37.0)
+FINE_PS = (-3.0, 0.0, 3.0)
+PATTERN_START_PS = 3.0  # the first two points of a pattern, either side of the PRBS7 zero
+PATTERN_POINTS = 4
+
+
+def pattern_bits(pattern, count):
+    if pattern == "prbs7":
+        return prbs7(count)
+    if pattern == "alternating":
+        return [k % 2 for k in range(count)]
+    if pattern == "prbs31":
+        return prbs31(count, PRBS31_SEED)
+    raise ValueError(f"no pattern {pattern}")
+
+
+def _traffic_delay(corner, drive):
+    """Delay (s) of the data from the bench driver to the detector pins, folded
+    into one UI, with alternating data."""
+    bits = [k % 2 for k in range(FIXED_LEAD + FEED_BITS)]
+    stop = DRIVER_START + len(bits) * UI
+    text = deck(corner, bits, RING_HZ, SETTLE, stop, drive, fd_enabled=False,
+                data=traffic_sources(bits))
+    times, columns, _ = _run("traffic_feed", corner, text)
+    return feed_delay(times, columns[:, 3], RING_HZ, DRIVER_START,
+                      DRIVER_START + FIXED_LEAD * UI)
+
+
+def _fixed_run(tag, corner, drive, lags, pattern, target_ps):
+    """One transient with the ring at exactly RING_HZ and the data at exactly 8 GBd,
+    the c90 crossings target_ps after the data edges at the pins; returns
+    fixed_point over one whole pattern window."""
+    clock_lag, data_lag = lags
+    count = PATTERN_BITS[pattern]
+    bits = pattern_bits(pattern, FIXED_LEAD + count + FIXED_TAIL)
+    start = DRIVER_START + FIXED_LEAD * UI + data_lag      # a bit boundary at the pins
+    stop = start + count * UI
+    # fd_en low, as in lock, so the summer current is the PD's alone
+    text = deck(corner, bits, RING_HZ, start + target_ps * 1e-12 - clock_lag, stop + 20e-12,
+                drive, fd_enabled=False, data=traffic_sources(bits))
+    times, columns, _ = _run(tag, corner, text)
+    return fixed_point(times, columns[:, 3], columns[:, 4], columns[:, 0], columns[:, 5],
+                       start, stop)
+
+
+def _zero_search(run, pattern, centre_ps, offset_ps):
+    """Zero (ps) of one pattern's curve from PATTERN_POINTS points at most: two
+    points either side of centre_ps, then points placed by next_phase. offset_ps is
+    the expected measured phase less the wanted one, learnt again at every point."""
+    phases, currents = [], []
+    for k in range(PATTERN_POINTS):
+        if k < 2:
+            want = centre_ps + (-1 if k == 0 else 1) * PATTERN_START_PS
+        else:
+            want = next_phase(phases, currents)
+        phase, _pd, current = run(f"fixed_{pattern}_{k}", pattern, want - offset_ps)
+        offset_ps = phase * 1e12 - (want - offset_ps)
+        phases.append(phase * 1e12)
+        currents.append(current)
+        zero = bracket_zero(phases, currents) if k else None
+        if zero is not None:
+            return zero, phases, currents
+    raise sim.SimError(f"{pattern}: no zero bracketed by {PATTERN_POINTS} fixed-phase points "
+                       f"at {', '.join(f'{p:.1f}' for p in phases)} ps")
+
+
+def pd_fixed(corner, drive, feed, patterns=True):
+    """The PD curve in traffic from fixed-phase points: the lane's own data (bench
+    driver, pads, channel and front end) at the detector pins, the summer current
+    and PD output averaged over one whole PRBS7 period a point (fixed_curve keys).
+    With patterns, the zero with alternating data and a PRBS31 stretch too, and the
+    spread of the three zeros (ps). The analysis CPU seconds of these runs go to
+    pd_fixed_cpu_s."""
+    own = (f"{corner.name}/fixed_", f"{corner.name}/traffic_")
+    for key in [key for key in RUN_SECONDS if key.startswith(own)]:
+        del RUN_SECONDS[key]
+    lags = (feed["clock"], _traffic_delay(corner, drive))
+
+    def run(tag, pattern, target_ps):
+        return _fixed_run(tag, corner, drive, lags, pattern, target_ps)
+
+    def grid(targets, first):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return list(pool.map(lambda job: run(f"fixed_prbs7_{job[0]}", "prbs7", job[1]),
+                                 enumerate(targets, first)))
+
+    coarse = grid(COARSE_PS, 0)
+    measured = np.array([point[0] for point in coarse]) * 1e12
+    offset = float(np.mean(measured - np.array(COARSE_PS)))
+    order = np.argsort(measured)
+    estimate = zero_crossing(measured[order], np.array([point[2] for point in coarse])[order])
+    points = coarse + grid([estimate + step - offset for step in FINE_PS], len(COARSE_PS))
+    phase, voltage, current = (np.array(column) for column in zip(*points))
+    result = fixed_curve(phase, current, voltage)
+    result["traffic_pin_delay_ps"] = lags[1] * 1e12
+    table = [np.column_stack([phase * 1e12, current * 1e6, voltage * 1e3])]
+    names = ["prbs7"] * len(points)
+    if patterns:
+        zero = result["pd_fixed_zero_ps"]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            searches = {pattern: pool.submit(_zero_search, run, pattern, zero, offset)
+                        for pattern in ("alternating", "prbs31")}
+            zeros = {"prbs7": zero}
+            for pattern, search in searches.items():
+                zeros[pattern], phases, currents = search.result()
+                result[f"pd_fixed_zero_{pattern}_ps"] = zeros[pattern]
+                table.append(np.column_stack([phases, np.array(currents) * 1e6,
+                                              np.full(len(phases), np.nan)]))
+                names += [pattern] * len(phases)
+        result["pd_zero_pattern_spread_ps"] = max(zeros.values()) - min(zeros.values())
+    folder = sim.run_dir(f"{AREA}/{corner.name}")
+    with open(folder / "pd_fixed.txt", "w") as handle:
+        handle.write("pattern phase_ps summer_ua pd_mv\n")
+        for name, row in zip(names, np.vstack(table)):
+            handle.write(f"{name} {row[0]:.3f} {row[1]:.3f} {row[2]:.2f}\n")
+    result["pd_fixed_cpu_s"] = sum(seconds for key, seconds in RUN_SECONDS.items()
+                                   if key.startswith(own))
     return result
 
 
@@ -758,13 +974,14 @@ def stack_headroom(corner_name=None):
 
 
 def design_bench(corner_name=None, drive=None):
-    """The PD sweep at the design ratio and the FD figures alone, without the
-    other ratios and the headroom run, with the CPU seconds it took."""
+    """The PD figures at the design ratio with the fixed-phase curve but without
+    its pattern zeros, and the FD figures, without the headroom run, with the CPU
+    seconds it took."""
     before = _cpu_seconds()
     corner = sim.current_corner(corner_name)
     drive = check_drive(stage_drive(corner_name) if drive is None else drive)
     feed = _feed_run(corner, drive)
-    result = pd_linear(corner_name, drive, ratios=(DESIGN_RATIO,), feed=feed)
+    result = pd_linear(corner_name, drive, feed=feed, patterns=False)
     result.update(fd_dc(corner_name, drive, feed=feed))
     result["detector_cpu_s"] = _cpu_seconds() - before
     return result

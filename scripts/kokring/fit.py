@@ -83,17 +83,21 @@ def _corner(corner):
 
 # PARTS
 
+PD_POINTS = 5
+
+
 def pd_characteristic(part):
     """Phase (s, c90 crossing minus data edge at the pins, rising) and summer
-    current into vctrl (A) of the PD sweep in PRBS7 traffic, passed on as measured.
-    The alternating-data sweep reads a PD gain about 1.4 times higher at tt, because
-    the PD latches' held level decays through long runs."""
-    phase = _vector(part.get("pd_prbs_sweep_phase_s"), "detector.pd_prbs_sweep_phase_s", 8,
+    current into vctrl (A) of the fixed-phase PD curve in PRBS7 traffic, passed on
+    as measured. Each point is averaged over a whole PRBS7 period at one phase,
+    because short windows of a walking-phase sweep read false zeros and several
+    times the gain where the PD latches hold their level through long runs."""
+    phase = _vector(part.get("pd_fixed_phase_s"), "detector.pd_fixed_phase_s", PD_POINTS,
                     rising=True)
-    current = _vector(part.get("pd_prbs_sweep_current_a"),
-                      "detector.pd_prbs_sweep_current_a", 8)
+    current = _vector(part.get("pd_fixed_current_a"), "detector.pd_fixed_current_a",
+                      PD_POINTS)
     if current.size != phase.size:
-        raise FitError(f"the PD sweep holds {phase.size} phases and {current.size} currents")
+        raise FitError(f"the PD curve holds {phase.size} phases and {current.size} currents")
     return phase, current
 
 
@@ -241,8 +245,7 @@ def _has(part, keys):
     return isinstance(part, dict) and all(key in part for key in keys)
 
 
-DETECTOR_KEYS = ("pd_prbs_sweep_phase_s", "pd_prbs_sweep_current_a", "fd_dc_p3_mv",
-                 "fd_dc_m3_mv",
+DETECTOR_KEYS = ("pd_fixed_phase_s", "pd_fixed_current_a", "fd_dc_p3_mv", "fd_dc_m3_mv",
                  "fd_dc_p6_mv", "fd_dc_m6_mv")
 
 
@@ -253,7 +256,8 @@ def model_inputs(corner=None, drive=None, known=None):
     known takes the results that the blocks bench has collected in the same
     run, under its own names: ring_table (ring.table), pd (detector.bench) and
     loop (the summer, step and loop figures), and may also hold pulse,
-    sampling and phase_noise. The detector runs at the design ratio alone.
+    sampling and phase_noise. The detector runs at the design ratio alone, without
+    the pattern zeros.
     Returns the inputs of parameters() with the CPU seconds spent here."""
     corner = _corner(corner)
     name = None if os.environ.get("SIGNOFF_CORNER") == corner.name else corner.name
