@@ -463,3 +463,15 @@ def test_prbs31_recurrence_and_seed():
     for n, seed in ((-1, 1), (4, 0), (4, 2 ** 31)):
         with pytest.raises(ValueError):
             detector.prbs31(n, seed)
+
+
+def test_traffic_reaches_the_pins_through_the_front_end():
+    text = detector.traffic_sources([0, 1, 1, 0])
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    cells = {words[-1]: words[1:-1] for words in lines if words[0].lower().startswith("x")}
+    assert cells["data_shift"] == ["ctp", "ctn", "dp", "dn", "vfeed", "0"]
+    assert cells["ctle"][:4] == ["padp", "padn", "ctp", "ctn"]
+    assert cells["channel"] == ["txp", "txn", "padp", "padn"]
+    assert any(word.endswith("channel.sp") for words in lines for word in words)
+    with pytest.raises(ValueError):
+        detector.traffic_sources([])

@@ -19,7 +19,7 @@ else:
     from .driver import prbs7
 
 CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
-SLICE_CELLS = ["phase_buf", "summer", "rx_term", "ctle", "data_shift"]  # feed and load the detector
+SLICE_CELLS = ["phase_buf", "summer", "rx_term", "ctle", "data_shift"]  # feed and load it
 BIAS = "bias"
 UI = 125e-12
 RING_HZ = 4e9
@@ -676,22 +676,24 @@ def _fixed_run(tag, corner, drive, lags, pattern, target_ps):
 
 
 def _zero_search(run, pattern, centre_ps, offset_ps):
-    """Zero (ps) of one pattern's curve from PATTERN_POINTS points at most: two
-    points either side of centre_ps, then points placed by next_phase. offset_ps is
-    the expected measured phase less the wanted one, learnt again at every point."""
-    phases, currents = [], []
+    """Zero (ps) of one pattern's curve from PATTERN_POINTS points at most, with the
+    points' phases (ps), summer currents (A) and PD outputs (V): two points either
+    side of centre_ps, then points placed by next_phase. offset_ps is the measured
+    phase less the wanted one, expected from the last point."""
+    phases, currents, outputs = [], [], []
     for k in range(PATTERN_POINTS):
         if k < 2:
             want = centre_ps + (-1 if k == 0 else 1) * PATTERN_START_PS
         else:
             want = next_phase(phases, currents)
-        phase, _pd, current = run(f"fixed_{pattern}_{k}", pattern, want - offset_ps)
+        phase, output, current = run(f"fixed_{pattern}_{k}", pattern, want - offset_ps)
         offset_ps = phase * 1e12 - (want - offset_ps)
         phases.append(phase * 1e12)
         currents.append(current)
+        outputs.append(output)
         zero = bracket_zero(phases, currents) if k else None
         if zero is not None:
-            return zero, phases, currents
+            return zero, phases, currents, outputs
     raise sim.SimError(f"{pattern}: no zero bracketed by {PATTERN_POINTS} fixed-phase points "
                        f"at {', '.join(f'{p:.1f}' for p in phases)} ps")
 
@@ -734,10 +736,10 @@ def pd_fixed(corner, drive, feed, patterns=True):
                         for pattern in ("alternating", "prbs31")}
             zeros = {"prbs7": zero}
             for pattern, search in searches.items():
-                zeros[pattern], phases, currents = search.result()
+                zeros[pattern], phases, currents, outputs = search.result()
                 result[f"pd_fixed_zero_{pattern}_ps"] = zeros[pattern]
                 table.append(np.column_stack([phases, np.array(currents) * 1e6,
-                                              np.full(len(phases), np.nan)]))
+                                              np.array(outputs) * 1e3]))
                 names += [pattern] * len(phases)
         result["pd_zero_pattern_spread_ps"] = max(zeros.values()) - min(zeros.values())
     folder = sim.run_dir(f"{AREA}/{corner.name}")
