@@ -357,7 +357,7 @@ def test_instance_parameters_missing_instance_raises():
 # FIXED-PHASE CURVE
 
 def _fixed(slope=0.8, zero=-4.5, low=-18.0, high=15.0):
-    phase_ps = np.array([-42.0, -30.0, -19.0, -9.0, -7.5, -4.5, -1.5, 1.0, 11.0, 23.0, 37.0])
+    phase_ps = np.array([-42.0, -29.0, -18.0, -8.0, -5.5, -5.1, -3.9, -3.5, 2.0, 14.0, 36.0])
     current_ua = np.clip(slope * (phase_ps - zero), low, high)
     return phase_ps * 1e-12, current_ua * 1e-6, current_ua * 3e-3
 

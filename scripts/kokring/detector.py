@@ -184,7 +184,7 @@ def fixed_point(times, data, clock, pd, summer, start, stop):
             window_average(times, summer, start, stop))
 
 
-FIT_PS = 6.0    # half width of the slope fit about the zero
+FIT_PS = 3.0    # half width of the slope fit about the zero
 
 
 def fixed_curve(phases_s, currents_a, voltages_v, fit_ps=FIT_PS):
@@ -629,9 +629,11 @@ FIXED_TAIL = 12         # bits after it, more than the delay from the driver to 
 PATTERN_BITS = {"prbs7": 127, "alternating": 64, "prbs31": 254}
 PRBS31_SEED = 0x5EED1
 # Wanted phases at the pins (ps): the coarse grid spans the curve out to where it
-# saturates at every corner, and the fine points sit about the zero that it finds.
-COARSE_PS = (-42.0, -30.0, -19.0, -9.0, 1.0, 11.0, 23.0, 37.0)
-FINE_PS = (-3.0, 0.0, 3.0)
+# saturates at every corner, and each round of fine points sits about the zero that the
+# points before it give. The loop's gain is read within 2 ps of the zero, so the rounds
+# place three points or more there.
+COARSE_PS = (-42.0, -29.0, -18.0, -8.0, 2.0, 14.0, 36.0)
+FINE_PS = ((-1.0, 1.0), (-0.6, 0.6))
 PATTERN_START_PS = 3.0  # the first two points of a pattern, either side of the PRBS7 zero
 PATTERN_POINTS = 4
 
@@ -718,12 +720,14 @@ def pd_fixed(corner, drive, feed, patterns=True):
             return list(pool.map(lambda job: run(f"fixed_prbs7_{job[0]}", "prbs7", job[1]),
                                  enumerate(targets, first)))
 
-    coarse = grid(COARSE_PS, 0)
-    measured = np.array([point[0] for point in coarse]) * 1e12
-    offset = float(np.mean(measured - np.array(COARSE_PS)))
-    order = np.argsort(measured)
-    estimate = zero_crossing(measured[order], np.array([point[2] for point in coarse])[order])
-    points = coarse + grid([estimate + step - offset for step in FINE_PS], len(COARSE_PS))
+    points, targets = grid(COARSE_PS, 0), list(COARSE_PS)
+    for steps in FINE_PS:
+        measured = np.array([point[0] for point in points]) * 1e12
+        offset = float(np.mean(measured - np.array(targets)))
+        order = np.argsort(measured)
+        zero = zero_crossing(measured[order], np.array([point[2] for point in points])[order])
+        wanted = [zero + step - offset for step in steps]
+        points, targets = points + grid(wanted, len(points)), targets + wanted
     phase, voltage, current = (np.array(column) for column in zip(*points))
     result = fixed_curve(phase, current, voltage)
     result["traffic_pin_delay_ps"] = lags[1] * 1e12
