@@ -95,4 +95,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Lane at ss_cold from the logic's codes.** Started from the codes and filter voltage that the logic found on the model, the ss_cold lane carried 24 errors in 127 bits, with 0.18 UIpp of clock jitter, and its ring ran 0.38% faster than the model at band 8 and code 9. We first blamed the centring curve, which the table measures on band 7 only, but band 7 and band 8 give the same ratio at code 9 within 0.008%. The cause was the ring's start. Every table point started its outputs 0.17 V below vdd, while the running common mode at ss_cold is 24 mV higher, and the varactor coupling capacitors carried that step onto the varactor gates and let it decay with a 1.5 ns time constant. The fixture's ring crept from 4026 to 4064 MHz over 6 ns at band 8, code 9, so the table's 1.1 ns window read it 0.7% slow and the lane, which starts from a snapshot taken at the end of such a run, crept on into its bits. Each table point now takes its start common mode from the ring's balanced operating point, the same deck's `op`, which holds the mean of the running outputs because each load carries half the cell current on average. The fixture's ring then settles within 1 ns and drifts under 0.03% over the next 5 ns, and the ss_cold lane carries the 127 bits with no error, 0.099 UIpp of jitter and its ring 0.04% from the model at band 8, code 4 (6 ns ring runs at ss_cold, ss_hot and tt before and after; lane at ss_cold after). The settling and mean-phase rows stay open there (0.087 and 0.070 UI).
 - **Doubled wire loads at ss_cold.** With the wire loads doubled, the ss_cold lane of the third clean-clone run of the model rows printed no figure. Its decks failed at every setting of the retries, which read the failure as a time step, but it was the operating point: gmin and source stepping both failed, and every node was NaN, so the bias pin that the log names was only the first node listed. The operating point needs the handed vctrl (0.336 V) and the ring snapshot together to fail, and with the deserialiser left out it converges. The deserialiser has no reset, and its kit flops clocked by ck and clk2g together send Newton's method away from the snapshot's start, while a DC sweep of vctrl into the same point converges. Started on the ring's running common mode, the same lane runs at the third setting (4 ps, 1e-4, 1 Gohm shunts) and carries the bits with no error, 0.131 UIpp of jitter (fourth clean-clone run of the model rows). A fixed start word on the deserialiser's nets ran the lane of the earlier start at the first setting in a run outside CI; it is not in the lane's deck yet.
 - **Model pull-in at ss_hot.** In the fourth clean-clone run of the model rows the model took 30 ns to bring the phase from 0.15 UI off its settled phase to within 0.05 UI at ss_hot, against 20 ns, where the run before took 6.25 ns. The settled phase had moved from -0.0035 to +0.0035 UI with the ring table's new start, so the run started 0.153 UI off instead of 0.147. The PRBS7 PD curve that the model takes at ss_hot is not monotonic near there (-8.0 uA at -20 ps, +0.3 uA at -15 ps, -7.3 uA at -10 ps), which we suspect of a false zero from the sweep's 8-UI averaging window; the run that would show the loop lingering there has not been made. Open.
-- **PD curve from a walking phase.** The model's PD curve came from a detector sweep with PRBS7 data whose phase walked 0.25 ps a UI, averaged over 8-UI windows. Eight bits of PRBS7 are not balanced, so each window's mean carried the runs inside it. At ss_hot that curve rose through zero four times (-15.2, -14.0, -8.2 and -4.6 ps) with 2.02 uA/ps at the zero it took, where fixed-phase points averaged over a whole PRBS7 period gave one zero at -4.5 ps, a monotonic curve and 0.59 uA/ps. The model's loop thus had 3.4 times the circuit's gain there, and the false zeros fit its 30 ns pull-in. The sweep also drove the detector from an ideal 0.25 Vppd source with 30 ps edges and no ISI. The detector bench now takes the model's curve from fixed-phase points in the lane's own traffic: the ring runs at exactly 4 GHz, and the bench driver's data (0.45 Vppd, 20 ps edges, seeded jitter) reach the detector at exactly 8 GBd through pads, channel and the front end at the corner. Each point settles for 16 bits and averages the summer current and the PD output over one PRBS7 period. Seven coarse points span about -39 to +39 ps, and two rounds of two points each fall within 2 ps of the zero. The ideal-source sweep stays for the PD's linear region, which the specification sets at 0.25 Vppd and 30 ps edges. The zero with alternating data and with 254 bits of PRBS31 is found from two to four points each. At tt (blocks) the curve rises through zero once, at -3.74 ps, with 2.76 uA/ps within 3 ps of it and reaches of +17.8 and -18.6 uA, against 3.33 uA/ps from the walking sweep. The zeros are -4.91 ps with alternating data and -3.66 ps with PRBS31 (1.24 ps spread). The tt model rows moved from 3.75 to 3.63 ns of pull-in, from 0.22 / 0.19 to 0.21 / 0.22 us of lock from 6% fast / slow, and from 0.278 to 0.308 UI of margin. At ss_hot (blocks) the curve rises through zero once, at -3.25 ps, with 0.77 uA/ps and reaches of +11.8 and -12.3 uA, past the offset DAC's 10.5 uA full scale on both sides. There the zeros are +0.94 ps with alternating data and -2.79 ps with PRBS31 (4.19 ps spread). The ss_hot model rows moved from 30 to 5.38 ns of pull-in (the entry above), from 0.40 / 0.31 to 0.33 / 0.38 us of lock, from 0.254 to 0.253 UI of margin and from 0.54 to 0.62 UIpp of jitter tolerance at 20 MHz. At ss_cold (detector bench alone) the zero is -8.87 ps against -12.0 ps from the ideal source, with 1.59 uA/ps, reaches of +13.2 and -13.5 uA and a 1.52 ps spread. The fixed-phase runs take 510 CPU seconds at tt, 400 at ss_hot and 385 at ss_cold, and the detector bench rose from about 290 to 640 and 500 CPU seconds.
+- **PD curve from a walking phase.** The model's PD curve came from a detector sweep with PRBS7 data whose phase walked 0.25 ps a UI, averaged over 8-UI windows. Eight bits of PRBS7 are not balanced, so each window's mean carried the runs inside it. At ss_hot that curve rose through zero four times (-15.2, -14.0, -8.2 and -4.6 ps) with 2.02 uA/ps at the zero it took, where fixed-phase points averaged over a whole PRBS7 period gave one zero at -4.5 ps, a monotonic curve and 0.59 uA/ps. The model's loop thus had 3.4 times the circuit's gain there, and the false zeros fit its 30 ns pull-in. The sweep also drove the detector from an ideal 0.25 Vppd source with 30 ps edges and no ISI. The detector bench now takes the model's curve from fixed-phase points in the lane's own traffic: the ring runs at exactly 4 GHz, and the bench driver's data (0.45 Vppd, 20 ps edges, seeded jitter) reach the detector at exactly 8 GBd through pads, channel and the front end at the corner. Each point settles for 16 bits and averages the summer current and the PD output over one PRBS7 period. Seven coarse points span about -39 to +39 ps, and two rounds of two points each fall within 2 ps of the zero. The ideal-source sweep stays for the PD's linear region, which the specification sets at 0.25 Vppd and 30 ps edges. The zero with alternating data and with 254 bits of PRBS31 is found from two to four points each. At tt (blocks) the curve rises through zero once, at -3.74 ps, with 2.76 uA/ps within 3 ps of it and reaches of +17.8 and -18.6 uA, against 3.33 uA/ps from the walking sweep. The zeros are -4.91 ps with alternating data and -3.66 ps with PRBS31 (1.24 ps spread). The tt model rows moved from 3.75 to 3.63 ns of pull-in, from 0.22 / 0.19 to 0.21 / 0.22 us of lock from 6% fast / slow, and from 0.278 to 0.308 UI of margin. At ss_hot (blocks) the curve rises through zero once, at -3.25 ps, with 0.77 uA/ps and reaches of +11.8 and -12.3 uA, past the offset DAC's 10.5 uA full scale on both sides. There the zeros are +0.94 ps with alternating data and -2.79 ps with PRBS31 (4.19 ps spread). The ss_hot model rows moved from 30 to 5.38 ns of pull-in (the entry above), from 0.40 / 0.31 to 0.33 / 0.38 us of lock, from 0.254 to 0.253 UI of margin and from 0.54 to 0.62 UIpp of jitter tolerance at 20 MHz. At ss_cold (detector bench alone) the zero is -8.87 ps against -12.0 ps from the ideal source, with 1.59 uA/ps, reaches of +13.2 and -13.5 uA and a 1.52 ps spread. The fixed-phase runs take 510 CPU seconds at tt, 400 at ss_hot and 385 at ss_cold, and the whole detector bench at tt rose from about 290 to 640 CPU seconds (500 at ss_hot).
