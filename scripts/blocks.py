@@ -109,7 +109,7 @@ def measure(corner, name, every=True):
         return model_rows(params, inputs, folder)
 
     def pd_figures():
-        return detector.pd_linear(name, found["drive"], ratios=(detector.DESIGN_RATIO,))
+        return detector.pd_linear(name, found["drive"], fixed=False)
 
     if not every:
         bench("ring", "ring_", ring_figures)

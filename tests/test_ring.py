@@ -526,7 +526,7 @@ def test_slice_lines_raise_without_ring_or_dropped_instance():
 def test_fixture_keeps_ring_and_samplers_and_stands_in_for_the_detector():
     text = ring._fixture()
     assert "xring vctrl" in text and "xevenm ctp ctn" in text and "xcmosclk s0p s0n" in text
-    assert "xc90buf c90p c90n" in text and "Nlc0_sp lc0_qn c0p lc0_s" in text
+    assert "xdet_c90buf c90p c90n" in text and "xdet_epda c0p c0n" in text
     assert "Cck ck 0 1.7e-15" in text
     for name in ("xdet ", "xsum ", "xdac ", "xdeser", "xfilter", "xcmoseven"):
         assert name not in text
@@ -563,34 +563,42 @@ def test_kept_lines_keep_named_instances_in_order():
         ring.kept_lines(SLICE_TEXT, keep=("xring", "xsum"))
 
 
-def device_fins(lines):
-    fins = {}
-    for line in lines:
-        words = line.split()
-        if words[0].startswith("N"):
-            values = dict(word.split("=") for word in words[6:])
-            fins[words[0]] = int(values["nfin"]) * int(values["nf"])
-    return fins
+DETECTOR_TEXT = """.subckt detector dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn vbn vbgm vdd vss ratio=0.3 pdrdeg=1100
+* EPD
+xepda c0p c0n dp dn epap epan vbgm vdd vss det_latch ratio=1.5
+xepdm epbp epbn epap epan dp dn polp poln vbn vdd vss det_mux drop=540
+xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=600 cload=44f  $ delay stage
+xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=520
+xpda pc90p pc90n pdckp pdckn pdap pdan vbgm vdd vss det_latch ratio={ratio} rdeg={pdrdeg}
+xqqbuf qqp qqn qap qan vbn vdd vss det_buf drop=300
+xfdm pdp pdn qdn qdp fmp fmn vbgm vdd vss det_latch ratio=1.5
+.ends detector
+"""
 
 
-def test_latch_stand_in_scales_with_count():
-    single = device_fins(ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), 1, 1.5, 7, 1))
-    double = device_fins(ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), 2, 1.5, 7, 1))
-    assert single == {"Na_sp": 60, "Na_sn": 60, "Na_rp": 90, "Na_rn": 90, "Na_ckp": 64,
-                      "Na_ckn": 32, "Na_ckm": 32, "Na_tail": 28}
-    assert double == {name: 2 * fins for name, fins in single.items()}
-    weak = device_fins(ring.latch_lines("b", ("xp", "xn"), ("kp", "kn"), 1, 0.3, 4, 1100))
-    assert weak["Nb_rp"] == 18 and weak["Nb_tail"] == 16
-    text = "\n".join(ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), 2, 0.3, 4, 1100))
-    assert "Ra_1 vdd a_qn {575*res_scale}" in text and "Ra_deg a_r a_rn {550*res_scale}" in text
-    assert "Na_sp a_qn xp a_s" in text and "Na_ckp a_s kp a_t" in text
-    assert "Na_tail a_t vbgm 0 0" in text
+def test_detector_load_keeps_what_the_ring_and_data_drive():
+    lines = ring.detector_load_lines(DETECTOR_TEXT)
+    assert lines == [
+        "xdet_epda c0p c0n dsp dsn xdet_epap xdet_epan vbgm vdd 0 det_latch ratio=1.5",
+        "xdet_c90buf c90p c90n xdet_pc90p xdet_pc90n vbn vdd 0 det_buf rload=600 cload=44f",
+        "xdet_pdbuf dsp dsn xdet_pdckp xdet_pdckn vbn vdd 0 det_buf drop=520",
+        "xdet_pda xdet_pc90p xdet_pc90n xdet_pdckp xdet_pdckn xdet_pdap xdet_pdan vbgm vdd 0 "
+        "det_latch ratio=0.3 rdeg=1100"]
 
 
-def test_latch_stand_in_raises_on_bad_sizes():
-    for args in ((0, 1.5, 7, 1), (1, 0.01, 7, 1), (1, 1.5, 0, 1), (1, 1.5, 7, 0)):
-        with pytest.raises(RingError):
-            ring.latch_lines("a", ("xp", "xn"), ("kp", "kn"), *args)
+def test_detector_load_of_the_design_holds_every_phase():
+    lines = ring.detector_load_lines((ring.sim.ROOT / ring.DETECTOR).read_text())
+    driven = {word for line in lines for word in line.split()[1:3]}
+    assert {"c0p", "c45p", "c90p", "c135p", "dsp"} <= driven
+    assert not any("fd" in line.split()[0] for line in lines)
+
+
+def test_detector_load_without_its_subcircuit_or_latches_fails():
+    with pytest.raises(RingError):
+        ring.detector_load_lines(DETECTOR_TEXT.replace("detector dp", "other dp"))
+    with pytest.raises(RingError):
+        ring.detector_load_lines("\n".join(line for line in DETECTOR_TEXT.splitlines()
+                                          if "det_latch" not in line))
 
 
 def figures(freq=4.0e9, rise=66e-12, fall=70e-12, swing=0.6):

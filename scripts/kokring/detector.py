@@ -571,20 +571,25 @@ def _sweep_run(corner, drive, feed, ratio, step_ps=SWEEP_STEP_PS, span_ps=SWEEP_
     return delay, level, current, summer
 
 
-def pd_linear(corner_name=None, drive=None, feed=None, patterns=True):
+def pd_linear(corner_name=None, drive=None, feed=None, patterns=True, fixed=True):
     """PD characteristic at the design ratio from the ideal source: linear region
     (ps), lock delay at the pins (ps), slope (mV/ps) and saturated output (mV), the
     summer current's slope about its zero, and the sweep itself as lists
-    (sweep_arrays). The fixed-phase curve in traffic (pd_fixed) runs alongside."""
+    (sweep_arrays). The fixed-phase curve in traffic (pd_fixed) runs alongside unless
+    fixed is false."""
     corner = sim.current_corner(corner_name)
     drive = check_drive(stage_drive(corner_name) if drive is None else drive)
     if feed is None:
         feed = _feed_run(corner, drive)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweep = pool.submit(_sweep_run, corner, drive, feed, DESIGN_RATIO)
-        fixed = pool.submit(pd_fixed, corner, drive, feed, patterns)
-        delay, level, current, summer = sweep.result()
-        result = fixed.result()
+    if fixed:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            sweep = pool.submit(_sweep_run, corner, drive, feed, DESIGN_RATIO)
+            curve = pool.submit(pd_fixed, corner, drive, feed, patterns)
+            delay, level, current, summer = sweep.result()
+            result = curve.result()
+    else:
+        delay, level, current, summer = _sweep_run(corner, drive, feed, DESIGN_RATIO)
+        result = {}
     fit = linear_region(delay, level)
     result.update(feed_delay_ps=feed["clock"] * 1e12, data_pin_delay_ps=feed["data"] * 1e12,
                   pd_linear_ps=fit["region"], pd_linear_left_ps=fit["left"],

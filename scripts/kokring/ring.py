@@ -180,52 +180,63 @@ FIXTURE_KEEP = ("xbias", "xterm", "xctle", "xshift", "xring", "xevenm", "xevens"
 # every smaller step as well.
 CLOCK_PIN_LOAD = 1.7e-15      # F at tt, 1.6 to 1.9 fF over the corners
 
-# DETECTOR STAND-IN
-# Each of c0, c45 and c135 drives the sample pairs of two det_latch cells whose clock pairs
-# sit on the resting data, so both cells of a pair stay in the same state and one latch of
-# twice the width stands in for them. c90 drives the detector's own delay buffer, whose
-# outputs carry the two PD latches (merged the same way) clocked by the PD data buffer.
-DETECTOR_LATCHES = {
-    "c0": {"count": 2, "ratio": 1.5, "ntail": 7, "rdeg": 1, "clock": ("dsp", "dsn")},
-    "c45": {"count": 2, "ratio": 1.5, "ntail": 7, "rdeg": 1, "clock": ("dsp", "dsn")},
-    "c135": {"count": 2, "ratio": 1.5, "ntail": 7, "rdeg": 1, "clock": ("dsp", "dsn")},
-    "pc90": {"count": 2, "ratio": 0.3, "ntail": 4, "rdeg": 1100, "clock": ("pdckp", "pdckn")},
-}
+# DETECTOR LOAD
+# The detector's own buffers and latches that the ring phases and the data pins drive, taken
+# from its netlist. Its muxes, multipliers and FD stages hang off latch outputs, not off the
+# ring, and are left out to keep the table's runs short.
+DETECTOR = "spice/detector.sp"
+LOAD_CELLS = {"det_buf": 2, "det_latch": 2}     # input nodes ahead of the cell's other ports
 
 
-def latch_lines(name, inputs, clock, count=1, ratio=0.3, ntail=7, rdeg=1, rload=1150):
-    """A det_latch of count cells in parallel, on vbgm, its outputs left open."""
-    if count < 1 or ntail < 1 or rdeg <= 0 or rload <= 0:
-        raise RingError(f"latch stand-in {name} needs a positive count, tail and resistors")
-    regen = int(np.floor(30 * ratio + 0.5)) * count
-    if regen < 1:
-        raise RingError(f"latch stand-in {name} has no regeneration pair")
-    (inp, inn), (ckp, ckn) = inputs, clock
-    q, s, r, rn, t = (f"{name}_{node}" for node in ("q", "s", "r", "rn", "t"))
-    lines = [f"R{name}_1 vdd {q}n {{{rload / count:g}*res_scale}}",
-             f"R{name}_2 vdd {q}p {{{rload / count:g}*res_scale}}",
-             f"N{name}_sp {q}n {inp} {s} 0 nmos_slvt l=20n nfin=4 nf={15 * count}",
-             f"N{name}_sn {q}p {inn} {s} 0 nmos_slvt l=20n nfin=4 nf={15 * count}",
-             f"N{name}_rp {q}n {q}p {r} 0 nmos_slvt l=20n nfin=2 nf={regen}",
-             f"N{name}_rn {q}p {q}n {rn} 0 nmos_slvt l=20n nfin=2 nf={regen}",
-             f"R{name}_deg {r} {rn} {{{rdeg / count:g}*res_scale}}",
-             f"N{name}_ckp {s} {ckp} {t} 0 nmos_slvt l=20n nfin=4 nf={16 * count}",
-             f"N{name}_ckn {r} {ckn} {t} 0 nmos_slvt l=20n nfin=4 nf={8 * count}",
-             f"N{name}_ckm {rn} {ckn} {t} 0 nmos_slvt l=20n nfin=4 nf={8 * count}",
-             f"N{name}_tail {t} vbgm 0 0 nmos_lvt l=20n nfin=4 nf={ntail * count}"]
-    lines += [f"C{name}_w{node} {node} 0 {{{0.15 * count:g}f*wire_scale}}"
-              for node in (f"{q}p", f"{q}n", s, r, rn, t)]
-    return lines
+def detector_load_lines(text):
+    """Instance lines of the detector's det_buf and det_latch cells whose inputs are a
+    detector port or the output of such a buffer, wired to the fixture's nets: ports on
+    the slice's own names (dp, dn on dsp, dsn; vss on ground), inner nets prefixed,
+    and the subcircuit's default parameters written in."""
+    lines = [line.split("$")[0].split() for line in text.splitlines()]
+    lines = [words for words in lines if words and not words[0].startswith("*")]
+    heads = [words for words in lines if words[0].lower() == ".subckt"
+             and words[1] == "detector"]
+    if len(heads) != 1:
+        raise RingError("no detector subcircuit in the detector netlist")
+    head = heads[0]
+    ports = [word for word in head[2:] if "=" not in word]
+    defaults = dict(word.split("=", 1) for word in head[2:] if "=" in word)
+    rename = {port: port for port in ports}
+    rename.update(dp="dsp", dn="dsn", vss="0")
+    body = lines[lines.index(head) + 1:]
+    body = body[:next(k for k, words in enumerate(body) if words[0].lower() == ".ends")]
 
+    def node(name):
+        return rename.get(name, f"xdet_{name}")
 
-def _detector_lines():
-    lines = ["xc90buf c90p c90n pc90p pc90n vbn vdd 0 det_buf rload=600 cload=44f "
-             "pair_fingers=4",
-             "xpdbuf dsp dsn pdckp pdckn vbn vdd 0 det_buf drop=520 rload=900 pair_fingers=7"]
-    for phase, load in DETECTOR_LATCHES.items():
-        lines += latch_lines(f"l{phase}", (f"{phase}p", f"{phase}n"), load["clock"],
-                             load["count"], load["ratio"], load["ntail"], load["rdeg"])
-    return lines
+    reached = {"dp", "dn", "c0p", "c0n", "c45p", "c45n", "c90p", "c90n", "c135p", "c135n"}
+    kept, cells, pending = [], set(), [words for words in body if words[0].lower().startswith("x")]
+    while True:
+        found = False
+        for words in list(pending):
+            nets = [word for word in words[1:] if "=" not in word]
+            cell, inputs = nets[-1], nets[:4]
+            if cell not in LOAD_CELLS or not set(inputs[:LOAD_CELLS[cell]]) <= reached:
+                continue
+            if cell == "det_buf":
+                reached.update(nets[2:4])
+            params = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    value = re.sub(r"\{(\w+)\}", lambda m: defaults[m.group(1)], value)
+                    params.append(f"{key}={value}")
+            kept.append(" ".join([f"xdet_{words[0][1:]}"] + [node(net) for net in nets[:-1]]
+                                 + [cell] + params))
+            cells.add(cell)
+            pending.remove(words)
+            found = True
+        if not found:
+            break
+    if "det_latch" not in cells:
+        raise RingError("the detector netlist gives the ring no latch load")
+    return kept
 
 
 def _controls():
@@ -255,7 +266,7 @@ def _fixture(setting=TRIES[0]):
     lines = [sim.level_includes("spice/ring.sp").strip()] + _controls()
     lines += kept_lines((sim.ROOT / SLICE).read_text())
     lines.append(f"Cck ck 0 {CLOCK_PIN_LOAD:g}")
-    lines += _detector_lines()
+    lines += detector_load_lines((sim.ROOT / DETECTOR).read_text())
     # KLU gives the same frequencies to 1e-7 here at about 16% less CPU
     lines.append(f".options klu method={METHOD} rshunt={setting[0]:g} reltol={setting[1]:g}")
     return "\n".join(lines)
