@@ -18,7 +18,7 @@ OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band
              "fd_dc_m6_mv", "fd_dc_lock_mv", "fd_opposite_3pct", "fd_opposite_6pct",
              "fd_lock_abs_mv", "phase_swing_min_vppd", "pd_current_sat_ua",
              "dac_full_scale_ua", "dac_to_pd_ratio", "dac_lsb_ui", "loop_fn_mhz",
-             "loop_damping", "pd_current_slope_ua_per_ps"}
+             "loop_damping", "pd_current_slope_ua_per_ps", "loop_phase_margin_deg"}
 
 
 def numeric(figures, prefix):
@@ -83,11 +83,8 @@ def measure(corner, name):
         figures.update(loop.summer_currents(corner))
         figures.update(loop.summer_step(corner))
         found["loop"] = figures
-        pd = found["pd"]
-        figures.update(loop.loop_figures(corner, pd["pd_saturated_mv"],
-                                         pd["pd_slope_mv_per_ps"],
-                                         kvco_hz_per_v=found["kvco"],
-                                         measured_gain_ua_per_ps=pd["pd_current_slope_ua_per_ps"]))
+        figures.update(loop.loop_figures(corner, found["pd"], kvco_hz_per_v=found["kvco"],
+                                         summer_tau_ps=figures["summer_tau_ps"]))
         margins["loop"] = loop.stack_headroom(corner)
         return figures
 

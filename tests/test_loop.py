@@ -543,3 +543,139 @@ def test_offset_sigma_sign_of_sensitivity_does_not_matter():
 def test_offset_sigma_garbled_input_raises(plus, minus, fins):
     with pytest.raises(ValueError):
         loop.offset_sigma(plus, minus, fins)
+
+
+# PHASE MARGIN
+
+def second_order_margin(damping):
+    return np.degrees(np.arctan(2 * damping / np.sqrt(np.sqrt(1 + 4 * damping ** 4)
+                                                      - 2 * damping ** 2)))
+
+
+def second_order_loop(damping, fn=20e6, kvco=2.4e9, ring=4e9, cz=20e-12):
+    # kpd and rz that give the wanted fn and damping with no ripple capacitor
+    wn = 2 * np.pi * fn
+    kpd = wn ** 2 * ring * cz / kvco
+    rz = 2 * damping / (wn * cz)
+    return kpd, kvco, ring, rz, cz
+
+
+@pytest.mark.parametrize("damping", [0.5, 0.707, 1.0])
+def test_phase_margin_of_second_order_loop(damping):
+    kpd, kvco, ring, rz, cz = second_order_loop(damping)
+    margin, crossover = loop.phase_margin(kpd, kvco, ring, rz, cz, 0.0)
+    assert margin == pytest.approx(second_order_margin(damping), abs=0.05)
+    wc = 2 * np.pi * crossover
+    assert wc * rz * cz == pytest.approx(np.tan(np.radians(margin)), rel=1e-3)
+
+
+def test_phase_margin_catches_doubled_gain():
+    kpd, kvco, ring, rz, cz = second_order_loop(0.707)
+    doubled, _ = loop.phase_margin(2 * kpd, kvco, ring, rz, cz, 0.0)
+    # doubling the gain multiplies the damping by sqrt(2)
+    assert doubled == pytest.approx(second_order_margin(0.707 * np.sqrt(2)), abs=0.05)
+    assert doubled - second_order_margin(0.707) > 5
+
+
+def test_phase_margin_lag_and_delay_lower_it():
+    kpd, kvco, ring, rz, cz = second_order_loop(0.707)
+    plain, crossover = loop.phase_margin(kpd, kvco, ring, rz, cz, 0.0)
+    lag = 0.2 / (2 * np.pi * crossover)
+    pole, _ = loop.phase_margin(kpd, kvco, ring, rz, cz, 0.0, lag)
+    delayed, at = loop.phase_margin(kpd, kvco, ring, rz, cz, 0.0, lag, delay=True)
+    assert at == pytest.approx(crossover, rel=1e-6)
+    assert plain - delayed == pytest.approx(np.degrees(0.2), rel=1e-3)
+    assert plain - pole == pytest.approx(np.degrees(0.2), rel=0.1)
+
+
+def test_phase_margin_ripple_cap_lowers_it():
+    kpd, kvco, ring, rz, cz = second_order_loop(1.0)
+    plain, _ = loop.phase_margin(kpd, kvco, ring, rz, cz, 0.0)
+    rippled, _ = loop.phase_margin(kpd, kvco, ring, rz, cz, cz / 20)
+    assert plain - rippled > 5
+
+
+@pytest.mark.parametrize("args", [
+    (0, 2.4e9, 4e9, 400, 20e-12, 0.4e-12, 0),
+    (3e6, 2.4e9, 4e9, 400, 20e-12, -1e-12, 0),
+    (3e6, 2.4e9, 4e9, 400, 20e-12, 0.4e-12, -1e-12),
+    (3e6, 2.4e9, 4e9, float("nan"), 20e-12, 0.4e-12, 0),
+])
+def test_phase_margin_garbage_raises(args):
+    with pytest.raises(ValueError):
+        loop.phase_margin(*args)
+
+
+# TRAFFIC REACH
+
+def traffic(**change):
+    pd = {"pd_fixed_phase_s": [-20e-12, -10e-12, 0.0, 10e-12, 20e-12],
+          "pd_fixed_current_a": [-10e-6, -8e-6, 0.0, 8e-6, 9e-6],
+          "pd_fixed_voltage_v": [-0.06, -0.05, 0.0, 0.05, 0.055],
+          "pd_fixed_zero_ps": 0.0, "pd_fixed_slope_ua_per_ps": 0.8,
+          "pd_fixed_reach_pos_ua": 9.0, "pd_fixed_reach_neg_ua": 10.0}
+    pd.update(change)
+    return {key: value for key, value in pd.items() if value is not None}
+
+
+def test_traffic_curve_passes_the_figures():
+    curve = loop.traffic_curve(traffic())
+    assert curve == {"slope_ua_per_ps": 0.8, "reach_pos_ua": 9.0, "reach_neg_ua": 10.0}
+
+
+@pytest.mark.parametrize("key", loop.TRAFFIC_KEYS)
+def test_traffic_curve_missing_key_raises(key):
+    with pytest.raises(ValueError):
+        loop.traffic_curve(traffic(**{key: None}))
+
+
+@pytest.mark.parametrize("change", [
+    {"pd_fixed_phase_s": [0.0, -10e-12, 10e-12, 20e-12, 30e-12]},
+    {"pd_fixed_current_a": [0.0, 1e-6]},
+    {"pd_fixed_slope_ua_per_ps": -0.8},
+    {"pd_fixed_reach_neg_ua": -10.0},
+    {"pd_fixed_reach_pos_ua": float("nan")},
+])
+def test_traffic_curve_garbled_raises(change):
+    with pytest.raises(ValueError):
+        loop.traffic_curve(traffic(**change))
+
+
+@pytest.mark.parametrize("positive, negative", [(9.0, 10.1), (10.1, 9.0)])
+def test_dac_ratio_takes_the_weaker_reach_either_side(positive, negative):
+    ratio, weaker, usable = loop.dac_reach_ratio(3.0, positive, negative, 1.6)
+    assert weaker == 9.0
+    assert usable == pytest.approx(9.0 - 4.8)
+    assert ratio == pytest.approx(3.0 / 4.2)
+
+
+def test_dac_ratio_catches_doubled_offset():
+    single, _, _ = loop.dac_reach_ratio(3.0, 9.0, 10.1, 1.0)
+    doubled, _, _ = loop.dac_reach_ratio(3.0, 9.0, 10.1, 2.0)
+    assert single == pytest.approx(0.5)
+    assert doubled == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("args", [
+    (10.4, 9.0, 10.1, 3.1),
+    (0.0, 9.0, 10.1, 1.0),
+    (3.0, -9.0, 10.1, 1.0),
+    (3.0, 9.0, 10.1, float("nan")),
+])
+def test_dac_ratio_without_lock_point_or_garbage_raises(args):
+    with pytest.raises(ValueError):
+        loop.dac_reach_ratio(*args)
+
+
+def test_summer_input_values_read_from_cell():
+    text = """.subckt summer pdp pdn fdp fdn vctrl ibias vdd vss
+Rinp pdp gp {5k*res_scale}
+Rinn pdn gn {5k*res_scale}
+Cin gp gn {25f*cap_scale}
+.ends
+"""
+    assert loop.summer_input_values(text) == (5e3, pytest.approx(25e-15))
+    with pytest.raises(ValueError):
+        loop.summer_input_values(text.replace("Cin", "Cx"))
+    with pytest.raises(ValueError):
+        loop.summer_input_values(text.replace("Rinn pdn gn {5k", "Rinn pdn gn {6k"))

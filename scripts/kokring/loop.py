@@ -1,9 +1,11 @@
 """Benches of the summer, the phase-offset DAC and the loop filter."""
 
 import argparse
+import json
 import math
 import re
 import resource
+from pathlib import Path
 
 import numpy as np
 
@@ -251,6 +253,83 @@ def loop_dynamics(kpd, kvco, ring_hz, rz, cz, cr):
     return math.sqrt(a * b) / (2 * math.pi), (a + b) / (2 * math.sqrt(a * b))
 
 
+def phase_margin(kpd, kvco, ring_hz, rz, cz, cr, lag_s=0.0, delay=False):
+    """Phase margin (degrees) and crossover frequency (Hz) of the open loop
+    kpd (kvco / ring_hz) Z(s) H(s) / s, with Z(s) as in loop_dynamics and H(s)
+    the summer's lag, a pole 1 / (1 + s lag_s) or with delay a pure delay."""
+    values = [float(v) for v in (kpd, kvco, ring_hz, rz, cz, cr, lag_s)]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("non-finite loop parameter")
+    kpd, kvco, ring_hz, rz, cz, cr, lag_s = values
+    if min(kpd, kvco, ring_hz, rz, cz) <= 0 or cr < 0 or lag_s < 0:
+        raise ValueError(f"loop parameters must be positive, got {values}")
+    ctotal = cz + cr
+    cs = cz * cr / ctotal
+    gain = kpd * kvco / (ring_hz * ctotal)
+
+    def magnitude(w):
+        pole = 1.0 if delay else math.hypot(1.0, w * lag_s)
+        return (gain * math.hypot(1.0, w * rz * cz)
+                / (w * w * math.hypot(1.0, w * rz * cs) * pole))
+
+    # |L| falls monotonically, so bisect on log frequency
+    low, high = 1.0, 1e13
+    if not magnitude(low) > 1.0 > magnitude(high):
+        raise ValueError("no gain crossover between 1 rad/s and 1e13 rad/s")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1.0 else (low, middle)
+    w = math.sqrt(low * high)
+    lag = w * lag_s if delay else math.atan(w * lag_s)
+    margin = math.atan(w * rz * cz) - math.atan(w * rz * cs) - lag
+    return math.degrees(margin), w / (2 * math.pi)
+
+
+TRAFFIC_KEYS = ("pd_fixed_phase_s", "pd_fixed_current_a", "pd_fixed_slope_ua_per_ps",
+                "pd_fixed_reach_pos_ua", "pd_fixed_reach_neg_ua")
+
+
+def traffic_curve(pd):
+    """Slope (uA/ps) and reach each way (uA, both positive) of the detector's
+    fixed-phase PD curve in PRBS7 traffic."""
+    if not isinstance(pd, dict):
+        raise ValueError("the detector figures must be a dict")
+    missing = [key for key in TRAFFIC_KEYS if key not in pd]
+    if missing:
+        raise ValueError(f"the detector figures lack {missing}")
+    phase = np.asarray(pd["pd_fixed_phase_s"], dtype=float)
+    current = np.asarray(pd["pd_fixed_current_a"], dtype=float)
+    if phase.ndim != 1 or phase.shape != current.shape or phase.size < 3:
+        raise ValueError("the fixed-phase curve needs matching phases and currents")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(current))):
+        raise ValueError("non-finite point in the fixed-phase curve")
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("the fixed-phase curve's phases must rise")
+    slope, positive, negative = (float(pd[key]) for key in TRAFFIC_KEYS[2:])
+    if not all(math.isfinite(v) and v > 0 for v in (slope, positive, negative)):
+        raise ValueError(f"traffic slope and reaches must be positive, got "
+                         f"{slope:g}, {positive:g}, {negative:g}")
+    return {"slope_ua_per_ps": slope, "reach_pos_ua": positive, "reach_neg_ua": negative}
+
+
+def dac_reach_ratio(dac_full_ua, reach_pos_ua, reach_neg_ua, offset_sigma_ua, sigmas=3.0):
+    """DAC full scale over what the PD can answer in traffic: the weaker side's
+    reach less sigmas times the summer's offset current. Returns the ratio,
+    the weaker reach and the usable current (uA)."""
+    values = [float(v) for v in (dac_full_ua, reach_pos_ua, reach_neg_ua, offset_sigma_ua)]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("non-finite input")
+    full, positive, negative, sigma = values
+    if full <= 0 or positive <= 0 or negative <= 0 or sigma < 0:
+        raise ValueError(f"DAC scale and reaches must be positive, got {values}")
+    weaker = min(positive, negative)
+    usable = weaker - sigmas * sigma
+    if usable <= 0:
+        raise ValueError(f"the weaker PD reach {weaker:.3g} uA is within {sigmas:g} sigma "
+                         f"of the summer offset ({sigma:.3g} uA), so no code has a lock point")
+    return full / usable, weaker, usable
+
+
 def step_percent(current_ua, rz, kvco, ring_hz):
     """Proportional step of the ring frequency (%): I x Rz x kvco / f."""
     values = [float(v) for v in (current_ua, rz, kvco, ring_hz)]
@@ -306,6 +385,23 @@ def filter_values(text):
     if missing:
         raise ValueError(f"loop filter lacks {sorted(missing)}")
     return found["rz"], found["cz"], found["cr"]
+
+
+def summer_input_values(text):
+    """Resistor a side (ohm) and differential capacitor (F) of the summer's PD
+    input filter before corner scaling."""
+    found = {}
+    for line in subckt_lines(text, "summer"):
+        match = re.match(r"(?i)^(Rinp|Rinn|Cin)\s+\S+\s+\S+\s+\{([^*}]+)\*(res|cap)_scale\}",
+                         line.strip())
+        if match:
+            found[match.group(1).lower()] = spice_number(match.group(2))
+    missing = {"rinp", "rinn", "cin"} - found.keys()
+    if missing:
+        raise ValueError(f"summer input filter lacks {sorted(missing)}")
+    if found["rinp"] != found["rinn"]:
+        raise ValueError("the summer's input resistors differ")
+    return found["rinp"], found["cin"]
 
 
 def filter_scaled(corner, text=None):
@@ -451,26 +547,30 @@ def summer_currents(corner, tag="summer_dc"):
     return figures
 
 
-def summer_transfer(corner, tag="summer_transfer"):
-    """Output current (uA) against the differential PD input (V) with the FD at
-    zero and vctrl at 0.35 V, and the input (mV) at which the current first
-    reaches 90% of its value at the positive end."""
+def summer_transfer(corner, common_v=None, points=61, tag="summer_transfer"):
+    """Output current (uA) against the differential PD input (V) over +/-CML_SWING
+    about common_v (the CML middle level by default), with the FD at zero and
+    vctrl at 0.35 V, and the input (mV) at which the current first reaches 90%
+    of its value at the positive end."""
     folder = sim.run_dir(f"loop/{tag}_{corner.name}")
     middle = _levels(corner, 0)[0]
+    common = middle if common_v is None else float(common_v)
+    points = int(points)
+    if points < 5:
+        raise ValueError("the transfer needs five points or more")
     body = f"""{BIAS}Vdd vdd 0 {corner.vdd:g}
-Vdiff diff 0 0
-Vpdp pdp 0 {middle:g}
-Vpdn pdn 0 {middle:g}
+Vpdp pdp 0 {common:g}
+Vpdn pdn 0 {common:g}
 Vout vctrl 0 0.35
 Xsum pdp pdn mid mid vctrl vbn vdd 0 summer
 Vmid mid 0 {middle:g}
 .control
 let step = 0
-let points = 61
+let points = {points}
 while step < points
   let half = ({CML_SWING:g}/2)*(2*step/(points-1) - 1)
-  alter vpdp dc=$&half+{middle:g}
-  alter vpdn dc=-$&half+{middle:g}
+  alter vpdp dc=$&half+{common:g}
+  alter vpdn dc=-$&half+{common:g}
   op
   let out = 1e6*i(vout)
   let diff = 2*half
@@ -481,8 +581,8 @@ end
 """
     log = sim.run(folder, corner, body, cells=["summer"])
     rows = [line.split()[2:4] for line in log.splitlines() if line.startswith("point ")]
-    if len(rows) != 61:
-        raise sim.SimError(f"summer transfer gave {len(rows)} of 61 points")
+    if len(rows) != points:
+        raise sim.SimError(f"summer transfer gave {len(rows)} of {points} points")
     data = np.array(rows, dtype=float)
     drive, current = data[:, 0], data[:, 1]
     high = current[-1]
@@ -490,6 +590,9 @@ end
         raise sim.SimError(f"summer gives {high:g} uA at the positive end")
     v90 = crossing_time(drive, current, 0.9 * high, rising=True)
     return drive, current, {"summer_pd_input_90pct_mv": v90 * 1e3}
+
+
+STEP_SOURCE_OHM = 1e3                # PD output resistance a side in the step bench
 
 
 def _step_deck(corner, folder):
@@ -505,8 +608,8 @@ def _step_deck(corner, folder):
     return f"""{BIAS}Vdd vdd 0 {corner.vdd:g}
 Vpdp dpdp 0 pulse({low:g} {high:g} 200p 20p 20p 1.48n 4n)
 Vpdn dpdn 0 pulse({high:g} {low:g} 200p 20p 20p 1.48n 4n)
-Rpdp dpdp pdp {{1k*res_scale}}
-Rpdn dpdn pdn {{1k*res_scale}}
+Rpdp dpdp pdp {{{STEP_SOURCE_OHM:g}*res_scale}}
+Rpdn dpdn pdn {{{STEP_SOURCE_OHM:g}*res_scale}}
 Vfdp fdp 0 {middle:g}
 Vfdn fdn 0 {middle:g}
 Xsum pdp pdn fdp fdn sout vbn vdd 0 summer
@@ -805,25 +908,31 @@ def stack_headroom(corner):
 
 # ALL FIGURES
 
-def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
-                 kvco_hz_per_v=KVCO_DEFAULT, ring_hz=RING_HZ, measured_gain_ua_per_ps=None):
-    """Summer reach, DAC scale, offset and loop dynamics against the PD
-    figures of the detector bench, at vctrl 0.35 V.
+def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_hz=RING_HZ,
+                 summer_tau_ps=None):
+    """Summer reach, DAC scale, offset and loop dynamics against the figures of
+    the detector bench (pd), at vctrl 0.35 V.
 
     pd_current_sat_ua is the smaller magnitude of the outputs at the positive
-    and negative saturated PD input, and the proportional step takes the larger.
-    The loop dynamics and the DAC's LSB in UI take measured_gain_ua_per_ps, the
-    slope of the summer's output against phase from the detector bench, where it
-    is given, and else the estimate from the PD slope and the summer's gain.
-    dac_currents_ua holds the DAC sweep itself (dac_currents) for the model's fit.
+    and negative saturated PD input of the ideal-source sweep, and the
+    proportional step takes the larger. The DAC's ratio, the loop dynamics and
+    the DAC's LSB in UI take the fixed-phase PD curve in PRBS7 traffic, which is
+    what the loop sees. dac_currents_ua holds the DAC sweep and the summer_pd_*
+    lists its transfer about the PD common mode, for the model's fit.
     """
     if isinstance(corner, str):
         corner = sim.current_corner(corner)
+    if not isinstance(pd, dict):
+        raise ValueError("the detector figures must be a dict")
+    traffic = traffic_curve(pd)
+    for key in ("pd_saturated_mv", "pd_slope_mv_per_ps"):
+        if key not in pd:
+            raise ValueError(f"the detector figures lack {key}")
     if pd_common_v is None:
         pd_common_v = pd_common_mode(corner)
-    saturated = float(pd_saturated_mv)
+    saturated = float(pd["pd_saturated_mv"])
     if not (math.isfinite(saturated) and 0 < saturated < 1e3 * CML_SWING):
-        raise ValueError(f"PD saturated output {pd_saturated_mv!r} mV out of range")
+        raise ValueError(f"PD saturated output {pd['pd_saturated_mv']!r} mV out of range")
     full_mv = 1e3 * CML_SWING
 
     inputs = [saturated, -saturated, GAIN_STEP_MV, -GAIN_STEP_MV, full_mv, -full_mv]
@@ -832,20 +941,31 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
     current = pd_saturation(positive, negative)
     full = pd_saturation(full_pos, full_neg)
     gain = (up - down) / (2 * GAIN_STEP_MV)
-    estimate = pd_gain(pd_slope_mv_per_ps, gain, current, saturated)
-    kpd = estimate if measured_gain_ua_per_ps is None else float(measured_gain_ua_per_ps)
-    if not (math.isfinite(kpd) and kpd > 0):
-        raise ValueError(f"PD gain {kpd!r} uA/ps must be positive")
+    estimate = pd_gain(float(pd["pd_slope_mv_per_ps"]), gain, current, saturated)
+    kpd = traffic["slope_ua_per_ps"]
+    drive, transfer, _ = summer_transfer(corner, common_v=pd_common_v, points=121,
+                                         tag="summer_pd_transfer")
 
     dac_raw = dac_currents(corner)
     dac = dac_figures(corner, dac_raw)
     dac_full = max(abs(dac["dac_full_scale_pos_ua"]), abs(dac["dac_full_scale_neg_ua"]))
+    sigma, _ = summer_offset(corner, pd_common_v)
+    ratio, weaker, usable = dac_reach_ratio(dac_full, traffic["reach_pos_ua"],
+                                            traffic["reach_neg_ua"], sigma)
 
+    if summer_tau_ps is None:
+        summer_tau_ps = summer_step(corner)["summer_tau_ps"]
+    lag = float(summer_tau_ps) * 1e-12
     rz, cz, cr = filter_values(sim.netlist_text(["loop_filter"]))
     rz *= corner.res_scale
-    fn, damping = loop_dynamics(kpd * 1e6, kvco_hz_per_v, ring_hz, rz,
-                                cz * corner.cap_scale, cr * corner.cap_scale)
-    sigma, _ = summer_offset(corner, pd_common_v)
+    cz *= corner.cap_scale
+    cr *= corner.cap_scale
+    fn, damping = loop_dynamics(kpd * 1e6, kvco_hz_per_v, ring_hz, rz, cz, cr)
+    # The summer's lag is its input RC and the poles of its preamp and mirrors, so it
+    # enters as one pole of the measured mean delay, which is the sum of their time
+    # constants. A pure delay of the same mean gives the margin within a degree at
+    # these crossovers, where the lag is a small fraction of a radian.
+    margin, crossover = phase_margin(kpd * 1e6, kvco_hz_per_v, ring_hz, rz, cz, cr, lag)
 
     figures = {"pd_common_v": pd_common_v,
                "pd_current_sat_ua": current,
@@ -855,8 +975,13 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
                "summer_gain_ua_per_mv": gain,
                "pd_gain_ua_per_ps": kpd,
                "pd_gain_estimate_ua_per_ps": estimate,
+               "pd_traffic_reach_pos_ua": traffic["reach_pos_ua"],
+               "pd_traffic_reach_neg_ua": traffic["reach_neg_ua"],
+               "pd_traffic_reach_weak_ua": weaker,
+               "summer_offset_3sigma_ua": 3 * sigma,
+               "pd_traffic_usable_ua": usable,
                "dac_full_scale_ua": dac_full,
-               "dac_to_pd_ratio": dac_full / current,
+               "dac_to_pd_ratio": ratio,
                "dac_lsb_ua": dac["dac_lsb_ua"],
                "dac_lsb_ui": lsb_in_ui(dac["dac_lsb_ua"], kpd, ring_hz),
                "dac_inl_lsb": dac["dac_inl_lsb"],
@@ -865,10 +990,15 @@ def loop_figures(corner, pd_saturated_mv, pd_slope_mv_per_ps, pd_common_v=None,
                "loop_kvco_hz_per_v": float(kvco_hz_per_v),
                "loop_fn_mhz": fn * 1e-6,
                "loop_damping": damping,
+               "loop_summer_lag_ps": float(summer_tau_ps),
+               "loop_phase_margin_deg": margin,
+               "loop_crossover_mhz": crossover * 1e-6,
                "loop_step_pct": step_percent(max(positive, -negative), rz,
                                              kvco_hz_per_v, ring_hz),
                "summer_offset_sigma_ua": sigma,
                "summer_offset_ratio": sigma / current,
+               "summer_pd_transfer_v": drive.tolist(),
+               "summer_pd_transfer_a": (transfer * 1e-6).tolist(),
                "dac_currents_ua": dict(dac_raw)}
     return figures
 
@@ -888,22 +1018,19 @@ def characterise(corner_name=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=["tt"])
-    parser.add_argument("--pd-saturated-mv", type=float,
-                        help="PD saturated mean output; with --pd-slope-mv-per-ps "
-                             "adds the loop figures")
-    parser.add_argument("--pd-slope-mv-per-ps", type=float)
-    parser.add_argument("--kvco-hz-per-v", type=float, default=KVCO_DEFAULT)
+    parser.add_argument("--found", type=Path,
+                        help="found.json of a blocks run at the corner; adds the loop "
+                             "figures from its detector figures and ring gain")
     parser.add_argument("--loop-only", action="store_true")
     args = parser.parse_args(argv)
-    if (args.pd_saturated_mv is None) != (args.pd_slope_mv_per_ps is None):
-        parser.error("give both PD figures or neither")
+    found = json.loads(args.found.read_text()) if args.found else None
     for name in args.corners:
         began = _cpu_seconds()
         figures = {} if args.loop_only else characterise(name)
-        if args.pd_saturated_mv is not None:
-            figures.update(loop_figures(name, args.pd_saturated_mv,
-                                        args.pd_slope_mv_per_ps,
-                                        kvco_hz_per_v=args.kvco_hz_per_v))
+        if found is not None:
+            figures.update(loop_figures(name, found["pd"],
+                                        kvco_hz_per_v=found.get("kvco", KVCO_DEFAULT),
+                                        summer_tau_ps=found.get("loop", {}).get("summer_tau_ps")))
         print(f"# corner {name}")
         for key, value in figures.items():
             if isinstance(value, (int, float)):
