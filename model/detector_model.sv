@@ -9,12 +9,13 @@ module detector_model;
   int  points;
   real pd_phase_s [0:MAX_POINTS-1];        // nearest c90 crossing minus the data edge at the pins
   real pd_current_a [0:MAX_POINTS-1];      // summer output current, positive into vctrl
+  real pd_voltage_v [0:MAX_POINTS-1];      // mean PD differential output at the summer pins
   real fd_current_a;                       // summer output current at the FD's full positive state
   int  fd_fast_sign;                       // sign of the FD output with the ring fast
   real zero_s;                             // where the PD current crosses zero
 
   // STATE
-  real pd_a = 0.0;
+  real pd_v = 0.0;                         // PD output held from the last edge
   bit  q = 0;                              // sign(c45) sign(c135) high
   int  fd_state = 1;
   int  captures = 0;
@@ -42,17 +43,17 @@ module detector_model;
   // last segment, because the phase moves little from one edge to the next.
   int segment = 0;
 
-  function automatic real pd_current(input real x);
+  function automatic real pd_voltage(input real x);
     if (x <= pd_phase_s[0])
-      return pd_current_a[0];
+      return pd_voltage_v[0];
     if (x >= pd_phase_s[points - 1])
-      return pd_current_a[points - 1];
+      return pd_voltage_v[points - 1];
     while (x < pd_phase_s[segment])
       segment--;
     while (x > pd_phase_s[segment + 1])
       segment++;
-    return pd_current_a[segment] + (x - pd_phase_s[segment])
-           * (pd_current_a[segment + 1] - pd_current_a[segment])
+    return pd_voltage_v[segment] + (x - pd_phase_s[segment])
+           * (pd_voltage_v[segment + 1] - pd_voltage_v[segment])
            / (pd_phase_s[segment + 1] - pd_phase_s[segment]);
   endfunction
 
@@ -88,10 +89,6 @@ module detector_model;
     return fd_current_a * fd_state * fd_fast_sign * FAST_STATE;
   endfunction
 
-  function automatic real summer_input();
-    return pd_a + fd_current();
-  endfunction
-
   // A data edge meets the ring at phase theta (cycles) running at freq_hz.
   task automatic on_edge(input real theta, input real freq_hz);
     bit epd, c90_high, qpd, qpol, q_next;
@@ -115,7 +112,7 @@ module detector_model;
     phase_s = (crossing - theta) / freq_hz;
     pd_up = epd != c90_high;
     algebra_ok = phase_s == 0.0 || pd_up == (phase_s > 0.0);
-    pd_a = pd_current(phase_s);
+    pd_v = pd_voltage(phase_s);
 
     q_next = qpd == qpol;
     if (q_next && !q) begin

@@ -1,4 +1,4 @@
-// Summer lag, offset DAC and the Rz-Cz filter with Cr and the hold switch.
+// Summer, offset DAC and the Rz-Cz filter with Cr and the hold switch.
 `timescale 1ps/1fs
 
 module loop_model;
@@ -6,14 +6,25 @@ module loop_model;
   localparam int STATES = 6;               // summer current, vctrl, Cz node, then the held inputs
   localparam int ROWS = 3;
   localparam real HOLD_OHM = 100.0;        // hold switch to hold_v, on vctrl and on the Cz node
+  localparam int MAX_TRANSFER = 256;
+  localparam int SUMMER_SPLITS = 8;        // longest piece of a step over which the PD current is held
 
   // FITTED VALUES
   real summer_tau_s, dac_lsb_a, rz_ohm, cz_f, cr_f, hold_v, vctrl_min_v, vctrl_max_v;
+  real summer_rc_s;                        // differential time constant of the PD input filter
+  int  transfer_points;
+  real summer_in_v [0:MAX_TRANSFER-1];     // PD input, rising
+  real summer_out_a [0:MAX_TRANSFER-1];    // static summer current into vctrl
 
   // STATE
   real summer_a = 0.0;                     // summer output into vctrl
   real vctrl_v, cz_v;
-  real input_a = 0.0;                      // PD and FD currents at the summer input
+  real input_a = 0.0;                      // PD and FD currents in the summer, ahead of its mirrors
+  real pd_v = 0.0;                         // PD output at the summer pins
+  real filtered_v = 0.0;                   // across the input capacitor
+  real fd_a = 0.0;
+  real mark_s = 0.0;                       // time into the step that the summer has reached
+  int  transfer_segment = 0;
   real dac_a = 0.0;
   bit  hold = 0;
   real next [0:ROWS-1];
@@ -87,6 +98,13 @@ module loop_model;
 
   task automatic setup(input real step);
     step_s = step;
+    if (summer_rc_s <= 0.0)
+      $fatal(1, "model: summer_rc_s must be positive");
+    for (int k = 1; k < transfer_points; k++)
+      if (summer_in_v[k] <= summer_in_v[k - 1])
+        $fatal(1, "model: summer_in_v must rise");
+    if (!(summer_out_a[0] < 0.0 && summer_out_a[transfer_points - 1] > 0.0))
+      $fatal(1, "model: summer_out_a must run from sinking to sourcing");
     for (int closed = 0; closed < 2; closed++) begin
       system_matrix(closed);
       exponential(step_s / SPLITS);
@@ -112,12 +130,55 @@ module loop_model;
     return (sign ? 1.0 : -1.0) * magnitude * dac_lsb_a;
   endfunction
 
+  // SUMMER
+
+  // static transfer of the preamp and pairs, held at its ends where it saturates
+  function automatic real transfer(input real v);
+    if (v <= summer_in_v[0])
+      return summer_out_a[0];
+    if (v >= summer_in_v[transfer_points - 1])
+      return summer_out_a[transfer_points - 1];
+    while (v < summer_in_v[transfer_segment])
+      transfer_segment--;
+    while (v > summer_in_v[transfer_segment + 1])
+      transfer_segment++;
+    return summer_out_a[transfer_segment] + (v - summer_in_v[transfer_segment])
+           * (summer_out_a[transfer_segment + 1] - summer_out_a[transfer_segment])
+           / (summer_in_v[transfer_segment + 1] - summer_in_v[transfer_segment]);
+  endfunction
+
+  // The input filter runs exactly on the held PD output, and the saturating transfer of
+  // its voltage at the middle of each piece is the current held over that piece.
+  task automatic summer_to(input real offset_s);
+    real stop, piece, middle_v;
+    if (offset_s > step_s)
+      offset_s = step_s;
+    while (mark_s < offset_s) begin
+      stop = mark_s + step_s / SUMMER_SPLITS;
+      if (stop > offset_s)
+        stop = offset_s;
+      piece = stop - mark_s;
+      middle_v = pd_v + (filtered_v - pd_v) * $exp(-0.5 * piece / summer_rc_s);
+      change_input(transfer(middle_v) + fd_a, step_s - mark_s);
+      filtered_v = pd_v + (filtered_v - pd_v) * $exp(-piece / summer_rc_s);
+      mark_s = stop;
+    end
+  endtask
+
+  // new PD output and FD current from offset_s into the step
+  task automatic summer_inputs(input real pd_now_v, input real fd_now_a, input real offset_s);
+    summer_to(offset_s);
+    pd_v = pd_now_v;
+    fd_a = fd_now_a;
+  endtask
+
   // STEP
 
   task automatic begin_step(input bit hold_now, input real dac_now);
     int base;
     hold = hold_now;
     dac_a = dac_now;
+    mark_s = 0.0;
     base = entry(SPLITS, 0, 0);
     for (int r = 0; r < ROWS; r++) begin
       next[r] = response[base] * summer_a + response[base + 1] * vctrl_v
@@ -131,6 +192,8 @@ module loop_model;
   task automatic change_input(input real new_input, input real remaining_s);
     real position, low, high;
     int  k, base;
+    if (new_input == input_a)
+      return;
     position = remaining_s / step_s * SPLITS;
     if (position < 0.0)
       position = 0.0;
@@ -152,6 +215,7 @@ module loop_model;
   endtask
 
   task automatic end_step();
+    summer_to(step_s);
     summer_a = next[0];
     vctrl_v = next[1];
     cz_v = next[2];

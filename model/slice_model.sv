@@ -18,7 +18,7 @@ module slice_model (
   localparam int LOOKAHEAD_BITS = 64;
   localparam int MAX_VALUES = 8192;
   localparam int MAX_MESSAGES = 20;
-  localparam int KEYS = 30;
+  localparam int KEYS = 34;
   localparam real TWO_PI = 6.283185307179586;
   localparam real FREQ_LIMIT = 0.005;
   localparam real PHASE_LIMIT_UI = 0.1;
@@ -129,6 +129,8 @@ module slice_model (
       21: return "vctrl_min_v";     22: return "vctrl_max_v";     23: return "band_freq_hz";
       24: return "cen_mid";         25: return "cen_codes";       26: return "cen_ratio";
       27: return "vctrl_mid_v";     28: return "vctrl_points_v";  29: return "vctrl_ratio";
+      30: return "pd_voltage_v";    31: return "summer_rc_s";     32: return "summer_in_v";
+      33: return "summer_out_a";
       default: return "";
     endcase
   endfunction
@@ -137,7 +139,8 @@ module slice_model (
   function automatic int key_limit(input int index);
     case (index)
       6: return channel.MAX_PULSE;
-      11, 12: return detector.MAX_POINTS;
+      11, 12, 30: return detector.MAX_POINTS;
+      32, 33: return loop.MAX_TRANSFER;
       23: return ring.BANDS;
       25, 26, 28, 29: return ring.MAX_POINTS;
       default: return 0;
@@ -197,13 +200,16 @@ module slice_model (
     for (int k = 0; k < KEYS; k++)
       if (!seen[k])
         $fatal(1, "model: parameter %s missing from %s", key_name(k), path);
-    if (lengths[11] != lengths[12])
-      $fatal(1, "model: pd_phase_s and pd_current_a differ in length");
+    if (lengths[11] != lengths[12] || lengths[11] != lengths[30])
+      $fatal(1, "model: pd_phase_s, pd_current_a and pd_voltage_v differ in length");
+    if (lengths[32] != lengths[33])
+      $fatal(1, "model: summer_in_v and summer_out_a differ in length");
     if (lengths[25] != lengths[26])
       $fatal(1, "model: cen_codes and cen_ratio differ in length");
     if (lengths[28] != lengths[29])
       $fatal(1, "model: vctrl_points_v and vctrl_ratio differ in length");
-    if (ui_s <= 0.0 || channel.dt_s <= 0.0 || loop.summer_tau_s <= 0.0 || loop.rz_ohm <= 0.0
+    if (ui_s <= 0.0 || channel.dt_s <= 0.0 || loop.summer_tau_s <= 0.0 || loop.summer_rc_s <= 0.0
+        || loop.rz_ohm <= 0.0
         || loop.cz_f <= 0.0 || loop.cr_f <= 0.0 || rj_ui < 0.0 || det_delay_s <= -ui_s || det_delay_s >= ui_s)
       $fatal(1, "model: a time, resistance or capacitance parameter is out of range");
     if (loop.vctrl_min_v >= loop.vctrl_max_v)
@@ -254,6 +260,13 @@ module slice_model (
         for (int k = 0; k < count; k++) ring.vctrl_points_v[k] = values[k];
       end
       29: for (int k = 0; k < count; k++) ring.vctrl_ratio[k] = values[k];
+      30: for (int k = 0; k < count; k++) detector.pd_voltage_v[k] = values[k];
+      31: loop.summer_rc_s = values[0];
+      32: begin
+        loop.transfer_points = count;
+        for (int k = 0; k < count; k++) loop.summer_in_v[k] = values[k];
+      end
+      33: for (int k = 0; k < count; k++) loop.summer_out_a[k] = values[k];
       default: $fatal(1, "model: no store for parameter %0d", index);
     endcase
   endtask
@@ -499,7 +512,7 @@ module slice_model (
 
   task automatic data_edge(input real t, input real t_start, input real t_end, input real theta0,
                            input real freq);
-    real theta, shift, x_ui, input_now, slip;
+    real theta, shift, x_ui, slip;
     theta = theta0 + freq * (t - t_start);
     if (align_first_edge) begin
       shift = -start_phase_ui * step_s * freq - theta;
@@ -521,9 +534,7 @@ module slice_model (
       close_beat(t, freq, slip);
     beat_edges++;
     fd_a = detector.fd_current();
-    input_now = detector.pd_a + fd_a;
-    if (input_now != loop.input_a)
-      loop.change_input(input_now, t_end - t);
+    loop.summer_inputs(detector.pd_v, fd_a, t - t_start);
 
     phase_history[edges % PHASE_HISTORY] = x_ui;
     phase_sum_ui += x_ui;
@@ -614,7 +625,7 @@ module slice_model (
   // STEP
 
   task automatic step();
-    real t, t_end, now_s, vctrl_mid, theta0, theta1, event_s, input_now;
+    real t, t_end, now_s, vctrl_mid, theta0, theta1, event_s;
     int first_quarter, last_quarter;
 
     t = steps * step_s;
@@ -639,9 +650,7 @@ module slice_model (
     detector.fd_enable = fd_now;
     fd_a = detector.fd_current();
     loop.begin_step(hold_now, loop.dac_current(dac_sign, dac_code));
-    input_now = detector.summer_input();
-    if (input_now != loop.input_a)
-      loop.change_input(input_now, step_s);
+    loop.summer_inputs(detector.pd_v, fd_a, 0.0);
 
     // data edges at the detector pins
     forever begin

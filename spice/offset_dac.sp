@@ -2,15 +2,15 @@
 
 * REFERENCES
 Nref vbp ibias vss vss nmos_lvt l=20n nfin=1           $ 10 uA from vbn
-Nrp1 vbp vbp xrp vdd pmos_lvt l=20n nfin=1 nf=26       $ 26 units, so code 31 gives 0.65 to 0.75 of the saturated PD current
-Nrp2 xrp vbp trp vdd pmos_lvt l=20n nfin=1 nf=26
-Nwrp trp vss vdd vdd pmos_rvt l=20n nfin=1 nf=26        $ always-on copy of the bit switches
-Ncp1 vbq vbp xcp vdd pmos_lvt l=20n nfin=1 nf=19       $ 19 units into the 20 of Nrn trim the sink unit to 0.95 of the source unit
-Ncp2 xcp vbp tcp vdd pmos_lvt l=20n nfin=1 nf=19
-Nwcp tcp vss vdd vdd pmos_rvt l=20n nfin=1 nf=19
-Nrn1 vbq vbq xrn vss nmos_lvt l=20n nfin=1 nf=20
-Nrn2 xrn vbq trn vss nmos_lvt l=20n nfin=1 nf=20
-Nwrn trn vdd vss vss nmos_rvt l=20n nfin=1 nf=20
+Nrp1 vbp vbp xrp vdd pmos_lvt l=20n nfin=1 nf=93       $ 93 units, so code 31 stays within the PD's reach in traffic less its offset
+Nrp2 xrp vbp trp vdd pmos_lvt l=20n nfin=1 nf=93
+Nwrp trp vss vdd vdd pmos_rvt l=20n nfin=1 nf=93        $ always-on copy of the bit switches
+Ncp1 vbq vbp xcp vdd pmos_lvt l=20n nfin=1 nf=23       $ 23 units into the 25 of Nrn trim the sink unit to 0.92 of the source unit
+Ncp2 xcp vbp tcp vdd pmos_lvt l=20n nfin=1 nf=23
+Nwcp tcp vss vdd vdd pmos_rvt l=20n nfin=1 nf=23
+Nrn1 vbq vbq xrn vss nmos_lvt l=20n nfin=1 nf=25
+Nrn2 xrn vbq trn vss nmos_lvt l=20n nfin=1 nf=25
+Nwrn trn vdd vss vss nmos_rvt l=20n nfin=1 nf=25
 
 * BIT ENABLES
 * A bit drives the source bank when its d and s are high, and the sink bank

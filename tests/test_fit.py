@@ -16,6 +16,10 @@ PD_ZERO = -6e-12
 PD_SATURATED = 19e-6
 
 
+TRANSFER_V = np.linspace(-0.3, 0.3, 121)
+PD_VOLTS_PER_S = 8e9      # 8 mV/ps
+
+
 def pd_curve(slope=PD_SLOPE, zero=PD_ZERO):
     phase = np.linspace(-30e-12, 46e-12, 152)
     return phase, np.clip(slope * (phase - zero), -PD_SATURATED, PD_SATURATED)
@@ -26,7 +30,9 @@ def summer(pd=19.0, fd=16.5, zero=-0.15, vctrl_mv=350):
     for p, p_name in ((1, "pos"), (-1, "neg")):
         for f, f_name in ((1, "pos"), (0, "zero"), (-1, "neg")):
             states[f"summer_pd{p_name}_fd{f_name}_{vctrl_mv}mv_ua"] = zero + p * pd + f * fd
-    states["summer_tau_ps"] = 200.0
+    states["summer_tau_ps"] = 390.0
+    states["summer_pd_transfer_v"] = TRANSFER_V.tolist()
+    states["summer_pd_transfer_a"] = (19e-6 * np.tanh(TRANSFER_V / 0.03)).tolist()
     return states
 
 
@@ -56,9 +62,15 @@ def pulse():
 
 def inputs():
     phase, current = pd_curve()
+    fixed = np.linspace(-40e-12, 56e-12, 97)
+    volts = np.clip(PD_VOLTS_PER_S * (fixed - PD_ZERO), -0.08, 0.08)
     return {"corner": "tt", "ring_table": ring_table(),
             "detector": {"pd_prbs_sweep_phase_s": phase.tolist(),
                          "pd_prbs_sweep_current_a": current.tolist(),
+                         "pd_fixed_phase_s": fixed.tolist(),
+                         "pd_fixed_current_a": np.clip(PD_SLOPE * (fixed - PD_ZERO), -PD_SATURATED,
+                                                       PD_SATURATED).tolist(),
+                         "pd_fixed_voltage_v": volts.tolist(),
                          "fd_dc_p3_mv": -113.0, "fd_dc_m3_mv": 114.0,
                          "fd_dc_p6_mv": -85.0, "fd_dc_m6_mv": 100.0, "fd_dc_lock_mv": 0.02},
             "summer": summer(), "dac": dac(),
@@ -88,7 +100,9 @@ def test_keys_are_exactly_the_model_s():
 def test_values_come_from_the_inputs():
     params = fit.parameters(inputs(), CORNER)
     assert params["vdd_v"] == 0.7
-    assert params["summer_tau_s"] == pytest.approx(200e-12)
+    # 390 ps measured, less ln 2 of the step bench's 300 ps input filter
+    assert params["summer_tau_s"] == pytest.approx(390e-12 - np.log(2) * 300e-12)
+    assert params["summer_rc_s"] == pytest.approx(250e-12)
     assert params["rz_ohm"] == 400.0 and params["cz_f"] == 20e-12 and params["cr_f"] == 0.4e-12
     assert params["hold_v"] == 0.35
     assert params["det_delay_s"] == 12e-12
@@ -152,6 +166,39 @@ def test_fd_one_way_at_three_percent_raises():
     case["detector"]["fd_dc_m3_mv"] = -20.0
     with pytest.raises(fit.FitError, match="3%"):
         fit.parameters(case, CORNER)
+
+
+# SUMMER AS BUILT
+
+def test_pd_voltage_taken_on_the_pd_table():
+    params = fit.parameters(inputs(), CORNER)
+    phase = np.asarray(params["pd_phase_s"])
+    volts = np.asarray(params["pd_voltage_v"])
+    near = np.abs(phase - PD_ZERO) < 5e-12
+    assert np.polyfit(phase[near], volts[near], 1)[0] == pytest.approx(PD_VOLTS_PER_S, rel=1e-6)
+    assert volts[0] == pytest.approx(-0.08) and volts[-1] == pytest.approx(0.08)
+
+
+def test_swapped_pd_voltage_comes_through():
+    case = inputs()
+    part = case["detector"]
+    part["pd_fixed_voltage_v"] = [-v for v in part["pd_fixed_voltage_v"]]
+    assert fit.parameters(case, CORNER)["pd_voltage_v"][0] == pytest.approx(0.08)
+
+
+def test_summer_transfer_and_filter_follow_the_corner():
+    corner = sim.Corner("ss_hot", "ss", 0.665, 105.0, {"res_scale": 1.2, "cap_scale": 1.2})
+    params = fit.parameters(inputs(), corner)
+    assert params["summer_rc_s"] == pytest.approx(250e-12 * 1.44)
+    assert params["summer_tau_s"] == pytest.approx(390e-12 - np.log(2) * 300e-12 * 1.44)
+    assert params["summer_in_v"] == TRANSFER_V.tolist()
+    assert params["summer_out_a"][-1] == pytest.approx(19e-6 * np.tanh(10))
+
+
+def test_summer_transfer_doubled_comes_through():
+    case = inputs()
+    case["summer"]["summer_pd_transfer_a"] = [2 * a for a in case["summer"]["summer_pd_transfer_a"]]
+    assert fit.parameters(case, CORNER)["summer_out_a"][-1] == pytest.approx(38e-6 * np.tanh(10))
 
 
 # DAC
@@ -224,6 +271,16 @@ GARBLED = {
     "missing summer state": _without("summer", "summer_pdpos_fdneg_350mv_ua"),
     "negative lag": _set("summer", "summer_tau_ps", -5.0),
     "no lag": _without("summer", "summer_tau_ps"),
+    "lag inside the input filter": _set("summer", "summer_tau_ps", 200.0),
+    "no summer transfer": _without("summer", "summer_pd_transfer_a"),
+    "short summer transfer": _set("summer", "summer_pd_transfer_a", [-1e-6, 1e-6]),
+    "falling summer input": _set("summer", "summer_pd_transfer_v",
+                                 np.linspace(0.3, -0.3, 121).tolist()),
+    "summer transfer of one sign": _set("summer", "summer_pd_transfer_a", [1e-6] * 121),
+    "no pd voltage": _without("detector", "pd_fixed_voltage_v"),
+    "short pd voltage": _set("detector", "pd_fixed_voltage_v", [0.0] * 96),
+    "pd voltage phases too narrow": _set("detector", "pd_fixed_phase_s",
+                                         np.linspace(-10e-12, 56e-12, 97).tolist()),
     "missing dac code": _without("dac", "dac_s1_code17_ua"),
     "zero rz": _set("filter", "rz_ohm", 0.0),
     "infinite cz": _set("filter", "cz_f", float("inf")),

@@ -16,7 +16,8 @@ SAMPLER_OFFSET_V = 0.0
 
 KEYS = ("ui_s", "vdd_v", "rj_ui", "seed", "pulse_dt_s", "pulse_t0_s", "pulse_v",
         "sampler_offset_v", "det_delay_s", "sample_even_s", "sample_odd_s",
-        "pd_phase_s", "pd_current_a", "fd_current_a", "fd_fast_sign", "summer_tau_s",
+        "pd_phase_s", "pd_current_a", "pd_voltage_v", "fd_current_a", "fd_fast_sign",
+        "summer_rc_s", "summer_in_v", "summer_out_a", "summer_tau_s",
         "dac_lsb_a", "rz_ohm", "cz_f", "cr_f", "hold_v", "vctrl_min_v", "vctrl_max_v",
         "band_freq_hz", "cen_mid", "cen_codes", "cen_ratio", "vctrl_mid_v",
         "vctrl_points_v", "vctrl_ratio")
@@ -136,6 +137,53 @@ def dac_lsb(part):
         raise FitError(f"DAC sweep: {error}") from error
 
 
+def pd_voltage(part, phase):
+    """Mean PD differential output (V) of the fixed-phase sweep in PRBS7 traffic,
+    on the phases of the model's PD table."""
+    fixed = _vector(part.get("pd_fixed_phase_s"), "detector.pd_fixed_phase_s", 8, rising=True)
+    volts = _vector(part.get("pd_fixed_voltage_v"), "detector.pd_fixed_voltage_v", 8)
+    if volts.size != fixed.size:
+        raise FitError(f"the fixed-phase sweep holds {fixed.size} phases and "
+                       f"{volts.size} voltages")
+    slack = 1e-3 * (fixed[-1] - fixed[0])
+    if phase[0] < fixed[0] - slack or phase[-1] > fixed[-1] + slack:
+        raise FitError("the PD table reaches beyond the fixed-phase sweep")
+    return np.interp(phase, fixed, volts)
+
+
+def summer_model(detector_part, summer, phase, corner, text=None):
+    """The summer as built: the PD output voltage against phase, the input
+    filter's differential time constant, the static transfer from PD input
+    (V) to output current (A), and the lag of the mirrors behind it.
+
+    The step bench drives the summer through STEP_SOURCE_OHM a side with a
+    full-swing flip, and the preamp's output crosses zero when the filter has
+    charged ln 2 of the way, so that share of the measured mean delay belongs to
+    the filter and the rest is the lag of the pairs and mirrors."""
+    corner = _corner(corner)
+    volts = pd_voltage(detector_part, phase)
+    drive = _vector(summer.get("summer_pd_transfer_v"), "summer.summer_pd_transfer_v", 5,
+                    rising=True)
+    output = _vector(summer.get("summer_pd_transfer_a"), "summer.summer_pd_transfer_a", 5)
+    if output.size != drive.size:
+        raise FitError(f"the summer transfer holds {drive.size} inputs and {output.size} currents")
+    if not output[0] < 0 < output[-1]:
+        raise FitError("the summer transfer does not run from sinking to sourcing")
+    try:
+        rin, cin = loop.summer_input_values(sim.netlist_text(["summer"]) if text is None else text)
+    except ValueError as error:
+        raise FitError(f"summer netlist: {error}") from error
+    rc = 2 * rin * corner.res_scale * cin * corner.cap_scale
+    step_rc = 2 * (rin + loop.STEP_SOURCE_OHM) * corner.res_scale * cin * corner.cap_scale
+    tau = _number(summer, "summer_tau_ps", "summer", positive=True) * 1e-12
+    mirror = tau - math.log(2) * step_rc
+    if mirror <= 0:
+        raise FitError(f"the summer's measured lag {tau * 1e12:.0f} ps is shorter than its "
+                       f"input filter allows ({math.log(2) * step_rc * 1e12:.0f} ps)")
+    return {"pd_voltage_v": volts.tolist(), "summer_rc_s": rc, "summer_in_v": drive.tolist(),
+            "summer_out_a": output.tolist(), "summer_tau_s": mirror}
+
+
 def ring_curves(table):
     """Band table, centring and vctrl curves of a ring table, the last two as
     ratios to their middle point. Keys may be strings, as a table read back
@@ -224,6 +272,7 @@ def parameters(inputs, corner):
                   cr_f=_number(filter_part, "cr_f", "filter", positive=True),
                   hold_v=hold)
     params.update(curves)
+    params.update(summer_model(detector_part, summer, phase, corner))
     if set(params) != set(KEYS):
         raise FitError(f"parameter set differs from the model's: {sorted(set(params) ^ set(KEYS))}")
     return {key: params[key] for key in KEYS}
@@ -278,6 +327,11 @@ def model_inputs(corner=None, drive=None, known=None):
         summer.update(loop.summer_currents(corner))
     if "summer_tau_ps" not in summer:
         summer.update(loop.summer_step(corner))
+    if not _has(summer, ("summer_pd_transfer_v", "summer_pd_transfer_a")):
+        drive, current, _ = loop.summer_transfer(corner, loop.pd_common_mode(corner), 121,
+                                                 tag="summer_pd_transfer")
+        summer.update(summer_pd_transfer_v=drive.tolist(),
+                      summer_pd_transfer_a=(current * 1e-6).tolist())
     dac = found.get("dac_currents_ua") or loop.dac_currents(corner)
 
     filter_part = loop.filter_scaled(corner)

@@ -16,16 +16,20 @@ BANDS = 16
 CODES = 32
 
 INTEGERS = ("seed", "fd_fast_sign", "cen_mid")
-LISTS = ("pulse_v", "pd_phase_s", "pd_current_a", "band_freq_hz", "cen_codes", "cen_ratio",
-         "vctrl_points_v", "vctrl_ratio")
+LISTS = ("pulse_v", "pd_phase_s", "pd_current_a", "pd_voltage_v", "summer_in_v",
+         "summer_out_a", "band_freq_hz", "cen_codes", "cen_ratio", "vctrl_points_v",
+         "vctrl_ratio")
 KEYS = ("ui_s", "vdd_v", "rj_ui", "seed", "pulse_dt_s", "pulse_t0_s", "pulse_v",
         "sampler_offset_v", "det_delay_s", "sample_even_s", "sample_odd_s", "pd_phase_s",
-        "pd_current_a", "fd_current_a", "fd_fast_sign", "summer_tau_s", "dac_lsb_a", "rz_ohm",
-        "cz_f", "cr_f", "hold_v", "vctrl_min_v", "vctrl_max_v", "band_freq_hz", "cen_mid",
-        "cen_codes", "cen_ratio", "vctrl_mid_v", "vctrl_points_v", "vctrl_ratio")
-POSITIVE = ("ui_s", "vdd_v", "pulse_dt_s", "summer_tau_s", "dac_lsb_a", "rz_ohm", "cz_f", "cr_f")
-RISING = ("pd_phase_s", "cen_codes", "vctrl_points_v")
-PAIRS = (("pd_phase_s", "pd_current_a"), ("cen_codes", "cen_ratio"),
+        "pd_current_a", "pd_voltage_v", "fd_current_a", "fd_fast_sign", "summer_rc_s",
+        "summer_in_v", "summer_out_a", "summer_tau_s", "dac_lsb_a", "rz_ohm", "cz_f", "cr_f",
+        "hold_v", "vctrl_min_v", "vctrl_max_v", "band_freq_hz", "cen_mid", "cen_codes",
+        "cen_ratio", "vctrl_mid_v", "vctrl_points_v", "vctrl_ratio")
+POSITIVE = ("ui_s", "vdd_v", "pulse_dt_s", "summer_rc_s", "summer_tau_s", "dac_lsb_a", "rz_ohm",
+            "cz_f", "cr_f")
+RISING = ("pd_phase_s", "summer_in_v", "cen_codes", "vctrl_points_v")
+PAIRS = (("pd_phase_s", "pd_current_a"), ("pd_phase_s", "pd_voltage_v"),
+         ("summer_in_v", "summer_out_a"), ("cen_codes", "cen_ratio"),
          ("vctrl_points_v", "vctrl_ratio"))
 
 # figures every scenario must print, besides model_assertions_failed and scenario_ui
@@ -102,6 +106,8 @@ def check_params(params):
         raise ValueError("fd_fast_sign must be 1 or -1")
     if clean["vctrl_min_v"] >= clean["vctrl_max_v"]:
         raise ValueError("vctrl_min_v must lie below vctrl_max_v")
+    if not clean["summer_out_a"][0] < 0 < clean["summer_out_a"][-1]:
+        raise ValueError("summer_out_a must run from sinking to sourcing")
     return clean
 
 
