@@ -68,6 +68,12 @@ def test_typical_case_names_its_generator():
     lambda p: p.update(cen_codes=[0, 8, 8, 24, 31]),
     lambda p: p.update(vctrl_min_v=0.7),
     lambda p: p["pd_current_a"].__setitem__(3, None),
+    lambda p: p.update(pd_voltage_v=p["pd_voltage_v"][:-1]),
+    lambda p: p.update(summer_in_v=p["summer_in_v"][::-1]),
+    lambda p: p.update(summer_out_a=p["summer_out_a"][:-1]),
+    lambda p: p.update(summer_out_a=[-a for a in p["summer_out_a"]]),
+    lambda p: p.update(summer_rc_s=0.0),
+    lambda p: p.pop("summer_rc_s"),
 ])
 def test_write_params_rejects_bad_input(tmp_path, params, change):
     broken = {key: list(value) if isinstance(value, list) else value
@@ -223,13 +229,16 @@ def test_pd_zero_of_a_known_curve(params):
         model.pd_zero_ui(flipped)
 
 
-def _phase_for(params, current):
-    """Phase (UI) where the PD curve rises through current, the crossing nearest its zero."""
+EDGE_SPREAD_UI = 0.05       # edge phases that the channel spreads about the lock point at tt
+
+
+def _static_slope(params):
+    """Slope (A/UI) of the model's static PD curve, the summer's transfer of the PD
+    voltage, fitted over the spread of edge phases about the PD's zero."""
     phase = np.asarray(params["pd_phase_s"]) / params["ui_s"]
-    level = np.asarray(params["pd_current_a"]) - current
-    k = np.flatnonzero((level[:-1] <= 0) & (level[1:] > 0))
-    k = k[np.argmin(np.abs(phase[k] - model.pd_zero_ui(params)))]
-    return float(phase[k] - level[k] * (phase[k + 1] - phase[k]) / (level[k + 1] - level[k]))
+    current = np.interp(params["pd_voltage_v"], params["summer_in_v"], params["summer_out_a"])
+    near = np.abs(phase - model.pd_zero_ui(params)) <= EDGE_SPREAD_UI
+    return np.polyfit(phase[near], current[near], 1)[0]
 
 
 @pytest.mark.parametrize("code", [31, -31])
@@ -238,8 +247,40 @@ def test_dac_offset_follows_the_pd_curve(params, folder, code):
     figures = model.segment(params, folder, bits, [(200, 600), (1100, 1500)], code,
                             settle_ui=700, tag=f"curve_dac{code}")
     moved = figures["phase_windows_ui"][1] - figures["phase_windows_ui"][0]
-    expected = _phase_for(params, -code * params["dac_lsb_a"]) - _phase_for(params, 0.0)
+    expected = -code * params["dac_lsb_a"] / _static_slope(params)
     # a sourcing DAC current puts the ring early, a sinking one late
     assert np.sign(moved) == -np.sign(code)
-    # the pattern's spread of edge phases over the curve's bend moves it by up to a third
+    # the edges sample the curve over their spread, so the mean slope there sets the move
     assert moved == pytest.approx(expected, rel=0.35)
+
+
+# SUMMER AS BUILT
+
+def _static_phase(params, folder, tag, code=0):
+    bits = np.random.default_rng(7).integers(0, 2, 127)
+    figures = model.segment(params, folder, bits, [(200, 600), (1100, 1500)], code,
+                            settle_ui=700, tag=tag)
+    return figures["phase_windows_ui"][1]
+
+
+def test_summer_offset_moves_the_lock_point_as_a_dac_current(params, folder):
+    # a current added to the summer's transfer must move the lock point as the same
+    # current from the DAC does, once both have passed the mirrors' lag
+    current = 31 * params["dac_lsb_a"]
+    shifted = dict(params, summer_out_a=[a + current for a in params["summer_out_a"]])
+    plain = _static_phase(params, folder, "summer_plain")
+    by_summer = _static_phase(shifted, folder, "summer_offset") - plain
+    by_dac = _static_phase(params, folder, "summer_dac", code=31) - plain
+    assert by_dac < 0 and by_summer < 0
+    assert by_summer == pytest.approx(by_dac, rel=0.1)
+
+
+def test_saturated_summer_holds_its_current(params, folder):
+    # a transfer clipped at a quarter of its reach leaves the loop a quarter of its pull,
+    # so the pull-in from 0.25 UI takes longer
+    reach = max(abs(a) for a in params["summer_out_a"])
+    clipped = dict(params, summer_out_a=[float(np.clip(a, -reach / 4, reach / 4))
+                                         for a in params["summer_out_a"]])
+    full = model.pull_in(params, folder, offset_ui=0.25)["pullin_ns"]
+    weak = model.pull_in(clipped, folder, offset_ui=0.25)["pullin_ns"]
+    assert weak > 1.5 * full

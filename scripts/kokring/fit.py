@@ -328,10 +328,10 @@ def model_inputs(corner=None, drive=None, known=None):
     if "summer_tau_ps" not in summer:
         summer.update(loop.summer_step(corner))
     if not _has(summer, ("summer_pd_transfer_v", "summer_pd_transfer_a")):
-        drive, current, _ = loop.summer_transfer(corner, loop.pd_common_mode(corner), 121,
-                                                 tag="summer_pd_transfer")
-        summer.update(summer_pd_transfer_v=drive.tolist(),
-                      summer_pd_transfer_a=(current * 1e-6).tolist())
+        levels, currents, _ = loop.summer_transfer(corner, loop.pd_common_mode(corner), 121,
+                                                   tag="summer_pd_transfer")
+        summer.update(summer_pd_transfer_v=levels.tolist(),
+                      summer_pd_transfer_a=(currents * 1e-6).tolist())
     dac = found.get("dac_currents_ua") or loop.dac_currents(corner)
 
     filter_part = loop.filter_scaled(corner)
