@@ -268,7 +268,9 @@ def run_file(scenario, params_file, folder, tag=None, allow_assertions=False, **
         raise ValueError(f"unknown scenario {scenario!r}")
     folder = Path(folder)
     program = folder / "model.vvp"
-    if not program.is_file():
+    # A build left in a kept run folder by older sources would read a stale parameter set.
+    if not program.is_file() or program.stat().st_mtime < max(
+            path.stat().st_mtime for path in sources()):
         build(folder)
     work = folder / (tag or scenario)
     work.mkdir(parents=True, exist_ok=True)

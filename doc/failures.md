@@ -49,6 +49,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The summer compressed the PD ripple.** With the gain stage driven straight from the PD output, the loop's PD gain taken from the summer current in the detector sweep was 0.68 uA/ps at ff_hot, against 0.77 estimated from the PD slope, the damping was 0.40, and the summer current crossed zero 7 ps later than the PD voltage. The PD output swings about 250 mV peak to peak within each UI around a mean of a few tens of mV, and the gain stage saturated on the peaks, so the mean current was not the gain times the mean voltage. The PD output is now averaged by 5 kohm and 25 fF (about 250 ps) ahead of the gain stage, which gives 3.4 uA/ps at ff_hot with the current's zero within 0.5 ps of the PD's (detector sweep and blocks bench at ff_hot).
 - **DAC sink trim raised the INL.** Scaling the sink reference with the source (25 into 26 units) raised the INL to 0.29 and 0.35 LSB. The 19 into 20 trim was restored, giving 0.11 and 0.17 LSB at tt and ss_hot, and 0.44 LSB at ff_hot against 0.27 LSB with the old DAC (DAC bench at tt, ss_hot and ff_hot).
 - **Headroom deck failed once at ff_cold.** ngspice reported a singular matrix at `xup.xp0` and a failed transient operating point with lvt summer pairs and the 26-unit DAC. It converged after the rvt change and in every later run (loop headroom at ff_cold).
+- **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. On the PRBS7 sweep of the detector bench (8-UI windows walking in phase, standing in for fixed-phase points) the weaker reach less 3 sigma was 18.8 uA at ff_cold against 16.0 uA of DAC (ratio 0.85), and 8.4 uA at ss_hot against 10.4 uA (1.24). The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.37 at ss_hot and 0.25 at ff_cold, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by about 0.01 UI at tt, so the margin scan reaches less far (DAC bench at every corner; loop bench at ff_cold on the first run's detector figures and at ss_hot).
+- **Loop damping and phase margin in traffic.** The damping and natural frequency were taken from the alternating-data sweep's gain, which is 1.6 to 1.8 times the gain in PRBS7 traffic at tt and ff_cold, and the summer's lag of 284 to 508 ps was left out. On fixed-phase traffic points the damping was 0.61 at ff_hot, and with the lag as a pole the phase margin was 39 degrees at ff_cold. Cz went from 20 to 40 pF, which raises the damping by 1.41 without moving the crossover, Rz from 400 to 360 ohm and Cr from 0.4 to 0.2 pF, which take 10 and 6 degrees less at the crossover. The hold switches and divider were made twice as strong so that the larger Cz still settles within 161 ns at tt and 264 ns at ss_hot. On the walking PRBS7 curve the damping is 1.59 and the margin 65 degrees at ff_cold (kpd 5.7 uA/ps, against 1.28 and 56 degrees before), and 1.70 and 67 degrees at ss_hot (kpd 2.0 uA/ps). With the 0.59 uA/ps that fixed-phase points gave at ss_hot, the damping is 0.90 and the margin 68 degrees, against 0.70 and 57 before (loop bench at ff_cold and ss_hot; hold bench at tt, ss_hot, ss_cold and ff_hot). At the traffic gains that give 0.61 and 39 degrees with the old filter, the new one gives 0.79 at ff_hot and 50 degrees at ff_cold by the same calculation, not yet from a fixed-phase run at those corners.
 
 ## Lane
 
