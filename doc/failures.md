@@ -97,3 +97,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Lane at ss_cold from the logic's codes.** Started from the codes and filter voltage that the logic found on the model, the ss_cold lane carried 24 errors in 127 bits, with 0.18 UIpp of clock jitter, and its ring ran 0.38% faster than the model at band 8 and code 9. We first blamed the centring curve, which the table measures on band 7 only, but band 7 and band 8 give the same ratio at code 9 within 0.008%. The cause was the ring's start. Every table point started its outputs 0.17 V below vdd, while the running common mode at ss_cold is 24 mV higher, and the varactor coupling capacitors carried that step onto the varactor gates and let it decay with a 1.5 ns time constant. The fixture's ring crept from 4026 to 4064 MHz over 6 ns at band 8, code 9, so the table's 1.1 ns window read it 0.7% slow and the lane, which starts from a snapshot taken at the end of such a run, crept on into its bits. Each table point now takes its start common mode from the ring's balanced operating point, the same deck's `op`, which holds the mean of the running outputs because each load carries half the cell current on average. The fixture's ring then settles within 1 ns and drifts under 0.03% over the next 5 ns, and the ss_cold lane carries the 127 bits with no error, 0.099 UIpp of jitter and its ring 0.04% from the model at band 8, code 4 (6 ns ring runs at ss_cold, ss_hot and tt before and after; lane at ss_cold after). The settling and mean-phase rows stay open there (0.087 and 0.070 UI).
 - **Doubled wire loads at ss_cold.** With the wire loads doubled, the ss_cold lane of the third clean-clone run of the model rows printed no figure. Its decks failed at every setting of the retries, which read the failure as a time step, but it was the operating point: gmin and source stepping both failed, and every node was NaN, so the bias pin that the log names was only the first node listed. The operating point needs the handed vctrl (0.336 V) and the ring snapshot together to fail, and with the deserialiser left out it converges. The deserialiser has no reset, and its kit flops clocked by ck and clk2g together send Newton's method away from the snapshot's start, while a DC sweep of vctrl into the same point converges. Started on the ring's running common mode, the same lane runs at the third setting (4 ps, 1e-4, 1 Gohm shunts) and carries the bits with no error, 0.131 UIpp of jitter (fourth clean-clone run of the model rows). A fixed start word on the deserialiser's nets ran the lane of the earlier start at the first setting in a run outside CI; it is not in the lane's deck yet.
 - **Model pull-in at ss_hot.** In the fourth clean-clone run of the model rows the model took 30 ns to bring the phase from 0.15 UI off its settled phase to within 0.05 UI at ss_hot, against 20 ns, where the run before took 6.25 ns. The settled phase had moved from -0.0035 to +0.0035 UI with the ring table's new start, so the run started 0.153 UI off instead of 0.147. The PRBS7 PD curve that the model takes at ss_hot is not monotonic near there (-8.0 uA at -20 ps, +0.3 uA at -15 ps, -7.3 uA at -10 ps), which we suspect of a false zero from the sweep's 8-UI averaging window; the run that would show the loop lingering there has not been made. Open.
+- **Summer modelled as a linear lag on its current.** The model lagged the PD's mean summer current by the summer's measured mean delay with one first-order pole, while the summer averages the PD voltage in 5 kohm and 25 fF and then saturates in its preamp before the PD pair steers its current. A large phase error therefore saturates the current within a fraction of the filter's time constant in the circuit, but only after the whole lag in the model. The model now takes the PD's mean output voltage against phase, runs the input filter (2 x 5 kohm x 25 fF, scaled by res_scale and cap_scale) on it exactly, passes the filtered voltage through the summer's static transfer about the PD common mode (121 points over +/-0.3 V), and lags the result by what remains of the measured mean delay once ln 2 of the step bench's input filter is taken out (183 ps at tt, 209 ps at ss_hot). On one tt fit the rows barely move: lock from 6% fast and slow 0.42 and 0.39 us against 0.41 and 0.37 us, pull-in 4.0 ns in both, margin 0.278 against 0.280 UI. On one ss_hot fit the pull-in went from 6.25 to 124 ns, lock 0.88 and 0.56 us against 0.74 and 0.61 us, margin 0.247 against 0.255 UI. The voltage curve of both fits comes from the walking PRBS7 sweep, whose 8-UI windows hold different edge counts, so at ss_hot the mean PD voltage jumps by up to 11 mV between points 0.25 ps apart, and the model's static curve changes sign 15 times between -18.5 and -3.5 ps, against 7 times for the measured summer current. We suspect that the loop lingers among those crossings, and that the summer current shows fewer of them because its lag averages over neighbouring windows. Open until the fit takes fixed-phase points averaged over whole PRBS7 periods (model rows at tt and ss_hot, old and new model on the same fit; the ss_hot fit from the second blocks run of this change).
