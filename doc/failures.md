@@ -49,8 +49,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The summer compressed the PD ripple.** With the gain stage driven straight from the PD output, the loop's PD gain taken from the summer current in the detector sweep was 0.68 uA/ps at ff_hot, against 0.77 estimated from the PD slope, the damping was 0.40, and the summer current crossed zero 7 ps later than the PD voltage. The PD output swings about 250 mV peak to peak within each UI around a mean of a few tens of mV, and the gain stage saturated on the peaks, so the mean current was not the gain times the mean voltage. The PD output is now averaged by 5 kohm and 25 fF (about 250 ps) ahead of the gain stage, which gives 3.4 uA/ps at ff_hot with the current's zero within 0.5 ps of the PD's (detector sweep and blocks bench at ff_hot).
 - **DAC sink trim raised the INL.** Scaling the sink reference with the source (25 into 26 units) raised the INL to 0.29 and 0.35 LSB. The 19 into 20 trim was restored, giving 0.11 and 0.17 LSB at tt and ss_hot, and 0.44 LSB at ff_hot against 0.27 LSB with the old DAC (DAC bench at tt, ss_hot and ff_hot).
 - **Headroom deck failed once at ff_cold.** ngspice reported a singular matrix at `xup.xp0` and a failed transient operating point with lvt summer pairs and the 26-unit DAC. It converged after the rvt change and in every later run (loop headroom at ff_cold).
-- **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. On the PRBS7 sweep of the detector bench (8-UI windows walking in phase) the weaker reach less 3 sigma was 18.8 uA at ff_cold against 16.0 uA of DAC (ratio 0.85). Fixed-phase points at ss_hot, each averaged over one whole PRBS7 period, reach -9.96 and +12.2 uA, which leaves 6.2 uA once 3 sigma (3.8 uA) is taken off. The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.50 at ss_hot on the fixed-phase points and 0.25 at ff_cold on the walking sweep, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by about 0.01 UI at tt, so the margin scan reaches less far (DAC bench at every corner; loop bench at ff_cold on the first blocks run's detector figures, and at ss_hot on 21 fixed-phase points run beside the second).
-- **Loop damping and phase margin in traffic.** The damping and natural frequency were taken from the alternating-data sweep's gain, which is 1.6 to 1.8 times the gain in PRBS7 traffic at tt and ff_cold, and the summer's lag of 284 to 508 ps was left out. On fixed-phase traffic points the damping was 0.61 at ff_hot, and with the lag as a pole the phase margin was 39 degrees at ff_cold. Cz went from 20 to 40 pF, which raises the damping by 1.41 without moving the crossover, Rz from 400 to 360 ohm and Cr from 0.4 to 0.2 pF, which take 10 and 6 degrees less at the crossover. The hold switches and divider were made twice as strong so that the larger Cz still settles within 161 ns at tt and 264 ns at ss_hot. On the fixed-phase points at ss_hot (0.58 uA/ps) the damping is 0.90, the natural frequency 13.8 MHz and the margin 68 degrees, against 0.70 and 57 degrees with the old filter. On the walking sweep at ff_cold (5.7 uA/ps) they are 1.59 and 65 degrees, against 1.28 and 56 before (loop bench at ff_cold and ss_hot; hold bench at tt, ss_hot, ss_cold and ff_hot). At the traffic gains that give 0.61 and 39 degrees with the old filter, the new one gives 0.79 at ff_hot and 50 degrees at ff_cold by the same calculation, not yet from a fixed-phase run at those corners.
+- **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. Fixed-phase points, each averaged over one whole PRBS7 period, reach -9.96 and +12.2 uA at ss_hot, which leaves 6.2 uA once 3 sigma of offset (3.8 uA) is taken off, and -23.4 and +24.2 uA at ff_cold, which leaves 17.3 uA against 16.0 uA of DAC there (ratio 0.93). The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.50 at ss_hot and 0.28 at ff_cold, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by about 0.01 UI at tt, so the margin scan reaches less far (DAC bench at every corner; loop bench at ss_hot and ff_cold on 21 fixed-phase points run beside the two blocks runs of this change).
+- **Loop damping and phase margin in traffic.** The damping and natural frequency were taken from the alternating-data sweep's gain, which is about 2.5 times the gain of fixed-phase points in PRBS7 traffic at ss_hot and ff_cold, and the summer's lag of 284 to 508 ps was left out. On the traffic gain the damping was 0.60 at ff_hot (1.49 uA/ps). Cz went from 20 to 40 pF, which raises the damping by 1.41 with the crossover nearly where it was, and Rz from 400 to 360 ohm and Cr from 0.4 to 0.2 pF, which keep the phase margin with the summer's lag above 45 degrees up to about three times the highest traffic gain measured. The hold switches and divider were made twice as strong so that the larger Cz still settles within 161 ns at tt and 264 ns at ss_hot. On fixed-phase points the damping is 0.78, 0.90 and 1.35 at ff_hot, ss_hot and ff_cold (against 0.60, 0.70 and 1.07 with the old filter), the natural frequency 27, 14 and 47 MHz, and the margin 63, 68 and 68 degrees (against 52, 57 and 59). A pure delay in place of the pole changes the margin by under half a degree (loop bench at ff_hot, ss_hot and ff_cold on 21 fixed-phase points each; hold bench at tt, ss_hot, ss_cold and ff_hot).
 
 ## Lane
 
@@ -97,4 +97,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Lane at ss_cold from the logic's codes.** Started from the codes and filter voltage that the logic found on the model, the ss_cold lane carried 24 errors in 127 bits, with 0.18 UIpp of clock jitter, and its ring ran 0.38% faster than the model at band 8 and code 9. We first blamed the centring curve, which the table measures on band 7 only, but band 7 and band 8 give the same ratio at code 9 within 0.008%. The cause was the ring's start. Every table point started its outputs 0.17 V below vdd, while the running common mode at ss_cold is 24 mV higher, and the varactor coupling capacitors carried that step onto the varactor gates and let it decay with a 1.5 ns time constant. The fixture's ring crept from 4026 to 4064 MHz over 6 ns at band 8, code 9, so the table's 1.1 ns window read it 0.7% slow and the lane, which starts from a snapshot taken at the end of such a run, crept on into its bits. Each table point now takes its start common mode from the ring's balanced operating point, the same deck's `op`, which holds the mean of the running outputs because each load carries half the cell current on average. The fixture's ring then settles within 1 ns and drifts under 0.03% over the next 5 ns, and the ss_cold lane carries the 127 bits with no error, 0.099 UIpp of jitter and its ring 0.04% from the model at band 8, code 4 (6 ns ring runs at ss_cold, ss_hot and tt before and after; lane at ss_cold after). The settling and mean-phase rows stay open there (0.087 and 0.070 UI).
 - **Doubled wire loads at ss_cold.** With the wire loads doubled, the ss_cold lane of the third clean-clone run of the model rows printed no figure. Its decks failed at every setting of the retries, which read the failure as a time step, but it was the operating point: gmin and source stepping both failed, and every node was NaN, so the bias pin that the log names was only the first node listed. The operating point needs the handed vctrl (0.336 V) and the ring snapshot together to fail, and with the deserialiser left out it converges. The deserialiser has no reset, and its kit flops clocked by ck and clk2g together send Newton's method away from the snapshot's start, while a DC sweep of vctrl into the same point converges. Started on the ring's running common mode, the same lane runs at the third setting (4 ps, 1e-4, 1 Gohm shunts) and carries the bits with no error, 0.131 UIpp of jitter (fourth clean-clone run of the model rows). A fixed start word on the deserialiser's nets ran the lane of the earlier start at the first setting in a run outside CI; it is not in the lane's deck yet.
 - **Model pull-in at ss_hot.** In the fourth clean-clone run of the model rows the model took 30 ns to bring the phase from 0.15 UI off its settled phase to within 0.05 UI at ss_hot, against 20 ns, where the run before took 6.25 ns. The settled phase had moved from -0.0035 to +0.0035 UI with the ring table's new start, so the run started 0.153 UI off instead of 0.147. The PRBS7 PD curve that the model takes at ss_hot is not monotonic near there (-8.0 uA at -20 ps, +0.3 uA at -15 ps, -7.3 uA at -10 ps), which we suspect of a false zero from the sweep's 8-UI averaging window; the run that would show the loop lingering there has not been made. Open.
-- **Summer modelled as a linear lag on its current.** The model lagged the PD's mean summer current by the summer's measured mean delay with one first-order pole, while the summer averages the PD voltage in 5 kohm and 25 fF and then saturates in its preamp before the PD pair steers its current. A large phase error therefore saturates the current within a fraction of the filter's time constant in the circuit, but only after the whole lag in the model. The model now takes the PD's mean output voltage against phase, runs the input filter (2 x 5 kohm x 25 fF, scaled by res_scale and cap_scale) on it exactly, passes the filtered voltage through the summer's static transfer about the PD common mode (121 points over +/-0.3 V), and lags the result by what remains of the measured mean delay once ln 2 of the step bench's input filter is taken out (183 ps at tt, 209 ps at ss_hot). On one tt fit the rows barely move: lock from 6% fast and slow 0.42 and 0.39 us against 0.41 and 0.37 us, pull-in 4.0 ns in both, margin 0.278 against 0.280 UI. On one ss_hot fit the pull-in went from 6.25 to 124 ns, lock 0.88 and 0.56 us against 0.74 and 0.61 us, margin 0.247 against 0.255 UI. The voltage curve of both fits comes from the walking PRBS7 sweep, whose 8-UI windows hold different edge counts, so at ss_hot the mean PD voltage jumps by up to 11 mV between points 0.25 ps apart, and the model's static curve changes sign 15 times between -18.5 and -3.5 ps, against 7 times for the measured summer current. We suspect that the loop lingers among those crossings, and that the summer current shows fewer of them because its lag averages over neighbouring windows. With 21 fixed-phase points at ss_hot, each averaged over one whole PRBS7 period, the voltage curve is smooth and the new model gives a pull-in of 6.0 ns against 6.75 ns for the old, lock in 0.76 and 0.63 us against 0.71 and 0.64 us, and a margin of 0.231 against 0.232 UI (model rows at tt and ss_hot, old and new model on the same fit; the ss_hot fits from the second blocks run of this change, one with the walking sweep and one with the fixed-phase points). The margin there takes the PD's slope over +/-5 ps of its zero, because the budget's +/-2 ps window holds fewer than three points 2 ps apart.
+- **Summer modelled as a linear lag on its current.** The model lagged the PD's mean summer current by the summer's measured mean delay with one first-order pole, while the summer averages the PD voltage in 5 kohm and 25 fF and then saturates in its preamp before the PD pair steers its current. A large phase error therefore saturates the current within a fraction of the filter's time constant in the circuit, but only after the whole lag in the model. The model now takes the PD's mean output voltage against phase, runs the input filter (2 x 5 kohm x 25 fF, scaled by res_scale and cap_scale) on it exactly, passes the filtered voltage through the summer's static transfer about the PD common mode (121 points over +/-0.3 V), and lags the result by what remains of the measured mean delay once ln 2 of the step bench's input filter is taken out (183 ps at tt, 209 ps at ss_hot). On one tt fit the rows barely move: lock from 6% fast and slow 0.42 and 0.39 us against 0.41 and 0.37 us, pull-in 4.0 ns in both, margin 0.278 against 0.280 UI. On one ss_hot fit the pull-in went from 6.25 to 124 ns, lock 0.88 and 0.56 us against 0.74 and 0.61 us, margin 0.247 against 0.255 UI. The voltage curve of both fits comes from the walking PRBS7 sweep, whose 8-UI windows hold different edge counts, so at ss_hot the mean PD voltage jumps by up to 11 mV between points 0.25 ps apart, and the model's static curve changes sign 15 times between -18.5 and -3.5 ps, against 7 times for the measured summer current. We suspect that the loop lingers among those crossings, and that the summer current shows fewer of them because its lag averages over neighbouring windows. With 21 fixed-phase points at ss_hot, each averaged over one whole PRBS7 period, the voltage curve is smooth and the new model gives a pull-in of 6.0 ns against 6.75 ns for the old, lock in 0.76 and 0.63 us against 0.71 and 0.64 us, and a margin of 0.231 against 0.232 UI. At ff_cold on such points the two agree on pull-in (3.6 ns), lock from 6% fast (0.22 us) and margin (0.344 UI), and the new model locks from 6% slow in 0.27 us against 0.24 us (model rows at tt, ss_hot and ff_cold, old and new model on the same fit; the ss_hot fits from the second blocks run of this change, one with the walking sweep and one with the fixed-phase points, and the ff_cold fit from the first with fixed-phase points). The margin there takes the PD's slope over +/-5 ps of its zero, because the budget's +/-2 ps window holds fewer than three points 2 ps apart.
