@@ -21,7 +21,8 @@ OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band
              "loop_damping", "pd_current_slope_ua_per_ps", "pd_fixed_zero_ps",
              "pd_fixed_slope_ua_per_ps", "pd_fixed_reach_pos_ua", "pd_fixed_reach_neg_ua",
              "pd_fixed_rising_zeros", "pd_fixed_zero_alternating_ps", "pd_fixed_zero_prbs31_ps",
-             "pd_fixed_cpu_s", "pd_zero_pattern_spread_ps"}
+             "pd_fixed_cpu_s", "pd_zero_pattern_spread_ps",
+             "loop_phase_margin_deg"}
 
 
 def numeric(figures, prefix):
@@ -87,11 +88,8 @@ def measure(corner, name, every=True):
         figures.update(loop.summer_currents(corner))
         figures.update(loop.summer_step(corner))
         found["loop"] = figures
-        pd = found["pd"]
-        figures.update(loop.loop_figures(corner, pd["pd_saturated_mv"],
-                                         pd["pd_slope_mv_per_ps"],
-                                         kvco_hz_per_v=found["kvco"],
-                                         measured_gain_ua_per_ps=pd["pd_current_slope_ua_per_ps"]))
+        figures.update(loop.loop_figures(corner, found["pd"], kvco_hz_per_v=found["kvco"],
+                                         summer_tau_ps=figures["summer_tau_ps"]))
         margins["loop"] = loop.stack_headroom(corner)
         return figures
 

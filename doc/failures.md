@@ -49,6 +49,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The summer compressed the PD ripple.** With the gain stage driven straight from the PD output, the loop's PD gain taken from the summer current in the detector sweep was 0.68 uA/ps at ff_hot, against 0.77 estimated from the PD slope, the damping was 0.40, and the summer current crossed zero 7 ps later than the PD voltage. The PD output swings about 250 mV peak to peak within each UI around a mean of a few tens of mV, and the gain stage saturated on the peaks, so the mean current was not the gain times the mean voltage. The PD output is now averaged by 5 kohm and 25 fF (about 250 ps) ahead of the gain stage, which gives 3.4 uA/ps at ff_hot with the current's zero within 0.5 ps of the PD's (detector sweep and blocks bench at ff_hot).
 - **DAC sink trim raised the INL.** Scaling the sink reference with the source (25 into 26 units) raised the INL to 0.29 and 0.35 LSB. The 19 into 20 trim was restored, giving 0.11 and 0.17 LSB at tt and ss_hot, and 0.44 LSB at ff_hot against 0.27 LSB with the old DAC (DAC bench at tt, ss_hot and ff_hot).
 - **Headroom deck failed once at ff_cold.** ngspice reported a singular matrix at `xup.xp0` and a failed transient operating point with lvt summer pairs and the 26-unit DAC. It converged after the rvt change and in every later run (loop headroom at ff_cold).
+- **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. Fixed-phase points, each averaged over one whole PRBS7 period, reach -9.96 and +12.2 uA at ss_hot, which leaves 6.2 uA once 3 sigma of offset (3.8 uA) is taken off, and -23.4 and +24.2 uA at ff_cold, which leaves 17.3 uA against 16.0 uA of DAC there (ratio 0.93). The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.50 at ss_hot and 0.28 at ff_cold, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by 0.020 UI each way at tt on the model, and the logic bench's scan_edges case counts only 3 and 9 errors at the end codes, where it needs one (with a tt fit on fixed-phase points it counted 0 and 6 and failed). If the fixed-phase reach holds at every corner, ss_hot leaves room for about 1.5 times this scale (DAC bench at every corner; loop bench at ss_hot and ff_cold on 21 fixed-phase points run beside the two blocks runs of this change).
+- **Loop damping and phase margin in traffic.** The damping and natural frequency were taken from the alternating-data sweep's gain, which is about 2.5 times the gain of fixed-phase points in PRBS7 traffic at ss_hot and ff_cold, and the summer's lag of 284 to 508 ps was left out. On the traffic gain the damping was 0.60 at ff_hot (1.49 uA/ps). Cz went from 20 to 40 pF, which raises the damping by 1.41 with the crossover nearly where it was, and Rz from 400 to 360 ohm and Cr from 0.4 to 0.2 pF, which keep the phase margin with the summer's lag above 45 degrees up to about three times the highest traffic gain measured. The hold switches and divider were made twice as strong so that the larger Cz still settles within 161 ns at tt and 264 ns at ss_hot. On fixed-phase points the damping is 0.78, 0.90 and 1.35 at ff_hot, ss_hot and ff_cold (against 0.60, 0.70 and 1.07 with the old filter), the natural frequency 27, 14 and 47 MHz, and the margin 63, 68 and 68 degrees (against 52, 57 and 59). A pure delay in place of the pole changes the margin by under half a degree (loop bench at ff_hot, ss_hot and ff_cold on 21 fixed-phase points each; hold bench at tt, ss_hot, ss_cold and ff_hot).
 
 ## Lane
 
@@ -96,3 +98,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Doubled wire loads at ss_cold.** With the wire loads doubled, the ss_cold lane of the third clean-clone run of the model rows printed no figure. Its decks failed at every setting of the retries, which read the failure as a time step, but it was the operating point: gmin and source stepping both failed, and every node was NaN, so the bias pin that the log names was only the first node listed. The operating point needs the handed vctrl (0.336 V) and the ring snapshot together to fail, and with the deserialiser left out it converges. The deserialiser has no reset, and its kit flops clocked by ck and clk2g together send Newton's method away from the snapshot's start, while a DC sweep of vctrl into the same point converges. Started on the ring's running common mode, the same lane runs at the third setting (4 ps, 1e-4, 1 Gohm shunts) and carries the bits with no error, 0.131 UIpp of jitter (fourth clean-clone run of the model rows). A fixed start word on the deserialiser's nets ran the lane of the earlier start at the first setting in a run outside CI; it is not in the lane's deck yet.
 - **Model pull-in at ss_hot.** In the fourth clean-clone run of the model rows the model took 30 ns to bring the phase from 0.15 UI off its settled phase to within 0.05 UI at ss_hot, against 20 ns, where the run before took 6.25 ns. The settled phase had moved from -0.0035 to +0.0035 UI with the ring table's new start, so the run started 0.153 UI off instead of 0.147. The PRBS7 PD curve that the model takes at ss_hot is not monotonic near there (-8.0 uA at -20 ps, +0.3 uA at -15 ps, -7.3 uA at -10 ps), which we suspect of a false zero from the sweep's 8-UI averaging window; the run that would show the loop lingering there has not been made. Open.
 - **PD curve from a walking phase.** The model's PD curve came from a detector sweep with PRBS7 data whose phase walked 0.25 ps a UI, averaged over 8-UI windows. Eight bits of PRBS7 are not balanced, so each window's mean carried the runs inside it. At ss_hot that curve rose through zero four times (-15.2, -14.0, -8.2 and -4.6 ps) with 2.02 uA/ps at the zero it took, where fixed-phase points averaged over a whole PRBS7 period gave one zero at -4.5 ps, a monotonic curve and 0.59 uA/ps. The model's loop thus had 3.4 times the circuit's gain there, and the false zeros fit its 30 ns pull-in. The sweep also drove the detector from an ideal 0.25 Vppd source with 30 ps edges and no ISI. The detector bench now takes the model's curve from fixed-phase points in the lane's own traffic: the ring runs at exactly 4 GHz, and the bench driver's data (0.45 Vppd, 20 ps edges, seeded jitter) reach the detector at exactly 8 GBd through pads, channel and the front end at the corner. Each point settles for 16 bits and averages the summer current and the PD output over one PRBS7 period. Seven coarse points span about -39 to +39 ps, and two rounds of two points each fall within 2 ps of the zero. The ideal-source sweep stays for the PD's linear region, which the specification sets at 0.25 Vppd and 30 ps edges. The zero with alternating data and with 254 bits of PRBS31 is found from two to four points each. At tt (blocks) the curve rises through zero once, at -3.74 ps, with 2.76 uA/ps within 3 ps of it and reaches of +17.8 and -18.6 uA, against 3.33 uA/ps from the walking sweep. The zeros are -4.91 ps with alternating data and -3.66 ps with PRBS31 (1.24 ps spread). The tt model rows moved from 3.75 to 3.63 ns of pull-in, from 0.22 / 0.19 to 0.21 / 0.22 us of lock from 6% fast / slow, and from 0.278 to 0.308 UI of margin. At ss_hot (blocks) the curve rises through zero once, at -3.25 ps, with 0.77 uA/ps and reaches of +11.8 and -12.3 uA, past the offset DAC's 10.5 uA full scale on both sides. There the zeros are +0.94 ps with alternating data and -2.79 ps with PRBS31 (4.19 ps spread). The ss_hot model rows moved from 30 to 5.38 ns of pull-in (the entry above), from 0.40 / 0.31 to 0.33 / 0.38 us of lock, from 0.254 to 0.253 UI of margin and from 0.54 to 0.62 UIpp of jitter tolerance at 20 MHz. At ss_cold (detector bench alone) the zero is -8.87 ps against -12.0 ps from the ideal source, with 1.59 uA/ps, reaches of +13.2 and -13.5 uA and a 1.52 ps spread. The fixed-phase runs take 510 CPU seconds at tt, 400 at ss_hot and 385 at ss_cold, and the whole detector bench at tt rose from about 290 to 640 CPU seconds (500 at ss_hot).
+- **Summer modelled as a linear lag on its current.** The model lagged the PD's mean summer current by the summer's measured mean delay with one first-order pole, while the summer averages the PD voltage in 5 kohm and 25 fF and then saturates in its preamp before the PD pair steers its current. A large phase error therefore saturates the current within a fraction of the filter's time constant in the circuit, but only after the whole lag in the model. The model now takes the PD's mean output voltage against phase, runs the input filter (2 x 5 kohm x 25 fF, scaled by res_scale and cap_scale) on it exactly, passes the filtered voltage through the summer's static transfer about the PD common mode (121 points over +/-0.3 V), and lags the result by what remains of the measured mean delay once ln 2 of the step bench's input filter is taken out (183 ps at tt, 209 ps at ss_hot). On one tt fit the rows barely move: lock from 6% fast and slow 0.42 and 0.39 us against 0.41 and 0.37 us, pull-in 4.0 ns in both, margin 0.278 against 0.280 UI. On one ss_hot fit the pull-in went from 6.25 to 124 ns, lock 0.88 and 0.56 us against 0.74 and 0.61 us, margin 0.247 against 0.255 UI. The voltage curve of both fits comes from the walking PRBS7 sweep, whose 8-UI windows hold different edge counts, so at ss_hot the mean PD voltage jumps by up to 11 mV between points 0.25 ps apart, and the model's static curve changes sign 15 times between -18.5 and -3.5 ps, against 7 times for the measured summer current. We suspect that the loop lingers among those crossings, and that the summer current shows fewer of them because its lag averages over neighbouring windows. With 21 fixed-phase points at ss_hot, each averaged over one whole PRBS7 period, the voltage curve is smooth and the new model gives a pull-in of 6.0 ns against 6.75 ns for the old, lock in 0.76 and 0.63 us against 0.71 and 0.64 us, and a margin of 0.231 against 0.232 UI. At ff_cold on such points the two agree on pull-in (3.6 ns), lock from 6% fast (0.22 us) and margin (0.344 UI), and the new model locks from 6% slow in 0.27 us against 0.24 us (model rows at tt, ss_hot and ff_cold, old and new model on the same fit; the ss_hot fits from the second blocks run of this change, one with the walking sweep and one with the fixed-phase points, and the ff_cold fit from the first with fixed-phase points). The margin there takes the PD's slope over +/-5 ps of its zero, because the budget's +/-2 ps window holds fewer than three points 2 ps apart.
