@@ -17,7 +17,7 @@ else:
     from . import ring, sim
     from .driver import prbs7
 
-CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
+CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux", "data_shift"]
 SLICE_CELLS = ["phase_buf", "summer"]   # the cells that feed and load the detector
 BIAS = "bias"
 UI = 125e-12
