@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kokring import budget, channel, detector, fit, frontend, loop, model, ring, sampler, sim
+from kokring import budget, channel, detector, fit, frontend, latch, loop, model, ring, sampler, sim
 
 # Figures that the limits name keep their names, the rest carry their bench's prefix.
 OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band_margin",
@@ -18,7 +18,8 @@ OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band
              "fd_dc_m6_mv", "fd_dc_lock_mv", "fd_opposite_3pct", "fd_opposite_6pct",
              "fd_lock_abs_mv", "phase_swing_min_vppd", "pd_current_sat_ua",
              "dac_full_scale_ua", "dac_to_pd_ratio", "dac_lsb_ui", "loop_fn_mhz",
-             "loop_damping", "pd_current_slope_ua_per_ps"}
+             "loop_damping", "pd_current_slope_ua_per_ps", "latch_hold_leak_pct",
+             "tail_headroom_mv", "sampling_centre_offset_ui"}
 
 
 def numeric(figures, prefix):
@@ -35,7 +36,7 @@ def measure(corner, name):
     """Every block bench in turn; a bench that fails is reported and fails the run.
     The ring runs first, because the detector and sampler benches take its phases
     and the loop figures take its gain and the detector's characteristic."""
-    failed, margins, found = [], {}, {}
+    failed, margins, found, tails = [], {}, {}, {}
 
     def bench(label, prefix, function):
         try:
@@ -55,7 +56,11 @@ def measure(corner, name):
         found["ring_table"] = table
         found["drive"] = ring.stage_drive(table)
         found["kvco"] = ring.gain(table)
-        margins["ring"] = ring.stack_headroom(name)["headroom_mv"]
+        headroom = ring.stack_headroom(name)
+        margins["ring"] = headroom["headroom_mv"]
+        tails["ring"] = latch.block_tails("ring", {device: 1e3 * value
+                                                   for point in headroom["points"]
+                                                   for device, value in point["margins"].items()})
         summary.update({f"drive_{key}": value for key, value in found["drive"].items()})
         return summary
 
@@ -66,6 +71,7 @@ def measure(corner, name):
         figures.update(frontend.bias_lines(name))
         margins["ctle"] = figures["stack_headroom_mv"]
         figures.pop("stack_headroom_mv")
+        tails["ctle"] = (figures.pop("tail_headroom_mv"), "xctle tail")
         return figures
 
     def detector_figures():
@@ -76,6 +82,12 @@ def measure(corner, name):
             fast, slow = figures[f"fd_dc_p{step}_mv"], figures[f"fd_dc_m{step}_mv"]
             figures[f"fd_opposite_{step}pct"] = int(fast * slow < 0)
         figures["fd_lock_abs_mv"] = abs(figures["fd_dc_lock_mv"])
+        return figures
+
+    def latch_figures():
+        figures = latch.measure(name, drive=found["drive"])
+        tails["detector"] = (figures.pop("detector_tail_headroom_mv"),
+                             figures.pop("detector_tail_device"))
         return figures
 
     def loop_figures():
@@ -89,11 +101,16 @@ def measure(corner, name):
                                          kvco_hz_per_v=found["kvco"],
                                          measured_gain_ua_per_ps=pd["pd_current_slope_ua_per_ps"]))
         margins["loop"] = loop.stack_headroom(corner)
+        tails["loop"] = latch.block_tails("loop", {device: 1e3 * (abs(vds) - abs(vdsat))
+                                                   for device, (vds, vdsat)
+                                                   in loop.stack_operating(corner).items()})
         return figures
 
     def sampler_figures():
         # The sampler chain itself runs in the lane at every corner.
-        margins["sampler"] = sampler.stack_headroom(corner, found["drive"])
+        table = {}
+        margins["sampler"] = sampler.stack_headroom(corner, found["drive"], margins=table)
+        tails["sampler"] = latch.block_tails("sampler", table)
         found["sampling"] = sampler.sampling_instants(corner, found["drive"])
         return {f"sampling_{key}": value for key, value in found["sampling"].items()}
 
@@ -108,6 +125,7 @@ def measure(corner, name):
     bench("frontend", "frontend_", frontend_figures)
     bench("ring", "ring_", ring_figures)
     bench("detector", "detector_", detector_figures)
+    bench("latch", "latch_", latch_figures)
     bench("loop", "loop_", loop_figures)
     bench("sampler", "sampler_", sampler_figures)
     bench("model", "model_", model_figures)
@@ -119,6 +137,12 @@ def measure(corner, name):
         print(f"stack_headroom_mv = {min(margins.values()):.6g}")
     else:
         failed.append("stack_headroom")
+    if wanted <= tails.keys():
+        margin, device = latch.worst_tail(tails)
+        print(f"tail_headroom_mv = {margin:.6g}")
+        print(f"tail headroom set by {device}", file=sys.stderr)
+    else:
+        failed.append("tail_headroom")
     return failed
 
 

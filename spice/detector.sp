@@ -1,18 +1,21 @@
 .subckt detector dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn vbn vbgm vdd vss ratio=0.3 pdrdeg=1100
 * EPD ON C0, LOWER-LEVEL OUTPUT
-xepbuf dp dn epup epun vbn vdd vss det_buf rload=1300 pair_fingers=16
-xepshift epup epun epckp epckn vdd vss data_shift level=0.55
+xepbuf dp dn epckp epckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 xepda c0p c0n epckp epckn epap epan vbn vdd vss det_latch ratio=1.5
 xepdb c0p c0n epckn epckp epbp epbn vbn vdd vss det_latch ratio=1.5
 xepdm epbp epbn epap epan epckp epckn polp poln vbn vdd vss det_mux drop=540 rload=770
 
-* PD DATA CLOCK
-xpdbuf dp dn pdup pdun vbn vdd vss det_buf rload=1300 pair_fingers=16
-xpdshift pdup pdun pdckp pdckn vdd vss data_shift level=0.55
+* PD DATA BUFFER
+* The buffer raises the data to about 0.35 Vppd at the lower level. The PD latches hold for a
+* whole UI with little regeneration, so the 0.25 Vppd data alone leaks enough ring phase
+* through the clock pair to swamp the held level.
+xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 
-* PD PHASE PATH
-xc90shift c90p c90n c90lp c90ln vdd vss data_shift attenuate=900f
-xc90buf c90lp c90ln pc90p pc90n vbn vdd vss det_buf rload=1300 pair_fingers=16
+* PD PHASE DELAY
+* The data buffer and the slow clock edge of the PD latches sample c90 about 20 ps late, which
+* moved the lock point off the c90 crossing. A loaded buffer delays c90 by the same amount.
+* Its swing is held near 0.3 Vppd so the on side of the pair stays saturated with c90 at vdd.
+xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=700 pair_fingers=24
 
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level
@@ -22,15 +25,13 @@ xpdb pc90p pc90n pdckn pdckp pdbp pdbn vbgm vdd vss det_latch ratio={ratio} ntai
 xpdm pdbp pdbn pdap pdan pdckp pdckn phip phin vbn vdd vss det_mux
 
 * QPD ON C45
-xqpbuf dp dn qpup qpun vbn vdd vss det_buf rload=1300 pair_fingers=16
-xqpshift qpup qpun qpckp qpckn vdd vss data_shift level=0.55
+xqpbuf dp dn qpckp qpckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 xqpda c45p c45n qpckp qpckn qpap qpan vbn vdd vss det_latch ratio=1.5
 xqpdb c45p c45n qpckn qpckp qpbp qpbn vbn vdd vss det_latch ratio=1.5
 xqpdm qpbp qpbn qpap qpan qpckp qpckn quap quan vbn vdd vss det_mux
 
 * QPOL ON C135, LOWER-LEVEL OUTPUT
-xqlbuf dp dn qlup qlun vbn vdd vss det_buf rload=1300 pair_fingers=16
-xqlshift qlup qlun qlckp qlckn vdd vss data_shift level=0.55
+xqlbuf dp dn qlckp qlckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 xqpla c135p c135n qlckp qlckn qlap qlan vbn vdd vss det_latch ratio=1.5
 xqplb c135p c135n qlckn qlckp qlbp qlbn vbn vdd vss det_latch ratio=1.5
 xqplm qlbp qlbn qlap qlan qlckp qlckn qpolp qpoln vbn vdd vss det_mux drop=540 rload=770

@@ -301,6 +301,7 @@ echo "node_sn = $&v(xctle.sn)"
             "ctle_ma": -values["i_ctle"] * 1e3,
             "shift_ma": -values["i_shift"] * 1e3,
             "stack_headroom_mv": headroom, "stack_worst": device,
+            "tail_headroom_mv": min(margins["tail_p"], margins["tail_n"]),
             "tail_vdsat_mv": values["vdsat_tail_p"] * 1e3,
             "pair_vdsat_mv": values["vdsat_pair_p"] * 1e3,
             "ctle_source_v": values["node_sp"]}

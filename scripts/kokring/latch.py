@@ -138,6 +138,40 @@ def tail_margins(states):
     return worst
 
 
+# TAILS OF THE OTHER BLOCKS
+
+# current-source devices (lower-case instance name last) in the stack tables of the other
+# blocks; a centre DAC stack is represented by its drain device
+TAIL_NAMES = {
+    "ring": re.compile(r"\.(ntm\d?|nta\d|nat|nbt|ntail|nb4|nu\d4)$"),
+    "loop": re.compile(r"\.(ntpre|ntpd|ntfd|nref|npa\d|nna\d)$"),
+    "sampler": re.compile(r"_ntail$"),
+}
+
+
+def block_tails(block, margins):
+    """Smallest margin (mV) over the tail devices of a block's stack table
+    (name -> margin in mV), with the device. A table without a tail fails."""
+    pattern = TAIL_NAMES[block]
+    tails = {name: value for name, value in margins.items() if pattern.search(name.lower())}
+    if not tails:
+        raise LatchError(f"no tail device in the {block} table")
+    for name, value in tails.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise LatchError(f"{name}: non-finite margin")
+    name = min(tails, key=tails.get)
+    return float(tails[name]), name
+
+
+def worst_tail(blocks):
+    """Smallest tail margin (mV) over blocks given as name -> (margin, device)."""
+    if not blocks:
+        raise LatchError("no block tails")
+    block = min(blocks, key=lambda key: blocks[key][0])
+    margin, device = blocks[block]
+    return float(margin), f"{block} {device}"
+
+
 # BENCH
 
 def _node(net, ports):

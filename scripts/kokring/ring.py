@@ -1014,7 +1014,8 @@ def stack_headroom(corner_name=None, points=HEADROOM_POINTS, tag="headroom"):
         result["points"].append({"band": point[0], "cen": point[1], "vctrl": point[2],
                                  "headroom_mv": 1e3 * found["headroom_v"],
                                  "device": found["device"],
-                                 "cells": _cell_minima(found["margins"])})
+                                 "cells": _cell_minima(found["margins"]),
+                                 "margins": found["margins"]})
     worst = min(result["points"], key=lambda p: p["headroom_mv"])
     result.update(headroom_mv=worst["headroom_mv"], device=worst["device"])
     return result

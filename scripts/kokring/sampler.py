@@ -349,13 +349,14 @@ def sampling_window(corner, phases, drive=None):
     return passed
 
 
-def stack_headroom(corner, clock=None):
+def stack_headroom(corner, clock=None, margins=None):
     """Smallest Vds - vdssat (mV) of the tail, clock pair and data pair of samp_latch.
 
     The transparent state has the clock on at the s0 levels that phase_buf gives
     (s0_high_v and s0_low_v of ring.stage_drive, measured at the corner when clock is
     None) and the data balanced at the bottom of the upper level, the decision point.
-    The hold state has the clock off and the latch regenerated."""
+    The hold state has the clock off and the latch regenerated. A dict given as
+    margins takes every device's margin (mV), keyed state_device."""
     vdd = corner.vdd
     clock = clock or measured_drive(corner)
     try:
@@ -396,7 +397,10 @@ x1 dp dn ckp ckn qp qn vbn vdd 0 samp_latch
     names = [f"{state}_{device}" for state in states for device in devices[state]]
     log = sim.run(sim.run_dir(f"sampler/headroom_{corner.name}"), corner, body,
                   cells=["samp_latch"])
-    return min(sim.figures(log, names).values())
+    found = sim.figures(log, names)
+    if margins is not None:
+        margins.update(found)
+    return min(found.values())
 
 
 def measure(corner, drive=None):
