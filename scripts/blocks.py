@@ -190,6 +190,7 @@ def model_rows(params, inputs, folder):
     kappa = inputs["phase_noise"]["kappa_s_per_sqrt_s"]
     tub = budget.from_parameters(params, instants, kappa)
     figures["model_margin_ui"] = tub["margin_ui"]
+    figures["sampling_centre_offset_ui"] = tub["sampling_centre_offset_ui"]
     for key, value in tub.items():
         if isinstance(value, (int, float)) and not isinstance(value, bool):
             figures[f"model_budget_{key}"] = value

@@ -295,3 +295,31 @@ def test_from_parameters_places_the_samplers():
     del params["det_delay_s"]
     with pytest.raises(budget.BudgetError):
         budget.from_parameters(params, [0.0], 0.0)
+
+
+# SAMPLING CENTRE
+
+def test_sampling_centre_takes_the_farther_sampler():
+    # eye from -40 to +50 ps about the ideal centre, so its centre lies 5 ps late
+    for even, odd in ((-3e-12, 12e-12), (12e-12, -3e-12)):
+        largest, each = budget.sampling_centre(UI / 2 - 40e-12, UI / 2 + 50e-12,
+                                               {"even": even, "odd": odd})
+        assert largest == pytest.approx(8e-12 / UI)
+        assert each["even"] == pytest.approx((even - 5e-12) / UI)
+        assert each["odd"] == pytest.approx((odd - 5e-12) / UI)
+
+
+def test_sampling_centre_of_a_symmetric_eye():
+    result = run(even=3e-12, odd=-5e-12)
+    assert result["sampling_centre_offset_ui"] == pytest.approx(5e-12 / UI, abs=2e-3)
+    assert result["even_centre_offset_ui"] == pytest.approx(3e-12 / UI, abs=2e-3)
+    assert result["odd_centre_offset_ui"] == pytest.approx(-5e-12 / UI, abs=2e-3)
+
+
+@pytest.mark.parametrize("low, high, offsets", [(70e-12, 50e-12, {"even": 0.0}),
+                                                (50e-12, 70e-12, {}),
+                                                (50e-12, 70e-12, {"even": float("nan")}),
+                                                (50e-12, None, {"even": 0.0})])
+def test_garbled_sampling_centre_raises(low, high, offsets):
+    with pytest.raises(budget.BudgetError):
+        budget.sampling_centre(low, high, offsets)

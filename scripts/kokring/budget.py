@@ -387,7 +387,28 @@ def bathtub(*, pulse_v, pulse_dt_s, sample_even_s, sample_odd_s, instants_s,
         result[f"{name}_margin_ui"] = min(position - low, high - position) / ui
     worse = min(offsets, key=lambda name: result[f"{name}_margin_ui"])
     result.update(worse=worse, margin_ui=result[f"{worse}_margin_ui"])
+    largest, each = sampling_centre(low, high, offsets, ui)
+    result["sampling_centre_offset_ui"] = largest
+    result.update({f"{name}_centre_offset_ui": value for name, value in each.items()})
     return result
+
+
+def sampling_centre(low_s, high_s, offsets_s, ui_s=UI):
+    """Largest distance (UI) of a sampler from the eye centre, with each
+    sampler's signed distance. low_s and high_s are the bathtub's BER points
+    from the mean left crossing, and offsets_s the samplers' instants from the
+    ideal centre half a UI after it."""
+    ui = _number(ui_s, "ui_s", positive=True)
+    low, high = _number(low_s, "low_s"), _number(high_s, "high_s")
+    if high < low:
+        raise BudgetError("the eye's right edge lies before its left edge")
+    if not offsets_s:
+        raise BudgetError("no sampler offsets")
+    # the eye centre is the midpoint of the two BER points, where a sampler's margin is largest
+    centre = 0.5 * (low + high)
+    each = {name: (ui / 2 + _number(offset, f"{name} offset") - centre) / ui
+            for name, offset in offsets_s.items()}
+    return max(abs(value) for value in each.values()), each
 
 
 # FROM THE MODEL'S PARAMETERS

@@ -5,8 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from kokring import sim
@@ -17,8 +15,8 @@ else:
 KINDS = {"pd": ("xpda", "xpdb"), "epd": ("xepda", "xepdb"), "qpd": ("xqpda", "xqpdb"),
          "qpol": ("xqpla", "xqplb"), "fd": ("xfdm", "xfds")}
 REGEN = ("epd", "qpd", "qpol")
-DETECTOR_CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux", "data_shift"]
-CELLS = DETECTOR_CELLS + ["bias"]
+DETECTOR_CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
+CELLS = DETECTOR_CELLS + ["data_shift", "bias"]
 LATCH = "det_latch"
 TRACK_DEVICE = "Nckp"    # the clock device under the sample pair
 
@@ -179,7 +177,7 @@ def _node(net, ports):
     return f"v({net})" if net in ports else f"v(xdet.{net})"
 
 
-def state_plan(corner):
+def state_plan():
     """Input states in order: data sign and c45 sign, each held STATE seconds.
     Both signs of the data put each clock-by-data latch in hold once, and both
     signs of c45 flip the quadrature product, which clocks the FD latches."""
@@ -213,7 +211,7 @@ def deck(corner, text, drive=None):
     """The detector with the real data_shift in front, its ring phases held at
     the buffered levels, stepped through the states of state_plan. Returns the
     deck body and the probe names."""
-    plan = state_plan(corner)
+    plan = state_plan()
     start = 0.2e-9
     high, low = phase_levels(corner, drive)
     middle = corner.vdd - 0.15
