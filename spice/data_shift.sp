@@ -1,7 +1,7 @@
 .subckt data_shift inp inn outp outn vdd vss
 
 * COUPLING
-Ccp inp outp {600f*cap_scale} $ about 20 times the 768 fins of detector gates a side
+Ccp inp outp {600f*cap_scale} $ far above the 384 fins of detector data buffers a side
 Ccn inn outn {600f*cap_scale}
 
 * LOWER LEVEL

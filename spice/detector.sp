@@ -1,21 +1,26 @@
 .subckt detector dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn vbn vbgm vdd vss ratio=0.3 pdrdeg=1100
 * EPD ON C0, LOWER-LEVEL OUTPUT
+* Every latch pair takes the data through its own buffer, the same cell with the same load
+* as the PD's. The 0.25 Vppd data alone left 10 to 18% of the tail in the tracking side while
+* holding at 105 C, and the buffers give 0.57 to 0.75 Vppd, so under 0.5% is left at every
+* corner. The full-regeneration latches sit on vbn, which does not rise 45% when hot as
+* vbgm does.
 xepbuf dp dn epckp epckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 xepda c0p c0n epckp epckn epap epan vbn vdd vss det_latch ratio=1.5
 xepdb c0p c0n epckn epckp epbp epbn vbn vdd vss det_latch ratio=1.5
 xepdm epbp epbn epap epan epckp epckn polp poln vbn vdd vss det_mux drop=540 rload=770
 
 * PD DATA BUFFER
-* The buffer raises the data to about 0.35 Vppd at the lower level. The PD latches hold for a
-* whole UI with little regeneration, so the 0.25 Vppd data alone leaks enough ring phase
-* through the clock pair to swamp the held level.
 xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 
-* PD PHASE DELAY
-* The data buffer and the slow clock edge of the PD latches sample c90 about 20 ps late, which
-* moved the lock point off the c90 crossing. A loaded buffer delays c90 by the same amount.
-* Its swing is held near 0.3 Vppd so the on side of the pair stays saturated with c90 at vdd.
-xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=700 pair_fingers=24
+* PD PHASE BUFFER
+* Two stages of the data buffers' pair and tail share one pair of loads, so they add c90 and
+* c135 into a phase 1/16 of a period after c90. That moves the lock point 15.6 ps early
+* whatever the corner, which puts the samplers on the eye centre, and the delay into the PD
+* latches is set by transistors in both paths. The loads halve the gain of each stage, so the
+* summed phase has the slope that the linear region needs.
+xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=24
+xc135buf c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=24
 
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level
