@@ -1,4 +1,4 @@
-.subckt det_buf inp inn outp outn ibias vdd vss drop=1 rload=1150 cload=0 pair_fingers=8
+.subckt det_buf inp inn outp outn ibias vdd vss drop=1 rload=1150 cload=0 pair_fingers=8 tail_fingers=7
 * LOADS
 * Rdrop lowers the output common mode in the lower-level variants.
 Rdrop vdd top {drop*res_scale}
@@ -13,7 +13,7 @@ Nip outn inp s vss nmos_slvt l=20n nfin=4 nf={pair_fingers}
 Nin outp inn s vss nmos_slvt l=20n nfin=4 nf={pair_fingers}
 
 * TAIL
-Ntail s ibias vss vss nmos_lvt l=20n nfin=4 nf=7  $ about 0.26 mA at tt, as the other detector cells
+Ntail s ibias vss vss nmos_lvt l=20n nfin=4 nf={tail_fingers}  $ 7 give about 0.26 mA at tt, as the other detector cells
 
 * DELAY LOAD
 Cl_outp outp vss {cload*cap_scale}

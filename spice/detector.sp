@@ -14,13 +14,16 @@ xepdm epbp epbn epap epan epckp epckn polp poln vbn vdd vss det_mux drop=540 rlo
 xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 
 * PD PHASE BUFFER
-* Two stages of the data buffers' pair and tail share one pair of loads, so they add c90 and
-* c135 into a phase 1/16 of a period after c90. That moves the lock point 15.6 ps early
-* whatever the corner, which puts the samplers on the eye centre, and the delay into the PD
-* latches is set by transistors in both paths. The loads halve the gain of each stage, so the
-* summed phase has the slope that the linear region needs.
-xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=24
-xc135buf c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=24
+* Four stages of the data buffers' cell share one pair of loads and add c90 and c135 in the
+* ratio of their tail currents, 3:4, a phase about 17 ps after c90. That moves the lock point
+* early by a fixed share of the period, so that the samplers sit near the eye centre, and both
+* paths into the PD latches are delayed by transistors alone. The parallel loads keep the
+* summed phase's slope low enough for the linear region. Equal weights left the lock point
+* 6.7 ps late at the pins at ss_hot and 2:3 put it 2.9 ps early.
+xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=6
+xc90bufb c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=6
+xc135buf c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=8
+xc135bufb c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=8
 
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level

@@ -20,7 +20,7 @@ Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/
 
 ## Loop and clock
 
-Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. The PD data buffer, the two quadrature buffers and the c90 delay stage are two-high CML buffers (`det_buf`). The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it, so that the PD's saturated mean output of 58 to 91 mV gives the full PD current at every corner. The FD pair is degenerated, the mirrors are wide with source resistors, and the offset DAC's full scale is 0.65 to 0.75 of the saturated PD current, both taken from vbn. The loop's PD gain is measured as the slope of the summer's output current against the phase at the detector pins, and the natural frequency and damping follow from it, the ring gain and the filter's Rz, Cz and Cr. The summer's delay of 370 to 630 ps is left out of that figure.
+Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair takes the data through its own two-high CML buffer (`det_buf`), which drives the clock pairs hard enough that under 0.5% of a latch's tail leaks through its tracking side while it holds, at every corner. The PD's phase is c90 and c135 summed 2:3 in five `det_buf` stages on one pair of loads, so both paths into the PD latches are delayed by transistors, and the lock point sits a fixed fraction of the period before the c90 crossing. The two quadrature buffers are `det_buf` cells too. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it, so that the PD's saturated mean output of 58 to 91 mV gives the full PD current at every corner. The FD pair is degenerated, the mirrors are wide with source resistors, and the offset DAC's full scale is 0.65 to 0.75 of the saturated PD current, both taken from vbn. The loop's PD gain is measured as the slope of the summer's output current against the phase at the detector pins, and the natural frequency and damping follow from it, the ring gain and the filter's Rz, Cz and Cr. The summer's delay of 370 to 630 ps is left out of that figure.
 
 ## Results at the typical corner
 

@@ -30,7 +30,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Detector latches leaked while holding at 105 C.** A hold-leak bench (the detector with the real data_shift in front, stepped through both data signs and both c45 signs, the current of the tracking-side clock device over the tail at the end of each held state) gave 10.0% for the PD latches, 12.5% for the EPD, QPD and QPOL latches and 1.0% for the FD latches at ss_hot, 9.1% and 18.1% at ff_hot, and 0.5 to 5.8% for the full-regeneration latches at tt and the cold corners. The EPD, QPD and QPOL latches took the 0.23 Vppd data straight from data_shift, and the PD buffer gave 0.28 Vppd at ss_hot. A standalone latch needs 0.5 Vppd on vbgm and about 0.4 Vppd on vbn at ss_hot for 1%, because vbgm raises the tail by 45% when hot and pushes the clock pair out of weak inversion. Every latch pair now takes the data through its own det_buf (drop=100, rload=1800, 24-finger pair), the same cell and load as the PD's, and the EPD, QPD, QPOL and FD latches sit on vbn. The worst leak is 0.50% (PD, ff_hot), 0.43% at ss_hot and under 0.01% at tt and the cold corners (latch bench at every corner).
 - **Lower-level data buffers could not drive the latch clocks hard enough.** With the buffer output held near the lower level (drop=500 to 700) the on side of the buffer runs into its own tail node, and the clock swing stopped at 0.31 to 0.40 Vppd at ff_hot, where the leak was 1.2 to 3.1%. A smaller drop, a larger load and a wider pair raise the swing: drop=300 and rload=1500 gave 0.74%, drop=100 and rload=1800 give 0.50% at ff_hot (latch bench at ff_hot and ss_hot, pair widths of 16 to 32 fingers).
 - **Coupled latch clocks started with an offset.** Buffers at the upper level coupled to the lower level through data_shift cells gave 0.45% or less at every corner, but the detector bench starts its data at a full level at the operating point, so the coupling capacitors held 0.22 V of differential offset for the whole 40 ns run and the PD never crossed zero. The same coupler, sized as an attenuator on c90, loaded the phase buffer down to 0.13 Vppd. Both were dropped (design bench at ss_hot).
-- **The lock point no longer depends on the data pattern, but lies late.** With the c90 stage made of the data buffers' pair and tail (rload=700, no ideal load) the PD zero at the pins is 16.1 ps at ss_hot and 15.9 ps at ss_cold with alternating data, and 15.8 and 18.6 ps in PRBS7 traffic, against -12.0 to +12.3 ps over the corners and a 10 ps swing with the pattern at ss_hot before. The linear region is 4.8 ps at ss_hot and 4.3 ps at ss_cold, and the FD rows hold (design bench at ss_hot and ss_cold). The c90 stage is faster than the data buffers by about 11 ps, so the zero sits late. Open.
+- **The lock point no longer depends on the data pattern, but lay late.** With the c90 stage made of the data buffers' pair and tail (rload=700, no ideal load) the PD zero at the pins was 16.1 ps at ss_hot and 15.9 ps at ss_cold with alternating data, and 15.8 and 18.6 ps in PRBS7 traffic, against -12.0 to +12.3 ps over the corners and a 10 ps swing with the pattern at ss_hot before. The linear region was 4.8 ps at ss_hot and 4.3 ps at ss_cold, and the FD rows held (design bench at ss_hot and ss_cold). The model then put the samplers 0.092 UI (even) and 0.135 UI (odd) after the eye centre (blocks at ss_hot), so the zero had to move about 14 ps early. A stage that delays c90 by that much without an ideal load steepens c90 beyond the linear region, so the PD now takes c90 and c135 summed in det_buf stages on one pair of loads. The PRBS7 zero at ss_hot was +5.3 ps with equal weights in two 24-finger stages, +6.7 ps with equal weights in four 12-finger stages, -4.4 ps with 2:3 in five 16-finger stages and -2.9 ps with 2:3 in five 8-finger stages, and the linear region grew to 7.0 to 9.3 ps (design bench at ss_hot).
 
 ## Loop
 
