@@ -300,9 +300,10 @@ def test_fixture_text_of_the_slice_keeps_every_detector_data_pin():
                                  (root / "detector.sp").read_text())
     lines = text.splitlines()
     on_data = [line for line in lines if " dsp dsn " in line or " dsn dsp " in line]
-    assert len(on_data) == 11  # six latches, three muxes, the PD buffer and data_shift
+    assert len(on_data) == 5  # the four data buffers and data_shift
+    # the latches take the buffered data, so no ring phase reaches the fixture
     for phase in ("c0", "c45", "c135"):
-        assert sum(line.startswith(f"xb{phase[1:]} ") for line in lines) == 1
+        assert not any(line.startswith(f"xb{phase[1:]} ") for line in lines)
 
 
 def sine(line, t):
