@@ -37,8 +37,8 @@ The bias block turns the bench current (50 uA into `ibias_in`) into two gate-vol
 
 | line | kind | feeds |
 |---|---|---|
-| vbn | R-referenced, so I·R of the loads holds over res_scale | ctle, phase_buf, samp_latch, det_mux, pol_mult, fd_mux, summer, offset_dac, centre_dac and the ring |
-| vbgm | constant-gm, same nominal current at tt | det_latch |
+| vbn | R-referenced, so I·R of the loads holds over res_scale | ctle, phase_buf, samp_latch, det_buf, det_mux, pol_mult, fd_mux, the EPD, QPD, QPOL and FD latches, summer, offset_dac, centre_dac and the ring |
+| vbgm | constant-gm, same nominal current at tt | the PD latches |
 
 ## Signs and phases
 
