@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kokring import budget, channel, detector, fit, frontend, loop, model, ring, sampler, sim
+from kokring import budget, channel, detector, fit, frontend, latch, loop, model, ring, sampler, sim
 
 # Figures that the limits name keep their names, the rest carry their bench's prefix.
 OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band_margin",
@@ -22,7 +22,8 @@ OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band
              "pd_fixed_slope_ua_per_ps", "pd_fixed_reach_pos_ua", "pd_fixed_reach_neg_ua",
              "pd_fixed_rising_zeros", "pd_fixed_zero_alternating_ps", "pd_fixed_zero_prbs31_ps",
              "pd_fixed_cpu_s", "pd_zero_pattern_spread_ps",
-             "loop_phase_margin_deg"}
+             "loop_phase_margin_deg", "latch_hold_leak_pct",
+             "tail_headroom_mv", "sampling_centre_offset_ui"}
 
 
 def numeric(figures, prefix):
@@ -40,7 +41,7 @@ def measure(corner, name, every=True):
     The ring runs first, because the detector and sampler benches take its phases
     and the loop figures take its gain and the detector's characteristic. With every
     false only the ring and the PD sweep run, the benches judged at doubled wire loads."""
-    failed, margins, found = [], {}, {}
+    failed, margins, found, tails = [], {}, {}, {}
 
     def bench(label, prefix, function):
         try:
@@ -60,7 +61,11 @@ def measure(corner, name, every=True):
         found["ring_table"] = table
         found["drive"] = ring.stage_drive(table)
         found["kvco"] = ring.gain(table)
-        margins["ring"] = ring.stack_headroom(name)["headroom_mv"]
+        headroom = ring.stack_headroom(name)
+        margins["ring"] = headroom["headroom_mv"]
+        tails["ring"] = latch.block_tails("ring", {device: 1e3 * value
+                                                   for point in headroom["points"]
+                                                   for device, value in point["margins"].items()})
         summary.update({f"drive_{key}": value for key, value in found["drive"].items()})
         return summary
 
@@ -71,6 +76,7 @@ def measure(corner, name, every=True):
         figures.update(frontend.bias_lines(name))
         margins["ctle"] = figures["stack_headroom_mv"]
         figures.pop("stack_headroom_mv")
+        tails["ctle"] = (figures.pop("tail_headroom_mv"), "xctle tail")
         return figures
 
     def detector_figures():
@@ -83,6 +89,12 @@ def measure(corner, name, every=True):
         figures["fd_lock_abs_mv"] = abs(figures["fd_dc_lock_mv"])
         return figures
 
+    def latch_figures():
+        figures = latch.measure(name, drive=found["drive"])
+        tails["detector"] = (figures.pop("detector_tail_headroom_mv"),
+                             figures.pop("detector_tail_device"))
+        return figures
+
     def loop_figures():
         figures = {}
         figures.update(loop.summer_currents(corner))
@@ -91,11 +103,16 @@ def measure(corner, name, every=True):
         figures.update(loop.loop_figures(corner, found["pd"], kvco_hz_per_v=found["kvco"],
                                          summer_tau_ps=figures["summer_tau_ps"]))
         margins["loop"] = loop.stack_headroom(corner)
+        tails["loop"] = latch.block_tails("loop", {device: 1e3 * (abs(vds) - abs(vdsat))
+                                                   for device, (vds, vdsat)
+                                                   in loop.stack_operating(corner).items()})
         return figures
 
     def sampler_figures():
         # The sampler chain itself runs in the lane at every corner.
-        margins["sampler"] = sampler.stack_headroom(corner, found["drive"])
+        table = {}
+        margins["sampler"] = sampler.stack_headroom(corner, found["drive"], margins=table)
+        tails["sampler"] = latch.block_tails("sampler", table)
         found["sampling"] = sampler.sampling_instants(corner, found["drive"])
         return {f"sampling_{key}": value for key, value in found["sampling"].items()}
 
@@ -118,6 +135,7 @@ def measure(corner, name, every=True):
     bench("frontend", "frontend_", frontend_figures)
     bench("ring", "ring_", ring_figures)
     bench("detector", "detector_", detector_figures)
+    bench("latch", "latch_", latch_figures)
     bench("loop", "loop_", loop_figures)
     bench("sampler", "sampler_", sampler_figures)
     bench("model", "model_", model_figures)
@@ -129,6 +147,12 @@ def measure(corner, name, every=True):
         print(f"stack_headroom_mv = {min(margins.values()):.6g}")
     else:
         failed.append("stack_headroom")
+    if wanted <= tails.keys():
+        margin, device = latch.worst_tail(tails)
+        print(f"tail_headroom_mv = {margin:.6g}")
+        print(f"tail headroom set by {device}", file=sys.stderr)
+    else:
+        failed.append("tail_headroom")
     return failed
 
 
@@ -176,6 +200,7 @@ def model_rows(params, inputs, folder):
     kappa = inputs["phase_noise"]["kappa_s_per_sqrt_s"]
     tub = budget.from_parameters(params, instants, kappa)
     figures["model_margin_ui"] = tub["margin_ui"]
+    figures["sampling_centre_offset_ui"] = tub["sampling_centre_offset_ui"]
     for key, value in tub.items():
         if isinstance(value, (int, float)) and not isinstance(value, bool):
             figures[f"model_budget_{key}"] = value

@@ -1,20 +1,29 @@
 .subckt detector dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn vbn vbgm vdd vss ratio=0.3 pdrdeg=1100
 * EPD ON C0, LOWER-LEVEL OUTPUT
-xepda c0p c0n dp dn epap epan vbgm vdd vss det_latch ratio=1.5
-xepdb c0p c0n dn dp epbp epbn vbgm vdd vss det_latch ratio=1.5
-xepdm epbp epbn epap epan dp dn polp poln vbn vdd vss det_mux drop=540 rload=770
+* Every latch pair takes the data through its own buffer, the same cell with the same load
+* as the PD's. The 0.25 Vppd data alone left 10 to 18% of the tail in the tracking side while
+* holding at 105 C, and the buffers give 0.57 to 0.75 Vppd, so under 0.5% is left at every
+* corner. The full-regeneration latches sit on vbn, which does not rise 45% when hot as
+* vbgm does.
+xepbuf dp dn epckp epckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
+xepda c0p c0n epckp epckn epap epan vbn vdd vss det_latch ratio=1.5
+xepdb c0p c0n epckn epckp epbp epbn vbn vdd vss det_latch ratio=1.5
+xepdm epbp epbn epap epan epckp epckn polp poln vbn vdd vss det_mux drop=540 rload=770
 
 * PD DATA BUFFER
-* The buffer raises the data to about 0.35 Vppd at the lower level. The PD latches hold for a
-* whole UI with little regeneration, so the 0.25 Vppd data alone leaks enough ring phase
-* through the clock pair to swamp the held level.
-xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=520 rload=900 pair_fingers=7
+xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 
-* PD PHASE DELAY
-* The data buffer and the slow clock edge of the PD latches sample c90 about 20 ps late, which
-* moved the lock point off the c90 crossing. A loaded buffer delays c90 by the same amount.
-* Its swing is held near 0.3 Vppd so the on side of the pair stays saturated with c90 at vdd.
-xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=600 cload=44f pair_fingers=4
+* PD PHASE BUFFER
+* Four stages of the data buffers' cell share one pair of loads and add c90 and c135 in the
+* ratio of their tail currents, 3:4, a phase about 17 ps after c90. That moves the lock point
+* early by a fixed share of the period, so that the samplers sit near the eye centre, and both
+* paths into the PD latches are delayed by transistors alone. The parallel loads keep the
+* summed phase's slope low enough for the linear region. Equal weights left the lock point
+* 6.7 ps late at the pins at ss_hot and 2:3 put it 2.9 ps early.
+xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=6
+xc90bufb c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=6
+xc135buf c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=8
+xc135bufb c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=8
 
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level
@@ -24,14 +33,16 @@ xpdb pc90p pc90n pdckn pdckp pdbp pdbn vbgm vdd vss det_latch ratio={ratio} ntai
 xpdm pdbp pdbn pdap pdan pdckp pdckn phip phin vbn vdd vss det_mux
 
 * QPD ON C45
-xqpda c45p c45n dp dn qpap qpan vbgm vdd vss det_latch ratio=1.5
-xqpdb c45p c45n dn dp qpbp qpbn vbgm vdd vss det_latch ratio=1.5
-xqpdm qpbp qpbn qpap qpan dp dn quap quan vbn vdd vss det_mux
+xqpbuf dp dn qpckp qpckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
+xqpda c45p c45n qpckp qpckn qpap qpan vbn vdd vss det_latch ratio=1.5
+xqpdb c45p c45n qpckn qpckp qpbp qpbn vbn vdd vss det_latch ratio=1.5
+xqpdm qpbp qpbn qpap qpan qpckp qpckn quap quan vbn vdd vss det_mux
 
 * QPOL ON C135, LOWER-LEVEL OUTPUT
-xqpla c135p c135n dp dn qlap qlan vbgm vdd vss det_latch ratio=1.5
-xqplb c135p c135n dn dp qlbp qlbn vbgm vdd vss det_latch ratio=1.5
-xqplm qlbp qlbn qlap qlan dp dn qpolp qpoln vbn vdd vss det_mux drop=540 rload=770
+xqlbuf dp dn qlckp qlckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
+xqpla c135p c135n qlckp qlckn qlap qlan vbn vdd vss det_latch ratio=1.5
+xqplb c135p c135n qlckn qlckp qlbp qlbn vbn vdd vss det_latch ratio=1.5
+xqplm qlbp qlbn qlap qlan qlckp qlckn qpolp qpoln vbn vdd vss det_mux drop=540 rload=770
 
 * POLARITY CORRECTION
 * The PD product is taken with its sides swapped so that a late ring gives a positive output.
@@ -50,7 +61,7 @@ xqdbuf qap qan qdp qdn vbn vdd vss det_buf drop=300 rload=1540 pair_fingers=8
 
 * FREQUENCY DETECTOR
 * Full regeneration in the FD latches, because they hold the state for half a beat.
-xfdm pdp pdn qdn qdp fmp fmn vbgm vdd vss det_latch ratio=1.5
-xfds fmp fmn qdp qdn fsp fsn vbgm vdd vss det_latch ratio=1.5
+xfdm pdp pdn qdn qdp fmp fmn vbn vdd vss det_latch ratio=1.5
+xfds fmp fmn qdp qdn fsp fsn vbn vdd vss det_latch ratio=1.5
 xfdmux pdp pdn qdp qdn fsp fsn fd_en fdp fdn vbn vdd vss fd_mux
 .ends detector
