@@ -1013,16 +1013,21 @@ def stack_headroom(corner_name=None):
             "detector_worst_tail_margin_mv": worst["tail_margin"] * 1e3}
 
 
-def design_bench(corner_name=None, drive=None):
-    """The PD figures at the design ratio with the fixed-phase curve but without
-    its pattern zeros, and the FD figures, without the headroom run, with the CPU
-    seconds it took."""
+def model_bench(corner_name=None, drive=None):
+    """What the model's fit takes from the detector: the feed delays, the fixed-phase
+    curve in traffic without its pattern zeros and the FD runs, with the CPU seconds
+    it took. The ideal-source sweep and the lock run serve rows of the blocks bench
+    alone, so the lane's fit leaves them out."""
     before = _cpu_seconds()
     corner = sim.current_corner(corner_name)
     drive = check_drive(stage_drive(corner_name) if drive is None else drive)
     feed = _feed_run(corner, drive)
-    result = pd_linear(corner_name, drive, feed=feed, patterns=False)
-    result.update(fd_dc(corner_name, drive, feed=feed))
+    result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        curve = pool.submit(pd_fixed, corner, drive, feed, False)
+        for part in pool.map(lambda job: _fd_run(corner, drive, *job), FD_OFFSETS.items()):
+            result.update(part)
+        result.update(curve.result())
     result["detector_cpu_s"] = _cpu_seconds() - before
     return result
 

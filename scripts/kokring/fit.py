@@ -320,7 +320,7 @@ def model_inputs(corner=None, drive=None, known=None):
 
     pd = known.get("pd")
     if not _has(pd, DETECTOR_KEYS):
-        pd = detector.design_bench(name, stage_drive())
+        pd = detector.model_bench(name, stage_drive())
 
     found = known.get("loop") or {}
     summer = {key: value for key, value in found.items() if key.startswith("summer_")}
