@@ -593,6 +593,12 @@ def test_detector_load_of_the_design_holds_every_phase():
     assert not any("fd" in line.split()[0] for line in lines)
 
 
+def test_fixture_holds_every_cell_of_the_detector_load():
+    lines = ring.detector_load_lines((ring.sim.ROOT / ring.DETECTOR).read_text())
+    cells = {[word for word in line.split() if "=" not in word][-1] for line in lines}
+    assert cells <= set(ring.CELLS)
+
+
 def test_detector_load_without_its_subcircuit_or_latches_fails():
     with pytest.raises(RingError):
         ring.detector_load_lines(DETECTOR_TEXT.replace("detector dp", "other dp"))

@@ -12,8 +12,8 @@ import numpy as np
 from . import sim
 
 CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias", "rx_term", "ctle", "data_shift",
-         "det_buf", "samp_latch", "cml2cmos"]
-SLICE_CELLS = CELLS + ["det_latch", "det_mux", "pol_mult", "fd_mux", "summer", "offset_dac"]
+         "det_buf", "det_latch", "samp_latch", "cml2cmos"]
+SLICE_CELLS = CELLS + ["det_mux", "pol_mult", "fd_mux", "summer", "offset_dac"]
 SUPPLY_CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias"]
 BENCH_CURRENT = 50e-6
 NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
