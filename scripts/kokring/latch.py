@@ -217,20 +217,22 @@ def deck(corner, text, drive=None):
     middle = corner.vdd - 0.15
     data = [sign for sign, _c45 in plan]
     c45 = [sign for _data, sign in plan]
+    # zero differential at the operating point, so the coupling caps start balanced
+    data_p = _pwl([middle] + [middle + DATA_SWING * s for s in data], start - STATE)
+    data_n = _pwl([middle] + [middle - DATA_SWING * s for s in data], start - STATE)
+    c45_p = _pwl([high] + [high if s > 0 else low for s in c45], start - STATE)
+    c45_n = _pwl([low] + [low if s > 0 else high for s in c45], start - STATE)
     lines = [f"Vdd vdd 0 {corner.vdd:g}", "Ibias bsup ibias_in 50u",
              f"Vbias bsup 0 {corner.vdd:g}", "xbias ibias_in vbn vbgm bsup 0 bias",
              "Cbn vbn 0 1p", "Cbgm vbgm 0 1p", f"Ven fd_en 0 {corner.vdd:g}",
-             # zero differential at the operating point, so the coupling caps start balanced
-             f"Vctp ctsp 0 PWL({_pwl([middle] + [middle + DATA_SWING * s for s in data], start - STATE)})",
-             f"Vctn ctsn 0 PWL({_pwl([middle] + [middle - DATA_SWING * s for s in data], start - STATE)})",
+             f"Vctp ctsp 0 PWL({data_p})", f"Vctn ctsn 0 PWL({data_n})",
              f"Rctp ctsp ctp {SOURCE_OHMS:g}", f"Rctn ctsn ctn {SOURCE_OHMS:g}",
              "xshift ctp ctn dp dn vdd 0 data_shift"]
     fixed = {"c0": +1, "c90": +1, "c135": +1}
     for name, sign in fixed.items():
         lines += [f"V{name}p {name}p 0 {high if sign > 0 else low:.5f}",
                   f"V{name}n {name}n 0 {low if sign > 0 else high:.5f}"]
-    lines += [f"Vc45p c45p 0 PWL({_pwl([high] + [high if s > 0 else low for s in c45], start - STATE)})",
-              f"Vc45n c45n 0 PWL({_pwl([low] + [low if s > 0 else high for s in c45], start - STATE)})",
+    lines += [f"Vc45p c45p 0 PWL({c45_p})", f"Vc45n c45n 0 PWL({c45_n})",
               "xdet dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn "
               "vbn vbgm vdd 0 detector",
               "Rpdp pdp 0 1e9", "Rfdp fdp 0 1e9", "Rpdn pdn 0 1e9", "Rfdn fdn 0 1e9"]
