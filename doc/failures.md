@@ -31,7 +31,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Lower-level data buffers could not drive the latch clocks hard enough.** With the buffer output held near the lower level (drop=500 to 700) the on side of the buffer runs into its own tail node, and the clock swing stopped at 0.31 to 0.40 Vppd at ff_hot, where the leak was 1.2 to 3.1%. A smaller drop, a larger load and a wider pair raise the swing: drop=300 and rload=1500 gave 0.74%, drop=100 and rload=1800 give 0.50% at ff_hot (latch bench at ff_hot and ss_hot, pair widths of 16 to 32 fingers).
 - **Coupled latch clocks started with an offset.** Buffers at the upper level coupled to the lower level through data_shift cells gave 0.45% or less at every corner, but the detector bench starts its data at a full level at the operating point, so the coupling capacitors held 0.22 V of differential offset for the whole 40 ns run and the PD never crossed zero. The same coupler, sized as an attenuator on c90, loaded the phase buffer down to 0.13 Vppd. Both were dropped (design bench at ss_hot).
 - **The lock point lay late.** With the c90 stage made of the data buffers' pair and tail (rload=700, no ideal load) the PD zero at the pins was 16.1 ps at ss_hot and 15.9 ps at ss_cold with alternating data, and 15.8 and 18.6 ps in PRBS7 traffic, so it tracked temperature far better than the -11.8 to +12.3 ps of the loaded stage. The linear region was 4.8 ps at ss_hot and 4.3 ps at ss_cold, and the FD rows held (design bench at ss_hot and ss_cold). The model then put the samplers 0.092 UI (even) and 0.135 UI (odd) after the eye centre (blocks at ss_hot), so the zero had to move about 14 ps early. A stage that delays c90 by that much without an ideal load steepens c90 beyond the linear region, so the PD now takes c90 and c135 summed in det_buf stages on one pair of loads. The PRBS7 zero at ss_hot was +5.3 ps with equal weights in two 24-finger stages, +6.7 ps with equal weights in four 12-finger stages, -4.4 ps with 2:3 in five 16-finger stages and -2.9 ps with 2:3 in five 8-finger stages, and the linear region grew to 7.0 to 9.3 ps (design bench at ss_hot).
-- **The samplers sit off the eye centre at four of the five corners.** With c90 and c135 summed 3:4 the PRBS7 zero at the pins is +0.5 ps at ss_hot, -1.0 ps at tt and +7.3 ps at ss_cold, and the model puts the samplers at -0.030 and +0.013 UI from the eye centre at ss_hot, -0.034 and -0.008 UI at tt, +0.018 and +0.062 UI at ss_cold, -0.090 and -0.076 UI at ff_hot, where the zero is -9.4 ps, and -0.037 and -0.025 UI at ff_cold, where it is -2.6 ps (blocks at each corner). Two things spread it. The alternating-data zero is -0.1, -7.4, +1.2, -9.1 and -10.3 ps at the same corners, so in PRBS7 traffic the zero moves 6 to 7.7 ps late at tt and the cold corners and not at the hot ones. And between ss_hot and ff_hot the paths themselves part by about 9 ps. We suspect the stages' different operation: the data buffers run with their on side clamped at a large load, the summed phase stages linear at a small one, and the two delays do not scale alike with the fast devices. The PD latches now hold without leaking, and their held level decays through long runs at a rate set by the degenerated regeneration pair. A larger degeneration (pdrdeg=1500) widened the gap at ss_cold to 8.0 ps (PRBS7 zero +11.1 ps, design bench at ss_cold). Open.
+- **The samplers sit off the eye centre at four of the five corners.** With c90 and c135 summed 3:4 the PRBS7 zero at the pins is +0.5 ps at ss_hot, -1.0 ps at tt and +7.3 ps at ss_cold, and the model puts the samplers at -0.030 and +0.013 UI from the eye centre at ss_hot, -0.034 and -0.008 UI at tt, +0.018 and +0.062 UI at ss_cold, -0.090 and -0.076 UI at ff_hot, where the zero is -9.4 ps, and -0.037 and -0.025 UI at ff_cold, where it is -2.6 ps (blocks at each corner). Two things spread it. At the summer output the alternating-data zero is -0.9, -8.3, 0.0, -9.1 and -11.1 ps at the same corners, so in PRBS7 traffic the zero moves 7.3 to 8.5 ps late at tt and the cold corners and within 1.4 ps at the hot ones. And between ss_hot and ff_hot the paths themselves part by about 9 ps. We suspect the stages' different operation: the data buffers run with their on side clamped at a large load, the summed phase stages linear at a small one, and the two delays do not scale alike with the fast devices. The PD latches now hold without leaking, and their held level decays through long runs at a rate set by the degenerated regeneration pair. The degeneration does not set the gap: at ss_cold pdrdeg=1500 gave 8.0 ps (PRBS7 zero +11.1 ps) and pdrdeg=900 gave 8.7 ps (+6.3 ps), against 7.3 ps at 1100 (design bench at ss_cold). Open.
 - **Stack headroom, third attempt.** A det_latch stacks its load, sample pair, clock pair and tail under 0.665 V at ss_hot. With a 0.3 V swing the low output sits near 0.365 V, and BSIM-CMG puts Vdsat at 0.10 to 0.18 V for these devices (0.16 to 0.18 V for the lvt tails), so the three devices under the load need 0.4 to 0.5 V and at least one of them runs in triode in every state. The hold-leak repair raised the latch clocks to near the upper level (drop=100), which lifts the tail node but takes Vds from the clock pair: lower clock levels (drop=500 to 700) kept about 50 mV more on the clock pair but left 1.2 to 3.1% of the tail leaking at ff_hot. We chose the leak. In the row's own states the detector margin is -148 mV at ss_hot, set by hold.Nrp at 89% of its tail, and -138, -122, -188 and -160 mV at tt, ss_cold, ff_hot and ff_cold (blocks at each corner), and with those states moved to the new clock levels and vbn it is -180 mV, set by pdhold.Nckm at 16 mV Vds (detector headroom op at ss_hot). The tails themselves are a separate figure, and the worst detector tail is the first quadrature buffer's, 22 mV below Vdsat at ss_hot (latch bench). Only a two-high latch, a smaller swing with more gain elsewhere, or a higher supply for the detector can meet 20 mV. Open.
 
 ## Loop
