@@ -16,8 +16,8 @@ xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 * PD PHASE BUFFER
 * Four stages of the data buffers' cell share one pair of loads and add c90 and c135 in the
 * ratio of their tail currents, 3:4, a phase about 17 ps after c90. That moves the lock point
-* early by a fixed share of the period, so that the samplers sit near the eye centre, and both
-* paths into the PD latches are delayed by transistors alone. The parallel loads keep the
+* early by a fixed share of the period, which puts the samplers within 0.034 UI of the eye
+* centre at ss_hot and tt, and both paths into the PD latches are delayed by transistors alone. The parallel loads keep the
 * summed phase's slope low enough for the linear region. Equal weights left the lock point
 * 6.7 ps late at the pins at ss_hot and 2:3 put it 2.9 ps early.
 xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=6
