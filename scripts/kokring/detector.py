@@ -867,21 +867,26 @@ STACKED = {
 }
 
 # instance, cell, ports, parameters, held outputs (high side first)
-# The PD latches take the data buffer's swing, the others the data itself. The quadrature
-# buffers take the polarity product from qmult in turn, as in the detector.
+# Every latch pair and mux takes its clock or select from its own data buffer, so the
+# states take pdbuf's outputs (pby1 high), and the PD latches take c90buf's outputs as
+# their phase. The quadrature buffers take the polarity product from qmult in turn, as in
+# the detector.
 STATES = [
-    ("pdtrack", "det_latch", "uh ul lh ll pdtq1 pdtq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100", None),
-    ("pdhold", "det_latch", "uh ul ll lh pdhq1 pdhq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100",
-     ("pdhq1", "pdhq2")),
-    ("pdzero", "det_latch", "uc uc lh ll pdzq1 pdzq2 vbgm vdd 0", "ratio=0.3 ntail=4 rdeg=1100", None),
-    ("track", "det_latch", "uh ul dh dl trq1 trq2 vbgm vdd 0", "ratio=1.5", None),
-    ("hold", "det_latch", "uh ul dl dh hoq1 hoq2 vbgm vdd 0", "ratio=1.5", ("hoq1", "hoq2")),
-    ("mux", "det_mux", "uh ul ul uh lh ll mxy1 mxy2 vbn vdd 0", "", None),
-    ("lowmux", "det_mux", "uh ul ul uh dh dl lmy1 lmy2 vbn vdd 0", "drop=540 rload=770", None),
     ("pdbuf", "det_buf", "dh dl pby1 pby2 vbn vdd 0", "drop=100 rload=1800 pair_fingers=24",
      None),
     ("c90buf", "det_buf", "uh ul c9y1 c9y2 vbn vdd 0",
      "rload=760 pair_fingers=12 tail_fingers=6", None),
+    ("pdtrack", "det_latch", "c9y1 c9y2 pby1 pby2 pdtq1 pdtq2 vbgm vdd 0",
+     "ratio=0.3 ntail=4 rdeg=1100", None),
+    ("pdhold", "det_latch", "c9y1 c9y2 pby2 pby1 pdhq1 pdhq2 vbgm vdd 0",
+     "ratio=0.3 ntail=4 rdeg=1100", ("pdhq1", "pdhq2")),
+    ("pdzero", "det_latch", "uc uc pby1 pby2 pdzq1 pdzq2 vbgm vdd 0",
+     "ratio=0.3 ntail=4 rdeg=1100", None),
+    ("track", "det_latch", "uh ul pby1 pby2 trq1 trq2 vbn vdd 0", "ratio=1.5", None),
+    ("hold", "det_latch", "uh ul pby2 pby1 hoq1 hoq2 vbn vdd 0", "ratio=1.5", ("hoq1", "hoq2")),
+    ("mux", "det_mux", "uh ul ul uh pby1 pby2 mxy1 mxy2 vbn vdd 0", "", None),
+    ("lowmux", "det_mux", "uh ul ul uh pby1 pby2 lmy1 lmy2 vbn vdd 0", "drop=540 rload=770",
+     None),
     ("qqbuf", "det_buf", "qmy1 qmy2 qby1 qby2 vbn vdd 0", "drop=300 rload=1540 pair_fingers=4",
      None),
     ("qdbuf", "det_buf", "qby1 qby2 qdy1 qdy2 vbn vdd 0", "drop=300 rload=1540 pair_fingers=8",
