@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), and a reading of the trained lane with the detector deck run at fixed phases added T1 to T6. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - QPD polarity taken from C0 gives a 25/75 beat whose edge coincides with the PD's, and the FD pushes the same way for both signs of frequency error.
      - Serious
      - QPD polarity from its own latch pair on C135 (QPOL), so that sign(C45)·sign(C135) is a 50% beat in quadrature with the PD.
-     - ``fd_dc`` in the ``blocks`` bench at every corner: FD output at +3%, +6%, -3% and -6% (rows ``fd_sign_3pct`` and ``fd_sign_6pct``). The model's fit refuses an FD that is not odd in the frequency error (``fit.fd_fast_sign``), the model asserts that the FD pulls towards the data rate, and rows ``lock_from_fast``/``lock_from_slow`` run the model from 6% fast and slow at every corner. The fault ``summer_fd_crossed`` crosses the FD inputs of the summer and must fail ``lock_from_fast``.
+     - ``fd_dc`` in the ``blocks`` bench at every corner: FD output at +3%, +6%, -3% and -6% (rows ``fd_sign_3pct`` and ``fd_sign_6pct``). The model's fit refuses an FD that is not odd in the frequency error (``fit.fd_fast_sign``), the model asserts that the FD pulls towards the data rate, and rows ``lock_from_fast``/``lock_from_slow`` run the model from 6% fast and slow at every corner. The ``fd`` bench runs the detector with the summer as its load at +/-3% and +/-6% and checks that the summer current pulls the ring towards the rate (rows ``fd_pull_3pct`` and ``fd_pull_6pct``). The fault ``summer_fd_crossed`` crosses the FD inputs of the summer and must fail ``fd_pull_6pct``.
    * - R2
      - Stacked latches driven from one common mode leave the lower pairs near Vds = 0 at 0.665 V, and the detector latch no longer switches its tail.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - The PD linear region rests on a regeneration gain that moves with temperature.
      - Minor
      - Constant-gm bias for the detector latches and a degenerated regeneration pair whose gain is set by a resistor ratio.
-     - ``pd_linear`` in the ``blocks`` bench sweeps the regeneration-to-sample ratio (0.2, 0.3, 0.4) at every corner, and rows ``pd_linear`` at ss_hot and ss_cold.
+     - ``make pd-ratio`` sweeps the regeneration-to-sample ratio (0.2, 0.3, 0.4) at ss_hot and ss_cold and records it with its generator, and rows ``pd_linear`` at ss_hot and ss_cold.
    * - S1
      - In lock C45 and C135 have opposite signs at both kinds of boundary, so the quadrature product is low, and an FD passed while Qq is low keeps driving vctrl at the lock point.
      - Serious
@@ -112,3 +112,33 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Minor
      - A pull-in case kept as two rows of the project.
      - Row ``pull_in_model`` (``blocks.model_pullin_ns``, the model from 0.15 UI off its lock phase to within 0.05 UI, every corner) and row ``pull_in_agreement`` (``lane.pullin_model_error_pct``, the tt lane from 0.15 UI off its own mean phase against the model).
+   * - T1
+     - The PD latch leaks while it holds at the hot corners (9.2% of the tail at ss_hot, 7.0% at ff_hot, 10.6 to 16% in the EPD latches), so its held level integrates c90 over the UI, its own sampling offset is +24 ps at ss_hot, and the lock point moves with the data pattern (+4.8 ps with alternating data, -5.2 ps with PRBS7 at ss_hot).
+     - Serious
+     - Every latch pair takes the data through its own det_buf at 0.57 to 0.75 Vppd, and the full-regeneration and FD latches sit on vbn, which does not rise when hot.
+     - Row ``latch_hold_leak`` (``blocks.latch_hold_leak_pct``, the tracking side's clock current over the tail in hold for every latch kind, every corner, max 1%) and row ``pd_pattern_spread`` (``blocks.pd_zero_pattern_spread_ps``, the PD's zero at fixed phase with alternating data, PRBS7 and PRBS31 through the channel and front end, max 2 ps).
+   * - T2
+     - The c90 delay stage is an R-C delay (44 fF, 600 ohm, both ideal) that tracks the passives while the data buffer it matches tracks the transistors, which puts the PD's zero from -12.0 ps to +12.3 ps over the corners and the samplers up to 0.1 UI off the eye centre.
+     - Serious
+     - The PD's phase is c90 and c135 summed 3:4 in four stages of the data buffers' own cell, a fixed share of the period after c90, with no ideal R or C in either path into the PD.
+     - Row ``sampling_centre`` (``blocks.sampling_centre_offset_ui``, the even and odd samplers' instants against the centre of the bathtub at DAC code zero, every corner, max 0.03 UI) and row ``horizontal_margin``.
+   * - T3
+     - The model's PD curve came from 8-UI windows of a walking-phase sweep, which at ss_hot crossed zero four times with 3.4 times the gain of fixed-phase points, and the detector bench took an ideal 0.25 Vppd source, not the lane's data. The model lagged the PD current linearly, while the summer averages the PD voltage and then saturates.
+     - Serious
+     - The model takes fixed-phase points, each averaged over a whole PRBS7 period of the lane's own data through driver, channel and front end. The summer is modelled as built: its input R-C on the PD voltage, its static transfer, and the rest of its measured lag.
+     - Row ``lock_phase_agreement`` (``lane.lock_phase_model_error_ui``, the model's mean phase at code zero against the lane's over the same checked bits, every corner, max 0.02 UI), and rows ``model_offset_agreement``, ``pull_in_model`` and ``pull_in_agreement``.
+   * - T4
+     - The DAC's full scale was held against the static saturated PD current, while in PRBS7 traffic the weaker side reaches less and 3 sigma of summer offset takes part of it, so the end codes could have no lock point. Damping was taken from the ideal-source gain, and the summer's lag was left out of the loop.
+     - Serious
+     - The DAC's reference went from 26 to 93 units, and the filter to 360 ohm, 40 pF and 0.2 pF.
+     - Row ``dac_to_pd_ratio`` (against the weaker traffic reach less 3 sigma of the estimated summer offset), row ``loop_damping`` from the traffic gain, and row ``loop_phase_margin`` (``blocks.loop_phase_margin_deg``, with the summer's measured lag as a pole, every corner, min 45 degrees).
+   * - T5
+     - ``stack_headroom`` is set by switches that are meant to be fully on, while tails below Vdsat and the steering leaks of T1 went unseen.
+     - Minor
+     - The row stays as it is. Beside it every tail is judged in every logic state of its cell, and the steering share has its own row (T1).
+     - Row ``tail_headroom`` (``blocks.tail_headroom_mv``, every tail current source in every state, every corner, min 20 mV), and the third ``stack_headroom`` attempt in the design failures.
+   * - T6
+     - A clean-clone run of the sign-off took 88 of the 120 minutes that a run may take, with the lanes falling through the retry ladder, a design sweep in the blocks bench and the FD fault rerunning the whole blocks bench at five corners.
+     - Serious
+     - Every bench prints ``cpu_min`` and the CI prints its wall time. The ratio sweep is the ``pd-ratio`` make target. The summer fault is caught by the short ``fd`` bench. At doubled wire loads the lane leaves out the DAC segment and the blocks bench runs only the ring and the PD sweep, since no row there reads the rest. The deserialiser starts on a stored word, and the lane's fit leaves out the ideal-source sweep and the lock run.
+     - The wall time of the clean-clone run of ``.ci/run``, stated with the results.
