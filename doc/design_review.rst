@@ -130,7 +130,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - T4
      - The DAC's full scale was held against the static saturated PD current, while in PRBS7 traffic the weaker side reaches less and 3 sigma of summer offset takes part of it, so the end codes could have no lock point. Damping was taken from the ideal-source gain, and the summer's lag was left out of the loop.
      - Serious
-     - The DAC's reference went from 26 to 93 units, and the filter to 360 ohm, 40 pF and 0.2 pF.
+     - The DAC's reference went from 26 to 58 units, and the filter to 360 ohm, 40 pF and 0.2 pF.
      - Row ``dac_to_pd_ratio`` (against the weaker traffic reach less 3 sigma of the estimated summer offset), row ``loop_damping`` from the traffic gain, and row ``loop_phase_margin`` (``blocks.loop_phase_margin_deg``, with the summer's measured lag as a pole, every corner, min 45 degrees).
    * - T5
      - ``stack_headroom`` is set by switches that are meant to be fully on, while tails below Vdsat and the steering leaks of T1 went unseen.

@@ -2,9 +2,9 @@
 
 * REFERENCES
 Nref vbp ibias vss vss nmos_lvt l=20n nfin=1           $ 10 uA from vbn
-Nrp1 vbp vbp xrp vdd pmos_lvt l=20n nfin=1 nf=93       $ 93 units, so code 31 stays within the PD's reach in traffic less its offset
-Nrp2 xrp vbp trp vdd pmos_lvt l=20n nfin=1 nf=93
-Nwrp trp vss vdd vdd pmos_rvt l=20n nfin=1 nf=93        $ always-on copy of the bit switches
+Nrp1 vbp vbp xrp vdd pmos_lvt l=20n nfin=1 nf=58       $ 58 units, so code 31 stays under 0.8 of the PD's weaker reach in traffic less 3 sigma of offset
+Nrp2 xrp vbp trp vdd pmos_lvt l=20n nfin=1 nf=58
+Nwrp trp vss vdd vdd pmos_rvt l=20n nfin=1 nf=58        $ always-on copy of the bit switches
 Ncp1 vbq vbp xcp vdd pmos_lvt l=20n nfin=1 nf=23       $ 23 units into the 25 of Nrn trim the sink unit to 0.92 of the source unit
 Ncp2 xcp vbp tcp vdd pmos_lvt l=20n nfin=1 nf=23
 Nwcp tcp vss vdd vdd pmos_rvt l=20n nfin=1 nf=23

@@ -55,7 +55,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The summer compressed the PD ripple.** With the gain stage driven straight from the PD output, the loop's PD gain taken from the summer current in the detector sweep was 0.68 uA/ps at ff_hot, against 0.77 estimated from the PD slope, the damping was 0.40, and the summer current crossed zero 7 ps later than the PD voltage. The PD output swings about 250 mV peak to peak within each UI around a mean of a few tens of mV, and the gain stage saturated on the peaks, so the mean current was not the gain times the mean voltage. The PD output is now averaged by 5 kohm and 25 fF (about 250 ps) ahead of the gain stage, which gives 3.4 uA/ps at ff_hot with the current's zero within 0.5 ps of the PD's (detector sweep and blocks bench at ff_hot).
 - **DAC sink trim raised the INL.** Scaling the sink reference with the source (25 into 26 units) raised the INL to 0.29 and 0.35 LSB. The 19 into 20 trim was restored, giving 0.11 and 0.17 LSB at tt and ss_hot, and 0.44 LSB at ff_hot against 0.27 LSB with the old DAC (DAC bench at tt, ss_hot and ff_hot).
 - **Headroom deck failed once at ff_cold.** ngspice reported a singular matrix at `xup.xp0` and a failed transient operating point with lvt summer pairs and the 26-unit DAC. It converged after the rvt change and in every later run (loop headroom at ff_cold).
-- **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. Fixed-phase points, each averaged over one whole PRBS7 period, reach -9.96 and +12.2 uA at ss_hot, which leaves 6.2 uA once 3 sigma of offset (3.8 uA) is taken off, and -23.4 and +24.2 uA at ff_cold, which leaves 17.3 uA against 16.0 uA of DAC there (ratio 0.93). The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.50 at ss_hot and 0.28 at ff_cold, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by 0.020 UI each way at tt on the model, and the logic bench's scan_edges case counts only 3 and 9 errors at the end codes, where it needs one (with a tt fit on fixed-phase points it counted 0 and 6 and failed). If the fixed-phase reach holds at every corner, ss_hot leaves room for about 1.5 times this scale (DAC bench at every corner; loop bench at ss_hot and ff_cold on 21 fixed-phase points run beside the two blocks runs of this change).
+- **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. Fixed-phase points, each averaged over one whole PRBS7 period, reach -9.96 and +12.2 uA at ss_hot, which leaves 6.2 uA once 3 sigma of offset (3.8 uA) is taken off, and -23.4 and +24.2 uA at ff_cold, which leaves 17.3 uA against 16.0 uA of DAC there (ratio 0.93). The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.50 at ss_hot and 0.28 at ff_cold, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by 0.020 UI each way at tt on the model, and the logic bench's scan_edges case counts only 3 and 9 errors at the end codes, where it needs one (with a tt fit on fixed-phase points it counted 0 and 6 and failed). If the fixed-phase reach holds at every corner, ss_hot leaves room for about 1.5 times this scale (DAC bench at every corner; loop bench at ss_hot and ff_cold on 21 fixed-phase points run beside the two blocks runs of this change). With the detector's buffered latch clocks and summed PD phase the blocks bench at ss_hot gave a ratio of 0.39 (reach 11.7 and 13.5 uA, 3 sigma of offset 3.8 uA), so the reference went to 58 units, 1.6 times the scale, for a scan that reaches further (blocks bench at ss_hot on the merged detector).
 - **Loop damping and phase margin in traffic.** The damping and natural frequency were taken from the alternating-data sweep's gain, which is about 2.5 times the gain of fixed-phase points in PRBS7 traffic at ss_hot and ff_cold, and the summer's lag of 284 to 508 ps was left out. On the traffic gain the damping was 0.60 at ff_hot (1.49 uA/ps). Cz went from 20 to 40 pF, which raises the damping by 1.41 with the crossover nearly where it was, and Rz from 400 to 360 ohm and Cr from 0.4 to 0.2 pF, which keep the phase margin with the summer's lag above 45 degrees up to about three times the highest traffic gain measured. The hold switches and divider were made twice as strong so that the larger Cz still settles within 161 ns at tt and 264 ns at ss_hot. On fixed-phase points the damping is 0.78, 0.90 and 1.35 at ff_hot, ss_hot and ff_cold (against 0.60, 0.70 and 1.07 with the old filter), the natural frequency 27, 14 and 47 MHz, and the margin 63, 68 and 68 degrees (against 52, 57 and 59). A pure delay in place of the pole changes the margin by under half a degree (loop bench at ff_hot, ss_hot and ff_cold on 21 fixed-phase points each; hold bench at tt, ss_hot, ss_cold and ff_hot).
 
 ## Lane
