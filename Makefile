@@ -8,7 +8,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
 
 unit: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 lane: deps
 	$(PYTHON) scripts/lane.py --corner $(CORNER)

@@ -29,7 +29,7 @@ module logic_tb;
   localparam logic [31:0] CTRL_START = 32'h1, CTRL_PRBS31 = 32'h2, CTRL_SCAN = 32'h4;
   localparam logic [31:0] CTRL_FD_KEEP = 32'h8;
 
-  localparam logic [2:0] TRACK = 3'd3, LOCKED = 3'd4, FAIL = 3'd5;
+  localparam logic [2:0] CENTRING = 3'd2, TRACK = 3'd3, LOCKED = 3'd4, FAIL = 3'd5;
   localparam logic [2:0] CAUSE_NONE = 3'd0, CAUSE_NOBAND = 3'd1, CAUSE_NOREF = 3'd2;
   localparam logic [2:0] CAUSE_TRACK = 3'd5;
 
@@ -178,9 +178,15 @@ module logic_tb;
     return (^value) === 1'bx;
   endfunction
 
+  // The summer's current flows through the hold switch, so vctrl sits a few mV off hold_v
+  // while the centring code is searched, and the code is judged at the vctrl held then.
+  real centre_vctrl = 0.0;
+
   always @(negedge ref_clk)
     if (monitoring) begin
       state_now = rx.state_code;
+      if (state_now == CENTRING)
+        centre_vctrl = slice.loop.vctrl_v;
       if (state_now !== state_last) begin
         visits = {visits, $sformatf("%0d", state_now)};
         if (state_last == LOCKED)
@@ -499,14 +505,16 @@ module logic_tb;
     // largest code at or under the target, or a neighbour that one count of quantisation can give
     expected_cen = 0;
     for (int c = 0; c < 32; c++)
-      if (held_frequency(value[3:0], c) <= target)
+      if (slice.ring.frequency(value[3:0], c, centre_vctrl) <= target)
         expected_cen = c;
     reg_read(CENTRE, value);
     low = target * (1.0 - 1.0 / 1024);
     high = target * (1.0 + 1.0 / 1024);
     check(value[4:0] == expected_cen
-          || (value[4:0] == expected_cen + 1 && held_frequency(band, expected_cen + 1) <= high)
-          || (value[4:0] == expected_cen - 1 && held_frequency(band, expected_cen) >= low),
+          || (value[4:0] == expected_cen + 1
+              && slice.ring.frequency(band, expected_cen + 1, centre_vctrl) <= high)
+          || (value[4:0] == expected_cen - 1
+              && slice.ring.frequency(band, expected_cen, centre_vctrl) >= low),
           $sformatf("centring code found %0d, the table gives %0d", value[4:0], expected_cen));
     check(cen === value[4:0], $sformatf("cen output %0d against found %0d", cen, value[4:0]));
     $display("bring-up: band %0d and code %0d found, the table gives band %0d and code %0d", band, cen,
