@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), and a reading of the trained lane with the detector deck run at fixed phases added T1 to T6. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,33 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Serious
      - Every bench prints ``cpu_min`` and the CI prints its wall time. The ratio sweep is the ``pd-ratio`` make target. The summer fault is caught by the short ``fd`` bench. At doubled wire loads the lane leaves out the DAC segment and the blocks bench runs only the ring and the PD sweep, since no row there reads the rest. The deserialiser starts on a stored word, and the lane's fit leaves out the ideal-source sweep and the lock run.
      - The wall time of the clean-clone run of ``.ci/run``, stated with the results.
+   * - D1
+     - The PD's zero at fixed phase still moves with the corner, from -7.6 ps at ss_cold to +3.3 ps at ff_hot on a 32-bit pattern (10.9 ps, 6.4 ps between ss_hot and ss_cold). The c90 and c135 sum holds its share of the period within 1.3 ps hot to cold, so the rest lies in the PD latches on vbgm, whose tail moves from 108 uA cold to 150 uA hot at ss and whose gain at the detector output spreads from 1.4 to 10.5 mV/ps.
+     - Serious
+     - None yet. Candidates are the PD latches on vbn, or a tail set from the summed phase's swing, with the 6:6:8:8 weights set at both ss temperatures.
+     - Rows ``sampling_centre`` and ``lane_mean_phase`` at every corner, and ``pd_pattern_spread``.
+   * - D2
+     - Code 31 of the offset DAC moves the lock point by about 3 ps at ss_hot (2.9 uA against about 1 uA/ps), so the margin scan cannot reach an eye edge on transistors, whose edges lie about 34 ps from the centre.
+     - Serious
+     - The DAC's scale is held by ``dac_to_pd_ratio``. A step of the lock point by the weights of the summed phase stages, set from a register, would move it by a fixed share of the period without working against the PD's reach. Not built.
+     - The logic bench's ``scan_edges`` case on the model, and the margin scan against the transistor lane, *not built yet*.
+   * - D3
+     - The PD latch holds with up to 1.24% of its tail in the tracking side at ss_hot when read at the end of a long hold (0.46% mean), and the EPD latch up to 0.92% at ff_hot, against the under 0.5% that the detector's comment gave.
+     - Minor
+     - The comment follows the measurement. The data buffers that limit (D4) would also lower the peak.
+     - Row ``latch_hold_leak`` at every corner (the leak bench reads each state after 1 ns).
+   * - D4
+     - The 24-finger data buffers do not switch their tails fully: their on side runs in deep triode and the off side keeps 3.3% (ss_cold) to 13.5% (ff_hot), so their output follows the input amplitude and their delay moves by 1.2 to 1.3 ps between 0.25 and 0.45 Vppd data.
+     - Minor
+     - Fewer pair fingers or a smaller load, so that the buffers limit. Not changed.
+     - Row ``pd_pattern_spread``. The lock point against the data amplitude has no row yet.
+   * - D5
+     - The PD latch's sample pair sits 4 to 17 mV below Vdsat while tracking near the zero at ss_hot and ff_hot, because the summed phase's common mode is high (0.567 to 0.623 V).
+     - Minor
+     - About 50 ohm of drop on the summed stages. Not changed, since the linear region holds (10.7 ps at ss_hot).
+     - Row ``pd_linear`` at the slow corners, and ``stack_headroom``.
+   * - D6
+     - The ring phases are loaded unevenly (gate fins a side: c135 216, c0 and c45 120, c90 96), which on a 1 kohm source put c135 35.3 ps after c90 instead of 31.25 ps.
+     - Minor
+     - Dummy gates on c90, c0 and c45. Not changed.
+     - The ring table's fixture now carries the detector's own buffers and latches, taken from its netlist, so ``ring_model_agreement``, ``phase_swing`` and the detector bench's phases see this load. A row on the phase spacing is *not built yet*.

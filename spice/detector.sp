@@ -2,9 +2,9 @@
 * EPD ON C0, LOWER-LEVEL OUTPUT
 * Every latch pair takes the data through its own buffer, the same cell with the same load
 * as the PD's. The 0.25 Vppd data alone left 10 to 18% of the tail in the tracking side while
-* holding at 105 C, and the buffers give 0.57 to 0.75 Vppd, so under 0.5% is left at every
-* corner. The full-regeneration latches sit on vbn, which does not rise 45% when hot as
-* vbgm does.
+* holding at 105 C, and the buffers give 0.57 to 0.75 Vppd, so under 0.5% is left 1 ns into
+* a hold at every corner, and up to 1.2% after a long run at ss_hot. The full-regeneration
+* latches sit on vbn, which does not rise 45% when hot as vbgm does.
 xepbuf dp dn epckp epckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 xepda c0p c0n epckp epckn epap epan vbn vdd vss det_latch ratio=1.5
 xepdb c0p c0n epckn epckp epbp epbn vbn vdd vss det_latch ratio=1.5
