@@ -20,7 +20,7 @@ Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/
 
 ## Loop and clock
 
-Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair takes the data through its own two-high CML buffer (`det_buf`), which drives the clock pairs hard enough that under 0.5% of a latch's tail leaks through its tracking side while it holds, at every corner. The PD's phase is c90 and c135 summed 2:3 in five `det_buf` stages on one pair of loads, so both paths into the PD latches are delayed by transistors, and the lock point sits a fixed fraction of the period before the c90 crossing. The two quadrature buffers are `det_buf` cells too. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it, so that the PD's saturated mean output of 58 to 91 mV gives the full PD current at every corner. The FD pair is degenerated, the mirrors are wide with source resistors, and the offset DAC's full scale is 0.65 to 0.75 of the saturated PD current, both taken from vbn. The loop's PD gain is measured as the slope of the summer's output current against the phase at the detector pins, and the natural frequency and damping follow from it, the ring gain and the filter's Rz, Cz and Cr. The summer's delay of 370 to 630 ps is left out of that figure.
+Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is c90 and c135 summed 3:4 by the tail currents of four `det_buf` stages on shared loads, so both paths into the PD latches are delayed by transistors alone and the lock point sits a fixed share of the period after the c90 crossing, placed so that the samplers sit near the eye centre. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
 
 ## Results at the typical corner
 
@@ -119,13 +119,13 @@ The even/odd figure is the mean phase of the edges that meet a rising c90 crossi
 
 `rtl/` holds rx_logic, the synthesisable SystemVerilog that trains the slice, one module a file. On the reference clock the sequencer (`sequencer.sv`) runs BAND, CENTRE, TRACK and LOCKED. A frequency meter counts clk2g through a 2-bit prescaler over 256 reference cycles, 1024 counts on rate. The band search rises from band 0, stops at the first band above the rate and keeps the nearer of the bracketing pair in ratio. The centring code is found by a 5-bit successive approximation. TRACK releases hold and enables the FD, and two windows within one count of the target with 1024 error-free checked bits make LOCKED. Only two consecutive windows more than 8 counts off end a lock, never checker errors, and the DAC register is then cleared. The DAC is forced to zero outside LOCKED. FAIL carries a cause: NO_BAND (1), NO_REF (2, from a watchdog in the word domain), and the band, centring and tracking time-outs (3, 4, 5). In the word domain the 4:16 step aligns words, a self-synchronising PRBS7/31 checker counts errors and bits and takes an all-zero or stuck state as loss of sync, and the margin scan steps the DAC over a code range and finds the edges where errors start. A loss of lock aborts a scan and flags it. Counts cross between the domains Gray-coded or by toggle handshakes, and the registers (CTRL, STATUS, BAND, CENTRE, DAC, ERRORS, BITS, SCAN_CFG, SCAN_EDGES, SCAN_COUNT) sit on the reference clock.
 
-`model/` is the real-number model of the slice in SystemVerilog, stepped once a UI: the pulse response at the sampler input, each data edge's crossing from it, the samplers' decisions with an offset at their own sampling instants, the detector (the PD's summer current against the phase at the pins, and the EPD, QPD and QPOL signs at each data edge that form the FD state), the summer's lag, the DAC current, the Rz-Cz-Cr filter, the ring's band table, centring and vctrl curves, and the 1:4 deserialiser. It hands words to rx_logic and takes its codes back, and it asserts on lock, band and the sign of the frequency error. `scripts/kokring/fit.py` fits every parameter from the block benches at the corner in use, in the same command run: the pulse response from the transistor driver, channel, termination and CTLE, the PD curve from a detector sweep with PRBS7 data, the FD and DAC currents and the summer's lag from the loop benches, the filter from its scaled R and C, the ring table from the loaded ring, and the samplers' sampling instants at DAC code zero from the sampler chain.
+`model/` is the real-number model of the slice in SystemVerilog, stepped once a UI: the pulse response at the sampler input, each data edge's crossing from it, the samplers' decisions with an offset at their own sampling instants, the detector (the PD's output voltage against the phase at the pins, and the EPD, QPD and QPOL signs at each data edge that form the FD state), the summer as it is built (its input R-C on the PD voltage, its static transfer to current, and the rest of its measured lag), the DAC current, the Rz-Cz-Cr filter, the ring's band table, centring and vctrl curves, and the 1:4 deserialiser. It hands words to rx_logic and takes its codes back, and it asserts on lock, band and the sign of the frequency error. `scripts/kokring/fit.py` fits every parameter from the block benches at the corner in use, in the same command run: the pulse response from the transistor driver, channel, termination and CTLE, the PD curve from fixed-phase points, each averaged over a whole PRBS7 period of the lane's own data through driver, channel and front end, the FD and DAC currents, the summer's transfer and lag from the loop benches, the filter from its scaled R and C, the ring table from the loaded ring, and the samplers' sampling instants at DAC code zero from the sampler chain.
 
 The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`); Verilator lints rx_logic with `-Wall` in the unit tests. The `logic` bench (`scripts/logic.py`, `tb/logic_tb.sv`) closes rx_logic's loops around the model on the tt parameter set in `tests/cases/model_tt.json`, which `scripts/model_case.py` writes from a fit at tt. Its cases: lock from +6% and -6%, a full bring-up, no band that brackets the rate (from below and above), the reference stopped in LOCKED and in TRACK, a deserialiser stuck at zero before and after lock, PRBS31, payload data after lock, a scan with errors at its end codes, a loss of lock during a scan, DAC code +31 written before start, and a forced loss of lock at -31. The reset test (`tb/reset_test.sv`) drives every input but clock and reset to X in Icarus and counts the outputs left unknown. `doc/training_tt.png`, drawn by `scripts/plot_training.py` on the same parameter set, shows the band search, centring, vctrl and phase to lock.
 
 ## How the lane runs
 
-The lane bench (`scripts/lane.py`) first fits the model at its corner from fresh block bench runs and runs rx_logic on it through the whole bring-up. The band, centring code and filter voltage that the logic leaves in LOCKED start the transistor lane, and the model's lock phase places its first data edge: the ring nodes and varactor gates start from a snapshot of the running ring at those codes, the edge's arrival at the detector is predicted from the pulse response, and the driver's start is shifted so that the edge meets a c90 crossing at that phase. A free-running run of the ring in the slice at the same codes gives `ring_freq_model_error_pct` and is a measurement only; nothing in it corrects the start. The lane run carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The model runs the same bits from the same start, which gives `eye_height_model_error_pct` over the same bits at the sampler input. After the checked bits and the deserialiser's 16-bit tail the DAC steps to +31 on the transistors and on the model, and after 48 more bits the mean phase over one PRBS7 period, less that at code zero, gives `dac_offset_model_error_pct`. At tt a pull-in run follows, started 0.15 UI from the lane run's own mean phase, and is timed against the model started 0.15 UI from its own. The deserialiser's kit flops need `.options rshunt=1e10` for the operating point, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
+The lane bench (`scripts/lane.py`) first fits the model at its corner from fresh block bench runs (the detector's traffic curve and FD runs, without the ideal-source sweep and the lock run that only blocks rows read) and runs rx_logic on it through the whole bring-up. The band, centring code and filter voltage that the logic leaves in LOCKED start the transistor lane, and the model's lock phase places its first data edge: the ring nodes and varactor gates start from a snapshot of the running ring at those codes, the edge's arrival at the detector is predicted from the pulse response, and the driver's start is shifted so that the edge meets a c90 crossing at that phase. A free-running run of the ring in the slice at the same codes gives `ring_freq_model_error_pct` and is a measurement only; nothing in it corrects the start. The lane run carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The model runs the same bits from the same start, which gives `eye_height_model_error_pct` over the same bits at the sampler input. After the checked bits and the deserialiser's 16-bit tail the DAC steps to +31 on the transistors and on the model, and after 48 more bits the mean phase over one PRBS7 period, less that at code zero, gives `dac_offset_model_error_pct`. The model's mean phase over the checked bits at code zero, against the lane's, gives `lock_phase_model_error_ui`. At tt a pull-in run follows, started 0.15 UI from the lane run's own mean phase, and is timed against the model started 0.15 UI from its own. With the wire loads doubled no row reads the DAC segment or the pull-in, so the lane stops after the deserialiser's tail there (`--dac-segment` runs it all the same). The deserialiser's kit flops need `.options rshunt=1e10` for the operating point and start on a stored word (every flop holding zero), because left free they sent the operating point away from the ring snapshot at ss_cold with doubled wire loads, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
 
 ## Running it
 
@@ -133,14 +133,14 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 
 | command | what it does |
 |---|---|
-| `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 33 CPU minutes), and prints the figures |
+| `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 35 CPU minutes), and prints the figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
-`make lane CORNER=ss_hot` runs another corner, `make blocks` runs the block benches and the model rows, `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
+`make lane CORNER=ss_hot` runs another corner (`scripts/lane.py --wire-scale 2` doubles the wire loads), `make blocks` runs the block benches and the model rows, `make fd` runs the FD bench, `make pd-ratio` sweeps the PD's regeneration ratio at the slow corners into `doc/pd_ratio.md`, `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and the `logic` bench once, holds each figure to the specification, and applies each fault patch in `tests/faults/` to a copy and reruns the row it must fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks`, `fd` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and the `logic` bench once, holds each figure to the specification, and applies each fault patch in `tests/faults/` to a copy and reruns the row it must fail: the DAC applied in TRACK fails the logic bench, and the summer's FD inputs crossed fail the FD bench's pull row. Every bench prints its CPU minutes (`cpu_min`), and `.ci/run` prints its wall time at the end. At doubled wire loads the blocks bench runs only the ring and the PD sweep, because only `pd_linear` is judged there. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
 
 ## Repository
 

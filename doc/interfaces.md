@@ -60,11 +60,11 @@ The bias block turns the bench current (50 uA into `ibias_in`) into two gate-vol
 | centring | 5 bits, LSB at most 0.5%, range wider than one band step |
 | PD current into vctrl | +/-19 uA, reached at the PD's saturated output through the summer's gain stage |
 | FD current into vctrl | +/-20 uA while gated on |
-| DAC full scale | 12.6 uA (at most 80% of the PD current at every corner, both from vbn), 5-bit magnitude and a sign |
-| loop filter | 400 ohm in series with 20 pF to vss, 0.4 pF from vctrl to vss |
+| DAC full scale | about 6 uA at tt, 58 reference units from vbn (under 0.8 of the PD's weaker reach in PRBS7 traffic less 3 sigma of summer offset), 5-bit magnitude and a sign |
+| loop filter | 360 ohm in series with 40 pF to vss, 0.2 pF from vctrl to vss |
 | hold | vctrl tied to vdd/2 through a switch while hold is high |
 
-The proportional step is 19 uA x 400 ohm = 7.5 mV, under 0.5% of the ring frequency.
+The proportional step is 19 uA x 360 ohm = 6.8 mV, under 0.5% of the ring frequency.
 
 ## Slice instance and node names
 
