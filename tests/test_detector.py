@@ -455,16 +455,6 @@ def test_bracket_zero_and_next_phase():
         detector.bracket_zero([0.0], [1.0])
 
 
-def test_prbs31_recurrence_and_seed():
-    bits = detector.prbs31(400)
-    assert set(bits) == {0, 1}
-    assert all(bits[k] == bits[k - 31] ^ bits[k - 28] for k in range(31, 400))
-    assert detector.prbs31(64, seed=1) != detector.prbs31(64, seed=2)
-    for n, seed in ((-1, 1), (4, 0), (4, 2 ** 31)):
-        with pytest.raises(ValueError):
-            detector.prbs31(n, seed)
-
-
 def test_traffic_reaches_the_pins_through_the_front_end():
     text = detector.traffic_sources([0, 1, 1, 0])
     lines = [line.split() for line in text.splitlines() if line.strip()]

@@ -173,3 +173,13 @@ echo "swing = $&high $&low $&centre"
     assert high == pytest.approx(0.225, rel=0.01)
     assert low == pytest.approx(-0.225, rel=0.01)
     assert centre == pytest.approx(0.45, abs=0.005)
+
+
+def test_prbs31_recurrence_and_seed():
+    bits = driver.prbs31(400)
+    assert set(bits) == {0, 1}
+    assert all(bits[k] == bits[k - 31] ^ bits[k - 28] for k in range(31, 400))
+    assert driver.prbs31(64, seed=1) != driver.prbs31(64, seed=2)
+    for n, seed in ((-1, 1), (4, 0), (4, 2 ** 31)):
+        with pytest.raises(ValueError):
+            driver.prbs31(n, seed)

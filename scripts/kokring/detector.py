@@ -256,21 +256,6 @@ def next_phase(phases_ps, currents, step_ps=8.0, limit_ps=20.0):
     return edge - reach if below else edge + reach
 
 
-def prbs31(n, seed=0x12345678):
-    """n bits of PRBS31 (x^31 + x^28 + 1) from a nonzero 31-bit seed."""
-    if not isinstance(n, (int, np.integer)) or n < 0:
-        raise ValueError("bit count must be a non-negative integer")
-    if not isinstance(seed, (int, np.integer)) or not 0 < seed < 2 ** 31:
-        raise ValueError("PRBS31 seed must be an integer from 1 to 2**31 - 1")
-    state = int(seed)
-    bits = []
-    for _ in range(n):
-        bit = ((state >> 30) ^ (state >> 27)) & 1
-        state = ((state << 1) | bit) & 0x7FFFFFFF
-        bits.append(bit)
-    return bits
-
-
 def beat_period(offset):
     """Time in which the ring slips half its period against the data."""
     if offset == 0:
@@ -649,7 +634,7 @@ def pattern_bits(pattern, count):
     if pattern == "alternating":
         return [k % 2 for k in range(count)]
     if pattern == "prbs31":
-        return prbs31(count, PRBS31_SEED)
+        return driver.prbs31(count, PRBS31_SEED)
     raise ValueError(f"no pattern {pattern}")
 
 

@@ -18,19 +18,29 @@ class DriverError(ValueError):
     pass
 
 
-def prbs7(n, seed=0x7F):
-    """n bits of PRBS7 (x^7 + x^6 + 1) from a nonzero 7-bit seed."""
+def _lfsr(n, seed, order, tap, name):
+    """n bits of a Fibonacci LFSR x^order + x^tap + 1 from a nonzero seed."""
     if not isinstance(n, (int, np.integer)) or n < 0:
         raise DriverError("bit count must be a non-negative integer")
-    if not isinstance(seed, (int, np.integer)) or not 0 < seed < 128:
-        raise DriverError("PRBS7 seed must be an integer from 1 to 127")
-    state = int(seed)
+    if not isinstance(seed, (int, np.integer)) or not 0 < seed < 2 ** order:
+        raise DriverError(f"{name} seed must be an integer from 1 to {2 ** order - 1}")
+    state, mask = int(seed), 2 ** order - 1
     bits = []
     for _ in range(n):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & mask
         bits.append(bit)
     return bits
+
+
+def prbs7(n, seed=0x7F):
+    """n bits of PRBS7 (x^7 + x^6 + 1) from a nonzero 7-bit seed."""
+    return _lfsr(n, seed, 7, 6, "PRBS7")
+
+
+def prbs31(n, seed=0x12345678):
+    """n bits of PRBS31 (x^31 + x^28 + 1) from a nonzero 31-bit seed."""
+    return _lfsr(n, seed, 31, 28, "PRBS31")
 
 
 @dataclass
