@@ -119,4 +119,4 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **Sampling centre, first attempt.** With c90 and c135 summed 3:4 the samplers sit 0.020 UI from the bathtub's centre at tt and 0.026 UI at ss_hot, but 0.090 UI at ss_cold, 0.073 UI at ff_hot and 0.062 UI at ff_cold. The weights were set at ss_hot alone, and the PD's zero in traffic moves from -6.4 ps at ff_hot to +11.7 ps at ss_cold.
 - **PD pattern spread, first attempt.** The PD's zero with alternating data, PRBS7 and PRBS31 spreads by 6.7 ps at tt, 2.2 ps at ss_hot, 14.0 ps at ss_cold and 0.42 ps at ff_hot, against 2 ps. PRBS7 and PRBS31 agree within 0.4 ps everywhere, and alternating data puts the zero earlier by up to 14 ps when cold. Which stage carries the dependence (the PD latch's held level through long runs, or the data buffers, which do not limit) has not been traced in a run.
 - **Tail headroom, first attempt.** The smallest tail margin is -22.4 mV at ss_hot, -5.8 mV at ss_cold, -2.4 mV at ff_hot and 0.01 mV at tt, every time at the second quadrature buffer's tail (xqqbuf.Ntail), which takes the polarity product from qmult at its lower level.
-- **Lock from 6% slow at ss_cold with the summer modelled as built.** In the clean-clone run on e1b5232 the model started 6.1% slow at ss_cold stayed 5.5% slow for the whole 5 us run, where it had locked in 0.25 us before, so `lock_from_slow` failed there. The model's summer averages the PD voltage, whose range in traffic runs from -0.101 to +0.075 V at ss_cold, and over a beat its mean held vctrl against the FD's 13.7 uA. The circuit's own FD run at -6% gave +2.6 uA into vctrl. With the model's FD current scaled by 1.5 on that run's parameters it locked in 0.69 us. The summer's FD tail went from 2 to 3 fins and its degeneration from 10 to 6.8 kohm, so 0.3 V still steers about 85% of the tail: the FD current is 18.8 uA at ss_cold, the FD run gives +5.1 uA at -6% and -5.0 uA at +6%, and the model locks from 6% slow in 0.92 us and from 6% fast in 0.30 us. The other figures of the ss_cold blocks bench moved by under 1% (DAC ratio 0.444 against 0.443, sampling centre 0.089 against 0.090 UI). The fault patch that crosses the summer's FD inputs was written again against the new lines (model runs on the run's ss_cold parameters; blocks bench at ss_cold before and after).
+- **Lock from 6% slow at ss_cold with the summer modelled as built.** In the clean-clone run on e1b5232 the model started 6.1% slow at ss_cold stayed 5.5% slow for the whole 5 us run, where it had locked in 0.25 us before, so `lock_from_slow` failed there. The model's summer averages the PD voltage, whose range in traffic runs from -0.101 to +0.075 V at ss_cold, and over a beat its mean held vctrl against the FD's 13.7 uA, while the circuit's own FD run at -6% gave +2.6 uA into vctrl. With the model's FD current scaled by 1.5 on that run's parameters it locked in 0.69 us. The summer's FD tail then went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration: the blocks bench at ss_cold gave an FD current of 18.8 uA, +5.1 and -5.0 uA from the FD runs at -6% and +6%, and a model lock from 6% slow in 0.92 us, with its other figures within 1%. But the typical case fitted again with it failed two logic-bench cases: the bring-up found centring code 17 where the table at the held vctrl gave 15, and after the forced loss of lock at -31 the model asserted that the FD's mean current over four beats (-0.41 uA) pulled a -7.5% error further off. So the change was taken back, and the row stays open at ss_cold. The model's FD and summer average over a beat is the part to correct next, against the FD bench's measured currents (model runs on the run's ss_cold parameters, blocks bench at ss_cold and logic bench on the refitted typical case with the larger tail).
