@@ -24,96 +24,91 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-The figures below are from the `lane`, `blocks` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit a14d1d0 (88 minutes on 8 cores), which ended SIGNOFF OPEN: every failing row stands in `signoff/pending`, and both faults were caught. After that run only this README, its eye and lane-trace plots (redrawn from that run's tt lane) and one reason in `signoff/pending` changed. The benches are the same scripts that `make lane`, `make blocks` and `make logic` run. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, mean-phase and pull-in rows, which are the project's own. Rows judged only at the slow corners are marked.
+The figures below are from the `blocks`, `fd`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit e1b5232 (68.6 minutes on 8 cores). That run ended SIGNOFF FAIL on the pending list alone: two rows that it met (horizontal_margin and pull_in_model) still stood there, and the misses of the new rows and of lock_from_slow at ss_cold were not yet listed. Both faults were caught. The list was then brought to that run's fails, and after it only documents, comments, the redrawn tt plots and one helper that generates the same PRBS bits changed; no whole `.ci/run` was made on the final commit. A larger FD tail in the summer, tried after the run for lock_from_slow at ss_cold, was taken back (see the design failures). Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, centring, lock-phase, tail, mean-phase and pull-in rows, which are the project's own.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
 | PRBS7 errors through the channel, from the logic's codes | 0 in 127 bits checked | 0 | schematic, lane |
-| eye height at the sampler input | 278 mVppd | at least 80 (slow corners) | schematic, lane |
+| eye height at the sampler input | 279 mVppd | at least 80 (slow corners) | schematic, lane |
 | eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | schematic, lane |
-| recovered-clock jitter over the checked bits | 0.065 UIpp | at most 0.15 (slow corners) | schematic, lane |
-| phase error left after 32 settling bits | 0.045 UI | at most 0.05 | schematic, lane |
-| energy, every block on vdd and the bias current | 1.43 pJ/bit | at most 5 | schematic, lane |
+| recovered-clock jitter over the checked bits | 0.035 UIpp | at most 0.15 (slow corners) | schematic, lane |
+| phase error left after 32 settling bits | 0.012 UI | at most 0.05 | schematic, lane |
+| energy, every block on vdd and the bias current | 1.58 pJ/bit | at most 5 | schematic, lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | schematic, blocks |
-| channel pulse response against the IFFT of S21 | 0.023% of the peak | at most 5% | schematic, blocks |
-| PD linear region, 0.25 Vppd with 30 ps edges | 8.3 ps | at least 4 (slow corners) | schematic, blocks |
-| FD output at +3% / -3% ring frequency | -113 / +114 mV | opposite signs | schematic, blocks |
-| FD output at +6% / -6% ring frequency | -85 / +100 mV | opposite signs | schematic, blocks |
-| FD output in lock | 0.02 mV | at most 10 | schematic, blocks |
-| spare bands beside the band that brackets 4 GHz | 6 | at least 1 | schematic, blocks |
-| smallest Vds - Vdsat of the stacked devices | -138 mV | at least 20 | schematic, blocks |
-| smallest differential swing of the five phases | 0.61 Vppd | at least 0.5 | schematic, blocks |
-| DAC full scale over the summer current at the PD's saturated output | 0.67 | at most 0.8 | schematic, blocks |
-| loop damping (natural frequency) | 1.78 (73 MHz) | at least 0.7 | schematic, blocks |
-| mean phase of the data edges from the c90 crossings | -0.016 UI | at most 0.05 | schematic, lane |
-| lock time from hold release, ring 6% fast / 6% slow | 0.22 / 0.19 us | at most 3 | model, blocks |
-| horizontal margin to the 1e-12 bathtub (estimate) | 0.278 UI | at least 0.20 | model, blocks |
-| sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.62 UIpp | at least 0.15 | model, blocks |
-| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.75 ns | at most 20 | model, blocks |
-| ring frequency in the slice against the model, at the handed codes | 0.006% | at most 0.5% | schematic and model, lane |
-| eye height, model against transistors, same bits | 0.2% | at most 20% | schematic and model, lane |
-| phase offset at DAC code +31, model against transistors | 9% (-0.069 / -0.063 UI) | at most 20% | schematic and model, lane |
-| pull-in time, model against transistors | 76% (3.75 / 2.13 ns) | at most 20% | schematic and model, lane |
+| PD linear region, 0.25 Vppd with 30 ps edges | 7.2 ps | at least 4 (slow corners) | schematic, blocks |
+| largest hold leak of the detector latches | 0.007% | at most 1% | schematic, blocks |
+| PD zero spread over alternating, PRBS7 and PRBS31 data | 6.7 ps | at most 2 | schematic, blocks |
+| samplers' distance from the eye centre at DAC code zero | 0.020 UI | at most 0.03 | model from schematic benches, blocks |
+| smallest tail Vds - Vdsat, every cell and state | 0.0 mV | at least 20 | schematic, blocks |
+| smallest Vds - Vdsat of the stacked devices | -163 mV | at least 20 | schematic, blocks |
+| DAC full scale over the PD's weaker reach in traffic less 3 sigma of offset | 0.41 | at most 0.8 | schematic, blocks |
+| loop damping (natural frequency), phase margin | 1.80 (40 MHz), 64 deg | at least 0.7, at least 45 | schematic, blocks |
+| FD pull through the summer at +/-3% and +/-6% | 1, 1 (-3.6 / +5.9 uA at +/-6%) | 1 | schematic, fd |
+| mean phase of the data edges from the c90 crossings | 0.022 UI | at most 0.05 | schematic, lane |
+| lock time from hold release, ring 6% fast / 6% slow | 0.33 / 0.50 us | at most 3 | model, blocks |
+| horizontal margin to the 1e-12 bathtub (estimate) | 0.333 UI | at least 0.20 | model, blocks |
+| sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.80 UIpp | at least 0.15 | model, blocks |
+| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.50 ns | at most 20 | model, blocks |
+| model's mean phase at code zero against the lane's | 0.012 UI | at most 0.02 | schematic and model, lane |
+| ring frequency in the slice against the model, at the handed codes | 0.005% | at most 0.5% | schematic and model, lane |
+| eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
+| phase offset at DAC code +31, model against transistors | 3.4% (-0.0120 / -0.0124 UI) | at most 20% | schematic and model, lane |
+| pull-in time, model against transistors | 21% (3.50 / 2.88 ns) | at most 20% | schematic and model, lane |
 | failed checks of the logic bench, cases run | 0, 15 | 0, at least 6 | RTL on the model, logic |
 | outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
-The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop (0.005 UI rms at tt), the model's own sampling instants over 4096 bits with the loop running (0.015 UI rms), and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run; the phase at an edge is a 16-edge mean with each edge's delay through the channel taken out. The logic's own bring-up on the model at tt, band search and centring included, declares LOCKED 8.2 us after start.
+The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop, the model's own sampling instants over 4096 bits with the loop running, and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The samplers' distance from the eye centre is taken against the midpoint of the two 1e-12 points of that bathtub. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run.
 
-The other figures printed at tt are a PD gain of 5.2 uA/ps at the summer output with alternating data and 3.3 uA/ps with PRBS7 data (the model takes the latter), a DAC LSB of 0.0006 UI of static offset, a proportional step of 0.47% of the ring frequency, and an estimated summer offset current of 1.6 uA sigma (0.087 of the PD current, from each device's threshold sensitivity and 15 mV over the root of its fin count). The block figures at every corner, schematic:
+The block figures at every corner, schematic:
 
-| corner | PD linear (ps) | PD zero at the pins (ps) | phase swing (Vppd) | DAC/PD | damping (MHz) | FD at lock (mV) | headroom (mV) |
+| corner | PD linear (ps) | PD zero in PRBS7 / alternating (ps) | hold leak (%) | DAC/PD | damping (MHz), margin (deg) | FD at lock (mV) | tail / stack headroom (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 8.3 | -5.4 | 0.609 | 0.67 | 1.78 (73) | 0.02 | -138 |
-| ss_hot | 19.6 | +4.6 | 0.548 | 0.71 | 1.13 (32) | 2.12 | -148 |
-| ss_cold | 9.9 | -12.0 | 0.565 | 0.65 | 1.64 (46) | 0.01 | -122 |
-| ff_hot | 10.1 | +12.3 | 0.634 | 0.75 | 0.93 (59) | 5.72 | -188 |
-| ff_cold | 5.1 | -2.5 | 0.657 | 0.68 | 1.90 (122) | 0.01 | -160 |
+| tt | 7.2 | +1.8 / -4.7 | 0.007 | 0.41 | 1.80 (40), 64 | 0.00 | 0.0 / -163 |
+| ss_hot | 10.7 | +3.2 / +1.0 | 0.427 | 0.61 | 1.08 (17), 70 | 0.69 | -22.4 / -160 |
+| ss_cold | 13.4 | +11.7 / -2.4 | 0.001 | 0.44 | 1.73 (27), 67 | 0.01 | -5.8 / -164 |
+| ff_hot | 7.4 | -6.4 / -6.5 | 0.497 | 0.49 | 0.98 (34), 67 | 0.47 | -2.4 / -150 |
+| ff_cold | 6.4 | -5.0 / -6.3 | 0.001 | 0.38 | 1.69 (59), 64 | 0.00 | 11.1 / -164 |
 
 The model's rows at every corner, each from the model fitted in that corner's `blocks` run:
 
-| corner | lock from +6% / -6% (us) | margin (UI) | even / odd margin (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code | PD gain in PRBS7 / alternating data (uA/ps) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.22 / 0.19 | 0.278 | 0.278 / 0.303 | 0.62 | 3.75 | 6, 16 | 3.33 / 5.18 |
-| ss_hot | 0.40 / 0.31 | 0.254 | 0.254 / 0.297 | 0.54 | 30.00 | 7, 12 | 2.02 / 1.43 |
-| ss_cold | 0.42 / 0.25 | 0.179 | 0.179 / 0.223 | 0.54 | 4.25 | 8, 4 | 1.09 / 2.74 |
-| ff_hot | 0.14 / 0.18 | 0.346 | 0.361 / 0.346 | 0.62 | 4.25 | 3, 10 | 1.53 / 3.39 |
-| ff_cold | 0.10 / 0.14 | 0.333 | 0.333 / 0.345 | 0.91 | 8.25 | 4, 20 | 5.73 / 10.50 |
+| corner | lock from +6% / -6% (us) | margin (UI) | samplers from the eye centre (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code |
+|---|---|---|---|---|---|---|
+| tt | 0.33 / 0.50 | 0.333 | 0.020 | 0.80 | 3.50 | 6, 17 |
+| ss_hot | 0.43 / 1.36 | 0.289 | 0.026 | 0.70 | 5.12 | 7, 12 |
+| ss_cold | 0.36 / not locked in 5 | 0.242 | 0.090 | 0.70 | 3.62 | 8, 4 |
+| ff_hot | 0.25 / 0.30 | 0.311 | 0.073 | 0.70 | 4.00 | 3, 11 |
+| ff_cold | 0.25 / 0.22 | 0.310 | 0.062 | 0.70 | 3.12 | 4, 21 |
 
 The lane at every corner, schematic, each started from the codes that rx_logic found on the model fitted in that corner's own run:
 
-| corner | errors | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | even/odd (UI) | energy (pJ/bit) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 in 127 | 278 | 0.89 | 0.065 | 0.045 | -0.016 | +0.018 | 1.43 |
-| ss_hot | 0 in 127 | 299 | 0.85 | 0.104 | 0.084 | -0.025 | +0.014 | 1.09 |
-| ss_cold | 0 in 127 | 328 | 0.84 | 0.099 | 0.087 | -0.070 | +0.018 | 1.02 |
-| ff_hot | 0 in 127 | 216 | 0.92 | 0.050 | 0.042 | +0.045 | +0.008 | 2.09 |
-| ff_cold | 0 in 127 | 234 | 0.92 | 0.078 | 0.072 | -0.002 | +0.008 | 1.98 |
-| tt, wire loads doubled | 0 in 127 | 277 | 0.89 | 0.065 | 0.045 | -0.014 | +0.018 | 1.44 |
-| ss_hot, wire loads doubled | 0 in 127 | 299 | 0.85 | 0.104 | 0.084 | -0.024 | +0.014 | 1.10 |
-| ss_cold, wire loads doubled | 0 in 127 | 329 | 0.84 | 0.131 | 0.097 | -0.083 | +0.016 | 1.02 |
-| ff_hot, wire loads doubled | 0 in 127 | 216 | 0.92 | 0.050 | 0.045 | +0.045 | +0.008 | 2.10 |
-| ff_cold, wire loads doubled | 0 in 127 | 233 | 0.92 | 0.104 | 0.089 | -0.004 | +0.008 | 1.98 |
+| corner | errors | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | model's mean phase less the lane's (UI) | energy (pJ/bit) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 in 127 | 279 | 0.89 | 0.035 | 0.012 | +0.022 | -0.012 | 1.58 | 31 |
+| ss_hot | 0 in 127 | 300 | 0.85 | 0.056 | 0.036 | +0.017 | +0.009 | 1.17 | 23 |
+| ss_cold | 0 in 127 | 321 | 0.85 | 0.048 | 0.035 | +0.093 | -0.001 | 1.14 | 26 |
+| ff_hot | 0 in 127 | 220 | 0.92 | 0.027 | 0.020 | -0.044 | -0.011 | 2.24 | 23 |
+| ff_cold | 0 in 127 | 239 | 0.93 | 0.107 | 0.070 | -0.046 | +0.001 | 2.21 | 39 |
+| tt, wire loads doubled | 0 in 127 | 281 | 0.89 | 0.063 | 0.043 | +0.020 | -0.001 | 1.59 | 42 |
+| ss_hot, wire loads doubled | 0 in 127 | 300 | 0.85 | 0.057 | 0.038 | +0.022 | +0.009 | 1.18 | 18 |
+| ss_cold, wire loads doubled | 0 in 127 | 321 | 0.85 | 0.046 | 0.033 | +0.108 | -0.005 | 1.15 | 22 |
+| ff_hot, wire loads doubled | 0 in 127 | 220 | 0.92 | 0.027 | 0.021 | -0.041 | -0.010 | 2.24 | 18 |
+| ff_cold, wire loads doubled | 0 in 127 | 237 | 0.93 | 0.121 | 0.079 | -0.040 | +0.005 | 2.22 | 30 |
 
 and against the model over the same bits:
 
-| corner | ring against the model (%) | eye height, model against transistors (%) | DAC +31 offset, transistors / model (UI) | error (%) | first edge from the model's lock phase (UI) |
-|---|---|---|---|---|---|
-| tt | -0.006 | +0.2 | -0.063 / -0.069 | 9 | -0.017 |
-| ss_hot | +0.029 | -9.5 | -0.148 / -0.233 | 57 | -0.011 |
-| ss_cold | +0.042 | -8.1 | -0.078 / -0.093 | 20 | -0.009 |
-| ff_hot | -0.014 | +6.5 | -0.225 / -0.255 | 13 | -0.023 |
-| ff_cold | -0.033 | +4.8 | -0.032 / -0.068 | 111 | -0.043 |
-| tt, wire loads doubled | -0.004 | -0.6 | -0.063 / -0.068 | 7 | -0.018 |
-| ss_hot, wire loads doubled | +0.028 | -9.1 | -0.146 / -0.250 | 71 | -0.014 |
-| ss_cold, wire loads doubled | -0.018 | -9.8 | -0.061 / -0.097 | 59 | -0.008 |
-| ff_hot, wire loads doubled | -0.014 | +5.5 | -0.225 / -0.251 | 12 | -0.027 |
-| ff_cold, wire loads doubled | +0.026 | +2.6 | -0.028 / -0.062 | 123 | -0.047 |
+| corner | ring against the model (%) | eye height, model against transistors (%) | DAC +31 offset, transistors / model (UI) | error (%) |
+|---|---|---|---|---|
+| tt | +0.005 | +0.3 | -0.0124 / -0.0120 | 3 |
+| ss_hot | +0.050 | -2.2 | -0.0322 / -0.0461 | 43 |
+| ss_cold | +0.054 | -2.8 | -0.0120 / -0.0150 | 25 |
+| ff_hot | +0.005 | +5.0 | -0.0342 / -0.0242 | 29 |
+| ff_cold | -0.001 | +4.4 | +0.0054 / -0.0058 | 207 |
 
-Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the ring in the slice sits within 0.05% of the model at the handed codes. The ring table had read the ring up to 0.7% slow at ss_cold, and the lane there had slipped cycles (24 errors), because each table point started the ring's outputs on a fixed common mode and the varactor coupling capacitors carried the error onto the varactor gates for a few nanoseconds. Each point now starts on the common mode of the ring's balanced operating point, and the table's fixture loads the clock converter as the deserialiser does, so that every ff_cold point runs at the lane's 4 ps step. The ss_cold and ff_cold lanes with doubled wire loads still stop on a time step at their first setting and run at a later one (4 ps at a tighter tolerance, and 2 ps). The model's phase offset at DAC code +31 agrees with the transistors within 9% at tt, 13% at ff_hot and 20% at ss_cold, but not at ss_hot (57%), where the DAC's full scale comes to 0.92 of the saturated PD current of the PRBS7 sweep and the model settles near the knee of that curve, or at ff_cold (111%). The pull-in times differ by 76%, although the small-signal loop agrees, and the model's own pull-in at ss_hot takes 30 ns against 20, where the PRBS7 PD curve that it takes has a kink near -15 ps. The phase left after the settling bits misses 0.05 UI at ss_hot, ss_cold and ff_cold (0.084, 0.087 and 0.072 UI), because the lane starts on the model's lock phase and the transistor loop settles elsewhere. At ss_cold the mean phase (0.070 UI) and the horizontal margin (0.179 UI) are both set by the PD's zero 12.8 ps from the c90 crossing there. These rows, the stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
+Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.4 ps at ff_hot to +11.7 ps at ss_cold, so the lane settles 0.093 UI from the c90 crossings at ss_cold and the samplers 0.090 UI from the eye centre there, although the horizontal margin is met there (0.242 UI). The model started 6% slow at ss_cold does not lock within the run, a regression of `lock_from_slow` that came with the summer modelled as built. The DAC is now 2.7 times smaller than before, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the tail and stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
 
-The even/odd figure is the mean phase of the edges that meet a rising c90 crossing less that of the edges that meet a falling one, over the checked bits. It is set by the data, not the clock: the two halves of c90 differ by under 0.01 ps, and the data edges at even and odd positions of the checked PRBS7 period sit about 2 ps apart on the bit grid through the channel's ISI.
+The run took 68.6 minutes on 8 cores: 63 minutes for the benches and 4.3 minutes for the two faults (the summer fault now reruns the 3-minute FD bench, where it reran the whole blocks bench before). A blocks bench costs 15 to 24 CPU minutes, of which the fixed-phase PD points take about 7, a lane 18 to 31 CPU minutes, the FD bench 3 to 4 and the logic bench 5. The longest were the tt lane with doubled wire loads (42 CPU minutes), whose free-running run found an operating point that drew 7 MA and whose lane run stopped on a time step at 4 and 2 ps before it ran at the tighter tolerance, and the ff_cold lane (39 CPU minutes), which ran at its 2 ps setting.
 
-`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model at tt.
+`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
 
 ## Training
 
