@@ -120,3 +120,4 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **PD pattern spread, first attempt.** The PD's zero with alternating data, PRBS7 and PRBS31 spreads by 6.7 ps at tt, 2.2 ps at ss_hot, 14.0 ps at ss_cold and 0.42 ps at ff_hot, against 2 ps. PRBS7 and PRBS31 agree within 0.4 ps everywhere, and alternating data puts the zero earlier by up to 14 ps when cold. Which stage carries the dependence (the PD latch's held level through long runs, or the data buffers, which do not limit) has not been traced in a run.
 - **Tail headroom, first attempt.** The smallest tail margin is -22.4 mV at ss_hot, -5.8 mV at ss_cold, -2.4 mV at ff_hot and 0.01 mV at tt, every time at the second quadrature buffer's tail (xqqbuf.Ntail), which takes the polarity product from qmult at its lower level.
 - **Lock from 6% slow at ss_cold with the summer modelled as built.** In the clean-clone run on e1b5232 the model started 6.1% slow at ss_cold stayed 5.5% slow for the whole 5 us run, where it had locked in 0.25 us before, so `lock_from_slow` failed there. The model's summer averages the PD voltage, whose range in traffic runs from -0.101 to +0.075 V at ss_cold, and over a beat its mean held vctrl against the FD's 13.7 uA, while the circuit's own FD run at -6% gave +2.6 uA into vctrl. With the model's FD current scaled by 1.5 on that run's parameters it locked in 0.69 us. The summer's FD tail then went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration: the blocks bench at ss_cold gave an FD current of 18.8 uA, +5.1 and -5.0 uA from the FD runs at -6% and +6%, and a model lock from 6% slow in 0.92 us, with its other figures within 1%. But the typical case fitted again with it failed two logic-bench cases: the bring-up found centring code 17 where the table at the held vctrl gave 15, and after the forced loss of lock at -31 the model asserted that the FD's mean current over four beats (-0.41 uA) pulled a -7.5% error further off. So the change was taken back, and the row stays open at ss_cold. The model's FD and summer average over a beat is the part to correct next, against the FD bench's measured currents (model runs on the run's ss_cold parameters, blocks bench at ss_cold and logic bench on the refitted typical case with the larger tail).
+- **CI time.** The clean-clone run on a14d1d0 took 88 minutes, 35 of them in the summer fault's rerun of the blocks bench at five corners. With the FD bench for that fault, no DAC segment at doubled wire loads, the blocks bench reduced to the ring and the PD sweep there, the ratio sweep in its own target and KLU in the ring fixture, the run on e1b5232 took 68.6 minutes (benches 63, faults 4.3), with the fixed-phase PD points adding about 7 CPU minutes to each blocks bench and 5 to each lane's fit. The wall time is set by lanes that fall through the retry ladder: at tt with doubled wire loads the free-running run found an operating point that drew 6 to 7 MA at the first two settings and the lane run stopped on a time step at 4 and 2 ps, so it ran at the third setting (42 CPU minutes), and both ff_cold lanes ran at 2 ps (39 and 30 CPU minutes). The ss_cold lane with doubled wire loads, which needed the third setting before, ran at the first with the deserialiser started on a stored word. The fixed-phase PD points 1 and 6 stop on a time step at 5 ps and run at 2 ps at most corners. Open: under 60 minutes needs these lanes at their first setting.
