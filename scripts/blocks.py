@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import os
 import sys
 import traceback
 from pathlib import Path
@@ -102,10 +101,11 @@ def measure(corner, name, every=True):
         found["loop"] = figures
         figures.update(loop.loop_figures(corner, found["pd"], kvco_hz_per_v=found["kvco"],
                                          summer_tau_ps=figures["summer_tau_ps"]))
-        margins["loop"] = loop.stack_headroom(corner)
+        operating = loop.stack_operating(corner)
+        margins["loop"] = 1e3 * loop.headroom(operating)[0]
         tails["loop"] = latch.block_tails("loop", {device: 1e3 * (abs(vds) - abs(vdsat))
                                                    for device, (vds, vdsat)
-                                                   in loop.stack_operating(corner).items()})
+                                                   in operating.items()})
         return figures
 
     def sampler_figures():
@@ -229,8 +229,7 @@ def main():
     sim.export_corner(corner)
     # Only pd_linear is judged at doubled wire loads.
     failed = measure(corner, None, every=corner.wire_scale == 1 or args.every_bench)
-    times = os.times()
-    cpu = times.user + times.system + times.children_user + times.children_system
+    cpu = sim.cpu_seconds()
     print(f"cpu_min = {cpu / 60:.6g}", flush=True)
     if failed:
         print(f"failed benches: {' '.join(failed)}", file=sys.stderr)

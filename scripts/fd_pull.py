@@ -3,7 +3,6 @@
 data rate at one corner, printed as signoff figures."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -25,8 +24,7 @@ def main():
     figures["ring_gain_mhz_per_v"] = kvco / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    times = os.times()
-    cpu = times.user + times.system + times.children_user + times.children_system
+    cpu = sim.cpu_seconds()
     print(f"cpu_min = {cpu / 60:.6g}", flush=True)
 
 

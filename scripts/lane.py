@@ -4,7 +4,6 @@ started from the model's codes and lock phase and compared with the model."""
 
 import argparse
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -599,15 +598,10 @@ class Cpu:
     """CPU seconds of this process and its finished children since it was made."""
 
     def __init__(self):
-        self.start = self._now()
-
-    @staticmethod
-    def _now():
-        times = os.times()
-        return times.user + times.system + times.children_user + times.children_system
+        self.start = sim.cpu_seconds()
 
     def seconds(self):
-        return self._now() - self.start
+        return sim.cpu_seconds() - self.start
 
 
 CHANNEL_DELAY = 190e-12

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from kokring import model  # noqa: E402
+from kokring import model, sim  # noqa: E402
 
 TOP = "logic_tb"
 BENCH = ROOT / "tb" / "logic_tb.sv"
@@ -214,8 +214,7 @@ def main(argv=None):
     print(f"reset_unknown_outputs = {summary['reset_unknown_outputs']}")
     for figure, value in summary["latencies"].items():
         print(f"{figure} = {value:.4f}")
-    times = os.times()
-    cpu = times.user + times.system + times.children_user + times.children_system
+    cpu = sim.cpu_seconds()
     print(f"cpu_min = {cpu / 60:.4f}")
     return 0
 

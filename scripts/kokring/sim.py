@@ -84,6 +84,12 @@ def current_corner(name=None, wire_scale=None):
     return corner
 
 
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def export_corner(corner):
     """Outside signoff, hand the corner on to every bench function through signoff's own
     variables, so that a wire scale given on the command line reaches each of them."""
