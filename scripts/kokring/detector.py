@@ -816,6 +816,14 @@ def fd_dc(corner_name=None, drive=None, feed=None):
     return result
 
 
+def _fd_runs(corner, drive, pool):
+    """The four FD runs at +/-3% and +/-6% on pool, their figures merged."""
+    result = {}
+    for part in pool.map(lambda job: _fd_run(corner, drive, *job), FD_OFFSETS.items()):
+        result.update(part)
+    return result
+
+
 def pulls_to_rate(fast_ua, slow_ua, kvco_hz_per_v):
     """1 when the summer's mean current moves vctrl so that the ring slows with the ring
     fast and speeds up with it slow, else 0. A current into vctrl raises it."""
@@ -831,10 +839,8 @@ def fd_pull(corner_name=None, drive=None, kvco_hz_per_v=None):
     slow, FD enabled, and whether it pulls the ring towards the data rate."""
     corner = sim.current_corner(corner_name)
     drive = check_drive(drive)
-    result = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for part in pool.map(lambda job: _fd_run(corner, drive, *job), FD_OFFSETS.items()):
-            result.update(part)
+        result = _fd_runs(corner, drive, pool)
     for step in (3, 6):
         result[f"fd_pull_{step}pct"] = pulls_to_rate(
             result[f"fd_summer_p{step}_ua"], result[f"fd_summer_m{step}_ua"], kvco_hz_per_v)
@@ -1015,8 +1021,7 @@ def model_bench(corner_name=None, drive=None):
     result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
     with ThreadPoolExecutor(max_workers=3) as pool:
         curve = pool.submit(pd_fixed, corner, drive, feed, False)
-        for part in pool.map(lambda job: _fd_run(corner, drive, *job), FD_OFFSETS.items()):
-            result.update(part)
+        result.update(_fd_runs(corner, drive, pool))
         result.update(curve.result())
     result["detector_cpu_s"] = _cpu_seconds() - before
     return result
