@@ -603,6 +603,8 @@ def test_detector_load_without_its_subcircuit_or_latches_fails():
     with pytest.raises(RingError):
         ring.detector_load_lines(DETECTOR_TEXT.replace("detector dp", "other dp"))
     with pytest.raises(RingError):
+        ring.detector_load_lines(DETECTOR_TEXT.replace(".ends detector", ""))
+    with pytest.raises(RingError):
         ring.detector_load_lines("\n".join(line for line in DETECTOR_TEXT.splitlines()
                                           if "det_latch" not in line))
 

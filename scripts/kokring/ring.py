@@ -205,7 +205,10 @@ def detector_load_lines(text):
     rename = {port: port for port in ports}
     rename.update(dp="dsp", dn="dsn", vss="0")
     body = lines[lines.index(head) + 1:]
-    body = body[:next(k for k, words in enumerate(body) if words[0].lower() == ".ends")]
+    ends = next((k for k, words in enumerate(body) if words[0].lower() == ".ends"), None)
+    if ends is None:
+        raise RingError("the detector subcircuit has no .ends")
+    body = body[:ends]
 
     def node(name):
         return rename.get(name, f"xdet_{name}")
@@ -216,8 +219,8 @@ def detector_load_lines(text):
         found = False
         for words in list(pending):
             nets = [word for word in words[1:] if "=" not in word]
-            cell, inputs = nets[-1], nets[:4]
-            if cell not in LOAD_CELLS or not set(inputs[:LOAD_CELLS[cell]]) <= reached:
+            cell = nets[-1]
+            if cell not in LOAD_CELLS or not set(nets[:LOAD_CELLS[cell]]) <= reached:
                 continue
             if cell == "det_buf":
                 reached.update(nets[2:4])
