@@ -137,9 +137,15 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting, dac=None):
               f".ic v(xrx.xfilter.cap)={vctrl:.5f} v(xrx.vctrl)={vctrl:.5f}"]
     lines += [f".ic v(xrx.xring.{node})={value:.5f}" for node, value in snapshot.items()]
     lines += [f".ic v(xrx.xdeser.{node})={level * vdd:g}" for node, level in DESER_START.items()]
+    # The hold inverter's output, high while hold is low. Left free, the operating point
+    # at the first two settings put the inner drain node of the inverter's pmos at -6 kV
+    # at tt with doubled wire loads, with the supply drawing 6 MA.
+    lines.append(f".ic v(xrx.xfilter.holdb)={vdd:g}")
     # The kit flops of the deserialiser stall the operating point without a shunt on every node,
-    # and trapezoidal integration stops on the bias pin at ff_cold.
-    lines += ["", f".options rshunt={shunt:g} method=gear reltol={reltol:g}",
+    # and trapezoidal integration stops on the bias pin at ff_cold. KLU takes the same time
+    # points as the Sparse solver, puts the s0 crossings within 0.001 ps of its own, and
+    # costs 30% less CPU (6 ns of the ff_cold lane at 2 ps).
+    lines += ["", f".options klu rshunt={shunt:g} method=gear reltol={reltol:g}",
               f".tran 1p {tstop:.4g} 0 {max_step:g}",
               ".control", "run", "let supply = -i(vsupply)",
               "wrdata lane.txt " + " ".join(PROBES.values()),
