@@ -26,6 +26,7 @@ module slice_model (
   localparam real BEAT_ERROR_MAX = 0.08;   // further off, PRBS7 runs alias the beat
   localparam int  BEAT_EDGES = 8;
   localparam real BEAT_SLIP_UI = 4.0;      // beats averaged by the FD sign check
+  localparam real BEAT_MIN_UI = 127.0;     // and at least one PRBS7 period
 
   pulse_channel  channel ();
   data_source    source ();
@@ -489,7 +490,9 @@ module slice_model (
   endtask
 
   // The FD's mean current must pull the ring towards the target. It is averaged over four
-  // beats, because in one beat a long PRBS7 run across the Q edge can capture the wrong PD sign.
+  // beats, because in one beat a long PRBS7 run across the Q edge can capture the wrong PD sign,
+  // and over one PRBS7 period at least, because at 7.5% four beats span only 53 UI, and a
+  // stretch of the pattern that short left the mean at -0.4 uA against about 11 uA.
   task automatic close_beat(input real t, input real freq, input real slip);
     real error, mean;
     error = freq / target_hz - 1.0;
@@ -530,7 +533,7 @@ module slice_model (
 
     // one beat is a slip of one UI against the data
     slip = 2.0 * theta - t / step_s;
-    if ($abs(slip - beat_slip) >= BEAT_SLIP_UI)
+    if ($abs(slip - beat_slip) >= BEAT_SLIP_UI && t - beat_start_s >= BEAT_MIN_UI * step_s)
       close_beat(t, freq, slip);
     beat_edges++;
     fd_a = detector.fd_current();

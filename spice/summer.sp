@@ -25,11 +25,11 @@ Npd1 srca yp tpd vss nmos_rvt l=20n nfin=4 nf=32       $ steers fully on the pre
 Npd2 srcb ym tpd vss nmos_rvt l=20n nfin=4 nf=32
 
 * FD PAIR
-Ntfd tfd ibias vss vss nmos_lvt l=20n nfin=2           $ the same tail as the PD pair
+Ntfd tfd ibias vss vss nmos_lvt l=20n nfin=3           $ 1.5 times the PD tail, so the FD outweighs the PD's mean over a beat at ss_cold
 Nfd1 srca fdp sf1 vss nmos_lvt l=20n nfin=4 nf=16      $ degenerated, so its offset gives little current
 Nfd2 srcb fdn sf2 vss nmos_lvt l=20n nfin=4 nf=16
-Rf1 sf1 tfd {10k*res_scale}                             $ 0.3 V gives 85% of the PD current, and the offset current stays small
-Rf2 sf2 tfd {10k*res_scale}
+Rf1 sf1 tfd {6.8k*res_scale}                            $ 0.3 V steers about 85% of the tail, and the offset current stays small
+Rf2 sf2 tfd {6.8k*res_scale}
 
 * SOURCE MIRROR
 Rsa vdd ra {4k*res_scale}                               $ 80 mV of degeneration, which still holds the current at vctrl 0.5 V

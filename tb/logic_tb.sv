@@ -179,14 +179,31 @@ module logic_tb;
   endfunction
 
   // The summer's current flows through the hold switch, so vctrl sits a few mV off hold_v
-  // while the centring code is searched, and the code is judged at the vctrl held then.
+  // while the centring code is searched, and moves by about 3 mV whenever the walking PD
+  // output swings between its ends. The code is judged at the mean vctrl over the last
+  // frequency window before centring ends, the window that decided the code's last bit.
   real centre_vctrl = 0.0;
+  real centre_samples [0:WINDOW_CYCLES-1];
+  int  centre_count = 0;
+
+  function automatic real centre_window_mean();
+    real sum;
+    int  kept;
+    sum = 0.0;
+    kept = centre_count < WINDOW_CYCLES ? centre_count : WINDOW_CYCLES;
+    for (int k = 0; k < kept; k++)
+      sum += centre_samples[k];
+    return kept > 0 ? sum / kept : 0.0;
+  endfunction
 
   always @(negedge ref_clk)
     if (monitoring) begin
       state_now = rx.state_code;
-      if (state_now == CENTRING)
-        centre_vctrl = slice.loop.vctrl_v;
+      if (state_now == CENTRING) begin
+        centre_samples[centre_count % WINDOW_CYCLES] = slice.loop.vctrl_v;
+        centre_count++;
+        centre_vctrl = centre_window_mean();
+      end
       if (state_now !== state_last) begin
         visits = {visits, $sformatf("%0d", state_now)};
         if (state_last == LOCKED)

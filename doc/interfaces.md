@@ -59,7 +59,7 @@ The bias block turns the bench current (50 uA into `ibias_in`) into two gate-vol
 | bands | 16, at most 6% apart, the band that brackets 4 GHz near the middle |
 | centring | 5 bits, LSB at most 0.5%, range wider than one band step |
 | PD current into vctrl | +/-19 uA, reached at the PD's saturated output through the summer's gain stage |
-| FD current into vctrl | +/-20 uA while gated on |
+| FD current into vctrl | about +/-19 uA while gated on, from a tail 1.5 times the PD pair's |
 | DAC full scale | about 6 uA at tt, 58 reference units from vbn (under 0.8 of the PD's weaker reach in PRBS7 traffic less 3 sigma of summer offset), 5-bit magnitude and a sign |
 | loop filter | 360 ohm in series with 40 pF to vss, 0.2 pF from vctrl to vss |
 | hold | vctrl tied to vdd/2 through a switch while hold is high |
