@@ -47,7 +47,9 @@ xqplm qlbp qlbn qlap qlan qlckp qlckn qpolp qpoln vbn vdd vss det_mux drop=540 r
 * POLARITY CORRECTION
 * The PD product is taken with its sides swapped so that a late ring gives a positive output.
 xpdmult phip phin polp poln pdn pdp vbn vdd vss pol_mult
-xqmult quap quan qpolp qpoln qqp qqn vbn vdd vss pol_mult drop=470 rload=1000
+* qmult's 350 ohm drop sets the product's common mode for qqbuf's pair; 470 ohm left qqbuf's
+* tail node 15 mV lower at ss_hot.
+xqmult quap quan qpolp qpoln qqp qqn vbn vdd vss pol_mult drop=350 rload=1000
 
 * QUADRATURE BUFFERS
 * The FD latches and the FD mux take the quadrature product two stages late, so that the PD
@@ -55,9 +57,10 @@ xqmult quap quan qpolp qpoln qqp qqn vbn vdd vss pol_mult drop=470 rload=1000
 * restore the product to a full swing, because the held QPOL level sags at ss_hot and a weak
 * select let the FD state leak through the FD mux at lock. The on side of both stages runs in
 * triode at this swing. Loads small enough to keep it saturated left -17.6 mV of FD output at
-* lock at ss_hot.
-xqqbuf qqp qqn qap qan vbn vdd vss det_buf drop=300 rload=1540 pair_fingers=4
-xqdbuf qap qan qdp qdn vbn vdd vss det_buf drop=300 rload=1540 pair_fingers=8
+* lock at ss_hot. Their pairs are wide, 12 and 16 fingers, so that the tails keep 20 mV over
+* Vdsat in every state: 4 and 8 fingers left qqbuf's tail 22 mV under it at ss_hot.
+xqqbuf qqp qqn qap qan vbn vdd vss det_buf drop=300 rload=1540 pair_fingers=12
+xqdbuf qap qan qdp qdn vbn vdd vss det_buf drop=300 rload=1540 pair_fingers=16
 
 * FREQUENCY DETECTOR
 * Full regeneration in the FD latches, because they hold the state for half a beat.
