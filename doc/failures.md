@@ -119,7 +119,7 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **Sampling centre, first attempt.** With c90 and c135 summed 3:4 the samplers sit 0.020 UI from the bathtub's centre at tt and 0.026 UI at ss_hot, but 0.090 UI at ss_cold, 0.073 UI at ff_hot and 0.062 UI at ff_cold. The weights were set at ss_hot alone, and the PD's zero in traffic moves from -6.4 ps at ff_hot to +11.7 ps at ss_cold.
 - **PD pattern spread, first attempt.** The PD's zero with alternating data, PRBS7 and PRBS31 spreads by 6.7 ps at tt, 2.2 ps at ss_hot, 14.0 ps at ss_cold and 0.42 ps at ff_hot, against 2 ps. PRBS7 and PRBS31 agree within 0.4 ps everywhere, and alternating data puts the zero earlier by up to 14 ps when cold. Which stage carries the dependence (the PD latch's held level through long runs, or the data buffers, which do not limit) has not been traced in a run.
 - **Tail headroom, first attempt.** The smallest tail margin is -22.4 mV at ss_hot, -5.8 mV at ss_cold, -2.4 mV at ff_hot and 0.01 mV at tt, every time at the second quadrature buffer's tail (xqqbuf.Ntail), which takes the polarity product from qmult at its lower level.
-- **Tail headroom, second attempt.** The second quadrature buffer's 4-finger pair sat high on its Vgs, so its tail node stayed low. qqbuf's pair went to 12 fingers and qdbuf's to 16, which lifts their tail nodes, and qmult's drop from 470 to 350 ohm raises the product's common mode into qqbuf (15 mV more tail at ss_hot by itself). The on sides of both buffers run deeper in triode, which the stack row already reads as out of reach. The detector's smallest tail margin over the input states is now 25.9 mV at ss_hot (xepdm.Ntail), 39.6 at ss_cold, 43.8 at ff_hot, 52.2 at tt and 61.2 at ff_cold, against -22.4 to 11.1 before, and the other blocks' tails keep 26.5 mV at least (the samplers' at ss_hot). The blocks bench at ss_hot gives a tail headroom of 25.9 mV, an FD output at lock of 0.14 mV (0.69 before) and its other figures within a few per cent (latch bench at every corner, the ring, loop and sampler operating points at every corner, blocks bench at ss_hot, outside CI).
+- **Tail headroom, second attempt.** The second quadrature buffer's 4-finger pair sat high on its Vgs, so its tail node stayed low. qqbuf's pair went to 12 fingers and qdbuf's to 16, which lifts their tail nodes, and qmult's drop from 470 to 350 ohm raises the product's common mode into qqbuf (15 mV more tail at ss_hot by itself). The on sides of both buffers run deeper in triode, which the stack row already reads as out of reach. The detector's smallest tail margin over the input states is now 25.9 mV at ss_hot (xepdm.Ntail), 39.6 at ss_cold, 43.8 at ff_hot, 52.2 at tt and 61.2 at ff_cold, against -22.4 to 11.1 before, and the other blocks' tails keep 26.5 mV at least (the samplers' at ss_hot). The blocks bench at ss_hot gives a tail headroom of 25.9 mV, an FD output at lock of 0.14 mV (0.69 before), a margin of 0.290 UI (0.289), the samplers 0.024 UI from the eye centre (0.026), and, with the larger FD tail of the entry below, a lock from 6% slow in 0.66 us (1.36) (latch bench at every corner, the ring, loop and sampler operating points at every corner, blocks bench at ss_hot, outside CI).
 - **Lock from 6% slow at ss_cold with the summer modelled as built.** In the clean-clone run on e1b5232 the model started 6.1% slow at ss_cold stayed 5.5% slow for the whole 5 us run, where it had locked in 0.25 us before, so `lock_from_slow` failed there. The model's summer averages the PD voltage, whose range in traffic runs from -0.101 to +0.075 V at ss_cold, and over a beat its mean held vctrl against the FD's 13.7 uA, while the circuit's own FD run at -6% gave +2.6 uA into vctrl. With the model's FD current scaled by 1.5 on that run's parameters it locked in 0.69 us. The summer's FD tail then went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration: the blocks bench at ss_cold gave an FD current of 18.8 uA, +5.1 and -5.0 uA from the FD runs at -6% and +6%, and a model lock from 6% slow in 0.92 us, with its other figures within 1%. But the typical case fitted again with it failed two logic-bench cases: the bring-up found centring code 17 where the table at the held vctrl gave 15, and after the forced loss of lock at -31 the model asserted that the FD's mean current over four beats (-0.41 uA) pulled a -7.5% error further off. So the change was taken back, and the row stays open at ss_cold. The model's FD and summer average over a beat is the part to correct next, against the FD bench's measured currents (model runs on the run's ss_cold parameters, blocks bench at ss_cold and logic bench on the refitted typical case with the larger tail).
 - **Lock from 6% slow at ss_cold, second attempt.** A trace of the model's lock run on the ss_cold parameters of the clean-clone run on e1b5232, averaged over 2000 UI at a time, shows a steady state 5.5% slow in which the FD's mean current into the summer (+5.7 uA, its 13.7 uA for the half of each beat in which Q is high) and the PD path's mean (-5.7 uA) cancel, with a mean PD voltage of -27.5 mV. The circuit's own detector and summer at ss_cold, with the ring held 6% slow, give -17.7 mV of mean PD voltage, -1.9 uA from the PD path with the FD disabled, and +2.6 uA with it enabled (+4.5 uA from the FD); at 6% fast, -5.1 mV, -0.07 uA and -3.8 uA. So the model's PD path averages three times the circuit's current over a beat, which holds vctrl. Part of it is the PD curve's ends: the fixed-phase points reach -39.8 and +40.0 ps, and the model held the end values out to the quarter period, while fixed-phase runs at -49.7, -43.7 and +48.3 ps gave -68.2, -96.8 and +83.6 mV, so the curve turns back towards the wrap. With those three points added and the curve run straight across the wrap to its other end, the model's mean PD voltage went to -23.0 mV, but it still stayed 5.5% slow (-6.3% with the wrap and the old points), so the change was not kept. The rest lies in how the model turns a walking phase into summer current: it passes each edge's fixed-phase mean voltage through the summer's static transfer, and the circuit's summer averages less of the saturated negative side. But the FD runs take their data from the ideal 0.25 Vppd source with 30 ps edges, not from the lane's traffic that the fixed-phase points and the model use. Run again with the lane's own data through driver, channel and front end, the circuit at 6% slow gives -29.2 mV of mean PD voltage, -3.6 uA from the PD path and only +1.4 uA with the FD enabled (+4.9 uA from the FD; +3.9 uA at 3% slow, -10.7 uA at 6% fast). So the transistor loop in traffic pulls a 6% slow ring with about 1.4 uA, which would take some 3.5 us to move the 48 pF of Cz by the 0.1 V that 6% needs at ss_cold, and the model's stall, though it overstates the PD path, points at a real weakness of the FD against the PD's mean over a beat (model trace and FD runs with both data sources, with and without the FD, at ss_cold, and fixed-phase runs at three more phases, outside CI).
 - **Lock from 6% slow at ss_cold, third attempt.** The summer's FD tail went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration again, as in the first attempt, since the circuit's own pull in traffic is what falls short. Its two logic-bench misses on the typical case fitted again with it were traced. The bring-up case judged the centring code at the vctrl of the last reference cycle in CENTRING, but the held vctrl moves by about 3 mV whenever the walking PD output swings between its ends (+/-18.6 uA through the hold switch): the code's last bit was decided at 0.3537 V, where code 17 lies 0.035% above the target and is right, and the PD flipped 20 ns before centring ended and took vctrl to 0.3567 V, where the table gives 15. The case now judges the code at the mean vctrl over the last frequency window in CENTRING. The loss at -31 case tripped the model's check that the FD's mean current over four beats pulls towards the target, at -7.49%, with -0.41 uA. Four beats at 7.5% span only 53 UI, and in a stretch of PRBS7 that short the FD's captures follow the pattern's runs, the same cause for which the check averages four beats and not one, so it now averages over one PRBS7 period at least. With both, the logic bench on the typical case fitted again with the larger tail passes its 15 cases, and the blocks bench at ss_cold gives a lock from 6% slow in 0.92 us and from 6% fast in 0.30 us, an FD run at 6% slow of +5.1 uA from the ideal source and +3.1 uA in the lane's traffic (+1.4 uA before; +6.2 uA at 3% slow, -12.0 uA at 6% fast), and a margin of 0.243 UI (typical case written by `scripts/model_case.py` on the larger tail, logic bench on it, blocks bench at ss_cold, outside CI).
