@@ -24,36 +24,36 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-The figures below are from the `blocks`, `fd`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit e1b5232 (68.6 minutes on 8 cores). That run ended SIGNOFF FAIL on the pending list alone: two rows that it met (horizontal_margin and pull_in_model) still stood there, and the misses of the new rows and of lock_from_slow at ss_cold were not yet listed. Both faults were caught. The list was then brought to that run's fails, and after it only documents, comments, the redrawn tt plots and one helper that generates the same PRBS bits changed; no whole `.ci/run` was made on the final commit. A larger FD tail in the summer, tried after the run for lock_from_slow at ss_cold, was taken back (see the design failures). Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, centring, lock-phase, tail, mean-phase and pull-in rows, which are the project's own.
+The figures below are from the `blocks`, `fd`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit a5c820f (55.0 minutes on 8 cores), which ended SIGNOFF OPEN. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, centring, lock-phase, tail, mean-phase and pull-in rows, which are the project's own.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
 | PRBS7 errors through the channel, from the logic's codes | 0 in 127 bits checked | 0 | schematic, lane |
 | eye height at the sampler input | 279 mVppd | at least 80 (slow corners) | schematic, lane |
 | eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | schematic, lane |
-| recovered-clock jitter over the checked bits | 0.035 UIpp | at most 0.15 (slow corners) | schematic, lane |
-| phase error left after 32 settling bits | 0.012 UI | at most 0.05 | schematic, lane |
-| energy, every block on vdd and the bias current | 1.58 pJ/bit | at most 5 | schematic, lane |
+| recovered-clock jitter over the checked bits | 0.034 UIpp | at most 0.15 (slow corners) | schematic, lane |
+| phase error left after 32 settling bits | 0.013 UI | at most 0.05 | schematic, lane |
+| energy, every block on vdd and the bias current | 1.59 pJ/bit | at most 5 | schematic, lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | schematic, blocks |
 | PD linear region, 0.25 Vppd with 30 ps edges | 7.2 ps | at least 4 (slow corners) | schematic, blocks |
 | largest hold leak of the detector latches | 0.007% | at most 1% | schematic, blocks |
-| PD zero spread over alternating, PRBS7 and PRBS31 data | 6.7 ps | at most 2 | schematic, blocks |
+| PD zero spread over alternating, PRBS7 and PRBS31 data | 6.6 ps | at most 2 | schematic, blocks |
 | samplers' distance from the eye centre at DAC code zero | 0.020 UI | at most 0.03 | model from schematic benches, blocks |
-| smallest tail Vds - Vdsat, every cell and state | 0.0 mV | at least 20 | schematic, blocks |
+| smallest tail Vds - Vdsat, every cell and state | 52.2 mV | at least 20 | schematic, blocks |
 | smallest Vds - Vdsat of the stacked devices | -163 mV | at least 20 | schematic, blocks |
 | DAC full scale over the PD's weaker reach in traffic less 3 sigma of offset | 0.41 | at most 0.8 | schematic, blocks |
-| loop damping (natural frequency), phase margin | 1.80 (40 MHz), 64 deg | at least 0.7, at least 45 | schematic, blocks |
-| FD pull through the summer at +/-3% and +/-6% | 1, 1 (-3.6 / +5.9 uA at +/-6%) | 1 | schematic, fd |
+| loop damping (natural frequency), phase margin | 1.78 (40 MHz), 65 deg | at least 0.7, at least 45 | schematic, blocks |
+| FD pull through the summer at +/-3% and +/-6% | 1, 1 (-5.1 / +8.3 uA at +/-6%) | 1 | schematic, fd |
 | mean phase of the data edges from the c90 crossings | 0.022 UI | at most 0.05 | schematic, lane |
-| lock time from hold release, ring 6% fast / 6% slow | 0.33 / 0.50 us | at most 3 | model, blocks |
+| lock time from hold release, ring 6% fast / 6% slow | 0.26 / 0.33 us | at most 3 | model, blocks |
 | horizontal margin to the 1e-12 bathtub (estimate) | 0.333 UI | at least 0.20 | model, blocks |
-| sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.80 UIpp | at least 0.15 | model, blocks |
-| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.50 ns | at most 20 | model, blocks |
+| sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.70 UIpp | at least 0.15 | model, blocks |
+| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.62 ns | at most 20 | model, blocks |
 | model's mean phase at code zero against the lane's | 0.012 UI | at most 0.02 | schematic and model, lane |
-| ring frequency in the slice against the model, at the handed codes | 0.005% | at most 0.5% | schematic and model, lane |
+| ring frequency in the slice against the model, at the handed codes | 0.006% | at most 0.5% | schematic and model, lane |
 | eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
-| phase offset at DAC code +31, model against transistors | 3.4% (-0.0120 / -0.0124 UI) | at most 20% | schematic and model, lane |
-| pull-in time, model against transistors | 21% (3.50 / 2.88 ns) | at most 20% | schematic and model, lane |
+| phase offset at DAC code +31, model against transistors | 3.3% (-0.0122 / -0.0126 UI) | at most 20% | schematic and model, lane |
+| pull-in time, model against transistors | 26% (3.62 / 2.88 ns) | at most 20% | schematic and model, lane |
 | failed checks of the logic bench, cases run | 0, 15 | 0, at least 6 | RTL on the model, logic |
 | outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
@@ -63,50 +63,50 @@ The block figures at every corner, schematic:
 
 | corner | PD linear (ps) | PD zero in PRBS7 / alternating (ps) | hold leak (%) | DAC/PD | damping (MHz), margin (deg) | FD at lock (mV) | tail / stack headroom (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 7.2 | +1.8 / -4.7 | 0.007 | 0.41 | 1.80 (40), 64 | 0.00 | 0.0 / -163 |
-| ss_hot | 10.7 | +3.2 / +1.0 | 0.427 | 0.61 | 1.08 (17), 70 | 0.69 | -22.4 / -160 |
-| ss_cold | 13.4 | +11.7 / -2.4 | 0.001 | 0.44 | 1.73 (27), 67 | 0.01 | -5.8 / -164 |
-| ff_hot | 7.4 | -6.4 / -6.5 | 0.497 | 0.49 | 0.98 (34), 67 | 0.47 | -2.4 / -150 |
-| ff_cold | 6.4 | -5.0 / -6.3 | 0.001 | 0.38 | 1.69 (59), 64 | 0.00 | 11.1 / -164 |
+| tt | 7.2 | +1.8 / -4.7 | 0.007 | 0.41 | 1.78 (40), 65 | 0.01 | 52.2 / -163 |
+| ss_hot | 10.7 | +3.0 / +0.9 | 0.427 | 0.60 | 1.08 (17), 70 | 0.14 | 25.9 / -160 |
+| ss_cold | 13.4 | +11.6 / -2.5 | 0.001 | 0.44 | 1.70 (26), 67 | 0.01 | 30.2 / -164 |
+| ff_hot | 7.4 | -6.5 / -6.6 | 0.497 | 0.48 | 0.98 (34), 67 | 0.07 | 43.8 / -150 |
+| ff_cold | 6.4 | -5.1 / -6.4 | 0.001 | 0.39 | 1.68 (58), 64 | 0.00 | 61.2 / -174 |
 
 The model's rows at every corner, each from the model fitted in that corner's `blocks` run:
 
 | corner | lock from +6% / -6% (us) | margin (UI) | samplers from the eye centre (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code |
 |---|---|---|---|---|---|---|
-| tt | 0.33 / 0.50 | 0.333 | 0.020 | 0.80 | 3.50 | 6, 17 |
-| ss_hot | 0.43 / 1.36 | 0.289 | 0.026 | 0.70 | 5.12 | 7, 12 |
-| ss_cold | 0.36 / not locked in 5 | 0.242 | 0.090 | 0.70 | 3.62 | 8, 4 |
-| ff_hot | 0.25 / 0.30 | 0.311 | 0.073 | 0.70 | 4.00 | 3, 11 |
-| ff_cold | 0.25 / 0.22 | 0.310 | 0.062 | 0.70 | 3.12 | 4, 21 |
+| tt | 0.26 / 0.33 | 0.333 | 0.020 | 0.70 | 3.62 | 6, 17 |
+| ss_hot | 0.34 / 0.66 | 0.290 | 0.024 | 0.70 | 5.12 | 7, 12 |
+| ss_cold | 0.30 / 0.92 | 0.243 | 0.089 | 0.70 | 3.62 | 8, 4 |
+| ff_hot | 0.18 / 0.23 | 0.310 | 0.074 | 0.62 | 4.00 | 3, 11 |
+| ff_cold | 0.19 / 0.20 | 0.311 | 0.063 | 0.70 | 3.12 | 4, 21 |
 
 The lane at every corner, schematic, each started from the codes that rx_logic found on the model fitted in that corner's own run:
 
 | corner | errors | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | model's mean phase less the lane's (UI) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 in 127 | 279 | 0.89 | 0.035 | 0.012 | +0.022 | -0.012 | 1.58 | 31 |
-| ss_hot | 0 in 127 | 300 | 0.85 | 0.056 | 0.036 | +0.017 | +0.009 | 1.17 | 23 |
-| ss_cold | 0 in 127 | 321 | 0.85 | 0.048 | 0.035 | +0.093 | -0.001 | 1.14 | 26 |
-| ff_hot | 0 in 127 | 220 | 0.92 | 0.027 | 0.020 | -0.044 | -0.011 | 2.24 | 23 |
-| ff_cold | 0 in 127 | 239 | 0.93 | 0.107 | 0.070 | -0.046 | +0.001 | 2.21 | 39 |
-| tt, wire loads doubled | 0 in 127 | 281 | 0.89 | 0.063 | 0.043 | +0.020 | -0.001 | 1.59 | 42 |
-| ss_hot, wire loads doubled | 0 in 127 | 300 | 0.85 | 0.057 | 0.038 | +0.022 | +0.009 | 1.18 | 18 |
-| ss_cold, wire loads doubled | 0 in 127 | 321 | 0.85 | 0.046 | 0.033 | +0.108 | -0.005 | 1.15 | 22 |
-| ff_hot, wire loads doubled | 0 in 127 | 220 | 0.92 | 0.027 | 0.021 | -0.041 | -0.010 | 2.24 | 18 |
-| ff_cold, wire loads doubled | 0 in 127 | 237 | 0.93 | 0.121 | 0.079 | -0.040 | +0.005 | 2.22 | 30 |
+| tt | 0 in 127 | 279 | 0.89 | 0.034 | 0.013 | +0.022 | -0.012 | 1.59 | 27 |
+| ss_hot | 0 in 127 | 300 | 0.85 | 0.057 | 0.036 | +0.015 | +0.011 | 1.18 | 22 |
+| ss_cold | 0 in 127 | 321 | 0.85 | 0.050 | 0.036 | +0.092 | -0.000 | 1.14 | 24 |
+| ff_hot | 0 in 127 | 220 | 0.92 | 0.027 | 0.020 | -0.045 | -0.011 | 2.25 | 21 |
+| ff_cold | 0 in 127 | 238 | 0.93 | 0.110 | 0.072 | -0.047 | +0.002 | 2.22 | 33 |
+| tt, wire loads doubled | 0 in 127 | 279 | 0.89 | 0.034 | 0.012 | +0.029 | -0.011 | 1.59 | 17 |
+| ss_hot, wire loads doubled | 0 in 127 | 300 | 0.85 | 0.057 | 0.037 | +0.019 | +0.010 | 1.18 | 16 |
+| ss_cold, wire loads doubled | 0 in 127 | 321 | 0.85 | 0.047 | 0.034 | +0.107 | -0.004 | 1.15 | 19 |
+| ff_hot, wire loads doubled | 0 in 127 | 220 | 0.92 | 0.027 | 0.022 | -0.042 | -0.010 | 2.25 | 15 |
+| ff_cold, wire loads doubled | 0 in 127 | 237 | 0.93 | 0.124 | 0.080 | -0.042 | +0.006 | 2.23 | 24 |
 
 and against the model over the same bits:
 
 | corner | ring against the model (%) | eye height, model against transistors (%) | DAC +31 offset, transistors / model (UI) | error (%) |
 |---|---|---|---|---|
-| tt | +0.005 | +0.3 | -0.0124 / -0.0120 | 3 |
-| ss_hot | +0.050 | -2.2 | -0.0322 / -0.0461 | 43 |
-| ss_cold | +0.054 | -2.8 | -0.0120 / -0.0150 | 25 |
-| ff_hot | +0.005 | +5.0 | -0.0342 / -0.0242 | 29 |
-| ff_cold | -0.001 | +4.4 | +0.0054 / -0.0058 | 207 |
+| tt | +0.006 | +0.3 | -0.0126 / -0.0122 | 3 |
+| ss_hot | +0.051 | -2.2 | -0.0320 / -0.0465 | 45 |
+| ss_cold | +0.056 | -2.8 | -0.0121 / -0.0154 | 27 |
+| ff_hot | +0.005 | +5.1 | -0.0344 / -0.0245 | 29 |
+| ff_cold | +0.000 | +4.8 | +0.0060 / -0.0058 | 197 |
 
-Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.4 ps at ff_hot to +11.7 ps at ss_cold, so the lane settles 0.093 UI from the c90 crossings at ss_cold and the samplers 0.090 UI from the eye centre there, although the horizontal margin is met there (0.242 UI). The model started 6% slow at ss_cold does not lock within the run, a regression of `lock_from_slow` that came with the summer modelled as built. The DAC is now 2.7 times smaller than before, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the tail and stack headroom and the parts not built yet stand in `signoff/pending` with their figures and attempts.
+Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.5 ps at ff_hot to +11.6 ps at ss_cold, so the lane settles 0.092 UI from the c90 crossings at ss_cold and the samplers 0.089 UI from the eye centre there, although the horizontal margin is met there (0.243 UI). With the summer's FD tail 1.5 times the PD pair's, the model locks from 6% slow at every corner again (0.20 to 0.92 us), and with wider quadrature buffers every tail keeps at least 25.9 mV over Vdsat. The DAC is 2.7 times smaller than in the first lanes, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts.
 
-The run took 68.6 minutes on 8 cores: 63 minutes for the benches and 4.3 minutes for the two faults (the summer fault now reruns the 3-minute FD bench, where it reran the whole blocks bench before). A blocks bench costs 15 to 24 CPU minutes, of which the fixed-phase PD points take about 7, a lane 18 to 31 CPU minutes, the FD bench 3 to 4 and the logic bench 5. The longest were the tt lane with doubled wire loads (42 CPU minutes), whose free-running run found an operating point that drew 7 MA and whose lane run stopped on a time step at 4 and 2 ps before it ran at the tighter tolerance, and the ff_cold lane (39 CPU minutes), which ran at its 2 ps setting.
+The run took 55.0 minutes on 8 cores: 50 minutes for the benches and 4.0 minutes for the two faults, 339 CPU minutes in the benches. A blocks bench costs 15 to 23 CPU minutes (3 with doubled wire loads), a lane 15 to 33, the FD bench 2.6 to 3.5 and the logic bench 5.2. The last job was the ff_cold lane with doubled wire loads, which starts only when the eighth of the first jobs ends and runs at its 2 ps setting (23.5 CPU minutes), as the ff_cold lane does (33.1). At 4 ps both stop on a kit flop of the deserialiser. The tt lane with doubled wire loads now runs at its first setting, because the hold inverter's output starts at vdd.
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
 

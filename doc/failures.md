@@ -124,4 +124,4 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **Lock from 6% slow at ss_cold, second attempt.** A trace of the model's lock run on the ss_cold parameters of the clean-clone run on e1b5232, averaged over 2000 UI at a time, shows a steady state 5.5% slow in which the FD's mean current into the summer (+5.7 uA, its 13.7 uA for the half of each beat in which Q is high) and the PD path's mean (-5.7 uA) cancel, with a mean PD voltage of -27.5 mV. The circuit's own detector and summer at ss_cold, with the ring held 6% slow, give -17.7 mV of mean PD voltage, -1.9 uA from the PD path with the FD disabled, and +2.6 uA with it enabled (+4.5 uA from the FD); at 6% fast, -5.1 mV, -0.07 uA and -3.8 uA. So the model's PD path averages three times the circuit's current over a beat, which holds vctrl. Part of it is the PD curve's ends: the fixed-phase points reach -39.8 and +40.0 ps, and the model held the end values out to the quarter period, while fixed-phase runs at -49.7, -43.7 and +48.3 ps gave -68.2, -96.8 and +83.6 mV, so the curve turns back towards the wrap. With those three points added and the curve run straight across the wrap to its other end, the model's mean PD voltage went to -23.0 mV, but it still stayed 5.5% slow (-6.3% with the wrap and the old points), so the change was not kept. The rest lies in how the model turns a walking phase into summer current: it passes each edge's fixed-phase mean voltage through the summer's static transfer, and the circuit's summer averages less of the saturated negative side. But the FD runs take their data from the ideal 0.25 Vppd source with 30 ps edges, not from the lane's traffic that the fixed-phase points and the model use. Run again with the lane's own data through driver, channel and front end, the circuit at 6% slow gives -29.2 mV of mean PD voltage, -3.6 uA from the PD path and only +1.4 uA with the FD enabled (+4.9 uA from the FD; +3.9 uA at 3% slow, -10.7 uA at 6% fast). So the transistor loop in traffic pulls a 6% slow ring with about 1.4 uA, which would take some 3.5 us to move the 48 pF of Cz by the 0.1 V that 6% needs at ss_cold, and the model's stall, though it overstates the PD path, points at a real weakness of the FD against the PD's mean over a beat (model trace and FD runs with both data sources, with and without the FD, at ss_cold, and fixed-phase runs at three more phases, outside CI).
 - **Lock from 6% slow at ss_cold, third attempt.** The summer's FD tail went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration again, as in the first attempt, since the circuit's own pull in traffic is what falls short. Its two logic-bench misses on the typical case fitted again with it were traced. The bring-up case judged the centring code at the vctrl of the last reference cycle in CENTRING, but the held vctrl moves by about 3 mV whenever the walking PD output swings between its ends (+/-18.6 uA through the hold switch): the code's last bit was decided at 0.3537 V, where code 17 lies 0.035% above the target and is right, and the PD flipped 20 ns before centring ended and took vctrl to 0.3567 V, where the table gives 15. The case now judges the code at the mean vctrl over the last frequency window in CENTRING. The loss at -31 case tripped the model's check that the FD's mean current over four beats pulls towards the target, at -7.49%, with -0.41 uA. Four beats at 7.5% span only 53 UI, and in a stretch of PRBS7 that short the FD's captures follow the pattern's runs, the same cause for which the check averages four beats and not one, so it now averages over one PRBS7 period at least. With both, the logic bench on the typical case fitted again with the larger tail passes its 15 cases, and the blocks bench at ss_cold gives a lock from 6% slow in 0.92 us and from 6% fast in 0.30 us, an FD run at 6% slow of +5.1 uA from the ideal source and +3.1 uA in the lane's traffic (+1.4 uA before; +6.2 uA at 3% slow, -12.0 uA at 6% fast), and a margin of 0.243 UI (typical case written by `scripts/model_case.py` on the larger tail, logic bench on it, blocks bench at ss_cold, outside CI).
 - **CI time.** The clean-clone run on a14d1d0 took 88 minutes, 35 of them in the summer fault's rerun of the blocks bench at five corners. With the FD bench for that fault, no DAC segment at doubled wire loads, the blocks bench reduced to the ring and the PD sweep there, the ratio sweep in its own target and KLU in the ring fixture, the run on e1b5232 took 68.6 minutes (benches 63, faults 4.3), with the fixed-phase PD points adding about 7 CPU minutes to each blocks bench and 5 to each lane's fit. The wall time is set by lanes that fall through the retry ladder: at tt with doubled wire loads the free-running run found an operating point that drew 6 to 7 MA at the first two settings and the lane run stopped on a time step at 4 and 2 ps, so it ran at the third setting (42 CPU minutes), and both ff_cold lanes ran at 2 ps (39 and 30 CPU minutes). The ss_cold lane with doubled wire loads, which needed the third setting before, ran at the first with the deserialiser started on a stored word. The fixed-phase PD points 1 and 6 stop on a time step at 5 ps and run at 2 ps at most corners. Open: under 60 minutes needs these lanes at their first setting.
-- **CI time, second attempt.** The false operating point of the tt lane with doubled wire loads was the hold inverter's output, which no start value held: the inner drain node of its pmos sat at -6 kV. With `holdb` started at vdd the free-running and lane runs solve at the first setting, and that lane took 18.8 CPU minutes where it took 42. The lane decks now solve with KLU, which takes the same time points as the Sparse solver and gave 30% less CPU on 6 ns of the ff_cold lane at 2 ps, though the lanes in the clean-clone run cost about as much as before, except where retries had gone. The run on 3d98311 took 59.4 minutes (benches 54, faults 4.5): blocks 17 to 25 CPU minutes, lanes 17 to 35, the FD bench 3 to 4.5 and the logic bench 5.5, 365 CPU minutes in all. The last job was the ff_cold lane with doubled wire loads, which the scheduler starts eighth of the jobs queued behind the first eight and which runs at 2 ps (26 CPU minutes, from 32 to 54 minutes), as does the ff_cold lane (35 CPU minutes). At ff_cold the 4 ps run stops at 0.79 ns when a data converter's output swings 0.39 V within one step into the D pin of a kit flop of the deserialiser; with 1 fF of route on both converter outputs it ran on to 8.47 ns, where it stopped on the internal nodes of the second flops, which a bench cannot load, so the route capacitors were not kept (lane deck at ff_cold, outside CI).
+- **CI time, second attempt.** The false operating point of the tt lane with doubled wire loads was the hold inverter's output, which no start value held: the inner drain node of its pmos sat at -6 kV. With `holdb` started at vdd the free-running and lane runs solve at the first setting, and that lane took 18.8 CPU minutes where it took 42. The lane decks now solve with KLU, which takes the same time points as the Sparse solver and gave 30% less CPU on 6 ns of the ff_cold lane at 2 ps, though the lanes in the clean-clone run cost about as much as before, except where retries had gone. The run on 3d98311 took 59.4 minutes (benches 54, faults 4.5): blocks 17 to 25 CPU minutes, lanes 17 to 35, the FD bench 3 to 4.5 and the logic bench 5.5, 365 CPU minutes in all. The last job was the ff_cold lane with doubled wire loads, which the scheduler starts eighth of the jobs queued behind the first eight and which runs at 2 ps (26 CPU minutes, from 32 to 54 minutes), as does the ff_cold lane (35 CPU minutes). At ff_cold the 4 ps run stops at 0.79 ns when a data converter's output swings 0.39 V within one step into the D pin of a kit flop of the deserialiser; with 1 fF of route on both converter outputs it ran on to 8.47 ns, where it stopped on the internal nodes of the second flops, which a bench cannot load, so the route capacitors were not kept (lane deck at ff_cold, outside CI). The run on a5c820f, which adds only the FD output's unit to that design, gave every figure of the run on 3d98311 again and took 55.0 minutes (benches 50, faults 4.0, 339 CPU minutes in the benches).
