@@ -348,6 +348,18 @@ def test_buffer_states_match_the_detector():
         assert detector.instance_parameters(text, f"x{name}") == expected
 
 
+def test_lower_level_states_match_the_detector():
+    # the states whose cells take a drop resistor copy their instance's parameters too
+    text = (detector.sim.ROOT / "spice" / "detector.sp").read_text()
+    instances = {"qmult": "xqmult", "lowmux": "xepdm", "mult": "xpdmult"}
+    states = {name: params for name, _cell, _ports, params, _held in detector.STATES
+              if name in instances}
+    assert set(states) == set(instances)
+    for name, params in states.items():
+        expected = dict(part.split("=") for part in params.split())
+        assert detector.instance_parameters(text, instances[name]) == expected
+
+
 def test_instance_parameters_missing_instance_raises():
     with pytest.raises(detector.sim.SimError):
         detector.instance_parameters("xa a b cell drop=1\n", "xb")
