@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -674,3 +675,21 @@ def test_table_at_scales_along_vctrl():
         ring.table_at(tab, 3, 24, 0.35)
     with pytest.raises(RingError):
         ring.table_at(tab, 6, 16, 0.6)
+
+
+# NEAREST BAND
+
+def test_nearest_band_by_bisection_in_ratio():
+    freqs = [3.0e9 * 1.05 ** band for band in range(16)]
+    band, found = ring.nearest_band(lambda b: freqs[b], f_target=4e9)
+    ratios = [abs(math.log(f / 4e9)) for f in freqs]
+    assert band == ratios.index(min(ratios))
+    assert len(found) <= 6
+
+
+def test_nearest_band_at_the_ends_and_on_garbled_points():
+    freqs = [4.2e9 + 0.1e9 * band for band in range(16)]
+    assert ring.nearest_band(lambda b: freqs[b], f_target=4e9)[0] == 0
+    assert ring.nearest_band(lambda b: freqs[b], f_target=9e9)[0] == 15
+    with pytest.raises(ring.RingError):
+        ring.nearest_band(lambda b: float("nan"), f_target=4e9)

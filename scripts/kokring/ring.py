@@ -624,6 +624,54 @@ def start_lag(t, diff, frequency_hz, t_settle=T_SETTLE):
     return float(np.mean(offset - np.round(offset / period) * period))
 
 
+def nearest_band(frequency_of, bands=BANDS, f_target=F_TARGET):
+    """Band whose frequency (from frequency_of(band), rising with the band) lies nearest
+    f_target in ratio, found by bisection; returns the band and the frequencies found."""
+    found = {}
+
+    def freq(band):
+        if band not in found:
+            value = float(frequency_of(band))
+            if not (np.isfinite(value) and value > 0):
+                raise RingError(f"band {band} gives no frequency")
+            found[band] = value
+        return found[band]
+
+    low, high = 0, bands - 1
+    if freq(low) >= f_target:
+        return low, found
+    if freq(high) <= f_target:
+        return high, found
+    while high - low > 1:
+        middle = (low + high) // 2
+        if freq(middle) <= f_target:
+            low = middle
+        else:
+            high = middle
+    band = low if f_target / freq(low) <= freq(high) / f_target else high
+    return band, found
+
+
+def drive_near(corner_name=None, f_target=F_TARGET, tag="drive"):
+    """Stage drive (the keys of stage_drive) at the band nearest f_target, middle code
+    and vctrl, from single ring points instead of the whole table."""
+    corner = sim.current_corner(corner_name)
+    points = {}
+
+    def frequency_of(band):
+        points[band] = point(corner_name, band, CEN_MID, VCTRL_MID, tag=f"{tag}_band{band}")
+        return points[band]["freq"]
+
+    band, _found = nearest_band(frequency_of, f_target=f_target)
+    if band not in points:
+        frequency_of(band)
+    drive = {key: float(points[band][key]) for key in DRIVE_KEYS if key in points[band]}
+    drive["source_ohms"] = load_ohms(corner.res_scale)
+    drive["frequency_hz"] = float(points[band]["freq"])
+    drive["band"] = band
+    return drive
+
+
 def point(corner_name, band, cen, vctrl, tag="point"):
     """The figures of point_figures at one band, code and vctrl in the table's fixture,
     with the node shunt and tolerance it ran at and the start lag of p0 - n0 (s)."""
