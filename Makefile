@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kokringcdr.toml
 
-.PHONY: deps unit lane blocks fd logic pd-ratio test plots clean
+.PHONY: deps unit lane blocks fd mismatch logic pd-ratio test plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
@@ -18,6 +18,9 @@ blocks: deps
 
 fd: deps
 	$(PYTHON) scripts/fd_pull.py --corner $(CORNER)
+
+mismatch: deps
+	$(PYTHON) scripts/mismatch.py --corner $(CORNER)
 
 logic: deps
 	$(PYTHON) scripts/logic.py

@@ -9,7 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kokring import budget, channel, detector, fit, frontend, latch, loop, model, ring, sampler, sim
+from kokring import (budget, channel, detector, fit, frontend, latch, loop, mismatch, model,
+                     ring, sampler, sim)
 
 # Figures that the limits name keep their names, the rest carry their bench's prefix.
 OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band_margin",
@@ -121,7 +122,8 @@ def measure(corner, name, every=True):
         params = fit.parameters(inputs, corner)
         folder = sim.run_dir("model")
         model.write_params(params, folder / "params.txt")
-        return model_rows(params, inputs, folder)
+        offsets = slow_offsets(corner, found) if corner.process == "ss" else None
+        return model_rows(params, inputs, folder, offsets)
 
     def pd_figures():
         return detector.pd_linear(name, found["drive"], fixed=False)
@@ -160,7 +162,22 @@ SAMPLING_BITS = 4096
 JTOL_HZ = 20e6
 
 
-def model_rows(params, inputs, folder):
+def slow_offsets(corner, found):
+    """What the bathtub takes at a slow corner: the sampler draws of this corner as
+    (even, odd) offsets a die, their |mean| + 3 sigma, and the loop's static phase
+    offset at 3 sigma from the loop draws."""
+    draws = mismatch.run_kind("sampler", corner, found["drive"], tag="model_sampler")
+    dies = {}
+    for name, offset, _hysteresis, _settled in draws:
+        die, latch_name = name.rsplit("/", 1)
+        dies.setdefault(die, {})[latch_name] = offset
+    pairs = [(die["evenm"], die["oddm"]) for die in dies.values()]
+    stats = mismatch.statistics(offset for _name, offset, _h, _s in draws)
+    return {"draws": pairs, "sampler_3sigma_v": stats["three_sigma"],
+            "phase_ui": found["loop"]["loop_phase_offset_3sigma_ui"]}
+
+
+def model_rows(params, inputs, folder, offsets=None):
     """The model's rows at the corner: bring-up through the logic, lock from 6% fast
     and slow, pull-in from 0.15 UI, and the jitter budget. The lock runs keep going
     when an assertion fires, so that a loop that cannot lock prints its figure."""
@@ -200,6 +217,17 @@ def model_rows(params, inputs, folder):
     kappa = inputs["phase_noise"]["kappa_s_per_sqrt_s"]
     tub = budget.from_parameters(params, instants, kappa)
     figures["model_margin_ui"] = tub["margin_ui"]
+    if offsets is not None:
+        # the slow corners take the sampler's and the loop's 3-sigma offsets
+        line = budget.offset_margins(params, instants, kappa, offsets["sampler_3sigma_v"],
+                                     offsets["phase_ui"])
+        margins, worst = budget.draw_margins(params, instants, kappa, offsets["draws"])
+        figures.update({"model_margin_nominal_ui": tub["margin_ui"],
+                        "model_margin_ui": line["margin_ui"],
+                        "model_margin_sampler_offset_mv": 1e3 * offsets["sampler_3sigma_v"],
+                        "model_margin_static_phase_ui": offsets["phase_ui"],
+                        "model_margin_worst_draw_ui": margins[worst],
+                        "model_margin_draws": len(margins)})
     figures["sampling_centre_offset_ui"] = tub["sampling_centre_offset_ui"]
     for key, value in tub.items():
         if isinstance(value, (int, float)) and not isinstance(value, bool):

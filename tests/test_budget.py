@@ -274,16 +274,20 @@ def test_pd_lock_reads_zero_and_slope():
         budget.pd_lock(phase[::-1], current)
 
 
-def test_from_parameters_places_the_samplers():
+def model_params():
     phase = np.linspace(-30e-12, 40e-12, 141)
-    params = {"ui_s": UI, "pulse_v": clean_pulse().tolist(), "pulse_dt_s": STEP,
-              "rj_ui": 0.01, "sampler_offset_v": 0.0, "det_delay_s": 12e-12,
-              "sample_even_s": -62.5e-12, "sample_odd_s": 60.5e-12,
-              "pd_phase_s": phase.tolist(),
-              "pd_current_a": np.clip(5e6 * (phase + 6e-12), -19e-6, 19e-6).tolist(),
-              "rz_ohm": 400.0, "cz_f": 20e-12, "cr_f": 0.4e-12, "vctrl_mid_v": 0.35,
-              "vctrl_points_v": [0.2, 0.3, 0.35, 0.4, 0.5],
-              "vctrl_ratio": [0.9, 0.97, 1.0, 1.03, 1.09]}
+    return {"ui_s": UI, "pulse_v": clean_pulse().tolist(), "pulse_dt_s": STEP,
+            "rj_ui": 0.01, "sampler_offset_v": 0.0, "det_delay_s": 12e-12,
+            "sample_even_s": -62.5e-12, "sample_odd_s": 60.5e-12,
+            "pd_phase_s": phase.tolist(),
+            "pd_current_a": np.clip(5e6 * (phase + 6e-12), -19e-6, 19e-6).tolist(),
+            "rz_ohm": 400.0, "cz_f": 20e-12, "cr_f": 0.4e-12, "vctrl_mid_v": 0.35,
+            "vctrl_points_v": [0.2, 0.3, 0.35, 0.4, 0.5],
+            "vctrl_ratio": [0.9, 0.97, 1.0, 1.03, 1.09]}
+
+
+def test_from_parameters_places_the_samplers():
+    params = model_params()
     result = budget.from_parameters(params, [0.0], 0.0)
     assert result["kpd_a_per_ui"] == pytest.approx(5e6 * UI, rel=1e-6)
     assert result["kvco_hz_per_v"] == pytest.approx(0.6 * 4e9, rel=1e-6)
@@ -295,6 +299,35 @@ def test_from_parameters_places_the_samplers():
     del params["det_delay_s"]
     with pytest.raises(budget.BudgetError):
         budget.from_parameters(params, [0.0], 0.0)
+
+
+def test_static_phase_offset_takes_the_late_side_of_the_late_sampler():
+    params = model_params()
+    nominal = budget.from_parameters(params, [0.0], 0.0)["margin_ui"]
+    worst = budget.offset_margins(params, [0.0], 0.0, 0.0, 0.02)
+    # the even sampler sits 6 ps late, so moving both late by 0.02 UI costs 0.02 UI
+    assert worst["phase_offset_ui"] == pytest.approx(0.02)
+    assert worst["margin_ui"] == pytest.approx(nominal - 0.02, abs=1.5e-3)
+
+
+def test_sampler_threshold_narrows_the_margin():
+    params = model_params()
+    nominal = budget.from_parameters(params, [0.0], 0.0)["margin_ui"]
+    small = budget.offset_margins(params, [0.0], 0.0, 0.005, 0.0)["margin_ui"]
+    large = budget.offset_margins(params, [0.0], 0.0, 0.03, 0.0)["margin_ui"]
+    assert large < small <= nominal + 1e-9
+    with pytest.raises(budget.BudgetError):
+        budget.offset_margins(params, [0.0], 0.0, -0.005, 0.0)
+
+
+def test_draw_margins_pick_the_worst_die_in_either_order():
+    params = model_params()
+    for draws, worst in (([(0.0, 0.0), (0.03, -0.03)], 1), ([(0.03, -0.03), (0.0, 0.0)], 0)):
+        margins, index = budget.draw_margins(params, [0.0], 0.0, draws)
+        assert index == worst
+        assert margins[worst] < margins[1 - worst]
+    with pytest.raises(budget.BudgetError):
+        budget.draw_margins(params, [0.0], 0.0, [])
 
 
 # SAMPLING CENTRE

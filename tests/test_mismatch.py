@@ -114,13 +114,13 @@ def sar(threshold):
 def test_binary_offset_is_the_midpoint_of_the_two_thresholds():
     offset, hysteresis, inside = mismatch.binary_offset(sar(-5e-3), sar(-3e-3))
     assert inside
-    assert offset == pytest.approx(-4e-3, abs=0.1e-3)
-    assert hysteresis == pytest.approx(1e-3, abs=0.1e-3)
+    assert offset == pytest.approx(-4e-3, abs=0.15e-3)
+    assert hysteresis == pytest.approx(1e-3, abs=0.15e-3)
 
 
 def test_binary_offset_keeps_the_hysteresis_sign():
     _offset, hysteresis, _inside = mismatch.binary_offset(sar(2e-3), sar(-2e-3))
-    assert hysteresis == pytest.approx(-2e-3, abs=0.1e-3)
+    assert hysteresis == pytest.approx(-2e-3, abs=0.15e-3)
 
 
 def test_binary_offset_flags_a_servo_pinned_at_its_reach():

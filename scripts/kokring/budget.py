@@ -459,22 +459,27 @@ def ring_gain(params, ring_hz):
     return float((ratio[high] - ratio[low]) / (volts[high] - volts[low]) * ring_hz)
 
 
-def from_parameters(params, instants_s, kappa_s_per_sqrt_s):
+def from_parameters(params, instants_s, kappa_s_per_sqrt_s, threshold_v=None,
+                    phase_offset_s=0.0):
     """bathtub() from the model's fitted parameters, the model's sampling
     instants and the ring's kappa. The lock phase and the loop gain come from
     the PD characteristic, and the ring gain from the vctrl curve at the
     locked frequency. Also returns the loop figures that jitter_tolerance
-    takes, with the slew from the smaller saturated end of the PD sweep."""
+    takes, with the slew from the smaller saturated end of the PD sweep.
+    threshold_v replaces the model's sampler offset, and phase_offset_s moves
+    both samplers late by a static phase offset of the loop."""
     try:
         ui = _number(params["ui_s"], "ui_s", positive=True)
         lock, slope = pd_lock(params["pd_phase_s"], params["pd_current_a"])
         ring_hz = 1 / (2 * ui)
+        shift = _number(phase_offset_s, "phase_offset_s")
         offsets = {name: eye_centre_offset(params[f"sample_{name}_s"], lock,
-                                           params["det_delay_s"], ui)
+                                           params["det_delay_s"], ui) + shift
                    for name in ("even", "odd")}
+        threshold = params["sampler_offset_v"] if threshold_v is None else threshold_v
         arguments = dict(pulse_v=params["pulse_v"], pulse_dt_s=params["pulse_dt_s"],
                          rz_ohm=params["rz_ohm"], cz_f=params["cz_f"], cr_f=params["cr_f"],
-                         rj_ui=params["rj_ui"], threshold_v=params["sampler_offset_v"])
+                         rj_ui=params["rj_ui"], threshold_v=_number(threshold, "threshold_v"))
         kvco = ring_gain(params, ring_hz)
     except KeyError as error:
         raise BudgetError(f"model parameters lack {error}") from error
@@ -484,7 +489,37 @@ def from_parameters(params, instants_s, kappa_s_per_sqrt_s):
     current = _vector(params["pd_current_a"], "pd_current_a", 3)
     saturated = min(abs(current[0]), abs(current[-1]))
     result.update(lock_phase_s=lock, kpd_a_per_ui=slope * ui, kvco_hz_per_v=kvco,
+                  threshold_v=float(threshold), phase_offset_s=shift,
                   ring_hz=ring_hz, sample_even_offset_s=offsets["even"],
                   sample_odd_offset_s=offsets["odd"],
                   slew_s_per_s=proportional_slew(saturated, params["rz_ohm"], kvco, ring_hz))
     return result
+
+
+def offset_margins(params, instants_s, kappa_s_per_sqrt_s, sampler_offset_v, phase_offset_ui):
+    """Margin with the samplers' threshold at +/- sampler_offset_v and both samplers moved
+    by +/- phase_offset_ui, the worst of the four, with the signs that set it."""
+    ui = _number(params.get("ui_s"), "ui_s", positive=True)
+    threshold = _number(sampler_offset_v, "sampler_offset_v", non_negative=True)
+    phase = _number(phase_offset_ui, "phase_offset_ui", non_negative=True)
+    worst = None
+    for volts in (threshold, -threshold):
+        for shift in (phase, -phase):
+            tub = from_parameters(params, instants_s, kappa_s_per_sqrt_s, threshold_v=volts,
+                                  phase_offset_s=shift * ui)
+            if worst is None or tub["margin_ui"] < worst[0]:
+                worst = (tub["margin_ui"], volts, shift)
+    return {"margin_ui": worst[0], "threshold_v": worst[1], "phase_offset_ui": worst[2]}
+
+
+def draw_margins(params, instants_s, kappa_s_per_sqrt_s, draws):
+    """Margin of every drawn die, each sampler at its own drawn threshold: draws holds
+    (even offset V, odd offset V) a die. Returns the margins and the worst die's index."""
+    if not draws:
+        raise BudgetError("no sampler draws")
+    margins = []
+    for even, odd in draws:
+        even_tub = from_parameters(params, instants_s, kappa_s_per_sqrt_s, threshold_v=even)
+        odd_tub = from_parameters(params, instants_s, kappa_s_per_sqrt_s, threshold_v=odd)
+        margins.append(min(even_tub["even_margin_ui"], odd_tub["odd_margin_ui"]))
+    return margins, int(np.argmin(margins))

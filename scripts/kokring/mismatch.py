@@ -30,15 +30,18 @@ SIGMA_ONE_FIN = 0.015          # V, threshold sigma of one fin
 DRAWS = 30                     # draws a kind
 PERIOD = 250e-12               # the clock at speed, 4 GHz for 8 GBd
 EDGE = 30e-12
-LEAD_CYCLES = 3                # clock and bias settle before the servo starts
-MAX_STEP = 2e-12
+LEAD_CYCLES = 2                # clock and bias settle before the servo starts
+# A run that stops on its time step is repeated at the next step. The sampler copies stop
+# at 4 ps at tt, late in the run, so they start at 2 ps.
+MAX_STEPS = {"sampler": (2e-12, 1e-12), "pd": (4e-12, 2e-12, 1e-12),
+             "regen": (4e-12, 2e-12, 1e-12)}
 SERVO_CAP = 1e-12
 
 # binary latches: presets and two successive-approximation servos
 PRESET_V = 0.040               # beyond the servo reach, so the preset decision is certain
-STEP_FIRST = 12e-3             # V, first step of each servo
-STEP_RATIO = 0.6               # steps overlap, so a slow decision does not trap the search
-UPDATES = 12                   # steps of each servo, 30 mV of reach, 0.03 mV last
+STEP_FIRST = 16e-3             # V, first step of each servo
+STEP_RATIO = 0.5               # a binary search, because the presets fix every decision's history
+UPDATES = 8                    # steps of each servo, 32 mV of reach, 0.125 mV last
 DECISION_V = 1e-3              # held output that counts as a whole decision
 GATE_V = 0.05                  # clock drive that opens the hold gate
 HALF_HOLD = PERIOD / 4         # a decision is integrated over the first half of its hold
@@ -234,8 +237,8 @@ def sampler_copies(corner, drive, cell_text, copies, label="sampler", drawer=dra
     CTLE stand-in of the sampler benches (300 ohm, 3 fF) on its own."""
     ring = _drive_values(drive)
     cm = f"{corner.vdd - 0.13:.5f}"
-    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Ibias vdd vbn {40u/res_scale}",
-             "Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4", "Cbias vbn 0 100f",
+    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Ibias bsup ibias_in 50u",
+             f"Vbias bsup 0 {corner.vdd:g}", "xbias ibias_in vbn vbgm bsup 0 bias",
              f"Vclockp clocksp 0 sin({ring['common_v']:.5f} {ring['amplitude_v']:.5f} {1 / PERIOD:g})",
              f"Vclockn clocksn 0 sin({ring['common_v']:.5f} {-ring['amplitude_v']:.5f} {1 / PERIOD:g})"]
     chain = (("evenm", "dp", "dn", "s0n", "s0p", "evmp", "evmn"),
@@ -337,7 +340,7 @@ def binary_steps():
 
 def _run_stop(kind):
     cycles = PD_CYCLES if kind == "pd" else 4 * UPDATES
-    return (LEAD_CYCLES + cycles + 4) * PERIOD
+    return (LEAD_CYCLES + cycles + 3) * PERIOD
 
 
 def sampling_instants(time, drive, after=0.0):
@@ -472,7 +475,7 @@ def pd_offset(readings):
 
 # RUNS
 
-SAMPLER_CELLS = ["samp_latch", "phase_buf", "cml2cmos"]
+SAMPLER_CELLS = ["samp_latch", "phase_buf", "cml2cmos", "bias"]
 DETECTOR_CELLS = ["det_latch", "det_buf", "det_mux", "data_shift", "bias"]
 
 
@@ -486,9 +489,24 @@ def _copies(kind, corner, drive, copies, drawer=draw):
     return cells, detector_copies(corner, drive, text, kind, copies, drawer=drawer)
 
 
-def _control(stop, saves):
-    return [f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", ".options method=gear",
+def _control(stop, saves, max_step):
+    return [f".tran 1p {stop:.6e} 0 {max_step:.1e}", ".options method=gear",
             ".control", "run", f"wrdata servo.txt {' '.join(saves)}", ".endc"]
+
+
+def _run(folder, corner, lines, stop, saves, title, cells, steps):
+    """One run with the time-step ladder; returns the servo table."""
+    for index, step in enumerate(steps):
+        try:
+            sim.run(folder, corner, "\n".join(lines + _control(stop, saves, step)),
+                    title=title, cells=cells)
+            break
+        except sim.SimError:
+            log = folder / "ngspice.log"
+            if index == len(steps) - 1 or not log.exists() or \
+                    "timestep too small" not in log.read_text().lower():
+                raise
+    return sim.read_table(folder / "servo.txt")
 
 
 def clock_timing(kind, corner, drive, folder):
@@ -496,11 +514,10 @@ def clock_timing(kind, corner, drive, folder):
     copy with its inputs balanced."""
     cells, (drawn, lines, records) = _copies(kind, corner, drive, 1)
     start = LEAD_CYCLES * PERIOD
-    lines = lines + [line for r in records for line in _sources(r, "0")]
-    lines += _control(start + 2 * PERIOD, [r["drive"] for r in records])
-    sim.run(folder, corner, "\n".join(drawn + lines), title=f"* {kind} clock timing",
-            cells=cells)
-    time, columns = sim.read_table(folder / "servo.txt")
+    lines = drawn + lines + [line for r in records for line in _sources(r, "0")]
+    time, columns = _run(folder, corner, lines, start + 2 * PERIOD,
+                         [r["drive"] for r in records], f"* {kind} clock timing", cells,
+                         MAX_STEPS[kind])
     return {r["group"]: mid_hold(time, columns[:, index], start)
             for index, r in enumerate(records)}
 
@@ -523,10 +540,8 @@ def run_kind(kind, corner, drive, draws=DRAWS, tag=None, drawer=draw):
     else:
         servo, saves = binary_servo(records, mids)
     stop = _run_stop(kind)
-    folder = base / "draws"
-    sim.run(folder, corner, "\n".join(drawn + lines + servo + _control(stop, saves)),
-            title=f"* {kind} latch offsets, seeded draws", cells=cells)
-    time, columns = sim.read_table(folder / "servo.txt")
+    time, columns = _run(base / "draws", corner, drawn + lines + servo, stop, saves,
+                         f"* {kind} latch offsets, seeded draws", cells, MAX_STEPS[kind])
     if columns.shape[1] != len(saves):
         raise MismatchError(f"{kind}: {columns.shape[1]} servo columns for {len(saves)}")
     results = []

@@ -33,6 +33,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The lock point lay late.** With the c90 stage made of the data buffers' pair and tail (rload=700, no ideal load) the PD zero at the pins was 16.1 ps at ss_hot and 15.9 ps at ss_cold with alternating data, and 15.8 and 18.6 ps in PRBS7 traffic, so it tracked temperature far better than the -11.8 to +12.3 ps of the loaded stage. The linear region was 4.8 ps at ss_hot and 4.3 ps at ss_cold, and the FD rows held (design bench at ss_hot and ss_cold). The model then put the samplers 0.092 UI (even) and 0.135 UI (odd) after the eye centre (blocks at ss_hot), so the zero had to move about 14 ps early. A stage that delays c90 by that much without an ideal load steepens c90 beyond the linear region, so the PD now takes c90 and c135 summed in det_buf stages on one pair of loads. The PRBS7 zero at ss_hot was +5.3 ps with equal weights in two 24-finger stages, +6.7 ps with equal weights in four 12-finger stages, -4.4 ps with 2:3 in five 16-finger stages and -2.9 ps with 2:3 in five 8-finger stages, and the linear region grew to 7.0 to 9.3 ps (design bench at ss_hot).
 - **The samplers sit off the eye centre at four of the five corners.** With c90 and c135 summed 3:4 the PRBS7 zero at the pins is +0.5 ps at ss_hot, -1.0 ps at tt and +7.3 ps at ss_cold, and the model puts the samplers at -0.030 and +0.013 UI from the eye centre at ss_hot, -0.034 and -0.008 UI at tt, +0.018 and +0.062 UI at ss_cold, -0.090 and -0.076 UI at ff_hot, where the zero is -9.4 ps, and -0.037 and -0.025 UI at ff_cold, where it is -2.6 ps (blocks at each corner). Two things spread it. At the summer output the alternating-data zero is -0.9, -8.3, 0.0, -9.1 and -11.1 ps at the same corners, so in PRBS7 traffic the zero moves 7.3 to 8.5 ps late at tt and the cold corners and within 1.4 ps at the hot ones. And between ss_hot and ff_hot the paths themselves part by about 9 ps. We suspect the stages' different operation: the data buffers run with their on side clamped at a large load, the summed phase stages linear at a small one, and the two delays do not scale alike with the fast devices. The PD latches now hold without leaking, and their held level decays through long runs at a rate set by the degenerated regeneration pair. The degeneration does not set the gap: at ss_cold pdrdeg=1500 gave 8.0 ps (PRBS7 zero +11.1 ps) and pdrdeg=900 gave 8.7 ps (+6.3 ps), against 7.3 ps at 1100 (design bench at ss_cold). Open.
 - **Stack headroom, third attempt.** A det_latch stacks its load, sample pair, clock pair and tail under 0.665 V at ss_hot. With a 0.3 V swing the low output sits near 0.365 V, and BSIM-CMG puts Vdsat at 0.10 to 0.18 V for these devices (0.16 to 0.18 V for the lvt tails), so the three devices under the load need 0.4 to 0.5 V and at least one of them runs in triode in every state. The hold-leak repair raised the latch clocks to near the upper level (drop=100), which lifts the tail node but takes Vds from the clock pair: lower clock levels (drop=500 to 700) kept about 50 mV more on the clock pair but left 1.2 to 3.1% of the tail leaking at ff_hot. We chose the leak. In the row's own states the detector margin is -148 mV at ss_hot, set by hold.Nrp at 89% of its tail, and -138, -122, -188 and -160 mV at tt, ss_cold, ff_hot and ff_cold (blocks at each corner), and with those states moved to the new clock levels and vbn it is -180 mV, set by pdhold.Nckm at 16 mV Vds (detector headroom op at ss_hot). The tails themselves are a separate figure, and the worst detector tail is the first quadrature buffer's, 22 mV below Vdsat at ss_hot (latch bench). Only a two-high latch, a smaller swing with more gain elsewhere, or a higher supply for the detector can meet 20 mV. Open.
+- **PD latch offset under mismatch.** The mismatch bench's 30 seeded draws of the PD latch at tt gave 37 mV sigma of input offset, and 13 of the 30 draws have no input within the servo's reach at which the mean held output is zero. One device at a time shifted by 3 mV moves the input offset by 3 mV for the sample pair, 1.4 times that for the hold-side clock halves and 7 times for the regeneration pair. The degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch in the held level. In one draw the held output went from -155 mV to +104 mV within 60 ps of hold at -100 mV of input. Open (mismatch bench at tt, PD kind).
 
 ## Loop
 
@@ -92,6 +93,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Time step at ff_cold.** The lane stopped with "Timestep too small" at a 4 ps step limit at ff_cold, on the bias pin under trapezoidal integration and on a channel node under gear. The lane retries at 2 ps and then 1 ps where that happens (lane at ff_cold).
 - **Sampler tail headroom with the real clock levels.** With the s0 high level at 0.5495 V the samp_latch tail margin was 11.4 mV at ss_hot and 14.0 mV at ss_cold, which the ideal +/-0.15 V bench clock had hidden. The s0 buffer now puts the high level near 0.565 V, where the tail and clock-pair margins are about equal, 24.1 and 22.8 mV at ss_hot (sampler headroom op at ss_hot and ss_cold).
 - **Clock delay measured before the bias line settled.** In a 2 ns delay run s0 swung only 0.30 Vppd and the delay was 0.8 ps off, because the chain bench's vbn (100 fF fed by 40 uA) takes about 2 ns to settle. The delay run is now 5 ns and its last four periods must agree within 2.5 ps (sampler clock run at ss_hot).
+- **Latch memory at speed.** A first offset servo with one geometrically shrinking step crawled slowly through a band of inputs where the decision stayed with the previous one, and its figure lay anywhere in that band. At 4 GHz the samp_latch keeps about 5 mV of its last decision (4.2 to 5.8 mV over the tt draws) and the full-regeneration det_latch about 0.7 mV. The bench now presets each test with a known decision and finds the thresholds after a high and after a low decision by two binary searches, and the offset is their midpoint (mismatch bench at tt).
 
 ## Logic and model
 
