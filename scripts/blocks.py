@@ -40,7 +40,8 @@ def measure(corner, name, every=True):
     """Every block bench in turn; a bench that fails is reported and fails the run.
     The ring runs first, because the detector and sampler benches take its phases
     and the loop figures take its gain and the detector's characteristic. With every
-    false only the ring and the PD sweep run, the benches judged at doubled wire loads."""
+    false only the ring's drive and the PD sweep run, the benches judged at doubled wire
+    loads."""
     failed, margins, found, tails = [], {}, {}, {}
 
     def bench(label, prefix, function):
@@ -128,8 +129,13 @@ def measure(corner, name, every=True):
     def pd_figures():
         return detector.pd_linear(name, found["drive"], fixed=False)
 
+    def drive_figures():
+        # single ring points at the band nearest 4 GHz give the PD sweep its phases
+        found["drive"] = ring.drive_near(name, tag="drive")
+        return {f"drive_{key}": value for key, value in found["drive"].items()}
+
     if not every:
-        bench("ring", "ring_", ring_figures)
+        bench("ring", "ring_", drive_figures)
         bench("detector", "detector_", pd_figures)
         return failed
 

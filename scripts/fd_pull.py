@@ -18,9 +18,10 @@ def main():
     corner = sim.current_corner(args.corner)
     sim.export_corner(corner)
 
-    table = ring.table(None, tag="fd_table")
-    kvco = ring.gain(table)
-    figures = detector.fd_pull(None, ring.stage_drive(table), kvco)
+    # the band nearest 4 GHz and the gain there from single ring points, not the table
+    drive = ring.drive_near(None, tag="fd_drive", with_gain=True)
+    kvco = drive["gain_hz_per_v"]
+    figures = detector.fd_pull(None, drive, kvco)
     figures["ring_gain_mhz_per_v"] = kvco / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

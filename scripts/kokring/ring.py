@@ -652,9 +652,10 @@ def nearest_band(frequency_of, bands=BANDS, f_target=F_TARGET):
     return band, found
 
 
-def drive_near(corner_name=None, f_target=F_TARGET, tag="drive"):
+def drive_near(corner_name=None, f_target=F_TARGET, tag="drive", with_gain=False):
     """Stage drive (the keys of stage_drive) at the band nearest f_target, middle code
-    and vctrl, from single ring points instead of the whole table."""
+    and vctrl, from single ring points instead of the whole table. with_gain adds the
+    ring gain (Hz/V, key gain_hz_per_v) between the vctrl points that gain() takes."""
     corner = sim.current_corner(corner_name)
     points = {}
 
@@ -669,6 +670,13 @@ def drive_near(corner_name=None, f_target=F_TARGET, tag="drive"):
     drive["source_ohms"] = load_ohms(corner.res_scale)
     drive["frequency_hz"] = float(points[band]["freq"])
     drive["band"] = band
+    if with_gain:
+        volts = sorted(VCTRL_SWEEP)
+        index = volts.index(VCTRL_MID)
+        low, high = volts[max(index - 1, 0)], volts[min(index + 1, len(volts) - 1)]
+        freq = {v: point(corner_name, band, CEN_MID, v, tag=f"{tag}_vctrl{v:g}")["freq"]
+                for v in (low, high)}
+        drive["gain_hz_per_v"] = (freq[high] - freq[low]) / (high - low)
     return drive
 
 
