@@ -1,3 +1,4 @@
+import hashlib
 import sys
 from pathlib import Path
 
@@ -679,3 +680,138 @@ Cin gp gn {25f*cap_scale}
         loop.summer_input_values(text.replace("Cin", "Cx"))
     with pytest.raises(ValueError):
         loop.summer_input_values(text.replace("Rinn pdn gn {5k", "Rinn pdn gn {6k"))
+
+
+# SEEDED DRAWS
+
+def test_draw_seed_is_the_head_of_the_names_sha256():
+    digest = hashlib.sha256(b"loop/draw07/summer").digest()
+    assert loop.draw_seed("loop/draw07/summer") == int.from_bytes(digest[:8], "big")
+    assert loop.draw_seed("loop/draw07/summer") == loop.draw_seed("loop/draw07/summer")
+    assert loop.draw_seed("loop/draw07/summer") != loop.draw_seed("loop/draw08/summer")
+    with pytest.raises(ValueError):
+        loop.draw_seed("")
+
+
+def test_draw_shifts_are_the_named_normal_draw_over_root_fins():
+    fins = {"ntail": 2, "n1": 64, "n2": 1}
+    shifts = loop.draw_shifts(fins, "loop/draw03/pair")
+    normal = np.random.default_rng(loop.draw_seed("loop/draw03/pair")).standard_normal(3)
+    assert shifts["ntail"] == pytest.approx(normal[0] * 0.015 / np.sqrt(2))
+    assert shifts["n1"] == pytest.approx(normal[1] * 0.015 / 8)
+    assert shifts["n2"] == pytest.approx(normal[2] * 0.015)
+    assert loop.draw_shifts(fins, "loop/draw03/pair") == shifts
+    assert loop.draw_shifts(fins, "loop/draw04/pair") != shifts
+
+
+def test_draw_shifts_sigma_follows_the_fin_count():
+    one = np.array(list(loop.draw_shifts({f"n{k}": 4 for k in range(4000)}, "a").values()))
+    four = np.array(list(loop.draw_shifts({f"n{k}": 16 for k in range(4000)}, "a").values()))
+    assert one.std() == pytest.approx(0.0075, rel=0.05)
+    assert four.std() == pytest.approx(one.std() / 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.draw_shifts({"n1": 0}, "a")
+    with pytest.raises(ValueError):
+        loop.draw_shifts({}, "a")
+
+
+TWO_CELLS = CELL + """.subckt other x y vss
+Nx x y vss vss nmos_lvt l=20n nfin=1 nf=4
+.ends
+"""
+
+
+def test_loop_draws_seed_every_cell_from_the_draw_name():
+    draws = loop.loop_draws(TWO_CELLS, 3, cells=("pair", "other"))
+    assert list(draws) == ["d00", "d01", "d02"]
+    assert draws["d01"]["pair"] == loop.draw_shifts({"ntail": 2, "n1": 64}, "loop/draw01/pair")
+    assert draws["d02"]["other"] == loop.draw_shifts({"nx": 4}, "loop/draw02/other")
+    assert loop.loop_draws(TWO_CELLS, 3, cells=("pair", "other")) == draws
+    assert draws["d00"]["pair"] != draws["d01"]["pair"]
+
+
+def test_drawn_cell_shifts_every_named_device():
+    text = loop.drawn_cell(CELL, "pair", {"Ntail": 0.002, "n1": -0.0005}, "pair_d07")
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "pair_d07"]
+    assert [line for line in lines if "delvtrand" in line] == [
+        "Ntail t bias vss vss nmos_lvt l=20n nfin=2 delvtrand=0.002",
+        "N1 a b t vss nmos_lvt l=20n nfin=4 nf=16 delvtrand=-0.0005"]
+    plain = loop.drawn_cell(CELL, "pair", {}, "pair_nominal")
+    assert "delvtrand" not in plain and "pair_nominal" in plain
+
+
+@pytest.mark.parametrize("shifts", [{"N9": 0.001}, {"N1": float("nan")}])
+def test_drawn_cell_missing_device_or_garbage_raises(shifts):
+    with pytest.raises(ValueError):
+        loop.drawn_cell(CELL, "pair", shifts, "pair_d00")
+
+
+# OFFSET SPREAD
+
+def test_offset_spread_of_known_currents():
+    currents = {"d00": 1.0, "d01": 2.0, "d02": 3.0, "d03": 4.0, "d04": 5.0, "nominal": 99.0}
+    spread = loop.offset_spread(currents, ["d00", "d01", "d02", "d03", "d04"])
+    sigma = np.sqrt(2.5)
+    assert spread["mean"] == pytest.approx(3.0)
+    assert spread["sigma"] == pytest.approx(sigma)
+    assert spread["spread"] == pytest.approx(3.0 + 3 * sigma)
+    assert spread["count"] == 5
+
+
+def test_offset_spread_swapped_sign_and_doubled_currents():
+    labels = ["d00", "d01", "d02", "d03"]
+    base = dict(zip(labels, [0.5, -1.0, 2.0, 1.5]))
+    first = loop.offset_spread(base, labels)
+    negative = loop.offset_spread({k: -v for k, v in base.items()}, labels)
+    doubled = loop.offset_spread({k: 2 * v for k, v in base.items()}, labels)
+    assert negative["mean"] == pytest.approx(-first["mean"])
+    assert negative["spread"] == pytest.approx(first["spread"])
+    assert doubled["spread"] == pytest.approx(2 * first["spread"])
+
+
+@pytest.mark.parametrize("currents, labels", [
+    ({"d00": 1.0, "d01": 2.0}, ["d00", "d01", "d02"]),
+    ({"d00": 1.0, "d01": float("nan")}, ["d00", "d01"]),
+    ({"d00": 1.0, "d01": "garbled"}, ["d00", "d01"]),
+    ({"d00": 1.0, "d01": None}, ["d00", "d01"]),
+    ({"d00": 1.0}, ["d00"]),
+    ({"d00": 1.0, "d01": 2.0}, ["d00", "d00"]),
+])
+def test_offset_spread_missing_or_garbled_draw_raises(currents, labels):
+    with pytest.raises(ValueError):
+        loop.offset_spread(currents, labels)
+
+
+def test_worst_spread_either_order():
+    small = {"mean": 0.1, "sigma": 1.0, "spread": 3.1, "count": 30}
+    large = {"mean": -0.5, "sigma": 1.0, "spread": 3.5, "count": 30}
+    assert loop.worst_spread({"a": small, "b": large})[0] == "b"
+    assert loop.worst_spread({"b": large, "a": small})[0] == "b"
+    with pytest.raises(ValueError):
+        loop.worst_spread({})
+
+
+def test_static_phase_of_an_offset_current():
+    # 5 uA against 2 uA/ps is 2.5 ps, a fiftieth of the 125 ps UI
+    assert loop.static_phase_ui(5.0, 2.0) == pytest.approx(0.02)
+    assert loop.static_phase_ui(-5.0, 2.0) == pytest.approx(0.02)
+    assert loop.static_phase_ui(5.0, 1.0) == pytest.approx(0.04)
+    for args in [(5.0, 0.0), (5.0, -2.0), (float("nan"), 2.0)]:
+        with pytest.raises(ValueError):
+            loop.static_phase_ui(*args)
+
+
+def test_quadrature_buffers_as_the_detector_places_them(tmp_path):
+    qqbuf, qdbuf = loop.quadrature_buffers()
+    assert "pair_fingers=12" in qqbuf and "pair_fingers=16" in qdbuf
+    deck = tmp_path / "detector.sp"
+    deck.write_text("xqqbuf a b c d vbn vdd vss det_buf drop=300\n")
+    with pytest.raises(ValueError):
+        loop.quadrature_buffers(deck)
+
+
+def test_mismatch_figures_refuse_too_few_draws():
+    corner = loop.sim.Corner("tt", "tt", 0.7, 25.0)
+    with pytest.raises(ValueError):
+        loop.mismatch_figures(corner, 2.0, pd_common_v=0.55, count=loop.LOOP_MIN_DRAWS - 1)

@@ -1,6 +1,7 @@
 """Benches of the summer, the phase-offset DAC and the loop filter."""
 
 import argparse
+import hashlib
 import json
 import math
 import re
@@ -20,6 +21,9 @@ RING_HZ = 4e9
 KVCO_DEFAULT = 2.4e9                 # Hz/V, where no ring table was run
 SIGMA_ONE_FIN = 15e-3                # threshold sigma of a one-fin device
 DELVT_STEP = 5e-3                    # threshold shift for the offset sensitivities
+LOOP_DRAWS = 32                      # seeded dies of the summer, FD mux and DAC
+LOOP_MIN_DRAWS = 30
+MISMATCH_CELLS = ("summer", "fd_mux", "offset_dac")
 GAIN_STEP_MV = 1.0
 
 BIAS = """Ibias 0 vbn {40u/res_scale}
@@ -338,13 +342,18 @@ def step_percent(current_ua, rz, kvco, ring_hz):
     return abs(values[0]) * 1e-6 * values[1] * values[2] / values[3] * 100
 
 
+def static_phase_ui(current_ua, pd_gain_ua_per_ps, ring_hz=RING_HZ):
+    """Static phase offset (UI) that a current into vctrl sets against the PD gain."""
+    current, gain, ring = float(current_ua), float(pd_gain_ua_per_ps), float(ring_hz)
+    if not all(math.isfinite(v) for v in (current, gain, ring)) or gain <= 0 or ring <= 0:
+        raise ValueError("a phase in UI needs a finite current and a positive PD gain")
+    unit_ps = 1e12 / (2 * ring)
+    return abs(current) / (gain * unit_ps)
+
+
 def lsb_in_ui(lsb_ua, pd_gain_ua_per_ps, ring_hz=RING_HZ):
     """Static phase offset (UI) that one DAC LSB sets against the PD gain."""
-    lsb, gain, ring = float(lsb_ua), float(pd_gain_ua_per_ps), float(ring_hz)
-    if not all(math.isfinite(v) for v in (lsb, gain, ring)) or gain <= 0 or ring <= 0:
-        raise ValueError("LSB in UI needs a finite LSB and a positive PD gain")
-    unit_ps = 1e12 / (2 * ring)
-    return abs(lsb) / (gain * unit_ps)
+    return static_phase_ui(lsb_ua, pd_gain_ua_per_ps, ring_hz)
 
 
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -432,24 +441,33 @@ def device_fins(text, cell):
     return devices
 
 
-def shifted_cell(text, cell, device, shift, name):
-    """The subcircuit renamed to name, with delvtrand=shift on one device."""
-    lines = subckt_lines(text, cell)
-    out, hits = [], 0
-    for line in lines:
+def drawn_cell(text, cell, shifts, name):
+    """The subcircuit renamed to name, with delvtrand on every device that
+    shifts (device -> volts) names; each must appear exactly once."""
+    wanted = {device.lower(): float(shift) for device, shift in shifts.items()}
+    if not all(math.isfinite(shift) for shift in wanted.values()):
+        raise ValueError(f"non-finite threshold shift in {cell}")
+    out, hits = [], dict.fromkeys(wanted, 0)
+    for line in subckt_lines(text, cell):
         code, _, _ = line.partition("$")
         words = code.split()
         if words and words[0].lower() == ".subckt":
             words[1] = name
             out.append(" ".join(words))
-        elif words and words[0].lower() == device.lower():
-            out.append(f"{' '.join(words)} delvtrand={shift:.6g}")
-            hits += 1
+        elif words and words[0].lower() in wanted:
+            out.append(f"{' '.join(words)} delvtrand={wanted[words[0].lower()]:.6g}")
+            hits[words[0].lower()] += 1
         else:
             out.append(code.rstrip())
-    if hits != 1:
-        raise ValueError(f"device {device} found {hits} times in {cell}")
+    wrong = {device: count for device, count in hits.items() if count != 1}
+    if wrong:
+        raise ValueError(f"devices found other than once in {cell}: {wrong}")
     return "\n".join(out) + "\n"
+
+
+def shifted_cell(text, cell, device, shift, name):
+    """The subcircuit renamed to name, with delvtrand=shift on one device."""
+    return drawn_cell(text, cell, {device: shift}, name)
 
 
 def offset_sigma(plus, minus, fins, step=DELVT_STEP, sigma_one=SIGMA_ONE_FIN):
@@ -474,6 +492,245 @@ def offset_sigma(plus, minus, fins, step=DELVT_STEP, sigma_one=SIGMA_ONE_FIN):
             raise ValueError(f"{device} has {count} fins")
         parts[device] = (high - low) / (2 * step) * sigma_one / math.sqrt(count)
     return math.sqrt(sum(value ** 2 for value in parts.values())), parts
+
+
+# SEEDED DRAWS
+
+def draw_seed(name):
+    """64-bit seed from a readable draw name, the first 8 bytes of its sha256."""
+    if not isinstance(name, str) or not name:
+        raise ValueError("a draw needs a name")
+    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "big")
+
+
+def draw_shifts(fins, name, sigma_one=SIGMA_ONE_FIN):
+    """Threshold shift (V) of every device of fins (device -> fin count), a
+    normal draw of sigma sigma_one / sqrt(fins) from the seed of name, taken
+    in the order of fins."""
+    if not fins:
+        raise ValueError("no devices")
+    if any(int(count) < 1 for count in fins.values()):
+        raise ValueError(f"a device has no fins: {fins}")
+    values = np.random.default_rng(draw_seed(name)).standard_normal(len(fins))
+    return {device: float(value) * sigma_one / math.sqrt(int(count))
+            for (device, count), value in zip(fins.items(), values)}
+
+
+def loop_draws(text, count=LOOP_DRAWS, cells=MISMATCH_CELLS):
+    """Seeded draws d00, d01, ... as label -> cell -> device -> shift (V).
+
+    Each cell of draw k is seeded from "loop/drawKK/cell", so a die is the
+    same at every corner and a change to one cell leaves the others' draws.
+    """
+    if int(count) < 1:
+        raise ValueError("no draws")
+    fins = {cell: device_fins(text, cell) for cell in cells}
+    return {f"d{index:02d}": {cell: draw_shifts(fins[cell], f"loop/draw{index:02d}/{cell}")
+                              for cell in cells}
+            for index in range(int(count))}
+
+
+def offset_spread(currents, labels, sigmas=3.0):
+    """Mean, sample sigma and |mean| + sigmas x sigma of the drawn currents.
+
+    currents maps draw labels to values; every label in labels needs a finite
+    one, and other entries (a nominal die) are left out.
+    """
+    labels = list(labels)
+    if len(labels) < 2 or len(set(labels)) != len(labels):
+        raise ValueError("the spread needs two distinct draws or more")
+    missing = [label for label in labels if label not in currents]
+    if missing:
+        raise ValueError(f"no current for draws {missing}")
+    try:
+        values = np.array([float(currents[label]) for label in labels])
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"drawn current is not numeric: {error}") from error
+    if not np.all(np.isfinite(values)):
+        raise ValueError("non-finite drawn current")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return {"mean": mean, "sigma": sigma, "spread": abs(mean) + sigmas * sigma,
+            "count": len(labels)}
+
+
+def worst_spread(spreads):
+    """The lock condition whose spread is largest, and its figures."""
+    if not spreads:
+        raise ValueError("no lock conditions")
+    return max(spreads.items(), key=lambda item: item[1]["spread"])
+
+
+def quadrature_buffers(path=None):
+    """Parameters of the two quadrature buffers as the detector places them."""
+    text = Path(path or sim.ROOT / "spice" / "detector.sp").read_text()
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in ("xqqbuf", "xqdbuf"):
+            if words[-1 - sum("=" in word for word in words)] != "det_buf":
+                raise ValueError(f"{words[0]} is not a det_buf")
+            found[words[0].lower()] = " ".join(word for word in words if "=" in word)
+    if set(found) != {"xqqbuf", "xqdbuf"}:
+        raise ValueError("the detector lacks its quadrature buffers")
+    return found["xqqbuf"], found["xqdbuf"]
+
+
+# Lock conditions: the held FD state either way, and code zero with either sign bit.
+FD_STATES = {"state_pos": 1, "state_neg": -1}
+DAC_SIGNS = {"s0": 0, "s1": 1}
+SELECT_LOCK_MAX_V = -0.2             # qdp - qdn that turns the zero pair on
+
+
+def _checked_op(folder, corner, body, names, cells, transient=False):
+    log = sim.run(folder, corner, "\n".join(body), cells=cells)
+    # A transient operating point stops short of DC on the high-impedance nodes, which
+    # moved the summer currents by a few nA against source stepping.
+    if not transient and "Transient op started" in log:
+        raise sim.SimError(f"the operating point in {folder} needed a transient")
+    return sim.figures(log, names)
+
+
+def _draw_copies(text, draws, cells):
+    copies = []
+    for label, drawn in draws.items():
+        if not re.fullmatch(r"[a-z0-9]+", label):
+            raise ValueError(f"draw label {label!r} is not a plain name")
+        if set(drawn) != set(MISMATCH_CELLS):
+            raise ValueError(f"draw {label} must give every cell of {MISMATCH_CELLS}")
+        copies += [drawn_cell(text, cell, drawn[cell], f"{cell}_{label}") for cell in cells]
+    return copies
+
+
+def _summer_fd_currents(corner, text, draws, pd_common_v, vctrl, folder):
+    """Current (uA) of each die's summer behind its FD mux, per FD state."""
+    qqbuf, qdbuf = quadrature_buffers()
+    middle = _levels(corner, 0)[0]
+    product = corner.vdd - 0.25
+    body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}", f"Vpd pd 0 {pd_common_v:.9g}",
+            f"Vmid mid 0 {middle:g}", f"Ven en 0 {corner.vdd:g}",
+            f"Vqlp qlp 0 {product - 0.1:g}", f"Vqln qln 0 {product + 0.1:g}",
+            f"xqqbuf qlp qln qap qan vbn vdd 0 det_buf {qqbuf}",
+            f"xqdbuf qap qan qdp qdn vbn vdd 0 det_buf {qdbuf}",
+            f"Vfp fp 0 {corner.vdd:g}", f"Vfn fn 0 {corner.vdd:g}"]
+    for label in draws:
+        body += [f"Xfd_{label} mid mid qdp qdn fp fn en fdp_{label} fdn_{label} vbn vdd 0 "
+                 f"fd_mux_{label}",
+                 f"Xsum_{label} pd pd fdp_{label} fdn_{label} out_{label} vbn vdd 0 "
+                 f"summer_{label}",
+                 f"Vout_{label} out_{label} 0 {vctrl:g}"]
+    body += _draw_copies(text, draws, ("summer", "fd_mux"))
+    # Gmin stepping fails on these decks after a long search and source stepping
+    # converges, so source stepping follows a failed first iteration at once.
+    body += [".control", "optran 1 0 1 100n 10u 0"]
+    names = []
+    for state, sign in FD_STATES.items():
+        high, low = _levels(corner, sign)
+        body += [f"alter vfp dc={high:g}", f"alter vfn dc={low:g}", "op",
+                 "let select = v(qdp) - v(qdn)", f'echo "select_{state}_v = $&select"']
+        names.append(f"select_{state}_v")
+        for label in draws:
+            body += [f"let out = 1e6*i(vout_{label})", f'echo "fd_{label}_{state}_ua = $&out"']
+            names.append(f"fd_{label}_{state}_ua")
+    body.append(".endc")
+    values = _checked_op(folder, corner, body, names, ["summer", "fd_mux", "det_buf"])
+    for state in FD_STATES:
+        select = values[f"select_{state}_v"]
+        if not select < SELECT_LOCK_MAX_V:
+            raise sim.SimError(f"the quadrature select is {select:.3f} V at {state}, "
+                               "so the zero pair does not carry the FD tail")
+    return {state: {label: values[f"fd_{label}_{state}_ua"] for label in draws}
+            for state in FD_STATES}
+
+
+def _dac_zero_currents(corner, text, draws, vctrl, folder):
+    """Current (uA) of each die's DAC at code zero, per sign bit."""
+    body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}", _dac_sources(corner, "", 0, 0)]
+    for label in draws:
+        body += [f"Xdac_{label} {_dac_pins('')} out_{label} vbn vdd 0 offset_dac_{label}",
+                 f"Vout_{label} out_{label} 0 {vctrl:g}"]
+    # With every bank off the stacks float on pA of leakage. Source stepping failed
+    # and the transient stopped on its time step for some dies at tt, so every node
+    # has a 10 Tohm shunt, which moves the code-zero current by about 3 pA. At
+    # ss_cold and ff_cold only the transient operating point converges, and it is
+    # taken here because its few pA of error sit on a code-zero current of 12 nA at
+    # most (ff_hot).
+    body += _draw_copies(text, draws, ("offset_dac",))
+    body += [".options rshunt=1e13", ".control", "optran 1 0 1 100n 10u 0"]
+    names = []
+    for name, sign in DAC_SIGNS.items():
+        body += [f"alter vs dc={corner.vdd * sign:g}", "op"]
+        for label in draws:
+            body += [f"let out = 1e6*i(vout_{label})", f'echo "dac_{label}_{name}_ua = $&out"']
+            names.append(f"dac_{label}_{name}_ua")
+    body.append(".endc")
+    values = _checked_op(folder, corner, body, names, ["offset_dac"], transient=True)
+    return {name: {label: values[f"dac_{label}_{name}_ua"] for label in draws}
+            for name in DAC_SIGNS}
+
+
+def loop_offset_currents(corner, draws, pd_common_v, vctrl=0.35, tag="loop_offset"):
+    """Static current (uA, into vctrl) of every die at lock, as condition ->
+    label -> current, with draws as loop_draws gives them.
+
+    The die's summer sits behind its FD mux with the PD input balanced at
+    pd_common_v, fd_en set and the quadrature product low through the
+    detector's two buffers (nominal, shared), so the zero pair carries the FD
+    tail. Its DAC at code zero sits on a vctrl source of its own in a deck of
+    its own, because vctrl is held and the two do not interact.
+    """
+    if not draws:
+        raise ValueError("no draws")
+    text = sim.netlist_text(list(MISMATCH_CELLS))
+    folder = sim.run_dir(f"loop/{tag}_{corner.name}")
+    summer = _summer_fd_currents(corner, text, draws, pd_common_v, vctrl, folder / "summer")
+    labels = list(draws)
+    dac = {name: {} for name in DAC_SIGNS}
+    for label in labels:
+        part = _dac_zero_currents(corner, text, {label: draws[label]}, vctrl,
+                                  folder / f"dac_{label}")
+        for name in DAC_SIGNS:
+            dac[name].update(part[name])
+    currents = {f"{state}_{name}": {label: summer[state][label] + dac[name][label]
+                                    for label in labels}
+                for state in FD_STATES for name in DAC_SIGNS}
+    with open(folder / "offsets.txt", "w") as handle:
+        columns = [f"summer_{state}" for state in FD_STATES] + \
+                  [f"dac_{name}" for name in DAC_SIGNS]
+        handle.write("draw " + " ".join(f"{column}_ua" for column in columns) + "\n")
+        for label in labels:
+            row = [summer[state][label] for state in FD_STATES] + \
+                  [dac[name][label] for name in DAC_SIGNS]
+            handle.write(label + "".join(f" {value:.6g}" for value in row) + "\n")
+    return currents
+
+
+def mismatch_figures(corner, pd_gain_ua_per_ps, pd_common_v=None, count=LOOP_DRAWS,
+                     ring_hz=RING_HZ, vctrl=0.35, tag="loop_offset"):
+    """Static offset current at lock over the seeded dies of the summer, FD
+    mux and DAC, |mean| + 3 sigma at the worst lock condition, and the phase
+    offset it sets against the PD gain (uA/ps)."""
+    if isinstance(corner, str):
+        corner = sim.current_corner(corner)
+    count = int(count)
+    if count < LOOP_MIN_DRAWS:
+        raise ValueError(f"{count} draws, at least {LOOP_MIN_DRAWS} are needed")
+    if pd_common_v is None:
+        pd_common_v = pd_common_mode(corner)
+    draws = loop_draws(sim.netlist_text(list(MISMATCH_CELLS)), count)
+    labels = list(draws)
+    draws["nominal"] = {cell: {} for cell in MISMATCH_CELLS}
+    currents = loop_offset_currents(corner, draws, pd_common_v, vctrl, tag)
+    spreads = {condition: offset_spread(values, labels)
+               for condition, values in currents.items()}
+    condition, worst = worst_spread(spreads)
+    return {"loop_offset_current_3sigma_ua": worst["spread"],
+            "loop_offset_mean_ua": worst["mean"],
+            "loop_offset_sigma_ua": worst["sigma"],
+            "loop_offset_nominal_ua": currents[condition]["nominal"],
+            "loop_offset_draws": worst["count"],
+            "loop_offset_condition": condition,
+            "loop_phase_offset_3sigma_ui": static_phase_ui(worst["spread"],
+                                                           pd_gain_ua_per_ps, ring_hz)}
 
 
 # BENCH HELPERS
@@ -918,7 +1175,9 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
     proportional step takes the larger. The DAC's ratio, the loop dynamics and
     the DAC's LSB in UI take the fixed-phase PD curve in PRBS7 traffic, which is
     what the loop sees. dac_currents_ua holds the DAC sweep and the summer_pd_*
-    lists its transfer about the PD common mode, for the model's fit.
+    lists its transfer about the PD common mode, for the model's fit. The
+    loop_offset_* and loop_phase_offset_* figures come from the seeded dies of
+    mismatch_figures against the same traffic gain.
     """
     if isinstance(corner, str):
         corner = sim.current_corner(corner)
@@ -952,6 +1211,7 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
     sigma, _ = summer_offset(corner, pd_common_v)
     ratio, weaker, usable = dac_reach_ratio(dac_full, traffic["reach_pos_ua"],
                                             traffic["reach_neg_ua"], sigma)
+    mismatch = mismatch_figures(corner, kpd, pd_common_v, ring_hz=ring_hz)
 
     if summer_tau_ps is None:
         summer_tau_ps = summer_step(corner)["summer_tau_ps"]
@@ -1000,6 +1260,7 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
                "summer_pd_transfer_v": drive.tolist(),
                "summer_pd_transfer_a": (transfer * 1e-6).tolist(),
                "dac_currents_ua": dict(dac_raw)}
+    figures.update(mismatch)
     return figures
 
 
