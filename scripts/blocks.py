@@ -5,6 +5,7 @@ import argparse
 import json
 import sys
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -123,7 +124,10 @@ def measure(corner, name, every=True):
         params = fit.parameters(inputs, corner)
         folder = sim.run_dir("model")
         model.write_params(params, folder / "params.txt")
-        offsets = slow_offsets(corner, found) if corner.process == "ss" else None
+        offsets = None
+        if "slow_offsets" in found:
+            offsets = {**found["slow_offsets"].result(),
+                       "phase_ui": found["loop"]["loop_phase_offset_3sigma_ui"]}
         return model_rows(params, inputs, folder, offsets)
 
     def pd_figures():
@@ -142,11 +146,17 @@ def measure(corner, name, every=True):
     bench("channel", "channel_", lambda: channel.measure(name))
     bench("frontend", "frontend_", frontend_figures)
     bench("ring", "ring_", ring_figures)
+    # The slow corners' sampler draws for the bathtub run beside the benches that follow.
+    pool = ThreadPoolExecutor(max_workers=1)
+    if corner.process == "ss" and "drive" in found:
+        found["slow_offsets"] = pool.submit(slow_sampler_draws, corner, found["drive"])
     bench("detector", "detector_", detector_figures)
     bench("latch", "latch_", latch_figures)
     bench("loop", "loop_", loop_figures)
     bench("sampler", "sampler_", sampler_figures)
     bench("model", "model_", model_figures)
+    pool.shutdown()
+    found.pop("slow_offsets", None)
     (sim.run_dir("blocks") / "found.json").write_text(json.dumps(found, default=float))
     for block, margin in margins.items():
         print(f"headroom_{block}_mv = {margin:.6g}")
@@ -168,19 +178,17 @@ SAMPLING_BITS = 4096
 JTOL_HZ = 20e6
 
 
-def slow_offsets(corner, found):
-    """What the bathtub takes at a slow corner: the sampler draws of this corner as
-    (even, odd) offsets a die, their |mean| + 3 sigma, and the loop's static phase
-    offset at 3 sigma from the loop draws."""
-    draws = mismatch.run_kind("sampler", corner, found["drive"], tag="model_sampler")
+def slow_sampler_draws(corner, drive):
+    """What the bathtub takes from the sampler at a slow corner: the draws of this corner
+    as (even, odd) offsets a die and their |mean| + 3 sigma."""
+    draws = mismatch.run_kind("sampler", corner, drive, tag="model_sampler")
     dies = {}
     for name, offset, _hysteresis, _settled in draws:
         die, latch_name = name.rsplit("/", 1)
         dies.setdefault(die, {})[latch_name] = offset
     pairs = [(die["evenm"], die["oddm"]) for die in dies.values()]
     stats = mismatch.statistics(offset for _name, offset, _h, _s in draws)
-    return {"draws": pairs, "sampler_3sigma_v": stats["three_sigma"],
-            "phase_ui": found["loop"]["loop_phase_offset_3sigma_ui"]}
+    return {"draws": pairs, "sampler_3sigma_v": stats["three_sigma"]}
 
 
 def model_rows(params, inputs, folder, offsets=None):
@@ -231,7 +239,7 @@ def model_rows(params, inputs, folder, offsets=None):
         figures.update({"model_margin_nominal_ui": tub["margin_ui"],
                         "model_margin_ui": line["margin_ui"],
                         "model_margin_sampler_offset_mv": 1e3 * offsets["sampler_3sigma_v"],
-                        "model_margin_static_phase_ui": offsets["phase_ui"],
+                        "model_margin_static_phase_ui": line["phase_offset_ui"],
                         "model_margin_worst_draw_ui": margins[worst],
                         "model_margin_draws": len(margins)})
     figures["sampling_centre_offset_ui"] = tub["sampling_centre_offset_ui"]

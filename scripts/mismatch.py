@@ -4,6 +4,7 @@ printed as signoff figures."""
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -46,9 +47,12 @@ def main():
 
     drive = ring.drive_near(None, tag="mismatch_drive")
     print(f"ring_band = {drive['band']}", flush=True)
-    results = {}
-    for kind in mismatch.KINDS:
-        results[kind] = mismatch.run_kind(kind, corner, drive)
+    # the sampler deck takes about as long as the two detector decks together
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sampler = pool.submit(mismatch.run_kind, "sampler", corner, drive)
+        detector = pool.submit(lambda: {kind: mismatch.run_kind(kind, corner, drive)
+                                        for kind in ("pd", "regen")})
+        results = {"sampler": sampler.result(), **detector.result()}
     printed, worst = figures(results)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -693,3 +693,16 @@ def test_nearest_band_at_the_ends_and_on_garbled_points():
     assert ring.nearest_band(lambda b: freqs[b], f_target=9e9)[0] == 15
     with pytest.raises(ring.RingError):
         ring.nearest_band(lambda b: float("nan"), f_target=4e9)
+
+
+def test_nearest_band_walks_from_a_guess_to_the_same_band():
+    freqs = [3.0e9 * 1.05 ** band for band in range(16)]
+    bisected, _found = ring.nearest_band(lambda b: freqs[b], f_target=4e9)
+    for guess in (0, 6, 15):
+        band, found = ring.nearest_band(lambda b: freqs[b], f_target=4e9, guess=guess)
+        assert band == bisected
+    _band, found = ring.nearest_band(lambda b: freqs[b], f_target=4e9, guess=bisected)
+    assert len(found) == 2
+    high = [4.2e9 + 0.1e9 * band for band in range(16)]
+    assert ring.nearest_band(lambda b: high[b], f_target=4e9, guess=6)[0] == 0
+    assert ring.nearest_band(lambda b: high[b], f_target=9e9, guess=6)[0] == 15

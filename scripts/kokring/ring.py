@@ -624,9 +624,10 @@ def start_lag(t, diff, frequency_hz, t_settle=T_SETTLE):
     return float(np.mean(offset - np.round(offset / period) * period))
 
 
-def nearest_band(frequency_of, bands=BANDS, f_target=F_TARGET):
+def nearest_band(frequency_of, bands=BANDS, f_target=F_TARGET, guess=None):
     """Band whose frequency (from frequency_of(band), rising with the band) lies nearest
-    f_target in ratio, found by bisection; returns the band and the frequencies found."""
+    f_target in ratio; returns the band and the frequencies found. With a guess the
+    search walks from it until two neighbouring bands bracket f_target, else it bisects."""
     found = {}
 
     def freq(band):
@@ -637,19 +638,31 @@ def nearest_band(frequency_of, bands=BANDS, f_target=F_TARGET):
             found[band] = value
         return found[band]
 
-    low, high = 0, bands - 1
-    if freq(low) >= f_target:
-        return low, found
-    if freq(high) <= f_target:
-        return high, found
-    while high - low > 1:
-        middle = (low + high) // 2
-        if freq(middle) <= f_target:
-            low = middle
-        else:
-            high = middle
+    if guess is not None:
+        band = min(max(int(guess), 0), bands - 1)
+        step = 1 if freq(band) <= f_target else -1
+        while 0 <= band + step < bands and (freq(band + step) <= f_target) == (step > 0):
+            band += step
+        if not 0 <= band + step < bands:
+            return band, found
+        low, high = sorted((band, band + step))
+    else:
+        low, high = 0, bands - 1
+        if freq(low) >= f_target:
+            return low, found
+        if freq(high) <= f_target:
+            return high, found
+        while high - low > 1:
+            middle = (low + high) // 2
+            if freq(middle) <= f_target:
+                low = middle
+            else:
+                high = middle
     band = low if f_target / freq(low) <= freq(high) / f_target else high
     return band, found
+
+
+DRIVE_GUESS = 6                # the band nearest 4 GHz at the locked corners lies at 5 to 7
 
 
 def drive_near(corner_name=None, f_target=F_TARGET, tag="drive", with_gain=False):
@@ -663,7 +676,7 @@ def drive_near(corner_name=None, f_target=F_TARGET, tag="drive", with_gain=False
         points[band] = point(corner_name, band, CEN_MID, VCTRL_MID, tag=f"{tag}_band{band}")
         return points[band]["freq"]
 
-    band, _found = nearest_band(frequency_of, f_target=f_target)
+    band, _found = nearest_band(frequency_of, f_target=f_target, guess=DRIVE_GUESS)
     if band not in points:
         frequency_of(band)
     drive = {key: float(points[band][key]) for key in DRIVE_KEYS if key in points[band]}
