@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kokringcdr.toml
 
-.PHONY: deps unit lane blocks fd mismatch logic pd-ratio test plots clean
+.PHONY: deps unit lane blocks fd mismatch logic pd-ratio crossed test plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
@@ -27,6 +27,9 @@ logic: deps
 
 pd-ratio: deps
 	$(PYTHON) scripts/pd_ratio.py
+
+crossed: deps
+	$(PYTHON) scripts/crossed.py $(if $(CROSSING),--corner $(CROSSING))
 
 test: unit
 	@echo "OPEN ITEMS (signoff/pending)"

@@ -1,0 +1,566 @@
+#!/usr/bin/env python3
+"""Block benches at the crossed corners, where transistors, supply and passives move apart."""
+
+import argparse
+import datetime
+import json
+import math
+import os
+import subprocess
+import sys
+import threading
+import tomllib
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from kokring import detector, frontend, latch, loop, ring, sampler, sim
+
+OUT = sim.ROOT / "build" / "crossed"
+DOC = sim.ROOT / "doc" / "corners.md"
+GENERATOR = "scripts/crossed.py (make crossed)"
+NOTES_HEADING = "## Why they miss"
+
+
+def _corner(name, process, vdd, temp, res_scale, cap_scale):
+    return sim.Corner(name, process, vdd, temp,
+                      {"res_scale": res_scale, "cap_scale": cap_scale, "wire_scale": 1.0})
+
+
+CROSSINGS = {corner.name: corner for corner in (
+    _corner("ss_fast_rc_cold", "ss", 0.665, -10, 0.8, 0.8),
+    _corner("ss_fast_rc_hot", "ss", 0.665, 105, 0.8, 0.8),
+    _corner("ff_low_vdd_slow_rc_cold", "ff", 0.665, -10, 1.2, 1.2),
+    _corner("ff_low_vdd_slow_rc_hot", "ff", 0.665, 105, 1.2, 1.2),
+    _corner("tt_high_r_low_c", "tt", 0.700, 25, 1.2, 0.8),
+    _corner("tt_low_r_high_c", "tt", 0.700, 25, 0.8, 1.2),
+)}
+
+# SHARED NGSPICE SLOTS
+# The benches below run in threads, and the ring table and the detector start threads of
+# their own, so every ngspice run takes one of two slots here.
+SLOTS = threading.BoundedSemaphore(2)
+
+
+def share_slots():
+    run = sim.run
+    if getattr(run, "slotted", False):
+        return
+
+    def slotted(*args, **kwargs):
+        with SLOTS:
+            return run(*args, **kwargs)
+
+    slotted.slotted = True
+    sim.run = slotted
+
+
+# ROWS
+
+def load_rows(paths=(sim.LIMITS, sim.CONFIG)):
+    """[[spec]] rows of the locked limits and the project's configuration by name, each
+    with its bounds, unit and the file it stands in (locked or project)."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        source = "locked" if Path(path).name.endswith(".limits.toml") else "project"
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
+                                  "unit": spec.get("unit", ""), "source": source,
+                                  "corners": spec.get("corners")}
+    return rows
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if row.get("min") is not None:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if row.get("max") is not None:
+        parts.append(f"at most {row['max']:g}{unit}")
+    if not parts:
+        raise ValueError("row has neither min nor max")
+    return " and ".join(parts)
+
+
+def judge(value, row):
+    """True when value meets the row's min and max. A value that is not a finite number,
+    or a row without bounds, raises."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"figure {value!r} is not a finite number")
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise ValueError("row has neither min nor max")
+    for bound in (low, high):
+        if bound is not None and (isinstance(bound, bool) or not isinstance(bound, (int, float))):
+            raise ValueError(f"row bound {bound!r} is not a number")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def smallest(parts):
+    """Smallest margin over blocks given as block -> (margin, device), as (margin, block,
+    device). An empty table or a non-finite margin raises."""
+    if not parts:
+        raise ValueError("no block margins")
+    for block, (margin, _device) in parts.items():
+        if isinstance(margin, bool) or not isinstance(margin, (int, float)) \
+                or not math.isfinite(margin):
+            raise ValueError(f"{block}: margin {margin!r} is not a finite number")
+    block = min(parts, key=lambda name: parts[name][0])
+    margin, device = parts[block]
+    return float(margin), block, device
+
+
+# FIGURES SHOWN, BY BLOCK
+# (figure, description, unit, row)
+FIGURES = {
+    "frontend": [
+        ("dc_gain_db", "CTLE DC gain", "dB", None),
+        ("boost_db", "CTLE boost at 4 GHz over DC", "dB", None),
+        ("peak_ghz", "CTLE peak", "GHz", None),
+        ("ctle_cm_v", "CTLE output common mode", "V", None),
+        ("vbn_v", "vbn", "V", None),
+        ("vbn_diode_ua", "current of a 4-fin diode on vbn", "uA", None),
+        ("stack_headroom_mv", "CTLE stack Vds - Vdsat", "mV", "stack_headroom"),
+        ("tail_headroom_mv", "CTLE tail Vds - Vdsat", "mV", "tail_headroom"),
+    ],
+    "ring": [
+        ("band_low_ghz", "band 0 at the middle code", "GHz", None),
+        ("band_high_ghz", "band 15 at the middle code", "GHz", None),
+        ("bracket_band", "band that brackets 4 GHz", "", None),
+        ("band_margin", "spare bands on the nearer side", "", "ring_band_margin"),
+        ("kvco_mhz_per_v", "ring gain, vctrl 0.35 to 0.40 V", "MHz/V", None),
+        ("phase_swing_min_vppd", "smallest buffered phase swing, every band", "Vppd",
+         "phase_swing"),
+        ("stack_headroom_mv", "ring, centring DAC and phase buffer Vds - Vdsat", "mV",
+         "stack_headroom"),
+        ("tail_headroom_mv", "ring tails Vds - Vdsat", "mV", "tail_headroom"),
+    ],
+    "detector": [
+        ("pd_linear_ps", "PD linear region, 0.25 Vppd with 30 ps edges", "ps", "pd_linear"),
+        ("pd_lock_delay_pins_ps", "PD zero at the pins, alternating data", "ps", None),
+        ("pd_slope_mv_per_ps", "PD slope", "mV/ps", None),
+        ("fd_dc_p3_mv", "FD output, ring 3% fast", "mV", None),
+        ("fd_dc_m3_mv", "FD output, ring 3% slow", "mV", None),
+        ("fd_dc_p6_mv", "FD output, ring 6% fast", "mV", None),
+        ("fd_dc_m6_mv", "FD output, ring 6% slow", "mV", None),
+        ("fd_opposite_3pct", "FD signs opposite at +/-3%", "", "fd_sign_3pct"),
+        ("fd_opposite_6pct", "FD signs opposite at +/-6%", "", "fd_sign_6pct"),
+        ("fd_lock_abs_mv", "FD output at lock, magnitude", "mV", "fd_zero_at_lock"),
+        ("stack_headroom_mv", "detector stack Vds - Vdsat", "mV", "stack_headroom"),
+    ],
+    "latches": [
+        ("latch_hold_leak_pct", "largest hold leak", "%", "latch_hold_leak"),
+        ("latch_drive_pd_mv", "smallest PD latch clock drive", "mV", None),
+        ("tail_headroom_mv", "detector tails Vds - Vdsat", "mV", "tail_headroom"),
+    ],
+    "loop": [
+        ("summer_pd_350mv_ua", "summer PD current at vctrl 0.35 V", "uA", None),
+        ("summer_fd_350mv_ua", "summer FD current at vctrl 0.35 V", "uA", None),
+        ("summer_zero_350mv_ua", "summer offset with the FD at zero", "uA", None),
+        ("dac_full_scale_ua", "offset DAC full scale, larger side", "uA", None),
+        ("dac_inl_lsb", "offset DAC INL", "LSB", None),
+        ("dac_monotonic", "offset DAC monotonic", "", None),
+        ("stack_headroom_mv", "summer and DAC Vds - Vdsat", "mV", "stack_headroom"),
+        ("tail_headroom_mv", "summer and DAC tails Vds - Vdsat", "mV", "tail_headroom"),
+    ],
+    "sampler": [
+        ("errors", "PRBS7 errors through samplers, converters and deserialiser", "",
+         "prbs_every_corner"),
+        ("bits_checked", "bits checked", "", "prbs_bits"),
+        ("latency_ui", "latency to the deserialiser outputs", "UI", None),
+        ("clock_delay_ps", "s0 delay through phase_buf", "ps", None),
+        ("clock_swing_vppd", "s0 swing", "Vppd", None),
+        ("stack_headroom_mv", "samp_latch Vds - Vdsat", "mV", "stack_headroom"),
+        ("tail_headroom_mv", "samp_latch tail Vds - Vdsat", "mV", "tail_headroom"),
+    ],
+    "slice": [
+        ("stack_headroom_mv", "smallest stack Vds - Vdsat, every block", "mV",
+         "stack_headroom"),
+        ("tail_headroom_mv", "smallest tail Vds - Vdsat, every block", "mV", "tail_headroom"),
+    ],
+}
+TITLES = {"frontend": "front end", "ring": "ring", "detector": "detector",
+          "latches": "detector latches", "loop": "loop", "sampler": "sampler and deserialiser",
+          "slice": "slice"}
+STACK_BLOCKS = ("frontend", "ring", "detector", "loop", "sampler")
+TAIL_BLOCKS = ("frontend", "ring", "latches", "loop", "sampler")
+
+
+# BENCHES
+
+def _frontend(_corner, _found):
+    figures = {}
+    figures.update(frontend.ctle_ac(None))
+    figures.update(frontend.operating_point(None))
+    figures.update(frontend.bias_lines(None))
+    figures["stack_device"] = figures.pop("stack_worst")
+    figures["tail_device"] = "xctle tail"
+    return figures
+
+
+def _ring(corner, found):
+    # The band table at the middle code, with one more code and vctrl point so that the
+    # table's checks and the ring gain have two points each.
+    table = ring.table(None, codes=(ring.CEN_MID, ring.CEN_MID + 1),
+                       vctrls=(ring.VCTRL_MID, ring.VCTRL_MID + 0.05), tag="crossed")
+    found["drive"] = ring.stage_drive(table)
+    bands = table["band_freq"]
+    figures = {"band_low_ghz": bands[0] / 1e9, "band_high_ghz": bands[-1] / 1e9,
+               "band_freq_ghz": [f / 1e9 for f in bands],
+               "sweep_band": table["sweep_band"],
+               "retried_points": len(table["retried_points"])}
+    headroom = ring.stack_headroom(None, tag="crossed_headroom")
+    figures["stack_headroom_mv"] = headroom["headroom_mv"]
+    figures["stack_device"] = headroom["device"]
+    figures["tail_headroom_mv"], figures["tail_device"] = latch.block_tails(
+        "ring", {device: 1e3 * value for point in headroom["points"]
+                 for device, value in point["margins"].items()})
+    summary = ring.summary(table)
+    figures.update(summary)
+    figures["kvco_mhz_per_v"] = summary["kvco_hz_per_v"] / 1e6
+    return figures
+
+
+def _detector_feed(corner, found):
+    found["feed"] = detector._feed_run(corner, detector.check_drive(found["drive"]))
+    return found["feed"]
+
+
+def _detector_pd(corner, found):
+    drive = detector.check_drive(found["drive"])
+    figures = detector.pd_linear(None, drive, feed=found["feed"], fixed=False)
+    figures.update({"stack_headroom_mv": detector.stack_headroom(None)["stack_headroom_mv"],
+                    "stack_device": ""})
+    return {key: value for key, value in figures.items() if not isinstance(value, list)}
+
+
+def _detector_fd(corner, found):
+    drive = detector.check_drive(found["drive"])
+    figures = detector.fd_dc(None, drive, feed=found["feed"])
+    for step in (3, 6):
+        fast, slow = figures[f"fd_dc_p{step}_mv"], figures[f"fd_dc_m{step}_mv"]
+        figures[f"fd_opposite_{step}pct"] = int(fast * slow < 0)
+    figures["fd_lock_abs_mv"] = abs(figures["fd_dc_lock_mv"])
+    return figures
+
+
+def _latches(_corner, found):
+    figures = latch.measure(None, drive=found["drive"], tag="crossed")
+    figures["tail_headroom_mv"] = figures.pop("detector_tail_headroom_mv")
+    figures["tail_device"] = figures.pop("detector_tail_device")
+    return figures
+
+
+def _loop(corner, _found):
+    figures = dict(loop.summer_currents(corner))
+    operating = loop.stack_operating(corner)
+    margin, device = loop.headroom(operating)
+    figures.update({"stack_headroom_mv": 1e3 * margin, "stack_device": device})
+    figures["tail_headroom_mv"], figures["tail_device"] = latch.block_tails(
+        "loop", {name: 1e3 * (abs(vds) - abs(vdsat)) for name, (vds, vdsat) in operating.items()})
+    dac = loop.dac_figures(corner)
+    dac["dac_full_scale_ua"] = max(abs(dac["dac_full_scale_pos_ua"]),
+                                   abs(dac["dac_full_scale_neg_ua"]))
+    figures.update(dac)
+    return figures
+
+
+def _sampler(corner, found):
+    margins = {}
+    figures = {"stack_headroom_mv": sampler.stack_headroom(corner, found["drive"],
+                                                           margins=margins)}
+    figures["stack_device"] = min(margins, key=margins.get)
+    figures["tail_headroom_mv"], figures["tail_device"] = latch.block_tails("sampler", margins)
+    figures.update(sampler.run_chain(corner, tag=f"crossed_chain_{corner.name}",
+                                     drive=found["drive"]))
+    return figures
+
+
+def environment(corner):
+    return {"SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
+            "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
+            "SIGNOFF_RES_SCALE": f"{corner.res_scale:g}",
+            "SIGNOFF_CAP_SCALE": f"{corner.cap_scale:g}",
+            "SIGNOFF_WIRE_SCALE": f"{corner.wire_scale:g}"}
+
+
+def select(corner, base):
+    """Point every bench at the crossing through signoff's variables, in a run folder
+    of its own. A header or netlist that signoff handed over belongs to a locked corner,
+    so both are dropped."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        os.environ.pop(name, None)
+    os.environ.update(environment(corner))
+    os.environ["SIGNOFF_DIR"] = str(Path(base) / corner.name)
+    seen = sim.current_corner()
+    if (seen.name, seen.process, seen.vdd, seen.temp, seen.res_scale, seen.cap_scale,
+            seen.wire_scale) != (corner.name, corner.process, corner.vdd, corner.temp,
+                                 corner.res_scale, corner.cap_scale, corner.wire_scale):
+        raise sim.SimError(f"the benches would not see {corner.name}")
+
+
+def run_crossing(corner, base):
+    select(corner, base)
+    began = sim.cpu_seconds()
+    found, blocks = {}, {}
+
+    def bench(block, function):
+        try:
+            return function(corner, found)
+        except Exception as error:
+            traceback.print_exc()
+            blocks[block] = {"error": f"{type(error).__name__}: {error}"}
+            return None
+
+    for block, function in (("frontend", _frontend), ("ring", _ring)):
+        figures = bench(block, function)
+        if figures is not None:
+            blocks[block] = {"figures": figures}
+    jobs = [("loop", _loop)]
+    if "drive" not in found:
+        for block in ("detector", "latches", "sampler"):
+            blocks[block] = {"error": "no ring drive, the ring bench failed"}
+    else:
+        jobs += [("sampler", _sampler), ("latches", _latches)]
+        if bench("detector", _detector_feed) is not None:
+            jobs += [("detector_pd", _detector_pd), ("detector_fd", _detector_fd)]
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = {block: pool.submit(bench, block, function) for block, function in jobs}
+        results = {block: job.result() for block, job in results.items()}
+    if "detector_pd" in results:
+        parts = [results.pop("detector_pd"), results.pop("detector_fd")]
+        failed = [blocks.pop(name)["error"] for name in ("detector_pd", "detector_fd")
+                  if name in blocks]
+        if failed:
+            blocks["detector"] = {"error": "; ".join(failed)}
+        else:
+            blocks["detector"] = {"figures": {**parts[0], **parts[1]}}
+    for block, figures in results.items():
+        if figures is not None:
+            blocks[block] = {"figures": figures}
+    blocks["slice"] = slice_figures(blocks)
+    return {"crossing": corner.name, "process": corner.process, "vdd": corner.vdd,
+            "temp": corner.temp, "res_scale": corner.res_scale, "cap_scale": corner.cap_scale,
+            "wire_scale": corner.wire_scale, "blocks": blocks,
+            "cpu_min": (sim.cpu_seconds() - began) / 60}
+
+
+def slice_figures(blocks):
+    figures = {}
+    for key, names in (("stack", STACK_BLOCKS), ("tail", TAIL_BLOCKS)):
+        missing = [name for name in names if "figures" not in blocks.get(name, {})]
+        if missing:
+            figures[f"{key}_error"] = f"not measured in {', '.join(missing)}"
+            continue
+        parts = {name: (blocks[name]["figures"][f"{key}_headroom_mv"],
+                        blocks[name]["figures"].get(f"{key}_device", ""))
+                 for name in names}
+        figures[f"{key}_headroom_mv"], figures[f"{key}_block"], figures[f"{key}_device"] = \
+            smallest(parts)
+    return {"figures": figures}
+
+
+# JUDGING
+
+def judged_rows(record, rows):
+    """Every shown figure of a crossing with its row, limit and verdict: met, missed, or
+    not measured where the bench failed (which counts as missed)."""
+    lines = []
+    for block, shown in FIGURES.items():
+        entry = record["blocks"].get(block, {"error": "not run"})
+        for key, text, unit, row_name in shown:
+            value = entry.get("figures", {}).get(key)
+            line = {"block": block, "figure": key, "text": text, "unit": unit,
+                    "value": value, "row": row_name}
+            if value is None:
+                reason = entry.get("error") or entry.get("figures", {}).get(
+                    key.replace("_headroom_mv", "_error")) or "not measured"
+                line["error"] = reason
+            if row_name is not None:
+                row = rows[row_name]
+                line["limit"] = limit_text(row)
+                line["source"] = row["source"]
+                if value is None:
+                    line["verdict"] = "not measured"
+                else:
+                    try:
+                        line["verdict"] = "met" if judge(value, row) else "missed"
+                    except ValueError as error:
+                        line["verdict"] = "not measured"
+                        line["error"] = str(error)
+            lines.append(line)
+    return lines
+
+
+# DOCUMENT
+
+def _value_text(line):
+    value = line["value"]
+    if value is None:
+        return "failed"
+    if isinstance(value, bool):
+        return str(int(value))
+    if isinstance(value, int) or (isinstance(value, float) and value.is_integer()
+                                  and abs(value) < 1e6 and line["unit"] == ""):
+        return f"{int(value)}"
+    if isinstance(value, float):
+        return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+    return str(value)
+
+
+def run_name(records):
+    runs = sorted({(r["commit"], r["date"][:10]) for r in records})
+    return ", ".join(f"{commit} ({date})" for commit, date in runs)
+
+
+def document(records, rows, notes=""):
+    by_name = {record["crossing"]: record for record in records}
+    text = [
+        "# Crossed corners",
+        "",
+        f"This file is generated by {GENERATOR} from the run on commit "
+        f"{run_name(records) if records else 'none'}. The notes at its end are kept "
+        "when it is regenerated.",
+        "",
+        "The locked corners move the resistors and capacitors with the process. The "
+        "crossings below hold the specification's other combinations: slow transistors "
+        "with fast passives, fast transistors at the low supply with slow passives, and "
+        "the passives against each other at tt. Wire loads stay at their nominal value. "
+        "Every block runs its shortest bench once at each crossing (schematic), and each "
+        "figure with a row is judged against it. The `pd_linear` row is held at the slow "
+        "corners in the locked set, and here at every crossing. The samplers' chain is "
+        "judged against the lane's PRBS rows, although it runs from an ideal CTLE stand-in "
+        "(0.25 Vppd, 30 ps edges) rather than through the channel.",
+        "",
+        "| crossing | process | vdd (V) | temp (C) | res_scale | cap_scale | rows missed "
+        "| CPU (min) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    judged = {}
+    for name, corner in CROSSINGS.items():
+        record = by_name.get(name)
+        if record is None:
+            text.append(f"| {name} | {corner.process} | {corner.vdd:g} | {corner.temp:g} | "
+                        f"{corner.res_scale:g} | {corner.cap_scale:g} | not run | |")
+            continue
+        lines = judged_rows(record, rows)
+        judged[name] = lines
+        misses = sum(1 for line in lines if line.get("verdict") in ("missed", "not measured"))
+        total = sum(1 for line in lines if "verdict" in line)
+        text.append(f"| {name} | {record['process']} | {record['vdd']:g} | {record['temp']:g} | "
+                    f"{record['res_scale']:g} | {record['cap_scale']:g} | {misses} of {total} | "
+                    f"{record['cpu_min']:.1f} |")
+    text += ["", "Rows marked locked are the specification's, from the locked limits; rows "
+             "marked project are the project's own. The rows that need the PD curve in "
+             "traffic, the model or the lane (dac_to_pd_ratio, loop_damping, "
+             "loop_phase_margin, pd_pattern_spread, sampling_centre, the FD pull and every "
+             "lane and model row) are not run at the crossings.", ""]
+
+    for name, lines in judged.items():
+        record = by_name[name]
+        text += [f"## {name}", "",
+                 f"Process {record['process']}, {record['vdd']:g} V, {record['temp']:g} C, "
+                 f"res_scale {record['res_scale']:g}, cap_scale {record['cap_scale']:g} "
+                 f"({record['cpu_min']:.1f} CPU minutes).", "",
+                 "| block | figure | value | row | limit | result |",
+                 "|---|---|---|---|---|---|"]
+        for line in lines:
+            unit = f" ({line['unit']})" if line["unit"] else ""
+            row = f"{line['row']} ({line['source']})" if line["row"] else ""
+            text.append(f"| {TITLES[line['block']]} | {line['text']}{unit} | "
+                        f"{_value_text(line)} | {row} | {line.get('limit', '')} | "
+                        f"{line.get('verdict', '')} |")
+        devices = []
+        worst = record["blocks"].get("slice", {}).get("figures", {})
+        for key in ("stack", "tail"):
+            if f"{key}_block" in worst:
+                device = f" ({worst[f'{key}_device']})" if worst[f"{key}_device"] else ""
+                devices.append(f"the {key} row by the {TITLES[worst[f'{key}_block']]}{device}")
+        failures = [f"{TITLES.get(block, block)}: {entry['error']}"
+                    for block, entry in record["blocks"].items() if "error" in entry]
+        if devices:
+            text += ["", f"The smallest margins are set for {' and '.join(devices)}."]
+        if failures:
+            text += ["", "Benches that stopped:", ""] + [f"- {failure}" for failure in failures]
+        text.append("")
+
+    missed = [(name, line) for name, lines in judged.items() for line in lines
+              if line.get("verdict") in ("missed", "not measured")]
+    text += ["## Missed rows", ""]
+    if missed:
+        text += ["| crossing | block | figure | value | limit |", "|---|---|---|---|---|"]
+        for name, line in missed:
+            unit = f" ({line['unit']})" if line["unit"] else ""
+            text.append(f"| {name} | {TITLES[line['block']]} | {line['row']}{unit} | "
+                        f"{_value_text(line)} | {line['limit']} |")
+    else:
+        text.append("Every judged figure meets its row.")
+    text.append("")
+    if notes:
+        text += [notes.rstrip(), ""]
+    return "\n".join(text)
+
+
+def kept_notes(path=DOC):
+    """The hand-written section at the end of the document, from its heading on."""
+    if not Path(path).exists():
+        return ""
+    text = Path(path).read_text()
+    index = text.find(NOTES_HEADING)
+    return text[index:] if index >= 0 else ""
+
+
+def commit():
+    root = sim.ROOT
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root,
+                          capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "scripts", "bench"],
+                             cwd=root, capture_output=True, text=True, check=True).stdout
+    return head + (" with local changes" if changed.strip() else "")
+
+
+def load_records(folder=OUT):
+    records = []
+    for name in CROSSINGS:
+        path = Path(folder) / f"{name}.json"
+        if path.exists():
+            records.append(json.loads(path.read_text()))
+    return records
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(CROSSINGS),
+                        help="run one crossing; the document takes the others from earlier runs")
+    parser.add_argument("--document-only", action="store_true",
+                        help="regenerate the document from the stored figures")
+    args = parser.parse_args()
+    rows = load_rows()
+    share_slots()
+    OUT.mkdir(parents=True, exist_ok=True)
+    base = Path(os.environ.get("SIGNOFF_DIR") or OUT / "runs")
+    names = [] if args.document_only else [args.corner] if args.corner else list(CROSSINGS)
+    run = {"commit": commit(), "date": datetime.datetime.now().isoformat(timespec="seconds")}
+    for name in names:
+        record = {**run_crossing(CROSSINGS[name], base), **run}
+        (OUT / f"{name}.json").write_text(json.dumps(record, indent=1, default=float))
+        print(f"{name} cpu_min = {record['cpu_min']:.2f}", flush=True)
+    records = load_records()
+    DOC.write_text(document(records, rows, kept_notes()))
+    missed = [(record["crossing"], line) for record in records
+              for line in judged_rows(record, rows)
+              if line.get("verdict") in ("missed", "not measured")]
+    for name, line in missed:
+        print(f"{name}: {line['block']} {line['row']} = {_value_text(line)} "
+              f"({line['verdict']}, {line['limit']})", file=sys.stderr)
+    if missed or len(records) < len(CROSSINGS):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
