@@ -186,6 +186,8 @@ FIGURES = {
 TITLES = {"frontend": "front end", "ring": "ring", "detector": "detector",
           "latches": "detector latches", "loop": "loop", "sampler": "sampler and deserialiser",
           "slice": "slice"}
+ERRORS = {"stack_headroom_mv": "stack_error", "tail_headroom_mv": "tail_error",
+          "bracket_band": "bracket_error", "band_margin": "bracket_error"}
 STACK_BLOCKS = ("frontend", "ring", "detector", "loop", "sampler")
 TAIL_BLOCKS = ("frontend", "ring", "latches", "loop", "sampler")
 
@@ -209,19 +211,27 @@ def _ring(corner, found):
                        vctrls=(ring.VCTRL_MID, ring.VCTRL_MID + 0.05), tag="crossed")
     found["drive"] = ring.stage_drive(table)
     bands = table["band_freq"]
+    swing, phase, (band, code, vctrl) = ring.weakest_phase(table["phase_points"])
     figures = {"band_low_ghz": bands[0] / 1e9, "band_high_ghz": bands[-1] / 1e9,
                "band_freq_ghz": [f / 1e9 for f in bands],
                "sweep_band": table["sweep_band"],
-               "retried_points": len(table["retried_points"])}
+               "retried_points": len(table["retried_points"]),
+               "kvco_mhz_per_v": ring.gain(table) / 1e6,
+               "phase_swing_min_vppd": swing, "phase_swing_phase": phase,
+               "phase_swing_band": band}
+    # A ring whose bands all lie on one side of 4 GHz has no band margin, which fails
+    # that row alone.
+    try:
+        figures["bracket_band"] = ring.bracket_band(table)
+        figures["band_margin"] = ring.band_margin(table)
+    except ring.RingError as error:
+        figures["bracket_error"] = str(error)
     headroom = ring.stack_headroom(None, tag="crossed_headroom")
     figures["stack_headroom_mv"] = headroom["headroom_mv"]
     figures["stack_device"] = headroom["device"]
     figures["tail_headroom_mv"], figures["tail_device"] = latch.block_tails(
         "ring", {device: 1e3 * value for point in headroom["points"]
                  for device, value in point["margins"].items()})
-    summary = ring.summary(table)
-    figures.update(summary)
-    figures["kvco_mhz_per_v"] = summary["kvco_hz_per_v"] / 1e6
     return figures
 
 
@@ -378,9 +388,12 @@ def judged_rows(record, rows):
             line = {"block": block, "figure": key, "text": text, "unit": unit,
                     "value": value, "row": row_name}
             if value is None:
-                reason = entry.get("error") or entry.get("figures", {}).get(
-                    key.replace("_headroom_mv", "_error")) or "not measured"
-                line["error"] = reason
+                stored = entry.get("figures", {})
+                line["error"] = entry.get("error") or stored.get(ERRORS.get(key, "")) \
+                    or "not measured"
+                # a block that stopped is listed under the crossing's table, so only a
+                # figure that failed on its own carries its reason into the table
+                line["own_error"] = "error" not in entry
             if row_name is not None:
                 row = rows[row_name]
                 line["limit"] = limit_text(row)
@@ -402,7 +415,7 @@ def judged_rows(record, rows):
 def _value_text(line):
     value = line["value"]
     if value is None:
-        return "failed"
+        return f"failed ({line['error']})" if line.get("own_error") else "failed"
     if isinstance(value, bool):
         return str(int(value))
     if isinstance(value, int) or (isinstance(value, float) and value.is_integer()

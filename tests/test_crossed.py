@@ -158,3 +158,17 @@ def test_document_lists_a_crossing_not_run_and_keeps_the_notes():
     text = crossed.document([], crossed.load_rows(), notes="## Why they miss\n\nA note.")
     assert "| ss_fast_rc_cold | ss | 0.665 | -10 | 0.8 | 0.8 | not run |" in text
     assert text.rstrip().endswith("A note.")
+
+
+def test_a_ring_without_a_bracketing_band_misses_its_row_alone():
+    figures = {"band_low_ghz": 4.3, "phase_swing_min_vppd": 0.6, "stack_headroom_mv": 70.0,
+               "tail_headroom_mv": 80.0,
+               "bracket_error": "no band brackets 4e+09 Hz: every band is above it"}
+    lines = [line for line in crossed.judged_rows({"blocks": {"ring": block(figures)}},
+                                                  crossed.load_rows())
+             if line["block"] == "ring"]
+    verdicts = {line["figure"]: line.get("verdict") for line in lines}
+    assert verdicts["band_margin"] == "not measured"
+    assert verdicts["phase_swing_min_vppd"] == "met"
+    margin = next(line for line in lines if line["figure"] == "band_margin")
+    assert crossed._value_text(margin) == f"failed ({figures['bracket_error']})"
