@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - QPD polarity taken from C0 gives a 25/75 beat whose edge coincides with the PD's, and the FD pushes the same way for both signs of frequency error.
      - Serious
      - QPD polarity from its own latch pair on C135 (QPOL), so that sign(C45)·sign(C135) is a 50% beat in quadrature with the PD.
-     - ``fd_dc`` in the ``blocks`` bench at every corner: FD output at +3%, +6%, -3% and -6% (rows ``fd_sign_3pct`` and ``fd_sign_6pct``). The model's fit refuses an FD that is not odd in the frequency error (``fit.fd_fast_sign``), the model asserts that the FD pulls towards the data rate, and rows ``lock_from_fast``/``lock_from_slow`` run the model from 6% fast and slow at every corner. The ``fd`` bench runs the detector with the summer as its load at +/-3% and +/-6% and checks that the summer current pulls the ring towards the rate (rows ``fd_pull_3pct`` and ``fd_pull_6pct``). The fault ``summer_fd_crossed`` crosses the FD inputs of the summer and must fail ``fd_pull_6pct``.
+     - ``fd_dc`` in the ``blocks`` bench at every corner: FD output at +3%, +6%, -3% and -6% (rows ``fd_sign_3pct`` and ``fd_sign_6pct``). The model's fit refuses an FD that is not odd in the frequency error (``fit.fd_fast_sign``), the model asserts that the FD pulls towards the data rate, and rows ``lock_from_fast``/``lock_from_slow`` run the model from 6% fast and slow at every corner. The ``fd`` bench runs the detector with the summer as its load at +/-3% and +/-6% and checks that the summer current pulls the ring towards the rate (rows ``fd_pull_3pct`` and ``fd_pull_6pct``). The fault ``summer_fd_crossed`` crosses the FD inputs of the summer and must fail ``fd_pull_6pct``, and the fault ``epd_c0_crossed`` crosses the c0 inputs of both EPD latches, which turns the polarity and with it the FD over, and must fail the same row.
    * - R2
      - Stacked latches driven from one common mode leave the lower pairs near Vds = 0 at 0.665 V, and the detector latch no longer switches its tail.
      - Serious
@@ -96,7 +96,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Mismatch in the summer (4-fin pairs, undegenerated mirrors) gives about 4.5 uA sigma of offset current against a PD reach of 4 to 10 uA, a static phase offset of roughly 0.07 UI sigma.
      - Serious
      - A 256-fin preamp pair, a 128-fin PD pair, a degenerated FD pair and 256-fin mirrors with source resistors.
-     - ``blocks`` prints ``loop_summer_offset_sigma_ua`` and ``loop_summer_offset_ratio`` at every corner, estimated from each device's threshold sensitivity and 15 mV over the root of its fin count. The seeded draws of the summer, the fd_mux zero pair and the DAC are *not built yet* (pending entry ``mismatch_bench``).
+     - Row ``loop_phase_offset`` (``blocks.loop_phase_offset_3sigma_ui``, every corner): 32 seeded dies of the summer, the FD mux and the offset DAC at lock, |mean| + 3 sigma of their offset current over the PD gain in traffic, at most 0.05 UI. At ss_hot and ss_cold the bathtub takes that offset and the sampler's 3-sigma offset from the same corner (``model_margin_ui``). The ``mismatch`` bench draws the samplers and the detector latches at every corner (rows ``sampler_offset`` and ``detector_offset``).
    * - L4
      - The slice's free-running ring sits 0.52% off its own ring table at tt (0.3% at ss_hot), more than ``ring_model_agreement`` allows, so a lane started at the model's settled vctrl starts off frequency.
      - Serious

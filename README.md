@@ -122,6 +122,31 @@ The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`);
 
 The lane bench (`scripts/lane.py`) first fits the model at its corner from fresh block bench runs (the detector's traffic curve and FD runs, without the ideal-source sweep and the lock run that only blocks rows read) and runs rx_logic on it through the whole bring-up. The band, centring code and filter voltage that the logic leaves in LOCKED start the transistor lane, and the model's lock phase places its first data edge: the ring nodes and varactor gates start from a snapshot of the running ring at those codes, the edge's arrival at the detector is predicted from the pulse response, and the driver's start is shifted so that the edge meets a c90 crossing at that phase. A free-running run of the ring in the slice at the same codes gives `ring_freq_model_error_pct` and is a measurement only; nothing in it corrects the start. The lane run carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The model runs the same bits from the same start, which gives `eye_height_model_error_pct` over the same bits at the sampler input. After the checked bits and the deserialiser's 16-bit tail the DAC steps to +31 on the transistors and on the model, and after 48 more bits the mean phase over one PRBS7 period, less that at code zero, gives `dac_offset_model_error_pct`. The model's mean phase over the checked bits at code zero, against the lane's, gives `lock_phase_model_error_ui`. At tt a pull-in run follows, started 0.15 UI from the lane run's own mean phase, and is timed against the model started 0.15 UI from its own. With the wire loads doubled no row reads the DAC segment or the pull-in, so the lane stops after the deserialiser's tail there (`--dac-segment` runs it all the same). The deserialiser's kit flops need `.options rshunt=1e10` for the operating point and start on a stored word (every flop holding zero), because left free they sent the operating point away from the ring snapshot at ss_cold with doubled wire loads, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
 
+## Mismatch
+
+The `mismatch` bench (`scripts/mismatch.py`) draws every device of the latches that make decisions: the sampler's samp_latch, the PD latch and the full-regeneration det_latch as the EPD uses it (the QPD, QPOL and FD latches are the same variant). Each device's `delvtrand` is a normal draw of 15 mV over the square root of its fins (nfin times nf), seeded from a readable name such as `sampler/die07/evenm`, so a draw is the same die at every corner. Note that a positive `delvtrand` lowers the threshold in BSIM-CMG. Thirty draws of a kind run in one deck, each latch in its place with its clock at 4 GHz:
+
+- the sampler with its own phase_buf driven by sines of the ring stage through the stage's load resistance, all five samp_latch and the clock converter, with the even and odd masters fed from the CTLE stand-in of the sampler benches (300 ohm);
+- a detector pair with the data through data_shift and the pair's own det_buf, the pair's mux as load, and each latch's phase input fed from the Thevenin source of its driver (the ring stage for c0, the summing buffers for the PD's c90).
+
+The decision input of a detector latch is its phase input. The data edge is its clock, and the latch takes the sign (EPD, QPD, QPOL, FD) or the level (PD) of the phase at that edge, so an offset there moves the detector's zero. Mismatch of the clock pair is drawn too and shows up referred to that input.
+
+A latch at 4 GHz keeps part of its last decision, about 5 mV in the sampler and 0.7 mV in the full-regeneration latch, so a binary latch is tested after a known decision. Windows of four cycles hold a 40 mV high preset, a test, a low preset and a test, and two binary searches of eight steps find the threshold after a high and after a low decision. The offset is their midpoint. The PD latch passes its held level to the mux, so a linear servo moves its input until the mean held output over the hold is zero. A draw whose servo ends at the edge of its reach has no balance point in it, enters the statistics at its last input and is counted (`pd_unsettled_draws`), which makes the figure a lower bound. The rows take |mean| + 3 sigma, untrimmed.
+
+Runs of the bench outside CI on bd46021 (schematic, 30 draws a kind):
+
+| corner | sampler (mV) | sampler memory, largest (mV) | full-regeneration latch (mV) | PD latch (mV), draws without a balance point | CPU (min) |
+|---|---|---|---|---|---|
+| tt | 7.80 | 5.7 | 9.6 | 120, 14 of 30 | 6.4 |
+| ss_hot | 9.13 | 7.0 | 10.2 | 85, 27 of 30 | 5.7 |
+| ss_cold | 7.97 | 6.0 | 9.4 | 117, 18 of 30 | 6.3 |
+| ff_hot | 8.88 | 6.1 | 9.7 | 104, 27 of 30 | 6.0 |
+| ff_cold | 7.38 | 4.7 | 9.5 | 144, 11 of 30 | 8.5 |
+
+The sampler and the full-regeneration latches meet 15 mV at every corner. The PD latch does not. Its degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch about 7 times at the input (`doc/failures.md`, `doc/pd_latch.md`).
+
+The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, and `loop_phase_offset_3sigma_ui` is its |mean| + 3 sigma over the PD gain, held to 0.05 UI at every corner. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
+
 ## Running it
 
 Two commands do all the set-up on a fresh machine with the kit, ngspice and `signoff` installed (Python packages come from PyPI):
@@ -131,11 +156,11 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 | `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 35 CPU minutes), and prints the figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
-`make lane CORNER=ss_hot` runs another corner (`scripts/lane.py --wire-scale 2` doubles the wire loads), `make blocks` runs the block benches and the model rows, `make fd` runs the FD bench, `make pd-ratio` sweeps the PD's regeneration ratio at the slow corners into `doc/pd_ratio.md`, `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
+`make lane CORNER=ss_hot` runs another corner (`scripts/lane.py --wire-scale 2` doubles the wire loads), `make blocks` runs the block benches and the model rows, `make fd` runs the FD bench, `make mismatch` runs the mismatch bench, `make pd-ratio` sweeps the PD's regeneration ratio at the slow corners into `doc/pd_ratio.md`, `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks`, `fd` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and the `logic` bench once, holds each figure to the specification, and applies each fault patch in `tests/faults/` to a copy and reruns the row it must fail: the DAC applied in TRACK fails the logic bench, and the summer's FD inputs crossed fail the FD bench's pull row. Every bench prints its CPU minutes (`cpu_min`), and `.ci/run` prints its wall time at the end. At doubled wire loads the blocks bench runs only the ring and the PD sweep, because only `pd_linear` is judged there. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks`, `fd`, `mismatch` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and the `logic` bench once, holds each figure to the specification, and applies each fault patch in `tests/faults/` to a copy and reruns the row it must fail: the DAC applied in TRACK fails the logic bench, and the summer's FD inputs crossed and the EPD latches' c0 inputs crossed each fail the FD bench's pull row. Every bench prints its CPU minutes (`cpu_min`), and `.ci/run` prints its wall time at the end. At doubled wire loads the blocks bench runs only the PD sweep, with its ring drive from single ring points at the band nearest 4 GHz, because only `pd_linear` is judged there. The FD bench takes its drive and the ring gain the same way. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
 
 ## Repository
 
