@@ -132,7 +132,9 @@ FIGURES = {
         ("band_high_ghz", "band 15 at the middle code", "GHz", None),
         ("bracket_band", "band that brackets 4 GHz", "", None),
         ("band_margin", "spare bands on the nearer side", "", "ring_band_margin"),
-        ("kvco_mhz_per_v", "ring gain, vctrl 0.35 to 0.40 V", "MHz/V", None),
+        ("reach_ghz", "nearest to 4 GHz at the end band, code and vctrl", "GHz", None),
+        ("unsettled_bands", "bands whose period had not settled by 1.5 ns", "", None),
+        ("drive_band_ghz", "band nearest 4 GHz, which drives the other benches", "GHz", None),
         ("phase_swing_min_vppd", "smallest buffered phase swing, every band", "Vppd",
          "phase_swing"),
         ("stack_headroom_mv", "ring, centring DAC and phase buffer Vds - Vdsat", "mV",
@@ -187,7 +189,10 @@ TITLES = {"frontend": "front end", "ring": "ring", "detector": "detector",
           "latches": "detector latches", "loop": "loop", "sampler": "sampler and deserialiser",
           "slice": "slice"}
 ERRORS = {"stack_headroom_mv": "stack_error", "tail_headroom_mv": "tail_error",
-          "bracket_band": "bracket_error", "band_margin": "bracket_error"}
+          "bracket_band": "bracket_error", "band_margin": "bracket_error",
+          "reach_ghz": "reach_error", "phase_swing_min_vppd": "phase_swing_error"}
+# shown only where they were measured, or where their bench failed
+OPTIONAL = {"reach_ghz"}
 STACK_BLOCKS = ("frontend", "ring", "detector", "loop", "sampler")
 TAIL_BLOCKS = ("frontend", "ring", "latches", "loop", "sampler")
 
@@ -204,28 +209,96 @@ def _frontend(_corner, _found):
     return figures
 
 
+def bracket(freqs, bands=ring.BANDS, target=ring.F_TARGET):
+    """Band that brackets target and its spare bands on the nearer side, from the band
+    frequencies that settled (band -> Hz), as ring.bracket_band takes it: the nearer in
+    ratio of two adjacent bands on either side. Raises when every band lies on one side
+    or when a band of the bracketing pair did not settle."""
+    if not freqs:
+        raise ValueError("no band settled")
+    values = [freqs.get(band) for band in range(bands)]
+    for band, value in freqs.items():
+        if not (0 <= band < bands) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"band {band} frequency {value!r} is not usable")
+    known = sorted(freqs)
+    if any(freqs[a] >= freqs[b] for a, b in zip(known, known[1:])):
+        raise ValueError("band frequencies do not rise with the band code")
+    if freqs[known[0]] > target and known[0] == 0:
+        raise ValueError(f"every band is above {target / 1e9:g} GHz")
+    if freqs[known[-1]] <= target and known[-1] == bands - 1:
+        raise ValueError(f"every band is below {target / 1e9:g} GHz")
+    for low in range(bands - 1):
+        high = low + 1
+        if values[low] is not None and values[high] is not None \
+                and values[low] <= target < values[high]:
+            band = low if target / values[low] <= values[high] / target else high
+            return band, min(band, bands - 1 - band)
+    raise ValueError(f"the bands about {target / 1e9:g} GHz did not settle")
+
+
+def _band_sweep(corner, folder, points):
+    half = (len(points) + 1) // 2
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(ring._point_waves, Path(folder) / f"part{index}", corner, part,
+                            ring.TABLE_SAVES)
+                for index, part in enumerate((points[:half], points[half:])) if part]
+        return [wave for job in jobs for wave in job.result()]
+
+
 def _ring(corner, found):
-    # The band table at the middle code, with one more code and vctrl point so that the
-    # table's checks and the ring gain have two points each.
-    table = ring.table(None, codes=(ring.CEN_MID, ring.CEN_MID + 1),
-                       vctrls=(ring.VCTRL_MID, ring.VCTRL_MID + 0.05), tag="crossed")
-    found["drive"] = ring.stage_drive(table)
-    bands = table["band_freq"]
-    swing, phase, (band, code, vctrl) = ring.weakest_phase(table["phase_points"])
-    figures = {"band_low_ghz": bands[0] / 1e9, "band_high_ghz": bands[-1] / 1e9,
-               "band_freq_ghz": [f / 1e9 for f in bands],
-               "sweep_band": table["sweep_band"],
-               "retried_points": len(table["retried_points"]),
-               "kvco_mhz_per_v": ring.gain(table) / 1e6,
-               "phase_swing_min_vppd": swing, "phase_swing_phase": phase,
-               "phase_swing_band": band}
-    # A ring whose bands all lie on one side of 4 GHz has no band margin, which fails
-    # that row alone.
+    """Every band at the middle code and vctrl 0.35 V in the table's fixture. A band whose
+    period has not settled in the run keeps its phase swings, and only the band search
+    loses it."""
+    folder = sim.run_dir(f"ring/crossed_{corner.name}")
+    points = [(band, ring.CEN_MID, ring.VCTRL_MID) for band in range(ring.BANDS)]
+    freqs, swings, unsettled, measured, still = {}, {}, {}, {}, {}
+    for band, (t, y, _setting) in enumerate(_band_sweep(corner, folder, points)):
+        waves = {ring._node(save): y[:, index] for index, save in enumerate(ring.TABLE_SAVES)}
+        try:
+            swings[band] = {phase: ring.swing_pp(t, waves[f"{phase}p"] - waves[f"{phase}n"])
+                            for phase in ring.PHASES}
+        except ring.RingError as error:
+            still[band] = str(error)
+        try:
+            measured[band] = ring.point_figures(t, waves)
+            freqs[band] = measured[band]["freq"]
+        except ring.RingError as error:
+            unsettled[band] = str(error)
+    if not freqs:
+        raise ring.RingError("no band settled")
+
+    chosen = min(freqs, key=lambda band: abs(math.log(freqs[band] / ring.F_TARGET)))
+    drive = {key: float(measured[chosen][key]) for key in ring.DRIVE_KEYS
+             if key in measured[chosen]}
+    drive.update(source_ohms=ring.load_ohms(corner.res_scale), frequency_hz=freqs[chosen])
+    found["drive"] = ring.stage_drive({"drive": drive})
+
+    figures = {"band_freq_ghz": {band: value / 1e9 for band, value in freqs.items()},
+               "drive_band": chosen, "drive_band_ghz": freqs[chosen] / 1e9,
+               "unsettled_bands": sorted(unsettled), "unsettled": unsettled}
+    if still:
+        figures["phase_swing_error"] = "; ".join(f"band {band}: {error}"
+                                                 for band, error in sorted(still.items()))
+    else:
+        swing, phase, (band, _code, _vctrl) = ring.weakest_phase(
+            [{"band": band, "cen": ring.CEN_MID, "vctrl": ring.VCTRL_MID, "swing": swing}
+             for band, swing in swings.items()])
+        figures.update(phase_swing_min_vppd=swing, phase_swing_phase=phase,
+                       phase_swing_band=band)
+    if 0 in freqs:
+        figures["band_low_ghz"] = freqs[0] / 1e9
+    if ring.BANDS - 1 in freqs:
+        figures["band_high_ghz"] = freqs[ring.BANDS - 1] / 1e9
     try:
-        figures["bracket_band"] = ring.bracket_band(table)
-        figures["band_margin"] = ring.band_margin(table)
-    except ring.RingError as error:
+        figures["bracket_band"], figures["band_margin"] = bracket(freqs)
+    except ValueError as error:
         figures["bracket_error"] = str(error)
+        try:
+            figures.update(_reach(corner, freqs))
+        except (ring.RingError, sim.SimError) as error:
+            figures["reach_error"] = str(error)
+
     headroom = ring.stack_headroom(None, tag="crossed_headroom")
     figures["stack_headroom_mv"] = headroom["headroom_mv"]
     figures["stack_device"] = headroom["device"]
@@ -233,6 +306,24 @@ def _ring(corner, found):
         "ring", {device: 1e3 * value for point in headroom["points"]
                  for device, value in point["margins"].items()})
     return figures
+
+
+def _reach(corner, freqs):
+    """Where no band brackets 4 GHz, the end band at both ends of the centring code with
+    vctrl at the end of its sweep that moves the ring towards 4 GHz, and the frequency
+    nearest 4 GHz among them."""
+    above = min(freqs.values()) > ring.F_TARGET
+    band = 0 if above else ring.BANDS - 1
+    vctrl = min(ring.VCTRL_SWEEP) if above else max(ring.VCTRL_SWEEP)
+    points = [(band, code, vctrl) for code in (0, ring.CODES - 1)]
+    folder = sim.run_dir(f"ring/crossed_reach_{corner.name}")
+    reached = []
+    for (band, code, vctrl), (t, y, _setting) in zip(points, _band_sweep(corner, folder, points)):
+        wave = y[:, ring.TABLE_SAVES.index("v(xring.p0)")] - y[:, ring.TABLE_SAVES.index("v(xring.n0)")]
+        reached.append((ring.frequency(t, wave), code))
+    frequency, code = min(reached, key=lambda item: abs(math.log(item[0] / ring.F_TARGET)))
+    return {"reach_ghz": frequency / 1e9, "reach_band": band, "reach_code": code,
+            "reach_vctrl": vctrl}
 
 
 def _detector_feed(corner, found):
@@ -387,8 +478,11 @@ def judged_rows(record, rows):
             value = entry.get("figures", {}).get(key)
             line = {"block": block, "figure": key, "text": text, "unit": unit,
                     "value": value, "row": row_name}
+            stored = entry.get("figures", {})
+            if value is None and key in OPTIONAL and "error" not in entry \
+                    and ERRORS[key] not in stored:
+                continue
             if value is None:
-                stored = entry.get("figures", {})
                 line["error"] = entry.get("error") or stored.get(ERRORS.get(key, "")) \
                     or "not measured"
                 # a block that stopped is listed under the crossing's table, so only a
@@ -418,6 +512,8 @@ def _value_text(line):
         return f"failed ({line['error']})" if line.get("own_error") else "failed"
     if isinstance(value, bool):
         return str(int(value))
+    if isinstance(value, list):
+        return ", ".join(str(item) for item in value) or "none"
     if isinstance(value, int) or (isinstance(value, float) and value.is_integer()
                                   and abs(value) < 1e6 and line["unit"] == ""):
         return f"{int(value)}"

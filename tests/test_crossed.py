@@ -172,3 +172,44 @@ def test_a_ring_without_a_bracketing_band_misses_its_row_alone():
     assert verdicts["phase_swing_min_vppd"] == "met"
     margin = next(line for line in lines if line["figure"] == "band_margin")
     assert crossed._value_text(margin) == f"failed ({figures['bracket_error']})"
+
+
+# BAND SEARCH
+
+def bands(low=3.0e9, step=0.1e9, count=16):
+    return {band: low + step * band for band in range(count)}
+
+
+def test_bracket_takes_the_nearer_band_in_ratio():
+    # 3.97 and 4.07 GHz about the target take band 9, 3.92 and 4.02 GHz band 10
+    assert crossed.bracket(bands(low=3.07e9)) == (9, 6)
+    assert crossed.bracket(bands(low=3.02e9)) == (10, 5)
+
+
+def test_bracket_margin_counts_from_the_nearer_end():
+    assert crossed.bracket(bands(low=2.57e9)) == (14, 1)
+    assert crossed.bracket(bands(low=3.92e9)) == (1, 1)
+
+
+@pytest.mark.parametrize("freqs, message", [
+    (bands(low=4.39e9), "every band is above"),
+    (bands(low=2.0e9), "every band is below"),
+    ({**bands(low=3.05e9), 9: None}, "not usable"),
+    ({band: f for band, f in bands(low=3.05e9).items() if band != 10}, "did not settle"),
+    ({**bands(low=3.05e9), 4: 5e9}, "do not rise"),
+    ({}, "no band settled"),
+])
+def test_bracket_refuses_what_brackets_nothing(freqs, message):
+    with pytest.raises(ValueError, match=message):
+        crossed.bracket(freqs)
+
+
+def test_unsettled_top_bands_leave_the_bracket():
+    freqs = {band: f for band, f in bands(low=3.07e9).items() if band < 12}
+    assert crossed.bracket(freqs) == (9, 6)
+
+
+def test_value_text_of_a_band_list():
+    line = {"value": [9, 10], "unit": ""}
+    assert crossed._value_text(line) == "9, 10"
+    assert crossed._value_text({"value": [], "unit": ""}) == "none"

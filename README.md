@@ -156,7 +156,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 | `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 35 CPU minutes), and prints the figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
-`make lane CORNER=ss_hot` runs another corner (`scripts/lane.py --wire-scale 2` doubles the wire loads), `make blocks` runs the block benches and the model rows, `make fd` runs the FD bench, `make mismatch` runs the mismatch bench, `make pd-ratio` sweeps the PD's regeneration ratio at the slow corners into `doc/pd_ratio.md`, `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
+`make lane CORNER=ss_hot` runs another corner (`scripts/lane.py --wire-scale 2` doubles the wire loads), `make blocks` runs the block benches and the model rows, `make fd` runs the FD bench, `make mismatch` runs the mismatch bench, `make pd-ratio` sweeps the PD's regeneration ratio at the slow corners into `doc/pd_ratio.md`, `make crossed` runs the shortest bench of every block at the six crossings of process, supply and passives that the locked corners do not hold and records them in `doc/corners.md` (`CROSSING=name` runs one), `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
 
 ## Sign-off
 
