@@ -133,7 +133,8 @@ FIGURES = {
         ("bracket_band", "band that brackets 4 GHz", "", None),
         ("band_margin", "spare bands on the nearer side", "", "ring_band_margin"),
         ("reach_ghz", "nearest to 4 GHz at the end band, code and vctrl", "GHz", None),
-        ("unsettled_bands", "bands whose period had not settled by 1.5 ns", "", None),
+        ("longer_bands", "bands run again for 3 ns", "", None),
+        ("unsettled_bands", "bands without a settled period after 3 ns", "", None),
         ("drive_band_ghz", "band nearest 4 GHz, which drives the other benches", "GHz", None),
         ("phase_swing_min_vppd", "smallest buffered phase swing, every band", "Vppd",
          "phase_swing"),
@@ -237,11 +238,18 @@ def bracket(freqs, bands=ring.BANDS, target=ring.F_TARGET):
     raise ValueError(f"the bands about {target / 1e9:g} GHz did not settle")
 
 
-def _band_sweep(corner, folder, points):
+# A band far below 4 GHz runs too few periods in the table's 1.5 ns, and one far above can
+# still drift at its end, so such bands run once more over LONG_STOP and are measured after
+# LONG_SETTLE.
+LONG_STOP = 3e-9
+LONG_SETTLE = 1e-9
+
+
+def _band_sweep(corner, folder, points, tstop=ring.T_STOP):
     half = (len(points) + 1) // 2
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(ring._point_waves, Path(folder) / f"part{index}", corner, part,
-                            ring.TABLE_SAVES)
+                            ring.TABLE_SAVES, tstop)
                 for index, part in enumerate((points[:half], points[half:])) if part]
         return [wave for job in jobs for wave in job.result()]
 
@@ -253,18 +261,31 @@ def _ring(corner, found):
     folder = sim.run_dir(f"ring/crossed_{corner.name}")
     points = [(band, ring.CEN_MID, ring.VCTRL_MID) for band in range(ring.BANDS)]
     freqs, swings, unsettled, measured, still = {}, {}, {}, {}, {}
-    for band, (t, y, _setting) in enumerate(_band_sweep(corner, folder, points)):
-        waves = {ring._node(save): y[:, index] for index, save in enumerate(ring.TABLE_SAVES)}
-        try:
-            swings[band] = {phase: ring.swing_pp(t, waves[f"{phase}p"] - waves[f"{phase}n"])
-                            for phase in ring.PHASES}
-        except ring.RingError as error:
-            still[band] = str(error)
-        try:
-            measured[band] = ring.point_figures(t, waves)
-            freqs[band] = measured[band]["freq"]
-        except ring.RingError as error:
-            unsettled[band] = str(error)
+
+    def evaluate(runs, settle):
+        for (band, _code, _vctrl), (t, y, _setting) in runs:
+            unsettled.pop(band, None)
+            still.pop(band, None)
+            waves = {ring._node(save): y[:, index]
+                     for index, save in enumerate(ring.TABLE_SAVES)}
+            try:
+                swings[band] = {phase: ring.swing_pp(t, waves[f"{phase}p"] - waves[f"{phase}n"],
+                                                     settle)
+                                for phase in ring.PHASES}
+            except ring.RingError as error:
+                still[band] = str(error)
+            try:
+                measured[band] = ring.point_figures(t, waves, settle)
+                freqs[band] = measured[band]["freq"]
+            except ring.RingError as error:
+                unsettled[band] = str(error)
+
+    evaluate(zip(points, _band_sweep(corner, folder, points)), ring.T_SETTLE)
+    longer = sorted(set(unsettled) | set(still))
+    if longer:
+        again = [(band, ring.CEN_MID, ring.VCTRL_MID) for band in longer]
+        evaluate(zip(again, _band_sweep(corner, folder / "longer", again, LONG_STOP)),
+                 LONG_SETTLE)
     if not freqs:
         raise ring.RingError("no band settled")
 
@@ -276,7 +297,8 @@ def _ring(corner, found):
 
     figures = {"band_freq_ghz": {band: value / 1e9 for band, value in freqs.items()},
                "drive_band": chosen, "drive_band_ghz": freqs[chosen] / 1e9,
-               "unsettled_bands": sorted(unsettled), "unsettled": unsettled}
+               "unsettled_bands": sorted(unsettled), "unsettled": unsettled,
+               "longer_bands": longer}
     if still:
         figures["phase_swing_error"] = "; ".join(f"band {band}: {error}"
                                                  for band, error in sorted(still.items()))
