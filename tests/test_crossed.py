@@ -213,3 +213,11 @@ def test_value_text_of_a_band_list():
     line = {"value": [9, 10], "unit": ""}
     assert crossed._value_text(line) == "9, 10"
     assert crossed._value_text({"value": [], "unit": ""}) == "none"
+
+
+def test_run_name_groups_the_crossings_by_commit():
+    one = {"commit": "2a204e4", "date": "2026-12-21T16:00:00", "crossing": "ss_fast_rc_hot"}
+    two = {"commit": "95f722e", "date": "2026-12-21T15:00:00", "crossing": "tt_high_r_low_c"}
+    assert crossed.run_name([one]) == "commit 2a204e4 (2026-12-21)"
+    assert crossed.run_name([one, two]) == ("commit 2a204e4 (2026-12-21: ss_fast_rc_hot) and "
+                                            "commit 95f722e (2026-12-21: tt_high_r_low_c)")

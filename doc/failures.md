@@ -109,6 +109,14 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Summer modelled as a linear lag on its current.** The model lagged the PD's mean summer current by the summer's measured mean delay with one first-order pole, while the summer averages the PD voltage in 5 kohm and 25 fF and then saturates in its preamp before the PD pair steers its current. A large phase error therefore saturates the current within a fraction of the filter's time constant in the circuit, but only after the whole lag in the model. The model now takes the PD's mean output voltage against phase, runs the input filter (2 x 5 kohm x 25 fF, scaled by res_scale and cap_scale) on it exactly, passes the filtered voltage through the summer's static transfer about the PD common mode (121 points over +/-0.3 V), and lags the result by what remains of the measured mean delay once ln 2 of the step bench's input filter is taken out (183 ps at tt, 209 ps at ss_hot). On one tt fit the rows barely move: lock from 6% fast and slow 0.42 and 0.39 us against 0.41 and 0.37 us, pull-in 4.0 ns in both, margin 0.278 against 0.280 UI. On one ss_hot fit the pull-in went from 6.25 to 124 ns, lock 0.88 and 0.56 us against 0.74 and 0.61 us, margin 0.247 against 0.255 UI. The voltage curve of both fits comes from the walking PRBS7 sweep, whose 8-UI windows hold different edge counts, so at ss_hot the mean PD voltage jumps by up to 11 mV between points 0.25 ps apart, and the model's static curve changes sign 15 times between -18.5 and -3.5 ps, against 7 times for the measured summer current. We suspect that the loop lingers among those crossings, and that the summer current shows fewer of them because its lag averages over neighbouring windows. With 21 fixed-phase points at ss_hot, each averaged over one whole PRBS7 period, the voltage curve is smooth and the new model gives a pull-in of 6.0 ns against 6.75 ns for the old, lock in 0.76 and 0.63 us against 0.71 and 0.64 us, and a margin of 0.231 against 0.232 UI. At ff_cold on such points the two agree on pull-in (3.6 ns), lock from 6% fast (0.22 us) and margin (0.344 UI), and the new model locks from 6% slow in 0.27 us against 0.24 us (model rows at tt, ss_hot and ff_cold, old and new model on the same fit; the ss_hot fits from the second blocks run of this change, one with the walking sweep and one with the fixed-phase points, and the ff_cold fit from the first with fixed-phase points). The margin there takes the PD's slope over +/-5 ps of its zero, because the budget's +/-2 ps window holds fewer than three points 2 ps apart.
 - **Bring-up check at the held vctrl.** With the typical case fitted again from fixed-phase points and the summer modelled as built, the logic bench's bring-up case found centring code 17 where the table at the hold voltage gave 16, and failed. The summer's current flows through the hold switch, so vctrl sat at 0.3536 V during centring against a hold voltage of 0.3552 V, 0.09% of ring frequency, and code 17 read one count under the target there. The case now judges the code against the table at the vctrl held while centring, and passes (logic bench on the tt case written by `scripts/model_case.py` after the DAC went to 58 units).
 
+## Crossed corners
+
+- **Tails at slow transistors with fast passives.** At ss, 0.665 V and res_scale 0.8 the tails run below Vdsat in five blocks: the CTLE tail at -10.1 mV (cold) and -9.4 mV (hot), the samp_latch tail at -16.3 and -25.4 mV, the EPD mux tail at -3.3 and -20.1 mV, the summer's FD tail at 7.6 mV (cold) and its PD tail at -45.0 mV (hot), and the top unit of the centring DAC at 5.9 and -20.5 mV. Every tail on vbn mirrors 40 uA/res_scale, which holds the I*R of the loads, so at res_scale 0.8 the tails carry 1.25 times their tt current and 1.5 times what they carry at the locked slow corners, where slow devices come with res_scale 1.2. The slow devices need their largest Vgs and Vdsat for that current (the CTLE tail's Vdsat is 175 and 201 mV), while the node levels set by I*R and by the dividers stay where they were. With vbn held at 40 uA the CTLE tail margin is +17.7 and +21.9 mV, and with the CTLE tails and the bench's line diode both doubled (half the current density at the same current) it is +34.4 and +37.4 mV. A lower current density on vbn (wider tails with a wider line diode) would mend the tails; it is not applied (crossed corners, CTLE operating point at ss_fast_rc_cold and ss_fast_rc_hot).
+- **No band brackets 4 GHz at ss with fast passives.** The stage delay is the load R times the gate capacitance of an nmos_lvt in inversion, and that capacitance falls with slow devices. The locked corners pair slow devices with high R and fast devices with low R, so the two partly cancel, and the crossings add them. At ss, 0.665 V and res_scale 0.8 band 0 runs at 4.40 GHz (cold) and 4.39 GHz (hot) at the middle code and vctrl 0.35 V, so the band search, which starts from band 0 at the middle code, ends in NO_BAND. Band 0 reaches 3.91 and 3.94 GHz at code 0 and vctrl 0.20 V, so the ring could still be tuned to the rate with nothing to spare. At ff, 0.665 V and res_scale 1.2 the bracketing band is 14 (one band to spare) when cold, and at tt with res_scale 0.8 and cap_scale 1.2 it is band 1. The band range would have to reach about 13% lower at band 1 and keep its top, for example with a switched delay capacitance as a range bit (crossed corners, ring bands).
+- **Top bands at ss_fast_rc_hot.** Bands 9 to 15 run at 6.7 to 7.8 GHz there, and band 15 oscillates with only 0.026 Vppd on c135, so `phase_swing` misses, although no band near 4 GHz is short of swing (crossed corners, ring bands at ss_fast_rc_hot).
+- **PD latches leak at ss_fast_rc_hot.** The PD latches leak 1.55% of their tails in hold against 1%, with a clock drive of 288 mV from their data buffer (347 mV when cold). They sit on vbgm, whose constant-gm diode carries 60 uA there against 40 uA at tt, which pushes the clock pair further out of weak inversion than at ss_hot (0.43%). A larger clock drive for the PD latches would mend it; moving them to vbn, as the other latches were, would change the PD's regeneration (crossed corners, latch bench at ss_fast_rc_hot).
+- **PD output falls with R.** With alternating data from the ideal source the PD output saturates at 173 mV with res_scale 1.2 and cap_scale 0.8 at tt, 50 mV with res_scale 0.8 and cap_scale 1.2, and 21 and 7 mV at ss_fast_rc_cold and ss_fast_rc_hot, where the summer's current slope is 0.58 and 0.45 uA/ps against 6.2 uA/ps at tt with res_scale 1.2. The linear region still meets its row (7.8 and 8.2 ps), but the loop gain falls about tenfold, and the damping, which follows its square root, was not measured at the crossings. Not traced yet (crossed corners, detector sweep).
+
 ## Open rows after the detector repairs
 
 Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane benches at every corner, schematic and the model fitted in the same run).
