@@ -241,7 +241,7 @@ def model_rows(params, inputs, folder, offsets=None):
                         "model_margin_sampler_offset_mv": 1e3 * offsets["sampler_3sigma_v"],
                         "model_margin_static_phase_ui": line["phase_offset_ui"],
                         "model_margin_worst_draw_ui": margins[worst],
-                        "model_margin_draws": len(margins)})
+                        "model_margin_dies": len(margins)})
     figures["sampling_centre_offset_ui"] = tub["sampling_centre_offset_ui"]
     for key, value in tub.items():
         if isinstance(value, (int, float)) and not isinstance(value, bool):
