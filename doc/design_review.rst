@@ -172,3 +172,5 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Minor
      - Dummy gates on c90, c0 and c45. Not changed.
      - The ring table's fixture now carries the detector's own buffers and latches, taken from its netlist, so ``ring_model_agreement``, ``phase_swing`` and the detector bench's phases see this load. A row on the phase spacing is *not built yet*.
+
+The corners that the locked set does not cross were run outside CI with ``make crossed``: each block's shortest bench once at slow transistors with fast passives, fast transistors at the low supply with slow passives, and the two passive crossings at tt (``doc/corners.md``). Slow transistors with fast passives fail: the tails on vbn run 1.25 times their typical current and sit under their Vdsat margin in five blocks, and every ring band runs above 4 GHz, so the band search would end in NO_BAND. The other crossings miss only the stack headroom that the locked corners miss. Both failing cases stand in the pending list. The ``mismatch`` bench draws the samplers and the detector latches at every corner in CI (rows ``sampler_offset`` and ``detector_offset``), and the PD latch's offset under mismatch stands there too.
