@@ -143,7 +143,7 @@ Runs of the bench outside CI on bd46021 (schematic, 30 draws a kind):
 | ff_hot | 8.88 | 6.1 | 9.7 | 104, 27 of 30 | 6.0 |
 | ff_cold | 7.38 | 4.7 | 9.5 | 144, 11 of 30 | 8.5 |
 
-The sampler and the full-regeneration latches meet 15 mV at every corner. The PD latch does not. Its degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch about 7 times at the input (`doc/failures.md`, `doc/pd_latch.md`).
+The sampler and the full-regeneration latches meet 15 mV at every corner. The PD latch does not. Its degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch about 7 times at the input. A sweep of the latch's sizes met 15 mV only at ten times the fins, with the PD's zero moved 25 ps early (`doc/failures.md`).
 
 The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, and `loop_phase_offset_3sigma_ui` is its |mean| + 3 sigma over the PD gain, held to 0.05 UI at every corner. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
 
