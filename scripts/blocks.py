@@ -5,7 +5,6 @@ import argparse
 import json
 import sys
 import traceback
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -125,8 +124,8 @@ def measure(corner, name, every=True):
         folder = sim.run_dir("model")
         model.write_params(params, folder / "params.txt")
         offsets = None
-        if "slow_offsets" in found:
-            offsets = {**found["slow_offsets"].result(),
+        if corner.process == "ss":
+            offsets = {**slow_sampler_draws(corner, found["drive"]),
                        "phase_ui": found["loop"]["loop_phase_offset_3sigma_ui"]}
         return model_rows(params, inputs, folder, offsets)
 
@@ -146,17 +145,11 @@ def measure(corner, name, every=True):
     bench("channel", "channel_", lambda: channel.measure(name))
     bench("frontend", "frontend_", frontend_figures)
     bench("ring", "ring_", ring_figures)
-    # The slow corners' sampler draws for the bathtub run beside the benches that follow.
-    pool = ThreadPoolExecutor(max_workers=1)
-    if corner.process == "ss" and "drive" in found:
-        found["slow_offsets"] = pool.submit(slow_sampler_draws, corner, found["drive"])
     bench("detector", "detector_", detector_figures)
     bench("latch", "latch_", latch_figures)
     bench("loop", "loop_", loop_figures)
     bench("sampler", "sampler_", sampler_figures)
     bench("model", "model_", model_figures)
-    pool.shutdown()
-    found.pop("slow_offsets", None)
     (sim.run_dir("blocks") / "found.json").write_text(json.dumps(found, default=float))
     for block, margin in margins.items():
         print(f"headroom_{block}_mv = {margin:.6g}")

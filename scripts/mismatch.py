@@ -4,7 +4,6 @@ printed as signoff figures."""
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -47,12 +46,9 @@ def main():
 
     drive = ring.drive_near(None, tag="mismatch_drive")
     print(f"ring_band = {drive['band']}", flush=True)
-    # the sampler deck takes about as long as the two detector decks together
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sampler = pool.submit(mismatch.run_kind, "sampler", corner, drive)
-        detector = pool.submit(lambda: {kind: mismatch.run_kind(kind, corner, drive)
-                                        for kind in ("pd", "regen")})
-        results = {"sampler": sampler.result(), **detector.result()}
+    results = {}
+    for kind in mismatch.KINDS:
+        results[kind] = mismatch.run_kind(kind, corner, drive)
     printed, worst = figures(results)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -3,7 +3,6 @@
 import math
 import os
 import resource
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -319,43 +318,32 @@ def model_inputs(corner=None, drive=None, known=None):
     def stage_drive():
         return ring.stage_drive(table) if drive is None else drive
 
-    # The detector, the pulse response and the sampler chain do not depend on one
-    # another, so they run beside the summer benches.
-    pool = ThreadPoolExecutor(max_workers=3)
-    jobs = {}
     pd = known.get("pd")
     if not _has(pd, DETECTOR_KEYS):
-        jobs["pd"] = pool.submit(detector.model_bench, name, stage_drive())
-    if not known.get("pulse"):
-        jobs["pulse"] = pool.submit(frontend.pulse_response, name)
-    if not known.get("sampling"):
-        jobs["sampling"] = pool.submit(sampler.sampling_instants, corner, stage_drive())
-    try:
-        found = known.get("loop") or {}
-        summer = {key: value for key, value in found.items() if key.startswith("summer_")}
-        vctrl_mv = int(round(float(table["vctrl_mid"]) * 1e3))
-        states = [f"summer_pd{SIGN_NAMES[pd_sign]}_fd{SIGN_NAMES[fd_sign]}_{vctrl_mv}mv_ua"
-                  for pd_sign, fd_sign in SUMMER_KEYS]
-        if not _has(summer, states):
-            summer.update(loop.summer_currents(corner))
-        if "summer_tau_ps" not in summer:
-            summer.update(loop.summer_step(corner))
-        if not _has(summer, ("summer_pd_transfer_v", "summer_pd_transfer_a")):
-            levels, currents, _ = loop.summer_transfer(corner, loop.pd_common_mode(corner), 121,
-                                                       tag="summer_pd_transfer")
-            summer.update(summer_pd_transfer_v=levels.tolist(),
-                          summer_pd_transfer_a=(currents * 1e-6).tolist())
-        dac = found.get("dac_currents_ua") or loop.dac_currents(corner)
+        pd = detector.model_bench(name, stage_drive())
 
-        filter_part = loop.filter_scaled(corner)
-        filter_part["hold_v"] = loop.held_voltage(corner)
-        noise = known.get("phase_noise") or ring.phase_noise(name, tab=table)
+    found = known.get("loop") or {}
+    summer = {key: value for key, value in found.items() if key.startswith("summer_")}
+    vctrl_mv = int(round(float(table["vctrl_mid"]) * 1e3))
+    states = [f"summer_pd{SIGN_NAMES[pd_sign]}_fd{SIGN_NAMES[fd_sign]}_{vctrl_mv}mv_ua"
+              for pd_sign, fd_sign in SUMMER_KEYS]
+    if not _has(summer, states):
+        summer.update(loop.summer_currents(corner))
+    if "summer_tau_ps" not in summer:
+        summer.update(loop.summer_step(corner))
+    if not _has(summer, ("summer_pd_transfer_v", "summer_pd_transfer_a")):
+        levels, currents, _ = loop.summer_transfer(corner, loop.pd_common_mode(corner), 121,
+                                                   tag="summer_pd_transfer")
+        summer.update(summer_pd_transfer_v=levels.tolist(),
+                      summer_pd_transfer_a=(currents * 1e-6).tolist())
+    dac = found.get("dac_currents_ua") or loop.dac_currents(corner)
 
-        pd = jobs["pd"].result() if "pd" in jobs else pd
-        pulse = jobs["pulse"].result() if "pulse" in jobs else known["pulse"]
-        sampling = jobs["sampling"].result() if "sampling" in jobs else known["sampling"]
-    finally:
-        pool.shutdown()
+    filter_part = loop.filter_scaled(corner)
+    filter_part["hold_v"] = loop.held_voltage(corner)
+
+    pulse = known.get("pulse") or frontend.pulse_response(name)
+    sampling = known.get("sampling") or sampler.sampling_instants(corner, stage_drive())
+    noise = known.get("phase_noise") or ring.phase_noise(name, tab=table)
 
     return {"corner": corner.name, "ring_table": table, "detector": pd, "summer": summer,
             "dac": dac, "filter": filter_part, "pulse": pulse, "sampling": sampling,
