@@ -24,7 +24,7 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-The figures below are from the `blocks`, `fd`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit a5c820f (55.0 minutes on 8 cores), which ended SIGNOFF OPEN. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, centring, lock-phase, tail, mean-phase and pull-in rows, which are the project's own.
+The figures below are from the `blocks`, `fd`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit a5c820f (55.0 minutes on 8 cores), which ended SIGNOFF OPEN. The clean-clone run on fb1fe1e (83.9 minutes, SIGNOFF OPEN) gave the lane and block figures of these tables again at every corner, to the digits shown; its new figures (the mismatch bench, the loop's static phase offset, and the margin at the slow corners with the offsets) are given below and under Mismatch. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, centring, lock-phase, tail, mean-phase and pull-in rows, which are the project's own.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
@@ -106,7 +106,7 @@ and against the model over the same bits:
 
 Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.5 ps at ff_hot to +11.6 ps at ss_cold, so the lane settles 0.092 UI from the c90 crossings at ss_cold and the samplers 0.089 UI from the eye centre there, although the horizontal margin is met there (0.243 UI). With the summer's FD tail 1.5 times the PD pair's, the model locks from 6% slow at every corner again (0.20 to 0.92 us), and with wider quadrature buffers every tail keeps at least 25.9 mV over Vdsat. The DAC is 2.7 times smaller than in the first lanes, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts.
 
-The run took 55.0 minutes on 8 cores: 50 minutes for the benches and 4.0 minutes for the two faults, 339 CPU minutes in the benches. A blocks bench costs 15 to 23 CPU minutes (3 with doubled wire loads), a lane 15 to 33, the FD bench 2.6 to 3.5 and the logic bench 5.2. The last job was the ff_cold lane with doubled wire loads, which starts only when the eighth of the first jobs ends and runs at its 2 ps setting (23.5 CPU minutes), as the ff_cold lane does (33.1). At 4 ps both stop on a kit flop of the deserialiser. The tt lane with doubled wire loads now runs at its first setting, because the hold inverter's output starts at vdd.
+The run on fb1fe1e took 83.9 minutes on 8 cores (77.6 minutes for the benches, 5.1 minutes for the three faults, 504 CPU minutes in the benches), over the 60 minutes that CI must keep to (`doc/failures.md`, 'CI time, third attempt'). The run on a5c820f took 55.0 minutes: 50 minutes for the benches and 4.0 minutes for the two faults, 339 CPU minutes in the benches. A blocks bench costs 15 to 23 CPU minutes (3 with doubled wire loads), a lane 15 to 33, the FD bench 2.6 to 3.5 and the logic bench 5.2. The last job was the ff_cold lane with doubled wire loads, which starts only when the eighth of the first jobs ends and runs at its 2 ps setting (23.5 CPU minutes), as the ff_cold lane does (33.1). At 4 ps both stop on a kit flop of the deserialiser. The tt lane with doubled wire loads now runs at its first setting, because the hold inverter's output starts at vdd.
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
 
@@ -133,19 +133,21 @@ The decision input of a detector latch is its phase input. The data edge is its 
 
 A latch at 4 GHz keeps part of its last decision, about 5 mV in the sampler and 0.7 mV in the full-regeneration latch, so a binary latch is tested after a known decision. Windows of four cycles hold a 40 mV high preset, a test, a low preset and a test, and two binary searches of eight steps find the threshold after a high and after a low decision. The offset is their midpoint. The PD latch passes its held level to the mux, so a linear servo moves its input until the mean held output over the hold is zero. A draw whose servo ends at the edge of its reach has no balance point in it, enters the statistics at its last input and is counted (`pd_unsettled_draws`), which makes the figure a lower bound. The rows take |mean| + 3 sigma, untrimmed.
 
-Runs of the bench outside CI on bd46021 (schematic, 30 draws a kind):
+Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on fb1fe1e (schematic, 30 draws a kind, |mean| + 3 sigma):
 
 | corner | sampler (mV) | sampler memory, largest (mV) | full-regeneration latch (mV) | PD latch (mV), draws without a balance point | CPU (min) |
 |---|---|---|---|---|---|
-| tt | 7.80 | 5.7 | 9.6 | 120, 14 of 30 | 6.4 |
-| ss_hot | 9.13 | 7.0 | 10.2 | 85, 27 of 30 | 5.7 |
-| ss_cold | 7.97 | 6.0 | 9.4 | 117, 18 of 30 | 6.3 |
-| ff_hot | 8.88 | 6.1 | 9.7 | 104, 27 of 30 | 6.0 |
-| ff_cold | 7.38 | 4.7 | 9.5 | 144, 11 of 30 | 8.5 |
+| tt | 7.80 | 5.7 | 9.55 | 120, 14 of 30 | 5.2 |
+| ss_hot | 9.13 | 7.0 | 10.21 | 85, 27 of 30 | 5.0 |
+| ss_cold | 7.97 | 6.0 | 9.39 | 117, 18 of 30 | 5.5 |
+| ff_hot | 8.88 | 6.1 | 9.66 | 104, 27 of 30 | 5.9 |
+| ff_cold | 7.38 | 4.7 | 9.47 | 144, 11 of 30 | 7.9 |
 
 The sampler and the full-regeneration latches meet 15 mV at every corner. The PD latch does not. Its degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch about 7 times at the input. A sweep of the latch's sizes met 15 mV only at ten times the fins, with the PD's zero moved 25 ps early (`doc/failures.md`).
 
 The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, and `loop_phase_offset_3sigma_ui` is its |mean| + 3 sigma over the PD gain, held to 0.05 UI at every corner. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
+
+In the run on fb1fe1e the loop's static phase offset at 3 sigma is 0.0119 UI at tt, 0.0425 UI at ss_hot, 0.0188 UI at ss_cold, 0.0242 UI at ff_hot, 0.0091 UI at ff_cold, and the margin at the slow corners with both offsets is 0.237 UI at ss_hot (0.290 without them) and 0.216 UI at ss_cold (0.243), model from schematic benches, against at least 0.20.
 
 ## Running it
 

@@ -136,3 +136,4 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **Lock from 6% slow at ss_cold, third attempt.** The summer's FD tail went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration again, as in the first attempt, since the circuit's own pull in traffic is what falls short. Its two logic-bench misses on the typical case fitted again with it were traced. The bring-up case judged the centring code at the vctrl of the last reference cycle in CENTRING, but the held vctrl moves by about 3 mV whenever the walking PD output swings between its ends (+/-18.6 uA through the hold switch): the code's last bit was decided at 0.3537 V, where code 17 lies 0.035% above the target and is right, and the PD flipped 20 ns before centring ended and took vctrl to 0.3567 V, where the table gives 15. The case now judges the code at the mean vctrl over the last frequency window in CENTRING. The loss at -31 case tripped the model's check that the FD's mean current over four beats pulls towards the target, at -7.49%, with -0.41 uA. Four beats at 7.5% span only 53 UI, and in a stretch of PRBS7 that short the FD's captures follow the pattern's runs, the same cause for which the check averages four beats and not one, so it now averages over one PRBS7 period at least. With both, the logic bench on the typical case fitted again with the larger tail passes its 15 cases, and the blocks bench at ss_cold gives a lock from 6% slow in 0.92 us and from 6% fast in 0.30 us, an FD run at 6% slow of +5.1 uA from the ideal source and +3.1 uA in the lane's traffic (+1.4 uA before; +6.2 uA at 3% slow, -12.0 uA at 6% fast), and a margin of 0.243 UI (typical case written by `scripts/model_case.py` on the larger tail, logic bench on it, blocks bench at ss_cold, outside CI).
 - **CI time.** The clean-clone run on a14d1d0 took 88 minutes, 35 of them in the summer fault's rerun of the blocks bench at five corners. With the FD bench for that fault, no DAC segment at doubled wire loads, the blocks bench reduced to the ring and the PD sweep there, the ratio sweep in its own target and KLU in the ring fixture, the run on e1b5232 took 68.6 minutes (benches 63, faults 4.3), with the fixed-phase PD points adding about 7 CPU minutes to each blocks bench and 5 to each lane's fit. The wall time is set by lanes that fall through the retry ladder: at tt with doubled wire loads the free-running run found an operating point that drew 6 to 7 MA at the first two settings and the lane run stopped on a time step at 4 and 2 ps, so it ran at the third setting (42 CPU minutes), and both ff_cold lanes ran at 2 ps (39 and 30 CPU minutes). The ss_cold lane with doubled wire loads, which needed the third setting before, ran at the first with the deserialiser started on a stored word. The fixed-phase PD points 1 and 6 stop on a time step at 5 ps and run at 2 ps at most corners. Open: under 60 minutes needs these lanes at their first setting.
 - **CI time, second attempt.** The false operating point of the tt lane with doubled wire loads was the hold inverter's output, which no start value held: the inner drain node of its pmos sat at -6 kV. With `holdb` started at vdd the free-running and lane runs solve at the first setting, and that lane took 18.8 CPU minutes where it took 42. The lane decks now solve with KLU, which takes the same time points as the Sparse solver and gave 30% less CPU on 6 ns of the ff_cold lane at 2 ps, though the lanes in the clean-clone run cost about as much as before, except where retries had gone. The run on 3d98311 took 59.4 minutes (benches 54, faults 4.5): blocks 17 to 25 CPU minutes, lanes 17 to 35, the FD bench 3 to 4.5 and the logic bench 5.5, 365 CPU minutes in all. The last job was the ff_cold lane with doubled wire loads, which the scheduler starts eighth of the jobs queued behind the first eight and which runs at 2 ps (26 CPU minutes, from 32 to 54 minutes), as does the ff_cold lane (35 CPU minutes). At ff_cold the 4 ps run stops at 0.79 ns when a data converter's output swings 0.39 V within one step into the D pin of a kit flop of the deserialiser; with 1 fF of route on both converter outputs it ran on to 8.47 ns, where it stopped on the internal nodes of the second flops, which a bench cannot load, so the route capacitors were not kept (lane deck at ff_cold, outside CI). The run on a5c820f, which adds only the FD output's unit to that design, gave every figure of the run on 3d98311 again and took 55.0 minutes (benches 50, faults 4.0, 339 CPU minutes in the benches).
+- **CI time, third attempt.** The clean-clone run on fb1fe1e took 83.9 minutes (benches 77.6 minutes, faults 5.1 minutes). The locked rows put the five mismatch jobs right behind the five lanes, so the blocks benches started 8 to 30 minutes into the run instead of at its start, and the lanes with doubled wire loads after them. Each mismatch job costs 5.0 to 7.9 CPU minutes, the slow corners' blocks benches take the sampler draws again for the bathtub (about 4 CPU minutes each), and the new EPD fault reruns the FD bench at five corners. The benches took 504 CPU minutes against 339 in the run on a5c820f, and the lanes cost 28 to 46 CPU minutes where they took 21 to 33, with the same figures, so most of the rise is the jobs' own CPU time on a machine that ran 10 to 13 processes at once, which this run does not explain further. A first run that ran the fit's benches, the slow corners' sampler draws and the mismatch decks side by side inside their jobs was stopped after 40 minutes, because its lanes cost 34 CPU minutes. The FD bench and the doubled-wire-load PD sweep now take their ring drive from single ring points, which saves the ring table's 3.9 CPU minutes in each. Open: under 60 minutes needs less CPU ahead of the doubled-wire-load lanes, for example in the lanes' own model fits, which repeat most of the runs of the blocks bench at the same corner, or a cheaper sampler deck for the draws.
