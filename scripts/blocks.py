@@ -102,7 +102,10 @@ def measure(corner, name, every=True):
         figures.update(loop.summer_step(corner))
         found["loop"] = figures
         figures.update(loop.loop_figures(corner, found["pd"], kvco_hz_per_v=found["kvco"],
-                                         summer_tau_ps=figures["summer_tau_ps"]))
+                                         summer_tau_ps=figures["summer_tau_ps"],
+                                         drive=found["drive"]))
+        if figures.get("loop_pd_unbalanced_dies"):
+            failed.append("loop_pd_draws")
         operating = loop.stack_operating(corner)
         margins["loop"] = 1e3 * loop.headroom(operating)[0]
         tails["loop"] = latch.block_tails("loop", {device: 1e3 * (abs(vds) - abs(vdsat))
@@ -126,7 +129,7 @@ def measure(corner, name, every=True):
         offsets = None
         if corner.process == "ss":
             offsets = {**slow_sampler_draws(corner, found["drive"]),
-                       "phase_ui": found["loop"]["loop_phase_offset_3sigma_ui"]}
+                       "phase_ui": found["loop"].get("loop_phase_offset_3sigma_ui")}
         return model_rows(params, inputs, folder, offsets)
 
     def pd_figures():
@@ -224,7 +227,10 @@ def model_rows(params, inputs, folder, offsets=None):
     kappa = inputs["phase_noise"]["kappa_s_per_sqrt_s"]
     tub = budget.from_parameters(params, instants, kappa)
     figures["model_margin_ui"] = tub["margin_ui"]
-    if offsets is not None:
+    if offsets is not None and offsets["phase_ui"] is None:
+        # Without the loop's phase offset the margin is left out, so its rows fail.
+        figures["model_margin_nominal_ui"] = figures.pop("model_margin_ui")
+    elif offsets is not None:
         # the slow corners take the sampler's and the loop's 3-sigma offsets
         line = budget.offset_margins(params, instants, kappa, offsets["sampler_3sigma_v"],
                                      offsets["phase_ui"])

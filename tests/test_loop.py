@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from kokring import loop  # noqa: E402
+from kokring import loop, mismatch  # noqa: E402
 
 
 # RESPONSE TIME
@@ -485,15 +485,10 @@ R1 vdd a {1k*res_scale}
 """
 
 
-def test_device_fins_counts_nfin_times_nf():
-    assert loop.device_fins(CELL, "pair") == {"ntail": 2, "n1": 64}
-
-
-def test_device_fins_without_nfin_raises():
-    with pytest.raises(ValueError):
-        loop.device_fins(CELL.replace("nfin=2", ""), "pair")
-    with pytest.raises(ValueError):
-        loop.device_fins(CELL, "other")
+def test_loop_cells_count_fins_through_the_shared_draw_module():
+    assert dict(mismatch.devices(CELL, "pair")) == {"Ntail": 2, "N1": 64}
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.devices(CELL, "other")
 
 
 def test_shifted_cell_renames_and_shifts_one_device():
@@ -501,8 +496,8 @@ def test_shifted_cell_renames_and_shifts_one_device():
     lines = text.splitlines()
     assert lines[0].split()[:2] == [".subckt", "pair_minus0"]
     assert [line for line in lines if "delvtrand" in line] == [
-        "N1 a b t vss nmos_lvt l=20n nfin=4 nf=16 delvtrand=-0.005"]
-    with pytest.raises(ValueError):
+        "N1 a b t vss nmos_lvt l=20n nfin=4 nf=16 delvtrand=-5.000000e-03 $ wide"]
+    with pytest.raises(mismatch.MismatchError):
         loop.shifted_cell(CELL, "pair", "N9", 0.005, "pair_plus9")
 
 
@@ -684,35 +679,17 @@ Cin gp gn {25f*cap_scale}
 
 # SEEDED DRAWS
 
-def test_draw_seed_is_the_head_of_the_names_sha256():
+def test_loop_dies_take_the_mismatch_benches_seeds():
     digest = hashlib.sha256(b"loop/draw07/summer").digest()
-    assert loop.draw_seed("loop/draw07/summer") == int.from_bytes(digest[:8], "big")
-    assert loop.draw_seed("loop/draw07/summer") == loop.draw_seed("loop/draw07/summer")
-    assert loop.draw_seed("loop/draw07/summer") != loop.draw_seed("loop/draw08/summer")
-    with pytest.raises(ValueError):
-        loop.draw_seed("")
-
-
-def test_draw_shifts_are_the_named_normal_draw_over_root_fins():
-    fins = {"ntail": 2, "n1": 64, "n2": 1}
-    shifts = loop.draw_shifts(fins, "loop/draw03/pair")
-    normal = np.random.default_rng(loop.draw_seed("loop/draw03/pair")).standard_normal(3)
-    assert shifts["ntail"] == pytest.approx(normal[0] * 0.015 / np.sqrt(2))
-    assert shifts["n1"] == pytest.approx(normal[1] * 0.015 / 8)
-    assert shifts["n2"] == pytest.approx(normal[2] * 0.015)
-    assert loop.draw_shifts(fins, "loop/draw03/pair") == shifts
-    assert loop.draw_shifts(fins, "loop/draw04/pair") != shifts
-
-
-def test_draw_shifts_sigma_follows_the_fin_count():
-    one = np.array(list(loop.draw_shifts({f"n{k}": 4 for k in range(4000)}, "a").values()))
-    four = np.array(list(loop.draw_shifts({f"n{k}": 16 for k in range(4000)}, "a").values()))
-    assert one.std() == pytest.approx(0.0075, rel=0.05)
-    assert four.std() == pytest.approx(one.std() / 2, rel=1e-9)
-    with pytest.raises(ValueError):
-        loop.draw_shifts({"n1": 0}, "a")
-    with pytest.raises(ValueError):
-        loop.draw_shifts({}, "a")
+    assert mismatch.seed_of("loop/draw07/summer") == int.from_bytes(digest[:8], "little")
+    fins = [("Ntail", 2.0), ("N1", 64.0)]
+    shifts = mismatch.draw("loop/draw03/pair", fins)
+    normal = np.random.default_rng(mismatch.seed_of("loop/draw03/pair")).standard_normal(2)
+    assert shifts["Ntail"] == pytest.approx(normal[0] * 0.015 / np.sqrt(2))
+    assert shifts["N1"] == pytest.approx(normal[1] * 0.015 / 8)
+    for name, devices in (("", fins), ("a", []), ("a", [("N1", 0.0)])):
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.draw(name, devices)
 
 
 TWO_CELLS = CELL + """.subckt other x y vss
@@ -724,27 +701,27 @@ Nx x y vss vss nmos_lvt l=20n nfin=1 nf=4
 def test_loop_draws_seed_every_cell_from_the_draw_name():
     draws = loop.loop_draws(TWO_CELLS, 3, cells=("pair", "other"))
     assert list(draws) == ["d00", "d01", "d02"]
-    assert draws["d01"]["pair"] == loop.draw_shifts({"ntail": 2, "n1": 64}, "loop/draw01/pair")
-    assert draws["d02"]["other"] == loop.draw_shifts({"nx": 4}, "loop/draw02/other")
+    assert draws["d01"]["pair"] == mismatch.draw("loop/draw01/pair", [("Ntail", 2), ("N1", 64)])
+    assert draws["d02"]["other"] == mismatch.draw("loop/draw02/other", [("Nx", 4)])
     assert loop.loop_draws(TWO_CELLS, 3, cells=("pair", "other")) == draws
     assert draws["d00"]["pair"] != draws["d01"]["pair"]
 
 
 def test_drawn_cell_shifts_every_named_device():
-    text = loop.drawn_cell(CELL, "pair", {"Ntail": 0.002, "n1": -0.0005}, "pair_d07")
+    text = mismatch.drawn_cell(CELL, "pair", "pair_d07", {"Ntail": 0.002, "N1": -0.0005})
     lines = text.splitlines()
     assert lines[0].split()[:2] == [".subckt", "pair_d07"]
     assert [line for line in lines if "delvtrand" in line] == [
-        "Ntail t bias vss vss nmos_lvt l=20n nfin=2 delvtrand=0.002",
-        "N1 a b t vss nmos_lvt l=20n nfin=4 nf=16 delvtrand=-0.0005"]
-    plain = loop.drawn_cell(CELL, "pair", {}, "pair_nominal")
+        "Ntail t bias vss vss nmos_lvt l=20n nfin=2 delvtrand=2.000000e-03",
+        "N1 a b t vss nmos_lvt l=20n nfin=4 nf=16 delvtrand=-5.000000e-04 $ wide"]
+    plain = mismatch.drawn_cell(CELL, "pair", "pair_nominal", {})
     assert "delvtrand" not in plain and "pair_nominal" in plain
 
 
 @pytest.mark.parametrize("shifts", [{"N9": 0.001}, {"N1": float("nan")}])
 def test_drawn_cell_missing_device_or_garbage_raises(shifts):
-    with pytest.raises(ValueError):
-        loop.drawn_cell(CELL, "pair", shifts, "pair_d00")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.drawn_cell(CELL, "pair", "pair_d00", shifts)
 
 
 # OFFSET SPREAD
@@ -814,4 +791,103 @@ def test_quadrature_buffers_as_the_detector_places_them(tmp_path):
 def test_mismatch_figures_refuse_too_few_draws():
     corner = loop.sim.Corner("tt", "tt", 0.7, 25.0)
     with pytest.raises(ValueError):
-        loop.mismatch_figures(corner, 2.0, pd_common_v=0.55, count=loop.LOOP_MIN_DRAWS - 1)
+        loop.mismatch_figures(corner, 2.0, pd_common_v=0.55, count=loop.LOOP_MIN_DRAWS - 1,
+                              drive={})
+    with pytest.raises(ValueError):
+        loop.mismatch_figures(corner, 2.0, pd_common_v=0.55)
+
+
+# PD LATCH DRAWS
+
+def pd_results(offsets):
+    return [(f"pd/die{k:02d}/{side}", value, 0.25e-3, value is not None)
+            for k, pair in enumerate(offsets) for side, value in zip("ab", pair)]
+
+
+def test_pd_die_phase_is_the_mean_offset_over_the_slope():
+    # 20 mV/ps: +10 and +30 mV give 1 ps, 0.008 UI; -4 and 0 mV give -0.1 ps
+    results = pd_results([(10e-3, 30e-3), (-4e-3, 0.0)])
+    phases = loop.pd_die_phases(results, 20e9, ["d00", "d01"])
+    assert phases["d00"] == pytest.approx(1.0 / 125)
+    assert phases["d01"] == pytest.approx(-0.1 / 125)
+
+
+def test_pd_die_phase_fails_on_a_missing_or_unbalanced_draw():
+    with pytest.raises(ValueError, match="d01"):
+        loop.pd_die_phases(pd_results([(1e-3, 1e-3), (1e-3, None)]), 20e9, ["d00", "d01"])
+    with pytest.raises(ValueError, match="d02"):
+        loop.pd_die_phases(pd_results([(1e-3, 1e-3), (1e-3, 2e-3)]), 20e9,
+                           ["d00", "d01", "d02"])
+    for slope in (0.0, -1e10, float("nan")):
+        with pytest.raises(ValueError):
+            loop.pd_die_phases(pd_results([(1e-3, 1e-3)]), slope, ["d00"])
+    with pytest.raises(ValueError):
+        loop.pd_die_phases([("pd/x/a", 1e-3, None, True)], 20e9, ["d00"])
+
+
+def test_combined_spread_adds_each_die_and_keeps_the_worse_sign():
+    labels = ["d00", "d01", "d02", "d03"]
+    # 2 uA/ps and 125 ps a UI: 2.5 uA is 0.01 UI
+    currents = {"state_pos_s0": {"d00": 2.5, "d01": -2.5, "d02": 5.0, "d03": 0.0},
+                "state_neg_s0": {"d00": 0.0, "d01": 0.0, "d02": 0.0, "d03": 0.0}}
+    pd = {"d00": 0.01, "d01": -0.01, "d02": 0.0, "d03": 0.005}
+    worst = loop.combined_spread(currents, labels, pd, 2.0)
+    summer = np.array([0.01, -0.01, 0.02, 0.0])
+    part = np.array([0.01, -0.01, 0.0, 0.005])
+    expected = {}
+    for sign in (1, -1):
+        total = summer + sign * part
+        expected[sign] = abs(total.mean()) + 3 * total.std(ddof=1)
+    sign = max(expected, key=expected.get)
+    assert worst["sign"] == sign and worst["condition"] == "state_pos_s0"
+    assert worst["spread"] == pytest.approx(expected[sign])
+    assert expected[1] != pytest.approx(expected[-1])
+    flipped = loop.combined_spread(currents, labels, {k: -v for k, v in pd.items()}, 2.0)
+    assert flipped["spread"] == pytest.approx(worst["spread"])
+    assert flipped["sign"] == -sign
+
+
+def test_combined_spread_takes_the_worse_condition_in_either_order():
+    labels = ["d00", "d01", "d02"]
+    small = {"d00": 0.1, "d01": -0.1, "d02": 0.0}
+    large = {"d00": 5.0, "d01": -5.0, "d02": 1.0}
+    pd = {label: 0.0 for label in labels}
+    for currents in ({"a": small, "b": large}, {"b": large, "a": small}):
+        assert loop.combined_spread(currents, labels, pd, 2.0)["condition"] == "b"
+
+
+def test_combined_spread_fails_on_a_missing_die_or_gain():
+    labels = ["d00", "d01"]
+    currents = {"a": {"d00": 1.0, "d01": 2.0}}
+    with pytest.raises(ValueError):
+        loop.combined_spread(currents, labels, {"d00": 0.0}, 2.0)
+    with pytest.raises(ValueError):
+        loop.combined_spread(currents, labels, {"d00": 0.0, "d01": 0.0}, 0.0)
+
+
+def test_mismatch_figures_leave_out_the_phase_offset_of_an_unbalanced_die(monkeypatch):
+    corner = loop.sim.Corner("tt", "tt", 0.7, 25.0)
+    labels = [f"d{k:02d}" for k in range(loop.LOOP_MIN_DRAWS)]
+    currents = {"state_pos_s0": {**{label: 0.1 * k for k, label in enumerate(labels)},
+                                 "nominal": 0.0}}
+    monkeypatch.setattr(loop, "loop_offset_currents", lambda *args: currents)
+    monkeypatch.setattr(loop, "loop_draws", lambda text, count: {label: {} for label in labels})
+    monkeypatch.setattr(loop.sim, "netlist_text", lambda cells=None: "")
+    offsets = [(1e-3 * k, -1e-3 * k) for k in range(len(labels))]
+
+    def draws(stuck):
+        results = pd_results(offsets)
+        if stuck:
+            results[3] = ("pd/die01/b", None, None, False)
+        return lambda *args: (results, {"slope": 20e9})
+
+    monkeypatch.setattr(loop, "pd_latch_draws", draws(False))
+    figures = loop.mismatch_figures(corner, 2.0, pd_common_v=0.55, count=len(labels), drive={})
+    assert figures["loop_pd_unbalanced_dies"] == 0
+    assert figures["loop_phase_offset_pd_3sigma_ui"] == pytest.approx(0.0)
+    assert figures["loop_phase_offset_3sigma_ui"] == pytest.approx(
+        figures["loop_phase_offset_summer_3sigma_ui"], rel=1e-9)
+    monkeypatch.setattr(loop, "pd_latch_draws", draws(True))
+    figures = loop.mismatch_figures(corner, 2.0, pd_common_v=0.55, count=len(labels), drive={})
+    assert figures["loop_pd_unbalanced_dies"] == 1
+    assert "loop_phase_offset_3sigma_ui" not in figures

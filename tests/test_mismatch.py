@@ -18,7 +18,7 @@ def cell(name):
 
 
 def detector_text():
-    return "\n".join(cell(name) for name in mismatch.DETECTOR_CELLS) + "\n" + \
+    return "\n".join(cell(name) for name in ("det_latch", "det_buf", "det_mux")) + "\n" + \
         (ROOT / "spice" / "detector.sp").read_text()
 
 
@@ -139,14 +139,188 @@ def test_binary_offset_fails_on_a_short_trace():
         mismatch.binary_offset(sar(-3e-3)[:-1], sar(-3e-3))
 
 
-def test_pd_offset_settles_or_not():
-    settled = [0, -3e-3, -4.5e-3, -5e-3, -5.01e-3, -5.0e-3, -5.02e-3, -5.01e-3]
-    offset, ok = mismatch.pd_offset(settled)
-    assert offset == pytest.approx(-5.01e-3, abs=0.01e-3) and ok
-    _offset, ok = mismatch.pd_offset([0, -1e-3, -2e-3, -3e-3, -4e-3])
-    assert not ok
+def bisect(transfer):
+    """Inputs and readings of the deck's bisection on a transfer from input (V) to mean
+    held output (V)."""
+    x, inputs, readings = 0.0, [], []
+    steps = mismatch.pd_steps()
+    for k in range(mismatch.PD_STEPS + 1):
+        inputs.append(x)
+        readings.append(transfer(x))
+        if k < mismatch.PD_STEPS:
+            x -= steps[k] * math.tanh(readings[-1] / mismatch.PD_SIGN_V)
+    return inputs, readings
+
+
+def test_pd_resolution_and_reach():
+    assert mismatch.PD_RESOLUTION == pytest.approx(0.25e-3)
+    assert sum(mismatch.pd_steps()) > 0.25
+
+
+@pytest.mark.parametrize("zero", [97.3e-3, -143.1e-3, 0.1e-3, -0.3e-3, 21.7e-3, 250e-3])
+def test_pd_balance_finds_a_clipped_zero_within_the_resolution(zero):
+    # slope 1.37 and clipping at 80 mV, as the PD latch's held transfer
+    transfer = lambda x: 0.08 * math.tanh(1.37 * (x - zero) / 0.08)
+    found, bracket = mismatch.pd_balance(*bisect(transfer))
+    assert abs(found - zero) <= mismatch.PD_RESOLUTION / 2
+    assert bracket <= mismatch.PD_RESOLUTION * 1.001
+
+
+def test_pd_balance_finds_a_slow_transfer_the_servo_did_not_settle_on():
+    # At a slope of 1.37 the old servo's gain of 1/9 shrank its error by 0.85 a cycle,
+    # and after 24 cycles 97 mV out it was still 2 mV away.
+    zero = 97.3e-3
+    error = zero
+    for _cycle in range(24):
+        error *= 1 - 1.37 / 9
+    assert abs(error) > 1e-3
+    for slope in (1.37, 0.02):
+        found, _bracket = mismatch.pd_balance(*bisect(lambda x: slope * (x - zero)))
+        assert found == pytest.approx(zero, abs=mismatch.PD_RESOLUTION / 2)
+
+
+def test_pd_balance_interpolates_between_the_bracket_ends():
+    found, _bracket = mismatch.pd_balance(*bisect(lambda x: 2.0 * (x - 12.34e-3)))
+    assert found == pytest.approx(12.34e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("transfer", [lambda x: 0.5 * (x - 0.3), lambda x: 0.5 * (x + 0.3),
+                                      lambda x: 0.05])
+def test_pd_balance_fails_without_a_zero_in_reach(transfer):
+    with pytest.raises(mismatch.MismatchError, match="no balance point"):
+        mismatch.pd_balance(*bisect(transfer))
+
+
+def test_pd_balance_fails_on_a_falling_transfer():
+    # the deck's rule runs away from the zero of a falling transfer
+    with pytest.raises(mismatch.MismatchError, match="no balance point"):
+        mismatch.pd_balance(*bisect(lambda x: -1.37 * (x - 20e-3)))
+    # readings of the wrong sign for the steps that were taken
+    inputs, readings = bisect(lambda x: 1.37 * (x - 20e-3))
+    with pytest.raises(mismatch.MismatchError, match="step"):
+        mismatch.pd_balance(inputs, [-value for value in readings])
+
+
+def test_pd_balance_fails_on_garbled_readings():
+    inputs, readings = bisect(lambda x: 1.37 * (x - 20e-3))
     with pytest.raises(mismatch.MismatchError):
-        mismatch.pd_offset([0, 1e-3])
+        mismatch.pd_balance(inputs[:-1], readings[:-1])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.pd_balance(inputs, readings[:-1] + [float("nan")])
+    with pytest.raises(mismatch.MismatchError, match="step"):
+        mismatch.pd_balance([2 * value for value in inputs], readings)
+    with pytest.raises(mismatch.MismatchError, match="starts"):
+        mismatch.pd_balance([value + 5e-3 for value in inputs], readings)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.pd_balance([], [])
+
+
+def sine_trace(amplitude=0.2, frequency=4e9, cycles=6, points=6000, harmonic=0.0):
+    time = np.linspace(0, cycles / frequency, points)
+    phase = 2 * np.pi * frequency * time
+    return time, amplitude * (np.sin(phase) + harmonic * np.sin(2 * phase))
+
+
+def test_crossing_slope_of_a_known_sine():
+    time, signal = sine_trace()
+    slope = mismatch.crossing_slope(time, signal, after=0.5e-9)
+    assert slope["slope"] == pytest.approx(2 * np.pi * 4e9 * 0.2, rel=2e-3)
+    assert slope["rising"] == pytest.approx(slope["falling"], rel=2e-3)
+
+
+def test_crossing_slope_takes_the_smaller_side_in_either_order():
+    # a second harmonic steepens one direction of crossing and flattens the other
+    time, signal = sine_trace(harmonic=0.2)
+    up = mismatch.crossing_slope(time, signal)
+    down = mismatch.crossing_slope(time, -signal)
+    base = 2 * np.pi * 4e9 * 0.2
+    assert up["rising"] == pytest.approx(1.4 * base, rel=5e-3)
+    assert up["falling"] == pytest.approx(0.6 * base, rel=5e-3)
+    assert down["rising"] == pytest.approx(up["falling"], rel=1e-6)
+    assert up["slope"] == pytest.approx(down["slope"]) == pytest.approx(0.6 * base, rel=5e-3)
+
+
+def test_crossing_slope_fails_on_a_missing_or_garbled_trace():
+    time, signal = sine_trace()
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.crossing_slope(time, np.full_like(time, 0.1))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.crossing_slope(time[:100], signal[:100])
+    broken = signal.copy()
+    broken[50] = np.nan
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.crossing_slope(time, broken)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.crossing_slope(time[::-1], signal)
+
+
+def test_level_shift_of_a_known_sine():
+    time, signal = sine_trace(points=20000)
+    omega = 2 * np.pi * 4e9
+    shift = mismatch.level_shift(time, signal, 0.1, after=0.3e-9)
+    assert shift == pytest.approx(np.arcsin(0.5) / omega, rel=1e-3)
+    assert mismatch.level_shift(time, signal, -0.1) == pytest.approx(shift, rel=1e-6)
+
+
+def staircase(time, half=125e-12):
+    """Each half period crosses zero 40 ps in, at 20 mV/ps from -30 mV to +200 mV, and
+    before that climbs a plateau at 1 mV/ps. The halves alternate in sign."""
+    edge = time % half - 40e-12
+    rising = np.where(edge < -1.5e-12, -0.03 + (edge + 1.5e-12) * 1e9,
+                      np.minimum(20e9 * edge, 0.2))
+    return np.where((time // half) % 2 == 0, rising, -rising)
+
+
+def test_level_shift_reads_along_a_staircase_in_either_order():
+    time = np.linspace(0, 1.5e-9, 30001)
+    signal = staircase(time)
+    small = mismatch.level_shift(time, signal, 0.02)
+    # +20 mV is 1 ps after the zero, -20 mV 1 ps before it
+    assert small == pytest.approx(1e-12, rel=0.02)
+    # -40 mV lies 10 ps down the plateau's slope, 11.5 ps before the zero
+    large = mismatch.level_shift(time, signal, 0.04)
+    assert large == pytest.approx(11.5e-12, rel=0.02)
+    assert mismatch.level_shift(time, -signal, 0.04) == pytest.approx(large, rel=1e-6)
+    # the +-2 ps difference reaches 0.5 ps into the plateau: (40 + 30.5) mV over 4 ps
+    assert mismatch.crossing_slope(time, signal)["slope"] == pytest.approx(17.625e9, rel=0.01)
+
+
+def test_level_shift_fails_on_an_unreached_level_or_garbled_trace():
+    time, signal = sine_trace()
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.level_shift(time, signal, 0.25)
+    broken = signal.copy()
+    broken[7] = np.inf
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.level_shift(time, broken, 0.05)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.level_shift(time[:3], signal[:3], 0.05)
+
+
+# DETECTOR NETLIST
+
+def test_pd_phase_drivers_and_cells_come_from_the_detector():
+    text = detector_text()
+    assert sorted(mismatch.phase_drivers(text, "pd")) == \
+        ["xc135buf", "xc135bufb", "xc90buf", "xc90bufb"]
+    assert mismatch.phase_drivers(text, "regen") == []
+    assert "det_latch" in mismatch.detector_cells("pd", text)
+
+
+def test_detector_copies_follow_a_renamed_latch_cell():
+    text = detector_text()
+    moved = text.replace("vbgm vdd vss det_latch ratio={ratio}", "vbn vdd vss pd_latch ratio={ratio}")
+    moved += "\n" + cell("det_latch").replace("det_latch", "pd_latch")
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    corner = sim.Corner("tt", "tt", 0.7, 25.0)
+    cells, lines, records = mismatch.detector_copies(corner, drive, moved, "pd", 2)
+    latches = [line for line in lines if line.startswith("xpd")]
+    assert len(latches) == 4 and all(" vbn vdd 0 pd_latch_pd" in line for line in latches)
+    assert cells[0].startswith(".subckt pd_latch_pda0 ")
+    assert [r["draw"] for r in records] == ["pd/die00/a", "pd/die00/b", "pd/die01/a",
+                                            "pd/die01/b"]
+    _cells, _lines, later = mismatch.detector_copies(corner, drive, moved, "pd", 1, first=7)
+    assert [r["draw"] for r in later] == ["pd/die07/a", "pd/die07/b"]
 
 
 def square(period=250e-12, delay=20e-12, cycles=6, points=2000):
@@ -178,22 +352,41 @@ def draws(kind, offsets, hysteresis=None):
 def test_detector_figure_is_the_worse_kind_in_either_order():
     small, large = [1e-3, -1e-3, 2e-3], [4e-3, -4e-3, 6e-3]
     for pd, regen, worst in ((small, large, "regen"), (large, small, "pd")):
-        printed, kind = bench.figures({"sampler": draws("sampler", small, 1e-3),
-                                       "pd": draws("pd", pd), "regen": draws("regen", regen)})
-        assert kind == worst
+        printed, kind, failed = bench.figures({"sampler": draws("sampler", small, 1e-3),
+                                               "pd": draws("pd", pd),
+                                               "regen": draws("regen", regen)})
+        assert kind == worst and failed == 0
         assert printed["detector_offset_3sigma_mv"] == pytest.approx(
             1e3 * mismatch.statistics(large)["three_sigma"])
         assert printed["sampler_draws"] == 3
 
 
-def test_bench_fails_on_a_missing_kind_and_counts_unsettled_draws():
+def test_bench_fails_on_a_missing_kind_and_counts_unbalanced_draws():
     good = draws("pd", [1e-3, 2e-3])
     with pytest.raises(mismatch.MismatchError):
         bench.figures({"sampler": good, "pd": good})
-    stuck = good[:1] + [("pd/die01", 90e-3, None, False)]
-    printed, kind = bench.figures({"sampler": good, "pd": stuck, "regen": good})
-    assert printed["pd_unsettled_draws"] == 1 and printed["regen_unsettled_draws"] == 0
-    assert kind == "pd" and printed["detector_offset_3sigma_mv"] > 90
+    stuck = good + [("pd/die01/b", None, None, False)]
+    printed, kind, failed = bench.figures({"sampler": good, "pd": stuck, "regen": good})
+    assert failed == 1 and printed["pd_unbalanced_draws"] == 1
+    assert printed["pd_draws"] == 2
+    assert printed["pd_offset_worst_mv"] == pytest.approx(2.0)
+
+
+def test_pd_phase_offset_is_the_3sigma_offset_over_the_slope():
+    pd = [10e-3, -10e-3, 20e-3, 0.0]
+    stats = mismatch.statistics(pd)
+    slope = {"rising": 25e9, "falling": 20e9, "slope": 20e9}
+    printed, _kind, _failed = bench.figures({"sampler": draws("sampler", pd, 1e-3),
+                                             "pd": draws("pd", pd),
+                                             "regen": draws("regen", pd)}, slope)
+    assert printed["pd_latch_phase_offset_3sigma_ps"] == pytest.approx(
+        stats["three_sigma"] / 20e9 * 1e12)
+    assert printed["pd_latch_phase_offset_3sigma_ui"] == pytest.approx(
+        printed["pd_latch_phase_offset_3sigma_ps"] / 125)
+    for garbled in ({"slope": 0.0}, {"slope": float("nan")}, {}):
+        with pytest.raises(mismatch.MismatchError):
+            bench.figures({"sampler": draws("sampler", pd), "pd": draws("pd", pd),
+                           "regen": draws("regen", pd)}, garbled)
 
 
 # PLANTED OFFSETS IN NGSPICE

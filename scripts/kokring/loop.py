@@ -1,16 +1,16 @@
 """Benches of the summer, the phase-offset DAC and the loop filter."""
 
 import argparse
-import hashlib
 import json
 import math
 import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import sim
+from . import mismatch, sim
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 VCTRL_POINTS = (0.20, 0.35, 0.50)
@@ -425,49 +425,9 @@ def filter_scaled(corner, text=None):
 
 # MISMATCH
 
-def device_fins(text, cell):
-    """Fin count (nfin x nf) of every BSIM-CMG device of a subcircuit."""
-    devices = {}
-    for line in subckt_lines(text, cell):
-        words = line.split("$")[0].split()
-        if not words or not words[0].upper().startswith("N"):
-            continue
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        if "nfin" not in params:
-            raise ValueError(f"device {words[0]} has no nfin")
-        devices[words[0].lower()] = int(params["nfin"]) * int(params.get("nf", 1))
-    if not devices:
-        raise ValueError(f"no devices in {cell}")
-    return devices
-
-
-def drawn_cell(text, cell, shifts, name):
-    """The subcircuit renamed to name, with delvtrand on every device that
-    shifts (device -> volts) names; each must appear exactly once."""
-    wanted = {device.lower(): float(shift) for device, shift in shifts.items()}
-    if not all(math.isfinite(shift) for shift in wanted.values()):
-        raise ValueError(f"non-finite threshold shift in {cell}")
-    out, hits = [], dict.fromkeys(wanted, 0)
-    for line in subckt_lines(text, cell):
-        code, _, _ = line.partition("$")
-        words = code.split()
-        if words and words[0].lower() == ".subckt":
-            words[1] = name
-            out.append(" ".join(words))
-        elif words and words[0].lower() in wanted:
-            out.append(f"{' '.join(words)} delvtrand={wanted[words[0].lower()]:.6g}")
-            hits[words[0].lower()] += 1
-        else:
-            out.append(code.rstrip())
-    wrong = {device: count for device, count in hits.items() if count != 1}
-    if wrong:
-        raise ValueError(f"devices found other than once in {cell}: {wrong}")
-    return "\n".join(out) + "\n"
-
-
 def shifted_cell(text, cell, device, shift, name):
     """The subcircuit renamed to name, with delvtrand=shift on one device."""
-    return drawn_cell(text, cell, {device: shift}, name)
+    return mismatch.drawn_cell(text, cell, name, {device: shift})
 
 
 def offset_sigma(plus, minus, fins, step=DELVT_STEP, sigma_one=SIGMA_ONE_FIN):
@@ -496,26 +456,6 @@ def offset_sigma(plus, minus, fins, step=DELVT_STEP, sigma_one=SIGMA_ONE_FIN):
 
 # SEEDED DRAWS
 
-def draw_seed(name):
-    """64-bit seed from a readable draw name, the first 8 bytes of its sha256."""
-    if not isinstance(name, str) or not name:
-        raise ValueError("a draw needs a name")
-    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "big")
-
-
-def draw_shifts(fins, name, sigma_one=SIGMA_ONE_FIN):
-    """Threshold shift (V) of every device of fins (device -> fin count), a
-    normal draw of sigma sigma_one / sqrt(fins) from the seed of name, taken
-    in the order of fins."""
-    if not fins:
-        raise ValueError("no devices")
-    if any(int(count) < 1 for count in fins.values()):
-        raise ValueError(f"a device has no fins: {fins}")
-    values = np.random.default_rng(draw_seed(name)).standard_normal(len(fins))
-    return {device: float(value) * sigma_one / math.sqrt(int(count))
-            for (device, count), value in zip(fins.items(), values)}
-
-
 def loop_draws(text, count=LOOP_DRAWS, cells=MISMATCH_CELLS):
     """Seeded draws d00, d01, ... as label -> cell -> device -> shift (V).
 
@@ -524,8 +464,8 @@ def loop_draws(text, count=LOOP_DRAWS, cells=MISMATCH_CELLS):
     """
     if int(count) < 1:
         raise ValueError("no draws")
-    fins = {cell: device_fins(text, cell) for cell in cells}
-    return {f"d{index:02d}": {cell: draw_shifts(fins[cell], f"loop/draw{index:02d}/{cell}")
+    devices = {cell: mismatch.devices(text, cell) for cell in cells}
+    return {f"d{index:02d}": {cell: mismatch.draw(f"loop/draw{index:02d}/{cell}", devices[cell])
                               for cell in cells}
             for index in range(int(count))}
 
@@ -597,7 +537,8 @@ def _draw_copies(text, draws, cells):
             raise ValueError(f"draw label {label!r} is not a plain name")
         if set(drawn) != set(MISMATCH_CELLS):
             raise ValueError(f"draw {label} must give every cell of {MISMATCH_CELLS}")
-        copies += [drawn_cell(text, cell, drawn[cell], f"{cell}_{label}") for cell in cells]
+        copies += [mismatch.drawn_cell(text, cell, f"{cell}_{label}", drawn[cell])
+                   for cell in cells]
     return copies
 
 
@@ -704,16 +645,80 @@ def loop_offset_currents(corner, draws, pd_common_v, vctrl=0.35, tag="loop_offse
     return currents
 
 
+def pd_die_phases(results, slope_v_per_s, labels, ring_hz=RING_HZ):
+    """Lock-phase shift (UI) of each die's PD latches from run_kind's draws: the mean of
+    the die's two latch offsets (pd/dieKK/a and b, die KK for label dKK) over the summed
+    phase's slope (V/s). A die without both balance points fails."""
+    slope = float(slope_v_per_s)
+    if not math.isfinite(slope) or slope <= 0:
+        raise ValueError(f"summed phase slope {slope_v_per_s!r} V/s is not positive")
+    offsets = {}
+    for name, offset, _bracket, _settled in results:
+        match = re.fullmatch(r"pd/die(\d+)/([ab])", name)
+        if match is None:
+            raise ValueError(f"PD draw name {name!r} is not pd/dieKK/a or b")
+        offsets.setdefault(f"d{int(match.group(1)):02d}", {})[match.group(2)] = offset
+    unit_s = 1 / (2 * float(ring_hz))
+    phases, failed = {}, []
+    for label in labels:
+        pair = offsets.get(label, {})
+        values = [pair.get(side) for side in "ab"]
+        if any(value is None or not math.isfinite(value) for value in values):
+            failed.append(label)
+            continue
+        phases[label] = (values[0] + values[1]) / 2 / slope / unit_s
+    if failed:
+        raise ValueError(f"PD latch draws without a balance point on dies {failed}")
+    return phases
+
+
+def combined_spread(currents, labels, pd_phases, pd_gain_ua_per_ps, ring_hz=RING_HZ):
+    """|mean| + 3 sigma (UI) of each die's summer phase (its current over the PD gain) plus
+    its PD latch phase, at the worst lock condition. The two parts' relative sign is not
+    fixed by their decks, so both are taken and the larger kept. Returns the spread's
+    figures with the condition and sign that set it."""
+    gain = float(pd_gain_ua_per_ps)
+    if not math.isfinite(gain) or gain <= 0:
+        raise ValueError("a phase needs a positive PD gain")
+    unit_ps = 1e12 / (2 * float(ring_hz))
+    worst = None
+    for condition, values in currents.items():
+        missing = [label for label in labels if label not in values or label not in pd_phases]
+        if missing:
+            raise ValueError(f"no summer current or PD phase for dies {missing}")
+        for sign in (1, -1):
+            total = {label: float(values[label]) / (gain * unit_ps) + sign * pd_phases[label]
+                     for label in labels}
+            spread = offset_spread(total, labels)
+            if worst is None or spread["spread"] > worst["spread"]:
+                worst = dict(spread, condition=condition, sign=sign)
+    return worst
+
+
+def pd_latch_draws(corner, drive, labels, tag="loop_pd"):
+    """The PD latch draws of every die (run_kind's list) and the summed phase's slope,
+    from the mismatch bench's PD draws of the same names, run here because benches share
+    no results."""
+    results = mismatch.run_kind("pd", corner, drive, dies=len(labels), tag=tag)
+    slope = mismatch.phase_slope("pd", corner, drive,
+                                 sim.run_dir(f"mismatch/{corner.name}/{tag}") / "phase")
+    return results, slope
+
+
 def mismatch_figures(corner, pd_gain_ua_per_ps, pd_common_v=None, count=LOOP_DRAWS,
-                     ring_hz=RING_HZ, vctrl=0.35, tag="loop_offset"):
-    """Static offset current at lock over the seeded dies of the summer, FD
-    mux and DAC, |mean| + 3 sigma at the worst lock condition, and the phase
-    offset it sets against the PD gain (uA/ps)."""
+                     ring_hz=RING_HZ, vctrl=0.35, tag="loop_offset", drive=None):
+    """Static phase offset at lock over the seeded dies: the offset current of each die's
+    summer, FD mux and DAC against the PD gain (uA/ps), plus its PD latches' offset
+    through the summed phase's slope, |mean| + 3 sigma at the worst lock condition. The
+    parts are given on their own too. drive is the ring's stage drive. A die whose PD
+    latch has no balance point leaves the phase offset out and is counted."""
     if isinstance(corner, str):
         corner = sim.current_corner(corner)
     count = int(count)
     if count < LOOP_MIN_DRAWS:
         raise ValueError(f"{count} draws, at least {LOOP_MIN_DRAWS} are needed")
+    if drive is None:
+        raise ValueError("the PD latch draws need the ring's stage drive")
     if pd_common_v is None:
         pd_common_v = pd_common_mode(corner)
     draws = loop_draws(sim.netlist_text(list(MISMATCH_CELLS)), count)
@@ -723,14 +728,36 @@ def mismatch_figures(corner, pd_gain_ua_per_ps, pd_common_v=None, count=LOOP_DRA
     spreads = {condition: offset_spread(values, labels)
                for condition, values in currents.items()}
     condition, worst = worst_spread(spreads)
-    return {"loop_offset_current_3sigma_ua": worst["spread"],
-            "loop_offset_mean_ua": worst["mean"],
-            "loop_offset_sigma_ua": worst["sigma"],
-            "loop_offset_nominal_ua": currents[condition]["nominal"],
-            "loop_offset_draws": worst["count"],
-            "loop_offset_condition": condition,
-            "loop_phase_offset_3sigma_ui": static_phase_ui(worst["spread"],
-                                                           pd_gain_ua_per_ps, ring_hz)}
+    figures = {"loop_offset_current_3sigma_ua": worst["spread"],
+               "loop_offset_mean_ua": worst["mean"],
+               "loop_offset_sigma_ua": worst["sigma"],
+               "loop_offset_nominal_ua": currents[condition]["nominal"],
+               "loop_offset_draws": worst["count"],
+               "loop_offset_condition": condition,
+               "loop_phase_offset_summer_3sigma_ui": static_phase_ui(
+                   worst["spread"], pd_gain_ua_per_ps, ring_hz)}
+    results, slope = pd_latch_draws(corner, drive, labels)
+    figures["loop_pd_phase_slope_mv_per_ps"] = 1e-9 * slope["slope"]
+    unbalanced = sorted({name.split("/")[1] for name, offset, _b, _s in results if offset is None})
+    figures["loop_pd_unbalanced_dies"] = len(unbalanced)
+    if unbalanced:
+        # No phase offset is printed, so its rows fail, and the bench fails on the count.
+        print(f"PD latch draws without a balance point on {' '.join(unbalanced)}",
+              file=sys.stderr)
+        return figures
+    pd_phases = pd_die_phases(results, slope["slope"], labels)
+    pd_spread = offset_spread(pd_phases, labels)
+    combined = combined_spread(currents, labels, pd_phases, pd_gain_ua_per_ps, ring_hz)
+    figures.update({"loop_phase_offset_pd_3sigma_ui": pd_spread["spread"],
+                    "loop_phase_offset_pd_mean_ui": pd_spread["mean"],
+                    "loop_phase_offset_pd_sigma_ui": pd_spread["sigma"],
+                    "loop_pd_dies": len(pd_phases),
+                    "loop_phase_offset_3sigma_ui": combined["spread"],
+                    "loop_phase_offset_mean_ui": combined["mean"],
+                    "loop_phase_offset_sigma_ui": combined["sigma"],
+                    "loop_phase_offset_condition": combined["condition"],
+                    "loop_phase_offset_pd_sign": combined["sign"]})
+    return figures
 
 
 # BENCH HELPERS
@@ -966,7 +993,7 @@ def summer_offset(corner, pd_common_v, vctrl=0.35, step=DELVT_STEP, tag="summer_
     one operating point.
     """
     text = sim.netlist_text(["summer"])
-    fins = device_fins(text, "summer")
+    fins = dict(mismatch.devices(text, "summer"))
     middle = _levels(corner, 0)[0]
     body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}",
             f"Vpd pd 0 {pd_common_v:g}", f"Vfd fd 0 {middle:g}"]
@@ -1166,7 +1193,7 @@ def stack_headroom(corner):
 # ALL FIGURES
 
 def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_hz=RING_HZ,
-                 summer_tau_ps=None):
+                 summer_tau_ps=None, drive=None):
     """Summer reach, DAC scale, offset and loop dynamics against the figures of
     the detector bench (pd), at vctrl 0.35 V.
 
@@ -1177,7 +1204,8 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
     what the loop sees. dac_currents_ua holds the DAC sweep and the summer_pd_*
     lists its transfer about the PD common mode, for the model's fit. The
     loop_offset_* and loop_phase_offset_* figures come from the seeded dies of
-    mismatch_figures against the same traffic gain.
+    mismatch_figures against the same traffic gain, with the ring's stage drive (drive)
+    for the PD latch draws.
     """
     if isinstance(corner, str):
         corner = sim.current_corner(corner)
@@ -1211,7 +1239,7 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
     sigma, _ = summer_offset(corner, pd_common_v)
     ratio, weaker, usable = dac_reach_ratio(dac_full, traffic["reach_pos_ua"],
                                             traffic["reach_neg_ua"], sigma)
-    mismatch = mismatch_figures(corner, kpd, pd_common_v, ring_hz=ring_hz)
+    drawn = mismatch_figures(corner, kpd, pd_common_v, ring_hz=ring_hz, drive=drive)
 
     if summer_tau_ps is None:
         summer_tau_ps = summer_step(corner)["summer_tau_ps"]
@@ -1260,7 +1288,7 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
                "summer_pd_transfer_v": drive.tolist(),
                "summer_pd_transfer_a": (transfer * 1e-6).tolist(),
                "dac_currents_ua": dict(dac_raw)}
-    figures.update(mismatch)
+    figures.update(drawn)
     return figures
 
 
@@ -1291,7 +1319,8 @@ def main(argv=None):
         if found is not None:
             figures.update(loop_figures(name, found["pd"],
                                         kvco_hz_per_v=found.get("kvco", KVCO_DEFAULT),
-                                        summer_tau_ps=found.get("loop", {}).get("summer_tau_ps")))
+                                        summer_tau_ps=found.get("loop", {}).get("summer_tau_ps"),
+                                        drive=found.get("drive")))
         print(f"# corner {name}")
         for key, value in figures.items():
             if isinstance(value, (int, float)):

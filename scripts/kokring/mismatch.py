@@ -5,11 +5,11 @@ normal draw with a sigma of 15 mV over the square root of its fin count (nfin ti
 nf). Each draw has a fixed seed with a readable name, so the same draw is the same die
 at every corner.
 
-A draw's input offset is found by a servo at speed: the clock runs at its 4 GHz rate
-from its real driver cell, and an integrator moves the differential input at the pins
-that the latch decides on against the sign of each held decision, with a step that
-shrinks geometrically from cycle to cycle. The input settles where the decisions
-split evenly, which is the offset; the mean input over the last cycles is the figure.
+Each draw's input offset is found at speed: the clock runs at its 4 GHz rate from its
+real driver cell, and the differential input at the pins that the latch decides on is
+moved in clock windows, each step chosen from the previous window's reading. The
+binary latches are searched on their decisions and the PD latch on its mean held
+output.
 """
 
 import hashlib
@@ -22,9 +22,9 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from kokring import latch, sim
+    from kokring import detector, latch, sim
 else:
-    from . import latch, sim
+    from . import detector, latch, sim
 
 SIGMA_ONE_FIN = 0.015          # V, threshold sigma of one fin
 DRAWS = 30                     # draws a kind
@@ -46,11 +46,19 @@ DECISION_V = 1e-3              # held output that counts as a whole decision
 GATE_V = 0.05                  # clock drive that opens the hold gate
 HALF_HOLD = PERIOD / 4         # a decision is integrated over the first half of its hold
 
-# the PD latch: a linear servo on its mean held output
-PD_CYCLES = 24
-PD_GAIN = 1.0 / 9              # V of input a cycle per V of mean held output
-PD_READ = 4                    # last sampling instants averaged for the figure
-PD_SETTLED_V = 0.05e-3         # spread allowed over them
+# the PD latch: a bisection on its mean held output
+PD_STEP_FIRST = 128e-3         # V, first step, for a reach of 256 mV
+PD_STEPS = 10
+# The last step sets the bracket, 0.25 mV, far below the tens of mV that the draws give.
+PD_RESOLUTION = PD_STEP_FIRST * 0.5 ** (PD_STEPS - 1)
+PD_WINDOW_CYCLES = 2           # a settling hold, then the hold that is read
+PD_SIGN_V = 1e-6               # mean held output that counts as a whole sign
+PD_APPLY = 20e-12              # step and reset pulses after each read window
+PD_RESET_TAU = 1e-12
+PD_RAMP = 2e-12
+DECK_COPIES = 16               # copies in one deck; more run in further decks, one after another
+SLOPE_CYCLES = 4               # summed-phase cycles read after the lead
+SLOPE_HALF_SPAN = 2e-12        # central difference about each crossing
 
 SAMPLER_SOURCE_OHMS = 300.0    # the sampler benches' CTLE stand-in
 DATA_SWING = 0.0625            # V a side at the CTLE output, as the detector benches drive it
@@ -71,7 +79,8 @@ class MismatchError(RuntimeError):
 # DRAWS
 
 def seed_of(name):
-    """A 64-bit seed from a readable draw name."""
+    """A 64-bit seed from a readable draw name, the first 8 bytes of its sha256 read
+    little-endian."""
     return int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little")
 
 
@@ -101,7 +110,10 @@ def _params(words):
 def devices(cell_text, cell, instance_params=None):
     """Transistors of a cell in netlist order: (name, fins). The fin count is nfin
     times nf, with the cell's defaults overridden by the instance's parameters."""
-    ports, body = latch.subckt_body(cell_text, cell)
+    try:
+        ports, body = latch.subckt_body(cell_text, cell)
+    except latch.LatchError as error:
+        raise MismatchError(str(error)) from error
     defaults = {k: _evaluate(v, {}) for k, v in _params(ports).items()}
     params = dict(defaults)
     for key, value in (instance_params or {}).items():
@@ -122,6 +134,11 @@ def devices(cell_text, cell, instance_params=None):
 
 def draw(name, cell_devices, sigma_one_fin=SIGMA_ONE_FIN):
     """Threshold shifts (V) of one draw: device name -> shift."""
+    cell_devices = list(cell_devices)
+    if not isinstance(name, str) or not name:
+        raise MismatchError("a draw needs a name")
+    if not cell_devices or not all(float(fins) >= 1 for _device, fins in cell_devices):
+        raise MismatchError(f"draw {name}: no devices, or one without fins")
     rng = np.random.default_rng(seed_of(name))
     return {device: float(rng.standard_normal()) * sigma_one_fin / math.sqrt(fins)
             for device, fins in cell_devices}
@@ -129,6 +146,8 @@ def draw(name, cell_devices, sigma_one_fin=SIGMA_ONE_FIN):
 
 def drawn_cell(cell_text, cell, new_name, shifts):
     """A copy of the cell under a new name with each device's delvtrand set."""
+    if not all(math.isfinite(float(shift)) for shift in shifts.values()):
+        raise MismatchError(f"non-finite threshold shift in {cell}")
     match = re.search(rf"(?ims)^\.subckt\s+{cell}\b([^\n]*)\n(.*?)^\.ends[^\n]*", cell_text)
     if match is None:
         raise MismatchError(f"no subcircuit {cell}")
@@ -172,27 +191,6 @@ def instance(text, name, parent="detector"):
             params = {k: _evaluate(v, defaults) for k, v in _params(words[1:]).items()}
             return nets[:-1], nets[-1], params
     raise MismatchError(f"{parent} has no instance {name}")
-
-
-def _param_text(params):
-    return " ".join(f"{key}={value:g}" for key, value in params.items())
-
-
-def detector_drivers(text, nets):
-    """det_buf instances of the detector whose outputs are the given nets."""
-    found = []
-    _ports, body = latch.subckt_body(text, "detector")
-    for line in body.splitlines():
-        words = line.split("$")[0].split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        name = words[0].lower()
-        instance_nets, cell, _params_found = instance(text, name)
-        if cell == "det_buf" and tuple(instance_nets[2:4]) == tuple(nets):
-            found.append(name)
-    return found
-
-
 
 
 # DECKS
@@ -269,67 +267,283 @@ def sampler_copies(corner, drive, cell_text, copies, label="sampler", drawer=dra
     return cells, lines, records
 
 
-def detector_copies(corner, drive, text, kind, copies, group=4, label=None, drawer=draw):
+def _param_text(params):
+    return " ".join(f"{key}={value:g}" for key, value in params.items())
+
+
+RAILS = {"vdd": "vdd", "vss": "0", "vbn": "vbn", "vbgm": "vbgm"}
+
+
+def instance_names(text, parent="detector"):
+    _ports, body = latch.subckt_body(text, parent)
+    names = []
+    for line in re.sub(r"\n\+", " ", body).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            names.append(words[0].lower())
+    return names
+
+
+def port_nets(text, cell, nets, wanted=("dp", "dn", "ckp", "ckn", "qp", "qn")):
+    """Nets on the named ports of a cell's instance."""
+    ports = [word for word in latch.subckt_body(text, cell)[0] if "=" not in word]
+    if len(ports) != len(nets):
+        raise MismatchError(f"{cell} has {len(ports)} ports, its instance {len(nets)} nets")
+    found = dict(zip(ports, nets))
+    missing = [port for port in wanted if port not in found]
+    if missing:
+        raise MismatchError(f"{cell} lacks the ports {missing}")
+    return found
+
+
+def phase_drivers(text, kind):
+    """Instances of the detector between the ring phases and the latch pair's phase
+    input: those on the phase nets, and those on any inner net that they use."""
+    plan = DETECTOR_KINDS[kind]
+    ports = {word for word in latch.subckt_body(text, "detector")[0] if "=" not in word}
+    nets_a, cell, _params = instance(text, plan["latches"][0])
+    pins = port_nets(text, cell, nets_a)
+    todo, seen, found = [pins["dp"], pins["dn"]], set(), []
+    while todo:
+        net = todo.pop()
+        if net in seen or net in ports:
+            continue
+        seen.add(net)
+        for name in instance_names(text):
+            if name in plan["latches"] or name in found:
+                continue
+            nets, _cell, _params = instance(text, name)
+            if net in nets:
+                found.append(name)
+                todo += nets
+    return found
+
+
+def _mapped(name, nets, cell, params, mapping):
+    missing = [net for net in nets if net not in mapping]
+    if missing:
+        raise MismatchError(f"{name}: no deck net for {missing}")
+    return f"{name} {' '.join(mapping[net] for net in nets)} {cell} {_param_text(params)}".rstrip()
+
+
+def _load_ohms(text, cell, params):
+    """Load resistance a side of a phase driver: its rload, else the cell's default."""
+    if "rload" in params:
+        return float(params["rload"])
+    defaults = _params(latch.subckt_body(text, cell)[0])
+    if "rload" not in defaults:
+        raise MismatchError(f"{cell} gives no load resistance")
+    return _evaluate(defaults["rload"], {})
+
+
+def detector_cells(kind, text=None):
+    """Leaf cells that the kind's decks take, read from the detector's instances."""
+    plan = DETECTOR_KINDS[kind]
+    if text is None:
+        text = (sim.ROOT / "spice" / "detector.sp").read_text()
+        text += "\n" + sim.netlist_text([instance(text, plan["latches"][0])[1]])
+    names = [*plan["latches"], plan["buffer"], plan["mux"], *phase_drivers(text, kind)]
+    cells = {instance(text, name)[1] for name in names}
+    return sorted(cells) + ["data_shift", "bias", "phase_buf"]
+
+
+def _detector_plan(text, kind):
+    plan = DETECTOR_KINDS[kind]
+    (nets_a, cell, params_a), (nets_b, cell_b, params_b) = \
+        (instance(text, name) for name in plan["latches"])
+    pins_a, pins_b = port_nets(text, cell, nets_a), port_nets(text, cell_b, nets_b)
+    if cell_b != cell or params_a != params_b or \
+            (pins_a["dp"], pins_a["dn"]) != (pins_b["dp"], pins_b["dn"]):
+        raise MismatchError(f"{kind}: the pair is not two like latches on one input")
+    buffer = instance(text, plan["buffer"])
+    ports = [word for word in latch.subckt_body(text, "detector")[0] if "=" not in word]
+    data = [net for net in buffer[0] if net in ports and net not in RAILS]
+    return {"cell": cell, "params": params_a, "latches": ((nets_a, pins_a), (nets_b, pins_b)),
+            "buffer": buffer, "mux": instance(text, plan["mux"]), "data": data,
+            "phase": (pins_a["dp"], pins_a["dn"]), "ports": ports}
+
+
+def _deck_supplies(corner, kind):
+    data_p, data_n = _alternating(corner.vdd, PERIOD / 2, _run_stop(kind))
+    return [f"Vdd vdd 0 {corner.vdd:g}", "Ibias bsup ibias_in 50u",
+            f"Vbias bsup 0 {corner.vdd:g}", "xbias ibias_in vbn vbgm bsup 0 bias",
+            "Cbn vbn 0 1p", "Cbgm vbgm 0 1p",
+            f"Vctp ctsp 0 PWL({data_p})", f"Vctn ctsn 0 PWL({data_n})"]
+
+
+def _data_lines(group, data, mapping):
+    mapping.update({data[0]: f"dp{group}", data[1]: f"dn{group}"})
+    return [f"Rctp{group} ctsp ctp{group} {DATA_SOURCE_OHMS:g}",
+            f"Rctn{group} ctsn ctn{group} {DATA_SOURCE_OHMS:g}",
+            f"xshift{group} ctp{group} ctn{group} dp{group} dn{group} vdd 0 data_shift"]
+
+
+def detector_copies(corner, drive, text, kind, copies, group=4, label=None, drawer=draw,
+                    first=0):
     """A detector latch pair as the detector uses it, once a copy: the data through the
     data shifter (one for every group buffers, as in the detector), the pair's own
-    det_buf, both latches drawn, and the pair's mux as their load. Each latch takes its
-    phase input on its own, from the Thevenin source of the phase's real driver: the
-    ring stage for a ring phase, else the det_buf stages that drive it, whose common mode
-    a matched copy in the deck sets."""
-    plan = DETECTOR_KINDS[kind]
+    buffer, both latches drawn, and the pair's mux as their load, each copied from its
+    instance line. Each latch takes its phase input on its own, from the Thevenin source
+    of the phase's real driver: the ring stage for a ring phase, else the stages that
+    drive it, whose common mode a matched copy in the deck sets. Copy c is die first+c."""
+    plan = _detector_plan(text, kind)
     label = label or kind
-    nets_a, cell, params_a = instance(text, plan["latches"][0])
-    nets_b, _cell, params_b = instance(text, plan["latches"][1])
-    if cell != "det_latch" or params_a != params_b or nets_a[:2] != nets_b[:2]:
-        raise MismatchError(f"{kind}: the pair is not two like det_latch on one input")
-    _nets, buf_cell, buf_params = instance(text, plan["buffer"])
-    _nets, mux_cell, mux_params = instance(text, plan["mux"])
-    bias_net = nets_a[6]
-    phase_p, phase_n = nets_a[0], nets_a[1]
-    ports, _body = latch.subckt_body(text, "detector")
+    phase_p, phase_n = plan["phase"]
     ring = _drive_values(drive)
-    stop = _run_stop(kind)
-    data_p, data_n = _alternating(corner.vdd, PERIOD / 2, stop)
-    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Ibias bsup ibias_in 50u",
-             f"Vbias bsup 0 {corner.vdd:g}", "xbias ibias_in vbn vbgm bsup 0 bias",
-             "Cbn vbn 0 1p", "Cbgm vbgm 0 1p",
-             f"Vctp ctsp 0 PWL({data_p})", f"Vctn ctsn 0 PWL({data_n})"]
-    if phase_p in ports:
+    lines = _deck_supplies(corner, kind)
+    if phase_p in plan["ports"]:
         phase_cm, phase_ohms = f"{ring['common_v']:.5f}", ring["source_ohms"]
     else:
-        drivers = detector_drivers(text, (phase_p, phase_n))
+        drivers = phase_drivers(text, kind)
         if not drivers:
-            raise MismatchError(f"{kind}: no det_buf drives {phase_p}")
+            raise MismatchError(f"{kind}: nothing drives {phase_p}")
+        mapping = {**RAILS, **{net: "rcm" for net in plan["ports"] if net not in RAILS},
+                   phase_p: "gp", phase_n: "gn"}
         conductance = 0.0
         for name in drivers:
-            _nets, _cell, params = instance(text, name)
-            lines.append(f"x{name} rcm rcm gp gn vbn vdd 0 det_buf {_param_text(params)}")
-            conductance += 1 / (params.get("rload", 1150.0) * corner.res_scale)
+            nets, cell, params = instance(text, name)
+            mapping.update({net: f"g_{net}" for net in nets if net not in mapping})
+            lines.append(_mapped(name, nets, cell, params, mapping))
+            if phase_p in nets:
+                conductance += 1 / (_load_ohms(text, cell, params) * corner.res_scale)
         lines += [f"Vrcm rcm 0 {ring['common_v']:.5f}", "Bgcm gcm 0 V=(v(gp)+v(gn))/2"]
         phase_cm, phase_ohms = "v(gcm)", 1 / conductance
     cells, records = [], []
-    cell_devices = devices(text, "det_latch", params_a)
+    cell = plan["cell"]
+    cell_devices = devices(text, cell, plan["params"])
+    buffer_nets, buffer_cell, buffer_params = plan["buffer"]
+    mux_nets, mux_cell, mux_params = plan["mux"]
+    data_map = {}
     for c in range(copies):
+        die = first + c
         g = c // group
         if c % group == 0:
-            lines += [f"Rctp{g} ctsp ctp{g} {DATA_SOURCE_OHMS:g}",
-                      f"Rctn{g} ctsn ctn{g} {DATA_SOURCE_OHMS:g}",
-                      f"xshift{g} ctp{g} ctn{g} dp{g} dn{g} vdd 0 data_shift"]
-        lines.append(f"xbuf{c} dp{g} dn{g} ckp{c} ckn{c} vbn vdd 0 {buf_cell} "
-                     f"{_param_text(buf_params)}")
-        for side, (ckp, ckn) in (("a", ("ckp", "ckn")), ("b", ("ckn", "ckp"))):
+            lines += _data_lines(g, plan["data"], data_map)
+        inner = lambda net, c=c: f"{net}_{c}"
+        mapping = dict(RAILS, **data_map)
+        for nets in [buffer_nets, mux_nets] + [nets for nets, _pins in plan["latches"]]:
+            mapping.update({net: inner(net) for net in nets if net not in mapping})
+        lines.append(_mapped(f"xbuf{c}", buffer_nets, buffer_cell, buffer_params, mapping))
+        for side, (nets, pins) in zip("ab", plan["latches"]):
             tag = f"{side}{c}"
-            draw_name = f"{label}/die{c:02d}/{side}"
-            new = f"det_latch_{kind}{tag}"
-            cells.append(drawn_cell(text, "det_latch", new, drawer(draw_name, cell_devices)))
-            lines.append(f"x{kind}{tag} d{tag}p d{tag}n {ckp}{c} {ckn}{c} q{tag}p q{tag}n "
-                         f"{bias_net} vdd 0 {new} {_param_text(params_a)}")
+            draw_name = f"{label}/die{die:02d}/{side}"
+            new = f"{cell}_{kind}{tag}"
+            cells.append(drawn_cell(text, cell, new, drawer(draw_name, cell_devices)))
+            own = dict(mapping, **{phase_p: f"d{tag}p", phase_n: f"d{tag}n"})
+            lines.append(_mapped(f"x{kind}{tag}", nets, new, plan["params"], own))
             records.append(_record(tag, side, (f"d{tag}p", f"d{tag}n"), phase_cm, phase_ohms,
-                                   (f"q{tag}p", f"q{tag}n"), f"v({ckp}{c},{ckn}{c})",
+                                   (mapping[pins["qp"]], mapping[pins["qn"]]),
+                                   f"v({mapping[pins['ckp']]},{mapping[pins['ckn']]})",
                                    draw_name))
-        lines.append(f"xmux{c} qb{c}p qb{c}n qa{c}p qa{c}n ckp{c} ckn{c} y{c}p y{c}n vbn vdd 0 "
-                     f"{mux_cell} {_param_text(mux_params)}")
+        lines.append(_mapped(f"xmux{c}", mux_nets, mux_cell, mux_params, mapping))
     return cells, lines, records
+
+
+def phase_deck(corner, drive, text, kind="pd", crossing=100e-12):
+    """The latch pair undrawn as the detector places it, its phase from the ring stage's
+    sines through the phase buffers and the detector's own summing stages, for the slope
+    of the phase at the latch input. Returns the deck lines and the phase nets."""
+    plan = _detector_plan(text, kind)
+    phase_p, phase_n = plan["phase"]
+    lines = _deck_supplies(corner, kind) + [f"Vfeed vfeed 0 {corner.vdd:g}"]
+    lines += detector.ring_sources(_drive_values(drive), 1 / PERIOD, crossing).splitlines()
+    mapping = {**RAILS, **{net: net for net in plan["ports"]
+                           if re.fullmatch(r"c\d+[pn]", net)}}
+    lines += _data_lines(0, plan["data"], mapping)
+    names = [*phase_drivers(text, kind), *DETECTOR_KINDS[kind]["latches"],
+             DETECTOR_KINDS[kind]["buffer"], DETECTOR_KINDS[kind]["mux"]]
+    for name in names:
+        nets, cell, params = instance(text, name)
+        mapping.update({net: net for net in nets if net not in mapping})
+        lines.append(_mapped(name, nets, cell, params, mapping))
+    return lines, (phase_p, phase_n)
+
+
+def crossing_slope(time, signal, after=0.0, half_span=SLOPE_HALF_SPAN):
+    """Mean |dV/dt| (V/s) of a signal at its rising and at its falling zero crossings
+    after a time, each by a central difference over +-half_span, and the smaller."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.size != signal.size or time.size < 4 or \
+            not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise MismatchError("the phase trace is missing or garbled")
+    if np.any(np.diff(time) <= 0):
+        raise MismatchError("the phase trace's time does not rise")
+    index = np.nonzero((signal[:-1] > 0) != (signal[1:] > 0))[0]
+    crossings = time[index] - signal[index] * (time[index + 1] - time[index]) / \
+        (signal[index + 1] - signal[index])
+    keep = (crossings > after + half_span) & (crossings < time[-1] - half_span)
+    crossings = crossings[keep]
+    slopes = (np.interp(crossings + half_span, time, signal) -
+              np.interp(crossings - half_span, time, signal)) / (2 * half_span)
+    rising, falling = slopes[slopes > 0], -slopes[slopes < 0]
+    if rising.size < 2 or falling.size < 2:
+        raise MismatchError(f"the phase crosses zero {rising.size} times rising and "
+                            f"{falling.size} falling, two of each are needed")
+    up, down = float(np.mean(rising)), float(np.mean(falling))
+    return {"rising": up, "falling": down, "slope": min(up, down)}
+
+
+def _zero_and_level_times(time, signal, level):
+    up = np.nonzero((signal[:-1] <= 0) & (signal[1:] > 0))[0]
+    zeros = time[up] - signal[up] * (time[up + 1] - time[up]) / (signal[up + 1] - signal[up])
+    shifted = signal - level
+    any_way = np.nonzero((shifted[:-1] > 0) != (shifted[1:] > 0))[0]
+    levels = time[any_way] - shifted[any_way] * (time[any_way + 1] - time[any_way]) / \
+        (shifted[any_way + 1] - shifted[any_way])
+    every = np.nonzero((signal[:-1] > 0) != (signal[1:] > 0))[0]
+    crossings = time[every] - signal[every] * (time[every + 1] - time[every]) / \
+        (signal[every + 1] - signal[every])
+    return zeros, levels, crossings
+
+
+def level_shift(time, signal, level, after=0.0):
+    """Time (s) from the signal's zero crossings to where it stands at +level or -level,
+    read along each edge: the mean over the rising and over the falling crossings for
+    each sign of level, the largest of the four. A level that an edge never reaches
+    before the next zero crossing fails."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.size != signal.size or time.size < 4 or \
+            not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise MismatchError("the phase trace is missing or garbled")
+    level = abs(float(level))
+    if not math.isfinite(level):
+        raise MismatchError(f"level {level!r} is not finite")
+    worst = 0.0
+    for trace in (signal, -signal):
+        for target in (level, -level):
+            zeros, levels, every = _zero_and_level_times(time, trace, target)
+            shifts = []
+            for zero in zeros[zeros > after]:
+                if target > 0:
+                    later, fence = levels[levels >= zero], every[every > zero + 1e-13]
+                    if not later.size or (fence.size and later[0] > fence[0]):
+                        continue
+                    shifts.append(later[0] - zero)
+                else:
+                    earlier, fence = levels[levels <= zero], every[every < zero - 1e-13]
+                    if not earlier.size or (fence.size and earlier[-1] < fence[-1]):
+                        continue
+                    shifts.append(zero - earlier[-1])
+            if len(shifts) < 2:
+                raise MismatchError(f"the phase edges do not reach {target * 1e3:.1f} mV "
+                                    "between their zero crossings")
+            worst = max(worst, float(np.mean(shifts)))
+    return worst
+
+
+def phase_slope(kind, corner, drive, folder):
+    """Slope (V/s) of the latch pair's differential phase input at its zero crossings,
+    the smaller of rising and falling, from the phase deck, as crossing_slope gives it,
+    with shift_of(level), the level_shift of that trace."""
+    text = _detector_text(kind)
+    lines, (phase_p, phase_n) = phase_deck(corner, drive, text, kind)
+    stop = (LEAD_CYCLES + SLOPE_CYCLES) * PERIOD
+    time, columns = _run(folder, corner, lines, stop, [f"v({phase_p},{phase_n})"],
+                         f"* {kind} phase slope", detector_cells(kind), (1e-12,))
+    after = LEAD_CYCLES * PERIOD
+    found = crossing_slope(time, columns[:, 0], after)
+    found["shift_of"] = lambda level: level_shift(time, columns[:, 0], level, after)
+    return found
 
 
 # SERVOS
@@ -339,7 +553,7 @@ def binary_steps():
 
 
 def _run_stop(kind):
-    cycles = PD_CYCLES if kind == "pd" else 4 * UPDATES
+    cycles = PD_WINDOW_CYCLES * (PD_STEPS + 1) if kind == "pd" else 4 * UPDATES
     return (LEAD_CYCLES + cycles + 3) * PERIOD
 
 
@@ -419,22 +633,6 @@ def binary_servo(records, mids):
     return lines, saves
 
 
-def pd_servo(records, start):
-    """A linear servo a latch on its held output, which the PD passes on in proportion
-    to the sampled phase; the input settles where the mean held output is zero."""
-    gain = PD_GAIN * SERVO_CAP / (PERIOD / 2)
-    lines = [f"Vkpd kpd 0 PWL(0 0 {start:.6e} 0 {start + 2e-12:.6e} {gain:.6e})"]
-    saves = []
-    for r in records:
-        tag = r["tag"]
-        lines += _sources(r, f"v(x{tag})")
-        gate = f"0.5*(1+tanh(-{r['drive']}/{GATE_V:g}))"
-        lines += [f"Cx{tag} x{tag} 0 {SERVO_CAP:g}", f"Rx{tag} x{tag} 0 1e12",
-                  f"Bx{tag} x{tag} 0 I=v(kpd)*{gate}*(v({r['outputs'][0]})-v({r['outputs'][1]}))"]
-        saves += [f"v(x{tag})", r["drive"]]
-    return lines, saves
-
-
 def _sources(record, diff):
     tag, (pin_p, pin_n) = record["tag"], record["pins"]
     return [f"Bd{tag}p ds{tag}p 0 V={record['cm']}+{diff}/2",
@@ -463,30 +661,118 @@ def binary_offset(trace_d, trace_u):
     return (low_threshold + high_threshold) / 2, (high_threshold - low_threshold) / 2, inside
 
 
-def pd_offset(readings):
-    """Offset (V) from the PD servo read at its sampling instants, and whether the last
-    PD_READ readings lie within PD_SETTLED_V."""
-    readings = np.asarray(readings, float)
-    if readings.size < PD_READ or not np.all(np.isfinite(readings)):
-        raise MismatchError(f"PD servo: {readings.size} readings")
-    tail = readings[-PD_READ:]
-    return float(np.mean(tail)), bool(np.ptp(tail) <= PD_SETTLED_V)
+def pd_steps():
+    return [PD_STEP_FIRST * 0.5 ** n for n in range(PD_STEPS)]
+
+
+def pd_read_centres(first_mid):
+    """Mid-hold instants of the read windows, after one settling hold each."""
+    return [first_mid + (PD_WINDOW_CYCLES * (k + 1) - 1) * PERIOD for k in range(PD_STEPS + 1)]
+
+
+def _pulses(pulses, ramp=2e-12):
+    """PWL of (begin, end, value) pulses, each ramped over ramp at both ends so that its
+    integral is value times (end - begin)."""
+    points = [(0.0, 0.0)]
+    for begin, end, value in sorted(pulses):
+        points += [(begin, 0.0), (begin + ramp, value), (end, value), (end + ramp, 0.0)]
+    return _pwl(points)
+
+
+def pd_servo(records, mids):
+    """A bisection a latch on its mean held output. In each read window an integrator
+    takes the held output over the hold, as its mean; a pulse after the window steps the
+    input against that mean's sign by the window's step, and a second pulse clears the
+    integrator. The input starts at zero and the steps halve."""
+    steps = pd_steps()
+    lines = []
+    for group, first in mids.items():
+        centres = pd_read_centres(first)
+        reads, applies, resets = [], [], []
+        for k, middle in enumerate(centres):
+            reads.append((middle - PERIOD / 2, middle + PERIOD / 2, 1.0))
+            if k == PD_STEPS:
+                break
+            begin = middle + PERIOD / 2 + 2 * PD_RAMP
+            applies.append((begin, begin + PD_APPLY, steps[k] * SERVO_CAP / PD_APPLY))
+            begin += PD_APPLY + 2 * PD_RAMP
+            resets.append((begin, begin + PD_APPLY, SERVO_CAP / PD_RESET_TAU))
+        lines += [f"Vrd{group} rd{group} 0 PWL({_pulses(reads, PD_RAMP)})",
+                  f"Vap{group} ap{group} 0 PWL({_pulses(applies, PD_RAMP)})",
+                  f"Vrs{group} rs{group} 0 PWL({_pulses(resets, PD_RAMP)})"]
+    saves = []
+    for r in records:
+        tag, g = r["tag"], r["group"]
+        lines += _sources(r, f"v(x{tag})")
+        gate = f"0.5*(1+tanh(-{r['drive']}/{GATE_V:g}))"
+        held = f"(v({r['outputs'][0]})-v({r['outputs'][1]}))"
+        lines += [f"Ca{tag} a{tag} 0 {SERVO_CAP:g}", f"Ra{tag} a{tag} 0 1e12",
+                  f"Ba{tag} a{tag} 0 I=v(rs{g})*v(a{tag})-v(rd{g})*{gate}*{held}*"
+                  f"{SERVO_CAP / (PERIOD / 2):.6e}",
+                  f"Cx{tag} x{tag} 0 {SERVO_CAP:g}", f"Rx{tag} x{tag} 0 1e12",
+                  f"Bx{tag} x{tag} 0 I=v(ap{g})*tanh(v(a{tag})/{PD_SIGN_V:g})"]
+        saves += [f"v(x{tag})", f"v(a{tag})"]
+    return lines, saves
+
+
+def pd_balance(inputs, readings):
+    """Balance point (V) of a PD latch from its bisection, and the bracket (V) that holds
+    it: inputs are the input and readings the mean held output of each read window.
+    Every step must be the one that the deck's rule gives on its reading, the readings
+    must change sign, and those of each sign must lie on their own side. The zero is
+    interpolated between the nearest readings of either sign."""
+    inputs, readings = np.asarray(inputs, float), np.asarray(readings, float)
+    count = PD_STEPS + 1
+    if inputs.shape != (count,) or readings.shape != (count,) or \
+            not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(readings)):
+        raise MismatchError(f"PD bisection: {inputs.size} inputs and {readings.size} "
+                            f"readings, {count} finite ones of each are needed")
+    if abs(inputs[0]) > 0.1 * PD_RESOLUTION:
+        raise MismatchError(f"PD bisection starts at {inputs[0] * 1e3:.3f} mV, not zero")
+    for k, step in enumerate(pd_steps()):
+        planned = -step * math.tanh(readings[k] / PD_SIGN_V)
+        taken = inputs[k + 1] - inputs[k]
+        if abs(taken - planned) > 0.1 * step:
+            raise MismatchError(f"PD bisection step {k} took {taken * 1e3:.3f} mV where its "
+                                f"reading plans {planned * 1e3:.3f} mV")
+    if np.any(readings == 0):
+        return float(inputs[np.argmax(readings == 0)]), 0.0
+    low, high = readings < 0, readings > 0
+    if not low.any() or not high.any():
+        sign = "positive" if high.any() else "negative"
+        raise MismatchError(f"the mean held output stays {sign} from "
+                            f"{inputs.min() * 1e3:.2f} to {inputs.max() * 1e3:.2f} mV: "
+                            "no balance point in reach")
+    below = int(np.flatnonzero(low)[np.argmax(inputs[low])])
+    above = int(np.flatnonzero(high)[np.argmin(inputs[high])])
+    if inputs[below] >= inputs[above]:
+        raise MismatchError("the mean held output does not rise with the input")
+    width = float(inputs[above] - inputs[below])
+    if width > 1.5 * PD_RESOLUTION:
+        raise MismatchError(f"PD bracket {width * 1e3:.3f} mV is wider than the resolution")
+    zero = inputs[below] - readings[below] * width / (readings[above] - readings[below])
+    return float(zero), width
 
 
 # RUNS
 
 SAMPLER_CELLS = ["samp_latch", "phase_buf", "cml2cmos", "bias"]
-DETECTOR_CELLS = ["det_latch", "det_buf", "det_mux", "data_shift", "bias"]
 
 
-def _copies(kind, corner, drive, copies, drawer=draw):
+def _detector_text(kind):
+    return sim.netlist_text(detector_cells(kind)) + "\n" + \
+        (sim.ROOT / "spice" / "detector.sp").read_text()
+
+
+def _copies(kind, corner, drive, copies, drawer=draw, first=0):
     if kind == "sampler":
+        if first:
+            raise MismatchError("sampler copies start at die 0")
         cells = SAMPLER_CELLS
         return cells, sampler_copies(corner, drive, sim.netlist_text(cells), copies,
                                      drawer=drawer)
-    cells = DETECTOR_CELLS
-    text = sim.netlist_text(cells) + "\n" + (sim.ROOT / "spice" / "detector.sp").read_text()
-    return cells, detector_copies(corner, drive, text, kind, copies, drawer=drawer)
+    return detector_cells(kind), detector_copies(corner, drive, _detector_text(kind), kind,
+                                                 copies, drawer=drawer, first=first)
 
 
 def _control(stop, saves, max_step):
@@ -522,46 +808,70 @@ def clock_timing(kind, corner, drive, folder):
             for index, r in enumerate(records)}
 
 
-def run_kind(kind, corner, drive, draws=DRAWS, tag=None, drawer=draw):
-    """Every draw of one kind at the corner: a list of (draw name, offset V,
-    hysteresis V or None, settled). drawer(name, devices) gives a draw's shifts."""
+def _read_draws(kind, records, mids, time, columns):
+    """(draw, offset V or None, hysteresis or bracket V, settled) a record. A PD draw
+    without a balance point keeps no offset, and its error is printed."""
+    results = []
+    for index, r in enumerate(records):
+        first, second = columns[:, 2 * index], columns[:, 2 * index + 1]
+        if kind == "pd":
+            centres = np.array(pd_read_centres(mids[r["group"]]))
+            try:
+                offset, bracket = pd_balance(np.interp(centres, time, first),
+                                             np.interp(centres + PERIOD / 2 + 1.5 * PD_RAMP,
+                                                       time, second))
+            except MismatchError as error:
+                print(f"{r['draw']}: {error}", file=sys.stderr, flush=True)
+                results.append((r["draw"], None, None, False))
+                continue
+            results.append((r["draw"], offset, bracket, True))
+            continue
+        group_first = mids[r["group"]]
+        reads = group_first - PERIOD + PERIOD * np.array([4 * n + 1 for n in range(UPDATES + 1)])
+        reads_u = reads + 2 * PERIOD
+        trace_d = np.interp(reads - PERIOD / 8, time, first)
+        trace_u = np.interp(reads_u - PERIOD / 8, time, second)
+        offset, hysteresis, settled = binary_offset(trace_d, trace_u)
+        results.append((r["draw"], offset, hysteresis, settled))
+    return results
+
+
+def run_kind(kind, corner, drive, draws=DRAWS, tag=None, drawer=draw, dies=None):
+    """Every draw of one kind at the corner: a list of (draw name, offset V or None,
+    hysteresis V, PD bracket V or None, settled). drawer(name, devices) gives a draw's
+    shifts. Detector kinds may take whole dies instead of draws, both latches of each,
+    in decks of DECK_COPIES dies run one after another."""
     if kind not in KINDS:
         raise MismatchError(f"no latch kind {kind!r}")
+    if dies is not None:
+        if kind == "sampler" or int(dies) < 1:
+            raise MismatchError(f"{kind}: whole dies are for detector kinds, one or more")
+        draws = 2 * int(dies)
     if draws < 2:
         raise MismatchError("a kind needs at least two draws")
     base = sim.run_dir(f"mismatch/{corner.name}/{tag or kind}")
     mids = clock_timing(kind, corner, drive, base / "timing")
     copies = -(-draws // 2)
-    cells, (drawn, lines, records) = _copies(kind, corner, drive, copies, drawer)
-    records = records[:draws]
-    start = LEAD_CYCLES * PERIOD
-    if kind == "pd":
-        servo, saves = pd_servo(records, start)
-    else:
-        servo, saves = binary_servo(records, mids)
-    stop = _run_stop(kind)
-    time, columns = _run(base / "draws", corner, drawn + lines + servo, stop, saves,
-                         f"* {kind} latch offsets, seeded draws", cells, MAX_STEPS[kind])
-    if columns.shape[1] != len(saves):
-        raise MismatchError(f"{kind}: {columns.shape[1]} servo columns for {len(saves)}")
+    per_deck = copies if kind == "sampler" else DECK_COPIES
     results = []
-    for index, r in enumerate(records):
+    for first in range(0, copies, per_deck):
+        count = min(per_deck, copies - first)
+        cells, (drawn, lines, records) = _copies(kind, corner, drive, count, drawer, first)
+        records = records[:draws - 2 * first]
         if kind == "pd":
-            x, drive_trace = columns[:, 2 * index], columns[:, 2 * index + 1]
-            instants = sampling_instants(time, drive_trace, start)
-            offset, settled = pd_offset(np.interp(instants, time, x))
-            results.append((r["draw"], offset, None, settled))
-            continue
-        group_first = mids[r["group"]]
-        reads = group_first - PERIOD + PERIOD * np.array([4 * n + 1 for n in range(UPDATES + 1)])
-        reads_u = reads + 2 * PERIOD
-        trace_d = np.interp(reads - PERIOD / 8, time, columns[:, 2 * index])
-        trace_u = np.interp(reads_u - PERIOD / 8, time, columns[:, 2 * index + 1])
-        offset, hysteresis, settled = binary_offset(trace_d, trace_u)
-        results.append((r["draw"], offset, hysteresis, settled))
+            servo, saves = pd_servo(records, mids)
+        else:
+            servo, saves = binary_servo(records, mids)
+        folder = base / ("draws" if first == 0 else f"draws{first:02d}")
+        time, columns = _run(folder, corner, drawn + lines + servo, _run_stop(kind), saves,
+                             f"* {kind} latch offsets, seeded draws", cells, MAX_STEPS[kind])
+        if columns.shape[1] != len(saves):
+            raise MismatchError(f"{kind}: {columns.shape[1]} servo columns for {len(saves)}")
+        results += _read_draws(kind, records, mids, time, columns)
     with open(base / "offsets.txt", "w") as handle:
-        handle.write("draw offset_mv hysteresis_mv settled\n")
-        for name, offset, hysteresis, settled in results:
-            h = "-" if hysteresis is None else f"{hysteresis * 1e3:.3f}"
-            handle.write(f"{name} {offset * 1e3:.3f} {h} {int(settled)}\n")
+        handle.write("draw offset_mv hysteresis_or_bracket_mv settled\n")
+        for name, offset, spread, settled in results:
+            value = "-" if offset is None else f"{offset * 1e3:.3f}"
+            h = "-" if spread is None else f"{spread * 1e3:.3f}"
+            handle.write(f"{name} {value} {h} {int(settled)}\n")
     return results

@@ -35,6 +35,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Stack headroom, third attempt.** A det_latch stacks its load, sample pair, clock pair and tail under 0.665 V at ss_hot. With a 0.3 V swing the low output sits near 0.365 V, and BSIM-CMG puts Vdsat at 0.10 to 0.18 V for these devices (0.16 to 0.18 V for the lvt tails), so the three devices under the load need 0.4 to 0.5 V and at least one of them runs in triode in every state. The hold-leak repair raised the latch clocks to near the upper level (drop=100), which lifts the tail node but takes Vds from the clock pair: lower clock levels (drop=500 to 700) kept about 50 mV more on the clock pair but left 1.2 to 3.1% of the tail leaking at ff_hot. We chose the leak. In the row's own states the detector margin is -148 mV at ss_hot, set by hold.Nrp at 89% of its tail, and -138, -122, -188 and -160 mV at tt, ss_cold, ff_hot and ff_cold (blocks at each corner), and with those states moved to the new clock levels and vbn it is -180 mV, set by pdhold.Nckm at 16 mV Vds (detector headroom op at ss_hot). The tails themselves are a separate figure, and the worst detector tail is the first quadrature buffer's, 22 mV below Vdsat at ss_hot (latch bench). Only a two-high latch, a smaller swing with more gain elsewhere, or a higher supply for the detector can meet 20 mV. Open.
 - **PD latch offset under mismatch.** The mismatch bench's 30 seeded draws of the PD latch at tt gave 37 mV sigma of input offset, and 13 of the 30 draws have no input within the servo's reach at which the mean held output is zero. One device at a time shifted by 3 mV moves the input offset by 3 mV for the sample pair, 1.4 times that for the hold-side clock halves and 7 times for the regeneration pair. The degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch in the held level. In one draw the held output went from -155 mV to +104 mV within 60 ps of hold at -100 mV of input. Open (mismatch bench at tt, PD kind).
 - **PD latch offset, first attempt.** A sweep of the PD latch's sizes at the 0.3 width ratio was run outside CI on a branch of b472060 that made the pair's sizes detector parameters (its script and cell parameters were not merged). A weaker hold loop alone did not help: rdeg at 2.2 and 3.3 kohm left 126 and 120 mV at 3 sigma at tt, with more draws that never balance. Scaling every device of the latch with a 20 kohm rdeg, half-width hold devices and 8 fF on the outputs brought it down with the fins: 29 mV at 6 times the fins, 15.4 mV at 8 times with a 32-finger clock pair, and 13.7 mV at 10 times, where it meets 15 mV. That latch puts the PD's zero at the pins about 25 ps early (the design's sits near 0 ps), with 6.5 and 10.6 ps of linear region at ss_cold and ss_hot once the sweep is centred on its own zero. The hold-side clock halves run in triode (31 mV, about 470 ohm each) and bypass rdeg, and the hold loop gain is 1.04 at tt in the design and still 0.95 at 3.3 kohm, which is why rdeg does little. A wider track clock device lowers the offset only by leaking in hold (1.78% at ff_hot with 64 fingers). Moving the lock point by 0.2 UI would undo the phase summing that centres the samplers, and ten times the fins loads the summed phase, so no candidate was taken into the design (PD latch sweep at tt, ss_hot and ss_cold, 30 draws a candidate).
+- **The PD latch's offset servo read low.** A servo of fixed gain 1/9 over 24 cycles with a 0.05 mV settling test gave 120 mV at 3 sigma at tt and counted 14 of 30 draws as having no balance point, although at a held-output slope of 1.37 its error shrinks by only 0.85 a cycle, so most of those draws were still converging. Each draw's balance point is now found by bisection on the mean held output: ten steps from 128 mV, each read on the hold after one settling hold, which reaches 256 mV either way and leaves a bracket of 0.25 mV. With one, two and three settling holds the first four draws at tt agreed within 4 uV. At tt 29 of the 30 draws balance and give 112 mV at 3 sigma (sigma 34.2 mV, mean -9.5 mV, largest 76.6 mV). Draw pd/die04/a has no balance point: its mean held output is +78 mV at zero input and stays near +22 mV from -128 to -256 mV, so its held level is set by the regeneration pair and not by the input. Such a draw is left out of the statistics, printed and counted (`pd_unbalanced_draws`), and fails the bench. At ss_hot all 30 draws balance and give 102 mV (sigma 30.6 mV, largest 106 mV). Open (mismatch bench at tt and ss_hot, 2.8 and 3.4 CPU minutes).
+- **The summed phase turns a small offset into a large phase.** The PD latches' phase input (pc90p - pc90n) crosses zero at 18.3 mV/ps at tt, so 112 mV is 6.1 ps (0.049 UI) on that slope. Each edge waits about 20 ps on a plateau near -30 mV before its zero, and read along the edge the same offset is 27.9 ps (0.22 UI). At ss_hot the slope is 10.7 mV/ps, and 102 mV is 9.5 ps on it and 25.8 ps along the edge. The mismatch bench prints both, `pd_latch_phase_offset_3sigma_ps` on the slope and `pd_latch_phase_offset_along_3sigma_ps` along the edge, from a deck with the ring stage's sines through phase_buf, the detector's summing stages and both PD latches. Open (mismatch bench at tt and ss_hot).
 
 ## Loop
 
@@ -59,6 +61,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Headroom deck failed once at ff_cold.** ngspice reported a singular matrix at `xup.xp0` and a failed transient operating point with lvt summer pairs and the 26-unit DAC. It converged after the rvt change and in every later run (loop headroom at ff_cold).
 - **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. Fixed-phase points, each averaged over one whole PRBS7 period, reach -9.96 and +12.2 uA at ss_hot, which leaves 6.2 uA once 3 sigma of offset (3.8 uA) is taken off, and -23.4 and +24.2 uA at ff_cold, which leaves 17.3 uA against 16.0 uA of DAC there (ratio 0.93). The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.50 at ss_hot and 0.28 at ff_cold, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by 0.020 UI each way at tt on the model, and the logic bench's scan_edges case counts only 3 and 9 errors at the end codes, where it needs one (with a tt fit on fixed-phase points it counted 0 and 6 and failed). If the fixed-phase reach holds at every corner, ss_hot leaves room for about 1.5 times this scale (DAC bench at every corner; loop bench at ss_hot and ff_cold on 21 fixed-phase points run beside the two blocks runs of this change). With the detector's buffered latch clocks and summed PD phase the blocks bench at ss_hot gave a ratio of 0.39 (reach 11.7 and 13.5 uA, 3 sigma of offset 3.8 uA), so the reference went to 58 units, 1.6 times the scale, for a scan that reaches further (blocks bench at ss_hot on the merged detector).
 - **Loop damping and phase margin in traffic.** The damping and natural frequency were taken from the alternating-data sweep's gain, which is about 2.5 times the gain of fixed-phase points in PRBS7 traffic at ss_hot and ff_cold, and the summer's lag of 284 to 508 ps was left out. On the traffic gain the damping was 0.60 at ff_hot (1.49 uA/ps). Cz went from 20 to 40 pF, which raises the damping by 1.41 with the crossover nearly where it was, and Rz from 400 to 360 ohm and Cr from 0.4 to 0.2 pF, which keep the phase margin with the summer's lag above 45 degrees up to about three times the highest traffic gain measured. The hold switches and divider were made twice as strong so that the larger Cz still settles within 161 ns at tt and 264 ns at ss_hot. On fixed-phase points the damping is 0.78, 0.90 and 1.35 at ff_hot, ss_hot and ff_cold (against 0.60, 0.70 and 1.07 with the old filter), the natural frequency 27, 14 and 47 MHz, and the margin 63, 68 and 68 degrees (against 52, 57 and 59). A pure delay in place of the pole changes the margin by under half a degree (loop bench at ff_hot, ss_hot and ff_cold on 21 fixed-phase points each; hold bench at tt, ss_hot, ss_cold and ff_hot).
+- **PD latch offset in the static phase offset.** The loop's static phase offset took only the summer, FD mux and DAC. Each of the 32 loop dies now also draws its two PD latches under the mismatch bench's names (pd/die07/a and b for die d07) and adds the mean of their offsets over the summed phase's slope to its summer phase before |mean| + 3 sigma is taken. The decks do not fix the relative sign of the two parts, so both signs are taken and the larger figure kept. At tt die d04's PD latch has no balance point, so the bench prints `loop_pd_unbalanced_dies` = 1, no phase offset, and fails. Without d04 the other 31 dies give 0.038 UI for the PD part, 0.013 UI for the summer part and 0.043 UI together, at a PD gain of 3.47 uA/ps taken from the tt PRBS7 figure rather than measured in the run. The loop dies now take the mismatch bench's seeds (the first 8 bytes of the name's sha256 read little-endian, where the loop read them big-endian), so the summer, FD mux and DAC dies were drawn again: their 3-sigma current at tt moved from 5.62 to 5.82 uA. Open (loop draws at tt: summer dies 0.23 and PD latch draws 1.10 CPU minutes).
 
 ## Lane
 
