@@ -1,4 +1,4 @@
-.subckt detector dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn vbn vbgm vdd vss ratio=0.3 pdrdeg=1100
+.subckt detector dp dn c0p c0n c45p c45n c90p c90n c135p c135n fd_en pdp pdn fdp fdn vbn vbgm vdd vss ratio=0.3 pdrdeg=3000
 * EPD ON C0, LOWER-LEVEL OUTPUT
 * Every latch pair takes the data through its own buffer, the same cell with the same load
 * as the PD's. The 0.25 Vppd data alone left 10 to 18% of the tail in the tracking side while
@@ -26,10 +26,10 @@ xc135buf c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 t
 xc135bufb c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=8
 
 * PD ON C90
-* Half the usual tail current and a degenerated regeneration pair keep the held level
-* proportional to the sampled phase.
-xpda pc90p pc90n pdckp pdckn pdap pdan vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
-xpdb pc90p pc90n pdckn pdckp pdbp pdbn vbgm vdd vss det_latch ratio={ratio} ntail=4 rdeg={pdrdeg}
+* The PD latches hold the sampled phase with a hold gain under 1 at every corner, and sit on
+* vbn, so that their gain and sampling delay do not follow the 45% hot rise of vbgm.
+xpda pc90p pc90n pdckp pdckn pdap pdan vbn vdd vss pd_latch ratio={ratio} rdeg={pdrdeg}
+xpdb pc90p pc90n pdckn pdckp pdbp pdbn vbn vdd vss pd_latch ratio={ratio} rdeg={pdrdeg}
 xpdm pdbp pdbn pdap pdan pdckp pdckn phip phin vbn vdd vss det_mux
 
 * QPD ON C45

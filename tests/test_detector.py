@@ -360,6 +360,23 @@ def test_lower_level_states_match_the_detector():
         assert detector.instance_parameters(text, instances[name]) == expected
 
 
+def test_pd_latch_states_match_the_detector():
+    text = (detector.sim.ROOT / "spice" / "detector.sp").read_text()
+    head = next(line for line in text.splitlines() if line.startswith(".subckt detector"))
+    defaults = dict(word.split("=") for word in head.split() if "=" in word)
+    line = next(line for line in text.splitlines() if line.startswith("xpda "))
+    words = line.split()
+    assert words[7] == "vbn" and "pd_latch" in words
+    states = [(name, cell, ports, params) for name, cell, ports, params, _held
+              in detector.STATES if name.startswith("pd") and name != "pdbuf"]
+    assert {name for name, *_rest in states} == {"pdtrack", "pdhold", "pdzero"}
+    for _name, cell, ports, params in states:
+        assert cell == "pd_latch"
+        assert ports.split()[6] == "vbn"
+        assert dict(part.split("=") for part in params.split()) == \
+            {"ratio": defaults["ratio"], "rdeg": defaults["pdrdeg"]}
+
+
 def test_instance_parameters_missing_instance_raises():
     with pytest.raises(detector.sim.SimError):
         detector.instance_parameters("xa a b cell drop=1\n", "xb")

@@ -44,6 +44,37 @@ def test_detector_fins_follow_the_instance_ratio():
     assert pd["Nsp"] == regen["Nsp"] == 60
 
 
+def test_pd_latch_keeps_the_width_ratio():
+    text = cell("pd_latch")
+    fins = dict(mismatch.devices(text, "pd_latch", {"ratio": 0.3}))
+    assert fins["Nsp"] == fins["Nsn"] == 180
+    assert fins["Nrp"] == fins["Nrn"] == 54
+    assert fins["Nrp"] / fins["Nsp"] == pytest.approx(0.3)
+    assert fins["Nckn"] == fins["Nckm"] == 32
+    assert dict(mismatch.devices(text, "pd_latch", {"ratio": 0.2}))["Nrp"] == 36
+
+
+def test_pd_copies_draw_the_pd_latch():
+    corner = sim.current_corner("tt")
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    cells, lines, records = mismatch.detector_copies(corner, drive, detector_text(), "pd", 2)
+    assert len(cells) == len(records) == 4
+    assert all(text.startswith(".subckt pd_latch_pd") for text in cells)
+    assert all("delvtrand=" in text for text in cells)
+    latches = [line for line in lines if line.startswith("xpd")]
+    assert len(latches) == 4 and all(" vbn vdd 0 pd_latch_pd" in line for line in latches)
+
+
+def test_pd_copies_refuse_an_unlike_pair():
+    corner = sim.current_corner("tt")
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    text = detector_text()
+    line = next(line for line in text.splitlines() if line.startswith("xpdb "))
+    text = text.replace(line, line.replace("pd_latch", "det_latch"))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.detector_copies(corner, drive, text, "pd", 2)
+
+
 def test_garbled_size_fails():
     text = ".subckt bad a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4 nf={nope*2}\n.ends\n"
     with pytest.raises(mismatch.MismatchError):
@@ -214,6 +245,25 @@ def test_planted_threshold_shift_gives_its_offset_and_sign(tmp_path, monkeypatch
     drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
     results = mismatch.run_kind("regen", sim.current_corner("tt"), drive, draws=2,
                                 drawer=drawer)
+    offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
+    assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
+    assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not sim.os.environ.get("PDK_ROOT"),
+                    reason="ngspice and the kit are needed")
+def test_planted_pd_latch_shift_gives_its_offset_and_sign(tmp_path, monkeypatch):
+    # +8 mV on the dp-side sample device of latch a and the dn side of latch b: the PD
+    # latch's sample pair moves its balance point by the shift itself, -8 mV and +8 mV.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plant = {"a": "Nsp", "b": "Nsn"}
+
+    def drawer(name, devices):
+        side = name.rsplit("/", 1)[-1]
+        return {device: (8e-3 if device == plant[side] else 0.0) for device, _f in devices}
+
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    results = mismatch.run_kind("pd", sim.current_corner("tt"), drive, draws=2, drawer=drawer)
     offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
     assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
     assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)

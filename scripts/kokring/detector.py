@@ -18,7 +18,7 @@ else:
     from . import channel, driver, ring, sim
     from .driver import prbs7
 
-CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
+CELLS = ["det_latch", "pd_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
 SLICE_CELLS = ["phase_buf", "summer", "rx_term", "ctle", "data_shift"]  # feed and load it
 BIAS = "bias"
 UI = 125e-12
@@ -414,7 +414,7 @@ def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, ext
         f"Vdd vdd 0 {corner.vdd:g}",
         # the phase buffers and the summer draw from their own supply, so idd is the detector's
         f"Vfeed vfeed 0 {corner.vdd:g}",
-        # the bias block itself, because the PD's regeneration rests on its constant-gm line
+        # the bias block itself, so that vbn and vbgm move with the corner as in the slice
         "Ibias bsup ibias_in 50u",
         f"Vbias bsup 0 {corner.vdd:g}",
         "xbias ibias_in vbn vbgm bsup 0 bias",
@@ -851,6 +851,7 @@ def fd_pull(corner_name=None, drive=None, kvco_hz_per_v=None):
 
 STACKED = {
     "det_latch": ("Ntail", "Nckp", "Nckn", "Nckm", "Nsp", "Nsn", "Nrp", "Nrn"),
+    "pd_latch": ("Ntail", "Nckp", "Nckn", "Nckm", "Nsp", "Nsn", "Nrp", "Nrn"),
     "det_mux": ("Ntail", "Nsa", "Nsb", "Nap", "Nan", "Nbp", "Nbn"),
     "det_buf": ("Ntail", "Nip", "Nin"),
     "pol_mult": ("Ntail", "Npp", "Npn", "Nxp", "Nxn", "Nwp", "Nwn"),
@@ -867,12 +868,12 @@ STATES = [
      None),
     ("c90buf", "det_buf", "uh ul c9y1 c9y2 vbn vdd 0",
      "rload=760 pair_fingers=12 tail_fingers=6", None),
-    ("pdtrack", "det_latch", "c9y1 c9y2 pby1 pby2 pdtq1 pdtq2 vbgm vdd 0",
-     "ratio=0.3 ntail=4 rdeg=1100", None),
-    ("pdhold", "det_latch", "c9y1 c9y2 pby2 pby1 pdhq1 pdhq2 vbgm vdd 0",
-     "ratio=0.3 ntail=4 rdeg=1100", ("pdhq1", "pdhq2")),
-    ("pdzero", "det_latch", "uc uc pby1 pby2 pdzq1 pdzq2 vbgm vdd 0",
-     "ratio=0.3 ntail=4 rdeg=1100", None),
+    ("pdtrack", "pd_latch", "c9y1 c9y2 pby1 pby2 pdtq1 pdtq2 vbn vdd 0",
+     "ratio=0.3 rdeg=3000", None),
+    ("pdhold", "pd_latch", "c9y1 c9y2 pby2 pby1 pdhq1 pdhq2 vbn vdd 0",
+     "ratio=0.3 rdeg=3000", ("pdhq1", "pdhq2")),
+    ("pdzero", "pd_latch", "uc uc pby1 pby2 pdzq1 pdzq2 vbn vdd 0",
+     "ratio=0.3 rdeg=3000", None),
     ("track", "det_latch", "uh ul pby1 pby2 trq1 trq2 vbn vdd 0", "ratio=1.5", None),
     ("hold", "det_latch", "uh ul pby2 pby1 hoq1 hoq2 vbn vdd 0", "ratio=1.5", ("hoq1", "hoq2")),
     ("mux", "det_mux", "uh ul ul uh pby1 pby2 mxy1 mxy2 vbn vdd 0", "", None),

@@ -734,7 +734,7 @@ def _controls(corner, codes):
 
 SLICE_INCLUDES = ("bench/channel.sp", "spice/detector.sp", "spice/ring.sp",
                   "spice/kokringcdr_rx.sp")
-FIXTURE_CELLS = ["bias", "rx_term", "ctle", "data_shift", "samp_latch", "det_latch", "det_mux",
+FIXTURE_CELLS = ["bias", "rx_term", "ctle", "data_shift", "samp_latch", "det_latch", "pd_latch", "det_mux",
                  "det_buf", "phase_buf"]
 
 

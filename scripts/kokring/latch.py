@@ -15,9 +15,9 @@ else:
 KINDS = {"pd": ("xpda", "xpdb"), "epd": ("xepda", "xepdb"), "qpd": ("xqpda", "xqpdb"),
          "qpol": ("xqpla", "xqplb"), "fd": ("xfdm", "xfds")}
 REGEN = ("epd", "qpd", "qpol")
-DETECTOR_CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
+DETECTOR_CELLS = ["det_latch", "pd_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
 CELLS = DETECTOR_CELLS + ["data_shift", "bias"]
-LATCH = "det_latch"
+LATCHES = ("det_latch", "pd_latch")
 TRACK_DEVICE = "Nckp"    # the clock device under the sample pair
 
 DATA_SWING = 0.0625      # V a side at the CTLE output, as the detector bench drives its pins
@@ -54,9 +54,9 @@ def instances(text, parent="detector"):
 
 
 def latch_kinds(text):
-    """Kind of every det_latch instance of the detector. A latch that no kind
+    """Kind of every latch instance of the detector. A latch that no kind
     names, or a named latch that is missing, fails."""
-    found = {name for name, (cell, _nets) in instances(text).items() if cell == LATCH}
+    found = {name for name, (cell, _nets) in instances(text).items() if cell in LATCHES}
     named = {name for names in KINDS.values() for name in names}
     if found - named:
         raise LatchError(f"detector latches of no kind: {sorted(found - named)}")

@@ -60,6 +60,7 @@ DATA_SOURCE_OHMS = 300.0
 # and the full-regeneration latch as the EPD uses it (the QPD, QPOL and FD latches are the
 # same variant).
 KINDS = ("sampler", "pd", "regen")
+LATCH_CELLS = ("det_latch", "pd_latch")
 DETECTOR_KINDS = {"pd": {"latches": ("xpda", "xpdb"), "buffer": "xpdbuf", "mux": "xpdm"},
                   "regen": {"latches": ("xepda", "xepdb"), "buffer": "xepbuf", "mux": "xepdm"}}
 
@@ -279,9 +280,10 @@ def detector_copies(corner, drive, text, kind, copies, group=4, label=None, draw
     plan = DETECTOR_KINDS[kind]
     label = label or kind
     nets_a, cell, params_a = instance(text, plan["latches"][0])
-    nets_b, _cell, params_b = instance(text, plan["latches"][1])
-    if cell != "det_latch" or params_a != params_b or nets_a[:2] != nets_b[:2]:
-        raise MismatchError(f"{kind}: the pair is not two like det_latch on one input")
+    nets_b, cell_b, params_b = instance(text, plan["latches"][1])
+    if cell not in LATCH_CELLS or cell_b != cell or params_a != params_b or \
+            nets_a[:2] != nets_b[:2]:
+        raise MismatchError(f"{kind}: the pair is not two like latches on one input")
     _nets, buf_cell, buf_params = instance(text, plan["buffer"])
     _nets, mux_cell, mux_params = instance(text, plan["mux"])
     bias_net = nets_a[6]
@@ -308,7 +310,7 @@ def detector_copies(corner, drive, text, kind, copies, group=4, label=None, draw
         lines += [f"Vrcm rcm 0 {ring['common_v']:.5f}", "Bgcm gcm 0 V=(v(gp)+v(gn))/2"]
         phase_cm, phase_ohms = "v(gcm)", 1 / conductance
     cells, records = [], []
-    cell_devices = devices(text, "det_latch", params_a)
+    cell_devices = devices(text, cell, params_a)
     for c in range(copies):
         g = c // group
         if c % group == 0:
@@ -320,8 +322,8 @@ def detector_copies(corner, drive, text, kind, copies, group=4, label=None, draw
         for side, (ckp, ckn) in (("a", ("ckp", "ckn")), ("b", ("ckn", "ckp"))):
             tag = f"{side}{c}"
             draw_name = f"{label}/die{c:02d}/{side}"
-            new = f"det_latch_{kind}{tag}"
-            cells.append(drawn_cell(text, "det_latch", new, drawer(draw_name, cell_devices)))
+            new = f"{cell}_{kind}{tag}"
+            cells.append(drawn_cell(text, cell, new, drawer(draw_name, cell_devices)))
             lines.append(f"x{kind}{tag} d{tag}p d{tag}n {ckp}{c} {ckn}{c} q{tag}p q{tag}n "
                          f"{bias_net} vdd 0 {new} {_param_text(params_a)}")
             records.append(_record(tag, side, (f"d{tag}p", f"d{tag}n"), phase_cm, phase_ohms,
@@ -476,7 +478,7 @@ def pd_offset(readings):
 # RUNS
 
 SAMPLER_CELLS = ["samp_latch", "phase_buf", "cml2cmos", "bias"]
-DETECTOR_CELLS = ["det_latch", "det_buf", "det_mux", "data_shift", "bias"]
+DETECTOR_CELLS = ["det_latch", "pd_latch", "det_buf", "det_mux", "data_shift", "bias"]
 
 
 def _copies(kind, corner, drive, copies, drawer=draw):
