@@ -36,7 +36,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **PD latch offset under mismatch.** The mismatch bench's 30 seeded draws of the PD latch at tt gave 37 mV sigma of input offset, and 13 of the 30 draws have no input within the servo's reach at which the mean held output is zero. One device at a time shifted by 3 mV moves the input offset by 3 mV for the sample pair, 1.4 times that for the hold-side clock halves and 7 times for the regeneration pair. The degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch in the held level. In one draw the held output went from -155 mV to +104 mV within 60 ps of hold at -100 mV of input. Open (mismatch bench at tt, PD kind).
 - **PD latch offset, first attempt.** A sweep of the PD latch's sizes at the 0.3 width ratio was run outside CI on a branch of b472060 that made the pair's sizes detector parameters (its script and cell parameters were not merged). A weaker hold loop alone did not help: rdeg at 2.2 and 3.3 kohm left 126 and 120 mV at 3 sigma at tt, with more draws that never balance. Scaling every device of the latch with a 20 kohm rdeg, half-width hold devices and 8 fF on the outputs brought it down with the fins: 29 mV at 6 times the fins, 15.4 mV at 8 times with a 32-finger clock pair, and 13.7 mV at 10 times, where it meets 15 mV. That latch puts the PD's zero at the pins about 25 ps early (the design's sits near 0 ps), with 6.5 and 10.6 ps of linear region at ss_cold and ss_hot once the sweep is centred on its own zero. The hold-side clock halves run in triode (31 mV, about 470 ohm each) and bypass rdeg, and the hold loop gain is 1.04 at tt in the design and still 0.95 at 3.3 kohm, which is why rdeg does little. A wider track clock device lowers the offset only by leaking in hold (1.78% at ff_hot with 64 fingers). Moving the lock point by 0.2 UI would undo the phase summing that centres the samplers, and ten times the fins loads the summed phase, so no candidate was taken into the design (PD latch sweep at tt, ss_hot and ss_cold, 30 draws a candidate).
 - **PD latch offset, second attempt.** In hold the regeneration pair's threshold mismatch drives a current into the output nodes for the whole hold, while the signal was sampled once, so its share of the mean held output grows with the hold and falls with the sample gain times the output time constant. We sized against that with a sensitivity deck: the PD latch pair with its own data buffer and mux at 4 GHz, alternating data through data_shift, a DC input from the summed phase's Thevenin source (190 ohm, 0.595 V), and one device shifted by 3 mV in both latches at a time. The balance point moves by S times the shift, and S of Nsp, Nrp and Nckn (Nsn, Nrn and Nckm mirror them) with 15 mV over the square root of the fins gives an estimate of 3 sigma. The same deck holds a 4 GHz sine input in phase and in quadrature, whose held means give the latch's own sampling delay, taken before the clock drive's crossing into hold, and an operating point with the clocks static gives the hold gain from the differential resistance of the outputs against that of the loads. The design's latch (det_latch on vbgm) gave S of 1.0 to 1.1 for Nsp, 5.3 to 5.8 for Nrp and 1.0 to 2.0 for Nckn, 81 to 90 mV estimated, a hold gain of 0.89 (ss_hot) to 0.98 (ff_cold) and a sampling delay of -9.2 to -10.8 ps at the five corners. The PD latches became their own cell, pd_latch, on vbn, with 180 sample fins and 54 regeneration fins. Narrow hold-side clock halves (4 fins each), meant to let Rdeg set the hold gain, left it to their triode resistance: 0.53 at ss_hot against 0.98 at ff_cold, and the tail node sat so low in hold that the track device and the sample pair conducted when hot, so the sampling delay moved from +1.3 ps at ss_cold to -22.5 ps at ff_hot. With the 32-fin clock halves back, 800 ohm in series with each regeneration source, a 1500 ohm load and 40 lvt fins of gate capacitance a side, the estimate was 9.7 to 12.3 mV, the hold gain 0.59 (ss_hot) to 0.93 (ff_cold) and the sampling delay +6.6 to +9.5 ps, and the mismatch bench at tt gave 9.55 mV for the PD latch with every draw balanced. But the slvt sample pair ran in triode while tracking at ss_hot (60 mV Vds at the 0.595 V common mode), its gain at the mux output fell to 1.2 and the estimate there to 12.3 mV, so it was not kept (sensitivity decks at every corner and the mismatch bench at tt, on ca62505 with the trial cells, outside CI).
-- **PD latch offset, third attempt.** The sample pair is lvt, so its source sits lower and the pair stays saturated under a 1800 ohm load (0.29 V at the 0.16 mA tail), and 1200 ohm in series with each regeneration source holds the hold gain under 1. A 64-fin track device let 1.20% of the tail through in hold at ff_hot, so it has 32 fins. The gate capacitance went down to 20 fingers of 2 lvt fins a side. The estimate is 9.9, 10.4, 9.1, 10.8 and 9.9 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold, with S of 1.00 to 1.02 (Nsp), 0.86 to 1.07 (Nrp) and 0.14 to 0.24 (Nckn), and the mismatch bench gives 8.61, 9.46, 7.65, 11.15 and 8.51 mV for the PD latch, so the detector figure is now set by the full-regeneration latch except at ff_hot (9.39 to 11.15 mV). Every draw balanced except one at ff_hot, whose servo was still closing in on -8.2 mV by 16% a cycle, so that corner's figure is a slight lower bound. With the phase's common mode at 0.623 V the estimate is 11.0 mV at ss_hot and 11.1 mV at ff_hot, and 9.0 mV at ss_cold with 0.567 V. The hold gain is 0.89, 0.77, 0.91, 0.80 and 0.92, and the gain from the input to the mean mux output 3.9, 2.0, 4.5, 2.4 and 5.2 (3.2, 1.3, 3.0, 1.9 and 4.7 before). The mean mux output stays within 10% of a straight line out to about +/-25 mV of input at tt, +/-30 mV at ss_hot and +/-21 mV at ss_cold and ff_cold, and reaches 173 mV at 80 mV (tt). The hold leak is 0.05, 0.45, 0.01, 0.61 and 0.01%, and the PD latch tails keep 76 mV over Vdsat at least (ss_hot and ss_cold). The price is the sampling delay, +9.5, +8.6, +10.8, +7.1 and +9.1 ps, which samples about 19 ps earlier than before and spreads 3.7 ps over the corners against 1.6 ps. The PD's zero in PRBS7 traffic at the pins moved with it, to -21.6 ps at tt, -17.8 ps at ss_hot and -19.4 ps at ss_cold (+2.0 ps at tt and +11.6 ps at ss_cold before), so it now spreads 1.6 ps between the slow corners where it spread 11 ps, and the linear region is 6.7 ps at ss_hot and 5.3 ps at ss_cold. The phase-sum weights must be set again for this latch (sensitivity decks, latch bench and mismatch bench at every corner, pd_linear at ss_hot and ss_cold and the fixed-phase points in PRBS7 traffic at tt, ss_hot and ss_cold, from a single ring point at the band nearest 4 GHz, on 27c8cb9, outside CI).
+- **PD latch offset, third attempt.** The sample pair is lvt, so its source sits lower and the pair stays saturated under a 1800 ohm load (0.29 V at the 0.16 mA tail), and 1200 ohm in series with each regeneration source holds the hold gain under 1. A 64-fin track device let 1.20% of the tail through in hold at ff_hot, so it has 32 fins. The gate capacitance went down to 20 fingers of 2 lvt fins a side. The estimate is 9.9, 10.4, 9.1, 10.8 and 9.9 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold, with S of 1.00 to 1.02 (Nsp), 0.86 to 1.07 (Nrp) and 0.14 to 0.24 (Nckn), and the mismatch bench gives 8.61, 9.46, 7.65, 11.15 and 8.51 mV for the PD latch, so the detector figure is now set by the full-regeneration latch except at ff_hot (9.39 to 11.15 mV). Every draw balanced except one at ff_hot, whose servo was still closing in on -8.2 mV by 16% a cycle, so that corner's figure is a slight lower bound. With the phase's common mode at 0.623 V the estimate is 11.0 mV at ss_hot and 11.1 mV at ff_hot, and 9.0 mV at ss_cold with 0.567 V. The hold gain is 0.89, 0.77, 0.91, 0.80 and 0.92, and the gain from the input to the mean mux output 3.9, 2.0, 4.5, 2.4 and 5.2 (3.2, 1.3, 3.0, 1.9 and 4.7 before). The mean mux output stays within 10% of a straight line out to about +/-25 mV of input at tt, +/-30 mV at ss_hot and +/-21 mV at ss_cold and ff_cold, and reaches 173 mV at 80 mV (tt). The hold leak is 0.05, 0.45, 0.01, 0.61 and 0.01%, and the PD latch tails keep 76 mV over Vdsat at least (ss_hot and ss_cold). The price is the sampling delay, +9.5, +8.6, +10.8, +7.1 and +9.1 ps, which samples about 19 ps earlier than before and spreads 3.7 ps over the corners against 1.6 ps. The PD's zero in PRBS7 traffic at the pins moved with it, to -21.6 ps at tt, -17.8 ps at ss_hot and -19.4 ps at ss_cold (+2.0 ps at tt and +11.6 ps at ss_cold before), so it now spreads 1.6 ps between the slow corners where it spread 11 ps, and the linear region is 6.7 ps at ss_hot and 5.3 ps at ss_cold. A +5 mV shift on Nrp of both PD latches moves that zero at tt by 0.5 ps (to -22.1 ps, slope 3.1 against 3.9 uA/ps), where it moved the old latch's by 12.2 ps. The phase-sum weights must be set again for this latch (sensitivity decks, latch bench and mismatch bench at every corner, pd_linear at ss_hot and ss_cold and the fixed-phase points in PRBS7 traffic at tt, ss_hot and ss_cold, from a single ring point at the band nearest 4 GHz, and the shifted copy's points at tt, on 27c8cb9, outside CI).
 
 ## Loop
 
