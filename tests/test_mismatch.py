@@ -18,7 +18,7 @@ def cell(name):
 
 
 def detector_text():
-    return "\n".join(cell(name) for name in ("det_latch", "det_buf", "det_mux")) + "\n" + \
+    return "\n".join(cell(name) for name in ("det_latch", "pd_latch", "det_buf", "det_mux")) + "\n" + \
         (ROOT / "spice" / "detector.sp").read_text()
 
 
@@ -42,6 +42,37 @@ def test_detector_fins_follow_the_instance_ratio():
     assert pd["Nrp"] == 18 and regen["Nrp"] == 90
     assert pd["Ntail"] == 16 and regen["Ntail"] == 28
     assert pd["Nsp"] == regen["Nsp"] == 60
+
+
+def test_pd_latch_keeps_the_width_ratio():
+    text = cell("pd_latch")
+    fins = dict(mismatch.devices(text, "pd_latch", {"ratio": 0.3}))
+    assert fins["Nsp"] == fins["Nsn"] == 180
+    assert fins["Nrp"] == fins["Nrn"] == 54
+    assert fins["Nrp"] / fins["Nsp"] == pytest.approx(0.3)
+    assert fins["Nckn"] == fins["Nckm"] == 32
+    assert dict(mismatch.devices(text, "pd_latch", {"ratio": 0.2}))["Nrp"] == 36
+
+
+def test_pd_copies_draw_the_pd_latch():
+    corner = sim.current_corner("tt")
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    cells, lines, records = mismatch.detector_copies(corner, drive, detector_text(), "pd", 2)
+    assert len(cells) == len(records) == 4
+    assert all(text.startswith(".subckt pd_latch_pd") for text in cells)
+    assert all("delvtrand=" in text for text in cells)
+    latches = [line for line in lines if line.startswith("xpd")]
+    assert len(latches) == 4 and all(" vbn vdd 0 pd_latch_pd" in line for line in latches)
+
+
+def test_pd_copies_refuse_an_unlike_pair():
+    corner = sim.current_corner("tt")
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    text = detector_text()
+    line = next(line for line in text.splitlines() if line.startswith("xpdb "))
+    text = text.replace(line, line.replace("pd_latch", "det_latch"))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.detector_copies(corner, drive, text, "pd", 2)
 
 
 def test_garbled_size_fails():
@@ -304,19 +335,19 @@ def test_pd_phase_drivers_and_cells_come_from_the_detector():
     assert sorted(mismatch.phase_drivers(text, "pd")) == \
         ["xc135buf", "xc135bufb", "xc90buf", "xc90bufb"]
     assert mismatch.phase_drivers(text, "regen") == []
-    assert "det_latch" in mismatch.detector_cells("pd", text)
+    assert "pd_latch" in mismatch.detector_cells("pd", text)
 
 
 def test_detector_copies_follow_a_renamed_latch_cell():
     text = detector_text()
-    moved = text.replace("vbgm vdd vss det_latch ratio={ratio}", "vbn vdd vss pd_latch ratio={ratio}")
-    moved += "\n" + cell("det_latch").replace("det_latch", "pd_latch")
+    moved = text.replace("vbn vdd vss pd_latch ratio={ratio}", "vbgm vdd vss pd_moved ratio={ratio}")
+    moved += "\n" + cell("pd_latch").replace("pd_latch", "pd_moved")
     drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
     corner = sim.Corner("tt", "tt", 0.7, 25.0)
     cells, lines, records = mismatch.detector_copies(corner, drive, moved, "pd", 2)
     latches = [line for line in lines if line.startswith("xpd")]
-    assert len(latches) == 4 and all(" vbn vdd 0 pd_latch_pd" in line for line in latches)
-    assert cells[0].startswith(".subckt pd_latch_pda0 ")
+    assert len(latches) == 4 and all(" vbgm vdd 0 pd_moved_pd" in line for line in latches)
+    assert cells[0].startswith(".subckt pd_moved_pda0 ")
     assert [r["draw"] for r in records] == ["pd/die00/a", "pd/die00/b", "pd/die01/a",
                                             "pd/die01/b"]
     _cells, _lines, later = mismatch.detector_copies(corner, drive, moved, "pd", 1, first=7)
@@ -407,6 +438,25 @@ def test_planted_threshold_shift_gives_its_offset_and_sign(tmp_path, monkeypatch
     drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
     results = mismatch.run_kind("regen", sim.current_corner("tt"), drive, draws=2,
                                 drawer=drawer)
+    offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
+    assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
+    assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not sim.os.environ.get("PDK_ROOT"),
+                    reason="ngspice and the kit are needed")
+def test_planted_pd_latch_shift_gives_its_offset_and_sign(tmp_path, monkeypatch):
+    # +8 mV on the dp-side sample device of latch a and the dn side of latch b: the PD
+    # latch's sample pair moves its balance point by the shift itself, -8 mV and +8 mV.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plant = {"a": "Nsp", "b": "Nsn"}
+
+    def drawer(name, devices):
+        side = name.rsplit("/", 1)[-1]
+        return {device: (8e-3 if device == plant[side] else 0.0) for device, _f in devices}
+
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    results = mismatch.run_kind("pd", sim.current_corner("tt"), drive, draws=2, drawer=drawer)
     offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
     assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
     assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)
