@@ -45,8 +45,8 @@ SETTINGS = ((4e-12, 1e-3, 1e10), (2e-12, 1e-3, 1e10), (4e-12, 1e-4, 1e9), (2e-12
             (1e-12, 1e-4, 1e9))
 SUPPLY_LIMIT = 1.0            # A, far above the slice's few tens of mA
 EDGE_BAND = 0.02              # V, hysteresis against the balanced start
-LEVELS = ["rx_term", "ctle", "data_shift", "det_latch", "det_mux", "det_buf", "pol_mult",
-          "fd_mux", "summer", "offset_dac", "loop_filter", "ring_cell",
+LEVELS = ["rx_term", "ctle", "data_shift", "det_latch", "det_mux", "det_buf", "phase_sum",
+          "pol_mult", "fd_mux", "summer", "offset_dac", "loop_filter", "ring_cell",
           "centre_dac", "phase_buf", "samp_latch", "cml2cmos", "deser_1to4",
           "bias"]
 PROBES = {

@@ -13,17 +13,16 @@ xepdm epbp epbn epap epan epckp epckn polp poln vbn vdd vss det_mux drop=540 rlo
 * PD DATA BUFFER
 xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 
-* PD PHASE BUFFER
-* Four stages of the data buffers' cell share one pair of loads and add c90 and c135 in the
-* ratio of their tail currents, 3:4, a phase about 17 ps after c90. That moves the lock point
-* early by a fixed share of the period, which puts the samplers within 0.034 UI of the eye
-* centre at ss_hot and tt, and both paths into the PD latches are delayed by transistors alone. The parallel loads keep the
-* summed phase's slope low enough for the linear region. Equal weights left the lock point
-* 6.7 ps late at the pins at ss_hot and 2:3 put it 2.9 ps early.
-xc90buf c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=6
-xc90bufb c90p c90n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=6
-xc135buf c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=8
-xc135bufb c135p c135n pc90p pc90n vbn vdd vss det_buf rload=760 pair_fingers=12 tail_fingers=8
+* PD PHASE SUM
+* Four phase_sum stages add c0, c45, c90 and c135 on shared loads, 3:9:10:5 by their tail
+* currents. The weights lie near cos(psi - phase) for psi about 11 ps before c90, so the third
+* and fifth harmonics of the limited ring phases cancel and the sum interpolates behind a
+* light filter. The lock point is placed so that the PD's zero in PRBS7 traffic lies near
+* +1.5 ps at the pins, where the samplers sit near the eye centre.
+xc0sum c0p c0n pc90p pc90n vbn vdd vss phase_sum weight=3
+xc45sum c45p c45n pc90p pc90n vbn vdd vss phase_sum weight=9
+xc90sum c90p c90n pc90p pc90n vbn vdd vss phase_sum weight=10
+xc135sum c135p c135n pc90p pc90n vbn vdd vss phase_sum weight=5
 
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level

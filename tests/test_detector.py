@@ -342,10 +342,29 @@ def test_buffer_states_match_the_detector():
     text = (detector.sim.ROOT / "spice" / "detector.sp").read_text()
     states = {name: params for name, cell, _ports, params, _held in detector.STATES
               if cell == "det_buf"}
-    assert set(states) == {"pdbuf", "c90buf", "qqbuf", "qdbuf"}
+    assert set(states) == {"pdbuf", "qqbuf", "qdbuf"}
     for name, params in states.items():
         expected = dict(part.split("=") for part in params.split())
         assert detector.instance_parameters(text, f"x{name}") == expected
+
+
+def test_phase_sum_states_match_the_detector():
+    text = (detector.sim.ROOT / "spice" / "detector.sp").read_text()
+    states = {name: params for name, cell, _ports, params, _held in detector.STATES
+              if cell == "phase_sum"}
+    assert set(states) == {"c0sum", "c45sum", "c90sum", "c135sum"}
+    for name, params in states.items():
+        expected = dict(part.split("=") for part in params.split())
+        assert detector.instance_parameters(text, f"x{name}") == expected
+
+
+def test_worst_device_of_a_degenerated_pair_reads_its_own_side():
+    rows = [("s.Ntp", 0.12, 0.10, 40e-6, 80e-6), ("s.Ntn", 0.30, 0.10, 40e-6, 80e-6),
+            ("s.Nip", 0.05, 0.04, 70e-6, 80e-6), ("s.Nin", 0.40, 0.04, 10e-6, 80e-6)]
+    for order in (1, -1):
+        margin, label = detector.headroom_margin(rows[::order])
+        assert label == "s.Nip"
+        assert detector.worst_device(rows[::order], label)["tail_margin"] == pytest.approx(0.02)
 
 
 def test_lower_level_states_match_the_detector():
@@ -502,3 +521,177 @@ def test_pull_with_garbled_figures_raises():
         detector.pulls_to_rate(float("nan"), 3.5, 2.4e9)
     with pytest.raises(ValueError):
         detector.pulls_to_rate(-7.9, 3.5, 0.0)
+
+
+# PHASE SUM
+
+SUM_HZ = 4e9
+SUM_TIMES = np.arange(0.0, 3e-9, 0.25e-12)
+SUM_START = 0.3e-9
+TWO = {0.0: 3.0, 45.0: 4.0}                          # c90 and c135
+FOUR = {-90.0: -4.0, -45.0: 3.0, 0.0: 8.0, 45.0: 9.0}  # c0 swapped, c45, c90, c135
+
+
+def sine(delay=0.0, angle=0.0, frequency=SUM_HZ):
+    return np.sin(2 * np.pi * frequency * (SUM_TIMES - delay) - np.radians(angle))
+
+
+def phase_runs(weights=TWO, delay=40e-12, shape=lambda x: x):
+    c90 = sine()
+    summed = sum(w * shape(sine(delay, angle)) for angle, w in weights.items())
+    twin = sum(weights.values()) * shape(sine(delay))
+    return (SUM_TIMES, c90, summed), (SUM_TIMES, c90, twin)
+
+
+def test_ideal_sum_lag_known_values():
+    assert detector.ideal_sum_lag({0: 1.0, 45: 1.0}, SUM_HZ) == pytest.approx(15.625e-12)
+    two = np.arctan2(4 * np.sin(np.pi / 4), 3 + 4 * np.cos(np.pi / 4)) / (2 * np.pi * SUM_HZ)
+    assert detector.ideal_sum_lag(TWO, SUM_HZ) == pytest.approx(two)
+    assert detector.ideal_sum_lag(TWO, SUM_HZ) == pytest.approx(17.977e-12, abs=1e-15)
+    # a late phase alone would cross on its own, 45 degrees on
+    assert detector.ideal_sum_lag({0: 1e-9, 45: 1.0}, SUM_HZ) == pytest.approx(31.25e-12,
+                                                                            abs=1e-16)
+    # a swapped c0 is c180, a quarter period after c90
+    assert detector.ideal_sum_lag({0: 1e-9, -90: -1.0}, SUM_HZ) == pytest.approx(62.5e-12,
+                                                                             abs=1e-16)
+    assert detector.ideal_sum_lag({0: 1.0, -45: 1.0}, SUM_HZ) == pytest.approx(-15.625e-12)
+
+
+@pytest.mark.parametrize("weights", [{0: 1.0}, {0: 1.0, 45: float("nan")}, {0: 1.0, 180: 1.0},
+                                     {0: "x", 45: 1.0}, None])
+def test_ideal_sum_lag_bad_weights_raise(weights):
+    with pytest.raises(ValueError):
+        detector.ideal_sum_lag(weights, SUM_HZ)
+
+
+@pytest.mark.parametrize("weights", [TWO, {0.0: 4.0, 45.0: 3.0}, FOUR])
+def test_sum_of_sines_has_no_error(weights):
+    summed, twin = phase_runs(weights)
+    result = detector.phase_sum_error(summed, twin, weights, SUM_START)
+    assert result["phase_sum_error_ps"] < 0.1
+    assert result["phase_sum_delay_rise_ps"] == pytest.approx(40.0, abs=0.05)
+    assert result["phase_sum_delay_fall_ps"] == pytest.approx(40.0, abs=0.05)
+    assert result["phase_sum_freq_ghz"] == pytest.approx(4.0, rel=1e-4)
+    ideal = detector.ideal_sum_lag(weights, SUM_HZ) * 1e12
+    assert result["phase_sum_lag_rise_ps"] == pytest.approx(40.0 + ideal, abs=0.1)
+
+
+def test_limited_sum_crosses_on_the_strong_phase():
+    summed, twin = phase_runs(shape=lambda x: np.tanh(20 * x))
+    result = detector.phase_sum_error(summed, twin, TWO, SUM_START)
+    # the staircase crosses near c135, 31.25 ps after c90, not 18 ps
+    assert result["phase_sum_error_ps"] > 10.0
+
+
+def test_swapped_weights_are_seen():
+    summed, twin = phase_runs(TWO)
+    result = detector.phase_sum_error(summed, twin, {0.0: 4.0, 45.0: 3.0}, SUM_START)
+    assert result["phase_sum_error_ps"] > 3.0
+
+
+def test_a_phase_of_the_wrong_sign_is_seen():
+    summed, twin = phase_runs(FOUR)
+    result = detector.phase_sum_error(summed, twin, {**FOUR, -90.0: 4.0}, SUM_START)
+    assert result["phase_sum_error_ps"] > 3.0
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(2.0, -4.0), (-4.0, 2.0)])
+def test_rising_and_falling_errors_are_kept_apart(rise_ps, fall_ps):
+    summed, twin = phase_runs()
+    times, c90, output = summed
+    # shift the output's rising and falling crossings by different amounts
+    rising = np.gradient(output) > 0
+    shifted = np.where(rising, np.interp(times - rise_ps * 1e-12, times, output),
+                       np.interp(times - fall_ps * 1e-12, times, output))
+    result = detector.phase_sum_error((times, c90, shifted), twin, TWO, SUM_START)
+    assert result["phase_sum_error_rise_ps"] == pytest.approx(rise_ps, abs=0.1)
+    assert result["phase_sum_error_fall_ps"] == pytest.approx(fall_ps, abs=0.1)
+    assert result["phase_sum_error_ps"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_inverted_output_is_caught():
+    summed, twin = phase_runs()
+    times, c90, output = summed
+    result = detector.phase_sum_error((times, c90, -output), twin, TWO, SUM_START)
+    assert result["phase_sum_error_ps"] > 100.0
+    # an inverted twin gives a stage delay past half a period
+    with pytest.raises(ValueError):
+        detector.phase_sum_error(summed, (times, c90, -twin[2]), TWO, SUM_START)
+
+
+def test_inverted_reference_is_caught():
+    summed, twin = phase_runs()
+    times, c90, output = summed
+    with pytest.raises(ValueError):
+        detector.phase_sum_error((times, -c90, output), (times, -c90, twin[2]), TWO, SUM_START)
+
+
+def test_runs_at_different_frequencies_fail():
+    summed, _twin = phase_runs()
+    other = sine(frequency=2 * SUM_HZ)
+    with pytest.raises(ValueError):
+        detector.phase_sum_error(summed, (SUM_TIMES, other, 7 * sine(40e-12, 0, 2 * SUM_HZ)),
+                                 TWO, SUM_START)
+
+
+@pytest.mark.parametrize("change", ["empty", "nan", "short", "flat", "glitch", "weights",
+                                    "missing"])
+def test_missing_or_garbled_phase_runs_fail(change):
+    summed, twin = phase_runs()
+    times, c90, output = summed
+    weights = TWO
+    if change == "empty":
+        summed = (np.array([]), np.array([]), np.array([]))
+    elif change == "nan":
+        output = output.copy()
+        output[500] = np.nan
+        summed = (times, c90, output)
+    elif change == "short":
+        summed = (times, c90, output[:-10])
+    elif change == "flat":
+        summed = (times, c90, np.full_like(output, 0.1))
+    elif change == "glitch":
+        output = output.copy()
+        peak = np.argmax(output[2000:3000]) + 2000
+        output[peak:peak + 8] = -1.0
+        summed = (times, c90, output)
+    elif change == "weights":
+        weights = {0.0: 3.0}
+    else:
+        summed = (times, c90)
+    with pytest.raises(ValueError):
+        detector.phase_sum_error(summed, twin, weights, SUM_START)
+
+
+def test_sum_stages_and_twin_of_the_detector():
+    text = (detector.sim.ROOT / "spice" / "detector.sp").read_text()
+    stages = detector.sum_stages(text)
+    assert {cell for _name, cell, _phase, _sign in stages} == {"phase_sum"}
+    assert {phase for _name, _cell, phase, _sign in stages} >= {"c90", "c135"}
+    twin = detector.twin_netlist(text)
+    for name, _cell, _phase, sign in stages:
+        line = next(line for line in twin.splitlines() if line.lower().startswith(name + " "))
+        assert line.split()[1:3] == (["c90p", "c90n"] if sign > 0 else ["c90n", "c90p"])
+    assert not any(line.split()[1].startswith(("c0", "c45", "c135"))
+                   for line in twin.splitlines()
+                   if line.split() and line.split()[0].lower() in {s[0] for s in stages})
+
+
+def test_sum_stages_read_phases_and_polarity():
+    head = ".subckt detector c0p c0n c90p c90n c135p c135n vdd\n"
+    early = "xa c90p c90n pc90p pc90n vbn vdd vss phase_sum weight=3\n"
+    late = "xb c135p c135n pc90p pc90n vbn vdd vss phase_sum weight=4\n"
+    swapped = "xc c0n c0p pc90p pc90n vbn vdd vss phase_sum weight=2\n"
+    stages = detector.sum_stages(head + early + late + swapped + ".ends\n")
+    assert stages == [("xa", "phase_sum", "c90", 1), ("xb", "phase_sum", "c135", 1),
+                      ("xc", "phase_sum", "c0", -1)]
+    twin = detector.twin_netlist(head + early + late + swapped + ".ends\n")
+    assert "xb c90p c90n pc90p" in twin and "xc c90n c90p pc90p" in twin
+    with pytest.raises(ValueError):
+        detector.sum_stages(head + early + ".ends\n")
+    with pytest.raises(ValueError):
+        detector.sum_stages(head + early + late.replace("phase_sum", "other") + ".ends\n")
+    with pytest.raises(ValueError):
+        detector.sum_stages(head + early + late.replace("c135n", "c45n") + ".ends\n")
+    with pytest.raises(ValueError):
+        detector.twin_netlist(early + late)

@@ -138,6 +138,16 @@ def test_deck_probes_each_latch_and_tail():
     assert drive["xepda"] == "v(xdet.epckp)-v(xdet.epckn)"
     tails = {name for what, name, _e in probes if what == "vds"}
     assert {"xpdbuf", "xqdbuf", "xfdmux", "xpdmult"} <= tails
+    # both tails of each summing stage are judged
+    assert {"xc90sum.Ntp", "xc90sum.Ntn", "xc135sum.Ntp", "xc135sum.Ntn"} <= tails
+    assert "v(xdet.xc135sum.sn)" in body
+
+
+def test_tail_drains_of_single_and_split_tails():
+    text = detector_text()
+    assert latch.tail_drains(text, "det_buf") == [("Ntail", "s")]
+    assert latch.tail_drains(text, "phase_sum") == [("Ntp", "sp"), ("Ntn", "sn")]
+    assert latch.tail_drains(text, "det_latch") == [("Ntail", "t")]
 
 
 def test_phase_levels_from_the_drive():

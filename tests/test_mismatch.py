@@ -217,3 +217,22 @@ def test_planted_threshold_shift_gives_its_offset_and_sign(tmp_path, monkeypatch
     offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
     assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
     assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)
+
+
+def test_driver_ohms_of_the_buffer_cells():
+    text = "\n".join((sim.ROOT / "spice" / f"{cell}.sp").read_text()
+                     for cell in ("det_buf", "phase_sum"))
+    assert mismatch.driver_ohms(text, "det_buf", {}) == pytest.approx(1150.0)
+    assert mismatch.driver_ohms(text, "det_buf", {"rload": 760}) == pytest.approx(760.0)
+    one = mismatch.driver_ohms(text, "phase_sum", {})
+    assert mismatch.driver_ohms(text, "phase_sum", {"weight": 4}) == pytest.approx(one / 4)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.driver_ohms(text, "det_latch", {})
+
+
+def test_pd_phase_drivers_are_the_summing_stages():
+    text = "\n".join((sim.ROOT / "spice" / f"{cell}.sp").read_text()
+                     for cell in mismatch.DETECTOR_CELLS)
+    text += "\n" + (sim.ROOT / "spice" / "detector.sp").read_text()
+    assert sorted(mismatch.detector_drivers(text, ("pc90p", "pc90n"))) == [
+        "xc0sum", "xc135sum", "xc45sum", "xc90sum"]

@@ -527,7 +527,7 @@ def test_slice_lines_raise_without_ring_or_dropped_instance():
 def test_fixture_keeps_ring_and_samplers_and_stands_in_for_the_detector():
     text = ring._fixture()
     assert "xring vctrl" in text and "xevenm ctp ctn" in text and "xcmosclk s0p s0n" in text
-    assert "xdet_c90buf c90p c90n" in text and "xdet_epda c0p c0n" in text
+    assert "xdet_c90sum c90p c90n" in text and "xdet_epda c0p c0n" in text
     assert "Cck ck 0 1.7e-15" in text
     for name in ("xdet ", "xsum ", "xdac ", "xdeser", "xfilter", "xcmoseven"):
         assert name not in text

@@ -18,7 +18,7 @@ else:
     from . import channel, driver, ring, sim
     from .driver import prbs7
 
-CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
+CELLS = ["det_latch", "det_mux", "det_buf", "phase_sum", "pol_mult", "fd_mux"]
 SLICE_CELLS = ["phase_buf", "summer", "rx_term", "ctle", "data_shift"]  # feed and load it
 BIAS = "bias"
 UI = 125e-12
@@ -400,9 +400,11 @@ def _summer():
 
 
 def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, extra="",
-         enable_until=None, step=5e-12, fd_enabled=True, data=None):
+         enable_until=None, step=5e-12, fd_enabled=True, data=None, probes=(), before=()):
     """The detector between its data source (the ideal source by default, or the
-    text given as data) and the real summer, with ring phases from phase_buf cells."""
+    text given as data) and the real summer, with ring phases from phase_buf cells.
+    probes are written after the usual columns, and before holds control lines
+    that run ahead of the transient."""
     enable = f"{corner.vdd:g}" if fd_enabled else "0"
     if enable_until is None:
         en_source = f"Ven fd_en 0 {enable}\n"
@@ -431,8 +433,10 @@ def deck(corner, bits, frequency, crossing, stop, drive, ratio=DESIGN_RATIO, ext
         ".options method=gear",
         f".tran {step:g} {stop:.6e}",
         ".control",
+        *before,
         "run",
-        "wrdata out.txt v(pdp)-v(pdn) v(fdp)-v(fdn) i(vdd) v(dp)-v(dn) v(c90p)-v(c90n) i(vsumctrl)",
+        " ".join(["wrdata out.txt v(pdp)-v(pdn) v(fdp)-v(fdn) i(vdd) v(dp)-v(dn) v(c90p)-v(c90n)",
+                  "i(vsumctrl)", *probes]),
         f"meas tran idd avg i(vdd) from={SETTLE:.4e} to={stop:.6e}",
         "echo \"idd_ma = $&idd\"",
         "rusage time",
@@ -847,26 +851,231 @@ def fd_pull(corner_name=None, drive=None, kvco_hz_per_v=None):
     return result
 
 
+# PHASE SUM
+
+SUM_OUTPUTS = ("pc90p", "pc90n")      # the PD latches' phase input
+# ring phases by their lag after c90 (degrees)
+SUM_PHASES = {"c0": -90.0, "c45": -45.0, "c90": 0.0, "c135": 45.0}
+SUM_TAILS = {"det_buf": ("Ntail",), "phase_sum": ("Ntp", "Ntn")}
+SUM_BITS = 16
+
+
+def crossing_lags(times, reference, signal, start, rising=True):
+    """For each crossing of the reference in the given direction after start, the
+    delay to the signal's next crossing in the same direction. A signal that crosses
+    more or less often than the reference fails, as does a reference with fewer
+    than three crossings."""
+    times = _finite_array(times, "times")
+    reference = _finite_array(reference, "reference")
+    signal = _finite_array(signal, "signal")
+    if not times.size == reference.size == signal.size:
+        raise ValueError("times, reference and signal must match")
+
+    def edges(values):
+        positive = values > 0
+        k = np.nonzero(positive[:-1] != positive[1:])[0]
+        k = k[positive[k + 1] == rising]
+        crossings = times[k] - values[k] * (times[k + 1] - times[k]) / (values[k + 1] - values[k])
+        return crossings[crossings >= start]
+
+    marks, found = edges(reference), edges(signal)
+    if marks.size < 3:
+        raise ValueError("fewer than three reference crossings after the start")
+    period = float(np.median(np.diff(marks)))
+    lags = []
+    for mark in marks[:-1]:
+        inside = found[(found > mark) & (found <= mark + period)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} signal crossings in the period after "
+                             f"{mark:.4e} s")
+        lags.append(inside[0] - mark)
+    return np.asarray(lags), period
+
+
+def ideal_sum_lag(weights, frequency):
+    """Zero crossing (s) of the sum of w*sin(wt - angle) over weights, given as
+    {angle in degrees: w}, after that of sin(wt), within half a period either side.
+    For two phases 45 degrees apart this is atan2(w135*sin(pi/4), w90 + w135*cos(pi/4))
+    over 2*pi*f."""
+    try:
+        pairs = [(float(angle), float(weight)) for angle, weight in dict(weights).items()]
+        frequency = float(frequency)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"weights must map angles to numbers: {error}") from error
+    values = [v for pair in pairs for v in pair] + [frequency]
+    if len(pairs) < 2 or not all(math.isfinite(v) for v in values) or frequency <= 0:
+        raise ValueError(f"two finite weights or more and a positive frequency needed: {values}")
+    sine = sum(w * math.sin(math.radians(angle)) for angle, w in pairs)
+    cosine = sum(w * math.cos(math.radians(angle)) for angle, w in pairs)
+    if math.hypot(sine, cosine) < 1e-6 * sum(abs(w) for _angle, w in pairs):
+        raise ValueError("the weights cancel")
+    return math.atan2(sine, cosine) / (2 * math.pi * frequency)
+
+
+def phase_sum_error(summed, twin, weights, start):
+    """Error (s) of the summed phase's zero crossings against those of the same
+    weighted sum of sines (ideal_sum_lag). summed and twin are (times, c90, output)
+    of the run with the ring phases and of the run with c90 on every stage; the
+    twin's lags are the stages' own delay. Returns the rising and falling errors,
+    the larger magnitude, the stage delays, the ideal lag and the frequency taken
+    from the c90 crossings."""
+    if len(summed) != 3 or len(twin) != 3:
+        raise ValueError("summed and twin need times, c90 and output")
+    result = {}
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        lags, period = crossing_lags(*summed, start, rising)
+        delays, twin_period = crossing_lags(*twin, start, rising)
+        if abs(twin_period - period) > 0.01 * period:
+            raise ValueError("the two runs do not share the ring frequency")
+        if np.ptp(delays) > 0.1 * period or np.ptp(lags) > 0.1 * period:
+            raise ValueError("the lags wander by more than a tenth of the period")
+        ideal = ideal_sum_lag(weights, 1.0 / period)
+        delay = float(np.mean(delays))
+        if not 0 < delay < period / 2:
+            raise ValueError(f"stage delay {delay * 1e12:.1f} ps outside half a period")
+        error = float(np.mean(lags)) - delay - ideal
+        error = (error + period / 2) % period - period / 2
+        result[f"phase_sum_delay_{edge}_ps"] = delay * 1e12
+        result[f"phase_sum_lag_{edge}_ps"] = float(np.mean(lags)) * 1e12
+        result[f"phase_sum_error_{edge}_ps"] = error * 1e12
+    result["phase_sum_ideal_ps"] = ideal * 1e12
+    result["phase_sum_freq_ghz"] = 1e-9 / period
+    result["phase_sum_error_ps"] = max(abs(result["phase_sum_error_rise_ps"]),
+                                       abs(result["phase_sum_error_fall_ps"]))
+    return result
+
+
+def sum_stages(text):
+    """The stages that drive the PD latches' phase input, as a list of (instance,
+    cell, phase, sign), sign -1 for a stage whose inputs are swapped. Every stage
+    must take a ring phase, and two phases or more must be summed."""
+    found = re.search(r"(?ims)^\.subckt\s+detector\b[^\n]*\n(.*?)^\.ends", text)
+    if found is None:
+        raise ValueError("no detector subcircuit")
+    stages = []
+    for line in found.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        if len(nets) < 5 or tuple(nets[2:4]) != SUM_OUTPUTS:
+            continue
+        pins = tuple(nets[:2])
+        match = [(phase, sign) for phase in SUM_PHASES for sign, pair in
+                 ((+1, (f"{phase}p", f"{phase}n")), (-1, (f"{phase}n", f"{phase}p")))
+                 if pins == pair]
+        if not match or nets[-1] not in SUM_TAILS:
+            raise ValueError(f"{words[0]} drives the phase input from {pins} as {nets[-1]}")
+        stages.append((words[0].lower(), nets[-1], *match[0]))
+    if len({phase for _name, _cell, phase, _sign in stages}) < 2:
+        raise ValueError("fewer than two ring phases reach the phase input")
+    return stages
+
+
+def twin_netlist(text):
+    """The detector netlist with c90 on the inputs of every summing stage, in the
+    stage's own polarity."""
+    stages = {name: (phase, sign) for name, _cell, phase, sign in sum_stages(text)}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in stages:
+            phase, sign = stages[words[0].lower()]
+            pair = f"{phase}p {phase}n" if sign > 0 else f"{phase}n {phase}p"
+            twin = "c90p c90n" if sign > 0 else "c90n c90p"
+            line = re.sub(rf"\b{pair}\b", twin, line, count=1)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def _sum_run(corner, drive, stages, twin):
+    """One run of phase_sum: (times, c90, summed output) and the other ring phases at
+    the pins, with the tail current of every stage (A) at the operating point."""
+    tails = [(name, f"@n.xdet.{name}.{tail.lower()}[ids]")
+             for name, cell, _phase, _sign in stages for tail in SUM_TAILS[cell]]
+    before = ["op"]
+    for k, (_name, probe) in enumerate(tails):
+        before += [f"let tail{k} = {probe}", f'echo "tail{k} = $&tail{k}"']
+    # The data stays low, so that no clock edge of the PD latches kicks back onto the sum
+    # at a phase that differs between the two runs.
+    bits = [0] * SUM_BITS
+    stop = SETTLE + SUM_BITS * UI
+    phases = [phase for phase in SUM_PHASES if phase != "c90"]
+    text = deck(corner, bits, RING_HZ, SETTLE, stop, drive, fd_enabled=False,
+                probes=[f"v(xdet.{SUM_OUTPUTS[0]})-v(xdet.{SUM_OUTPUTS[1]})"]
+                + [f"v({phase}p)-v({phase}n)" for phase in phases], before=before)
+    tag = "phase_twin" if twin else "phase_sum"
+    folder = sim.run_dir(f"{AREA}/{corner.name}/{tag}")
+    if twin:
+        source = SPICE_DIR / "detector.sp"
+        include = f".include {source}"
+        if include not in text:
+            raise sim.SimError("the deck does not include the detector")
+        (folder / "detector_twin.sp").write_text(twin_netlist(source.read_text()))
+        text = text.replace(include, f".include {folder / 'detector_twin.sp'}")
+    times, columns, _current = _run(tag, corner, text)
+    log = (folder / "ngspice.log").read_text()
+    values = sim.figures(log, [f"tail{k}" for k in range(len(tails))])
+    currents = {}
+    for k, (name, _probe) in enumerate(tails):
+        currents[name] = currents.get(name, 0.0) + abs(values[f"tail{k}"])
+    others = {phase: columns[:, 7 + k] for k, phase in enumerate(phases)}
+    return (times, columns[:, 4], columns[:, 6]), currents, others
+
+
+def phase_sum(corner_name=None, drive=None):
+    """phase_sum_error with the ring's phases from the stage drive. Each stage's weight
+    is its tail current at the operating point, negative for swapped inputs, and the
+    weights of one phase add up."""
+    corner = sim.current_corner(corner_name)
+    drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    stages = sum_stages((SPICE_DIR / "detector.sp").read_text())
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda twin: _sum_run(corner, drive, stages, twin), (False, True)))
+    (summed, currents, others), (twin, _currents, _others) = runs
+    weights = {}
+    for name, _cell, phase, sign in stages:
+        weights[phase] = weights.get(phase, 0.0) + sign * currents[name]
+    result = phase_sum_error(summed, twin, {SUM_PHASES[phase]: weight
+                                            for phase, weight in weights.items()}, SETTLE)
+    result.update({f"phase_sum_weight_{phase}_ua": weight * 1e6
+                   for phase, weight in weights.items()})
+    # the ring phases at the pins after c90, against the 45 degree steps the figure assumes
+    for phase, signal in others.items():
+        lags = [crossing_lags(summed[0], summed[1], signal, SETTLE, rising)[0].mean()
+                for rising in (True, False)]
+        period = 1e3 / result["phase_sum_freq_ghz"]
+        lag = (float(np.mean(lags)) * 1e12 + period / 2) % period - period / 2
+        result[f"phase_sum_{phase}_lag_ps"] = lag
+    result["phase_sum_cpu_s"] = sum(RUN_SECONDS.get(f"{corner.name}/{tag}", 0.0)
+                                    for tag in ("phase_sum", "phase_twin"))
+    return result
+
+
 # STACK HEADROOM
 
 STACKED = {
     "det_latch": ("Ntail", "Nckp", "Nckn", "Nckm", "Nsp", "Nsn", "Nrp", "Nrn"),
     "det_mux": ("Ntail", "Nsa", "Nsb", "Nap", "Nan", "Nbp", "Nbn"),
     "det_buf": ("Ntail", "Nip", "Nin"),
+    "phase_sum": ("Ntp", "Ntn", "Nip", "Nin"),
     "pol_mult": ("Ntail", "Npp", "Npn", "Nxp", "Nxn", "Nwp", "Nwn"),
     "fd_mux": ("Ntail", "Nqp", "Nqn", "Ndis", "Nfp", "Nfn", "Nzp", "Nzn"),
 }
 
 # instance, cell, ports, parameters, held outputs (high side first)
 # Every latch pair and mux takes its clock or select from its own data buffer, so the
-# states take pdbuf's outputs (pby1 high), and the PD latches take c90buf's outputs as
-# their phase. The quadrature buffers take the polarity product from qmult in turn, as in
+# states take pdbuf's outputs (pby1 high). The PD latches take the summed phase from the
+# phase_sum stages on their shared outputs, all steering one way, which gives the lowest
+# output level. The quadrature buffers take the polarity product from qmult in turn, as in
 # the detector.
 STATES = [
     ("pdbuf", "det_buf", "dh dl pby1 pby2 vbn vdd 0", "drop=100 rload=1800 pair_fingers=24",
      None),
-    ("c90buf", "det_buf", "uh ul c9y1 c9y2 vbn vdd 0",
-     "rload=760 pair_fingers=12 tail_fingers=6", None),
+    ("c0sum", "phase_sum", "uh ul c9y1 c9y2 vbn vdd 0", "weight=3", None),
+    ("c45sum", "phase_sum", "uh ul c9y1 c9y2 vbn vdd 0", "weight=9", None),
+    ("c90sum", "phase_sum", "uh ul c9y1 c9y2 vbn vdd 0", "weight=10", None),
+    ("c135sum", "phase_sum", "uh ul c9y1 c9y2 vbn vdd 0", "weight=5", None),
     ("pdtrack", "det_latch", "c9y1 c9y2 pby1 pby2 pdtq1 pdtq2 vbgm vdd 0",
      "ratio=0.3 ntail=4 rdeg=1100", None),
     ("pdhold", "det_latch", "c9y1 c9y2 pby2 pby1 pdhq1 pdhq2 vbgm vdd 0",
@@ -935,12 +1144,18 @@ def headroom_margin(rows, share=0.2):
     return worst
 
 
+TAIL_DEVICES = ("Ntail", "Ntp", "Ntn")     # Ntp and Ntn: one tail a side of a degenerated pair
+
+
 def worst_device(rows, label):
     """Vds and current of the device that sets the margin, its share of the
-    tail current and the margin of the tail under it (V, A)."""
+    tail current and the margin of the tail under it (V, A). A pair device of
+    a degenerated pair (Nip, Nin) sits on the tail of its own side (Ntp, Ntn)."""
     table = {row[0]: row for row in rows}
-    tail_label = label.split(".")[0] + ".Ntail"
-    if label not in table or tail_label not in table:
+    instance, device = label.split(".", 1)
+    candidates = [f"{instance}.Ntail", f"{instance}.Nt{device[-1]}"]
+    tail_label = next((name for name in candidates if name in table), None)
+    if label not in table or tail_label is None:
         raise ValueError(f"no rows for {label} and its tail")
     _label, vds, _vdsat, ids, tail = table[label]
     _tail, tail_vds, tail_vdsat, _ids, _current = table[tail_label]
@@ -991,8 +1206,11 @@ def stack_headroom(corner_name=None):
     log = sim.run(folder, corner, "\n".join(lines), title="* detector stack headroom",
                   cells=_cells())
     values = sim.figures(log, [f"h{kind}{k}" for k in range(len(probes)) for kind in "vsi"])
-    tails = {label.split(".")[0]: abs(values[f"hi{k}"])
-             for k, (label, *_rest) in enumerate(probes) if label.endswith(".Ntail")}
+    tails = {}
+    for k, (label, *_rest) in enumerate(probes):
+        instance, device = label.split(".", 1)
+        if device in TAIL_DEVICES:
+            tails[instance] = tails.get(instance, 0.0) + abs(values[f"hi{k}"])
     rows = [(label, values[f"hv{k}"], values[f"hs{k}"], abs(values[f"hi{k}"]),
              tails[label.split(".")[0]]) for k, (label, *_rest) in enumerate(probes)]
     with open(folder / "headroom.txt", "w") as handle:
@@ -1036,6 +1254,7 @@ def bench(corner_name=None, drive=None):
     feed = _feed_run(corner, drive)
     result = pd_linear(corner_name, drive, feed=feed)
     result.update(fd_dc(corner_name, drive, feed=feed))
+    result.update(phase_sum(corner_name, drive))
     result.update(stack_headroom(corner_name))
     result["detector_cpu_s"] = _cpu_seconds() - before
     return result

@@ -15,7 +15,7 @@ else:
 KINDS = {"pd": ("xpda", "xpdb"), "epd": ("xepda", "xepdb"), "qpd": ("xqpda", "xqpdb"),
          "qpol": ("xqpla", "xqplb"), "fd": ("xfdm", "xfds")}
 REGEN = ("epd", "qpd", "qpol")
-DETECTOR_CELLS = ["det_latch", "det_mux", "det_buf", "pol_mult", "fd_mux"]
+DETECTOR_CELLS = ["det_latch", "det_mux", "det_buf", "phase_sum", "pol_mult", "fd_mux"]
 CELLS = DETECTOR_CELLS + ["data_shift", "bias"]
 LATCH = "det_latch"
 TRACK_DEVICE = "Nckp"    # the clock device under the sample pair
@@ -65,14 +65,18 @@ def latch_kinds(text):
     return {name: kind for kind, names in KINDS.items() for name in names}
 
 
-def tail_drain(text, cell):
-    """Drain net of the cell's Ntail, or None for a cell without one."""
+TAILS = ("Ntail", "Ntp", "Ntn")     # Ntp and Ntn: one tail a side of a degenerated pair
+
+
+def tail_drains(text, cell):
+    """(device, drain net) of each tail of the cell, empty for a cell without one."""
     _ports, body = subckt_body(text, cell)
+    found = []
     for line in body.splitlines():
         parts = line.split()
-        if parts and parts[0] == "Ntail":
-            return parts[1]
-    return None
+        if parts and parts[0] in TAILS:
+            found.append((parts[0], parts[1]))
+    return found
 
 
 # FIGURES
@@ -248,12 +252,12 @@ def deck(corner, text, drive=None):
         probes.append(("drive", name, f"{_node(pins['ckp'], top)}-{_node(pins['ckn'], top)}"))
         probes.append(("track", name, f"@n.xdet.{name}.{TRACK_DEVICE.lower()}[ids]"))
     for name, (cell, nets) in sorted(parts.items()):
-        drain = tail_drain(text, cell)
-        if drain is None:
-            continue
-        probes.append(("tail", name, f"@n.xdet.{name}.ntail[ids]"))
-        probes.append(("vds", name, f"v(xdet.{name}.{drain})"))
-        probes.append(("vdsat", name, f"@n.xdet.{name}.ntail[vdssat]"))
+        for device, drain in tail_drains(text, cell):
+            # a cell's single Ntail goes by the instance name, the latches' hold leak reads it
+            key = name if device == "Ntail" else f"{name}.{device}"
+            probes.append(("tail", key, f"@n.xdet.{name}.{device.lower()}[ids]"))
+            probes.append(("vds", key, f"v(xdet.{name}.{drain})"))
+            probes.append(("vdsat", key, f"@n.xdet.{name}.{device.lower()}[vdssat]"))
     saves = [p[2] for p in probes if p[2].startswith("@")]
     stop = start + len(plan) * STATE
     lines += [".options method=gear", ".save " + " ".join(saves) + " all",
@@ -287,7 +291,8 @@ def measure(corner_name=None, drive=None, tag="latch"):
         tails = {name: abs(v) for (what, name), v in got.items() if what == "tail"}
         leak_states.append({name: (v, got[("track", name)], tails[name])
                             for (what, name), v in got.items() if what == "drive"})
-        tail_states.append({f"{name}.Ntail": (got[("vds", name)], got[("vdsat", name)])
+        tail_states.append({(name if "." in name else f"{name}.Ntail"):
+                            (got[("vds", name)], got[("vdsat", name)])
                             for (what, name) in got if what == "vds"})
     per_latch = hold_leak(leak_states)
     result = kind_figures(per_latch)

@@ -178,8 +178,27 @@ def _param_text(params):
     return " ".join(f"{key}={value:g}" for key, value in params.items())
 
 
+# output resistance of a buffer cell without res_scale, from its parameters
+DRIVER_OHMS = {"det_buf": "rload", "phase_sum": "rload/weight"}
+
+
+def driver_ohms(text, cell, instance_params):
+    """Output resistance (ohm, before res_scale) of one buffer instance."""
+    if cell not in DRIVER_OHMS:
+        raise MismatchError(f"{cell} is not a buffer cell")
+    ports, _body = latch.subckt_body(text, cell)
+    params = {}
+    for key, value in _params(ports).items():
+        try:
+            params[key] = _evaluate(value, {})
+        except MismatchError:
+            continue        # a zero default (cload=0) is no size
+    params.update({key.lower(): float(value) for key, value in instance_params.items()})
+    return _evaluate(DRIVER_OHMS[cell], params)
+
+
 def detector_drivers(text, nets):
-    """det_buf instances of the detector whose outputs are the given nets."""
+    """Buffer instances of the detector whose outputs are the given nets."""
     found = []
     _ports, body = latch.subckt_body(text, "detector")
     for line in body.splitlines():
@@ -188,7 +207,7 @@ def detector_drivers(text, nets):
             continue
         name = words[0].lower()
         instance_nets, cell, _params_found = instance(text, name)
-        if cell == "det_buf" and tuple(instance_nets[2:4]) == tuple(nets):
+        if cell in DRIVER_OHMS and tuple(instance_nets[2:4]) == tuple(nets):
             found.append(name)
     return found
 
@@ -274,7 +293,7 @@ def detector_copies(corner, drive, text, kind, copies, group=4, label=None, draw
     data shifter (one for every group buffers, as in the detector), the pair's own
     det_buf, both latches drawn, and the pair's mux as their load. Each latch takes its
     phase input on its own, from the Thevenin source of the phase's real driver: the
-    ring stage for a ring phase, else the det_buf stages that drive it, whose common mode
+    ring stage for a ring phase, else the buffer stages that drive it, whose common mode
     a matched copy in the deck sets."""
     plan = DETECTOR_KINDS[kind]
     label = label or kind
@@ -299,12 +318,12 @@ def detector_copies(corner, drive, text, kind, copies, group=4, label=None, draw
     else:
         drivers = detector_drivers(text, (phase_p, phase_n))
         if not drivers:
-            raise MismatchError(f"{kind}: no det_buf drives {phase_p}")
+            raise MismatchError(f"{kind}: no buffer drives {phase_p}")
         conductance = 0.0
         for name in drivers:
-            _nets, _cell, params = instance(text, name)
-            lines.append(f"x{name} rcm rcm gp gn vbn vdd 0 det_buf {_param_text(params)}")
-            conductance += 1 / (params.get("rload", 1150.0) * corner.res_scale)
+            _nets, driver_cell, params = instance(text, name)
+            lines.append(f"x{name} rcm rcm gp gn vbn vdd 0 {driver_cell} {_param_text(params)}")
+            conductance += 1 / (driver_ohms(text, driver_cell, params) * corner.res_scale)
         lines += [f"Vrcm rcm 0 {ring['common_v']:.5f}", "Bgcm gcm 0 V=(v(gp)+v(gn))/2"]
         phase_cm, phase_ohms = "v(gcm)", 1 / conductance
     cells, records = [], []
@@ -476,7 +495,7 @@ def pd_offset(readings):
 # RUNS
 
 SAMPLER_CELLS = ["samp_latch", "phase_buf", "cml2cmos", "bias"]
-DETECTOR_CELLS = ["det_latch", "det_buf", "det_mux", "data_shift", "bias"]
+DETECTOR_CELLS = ["det_latch", "det_buf", "phase_sum", "det_mux", "data_shift", "bias"]
 
 
 def _copies(kind, corner, drive, copies, drawer=draw):

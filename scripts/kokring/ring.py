@@ -12,7 +12,7 @@ import numpy as np
 from . import sim
 
 CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias", "rx_term", "ctle", "data_shift",
-         "det_buf", "det_latch", "samp_latch", "cml2cmos"]
+         "det_buf", "phase_sum", "det_latch", "samp_latch", "cml2cmos"]
 SLICE_CELLS = CELLS + ["det_mux", "pol_mult", "fd_mux", "summer", "offset_dac"]
 SUPPLY_CELLS = ["ring_cell", "centre_dac", "phase_buf", "bias"]
 BENCH_CURRENT = 50e-6
@@ -185,11 +185,12 @@ CLOCK_PIN_LOAD = 1.7e-15      # F at tt, 1.6 to 1.9 fF over the corners
 # from its netlist. Its muxes, multipliers and FD stages hang off latch outputs, not off the
 # ring, and are left out to keep the table's runs short.
 DETECTOR = "spice/detector.sp"
-LOAD_CELLS = {"det_buf": 2, "det_latch": 2}     # input nodes ahead of the cell's other ports
+LOAD_CELLS = {"det_buf": 2, "phase_sum": 2, "det_latch": 2}  # input nodes ahead of the other ports
+BUFFER_CELLS = ("det_buf", "phase_sum")
 
 
 def detector_load_lines(text):
-    """Instance lines of the detector's det_buf and det_latch cells whose inputs are a
+    """Instance lines of the detector's buffers and det_latch cells whose inputs are a
     detector port or the output of such a buffer, wired to the fixture's nets: ports on
     the slice's own names (dp, dn on dsp, dsn; vss on ground), inner nets prefixed,
     and the subcircuit's default parameters written in."""
@@ -222,7 +223,7 @@ def detector_load_lines(text):
             cell = nets[-1]
             if cell not in LOAD_CELLS or not set(nets[:LOAD_CELLS[cell]]) <= reached:
                 continue
-            if cell == "det_buf":
+            if cell in BUFFER_CELLS:
                 reached.update(nets[2:4])
             params = []
             for word in words[1:]:

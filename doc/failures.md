@@ -35,6 +35,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Stack headroom, third attempt.** A det_latch stacks its load, sample pair, clock pair and tail under 0.665 V at ss_hot. With a 0.3 V swing the low output sits near 0.365 V, and BSIM-CMG puts Vdsat at 0.10 to 0.18 V for these devices (0.16 to 0.18 V for the lvt tails), so the three devices under the load need 0.4 to 0.5 V and at least one of them runs in triode in every state. The hold-leak repair raised the latch clocks to near the upper level (drop=100), which lifts the tail node but takes Vds from the clock pair: lower clock levels (drop=500 to 700) kept about 50 mV more on the clock pair but left 1.2 to 3.1% of the tail leaking at ff_hot. We chose the leak. In the row's own states the detector margin is -148 mV at ss_hot, set by hold.Nrp at 89% of its tail, and -138, -122, -188 and -160 mV at tt, ss_cold, ff_hot and ff_cold (blocks at each corner), and with those states moved to the new clock levels and vbn it is -180 mV, set by pdhold.Nckm at 16 mV Vds (detector headroom op at ss_hot). The tails themselves are a separate figure, and the worst detector tail is the first quadrature buffer's, 22 mV below Vdsat at ss_hot (latch bench). Only a two-high latch, a smaller swing with more gain elsewhere, or a higher supply for the detector can meet 20 mV. Open.
 - **PD latch offset under mismatch.** The mismatch bench's 30 seeded draws of the PD latch at tt gave 37 mV sigma of input offset, and 13 of the 30 draws have no input within the servo's reach at which the mean held output is zero. One device at a time shifted by 3 mV moves the input offset by 3 mV for the sample pair, 1.4 times that for the hold-side clock halves and 7 times for the regeneration pair. The degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch in the held level. In one draw the held output went from -155 mV to +104 mV within 60 ps of hold at -100 mV of input. Open (mismatch bench at tt, PD kind).
 - **PD latch offset, first attempt.** A sweep of the PD latch's sizes at the 0.3 width ratio was run outside CI on a branch of b472060 that made the pair's sizes detector parameters (its script and cell parameters were not merged). A weaker hold loop alone did not help: rdeg at 2.2 and 3.3 kohm left 126 and 120 mV at 3 sigma at tt, with more draws that never balance. Scaling every device of the latch with a 20 kohm rdeg, half-width hold devices and 8 fF on the outputs brought it down with the fins: 29 mV at 6 times the fins, 15.4 mV at 8 times with a 32-finger clock pair, and 13.7 mV at 10 times, where it meets 15 mV. That latch puts the PD's zero at the pins about 25 ps early (the design's sits near 0 ps), with 6.5 and 10.6 ps of linear region at ss_cold and ss_hot once the sweep is centred on its own zero. The hold-side clock halves run in triode (31 mV, about 470 ohm each) and bypass rdeg, and the hold loop gain is 1.04 at tt in the design and still 0.95 at 3.3 kohm, which is why rdeg does little. A wider track clock device lowers the offset only by leaking in hold (1.78% at ff_hot with 64 fingers). Moving the lock point by 0.2 UI would undo the phase summing that centres the samplers, and ten times the fins loads the summed phase, so no candidate was taken into the design (PD latch sweep at tt, ss_hot and ss_cold, 30 draws a candidate).
+- **The summed PD phase was a staircase.** Four det_buf stages on shared loads (6:6:8:8 tail fingers) added c90 and c135 3:4, but they limit, so the sum crossed on c135's own crossing with a step from c90 before it. Measured as `phase_sum_error_ps` (the sum's crossing after c90, less the stages' delay from a twin run with c90 on every stage input, against the crossing of the same weighted sum of two sines 45 degrees apart, with the weights from the tails' currents), it was 10.2 ps at tt, 8.2 ps at ss_hot, 9.4 ps at ss_cold, 9.1 ps at ff_hot and 9.7 ps at ff_cold, with the sum 28 to 30 ps after c90 where 18 ps was intended. Degenerated stages alone do not cure it. The phase buffers limit, with edges of about 11 to 15 ps against the 31 ps between the phases, and degenerated c90 and c135 stages without a filter still erred by 7.7 ps at tt. The degeneration barely mattered (3.0 to 3.2 ps for 3 to 14 kohm in a filtered stage), while filtering did. Two filter poles near 4 to 5 GHz behind linear c90 and c135 stages (scaled copies of one unit, 3:4) brought the figure to -1.5 to +2.0 ps over the five corners, but at a stage delay of 32 ps (ff) to 62 ps (ss) and a sum of only 0.09 to 0.18 V peak. In PRBS7 traffic at ss_hot that design's PD output stayed between +3.0 and +12.5 mV from -42 to +36 ps at the pins, so the curve had no zero in the search grid (fixed-phase points at ss_hot, PD latches on vbn in a trial copy). The PD's phase now comes from four `phase_sum` stages on c0, c45, c90 and c135, 3:9:10:5 by their tail currents. These weights lie near cos(psi - phase) for psi 11 ps before c90, so the third and fifth harmonics of the limited phases cancel in the sum (at tt the sum holds 1.1% third, 0.5% fifth and 0.9% seventh harmonic against 23%, 10% and 5% on c90), and a light filter (an input pole and the load pole, 17 to 37 ps of delay) is enough. The figure is 1.29 ps at tt, 0.83 ps at ss_hot, 1.32 ps at ss_cold, 1.66 ps at ff_hot and 2.24 ps at ff_cold, the same for rising and falling edges within 0.06 ps (phase sum runs of the detector bench code at each corner on branch wt-phasesum, ring phases from the stage drive at the band nearest 4 GHz, 6 to 11 CPU seconds a corner). Most of what is left is the c90 waveform itself: its crossing lies about 3 ps before the zero of its own fundamental, which the twin's delay carries. The sum swings 0.12 V peak at ss_hot, 0.15 V at tt and 0.18 V at ff_cold, about a common mode 0.09 to 0.10 V under vdd (from the tails' currents and the loads). The stages' delay rises by 1.2 to 1.3 ps with three times the PD latches' input load (two more latch pairs on the summed phase at tt, ss_cold and ff_cold), and the figure does not change. The stages put 12, 36, 40 and 20 gate fins a side on c0, c45, c90 and c135, where the det_buf stages put 96 on c90 and on c135, each behind its input resistor and with 3 to 10 fF across the pair, and since c90 now carries the lightest load, c135 reaches the pins 30.0 to 31.3 ps after c90 (32.5 to 32.9 ps with the det_buf stages), c45 30.3 to 30.5 ps before it (31.0 ps) and c0 63.0 to 64.8 ps before it (62.2 to 62.3 ps). Every tail of the stages keeps at least 68.6 mV over Vdsat in every state (ss_hot), but the on side of a stage sits only 1 mV over Vdsat at ss_hot when all four stages see the full static swing the same way, because it then carries 96% of both tails.
 
 ## Loop
 
