@@ -129,7 +129,9 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **Model offset at DAC code +31, third attempt.** The DAC is 2.7 times smaller, so code 31 moves the phase only -0.012 to -0.034 UI on transistors. The model agrees within 3.4% at tt and misses by 25% at ss_cold, 29% at ff_hot and 43% at ss_hot (-0.046 against -0.032 UI). At these sizes a difference of 0.01 UI between two 127-bit means decides the row, and the model's summer transfer is fitted about the PD's common mode while the circuit moves along the PD's traffic curve.
 - **Pull-in agreement, fourth attempt.** From 0.15 UI off its own mean phase the tt lane comes within 0.05 UI in 2.88 ns and the model in 3.5 ns, 21% apart against 20% (76% before). The model's pull-in is 3.5 to 5.1 ns at every corner, against the 30 ns at ss_hot that its false zeros gave, so pull_in_model is met.
 - **Sampling centre, first attempt.** With c90 and c135 summed 3:4 the samplers sit 0.020 UI from the bathtub's centre at tt and 0.026 UI at ss_hot, but 0.090 UI at ss_cold, 0.073 UI at ff_hot and 0.062 UI at ff_cold. The weights were set at ss_hot alone, and the PD's zero in traffic moves from -6.4 ps at ff_hot to +11.7 ps at ss_cold.
+- **Sampling centre, second attempt.** With the four-stage phase sum and the PD latches on vbgm, as committed, the blocks bench at ss_cold puts the even sampler 0.042 UI before the eye centre and the odd one 0.003 UI after it (0.090 UI in the first attempt), with the PRBS7 zero at +3.93 ps and a margin of 0.263 UI (blocks at ss_cold on branch wt-phasesum, 14.9 CPU minutes). The two samplers sit 0.045 UI apart, so the row can be met only with the lock point about 2.5 ps later, a PRBS7 zero near +6.4 ps at ss_cold. That target lies later than the +1.5 ps that served the det_buf sum, because c90 now carries the lightest load and reaches the pins about 4.5 ps earlier against s0 (the ring's drive points give 62.0 ps from c90 to s0 at ss_cold, against 66.5 ps with the det_buf stages). The weights were set from fixed-phase points at ss_hot with the PD latches moved to vbn in a trial copy: 4:3:8:9 on c0 swapped, c45, c90 and c135 (psi 18.5 ps after c90) put the PRBS7 zero at -28.1 ps, and 3:9:10:5 (psi 11.3 ps before c90) at +2.55 ps, so the zero moves about 1.04 ps earlier for each ps of psi. With the latches on vbn the zero is +6.13 ps at tt, +2.55 ps at ss_hot and -3.16 ps at ss_cold, so the corners still part by 9.3 ps, and at ss_cold the lock point would lie about 9.6 ps early, which would put the even sampler near 0.1 UI before the centre. tt, ss_hot and the fast corners were not run through the blocks bench.
 - **PD pattern spread, first attempt.** The PD's zero with alternating data, PRBS7 and PRBS31 spreads by 6.7 ps at tt, 2.2 ps at ss_hot, 14.0 ps at ss_cold and 0.42 ps at ff_hot, against 2 ps. PRBS7 and PRBS31 agree within 0.4 ps everywhere, and alternating data puts the zero earlier by up to 14 ps when cold. Which stage carries the dependence (the PD latch's held level through long runs, or the data buffers, which do not limit) has not been traced in a run.
+- **PD pattern spread, second attempt.** With the four-stage phase sum, and the PD latches moved from vbgm to vbn in a trial copy of the detector, the PD's zero at fixed phase spreads by 2.02 ps at tt (+4.61 ps with alternating data, +6.13 ps in PRBS7, +6.63 ps in PRBS31), 0.21 ps at ss_hot (+2.76, +2.55, +2.72 ps) and 1.41 ps at ss_cold (-4.31, -3.16, -2.90 ps), against 6.7, 2.2 and 14.0 ps in the first attempt. The gain at the PRBS7 zero is 4.32 uA/ps at tt, 0.34 uA/ps at ss_hot and 3.75 uA/ps at ss_cold, with reaches of +19.0 and -19.0 uA, +7.4 and -8.6 uA, and +14.6 and -14.4 uA. The ss_hot gain is about half what the staircase gave there (0.77 uA/ps), because the sum swings only 0.12 V peak at ss_hot. The row still misses at tt by 0.02 ps (fixed-phase points in traffic at each corner on branch wt-phasesum, 345, 320 and 356 CPU seconds). ff_hot and ff_cold were not run. With the PD latches still on vbgm, as committed, the blocks bench at ss_cold gives +3.93 ps in PRBS7, -3.00 ps with alternating data and +4.04 ps in PRBS31, a spread of 7.04 ps, with 2.96 uA/ps at the zero (blocks at ss_cold on branch wt-phasesum, 14.9 CPU minutes).
 - **Tail headroom, first attempt.** The smallest tail margin is -22.4 mV at ss_hot, -5.8 mV at ss_cold, -2.4 mV at ff_hot and 0.01 mV at tt, every time at the second quadrature buffer's tail (xqqbuf.Ntail), which takes the polarity product from qmult at its lower level.
 - **Tail headroom, second attempt.** The second quadrature buffer's 4-finger pair sat high on its Vgs, so its tail node stayed low. qqbuf's pair went to 12 fingers and qdbuf's to 16, which lifts their tail nodes, and qmult's drop from 470 to 350 ohm raises the product's common mode into qqbuf (15 mV more tail at ss_hot by itself). The on sides of both buffers run deeper in triode, which the stack row already reads as out of reach. The detector's smallest tail margin over the input states is now 25.9 mV at ss_hot (xepdm.Ntail), 39.6 at ss_cold, 43.8 at ff_hot, 52.2 at tt and 61.2 at ff_cold, against -22.4 to 11.1 before, and the other blocks' tails keep 26.5 mV at least (the samplers' at ss_hot). The blocks bench at ss_hot gives a tail headroom of 25.9 mV, an FD output at lock of 0.14 mV (0.69 before), a margin of 0.290 UI (0.289), the samplers 0.024 UI from the eye centre (0.026), and, with the larger FD tail of the entry below, a lock from 6% slow in 0.66 us (1.36) (latch bench at every corner, the ring, loop and sampler operating points at every corner, blocks bench at ss_hot, outside CI).
 - **Lock from 6% slow at ss_cold with the summer modelled as built.** In the clean-clone run on e1b5232 the model started 6.1% slow at ss_cold stayed 5.5% slow for the whole 5 us run, where it had locked in 0.25 us before, so `lock_from_slow` failed there. The model's summer averages the PD voltage, whose range in traffic runs from -0.101 to +0.075 V at ss_cold, and over a beat its mean held vctrl against the FD's 13.7 uA, while the circuit's own FD run at -6% gave +2.6 uA into vctrl. With the model's FD current scaled by 1.5 on that run's parameters it locked in 0.69 us. The summer's FD tail then went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration: the blocks bench at ss_cold gave an FD current of 18.8 uA, +5.1 and -5.0 uA from the FD runs at -6% and +6%, and a model lock from 6% slow in 0.92 us, with its other figures within 1%. But the typical case fitted again with it failed two logic-bench cases: the bring-up found centring code 17 where the table at the held vctrl gave 15, and after the forced loss of lock at -31 the model asserted that the FD's mean current over four beats (-0.41 uA) pulled a -7.5% error further off. So the change was taken back, and the row stays open at ss_cold. The model's FD and summer average over a beat is the part to correct next, against the FD bench's measured currents (model runs on the run's ss_cold parameters, blocks bench at ss_cold and logic bench on the refitted typical case with the larger tail).
