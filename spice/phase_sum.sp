@@ -1,12 +1,9 @@
 .subckt phase_sum inp inn outp outn ibias vdd vss weight=1 rdeg=6000 rload=5000 rin=4000 cin=1e-15 cfilt=3e-15
-* The detector adds one stage per ring phase on shared outputs. Every device, resistor and
-* capacitor scales with the weight, so each stage is a copy of one unit, the summed phase
-* follows the weights, and both filter poles sit at one frequency in every stage.
-
 * INPUT FILTER
-* The weights of the stages cancel the third and fifth harmonics of the limited ring phases.
-* This pole and the load pole take out most of the seventh and smooth the differences
-* between the phase buffers' edges, at a delay of 18 to 37 ps.
+* Every part scales with the weight, so the stages on the shared outputs are copies of one
+* unit and the sum follows their weights. The weights cancel the third and fifth harmonics
+* of the limited ring phases, and this pole and the load pole take out most of the seventh,
+* at a delay of 18 to 37 ps.
 Rip inp gp {rin*res_scale/weight}
 Rin inn gn {rin*res_scale/weight}
 Cin gp gn {cin*weight*cap_scale}  $ differential, so the common mode reaches the gates unfiltered
@@ -18,8 +15,8 @@ Cfn outn vss {cfilt*weight*cap_scale}  $ load pole, with the PD latches' input
 Cfp outp vss {cfilt*weight*cap_scale}
 
 * INPUT PAIR
-* Each side has its own tail and rdeg joins the sources, which keeps the pair nearly linear
-* over the phase without a DC drop.
+* Each side has its own tail and rdeg joins the sources, which widens the linear range
+* without a DC drop.
 Nip outn gp sp vss nmos_slvt l=20n nfin=4 nf={weight}  $ 4 fins a unit, a light load on the ring
 Nin outp gn sn vss nmos_slvt l=20n nfin=4 nf={weight}
 Rdeg sp sn {rdeg*res_scale/weight}  $ 0.12 V at the unit's 20 uA
