@@ -14,15 +14,15 @@ xepdm epbp epbn epap epan epckp epckn polp poln vbn vdd vss det_mux drop=540 rlo
 xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 
 * PD PHASE SUM
-* Four phase_sum stages add c0, c45, c90 and c135 on shared loads, 3:9:10:5 by their tail
-* currents. The weights lie near cos(psi - phase) for psi about 11 ps before c90, so the third
+* Four phase_sum stages add c0, c45, c90 and c135 on shared loads, 3:9:9:4 by their tail
+* currents. The weights lie near cos(psi - phase) for psi 13.7 ps before c90, so the third
 * and fifth harmonics of the limited ring phases cancel and the sum interpolates behind a
-* light filter. The lock point is placed so that the PD's zero in PRBS7 traffic lies near
-* +1.5 ps at the pins, where the samplers sit near the eye centre.
+* light filter. psi places the lock point so that the samplers sit about equally far from
+* the eye centre at ss_hot and ss_cold.
 xc0sum c0p c0n pc90p pc90n vbn vdd vss phase_sum weight=3
 xc45sum c45p c45n pc90p pc90n vbn vdd vss phase_sum weight=9
-xc90sum c90p c90n pc90p pc90n vbn vdd vss phase_sum weight=10
-xc135sum c135p c135n pc90p pc90n vbn vdd vss phase_sum weight=5
+xc90sum c90p c90n pc90p pc90n vbn vdd vss phase_sum weight=9
+xc135sum c135p c135n pc90p pc90n vbn vdd vss phase_sum weight=4
 
 * PD ON C90
 * Half the usual tail current and a degenerated regeneration pair keep the held level

@@ -35,7 +35,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Stack headroom, third attempt.** A det_latch stacks its load, sample pair, clock pair and tail under 0.665 V at ss_hot. With a 0.3 V swing the low output sits near 0.365 V, and BSIM-CMG puts Vdsat at 0.10 to 0.18 V for these devices (0.16 to 0.18 V for the lvt tails), so the three devices under the load need 0.4 to 0.5 V and at least one of them runs in triode in every state. The hold-leak repair raised the latch clocks to near the upper level (drop=100), which lifts the tail node but takes Vds from the clock pair: lower clock levels (drop=500 to 700) kept about 50 mV more on the clock pair but left 1.2 to 3.1% of the tail leaking at ff_hot. We chose the leak. In the row's own states the detector margin is -148 mV at ss_hot, set by hold.Nrp at 89% of its tail, and -138, -122, -188 and -160 mV at tt, ss_cold, ff_hot and ff_cold (blocks at each corner), and with those states moved to the new clock levels and vbn it is -180 mV, set by pdhold.Nckm at 16 mV Vds (detector headroom op at ss_hot). The tails themselves are a separate figure, and the worst detector tail is the first quadrature buffer's, 22 mV below Vdsat at ss_hot (latch bench). Only a two-high latch, a smaller swing with more gain elsewhere, or a higher supply for the detector can meet 20 mV. Open.
 - **PD latch offset under mismatch.** The mismatch bench's 30 seeded draws of the PD latch at tt gave 37 mV sigma of input offset, and 13 of the 30 draws have no input within the servo's reach at which the mean held output is zero. One device at a time shifted by 3 mV moves the input offset by 3 mV for the sample pair, 1.4 times that for the hold-side clock halves and 7 times for the regeneration pair. The degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch in the held level. In one draw the held output went from -155 mV to +104 mV within 60 ps of hold at -100 mV of input. Open (mismatch bench at tt, PD kind).
 - **PD latch offset, first attempt.** A sweep of the PD latch's sizes at the 0.3 width ratio was run outside CI on a branch of b472060 that made the pair's sizes detector parameters (its script and cell parameters were not merged). A weaker hold loop alone did not help: rdeg at 2.2 and 3.3 kohm left 126 and 120 mV at 3 sigma at tt, with more draws that never balance. Scaling every device of the latch with a 20 kohm rdeg, half-width hold devices and 8 fF on the outputs brought it down with the fins: 29 mV at 6 times the fins, 15.4 mV at 8 times with a 32-finger clock pair, and 13.7 mV at 10 times, where it meets 15 mV. That latch puts the PD's zero at the pins about 25 ps early (the design's sits near 0 ps), with 6.5 and 10.6 ps of linear region at ss_cold and ss_hot once the sweep is centred on its own zero. The hold-side clock halves run in triode (31 mV, about 470 ohm each) and bypass rdeg, and the hold loop gain is 1.04 at tt in the design and still 0.95 at 3.3 kohm, which is why rdeg does little. A wider track clock device lowers the offset only by leaking in hold (1.78% at ff_hot with 64 fingers). Moving the lock point by 0.2 UI would undo the phase summing that centres the samplers, and ten times the fins loads the summed phase, so no candidate was taken into the design (PD latch sweep at tt, ss_hot and ss_cold, 30 draws a candidate).
-- **The summed PD phase was a staircase.** Four det_buf stages on shared loads (6:6:8:8 tail fingers) added c90 and c135 3:4, but they limit, so the sum crossed on c135's own crossing with a step from c90 before it. Measured as `phase_sum_error_ps` (the sum's crossing after c90, less the stages' delay from a twin run with c90 on every stage input, against the crossing of the same weighted sum of two sines 45 degrees apart, with the weights from the tails' currents), it was 10.2 ps at tt, 8.2 ps at ss_hot, 9.4 ps at ss_cold, 9.1 ps at ff_hot and 9.7 ps at ff_cold, with the sum 28 to 30 ps after c90 where 18 ps was intended. Degenerated stages alone do not cure it. The phase buffers limit, with edges of about 11 to 15 ps against the 31 ps between the phases, and degenerated c90 and c135 stages without a filter still erred by 7.7 ps at tt. The degeneration barely mattered (3.0 to 3.2 ps for 3 to 14 kohm in a filtered stage), while filtering did. Two filter poles near 4 to 5 GHz behind linear c90 and c135 stages (scaled copies of one unit, 3:4) brought the figure to -1.5 to +2.0 ps over the five corners, but at a stage delay of 32 ps (ff) to 62 ps (ss) and a sum of only 0.09 to 0.18 V peak. In PRBS7 traffic at ss_hot that design's PD output stayed between +3.0 and +12.5 mV from -42 to +36 ps at the pins, so the curve had no zero in the search grid (fixed-phase points at ss_hot, PD latches on vbn in a trial copy). The PD's phase now comes from four `phase_sum` stages on c0, c45, c90 and c135, 3:9:10:5 by their tail currents. These weights lie near cos(psi - phase) for psi 11 ps before c90, so the third and fifth harmonics of the limited phases cancel in the sum (at tt the sum holds 1.1% third, 0.5% fifth and 0.9% seventh harmonic against 23%, 10% and 5% on c90), and a light filter (an input pole and the load pole, 17 to 37 ps of delay) is enough. The figure is 1.29 ps at tt, 0.83 ps at ss_hot, 1.32 ps at ss_cold, 1.66 ps at ff_hot and 2.24 ps at ff_cold, the same for rising and falling edges within 0.06 ps (phase sum runs of the detector bench code at each corner on branch wt-phasesum, ring phases from the stage drive at the band nearest 4 GHz, 6 to 11 CPU seconds a corner). Most of what is left is the c90 waveform itself: its crossing lies about 3 ps before the zero of its own fundamental, which the twin's delay carries. The sum swings 0.12 V peak at ss_hot, 0.15 V at tt and 0.18 V at ff_cold, about a common mode 0.09 to 0.10 V under vdd (from the tails' currents and the loads). The stages' delay rises by 1.2 to 1.3 ps with three times the PD latches' input load (two more latch pairs on the summed phase at tt, ss_cold and ff_cold), and the figure does not change. The stages put 12, 36, 40 and 20 gate fins a side on c0, c45, c90 and c135, where the det_buf stages put 96 on c90 and on c135, each behind its input resistor and with 3 to 10 fF across the pair, and since c90 now carries the lightest load, c135 reaches the pins 30.0 to 31.3 ps after c90 (32.5 to 32.9 ps with the det_buf stages), c45 30.3 to 30.5 ps before it (31.0 ps) and c0 63.0 to 64.8 ps before it (62.2 to 62.3 ps). Every tail of the stages keeps at least 68.6 mV over Vdsat in every state (ss_hot), but the on side of a stage sits only 1 mV over Vdsat at ss_hot when all four stages see the full static swing the same way, because it then carries 96% of both tails.
+- **The summed PD phase was a staircase.** Four det_buf stages on shared loads (6:6:8:8 tail fingers) added c90 and c135 3:4, but they limit, so the sum crossed on c135's own crossing with a step from c90 before it. Measured as `phase_sum_error_ps` (the sum's crossing after c90, less the stages' delay from a twin run with c90 on every stage input, against the crossing of the same weighted sum of two sines 45 degrees apart, with the weights from the tails' currents), it was 10.2 ps at tt, 8.2 ps at ss_hot, 9.4 ps at ss_cold, 9.1 ps at ff_hot and 9.7 ps at ff_cold, with the sum 28 to 30 ps after c90 where 18 ps was intended. Degenerated stages alone do not cure it. The phase buffers limit, with edges of about 11 to 15 ps against the 31 ps between the phases, and degenerated c90 and c135 stages without a filter still erred by 7.7 ps at tt. The degeneration barely mattered (3.0 to 3.2 ps for 3 to 14 kohm in a filtered stage), while filtering did. Two filter poles near 4 to 5 GHz behind linear c90 and c135 stages (scaled copies of one unit, 3:4) brought the figure to -1.5 to +2.0 ps over the five corners, but at a stage delay of 32 ps (ff) to 62 ps (ss) and a sum of only 0.09 to 0.18 V peak. In PRBS7 traffic at ss_hot that design's PD output stayed between +3.0 and +12.5 mV from -42 to +36 ps at the pins, so the curve had no zero in the search grid (fixed-phase points at ss_hot, PD latches on vbn in a trial copy). The PD's phase now comes from four `phase_sum` stages on c0, c45, c90 and c135, 3:9:9:4 by their tail currents. These weights lie near cos(psi - phase) for psi 13.7 ps before c90, so the third and fifth harmonics of the limited phases cancel in the sum (at tt the sum holds 0.7% third, 0.4% fifth and 0.9% seventh harmonic against 24%, 10% and 6% on c90), and a light filter (an input pole and the load pole, 18 to 37 ps of delay) is enough. The figure is 1.31 ps at tt, 0.79 ps at ss_hot, 1.15 ps at ss_cold, 1.83 ps at ff_hot and 2.11 ps at ff_cold, the same for rising and falling edges within 0.07 ps (phase sum runs of the detector bench code at each corner on branch wt-phasesum, ring phases from the stage drive at the band nearest 4 GHz, 6 to 9 CPU seconds a corner). The first cut, 3:9:10:5 (psi 11.3 ps before c90), gave 0.83 to 2.24 ps, and 4:10:10:4 (psi 15.6 ps before c90) gave 3.08 ps at ff_cold. Most of what is left is the c90 waveform itself: its crossing lies about 3 ps before the zero of its own fundamental, which the twin's delay carries. The sum swings 0.12 V peak at ss_hot, 0.15 V at tt and 0.19 V at ff_cold, about a common mode 0.09 to 0.10 V under vdd (from the tails' currents and the loads). With the first cut's weights the stages' delay rose by 1.2 to 1.3 ps with three times the PD latches' input load (two more latch pairs on the summed phase at tt, ss_cold and ff_cold), and the figure did not change. The stages put 12, 36, 36 and 16 gate fins a side on c0, c45, c90 and c135, where the det_buf stages put 96 on c90 and on c135, each behind its input resistor and with 3 to 10 fF across the pair, and since c90 now carries the lightest load, c135 reaches the pins 30.1 to 31.3 ps after c90 (32.5 to 32.9 ps with the det_buf stages), c45 29.8 to 30.0 ps before it (31.0 ps) and c0 62.7 to 64.2 ps before it (62.2 to 62.3 ps). Every tail of the stages keeps at least 68.6 mV over Vdsat in every state (ss_hot, first cut; every stage is a copy of one unit, so the weights do not change it), but the on side of a stage sits only 1 mV over Vdsat at ss_hot when all four stages see the full static swing the same way, because it then carries 96% of both tails.
 
 ## Loop
 
@@ -129,9 +129,9 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **Model offset at DAC code +31, third attempt.** The DAC is 2.7 times smaller, so code 31 moves the phase only -0.012 to -0.034 UI on transistors. The model agrees within 3.4% at tt and misses by 25% at ss_cold, 29% at ff_hot and 43% at ss_hot (-0.046 against -0.032 UI). At these sizes a difference of 0.01 UI between two 127-bit means decides the row, and the model's summer transfer is fitted about the PD's common mode while the circuit moves along the PD's traffic curve.
 - **Pull-in agreement, fourth attempt.** From 0.15 UI off its own mean phase the tt lane comes within 0.05 UI in 2.88 ns and the model in 3.5 ns, 21% apart against 20% (76% before). The model's pull-in is 3.5 to 5.1 ns at every corner, against the 30 ns at ss_hot that its false zeros gave, so pull_in_model is met.
 - **Sampling centre, first attempt.** With c90 and c135 summed 3:4 the samplers sit 0.020 UI from the bathtub's centre at tt and 0.026 UI at ss_hot, but 0.090 UI at ss_cold, 0.073 UI at ff_hot and 0.062 UI at ff_cold. The weights were set at ss_hot alone, and the PD's zero in traffic moves from -6.4 ps at ff_hot to +11.7 ps at ss_cold.
-- **Sampling centre, second attempt.** With the four-stage phase sum and the PD latches on vbgm, as committed, the blocks bench at ss_cold puts the even sampler 0.042 UI before the eye centre and the odd one 0.003 UI after it (0.090 UI in the first attempt), with the PRBS7 zero at +3.93 ps and a margin of 0.263 UI (blocks at ss_cold on branch wt-phasesum, 14.9 CPU minutes). The two samplers sit 0.045 UI apart, so the row can be met only with the lock point about 2.5 ps later, a PRBS7 zero near +6.4 ps at ss_cold. That target lies later than the +1.5 ps that served the det_buf sum, because c90 now carries the lightest load and reaches the pins about 4.5 ps earlier against s0 (the ring's drive points give 62.0 ps from c90 to s0 at ss_cold, against 66.5 ps with the det_buf stages). The weights were set from fixed-phase points at ss_hot with the PD latches moved to vbn in a trial copy: 4:3:8:9 on c0 swapped, c45, c90 and c135 (psi 18.5 ps after c90) put the PRBS7 zero at -28.1 ps, and 3:9:10:5 (psi 11.3 ps before c90) at +2.55 ps, so the zero moves about 1.04 ps earlier for each ps of psi. With the latches on vbn the zero is +6.13 ps at tt, +2.55 ps at ss_hot and -3.16 ps at ss_cold, so the corners still part by 9.3 ps, and at ss_cold the lock point would lie about 9.6 ps early, which would put the even sampler near 0.1 UI before the centre. tt, ss_hot and the fast corners were not run through the blocks bench.
+- **Sampling centre, second attempt.** With the four-stage phase sum at 3:9:10:5 and the PD latches on vbgm, as committed, the blocks bench at ss_cold put the even sampler 0.042 UI before the eye centre and the odd one 0.003 UI after it (0.090 UI in the first attempt), with the PRBS7 zero at +3.93 ps and a margin of 0.263 UI (14.9 CPU minutes). At ss_hot it put them 0.066 and 0.021 UI before the centre (0.024 UI in the first attempt), with the zero at +1.13 ps, and the margin with the offsets fell to 0.185 UI against 0.20 (0.246 UI without them; 11.8 CPU minutes). The samplers sit about 4.5 ps earlier against the PD's zero than with the det_buf sum, because c90 now carries the lightest load and reaches the pins earlier against s0 (the ring's drive points give 62.0 ps from c90 to s0 at ss_cold, against 66.5 ps before). The weights therefore went to 3:9:9:4 (psi 13.7 ps before c90, 2.4 ps earlier). At ss_hot that moved the PRBS7 zero to +3.29 ps (1.04 ps spread, 0.72 uA/ps), the samplers to 0.044 UI before and 0.000 UI after the centre, and the margin with the offsets to 0.205 UI (0.266 UI without them), with the damping at 1.00 and lock from 6% fast and slow in 0.37 and 0.64 us (blocks at ss_hot on branch wt-phasesum, 11.8 CPU minutes). ss_cold was not run again at 3:9:9:4. If its zero moves as at ss_hot, it lands near +6.1 ps and puts the samplers about 0.025 UI either side of the centre. The two samplers sit 0.045 UI apart at both slow corners, so the row needs their midpoint within 0.008 UI of the centre, and ss_hot's midpoint lies 0.022 UI early. The weights were first found from fixed-phase points at ss_hot with the PD latches moved to vbn in a trial copy: 4:3:8:9 on c0 swapped, c45, c90 and c135 (psi 18.5 ps after c90) put the PRBS7 zero at -28.1 ps and 3:9:10:5 at +2.55 ps, about 1.0 ps earlier for each ps of psi. With the latches on vbn and 3:9:10:5 the zero is +6.13 ps at tt, +2.55 ps at ss_hot and -3.16 ps at ss_cold, against +1.13 ps at ss_hot and +3.93 ps at ss_cold on vbgm, so with the latches on vbn the ss_cold lock point would lie about 7 ps earlier than with them on vbgm. tt and the fast corners were not run through the blocks bench.
 - **PD pattern spread, first attempt.** The PD's zero with alternating data, PRBS7 and PRBS31 spreads by 6.7 ps at tt, 2.2 ps at ss_hot, 14.0 ps at ss_cold and 0.42 ps at ff_hot, against 2 ps. PRBS7 and PRBS31 agree within 0.4 ps everywhere, and alternating data puts the zero earlier by up to 14 ps when cold. Which stage carries the dependence (the PD latch's held level through long runs, or the data buffers, which do not limit) has not been traced in a run.
-- **PD pattern spread, second attempt.** With the four-stage phase sum, and the PD latches moved from vbgm to vbn in a trial copy of the detector, the PD's zero at fixed phase spreads by 2.02 ps at tt (+4.61 ps with alternating data, +6.13 ps in PRBS7, +6.63 ps in PRBS31), 0.21 ps at ss_hot (+2.76, +2.55, +2.72 ps) and 1.41 ps at ss_cold (-4.31, -3.16, -2.90 ps), against 6.7, 2.2 and 14.0 ps in the first attempt. The gain at the PRBS7 zero is 4.32 uA/ps at tt, 0.34 uA/ps at ss_hot and 3.75 uA/ps at ss_cold, with reaches of +19.0 and -19.0 uA, +7.4 and -8.6 uA, and +14.6 and -14.4 uA. The ss_hot gain is about half what the staircase gave there (0.77 uA/ps), because the sum swings only 0.12 V peak at ss_hot. The row still misses at tt by 0.02 ps (fixed-phase points in traffic at each corner on branch wt-phasesum, 345, 320 and 356 CPU seconds). ff_hot and ff_cold were not run. With the PD latches still on vbgm, as committed, the blocks bench at ss_cold gives +3.93 ps in PRBS7, -3.00 ps with alternating data and +4.04 ps in PRBS31, a spread of 7.04 ps, with 2.96 uA/ps at the zero (blocks at ss_cold on branch wt-phasesum, 14.9 CPU minutes).
+- **PD pattern spread, second attempt.** With the four-stage phase sum at its first weights (3:9:10:5), and the PD latches moved from vbgm to vbn in a trial copy of the detector, the PD's zero at fixed phase spreads by 2.02 ps at tt (+4.61 ps with alternating data, +6.13 ps in PRBS7, +6.63 ps in PRBS31), 0.21 ps at ss_hot (+2.76, +2.55, +2.72 ps) and 1.41 ps at ss_cold (-4.31, -3.16, -2.90 ps), against 6.7, 2.2 and 14.0 ps in the first attempt. The gain at the PRBS7 zero is 4.32 uA/ps at tt, 0.34 uA/ps at ss_hot and 3.75 uA/ps at ss_cold, with reaches of +19.0 and -19.0 uA, +7.4 and -8.6 uA, and +14.6 and -14.4 uA. The ss_hot gain is about half what the staircase gave there (0.77 uA/ps), because the sum swings only 0.12 V peak at ss_hot. The row still misses at tt by 0.02 ps (fixed-phase points in traffic at each corner on branch wt-phasesum, 345, 320 and 356 CPU seconds). ff_hot and ff_cold were not run. With the PD latches still on vbgm, as committed, the blocks bench at ss_cold gives +3.93 ps in PRBS7, -3.00 ps with alternating data and +4.04 ps in PRBS31, a spread of 7.04 ps, with 2.96 uA/ps at the zero (blocks at ss_cold on branch wt-phasesum, 14.9 CPU minutes). At ss_hot on vbgm the spread is 1.02 ps at 3:9:10:5 and 1.04 ps at 3:9:9:4 (blocks at ss_hot).
 - **Tail headroom, first attempt.** The smallest tail margin is -22.4 mV at ss_hot, -5.8 mV at ss_cold, -2.4 mV at ff_hot and 0.01 mV at tt, every time at the second quadrature buffer's tail (xqqbuf.Ntail), which takes the polarity product from qmult at its lower level.
 - **Tail headroom, second attempt.** The second quadrature buffer's 4-finger pair sat high on its Vgs, so its tail node stayed low. qqbuf's pair went to 12 fingers and qdbuf's to 16, which lifts their tail nodes, and qmult's drop from 470 to 350 ohm raises the product's common mode into qqbuf (15 mV more tail at ss_hot by itself). The on sides of both buffers run deeper in triode, which the stack row already reads as out of reach. The detector's smallest tail margin over the input states is now 25.9 mV at ss_hot (xepdm.Ntail), 39.6 at ss_cold, 43.8 at ff_hot, 52.2 at tt and 61.2 at ff_cold, against -22.4 to 11.1 before, and the other blocks' tails keep 26.5 mV at least (the samplers' at ss_hot). The blocks bench at ss_hot gives a tail headroom of 25.9 mV, an FD output at lock of 0.14 mV (0.69 before), a margin of 0.290 UI (0.289), the samplers 0.024 UI from the eye centre (0.026), and, with the larger FD tail of the entry below, a lock from 6% slow in 0.66 us (1.36) (latch bench at every corner, the ring, loop and sampler operating points at every corner, blocks bench at ss_hot, outside CI).
 - **Lock from 6% slow at ss_cold with the summer modelled as built.** In the clean-clone run on e1b5232 the model started 6.1% slow at ss_cold stayed 5.5% slow for the whole 5 us run, where it had locked in 0.25 us before, so `lock_from_slow` failed there. The model's summer averages the PD voltage, whose range in traffic runs from -0.101 to +0.075 V at ss_cold, and over a beat its mean held vctrl against the FD's 13.7 uA, while the circuit's own FD run at -6% gave +2.6 uA into vctrl. With the model's FD current scaled by 1.5 on that run's parameters it locked in 0.69 us. The summer's FD tail then went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration: the blocks bench at ss_cold gave an FD current of 18.8 uA, +5.1 and -5.0 uA from the FD runs at -6% and +6%, and a model lock from 6% slow in 0.92 us, with its other figures within 1%. But the typical case fitted again with it failed two logic-bench cases: the bring-up found centring code 17 where the table at the held vctrl gave 15, and after the forced loss of lock at -31 the model asserted that the FD's mean current over four beats (-0.41 uA) pulled a -7.5% error further off. So the change was taken back, and the row stays open at ss_cold. The model's FD and summer average over a beat is the part to correct next, against the FD bench's measured currents (model runs on the run's ss_cold parameters, blocks bench at ss_cold and logic bench on the refitted typical case with the larger tail).
