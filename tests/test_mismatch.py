@@ -18,7 +18,7 @@ def cell(name):
 
 
 def detector_text():
-    return "\n".join(cell(name) for name in ("det_latch", "pd_latch", "det_buf", "det_mux")) + "\n" + \
+    return "\n".join(cell(name) for name in ("det_latch", "pd_latch", "det_buf", "phase_sum", "det_mux")) + "\n" + \
         (ROOT / "spice" / "detector.sp").read_text()
 
 
@@ -333,7 +333,7 @@ def test_level_shift_fails_on_an_unreached_level_or_garbled_trace():
 def test_pd_phase_drivers_and_cells_come_from_the_detector():
     text = detector_text()
     assert sorted(mismatch.phase_drivers(text, "pd")) == \
-        ["xc135buf", "xc135bufb", "xc90buf", "xc90bufb"]
+        ["xc0sum", "xc135sum", "xc45sum", "xc90sum"]
     assert mismatch.phase_drivers(text, "regen") == []
     assert "pd_latch" in mismatch.detector_cells("pd", text)
 
@@ -460,3 +460,14 @@ def test_planted_pd_latch_shift_gives_its_offset_and_sign(tmp_path, monkeypatch)
     offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
     assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
     assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)
+
+
+def test_driver_ohms_of_the_buffer_cells():
+    text = "\n".join((sim.ROOT / "spice" / f"{cell}.sp").read_text()
+                     for cell in ("det_buf", "phase_sum"))
+    assert mismatch.driver_ohms(text, "det_buf", {}) == pytest.approx(1150.0)
+    assert mismatch.driver_ohms(text, "det_buf", {"rload": 760}) == pytest.approx(760.0)
+    one = mismatch.driver_ohms(text, "phase_sum", {})
+    assert mismatch.driver_ohms(text, "phase_sum", {"weight": 4}) == pytest.approx(one / 4)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.driver_ohms(text, "det_latch", {})

@@ -193,6 +193,25 @@ def instance(text, name, parent="detector"):
     raise MismatchError(f"{parent} has no instance {name}")
 
 
+# output resistance of a buffer cell without res_scale, from its parameters
+DRIVER_OHMS = {"det_buf": "rload", "phase_sum": "rload/weight"}
+
+
+def driver_ohms(text, cell, instance_params):
+    """Output resistance (ohm, before res_scale) of one buffer instance."""
+    if cell not in DRIVER_OHMS:
+        raise MismatchError(f"{cell} is not a buffer cell")
+    ports, _body = latch.subckt_body(text, cell)
+    params = {}
+    for key, value in _params(ports).items():
+        try:
+            params[key] = _evaluate(value, {})
+        except MismatchError:
+            continue        # a zero default (cload=0) is no size
+    params.update({key.lower(): float(value) for key, value in instance_params.items()})
+    return _evaluate(DRIVER_OHMS[cell], params)
+
+
 # DECKS
 # A deck holds copies of the cell as the slice uses it. Each deciding latch is a record:
 # its tag, clock group (a or b, the two clock polarities), input pins, the Thevenin
@@ -326,16 +345,6 @@ def _mapped(name, nets, cell, params, mapping):
     return f"{name} {' '.join(mapping[net] for net in nets)} {cell} {_param_text(params)}".rstrip()
 
 
-def _load_ohms(text, cell, params):
-    """Load resistance a side of a phase driver: its rload, else the cell's default."""
-    if "rload" in params:
-        return float(params["rload"])
-    defaults = _params(latch.subckt_body(text, cell)[0])
-    if "rload" not in defaults:
-        raise MismatchError(f"{cell} gives no load resistance")
-    return _evaluate(defaults["rload"], {})
-
-
 def detector_cells(kind, text=None):
     """Leaf cells that the kind's decks take, read from the detector's instances."""
     plan = DETECTOR_KINDS[kind]
@@ -405,7 +414,7 @@ def detector_copies(corner, drive, text, kind, copies, group=4, label=None, draw
             mapping.update({net: f"g_{net}" for net in nets if net not in mapping})
             lines.append(_mapped(name, nets, cell, params, mapping))
             if phase_p in nets:
-                conductance += 1 / (_load_ohms(text, cell, params) * corner.res_scale)
+                conductance += 1 / (driver_ohms(text, cell, params) * corner.res_scale)
         lines += [f"Vrcm rcm 0 {ring['common_v']:.5f}", "Bgcm gcm 0 V=(v(gp)+v(gn))/2"]
         phase_cm, phase_ohms = "v(gcm)", 1 / conductance
     cells, records = [], []

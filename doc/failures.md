@@ -39,6 +39,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **PD latch offset, third attempt.** The sample pair is lvt, so its source sits lower and the pair stays saturated under a 1800 ohm load (0.29 V at the 0.16 mA tail), and 1200 ohm in series with each regeneration source holds the hold gain under 1. A 64-fin track device let 1.20% of the tail through in hold at ff_hot, so it has 32 fins. The gate capacitance went down to 20 fingers of 2 lvt fins a side. The estimate is 9.9, 10.4, 9.1, 10.8 and 9.9 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold, with S of 1.00 to 1.02 (Nsp), 0.86 to 1.07 (Nrp) and 0.14 to 0.24 (Nckn), and the mismatch bench gives 8.61, 9.46, 7.65, 11.15 and 8.51 mV for the PD latch, so the detector figure is now set by the full-regeneration latch except at ff_hot (9.39 to 11.15 mV). Every draw balanced except one at ff_hot, whose servo was still closing in on -8.2 mV by 16% a cycle, so that corner's figure is a slight lower bound. With the phase's common mode at 0.623 V the estimate is 11.0 mV at ss_hot and 11.1 mV at ff_hot, and 9.0 mV at ss_cold with 0.567 V. The hold gain is 0.89, 0.77, 0.91, 0.80 and 0.92, and the gain from the input to the mean mux output 3.9, 2.0, 4.5, 2.4 and 5.2 (3.2, 1.3, 3.0, 1.9 and 4.7 before). The mean mux output stays within 10% of a straight line out to about +/-25 mV of input at tt, +/-30 mV at ss_hot and +/-21 mV at ss_cold and ff_cold, and reaches 173 mV at 80 mV (tt). The hold leak is 0.05, 0.45, 0.01, 0.61 and 0.01%, and the PD latch tails keep 76 mV over Vdsat at least (ss_hot and ss_cold). The price is the sampling delay, +9.5, +8.6, +10.8, +7.1 and +9.1 ps, which samples about 19 ps earlier than before and spreads 3.7 ps over the corners against 1.6 ps. The PD's zero in PRBS7 traffic at the pins moved with it, to -21.6 ps at tt, -17.8 ps at ss_hot and -19.4 ps at ss_cold (+2.0 ps at tt and +11.6 ps at ss_cold before), so it now spreads 1.6 ps between the slow corners where it spread 11 ps, and the linear region is 6.7 ps at ss_hot and 5.3 ps at ss_cold. A +5 mV shift on Nrp of both PD latches moves that zero at tt by 0.5 ps (to -22.1 ps, slope 3.1 against 3.9 uA/ps), where it moved the old latch's by 12.2 ps. The phase-sum weights must be set again for this latch (sensitivity decks, latch bench and mismatch bench at every corner, pd_linear at ss_hot and ss_cold and the fixed-phase points in PRBS7 traffic at tt, ss_hot and ss_cold, from a single ring point at the band nearest 4 GHz, and the shifted copy's points at tt, on 27c8cb9, outside CI).
 - **The PD latch's offset servo read low.** A servo of fixed gain 1/9 over 24 cycles with a 0.05 mV settling test gave 120 mV at 3 sigma at tt and counted 14 of 30 draws as having no balance point, although at a held-output slope of 1.37 its error shrinks by only 0.85 a cycle, so most of those draws were still converging. Each draw's balance point is now found by bisection on the mean held output: ten steps from 128 mV, each read on the hold after one settling hold, which reaches 256 mV either way and leaves a bracket of 0.25 mV. With one, two and three settling holds the first four draws at tt agreed within 4 uV. At tt 29 of the 30 draws balance and give 112 mV at 3 sigma (sigma 34.2 mV, mean -9.5 mV, largest 76.6 mV). Draw pd/die04/a has no balance point: its mean held output is +78 mV at zero input and stays near +22 mV from -128 to -256 mV, so its held level is set by the regeneration pair and not by the input. Such a draw is left out of the statistics, printed and counted (`pd_unbalanced_draws`), and fails the bench. At ss_hot all 30 draws balance and give 102 mV (sigma 30.6 mV, largest 106 mV). Open (mismatch bench at tt and ss_hot, 2.8 and 3.4 CPU minutes).
 - **The summed phase turns a small offset into a large phase.** The PD latches' phase input (pc90p - pc90n) crosses zero at 18.3 mV/ps at tt, so 112 mV is 6.1 ps (0.049 UI) on that slope. Each edge waits about 20 ps on a plateau near -30 mV before its zero, and read along the edge the same offset is 27.9 ps (0.22 UI). At ss_hot the slope is 10.7 mV/ps, and 102 mV is 9.5 ps on it and 25.8 ps along the edge. The mismatch bench prints both, `pd_latch_phase_offset_3sigma_ps` on the slope and `pd_latch_phase_offset_along_3sigma_ps` along the edge, from a deck with the ring stage's sines through phase_buf, the detector's summing stages and both PD latches. Open (mismatch bench at tt and ss_hot).
+- **The summed PD phase was a staircase.** Four det_buf stages on shared loads (6:6:8:8 tail fingers) added c90 and c135 3:4, but they limit, so the sum crossed on c135's own crossing with a step from c90 before it. Measured as `phase_sum_error_ps` (the sum's crossing after c90, less the stages' delay from a twin run with c90 on every stage input, against the crossing of the same weighted sum of two sines 45 degrees apart, with the weights from the tails' currents), it was 10.2 ps at tt, 8.2 ps at ss_hot, 9.4 ps at ss_cold, 9.1 ps at ff_hot and 9.7 ps at ff_cold, with the sum 28 to 30 ps after c90 where 18 ps was intended. Degenerated stages alone do not cure it. The phase buffers limit, with edges of about 11 to 15 ps against the 31 ps between the phases, and degenerated c90 and c135 stages without a filter still erred by 7.7 ps at tt. The degeneration barely mattered (3.0 to 3.2 ps for 3 to 14 kohm in a filtered stage), while filtering did. Two filter poles near 4 to 5 GHz behind linear c90 and c135 stages (scaled copies of one unit, 3:4) brought the figure to -1.5 to +2.0 ps over the five corners, but at a stage delay of 32 ps (ff) to 62 ps (ss) and a sum of only 0.09 to 0.18 V peak. In PRBS7 traffic at ss_hot that design's PD output stayed between +3.0 and +12.5 mV from -42 to +36 ps at the pins, so the curve had no zero in the search grid (fixed-phase points at ss_hot, PD latches on vbn in a trial copy). The PD's phase now comes from four `phase_sum` stages on c0, c45, c90 and c135, 3:9:9:4 by their tail currents. These weights lie near cos(psi - phase) for psi 13.7 ps before c90, so the third and fifth harmonics of the limited phases cancel in the sum (at tt the sum holds 0.7% third, 0.4% fifth and 0.9% seventh harmonic against 24%, 10% and 6% on c90), and a light filter (an input pole and the load pole, 18 to 37 ps of delay) is enough. The figure is 1.31 ps at tt, 0.79 ps at ss_hot, 1.15 ps at ss_cold, 1.83 ps at ff_hot and 2.11 ps at ff_cold, the same for rising and falling edges within 0.07 ps (phase sum runs of the detector bench code at each corner on branch wt-phasesum, ring phases from the stage drive at the band nearest 4 GHz, 6 to 9 CPU seconds a corner). The first cut, 3:9:10:5 (psi 11.3 ps before c90), gave 0.83 to 2.24 ps, and 4:10:10:4 (psi 15.6 ps before c90) gave 3.08 ps at ff_cold. Most of what is left is the c90 waveform itself: its crossing lies about 3 ps before the zero of its own fundamental, which the twin's delay carries. The sum swings 0.12 V peak at ss_hot, 0.15 V at tt and 0.19 V at ff_cold, about a common mode 0.09 to 0.10 V under vdd (from the tails' currents and the loads). With the first cut's weights the stages' delay rose by 1.2 to 1.3 ps with three times the PD latches' input load (two more latch pairs on the summed phase at tt, ss_cold and ff_cold), and the figure did not change. The stages put 12, 36, 36 and 16 gate fins a side on c0, c45, c90 and c135, where the det_buf stages put 96 on c90 and on c135, each behind its input resistor and with 3 to 10 fF across the pair, and since c90 now carries the lightest load, c135 reaches the pins 30.1 to 31.3 ps after c90 (32.5 to 32.9 ps with the det_buf stages), c45 29.8 to 30.0 ps before it (31.0 ps) and c0 62.7 to 64.2 ps before it (62.2 to 62.3 ps). Every tail of the stages keeps at least 68.6 mV over Vdsat in every state (ss_hot, first cut; every stage is a copy of one unit, so the weights do not change it), but the on side of a stage sits only 1 mV over Vdsat at ss_hot when all four stages see the full static swing the same way, because it then carries 96% of both tails.
 
 ## Loop
 
@@ -133,7 +134,9 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **Model offset at DAC code +31, third attempt.** The DAC is 2.7 times smaller, so code 31 moves the phase only -0.012 to -0.034 UI on transistors. The model agrees within 3.4% at tt and misses by 25% at ss_cold, 29% at ff_hot and 43% at ss_hot (-0.046 against -0.032 UI). At these sizes a difference of 0.01 UI between two 127-bit means decides the row, and the model's summer transfer is fitted about the PD's common mode while the circuit moves along the PD's traffic curve.
 - **Pull-in agreement, fourth attempt.** From 0.15 UI off its own mean phase the tt lane comes within 0.05 UI in 2.88 ns and the model in 3.5 ns, 21% apart against 20% (76% before). The model's pull-in is 3.5 to 5.1 ns at every corner, against the 30 ns at ss_hot that its false zeros gave, so pull_in_model is met.
 - **Sampling centre, first attempt.** With c90 and c135 summed 3:4 the samplers sit 0.020 UI from the bathtub's centre at tt and 0.026 UI at ss_hot, but 0.090 UI at ss_cold, 0.073 UI at ff_hot and 0.062 UI at ff_cold. The weights were set at ss_hot alone, and the PD's zero in traffic moves from -6.4 ps at ff_hot to +11.7 ps at ss_cold.
+- **Sampling centre, second attempt.** With the four-stage phase sum at 3:9:10:5 and the PD latches on vbgm, as committed, the blocks bench at ss_cold put the even sampler 0.042 UI before the eye centre and the odd one 0.003 UI after it (0.090 UI in the first attempt), with the PRBS7 zero at +3.93 ps and a margin of 0.263 UI (14.9 CPU minutes). At ss_hot it put them 0.066 and 0.021 UI before the centre (0.024 UI in the first attempt), with the zero at +1.13 ps, and the margin with the offsets fell to 0.185 UI against 0.20 (0.246 UI without them; 11.8 CPU minutes). The samplers sit about 4.5 ps earlier against the PD's zero than with the det_buf sum, because c90 now carries the lightest load and reaches the pins earlier against s0 (the ring's drive points give 62.0 ps from c90 to s0 at ss_cold, against 66.5 ps before). The weights therefore went to 3:9:9:4 (psi 13.7 ps before c90, 2.4 ps earlier). At ss_hot that moved the PRBS7 zero to +3.29 ps (1.04 ps spread, 0.72 uA/ps), the samplers to 0.044 UI before and 0.000 UI after the centre, and the margin with the offsets to 0.205 UI (0.266 UI without them), with the damping at 1.00 and lock from 6% fast and slow in 0.37 and 0.64 us (blocks at ss_hot on branch wt-phasesum, 11.8 CPU minutes). ss_cold was not run again at 3:9:9:4. If its zero moves as at ss_hot, it lands near +6.1 ps and puts the samplers about 0.025 UI either side of the centre. The two samplers sit 0.045 UI apart at both slow corners, so the row needs their midpoint within 0.008 UI of the centre, and ss_hot's midpoint lies 0.022 UI early. The weights were first found from fixed-phase points at ss_hot with the PD latches moved to vbn in a trial copy: 4:3:8:9 on c0 swapped, c45, c90 and c135 (psi 18.5 ps after c90) put the PRBS7 zero at -28.1 ps and 3:9:10:5 at +2.55 ps, about 1.0 ps earlier for each ps of psi. With the latches on vbn and 3:9:10:5 the zero is +6.13 ps at tt, +2.55 ps at ss_hot and -3.16 ps at ss_cold, against +1.13 ps at ss_hot and +3.93 ps at ss_cold on vbgm, so with the latches on vbn the ss_cold lock point would lie about 7 ps earlier than with them on vbgm. tt and the fast corners were not run through the blocks bench.
 - **PD pattern spread, first attempt.** The PD's zero with alternating data, PRBS7 and PRBS31 spreads by 6.7 ps at tt, 2.2 ps at ss_hot, 14.0 ps at ss_cold and 0.42 ps at ff_hot, against 2 ps. PRBS7 and PRBS31 agree within 0.4 ps everywhere, and alternating data puts the zero earlier by up to 14 ps when cold. Which stage carries the dependence (the PD latch's held level through long runs, or the data buffers, which do not limit) has not been traced in a run.
+- **PD pattern spread, second attempt.** With the four-stage phase sum at its first weights (3:9:10:5), and the PD latches moved from vbgm to vbn in a trial copy of the detector, the PD's zero at fixed phase spreads by 2.02 ps at tt (+4.61 ps with alternating data, +6.13 ps in PRBS7, +6.63 ps in PRBS31), 0.21 ps at ss_hot (+2.76, +2.55, +2.72 ps) and 1.41 ps at ss_cold (-4.31, -3.16, -2.90 ps), against 6.7, 2.2 and 14.0 ps in the first attempt. The gain at the PRBS7 zero is 4.32 uA/ps at tt, 0.34 uA/ps at ss_hot and 3.75 uA/ps at ss_cold, with reaches of +19.0 and -19.0 uA, +7.4 and -8.6 uA, and +14.6 and -14.4 uA. The ss_hot gain is about half what the staircase gave there (0.77 uA/ps), because the sum swings only 0.12 V peak at ss_hot. The row still misses at tt by 0.02 ps (fixed-phase points in traffic at each corner on branch wt-phasesum, 345, 320 and 356 CPU seconds). ff_hot and ff_cold were not run. With the PD latches still on vbgm, as committed, the blocks bench at ss_cold gives +3.93 ps in PRBS7, -3.00 ps with alternating data and +4.04 ps in PRBS31, a spread of 7.04 ps, with 2.96 uA/ps at the zero (blocks at ss_cold on branch wt-phasesum, 14.9 CPU minutes). At ss_hot on vbgm the spread is 1.02 ps at 3:9:10:5 and 1.04 ps at 3:9:9:4 (blocks at ss_hot).
 - **Tail headroom, first attempt.** The smallest tail margin is -22.4 mV at ss_hot, -5.8 mV at ss_cold, -2.4 mV at ff_hot and 0.01 mV at tt, every time at the second quadrature buffer's tail (xqqbuf.Ntail), which takes the polarity product from qmult at its lower level.
 - **Tail headroom, second attempt.** The second quadrature buffer's 4-finger pair sat high on its Vgs, so its tail node stayed low. qqbuf's pair went to 12 fingers and qdbuf's to 16, which lifts their tail nodes, and qmult's drop from 470 to 350 ohm raises the product's common mode into qqbuf (15 mV more tail at ss_hot by itself). The on sides of both buffers run deeper in triode, which the stack row already reads as out of reach. The detector's smallest tail margin over the input states is now 25.9 mV at ss_hot (xepdm.Ntail), 39.6 at ss_cold, 43.8 at ff_hot, 52.2 at tt and 61.2 at ff_cold, against -22.4 to 11.1 before, and the other blocks' tails keep 26.5 mV at least (the samplers' at ss_hot). The blocks bench at ss_hot gives a tail headroom of 25.9 mV, an FD output at lock of 0.14 mV (0.69 before), a margin of 0.290 UI (0.289), the samplers 0.024 UI from the eye centre (0.026), and, with the larger FD tail of the entry below, a lock from 6% slow in 0.66 us (1.36) (latch bench at every corner, the ring, loop and sampler operating points at every corner, blocks bench at ss_hot, outside CI).
 - **Lock from 6% slow at ss_cold with the summer modelled as built.** In the clean-clone run on e1b5232 the model started 6.1% slow at ss_cold stayed 5.5% slow for the whole 5 us run, where it had locked in 0.25 us before, so `lock_from_slow` failed there. The model's summer averages the PD voltage, whose range in traffic runs from -0.101 to +0.075 V at ss_cold, and over a beat its mean held vctrl against the FD's 13.7 uA, while the circuit's own FD run at -6% gave +2.6 uA into vctrl. With the model's FD current scaled by 1.5 on that run's parameters it locked in 0.69 us. The summer's FD tail then went from 2 to 3 fins with 6.8 instead of 10 kohm of degeneration: the blocks bench at ss_cold gave an FD current of 18.8 uA, +5.1 and -5.0 uA from the FD runs at -6% and +6%, and a model lock from 6% slow in 0.92 us, with its other figures within 1%. But the typical case fitted again with it failed two logic-bench cases: the bring-up found centring code 17 where the table at the held vctrl gave 15, and after the forced loss of lock at -31 the model asserted that the FD's mean current over four beats (-0.41 uA) pulled a -7.5% error further off. So the change was taken back, and the row stays open at ss_cold. The model's FD and summer average over a beat is the part to correct next, against the FD bench's measured currents (model runs on the run's ss_cold parameters, blocks bench at ss_cold and logic bench on the refitted typical case with the larger tail).
