@@ -172,5 +172,40 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Minor
      - Dummy gates on c90, c0 and c45. Not changed.
      - The ring table's fixture now carries the detector's own buffers and latches, taken from its netlist, so ``ring_model_agreement``, ``phase_swing`` and the detector bench's phases see this load. A row on the phase spacing is *not built yet*.
+   * - P1
+     - In PRBS7 traffic the PD voltage keeps rising out to -102 and +94 mV, 31 ps before and 47 ps after its zero (tt), but the summer's current clips at -18.4 and +19.1 uA within 7 to 8 ps of the zero. Code 31 of the DAC moves the lock point 1.5 ps, and even a DAC as large as the summer's reach would stop at 0.06 to 0.09 UI, far short of the eye edges.
+     - Serious
+     - A summer whose current follows the PD voltage out to its peak, with the loop gain restored by its scale, and a DAC sized to it, so that the lock point moves at least 0.20 UI each way. Not built yet.
+     - A row on the DAC's phase reach, ``model_offset_agreement`` at an end code, and the scan case against an open eye on the model, *not built yet*.
+   * - P2
+     - A +5 mV threshold shift on the regeneration device Nrp of both PD latches (1.4 sigma for its 18 fins) moved the PD's zero in PRBS7 traffic from +2.0 to -10.2 ps at tt, because the regeneration pair's DC imbalance in hold outweighed the held signal (balance point 8 times the shift).
+     - Serious
+     - The PD latch is its own cell (``pd_latch``) on vbn: an lvt 180-fin sample pair, a 54-fin regeneration pair held under a hold gain of 1 by source resistors, and gate capacitance on the outputs. Each device moves the balance point at most about 1.07 times its shift.
+     - Row ``detector_offset`` (the ``mismatch`` bench's PD draws, by bisection) at every corner, and the PD draws in ``loop_phase_offset`` and in the slow corners' bathtub (``horizontal_margin``).
+   * - P3
+     - The mismatch bench's servo (gain 1/9 over 24 cycles, 0.05 mV settling test) reported slow convergence as "no balance point", so its PD figure was a lower bound.
+     - Serious
+     - Each draw's balance point is found by bisection on the mean held output to a 0.25 mV bracket, and a draw with no sign change in range fails the bench.
+     - Unit tests of the bisection on a slow monotonic transfer of known zero and on a transfer with no zero (``tests/test_mismatch.py``), and ``detector_offset``.
+   * - P4
+     - The PD latch's held output clipped at +-73 to +-85 mV with a hold gain that crossed 1 over the corners, and on vbgm its lock point followed the constant-gm line's 45% rise when hot (PRBS7 zero +2.0 ps at tt, +11.6 ps at ss_cold).
+     - Serious
+     - PD latches on vbn, with a hold gain of 0.77 to 0.92 at every corner.
+     - Rows ``sampling_centre``, ``lane_mean_phase`` and ``pd_pattern_spread`` at every corner.
+   * - P5
+     - The c90 and c135 sum of limiting stages crossed on c135's own crossing, with a 20 ps plateau at about -30 mV before it, so it did not interpolate.
+     - Serious
+     - Four linear ``phase_sum`` stages on c0, c45, c90 and c135 with weights near cos(psi - phase), which cancel the third and fifth harmonics of the limited ring phases, behind a light filter.
+     - Row ``phase_sum_error`` (``blocks.phase_sum_error_ps``) at every corner, and ``pd_pattern_spread``.
+   * - P6
+     - With slow transistors and fast passives every ring band runs above 4 GHz (band 0 at 4.40 GHz at the middle code), so the band search ends in NO_BAND.
+     - Serious
+     - A switched delay-capacitance range bit. Not built yet.
+     - The band found at every crossing of ``make crossed``, and ``ring_band_margin``, *not built yet*.
+   * - P7
+     - Benches ran two or three simulations side by side inside signoff's parallel jobs, up to 14 ngspice processes on 8 cores, which raised the benches' CPU from 271 to 504 minutes, and the doubled-wire-load lanes started last.
+     - Serious
+     - Inside signoff a bench runs its simulations one after another (``sim.simulations``), the locked rows list the lanes first, and every lane prints the CPU of its parts.
+     - The wall time and the benches' CPU minutes of the clean-clone run of ``.ci/run``, stated with the results.
 
 The corners that the locked set does not cross were run outside CI with ``make crossed``: each block's shortest bench once at slow transistors with fast passives, fast transistors at the low supply with slow passives, and the two passive crossings at tt (``doc/corners.md``). Slow transistors with fast passives fail: the tails on vbn run 1.25 times their typical current and sit under their Vdsat margin in five blocks, and every ring band runs above 4 GHz, so the band search would end in NO_BAND. The other crossings miss only the stack headroom that the locked corners miss. Both failing cases stand in the pending list. The ``mismatch`` bench draws the samplers and the detector latches at every corner in CI (rows ``sampler_offset`` and ``detector_offset``), and the PD latch's offset under mismatch stands there too.
