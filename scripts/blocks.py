@@ -45,12 +45,14 @@ def measure(corner, name, every=True):
     failed, margins, found, tails = [], {}, {}, {}
 
     def bench(label, prefix, function):
+        start = sim.cpu_seconds()
         try:
             figures = numeric(function(), prefix)
         except Exception:
             traceback.print_exc()
             failed.append(label)
             return
+        figures[f"blocks_part_{label}_cpu_min"] = (sim.cpu_seconds() - start) / 60
         for key, value in figures.items():
             print(f"{key} = {value:.6g}", flush=True)
 
@@ -123,11 +125,17 @@ def measure(corner, name, every=True):
         params = fit.parameters(inputs, corner)
         folder = sim.run_dir("model")
         model.write_params(params, folder / "params.txt")
-        offsets = None
+        offsets, draws_s = None, sim.cpu_seconds()
         if corner.process == "ss":
             offsets = {**slow_sampler_draws(corner, found["drive"]),
                        "phase_ui": found["loop"]["loop_phase_offset_3sigma_ui"]}
-        return model_rows(params, inputs, folder, offsets)
+        draws_s = sim.cpu_seconds() - draws_s
+        figures = model_rows(params, inputs, folder, offsets)
+        figures.update({f"model_fit_{label}_cpu_min": seconds / 60
+                        for label, seconds in inputs["cpu_parts_s"].items()})
+        if offsets is not None:
+            figures["model_sampler_draws_cpu_min"] = draws_s / 60
+        return figures
 
     def pd_figures():
         return detector.pd_linear(name, found["drive"], fixed=False)
@@ -151,6 +159,7 @@ def measure(corner, name, every=True):
     bench("sampler", "sampler_", sampler_figures)
     bench("model", "model_", model_figures)
     (sim.run_dir("blocks") / "found.json").write_text(json.dumps(found, default=float))
+    (sim.run_dir("blocks") / "run_cpu.json").write_text(json.dumps(sim.RUN_CPU, indent=1))
     for block, margin in margins.items():
         print(f"headroom_{block}_mv = {margin:.6g}")
     wanted = {"ctle", "detector", "ring", "loop", "sampler"}

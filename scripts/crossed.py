@@ -8,10 +8,8 @@ import math
 import os
 import subprocess
 import sys
-import threading
 import tomllib
 import traceback
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -41,7 +39,7 @@ CROSSINGS = {corner.name: corner for corner in (
 # SHARED NGSPICE SLOTS
 # The benches below run in threads, and the ring table and the detector start threads of
 # their own, so every ngspice run takes one of two slots here.
-SLOTS = threading.BoundedSemaphore(2)
+SLOTS = sim.slots(2)
 
 
 def share_slots():
@@ -247,7 +245,7 @@ LONG_SETTLE = 1e-9
 
 def _band_sweep(corner, folder, points, tstop=ring.T_STOP):
     half = (len(points) + 1) // 2
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with sim.pool(2) as pool:
         jobs = [pool.submit(ring._point_waves, Path(folder) / f"part{index}", corner, part,
                             ring.TABLE_SAVES, tstop)
                 for index, part in enumerate((points[:half], points[half:])) if part]
@@ -452,7 +450,7 @@ def run_crossing(corner, base):
         if bench("detector", _detector_feed) is not None:
             jobs += [("detector_pd", _detector_pd), ("detector_fd", _detector_fd)]
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with sim.pool(3) as pool:
         results = {block: pool.submit(bench, block, function) for block, function in jobs}
         results = {block: job.result() for block, job in results.items()}
     if "detector_pd" in results:

@@ -5,7 +5,6 @@ started from the model's codes and lock phase and compared with the model."""
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -352,12 +351,16 @@ def main():
 
     # MODEL
     table = ring.table(name)
+    ring_table_s = cpu.seconds()
     drive = ring.stage_drive(table)
     kvco = ring.gain(table)
-    inputs = fit.model_inputs(corner, drive, known={"ring_table": table})
+    inputs = fit.model_inputs(corner, drive, known={"ring_table": table}, with_noise=False)
     params = fit.parameters(inputs, corner)
+    spent = {"fit": cpu.seconds()}
+    fit_spent = {"ring_table": ring_table_s, **inputs["cpu_parts_s"]}
     model_folder = sim.run_dir(f"lane/{tag}/model")
     trained = model.train(params, model_folder)
+    spent["model"] = cpu.seconds() - spent["fit"]
     if trained["fail"]:
         raise LaneError(f"the model's bring-up failed at {corner.name}, cause "
                         f"{int(trained['fail_cause'])}")
@@ -373,7 +376,9 @@ def main():
     # The ring starts from a snapshot at the handed codes and vctrl, the first data
     # edge's arrival is predicted from the pulse response, and the driver is shifted
     # so that the edge meets a c90 crossing at the lock phase.
+    mark = cpu.seconds()
     snapshot = ring.snapshot(name, *codes)
+    spent["snapshot"] = cpu.seconds() - mark
     pulse, det_delay = pulse_record(inputs.get("pulse"))
     period = 1 / ring_hz
     c90 = alignment.c90_crossing(snapshot["offset_s"], period, feed_delay(inputs))
@@ -381,6 +386,7 @@ def main():
     print(f"driver_start_ps = {plan['delay'] * 1e12:.6g}", flush=True)
 
     # MODEL RUNS FROM THE SAME START
+    mark = cpu.seconds()
     latency = CHANNEL_DELAY + FRONT_END_DELAY
     if dac_run:
         windows = [parts["check"], parts["dac_window"]]
@@ -399,9 +405,10 @@ def main():
                                      lock_phase_ui=lock, average_edges=PULLIN_WINDOW)
         if not pullin_model["pullin_settled"]:
             raise LaneError("the model's phase did not stay within the pull-in tolerance")
+    spent["model"] += cpu.seconds() - mark
 
     # TRANSIENTS
-    # The lane run takes one worker and the free-running ring the other. The pull-in
+    # Outside signoff the lane run and the free-running ring run side by side. The pull-in
     # run follows the lane run, because it starts from the lane's own settled phase.
     def at(boundary, start=plan["delay"]):
         return start + boundary * UI + latency
@@ -413,20 +420,23 @@ def main():
         dac, lane_stop = None, at(parts["count"] - 2) + UI
     first_change = int(np.flatnonzero(np.diff(bits))[0]) + 1
 
+    folder, free_folder = sim.run_dir(f"lane/{tag}/run"), sim.run_dir(f"lane/{tag}/free")
+
     def lane_job():
-        folder = sim.run_dir(f"lane/{tag}/run")
-        return folder, simulate(corner, folder, codes, snapshot["volts"], plan["delay"],
-                                lane_stop, bits, dac=dac)
+        return simulate(corner, folder, codes, snapshot["volts"], plan["delay"], lane_stop,
+                        bits, dac=dac)
 
     def free_job():
-        folder = sim.run_dir(f"lane/{tag}/free")
-        return simulate(corner, folder, codes, snapshot["volts"], plan["delay"], FREE_STOP,
-                        bits[:first_change])
+        return simulate(corner, free_folder, codes, snapshot["volts"], plan["delay"],
+                        FREE_STOP, bits[:first_change])
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with sim.pool(2) as pool:
         lane_future, free_future = pool.submit(lane_job), pool.submit(free_job)
-        folder, (time, wave, edges, setting) = lane_future.result()
+        time, wave, edges, setting = lane_future.result()
         free = free_future.result()
+    spent.update(run=sim.run_cpu(folder), free=sim.run_cpu(free_folder))
+    timepoints = {"run": sim.data_rows((folder / "ngspice.log").read_text()),
+                  "free": sim.data_rows((free_folder / "ngspice.log").read_text())}
 
     # FREE-RUNNING RING
     free_time, free_wave = free[0], free[1]
@@ -506,6 +516,8 @@ def main():
             corner, pull_folder, codes, snapshot["volts"], pullin_plan["delay"],
             at(PULLIN_BITS, pullin_plan["delay"]), pullin_bits,
             SETTINGS[SETTINGS.index(setting):])
+        spent["pullin"] = sim.run_cpu(pull_folder)
+        timepoints["pullin"] = sim.data_rows((pull_folder / "ngspice.log").read_text())
         pull_inside, pull_offsets, _ = clock_offsets(pull_time, pull_wave,
                                                      pull_edges[0] + CHANNEL_DELAY - UI / 2)
         pull_free = pattern_free(pull_inside, pull_offsets,
@@ -525,6 +537,20 @@ def main():
                              ("pullin_model_ns", model_ns),
                              ("pullin_model_error_pct", abs(pullin_error))):
             print(f"{label} = {value:.6g}", flush=True)
+    # CPU OF THE PARTS
+    # The transients' CPU is each ngspice run's own, retries included, so it holds while
+    # runs go on side by side.
+    lane_bits = parts["count"]
+    figures_cpu = {f"lane_part_{label}_cpu_min": seconds / 60 for label, seconds in spent.items()}
+    figures_cpu.update({f"lane_fit_{label}_cpu_min": seconds / 60
+                        for label, seconds in fit_spent.items()})
+    figures_cpu.update({f"lane_{label}_timepoints": count for label, count in timepoints.items()})
+    figures_cpu["lane_run_bits"] = lane_bits
+    figures_cpu["lane_run_cpu_s_per_bit"] = spent["run"] / lane_bits
+    figures_cpu["lane_run_step_limit_ps"] = setting[0] * 1e12
+    for label, value in figures_cpu.items():
+        print(f"{label} = {value:.6g}", flush=True)
+    (sim.run_dir(f"lane/{tag}") / "run_cpu.json").write_text(json.dumps(sim.RUN_CPU, indent=1))
     print(f"lane_cpu_s = {cpu.seconds():.6g}", flush=True)
     print(f"cpu_min = {cpu.seconds() / 60:.6g}", flush=True)
     if abs(extra["start_phase_error_ui"]) > START_TOLERANCE_UI:

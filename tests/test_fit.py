@@ -337,3 +337,70 @@ def test_inputs_that_are_not_a_dict_raise():
 def test_not_a_corner_raises():
     with pytest.raises(fit.FitError):
         fit.parameters(inputs(), 0.7)
+
+
+# BENCH RUNS OF THE FIT
+
+@pytest.fixture
+def benches(monkeypatch):
+    """Every bench that model_inputs calls, replaced by a stand-in that records its call."""
+    calls = []
+    given = inputs()
+
+    def stand_in(label, value):
+        def run(*_args, **_kwargs):
+            calls.append(label)
+            return copy.deepcopy(value)
+        return run
+
+    summer_states = {key: value for key, value in given["summer"].items()
+                     if key.endswith("mv_ua")}
+    monkeypatch.setattr(fit.ring, "table", stand_in("ring_table", given["ring_table"]))
+    monkeypatch.setattr(fit.ring, "stage_drive", stand_in("drive", {}))
+    monkeypatch.setattr(fit.detector, "model_bench", stand_in("detector", given["detector"]))
+    monkeypatch.setattr(fit.loop, "summer_currents", stand_in("summer", summer_states))
+    monkeypatch.setattr(fit.loop, "summer_step", stand_in("summer_step",
+                                                          {"summer_tau_ps": 390.0}))
+    monkeypatch.setattr(fit.loop, "pd_common_mode", lambda corner: 0.45)
+    monkeypatch.setattr(fit.loop, "summer_transfer", stand_in(
+        "summer_transfer", (TRANSFER_V, 19 * np.tanh(TRANSFER_V / 0.03), None)))
+    monkeypatch.setattr(fit.loop, "dac_currents", stand_in("dac", given["dac"]))
+    monkeypatch.setattr(fit.loop, "filter_scaled", stand_in(
+        "filter", {key: given["filter"][key] for key in ("rz_ohm", "cz_f", "cr_f")}))
+    monkeypatch.setattr(fit.loop, "held_voltage", stand_in("held", 0.35))
+    monkeypatch.setattr(fit.frontend, "pulse_response", stand_in("pulse", given["pulse"]))
+    monkeypatch.setattr(fit.sampler, "sampling_instants", stand_in("sampling",
+                                                                   given["sampling"]))
+    monkeypatch.setattr(fit.ring, "phase_noise", stand_in("phase_noise",
+                                                          given["phase_noise"]))
+    return calls
+
+
+def test_fit_without_noise_leaves_the_noise_bench_out(benches):
+    found = fit.model_inputs(CORNER, with_noise=False)
+    assert "phase_noise" not in benches
+    assert found["phase_noise"] is None
+    assert set(found["cpu_parts_s"]) == {"ring_table", "detector", "summer", "summer_step",
+                                         "summer_transfer", "dac", "filter", "pulse",
+                                         "sampling"}
+    params, expected = fit.parameters(found, CORNER), fit.parameters(inputs(), CORNER)
+    for key in fit.KEYS:
+        np.testing.assert_allclose(np.asarray(params[key], dtype=float),
+                                   np.asarray(expected[key], dtype=float), rtol=1e-12)
+
+
+def test_fit_with_noise_runs_every_bench_once(benches):
+    found = fit.model_inputs(CORNER)
+    ran = [label for label in benches if label != "drive"]
+    assert sorted(ran) == sorted(["ring_table", "detector", "summer", "summer_step",
+                                  "summer_transfer", "dac", "filter", "held", "pulse",
+                                  "sampling", "phase_noise"])
+    assert found["phase_noise"] == {"kappa_s_per_sqrt_s": 8e-9}
+    assert all(seconds >= 0 for seconds in found["cpu_parts_s"].values())
+
+
+def test_known_results_are_not_run_again(benches):
+    found = fit.model_inputs(CORNER, known={"ring_table": ring_table(), "pulse": pulse(),
+                                            "phase_noise": {"kappa_s_per_sqrt_s": 1e-9}})
+    assert not {"ring_table", "pulse", "phase_noise"} & set(benches)
+    assert found["phase_noise"]["kappa_s_per_sqrt_s"] == 1e-9

@@ -42,3 +42,127 @@ def test_signoff_corner_is_left_as_it_is(clean):
 def test_unknown_corner_fails(clean):
     with pytest.raises(sim.SimError):
         sim.current_corner("nokit_corner")
+
+
+# SIMULATIONS AT ONCE
+
+@pytest.fixture
+def outside(clean):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SEED", sim.CAP_VARIABLE):
+        clean.delenv(name, raising=False)
+    return clean
+
+
+def test_inside_signoff_runs_one_at_a_time(outside, tmp_path):
+    outside.setattr(sim, "machine_cores", lambda: 8)
+    outside.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    outside.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert sim.simulations(3) == 1
+    outside.setenv(sim.CAP_VARIABLE, "4")
+    assert sim.simulations(2) == 1
+
+
+def test_netlist_alone_marks_signoff(outside, tmp_path):
+    outside.setattr(sim, "machine_cores", lambda: 8)
+    outside.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert sim.simulations(2) == 1
+
+
+def test_outside_signoff_takes_the_smaller_of_asked_and_cores(outside):
+    outside.setattr(sim, "machine_cores", lambda: 8)
+    assert sim.simulations(3) == 3
+    outside.setattr(sim, "machine_cores", lambda: 2)
+    assert sim.simulations(3) == 2
+    assert sim.simulations(1) == 1
+
+
+def test_a_hand_exported_corner_is_not_signoff(outside):
+    outside.setattr(sim, "machine_cores", lambda: 8)
+    for name in NAMES[:-1]:
+        outside.setenv(name, "0")
+    exported = {}
+    outside.setattr(sim.os.environ, "update", exported.update)
+    outside.delenv("SIGNOFF_CORNER")
+    sim.export_corner(sim.current_corner("ss_hot"))
+    assert exported["SIGNOFF_CORNER"] == "ss_hot"
+    for name, value in exported.items():
+        outside.setenv(name, value)
+    outside.setenv("SIGNOFF_DIR", "/tmp/somewhere")
+    assert sim.simulations(2) == 2
+
+
+def test_cap_lowers_the_pool_and_never_raises_it(outside):
+    outside.setattr(sim, "machine_cores", lambda: 8)
+    outside.setenv(sim.CAP_VARIABLE, "1")
+    assert sim.simulations(3) == 1
+    outside.setenv(sim.CAP_VARIABLE, " 6 ")
+    assert sim.simulations(3) == 3
+
+
+@pytest.mark.parametrize("text", ["", "two", "2.5", "0", "-1"])
+def test_garbled_cap_fails(outside, text):
+    outside.setenv(sim.CAP_VARIABLE, text)
+    with pytest.raises(sim.SimError):
+        sim.simulations(2)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_empty_signoff_path_fails(outside, name):
+    outside.setenv(name, " ")
+    with pytest.raises(sim.SimError):
+        sim.simulations(2)
+
+
+@pytest.mark.parametrize("asked", [0, -2, 1.5, "2", None, True])
+def test_garbled_request_fails(outside, asked):
+    with pytest.raises(sim.SimError):
+        sim.simulations(asked)
+
+
+def test_pool_and_slots_follow_the_count(outside, tmp_path):
+    outside.setattr(sim, "machine_cores", lambda: 8)
+    with sim.pool(3) as pool:
+        assert pool._max_workers == 3
+    outside.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with sim.pool(3) as pool:
+        assert pool._max_workers == 1
+    slots = sim.slots(2)
+    assert slots.acquire(blocking=False)
+    assert not slots.acquire(blocking=False)
+
+
+def test_machine_cores_is_positive():
+    assert sim.machine_cores() >= 1
+
+
+# RUN RECORDS
+
+def test_data_rows_takes_the_last_analysis():
+    log = "No. of Data Rows : 12\nother\nNo. of Data Rows : 2008\n"
+    assert sim.data_rows(log) == 2008
+
+
+def test_data_rows_missing_fails():
+    with pytest.raises(sim.SimError):
+        sim.data_rows("Total analysis time (seconds) = 1.0\n")
+
+
+def test_run_cpu_of_a_folder_never_run_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        sim.run_cpu(tmp_path / "never")
+
+
+def test_run_records_its_own_cpu_and_exit_code(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 200000 ]; do i=$((i+1)); done\n"
+                      "echo 'No. of Data Rows : 7'\necho note >&2\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{sim.os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n.end\n")
+    code, out, err, seconds = sim._ngspice(deck)
+    assert code == 0 and "Data Rows : 7" in out and err == "note\n"
+    assert seconds > 0.01
+    script.write_text("#!/bin/sh\nexit 3\n")
+    code, _out, _err, seconds = sim._ngspice(deck)
+    assert code == 3 and seconds < 0.5

@@ -4,8 +4,6 @@ import math
 import os
 import re
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -455,7 +453,7 @@ def _cells():
 
 RETRY_STEPS = (2e-12, 1e-12)
 # Runs come from several threads, so a semaphore keeps two ngspice processes at most.
-SLOTS = threading.BoundedSemaphore(2)
+SLOTS = sim.slots(2)
 RUN_SECONDS = {}        # analysis CPU seconds of each run, by corner and tag
 
 
@@ -567,7 +565,7 @@ def pd_linear(corner_name=None, drive=None, feed=None, patterns=True, fixed=True
     if feed is None:
         feed = _feed_run(corner, drive)
     if fixed:
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with sim.pool(2) as pool:
             sweep = pool.submit(_sweep_run, corner, drive, feed, DESIGN_RATIO)
             curve = pool.submit(pd_fixed, corner, drive, feed, patterns)
             delay, level, current, summer = sweep.result()
@@ -601,7 +599,7 @@ def ratio_regions(corner_name=None, drive=None, ratios=RATIOS):
     feed = _feed_run(corner, drive)
     jobs = [(r, SWEEP_STEP_PS, SWEEP_PS) if r == DESIGN_RATIO
             else (r, RATIO_STEP_PS, RATIO_SWEEP_PS) for r in ratios]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with sim.pool(2) as pool:
         runs = list(pool.map(lambda job: _sweep_run(corner, drive, feed, *job), jobs))
     regions = {}
     for ratio, (delay, level, _current, _summer) in zip(ratios, runs):
@@ -706,7 +704,7 @@ def pd_fixed(corner, drive, feed, patterns=True):
         return _fixed_run(tag, corner, drive, lags, pattern, target_ps)
 
     def grid(targets, first):
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with sim.pool(2) as pool:
             return list(pool.map(lambda job: run(f"fixed_prbs7_{job[0]}", "prbs7", job[1]),
                                  enumerate(targets, first)))
 
@@ -725,7 +723,7 @@ def pd_fixed(corner, drive, feed, patterns=True):
     names = ["prbs7"] * len(points)
     if patterns:
         zero = result["pd_fixed_zero_ps"]
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with sim.pool(2) as pool:
             searches = {pattern: pool.submit(_zero_search, run, pattern, zero, offset)
                         for pattern in ("alternating", "prbs31")}
             zeros = {"prbs7": zero}
@@ -810,7 +808,7 @@ def fd_dc(corner_name=None, drive=None, feed=None):
         return _fd_run(corner, drive, name, offset)
 
     result = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with sim.pool(2) as pool:
         for part in pool.map(work, jobs):
             result.update(part)
     return result
@@ -839,7 +837,7 @@ def fd_pull(corner_name=None, drive=None, kvco_hz_per_v=None):
     slow, FD enabled, and whether it pulls the ring towards the data rate."""
     corner = sim.current_corner(corner_name)
     drive = check_drive(drive)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with sim.pool(2) as pool:
         result = _fd_runs(corner, drive, pool)
     for step in (3, 6):
         result[f"fd_pull_{step}pct"] = pulls_to_rate(
@@ -1019,7 +1017,7 @@ def model_bench(corner_name=None, drive=None):
     drive = check_drive(stage_drive(corner_name) if drive is None else drive)
     feed = _feed_run(corner, drive)
     result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with sim.pool(3) as pool:
         curve = pool.submit(pd_fixed, corner, drive, feed, False)
         result.update(_fd_runs(corner, drive, pool))
         result.update(curve.result())

@@ -298,7 +298,7 @@ DETECTOR_KEYS = ("pd_fixed_phase_s", "pd_fixed_current_a", "fd_dc_p3_mv", "fd_dc
                  "fd_dc_p6_mv", "fd_dc_m6_mv")
 
 
-def model_inputs(corner=None, drive=None, known=None):
+def model_inputs(corner=None, drive=None, known=None, with_noise=True):
     """Bench results that the fit needs at the corner, running only what
     known does not already hold.
 
@@ -306,21 +306,31 @@ def model_inputs(corner=None, drive=None, known=None):
     run, under its own names: ring_table (ring.table), pd (detector.bench) and
     loop (the summer, step and loop figures), and may also hold pulse,
     sampling and phase_noise. The detector runs at the design ratio alone, without
-    the pattern zeros.
+    the pattern zeros. The model's parameters take nothing from the ring's phase noise,
+    which only the jitter budget reads, so with_noise false leaves it out (phase_noise
+    None).
     Returns the inputs of parameters() with the CPU seconds spent here."""
     corner = _corner(corner)
     name = None if os.environ.get("SIGNOFF_CORNER") == corner.name else corner.name
     known = dict(known or {})
     before = _cpu_seconds()
+    parts = {}
 
-    table = known.get("ring_table") or ring.table(name)
+    def timed(label, function, *args, **kwargs):
+        start = _cpu_seconds()
+        try:
+            return function(*args, **kwargs)
+        finally:
+            parts[label] = parts.get(label, 0.0) + _cpu_seconds() - start
+
+    table = known.get("ring_table") or timed("ring_table", ring.table, name)
 
     def stage_drive():
         return ring.stage_drive(table) if drive is None else drive
 
     pd = known.get("pd")
     if not _has(pd, DETECTOR_KEYS):
-        pd = detector.model_bench(name, stage_drive())
+        pd = timed("detector", detector.model_bench, name, stage_drive())
 
     found = known.get("loop") or {}
     summer = {key: value for key, value in found.items() if key.startswith("summer_")}
@@ -328,27 +338,29 @@ def model_inputs(corner=None, drive=None, known=None):
     states = [f"summer_pd{SIGN_NAMES[pd_sign]}_fd{SIGN_NAMES[fd_sign]}_{vctrl_mv}mv_ua"
               for pd_sign, fd_sign in SUMMER_KEYS]
     if not _has(summer, states):
-        summer.update(loop.summer_currents(corner))
+        summer.update(timed("summer", loop.summer_currents, corner))
     if "summer_tau_ps" not in summer:
-        summer.update(loop.summer_step(corner))
+        summer.update(timed("summer_step", loop.summer_step, corner))
     if not _has(summer, ("summer_pd_transfer_v", "summer_pd_transfer_a")):
-        levels, currents, _ = loop.summer_transfer(corner, loop.pd_common_mode(corner), 121,
-                                                   tag="summer_pd_transfer")
+        levels, currents, _ = timed("summer_transfer", loop.summer_transfer, corner,
+                                    loop.pd_common_mode(corner), 121, tag="summer_pd_transfer")
         summer.update(summer_pd_transfer_v=levels.tolist(),
                       summer_pd_transfer_a=(currents * 1e-6).tolist())
-    dac = found.get("dac_currents_ua") or loop.dac_currents(corner)
+    dac = found.get("dac_currents_ua") or timed("dac", loop.dac_currents, corner)
 
-    filter_part = loop.filter_scaled(corner)
-    filter_part["hold_v"] = loop.held_voltage(corner)
+    filter_part = timed("filter", loop.filter_scaled, corner)
+    filter_part["hold_v"] = timed("filter", loop.held_voltage, corner)
 
-    pulse = known.get("pulse") or frontend.pulse_response(name)
-    sampling = known.get("sampling") or sampler.sampling_instants(corner, stage_drive())
-    noise = known.get("phase_noise") or ring.phase_noise(name, tab=table)
+    pulse = known.get("pulse") or timed("pulse", frontend.pulse_response, name)
+    sampling = known.get("sampling") or timed("sampling", sampler.sampling_instants, corner,
+                                              stage_drive())
+    noise = known.get("phase_noise")
+    if noise is None and with_noise:
+        noise = timed("phase_noise", ring.phase_noise, name, tab=table)
 
     return {"corner": corner.name, "ring_table": table, "detector": pd, "summer": summer,
             "dac": dac, "filter": filter_part, "pulse": pulse, "sampling": sampling,
-            "phase_noise": noise, "cpu_s": _cpu_seconds() - before}
-
+            "phase_noise": noise, "cpu_s": _cpu_seconds() - before, "cpu_parts_s": parts}
 
 
 # TYPICAL CASE

@@ -384,10 +384,9 @@ def _run_points(folder, corner, points, saves=None, **kwargs):
 
 def _run_split(folder, corner, points, saves=None):
     """Points in two decks run side by side, two ngspice processes at most."""
-    from concurrent.futures import ThreadPoolExecutor
     half = (len(points) + 1) // 2
     parts = [points[:half], points[half:]]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with sim.pool(2) as pool:
         jobs = [pool.submit(_run_points, Path(folder) / f"part{i}", corner, part, saves)
                 for i, part in enumerate(parts) if part]
         return [f for job in jobs for f in job.result()]

@@ -2,7 +2,6 @@
 and the samplers' own sampling instants."""
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -643,7 +642,7 @@ def sampling_instants(corner, drive=None, tag=None):
     before = _child_cpu()
 
     def sweep(stage, offsets, lead):
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with sim.pool(2) as pool:
             jobs = {polarity: pool.submit(_sweep_run, corner, drive, list(offsets), polarity,
                                           f"{tag}/{stage}_{'rise' if polarity > 0 else 'fall'}",
                                           lead)

@@ -3,7 +3,10 @@
 import os
 import re
 import subprocess
+import tempfile
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -88,6 +91,59 @@ def cpu_seconds():
     """CPU seconds of this process and its finished children."""
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
+
+
+# SIMULATIONS AT ONCE
+# signoff gives every command bench one core and runs its jobs side by side, so a bench
+# inside it runs its decks one after another. By hand, KOKRING_SIMULATIONS caps the pool
+# below the machine's cores.
+SIGNOFF_MARKERS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+CAP_VARIABLE = "KOKRING_SIMULATIONS"
+
+
+def inside_signoff():
+    """signoff sets the header and netlist paths for a command bench, and nothing else does.
+    export_corner sets the corner's variables by hand, so they tell nothing."""
+    return any(name in os.environ for name in SIGNOFF_MARKERS)
+
+
+def machine_cores():
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        cores = os.cpu_count()
+    return max(1, int(cores or 1))
+
+
+def simulations(asked):
+    """ngspice runs a bench may have going at once: one inside signoff, else up to asked
+    on this machine's cores and under KOKRING_SIMULATIONS where it is set."""
+    if isinstance(asked, bool) or not isinstance(asked, int) or asked < 1:
+        raise SimError(f"a bench must ask for a whole number of simulations, not {asked!r}")
+    for name in SIGNOFF_MARKERS:
+        if name in os.environ and not os.environ[name].strip():
+            raise SimError(f"{name} is set but empty")
+    if inside_signoff():
+        return 1
+    count = min(asked, machine_cores())
+    text = os.environ.get(CAP_VARIABLE)
+    if text is not None:
+        try:
+            cap = int(text.strip())
+        except ValueError:
+            raise SimError(f"{CAP_VARIABLE}={text!r} is not a whole number") from None
+        if cap < 1:
+            raise SimError(f"{CAP_VARIABLE}={text!r} must be 1 or more")
+        count = min(count, cap)
+    return count
+
+
+def pool(asked):
+    return ThreadPoolExecutor(max_workers=simulations(asked))
+
+
+def slots(asked):
+    return threading.BoundedSemaphore(simulations(asked))
 
 
 def export_corner(corner):
@@ -216,18 +272,59 @@ def check_log(log, folder):
             raise SimError(f"ngspice in {folder}: {line.strip()}")
 
 
+RUN_CPU = {}            # CPU seconds of every ngspice run, by folder, retries added
+_RUN_CPU_LOCK = threading.Lock()
+
+
 def run(folder, corner, deck_body, title="* kokringcdr bench", cells=None):
     """Run one ngspice deck in its own folder; return the log text."""
     deck = prepare(folder, corner, deck_body, title, cells)
     folder = deck.parent
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, env=_env())
-    log = result.stdout + result.stderr
+    code, out, err, seconds = _ngspice(deck)
+    with _RUN_CPU_LOCK:
+        RUN_CPU[str(folder)] = RUN_CPU.get(str(folder), 0.0) + seconds
+    log = out + err
     (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise SimError(f"ngspice exit {result.returncode} in {folder}")
+    if code != 0:
+        raise SimError(f"ngspice exit {code} in {folder}")
     check_log(log, folder)
     return log
+
+
+def _ngspice(deck):
+    """Exit code, output, error output and CPU seconds of one batch run of deck. The child
+    is reaped with wait4, which gives its own CPU even while other runs go on in threads."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   stdin=subprocess.DEVNULL, stdout=out, stderr=err, env=_env())
+        try:
+            _pid, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        texts = out.read(), err.read()
+    return process.returncode, *texts, usage.ru_utime + usage.ru_stime
+
+
+def run_cpu(folder):
+    """CPU seconds of the ngspice runs made in folder, or an error where none ran."""
+    with _RUN_CPU_LOCK:
+        seconds = RUN_CPU.get(str(Path(folder)))
+    if seconds is None:
+        raise SimError(f"no ngspice run recorded in {folder}")
+    return seconds
+
+
+def data_rows(log):
+    """Time points that ngspice kept in its last analysis of log."""
+    rows = re.findall(r"(?m)^No\. of Data Rows\s*:\s*(\d+)\s*$", log)
+    if not rows:
+        raise SimError("the log gives no count of data rows")
+    return int(rows[-1])
 
 
 def _env():
