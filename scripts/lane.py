@@ -537,6 +537,7 @@ def main():
                              ("pullin_model_ns", model_ns),
                              ("pullin_model_error_pct", abs(pullin_error))):
             print(f"{label} = {value:.6g}", flush=True)
+
     # CPU OF THE PARTS
     # The transients' CPU is each ngspice run's own, retries included, so it holds while
     # runs go on side by side.

@@ -106,7 +106,7 @@ and against the model over the same bits:
 
 Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.5 ps at ff_hot to +11.6 ps at ss_cold, so the lane settles 0.092 UI from the c90 crossings at ss_cold and the samplers 0.089 UI from the eye centre there, although the horizontal margin is met there (0.243 UI). With the summer's FD tail 1.5 times the PD pair's, the model locks from 6% slow at every corner again (0.20 to 0.92 us), and with wider quadrature buffers every tail keeps at least 25.9 mV over Vdsat. The DAC is 2.7 times smaller than in the first lanes, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts.
 
-The run on fb1fe1e took 83.9 minutes on 8 cores (77.6 minutes for the benches, 5.1 minutes for the three faults, 504 CPU minutes in the benches), over the 60 minutes that CI must keep to (`doc/failures.md`, 'CI time, third attempt'). The run on a5c820f took 55.0 minutes: 50 minutes for the benches and 4.0 minutes for the two faults, 339 CPU minutes in the benches. A blocks bench costs 15 to 23 CPU minutes (3 with doubled wire loads), a lane 15 to 33, the FD bench 2.6 to 3.5 and the logic bench 5.2. The last job was the ff_cold lane with doubled wire loads, which starts only when the eighth of the first jobs ends and runs at its 2 ps setting (23.5 CPU minutes), as the ff_cold lane does (33.1). At 4 ps both stop on a kit flop of the deserialiser. The tt lane with doubled wire loads now runs at its first setting, because the hold inverter's output starts at vdd.
+The run on fb1fe1e took 83.9 minutes on 8 cores (77.6 minutes for the benches, 5.1 minutes for the three faults, 504 CPU minutes in the benches), over the 60 minutes that CI must keep to (`doc/failures.md`, 'CI time, third attempt'). The run on a5c820f took 55.0 minutes: 50 minutes for the benches and 4.0 minutes for the two faults, 339 CPU minutes in the benches. A blocks bench costs 15 to 23 CPU minutes (3 with doubled wire loads), a lane 15 to 33, the FD bench 2.6 to 3.5 and the logic bench 5.2. The last job was the ff_cold lane with doubled wire loads, which starts only when the eighth of the first jobs ends and runs at its 2 ps setting (23.5 CPU minutes), as the ff_cold lane does (33.1). At 4 ps both stop on a kit flop of the deserialiser. The tt lane with doubled wire loads now runs at its first setting, because the hold inverter's output starts at vdd. Inside signoff every bench now runs its decks one after another, and the tt lane run that way under `signoff sim` on c5eac99 took 15.1 CPU minutes (7.6 in the model's fit, 5.0 in the lane run, 1.8 in the pull-in) with the tt figures of the tables above to the digits shown.
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
 
@@ -155,14 +155,16 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 
 | command | what it does |
 |---|---|
-| `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 35 CPU minutes), and prints the figures |
+| `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 19 CPU minutes), and prints the figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
 `make lane CORNER=ss_hot` runs another corner (`scripts/lane.py --wire-scale 2` doubles the wire loads), `make blocks` runs the block benches and the model rows, `make fd` runs the FD bench, `make mismatch` runs the mismatch bench, `make pd-ratio` sweeps the PD's regeneration ratio at the slow corners into `doc/pd_ratio.md`, `make crossed` runs the shortest bench of every block at the six crossings of process, supply and passives that the locked corners do not hold and records them in `doc/corners.md` (`CROSSING=name` runs one), `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.
 
+Run by hand, a bench runs up to two or three of its simulations side by side, never more than the machine has cores, and `KOKRING_SIMULATIONS=1` (or any count) caps that further. Inside signoff it runs them one after another, because signoff already gives every bench job its own core.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks`, `fd`, `mismatch` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and the `logic` bench once, holds each figure to the specification, and applies each fault patch in `tests/faults/` to a copy and reruns the row it must fail: the DAC applied in TRACK fails the logic bench, and the summer's FD inputs crossed and the EPD latches' c0 inputs crossed each fail the FD bench's pull row. Every bench prints its CPU minutes (`cpu_min`), and `.ci/run` prints its wall time at the end. At doubled wire loads the blocks bench runs only the PD sweep, with its ring drive from single ring points at the band nearest 4 GHz, because only `pd_linear` is judged there. The FD bench takes its drive and the ring gain the same way. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the `blocks`, `fd`, `mismatch` and `lane` benches of `signoff/kokringcdr.toml` at every corner of the locked limits and the `logic` bench once, holds each figure to the specification, and applies each fault patch in `tests/faults/` to a copy and reruns the row it must fail: the DAC applied in TRACK fails the logic bench, and the summer's FD inputs crossed and the EPD latches' c0 inputs crossed each fail the FD bench's pull row. Every bench prints its CPU minutes (`cpu_min`), the blocks bench those of each block bench (`blocks_part_*_cpu_min`), and the lane those of its parts: the model's fit with each of its benches (`lane_part_fit_cpu_min`, `lane_fit_*_cpu_min`), the model runs, the ring snapshot, the lane run, the free-running ring and the pull-in (`lane_part_*_cpu_min`), with the time points that ngspice kept in each transient (`lane_run_timepoints`) and the lane run's CPU seconds a bit. `.ci/run` prints its wall time at the end. At doubled wire loads the blocks bench runs only the PD sweep, with its ring drive from single ring points at the band nearest 4 GHz, because only `pd_linear` is judged there. The FD bench takes its drive and the ring gain the same way. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names every row, bench and fault that is not built yet, with the reason. CI runs `.ci/run`, which calls `make test`.
 
 ## Repository
 

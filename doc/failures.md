@@ -137,3 +137,20 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **CI time.** The clean-clone run on a14d1d0 took 88 minutes, 35 of them in the summer fault's rerun of the blocks bench at five corners. With the FD bench for that fault, no DAC segment at doubled wire loads, the blocks bench reduced to the ring and the PD sweep there, the ratio sweep in its own target and KLU in the ring fixture, the run on e1b5232 took 68.6 minutes (benches 63, faults 4.3), with the fixed-phase PD points adding about 7 CPU minutes to each blocks bench and 5 to each lane's fit. The wall time is set by lanes that fall through the retry ladder: at tt with doubled wire loads the free-running run found an operating point that drew 6 to 7 MA at the first two settings and the lane run stopped on a time step at 4 and 2 ps, so it ran at the third setting (42 CPU minutes), and both ff_cold lanes ran at 2 ps (39 and 30 CPU minutes). The ss_cold lane with doubled wire loads, which needed the third setting before, ran at the first with the deserialiser started on a stored word. The fixed-phase PD points 1 and 6 stop on a time step at 5 ps and run at 2 ps at most corners. Open: under 60 minutes needs these lanes at their first setting.
 - **CI time, second attempt.** The false operating point of the tt lane with doubled wire loads was the hold inverter's output, which no start value held: the inner drain node of its pmos sat at -6 kV. With `holdb` started at vdd the free-running and lane runs solve at the first setting, and that lane took 18.8 CPU minutes where it took 42. The lane decks now solve with KLU, which takes the same time points as the Sparse solver and gave 30% less CPU on 6 ns of the ff_cold lane at 2 ps, though the lanes in the clean-clone run cost about as much as before, except where retries had gone. The run on 3d98311 took 59.4 minutes (benches 54, faults 4.5): blocks 17 to 25 CPU minutes, lanes 17 to 35, the FD bench 3 to 4.5 and the logic bench 5.5, 365 CPU minutes in all. The last job was the ff_cold lane with doubled wire loads, which the scheduler starts eighth of the jobs queued behind the first eight and which runs at 2 ps (26 CPU minutes, from 32 to 54 minutes), as does the ff_cold lane (35 CPU minutes). At ff_cold the 4 ps run stops at 0.79 ns when a data converter's output swings 0.39 V within one step into the D pin of a kit flop of the deserialiser; with 1 fF of route on both converter outputs it ran on to 8.47 ns, where it stopped on the internal nodes of the second flops, which a bench cannot load, so the route capacitors were not kept (lane deck at ff_cold, outside CI). The run on a5c820f, which adds only the FD output's unit to that design, gave every figure of the run on 3d98311 again and took 55.0 minutes (benches 50, faults 4.0, 339 CPU minutes in the benches).
 - **CI time, third attempt.** The clean-clone run on fb1fe1e took 83.9 minutes (benches 77.6 minutes, faults 5.1 minutes). The locked rows put the five mismatch jobs right behind the five lanes, so the blocks benches started 8 to 30 minutes into the run instead of at its start, and the lanes with doubled wire loads after them. Each mismatch job costs 5.0 to 7.9 CPU minutes, the slow corners' blocks benches take the sampler draws again for the bathtub (about 4 CPU minutes each), and the new EPD fault reruns the FD bench at five corners. The benches took 504 CPU minutes against 339 in the run on a5c820f, and the lanes cost 28 to 46 CPU minutes where they took 21 to 33, with the same figures, so most of the rise is the jobs' own CPU time on a machine that ran 10 to 13 processes at once, which this run does not explain further. A first run that ran the fit's benches, the slow corners' sampler draws and the mismatch decks side by side inside their jobs was stopped after 40 minutes, because its lanes cost 34 CPU minutes. The FD bench and the doubled-wire-load PD sweep now take their ring drive from single ring points, which saves the ring table's 3.9 CPU minutes in each. Open: under 60 minutes needs less CPU ahead of the doubled-wire-load lanes, for example in the lanes' own model fits, which repeat most of the runs of the blocks bench at the same corner, or a cheaper sampler deck for the draws.
+- **CI time, fourth attempt.** signoff runs one job a core, and inside those jobs the lane, the fit, the ring table, the sampler sweeps and the detector ran two or three ngspice decks side by side, so up to 14 ngspice processes shared 8 cores. A bench now asks `sim.simulations()` how many decks it may run at once: one inside signoff (where signoff has set `SIGNOFF_HEADER` or `SIGNOFF_NETLIST`), else what the call asks for, capped by the machine's cores and by `KOKRING_SIMULATIONS`. Every thread pool and the detector's semaphore take their size from it. Each ngspice run's own CPU is now read from its process, so the lane prints the CPU of its parts and the blocks bench that of each block bench. The tt lane run by hand with two decks at a time on a machine shared with other runs took 18.8 CPU minutes, and the same lane under `signoff sim` one deck at a time took 15.1, with all 44 of its figures the same to the last digit (12157 time points in the lane run and 4522 in the pull-in in both; lane bench at tt on c5eac99, schematic and model, the first run still with the phase-noise run in its fit). In CPU minutes:
+
+  | part of the tt lane | two decks at a time, shared machine | one at a time, inside signoff |
+  |---|---|---|
+  | model fit | 8.59 | 7.63 |
+  | of which the detector's traffic curve and FD runs | 5.43 | 4.86 |
+  | of which the ring table | 1.49 | 1.37 |
+  | of which the samplers' instants | 0.77 | 0.64 |
+  | of which the DAC sweep | 0.57 | 0.49 |
+  | model runs | 0.39 | 0.30 |
+  | ring snapshot | 0.07 | 0.06 |
+  | lane run (352 bits) | 6.72 | 4.99 |
+  | free-running ring | 0.36 | 0.29 |
+  | pull-in run (128 bits) | 2.61 | 1.84 |
+  | whole lane | 18.8 | 15.1 |
+
+  The lane run costs 0.85 CPU seconds a bit at 4 ps when the machine is not oversubscribed. The ss_hot lane, one deck at a time by hand, took 12.1 CPU minutes (fit 6.0, lane run 5.4) and gave the ss_hot figures of the README's lane tables again to the digits shown. The blocks bench at tt, one deck at a time by hand, took 12.5 CPU minutes: the detector 8.0 (its fixed-phase points with the pattern zeros 6.0), the ring 1.8, the model rows 1.0, the loop 0.9 and the samplers 0.7. Two cuts were measured and not kept. A 5 ps step limit stops the tt lane run on a time step at 17.8 ns. At ff_cold, where the 4 ps run stops at 0.79 ns, a 4 ps run went on to 3.54 ns with `itl4=100`, to 8.30 ns with `itl4=100` and `gmin=1e-11` or with reltol 1e-4 and 1 Gohm shunts, not past 0.79 ns with 1 Gohm shunts and `itl4=100` or with `cshunt=1e-18`, and only to 0.21 ns with `trtol=1` (ff_cold lane deck to 12 ns, outside CI), so both ff_cold lanes still run at 2 ps. The lane's fit no longer runs the ring's phase noise, which no lane figure reads, though it cost under a second. What is left lies in the fit that every lane repeats from the blocks bench's runs (7.6 CPU minutes of the tt lane's 15.1, 6.0 of ss_hot's 12.1). In it, the fixed-phase PD points 1 and 6 stop on a time step at 5 ps and run again at 2 ps at tt and ff_cold, though not at ss_hot (49 and 42 CPU seconds at tt against 18 for each other point), about 0.9 CPU minutes in each detector run where it happens, and the DAC sweep takes 30 CPU seconds of operating points at tt (9 at ss_hot). From these runs we expect about 235 CPU minutes in the benches of one CI run: lanes about 130 (tt 15, three more corners about 13 each, ff_cold about 19 at 2 ps, four lanes with doubled wire loads about 11 each, ff_cold's about 14), blocks about 80 with doubled wire loads, mismatch about 14, FD 7 and logic 4. That is over the 200 that a 2-core machine needs. Open: the clean-clone run that states it has not been made.
