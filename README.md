@@ -104,7 +104,7 @@ and against the model over the same bits:
 | ff_hot | +0.005 | +5.1 | -0.0344 / -0.0245 | 29 |
 | ff_cold | +0.000 | +4.8 | +0.0060 / -0.0058 | 197 |
 
-Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.5 ps at ff_hot to +11.6 ps at ss_cold, so the lane settles 0.092 UI from the c90 crossings at ss_cold and the samplers 0.089 UI from the eye centre there, although the horizontal margin is met there (0.243 UI). With the summer's FD tail 1.5 times the PD pair's, the model locks from 6% slow at every corner again (0.20 to 0.92 us), and with wider quadrature buffers every tail keeps at least 25.9 mV over Vdsat. The DAC is 2.7 times smaller than in the first lanes, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts.
+Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.5 ps at ff_hot to +11.6 ps at ss_cold, so the lane settles 0.092 UI from the c90 crossings at ss_cold and the samplers 0.089 UI from the eye centre there, although the horizontal margin is met there (0.243 UI). With the summer's FD tail 1.5 times the PD pair's, the model locks from 6% slow at every corner again (0.20 to 0.92 us), and with wider quadrature buffers every tail keeps at least 25.9 mV over Vdsat. The DAC is 2.7 times smaller than in the first lanes, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. The lane's loop figures also move with the transient's step limit: the tt lane deck at 2 ps instead of 4 ps gives 0.101 UIpp of jitter, 0.064 UI of settling error and +0.0058 UI of DAC offset against 0.034, 0.013 and -0.0126 UI, with the same bits and nearly the same eye (outside CI, schematic), and the ff_cold lanes, which run at 2 ps, show the same pattern. That dependence is open.
 
 The run on fb1fe1e took 83.9 minutes on 8 cores (77.6 minutes for the benches, 5.1 minutes for the three faults, 504 CPU minutes in the benches), over the 60 minutes that CI must keep to (`doc/failures.md`, 'CI time, third attempt'). The run on a5c820f took 55.0 minutes: 50 minutes for the benches and 4.0 minutes for the two faults, 339 CPU minutes in the benches. A blocks bench costs 15 to 23 CPU minutes (3 with doubled wire loads), a lane 15 to 33, the FD bench 2.6 to 3.5 and the logic bench 5.2. The last job was the ff_cold lane with doubled wire loads, which starts only when the eighth of the first jobs ends and runs at its 2 ps setting (23.5 CPU minutes), as the ff_cold lane does (33.1). At 4 ps both stop on a kit flop of the deserialiser. The tt lane with doubled wire loads now runs at its first setting, because the hold inverter's output starts at vdd. Inside signoff every bench now runs its decks one after another, and the tt lane run that way under `signoff sim` on c5eac99 took 15.1 CPU minutes (7.6 in the model's fit, 5.0 in the lane run, 1.8 in the pull-in) with the tt figures of the tables above to the digits shown.
 
