@@ -891,3 +891,34 @@ def test_mismatch_figures_leave_out_the_phase_offset_of_an_unbalanced_die(monkey
     figures = loop.mismatch_figures(corner, 2.0, pd_common_v=0.55, count=len(labels), drive={})
     assert figures["loop_pd_unbalanced_dies"] == 1
     assert "loop_phase_offset_3sigma_ui" not in figures
+
+
+# STAGE DRIVE INTO THE DRAWS
+
+class Handed(Exception):
+    pass
+
+
+def test_loop_figures_hand_the_stage_drive_to_the_draws(monkeypatch):
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    seen = {}
+
+    def draws(*args, **kwargs):
+        seen["drive"] = kwargs.get("drive")
+        raise Handed
+
+    monkeypatch.setattr(loop, "traffic_curve", lambda pd: {
+        "slope_ua_per_ps": 3.0, "reach_pos_ua": 18.0, "reach_neg_ua": 18.0})
+    monkeypatch.setattr(loop, "summer_pd_points", lambda *a, **k: (10.0, -10.0, 1.0, -1.0,
+                                                                   12.0, -12.0))
+    monkeypatch.setattr(loop, "summer_transfer", lambda *a, **k: (
+        np.linspace(-0.1, 0.1, 5), np.linspace(-10, 10, 5), None))
+    monkeypatch.setattr(loop, "dac_currents", lambda *a, **k: [0.0])
+    monkeypatch.setattr(loop, "dac_figures", lambda *a, **k: {
+        "dac_full_scale_pos_ua": 5.0, "dac_full_scale_neg_ua": -5.0})
+    monkeypatch.setattr(loop, "summer_offset", lambda *a, **k: (1.0, None))
+    monkeypatch.setattr(loop, "mismatch_figures", draws)
+    pd = {"pd_saturated_mv": 80.0, "pd_slope_mv_per_ps": 5.0}
+    with pytest.raises(Handed):
+        loop.loop_figures("tt", pd, pd_common_v=0.5, drive=drive)
+    assert seen["drive"] is drive

@@ -1230,7 +1230,7 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
     gain = (up - down) / (2 * GAIN_STEP_MV)
     estimate = pd_gain(float(pd["pd_slope_mv_per_ps"]), gain, current, saturated)
     kpd = traffic["slope_ua_per_ps"]
-    drive, transfer, _ = summer_transfer(corner, common_v=pd_common_v, points=121,
+    levels, transfer, _ = summer_transfer(corner, common_v=pd_common_v, points=121,
                                          tag="summer_pd_transfer")
 
     dac_raw = dac_currents(corner)
@@ -1285,7 +1285,7 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
                                              kvco_hz_per_v, ring_hz),
                "summer_offset_sigma_ua": sigma,
                "summer_offset_ratio": sigma / current,
-               "summer_pd_transfer_v": drive.tolist(),
+               "summer_pd_transfer_v": levels.tolist(),
                "summer_pd_transfer_a": (transfer * 1e-6).tolist(),
                "dac_currents_ua": dict(dac_raw)}
     figures.update(drawn)
