@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. A reading of the corners and the offsets, with fixed-phase points in traffic and the PD latch's held output at speed, added P1 to P7, and a reading of the new PD latch and phase sum by a reader who had only the specification and the changed netlists, with its own decks at tt, ss_hot, ss_cold and ff_hot, added Q1 to Q5. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - P2
      - A +5 mV threshold shift on the regeneration device Nrp of both PD latches (1.4 sigma for its 18 fins) moved the PD's zero in PRBS7 traffic from +2.0 to -10.2 ps at tt, because the regeneration pair's DC imbalance in hold outweighed the held signal (balance point 8 times the shift).
      - Serious
-     - The PD latch is its own cell (``pd_latch``) on vbn: an lvt 180-fin sample pair, a 54-fin regeneration pair held under a hold gain of 1 by source resistors, and gate capacitance on the outputs. Each device moves the balance point at most about 1.07 times its shift.
+     - The PD latch is its own cell (``pd_latch``) on vbn: an lvt 180-fin sample pair, a 54-fin regeneration pair held under a hold gain of 1 by source resistors, and gate capacitance on the outputs. With a 4 GHz alternating clock each device moves the balance point at most about 1.07 times its shift (Q1 gives the PRBS7 figure).
      - Row ``detector_offset`` (the ``mismatch`` bench's PD draws, by bisection) at every corner, and the PD draws in ``loop_phase_offset`` and in the slow corners' bathtub (``horizontal_margin``).
    * - P3
      - The mismatch bench's servo (gain 1/9 over 24 cycles, 0.05 mV settling test) reported slow convergence as "no balance point", so its PD figure was a lower bound.
@@ -207,5 +207,30 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Serious
      - Inside signoff a bench runs its simulations one after another (``sim.simulations``), the locked rows list the lanes first, and every lane prints the CPU of its parts.
      - The wall time and the benches' CPU minutes of the clean-clone run of ``.ci/run``, stated with the results.
+   * - Q1
+     - Under PRBS7 holds the PD latch's regeneration pair moves the balance point 1.6 to 1.9 times its own threshold shift (0.9 to 1.0 with a 4 GHz alternating clock), so one-device sensitivities give 14.9 mV (ss_hot), 15.5 mV (ss_cold), 16.9 mV (tt) and 17.8 mV (ff_hot) at 3 sigma for the latch, and the mux's input pairs add 5 to 10 mV on the same held level. The mismatch bench clocks the latch at 4 GHz and reads 7.7 to 11.2 mV.
+     - Serious
+     - Scale the sample and regeneration pairs together, or lower the hold gain further, and widen the PD mux's input pairs. Not built yet.
+     - A PRBS7-period draw of the PD latch and mux in the ``mismatch`` bench, *not built yet* (pending item ``pd_offset_in_traffic``). ``detector_offset`` holds the 4 GHz figure.
+   * - Q2
+     - The summed phase took its filter from ideal R and C, so its delay ran from 18.7 ps (ff_hot) to 40.3 ps (ss_cold) and the PD's PRBS7 zero spread 28 ps over the corners (weights 8:11:7:-1 with the first filter).
+     - Serious
+     - The filter is a pole of gate capacitance on the shared loads (delay 9.0 to 9.9 ps over tt, ss_hot and ff_cold), and the weights are 3:10:11:6. Fixed after the review, on netlists the review did not see.
+     - ``phase_sum_error``, ``pd_pattern_spread``, ``sampling_centre`` and ``lane_mean_phase`` at every corner.
+   * - Q3
+     - The held level decays with a time constant of about 65 ps at ff_hot against about 200 ps at ss_cold, so the PD gain in PRBS7 spreads 2.4 times over the corners (1.55 to 3.67 mV of output per mV).
+     - Minor
+     - None yet. The loop rows take the PD gain in traffic at each corner.
+     - ``loop_damping`` and ``loop_phase_margin`` at every corner.
+   * - Q4
+     - The phase_sum inputs load the ring phases unevenly, which moves the phase spacing to 32.5, 29.7 and 29.1 ps at tt (weights 8:11:7:-1).
+     - Minor
+     - None yet, as for D6. The weights now load c45 and c90 most.
+     - ``phase_sum_error`` reads the spacing against ideal sines 45 degrees apart.
+   * - Q5
+     - The detector's comment on the phase sum gave weights and psi that the netlist did not hold.
+     - Minor
+     - The comment follows the netlist.
+     - None (reading).
 
-The corners that the locked set does not cross were run outside CI with ``make crossed``: each block's shortest bench once at slow transistors with fast passives, fast transistors at the low supply with slow passives, and the two passive crossings at tt (``doc/corners.md``). Slow transistors with fast passives fail: the tails on vbn run 1.25 times their typical current and sit under their Vdsat margin in five blocks, and every ring band runs above 4 GHz, so the band search would end in NO_BAND. The other crossings miss only the stack headroom that the locked corners miss. Both failing cases stand in the pending list. The ``mismatch`` bench draws the samplers and the detector latches at every corner in CI (rows ``sampler_offset`` and ``detector_offset``), and the PD latch's offset under mismatch stands there too.
+The corners that the locked set does not cross were run outside CI with ``make crossed``: each block's shortest bench once at slow transistors with fast passives, fast transistors at the low supply with slow passives, and the two passive crossings at tt (``doc/corners.md``). Slow transistors with fast passives fail: the tails on vbn run 1.25 times their typical current and sit under their Vdsat margin in five blocks, and every ring band runs above 4 GHz, so the band search would end in NO_BAND. The other crossings miss only the stack headroom that the locked corners miss. Both failing cases stand in the pending list. The ``mismatch`` bench draws the samplers and the detector latches at every corner in CI (rows ``sampler_offset`` and ``detector_offset``), and the PD latch's offset in PRBS7 traffic (Q1) stands in the pending list.

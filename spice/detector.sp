@@ -14,15 +14,15 @@ xepdm epbp epbn epap epan epckp epckn polp poln vbn vdd vss det_mux drop=540 rlo
 xpdbuf dp dn pdckp pdckn vbn vdd vss det_buf drop=100 rload=1800 pair_fingers=24
 
 * PD PHASE SUM
-* Four phase_sum stages add c0, c45, c90 and c135 on shared loads, 3:9:9:4 by their tail
-* currents. The weights lie near cos(psi - phase) for psi 13.7 ps before c90, so the third
-* and fifth harmonics of the limited ring phases cancel and the sum interpolates behind a
-* light filter. psi places the lock point so that the samplers sit about equally far from
-* the eye centre at ss_hot and ss_cold.
-xc0sum c0p c0n pc90p pc90n vbn vdd vss phase_sum weight=3
-xc45sum c45p c45n pc90p pc90n vbn vdd vss phase_sum weight=9
-xc90sum c90p c90n pc90p pc90n vbn vdd vss phase_sum weight=9
-xc135sum c135p c135n pc90p pc90n vbn vdd vss phase_sum weight=4
+* Four phase_sum stages add c0, c45, c90 and c135 on shared loads, 2:10:12:7 by their tail
+* currents. The weights lie near cos(psi - phase) for psi 7 ps before c90, so the third and
+* fifth harmonics of the limited ring phases cancel, and a pole of gate capacitance takes
+* out most of the seventh. The sum's delay (9 to 10 ps) then follows the devices rather than
+* res_scale*cap_scale, so the lock point stays within about 3 ps over the corners.
+xc0sum c0p c0n pc90p pc90n vbn vdd vss phase_sum weight=2
+xc45sum c45p c45n pc90p pc90n vbn vdd vss phase_sum weight=10
+xc90sum c90p c90n pc90p pc90n vbn vdd vss phase_sum weight=12
+xc135sum c135p c135n pc90p pc90n vbn vdd vss phase_sum weight=7
 
 * PD ON C90
 * The PD latches hold the sampled phase with a hold gain under 1 at every corner, and sit on

@@ -20,7 +20,7 @@ Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/
 
 ## Loop and clock
 
-Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is c90 and c135 summed 3:4 by the tail currents of four `det_buf` stages on shared loads, so both paths into the PD latches are delayed by transistors alone and the lock point sits a fixed share of the period after the c90 crossing, placed so that the samplers sit near the eye centre. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
+Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 3:10:11:6 by their tail currents, which lie near cos(psi - phase) for psi about 10 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (9 to 10 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
 
 ## Results at the typical corner
 
@@ -131,7 +131,7 @@ The `mismatch` bench (`scripts/mismatch.py`) draws every device of the latches t
 
 The decision input of a detector latch is its phase input. The data edge is its clock, and the latch takes the sign (EPD, QPD, QPOL, FD) or the level (PD) of the phase at that edge, so an offset there moves the detector's zero. Mismatch of the clock pair is drawn too and shows up referred to that input.
 
-A latch at 4 GHz keeps part of its last decision, about 5 mV in the sampler and 0.7 mV in the full-regeneration latch, so a binary latch is tested after a known decision. Windows of four cycles hold a 40 mV high preset, a test, a low preset and a test, and two binary searches of eight steps find the threshold after a high and after a low decision. The offset is their midpoint. The PD latch passes its held level to the mux, so a linear servo moves its input until the mean held output over the hold is zero. A draw whose servo ends at the edge of its reach has no balance point in it, enters the statistics at its last input and is counted (`pd_unsettled_draws`), which makes the figure a lower bound. The rows take |mean| + 3 sigma, untrimmed.
+A latch at 4 GHz keeps part of its last decision, about 5 mV in the sampler and 0.7 mV in the full-regeneration latch, so a binary latch is tested after a known decision. Windows of four cycles hold a 40 mV high preset, a test, a low preset and a test, and two binary searches of eight steps find the threshold after a high and after a low decision. The offset is their midpoint. The PD latch passes its held level to the mux, so each draw's balance point, the input at which the mean held output over a hold is zero, is found by ten steps of bisection from +-256 mV to a 0.25 mV bracket, each step read after one settling hold. A draw whose mean held output does not change sign in that range fails the bench and is counted (`pd_unbalanced_draws`). The bench also prints the lock-phase offset that the PD latch's |mean| + 3 sigma gives through the summed phase's slope at the latch input (`pd_latch_phase_offset_3sigma_ps`). The rows take |mean| + 3 sigma, untrimmed. The latches are clocked at 4 GHz here. Under the PRBS7 holds of traffic the PD latch's regeneration pair weighs 1.6 to 1.9 times more, and one-device sensitivities then give 14.9 to 17.8 mV for the PD latch, which stands in the pending list (`pd_offset_in_traffic`).
 
 Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on fb1fe1e (schematic, 30 draws a kind, |mean| + 3 sigma):
 
@@ -145,7 +145,7 @@ Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on fb1fe1e (
 
 The sampler and the full-regeneration latches meet 15 mV at every corner. The PD latch does not. Its degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch about 7 times at the input. A sweep of the latch's sizes met 15 mV only at ten times the fins, with the PD's zero moved 25 ps early (`doc/failures.md`).
 
-The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, and `loop_phase_offset_3sigma_ui` is its |mean| + 3 sigma over the PD gain, held to 0.05 UI at every corner. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
+The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, over the PD gain a phase, and each die's two PD latches, drawn under the mismatch bench's seed names and bisected as there, add their mean offset over the summed phase's slope. `loop_phase_offset_3sigma_ui` is |mean| + 3 sigma of that sum, held to 0.05 UI at every corner, and a die whose PD latch has no balance point fails the blocks bench. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
 
 In the run on fb1fe1e the loop's static phase offset at 3 sigma is 0.0119 UI at tt, 0.0425 UI at ss_hot, 0.0188 UI at ss_cold, 0.0242 UI at ff_hot, 0.0091 UI at ff_cold, and the margin at the slow corners with both offsets is 0.237 UI at ss_hot (0.290 without them) and 0.216 UI at ss_cold (0.243), model from schematic benches, against at least 0.20.
 
