@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -422,12 +421,12 @@ def test_pd_phase_offset_is_the_3sigma_offset_over_the_slope():
 
 # PLANTED OFFSETS IN NGSPICE
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not sim.os.environ.get("PDK_ROOT"),
-                    reason="ngspice and the kit are needed")
-def test_planted_threshold_shift_gives_its_offset_and_sign(tmp_path, monkeypatch):
+@pytest.mark.parametrize("kind", ["regen", "pd"])
+def test_planted_threshold_shift_gives_its_offset_and_sign(kind, tmp_path, monkeypatch):
     # delvtrand = +8 mV on the dp-side sample device of latch a and on the dn side of
     # latch b, nothing else. In BSIM-CMG a positive delvtrand lowers the threshold (the
     # device conducts more), so latch a favours dp and needs -8 mV to balance, latch b +8.
+    # The PD latch's sample pair moves its balance point by the shift itself too.
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     plant = {"a": "Nsp", "b": "Nsn"}
 
@@ -436,27 +435,7 @@ def test_planted_threshold_shift_gives_its_offset_and_sign(tmp_path, monkeypatch
         return {device: (8e-3 if device == plant[side] else 0.0) for device, _f in devices}
 
     drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
-    results = mismatch.run_kind("regen", sim.current_corner("tt"), drive, draws=2,
-                                drawer=drawer)
-    offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
-    assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
-    assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None or not sim.os.environ.get("PDK_ROOT"),
-                    reason="ngspice and the kit are needed")
-def test_planted_pd_latch_shift_gives_its_offset_and_sign(tmp_path, monkeypatch):
-    # +8 mV on the dp-side sample device of latch a and the dn side of latch b: the PD
-    # latch's sample pair moves its balance point by the shift itself, -8 mV and +8 mV.
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    plant = {"a": "Nsp", "b": "Nsn"}
-
-    def drawer(name, devices):
-        side = name.rsplit("/", 1)[-1]
-        return {device: (8e-3 if device == plant[side] else 0.0) for device, _f in devices}
-
-    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
-    results = mismatch.run_kind("pd", sim.current_corner("tt"), drive, draws=2, drawer=drawer)
+    results = mismatch.run_kind(kind, sim.current_corner("tt"), drive, draws=2, drawer=drawer)
     offsets = {name.rsplit("/", 1)[-1]: offset for name, offset, _h, _s in results}
     assert offsets["a"] == pytest.approx(-8e-3, abs=0.8e-3)
     assert offsets["b"] == pytest.approx(8e-3, abs=0.8e-3)
