@@ -922,3 +922,34 @@ def test_loop_figures_hand_the_stage_drive_to_the_draws(monkeypatch):
     with pytest.raises(Handed):
         loop.loop_figures("tt", pd, pd_common_v=0.5, drive=drive)
     assert seen["drive"] is drive
+
+
+# DAC DIE SHUNT LADDER
+
+def test_dac_die_retries_with_the_lower_shunt_only_on_a_time_step(monkeypatch, tmp_path):
+    calls = []
+
+    def checked(folder, corner, body, names, cells, transient=False):
+        shunt = next(line for line in body if line.startswith(".options rshunt="))
+        calls.append(shunt)
+        if len(calls) == 1:
+            raise loop.sim.SimError("ngspice in x: Error: Transient op failed, timestep too small")
+        return {name: 0.5 for name in names}
+
+    monkeypatch.setattr(loop, "_checked_op", checked)
+    monkeypatch.setattr(loop, "_draw_copies", lambda *a, **k: [])
+    corner = loop.sim.current_corner("tt")
+    found = loop._dac_zero_currents(corner, "", {"d31": {}}, 0.35, tmp_path)
+    assert calls == [".options rshunt=1e+13", ".options rshunt=1e+11"]
+    assert found == {"s0": {"d31": 0.5}, "s1": {"d31": 0.5}}
+
+    calls.clear()
+
+    def broken(folder, corner, body, names, cells, transient=False):
+        calls.append(body)
+        raise loop.sim.SimError("ngspice in x: Error: singular matrix")
+
+    monkeypatch.setattr(loop, "_checked_op", broken)
+    with pytest.raises(loop.sim.SimError):
+        loop._dac_zero_currents(corner, "", {"d31": {}}, 0.35, tmp_path)
+    assert len(calls) == 1

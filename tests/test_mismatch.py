@@ -209,6 +209,15 @@ def test_pd_balance_finds_a_slow_transfer_the_servo_did_not_settle_on():
         assert found == pytest.approx(zero, abs=mismatch.PD_RESOLUTION / 2)
 
 
+def test_pd_balance_takes_a_start_that_crept_under_half_the_resolution():
+    inputs, readings = bisect(lambda x: 2.0 * (x - 12.34e-3))
+    crept = [value + 0.036e-3 for value in inputs]
+    found, _bracket = mismatch.pd_balance(crept, readings)
+    assert found == pytest.approx(12.34e-3 + 0.036e-3, abs=mismatch.PD_RESOLUTION / 2)
+    with pytest.raises(mismatch.MismatchError, match="starts"):
+        mismatch.pd_balance([value + 0.2e-3 for value in inputs], readings)
+
+
 def test_pd_balance_interpolates_between_the_bracket_ends():
     found, _bracket = mismatch.pd_balance(*bisect(lambda x: 2.0 * (x - 12.34e-3)))
     assert found == pytest.approx(12.34e-3, abs=1e-6)

@@ -583,6 +583,9 @@ def _summer_fd_currents(corner, text, draws, pd_common_v, vctrl, folder):
             for state in FD_STATES}
 
 
+DAC_SHUNTS = (1e13, 1e11)           # ohm a node, the second only where the first stops
+
+
 def _dac_zero_currents(corner, text, draws, vctrl, folder):
     """Current (uA) of each die's DAC at code zero, per sign bit."""
     body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}", _dac_sources(corner, "", 0, 0)]
@@ -596,15 +599,25 @@ def _dac_zero_currents(corner, text, draws, vctrl, folder):
     # taken here because its few pA of error sit on a code-zero current of 12 nA at
     # most (ff_hot).
     body += _draw_copies(text, draws, ("offset_dac",))
-    body += [".options rshunt=1e13", ".control", "optran 1 0 1 100n 10u 0"]
+    control = [".control", "optran 1 0 1 100n 10u 0"]
     names = []
     for name, sign in DAC_SIGNS.items():
-        body += [f"alter vs dc={corner.vdd * sign:g}", "op"]
+        control += [f"alter vs dc={corner.vdd * sign:g}", "op"]
         for label in draws:
-            body += [f"let out = 1e6*i(vout_{label})", f'echo "dac_{label}_{name}_ua = $&out"']
+            control += [f"let out = 1e6*i(vout_{label})",
+                        f'echo "dac_{label}_{name}_ua = $&out"']
             names.append(f"dac_{label}_{name}_ua")
-    body.append(".endc")
-    values = _checked_op(folder, corner, body, names, ["offset_dac"], transient=True)
+    control.append(".endc")
+    # Die d31 at ss_cold stops on its time step at vbn with 10 Tohm shunts and converges
+    # with 100 Gohm, whose few pA per node still sit far under the uA of offset current.
+    for shunt in DAC_SHUNTS:
+        try:
+            values = _checked_op(folder, corner, body + [f".options rshunt={shunt:g}"] + control,
+                                 names, ["offset_dac"], transient=True)
+            break
+        except sim.SimError as error:
+            if "timestep too small" not in str(error).lower() or shunt == DAC_SHUNTS[-1]:
+                raise
     return {name: {label: values[f"dac_{label}_{name}_ua"] for label in draws}
             for name in DAC_SIGNS}
 

@@ -736,7 +736,10 @@ def pd_balance(inputs, readings):
             not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(readings)):
         raise MismatchError(f"PD bisection: {inputs.size} inputs and {readings.size} "
                             f"readings, {count} finite ones of each are needed")
-    if abs(inputs[0]) > 0.1 * PD_RESOLUTION:
+    # The servo's input can creep by tens of uV before the first step (0.036 mV for one
+    # die at ff_cold); the zero is read between the windows' own inputs, so a start within
+    # half the resolution of zero leaves the bracket as it is.
+    if abs(inputs[0]) > 0.5 * PD_RESOLUTION:
         raise MismatchError(f"PD bisection starts at {inputs[0] * 1e3:.3f} mV, not zero")
     for k, step in enumerate(pd_steps()):
         planned = -step * math.tanh(readings[k] / PD_SIGN_V)

@@ -20,7 +20,7 @@ Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/
 
 ## Loop and clock
 
-Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 3:10:11:6 by their tail currents, which lie near cos(psi - phase) for psi about 10 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (9 to 10 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
+Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 2:10:12:7 by their tail currents, which lie near cos(psi - phase) for psi about 7 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (9 to 10 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
 
 ## Results at the typical corner
 

@@ -42,6 +42,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The summed PD phase was a staircase.** Four det_buf stages on shared loads (6:6:8:8 tail fingers) added c90 and c135 3:4, but they limit, so the sum crossed on c135's own crossing with a step from c90 before it. Measured as `phase_sum_error_ps` (the sum's crossing after c90, less the stages' delay from a twin run with c90 on every stage input, against the crossing of the same weighted sum of two sines 45 degrees apart, with the weights from the tails' currents), it was 10.2 ps at tt, 8.2 ps at ss_hot, 9.4 ps at ss_cold, 9.1 ps at ff_hot and 9.7 ps at ff_cold, with the sum 28 to 30 ps after c90 where 18 ps was intended. Degenerated stages alone do not cure it. The phase buffers limit, with edges of about 11 to 15 ps against the 31 ps between the phases, and degenerated c90 and c135 stages without a filter still erred by 7.7 ps at tt. The degeneration barely mattered (3.0 to 3.2 ps for 3 to 14 kohm in a filtered stage), while filtering did. Two filter poles near 4 to 5 GHz behind linear c90 and c135 stages (scaled copies of one unit, 3:4) brought the figure to -1.5 to +2.0 ps over the five corners, but at a stage delay of 32 ps (ff) to 62 ps (ss) and a sum of only 0.09 to 0.18 V peak. In PRBS7 traffic at ss_hot that design's PD output stayed between +3.0 and +12.5 mV from -42 to +36 ps at the pins, so the curve had no zero in the search grid (fixed-phase points at ss_hot, PD latches on vbn in a trial copy). The PD's phase now comes from four `phase_sum` stages on c0, c45, c90 and c135, 3:9:9:4 by their tail currents. These weights lie near cos(psi - phase) for psi 13.7 ps before c90, so the third and fifth harmonics of the limited phases cancel in the sum (at tt the sum holds 0.7% third, 0.4% fifth and 0.9% seventh harmonic against 24%, 10% and 6% on c90), and a light filter (an input pole and the load pole, 18 to 37 ps of delay) is enough. The figure is 1.31 ps at tt, 0.79 ps at ss_hot, 1.15 ps at ss_cold, 1.83 ps at ff_hot and 2.11 ps at ff_cold, the same for rising and falling edges within 0.07 ps (phase sum runs of the detector bench code at each corner on branch wt-phasesum, ring phases from the stage drive at the band nearest 4 GHz, 6 to 9 CPU seconds a corner). The first cut, 3:9:10:5 (psi 11.3 ps before c90), gave 0.83 to 2.24 ps, and 4:10:10:4 (psi 15.6 ps before c90) gave 3.08 ps at ff_cold. Most of what is left is the c90 waveform itself: its crossing lies about 3 ps before the zero of its own fundamental, which the twin's delay carries. The sum swings 0.12 V peak at ss_hot, 0.15 V at tt and 0.19 V at ff_cold, about a common mode 0.09 to 0.10 V under vdd (from the tails' currents and the loads). With the first cut's weights the stages' delay rose by 1.2 to 1.3 ps with three times the PD latches' input load (two more latch pairs on the summed phase at tt, ss_cold and ff_cold), and the figure did not change. The stages put 12, 36, 36 and 16 gate fins a side on c0, c45, c90 and c135, where the det_buf stages put 96 on c90 and on c135, each behind its input resistor and with 3 to 10 fF across the pair, and since c90 now carries the lightest load, c135 reaches the pins 30.1 to 31.3 ps after c90 (32.5 to 32.9 ps with the det_buf stages), c45 29.8 to 30.0 ps before it (31.0 ps) and c0 62.7 to 64.2 ps before it (62.2 to 62.3 ps). Every tail of the stages keeps at least 68.6 mV over Vdsat in every state (ss_hot, first cut; every stage is a copy of one unit, so the weights do not change it), but the on side of a stage sits only 1 mV over Vdsat at ss_hot when all four stages see the full static swing the same way, because it then carries 96% of both tails.
 - **The lock point followed the phase sum's filter.** With the PD latch on vbn, which samples about 19 ps earlier than the old det_latch, the phase sum's weights went to 8:11:7:-1 (psi 34 ps before c90). Its filter was ideal R and C (an input pole and a load pole), so its delay ran from about 18 ps at ff to 37 to 40 ps at ss, and the PD's PRBS7 zero was +7.7 ps at tt, +1.4 ps at ss_hot and -1.1 ps at ss_cold (fixed-phase points on a trial copy), with the samplers 0.042 UI (tt) and 0.050 UI (ss_hot) from the eye centre (blocks at tt and ss_hot on the same copy). The independent reading of the change put the spread at 28 ps between ss_cold and ff_hot. With the filter taken out, the sum's delay is 2.9 to 3.8 ps over the five corners and the PRBS7 zero +6.2, +9.1, +7.4 and +6.7 ps at tt, ss_hot, ss_cold and ff_hot (weights 2:10:12:7), but `phase_sum_error_ps` rises to 2.7 to 3.8 ps, because the seventh harmonic passes. A load pole of gate capacitance (24 lvt fins a unit a side) brings it to 2.3 to 2.7 ps at tt, ss_hot and ff_cold with a delay of 9.0 to 9.9 ps, and that is the design. The same pole at 3:10:11:6 (psi 10 ps before c90, third harmonic left at 1.6% by the integer weights) gave +3.2, +5.9, +4.3, +3.9 and +2.0 ps at the five corners, a spread of 3.9 ps, a PRBS7-to-alternating-to-PRBS31 spread of 0.4 to 1.4 ps, and the samplers 0.022 UI from the centre at tt and 0.054 UI at ss_hot, late, but 3.2 to 4.1 ps of phase sum error. 2:10:12:7 moves the lock point about 3.4 ps earlier than that (phase sum runs at every corner, fixed-phase points at ff_hot and ff_cold, blocks at tt and ss_hot, all on trial copies of the committed cells outside CI).
 - **PD latch offset in traffic.** The mismatch bench clocks the PD latch at 4 GHz, where one device's shift moves its balance point at most about 1.07 times. The independent reading of the new latch shifted one device at a time by 3 mV and read the balance point over whole PRBS7 periods: the regeneration pair then moves it 1.57 (ss_hot) to 1.93 (ff_hot) times, because in runs of up to 7 UI the held level decays towards the pair's own balance, and the latch's 3 sigma is 14.9 mV at ss_hot, 15.5 mV at ss_cold, 16.9 mV at tt and 17.8 mV at ff_hot, with 5 to 10 mV more from the PD mux's input pairs. Not mended. Wider sample and regeneration pairs at the same ratio, a hold gain nearer 1 without regeneration, and wider mux pairs are the candidates, and the bench needs a PRBS7-period draw to judge them (one-device runs of that reading at tt, ss_hot, ss_cold and ff_hot).
+- **A PD draw's bisection started off zero.** At ff_cold the servo's input of draw pd/die07/b had crept to 0.036 mV before the first step, and the check that the bisection starts at zero (within a tenth of the 0.25 mV resolution) failed the mismatch bench there (clean-clone run on e868205). The balance point is read between the windows' own inputs, so a start within half the resolution is now taken.
 
 ## Loop
 
@@ -67,6 +68,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **DAC scale against the PD in traffic.** The DAC's full scale was held to 0.65 to 0.75 of the summer's static saturated current, but in PRBS7 traffic the PD's mean current reaches less, and an offset of 3 sigma in the summer eats into the weaker side. Fixed-phase points, each averaged over one whole PRBS7 period, reach -9.96 and +12.2 uA at ss_hot, which leaves 6.2 uA once 3 sigma of offset (3.8 uA) is taken off, and -23.4 and +24.2 uA at ff_cold, which leaves 17.3 uA against 16.0 uA of DAC there (ratio 0.93). The reference diode now has 93 units instead of 26, and the sink trim is 23 into 25 units, because the sink unit came out 5% strong at the lower current density with 19 into 20. The full scale is 3.7 uA at tt, 3.1 uA at ss_hot, 2.9 uA at ss_cold, 5.1 uA at ff_hot and 4.8 uA at ff_cold, the ratio 0.50 at ss_hot and 0.28 at ff_cold, the LSB 0.12 uA at tt, the INL 0.05 to 0.78 LSB (worst at ff_hot, where the sink still runs 4.8% strong) and the DNL under 0.06 LSB. The end codes now move the lock point by 0.020 UI each way at tt on the model, and the logic bench's scan_edges case counts only 3 and 9 errors at the end codes, where it needs one (with a tt fit on fixed-phase points it counted 0 and 6 and failed). If the fixed-phase reach holds at every corner, ss_hot leaves room for about 1.5 times this scale (DAC bench at every corner; loop bench at ss_hot and ff_cold on 21 fixed-phase points run beside the two blocks runs of this change). With the detector's buffered latch clocks and summed PD phase the blocks bench at ss_hot gave a ratio of 0.39 (reach 11.7 and 13.5 uA, 3 sigma of offset 3.8 uA), so the reference went to 58 units, 1.6 times the scale, for a scan that reaches further (blocks bench at ss_hot on the merged detector).
 - **Loop damping and phase margin in traffic.** The damping and natural frequency were taken from the alternating-data sweep's gain, which is about 2.5 times the gain of fixed-phase points in PRBS7 traffic at ss_hot and ff_cold, and the summer's lag of 284 to 508 ps was left out. On the traffic gain the damping was 0.60 at ff_hot (1.49 uA/ps). Cz went from 20 to 40 pF, which raises the damping by 1.41 with the crossover nearly where it was, and Rz from 400 to 360 ohm and Cr from 0.4 to 0.2 pF, which keep the phase margin with the summer's lag above 45 degrees up to about three times the highest traffic gain measured. The hold switches and divider were made twice as strong so that the larger Cz still settles within 161 ns at tt and 264 ns at ss_hot. On fixed-phase points the damping is 0.78, 0.90 and 1.35 at ff_hot, ss_hot and ff_cold (against 0.60, 0.70 and 1.07 with the old filter), the natural frequency 27, 14 and 47 MHz, and the margin 63, 68 and 68 degrees (against 52, 57 and 59). A pure delay in place of the pole changes the margin by under half a degree (loop bench at ff_hot, ss_hot and ff_cold on 21 fixed-phase points each; hold bench at tt, ss_hot, ss_cold and ff_hot).
 - **PD latch offset in the static phase offset.** The loop's static phase offset took only the summer, FD mux and DAC. Each of the 32 loop dies now also draws its two PD latches under the mismatch bench's names (pd/die07/a and b for die d07) and adds the mean of their offsets over the summed phase's slope to its summer phase before |mean| + 3 sigma is taken. The decks do not fix the relative sign of the two parts, so both signs are taken and the larger figure kept. At tt die d04's PD latch has no balance point, so the bench prints `loop_pd_unbalanced_dies` = 1, no phase offset, and fails. Without d04 the other 31 dies give 0.038 UI for the PD part, 0.013 UI for the summer part and 0.043 UI together, at a PD gain of 3.47 uA/ps taken from the tt PRBS7 figure rather than measured in the run. The loop dies now take the mismatch bench's seeds (the first 8 bytes of the name's sha256 read little-endian, where the loop read them big-endian), so the summer, FD mux and DAC dies were drawn again: their 3-sigma current at tt moved from 5.62 to 5.82 uA. Open (loop draws at tt: summer dies 0.23 and PD latch draws 1.10 CPU minutes).
+- **A loop die's DAC found no operating point.** The loop's dies were drawn again with the mismatch bench's seeds, and die d31's offset DAC at code zero stopped on its time step at vbn at ss_cold with 10 Tohm node shunts, which failed the whole blocks bench there (clean-clone run on e868205). With 100 Gohm it converges (-0.15 nA at code zero). The DAC decks now take 100 Gohm only where 10 Tohm stops on a time step, because a few pA a node sit far under the uA of offset current that the row reads (die d31 at ss_cold, outside CI).
 
 ## Lane
 
@@ -165,3 +167,5 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
   | whole lane | 18.8 | 15.1 |
 
   The lane run costs 0.85 CPU seconds a bit at 4 ps when the machine is not oversubscribed. The ss_hot lane, one deck at a time by hand, took 12.1 CPU minutes (fit 6.0, lane run 5.4) and gave the ss_hot figures of the README's lane tables again to the digits shown. The blocks bench at tt, one deck at a time by hand, took 12.5 CPU minutes: the detector 8.0 (its fixed-phase points with the pattern zeros 6.0), the ring 1.8, the model rows 1.0, the loop 0.9 and the samplers 0.7. Two cuts were measured and not kept. A 5 ps step limit stops the tt lane run on a time step at 17.8 ns. At ff_cold, where the 4 ps run stops at 0.79 ns, a 4 ps run went on to 3.54 ns with `itl4=100`, to 8.30 ns with `itl4=100` and `gmin=1e-11` or with reltol 1e-4 and 1 Gohm shunts, not past 0.79 ns with 1 Gohm shunts and `itl4=100` or with `cshunt=1e-18`, and only to 0.21 ns with `trtol=1` (ff_cold lane deck to 12 ns, outside CI). With `itl4=100`, `gmin=1e-11` and `cshunt=1e-17` together the whole ff_cold lane ran at 4 ps (12158 time points against 23208 at 2 ps), but its loop figures moved: 0.053 against 0.110 UIpp of jitter, 0.006 against 0.072 UI of settling error, -0.030 against -0.047 UI of mean phase and a DAC offset of -0.0103 against +0.0060 UI, with the eye (238.6 against 237.9 mV) and the energy (2.22 pJ/bit) nearly where they were. The step limit moves them far more than the options do: at 2 ps with the same options the ff_cold deck gives 0.099 UIpp, 0.066 UI, -0.044 UI and +0.0031 UI, and the tt lane deck run at 2 ps instead of 4 ps gives 0.101 against 0.034 UIpp of jitter, 0.064 against 0.013 UI of settling error, +0.004 against +0.022 UI of mean phase and +0.0058 against -0.0126 UI of DAC offset, with an eye of 280.9 against 279.5 mV (lane decks of the runs above rerun at the other step limit, outside CI, schematic). So both ff_cold lanes still run at 2 ps, and the entry under Lane records the dependence. The lane's fit no longer runs the ring's phase noise, which no lane figure reads, though it cost under a second. What is left lies in the fit that every lane repeats from the blocks bench's runs (7.6 CPU minutes of the tt lane's 15.1, 6.0 of ss_hot's 12.1). In it, the fixed-phase PD points 1 and 6 stop on a time step at 5 ps and run again at 2 ps at tt and ff_cold, though not at ss_hot (49 and 42 CPU seconds at tt against 18 for each other point), about 0.9 CPU minutes in each detector run where it happens, and the DAC sweep takes 30 CPU seconds of operating points at tt (9 at ss_hot). The ff_cold lane, one deck at a time by hand, took 21.0 CPU minutes: fit 9.8 (the detector 5.8 with four runs repeated at 2 ps, the DAC sweep 1.1) and the lane run 10.6 at 2 ps (23208 time points, 1.81 CPU seconds a bit), and the tt lane with doubled wire loads under `signoff sim` took 10.8 (fit 7.3, lane run 2.8 over 177 bits), both with the figures of the README's lane tables to the digits shown. From these runs we expect about 240 CPU minutes in the benches of one CI run, one deck at a time: lanes about 130 (tt 15, ss_hot 12, ss_cold and ff_hot about 13, ff_cold 21, with doubled wire loads tt 11, the slow corners and ff_hot about 10 and ff_cold about 16), blocks about 85 with the five at doubled wire loads, mismatch about 14, FD 7 and logic 4. That is over the 200 that a 2-core machine needs, and the fit repeated in every lane is about 70 of it. Open: the clean-clone run that states the CI time has not been made.
+
+- **CI time, fifth attempt.** The clean-clone run on e868205, the first with the linear phase sum and the new PD latch and with every bench running its decks one after another inside signoff, took 45.0 minutes on 8 cores, with eight ngspice processes at a time, but 284 CPU minutes in the benches: the ten lanes 168 (11.2 to 26.6 each, ff_cold the most at its 2 ps step), the blocks benches 89 (14.0 to 21.2 at the nominal wire loads, 21 at the slow corners with the sampler draws and at ff_cold), mismatch 17, fd 6.5 and logic 4. That is over the 200 CPU minutes that a 2-core machine can run inside 120 minutes. The tt lane took 18.8 CPU minutes against 15.1 with the old detector (fit 9.0, lane run 5.6, pull-in 2.4), so the four summing stages and the larger PD latches cost about 10% a lane. The model's fit that every lane repeats is still the largest share. Not mended.
