@@ -145,7 +145,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - D1
      - The PD's zero at fixed phase still moves with the corner, from -7.6 ps at ss_cold to +3.3 ps at ff_hot on a 32-bit pattern (10.9 ps, 6.4 ps between ss_hot and ss_cold). The c90 and c135 sum holds its share of the period within 1.3 ps hot to cold, so the rest lies in the PD latches on vbgm, whose tail moves from 108 uA cold to 150 uA hot at ss and whose gain at the detector output spreads from 1.4 to 10.5 mV/ps.
      - Serious
-     - None yet. Candidates are the PD latches on vbn, or a tail set from the summed phase's swing, with the 6:6:8:8 weights set at both ss temperatures.
+     - The PD latches moved to vbn in their own cell, and the summed phase is now linear with a delay of gate capacitance (P4, P5, Q2). The PD's PRBS7 zero lies within -0.8 to +2.7 ps of the c90 crossing over the corners in the clean-clone run on e868205.
      - Rows ``sampling_centre`` and ``lane_mean_phase`` at every corner, and ``pd_pattern_spread``.
    * - D2
      - Code 31 of the offset DAC moves the lock point by about 3 ps at ss_hot (2.9 uA against about 1 uA/ps), so the margin scan cannot reach an eye edge on transistors, whose edges lie about 34 ps from the centre.

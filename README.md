@@ -24,36 +24,39 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-The figures below are from the `blocks`, `fd`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit a5c820f (55.0 minutes on 8 cores), which ended SIGNOFF OPEN. The clean-clone run on fb1fe1e (83.9 minutes, SIGNOFF OPEN) gave the lane and block figures of these tables again at every corner, to the digits shown; its new figures (the mismatch bench, the loop's static phase offset, and the margin at the slow corners with the offsets) are given below and under Mismatch. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, centring, lock-phase, tail, mean-phase and pull-in rows, which are the project's own.
+The figures below are from the `blocks`, `fd`, `mismatch`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit 9634f4c (46.1 minutes on 8 cores, with no other simulation on the machine, and 284 CPU minutes in the benches), which ended SIGNOFF OPEN. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, phase-sum, centring, lock-phase, tail, mean-phase, static-phase-offset and pull-in rows, which are the project's own.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
 | PRBS7 errors through the channel, from the logic's codes | 0 in 127 bits checked | 0 | schematic, lane |
 | eye height at the sampler input | 279 mVppd | at least 80 (slow corners) | schematic, lane |
 | eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | schematic, lane |
-| recovered-clock jitter over the checked bits | 0.034 UIpp | at most 0.15 (slow corners) | schematic, lane |
-| phase error left after 32 settling bits | 0.013 UI | at most 0.05 | schematic, lane |
+| recovered-clock jitter over the checked bits | 0.045 UIpp | at most 0.15 (slow corners) | schematic, lane |
+| phase error left after 32 settling bits | 0.003 UI | at most 0.05 | schematic, lane |
 | energy, every block on vdd and the bias current | 1.59 pJ/bit | at most 5 | schematic, lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | schematic, blocks |
-| PD linear region, 0.25 Vppd with 30 ps edges | 7.2 ps | at least 4 (slow corners) | schematic, blocks |
-| largest hold leak of the detector latches | 0.007% | at most 1% | schematic, blocks |
-| PD zero spread over alternating, PRBS7 and PRBS31 data | 6.6 ps | at most 2 | schematic, blocks |
-| samplers' distance from the eye centre at DAC code zero | 0.020 UI | at most 0.03 | model from schematic benches, blocks |
+| PD linear region, 0.25 Vppd with 30 ps edges | 10.6 ps | at least 4 (slow corners) | schematic, blocks |
+| largest hold leak of the detector latches | 0.048% | at most 1% | schematic, blocks |
+| PD zero spread over alternating, PRBS7 and PRBS31 data | 1.35 ps | at most 2 | schematic, blocks |
+| summed phase's crossing against the same weighted sum of sines | 2.85 ps | at most 3 | schematic, blocks |
+| samplers' distance from the eye centre at DAC code zero | 0.028 UI | at most 0.03 | model from schematic benches, blocks |
 | smallest tail Vds - Vdsat, every cell and state | 52.2 mV | at least 20 | schematic, blocks |
 | smallest Vds - Vdsat of the stacked devices | -163 mV | at least 20 | schematic, blocks |
 | DAC full scale over the PD's weaker reach in traffic less 3 sigma of offset | 0.41 | at most 0.8 | schematic, blocks |
-| loop damping (natural frequency), phase margin | 1.78 (40 MHz), 65 deg | at least 0.7, at least 45 | schematic, blocks |
-| FD pull through the summer at +/-3% and +/-6% | 1, 1 (-5.1 / +8.3 uA at +/-6%) | 1 | schematic, fd |
-| mean phase of the data edges from the c90 crossings | 0.022 UI | at most 0.05 | schematic, lane |
-| lock time from hold release, ring 6% fast / 6% slow | 0.26 / 0.33 us | at most 3 | model, blocks |
-| horizontal margin to the 1e-12 bathtub (estimate) | 0.333 UI | at least 0.20 | model, blocks |
+| loop damping (natural frequency), phase margin | 1.94 (43 MHz), 62 deg | at least 0.7, at least 45 | schematic, blocks |
+| static phase offset of the loop's and PD latches' draws, 3 sigma | 0.014 UI | at most 0.05 | schematic, blocks |
+| input offset of the samplers / detector latches, 3 sigma | 7.8 / 9.6 mV | at most 15 | schematic, mismatch |
+| FD pull through the summer at +/-3% and +/-6% | 1, 1 (-4.2 / +7.0 uA at +/-6%) | 1 | schematic, fd |
+| mean phase of the data edges from the c90 crossings | 0.004 UI | at most 0.05 | schematic, lane |
+| lock time from hold release, ring 6% fast / 6% slow | 0.26 / 0.32 us | at most 3 | model, blocks |
+| horizontal margin to the 1e-12 bathtub (estimate) | 0.324 UI | at least 0.20 | model, blocks |
 | sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.70 UIpp | at least 0.15 | model, blocks |
-| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.62 ns | at most 20 | model, blocks |
-| model's mean phase at code zero against the lane's | 0.012 UI | at most 0.02 | schematic and model, lane |
-| ring frequency in the slice against the model, at the handed codes | 0.006% | at most 0.5% | schematic and model, lane |
+| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.50 ns | at most 20 | model, blocks |
+| model's mean phase at code zero against the lane's | 0.007 UI | at most 0.02 | schematic and model, lane |
+| ring frequency in the slice against the model, at the handed codes | 0.012% | at most 0.5% | schematic and model, lane |
 | eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
-| phase offset at DAC code +31, model against transistors | 3.3% (-0.0122 / -0.0126 UI) | at most 20% | schematic and model, lane |
-| pull-in time, model against transistors | 26% (3.62 / 2.88 ns) | at most 20% | schematic and model, lane |
+| phase offset at DAC code +31, model against transistors | 17% (-0.0116 / -0.0140 UI) | at most 20% | schematic and model, lane |
+| pull-in time, model against transistors | 27% (3.50 / 2.75 ns) | at most 20% | schematic and model, lane |
 | failed checks of the logic bench, cases run | 0, 15 | 0, at least 6 | RTL on the model, logic |
 | outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
@@ -61,54 +64,54 @@ The margin and the jitter tolerance are estimates from the model, not error rate
 
 The block figures at every corner, schematic:
 
-| corner | PD linear (ps) | PD zero in PRBS7 / alternating (ps) | hold leak (%) | DAC/PD | damping (MHz), margin (deg) | FD at lock (mV) | tail / stack headroom (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 7.2 | +1.8 / -4.7 | 0.007 | 0.41 | 1.78 (40), 65 | 0.01 | 52.2 / -163 |
-| ss_hot | 10.7 | +3.0 / +0.9 | 0.427 | 0.60 | 1.08 (17), 70 | 0.14 | 25.9 / -160 |
-| ss_cold | 13.4 | +11.6 / -2.5 | 0.001 | 0.44 | 1.70 (26), 67 | 0.01 | 30.2 / -164 |
-| ff_hot | 7.4 | -6.5 / -6.6 | 0.497 | 0.48 | 0.98 (34), 67 | 0.07 | 43.8 / -150 |
-| ff_cold | 6.4 | -5.1 / -6.4 | 0.001 | 0.39 | 1.68 (58), 64 | 0.00 | 61.2 / -174 |
+| corner | PD linear (ps) | PD zero in PRBS7 / alternating (ps) | pattern spread (ps) | phase sum error (ps) | hold leak (%) | DAC/PD | damping (MHz), margin (deg) | FD at lock (mV) | tail / stack headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.6 | +0.2 / -1.1 | 1.35 | 2.85 | 0.048 | 0.41 | 1.94 (43), 62 | 0.00 | 52.2 / -163 |
+| ss_hot | 18.7 | +2.7 / +2.5 | 0.38 | 2.34 | 0.453 | 0.53 | 1.23 (19), 71 | 0.14 | 25.9 / -160 |
+| ss_cold | 10.4 | +1.3 / +0.1 | 1.20 | 2.61 | 0.011 | 0.44 | 2.14 (33), 61 | 0.00 | 30.2 / -164 |
+| ff_hot | 15.5 | +0.9 / +1.2 | 0.33 | 2.57 | 0.615 | 0.48 | 1.06 (37), 68 | 0.07 | 43.8 / -150 |
+| ff_cold | 7.6 | -0.8 / -2.0 | 1.13 | 3.20 | 0.013 | 0.39 | 2.01 (70), 59 | 0.00 | 61.2 / -174 |
 
 The model's rows at every corner, each from the model fitted in that corner's `blocks` run:
 
-| corner | lock from +6% / -6% (us) | margin (UI) | samplers from the eye centre (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code |
-|---|---|---|---|---|---|---|
-| tt | 0.26 / 0.33 | 0.333 | 0.020 | 0.70 | 3.62 | 6, 17 |
-| ss_hot | 0.34 / 0.66 | 0.290 | 0.024 | 0.70 | 5.12 | 7, 12 |
-| ss_cold | 0.30 / 0.92 | 0.243 | 0.089 | 0.70 | 3.62 | 8, 4 |
-| ff_hot | 0.18 / 0.23 | 0.310 | 0.074 | 0.62 | 4.00 | 3, 11 |
-| ff_cold | 0.19 / 0.20 | 0.311 | 0.063 | 0.70 | 3.12 | 4, 21 |
+| corner | lock from +6% / -6% (us) | margin (UI) | samplers from the eye centre (UI) | static phase offset, 3 sigma (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code |
+|---|---|---|---|---|---|---|---|
+| tt | 0.26 / 0.32 | 0.324 | 0.028 | 0.014 | 0.70 | 3.50 | 6, 17 |
+| ss_hot | 0.37 / 0.62 | 0.243 | 0.028 | 0.038 | 0.80 | 4.62 | 7, 12 |
+| ss_cold | 2.68 / 0.49 | 0.269 | 0.032 | 0.016 | 0.70 | 3.62 | 8, 4 |
+| ff_hot | 0.18 / 0.26 | 0.376 | 0.009 | 0.025 | 0.70 | 3.75 | 3, 11 |
+| ff_cold | 0.17 / 0.21 | 0.349 | 0.024 | 0.010 | 0.70 | 3.12 | 4, 21 |
 
 The lane at every corner, schematic, each started from the codes that rx_logic found on the model fitted in that corner's own run:
 
 | corner | errors | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | model's mean phase less the lane's (UI) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 in 127 | 279 | 0.89 | 0.034 | 0.013 | +0.022 | -0.012 | 1.59 | 27 |
-| ss_hot | 0 in 127 | 300 | 0.85 | 0.057 | 0.036 | +0.015 | +0.011 | 1.18 | 22 |
-| ss_cold | 0 in 127 | 321 | 0.85 | 0.050 | 0.036 | +0.092 | -0.000 | 1.14 | 24 |
-| ff_hot | 0 in 127 | 220 | 0.92 | 0.027 | 0.020 | -0.045 | -0.011 | 2.25 | 21 |
-| ff_cold | 0 in 127 | 238 | 0.93 | 0.110 | 0.072 | -0.047 | +0.002 | 2.22 | 33 |
-| tt, wire loads doubled | 0 in 127 | 279 | 0.89 | 0.034 | 0.012 | +0.029 | -0.011 | 1.59 | 17 |
-| ss_hot, wire loads doubled | 0 in 127 | 300 | 0.85 | 0.057 | 0.037 | +0.019 | +0.010 | 1.18 | 16 |
-| ss_cold, wire loads doubled | 0 in 127 | 321 | 0.85 | 0.047 | 0.034 | +0.107 | -0.004 | 1.15 | 19 |
-| ff_hot, wire loads doubled | 0 in 127 | 220 | 0.92 | 0.027 | 0.022 | -0.042 | -0.010 | 2.25 | 15 |
-| ff_cold, wire loads doubled | 0 in 127 | 237 | 0.93 | 0.124 | 0.080 | -0.042 | +0.006 | 2.23 | 24 |
+| tt | 0 in 127 | 279 | 0.89 | 0.045 | 0.003 | +0.004 | -0.007 | 1.59 | 21 |
+| ss_hot | 0 in 127 | 300 | 0.85 | 0.050 | 0.037 | +0.016 | +0.005 | 1.18 | 16 |
+| ss_cold | 0 in 127 | 324 | 0.84 | 0.053 | 0.025 | +0.011 | -0.001 | 1.15 | 19 |
+| ff_hot | 0 in 127 | 220 | 0.92 | 0.027 | 0.015 | +0.012 | -0.011 | 2.25 | 17 |
+| ff_cold | 0 in 127 | 239 | 0.93 | 0.093 | 0.062 | -0.017 | +0.007 | 2.23 | 28 |
+| tt, wire loads doubled | 0 in 127 | 279 | 0.89 | 0.045 | 0.003 | +0.005 | -0.007 | 1.60 | 15 |
+| ss_hot, wire loads doubled | 0 in 127 | 299 | 0.85 | 0.054 | 0.039 | +0.017 | +0.005 | 1.18 | 13 |
+| ss_cold, wire loads doubled | 0 in 127 | 323 | 0.84 | 0.053 | 0.021 | +0.014 | -0.004 | 1.15 | 16 |
+| ff_hot, wire loads doubled | 0 in 127 | 220 | 0.92 | 0.028 | 0.016 | +0.012 | -0.010 | 2.25 | 13 |
+| ff_cold, wire loads doubled | 0 in 127 | 239 | 0.93 | 0.086 | 0.057 | -0.016 | +0.005 | 2.24 | 19 |
 
 and against the model over the same bits:
 
 | corner | ring against the model (%) | eye height, model against transistors (%) | DAC +31 offset, transistors / model (UI) | error (%) |
 |---|---|---|---|---|
-| tt | +0.006 | +0.3 | -0.0126 / -0.0122 | 3 |
-| ss_hot | +0.051 | -2.2 | -0.0320 / -0.0465 | 45 |
-| ss_cold | +0.056 | -2.8 | -0.0121 / -0.0154 | 27 |
-| ff_hot | +0.005 | +5.1 | -0.0344 / -0.0245 | 29 |
-| ff_cold | +0.000 | +4.8 | +0.0060 / -0.0058 | 197 |
+| tt | +0.012 | +0.3 | -0.0140 / -0.0116 | 17 |
+| ss_hot | +0.054 | -2.0 | -0.0274 / -0.0364 | 33 |
+| ss_cold | +0.057 | -3.7 | -0.0109 / -0.0134 | 23 |
+| ff_hot | +0.013 | +5.2 | -0.0293 / -0.0246 | 16 |
+| ff_cold | +0.010 | +4.5 | +0.0044 / -0.0064 | 245 |
 
-Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes, and the model's mean phase over the checked bits lies within 0.012 UI of the lane's at every corner. The samplers sit within 0.03 UI of the eye centre at tt and ss_hot only: the PD's zero in PRBS7 traffic still moves from -6.5 ps at ff_hot to +11.6 ps at ss_cold, so the lane settles 0.092 UI from the c90 crossings at ss_cold and the samplers 0.089 UI from the eye centre there, although the horizontal margin is met there (0.243 UI). With the summer's FD tail 1.5 times the PD pair's, the model locks from 6% slow at every corner again (0.20 to 0.92 us), and with wider quadrature buffers every tail keeps at least 25.9 mV over Vdsat. The DAC is 2.7 times smaller than in the first lanes, because its full scale is held against the PD's weaker reach in traffic less 3 sigma of the summer's offset, so code +31 moves the phase only 0.012 to 0.034 UI on transistors and the model's agreement misses at four corners. These rows, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. The lane's loop figures also move with the transient's step limit: the tt lane deck at 2 ps instead of 4 ps gives 0.101 UIpp of jitter, 0.064 UI of settling error and +0.0058 UI of DAC offset against 0.034, 0.013 and -0.0126 UI, with the same bits and nearly the same eye (outside CI, schematic), and the ff_cold lanes, which run at 2 ps, show the same pattern. That dependence is open.
+Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before), the lane's mean phase lies within 0.017 UI of it everywhere (0.092 UI at ss_cold before), and the samplers sit 0.009 to 0.028 UI from the eye centre, except at ss_cold, where they sit 0.032 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.37 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. The DAC still moves the phase only 0.004 to 0.029 UI at code +31, so the model's agreement misses at ss_hot, ss_cold and ff_cold, and the ff_cold lane was still settling through its checked bits (0.062 UI at the 2 ps step it runs at). These rows, the phase sum's error at ff_cold (3.20 ps), the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. The lane's loop figures also move with the transient's step limit: the tt lane deck at 2 ps instead of 4 ps gave 0.101 UIpp of jitter, 0.064 UI of settling error and +0.0058 UI of DAC offset against 0.034, 0.013 and -0.0126 UI, with the same bits and nearly the same eye (old detector, outside CI, schematic), and the ff_cold lanes, which run at 2 ps, show the same pattern. That dependence is open.
 
-The run on fb1fe1e took 83.9 minutes on 8 cores (77.6 minutes for the benches, 5.1 minutes for the three faults, 504 CPU minutes in the benches), over the 60 minutes that CI must keep to (`doc/failures.md`, 'CI time, third attempt'). The run on a5c820f took 55.0 minutes: 50 minutes for the benches and 4.0 minutes for the two faults, 339 CPU minutes in the benches. A blocks bench costs 15 to 23 CPU minutes (3 with doubled wire loads), a lane 15 to 33, the FD bench 2.6 to 3.5 and the logic bench 5.2. The last job was the ff_cold lane with doubled wire loads, which starts only when the eighth of the first jobs ends and runs at its 2 ps setting (23.5 CPU minutes), as the ff_cold lane does (33.1). At 4 ps both stop on a kit flop of the deserialiser. The tt lane with doubled wire loads now runs at its first setting, because the hold inverter's output starts at vdd. Inside signoff every bench now runs its decks one after another, and the tt lane run that way under `signoff sim` on c5eac99 took 15.1 CPU minutes (7.6 in the model's fit, 5.0 in the lane run, 1.8 in the pull-in) with the tt figures of the tables above to the digits shown.
+The run on 9634f4c took 46.1 minutes on 8 cores. Every bench ran its decks one after another inside signoff, so eight ngspice processes ran at a time, and the benches took 284 CPU minutes: the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3. That is over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine, and it stands in the pending list (`bench_cpu_budget`). The model's fit that every lane repeats takes 7.5 to 9 CPU minutes of each lane, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser.
 
-`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of that run, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
+`doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of the clean-clone run on a5c820f, before the PD latch and the phase sum changed, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
 
 ## Training
 
@@ -133,21 +136,21 @@ The decision input of a detector latch is its phase input. The data edge is its 
 
 A latch at 4 GHz keeps part of its last decision, about 5 mV in the sampler and 0.7 mV in the full-regeneration latch, so a binary latch is tested after a known decision. Windows of four cycles hold a 40 mV high preset, a test, a low preset and a test, and two binary searches of eight steps find the threshold after a high and after a low decision. The offset is their midpoint. The PD latch passes its held level to the mux, so each draw's balance point, the input at which the mean held output over a hold is zero, is found by ten steps of bisection from +-256 mV to a 0.25 mV bracket, each step read after one settling hold. A draw whose mean held output does not change sign in that range fails the bench and is counted (`pd_unbalanced_draws`). The bench also prints the lock-phase offset that the PD latch's |mean| + 3 sigma gives through the summed phase's slope at the latch input (`pd_latch_phase_offset_3sigma_ps`). The rows take |mean| + 3 sigma, untrimmed. The latches are clocked at 4 GHz here. Under the PRBS7 holds of traffic the PD latch's regeneration pair weighs 1.6 to 1.9 times more, and one-device sensitivities then give 14.9 to 17.8 mV for the PD latch, which stands in the pending list (`pd_offset_in_traffic`).
 
-Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on fb1fe1e (schematic, 30 draws a kind, |mean| + 3 sigma):
+Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on 9634f4c (schematic, 30 draws a kind, |mean| + 3 sigma):
 
-| corner | sampler (mV) | sampler memory, largest (mV) | full-regeneration latch (mV) | PD latch (mV), draws without a balance point | CPU (min) |
-|---|---|---|---|---|---|
-| tt | 7.80 | 5.7 | 9.55 | 120, 14 of 30 | 5.2 |
-| ss_hot | 9.13 | 7.0 | 10.21 | 85, 27 of 30 | 5.0 |
-| ss_cold | 7.97 | 6.0 | 9.39 | 117, 18 of 30 | 5.5 |
-| ff_hot | 8.88 | 6.1 | 9.66 | 104, 27 of 30 | 5.9 |
-| ff_cold | 7.38 | 4.7 | 9.47 | 144, 11 of 30 | 7.9 |
+| corner | sampler (mV) | sampler memory, largest (mV) | full-regeneration latch (mV) | PD latch (mV) | PD latch as a lock phase (UI) | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 7.81 | 5.6 | 9.55 | 8.66 | 0.0097 | 2.5 |
+| ss_hot | 9.13 | 7.0 | 10.21 | 9.64 | 0.0150 | 2.3 |
+| ss_cold | 7.97 | 6.0 | 9.39 | 7.66 | 0.0097 | 2.9 |
+| ff_hot | 8.88 | 6.1 | 9.66 | 11.52 | 0.0128 | 3.0 |
+| ff_cold | 7.39 | 4.7 | 9.47 | 8.54 | 0.0079 | 4.2 |
 
-The sampler and the full-regeneration latches meet 15 mV at every corner. The PD latch does not. Its degenerated pair holds with a loop gain near 1 so that the held level decays slowly, and that gain multiplies the pair's own threshold mismatch about 7 times at the input. A sweep of the latch's sizes met 15 mV only at ten times the fins, with the PD's zero moved 25 ps early (`doc/failures.md`).
+The sampler, the full-regeneration and the PD latches meet 15 mV at every corner with their clocks at 4 GHz, and every PD draw has a balance point inside the bisection's range. Through the summed phase's slope the PD latch's offset is 0.008 to 0.015 UI of lock phase. Under the PRBS7 holds of traffic its regeneration pair weighs more, as the pending item `pd_offset_in_traffic` records.
 
 The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, over the PD gain a phase, and each die's two PD latches, drawn under the mismatch bench's seed names and bisected as there, add their mean offset over the summed phase's slope. `loop_phase_offset_3sigma_ui` is |mean| + 3 sigma of that sum, held to 0.05 UI at every corner, and a die whose PD latch has no balance point fails the blocks bench. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
 
-In the run on fb1fe1e the loop's static phase offset at 3 sigma is 0.0119 UI at tt, 0.0425 UI at ss_hot, 0.0188 UI at ss_cold, 0.0242 UI at ff_hot, 0.0091 UI at ff_cold, and the margin at the slow corners with both offsets is 0.237 UI at ss_hot (0.290 without them) and 0.216 UI at ss_cold (0.243), model from schematic benches, against at least 0.20.
+In the run on 9634f4c the static phase offset at 3 sigma, with each die's summer, FD mux, DAC and PD latches together, is 0.0141 UI at tt, 0.0377 UI at ss_hot, 0.0162 UI at ss_cold, 0.0249 UI at ff_hot and 0.0102 UI at ff_cold, and the margin at the slow corners with both offsets is 0.243 UI at ss_hot and 0.269 UI at ss_cold, model from schematic benches, against at least 0.20.
 
 ## Running it
 
@@ -155,7 +158,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and `sig
 
 | command | what it does |
 |---|---|
-| `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 19 CPU minutes), and prints the figures |
+| `make lane` | fits the model at tt, runs rx_logic on it and the transistor lane from its codes (about 20 CPU minutes), and prints the figures |
 | `make test` | runs the unit tests of the measurement code, prints the open items and runs `signoff run signoff/kokringcdr.toml` |
 
 `make lane CORNER=ss_hot` runs another corner (`scripts/lane.py --wire-scale 2` doubles the wire loads), `make blocks` runs the block benches and the model rows, `make fd` runs the FD bench, `make mismatch` runs the mismatch bench, `make pd-ratio` sweeps the PD's regeneration ratio at the slow corners into `doc/pd_ratio.md`, `make crossed` runs the shortest bench of every block at the six crossings of process, supply and passives that the locked corners do not hold and records them in `doc/corners.md` (`CROSSING=name` runs one), `make logic` runs the logic bench (Icarus Verilog and Verilator come from apt in `.ci/run`), and `make plots` redraws the PNGs in `doc/` from the last runs and the training trace from `tests/cases/model_tt.json`.

@@ -37,8 +37,8 @@ The bias block turns the bench current (50 uA into `ibias_in`) into two gate-vol
 
 | line | kind | feeds |
 |---|---|---|
-| vbn | R-referenced, so I·R of the loads holds over res_scale | ctle, phase_buf, samp_latch, det_buf, det_mux, pol_mult, fd_mux, the EPD, QPD, QPOL and FD latches, summer, offset_dac, centre_dac and the ring |
-| vbgm | constant-gm, same nominal current at tt | the PD latches |
+| vbn | R-referenced, so I·R of the loads holds over res_scale | ctle, phase_buf, samp_latch, det_buf, det_mux, phase_sum, pol_mult, fd_mux, every detector latch (pd_latch and det_latch), summer, offset_dac, centre_dac and the ring |
+| vbgm | constant-gm, same nominal current at tt | nothing inside the slice since the PD latches moved to vbn; the detector keeps the port |
 
 ## Signs and phases
 
