@@ -275,6 +275,18 @@ def test_zero_crossings_of_a_sine():
     assert np.allclose(found, expected, atol=0.05e-12)
 
 
+def test_zero_crossings_by_direction():
+    t = np.linspace(0, 1e-9, 4001)
+    wave = np.sin(2 * np.pi * 4e9 * (t - 10e-12))
+    rising = detector.zero_crossings(t, wave, 1)
+    falling = detector.zero_crossings(t, wave, -1)
+    assert np.allclose(rising, 10e-12 + np.arange(rising.size) * 250e-12, atol=0.05e-12)
+    assert np.allclose(falling, 135e-12 + np.arange(falling.size) * 250e-12, atol=0.05e-12)
+    assert np.allclose(np.sort(np.concatenate([rising, falling])), detector.zero_crossings(t, wave))
+    with pytest.raises(ValueError):
+        detector.zero_crossings(t, wave, 2)
+
+
 @pytest.mark.parametrize("lag_ps", [6.0, -9.0])
 def test_pin_delays_sign_and_size(lag_ps):
     t = np.linspace(0, 2e-9, 20001)

@@ -345,14 +345,19 @@ def ring_sources(drive, frequency, crossing):
     return "\n".join(lines) + "\n"
 
 
-def zero_crossings(times, signal):
-    """Times at which a sampled signal changes sign, by linear interpolation."""
+def zero_crossings(times, signal, direction=0):
+    """Times at which a sampled signal changes sign, by linear interpolation: the rising
+    ones for direction +1, the falling ones for -1, both for 0."""
     times = _finite_array(times, "times")
     signal = _finite_array(signal, "signal")
     if times.size != signal.size or times.size < 2:
         raise ValueError("times and signal must match and hold two points or more")
+    if direction not in (-1, 0, 1):
+        raise ValueError(f"direction must be -1, 0 or +1, got {direction!r}")
     positive = signal > 0
     k = np.nonzero(positive[:-1] != positive[1:])[0]
+    if direction:
+        k = k[positive[k + 1] == (direction > 0)]
     return times[k] - signal[k] * (times[k + 1] - times[k]) / (signal[k + 1] - signal[k])
 
 
@@ -870,10 +875,7 @@ def crossing_lags(times, reference, signal, start, rising=True):
         raise ValueError("times, reference and signal must match")
 
     def edges(values):
-        positive = values > 0
-        k = np.nonzero(positive[:-1] != positive[1:])[0]
-        k = k[positive[k + 1] == rising]
-        crossings = times[k] - values[k] * (times[k + 1] - times[k]) / (values[k + 1] - values[k])
+        crossings = zero_crossings(times, values, 1 if rising else -1)
         return crossings[crossings >= start]
 
     marks, found = edges(reference), edges(signal)

@@ -477,9 +477,7 @@ def crossing_slope(time, signal, after=0.0, half_span=SLOPE_HALF_SPAN):
         raise MismatchError("the phase trace is missing or garbled")
     if np.any(np.diff(time) <= 0):
         raise MismatchError("the phase trace's time does not rise")
-    index = np.nonzero((signal[:-1] > 0) != (signal[1:] > 0))[0]
-    crossings = time[index] - signal[index] * (time[index + 1] - time[index]) / \
-        (signal[index + 1] - signal[index])
+    crossings = detector.zero_crossings(time, signal)
     keep = (crossings > after + half_span) & (crossings < time[-1] - half_span)
     crossings = crossings[keep]
     slopes = (np.interp(crossings + half_span, time, signal) -
@@ -490,19 +488,6 @@ def crossing_slope(time, signal, after=0.0, half_span=SLOPE_HALF_SPAN):
                             f"{falling.size} falling, two of each are needed")
     up, down = float(np.mean(rising)), float(np.mean(falling))
     return {"rising": up, "falling": down, "slope": min(up, down)}
-
-
-def _zero_and_level_times(time, signal, level):
-    up = np.nonzero((signal[:-1] <= 0) & (signal[1:] > 0))[0]
-    zeros = time[up] - signal[up] * (time[up + 1] - time[up]) / (signal[up + 1] - signal[up])
-    shifted = signal - level
-    any_way = np.nonzero((shifted[:-1] > 0) != (shifted[1:] > 0))[0]
-    levels = time[any_way] - shifted[any_way] * (time[any_way + 1] - time[any_way]) / \
-        (shifted[any_way + 1] - shifted[any_way])
-    every = np.nonzero((signal[:-1] > 0) != (signal[1:] > 0))[0]
-    crossings = time[every] - signal[every] * (time[every + 1] - time[every]) / \
-        (signal[every + 1] - signal[every])
-    return zeros, levels, crossings
 
 
 def level_shift(time, signal, level, after=0.0):
@@ -520,7 +505,9 @@ def level_shift(time, signal, level, after=0.0):
     worst = 0.0
     for trace in (signal, -signal):
         for target in (level, -level):
-            zeros, levels, every = _zero_and_level_times(time, trace, target)
+            zeros = detector.zero_crossings(time, trace, 1)
+            levels = detector.zero_crossings(time, trace - target)
+            every = detector.zero_crossings(time, trace)
             shifts = []
             for zero in zeros[zeros > after]:
                 if target > 0:
@@ -850,7 +837,7 @@ def _read_draws(kind, records, mids, time, columns):
 
 def run_kind(kind, corner, drive, draws=DRAWS, tag=None, drawer=draw, dies=None):
     """Every draw of one kind at the corner: a list of (draw name, offset V or None,
-    hysteresis V, PD bracket V or None, settled). drawer(name, devices) gives a draw's
+    hysteresis or PD bracket V or None, settled). drawer(name, devices) gives a draw's
     shifts. Detector kinds may take whole dies instead of draws, both latches of each,
     in decks of DECK_COPIES dies run one after another."""
     if kind not in KINDS:
