@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from kokring import alignment, driver, fit, measure, model, ring, sim
+from kokring import alignment, detector, driver, fit, frontend, measure, model, ring, sim
 
 UI = 125e-12
 RING_HZ = 4e9
@@ -199,6 +199,28 @@ def pulse_record(response):
     return record, det_delay
 
 
+def lock_start(name, table, drive):
+    """Start of a lane that no model row reads: the codes nearest 4 GHz at the middle vctrl
+    and the vctrl that puts them on it, read from the ring table by the model's own
+    functions, and the PD's zero in PRBS7 traffic as the lock phase, with the pulse
+    response and the feed delays that place the first edge. The model locks within about
+    0.001 UI of that zero (0.0025 against 0.0018 UI at tt in the clean-clone run on
+    e66c8e0). Returns the inputs that the start reads and the CPU seconds of each part."""
+    cpu = Cpu()
+    curves = fit.ring_curves(table)
+    curves["ui_s"] = UI
+    band, cen, vctrl = model.locked_start(curves)
+    zero = detector.pd_zero(name, drive)
+    found = cpu.seconds()
+    pulse = frontend.pulse_response(name)
+    if not np.isfinite(zero["pd_fixed_zero_ps"]):
+        raise LaneError("the PD's zero in traffic is not finite")
+    return ({"codes": (int(band), int(cen), float(vctrl)),
+             "lock_ui": zero["pd_fixed_zero_ps"] * 1e-12 / UI,
+             "detector": zero, "pulse": pulse},
+            {"detector": found, "pulse": cpu.seconds() - found})
+
+
 def plan_start(bits, pulse, det_delay, c90_s, half_period_s, phase_ui, earliest=EARLIEST_START):
     """Driver start (s) that puts the first data edge at the detector pins phase_ui
     from a c90 crossing (c90 minus data), with the predicted edge time at that start."""
@@ -330,7 +352,9 @@ def main():
     parser.add_argument("--dac-settle-bits", type=int, default=DAC_SETTLE_BITS)
     parser.add_argument("--no-pullin", action="store_true", help="leave out the pull-in run")
     parser.add_argument("--dac-segment", action="store_true",
-                        help="run the DAC segment at doubled wire loads too")
+                        help="run the DAC segment at doubled wire loads too (with the model)")
+    parser.add_argument("--model", action="store_true",
+                        help="fit and run the model at doubled wire loads too")
     args = parser.parse_args()
     corner = sim.current_corner(args.corner, args.wire_scale)
     sim.export_corner(corner)
@@ -339,9 +363,11 @@ def main():
     check, dac_settle = args.check_bits, args.dac_settle_bits
     if check < 16 or dac_settle < 0:
         raise LaneError("need at least 16 checked bits and a non-negative DAC settle count")
-    # No row judged at doubled wire loads reads the DAC segment or the pull-in, which
-    # would double the run there.
+    # No row judged at doubled wire loads reads the DAC segment, the pull-in, the free-running
+    # ring or the model, so there the lane stops after the deserialiser's tail and starts
+    # from lock_start instead of the model's fit.
     nominal_wires = corner.wire_scale == 1
+    modelled = nominal_wires or args.model or args.dac_segment
     parts = segments(check, dac_settle, dac=nominal_wires or args.dac_segment)
     dac_run = parts["dac_window"] is not None
     bits = bits_sent(parts["count"])
@@ -354,22 +380,32 @@ def main():
     ring_table_s = cpu.seconds()
     drive = ring.stage_drive(table)
     kvco = ring.gain(table)
-    inputs = fit.model_inputs(corner, drive, known={"ring_table": table}, with_noise=False)
-    params = fit.parameters(inputs, corner)
-    spent = {"fit": cpu.seconds()}
-    fit_spent = {"ring_table": ring_table_s, **inputs["cpu_parts_s"]}
-    model_folder = sim.run_dir(f"lane/{tag}/model")
-    trained = model.train(params, model_folder)
-    spent["model"] = cpu.seconds() - spent["fit"]
-    if trained["fail"]:
-        raise LaneError(f"the model's bring-up failed at {corner.name}, cause "
-                        f"{int(trained['fail_cause'])}")
-    codes = (int(trained["band"]), int(trained["cen"]), float(trained["vctrl_v"]))
-    lock = float(trained["lock_phase_ui"])
-    ring_hz = RING_HZ * (1 + float(trained["freq_error_pct"]) / 100)
-    for label, value in (("band", codes[0]), ("centre_code", codes[1]),
-                         ("vctrl_model_v", codes[2]), ("lock_phase_model_ui", lock),
-                         ("model_locked_us", float(trained["locked_time_us"]))):
+    params = None
+    if modelled:
+        inputs = fit.model_inputs(corner, drive, known={"ring_table": table}, with_noise=False)
+        params = fit.parameters(inputs, corner)
+        spent = {"fit": cpu.seconds()}
+        fit_spent = {"ring_table": ring_table_s, **inputs["cpu_parts_s"]}
+        model_folder = sim.run_dir(f"lane/{tag}/model")
+        trained = model.train(params, model_folder)
+        spent["model"] = cpu.seconds() - spent["fit"]
+        if trained["fail"]:
+            raise LaneError(f"the model's bring-up failed at {corner.name}, cause "
+                            f"{int(trained['fail_cause'])}")
+        codes = (int(trained["band"]), int(trained["cen"]), float(trained["vctrl_v"]))
+        lock = float(trained["lock_phase_ui"])
+        ring_hz = RING_HZ * (1 + float(trained["freq_error_pct"]) / 100)
+        started = (("band", codes[0]), ("centre_code", codes[1]), ("vctrl_model_v", codes[2]),
+                   ("lock_phase_model_ui", lock),
+                   ("model_locked_us", float(trained["locked_time_us"])))
+    else:
+        inputs, fit_spent = lock_start(name, table, drive)
+        fit_spent["ring_table"] = ring_table_s
+        spent = {"fit": cpu.seconds()}
+        codes, lock, ring_hz = inputs["codes"], inputs["lock_ui"], RING_HZ
+        started = (("band", codes[0]), ("centre_code", codes[1]),
+                   ("lock_phase_start_ui", lock))
+    for label, value in started:
         print(f"{label} = {value:.6g}", flush=True)
 
     # START
@@ -386,26 +422,27 @@ def main():
     print(f"driver_start_ps = {plan['delay'] * 1e12:.6g}", flush=True)
 
     # MODEL RUNS FROM THE SAME START
-    mark = cpu.seconds()
     latency = CHANNEL_DELAY + FRONT_END_DELAY
-    if dac_run:
-        windows = [parts["check"], parts["dac_window"]]
-        signed_code = DAC_CODE if DAC_SIGN else -DAC_CODE
-        dac_from = parts["dac_step"] + int(round(latency / UI))
-    else:
-        windows, signed_code, dac_from = [parts["check"]], 0, parts["count"]
-    segment = model.segment(
-        params, model_folder, bits, model_windows(windows, plan["latency"]),
-        signed_code, dac_from, band=codes[0], cen=codes[1], vctrl=codes[2], phase_ui=lock,
-        wave=(SETTLE_BITS - WAVE_MARGIN_BITS, check + 2 * WAVE_MARGIN_BITS))
     pullin_model = None
-    if pullin_run:
-        pullin_model = model.pull_in(params, model_folder, band=codes[0], cen=codes[1],
-                                     vctrl=codes[2], offset_ui=PULLIN_OFFSET_UI,
-                                     lock_phase_ui=lock, average_edges=PULLIN_WINDOW)
-        if not pullin_model["pullin_settled"]:
-            raise LaneError("the model's phase did not stay within the pull-in tolerance")
-    spent["model"] += cpu.seconds() - mark
+    if modelled:
+        mark = cpu.seconds()
+        if dac_run:
+            windows = [parts["check"], parts["dac_window"]]
+            signed_code = DAC_CODE if DAC_SIGN else -DAC_CODE
+            dac_from = parts["dac_step"] + int(round(latency / UI))
+        else:
+            windows, signed_code, dac_from = [parts["check"]], 0, parts["count"]
+        segment = model.segment(
+            params, model_folder, bits, model_windows(windows, plan["latency"]),
+            signed_code, dac_from, band=codes[0], cen=codes[1], vctrl=codes[2], phase_ui=lock,
+            wave=(SETTLE_BITS - WAVE_MARGIN_BITS, check + 2 * WAVE_MARGIN_BITS))
+        if pullin_run:
+            pullin_model = model.pull_in(params, model_folder, band=codes[0], cen=codes[1],
+                                         vctrl=codes[2], offset_ui=PULLIN_OFFSET_UI,
+                                         lock_phase_ui=lock, average_edges=PULLIN_WINDOW)
+            if not pullin_model["pullin_settled"]:
+                raise LaneError("the model's phase did not stay within the pull-in tolerance")
+        spent["model"] += cpu.seconds() - mark
 
     # TRANSIENTS
     # Outside signoff the lane run and the free-running ring run side by side. The pull-in
@@ -431,53 +468,57 @@ def main():
                         FREE_STOP, bits[:first_change])
 
     with sim.pool(2) as pool:
-        lane_future, free_future = pool.submit(lane_job), pool.submit(free_job)
+        lane_future = pool.submit(lane_job)
+        free_future = pool.submit(free_job) if modelled else None
         time, wave, edges, setting = lane_future.result()
-        free = free_future.result()
-    spent.update(run=sim.run_cpu(folder), free=sim.run_cpu(free_folder))
-    timepoints = {"run": sim.data_rows((folder / "ngspice.log").read_text()),
-                  "free": sim.data_rows((free_folder / "ngspice.log").read_text())}
-
-    # FREE-RUNNING RING
-    free_time, free_wave = free[0], free[1]
-    rises = measure.crossings(free_time, free_wave["s0"], 0.0, +1)
-    rises = rises[rises > FREE_FROM]
-    free_period = alignment.free_period(rises, FREE_STOP)
-    vctrl_mean = measure.window_mean(free_time, free_wave["vctrl"], rises[0], rises[-1])
-    ring_free = alignment.frequency_at(free_period, vctrl_mean, codes[2], kvco)
-    ring_error = measure.error_pct(ring_free, ring_hz, positive=True)
+        free = free_future.result() if modelled else None
+    spent["run"] = sim.run_cpu(folder)
+    timepoints = {"run": sim.data_rows((folder / "ngspice.log").read_text())}
 
     # LANE FIGURES
     figures, timing = report(corner, time, wave, edges, bits, plan["delay"], folder, check)
     inside, offsets, c90_crossings = clock_offsets(time, wave, edges[0] + CHANNEL_DELAY - UI / 2)
     extra = start_figures(inside, offsets, c90_crossings, plan, lock)
-    extra.update({"ring_freq_model_error_pct": abs(ring_error),
-                  "ring_freq_model_error_signed_pct": ring_error,
-                  "ring_free_error_pct": 100 * (2 * UI / free_period - 1),
-                  "vctrl_start_v": codes[2],
-                  "vctrl_free_step_mv": 1e3 * (vctrl_mean - codes[2])})
-
-    # EYE AGAINST THE MODEL
-    model_wave = np.asarray(segment["wave"], dtype=float)
-    model_opening = model_eye(model_wave[:, 0], model_wave[:, 1], bits,
-                              timing["first_bit_centre"], timing["eye_start"],
-                              timing["eye_stop"])
-    eye_error = measure.error_pct(model_opening.height_mv, figures["eye_height_mv"],
-                                  positive=True)
-    extra.update({"eye_height_model_mv": model_opening.height_mv,
-                  "eye_height_model_error_pct": abs(eye_error),
-                  "eye_height_model_error_signed_pct": eye_error})
-
-    # LOCK PHASE AT CODE ZERO
-    # Model and transistors run the same bits from the same start, so their means over
-    # the checked bits hold the same edges and the same channel delays.
+    extra["vctrl_start_v"] = codes[2]
     zero_code = measure.edge_window_mean(inside, offsets, *[at(b) for b in parts["check"]])
-    model_phases = [float(v) for v in segment["phase_windows_ui"]]
-    lock_error = alignment.phase_difference(model_phases[0], zero_code)
-    extra.update({"phase_offset_model_ui": model_phases[0],
-                  "phase_offset_check_ui": zero_code,
-                  "lock_phase_model_error_ui": abs(lock_error),
-                  "lock_phase_model_error_signed_ui": lock_error})
+    extra["phase_offset_check_ui"] = zero_code
+    model_phases = None
+
+    if modelled:
+        # FREE-RUNNING RING
+        spent["free"] = sim.run_cpu(free_folder)
+        timepoints["free"] = sim.data_rows((free_folder / "ngspice.log").read_text())
+        free_time, free_wave = free[0], free[1]
+        rises = measure.crossings(free_time, free_wave["s0"], 0.0, +1)
+        rises = rises[rises > FREE_FROM]
+        free_period = alignment.free_period(rises, FREE_STOP)
+        vctrl_mean = measure.window_mean(free_time, free_wave["vctrl"], rises[0], rises[-1])
+        ring_free = alignment.frequency_at(free_period, vctrl_mean, codes[2], kvco)
+        ring_error = measure.error_pct(ring_free, ring_hz, positive=True)
+        extra.update({"ring_freq_model_error_pct": abs(ring_error),
+                      "ring_freq_model_error_signed_pct": ring_error,
+                      "ring_free_error_pct": 100 * (2 * UI / free_period - 1),
+                      "vctrl_free_step_mv": 1e3 * (vctrl_mean - codes[2])})
+
+        # EYE AGAINST THE MODEL
+        model_wave = np.asarray(segment["wave"], dtype=float)
+        model_opening = model_eye(model_wave[:, 0], model_wave[:, 1], bits,
+                                  timing["first_bit_centre"], timing["eye_start"],
+                                  timing["eye_stop"])
+        eye_error = measure.error_pct(model_opening.height_mv, figures["eye_height_mv"],
+                                      positive=True)
+        extra.update({"eye_height_model_mv": model_opening.height_mv,
+                      "eye_height_model_error_pct": abs(eye_error),
+                      "eye_height_model_error_signed_pct": eye_error})
+
+        # LOCK PHASE AT CODE ZERO
+        # Model and transistors run the same bits from the same start, so their means over
+        # the checked bits hold the same edges and the same channel delays.
+        model_phases = [float(v) for v in segment["phase_windows_ui"]]
+        lock_error = alignment.phase_difference(model_phases[0], zero_code)
+        extra.update({"phase_offset_model_ui": model_phases[0],
+                      "lock_phase_model_error_ui": abs(lock_error),
+                      "lock_phase_model_error_signed_ui": lock_error})
 
     # DAC SEGMENT
     dac_window = None

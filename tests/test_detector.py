@@ -724,3 +724,30 @@ def test_sum_stages_read_phases_and_polarity():
         detector.sum_stages(head + early + late.replace("c135n", "c45n") + ".ends\n")
     with pytest.raises(ValueError):
         detector.twin_netlist(early + late)
+
+
+RETRY_DECK = "* t\n.options method=gear\n.tran 5e-12 1.8e-08\n.control\nrun\n.endc\n"
+
+
+def test_retry_deck_tightens_the_charge_tolerance_at_the_same_step():
+    text = detector.retry_deck(RETRY_DECK, None, "chgtol=1e-15")
+    assert ".options method=gear chgtol=1e-15\n" in text
+    assert ".tran 5e-12 1.8e-08\n" in text
+
+
+def test_retry_deck_sets_the_step_and_keeps_the_options():
+    text = detector.retry_deck(RETRY_DECK, 2e-12, "")
+    assert ".tran 2e-12 1.8e-08\n" in text
+    assert ".options method=gear\n" in text
+
+
+@pytest.mark.parametrize("deck", ["* t\n.options method=gear\n.control\n.endc\n",
+                                  RETRY_DECK + ".tran 1p 2n\n"])
+def test_retry_deck_without_one_tran_line_raises(deck):
+    with pytest.raises(ValueError):
+        detector.retry_deck(deck, 2e-12, "")
+
+
+def test_retry_deck_without_options_line_raises():
+    with pytest.raises(ValueError):
+        detector.retry_deck("* t\n.tran 5e-12 1e-9\n", None, "chgtol=1e-15")

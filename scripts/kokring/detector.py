@@ -460,7 +460,12 @@ def _cells():
     return CELLS + SLICE_CELLS + [BIAS] if SPICE_DIR == sim.ROOT / "spice" else []
 
 
-RETRY_STEPS = (2e-12, 1e-12)
+# Where a run stops on a time step it runs again, first at its own step limit with a charge
+# tolerance ten times under ngspice's 1e-14 C, then at 2 and 1 ps with the default. At tt the
+# fixed-phase point at +36 ps stopped on the bias pin at 4.17 ns at 5 ps, and ran through at
+# 5 ps with the tighter tolerance in 24 CPU seconds where the 2 ps rerun takes about 50
+# (deck of the clean-clone run on e66c8e0, outside CI).
+RETRIES = ((None, "chgtol=1e-15"), (2e-12, ""), (1e-12, ""))
 # Runs come from several threads, so a semaphore keeps two ngspice processes at most.
 SLOTS = sim.slots(2)
 RUN_SECONDS = {}        # analysis CPU seconds of each run, by corner and tag
@@ -468,7 +473,8 @@ RUN_SECONDS = {}        # analysis CPU seconds of each run, by corner and tag
 
 def _run(tag, corner, text):
     folder = sim.run_dir(f"{AREA}/{corner.name}/{tag}")
-    steps = iter(RETRY_STEPS)
+    retries = iter(RETRIES)
+    first = text
     while True:
         try:
             with SLOTS:
@@ -476,18 +482,34 @@ def _run(tag, corner, text):
             break
         except sim.SimError:
             # The bias pin can stop the transient on a time step with the slice's summer and
-            # phase buffers in the deck, so the run is repeated at a smaller step limit.
+            # phase buffers in the deck, so the run is repeated (RETRIES).
             log = (folder / "ngspice.log").read_text() if (folder / "ngspice.log").exists() else ""
-            step = next(steps, None)
-            if step is None or "timestep too small" not in log.lower():
+            retry = next(retries, None)
+            if retry is None or "timestep too small" not in log.lower():
                 raise
-            print(f"{tag}: time step too small, rerun at {step * 1e12:g} ps", file=sys.stderr)
-            text = re.sub(r"(?m)^\.tran \S+", f".tran {step:g}", text)
+            text = retry_deck(first, *retry)
+            limit = re.search(r"(?m)^\.tran (\S+)", text).group(1)
+            print(f"{tag}: time step too small, rerun at {float(limit) * 1e12:g} ps"
+                  f"{' with ' + retry[1] if retry[1] else ''}", file=sys.stderr)
     times, columns = sim.read_table(folder / "out.txt")
     current = -sim.figures(log, ["idd_ma"])["idd_ma"] * 1e3
     spent = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
     RUN_SECONDS[f"{corner.name}/{tag}"] = float(spent[-1]) if spent else float("nan")
     return times, columns, current
+
+
+def retry_deck(text, step, options):
+    """The deck with its .tran step (the step limit, as no limit is given) replaced where
+    step is not None, and options added to its .options line."""
+    if step is not None:
+        text, count = re.subn(r"(?m)^\.tran \S+", f".tran {step:g}", text)
+        if count != 1:
+            raise ValueError("the deck holds no single .tran line")
+    if options:
+        text, count = re.subn(r"(?m)^(\.options .*)$", lambda m: f"{m.group(1)} {options}", text)
+        if count != 1:
+            raise ValueError("the deck holds no single .options line")
+    return text
 
 
 def _cpu_seconds():
@@ -751,6 +773,33 @@ def pd_fixed(corner, drive, feed, patterns=True):
     result["pd_fixed_cpu_s"] = sum(seconds for key, seconds in RUN_SECONDS.items()
                                    if key.startswith(own))
     return result
+
+
+# The PRBS7 zero lay at -0.8 to +2.7 ps at the locked corners in the clean-clone run on
+# 9634f4c; the search's first two points sit PATTERN_START_PS either side of this guess.
+ZERO_GUESS_PS = 1.0
+
+
+def pd_zero(corner_name=None, drive=None, centre_ps=ZERO_GUESS_PS):
+    """The PD's zero in PRBS7 traffic alone (ps), from the fewest fixed-phase points that
+    bracket it (_zero_search, four at most), with the feed delays: what a lane needs to
+    start at lock where no row reads the model. Each point is a fixed-phase run over a
+    whole PRBS7 period, as in pd_fixed."""
+    before = _cpu_seconds()
+    corner = sim.current_corner(corner_name)
+    drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    feed = _feed_run(corner, drive)
+    lags = (feed["clock"], _traffic_delay(corner, drive))
+
+    def run(tag, pattern, target_ps):
+        return _fixed_run(tag, corner, drive, lags, pattern, target_ps)
+
+    zero, phases, currents, _ = _zero_search(run, "prbs7", centre_ps, 0.0)
+    return {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12,
+            "traffic_pin_delay_ps": lags[1] * 1e12, "pd_fixed_zero_ps": zero,
+            "pd_zero_points_ps": [float(p) for p in phases],
+            "pd_zero_points_ua": [float(c) * 1e6 for c in currents],
+            "detector_cpu_s": _cpu_seconds() - before}
 
 
 FD_BEATS = 2
