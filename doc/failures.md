@@ -169,3 +169,4 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
   The lane run costs 0.85 CPU seconds a bit at 4 ps when the machine is not oversubscribed. The ss_hot lane, one deck at a time by hand, took 12.1 CPU minutes (fit 6.0, lane run 5.4) and gave the ss_hot figures of the README's lane tables again to the digits shown. The blocks bench at tt, one deck at a time by hand, took 12.5 CPU minutes: the detector 8.0 (its fixed-phase points with the pattern zeros 6.0), the ring 1.8, the model rows 1.0, the loop 0.9 and the samplers 0.7. Two cuts were measured and not kept. A 5 ps step limit stops the tt lane run on a time step at 17.8 ns. At ff_cold, where the 4 ps run stops at 0.79 ns, a 4 ps run went on to 3.54 ns with `itl4=100`, to 8.30 ns with `itl4=100` and `gmin=1e-11` or with reltol 1e-4 and 1 Gohm shunts, not past 0.79 ns with 1 Gohm shunts and `itl4=100` or with `cshunt=1e-18`, and only to 0.21 ns with `trtol=1` (ff_cold lane deck to 12 ns, outside CI). With `itl4=100`, `gmin=1e-11` and `cshunt=1e-17` together the whole ff_cold lane ran at 4 ps (12158 time points against 23208 at 2 ps), but its loop figures moved: 0.053 against 0.110 UIpp of jitter, 0.006 against 0.072 UI of settling error, -0.030 against -0.047 UI of mean phase and a DAC offset of -0.0103 against +0.0060 UI, with the eye (238.6 against 237.9 mV) and the energy (2.22 pJ/bit) nearly where they were. The step limit moves them far more than the options do: at 2 ps with the same options the ff_cold deck gives 0.099 UIpp, 0.066 UI, -0.044 UI and +0.0031 UI, and the tt lane deck run at 2 ps instead of 4 ps gives 0.101 against 0.034 UIpp of jitter, 0.064 against 0.013 UI of settling error, +0.004 against +0.022 UI of mean phase and +0.0058 against -0.0126 UI of DAC offset, with an eye of 280.9 against 279.5 mV (lane decks of the runs above rerun at the other step limit, outside CI, schematic). So both ff_cold lanes still run at 2 ps, and the entry under Lane records the dependence. The lane's fit no longer runs the ring's phase noise, which no lane figure reads, though it cost under a second. What is left lies in the fit that every lane repeats from the blocks bench's runs (7.6 CPU minutes of the tt lane's 15.1, 6.0 of ss_hot's 12.1). In it, the fixed-phase PD points 1 and 6 stop on a time step at 5 ps and run again at 2 ps at tt and ff_cold, though not at ss_hot (49 and 42 CPU seconds at tt against 18 for each other point), about 0.9 CPU minutes in each detector run where it happens, and the DAC sweep takes 30 CPU seconds of operating points at tt (9 at ss_hot). The ff_cold lane, one deck at a time by hand, took 21.0 CPU minutes: fit 9.8 (the detector 5.8 with four runs repeated at 2 ps, the DAC sweep 1.1) and the lane run 10.6 at 2 ps (23208 time points, 1.81 CPU seconds a bit), and the tt lane with doubled wire loads under `signoff sim` took 10.8 (fit 7.3, lane run 2.8 over 177 bits), both with the figures of the README's lane tables to the digits shown. From these runs we expect about 240 CPU minutes in the benches of one CI run, one deck at a time: lanes about 130 (tt 15, ss_hot 12, ss_cold and ff_hot about 13, ff_cold 21, with doubled wire loads tt 11, the slow corners and ff_hot about 10 and ff_cold about 16), blocks about 85 with the five at doubled wire loads, mismatch about 14, FD 7 and logic 4. That is over the 200 that a 2-core machine needs, and the fit repeated in every lane is about 70 of it. Open: the clean-clone run that states the CI time has not been made.
 
 - **CI time, fifth attempt.** The clean-clone run on e868205, the first with the linear phase sum and the new PD latch and with every bench running its decks one after another inside signoff, took 45.0 minutes on 8 cores, with eight ngspice processes at a time, but 284 CPU minutes in the benches: the ten lanes 168 (11.2 to 26.6 each, ff_cold the most at its 2 ps step), the blocks benches 89 (14.0 to 21.2 at the nominal wire loads, 21 at the slow corners with the sampler draws and at ff_cold), mismatch 17, fd 6.5 and logic 4. That is over the 200 CPU minutes that a 2-core machine can run inside 120 minutes. The tt lane took 18.8 CPU minutes against 15.1 with the old detector (fit 9.0, lane run 5.6, pull-in 2.4), so the four summing stages and the larger PD latches cost about 10% a lane. The model's fit that every lane repeats is still the largest share. Not mended. The clean-clone run on 9634f4c, with the two repairs above, took 46.1 minutes and 284 CPU minutes again (lanes 175, blocks 84, mismatch 15, fd 6.5, logic 3.4), with every figure of the run on e868205 the same where both ran.
+- **CI time, sixth attempt.** In the clean-clone run on e66c8e0 (267.8 CPU minutes) the five lanes with doubled wire loads spent 7.3 to 11.5 CPU minutes each on the model's whole fit, though no row judged there reads the model, and 30 detector runs stopped on a time step at 5 ps and ran again at 2 ps, nine of them the fixed-phase point at +36 ps. At doubled wire loads the lane now starts from `lock_start`: the codes nearest 4 GHz at the middle vctrl and the vctrl that puts them on it, read from the ring table by the model's own functions, and the PD's zero in PRBS7 traffic from the fewest fixed-phase points that bracket it (two to four), with no model run and no free-running ring (`--model` fits and runs the model there too). The tt lane with doubled wire loads took 5.9 CPU minutes against 12.8, with 0 errors in 127 bits, 279 mV and 0.89 UI of eye, 0.045 UIpp of jitter, 1.60 pJ/bit and +0.005 UI of mean phase as in the run on e66c8e0, started from band 6 and code 22 at -0.0036 UI where the model's training gave band 6, code 20 and +0.0024 UI (three fixed-phase points, lane bench at tt with doubled wire loads, schematic, outside CI). A detector run that stops on a time step now runs again at its own step limit with a charge tolerance of 1e-15 C before it drops to 2 ps. The +36 ps point at tt, which stopped on the bias pin at 4.17 ns, then ran through in 24 CPU seconds against about 50 at 2 ps. The curve is the same at either setting, because the points move along it: at tt the point aimed at +2 ps gave +0.74 ps and 2.43 uA at 5 ps, and the one aimed at 0 ps gave +0.63 ps and 2.44 uA at 1 ps (decks of the run on e66c8e0, outside CI). A 10 ps step limit stopped three of four points on a time step, and the ff_cold lane deck at 4 ps with the tighter charge tolerance stopped at 6.94 ns, so neither was kept. The DAC's 64 operating points at the cold corners fail Newton, gmin and source stepping and fall to ngspice's transient operating point (84 CPU seconds at ss_cold against 10 at ss_hot). 100 Gohm and 10 Tohm node shunts and `itl1=1000` did not mend it, and that is still open.
