@@ -23,7 +23,8 @@ OWN_NAMES = {"channel_loss_db", "channel_pulse_error_pct", "pd_linear_ps", "band
              "pd_fixed_rising_zeros", "pd_fixed_zero_alternating_ps", "pd_fixed_zero_prbs31_ps",
              "pd_fixed_cpu_s", "pd_zero_pattern_spread_ps",
              "loop_phase_margin_deg", "latch_hold_leak_pct",
-             "tail_headroom_mv", "sampling_centre_offset_ui", "phase_sum_error_ps"}
+             "tail_headroom_mv", "sampling_centre_offset_ui", "phase_sum_error_ps",
+             "dac_phase_reach_ui"}
 
 
 def numeric(figures, prefix):

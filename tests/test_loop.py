@@ -918,7 +918,9 @@ def test_loop_figures_hand_the_stage_drive_to_the_draws(monkeypatch):
         "dac_full_scale_pos_ua": 5.0, "dac_full_scale_neg_ua": -5.0})
     monkeypatch.setattr(loop, "summer_offset", lambda *a, **k: (1.0, None))
     monkeypatch.setattr(loop, "mismatch_figures", draws)
-    pd = {"pd_saturated_mv": 80.0, "pd_slope_mv_per_ps": 5.0}
+    phase, current = line_curve(1.0)
+    pd = {"pd_saturated_mv": 80.0, "pd_slope_mv_per_ps": 5.0, "pd_fixed_phase_s": phase,
+          "pd_fixed_current_a": current, "pd_fixed_zero_ps": 0.0}
     with pytest.raises(Handed):
         loop.loop_figures("tt", pd, pd_common_v=0.5, drive=drive)
     assert seen["drive"] is drive
@@ -953,3 +955,72 @@ def test_dac_die_retries_with_the_lower_shunt_only_on_a_time_step(monkeypatch, t
     with pytest.raises(loop.sim.SimError):
         loop._dac_zero_currents(corner, "", {"d31": {}}, 0.35, tmp_path)
     assert len(calls) == 1
+
+
+# DAC PHASE REACH
+
+RING = 4e9                      # 125 ps a UI
+LINE_PS = np.linspace(-40, 40, 17)
+
+
+def line_curve(slope_ua_per_ps, zero_ps=0.0, clip_ua=None):
+    current = slope_ua_per_ps * (LINE_PS - zero_ps)
+    if clip_ua is not None:
+        current = np.clip(current, -clip_ua, clip_ua)
+    return LINE_PS * 1e-12, current * 1e-6
+
+
+def test_dac_phase_reach_known_line():
+    phase, current = line_curve(1.0, zero_ps=2.0)
+    source, sink, smaller = loop.dac_phase_reach(phase, current, 2e-12, 12.5, -25.0, RING)
+    assert source == pytest.approx(0.1, abs=1e-9)
+    assert sink == pytest.approx(0.2, abs=1e-9)
+    assert smaller == pytest.approx(0.1, abs=1e-9)
+
+
+def test_dac_phase_reach_sees_a_factor_two_in_slope():
+    phase, current = line_curve(2.0)
+    source, sink, _ = loop.dac_phase_reach(phase, current, 0.0, 12.5, -12.5, RING)
+    assert source == pytest.approx(0.05, abs=1e-9)
+    assert sink == pytest.approx(0.05, abs=1e-9)
+
+
+@pytest.mark.parametrize("source_ua, sink_ua, expected", [(10.0, -20.0, 0.08), (20.0, -10.0, 0.08)])
+def test_dac_phase_reach_takes_the_smaller_side_in_both_orders(source_ua, sink_ua, expected):
+    phase, current = line_curve(1.0)
+    *_, smaller = loop.dac_phase_reach(phase, current, 0.0, source_ua, sink_ua, RING)
+    assert smaller == pytest.approx(expected, abs=1e-9)
+
+
+def test_dac_phase_reach_sourcing_code_moves_the_lock_point_early():
+    # a curve that is steeper below the zero than above it
+    phase = LINE_PS * 1e-12
+    current = np.where(LINE_PS < 0, 2.0 * LINE_PS, 0.5 * LINE_PS) * 1e-6
+    source, sink, _ = loop.dac_phase_reach(phase, current, 0.0, 10.0, -10.0, RING)
+    assert source == pytest.approx(5 / 125, abs=1e-9)
+    assert sink == pytest.approx(20 / 125, abs=1e-9)
+
+
+def test_dac_phase_reach_beyond_the_pd_raises():
+    phase, current = line_curve(1.0, clip_ua=8.0)
+    with pytest.raises(ValueError, match="no lock point"):
+        loop.dac_phase_reach(phase, current, 0.0, 10.0, -5.0, RING)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "falling", "zero_outside", "sign"])
+def test_dac_phase_reach_garbled_input_raises(change):
+    phase, current = line_curve(1.0)
+    zero, source, sink = 0.0, 10.0, -10.0
+    if change == "nan":
+        current = current.copy()
+        current[3] = np.nan
+    elif change == "short":
+        current = current[:-1]
+    elif change == "falling":
+        phase = phase[::-1]
+    elif change == "zero_outside":
+        zero = 50e-12
+    elif change == "sign":
+        source, sink = -10.0, 10.0
+    with pytest.raises(ValueError):
+        loop.dac_phase_reach(phase, current, zero, source, sink, RING)

@@ -334,6 +334,54 @@ def dac_reach_ratio(dac_full_ua, reach_pos_ua, reach_neg_ua, offset_sigma_ua, si
     return full / usable, weaker, usable
 
 
+def _level_crossing(phase, current, level, zero, side):
+    """Phase at which the curve first meets level walking from zero to one side
+    (-1 below it, +1 above it), by linear interpolation, or None."""
+    order = np.flatnonzero(phase < zero)[::-1] if side < 0 else np.flatnonzero(phase > zero)
+    previous = (zero, 0.0)
+    for k in order:
+        here = (phase[k], current[k])
+        if (here[1] - level) * (previous[1] - level) <= 0 and here[1] != previous[1]:
+            return previous[0] + (level - previous[1]) * (here[0] - previous[0]) / (here[1] - previous[1])
+        previous = here
+    return None
+
+
+def dac_phase_reach(phase_s, current_a, zero_s, full_pos_ua, full_neg_ua, ring_hz=RING_HZ):
+    """Moves of the lock point (UI, both positive) at the DAC's two end codes on the
+    fixed-phase PD curve in traffic (phase c90 minus data, summer current into vctrl).
+    The loop locks where the PD's current cancels the DAC's, so the sourcing end code
+    (full_pos_ua > 0) moves the lock point below the zero and the sinking one
+    (full_neg_ua < 0) above it. Returns the sourcing move, the sinking move and the
+    smaller. A side on which the curve never meets the DAC's current has no lock point
+    and raises."""
+    phase = np.asarray(phase_s, dtype=float)
+    current = np.asarray(current_a, dtype=float) * 1e6
+    values = [float(v) for v in (zero_s, full_pos_ua, full_neg_ua, ring_hz)]
+    if phase.ndim != 1 or phase.shape != current.shape or phase.size < 3:
+        raise ValueError("the fixed-phase curve needs matching phases and currents")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(current))
+            and all(math.isfinite(v) for v in values)):
+        raise ValueError("non-finite input to the DAC's phase reach")
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("the fixed-phase curve's phases must rise")
+    zero, source, sink, ring = values
+    if source <= 0 or sink >= 0 or ring <= 0:
+        raise ValueError(f"the DAC must source at its positive end and sink at its negative "
+                         f"end, got {source:g} and {sink:g} uA")
+    if not phase[0] < zero < phase[-1]:
+        raise ValueError("the zero lies outside the fixed-phase curve")
+    unit = 1 / (2 * ring)
+    low = _level_crossing(phase, current, -source, zero, -1)
+    high = _level_crossing(phase, current, -sink, zero, +1)
+    if low is None or high is None:
+        raise ValueError(f"the PD curve in traffic never answers the DAC's "
+                         f"{'sourcing' if low is None else 'sinking'} end code, so it has "
+                         "no lock point")
+    moves = ((zero - low) / unit, (high - zero) / unit)
+    return moves[0], moves[1], min(moves)
+
+
 def step_percent(current_ua, rz, kvco, ring_hz):
     """Proportional step of the ring frequency (%): I x Rz x kvco / f."""
     values = [float(v) for v in (current_ua, rz, kvco, ring_hz)]
@@ -1252,6 +1300,9 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
     sigma, _ = summer_offset(corner, pd_common_v)
     ratio, weaker, usable = dac_reach_ratio(dac_full, traffic["reach_pos_ua"],
                                             traffic["reach_neg_ua"], sigma)
+    reach = dac_phase_reach(pd["pd_fixed_phase_s"], pd["pd_fixed_current_a"],
+                            float(pd["pd_fixed_zero_ps"]) * 1e-12, dac["dac_full_scale_pos_ua"],
+                            dac["dac_full_scale_neg_ua"], ring_hz)
     drawn = mismatch_figures(corner, kpd, pd_common_v, ring_hz=ring_hz, drive=drive)
 
     if summer_tau_ps is None:
@@ -1283,6 +1334,11 @@ def loop_figures(corner, pd, pd_common_v=None, kvco_hz_per_v=KVCO_DEFAULT, ring_
                "pd_traffic_usable_ua": usable,
                "dac_full_scale_ua": dac_full,
                "dac_to_pd_ratio": ratio,
+               "dac_full_scale_pos_ua": dac["dac_full_scale_pos_ua"],
+               "dac_full_scale_neg_ua": dac["dac_full_scale_neg_ua"],
+               "dac_phase_reach_pos_ui": reach[0],
+               "dac_phase_reach_neg_ui": reach[1],
+               "dac_phase_reach_ui": reach[2],
                "dac_lsb_ua": dac["dac_lsb_ua"],
                "dac_lsb_ui": lsb_in_ui(dac["dac_lsb_ua"], kpd, ring_hz),
                "dac_inl_lsb": dac["dac_inl_lsb"],
