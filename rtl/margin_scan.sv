@@ -22,8 +22,10 @@ module margin_scan (
   output logic        aborted,
   output logic [5:0]  left_code,
   output logic        left_reached,
+  output logic        left_ran_out,    // no errors out to the first code
   output logic [5:0]  right_code,
   output logic        right_reached,
+  output logic        right_ran_out,   // no errors out to the last code
 
   input  logic [4:0]  read_index,
   output logic [15:0] read_count
@@ -57,6 +59,7 @@ module margin_scan (
   logic [4:0]         walk_index;
   logic signed [6:0]  walk_code;
   logic [31:0]        erred;
+  logic               covered;         // the last code was scanned, not cut off by the table's size
   logic [15:0]        counts [32];
   logic               done_seen;
 
@@ -93,6 +96,7 @@ module margin_scan (
       walk_index    <= '0;
       walk_code     <= '0;
       erred         <= '0;
+      covered       <= 1'b0;
       dwell_request <= 1'b0;
       dwell_words   <= 12'd1;
       active        <= 1'b0;
@@ -101,8 +105,10 @@ module margin_scan (
       aborted       <= 1'b0;
       left_code     <= '0;
       left_reached  <= 1'b0;
+      left_ran_out  <= 1'b0;
       right_code    <= '0;
       right_reached <= 1'b0;
+      right_ran_out <= 1'b0;
       for (int n = 0; n < 32; n++) counts[n] <= '0;
     end else if (state != IDLE && !enable) begin
       state   <= IDLE;
@@ -129,8 +135,10 @@ module margin_scan (
             aborted       <= 1'b0;
             left_code     <= '0;
             left_reached  <= 1'b0;
+            left_ran_out  <= 1'b0;
             right_code    <= '0;
             right_reached <= 1'b0;
+            right_ran_out <= 1'b0;
             for (int n = 0; n < 32; n++) counts[n] <= '0;
             state         <= SETTLE;
           end
@@ -162,6 +170,7 @@ module margin_scan (
         ADVANCE:
           if (index == 5'd31 || next_code > last) begin
             final_index <= index;
+            covered     <= next_code > last;
             walk_index  <= centre_index;
             walk_code   <= centre_code;
             active      <= 1'b0;
@@ -178,6 +187,7 @@ module margin_scan (
           if (erred[walk_index] || walk_index == 5'd0) begin
             left_code    <= walk_code[5:0];
             left_reached <= erred[walk_index];
+            left_ran_out <= !erred[walk_index];
             walk_index   <= centre_index;
             walk_code    <= centre_code;
             state        <= RIGHT;
@@ -190,6 +200,7 @@ module margin_scan (
           if (erred[walk_index] || walk_index == final_index) begin
             right_code    <= walk_code[5:0];
             right_reached <= erred[walk_index];
+            right_ran_out <= !erred[walk_index] && covered;
             busy          <= 1'b0;
             done          <= 1'b1;
             state         <= IDLE;

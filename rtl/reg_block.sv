@@ -52,8 +52,10 @@ module reg_block (
   input  logic [4:0]  centre_found,
   input  logic [5:0]  left_code,
   input  logic        left_reached,
+  input  logic        left_ran_out,
   input  logic [5:0]  right_code,
   input  logic        right_reached,
+  input  logic        right_ran_out,
   output logic [4:0]  scan_index,
   input  logic [15:0] scan_count
 );
@@ -208,8 +210,10 @@ module reg_block (
         ADDR_SCAN_EDGES: begin
           read_value[5:0]  = left_code;
           read_value[6]    = left_reached;
+          read_value[7]    = left_ran_out;
           read_value[13:8] = right_code;
           read_value[14]   = right_reached;
+          read_value[15]   = right_ran_out;
         end
         default: ;
       endcase

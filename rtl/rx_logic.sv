@@ -74,8 +74,10 @@ module rx_logic (
   logic        scan_aborted;
   logic [5:0]  left_code;
   logic        left_reached;
+  logic        left_ran_out;
   logic [5:0]  right_code;
   logic        right_reached;
+  logic        right_ran_out;
   logic [4:0]  scan_index;
   logic [15:0] scan_count;
   logic        dwell_request;
@@ -279,8 +281,10 @@ module rx_logic (
     .aborted (scan_aborted),
     .left_code (left_code),
     .left_reached (left_reached),
+    .left_ran_out (left_ran_out),
     .right_code (right_code),
     .right_reached (right_reached),
+    .right_ran_out (right_ran_out),
     .read_index (scan_index),
     .read_count (scan_count)
   );
@@ -329,8 +333,10 @@ module rx_logic (
     .centre_found (centre_found),
     .left_code (left_code),
     .left_reached (left_reached),
+    .left_ran_out (left_ran_out),
     .right_code (right_code),
     .right_reached (right_reached),
+    .right_ran_out (right_ran_out),
     .scan_index (scan_index),
     .scan_count (scan_count)
   );
