@@ -15,17 +15,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from kokring import model, sim  # noqa: E402
+from kokring import budget, model, sim  # noqa: E402
 
 TOP = "logic_tb"
 BENCH = ROOT / "tb" / "logic_tb.sv"
 RESET_TEST = ROOT / "tb" / "reset_test.sh"
 DEFAULT_FOLDER = ROOT / "build" / "logic"
 JOBS = 2
+SCAN_BITS = 1024                # 64 words a code in the bench's scans
 
 CASES = ("lock_fast", "lock_slow", "bringup", "no_band", "no_band_fast", "no_ref", "no_ref_track",
-         "stuck_zero", "stuck_locked", "prbs31", "payload", "scan_edges", "scan_loss",
-         "dac_before_start", "loss_at_minus31")
+         "stuck_zero", "stuck_locked", "prbs31", "payload", "scan_edges", "scan_open",
+         "scan_open_wide_dac", "scan_loss", "dac_before_start", "loss_at_minus31")
 LATENCIES = (("lock_fast", "lock_latency_fast_us"), ("lock_slow", "lock_latency_slow_us"))
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
@@ -102,6 +103,28 @@ def parse_case_log(text, name=None):
             "lines": [line for _, _, line in lines], "figures": figures}
 
 
+# MODEL EYE
+
+def scan_eye(params, bits=SCAN_BITS):
+    """Left and right edges (UI from the eye centre) of the model's eye at one expected error in
+    bits, from the pulse-response bathtub with the model's random jitter and one sampling instant.
+    The bench adds the loop's own spread from the instants it sees at each code."""
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 2:
+        raise LogicError(f"a dwell of {bits!r} bits")
+    clean = model.check_params(params)
+    ui = clean["ui_s"]
+    _, slope = budget.pd_lock(clean["pd_phase_s"], clean["pd_current_a"])
+    tub = budget.bathtub(pulse_v=clean["pulse_v"], pulse_dt_s=clean["pulse_dt_s"],
+                         sample_even_s=0.0, sample_odd_s=0.0, instants_s=[0.0],
+                         kappa_s_per_sqrt_s=0.0, kpd_a_per_ui=slope * ui,
+                         kvco_hz_per_v=budget.ring_gain(clean, 0.5 / ui), rz_ohm=clean["rz_ohm"],
+                         cz_f=clean["cz_f"], cr_f=clean["cr_f"], ui_s=ui, rj_ui=clean["rj_ui"],
+                         threshold_v=clean["sampler_offset_v"], ber=1.0 / bits)
+    if tub["closed"]:
+        raise LogicError(f"the model's eye is closed at one error in {bits} bits")
+    return tub["left_edge_ui"] - 0.5, tub["right_edge_ui"] - 0.5
+
+
 def parse_reset_log(text):
     return count_figure(parse_figures(text), "reset_unknown_outputs")
 
@@ -145,14 +168,14 @@ def build(folder):
     return program
 
 
-def run_case(program, params, folder, name):
+def run_case(program, params, folder, name, options=()):
     """One case in folder/cases/name; its parsed log and the CPU seconds it took."""
     work = folder / "cases" / name
     work.mkdir(parents=True, exist_ok=True)
     log = work / "case.log"
     with open(log, "w") as output:
         process = subprocess.Popen([tool("vvp"), "-n", str(program), f"+case={name}",
-                                    f"+params={params}"], cwd=work, stdout=output,
+                                    f"+params={params}", *options], cwd=work, stdout=output,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
@@ -178,10 +201,14 @@ def run_reset_test(folder):
 def run(folder, cases=CASES, jobs=JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = model.write_params(model.load_case(), folder / "params.txt")
+    values = model.load_case()
+    params = model.write_params(values, folder / "params.txt")
+    left, right = scan_eye(values)
+    options = (f"+eye_left_ui={left:.6f}", f"+eye_right_ui={right:.6f}")
     program = build(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda name: run_case(program, params, folder, name), cases))
+        runs = list(pool.map(lambda name: run_case(program, params, folder, name, options),
+                             cases))
     results = [result for result, _ in runs]
     summary = summarise(results)
     summary["reset_unknown_outputs"] = run_reset_test(folder)

@@ -879,6 +879,198 @@ module logic_tb;
     check_visits("01234");
   endtask
 
+  // SCAN ON THE OPEN EYE
+  // The model's samplers keep their own instants. Over each dwell of the logic the model's own bit errors
+  // and sampling instants are taken, and the first code out from the scan's centre at which the model's
+  // samplers erred is the edge expected on that side. The wide-DAC run scales the model's DAC LSB up as a
+  // bench stimulus, so that code 31 asks for a share of the summer's weaker saturated current.
+  localparam int  EDGE_TOLERANCE = 2;      // codes, one scanned code at a step of two
+  localparam real EYE_TOLERANCE_UI = 0.05;
+  localparam real WIDE_DAC_SHARE = 0.95;
+
+  // The bench script gives the model's eye edges from its bathtub at one expected error a dwell. The
+  // bathtub puts the model's random jitter on the data as well, so its edges lie about 0.03 UI inside the
+  // eye that the model's samplers see, and the tolerance covers that.
+  bit  eye_known = 0;
+  real eye_left_ui = 0.0, eye_right_ui = 0.0;
+
+  bit  watching = 0;
+  bit  dwelling = 0;
+  int  watched = 0;
+  int  errors_mark, bits_mark;
+  int  watch_code [SCAN_CODES];
+  int  model_errors [SCAN_CODES];
+  int  model_bits [SCAN_CODES];
+  real offset_low [SCAN_CODES];
+  real offset_mean [SCAN_CODES];
+  real offset_high [SCAN_CODES];
+
+  // The dwell's busy flag bounds the window, and the DAC holds its code until the count has crossed back.
+  always @(posedge word_clk)
+    if (watching) begin
+      if (rx.dwell_counter.busy === 1'b1 && !dwelling) begin
+        dwelling = 1;
+        errors_mark = slice.bit_errors;
+        bits_mark = slice.bits_checked;
+        slice.clear_sample_stats();
+      end else if (rx.dwell_counter.busy === 1'b0 && dwelling) begin
+        dwelling = 0;
+        if (watched < SCAN_CODES) begin
+          watch_code[watched] = signed_code(dac_s, dac);
+          model_errors[watched] = slice.bit_errors - errors_mark;
+          model_bits[watched] = slice.bits_checked - bits_mark;
+          offset_low[watched] = slice.offset_min_ui;
+          offset_mean[watched] = slice.offset_mean_ui();
+          offset_high[watched] = slice.offset_max_ui;
+        end
+        watched++;
+      end
+    end
+
+  function automatic int distance(input int a, input int b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+  function automatic int index_for(input int code);
+    for (int n = 0; n < SCAN_CODES; n++)
+      if (watch_code[n] == code)
+        return n;
+    return -1;
+  endfunction
+
+  // One side of the scan against the model: an edge within the tolerance of the code where the model's
+  // samplers first erred, or the range run out where they stayed clean to the end code. A first error
+  // within the tolerance of the end code allows either report.
+  task automatic judge_side(input string side, input bit model_found, input int model_edge,
+                            input int end_code, input logic [5:0] code_field, input logic reached,
+                            input logic ran_out);
+    int code, n;
+    bit edge_ok, out_ok;
+    string report;
+    code = $signed(code_field);
+    report = $sformatf("%s: registers give code %0d reached %b ran out %b", side, code, reached, ran_out);
+    edge_ok = reached === 1'b1 && ran_out === 1'b0
+              && distance(code, model_found ? model_edge : end_code) <= EDGE_TOLERANCE;
+    out_ok = ran_out === 1'b1 && reached === 1'b0 && code == end_code;
+    if (model_found && distance(model_edge, end_code) > EDGE_TOLERANCE)
+      check(edge_ok, $sformatf("%s, the model's samplers first erred at code %0d", report, model_edge));
+    else if (model_found)
+      check(edge_ok || out_ok,
+            $sformatf("%s, the model's samplers first erred at end code %0d", report, model_edge));
+    else
+      check(out_ok || edge_ok, $sformatf("%s, the model's samplers clean to code %0d", report, end_code));
+
+    // against the model's eye
+    n = index_for(reached === 1'b1 ? code : end_code);
+    if (eye_known && reached === 1'b1)
+      check(n >= 0 && (offset_high[n] > eye_right_ui - EYE_TOLERANCE_UI
+                       || offset_low[n] < eye_left_ui + EYE_TOLERANCE_UI),
+            $sformatf("%s: edge code %0d samples from %.3f to %.3f UI, inside the eye from %.3f to %.3f UI",
+                      side, code, n >= 0 ? offset_low[n] : 0.0, n >= 0 ? offset_high[n] : 0.0,
+                      eye_left_ui, eye_right_ui));
+    if (eye_known && ran_out === 1'b1)
+      check(n >= 0 && offset_high[n] < eye_right_ui + EYE_TOLERANCE_UI
+            && offset_low[n] > eye_left_ui - EYE_TOLERANCE_UI,
+            $sformatf("%s: ran out, end code %0d samples from %.3f to %.3f UI, past the eye at %.3f, %.3f",
+                      side, end_code, n >= 0 ? offset_low[n] : 0.0, n >= 0 ? offset_high[n] : 0.0,
+                      eye_left_ui, eye_right_ui));
+
+    if (model_found)
+      $display("scan %s, model edge at code %0d", report, model_edge);
+    else
+      $display("scan %s, model clean to code %0d", report, end_code);
+  endtask
+
+  task automatic case_scan_open(input bit wide);
+    bit reached, found_left, found_right;
+    int centre, edge_left, edge_right, last_index;
+    real weaker, scale;
+    logic [31:0] status, edges, value;
+    int counts [SCAN_CODES];
+
+    eye_known = $value$plusargs("eye_left_ui=%g", eye_left_ui)
+                && $value$plusargs("eye_right_ui=%g", eye_right_ui);
+    check(eye_known && eye_left_ui < 0.0 && eye_right_ui > 0.0,
+          $sformatf("no eye edges from the bench script, or edges %.3f and %.3f UI", eye_left_ui,
+                    eye_right_ui));
+    lock_at(1.0, CTRL_START, reached);
+    if (!reached)
+      return;
+    if (wide) begin
+      weaker = -slice.loop.summer_out_a[0];
+      if (slice.loop.summer_out_a[slice.loop.transfer_points - 1] < weaker)
+        weaker = slice.loop.summer_out_a[slice.loop.transfer_points - 1];
+      scale = WIDE_DAC_SHARE * weaker / (31.0 * slice.loop.dac_lsb_a);
+      if (scale < 1.0)
+        scale = 1.0;
+      slice.loop.dac_lsb_a = scale * slice.loop.dac_lsb_a;
+      $display("scan DAC LSB scaled by %.3f to %.4g uA, code 31 at %.4g uA against %.4g uA of summer",
+               scale, slice.loop.dac_lsb_a * 1.0e6, 31.0 * slice.loop.dac_lsb_a * 1.0e6, weaker * 1.0e6);
+    end
+    wait_cycles(WINDOW_CYCLES);
+
+    dac_low = 0;
+    dac_high = 0;
+    watching = 1;
+    start_scan();
+    wait_status(9, SCAN_CODES * SCAN_CODE_CYCLES + 4 * WINDOW_CYCLES, status);
+    wait_cycles(4);
+    watching = 0;
+    check(status[9] === 1'b1 && status[8] === 1'b0 && status[10] === 1'b0,
+          $sformatf("scan busy %b done %b aborted %b", status[8], status[9], status[10]));
+    check(dac_low == -31 && dac_high == 31,
+          $sformatf("scan drove the DAC from %0d to %0d", dac_low, dac_high));
+    check(watched == SCAN_CODES, $sformatf("model taken over %0d dwells, the scan has %0d codes", watched,
+                                           SCAN_CODES));
+    if (watched != SCAN_CODES)
+      return;
+    for (int n = 0; n < SCAN_CODES; n++)
+      check(watch_code[n] == 2 * n - 31 && model_bits[n] >= 16 * SCAN_DWELL - 64,
+            $sformatf("dwell %0d at code %0d over %0d model bits", n, watch_code[n], model_bits[n]));
+
+    for (int n = 0; n < SCAN_CODES; n++) begin
+      reg_read(SCAN_COUNT + 8'(4 * n), value);
+      counts[n] = value[15:0];
+    end
+    $display("scan code, counted errors, model errors and bits, sampling instants (UI from the eye centre)");
+    for (int n = 0; n < SCAN_CODES; n++)
+      $display("scan %0d %0d %0d %0d %.4f %.4f %.4f", watch_code[n], counts[n], model_errors[n],
+               model_bits[n], offset_low[n], offset_mean[n], offset_high[n]);
+
+    // codes -1 and +1 sit at indices 15 and 16, and the tie goes to -1
+    centre = 15;
+    last_index = SCAN_CODES - 1;
+    found_left = 0;
+    edge_left = watch_code[0];
+    for (int n = centre; n >= 0 && !found_left; n--)
+      if (model_errors[n] > 0) begin
+        found_left = 1;
+        edge_left = watch_code[n];
+      end
+    found_right = 0;
+    edge_right = watch_code[last_index];
+    for (int n = centre; n <= last_index && !found_right; n++)
+      if (model_errors[n] > 0) begin
+        found_right = 1;
+        edge_right = watch_code[n];
+      end
+    $display("scan reach: the sampling instant moves %.4f and %.4f UI from the centre code at the end codes",
+             offset_mean[0] - offset_mean[centre], offset_mean[last_index] - offset_mean[centre]);
+    if (eye_known)
+      $display("scan eye: %.4f to %.4f UI from the eye centre at one error a dwell", eye_left_ui,
+               eye_right_ui);
+
+    reg_read(SCAN_EDGES, edges);
+    judge_side("left", found_left, edge_left, watch_code[0], edges[5:0], edges[6], edges[7]);
+    judge_side("right", found_right, edge_right, watch_code[last_index], edges[13:8], edges[14], edges[15]);
+
+    wait_cycles(8);
+    check_outputs(1'b0, 1'b0, 0, "after the scan");
+    check_status(LOCKED, CAUSE_NONE, "after the scan");
+    check(locked_exits == 0, "LOCKED left during the scan");
+    check_visits("01234");
+  endtask
+
   // Forced loss of lock. The loop pulls a lone frequency step back within a window even with fd_en low,
   // so the ring steps by JUMP_PCT and back once a window until the logic leaves LOCKED, and ends at its
   // own frequency.
@@ -1021,6 +1213,8 @@ module logic_tb;
     else if (case_name == "prbs31") case_prbs31();
     else if (case_name == "payload") case_payload();
     else if (case_name == "scan_edges") case_scan_edges();
+    else if (case_name == "scan_open") case_scan_open(0);
+    else if (case_name == "scan_open_wide_dac") case_scan_open(1);
     else if (case_name == "scan_loss") case_scan_loss();
     else if (case_name == "dac_before_start") case_dac_before_start();
     else if (case_name == "loss_at_minus31") case_loss_at_minus31();

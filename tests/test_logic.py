@@ -1,12 +1,15 @@
 import re
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import logic  # noqa: E402
+from kokring import budget, model  # noqa: E402
 
 GOOD_LOG = """\
 lock_latency_fast_us = 1.7480
@@ -122,6 +125,109 @@ def test_every_case_has_a_branch_in_the_bench():
     in_bench = re.findall(r'case_name == "([a-z0-9_]+)"', text)
     assert sorted(in_bench) == sorted(logic.CASES)
     assert len(set(logic.CASES)) == len(logic.CASES)
+
+
+# MODEL EYE
+# A pulse one UI wide with linear edges centred on the bit boundaries crosses mid-ramp whatever the
+# other bits, so its eye edges lie q sigma of random jitter inside half a UI.
+
+UI = 125e-12
+STEP = UI / 64
+RAMP = 20e-12
+
+
+def eye_params(rj=0.01, post=0.0):
+    t = np.arange(-4 * UI, 6 * UI, STEP)
+
+    def trapezoid(x):
+        return np.clip((UI / 2 + RAMP / 2 - np.abs(x)) / RAMP, 0.0, 1.0)
+
+    params = dict(model.load_case())
+    params.update(pulse_v=(0.2 * (trapezoid(t) + post * trapezoid(t - UI))).tolist(),
+                  pulse_dt_s=STEP, rj_ui=rj, sampler_offset_v=0.0, ui_s=UI)
+    return params
+
+
+def test_clean_eye_edges_lie_q_sigma_inside_half_a_ui():
+    left, right = logic.scan_eye(eye_params(), 1024)
+    loss = budget.q_inverse(1 / 1024) * 0.01
+    assert loss == pytest.approx(0.031, abs=0.001)
+    assert left == pytest.approx(-0.5 + loss, abs=0.001)
+    assert right == pytest.approx(0.5 - loss, abs=0.001)
+
+
+def test_doubled_jitter_doubles_the_loss():
+    left, right = logic.scan_eye(eye_params(rj=0.01))
+    wide_left, wide_right = logic.scan_eye(eye_params(rj=0.02))
+    assert (0.5 + wide_left) / (0.5 + left) == pytest.approx(2.0, rel=0.05)
+    assert (0.5 - wide_right) / (0.5 - right) == pytest.approx(2.0, rel=0.05)
+
+
+def test_longer_dwell_moves_the_edges_in():
+    left, right = logic.scan_eye(eye_params(), 1024)
+    long_left, long_right = logic.scan_eye(eye_params(), 1024 * 1024)
+    assert long_left > left + 0.01
+    assert long_right < right - 0.01
+    assert (0.5 + long_left) / (0.5 + left) == pytest.approx(
+        budget.q_inverse(2.0 ** -20) / budget.q_inverse(2.0 ** -10), rel=0.05)
+
+
+def test_post_cursor_narrows_the_eye_by_its_shift():
+    # half the transitions cross 0.3 of half the ramp late, each crossing with half the weight
+    left, right = logic.scan_eye(eye_params(post=0.3), 1024)
+    shift = 0.3 * RAMP / 2 / UI
+    assert right - left == pytest.approx(1 - shift - 2 * budget.q_inverse(2 / 1024) * 0.01,
+                                         abs=2e-3)
+    assert left < 0 < right
+
+
+def test_typical_eye_is_open():
+    left, right = logic.scan_eye(model.load_case())
+    assert -0.5 < left < -0.3
+    assert 0.3 < right < 0.5
+
+
+@pytest.mark.parametrize("bits", [0, 1, True, 1024.0, "1024", None])
+def test_garbled_dwell_raises(bits):
+    with pytest.raises(logic.LogicError):
+        logic.scan_eye(eye_params(), bits)
+
+
+@pytest.mark.parametrize("change", [{"pulse_v": [float("nan")] * 600}, {"pulse_v": "pulse"},
+                                    {"rj_ui": -0.01}, {"ui_s": 0.0}, {"pulse_dt_s": None}])
+def test_garbled_parameters_raise(change):
+    params = eye_params()
+    params.update(change)
+    with pytest.raises(ValueError):
+        logic.scan_eye(params)
+
+
+def test_missing_parameter_raises():
+    params = eye_params()
+    del params["pulse_v"]
+    with pytest.raises(ValueError):
+        logic.scan_eye(params)
+
+
+def test_closed_eye_raises():
+    with pytest.raises(logic.LogicError, match="closed"):
+        logic.scan_eye(eye_params(rj=0.2))
+
+
+# EDGE SEARCH
+# margin_scan alone against set error counts: edges, ran-out bits, and a range cut at 32 codes.
+
+def test_scan_edge_search(tmp_path):
+    program = tmp_path / "scan_test.vvp"
+    sources = sorted(str(path) for path in (logic.ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run([logic.tool("iverilog"), "-g2012", "-s", "scan_test", "-o", str(program),
+                            str(logic.ROOT / "tb" / "scan_test.sv"), *sources],
+                           capture_output=True, text=True, timeout=300)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = subprocess.run([logic.tool("vvp"), "-n", str(program)], capture_output=True, text=True,
+                            timeout=300, cwd=tmp_path)
+    counts = re.findall(r"^scan_test_failures = (\d+)$", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and counts == ["0"], result.stdout[-3000:]
 
 
 # BENCH RUNS
