@@ -883,7 +883,8 @@ module logic_tb;
   // The model's samplers keep their own instants. Over each dwell of the logic the model's own bit errors
   // and sampling instants are taken, and the first code out from the scan's centre at which the model's
   // samplers erred is the edge expected on that side. The wide-DAC run scales the model's DAC LSB up as a
-  // bench stimulus, so that code 31 asks for a share of the summer's weaker saturated current.
+  // bench stimulus, so that code 31 asks for a share of the weaker of the summer's currents at the PD's two
+  // extreme outputs, the most that the loop can balance.
   localparam int  EDGE_TOLERANCE = 2;      // codes, one scanned code at a step of two
   localparam real EYE_TOLERANCE_UI = 0.05;
   localparam real WIDE_DAC_SHARE = 0.95;
@@ -984,7 +985,7 @@ module logic_tb;
   task automatic case_scan_open(input bit wide);
     bit reached, found_left, found_right;
     int centre, edge_left, edge_right, last_index;
-    real weaker, scale;
+    real low_v, high_v, weaker, scale;
     logic [31:0] status, edges, value;
     int counts [SCAN_CODES];
 
@@ -997,14 +998,22 @@ module logic_tb;
     if (!reached)
       return;
     if (wide) begin
-      weaker = -slice.loop.summer_out_a[0];
-      if (slice.loop.summer_out_a[slice.loop.transfer_points - 1] < weaker)
-        weaker = slice.loop.summer_out_a[slice.loop.transfer_points - 1];
+      low_v = 0.0;
+      high_v = 0.0;
+      for (int k = 0; k < slice.detector.points; k++) begin
+        if (slice.detector.pd_voltage_v[k] < low_v)
+          low_v = slice.detector.pd_voltage_v[k];
+        if (slice.detector.pd_voltage_v[k] > high_v)
+          high_v = slice.detector.pd_voltage_v[k];
+      end
+      weaker = -slice.loop.transfer(low_v);
+      if (slice.loop.transfer(high_v) < weaker)
+        weaker = slice.loop.transfer(high_v);
       scale = WIDE_DAC_SHARE * weaker / (31.0 * slice.loop.dac_lsb_a);
       if (scale < 1.0)
         scale = 1.0;
       slice.loop.dac_lsb_a = scale * slice.loop.dac_lsb_a;
-      $display("scan DAC LSB scaled by %.3f to %.4g uA, code 31 at %.4g uA against %.4g uA of summer",
+      $display("scan DAC LSB scaled by %.3f to %.4g uA, code 31 at %.4g uA against the PD's %.4g uA",
                scale, slice.loop.dac_lsb_a * 1.0e6, 31.0 * slice.loop.dac_lsb_a * 1.0e6, weaker * 1.0e6);
     end
     wait_cycles(WINDOW_CYCLES);

@@ -46,7 +46,7 @@ The logic bench closes rx_logic around the slice model on the typical parameter 
 
 In the open-eye cases the bench takes the model's own bit errors and sampling instants over each dwell of the logic. On each side the first code out from the centre code at which the model's samplers erred is the expected edge, and the registers must report an edge within 2 codes of it (one scanned code). Where the model's samplers stay clean out to the end code, the registers must report that side as run out at the end code. A first error within 2 codes of the end code allows either report. The bench script also gives the edges of the model's eye from its pulse-response bathtub at one expected error a dwell (`logic.scan_eye`), and the sampling instants are checked against them with a tolerance of 0.05 UI: at a reported edge code they must reach an eye edge, and at an end code reported as run out they must not lie beyond one. The bathtub puts the model's random jitter on the data, which the model's samplers do not see, so its edges lie about 0.03 UI inside theirs.
 
-The wide-DAC case is a bench stimulus and changes nothing in the product or in the parameter set. It scales the model's DAC LSB so that code 31 asks for 0.95 of the summer's weaker saturated current, and it leaves the LSB alone when the DAC already reaches that far.
+The wide-DAC case is a bench stimulus and changes nothing in the product or in the parameter set. It scales the model's DAC LSB so that code 31 asks for 0.95 of the most current that the loop can balance, the weaker of the summer's currents at the PD's two extreme outputs, and it leaves the LSB alone when the DAC already reaches that far.
 
 ## Results
 
@@ -55,6 +55,6 @@ On the typical parameter set the bathtub puts the eye edges at -0.434 and +0.433
 | case | DAC code 31 | sampling instant at code -31 / +31 from the centre code (UI) |
 |---|---|---|
 | scan_open | 5.75 uA | +0.012 / -0.014 |
-| scan_open_wide_dac | 17.7 uA (LSB scaled by 3.08) | +0.066 / -0.072 |
+| scan_open_wide_dac | 17.7 uA (LSB scaled by 3.07) | +0.065 / -0.071 |
 
-No scale of the DAC's LSB alone reaches the open eye's edges on this model. The summer saturates within about 6 to 11 ps of the PD's zero, so the lock point moves little until the DAC's current comes close to the summer's saturated current, and at 0.995 of that current the loop lost lock at code -31 and the scan was aborted. The PD's fitted curve also ends 0.31 to 0.33 UI from its zero, inside the eye edges, so even a summer that followed the PD to its peak would report the range run out on this eye. These figures come from the logic bench (`python3 scripts/logic.py`) on the typical case committed in tests/cases, and the 0.995 run from scan_open_wide_dac with the share changed for that run only.
+No scale of the DAC's LSB alone reaches the open eye's edges on this model. The summer saturates within about 6 to 11 ps of the PD's zero, so the lock point moves little until the DAC's current comes close to the summer's saturated current (18.6 uA), and with code 31 at 18.56 uA the loop lost lock at code -31 and the scan was aborted. The PD's fitted curve also ends 0.31 to 0.33 UI from its zero, inside the eye edges, so even a summer that followed the PD to its peak would report the range run out on this eye. These figures come from the logic bench (`python3 scripts/logic.py`) on the typical case committed in tests/cases, and the 18.56 uA run from scan_open_wide_dac with the LSB's scale changed for that run only.
