@@ -120,7 +120,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **PD curve from a walking phase.** The model's PD curve came from a detector sweep with PRBS7 data whose phase walked 0.25 ps a UI, averaged over 8-UI windows. Eight bits of PRBS7 are not balanced, so each window's mean carried the runs inside it. At ss_hot that curve rose through zero four times (-15.2, -14.0, -8.2 and -4.6 ps) with 2.02 uA/ps at the zero it took, where fixed-phase points averaged over a whole PRBS7 period gave one zero at -4.5 ps, a monotonic curve and 0.59 uA/ps. The model's loop thus had 3.4 times the circuit's gain there, and the false zeros fit its 30 ns pull-in. The sweep also drove the detector from an ideal 0.25 Vppd source with 30 ps edges and no ISI. The detector bench now takes the model's curve from fixed-phase points in the lane's own traffic: the ring runs at exactly 4 GHz, and the bench driver's data (0.45 Vppd, 20 ps edges, seeded jitter) reach the detector at exactly 8 GBd through pads, channel and the front end at the corner. Each point settles for 16 bits and averages the summer current and the PD output over one PRBS7 period. Seven coarse points span about -39 to +39 ps, and two rounds of two points each fall within 2 ps of the zero. The ideal-source sweep stays for the PD's linear region, which the specification sets at 0.25 Vppd and 30 ps edges. The zero with alternating data and with 254 bits of PRBS31 is found from two to four points each. At tt (blocks) the curve rises through zero once, at -3.74 ps, with 2.76 uA/ps within 3 ps of it and reaches of +17.8 and -18.6 uA, against 3.33 uA/ps from the walking sweep. The zeros are -4.91 ps with alternating data and -3.66 ps with PRBS31 (1.24 ps spread). The tt model rows moved from 3.75 to 3.63 ns of pull-in, from 0.22 / 0.19 to 0.21 / 0.22 us of lock from 6% fast / slow, and from 0.278 to 0.308 UI of margin. At ss_hot (blocks) the curve rises through zero once, at -3.25 ps, with 0.77 uA/ps and reaches of +11.8 and -12.3 uA, past the offset DAC's 10.5 uA full scale on both sides. There the zeros are +0.94 ps with alternating data and -2.79 ps with PRBS31 (4.19 ps spread). The ss_hot model rows moved from 30 to 5.38 ns of pull-in (the entry above), from 0.40 / 0.31 to 0.33 / 0.38 us of lock, from 0.254 to 0.253 UI of margin and from 0.54 to 0.62 UIpp of jitter tolerance at 20 MHz. At ss_cold (detector bench alone) the zero is -8.87 ps against -12.0 ps from the ideal source, with 1.59 uA/ps, reaches of +13.2 and -13.5 uA and a 1.52 ps spread. The fixed-phase runs take 510 CPU seconds at tt, 400 at ss_hot and 385 at ss_cold, and the whole detector bench at tt rose from about 290 to 640 CPU seconds (500 at ss_hot).
 - **Summer modelled as a linear lag on its current.** The model lagged the PD's mean summer current by the summer's measured mean delay with one first-order pole, while the summer averages the PD voltage in 5 kohm and 25 fF and then saturates in its preamp before the PD pair steers its current. A large phase error therefore saturates the current within a fraction of the filter's time constant in the circuit, but only after the whole lag in the model. The model now takes the PD's mean output voltage against phase, runs the input filter (2 x 5 kohm x 25 fF, scaled by res_scale and cap_scale) on it exactly, passes the filtered voltage through the summer's static transfer about the PD common mode (121 points over +/-0.3 V), and lags the result by what remains of the measured mean delay once ln 2 of the step bench's input filter is taken out (183 ps at tt, 209 ps at ss_hot). On one tt fit the rows barely move: lock from 6% fast and slow 0.42 and 0.39 us against 0.41 and 0.37 us, pull-in 4.0 ns in both, margin 0.278 against 0.280 UI. On one ss_hot fit the pull-in went from 6.25 to 124 ns, lock 0.88 and 0.56 us against 0.74 and 0.61 us, margin 0.247 against 0.255 UI. The voltage curve of both fits comes from the walking PRBS7 sweep, whose 8-UI windows hold different edge counts, so at ss_hot the mean PD voltage jumps by up to 11 mV between points 0.25 ps apart, and the model's static curve changes sign 15 times between -18.5 and -3.5 ps, against 7 times for the measured summer current. We suspect that the loop lingers among those crossings, and that the summer current shows fewer of them because its lag averages over neighbouring windows. With 21 fixed-phase points at ss_hot, each averaged over one whole PRBS7 period, the voltage curve is smooth and the new model gives a pull-in of 6.0 ns against 6.75 ns for the old, lock in 0.76 and 0.63 us against 0.71 and 0.64 us, and a margin of 0.231 against 0.232 UI. At ff_cold on such points the two agree on pull-in (3.6 ns), lock from 6% fast (0.22 us) and margin (0.344 UI), and the new model locks from 6% slow in 0.27 us against 0.24 us (model rows at tt, ss_hot and ff_cold, old and new model on the same fit; the ss_hot fits from the second blocks run of this change, one with the walking sweep and one with the fixed-phase points, and the ff_cold fit from the first with fixed-phase points). The margin there takes the PD's slope over +/-5 ps of its zero, because the budget's +/-2 ps window holds fewer than three points 2 ps apart.
 - **Bring-up check at the held vctrl.** With the typical case fitted again from fixed-phase points and the summer modelled as built, the logic bench's bring-up case found centring code 17 where the table at the hold voltage gave 16, and failed. The summer's current flows through the hold switch, so vctrl sat at 0.3536 V during centring against a hold voltage of 0.3552 V, 0.09% of ring frequency, and code 17 read one count under the target there. The case now judges the code against the table at the vctrl held while centring, and passes (logic bench on the tt case written by `scripts/model_case.py` after the DAC went to 58 units).
-- **Open-eye scan short of the eye's edges.** The logic bench's scan on the model's own eye reported the range run out on both sides, with the sampling instant moved only +0.012 and -0.014 UI at codes -31 and +31 against eye edges at -0.434 and +0.433 UI at one error in 1024 bits. Scaling the model's DAC LSB by 3.07 as a bench stimulus (code 31 at 17.7 uA, 0.95 of the most that the PD draws through the summer) moved it only +0.065 and -0.071 UI, and with code 31 at 18.56 uA the loop lost lock at code -31 and the scan aborted. The summer saturates within about 6 to 11 ps of the PD's zero, so every DAC current that would move the lock point further lies within a few percent of the summer's saturated current, and beyond that current the loop has no lock point. The PD's fitted curve also ends 0.31 to 0.33 UI from its zero, inside the eye. No LSB scale alone brings the edges within the scan's reach on this parameter set, so the wide-DAC case ends in a ran-out report too. The logic needed no fix, but it gained an explicit ran-out report (SCAN_EDGES bits 7 and 15), and the case will judge reported edges once a refitted summer and DAC reach an eye edge (logic bench on 0b5f40b with the typical case, scan_open and scan_open_wide_dac, and scan_open_wide_dac with code 31 at 18.56 uA).
+- **Open-eye scan short of the eye's edges.** The logic bench's scan on the model's own eye reported the range run out on both sides, with the sampling instant moved only +0.012 and -0.014 UI at codes -31 and +31 against eye edges at -0.434 and +0.433 UI at one error in 1024 bits. Scaling the model's DAC LSB by 3.07 as a bench stimulus (code 31 at 17.7 uA, 0.95 of the most that the PD draws through the summer) moved it only +0.065 and -0.071 UI, and with code 31 at 18.56 uA the loop lost lock at code -31 and the scan aborted. The summer saturates within about 6 to 11 ps of the PD's zero, so every DAC current that would move the lock point further lies within a few percent of the summer's saturated current, and beyond that current the loop has no lock point. The PD's fitted curve also ends 0.31 to 0.33 UI from its zero, inside the eye. No LSB scale alone brings the edges within the scan's reach on this parameter set, so the wide-DAC case ends in a ran-out report too. The logic needed no fix, but it gained an explicit ran-out report (SCAN_EDGES bits 7 and 15), and the case will judge reported edges once a refitted summer and DAC reach an eye edge (logic bench on 0b5f40b with the typical case, scan_open and scan_open_wide_dac; the 18.56 uA run was a build of scan_open_wide_dac before that commit with its LSB scale set by hand).
 
 ## Crossed corners
 

@@ -57,4 +57,4 @@ On the typical parameter set the bathtub puts the eye edges at -0.434 and +0.433
 | scan_open | 5.75 uA | +0.012 / -0.014 |
 | scan_open_wide_dac | 17.7 uA (LSB scaled by 3.07) | +0.065 / -0.071 |
 
-No scale of the DAC's LSB alone reaches the open eye's edges on this model. The summer saturates within about 6 to 11 ps of the PD's zero, so the lock point moves little until the DAC's current comes close to the summer's saturated current (18.6 uA), and with code 31 at 18.56 uA the loop lost lock at code -31 and the scan was aborted. The PD's fitted curve also ends 0.31 to 0.33 UI from its zero, inside the eye edges, so even a summer that followed the PD to its peak would report the range run out on this eye. These figures come from the logic bench (`python3 scripts/logic.py`) on commit 0b5f40b with the typical case committed in tests/cases, and the 18.56 uA run from scan_open_wide_dac with the LSB's scale changed for that run only.
+No scale of the DAC's LSB alone reaches the open eye's edges on this model. The summer saturates within about 6 to 11 ps of the PD's zero, so the lock point moves little until the DAC's current comes close to the summer's saturated current (18.6 uA), and with code 31 at 18.56 uA the loop lost lock at code -31 and the scan was aborted. The PD's fitted curve also ends 0.31 to 0.33 UI from its zero, inside the eye edges, so even a summer that followed the PD to its peak would report the range run out on this eye. These figures come from the logic bench (`python3 scripts/logic.py`) on commit 0b5f40b with the typical case committed in tests/cases, and the 18.56 uA run from a build of scan_open_wide_dac before that commit with the LSB's scale set by hand.
