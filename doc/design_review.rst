@@ -151,7 +151,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Code 31 of the offset DAC moves the lock point by about 3 ps at ss_hot (2.9 uA against about 1 uA/ps), so the margin scan cannot reach an eye edge on transistors, whose edges lie about 34 ps from the centre.
      - Serious
      - The DAC's scale is held by ``dac_to_pd_ratio``. A step of the lock point by the weights of the summed phase stages, set from a register, would move it by a fixed share of the period without working against the PD's reach. Not built.
-     - The logic bench's ``scan_edges`` case on the model, and the margin scan against the transistor lane, *not built yet*.
+     - The logic bench's ``scan_edges`` case on a closed eye and ``scan_open`` and ``scan_open_wide_dac`` on the model's own eye, and the margin scan against the transistor lane, *not built yet*.
    * - D3
      - The PD latch holds with up to 1.24% of its tail in the tracking side at ss_hot when read at the end of a long hold (0.46% mean), and the EPD latch up to 0.92% at ff_hot, against the under 0.5% that the detector's comment gave.
      - Minor
@@ -176,7 +176,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - In PRBS7 traffic the PD voltage keeps rising out to -102 and +94 mV, 31 ps before and 47 ps after its zero (tt), but the summer's current clips at -18.4 and +19.1 uA within 7 to 8 ps of the zero. Code 31 of the DAC moves the lock point 1.5 ps, and even a DAC as large as the summer's reach would stop at 0.06 to 0.09 UI, far short of the eye edges.
      - Serious
      - A summer whose current follows the PD voltage out to its peak, with the loop gain restored by its scale, and a DAC sized to it, so that the lock point moves at least 0.20 UI each way. Not built yet.
-     - A row on the DAC's phase reach, ``model_offset_agreement`` at an end code, and the scan case against an open eye on the model, *not built yet*.
+     - Row ``dac_phase_reach`` (``blocks.dac_phase_reach_ui``, pending at 0.006 to 0.040 UI), ``model_offset_agreement`` at end code +31, and the logic bench's ``scan_open`` and ``scan_open_wide_dac`` cases, which report the range run out on both sides of the model's open eye.
    * - P2
      - A +5 mV threshold shift on the regeneration device Nrp of both PD latches (1.4 sigma for its 18 fins) moved the PD's zero in PRBS7 traffic from +2.0 to -10.2 ps at tt, because the regeneration pair's DC imbalance in hold outweighed the held signal (balance point 8 times the shift).
      - Serious

@@ -57,7 +57,7 @@ The figures below are from the `blocks`, `fd`, `mismatch`, `lane` and `logic` be
 | eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
 | phase offset at DAC code +31, model against transistors | 17% (-0.0116 / -0.0140 UI) | at most 20% | schematic and model, lane |
 | pull-in time, model against transistors | 27% (3.50 / 2.75 ns) | at most 20% | schematic and model, lane |
-| failed checks of the logic bench, cases run | 0, 15 | 0, at least 6 | RTL on the model, logic |
+| failed checks of the logic bench, cases run | 0, 17 | 0, at least 6 | RTL on the model, logic |
 | outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
 The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop, the model's own sampling instants over 4096 bits with the loop running, and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The samplers' distance from the eye centre is taken against the midpoint of the two 1e-12 points of that bathtub. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run.
@@ -115,11 +115,11 @@ The run on 9634f4c took 46.1 minutes on 8 cores. Every bench ran its decks one a
 
 ## Training
 
-`rtl/` holds rx_logic, the synthesisable SystemVerilog that trains the slice, one module a file. On the reference clock the sequencer (`sequencer.sv`) runs BAND, CENTRE, TRACK and LOCKED. A frequency meter counts clk2g through a 2-bit prescaler over 256 reference cycles, 1024 counts on rate. The band search rises from band 0, stops at the first band above the rate and keeps the nearer of the bracketing pair in ratio. The centring code is found by a 5-bit successive approximation. TRACK releases hold and enables the FD, and two windows within one count of the target with 1024 error-free checked bits make LOCKED. Only two consecutive windows more than 8 counts off end a lock, never checker errors, and the DAC register is then cleared. The DAC is forced to zero outside LOCKED. FAIL carries a cause: NO_BAND (1), NO_REF (2, from a watchdog in the word domain), and the band, centring and tracking time-outs (3, 4, 5). In the word domain the 4:16 step aligns words, a self-synchronising PRBS7/31 checker counts errors and bits and takes an all-zero or stuck state as loss of sync, and the margin scan steps the DAC over a code range and finds the edges where errors start. A loss of lock aborts a scan and flags it. Counts cross between the domains Gray-coded or by toggle handshakes, and the registers (CTRL, STATUS, BAND, CENTRE, DAC, ERRORS, BITS, SCAN_CFG, SCAN_EDGES, SCAN_COUNT) sit on the reference clock.
+`rtl/` holds rx_logic, the synthesisable SystemVerilog that trains the slice, one module a file. On the reference clock the sequencer (`sequencer.sv`) runs BAND, CENTRE, TRACK and LOCKED. A frequency meter counts clk2g through a 2-bit prescaler over 256 reference cycles, 1024 counts on rate. The band search rises from band 0, stops at the first band above the rate and keeps the nearer of the bracketing pair in ratio. The centring code is found by a 5-bit successive approximation. TRACK releases hold and enables the FD, and two windows within one count of the target with 1024 error-free checked bits make LOCKED. Only two consecutive windows more than 8 counts off end a lock, never checker errors, and the DAC register is then cleared. The DAC is forced to zero outside LOCKED. FAIL carries a cause: NO_BAND (1), NO_REF (2, from a watchdog in the word domain), and the band, centring and tracking time-outs (3, 4, 5). In the word domain the 4:16 step aligns words, a self-synchronising PRBS7/31 checker counts errors and bits and takes an all-zero or stuck state as loss of sync, and the margin scan steps the DAC over a code range and finds the edges where errors start, or reports in SCAN_EDGES (bits 7 and 15) that a side ran out of codes with no error (`doc/margin_scan.md`). A loss of lock aborts a scan and flags it. Counts cross between the domains Gray-coded or by toggle handshakes, and the registers (CTRL, STATUS, BAND, CENTRE, DAC, ERRORS, BITS, SCAN_CFG, SCAN_EDGES, SCAN_COUNT) sit on the reference clock.
 
 `model/` is the real-number model of the slice in SystemVerilog, stepped once a UI: the pulse response at the sampler input, each data edge's crossing from it, the samplers' decisions with an offset at their own sampling instants, the detector (the PD's output voltage against the phase at the pins, and the EPD, QPD and QPOL signs at each data edge that form the FD state), the summer as it is built (its input R-C on the PD voltage, its static transfer to current, and the rest of its measured lag), the DAC current, the Rz-Cz-Cr filter, the ring's band table, centring and vctrl curves, and the 1:4 deserialiser. It hands words to rx_logic and takes its codes back, and it asserts on lock, band and the sign of the frequency error. `scripts/kokring/fit.py` fits every parameter from the block benches at the corner in use, in the same command run: the pulse response from the transistor driver, channel, termination and CTLE, the PD curve from fixed-phase points, each averaged over a whole PRBS7 period of the lane's own data through driver, channel and front end, the FD and DAC currents, the summer's transfer and lag from the loop benches, the filter from its scaled R and C, the ring table from the loaded ring, and the samplers' sampling instants at DAC code zero from the sampler chain.
 
-The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`); Verilator lints rx_logic with `-Wall` in the unit tests. The `logic` bench (`scripts/logic.py`, `tb/logic_tb.sv`) closes rx_logic's loops around the model on the tt parameter set in `tests/cases/model_tt.json`, which `scripts/model_case.py` writes from a fit at tt. Its cases: lock from +6% and -6%, a full bring-up, no band that brackets the rate (from below and above), the reference stopped in LOCKED and in TRACK, a deserialiser stuck at zero before and after lock, PRBS31, payload data after lock, a scan with errors at its end codes, a loss of lock during a scan, DAC code +31 written before start, and a forced loss of lock at -31. The reset test (`tb/reset_test.sv`) drives every input but clock and reset to X in Icarus and counts the outputs left unknown. `doc/training_tt.png`, drawn by `scripts/plot_training.py` on the same parameter set, shows the band search, centring, vctrl and phase to lock.
+The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`); Verilator lints rx_logic with `-Wall` in the unit tests. The `logic` bench (`scripts/logic.py`, `tb/logic_tb.sv`) closes rx_logic's loops around the model on the tt parameter set in `tests/cases/model_tt.json`, which `scripts/model_case.py` writes from a fit at tt. Its cases: lock from +6% and -6%, a full bring-up, no band that brackets the rate (from below and above), the reference stopped in LOCKED and in TRACK, a deserialiser stuck at zero before and after lock, PRBS31, payload data after lock, a scan with errors at its end codes, a scan on the model's own open eye judged against the model's samplers and its bathtub (once as fitted and once with the model's DAC LSB scaled up after lock as a bench stimulus), a loss of lock during a scan, DAC code +31 written before start, and a forced loss of lock at -31. The reset test (`tb/reset_test.sv`) drives every input but clock and reset to X in Icarus and counts the outputs left unknown. `doc/training_tt.png`, drawn by `scripts/plot_training.py` on the same parameter set, shows the band search, centring, vctrl and phase to lock.
 
 ## How the lane runs
 
@@ -177,7 +177,7 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 | `bench/channel.sp` | channel (RLGC ladder with skin and dielectric branches, bump, via, ball) and pads |
 | `rtl/` | rx_logic, synthesisable SystemVerilog |
 | `model/` | the real-number model of the slice |
-| `tb/` | the logic bench, the model's scenario harness and the reset test |
+| `tb/` | the logic bench, the model's scenario harness, the reset test and the test of the margin scan's edge search |
 | `scripts/blocks.py`, `scripts/lane.py`, `scripts/logic.py` | the `blocks`, `lane` and `logic` benches |
 | `scripts/kokring/` | block benches, driver, channel, lane measurements, the model's fit and its jitter budget |
 | `scripts/model_case.py` | writes `tests/cases/model_tt.json`, the model fitted at tt for the logic bench and the tests |
