@@ -154,11 +154,20 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting, dac=None):
     return includes + "\n".join(lines), edges
 
 
-def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTINGS, dac=None):
+def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTINGS, dac=None,
+             retune=None):
     """Run the lane deck, again at the next setting where one stops on a time step.
-    Returns the setting that ran too, so that a later run can start from it."""
+    With retune, a setting whose step limit is not the ring table's starts from the codes
+    that retune(setting, codes) gives. Returns the setting and the codes that ran too, so
+    that a later run can start from them."""
+    tuned = {}
     for setting in settings:
-        body, edges = deck(corner, codes, snapshot, delay, tstop, bits, setting, dac)
+        run_codes = codes
+        if retune is not None and setting[0] != ring.MAX_STEP:
+            if setting[0] not in tuned:
+                tuned[setting[0]] = retune(setting, codes)
+            run_codes = tuned[setting[0]]
+        body, edges = deck(corner, run_codes, snapshot, delay, tstop, bits, setting, dac)
         try:
             sim.run(folder, corner, body, title="* kokringcdr lane", cells=LEVELS)
         except sim.SimError:
@@ -179,7 +188,7 @@ def simulate(corner, folder, codes, snapshot, delay, tstop, bits, settings=SETTI
                                    "a false operating point")
             print(f"supply current reaches {peak:.3g} A in {folder}, rerun", file=sys.stderr)
             continue
-        return time, wave, edges, setting
+        return time, wave, edges, setting, run_codes
     raise sim.SimError("no setting left")
 
 
@@ -197,6 +206,20 @@ def pulse_record(response):
     if not np.isfinite(det_delay) or abs(det_delay) >= UI:
         raise LaneError(f"data delay to the detector pins of {det_delay:g} s")
     return record, det_delay
+
+
+RETUNE_LIMIT_V = 0.03      # a larger move says that the start is wrong, not the step
+
+
+def retuned_vctrl(vctrl, period, vctrl_mean, kvco, ring_hz):
+    """vctrl that puts the ring on ring_hz, from its free-running period when started at
+    vctrl (vctrl_mean while it ran), moved along the ring's gain."""
+    found = alignment.frequency_at(period, vctrl_mean, vctrl, kvco)
+    move = (float(ring_hz) - found) / float(kvco)
+    if not np.isfinite(move) or abs(move) > RETUNE_LIMIT_V:
+        raise LaneError(f"the ring runs {found / 1e9:.4f} GHz at {vctrl:.4f} V, "
+                        f"{move * 1e3:+.1f} mV of vctrl from {ring_hz / 1e9:.4f} GHz")
+    return float(vctrl) + move
 
 
 def lock_start(name, table, drive):
@@ -459,9 +482,32 @@ def main():
 
     folder, free_folder = sim.run_dir(f"lane/{tag}/run"), sim.run_dir(f"lane/{tag}/free")
 
+    # The ring table and the snapshot run at the ring's own step limit, and the ring's
+    # frequency at a vctrl moves with the step: at tt the lane deck at 1 ps settled 7 mV
+    # below the table's vctrl and took about 100 bits to settle from it. A lane that drops
+    # to a finer step first finds the vctrl that puts the ring on frequency at that step
+    # from a free-running run there.
+    retuned = {}
+
+    def retune(setting, start):
+        tune_folder = sim.run_dir(f"lane/{tag}/retune_{setting[0] * 1e12:g}ps")
+        tune_time, tune_wave, *_ = simulate(corner, tune_folder, start, snapshot["volts"],
+                                            plan["delay"], FREE_STOP, bits[:first_change],
+                                            settings=(setting,))
+        spent["retune"] = spent.get("retune", 0.0) + sim.run_cpu(tune_folder)
+        rises = measure.crossings(tune_time, tune_wave["s0"], 0.0, +1)
+        rises = rises[rises > FREE_FROM]
+        vctrl = retuned_vctrl(start[2], alignment.free_period(rises, FREE_STOP),
+                              measure.window_mean(tune_time, tune_wave["vctrl"], rises[0],
+                                                  rises[-1]), kvco, ring_hz)
+        retuned[setting[0]] = vctrl - start[2]
+        print(f"vctrl retuned by {retuned[setting[0]] * 1e3:+.2f} mV for a "
+              f"{setting[0] * 1e12:g} ps step limit", file=sys.stderr)
+        return (start[0], start[1], vctrl)
+
     def lane_job():
         return simulate(corner, folder, codes, snapshot["volts"], plan["delay"], lane_stop,
-                        bits, dac=dac)
+                        bits, dac=dac, retune=retune)
 
     def free_job():
         return simulate(corner, free_folder, codes, snapshot["volts"], plan["delay"],
@@ -470,7 +516,7 @@ def main():
     with sim.pool(2) as pool:
         lane_future = pool.submit(lane_job)
         free_future = pool.submit(free_job) if modelled else None
-        time, wave, edges, setting = lane_future.result()
+        time, wave, edges, setting, run_codes = lane_future.result()
         free = free_future.result() if modelled else None
     spent["run"] = sim.run_cpu(folder)
     timepoints = {"run": sim.data_rows((folder / "ngspice.log").read_text())}
@@ -479,7 +525,8 @@ def main():
     figures, timing = report(corner, time, wave, edges, bits, plan["delay"], folder, check)
     inside, offsets, c90_crossings = clock_offsets(time, wave, edges[0] + CHANNEL_DELAY - UI / 2)
     extra = start_figures(inside, offsets, c90_crossings, plan, lock)
-    extra["vctrl_start_v"] = codes[2]
+    extra["vctrl_start_v"] = run_codes[2]
+    extra["vctrl_retune_mv"] = 1e3 * (run_codes[2] - codes[2])
     zero_code = measure.edge_window_mean(inside, offsets, *[at(b) for b in parts["check"]])
     extra["phase_offset_check_ui"] = zero_code
     model_phases = None
@@ -553,8 +600,8 @@ def main():
         pullin_plan = plan_start(pullin_bits, pulse, det_delay, c90, period / 2,
                                  settled + PULLIN_OFFSET_UI)
         pull_folder = sim.run_dir(f"lane/{tag}/pullin")
-        pull_time, pull_wave, pull_edges, _ = simulate(
-            corner, pull_folder, codes, snapshot["volts"], pullin_plan["delay"],
+        pull_time, pull_wave, pull_edges, *_ = simulate(
+            corner, pull_folder, run_codes, snapshot["volts"], pullin_plan["delay"],
             at(PULLIN_BITS, pullin_plan["delay"]), pullin_bits,
             SETTINGS[SETTINGS.index(setting):])
         spent["pullin"] = sim.run_cpu(pull_folder)

@@ -230,3 +230,54 @@ def test_data_path_arrivals_follow_the_driver():
     assert nominal == pytest.approx(300 * PS + changes * UI)
     assert later - arrivals == pytest.approx(np.full(arrivals.size, 40 * PS), abs=0.05 * PS)
     assert np.all(np.abs(arrivals - nominal - 185 * PS - 30 * PS * np.log(2)) < 4 * PS)
+
+
+# RETUNE
+
+def test_retuned_vctrl_moves_a_fast_ring_down_its_gain():
+    # 4.012 GHz at 0.35 V with 2.4 GHz/V puts 4 GHz 5 mV lower
+    vctrl = lane.retuned_vctrl(0.35, 1 / 4.012e9, 0.35, 2.4e9, 4e9)
+    assert vctrl == pytest.approx(0.345, abs=1e-9)
+
+
+def test_retuned_vctrl_moves_a_slow_ring_up_and_counts_the_drift():
+    # the ring ran at 3.988 GHz with vctrl 2 mV above its start, so at the start it ran
+    # 4.8 MHz slower still
+    vctrl = lane.retuned_vctrl(0.35, 1 / 3.988e9, 0.352, 2.4e9, 4e9)
+    assert vctrl == pytest.approx(0.35 + (12e6 + 4.8e6) / 2.4e9, abs=1e-9)
+
+
+@pytest.mark.parametrize("period, kvco", [(1 / 4.2e9, 2.4e9), (float("nan"), 2.4e9),
+                                          (1 / 4e9, 0.0), (-1 / 4e9, 2.4e9)])
+def test_retuned_vctrl_far_or_garbled_raises(period, kvco):
+    with pytest.raises((lane.LaneError, lane.alignment.AlignmentError)):
+        lane.retuned_vctrl(0.35, period, 0.35, kvco, 4e9)
+
+
+def test_simulate_retunes_only_where_the_step_leaves_the_ring_tables(monkeypatch, tmp_path):
+    seen, tuned = [], []
+    (tmp_path / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small")
+
+    def deck(corner, codes, snapshot, delay, tstop, bits, setting, dac=None):
+        seen.append((setting[0], codes))
+        return "deck", np.array([0.0])
+
+    def run(folder, corner, body, title, cells):
+        if len(seen) == 1:
+            raise lane.sim.SimError("stopped")
+
+    def retune(setting, codes):
+        tuned.append(setting[0])
+        return (codes[0], codes[1], codes[2] - 0.005)
+
+    monkeypatch.setattr(lane, "deck", deck)
+    monkeypatch.setattr(lane.sim, "run", run)
+    monkeypatch.setattr(lane.sim, "read_table", lambda path: (
+        np.array([0.0, 1e-9]), np.zeros((2, len(lane.PROBES)))))
+    found = lane.simulate(None, tmp_path, (6, 17, 0.35), {}, 0.0, 1e-9, [0, 1],
+                          retune=retune)
+    assert [step for step, _ in seen] == [4e-12, 2e-12]
+    assert seen[0][1] == (6, 17, 0.35)
+    assert seen[1][1] == (6, 17, pytest.approx(0.345))
+    assert tuned == [2e-12]
+    assert found[3][0] == 2e-12 and found[4][2] == pytest.approx(0.345)

@@ -79,6 +79,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Start from the varactor gates.** The lane started the ring nodes from a snapshot but left the varactor gates at their bias, so the coupling capacitors carried a charge that moved the free-running ring's frequency in the alignment run, and in the lanes with the repaired loop the filter capacitor fell 2.5 to 4 mV from its start at every corner. The snapshot now carries the 24 gate voltages, and at tt the capacitor stays within 1 mV of its start. At ss_hot it still falls 4.5 mV, so the lane starts about 0.3% fast there and the loop is still pulling the phase in during the checked bits. Open until the model hands the lane its settled voltage (lanes at every corner, tt and ss_hot again with the gates started).
 - **Settling error at ss_hot with the capacitor trimmed.** A per-corner trim of the start onto the settled capacitor voltage made the ss_hot lane's first 20 edges fall 0.05 to 0.1 UI early and recover only in the checked bits, a settling error of 0.051 UI against 0.05 (clean-clone run at f0362f9). The trim was dropped, which gives 0.014 UI (lane at ss_hot with the gates started). The first edges also alternate by up to 0.1 UI between rising and falling ones, because the data reaches the detector with duty-cycle distortion for about 15 edges after the driver leaves its rest.
 - **Loop figures depend on the step limit.** The tt lane deck that gives 0.034 UIpp of jitter, 0.013 UI of settling error, +0.022 UI of mean phase and -0.0126 UI of offset at DAC code +31 at a 4 ps step limit gives 0.101 UIpp, 0.064 UI, +0.004 UI and +0.0058 UI at 2 ps, from the same start and bits, while the eye (279.5 and 280.9 mV), the energy and the errors (none) hardly move. The ff_cold lanes, which run at 2 ps, show the same large jitter, settling error and positive DAC offset in the tables, and the ff_cold deck at 4 ps (with the options that let it run there) gives 0.053 UIpp, 0.006 UI and -0.0103 UI. The bits that the lane checks come out right at both limits, but the loop's own figures are not settled in the step. Which block carries it (the PD latches' regeneration, the summer, or the sampling of the data edges) has not been traced, and which limit is the right one needs a run at 1 ps. Open (tt lane deck at 4 and 2 ps, ff_cold lane deck at 2 and 4 ps, on c5eac99, outside CI).
+- **Loop figures depend on the step limit, traced.** The tt lane deck of the clean-clone run on e66c8e0 was run again at 2, 1 and 0.5 ps with gear integration and at 1 ps with trapezoidal integration, from the same start and bits (outside CI, schematic). At 1 ps and below the figures agree: 0.122 to 0.128 UIpp of jitter, 0.065 UI of settling error, -0.023 to -0.027 UI of mean phase and +0.014 to +0.019 UI of offset at DAC code +31, against 0.045 UIpp, 0.0035 UI, +0.004 UI and -0.014 UI at the lane's 4 ps (2 ps lies between). The phase traces show why. After about 96 bits every step limit gives the same edge phases within about 0.01 UI, but below 4 ps the loop starts about 7 mV of vctrl away from where it settles (0.345 V at 1 ps against the 0.352 V that the 4 ps ring table hands over), pulls the phase out to -0.11 UI and needs about 100 bits to settle, which is what the settling error, the jitter and the check window's mean phase (and so the DAC offset) read. The ring at a given vctrl runs about 0.4% slower at 4 ps than at 1 ps, and the ring table and the snapshot run at 4 ps, so a lane at 4 ps starts on frequency and one at a finer step does not. Fix: a lane that drops to a finer step than the ring table's first runs the free-running ring at that step from the snapshot and moves vctrl along the ring's gain to put it on frequency (`retuned_vctrl`, printed as `vctrl_retune_mv`). The ff_cold lane, which stops on a time step at 4 ps and runs at 2 ps, was retuned by -5.68 mV and gave 0.018 UI of settling error (0.062 before), 0.041 UIpp of jitter (0.086), -0.0068 UI of DAC offset against the model's -0.0057 UI (16%, against 245% before), 0 errors in 127 bits and 239 mV of eye (lane bench at ff_cold on the commit that adds the retune, outside CI, schematic and model). The 4 ps lanes stand, since their settled figures match the finer steps. The ring table's frequencies carry the 0.4% of the 4 ps step into the model's band table.
 
 ## Ring
 
