@@ -2,7 +2,8 @@
 `timescale 1ps/1fs
 
 module ring_model;
-  localparam int BANDS = 16;
+  localparam int BANDS = 32;               // 16 to 31 are the low range, zero where not measured
+  localparam int RANGE_BANDS = 16;
   localparam int MAX_POINTS = 64;
 
   // FITTED TABLES
@@ -45,9 +46,12 @@ module ring_model;
     for (int k = 1; k < vctrl_count; k++)
       if (vctrl_points_v[k] <= vctrl_points_v[k - 1])
         $fatal(1, "model: vctrl_points_v must rise");
-    for (int band = 0; band < BANDS; band++)
+    for (int band = 0; band < RANGE_BANDS; band++)
       if (band_freq_hz[band] <= 0.0)
         $fatal(1, "model: band %0d has no frequency", band);
+    for (int band = RANGE_BANDS + 1; band < BANDS; band++)
+      if ((band_freq_hz[band] > 0.0) != (band_freq_hz[RANGE_BANDS] > 0.0))
+        $fatal(1, "model: the low range is measured in part");
     // the band table is taken at the middle code and vctrl, so both ratios are 1 there
     cen_norm = table_at(cen_mid, cen_count, 1);
     vctrl_norm = table_at(vctrl_mid_v, vctrl_count, 0);
@@ -62,6 +66,8 @@ module ring_model;
 
   function automatic real frequency(input int band, input int cen, input real vctrl);
     if (band != last_band || cen != last_cen) begin
+      if (band_freq_hz[band] <= 0.0)
+        $fatal(1, "model: band %0d was not measured", band);
       coarse_hz = band_freq_hz[band] * table_at(cen, cen_count, 1) / cen_norm;
       last_band = band;
       last_cen = cen;

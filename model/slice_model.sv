@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 
 module slice_model (
-  input  logic [3:0] band,
+  input  logic [4:0] band,
   input  logic [4:0] cen,
   input  logic       dac_s,
   input  logic [4:0] dac,

@@ -19,7 +19,7 @@ module reg_block (
   output logic [3:0]  slip,
 
   // BAND, CENTRE, DAC, SCAN_CFG
-  output logic [3:0]  band_override,
+  output logic [4:0]  band_override,
   output logic        band_override_enable,
   output logic [4:0]  centre_override,
   output logic        centre_override_enable,
@@ -48,7 +48,8 @@ module reg_block (
   input  logic        scan_done,
   input  logic        scan_aborted,
   input  logic [10:0] last_count,
-  input  logic [3:0]  band_found,
+  input  logic [4:0]  band_found,
+  input  logic        band_no_spare,
   input  logic [4:0]  centre_found,
   input  logic [5:0]  left_code,
   input  logic        left_reached,
@@ -111,7 +112,7 @@ module reg_block (
             slip       <= reg_wdata[11:8];
           end
           ADDR_BAND: begin
-            band_override        <= reg_wdata[7:4];
+            band_override        <= {reg_wdata[13], reg_wdata[7:4]};
             band_override_enable <= reg_wdata[8];
           end
           ADDR_CENTRE: begin
@@ -184,9 +185,12 @@ module reg_block (
           read_value[26:16] = last_count;
         end
         ADDR_BAND: begin
-          read_value[3:0] = band_found;
-          read_value[7:4] = band_override;
+          read_value[3:0] = band_found[3:0];
+          read_value[7:4] = band_override[3:0];
           read_value[8]   = band_override_enable;
+          read_value[12]  = band_found[4];
+          read_value[13]  = band_override[4];
+          read_value[14]  = band_no_spare;
         end
         ADDR_CENTRE: begin
           read_value[4:0]  = centre_found;

@@ -9,7 +9,7 @@ module rx_logic (
   input  logic [7:0]  reg_addr,
   input  logic [31:0] reg_wdata,
   output logic [31:0] reg_rdata,
-  output logic [3:0]  band,
+  output logic [4:0]  band,                    // bit 4 drives the ring's range pin
   output logic [4:0]  cen,
   output logic        dac_s,
   output logic [4:0]  dac,
@@ -42,7 +42,7 @@ module rx_logic (
   logic        fd_keep;
   logic        soft_reset;
   logic [3:0]  slip;
-  logic [3:0]  band_override;
+  logic [4:0]  band_override;
   logic        band_override_enable;
   logic [4:0]  centre_override;
   logic        centre_override_enable;
@@ -62,7 +62,8 @@ module rx_logic (
   logic        scan_enable;
   logic        lock_lost;
   logic [10:0] last_count;
-  logic [3:0]  band_found;
+  logic [4:0]  band_found;
+  logic        band_no_spare;
   logic [4:0]  centre_found;
   logic        fail_ref;
   logic [2:0]  fail_cause_ref;
@@ -254,6 +255,7 @@ module rx_logic (
     .fail (fail_ref),
     .fail_cause (fail_cause_ref),
     .band_found (band_found),
+    .band_no_spare (band_no_spare),
     .centre_found (centre_found),
     .lock_lost (lock_lost),
     .last_count (last_count)
@@ -330,6 +332,7 @@ module rx_logic (
     .scan_aborted (scan_aborted),
     .last_count (last_count),
     .band_found (band_found),
+    .band_no_spare (band_no_spare),
     .centre_found (centre_found),
     .left_code (left_code),
     .left_reached (left_reached),

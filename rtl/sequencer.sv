@@ -5,7 +5,7 @@ module sequencer (
   input  logic        start,
   input  logic        soft_reset,              // one cycle
   input  logic        band_override_enable,
-  input  logic [3:0]  band_override,
+  input  logic [4:0]  band_override,           // bit 4 selects the low range
   input  logic        centre_override_enable,
   input  logic [4:0]  centre_override,
   input  logic        fd_keep,
@@ -24,7 +24,7 @@ module sequencer (
 
   output logic [2:0]  state_code,
   output logic        scan_enable,
-  output logic [3:0]  band,
+  output logic [4:0]  band,                    // bit 4 is the range pin, high in the low range
   output logic [4:0]  cen,
   output logic        hold,
   output logic        fd_en,
@@ -33,7 +33,8 @@ module sequencer (
   output logic        locked,
   output logic        fail,
   output logic [2:0]  fail_cause,
-  output logic [3:0]  band_found,
+  output logic [4:0]  band_found,
+  output logic        band_no_spare,           // the band kept is the last of the ladder
   output logic [4:0]  centre_found,
   output logic        lock_lost,               // one cycle, clears the DAC register
   output logic [10:0] last_count
@@ -42,7 +43,7 @@ module sequencer (
   localparam logic [13:0] TARGET         = 14'd1024;
   localparam logic [13:0] LOCK_WINDOW    = 14'd1;      // counts either side of target to lock
   localparam logic [13:0] LOSS_WINDOW    = 14'd8;      // counts either side of target kept in lock
-  localparam logic [13:0] BAND_LIMIT     = 14'd8192;   // reference cycles, 16 windows take about 4700
+  localparam logic [13:0] BAND_LIMIT     = 14'd8192;   // reference cycles, the 18 windows of the longest search take about 5300
   localparam logic [13:0] CENTRE_LIMIT   = 14'd4096;   // reference cycles, 5 windows take about 1500
   localparam logic [4:0]  TRACK_WINDOWS  = 5'd16;
   localparam logic [22:0] TARGET_SQUARED = 23'd1048576;
@@ -73,6 +74,7 @@ module sequencer (
   logic [13:0]      deviation;
 
   logic [3:0]       probe;
+  logic             low_range;    // the search runs in the low range
   logic [10:0]      below;        // count of the band under the probe, at most TARGET
   logic [11:0]      above;
   logic [22:0]      product;
@@ -123,8 +125,10 @@ module sequencer (
       band         <= '0;
       cen          <= '0;
       band_found   <= '0;
+      band_no_spare <= 1'b0;
       centre_found <= '0;
       probe        <= '0;
+      low_range    <= 1'b0;
       below        <= '0;
       product      <= '0;
       deciding     <= 1'b0;
@@ -163,39 +167,57 @@ module sequencer (
 
           // BAND SEARCH
           // Bands rise in frequency, so the search stops at the first pair that brackets the target and keeps
-          // the band nearer in ratio: the lower one when below * above >= TARGET^2.
+          // the band nearer in ratio: the lower one when below * above >= TARGET^2. Normal band 0 has no band
+          // under it, so when it runs above the target or would be kept the search starts again in the low
+          // range, whose bands run slower. Low band 0 and normal band 15 are kept with band_no_spare set.
           BAND:
             if (entry) begin
+              band_no_spare <= 1'b0;
               if (band_override_enable) begin
                 band       <= band_override;
                 band_found <= band_override;
                 enter(CENTRE);
               end else begin
-                band  <= 4'd0;
-                probe <= 4'd0;
-                cen   <= centre_override_enable ? centre_override : 5'd16;
-                need  <= 1'b1;
+                band      <= 5'd0;
+                probe     <= 4'd0;
+                low_range <= 1'b0;
+                cen       <= centre_override_enable ? centre_override : 5'd16;
+                need      <= 1'b1;
               end
             end else if (timer == BAND_LIMIT) begin
               fail_with(CAUSE_BAND);
             end else if (deciding) begin
-              band       <= (product >= TARGET_SQUARED) ? probe - 4'd1 : probe;
-              band_found <= (product >= TARGET_SQUARED) ? probe - 4'd1 : probe;
-              enter(CENTRE);
+              deciding <= 1'b0;
+              if (!low_range && probe == 4'd1 && product >= TARGET_SQUARED) begin
+                low_range <= 1'b1;
+                probe     <= 4'd0;
+                band      <= 5'b10000;
+                need      <= 1'b1;
+              end else begin
+                band          <= {low_range, (product >= TARGET_SQUARED) ? probe - 4'd1 : probe};
+                band_found    <= {low_range, (product >= TARGET_SQUARED) ? probe - 4'd1 : probe};
+                band_no_spare <= low_range ? (probe == 4'd1 && product >= TARGET_SQUARED)
+                                           : (probe == 4'd15 && product < TARGET_SQUARED);
+                enter(CENTRE);
+              end
             end else if (result) begin
               if (count > TARGET) begin
-                if (probe == 4'd0) begin
-                  fail_with(CAUSE_NOBAND);
-                end else begin
+                if (probe != 4'd0) begin
                   product  <= {12'd0, below} * {11'd0, above};
                   deciding <= 1'b1;
+                end else if (!low_range) begin
+                  low_range <= 1'b1;
+                  band      <= 5'b10000;
+                  need      <= 1'b1;
+                end else begin
+                  fail_with(CAUSE_NOBAND);
                 end
               end else if (probe == 4'd15) begin
                 fail_with(CAUSE_NOBAND);
               end else begin
                 below <= count[10:0];
                 probe <= probe + 4'd1;
-                band  <= probe + 4'd1;
+                band  <= {low_range, probe + 4'd1};
                 need  <= 1'b1;
               end
             end

@@ -128,7 +128,9 @@ FIGURES = {
     "ring": [
         ("band_low_ghz", "band 0 at the middle code", "GHz", None),
         ("band_high_ghz", "band 15 at the middle code", "GHz", None),
-        ("bracket_band", "band that brackets 4 GHz", "", None),
+        ("low_band_low_ghz", "low-range band 0 at the middle code", "GHz", None),
+        ("low_band_high_ghz", "low-range band 15 at the middle code", "GHz", None),
+        ("bracket_band", "band that brackets 4 GHz, 16 to 31 in the low range", "", None),
         ("band_margin", "spare bands on the nearer side", "", "ring_band_margin"),
         ("reach_ghz", "nearest to 4 GHz at the end band, code and vctrl", "GHz", None),
         ("longer_bands", "bands run again for 3 ns", "", None),
@@ -189,9 +191,10 @@ TITLES = {"frontend": "front end", "ring": "ring", "detector": "detector",
           "slice": "slice"}
 ERRORS = {"stack_headroom_mv": "stack_error", "tail_headroom_mv": "tail_error",
           "bracket_band": "bracket_error", "band_margin": "bracket_error",
-          "reach_ghz": "reach_error", "phase_swing_min_vppd": "phase_swing_error"}
+          "reach_ghz": "reach_error", "phase_swing_min_vppd": "phase_swing_error",
+          "low_band_low_ghz": "low_range_error", "low_band_high_ghz": "low_range_error"}
 # shown only where they were measured, or where their bench failed
-OPTIONAL = {"reach_ghz"}
+OPTIONAL = {"reach_ghz", "low_band_low_ghz", "low_band_high_ghz"}
 STACK_BLOCKS = ("frontend", "ring", "detector", "loop", "sampler")
 TAIL_BLOCKS = ("frontend", "ring", "latches", "loop", "sampler")
 
@@ -210,30 +213,54 @@ def _frontend(_corner, _found):
 
 def bracket(freqs, bands=ring.BANDS, target=ring.F_TARGET):
     """Band that brackets target and its spare bands on the nearer side, from the band
-    frequencies that settled (band -> Hz), as ring.bracket_band takes it: the nearer in
-    ratio of two adjacent bands on either side. Raises when every band lies on one side
-    or when a band of the bracketing pair did not settle."""
+    frequencies that settled (band -> Hz, codes from bands on in the low range), as
+    ring.bracket_band takes it: the nearer in ratio of two adjacent bands on either side,
+    in the low range where normal band 0 runs above target or would be kept, and the spare
+    bands counted within that range. Raises when every band of the range searched lies on
+    one side, when a band of the bracketing pair did not settle, or when the low range is
+    needed and did not run."""
     if not freqs:
         raise ValueError("no band settled")
-    values = [freqs.get(band) for band in range(bands)]
     for band, value in freqs.items():
-        if not (0 <= band < bands) or not isinstance(value, (int, float)) \
+        if not (0 <= band < 2 * bands) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value) or value <= 0:
             raise ValueError(f"band {band} frequency {value!r} is not usable")
+    normal = {band: value for band, value in freqs.items() if band < bands}
+    low = {band - bands: value for band, value in freqs.items() if band >= bands}
+    if not low_range_needed(normal, target):
+        return _bracket_range(normal, bands, target, "normal range")
+    if not low:
+        raise ValueError("normal band 0 leaves the search to the low range, which did not run")
+    band, margin = _bracket_range(low, bands, target, "low range")
+    return bands + band, margin
+
+
+def low_range_needed(normal, target=ring.F_TARGET):
+    """Whether the band search goes on into the low range, from the normal bands that
+    settled (band -> Hz); False where band 0 or band 1 did not settle."""
+    if 0 not in normal or 1 not in normal:
+        return False
+    return ring.needs_low_range([normal[0], normal[1]], target)
+
+
+def _bracket_range(freqs, bands, target, name):
+    if not freqs:
+        raise ValueError(f"no band of the {name} settled")
+    values = [freqs.get(band) for band in range(bands)]
     known = sorted(freqs)
     if any(freqs[a] >= freqs[b] for a, b in zip(known, known[1:])):
         raise ValueError("band frequencies do not rise with the band code")
     if freqs[known[0]] > target and known[0] == 0:
-        raise ValueError(f"every band is above {target / 1e9:g} GHz")
+        raise ValueError(f"every band of the {name} is above {target / 1e9:g} GHz")
     if freqs[known[-1]] <= target and known[-1] == bands - 1:
-        raise ValueError(f"every band is below {target / 1e9:g} GHz")
+        raise ValueError(f"every band of the {name} is below {target / 1e9:g} GHz")
     for low in range(bands - 1):
         high = low + 1
         if values[low] is not None and values[high] is not None \
                 and values[low] <= target < values[high]:
             band = low if target / values[low] <= values[high] / target else high
             return band, min(band, bands - 1 - band)
-    raise ValueError(f"the bands about {target / 1e9:g} GHz did not settle")
+    raise ValueError(f"the bands of the {name} about {target / 1e9:g} GHz did not settle")
 
 
 # A band far below 4 GHz runs too few periods in the table's 1.5 ns, and one far above can
@@ -253,11 +280,10 @@ def _band_sweep(corner, folder, points, tstop=ring.T_STOP):
 
 
 def _ring(corner, found):
-    """Every band at the middle code and vctrl 0.35 V in the table's fixture. A band whose
-    period has not settled in the run keeps its phase swings, and only the band search
-    loses it."""
+    """Every band at the middle code and vctrl 0.35 V in the table's fixture, and the low
+    range's where the band search would go on into it. A band whose period has not settled
+    in the run keeps its phase swings, and only the band search loses it."""
     folder = sim.run_dir(f"ring/crossed_{corner.name}")
-    points = [(band, ring.CEN_MID, ring.VCTRL_MID) for band in range(ring.BANDS)]
     freqs, swings, unsettled, measured, still = {}, {}, {}, {}, {}
 
     def evaluate(runs, settle):
@@ -278,16 +304,25 @@ def _ring(corner, found):
             except ring.RingError as error:
                 unsettled[band] = str(error)
 
-    evaluate(zip(points, _band_sweep(corner, folder, points)), ring.T_SETTLE)
-    longer = sorted(set(unsettled) | set(still))
-    if longer:
-        again = [(band, ring.CEN_MID, ring.VCTRL_MID) for band in longer]
-        evaluate(zip(again, _band_sweep(corner, folder / "longer", again, LONG_STOP)),
-                 LONG_SETTLE)
+    def sweep(bands, where):
+        points = [(band, ring.CEN_MID, ring.VCTRL_MID) for band in bands]
+        evaluate(zip(points, _band_sweep(corner, where, points)), ring.T_SETTLE)
+        longer = sorted((set(unsettled) | set(still)) & set(bands))
+        if longer:
+            again = [(band, ring.CEN_MID, ring.VCTRL_MID) for band in longer]
+            evaluate(zip(again, _band_sweep(corner, where / "longer", again, LONG_STOP)),
+                     LONG_SETTLE)
+        return longer
+
+    longer = sweep(range(ring.BANDS), folder)
+    low_range = low_range_needed(freqs)
+    if low_range:
+        longer += sweep(range(ring.LOW_RANGE, ring.LOW_RANGE + ring.BANDS), folder / "low")
     if not freqs:
         raise ring.RingError("no band settled")
 
-    chosen = min(freqs, key=lambda band: abs(math.log(freqs[band] / ring.F_TARGET)))
+    searched = [band for band in freqs if (band >= ring.LOW_RANGE) == low_range] or list(freqs)
+    chosen = min(searched, key=lambda band: abs(math.log(freqs[band] / ring.F_TARGET)))
     drive = {key: float(measured[chosen][key]) for key in ring.DRIVE_KEYS
              if key in measured[chosen]}
     drive.update(source_ohms=ring.load_ohms(corner.res_scale), frequency_hz=freqs[chosen])
@@ -310,6 +345,10 @@ def _ring(corner, found):
         figures["band_low_ghz"] = freqs[0] / 1e9
     if ring.BANDS - 1 in freqs:
         figures["band_high_ghz"] = freqs[ring.BANDS - 1] / 1e9
+    if ring.LOW_RANGE in freqs:
+        figures["low_band_low_ghz"] = freqs[ring.LOW_RANGE] / 1e9
+    if ring.LOW_RANGE + ring.BANDS - 1 in freqs:
+        figures["low_band_high_ghz"] = freqs[ring.LOW_RANGE + ring.BANDS - 1] / 1e9
     try:
         figures["bracket_band"], figures["band_margin"] = bracket(freqs)
     except ValueError as error:
@@ -333,7 +372,7 @@ def _reach(corner, freqs):
     vctrl at the end of its sweep that moves the ring towards 4 GHz, and the frequency
     nearest 4 GHz among them."""
     above = min(freqs.values()) > ring.F_TARGET
-    band = 0 if above else ring.BANDS - 1
+    band = (ring.LOW_RANGE if ring.LOW_RANGE in freqs else 0) if above else ring.BANDS - 1
     vctrl = min(ring.VCTRL_SWEEP) if above else max(ring.VCTRL_SWEEP)
     points = [(band, code, vctrl) for code in (0, ring.CODES - 1)]
     folder = sim.run_dir(f"ring/crossed_reach_{corner.name}")

@@ -108,9 +108,9 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting, dac=None):
     lines = ["* SUPPLY AND CONTROLS",
              f"vsupply vdd 0 {vdd:g}",
              f"ibench vdd ibias {BIAS_CURRENT:g}"]
-    names = [f"b{index}" for index in reversed(range(4))]
+    names = ["range"] + [f"b{index}" for index in reversed(range(4))]
     names += [f"cen{index}" for index in reversed(range(5))]
-    levels = code_bits(band, 4) + code_bits(cen, 5)
+    levels = code_bits(band, 5) + code_bits(cen, 5)
     for name, level in zip(names, levels):
         lines.append(f"v{name} {name} 0 {vdd * level:g}")
     steps = dict.fromkeys(["dac_s"] + DAC_PINS, 0)
@@ -130,7 +130,7 @@ def deck(corner, codes, snapshot, delay, tstop, bits, setting, dac=None):
               "xchannel txp txn padp padn channel",
               "xpadrp padp 0 pad", "xpadrn padn 0 pad",
               "", "* SLICE",
-              "xrx padp padn ibias b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 dac_s dac4 dac3 "
+              "xrx padp padn ibias range b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 dac_s dac4 dac3 "
               "dac2 dac1 dac0 hold fd_en dout3 dout2 dout1 dout0 clk2g vdd 0 kokringcdr_rx",
               "", "* START AT THE MODEL'S LOCK",
               f".ic v(xrx.xfilter.cap)={vctrl:.5f} v(xrx.vctrl)={vctrl:.5f}"]

@@ -1,4 +1,4 @@
-.subckt kokringcdr_rx padp padn ibias b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0
+.subckt kokringcdr_rx padp padn ibias range b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0
 + dac_s dac4 dac3 dac2 dac1 dac0 hold fd_en dout3 dout2 dout1 dout0 clk2g vdd vss
 
 * BIAS
@@ -16,7 +16,7 @@ xdac dac_s dac4 dac3 dac2 dac1 dac0 vctrl vbn vdd vss offset_dac
 xfilter vctrl hold vdd vss loop_filter
 
 * RING AND PHASE BUFFERS
-xring vctrl b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 vbn c0p c0n c45p c45n c90p c90n c135p c135n
+xring vctrl range b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 vbn c0p c0n c45p c45n c90p c90n c135p c135n
 + s0p s0n vdd vss ring
 
 * SAMPLERS

@@ -1,4 +1,4 @@
-.subckt ring vctrl b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 vbn c0p c0n c45p c45n c90p c90n
+.subckt ring vctrl range b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 vbn c0p c0n c45p c45n c90p c90n
 + c135p c135n s0p s0n vdd vss
 
 * CENTRING DAC AND TAIL LINE
@@ -7,10 +7,10 @@ xcen cen4 cen3 cen2 cen1 cen0 rbias vbn vdd vss centre_dac
 * STAGES
 * Stage k gives phase 45k degrees. Stage 0 closes the ring with its inputs crossed,
 * and every auxiliary input comes from two stages back, crossed when it wraps round.
-xs0 n3 p3 n2 p2 p0 n0 vctrl b3 b2 b1 b0 rbias vdd vss ring_cell
-xs1 p0 n0 n3 p3 p1 n1 vctrl b3 b2 b1 b0 rbias vdd vss ring_cell
-xs2 p1 n1 p0 n0 p2 n2 vctrl b3 b2 b1 b0 rbias vdd vss ring_cell
-xs3 p2 n2 p1 n1 p3 n3 vctrl b3 b2 b1 b0 rbias vdd vss ring_cell
+xs0 n3 p3 n2 p2 p0 n0 vctrl range b3 b2 b1 b0 rbias vdd vss ring_cell
+xs1 p0 n0 n3 p3 p1 n1 vctrl range b3 b2 b1 b0 rbias vdd vss ring_cell
+xs2 p1 n1 p0 n0 p2 n2 vctrl range b3 b2 b1 b0 rbias vdd vss ring_cell
+xs3 p2 n2 p1 n1 p3 n3 vctrl range b3 b2 b1 b0 rbias vdd vss ring_cell
 
 * PHASE BUFFERS
 xb0 p0 n0 c0p c0n vbn vdd vss phase_buf

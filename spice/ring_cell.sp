@@ -1,12 +1,22 @@
-.subckt ring_cell inp inn auxp auxn outp outn vctrl b3 b2 b1 b0 ibias vdd vss
+.subckt ring_cell inp inn auxp auxn outp outn vctrl range b3 b2 b1 b0 ibias vdd vss
 * LOADS
 R1 vdd outp {1000*res_scale}  ; 0.34 V at the 0.34 mA cell current at tt
 R2 vdd outn {1000*res_scale}
 
 * DELAY CAPACITANCE
 * Gate capacitance sets the stage delay, so the period follows R and hardly cap_scale.
-Ncp vss outp vss vss nmos_lvt l=20n nfin=4 nf=138  ; 552 fins in inversion, about 20 fF
-Ncn vss outn vss vss nmos_lvt l=20n nfin=4 nf=138
+Ncp vss outp vss vss nmos_lvt l=20n nfin=3 nf=183  ; 549 fins in inversion, about 20 fF; 3 fins give way to the range pair's floating nodes
+Ncn vss outn vss vss nmos_lvt l=20n nfin=3 nf=183
+
+* RANGE CAPACITANCE
+* A high range pin closes Nsp and Nsn, which hold the channels of Nrp and Nrn at vss, so the pair
+* inverts and every band runs about 1.17 times slower. Open, they leave each channel on a floating
+* node, whose own capacitance is all that the pair puts in series with the output, and whose level,
+* set by leakage, then hardly matters.
+Nrp rsp outp rsp vss nmos_lvt l=20n nfin=4 nf=64  ; 256 fins
+Nrn rsn outn rsn vss nmos_lvt l=20n nfin=4 nf=64
+Nsp rsp range vss vss nmos_lvt l=20n nfin=4 nf=2  ; 8 fins keep the open node light, and closed they still hold it near vss at 4 GHz
+Nsn rsn range vss vss nmos_lvt l=20n nfin=4 nf=2
 
 * TUNING VARACTORS
 * Source and drain sit on vctrl, so raising vctrl depletes the channel and speeds the ring.
@@ -97,6 +107,8 @@ Cw_ghp ghp vss {0.15f*wire_scale}
 Cw_ghn ghn vss {0.15f*wire_scale}
 Cw_sm sm vss {0.15f*wire_scale}
 Cw_sa sa vss {0.15f*wire_scale}
+Cw_rsp rsp vss {0.15f*wire_scale}
+Cw_rsn rsn vss {0.15f*wire_scale}
 Cw_bb0 bb0 vss {0.15f*wire_scale}
 Cw_ga0 ga0 vss {0.15f*wire_scale}
 Cw_gm0 gm0 vss {0.15f*wire_scale}

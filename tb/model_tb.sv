@@ -32,7 +32,7 @@ module model_tb;
   logic [31:0] reg_rdata;
 
   // LOGIC OUTPUTS
-  logic [3:0]  logic_band;
+  logic [4:0]  logic_band;
   logic [4:0]  logic_cen;
   logic        logic_dac_s;
   logic [4:0]  logic_dac;
@@ -46,7 +46,7 @@ module model_tb;
 
   // CODES DRIVEN BY THE HARNESS
   bit          direct = 0;
-  logic [3:0]  bench_band = '0;
+  logic [4:0]  bench_band = '0;
   logic [4:0]  bench_cen = 5'd16;
   logic        bench_dac_s = 1'b0;
   logic [4:0]  bench_dac = '0;
@@ -284,7 +284,7 @@ module model_tb;
       @(slice.stepped);
     end else begin
       reset_logic();
-      reg_write(BAND, (32'(band_code) << 4) | 32'h100);
+      reg_write(BAND, (32'(band_code % 16) << 4) | (32'(band_code / 16) << 13) | 32'h100);
       reg_write(CENTRE, (32'(cen_code) << 8) | 32'h10000);
       reg_write(CTRL, 32'h1);
       waited = 0;

@@ -17,7 +17,7 @@ module reset_test;
   logic [31:0] reg_wdata = 'x;
 
   logic [31:0] reg_rdata;
-  logic [3:0]  band;
+  logic [4:0]  band;
   logic [4:0]  cen;
   logic        dac_s;
   logic [4:0]  dac;
@@ -29,7 +29,7 @@ module reset_test;
   logic        fail;
   logic [2:0]  fail_cause;
 
-  logic [70:0] outputs;
+  logic [71:0] outputs;
   int          unknown;
   int          worst;
   int          cycle;

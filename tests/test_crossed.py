@@ -191,9 +191,31 @@ def test_bracket_margin_counts_from_the_nearer_end():
     assert crossed.bracket(bands(low=3.92e9)) == (1, 1)
 
 
+def test_bracket_goes_on_into_the_low_range():
+    # normal band 0 at 4.39 GHz; low bands 3 and 4 at 3.96 and 4.05 GHz keep low band 3
+    low = {16 + band: f for band, f in bands(low=3.69e9, step=0.09e9).items()}
+    assert crossed.bracket({**bands(low=4.39e9), **low}) == (19, 3)
+    # normal band 0 at 3.98 GHz would be kept, so the low range runs, and 4.0 GHz keeps band 4
+    low = {16 + band: f for band, f in bands(low=3.6e9).items()}
+    assert crossed.low_range_needed(bands(low=3.98e9))
+    assert crossed.bracket({**bands(low=3.98e9), **low}) == (20, 4)
+    # low band 0 kept leaves no spare band
+    low = {16 + band: f for band, f in bands(low=3.99e9).items()}
+    assert crossed.bracket({**bands(low=4.39e9), **low}) == (16, 0)
+
+
+def test_low_range_not_needed_leaves_the_normal_bracket():
+    low = {16 + band: f for band, f in bands(low=2.6e9).items()}
+    assert not crossed.low_range_needed(bands(low=3.92e9))
+    assert crossed.bracket({**bands(low=3.07e9), **low}) == (9, 6)
+
+
 @pytest.mark.parametrize("freqs, message", [
-    (bands(low=4.39e9), "every band is above"),
-    (bands(low=2.0e9), "every band is below"),
+    (bands(low=4.39e9), "low range, which did not run"),
+    ({**bands(low=4.39e9), **{16 + band: f for band, f in bands(low=4.1e9).items()}},
+     "every band of the low range is above"),
+    ({**bands(low=3.0e9), 32: 4e9}, "not usable"),
+    (bands(low=2.0e9), "every band of the normal range is below"),
     ({**bands(low=3.05e9), 9: None}, "not usable"),
     ({band: f for band, f in bands(low=3.05e9).items() if band != 10}, "did not settle"),
     ({**bands(low=3.05e9), 4: 5e9}, "do not rise"),

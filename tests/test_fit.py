@@ -225,7 +225,8 @@ def test_dac_lsb_keeps_scale_and_sign(lsb):
 
 def test_ring_curves():
     params = fit.parameters(inputs(), CORNER)
-    assert len(params["band_freq_hz"]) == 16
+    assert len(params["band_freq_hz"]) == 32
+    assert params["band_freq_hz"][16:] == [0.0] * 16
     assert params["cen_mid"] == 16 and params["cen_codes"] == [0, 8, 15, 16, 17, 24, 31]
     assert params["cen_ratio"][3] == 1.0
     assert params["cen_ratio"][0] == pytest.approx(3.88 / 4.0)
@@ -233,6 +234,21 @@ def test_ring_curves():
     assert params["vctrl_points_v"] == [0.2, 0.3, 0.35, 0.4, 0.5]
     assert params["vctrl_ratio"][-1] == pytest.approx(4.37 / 4.0)
     assert (params["vctrl_min_v"], params["vctrl_max_v"]) == (0.2, 0.5)
+
+
+def test_ring_curves_take_the_low_range_after_the_normal_one():
+    case = inputs()
+    normal = list(case["ring_table"]["band_freq"])
+    low = [0.85 * value for value in normal]
+    case["ring_table"]["low_band_freq"] = low
+    params = fit.parameters(case, CORNER)
+    assert params["band_freq_hz"] == pytest.approx(normal + low)
+    case["ring_table"]["low_band_freq"] = low[:-1]
+    with pytest.raises(fit.FitError, match="low_band_freq"):
+        fit.parameters(case, CORNER)
+    case["ring_table"]["low_band_freq"] = low[::-1]
+    with pytest.raises(fit.FitError, match="must rise"):
+        fit.parameters(case, CORNER)
 
 
 def test_table_read_back_from_json_gives_the_same_fit():

@@ -85,15 +85,61 @@ def test_band_margin_counts_nearer_side_both_ways():
 
 
 def test_band_margin_zero_at_table_edge():
-    tab = make_table(first=3.95e9, step=0.05)
-    assert ring.bracket_band(tab) == 0
+    # band 14 at 3.87 GHz and band 15 at 4.06 GHz keep band 15
+    tab = make_table(first=4.06e9 / 1.05 ** 15, step=0.05)
+    assert ring.bracket_band(tab) == 15
     assert ring.band_margin(tab) == 0
 
 
+def with_low_range(tab, first, step=0.05):
+    return {**tab, "low_band_freq": [first * (1 + step) ** k for k in range(16)]}
+
+
+def test_normal_band_0_above_the_target_leaves_for_the_low_range():
+    # low bands 3 and 4 at 3.82 and 4.01 GHz keep band 4 of the low range
+    tab = with_low_range(make_table(first=4.2e9), first=3.3e9)
+    assert ring.needs_low_range(tab["band_freq"])
+    assert ring.bracket_band(tab) == 20
+    assert ring.band_margin(tab) == 4
+    assert ring.band_frequencies(tab)[20] == pytest.approx(3.3e9 * 1.05 ** 4)
+
+
+def test_normal_band_0_that_would_be_kept_leaves_for_the_low_range():
+    # 3.95 and 4.15 GHz would keep band 0, while 4.05 and 4.25 GHz keep band 1
+    assert ring.needs_low_range(make_table(first=3.95e9)["band_freq"])
+    assert not ring.needs_low_range(make_table(first=3.86e9)["band_freq"])
+    assert ring.bracket_band(make_table(first=3.86e9)) == 1
+    tab = with_low_range(make_table(first=3.95e9), first=3.99e9)
+    assert ring.bracket_band(tab) == 16
+    assert ring.band_margin(tab) == 0
+
+
+def test_low_range_not_measured_fails_where_it_is_needed():
+    with pytest.raises(RingError, match="not measured"):
+        ring.bracket_band(make_table(first=4.2e9))
+    assert ring.bracket_band(with_low_range(make_table(first=3.0e9), first=2.6e9)) == 6
+
+
 def test_no_bracketing_band_fails_clearly():
-    for first in (4.2e9, 1.0e9):
-        with pytest.raises(RingError, match="no band brackets"):
-            ring.band_margin(make_table(first=first))
+    with pytest.raises(RingError, match="no band brackets"):
+        ring.band_margin(make_table(first=1.0e9))
+    with pytest.raises(RingError, match="every band of the low range is above"):
+        ring.band_margin(with_low_range(make_table(first=4.8e9), first=4.1e9))
+
+
+@pytest.mark.parametrize("low", [[4e9] * 16, [3e9 * 1.05 ** k for k in range(15)],
+                                 [3e9 * 1.05 ** k for k in range(15)] + [0.0]])
+def test_garbled_low_range_fails(low):
+    with pytest.raises(RingError, match="low range"):
+        ring.bracket_band({**make_table(first=4.2e9), "low_band_freq": low})
+
+
+def test_band_bits_of_both_ranges():
+    assert ring._band_bits(6) == {"range": 0, "b0": 0, "b1": 1, "b2": 1, "b3": 0}
+    assert ring._band_bits(22) == {"range": 1, "b0": 0, "b1": 1, "b2": 1, "b3": 0}
+    for band in (-1, 32):
+        with pytest.raises(RingError):
+            ring._band_bits(band)
 
 
 @pytest.mark.parametrize("breaker", [

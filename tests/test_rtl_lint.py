@@ -69,7 +69,7 @@ def write_top(folder, body):
 STUB_PORTS = """module rx_logic (
   input  logic ref_clk, input logic rst_n, input logic clk2g, input logic [3:0] dout,
   input  logic reg_wr, input logic reg_rd, input logic [7:0] reg_addr, input logic [31:0] reg_wdata,
-  output logic [31:0] reg_rdata, output logic [3:0] band, output logic [4:0] cen,
+  output logic [31:0] reg_rdata, output logic [4:0] band, output logic [4:0] cen,
   output logic dac_s, output logic [4:0] dac, output logic hold, output logic fd_en,
   output logic word_clk, output logic [15:0] word, output logic locked, output logic fail,
   output logic [2:0] fail_cause

@@ -190,13 +190,21 @@ def summer_model(detector_part, summer, phase, corner, text=None):
 
 def ring_curves(table):
     """Band table, centring and vctrl curves of a ring table, the last two as
-    ratios to their middle point. Keys may be strings, as a table read back
-    from JSON has them."""
+    ratios to their middle point. The band table holds the normal range and then the
+    low range, whose 16 entries are zero where the table did not measure it. Keys may be
+    strings, as a table read back from JSON has them."""
     if not isinstance(table, dict):
         raise FitError("the ring table must be a dict")
     bands = _vector(table.get("band_freq"), "ring_table.band_freq", ring.BANDS, rising=True)
     if bands.size != ring.BANDS or np.any(bands <= 0):
         raise FitError(f"the band table must hold {ring.BANDS} positive frequencies")
+    low = table.get("low_band_freq") or []
+    if len(low):
+        low = _vector(low, "ring_table.low_band_freq", ring.BANDS, rising=True)
+        if low.size != ring.BANDS or np.any(low <= 0):
+            raise FitError(f"the low range must hold {ring.BANDS} positive frequencies")
+    else:
+        low = np.zeros(ring.BANDS)
     try:
         cen = {int(code): float(f) for code, f in table["cen_freq"].items()}
         vct = {round(float(v), 6): float(f) for v, f in table["vctrl_freq"].items()}
@@ -216,7 +224,7 @@ def ring_curves(table):
     vctrl_freq = _vector([vct[v] for v in volts], "ring_table.vctrl_freq", 2, rising=True)
     if vctrl_mid not in vct or vctrl_freq[0] <= 0:
         raise FitError("the vctrl sweep must hold the middle point and positive frequencies")
-    return {"band_freq_hz": bands.tolist(), "cen_mid": cen_mid, "cen_codes": codes,
+    return {"band_freq_hz": bands.tolist() + low.tolist(), "cen_mid": cen_mid, "cen_codes": codes,
             "cen_ratio": (cen_freq / cen[cen_mid]).tolist(), "vctrl_mid_v": vctrl_mid,
             "vctrl_points_v": volts, "vctrl_ratio": (vctrl_freq / vct[vctrl_mid]).tolist(),
             "vctrl_min_v": volts[0], "vctrl_max_v": volts[-1]}
@@ -371,7 +379,9 @@ def write_case(path, corner_name="tt"):
     import json
     from pathlib import Path
     corner = sim.current_corner(corner_name)
-    params = parameters(model_inputs(corner), corner)
+    # the logic bench's low_range case needs the low range, which a table at tt would skip
+    table = ring.table(corner.name, every_range=True)
+    params = parameters(model_inputs(corner, known={"ring_table": table}), corner)
     source = (f"scripts/model_case.py: the model fitted at {corner.name} "
               "from its block benches (fit.model_inputs and fit.parameters)")
     Path(path).write_text(json.dumps({"generated_by": source, "params": params}, indent=1) + "\n")

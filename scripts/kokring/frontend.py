@@ -711,7 +711,7 @@ def _slice_lines(name, corner, codes, bits, start):
     lines = [drive.text.strip(),
              channel.link_text(source=tx, sink=pad, prefix=f"ch_{name}").strip(),
              f"ibench_{name} vdd ibias_{name} 50u",
-             f"x{name} {pad[0]} {pad[1]} ibias_{name} b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 "
+             f"x{name} {pad[0]} {pad[1]} ibias_{name} range b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 "
              f"dac_s dac4 dac3 dac2 dac1 dac0 hold fd_en {outputs} vdd 0 kokringcdr_rx"]
     lines += [f".ic v(x{name}.xring.{node})={volts:.5f}"
               for node, volts in ring._start_values(corner.vdd, band).items()]
@@ -722,6 +722,7 @@ def _controls(corner, codes):
     band, cen = codes
     vdd = corner.vdd
     lines = [f"vsupply vdd 0 {vdd:g}"]
+    lines.append(f"vrange range 0 {vdd * ((band >> 4) & 1):g}")
     for index in range(4):
         lines.append(f"vb{index} b{index} 0 {vdd * ((band >> index) & 1):g}")
     for index in range(5):

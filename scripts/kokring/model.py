@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 TYPICAL_CASE = ROOT / "tests" / "cases" / "model_tt.json"
 TOP = "model_tb"
-BANDS = 16
+BANDS = 32                     # the normal range, then the low range (zero where not measured)
+RANGE_BANDS = 16
 CODES = 32
 
 INTEGERS = ("seed", "fd_fast_sign", "cen_mid")
@@ -94,8 +95,12 @@ def check_params(params):
         raise ValueError("rj_ui must not be negative")
     if abs(clean["det_delay_s"]) >= clean["ui_s"]:
         raise ValueError("det_delay_s must lie within one UI")
-    if len(clean["band_freq_hz"]) != BANDS or min(clean["band_freq_hz"]) <= 0:
-        raise ValueError(f"band_freq_hz needs {BANDS} positive values")
+    bands = clean["band_freq_hz"]
+    if len(bands) != BANDS or min(bands[:RANGE_BANDS]) <= 0:
+        raise ValueError(f"band_freq_hz needs {BANDS} values, the first {RANGE_BANDS} positive")
+    low = bands[RANGE_BANDS:]
+    if any(value != 0 for value in low) and min(low) <= 0:
+        raise ValueError("the low range of band_freq_hz must be all positive or all zero")
     for first, second in PAIRS:
         if len(clean[first]) != len(clean[second]):
             raise ValueError(f"{first} and {second} differ in length")
@@ -141,6 +146,8 @@ def _table(x, points, values):
 
 
 def ring_frequency(params, band, cen, vctrl):
+    if not 0 <= band < BANDS or params["band_freq_hz"][band] <= 0:
+        raise ModelError(f"band {band} was not measured")
     cen_ratio = (_table(cen, params["cen_codes"], params["cen_ratio"])
                  / _table(params["cen_mid"], params["cen_codes"], params["cen_ratio"]))
     vctrl_ratio = (_table(vctrl, params["vctrl_points_v"], params["vctrl_ratio"])
@@ -153,13 +160,25 @@ def target_hz(params):
     return 0.5 / params["ui_s"]
 
 
+def searched_bands(params):
+    """Bands of the range that the band search keeps: the low range where normal band 0 at
+    the middle code and vctrl runs above the target or would be kept, else the normal range."""
+    bands = params["band_freq_hz"]
+    target = target_hz(params)
+    low = bands[0] > target or (bands[1] > target and target / bands[0] <= bands[1] / target)
+    if low and min(bands[RANGE_BANDS:]) <= 0:
+        raise ModelError("normal band 0 leaves the search to the low range, which was not measured")
+    return range(RANGE_BANDS, BANDS) if low else range(RANGE_BANDS)
+
+
 def codes_for(params, ratio, vctrl=None, beyond=False):
     """Band and centring code whose frequency at vctrl (hold_v by default) lies nearest
-    ratio times the target, or with beyond, nearest among those at least that far off."""
+    ratio times the target, or with beyond, nearest among those at least that far off,
+    within the range that the band search keeps."""
     vctrl = params["hold_v"] if vctrl is None else vctrl
     wanted = ratio * target_hz(params)
     choices = []
-    for band in range(BANDS):
+    for band in searched_bands(params):
         for cen in range(CODES):
             frequency = ring_frequency(params, band, cen, vctrl)
             if beyond and (frequency - wanted) * (wanted - target_hz(params)) < 0:

@@ -21,7 +21,8 @@ NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
 # amount off its bias, so a start that leaves them at the bias skews the ring's two halves
 # for a few ns.
 GATES = [f"xs{k}.{gate}" for k in range(4) for gate in ("ghp", "ghn", "gmp", "gmn", "glp", "gln")]
-BANDS = 16
+BANDS = 16                     # a range; band codes 16 to 31 are the low range's 0 to 15
+LOW_RANGE = 16
 CODES = 32
 CEN_MID = 16
 VCTRL_MID = 0.35
@@ -71,7 +72,7 @@ START_DROP = 0.17
 
 
 def start_amplitude(band):
-    return 0.11 - 0.004 * band
+    return 0.11 - 0.004 * (band % BANDS)
 
 T_SETTLE = 0.4e-9
 T_STOP = 1.5e-9
@@ -105,6 +106,13 @@ def _bits(prefix, code, width):
     return {f"{prefix}{i}": (code >> i) & 1 for i in range(width)}
 
 
+def _band_bits(band):
+    """Range pin and band pins of a band code, 16 to 31 being the low range."""
+    if not 0 <= int(band) < 2 * BANDS:
+        raise RingError(f"band code {band} lies outside 0 to {2 * BANDS - 1}")
+    return {"range": int(band) // BANDS, **_bits("b", int(band) % BANDS, 4)}
+
+
 def _start_swings(band):
     swings = {}
     for k in range(4):
@@ -135,7 +143,7 @@ def _start_common_mode(prefix="xring."):
 
 def _params(vdd, band, cen, vctrl):
     values = {"ctl_vctrl": vctrl, "ic_cm": vdd - START_DROP}
-    for name, bit in {**_bits("b", band, 4), **_bits("cen", cen, 5)}.items():
+    for name, bit in {**_band_bits(band), **_bits("cen", cen, 5)}.items():
         values[f"ctl_{name}"] = vdd * bit
     for node, swing in _start_swings(band).items():
         values[f"ic_{node}"] = swing
@@ -247,7 +255,7 @@ def _controls():
     lines = ["Vdd vdd 0 {vdd}",
              f"Ibench vdd ibias {BENCH_CURRENT:g}",
              "Vctrl vctrl 0 {ctl_vctrl}"]
-    for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
+    for name in ["range", "b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
         lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
     return lines
 
@@ -560,11 +568,13 @@ DRIVE_KEYS = ("amplitude_v", "common_v", "source_ohms", "frequency_hz", "phase_h
 # TABLE
 
 def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
-          f_target=F_TARGET):
+          f_target=F_TARGET, every_range=False):
     """Loaded ring frequency over bands, centring codes and vctrl at one corner.
 
-    Bands run at the middle code and vctrl 0.35 V. Codes and vctrl run at the band
-    nearest f_target, vctrl at the middle code. Frequencies in Hz, CPU time in s.
+    Bands run at the middle code and vctrl 0.35 V, the low range's (low_band_freq, band
+    codes 16 to 31) only where the band search would go on into it (see needs_low_range)
+    or with every_range. Codes and vctrl run at the band nearest f_target in the range
+    that the search keeps, vctrl at the middle code. Frequencies in Hz, CPU time in s.
     Every point also gives the settled swing of the five buffered phases (phase_points),
     and the band point nearest f_target gives the stage drive (see stage_drive)."""
     corner = sim.current_corner(corner_name)
@@ -575,7 +585,18 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
     band_points = [(band, CEN_MID, VCTRL_MID) for band in range(BANDS)]
     band_figures = _run_split(folder / "bands", corner, band_points, TABLE_SAVES)
     band_freq = [f["freq"] for f in band_figures]
-    chosen = int(np.argmin(np.abs(np.log(np.asarray(band_freq) / f_target))))
+    low_freq = []
+    searched = band_freq
+    if every_range or needs_low_range(band_freq, f_target):
+        low_points = [(LOW_RANGE + band, CEN_MID, VCTRL_MID) for band in range(BANDS)]
+        low_figures = _run_split(folder / "low_bands", corner, low_points, TABLE_SAVES)
+        low_freq = [f["freq"] for f in low_figures]
+        band_points += low_points
+        band_figures += low_figures
+        if needs_low_range(band_freq, f_target):
+            searched = low_freq
+    offset = LOW_RANGE if searched is low_freq else 0
+    chosen = offset + int(np.argmin(np.abs(np.log(np.asarray(searched) / f_target))))
 
     # the middle code at the middle vctrl is the band point already run
     known = {(chosen, CEN_MID, VCTRL_MID): band_figures[chosen]}
@@ -588,12 +609,13 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
     drive = {key: float(band_figures[chosen][key]) for key in DRIVE_KEYS
              if key in band_figures[chosen]}
     drive["source_ohms"] = load_ohms(corner.res_scale)
-    drive["frequency_hz"] = float(band_freq[chosen])
+    drive["frequency_hz"] = float(band_figures[chosen]["freq"])
     result = {
         "corner": corner.name,
         "cen_mid": CEN_MID,
         "vctrl_mid": VCTRL_MID,
         "band_freq": [float(f) for f in band_freq],
+        "low_band_freq": [float(f) for f in low_freq],
         "sweep_band": chosen,
         "cen_freq": {int(c): float(known[(chosen, c, VCTRL_MID)]["freq"]) for c in codes},
         "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]["freq"]) for v in vctrls},
@@ -826,30 +848,72 @@ def _check_table(tab):
         raise RingError("ring table holds a non-positive or non-finite frequency")
     if np.any(np.diff(freq) <= 0):
         raise RingError("band frequencies do not rise with the band code")
+    try:
+        low = np.asarray(tab.get("low_band_freq") or [], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise RingError(f"garbled low range: {error}") from error
+    if low.size:
+        if low.shape != (BANDS,) or not np.all(np.isfinite(low)) or np.any(low <= 0):
+            raise RingError(f"the low range needs {BANDS} positive frequencies")
+        if np.any(np.diff(low) <= 0):
+            raise RingError("low range frequencies do not rise with the band code")
     if vmid not in vct or len(vct) < 2:
         raise RingError("vctrl sweep must hold the middle point and one more")
     if len(cen) < 2:
         raise RingError("centring sweep needs at least two codes")
 
 
-def bracket_band(tab, f_target=F_TARGET):
-    """Band nearest f_target of the two adjacent bands that bracket it at the middle
-    code and vctrl; raises when no pair of bands brackets f_target."""
-    _check_table(tab)
-    freq = np.asarray(tab["band_freq"], dtype=float)
+def band_frequencies(tab):
+    """Band code -> frequency (Hz) at the middle code and vctrl, for every band measured."""
+    found = {band: float(f) for band, f in enumerate(tab["band_freq"])}
+    found.update({LOW_RANGE + band: float(f)
+                  for band, f in enumerate(tab.get("low_band_freq") or [])})
+    return found
+
+
+def needs_low_range(band_freq, f_target=F_TARGET):
+    """True where the band search goes on into the low range: normal band 0 runs above
+    f_target, or it brackets f_target with band 1 and lies nearer in ratio, which would
+    leave no band to spare below it."""
+    freq = [float(f) for f in band_freq]
+    if len(freq) < 2:
+        raise RingError("band table needs at least two bands")
+    if freq[0] > f_target:
+        return True
+    return freq[1] > f_target and f_target / freq[0] <= freq[1] / f_target
+
+
+def _bracket(freq, f_target, name):
+    freq = np.asarray(freq, dtype=float)
     below = np.where(freq <= f_target)[0]
     above = np.where(freq > f_target)[0]
     if below.size == 0 or above.size == 0:
         side = "above" if below.size == 0 else "below"
-        raise RingError(f"no band brackets {f_target:g} Hz: every band is {side} it")
+        raise RingError(f"no band brackets {f_target:g} Hz: every band of the {name} is "
+                        f"{side} it")
     low, high = int(below[-1]), int(above[0])
     return low if f_target / freq[low] <= freq[high] / f_target else high
 
 
+def bracket_band(tab, f_target=F_TARGET):
+    """Band that the band search keeps at the middle code and vctrl: the nearer in ratio of
+    the two adjacent bands that bracket f_target, in the normal range or, where
+    needs_low_range, in the low range (codes 16 to 31). Raises when no pair brackets
+    f_target in the range searched, or when the low range is needed and was not measured."""
+    _check_table(tab)
+    if not needs_low_range(tab["band_freq"], f_target):
+        return _bracket(tab["band_freq"], f_target, "normal range")
+    low = tab.get("low_band_freq") or []
+    if not low:
+        raise RingError("normal band 0 leaves the search to the low range, which was not "
+                        "measured")
+    return LOW_RANGE + _bracket(low, f_target, "low range")
+
+
 def band_margin(tab, f_target=F_TARGET):
-    """Spare bands on the nearer side of the bracketing band."""
-    band = bracket_band(tab, f_target)
-    return int(min(band, len(tab["band_freq"]) - 1 - band))
+    """Spare bands on the nearer side of the bracketing band, within its own range."""
+    band = bracket_band(tab, f_target) % BANDS
+    return int(min(band, BANDS - 1 - band))
 
 
 def gain(tab):
@@ -918,7 +982,7 @@ def supply(corner_name=None, band=7, cen=CEN_MID, vctrl=VCTRL_MID, tag="supply")
              "Vddr vddr 0 {vdd}", "Vddc vddc 0 {vdd}", "Vddb vddb 0 {vdd}",
              "Ibias vdd vbn {40u/res_scale}", "Vdd vdd 0 {vdd}",
              "Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4", "Vctrl vctrl 0 {ctl_vctrl}"]
-    for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
+    for name in ["range", "b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
         lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
     for line in match.group(1).splitlines():
         if line.startswith("+"):
@@ -1174,9 +1238,9 @@ def _noise_deck(corner, band, cen, vctrl, common):
              f"Ibench vdd ibias {BENCH_CURRENT:g}",
              "xbias ibias vbn vbgm vdd 0 bias",
              "Vctrl vctrl 0 {ctl_vctrl}"]
-    for name in ["b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
+    for name in ["range", "b3", "b2", "b1", "b0", "cen4", "cen3", "cen2", "cen1", "cen0"]:
         lines.append(f"V{name} {name} 0 {{ctl_{name}}}")
-    controls = "vctrl b3 b2 b1 b0 rbias vdd 0 ring_cell"
+    controls = "vctrl range b3 b2 b1 b0 rbias vdd 0 ring_cell"
     lines += ["xcen cen4 cen3 cen2 cen1 cen0 rbias vbn vdd 0 centre_dac",
               f"Vcm cm 0 {common:.5f}",
               "Vin inp cm 0 ac 1",
@@ -1260,14 +1324,14 @@ def slice_deck(corner, band, cen, vctrl, tstop=T_STOP):
     vdd = corner.vdd
     lines = [sim.level_includes(*SLICE_LEVELS_RUN).strip(),
              f"vsupply vdd 0 {vdd:g}", f"ibench vdd ibias {BENCH_CURRENT:g}"]
-    for name, bit in {**_bits("b", band, 4), **_bits("cen", cen, 5)}.items():
+    for name, bit in {**_band_bits(band), **_bits("cen", cen, 5)}.items():
         lines.append(f"v{name} {name} 0 {vdd * bit:g}")
     lines += [f"v{name} {name} 0 0" for name in SLICE_CONTROLS + ("hold",)]
     # the first bit comes after the run, so the line rests at its mid level throughout
     lines.append(driver.driver_text([0], start=2 * tstop, jitter_rms_ui=0.0,
                                     nodes=("txp", "txn")).text.strip())
     lines.append(channel.link_text(source=("txp", "txn"), sink=("padp", "padn")).strip())
-    lines += ["xrx padp padn ibias b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 dac_s dac4 dac3 dac2 "
+    lines += ["xrx padp padn ibias range b3 b2 b1 b0 cen4 cen3 cen2 cen1 cen0 dac_s dac4 dac3 dac2 "
               "dac1 dac0 hold fd_en dout3 dout2 dout1 dout0 clk2g vdd 0 kokringcdr_rx",
               f".ic v(xrx.xfilter.cap)={vctrl:.5f} v(xrx.vctrl)={vctrl:.5f}"]
     lines += [f".ic v(xrx.xring.{node})={volts:.5f}"
@@ -1286,8 +1350,8 @@ def table_at(tab, band, cen, vctrl):
     _check_table(tab)
     if int(band) == int(tab["sweep_band"]) and int(cen) in tab["cen_freq"]:
         base = float(tab["cen_freq"][int(cen)])
-    elif int(cen) == int(tab["cen_mid"]) and 0 <= int(band) < len(tab["band_freq"]):
-        base = float(tab["band_freq"][int(band)])
+    elif int(cen) == int(tab["cen_mid"]) and int(band) in band_frequencies(tab):
+        base = band_frequencies(tab)[int(band)]
     else:
         raise RingError(f"band {band} code {cen} is not a table point")
     points = sorted((float(v), float(f)) for v, f in tab["vctrl_freq"].items())
