@@ -19,7 +19,8 @@ module reg_block (
   output logic [3:0]  slip,
 
   // BAND, CENTRE, DAC, SCAN_CFG
-  output logic [4:0]  band_override,
+  output logic [3:0]  band_override,
+  output logic        range_override,          // low range when the override is enabled
   output logic        band_override_enable,
   output logic [4:0]  centre_override,
   output logic        centre_override_enable,
@@ -48,7 +49,8 @@ module reg_block (
   input  logic        scan_done,
   input  logic        scan_aborted,
   input  logic [10:0] last_count,
-  input  logic [4:0]  band_found,
+  input  logic [3:0]  band_found,
+  input  logic        range_found,
   input  logic        band_no_spare,
   input  logic [4:0]  centre_found,
   input  logic [5:0]  left_code,
@@ -87,6 +89,7 @@ module reg_block (
       soft_reset             <= 1'b0;
       slip                   <= '0;
       band_override          <= '0;
+      range_override         <= 1'b0;
       band_override_enable   <= 1'b0;
       centre_override        <= '0;
       centre_override_enable <= 1'b0;
@@ -112,7 +115,8 @@ module reg_block (
             slip       <= reg_wdata[11:8];
           end
           ADDR_BAND: begin
-            band_override        <= {reg_wdata[13], reg_wdata[7:4]};
+            band_override        <= reg_wdata[7:4];
+            range_override       <= reg_wdata[13];
             band_override_enable <= reg_wdata[8];
           end
           ADDR_CENTRE: begin
@@ -185,11 +189,11 @@ module reg_block (
           read_value[26:16] = last_count;
         end
         ADDR_BAND: begin
-          read_value[3:0] = band_found[3:0];
-          read_value[7:4] = band_override[3:0];
+          read_value[3:0] = band_found;
+          read_value[7:4] = band_override;
           read_value[8]   = band_override_enable;
-          read_value[12]  = band_found[4];
-          read_value[13]  = band_override[4];
+          read_value[12]  = range_found;
+          read_value[13]  = range_override;
           read_value[14]  = band_no_spare;
         end
         ADDR_CENTRE: begin

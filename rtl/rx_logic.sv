@@ -42,7 +42,8 @@ module rx_logic (
   logic        fd_keep;
   logic        soft_reset;
   logic [3:0]  slip;
-  logic [4:0]  band_override;
+  logic [3:0]  band_override;
+  logic        range_override;
   logic        band_override_enable;
   logic [4:0]  centre_override;
   logic        centre_override_enable;
@@ -228,7 +229,7 @@ module rx_logic (
     .start (start),
     .soft_reset (soft_reset),
     .band_override_enable (band_override_enable),
-    .band_override (band_override),
+    .band_override ({range_override, band_override}),
     .centre_override_enable (centre_override_enable),
     .centre_override (centre_override),
     .fd_keep (fd_keep),
@@ -307,6 +308,7 @@ module rx_logic (
     .soft_reset (soft_reset),
     .slip (slip),
     .band_override (band_override),
+    .range_override (range_override),
     .band_override_enable (band_override_enable),
     .centre_override (centre_override),
     .centre_override_enable (centre_override_enable),
@@ -331,7 +333,8 @@ module rx_logic (
     .scan_done (scan_done),
     .scan_aborted (scan_aborted),
     .last_count (last_count),
-    .band_found (band_found),
+    .band_found (band_found[3:0]),
+    .range_found (band_found[4]),
     .band_no_spare (band_no_spare),
     .centre_found (centre_found),
     .left_code (left_code),

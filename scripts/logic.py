@@ -24,7 +24,8 @@ DEFAULT_FOLDER = ROOT / "build" / "logic"
 JOBS = 2
 SCAN_BITS = 1024                # 64 words a code in the bench's scans
 
-CASES = ("lock_fast", "lock_slow", "bringup", "no_band", "no_band_fast", "no_ref", "no_ref_track",
+CASES = ("lock_fast", "lock_slow", "bringup", "no_band", "no_band_fast", "low_range",
+         "low_range_no_spare", "no_ref", "no_ref_track",
          "stuck_zero", "stuck_locked", "prbs31", "payload", "scan_edges", "scan_open",
          "scan_open_wide_dac", "scan_loss", "dac_before_start", "loss_at_minus31")
 LATENCIES = (("lock_fast", "lock_latency_fast_us"), ("lock_slow", "lock_latency_slow_us"))

@@ -13,6 +13,9 @@ module logic_tb;
   localparam real FREQ_LIMIT = 0.001;
   localparam real START_OFFSET = 0.06;
   localparam real NO_BAND_MARGIN = 0.03;   // of the nearest band from the target
+  localparam real LOW_RANGE_MARGIN = 0.03; // normal band 0 over the target in the low-range case
+  localparam real NO_SPARE_RATIO = 0.995;  // low band 0 against the target when it has no spare
+  localparam int  LOW_RANGE = 16;          // band code of low band 0
   localparam int  NOREF_WORDS = 72;        // 64 quiet words, the heartbeat synchroniser and flops
   localparam int  STOPPED_WORDS = 256;
   localparam int  LOSS_JUMPS = 8;
@@ -45,7 +48,7 @@ module logic_tb;
   logic [31:0] ctrl_value = '0;            // last CTRL write
 
   // LOGIC OUTPUTS
-  logic [3:0]  band;
+  logic [4:0]  band;
   logic [4:0]  cen;
   logic        dac_s;
   logic [4:0]  dac;
@@ -363,7 +366,7 @@ module logic_tb;
   // COMMON STEPS
 
   task automatic override_codes(input int band_code, input int cen_code);
-    reg_write(BAND, (32'(band_code) << 4) | 32'h100);
+    reg_write(BAND, (32'(band_code % 16) << 4) | (32'(band_code / 16) << 13) | 32'h100);
     reg_write(CENTRE, (32'(cen_code) << 8) | 32'h10000);
   endtask
 
@@ -517,7 +520,9 @@ module logic_tb;
     check(value[3:0] == expected_band || value[3:0] == alternative_band,
           $sformatf("band found %0d, the table brackets the target with band %0d", value[3:0],
                     expected_band));
-    check(band === value[3:0], $sformatf("band output %0d against found %0d", band, value[3:0]));
+    check(value[12] === 1'b0 && value[14] === 1'b0,
+          $sformatf("BAND range bit %b and no-spare bit %b in the normal range", value[12], value[14]));
+    check(band === {1'b0, value[3:0]}, $sformatf("band output %0d against found %0d", band, value[3:0]));
 
     // largest code at or under the target, or a neighbour that one count of quantisation can give
     expected_cen = 0;
@@ -548,10 +553,12 @@ module logic_tb;
   endtask
 
   // Every band scaled to ratio times the target or beyond, at the middle code that the search uses.
+  // From above it is low band 0 that must stay over the target, because the search goes on into
+  // the low range.
   task automatic no_band_at(input real ratio);
     int used;
     real scale;
-    scale = ratio * slice.target_hz / held_frequency(ratio > 1.0 ? 0 : 15, 16);
+    scale = ratio * slice.target_hz / held_frequency(ratio > 1.0 ? LOW_RANGE : 15, 16);
     $display("ring scale %.4f", scale);
     slice.set_ring_scale(scale);
     reg_write(CTRL, CTRL_START);
@@ -572,6 +579,71 @@ module logic_tb;
 
   task automatic case_no_band_fast();
     no_band_at(1.0 + NO_BAND_MARGIN);
+  endtask
+
+  // Band that the search keeps in the low range at the middle code, as the sequencer decides it,
+  // and its neighbour where the pair's product lies within the count's resolution of the target's
+  // square; -1 when no pair brackets the target.
+  task automatic low_range_band(output int expected, output int alternative);
+    real low, high, product;
+    expected = -1;
+    alternative = -1;
+    for (int b = LOW_RANGE + 1; b < LOW_RANGE + 16 && expected < 0; b++)
+      if (held_frequency(b - 1, 16) <= slice.target_hz && held_frequency(b, 16) > slice.target_hz) begin
+        low = held_frequency(b - 1, 16);
+        high = held_frequency(b, 16);
+        product = low * high / (slice.target_hz * slice.target_hz);
+        expected = product >= 1.0 ? b - 1 : b;
+        if (product > 0.998 && product < 1.002)
+          alternative = expected == b ? b - 1 : b;
+      end
+  endtask
+
+  // The ring scaled so that one band sits at ratio times the target at the middle code; the search
+  // must leave the normal range for the low one, lock there, and flag a kept low band 0.
+  task automatic low_range_at(input int scaled_band, input real ratio);
+    int used, expected, alternative;
+    logic [31:0] value;
+    real scale;
+
+    scale = ratio * slice.target_hz / held_frequency(scaled_band, 16);
+    $display("ring scale %.4f", scale);
+    slice.set_ring_scale(scale);
+    check(held_frequency(0, 16) > slice.target_hz,
+          $sformatf("normal band 0 at %.4f GHz, not above the target", held_frequency(0, 16) * 1.0e-9));
+    low_range_band(expected, alternative);
+    check(expected >= 0, "no band of the model's low range brackets the target");
+
+    reg_write(CTRL, CTRL_START);
+    wait_state(LOCKED, BRINGUP_LIMIT, used);
+    check(rx.state_code === LOCKED,
+          $sformatf("no LOCKED within %0d reference cycles, state %0d cause %0d", BRINGUP_LIMIT,
+                    rx.state_code, fail_cause));
+    check_visits("01234");
+    if (rx.state_code !== LOCKED)
+      return;
+
+    reg_read(BAND, value);
+    check(value[12] === 1'b1, "BAND range bit clear after a search in the low range");
+    check(LOW_RANGE + value[3:0] == expected || LOW_RANGE + value[3:0] == alternative,
+          $sformatf("low band %0d found, the table brackets the target with low band %0d", value[3:0],
+                    expected - LOW_RANGE));
+    check(value[14] === (value[3:0] == 4'd0),
+          $sformatf("BAND no-spare bit %b with low band %0d kept", value[14], value[3:0]));
+    check(band === {1'b1, value[3:0]}, $sformatf("band output %0d against found low band %0d", band,
+                                                 value[3:0]));
+    $display("low range: band %0d and code %0d found, the table gives band %0d", band, cen, expected);
+    check_outputs(1'b0, 1'b0, 0, "after lock");
+    check_status(LOCKED, CAUSE_NONE, "after lock");
+    check_settled("after lock");
+  endtask
+
+  task automatic case_low_range();
+    low_range_at(0, 1.0 + LOW_RANGE_MARGIN);
+  endtask
+
+  task automatic case_low_range_no_spare();
+    low_range_at(LOW_RANGE, NO_SPARE_RATIO);
   endtask
 
   // The reference stops; fail and NO_REF must follow within the watchdog's count of words.
@@ -1215,6 +1287,8 @@ module logic_tb;
     else if (case_name == "bringup") case_bringup();
     else if (case_name == "no_band") case_no_band();
     else if (case_name == "no_band_fast") case_no_band_fast();
+    else if (case_name == "low_range") case_low_range();
+    else if (case_name == "low_range_no_spare") case_low_range_no_spare();
     else if (case_name == "no_ref") case_no_ref();
     else if (case_name == "no_ref_track") case_no_ref_track();
     else if (case_name == "stuck_zero") case_stuck_zero();

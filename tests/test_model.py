@@ -62,6 +62,9 @@ def test_typical_case_names_its_generator():
     lambda p: p.update(pulse_v=[0.1]),
     lambda p: p.update(pulse_v="0.1 0.2"),
     lambda p: p.update(band_freq_hz=p["band_freq_hz"][:15]),
+    lambda p: p.update(band_freq_hz=p["band_freq_hz"][:16]),
+    lambda p: p.update(band_freq_hz=p["band_freq_hz"][:31] + [0.0]),
+    lambda p: p.update(band_freq_hz=[0.0] + p["band_freq_hz"][1:]),
     lambda p: p.update(pd_current_a=p["pd_current_a"][:-1]),
     lambda p: p.update(pd_phase_s=p["pd_phase_s"][::-1]),
     lambda p: p.update(vctrl_ratio=p["vctrl_ratio"] + [1.1]),
@@ -121,6 +124,36 @@ def test_ring_frequency_follows_its_tables(params):
     slope = (values[-1] - values[-2]) / (points[-1] - points[-2])
     expected = (values[-1] + 0.05 * slope) / values[points.index(vctrl_mid)]
     assert beyond / middle == pytest.approx(expected, rel=1e-9)
+
+
+def test_low_range_follows_its_own_entries(params):
+    low = model.ring_frequency(params, 22, params["cen_mid"], params["vctrl_mid_v"])
+    assert low == pytest.approx(params["band_freq_hz"][22], rel=1e-12)
+    assert low < params["band_freq_hz"][6]
+
+
+def test_unmeasured_low_range_is_refused(params):
+    bare = {**params, "band_freq_hz": params["band_freq_hz"][:16] + [0.0] * 16}
+    model.check_params(bare)
+    with pytest.raises(model.ModelError, match="not measured"):
+        model.ring_frequency(bare, 16, bare["cen_mid"], bare["vctrl_mid_v"])
+    assert list(model.searched_bands(bare)) == list(range(16))
+
+
+def test_search_leaves_normal_band_0_for_the_low_range(params):
+    target = model.target_hz(params)
+    bands = list(params["band_freq_hz"])
+    # normal band 0 above the target
+    fast = {**params, "band_freq_hz": [f * 1.03 * target / bands[0] for f in bands]}
+    assert list(model.searched_bands(fast)) == list(range(16, 32))
+    band, _cen = model.codes_for(fast, 1.0)
+    assert 16 <= band < 32
+    # normal band 0 just under the target and nearer than band 1, so it would be kept
+    kept = {**params, "band_freq_hz": [f * 0.995 * target / bands[0] for f in bands]}
+    assert list(model.searched_bands(kept)) == list(range(16, 32))
+    with pytest.raises(model.ModelError, match="not measured"):
+        model.searched_bands({**fast, "band_freq_hz": fast["band_freq_hz"][:16] + [0.0] * 16})
+    assert list(model.searched_bands(params)) == list(range(16))
 
 
 def test_codes_for_start_beyond_the_offset(params):

@@ -11,7 +11,7 @@ kokringcdr is an 8 GBd NRZ receiver slice on ASAP7 at 0.7 V for the host link of
                                                                    |
                                     offset_dac -> summer <---------+
                                                      |
-                              ring (4 x ring_cell, bands, centre_dac) <- vctrl <- loop_filter
+                              ring (4 x ring_cell, bands, range, centre_dac) <- vctrl <- loop_filter
                                 |
                               phase_buf x5 -> c0, c45, c90, c135 to the detector, s0 to the samplers
 ```
@@ -19,6 +19,8 @@ kokringcdr is an 8 GBd NRZ receiver slice on ASAP7 at 0.7 V for the host link of
 Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/ring.sp` and `spice/kokringcdr_rx.sp` are the levels above them. The levels, bias lines, signs and node names that the blocks share are in `doc/interfaces.md`.
 
 ## Loop and clock
+
+The ring's stage delay is its load resistance times the gate capacitance of an nmos_lvt pair in inversion on each output. Sixteen bands steer each stage's tail between a main and an auxiliary pair, a 5-bit centring DAC trims the tail line, and varactors on vctrl tune the ring within a band. The range pin selects the low range (band codes 16 to 31): it closes 8-fin switches that hold the channels of a further 256-fin pair on each output at vss, and every band then runs 1.16 to 1.18 times slower. This serves slow transistors with fast passives, where normal band 0 runs at 4.40 GHz. With the switches open the pair hangs on floating nodes, and the normal band nearest 4 GHz lies within 0.12% of where it ran without the range pair at every locked corner (ring tables at the five corners, before and after).
 
 Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 2:10:12:7 by their tail currents, which lie near cos(psi - phase) for psi about 7 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (9 to 10 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
 
@@ -115,11 +117,22 @@ The run on 9634f4c took 46.1 minutes on 8 cores. Every bench ran its decks one a
 
 ## Training
 
-`rtl/` holds rx_logic, the synthesisable SystemVerilog that trains the slice, one module a file. On the reference clock the sequencer (`sequencer.sv`) runs BAND, CENTRE, TRACK and LOCKED. A frequency meter counts clk2g through a 2-bit prescaler over 256 reference cycles, 1024 counts on rate. The band search rises from band 0, stops at the first band above the rate and keeps the nearer of the bracketing pair in ratio. The centring code is found by a 5-bit successive approximation. TRACK releases hold and enables the FD, and two windows within one count of the target with 1024 error-free checked bits make LOCKED. Only two consecutive windows more than 8 counts off end a lock, never checker errors, and the DAC register is then cleared. The DAC is forced to zero outside LOCKED. FAIL carries a cause: NO_BAND (1), NO_REF (2, from a watchdog in the word domain), and the band, centring and tracking time-outs (3, 4, 5). In the word domain the 4:16 step aligns words, a self-synchronising PRBS7/31 checker counts errors and bits and takes an all-zero or stuck state as loss of sync, and the margin scan steps the DAC over a code range and finds the edges where errors start, or reports in SCAN_EDGES (bits 7 and 15) that a side ran out of codes with no error (`doc/margin_scan.md`). A loss of lock aborts a scan and flags it. Counts cross between the domains Gray-coded or by toggle handshakes, and the registers (CTRL, STATUS, BAND, CENTRE, DAC, ERRORS, BITS, SCAN_CFG, SCAN_EDGES, SCAN_COUNT) sit on the reference clock.
+`rtl/` holds rx_logic, the synthesisable SystemVerilog that trains the slice, one module a file. On the reference clock the sequencer (`sequencer.sv`) runs BAND, CENTRE, TRACK and LOCKED. A frequency meter counts clk2g through a 2-bit prescaler over 256 reference cycles, 1024 counts on rate. The band search rises from band 0, stops at the first band above the rate and keeps the nearer of the bracketing pair in ratio. Where normal band 0 runs above the rate or would be kept, which would leave no band to spare below it, the search starts again from band 0 of the low range. Low band 0 and normal band 15 have no band to spare on one side, so keeping either sets the no-spare bit of BAND, and the bring-up goes on. The centring code is found by a 5-bit successive approximation. TRACK releases hold and enables the FD, and two windows within one count of the target with 1024 error-free checked bits make LOCKED. Only two consecutive windows more than 8 counts off end a lock, never checker errors, and the DAC register is then cleared. The DAC is forced to zero outside LOCKED. FAIL carries a cause: NO_BAND (1, every band of the range searched on one side of the rate), NO_REF (2, from a watchdog in the word domain), and the band, centring and tracking time-outs (3, 4, 5). In the word domain the 4:16 step aligns words, a self-synchronising PRBS7/31 checker counts errors and bits and takes an all-zero or stuck state as loss of sync, and the margin scan steps the DAC over a code range and finds the edges where errors start, or reports in SCAN_EDGES (bits 7 and 15) that a side ran out of codes with no error (`doc/margin_scan.md`). A loss of lock aborts a scan and flags it. Counts cross between the domains Gray-coded or by toggle handshakes, and the registers (CTRL, STATUS, BAND, CENTRE, DAC, ERRORS, BITS, SCAN_CFG, SCAN_EDGES, SCAN_COUNT) sit on the reference clock. BAND (0x08) holds the band search's result and the override:
 
-`model/` is the real-number model of the slice in SystemVerilog, stepped once a UI: the pulse response at the sampler input, each data edge's crossing from it, the samplers' decisions with an offset at their own sampling instants, the detector (the PD's output voltage against the phase at the pins, and the EPD, QPD and QPOL signs at each data edge that form the FD state), the summer as it is built (its input R-C on the PD voltage, its static transfer to current, and the rest of its measured lag), the DAC current, the Rz-Cz-Cr filter, the ring's band table, centring and vctrl curves, and the 1:4 deserialiser. It hands words to rx_logic and takes its codes back, and it asserts on lock, band and the sign of the frequency error. `scripts/kokring/fit.py` fits every parameter from the block benches at the corner in use, in the same command run: the pulse response from the transistor driver, channel, termination and CTLE, the PD curve from fixed-phase points, each averaged over a whole PRBS7 period of the lane's own data through driver, channel and front end, the FD and DAC currents, the summer's transfer and lag from the loop benches, the filter from its scaled R and C, the ring table from the loaded ring, and the samplers' sampling instants at DAC code zero from the sampler chain.
+| bits | field | access |
+|---|---|---|
+| 3:0 | band found | read |
+| 7:4 | band override | read and write |
+| 8 | override enable | read and write |
+| 12 | range found, 1 for the low range | read |
+| 13 | range override | read and write |
+| 14 | no spare band: low band 0 or normal band 15 was kept | read |
 
-The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`); Verilator lints rx_logic with `-Wall` in the unit tests. The `logic` bench (`scripts/logic.py`, `tb/logic_tb.sv`) closes rx_logic's loops around the model on the tt parameter set in `tests/cases/model_tt.json`, which `scripts/model_case.py` writes from a fit at tt. Its cases: lock from +6% and -6%, a full bring-up, no band that brackets the rate (from below and above), the reference stopped in LOCKED and in TRACK, a deserialiser stuck at zero before and after lock, PRBS31, payload data after lock, a scan with errors at its end codes, a scan on the model's own open eye judged against the model's samplers and its bathtub (once as fitted and once with the model's DAC LSB scaled up after lock as a bench stimulus), a loss of lock during a scan, DAC code +31 written before start, and a forced loss of lock at -31. The reset test (`tb/reset_test.sv`) drives every input but clock and reset to X in Icarus and counts the outputs left unknown. `doc/training_tt.png`, drawn by `scripts/plot_training.py` on the same parameter set, shows the band search, centring, vctrl and phase to lock.
+The band and range outputs of rx_logic form one 5-bit band code, whose bit 4 drives the ring's range pin.
+
+`model/` is the real-number model of the slice in SystemVerilog, stepped once a UI: the pulse response at the sampler input, each data edge's crossing from it, the samplers' decisions with an offset at their own sampling instants, the detector (the PD's output voltage against the phase at the pins, and the EPD, QPD and QPOL signs at each data edge that form the FD state), the summer as it is built (its input R-C on the PD voltage, its static transfer to current, and the rest of its measured lag), the DAC current, the Rz-Cz-Cr filter, the ring's band table, centring and vctrl curves, and the 1:4 deserialiser. It hands words to rx_logic and takes its codes back, and it asserts on lock, band and the sign of the frequency error. `scripts/kokring/fit.py` fits every parameter from the block benches at the corner in use, in the same command run: the pulse response from the transistor driver, channel, termination and CTLE, the PD curve from fixed-phase points, each averaged over a whole PRBS7 period of the lane's own data through driver, channel and front end, the FD and DAC currents, the summer's transfer and lag from the loop benches, the filter from its scaled R and C, the ring table from the loaded ring (the low range's bands only where normal band 0 runs above 4 GHz or would be kept, so the locked corners run no more points than before), and the samplers' sampling instants at DAC code zero from the sampler chain.
+
+The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`); Verilator lints rx_logic with `-Wall` in the unit tests. The `logic` bench (`scripts/logic.py`, `tb/logic_tb.sv`) closes rx_logic's loops around the model on the tt parameter set in `tests/cases/model_tt.json`, which `scripts/model_case.py` writes from a fit at tt with both ranges measured. Its cases: lock from +6% and -6%, a full bring-up, no band that brackets the rate (from below and above), normal band 0 scaled to 3% above the rate so that the search must lock in the low range, low band 0 scaled to 0.5% below the rate so that it is kept with the no-spare bit set, the reference stopped in LOCKED and in TRACK, a deserialiser stuck at zero before and after lock, PRBS31, payload data after lock, a scan with errors at its end codes, a scan on the model's own open eye judged against the model's samplers and its bathtub (once as fitted and once with the model's DAC LSB scaled up after lock as a bench stimulus), a loss of lock during a scan, DAC code +31 written before start, and a forced loss of lock at -31. The reset test (`tb/reset_test.sv`) drives every input but clock and reset to X in Icarus and counts the outputs left unknown. `doc/training_tt.png`, drawn by `scripts/plot_training.py` on the same parameter set, shows the band search, centring, vctrl and phase to lock.
 
 ## How the lane runs
 
