@@ -20,7 +20,7 @@ Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/
 
 ## Loop and clock
 
-The ring's stage delay is its load resistance times the gate capacitance of an nmos_lvt pair in inversion on each output. Sixteen bands steer each stage's tail between a main and an auxiliary pair, a 5-bit centring DAC trims the tail line, and varactors on vctrl tune the ring within a band. The range pin selects the low range (band codes 16 to 31): it closes 8-fin switches that hold the channels of a further 256-fin pair on each output at vss, and every band then runs 1.16 to 1.18 times slower. This serves slow transistors with fast passives, where normal band 0 runs at 4.40 GHz. With the switches open the pair hangs on floating nodes, and the normal band nearest 4 GHz lies within 0.12% of where it ran without the range pair at every locked corner (ring tables at the five corners, before and after).
+The ring's stage delay is its load resistance times the gate capacitance of an nmos_lvt pair in inversion on each output. Sixteen bands steer each stage's tail between a main and an auxiliary pair, a 5-bit centring DAC trims the tail line, and varactors on vctrl tune the ring within a band. The range pin selects the low range (band codes 16 to 31): it closes 8-fin switches that hold the channels of a further 256-fin pair on each output at vss, and every band then runs 1.15 to 1.20 times slower. This serves slow transistors with fast passives, where normal band 0 runs at 4.40 GHz. With the switches open the pair hangs on floating nodes, and the normal band nearest 4 GHz lies within 0.12% of where it ran without the range pair at every locked corner (ring tables at the five corners, before and after).
 
 Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 2:10:12:7 by their tail currents, which lie near cos(psi - phase) for psi about 7 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (9 to 10 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
 
@@ -59,7 +59,7 @@ The figures below are from the `blocks`, `fd`, `mismatch`, `lane` and `logic` be
 | eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
 | phase offset at DAC code +31, model against transistors | 17% (-0.0116 / -0.0140 UI) | at most 20% | schematic and model, lane |
 | pull-in time, model against transistors | 27% (3.50 / 2.75 ns) | at most 20% | schematic and model, lane |
-| failed checks of the logic bench, cases run | 0, 17 | 0, at least 6 | RTL on the model, logic |
+| failed checks of the logic bench, cases run | 0, 19 | 0, at least 6 | RTL on the model, logic (run on e428821) |
 | outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
 The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop, the model's own sampling instants over 4096 bits with the loop running, and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The samplers' distance from the eye centre is taken against the midpoint of the two 1e-12 points of that bathtub. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run.
