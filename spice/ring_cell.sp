@@ -10,9 +10,9 @@ Ncn vss outn vss vss nmos_lvt l=20n nfin=3 nf=183
 
 * RANGE CAPACITANCE
 * A high range pin closes Nsp and Nsn, which hold the channels of Nrp and Nrn at vss, so the pair
-* inverts and every band runs about 1.17 times slower. Open, they leave each channel on a floating
-* node, whose own capacitance is all that the pair puts in series with the output, and whose level,
-* set by leakage, then hardly matters.
+* inverts and every band runs 1.15 to 1.20 times slower. Open, they leave each channel on a floating
+* node, whose own capacitance is all that the pair puts in series with the output. The node follows
+* the output and dips up to 0.18 V under vss at ff_cold, where the open switch conducts a little.
 Nrp rsp outp rsp vss nmos_lvt l=20n nfin=4 nf=64  ; 256 fins
 Nrn rsn outn rsn vss nmos_lvt l=20n nfin=4 nf=64
 Nsp rsp range vss vss nmos_lvt l=20n nfin=4 nf=2  ; 8 fins keep the open node light, and closed they still hold it near vss at 4 GHz

@@ -77,6 +77,10 @@ def start_amplitude(band):
 T_SETTLE = 0.4e-9
 T_STOP = 1.5e-9
 T_STEP = 4e-12
+# The low range reaches down to about 2.3 GHz at ss_cold, too few periods for the window above,
+# and its top bands settle slowly, so its points run longer.
+LOW_SETTLE = 1e-9
+LOW_STOP = 3e-9
 
 # INTEGRATION
 # The simulated ring frequency depends on the integration method and step limit: at tt,
@@ -383,20 +387,21 @@ def frequency(t, y, t_settle=T_SETTLE, min_periods=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def _run_points(folder, corner, points, saves=None, **kwargs):
+def _run_points(folder, corner, points, saves=None, settle=T_SETTLE, **kwargs):
     """The figures of point_figures for every point, with the setting it ran at."""
     saves = saves or TABLE_SAVES
-    return [{**point_figures(t, {_node(s): y[:, i] for i, s in enumerate(saves)}),
+    return [{**point_figures(t, {_node(s): y[:, i] for i, s in enumerate(saves)}, settle),
              "setting": setting}
             for t, y, setting in _point_waves(folder, corner, points, saves, **kwargs)]
 
 
-def _run_split(folder, corner, points, saves=None):
+def _run_split(folder, corner, points, saves=None, **kwargs):
     """Points in two decks run side by side, two ngspice processes at most."""
     half = (len(points) + 1) // 2
     parts = [points[:half], points[half:]]
     with sim.pool(2) as pool:
-        jobs = [pool.submit(_run_points, Path(folder) / f"part{i}", corner, part, saves)
+        jobs = [pool.submit(_run_points, Path(folder) / f"part{i}", corner, part, saves,
+                            **kwargs)
                 for i, part in enumerate(parts) if part]
         return [f for job in jobs for f in job.result()]
 
@@ -589,7 +594,8 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
     searched = band_freq
     if every_range or needs_low_range(band_freq, f_target):
         low_points = [(LOW_RANGE + band, CEN_MID, VCTRL_MID) for band in range(BANDS)]
-        low_figures = _run_split(folder / "low_bands", corner, low_points, TABLE_SAVES)
+        low_figures = _run_split(folder / "low_bands", corner, low_points, TABLE_SAVES,
+                                 settle=LOW_SETTLE, tstop=LOW_STOP)
         low_freq = [f["freq"] for f in low_figures]
         band_points += low_points
         band_figures += low_figures
