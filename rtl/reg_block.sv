@@ -20,6 +20,7 @@ module reg_block (
 
   // BAND, CENTRE, DAC, SCAN_CFG
   output logic [3:0]  band_override,
+  output logic        range_override,          // low range when the override is enabled
   output logic        band_override_enable,
   output logic [4:0]  centre_override,
   output logic        centre_override_enable,
@@ -49,6 +50,8 @@ module reg_block (
   input  logic        scan_aborted,
   input  logic [10:0] last_count,
   input  logic [3:0]  band_found,
+  input  logic        range_found,
+  input  logic        band_no_spare,
   input  logic [4:0]  centre_found,
   input  logic [5:0]  left_code,
   input  logic        left_reached,
@@ -86,6 +89,7 @@ module reg_block (
       soft_reset             <= 1'b0;
       slip                   <= '0;
       band_override          <= '0;
+      range_override         <= 1'b0;
       band_override_enable   <= 1'b0;
       centre_override        <= '0;
       centre_override_enable <= 1'b0;
@@ -112,6 +116,7 @@ module reg_block (
           end
           ADDR_BAND: begin
             band_override        <= reg_wdata[7:4];
+            range_override       <= reg_wdata[13];
             band_override_enable <= reg_wdata[8];
           end
           ADDR_CENTRE: begin
@@ -187,6 +192,9 @@ module reg_block (
           read_value[3:0] = band_found;
           read_value[7:4] = band_override;
           read_value[8]   = band_override_enable;
+          read_value[12]  = range_found;
+          read_value[13]  = range_override;
+          read_value[14]  = band_no_spare;
         end
         ADDR_CENTRE: begin
           read_value[4:0]  = centre_found;
