@@ -405,7 +405,9 @@ def main():
     kvco = ring.gain(table)
     params = None
     if modelled:
-        inputs = fit.model_inputs(corner, drive, known={"ring_table": table}, with_noise=False)
+        # The model reads the FD's sign at 6%, and the blocks bench judges the FD at 3%.
+        inputs = fit.model_inputs(corner, drive, known={"ring_table": table}, with_noise=False,
+                                  fd_steps=(6,))
         params = fit.parameters(inputs, corner)
         spent = {"fit": cpu.seconds()}
         fit_spent = {"ring_table": ring_table_s, **inputs["cpu_parts_s"]}

@@ -751,3 +751,40 @@ def test_retry_deck_without_one_tran_line_raises(deck):
 def test_retry_deck_without_options_line_raises():
     with pytest.raises(ValueError):
         detector.retry_deck("* t\n.tran 5e-12 1e-9\n", None, "chgtol=1e-15")
+
+
+# FD RUNS OF THE MODEL'S FIT
+
+def test_fd_offsets_by_step():
+    assert detector.fd_offsets((3, 6)) == detector.FD_OFFSETS
+    assert detector.fd_offsets((6,)) == {"p6": 0.06, "m6": -0.06}
+    assert detector.fd_offsets([3]) == {"p3": 0.03, "m3": -0.03}
+
+
+@pytest.mark.parametrize("steps", [(), (4,), (6, 6), (3, 6, 9)])
+def test_fd_offsets_other_steps_raise(steps):
+    with pytest.raises(ValueError):
+        detector.fd_offsets(steps)
+
+
+def test_model_bench_runs_the_fd_at_the_steps_asked(monkeypatch):
+    ran = []
+    monkeypatch.setattr(detector.sim, "current_corner", lambda name=None: "corner")
+    monkeypatch.setattr(detector, "_feed_run", lambda corner, drive: {"clock": 5e-12,
+                                                                     "data": 7e-12})
+    monkeypatch.setattr(detector, "pd_fixed", lambda *args: {"pd_fixed_zero_ps": 1.0})
+
+    def fd_run(corner, drive, name, offset):
+        ran.append((name, offset))
+        return {f"fd_dc_{name}_mv": 100.0 * offset}
+
+    monkeypatch.setattr(detector, "_fd_run", fd_run)
+    drive = {"amplitude_v": 0.08, "common_v": 0.5, "source_ohms": 1200.0}
+    result = detector.model_bench(drive=drive, fd_steps=(6,))
+    assert sorted(ran) == [("m6", -0.06), ("p6", 0.06)]
+    assert result["fd_dc_p6_mv"] == pytest.approx(6.0) and "fd_dc_p3_mv" not in result
+    ran.clear()
+    detector.model_bench(drive=drive)
+    assert sorted(name for name, _ in ran) == ["m3", "m6", "p3", "p6"]
+    with pytest.raises(ValueError):
+        detector.model_bench(drive=drive, fd_steps=(4,))

@@ -179,6 +179,43 @@ def test_fd_one_way_at_three_percent_raises():
         fit.parameters(case, CORNER)
 
 
+def test_fd_sign_at_six_percent_alone():
+    case = inputs()
+    for key in ("fd_dc_p3_mv", "fd_dc_m3_mv"):
+        del case["detector"][key]
+    case["fd_steps"] = (6,)
+    assert fit.parameters(case, CORNER)["fd_fast_sign"] == -1
+    case["detector"].update(fd_dc_p6_mv=85.0, fd_dc_m6_mv=-100.0)
+    assert fit.parameters(case, CORNER)["fd_fast_sign"] == 1
+
+
+def test_fd_at_six_percent_alone_still_checks_both_signs():
+    case = inputs()
+    case["fd_steps"] = (6,)
+    case["detector"].update(fd_dc_p3_mv=-20.0, fd_dc_m6_mv=-100.0)
+    with pytest.raises(fit.FitError, match="6%"):
+        fit.parameters(case, CORNER)
+
+
+def test_fd_three_percent_missing_raises_unless_left_out():
+    case = inputs()
+    del case["detector"]["fd_dc_m3_mv"]
+    with pytest.raises(fit.FitError, match="fd_dc_m3_mv"):
+        fit.parameters(case, CORNER)
+    case["fd_steps"] = [6]
+    assert fit.parameters(case, CORNER)["fd_fast_sign"] == -1
+
+
+@pytest.mark.parametrize("steps", [(), (3,), (6, 6), (3, 6, 9), ("6",), None, 6])
+def test_fd_steps_other_than_six_with_or_without_three_raise(steps):
+    with pytest.raises(fit.FitError):
+        fit.fd_step_set(steps)
+    case = inputs()
+    case["fd_steps"] = steps
+    with pytest.raises(fit.FitError):
+        fit.parameters(case, CORNER)
+
+
 # SUMMER AS BUILT
 
 def test_pd_voltage_taken_on_the_pd_table():
@@ -397,6 +434,32 @@ def test_fit_with_noise_runs_every_bench_once(benches):
                                   "sampling", "phase_noise"])
     assert found["phase_noise"] == {"kappa_s_per_sqrt_s": 8e-9}
     assert all(seconds >= 0 for seconds in found["cpu_parts_s"].values())
+
+
+def test_fit_at_six_percent_asks_the_detector_for_those_runs_alone(monkeypatch, benches):
+    asked = []
+    given = inputs()["detector"]
+    six = {key: value for key, value in given.items() if "3_mv" not in key}
+
+    def model_bench(*_args, fd_steps):
+        asked.append(fd_steps)
+        return copy.deepcopy(six if tuple(fd_steps) == (6,) else given)
+
+    monkeypatch.setattr(fit.detector, "model_bench", model_bench)
+    found = fit.model_inputs(CORNER, with_noise=False, fd_steps=(6,))
+    assert asked == [(6,)] and found["fd_steps"] == (6,)
+    assert fit.parameters(found, CORNER)["fd_fast_sign"] == -1
+    fit.model_inputs(CORNER, with_noise=False)
+    assert asked[-1] == (3, 6)
+
+
+def test_known_detector_without_the_three_percent_runs_is_run_again(monkeypatch, benches):
+    pd = {key: value for key, value in inputs()["detector"].items() if "3_mv" not in key}
+    found = fit.model_inputs(CORNER, known={"pd": pd}, with_noise=False)
+    assert "detector" in benches and "fd_dc_p3_mv" in found["detector"]
+    benches.clear()
+    fit.model_inputs(CORNER, known={"pd": pd}, with_noise=False, fd_steps=(6,))
+    assert "detector" not in benches
 
 
 def test_known_results_are_not_run_again(benches):

@@ -1024,3 +1024,79 @@ def test_dac_phase_reach_garbled_input_raises(change):
         source, sink = -10.0, 10.0
     with pytest.raises(ValueError):
         loop.dac_phase_reach(phase, current, zero, source, sink, RING)
+
+
+# DAC SWEEP
+
+def test_dac_sweep_deck_sets_each_code_on_its_pins():
+    corner = loop.sim.Corner("tt", "tt", 0.7, 25.0)
+    body, names = loop.dac_sweep_deck(corner, states=[(1, 5), (0, 18)])
+    assert names == ["dac_s1_code5_ua", "dac_s0_code18_ua"]
+    first, second = body.split("\nop\n")[:2]
+    assert first.splitlines()[-6:] == ["alter vs dc=0.7", "alter vd4 dc=0", "alter vd3 dc=0",
+                                       "alter vd2 dc=0.7", "alter vd1 dc=0", "alter vd0 dc=0.7"]
+    assert second.splitlines()[-6:] == ["alter vs dc=0", "alter vd4 dc=0.7", "alter vd3 dc=0",
+                                        "alter vd2 dc=0", "alter vd1 dc=0.7", "alter vd0 dc=0"]
+
+
+def test_dac_sweep_deck_covers_every_state_once():
+    corner = loop.sim.Corner("tt", "tt", 0.7, 25.0)
+    body, names = loop.dac_sweep_deck(corner, control=[loop.SOURCE_STEPPING])
+    assert len(set(names)) == 2 * (loop.DAC_CODES + 1) == body.count("\nop\n")
+    assert body.index(loop.SOURCE_STEPPING) < body.index("\nop\n")
+    assert loop.SOURCE_STEPPING not in loop.dac_sweep_deck(corner)[0]
+
+
+@pytest.mark.parametrize("states", [[], [(2, 0)], [(1, 32)], [(0, -1)]])
+def test_dac_sweep_deck_refuses_other_states(states):
+    with pytest.raises(ValueError):
+        loop.dac_sweep_deck(loop.sim.Corner("tt", "tt", 0.7, 25.0), states=states)
+
+
+def dac_log(body, transient, lsb=0.2):
+    lines = []
+    for line in body.splitlines():
+        if line.startswith('echo "dac_s'):
+            name = line.split('"')[1].split()[0]
+            sign, code = int(name[5]), int(name.split("code")[1].split("_")[0])
+            lines.append(f"{name} = {(1 if sign else -1) * lsb * code:g}")
+    if transient:
+        lines.append("Note: Transient op started")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("probe, sweep, decks", [
+    (False, False, ["probe", "source"]),
+    (True, False, ["probe", "whole"]),
+    (False, True, ["probe", "source", "whole"]),
+])
+def test_dac_currents_fall_back_to_the_whole_sequence(monkeypatch, tmp_path, probe, sweep,
+                                                      decks):
+    ran = []
+
+    def run(folder, corner, body, cells=None):
+        kind = {"probe": "probe", "source": "source"}.get(Path(folder).name, "whole")
+        ran.append(kind)
+        assert (loop.SOURCE_STEPPING in body) == (kind != "whole")
+        return dac_log(body, {"probe": probe, "source": sweep, "whole": True}[kind],
+                       lsb=0.3 if kind == "whole" else 0.2)
+
+    monkeypatch.setattr(loop.sim, "run", run)
+    monkeypatch.setattr(loop.sim, "run_dir", lambda tag: tmp_path / tag)
+    raw = loop.dac_currents(loop.sim.Corner("tt", "tt", 0.7, 25.0))
+    assert ran == decks
+    lsb = 0.3 if decks[-1] == "whole" else 0.2
+    assert raw["dac_s1_code31_ua"] == pytest.approx(31 * lsb)
+    assert raw["dac_s0_code7_ua"] == pytest.approx(-7 * lsb)
+    assert len(raw) == 64
+
+
+def test_dac_currents_missing_code_raises(monkeypatch, tmp_path):
+    def run(folder, corner, body, cells=None):
+        return "\n".join(line for line in dac_log(body, False).splitlines()
+                         if not line.startswith("dac_s0_code9_"))
+
+    monkeypatch.setattr(loop.sim, "run", run)
+    monkeypatch.setattr(loop.sim, "run_dir", lambda tag: tmp_path / tag)
+    with pytest.raises(loop.sim.SimError, match="dac_s0_code9_ua"):
+        loop.dac_currents(loop.sim.Corner("tt", "tt", 0.7, 25.0))

@@ -872,10 +872,19 @@ def fd_dc(corner_name=None, drive=None, feed=None):
     return result
 
 
-def _fd_runs(corner, drive, pool):
-    """The four FD runs at +/-3% and +/-6% on pool, their figures merged."""
+def fd_offsets(steps):
+    """The FD runs (name, offset) at +/- each step (%) of steps, which must be 3, 6 or
+    both."""
+    steps = tuple(steps)
+    if not steps or len(set(steps)) != len(steps) or not set(steps) <= {3, 6}:
+        raise ValueError(f"FD steps must be 3, 6 or both, not {steps!r}")
+    return {name: offset for name, offset in FD_OFFSETS.items() if int(name[1:]) in steps}
+
+
+def _fd_runs(corner, drive, pool, steps=(3, 6)):
+    """The FD runs at +/- each step (%) on pool, their figures merged."""
     result = {}
-    for part in pool.map(lambda job: _fd_run(corner, drive, *job), FD_OFFSETS.items()):
+    for part in pool.map(lambda job: _fd_run(corner, drive, *job), fd_offsets(steps).items()):
         result.update(part)
     return result
 
@@ -1277,19 +1286,20 @@ def stack_headroom(corner_name=None):
             "detector_worst_tail_margin_mv": worst["tail_margin"] * 1e3}
 
 
-def model_bench(corner_name=None, drive=None):
+def model_bench(corner_name=None, drive=None, fd_steps=(3, 6)):
     """What the model's fit takes from the detector: the feed delays, the fixed-phase
-    curve in traffic without its pattern zeros and the FD runs, with the CPU seconds
-    it took. The ideal-source sweep and the lock run serve rows of the blocks bench
-    alone, so the lane's fit leaves them out."""
+    curve in traffic without its pattern zeros and the FD runs at +/- each of fd_steps
+    (%), with the CPU seconds it took. The ideal-source sweep and the lock run serve rows
+    of the blocks bench alone, so the lane's fit leaves them out."""
     before = _cpu_seconds()
     corner = sim.current_corner(corner_name)
     drive = check_drive(stage_drive(corner_name) if drive is None else drive)
+    fd_offsets(fd_steps)
     feed = _feed_run(corner, drive)
     result = {"feed_delay_ps": feed["clock"] * 1e12, "data_pin_delay_ps": feed["data"] * 1e12}
     with sim.pool(3) as pool:
         curve = pool.submit(pd_fixed, corner, drive, feed, False)
-        result.update(_fd_runs(corner, drive, pool))
+        result.update(_fd_runs(corner, drive, pool, fd_steps))
         result.update(curve.result())
     result["detector_cpu_s"] = _cpu_seconds() - before
     return result

@@ -102,13 +102,28 @@ def pd_characteristic(part):
     return phase, current
 
 
-def fd_fast_sign(part):
+FD_STEPS = (3, 6)
+
+
+def fd_step_set(steps):
+    """The FD steps (%) that a fit's detector runs were made at: 6, with or without 3."""
+    try:
+        steps = tuple(sorted(steps))
+    except TypeError as error:
+        raise FitError(f"FD steps {steps!r} are not a list of percentages") from error
+    if steps not in ((6,), (3, 6)):
+        raise FitError(f"the fit takes the FD at 6%, with or without 3%, not at {steps}")
+    return steps
+
+
+def fd_fast_sign(part, steps=FD_STEPS):
     """Sign of the FD output with the ring 6% fast. The model's FD is odd in
     the frequency error, so an FD that pushes the same way at both signs of
-    error at 3% or 6% cannot be fitted and raises."""
-    values = {name: _number(part, f"fd_dc_{name}_mv", "detector")
-              for name in ("p3", "m3", "p6", "m6")}
-    for step in (3, 6):
+    error at any of steps (%) cannot be fitted and raises."""
+    steps = fd_step_set(steps)
+    values = {f"{side}{step}": _number(part, f"fd_dc_{side}{step}_mv", "detector")
+              for step in steps for side in ("p", "m")}
+    for step in steps:
         fast, slow = values[f"p{step}"], values[f"m{step}"]
         if fast * slow >= 0:
             raise FitError(f"the FD gives {fast:.3g} mV at +{step}% and {slow:.3g} mV at "
@@ -269,7 +284,8 @@ def parameters(inputs, corner):
     params.update(instants)
     params.update(pd_phase_s=phase.tolist(), pd_current_a=current.tolist(),
                   fd_current_a=fd_current(summer, curves["vctrl_mid_v"]),
-                  fd_fast_sign=fd_fast_sign(detector_part), summer_tau_s=tau,
+                  fd_fast_sign=fd_fast_sign(detector_part, inputs.get("fd_steps", FD_STEPS)),
+                  summer_tau_s=tau,
                   dac_lsb_a=dac_lsb(_section(inputs, "dac")),
                   rz_ohm=_number(filter_part, "rz_ohm", "filter", positive=True),
                   cz_f=_number(filter_part, "cz_f", "filter", positive=True),
@@ -294,13 +310,13 @@ def _has(part, keys):
     return isinstance(part, dict) and all(key in part for key in keys)
 
 
-DETECTOR_KEYS = ("pd_fixed_phase_s", "pd_fixed_current_a", "fd_dc_p3_mv", "fd_dc_m3_mv",
-                 "fd_dc_p6_mv", "fd_dc_m6_mv")
+DETECTOR_KEYS = ("pd_fixed_phase_s", "pd_fixed_current_a")
 
 
-def model_inputs(corner=None, drive=None, known=None, with_noise=True):
+def model_inputs(corner=None, drive=None, known=None, with_noise=True, fd_steps=FD_STEPS):
     """Bench results that the fit needs at the corner, running only what
-    known does not already hold.
+    known does not already hold. The detector's FD runs are made at +/- each of
+    fd_steps (%): the fit reads the sign at 6%, and 3% only checks that sign.
 
     known takes the results that the blocks bench has collected in the same
     run, under its own names: ring_table (ring.table), pd (detector.bench) and
@@ -311,6 +327,7 @@ def model_inputs(corner=None, drive=None, known=None, with_noise=True):
     None).
     Returns the inputs of parameters() with the CPU seconds spent here."""
     corner = _corner(corner)
+    steps = fd_step_set(fd_steps)
     name = None if os.environ.get("SIGNOFF_CORNER") == corner.name else corner.name
     known = dict(known or {})
     before = _cpu_seconds()
@@ -329,8 +346,10 @@ def model_inputs(corner=None, drive=None, known=None, with_noise=True):
         return ring.stage_drive(table) if drive is None else drive
 
     pd = known.get("pd")
-    if not _has(pd, DETECTOR_KEYS):
-        pd = timed("detector", detector.model_bench, name, stage_drive())
+    wanted = DETECTOR_KEYS + tuple(f"fd_dc_{side}{step}_mv" for step in steps
+                                   for side in ("p", "m"))
+    if not _has(pd, wanted):
+        pd = timed("detector", detector.model_bench, name, stage_drive(), fd_steps=steps)
 
     found = known.get("loop") or {}
     summer = {key: value for key, value in found.items() if key.startswith("summer_")}
@@ -358,9 +377,10 @@ def model_inputs(corner=None, drive=None, known=None, with_noise=True):
     if noise is None and with_noise:
         noise = timed("phase_noise", ring.phase_noise, name, tab=table)
 
-    return {"corner": corner.name, "ring_table": table, "detector": pd, "summer": summer,
-            "dac": dac, "filter": filter_part, "pulse": pulse, "sampling": sampling,
-            "phase_noise": noise, "cpu_s": _cpu_seconds() - before, "cpu_parts_s": parts}
+    return {"corner": corner.name, "ring_table": table, "detector": pd, "fd_steps": steps,
+            "summer": summer, "dac": dac, "filter": filter_part, "pulse": pulse,
+            "sampling": sampling, "phase_noise": noise, "cpu_s": _cpu_seconds() - before,
+            "cpu_parts_s": parts}
 
 
 # TYPICAL CASE

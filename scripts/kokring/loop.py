@@ -1082,23 +1082,57 @@ def summer_offset(corner, pd_common_v, vctrl=0.35, step=DELVT_STEP, tag="summer_
 
 # OFFSET DAC
 
-def dac_currents(corner, vctrl=0.35, tag="dac_dc"):
-    """Output current (uA, into vctrl) for every sign and code."""
+DAC_STATES = [(sign, code) for sign in (1, 0) for code in range(DAC_CODES + 1)]
+SOURCE_STEPPING = "optran 1 0 1 100n 10u 0"     # no gmin stepping ahead of source stepping
+
+
+def dac_sweep_deck(corner, vctrl=0.35, states=None, control=()):
+    """Deck body and printed names of one operating point a (sign, code) of states (every
+    state by default), with control lines ahead of the first."""
+    states = DAC_STATES if states is None else list(states)
+    if not states:
+        raise ValueError("no DAC states to sweep")
     body = [BIAS, f"Vdd vdd 0 {corner.vdd:g}", _dac_sources(corner, "", 1, 0),
             f"Vout vctrl 0 {vctrl:g}",
-            f"Xdac {_dac_pins('')} vctrl vbn vdd 0 offset_dac", ".control"]
+            f"Xdac {_dac_pins('')} vctrl vbn vdd 0 offset_dac", ".control", *control]
     names = []
     pins = ["vs", "vd4", "vd3", "vd2", "vd1", "vd0"]
-    for sign in (1, 0):
-        for code in range(DAC_CODES + 1):
-            name = f"dac_s{sign}_code{code}_ua"
-            names.append(name)
-            body += [f"alter {pin} dc={level:g}"
-                     for pin, level in zip(pins, _dac_bits(corner, sign, code))]
-            body += ["op", "let out = 1e6*i(vout)", f'echo "{name} = $&out"']
+    for sign, code in states:
+        if sign not in (0, 1) or not 0 <= code <= DAC_CODES:
+            raise ValueError(f"no DAC state s{sign} code {code}")
+        name = f"dac_s{sign}_code{code}_ua"
+        names.append(name)
+        body += [f"alter {pin} dc={level:g}"
+                 for pin, level in zip(pins, _dac_bits(corner, sign, code))]
+        body += ["op", "let out = 1e6*i(vout)", f'echo "{name} = $&out"']
     body.append(".endc")
-    log = sim.run(sim.run_dir(f"loop/{tag}_{corner.name}"), corner, "\n".join(body),
-                  cells=["offset_dac"])
+    return "\n".join(body), names
+
+
+def transient_op(log):
+    return "Transient op started" in log
+
+
+def dac_currents(corner, vctrl=0.35, tag="dac_dc"):
+    """Output current (uA, into vctrl) for every sign and code.
+
+    Every operating point fails its first Newton iteration, and at tt a third of them
+    fail gmin stepping after a long search, while source stepping converges on every
+    one at tt, ss_hot and ff_hot. So a probe at the first code tries source stepping at
+    once, and where it converges the sweep does too, about six times faster at tt, with
+    the same currents to the sixth digit. At ss_cold and ff_cold most points fall to
+    ngspice's transient operating point, whose end state depends on the steps that
+    failed before it (up to 3e-4 of a code's current), so there, and wherever the
+    source-stepping sweep needed it, the sweep runs with ngspice's whole sequence."""
+    folder = sim.run_dir(f"loop/{tag}_{corner.name}")
+    body, _ = dac_sweep_deck(corner, vctrl, DAC_STATES[:1], [SOURCE_STEPPING])
+    if not transient_op(sim.run(folder / "probe", corner, body, cells=["offset_dac"])):
+        body, names = dac_sweep_deck(corner, vctrl, control=[SOURCE_STEPPING])
+        log = sim.run(folder / "source", corner, body, cells=["offset_dac"])
+        if not transient_op(log):
+            return sim.figures(log, names)
+    body, names = dac_sweep_deck(corner, vctrl)
+    log = sim.run(folder, corner, body, cells=["offset_dac"])
     return sim.figures(log, names)
 
 
