@@ -4,6 +4,7 @@ started from the model's codes and lock phase and compared with the model."""
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -224,15 +225,21 @@ def retuned_vctrl(vctrl, period, vctrl_mean, kvco, ring_hz):
 
 def lock_start(name, table, drive):
     """Start of a lane that no model row reads: the codes nearest 4 GHz at the middle vctrl
-    and the vctrl that puts them on it, read from the ring table by the model's own
-    functions, and the PD's zero in PRBS7 traffic as the lock phase, with the pulse
+    and the vctrl that puts them on it, read from the ring table (or from the bands near
+    4 GHz of ring.near_table, through nearest_codes) by the model's own functions, and
+    the PD's zero in PRBS7 traffic as the lock phase, with the pulse
     response and the feed delays that place the first edge. The model locks within about
     0.001 UI of that zero (0.0025 against 0.0018 UI at tt in the clean-clone run on
     e66c8e0). Returns the inputs that the start reads and the CPU seconds of each part."""
     cpu = Cpu()
     curves = fit.ring_curves(table)
     curves["ui_s"] = UI
-    band, cen, vctrl = model.locked_start(curves)
+    if isinstance(curves["band_freq_hz"], dict):
+        band, cen = nearest_codes(curves, lambda extra: ring.band_point(name, extra)["freq"])
+        vctrl = model.vctrl_for(curves, band, cen)
+    else:
+        band, cen, vctrl = model.locked_start(curves)
+    coded = cpu.seconds()
     zero = detector.pd_zero(name, drive)
     found = cpu.seconds()
     pulse = frontend.pulse_response(name)
@@ -241,7 +248,44 @@ def lock_start(name, table, drive):
     return ({"codes": (int(band), int(cen), float(vctrl)),
              "lock_ui": zero["pd_fixed_zero_ps"] * 1e-12 / UI,
              "detector": zero, "pulse": pulse},
-            {"detector": found, "pulse": cpu.seconds() - found})
+            {"ring_bands": coded, "detector": found - coded, "pulse": cpu.seconds() - found})
+
+
+REACH_SLACK = 1e-12          # a band at the bound is run rather than judged by rounding
+
+
+def nearest_codes(curves, band_frequency):
+    """Band and centring code nearest the target at the middle vctrl, as model.codes_for
+    finds them over every band, from the bands of curves (a dict by band), adding the
+    next band down or up, from band_frequency(band), until no band beyond could come
+    nearer. The bands rise with their code, so every band below the lowest one run stays
+    under that band at its highest centring ratio, and every band above the highest one
+    stays over that band at its lowest."""
+    freq = curves["band_freq_hz"]
+    target = model.target_hz(curves)
+    vctrl = curves["vctrl_mid_v"]
+    while True:
+        bands = sorted(freq)
+        band, cen = model.codes_for(curves, 1.0, vctrl, bands=bands)
+        error = abs(math.log(model.ring_frequency(curves, band, cen, vctrl) / target))
+        low, high = bands[0], bands[-1]
+        ratios = [model.ring_frequency(curves, low, code, vctrl) / freq[low]
+                  for code in range(model.CODES)]
+        more = []
+        if low > 0 and freq[low] * max(ratios) >= target * math.exp(-error) * (1 - REACH_SLACK):
+            more.append(low - 1)
+        if high < model.BANDS - 1 and \
+                freq[high] * min(ratios) <= target * math.exp(error) * (1 + REACH_SLACK):
+            more.append(high + 1)
+        if not more:
+            return band, cen
+        for extra in more:
+            value = float(band_frequency(extra))
+            beyond = value < freq[low] if extra < low else value > freq[high]
+            if not (np.isfinite(value) and value > 0 and beyond):
+                raise LaneError(f"band {extra} runs at {value / 1e9:.4f} GHz, out of the "
+                                "rise of the bands run")
+            freq[extra] = value
 
 
 def plan_start(bits, pulse, det_delay, c90_s, half_period_s, phase_ui, earliest=EARLIEST_START):
@@ -399,7 +443,8 @@ def main():
     cpu = Cpu()
 
     # MODEL
-    table = ring.table(name)
+    # Without the model the start reads the ring table at the bands near 4 GHz alone.
+    table = ring.table(name) if modelled else ring.near_table(name)
     ring_table_s = cpu.seconds()
     drive = ring.stage_drive(table)
     kvco = ring.gain(table)

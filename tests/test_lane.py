@@ -281,3 +281,87 @@ def test_simulate_retunes_only_where_the_step_leaves_the_ring_tables(monkeypatch
     assert seen[1][1] == (6, 17, pytest.approx(0.345))
     assert tuned == [2e-12]
     assert found[3][0] == 2e-12 and found[4][2] == pytest.approx(0.345)
+
+
+# CODES FROM THE BANDS NEAR 4 GHZ
+
+def near_case(step=1.04, spread=0.03, first=3.27e9, bands=(6, 7)):
+    """A ring of 16 bands rising by step, centring over +/-spread, as a near table of
+    bands and as the whole table's curves."""
+    every = [first * step ** k for k in range(16)]
+    codes = {0: 1 - spread, 8: 1 - spread / 2, 15: 1 - spread / 32, 16: 1.0,
+             17: 1 + spread / 32, 24: 1 + spread / 2, 31: 1 + spread}
+    table = {"cen_mid": 16, "vctrl_mid": 0.35, "sweep_band": bands[0],
+             "bands": list(bands), "band_freq": [every[b] for b in bands],
+             "cen_freq": {c: every[bands[0]] * r for c, r in codes.items()},
+             "vctrl_freq": {0.2: 0.9 * every[bands[0]], 0.35: every[bands[0]],
+                            0.5: 1.1 * every[bands[0]]}}
+    whole = dict(table, band_freq=every)
+    whole.pop("bands")
+    return table, whole, every
+
+
+def whole_codes(whole):
+    curves = lane.fit.ring_curves(whole)
+    curves["ui_s"] = UI
+    return lane.model.codes_for(curves, 1.0, curves["vctrl_mid_v"])
+
+
+@pytest.mark.parametrize("step, spread, first", [
+    (1.04, 0.03, 3.27e9),        # 4 GHz inside band 6's reach
+    (1.04, 0.10, 3.27e9),        # wide centring: neighbours reach 4 GHz too
+    (1.02, 0.10, 3.6e9),         # fine bands: several neighbours each side
+    (1.08, 0.01, 2.5e9),         # coarse bands, narrow centring
+])
+def test_nearest_codes_match_the_whole_table(step, spread, first):
+    table, whole, every = near_case(step, spread, first)
+    asked = []
+
+    def band_frequency(band):
+        asked.append(band)
+        return every[band]
+
+    curves = lane.fit.ring_curves(table)
+    curves["ui_s"] = UI
+    assert lane.nearest_codes(curves, band_frequency) == whole_codes(whole)
+    assert not {6, 7} & set(asked)
+    assert len(asked) == len(set(asked))
+
+
+def test_nearest_codes_with_wide_centring_run_the_neighbours():
+    table, _, every = near_case(1.04, 0.10)
+    asked = []
+    curves = lane.fit.ring_curves(table)
+    curves["ui_s"] = UI
+    lane.nearest_codes(curves, lambda band: asked.append(band) or every[band])
+    assert 5 in asked and 8 in asked
+
+
+def test_nearest_codes_of_a_band_out_of_the_rise_raise():
+    table, _, every = near_case(1.04, 0.10)
+    curves = lane.fit.ring_curves(table)
+    curves["ui_s"] = UI
+    with pytest.raises(lane.LaneError, match="rise"):
+        lane.nearest_codes(curves, lambda band: every[band] * (1.2 if band < 6 else 0.8))
+
+
+def test_near_table_curves_keep_the_bands_by_code():
+    table, _, every = near_case()
+    curves = lane.fit.ring_curves(table)
+    assert curves["band_freq_hz"] == {6: pytest.approx(every[6]), 7: pytest.approx(every[7])}
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.update(bands=[6, 8]),
+    lambda t: t.update(bands=[7, 6]),
+    lambda t: t.update(bands=[6]),
+    lambda t: t.update(bands=[15, 16]),
+    lambda t: t.update(band_freq=[4.1e9, 4.0e9]),
+    lambda t: t.update(band_freq=[-1.0, 4.0e9]),
+    lambda t: t.update(bands="six"),
+])
+def test_garbled_near_table_raises(change):
+    table, _, _ = near_case()
+    change(table)
+    with pytest.raises(lane.fit.FitError):
+        lane.fit.ring_curves(table)

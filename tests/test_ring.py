@@ -706,3 +706,44 @@ def test_nearest_band_walks_from_a_guess_to_the_same_band():
     high = [4.2e9 + 0.1e9 * band for band in range(16)]
     assert ring.nearest_band(lambda b: high[b], f_target=4e9, guess=6)[0] == 0
     assert ring.nearest_band(lambda b: high[b], f_target=9e9, guess=6)[0] == 15
+
+
+# TABLE NEAR 4 GHZ
+
+def test_near_table_runs_the_bracketing_bands_and_the_sweeps(monkeypatch, tmp_path):
+    freqs = [3.15e9 * 1.04 ** k for k in range(16)]
+    figures = {key: 0.1 for key in ring.DRIVE_KEYS}
+    bands, swept = [], []
+
+    def point(corner_name, band, cen, vctrl, tag="point"):
+        assert (cen, vctrl) == (ring.CEN_MID, ring.VCTRL_MID)
+        bands.append(band)
+        return {**figures, "freq": freqs[band]}
+
+    def run_points(folder, corner, points, saves=None, **kwargs):
+        swept.extend(points)
+        return [{"freq": freqs[b] * (1 + (c - 16) * 1e-3) * (1 + (v - 0.35))}
+                for b, c, v in points]
+
+    monkeypatch.setattr(ring, "point", point)
+    monkeypatch.setattr(ring, "_run_points", run_points)
+    monkeypatch.setattr(ring.sim, "run_dir", lambda tag: tmp_path / tag)
+    monkeypatch.setattr(ring.sim, "current_corner",
+                        lambda name=None: ring.sim.Corner("tt", "tt", 0.7, 25.0))
+    table = ring.near_table()
+    assert table["bands"] == [6, 7] and sorted(bands) == [6, 7]
+    assert table["sweep_band"] == 6
+    assert table["band_freq"] == pytest.approx([freqs[6], freqs[7]])
+    assert {b for b, _c, _v in swept} == {6}
+    assert (6, ring.CEN_MID, ring.VCTRL_MID) not in swept
+    assert table["cen_freq"][16] == pytest.approx(freqs[6])
+    assert table["cen_freq"][31] == pytest.approx(freqs[6] * 1.015)
+    assert table["vctrl_freq"][0.5] == pytest.approx(freqs[6] * 1.15)
+    assert table["drive"]["frequency_hz"] == pytest.approx(freqs[6])
+    assert ring.gain(table) == pytest.approx(freqs[6], rel=1e-9)
+
+
+def test_band_point_outside_the_bands_raises():
+    for band in (-1, ring.BANDS):
+        with pytest.raises(RingError):
+            ring.band_point("tt", band)

@@ -206,12 +206,18 @@ def summer_model(detector_part, summer, phase, corner, text=None):
 def ring_curves(table):
     """Band table, centring and vctrl curves of a ring table, the last two as
     ratios to their middle point. Keys may be strings, as a table read back
-    from JSON has them."""
+    from JSON has them. A table of some bands alone (ring.near_table, whose bands
+    lists them) gives band_freq_hz as a dict by band."""
     if not isinstance(table, dict):
         raise FitError("the ring table must be a dict")
-    bands = _vector(table.get("band_freq"), "ring_table.band_freq", ring.BANDS, rising=True)
-    if bands.size != ring.BANDS or np.any(bands <= 0):
-        raise FitError(f"the band table must hold {ring.BANDS} positive frequencies")
+    if "bands" in table:
+        band_freq = near_bands(table)
+    else:
+        bands = _vector(table.get("band_freq"), "ring_table.band_freq", ring.BANDS,
+                        rising=True)
+        if bands.size != ring.BANDS or np.any(bands <= 0):
+            raise FitError(f"the band table must hold {ring.BANDS} positive frequencies")
+        band_freq = bands.tolist()
     try:
         cen = {int(code): float(f) for code, f in table["cen_freq"].items()}
         vct = {round(float(v), 6): float(f) for v, f in table["vctrl_freq"].items()}
@@ -231,10 +237,24 @@ def ring_curves(table):
     vctrl_freq = _vector([vct[v] for v in volts], "ring_table.vctrl_freq", 2, rising=True)
     if vctrl_mid not in vct or vctrl_freq[0] <= 0:
         raise FitError("the vctrl sweep must hold the middle point and positive frequencies")
-    return {"band_freq_hz": bands.tolist(), "cen_mid": cen_mid, "cen_codes": codes,
+    return {"band_freq_hz": band_freq, "cen_mid": cen_mid, "cen_codes": codes,
             "cen_ratio": (cen_freq / cen[cen_mid]).tolist(), "vctrl_mid_v": vctrl_mid,
             "vctrl_points_v": volts, "vctrl_ratio": (vctrl_freq / vct[vctrl_mid]).tolist(),
             "vctrl_min_v": volts[0], "vctrl_max_v": volts[-1]}
+
+
+def near_bands(table):
+    """Frequency by band of a table of adjacent bands that rise with the band code."""
+    try:
+        bands = [int(band) for band in table["bands"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"garbled band list: {error}") from error
+    freq = _vector(table.get("band_freq"), "ring_table.band_freq", 2, rising=True)
+    if len(bands) != freq.size or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise FitError("the bands run must be adjacent and match their frequencies")
+    if bands[0] < 0 or bands[-1] >= ring.BANDS or np.any(freq <= 0):
+        raise FitError("a band run lies outside the band code or has no frequency")
+    return dict(zip(bands, freq.tolist()))
 
 
 def pulse_shape(part):

@@ -153,13 +153,14 @@ def target_hz(params):
     return 0.5 / params["ui_s"]
 
 
-def codes_for(params, ratio, vctrl=None, beyond=False):
+def codes_for(params, ratio, vctrl=None, beyond=False, bands=None):
     """Band and centring code whose frequency at vctrl (hold_v by default) lies nearest
-    ratio times the target, or with beyond, nearest among those at least that far off."""
+    ratio times the target, or with beyond, nearest among those at least that far off,
+    over the bands given (every band by default)."""
     vctrl = params["hold_v"] if vctrl is None else vctrl
     wanted = ratio * target_hz(params)
     choices = []
-    for band in range(BANDS):
+    for band in (range(BANDS) if bands is None else bands):
         for cen in range(CODES):
             frequency = ring_frequency(params, band, cen, vctrl)
             if beyond and (frequency - wanted) * (wanted - target_hz(params)) < 0:

@@ -693,6 +693,52 @@ def drive_near(corner_name=None, f_target=F_TARGET, tag="drive", with_gain=False
     return drive
 
 
+def near_table(corner_name=None, f_target=F_TARGET, guess=DRIVE_GUESS, tag="near"):
+    """The parts of table that a start at the codes nearest f_target reads: the bands from
+    guess to the pair that brackets f_target at the middle code and vctrl, and the
+    centring and vctrl sweeps at the nearer of them (sweep_band), with its stage drive.
+    band_freq holds the bands run, in the order of bands. Every point is the table's own
+    point, since a point's figures do not depend on the other points in its deck;
+    band_point adds bands."""
+    corner = sim.current_corner(corner_name)
+    start = time.process_time()
+    child = _child_cpu()
+    found = {}
+
+    def frequency_of(band):
+        found[band] = band_point(corner_name, band, tag)
+        return found[band]["freq"]
+
+    chosen, _ = nearest_band(frequency_of, f_target=f_target, guess=guess)
+    if chosen not in found:
+        frequency_of(chosen)
+    known = {(chosen, CEN_MID, VCTRL_MID): found[chosen]}
+    points = ([(chosen, code, VCTRL_MID) for code in CEN_SWEEP]
+              + [(chosen, CEN_MID, v) for v in VCTRL_SWEEP])
+    fresh = [p for p in dict.fromkeys(points) if p not in known]
+    known.update(zip(fresh, _run_points(sim.run_dir(f"ring/{tag}_{corner.name}") / "trim",
+                                        corner, fresh, TABLE_SAVES)))
+    drive = {key: float(found[chosen][key]) for key in DRIVE_KEYS if key in found[chosen]}
+    drive["source_ohms"] = load_ohms(corner.res_scale)
+    drive["frequency_hz"] = float(found[chosen]["freq"])
+    bands = sorted(found)
+    return {"corner": corner.name, "cen_mid": CEN_MID, "vctrl_mid": VCTRL_MID,
+            "bands": bands, "band_freq": [float(found[b]["freq"]) for b in bands],
+            "sweep_band": chosen,
+            "cen_freq": {int(c): float(known[(chosen, c, VCTRL_MID)]["freq"]) for c in CEN_SWEEP},
+            "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]["freq"])
+                           for v in VCTRL_SWEEP},
+            "drive": drive, "method": METHOD, "max_step_s": MAX_STEP,
+            "cpu_s": time.process_time() - start + _child_cpu() - child}
+
+
+def band_point(corner_name, band, tag="near"):
+    """Figures of one band point of the table (middle code and vctrl)."""
+    if not 0 <= int(band) < BANDS:
+        raise RingError(f"no band {band}")
+    return point(corner_name, int(band), CEN_MID, VCTRL_MID, tag=f"{tag}_band{int(band)}")
+
+
 def point(corner_name, band, cen, vctrl, tag="point"):
     """The figures of point_figures at one band, code and vctrl in the table's fixture,
     with the node shunt and tolerance it ran at and the start lag of p0 - n0 (s)."""

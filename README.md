@@ -123,7 +123,7 @@ The simulator for the logic and the model is Icarus Verilog (`iverilog -g2012`);
 
 ## How the lane runs
 
-The lane bench (`scripts/lane.py`) first fits the model at its corner from fresh block bench runs (the detector's traffic curve and its FD runs at ±6%, without the ideal-source sweep, the lock run and the FD runs at ±3% that only blocks rows read) and runs rx_logic on it through the whole bring-up. The band, centring code and filter voltage that the logic leaves in LOCKED start the transistor lane, and the model's lock phase places its first data edge: the ring nodes and varactor gates start from a snapshot of the running ring at those codes, the edge's arrival at the detector is predicted from the pulse response, and the driver's start is shifted so that the edge meets a c90 crossing at that phase. A free-running run of the ring in the slice at the same codes gives `ring_freq_model_error_pct` and is a measurement only; nothing in it corrects the start. The lane run carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The model runs the same bits from the same start, which gives `eye_height_model_error_pct` over the same bits at the sampler input. After the checked bits and the deserialiser's 16-bit tail the DAC steps to +31 on the transistors and on the model, and after 48 more bits the mean phase over one PRBS7 period, less that at code zero, gives `dac_offset_model_error_pct`. The model's mean phase over the checked bits at code zero, against the lane's, gives `lock_phase_model_error_ui`. At tt a pull-in run follows, started 0.15 UI from the lane run's own mean phase, and is timed against the model started 0.15 UI from its own. With the wire loads doubled no row reads the model, the DAC segment, the pull-in or the free-running ring, so the lane there starts without the model's fit, from the codes nearest 4 GHz at the middle vctrl and the vctrl that puts them on it (read from the ring table by the model's own functions) and from the PD's zero in PRBS7 traffic, found with the two to four fixed-phase points that bracket it, and it stops after the deserialiser's tail (`--model` fits and runs the model there too, and `--dac-segment` adds the DAC segment). The deserialiser's kit flops need `.options rshunt=1e10` for the operating point and start on a stored word (every flop holding zero), because left free they sent the operating point away from the ring snapshot at ss_cold with doubled wire loads, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
+The lane bench (`scripts/lane.py`) first fits the model at its corner from fresh block bench runs (the detector's traffic curve and its FD runs at ±6%, without the ideal-source sweep, the lock run and the FD runs at ±3% that only blocks rows read) and runs rx_logic on it through the whole bring-up. The band, centring code and filter voltage that the logic leaves in LOCKED start the transistor lane, and the model's lock phase places its first data edge: the ring nodes and varactor gates start from a snapshot of the running ring at those codes, the edge's arrival at the detector is predicted from the pulse response, and the driver's start is shifted so that the edge meets a c90 crossing at that phase. A free-running run of the ring in the slice at the same codes gives `ring_freq_model_error_pct` and is a measurement only; nothing in it corrects the start. The lane run carries 32 settling bits, one PRBS7 period and 16 more bits through the driver, pads, channel and the whole transistor slice, and the bits read at the deserialiser's outputs are compared with the bits sent, with the latency found by search. The model runs the same bits from the same start, which gives `eye_height_model_error_pct` over the same bits at the sampler input. After the checked bits and the deserialiser's 16-bit tail the DAC steps to +31 on the transistors and on the model, and after 48 more bits the mean phase over one PRBS7 period, less that at code zero, gives `dac_offset_model_error_pct`. The model's mean phase over the checked bits at code zero, against the lane's, gives `lock_phase_model_error_ui`. At tt a pull-in run follows, started 0.15 UI from the lane run's own mean phase, and is timed against the model started 0.15 UI from its own. With the wire loads doubled no row reads the model, the DAC segment, the pull-in or the free-running ring, so the lane there starts without the model's fit, from the codes nearest 4 GHz at the middle vctrl and the vctrl that puts them on it (read by the model's own functions from the ring table's points near 4 GHz: the two bands that bracket it, the centring and vctrl sweeps at the nearer one, and each next band down or up until no band beyond could come nearer at any centring code, since the bands rise with their code) and from the PD's zero in PRBS7 traffic, found with the two to four fixed-phase points that bracket it, and it stops after the deserialiser's tail (`--model` fits and runs the model there too, and `--dac-segment` adds the DAC segment). The deserialiser's kit flops need `.options rshunt=1e10` for the operating point and start on a stored word (every flop holding zero), because left free they sent the operating point away from the ring snapshot at ss_cold with doubled wire loads, and the transient uses gear integration with a 4 ps step limit. Where a run stops on a time step it is repeated at 2 ps, then at a relative tolerance of 1e-4 with 1 Gohm node shunts at 4, 2 and 1 ps, because at ff_hot the default tolerance can find an operating point that draws megaamperes and at ff_cold the tighter one finds none with the weaker shunts.
 
 ## Mismatch
 
