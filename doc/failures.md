@@ -172,11 +172,12 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 
 - **CI time, fifth attempt.** The clean-clone run on e868205, the first with the linear phase sum and the new PD latch and with every bench running its decks one after another inside signoff, took 45.0 minutes on 8 cores, with eight ngspice processes at a time, but 284 CPU minutes in the benches: the ten lanes 168 (11.2 to 26.6 each, ff_cold the most at its 2 ps step), the blocks benches 89 (14.0 to 21.2 at the nominal wire loads, 21 at the slow corners with the sampler draws and at ff_cold), mismatch 17, fd 6.5 and logic 4. That is over the 200 CPU minutes that a 2-core machine can run inside 120 minutes. The tt lane took 18.8 CPU minutes against 15.1 with the old detector (fit 9.0, lane run 5.6, pull-in 2.4), so the four summing stages and the larger PD latches cost about 10% a lane. The model's fit that every lane repeats is still the largest share. Not mended. The clean-clone run on 9634f4c, with the two repairs above, took 46.1 minutes and 284 CPU minutes again (lanes 175, blocks 84, mismatch 15, fd 6.5, logic 3.4), with every figure of the run on e868205 the same where both ran.
 - **CI time, sixth attempt.** In the clean-clone run on e66c8e0 (267.8 CPU minutes) the five lanes with doubled wire loads spent 7.3 to 11.5 CPU minutes each on the model's whole fit, though no row judged there reads the model, and 30 detector runs stopped on a time step at 5 ps and ran again at 2 ps, nine of them the fixed-phase point at +36 ps. At doubled wire loads the lane now starts from `lock_start`: the codes nearest 4 GHz at the middle vctrl and the vctrl that puts them on it, read from the ring table by the model's own functions, and the PD's zero in PRBS7 traffic from the fewest fixed-phase points that bracket it (two to four), with no model run and no free-running ring (`--model` fits and runs the model there too). The tt lane with doubled wire loads took 5.9 CPU minutes against 12.8, with 0 errors in 127 bits, 279 mV and 0.89 UI of eye, 0.045 UIpp of jitter, 1.60 pJ/bit and +0.005 UI of mean phase as in the run on e66c8e0, started from band 6 and code 22 at -0.0036 UI where the model's training gave band 6, code 20 and +0.0024 UI (three fixed-phase points, lane bench at tt with doubled wire loads, schematic, outside CI). A detector run that stops on a time step now runs again at its own step limit with a charge tolerance of 1e-15 C before it drops to 2 ps. The +36 ps point at tt, which stopped on the bias pin at 4.17 ns, then ran through in 24 CPU seconds against about 50 at 2 ps. The curve is the same at either setting, because the points move along it: at tt the point aimed at +2 ps gave +0.74 ps and 2.43 uA at 5 ps, and the one aimed at 0 ps gave +0.63 ps and 2.44 uA at 1 ps (decks of the run on e66c8e0, outside CI). A 10 ps step limit stopped three of four points on a time step, and the ff_cold lane deck at 4 ps with the tighter charge tolerance stopped at 6.94 ns, so neither was kept. The DAC's 64 operating points at the cold corners fail Newton, gmin and source stepping and fall to ngspice's transient operating point (84 CPU seconds at ss_cold against 10 at ss_hot). 100 Gohm and 10 Tohm node shunts and `itl1=1000` did not mend it, and that is still open.
-- **CI time, seventh attempt.** We measured where the CPU goes with one ngspice run at a time (`KOKRING_SIMULATIONS=1`) on 3633766, schematic, on a machine that other runs shared at a load of 5 to 7, which inflates every CPU figure by up to a third between runs of the same deck (the tt lane run took 4.34 CPU minutes in one run and 5.79 in the next, with the same 50 figures). The blocks bench at ss_cold took 16.2 CPU minutes: the detector 7.9, the loop 3.4, the model 2.7 (of which the sampler draws for the bathtub 1.3), the ring 1.5 and the samplers 0.6. Its costliest decks were the DAC sweep (79.5 CPU seconds), the sampler draws (74.6), the ideal-source PD sweep (53.2, rerun after a time-step stop), the fixed-phase point at +36 ps (44.5, rerun), the loop's PD latch draws (64.2 in two decks), the 32 dies' code-zero DAC decks (42.6) and the two PRBS31 points (70.1). The tt lane took 14.1 CPU minutes: the fit 7.5 (the detector's two feed runs, eleven fixed-phase points and four FD runs 4.7, the ring table 1.5, the samplers' instants 0.7, the DAC sweep 0.5), the lane run 4.3, the pull-in 1.6, the model 0.3 and the free-running ring 0.25. Two cuts were kept:
+- **CI time, seventh attempt.** We measured where the CPU goes with one ngspice run at a time (`KOKRING_SIMULATIONS=1`) on 3633766, schematic, on a machine that other runs shared at a load of 5 to 7, which inflates every CPU figure by up to a third between runs of the same deck (the tt lane run took 4.34 CPU minutes in one run and 5.79 in the next, with the same 50 figures). The blocks bench at ss_cold took 16.2 CPU minutes: the detector 7.9, the loop 3.4, the model 2.7 (of which the sampler draws for the bathtub 1.3), the ring 1.5 and the samplers 0.6. Its costliest decks were the DAC sweep (79.5 CPU seconds), the sampler draws (74.6), the ideal-source PD sweep (53.2, rerun after a time-step stop), the fixed-phase point at +36 ps (44.5, rerun), the loop's PD latch draws (64.2 in two decks), the 32 dies' code-zero DAC decks (42.6) and the two PRBS31 points (70.1). The tt lane took 14.1 CPU minutes: the fit 7.5 (the detector's two feed runs, eleven fixed-phase points and four FD runs 4.7, the ring table 1.5, the samplers' instants 0.7, the DAC sweep 0.5), the lane run 4.3, the pull-in 1.6, the model 0.3 and the free-running ring 0.25. The tt lane with doubled wire loads took 6.4, of which the ring table 1.8 and the lane run 3.1. Three cuts were kept:
 
   | cut | run that shows it | figures | CPU saved |
   |---|---|---|---|
   | the lane's fit runs the FD at ±6% only, because the model reads the FD's sign at 6% and the 3% runs only checked it (the blocks bench still judges the FD at 3%) | lane bench at tt with this cut alone and on 561a971 with both, against 3633766 | all 50 the same in both | the two 3% runs, 22 CPU seconds at tt and 25 at ss_cold, in each of the five lanes at nominal wire loads |
-  | the DAC sweep probes its first code with source stepping at once and sweeps so where the probe converges, else as before | blocks and lane benches at tt on 561a971 against 3633766, and the sweep alone at every corner | the lane's 50 the same; of the blocks bench's, 288 the same and 5 moved: the full scales move in the sixth digit (-5.75762 to -5.75763 uA), INL 0.0268815 to 0.0268734 LSB and DNL 0.000907 to 0.000960 LSB; `dac_to_pd_ratio` and `dac_phase_reach_ui` unchanged | 34.5 to 5.8 CPU s at tt, 10.7 to 3.9 at ss_hot, 6.9 to 4.3 at ff_hot; 0.5 and 1.3 s more at ss_cold and ff_cold for the probe |
+  | the DAC sweep probes its first code with source stepping at once and sweeps so where the probe converges, else as before | blocks and lane benches at tt on 561a971 against 3633766, and the sweep alone at every corner | the lane's 50 the same; of the blocks bench's, 288 the same and 5 moved: the full scales move in the sixth digit (-5.75762 to -5.75763 uA), INL 0.0268815 to 0.0268734 LSB and DNL 0.000907 to 0.000960 LSB; `dac_to_pd_ratio` and `dac_phase_reach_ui` unchanged | 34.5 to 5.8 CPU s at tt, 10.7 to 3.9 at ss_hot, 6.9 to 4.3 at ff_hot; 0.5 and 1.3 s more at ss_cold and ff_cold for the probe; the blocks bench at ss_cold on 561a971 gave all 298 figures of the run on 3633766 again |
+  | a lane with doubled wire loads runs the ring table's points near 4 GHz alone (`ring.near_table`): the pair of bands that brackets 4 GHz, the centring and vctrl sweeps at the nearer, and each next band down or up until no band beyond could come nearer at any centring code (`lane.nearest_codes`), which holds because the bands rise with their code | lane bench at tt with doubled wire loads on 650e51d against 3633766 | all 27 the same (band 6, code 22, -0.0036 UI), from bands 5, 6 and 7 | 107.1 to 56.9 CPU s of ring points at tt, 13 of the 16 band points |
 
-  In the tt lane on 561a971 the FD runs took 19.9 CPU seconds against 38.7 and the DAC sweep 6.6 against 29.2, while its unchanged lane run took 290.5 against 260.3 on the busier machine. Every operating point of the DAC fails its first Newton iteration at every corner, because the OSDI devices leave singular rows (internal drain and thermal nodes, and vbn) at the zero start. At tt 25 of the 64 points then also fail gmin stepping after a long search before source stepping converges. The INL and DNL moves are 10 pA on a code's current, which is the spread between two converged paths. At ss_cold 57 points (ff_cold 33) fail gmin and source stepping and take ngspice's transient operating point, whose end state depends on the steps that failed before it, so no other start gives the cold corners' currents again. With source stepping at once the ss_cold sweep took 35.4 instead of 78.8 CPU seconds but moved 61 of 64 currents by up to 3.1e-4 (code -27: -3.91739 to -3.91616 uA), and `.nodeset v(vbn)=0.35` moved 44 by up to 2.1e-4 with no gain. These were measured and not kept at ss_cold (DAC sweep alone, 561a971 or 3633766): a `.dc` sweep of the code through behavioural bit sources stopped at code 2 on a transient operating point that failed at vbn; one operating point of a deck with all 64 copies side by side, each with its own bias, ran past 600 CPU seconds with Sparse and past 200 with 10 Gohm node shunts, and at tt with KLU it took 112 CPU seconds, fell to the transient operating point and moved every current by 4.5e-4; a start from every node voltage of a 10 Gohm-shunted solution still failed Newton; 10 Gohm shunts converge in 0.1 to 0.2 CPU seconds a point but move code -3 from -435.26 to -436.09 nA; gshunt from 1e-15 to 1e-12, rshunt 1e11 and 1e12, gmin 1e-15 and 1e-10, KLU, gear and itl1=500 all still fell to the transient operating point. KLU in a fixed-phase detector deck at tt kept its 4048 time points and took 10% less CPU, but moved the point's mean summer current by 4e-6 of its value and the PD output's mean by 1.2e-5, which reaches the last digits of the PD zero and the model's start, so it was not kept. Together the two cuts save about 3 CPU minutes of a CI run, which leaves the estimate at 212 to 222 CPU minutes, still over 200. What is left is work that benches may not share (the lanes' fits repeat the blocks bench's ring table and fixed-phase points at the same corner) and transient operating points whose figures hang on their path. A lane with doubled wire loads runs the whole ring table to read the codes nearest 4 GHz, where the bands that bracket 4 GHz and their neighbours would do (about 40 CPU seconds a lane, if the bands rise with the code), which has not been tried. Open: the clean-clone run that states the total has not been made.
+  A ring point's figures do not depend on the other points in its deck: bands 6 and 8 at tt run alone gave the table's frequency and stage drive to every digit. In the tt lane on 561a971 the FD runs took 19.9 CPU seconds against 38.7 and the DAC sweep 6.6 against 29.2, while its unchanged lane run took 290.5 against 260.3 on the busier machine. Every operating point of the DAC fails its first Newton iteration at every corner, because the OSDI devices leave singular rows (internal drain and thermal nodes, and vbn) at the zero start. At tt 25 of the 64 points then also fail gmin stepping after a long search before source stepping converges. The INL and DNL moves are 10 pA on a code's current, which is the spread between two converged paths. At ss_cold 57 points (ff_cold 33) fail gmin and source stepping and take ngspice's transient operating point, whose end state depends on the steps that failed before it, so no other start gives the cold corners' currents again. With source stepping at once the ss_cold sweep took 35.4 instead of 78.8 CPU seconds but moved 61 of 64 currents by up to 3.1e-4 (code -27: -3.91739 to -3.91616 uA), and `.nodeset v(vbn)=0.35` moved 44 by up to 2.1e-4 with no gain. These were measured and not kept at ss_cold (DAC sweep alone, 561a971 or 3633766): a `.dc` sweep of the code through behavioural bit sources stopped at code 2 on a transient operating point that failed at vbn; one operating point of a deck with all 64 copies side by side, each with its own bias, ran past 600 CPU seconds with Sparse and past 200 with 10 Gohm node shunts, and at tt with KLU it took 112 CPU seconds, fell to the transient operating point and moved every current by 4.5e-4; a start from every node voltage of a 10 Gohm-shunted solution still failed Newton; 10 Gohm shunts converge in 0.1 to 0.2 CPU seconds a point but move code -3 from -435.26 to -436.09 nA; gshunt from 1e-15 to 1e-12, rshunt 1e11 and 1e12, gmin 1e-15 and 1e-10, KLU, gear and itl1=500 all still fell to the transient operating point. KLU in a fixed-phase detector deck at tt kept its 4048 time points and took 10% less CPU, but moved the point's mean summer current by 4e-6 of its value and the PD output's mean by 1.2e-5, which reaches the last digits of the PD zero and the model's start, so it was not kept. Together the three cuts save about 7 CPU minutes of a CI run (the FD runs 2, the DAC sweeps 1, the band points 4), which leaves the estimate at 208 to 218 CPU minutes, still over 200. What is left is work that benches may not share (the lanes' fits repeat the blocks bench's ring table and fixed-phase points at the same corner) and transient operating points whose figures hang on their path. Open: the clean-clone run that states the total has not been made.
