@@ -178,6 +178,6 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
   |---|---|---|---|
   | the lane's fit runs the FD at ±6% only, because the model reads the FD's sign at 6% and the 3% runs only checked it (the blocks bench still judges the FD at 3%) | lane bench at tt with this cut alone and on 561a971 with both, against 3633766 | all 50 the same in both | the two 3% runs, 22 CPU seconds at tt and 25 at ss_cold, in each of the five lanes at nominal wire loads |
   | the DAC sweep probes its first code with source stepping at once and sweeps so where the probe converges, else as before | blocks and lane benches at tt on 561a971 against 3633766, and the sweep alone at every corner | the lane's 50 the same; of the blocks bench's, 288 the same and 5 moved: the full scales move in the sixth digit (-5.75762 to -5.75763 uA), INL 0.0268815 to 0.0268734 LSB and DNL 0.000907 to 0.000960 LSB; `dac_to_pd_ratio` and `dac_phase_reach_ui` unchanged | 34.5 to 5.8 CPU s at tt, 10.7 to 3.9 at ss_hot, 6.9 to 4.3 at ff_hot; 0.5 and 1.3 s more at ss_cold and ff_cold for the probe; the blocks bench at ss_cold on 561a971 gave all 298 figures of the run on 3633766 again |
-  | a lane with doubled wire loads runs the ring table's points near 4 GHz alone (`ring.near_table`): the pair of bands that brackets 4 GHz, the centring and vctrl sweeps at the nearer, and each next band down or up until no band beyond could come nearer at any centring code (`lane.nearest_codes`), which holds because the bands rise with their code | lane bench at tt with doubled wire loads on 650e51d against 3633766 | all 27 the same (band 6, code 22, -0.0036 UI), from bands 5, 6 and 7 | 107.1 to 56.9 CPU s of ring points at tt, 13 of the 16 band points |
+  | a lane with doubled wire loads runs the ring table's points near 4 GHz alone (`ring.near_table`): the pair of bands that brackets 4 GHz, the centring and vctrl sweeps at the nearer, and each next band down or up until no band beyond could come nearer at any centring code (`lane.nearest_codes`), which holds because the bands rise with their code | lane bench with doubled wire loads at tt, ff_hot and ss_cold on 650e51d against 3633766 | all 27 the same at tt (band 6, code 22, -0.0036 UI) from bands 5 to 7, all 26 at ff_hot (band 3, code 21, +0.0079 UI) from bands 2 to 6, walked down from band 6, and all 26 at ss_cold (band 8, code 3, +0.0115 UI) from bands 6 to 9 | ring points 107.1 to 56.9 CPU s at tt, 84.0 to 50.2 at ff_hot and 96.1 to 52.0 at ss_cold |
 
-  A ring point's figures do not depend on the other points in its deck: bands 6 and 8 at tt run alone gave the table's frequency and stage drive to every digit. In the tt lane on 561a971 the FD runs took 19.9 CPU seconds against 38.7 and the DAC sweep 6.6 against 29.2, while its unchanged lane run took 290.5 against 260.3 on the busier machine. Every operating point of the DAC fails its first Newton iteration at every corner, because the OSDI devices leave singular rows (internal drain and thermal nodes, and vbn) at the zero start. At tt 25 of the 64 points then also fail gmin stepping after a long search before source stepping converges. The INL and DNL moves are 10 pA on a code's current, which is the spread between two converged paths. At ss_cold 57 points (ff_cold 33) fail gmin and source stepping and take ngspice's transient operating point, whose end state depends on the steps that failed before it, so no other start gives the cold corners' currents again. With source stepping at once the ss_cold sweep took 35.4 instead of 78.8 CPU seconds but moved 61 of 64 currents by up to 3.1e-4 (code -27: -3.91739 to -3.91616 uA), and `.nodeset v(vbn)=0.35` moved 44 by up to 2.1e-4 with no gain. These were measured and not kept at ss_cold (DAC sweep alone, 561a971 or 3633766): a `.dc` sweep of the code through behavioural bit sources stopped at code 2 on a transient operating point that failed at vbn; one operating point of a deck with all 64 copies side by side, each with its own bias, ran past 600 CPU seconds with Sparse and past 200 with 10 Gohm node shunts, and at tt with KLU it took 112 CPU seconds, fell to the transient operating point and moved every current by 4.5e-4; a start from every node voltage of a 10 Gohm-shunted solution still failed Newton; 10 Gohm shunts converge in 0.1 to 0.2 CPU seconds a point but move code -3 from -435.26 to -436.09 nA; gshunt from 1e-15 to 1e-12, rshunt 1e11 and 1e12, gmin 1e-15 and 1e-10, KLU, gear and itl1=500 all still fell to the transient operating point. KLU in a fixed-phase detector deck at tt kept its 4048 time points and took 10% less CPU, but moved the point's mean summer current by 4e-6 of its value and the PD output's mean by 1.2e-5, which reaches the last digits of the PD zero and the model's start, so it was not kept. Together the three cuts save about 7 CPU minutes of a CI run (the FD runs 2, the DAC sweeps 1, the band points 4), which leaves the estimate at 208 to 218 CPU minutes, still over 200. What is left is work that benches may not share (the lanes' fits repeat the blocks bench's ring table and fixed-phase points at the same corner) and transient operating points whose figures hang on their path. Open: the clean-clone run that states the total has not been made.
+  A ring point's figures do not depend on the other points in its deck: bands 6 and 8 at tt run alone gave the table's frequency and stage drive to every digit. In the tt lane on 561a971 the FD runs took 19.9 CPU seconds against 38.7 and the DAC sweep 6.6 against 29.2, while its unchanged lane run took 290.5 against 260.3 on the busier machine. Every operating point of the DAC fails its first Newton iteration at every corner, because the OSDI devices leave singular rows (internal drain and thermal nodes, and vbn) at the zero start. At tt 25 of the 64 points then also fail gmin stepping after a long search before source stepping converges. The INL and DNL moves are 10 pA on a code's current, which is the spread between two converged paths. At ss_cold 57 points (ff_cold 33) fail gmin and source stepping and take ngspice's transient operating point, whose end state depends on the steps that failed before it, so no other start gives the cold corners' currents again. With source stepping at once the ss_cold sweep took 35.4 instead of 78.8 CPU seconds but moved 61 of 64 currents by up to 3.1e-4 (code -27: -3.91739 to -3.91616 uA), and `.nodeset v(vbn)=0.35` moved 44 by up to 2.1e-4 with no gain. These were measured and not kept at ss_cold (DAC sweep alone, 561a971 or 3633766): a `.dc` sweep of the code through behavioural bit sources stopped at code 2 on a transient operating point that failed at vbn; one operating point of a deck with all 64 copies side by side, each with its own bias, ran past 600 CPU seconds with Sparse and past 200 with 10 Gohm node shunts, and at tt with KLU it took 112 CPU seconds, fell to the transient operating point and moved every current by 4.5e-4; a start from every node voltage of a 10 Gohm-shunted solution still failed Newton; 10 Gohm shunts converge in 0.1 to 0.2 CPU seconds a point but move code -3 from -435.26 to -436.09 nA; gshunt from 1e-15 to 1e-12, rshunt 1e11 and 1e12, gmin 1e-15 and 1e-10, KLU, gear and itl1=500 all still fell to the transient operating point. KLU in a fixed-phase detector deck at tt kept its 4048 time points and took 10% less CPU, but moved the point's mean summer current by 4e-6 of its value and the PD output's mean by 1.2e-5, which reaches the last digits of the PD zero and the model's start, so it was not kept. Together the three cuts save about 7 CPU minutes of a CI run (the FD runs 2, the DAC sweeps 1, the band points 3.5), which leaves the estimate at 208 to 218 CPU minutes, still over 200. What is left is work that benches may not share (the lanes' fits repeat the blocks bench's ring table and fixed-phase points at the same corner) and transient operating points whose figures hang on their path. Open: the clean-clone run that states the total has not been made.
