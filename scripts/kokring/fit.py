@@ -102,13 +102,28 @@ def pd_characteristic(part):
     return phase, current
 
 
-def fd_fast_sign(part):
+FD_STEPS = (3, 6)
+
+
+def fd_step_set(steps):
+    """The FD steps (%) that a fit's detector runs were made at: 6, with or without 3."""
+    try:
+        steps = tuple(sorted(steps))
+    except TypeError as error:
+        raise FitError(f"FD steps {steps!r} are not a list of percentages") from error
+    if steps not in ((6,), (3, 6)):
+        raise FitError(f"the fit takes the FD at 6%, with or without 3%, not at {steps}")
+    return steps
+
+
+def fd_fast_sign(part, steps=FD_STEPS):
     """Sign of the FD output with the ring 6% fast. The model's FD is odd in
     the frequency error, so an FD that pushes the same way at both signs of
-    error at 3% or 6% cannot be fitted and raises."""
-    values = {name: _number(part, f"fd_dc_{name}_mv", "detector")
-              for name in ("p3", "m3", "p6", "m6")}
-    for step in (3, 6):
+    error at any of steps (%) cannot be fitted and raises."""
+    steps = fd_step_set(steps)
+    values = {f"{side}{step}": _number(part, f"fd_dc_{side}{step}_mv", "detector")
+              for step in steps for side in ("p", "m")}
+    for step in steps:
         fast, slow = values[f"p{step}"], values[f"m{step}"]
         if fast * slow >= 0:
             raise FitError(f"the FD gives {fast:.3g} mV at +{step}% and {slow:.3g} mV at "
@@ -191,20 +206,25 @@ def summer_model(detector_part, summer, phase, corner, text=None):
 def ring_curves(table):
     """Band table, centring and vctrl curves of a ring table, the last two as
     ratios to their middle point. The band table holds the normal range and then the
-    low range, whose 16 entries are zero where the table did not measure it. Keys may be
-    strings, as a table read back from JSON has them."""
+    low range, whose 16 entries are zero where the table did not measure it. A table of
+    some bands alone (ring.near_table, whose bands lists them) gives band_freq_hz as a
+    dict by band. Keys may be strings, as a table read back from JSON has them."""
     if not isinstance(table, dict):
         raise FitError("the ring table must be a dict")
-    bands = _vector(table.get("band_freq"), "ring_table.band_freq", ring.BANDS, rising=True)
-    if bands.size != ring.BANDS or np.any(bands <= 0):
-        raise FitError(f"the band table must hold {ring.BANDS} positive frequencies")
-    low = table.get("low_band_freq") or []
-    if len(low):
-        low = _vector(low, "ring_table.low_band_freq", ring.BANDS, rising=True)
-        if low.size != ring.BANDS or np.any(low <= 0):
-            raise FitError(f"the low range must hold {ring.BANDS} positive frequencies")
+    if "bands" in table:
+        band_freq = near_bands(table)
     else:
-        low = np.zeros(ring.BANDS)
+        bands = _vector(table.get("band_freq"), "ring_table.band_freq", ring.BANDS, rising=True)
+        if bands.size != ring.BANDS or np.any(bands <= 0):
+            raise FitError(f"the band table must hold {ring.BANDS} positive frequencies")
+        low = table.get("low_band_freq") or []
+        if len(low):
+            low = _vector(low, "ring_table.low_band_freq", ring.BANDS, rising=True)
+            if low.size != ring.BANDS or np.any(low <= 0):
+                raise FitError(f"the low range must hold {ring.BANDS} positive frequencies")
+        else:
+            low = np.zeros(ring.BANDS)
+        band_freq = bands.tolist() + low.tolist()
     try:
         cen = {int(code): float(f) for code, f in table["cen_freq"].items()}
         vct = {round(float(v), 6): float(f) for v, f in table["vctrl_freq"].items()}
@@ -224,10 +244,24 @@ def ring_curves(table):
     vctrl_freq = _vector([vct[v] for v in volts], "ring_table.vctrl_freq", 2, rising=True)
     if vctrl_mid not in vct or vctrl_freq[0] <= 0:
         raise FitError("the vctrl sweep must hold the middle point and positive frequencies")
-    return {"band_freq_hz": bands.tolist() + low.tolist(), "cen_mid": cen_mid, "cen_codes": codes,
+    return {"band_freq_hz": band_freq, "cen_mid": cen_mid, "cen_codes": codes,
             "cen_ratio": (cen_freq / cen[cen_mid]).tolist(), "vctrl_mid_v": vctrl_mid,
             "vctrl_points_v": volts, "vctrl_ratio": (vctrl_freq / vct[vctrl_mid]).tolist(),
             "vctrl_min_v": volts[0], "vctrl_max_v": volts[-1]}
+
+
+def near_bands(table):
+    """Frequency by band of a table of adjacent bands that rise with the band code."""
+    try:
+        bands = [int(band) for band in table["bands"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"garbled band list: {error}") from error
+    freq = _vector(table.get("band_freq"), "ring_table.band_freq", 2, rising=True)
+    if len(bands) != freq.size or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise FitError("the bands run must be adjacent and match their frequencies")
+    if bands[0] < 0 or bands[-1] >= ring.BANDS or np.any(freq <= 0):
+        raise FitError("a band run lies outside the band code or has no frequency")
+    return dict(zip(bands, freq.tolist()))
 
 
 def pulse_shape(part):
@@ -277,7 +311,8 @@ def parameters(inputs, corner):
     params.update(instants)
     params.update(pd_phase_s=phase.tolist(), pd_current_a=current.tolist(),
                   fd_current_a=fd_current(summer, curves["vctrl_mid_v"]),
-                  fd_fast_sign=fd_fast_sign(detector_part), summer_tau_s=tau,
+                  fd_fast_sign=fd_fast_sign(detector_part, inputs.get("fd_steps", FD_STEPS)),
+                  summer_tau_s=tau,
                   dac_lsb_a=dac_lsb(_section(inputs, "dac")),
                   rz_ohm=_number(filter_part, "rz_ohm", "filter", positive=True),
                   cz_f=_number(filter_part, "cz_f", "filter", positive=True),
@@ -302,13 +337,13 @@ def _has(part, keys):
     return isinstance(part, dict) and all(key in part for key in keys)
 
 
-DETECTOR_KEYS = ("pd_fixed_phase_s", "pd_fixed_current_a", "fd_dc_p3_mv", "fd_dc_m3_mv",
-                 "fd_dc_p6_mv", "fd_dc_m6_mv")
+DETECTOR_KEYS = ("pd_fixed_phase_s", "pd_fixed_current_a")
 
 
-def model_inputs(corner=None, drive=None, known=None, with_noise=True):
+def model_inputs(corner=None, drive=None, known=None, with_noise=True, fd_steps=FD_STEPS):
     """Bench results that the fit needs at the corner, running only what
-    known does not already hold.
+    known does not already hold. The detector's FD runs are made at +/- each of
+    fd_steps (%): the fit reads the sign at 6%, and 3% only checks that sign.
 
     known takes the results that the blocks bench has collected in the same
     run, under its own names: ring_table (ring.table), pd (detector.bench) and
@@ -319,6 +354,7 @@ def model_inputs(corner=None, drive=None, known=None, with_noise=True):
     None).
     Returns the inputs of parameters() with the CPU seconds spent here."""
     corner = _corner(corner)
+    steps = fd_step_set(fd_steps)
     name = None if os.environ.get("SIGNOFF_CORNER") == corner.name else corner.name
     known = dict(known or {})
     before = _cpu_seconds()
@@ -337,8 +373,10 @@ def model_inputs(corner=None, drive=None, known=None, with_noise=True):
         return ring.stage_drive(table) if drive is None else drive
 
     pd = known.get("pd")
-    if not _has(pd, DETECTOR_KEYS):
-        pd = timed("detector", detector.model_bench, name, stage_drive())
+    wanted = DETECTOR_KEYS + tuple(f"fd_dc_{side}{step}_mv" for step in steps
+                                   for side in ("p", "m"))
+    if not _has(pd, wanted):
+        pd = timed("detector", detector.model_bench, name, stage_drive(), fd_steps=steps)
 
     found = known.get("loop") or {}
     summer = {key: value for key, value in found.items() if key.startswith("summer_")}
@@ -366,9 +404,10 @@ def model_inputs(corner=None, drive=None, known=None, with_noise=True):
     if noise is None and with_noise:
         noise = timed("phase_noise", ring.phase_noise, name, tab=table)
 
-    return {"corner": corner.name, "ring_table": table, "detector": pd, "summer": summer,
-            "dac": dac, "filter": filter_part, "pulse": pulse, "sampling": sampling,
-            "phase_noise": noise, "cpu_s": _cpu_seconds() - before, "cpu_parts_s": parts}
+    return {"corner": corner.name, "ring_table": table, "detector": pd, "fd_steps": steps,
+            "summer": summer, "dac": dac, "filter": filter_part, "pulse": pulse,
+            "sampling": sampling, "phase_noise": noise, "cpu_s": _cpu_seconds() - before,
+            "cpu_parts_s": parts}
 
 
 # TYPICAL CASE

@@ -171,14 +171,14 @@ def searched_bands(params):
     return range(RANGE_BANDS, BANDS) if low else range(RANGE_BANDS)
 
 
-def codes_for(params, ratio, vctrl=None, beyond=False):
+def codes_for(params, ratio, vctrl=None, beyond=False, bands=None):
     """Band and centring code whose frequency at vctrl (hold_v by default) lies nearest
     ratio times the target, or with beyond, nearest among those at least that far off,
-    within the range that the band search keeps."""
+    within the range that the band search keeps, or over the bands given."""
     vctrl = params["hold_v"] if vctrl is None else vctrl
     wanted = ratio * target_hz(params)
     choices = []
-    for band in searched_bands(params):
+    for band in (searched_bands(params) if bands is None else bands):
         for cen in range(CODES):
             frequency = ring_frequency(params, band, cen, vctrl)
             if beyond and (frequency - wanted) * (wanted - target_hz(params)) < 0:
