@@ -109,7 +109,7 @@ and against the model over the same bits:
 | ff_hot | +0.013 | +5.2 | -0.0293 / -0.0246 | 16 |
 | ff_cold | +0.010 | +4.5 | +0.0044 / -0.0064 | 245 |
 
-Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before), the lane's mean phase lies within 0.017 UI of it everywhere (0.092 UI at ss_cold before), and the samplers sit 0.009 to 0.028 UI from the eye centre, except at ss_cold, where they sit 0.032 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.37 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. The DAC still moves the phase only 0.004 to 0.029 UI at code +31, so the model's agreement misses at ss_hot, ss_cold and ff_cold, and the ff_cold lane was still settling through its checked bits (0.062 UI at the 2 ps step it runs at). These rows, the phase sum's error at ff_cold (3.20 ps), the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. The lane's loop figures also move with the transient's step limit: the tt lane deck at 2 ps instead of 4 ps gave 0.101 UIpp of jitter, 0.064 UI of settling error and +0.0058 UI of DAC offset against 0.034, 0.013 and -0.0126 UI, with the same bits and nearly the same eye (old detector, outside CI, schematic), and the ff_cold lanes, which run at 2 ps, show the same pattern. That dependence is open.
+Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before), the lane's mean phase lies within 0.017 UI of it everywhere (0.092 UI at ss_cold before), and the samplers sit 0.009 to 0.028 UI from the eye centre, except at ss_cold, where they sit 0.032 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.37 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. The DAC still moves the phase only 0.004 to 0.029 UI at code +31, so the model's agreement misses at ss_hot, ss_cold and ff_cold, and the ff_cold lane was still settling through its checked bits (0.062 UI at the 2 ps step it runs at). These rows, the phase sum's error at ff_cold (3.20 ps), the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. Runs of the tt lane deck at 4, 2, 1 and 0.5 ps settle to phases within about 0.01 UI of each other after about 96 bits, so the loop figures that once moved with the transient's step limit moved with the start: the ring table, taken at a 4 ps step, runs about 0.4% slow at a given vctrl against a finer step, about 7 mV of vctrl. A lane that falls to a finer step therefore first runs the free ring at that step and corrects vctrl (`vctrl_retune_mv`), which took the ff_cold lane's settling error from 0.062 to 0.018 UI (lane bench at ff_cold on 3633766, outside CI, schematic).
 
 The run on 9634f4c took 46.1 minutes on 8 cores. Every bench ran its decks one after another inside signoff, so eight ngspice processes ran at a time, and the benches took 284 CPU minutes: the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3. That is over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine, and it stands in the pending list (`bench_cpu_budget`). The model's fit that every lane repeats takes 7.5 to 9 CPU minutes of each lane, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser.
 
