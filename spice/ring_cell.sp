@@ -5,18 +5,20 @@ R2 vdd outn {1000*res_scale}
 
 * DELAY CAPACITANCE
 * Gate capacitance sets the stage delay, so the period follows R and hardly cap_scale.
-Ncp vss outp vss vss nmos_lvt l=20n nfin=3 nf=183  ; 549 fins in inversion, about 20 fF; 3 fins give way to the range pair's floating nodes
-Ncn vss outn vss vss nmos_lvt l=20n nfin=3 nf=183
+Ncp vss outp vss vss nmos_lvt l=20n nfin=3 nf=182  ; 546 fins in inversion, about 20 fF; 6 fins give way to the range pair's floating nodes and switch drains
+Ncn vss outn vss vss nmos_lvt l=20n nfin=3 nf=182
 
 * RANGE CAPACITANCE
 * A high range pin closes Nsp and Nsn, which hold the channels of Nrp and Nrn at vss, so the pair
-* inverts and every band runs 1.15 to 1.20 times slower. Open, they leave each channel on a floating
-* node, whose own capacitance is all that the pair puts in series with the output. The node follows
-* the output and dips up to 0.18 V under vss at ff_cold, where the open switch conducts a little.
+* inverts. Band 0 then runs 1.22 to 1.24 times slower and band 15 1.18 to 1.21 times, because the
+* switches' resistance in series with the pair counts for more at the top bands. Open, they leave each
+* channel on a floating node, whose own capacitance is all that the pair puts in series with the
+* output. The node follows the output and dips up to 0.18 V under vss at ff_cold, where the open
+* switch conducts a little.
 Nrp rsp outp rsp vss nmos_lvt l=20n nfin=4 nf=64  ; 256 fins
 Nrn rsn outn rsn vss nmos_lvt l=20n nfin=4 nf=64
-Nsp rsp range vss vss nmos_lvt l=20n nfin=4 nf=2  ; 8 fins keep the open node light, and closed they still hold it near vss at 4 GHz
-Nsn rsn range vss vss nmos_lvt l=20n nfin=4 nf=2
+Nsp rsp range vss vss nmos_lvt l=20n nfin=4 nf=8  ; 32 fins, because 8 fins lose enough in series with the pair to stop the low range's top bands when hot
+Nsn rsn range vss vss nmos_lvt l=20n nfin=4 nf=8
 
 * TUNING VARACTORS
 * Source and drain sit on vctrl, so raising vctrl depletes the channel and speeds the ring.

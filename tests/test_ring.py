@@ -373,6 +373,65 @@ def test_point_figures_known_waves():
                                                  rel=2e-3)
 
 
+def test_sustained_ratio_of_steady_and_growing_rings():
+    t = np.arange(0, 3e-9, 1e-12)
+    steady = 0.3 * np.sin(2 * np.pi * 4e9 * t)
+    growing = steady * (1 + 0.1 * t / 3e-9)
+    assert ring.sustained(t, steady) == pytest.approx(1.0, abs=1e-3)
+    assert ring.sustained(t, growing) > 1.05
+
+
+def test_sustained_raises_on_ring_dying_out():
+    t = np.arange(0, 3e-9, 1e-12)
+    # 0.5 over 2.6 ns: the periods stay exact, only the swing falls
+    dying = 0.3 * np.exp(-t * np.log(2) / 2.6e-9) * np.sin(2 * np.pi * 4e9 * t)
+    assert ring.frequency(t, dying, t_settle=0.4e-9) == pytest.approx(4e9, rel=1e-4)
+    with pytest.raises(RingError, match="dies out"):
+        ring.sustained(t, dying, t_settle=0.4e-9)
+    # a gentle fall (10% over 2.6 ns, 8% between the first and last whole periods) still runs
+    settling = 0.3 * np.exp(-t * np.log(1 / 0.9) / 2.6e-9) * np.sin(2 * np.pi * 4e9 * t)
+    assert ring.sustained(t, settling, t_settle=0.4e-9) == pytest.approx(0.92, abs=0.01)
+
+
+def test_sustained_raises_on_dead_or_garbled_wave():
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(RingError):
+        ring.sustained(t, np.zeros_like(t))
+    with pytest.raises(RingError):
+        ring.sustained(t[:-1], np.sin(2 * np.pi * 4e9 * t))
+
+
+def test_point_figures_reject_a_band_that_dies_out():
+    t, waves = sine_waves(stop=3e-9)
+    decay = np.exp(-t * np.log(3) / 2.6e-9)
+    for k in range(4):
+        waves[f"p{k}"] = 0.5 + (waves[f"p{k}"] - 0.5) * decay
+        waves[f"n{k}"] = 0.5 + (waves[f"n{k}"] - 0.5) * decay
+    with pytest.raises(RingError, match="dies out"):
+        ring.point_figures(t, waves)
+
+
+def test_table_points_name_the_band_that_dies_out(monkeypatch):
+    t, steady = sine_waves(stop=3e-9)
+    dying = dict(steady)
+    decay = np.exp(-t * np.log(3) / 2.6e-9)
+    for k in range(4):
+        for side in "pn":
+            dying[f"{side}{k}"] = 0.5 + (steady[f"{side}{k}"] - 0.5) * decay
+    columns = [ring._node(save) for save in ring.TABLE_SAVES]
+
+    def waves(_folder, _corner, points, _saves, **_kwargs):
+        sets = {29: dying}
+        return [(t, np.column_stack([sets.get(band, steady)[name] for name in columns]),
+                 ring.TRIES[0]) for band, _cen, _vctrl in points]
+
+    monkeypatch.setattr(ring, "_point_waves", waves)
+    found = ring._run_points("unused", None, [(20, 16, 0.35)])
+    assert found[0]["freq"] == pytest.approx(4e9, rel=1e-4)
+    with pytest.raises(RingError, match="band 29, code 16, vctrl 0.35: the ring dies out"):
+        ring._run_points("unused", None, [(20, 16, 0.35), (29, 16, 0.35)])
+
+
 def test_point_figures_need_every_phase():
     t, waves = sine_waves()
     waves.pop("c135n")

@@ -388,11 +388,19 @@ def frequency(t, y, t_settle=T_SETTLE, min_periods=2):
 
 
 def _run_points(folder, corner, points, saves=None, settle=T_SETTLE, **kwargs):
-    """The figures of point_figures for every point, with the setting it ran at."""
+    """The figures of point_figures for every point, with the setting it ran at. Raises,
+    naming the point, where one has not settled or dies out."""
     saves = saves or TABLE_SAVES
-    return [{**point_figures(t, {_node(s): y[:, i] for i, s in enumerate(saves)}, settle),
-             "setting": setting}
-            for t, y, setting in _point_waves(folder, corner, points, saves, **kwargs)]
+    figures = []
+    for point, (t, y, setting) in zip(points, _point_waves(folder, corner, points, saves,
+                                                            **kwargs)):
+        try:
+            found = point_figures(t, {_node(s): y[:, i] for i, s in enumerate(saves)}, settle)
+        except RingError as error:
+            band, cen, vctrl = point
+            raise RingError(f"band {band}, code {cen}, vctrl {vctrl:g}: {error}") from error
+        figures.append({**found, "setting": setting})
+    return figures
 
 
 def _run_split(folder, corner, points, saves=None, **kwargs):
@@ -430,6 +438,24 @@ def _cycles(t, diff, t_settle):
         raise RingError(f"only {edges.size} rising crossings after {t_settle:g} s")
     bounds = np.searchsorted(t, edges)
     return list(zip(bounds[:-1], bounds[1:]))
+
+
+# A band without the gain to oscillate still rings down from its start for a few ns, with
+# periods steady enough to pass the frequency check, so a point must also hold its swing.
+# Running bands hold it within 1%, and the weakest normal band at ss_hot loses 8% as it settles.
+SUSTAIN_MIN = 0.8
+
+
+def sustained(t, diff, t_settle=T_SETTLE, ratio=SUSTAIN_MIN):
+    """Ratio of the peak-to-peak of diff over its last whole period after t_settle to that
+    over its first; raises where it falls under ratio, the ring dying out."""
+    diff = np.asarray(diff, dtype=float)
+    cycles = _cycles(t, diff, t_settle)
+    first, last = (float(np.ptp(diff[a:b])) for a, b in (cycles[0], cycles[-1]))
+    if first <= 0 or last < ratio * first:
+        raise RingError(f"the ring dies out: its swing falls from {first:.4f} to {last:.4f} V "
+                        f"over {len(cycles)} periods")
+    return last / first
 
 
 def swing_pp(t, diff, t_settle=T_SETTLE):
@@ -516,6 +542,7 @@ def point_figures(t, waves, t_settle=T_SETTLE):
     w = {name: np.asarray(wave, dtype=float) for name, wave in waves.items()}
     stage = w["p2"] - w["n2"]
     c90, s0 = w["c90p"] - w["c90n"], w["s0p"] - w["s0n"]
+    sustained(t, w["p0"] - w["n0"], t_settle)
     stage_high, stage_low = levels(t, w["p2"], stage, t_settle)
     cycles = _cycles(t, stage, t_settle)
     common = np.mean([np.mean(w["p2"][a:b] + w["n2"][a:b]) / 2 for a, b in cycles])
