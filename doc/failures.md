@@ -128,7 +128,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Tails at slow transistors with fast passives.** At ss, 0.665 V and res_scale 0.8 the tails run below Vdsat in five blocks: the CTLE tail at -10.1 mV (cold) and -9.4 mV (hot), the samp_latch tail at -16.3 and -25.4 mV, the EPD mux tail at -3.3 and -20.1 mV, the summer's FD tail at 7.6 mV (cold) and its PD tail at -45.0 mV (hot), and the top unit of the centring DAC at 5.9 and -20.5 mV. Every tail on vbn mirrors 40 uA/res_scale, which holds the I*R of the loads, so at res_scale 0.8 the tails carry 1.25 times their tt current and 1.5 times what they carry at the locked slow corners, where slow devices come with res_scale 1.2. The slow devices need their largest Vgs and Vdsat for that current (the CTLE tail's Vdsat is 175 and 201 mV), while the node levels set by I*R and by the dividers stay where they were. With vbn held at 40 uA the CTLE tail margin is +17.7 and +21.9 mV, and with the CTLE tails and the bench's line diode both doubled (half the current density at the same current) it is +34.4 and +37.4 mV. A lower current density on vbn (wider tails with a wider line diode) would mend the tails; it is not applied (crossed corners, CTLE operating point at ss_fast_rc_cold and ss_fast_rc_hot).
 - **No band brackets 4 GHz at ss with fast passives.** The stage delay is the load R times the gate capacitance of an nmos_lvt in inversion, and that capacitance falls with slow devices. The locked corners pair slow devices with high R and fast devices with low R, so the two partly cancel, and the crossings add them. At ss, 0.665 V and res_scale 0.8 band 0 runs at 4.40 GHz (cold) and 4.39 GHz (hot) at the middle code and vctrl 0.35 V, so the band search, which starts from band 0 at the middle code, ends in NO_BAND. Band 0 reaches 3.91 and 3.94 GHz at code 0 and vctrl 0.20 V, so the ring could still be tuned to the rate with nothing to spare. At ff, 0.665 V and res_scale 1.2 the bracketing band is 14 (one band to spare) when cold, and at tt with res_scale 0.8 and cap_scale 1.2 it is band 1. The band range would have to reach about 13% lower at band 1 and keep its top, for example with a switched delay capacitance as a range bit (crossed corners, ring bands).
 - **Low range, first attempt.** A range pin now adds a second delay capacitance to the ring, and the band search goes on into the low range (band codes 16 to 31) where normal band 0 runs above 4 GHz or would be kept. The first cut drove the channel ends of the switched pair to vdd in the normal range, so that the depleted pair's overlap and fringe stood in for fins taken from the fixed pair. With 396 fixed fins and a 400-fin pair the normal bands ran 1.1% fast at tt, and with 460 fixed fins and a 256-fin pair the low range came out 1.16 times slower. That held the normal band nearest 4 GHz at tt (-0.05%), but the depleted capacitance does not follow the inversion capacitance over process, and the band moved by -1.16% at ss_hot and +1.36% at ff_cold, several centring codes (ring points at the five locked corners against the circuit before). The channel ends now sit on floating nodes that 8-fin switches pull to vss in the low range, and 3 fins came off the fixed pair. The normal bands then move by -0.12% (ss_cold) to +0.09% (ff_hot), and the band that brackets 4 GHz at the middle code is the same at every locked corner (ring tables at the five locked corners on the circuit of 0fa4790 against the same tables on 3633766). With the model fitted at each corner on the new circuit, rx_logic finds the same band and code on the old and the new ring table at tt (6, 17), ss_cold (8, 4) and ff_cold (4, 21), and the old table gives the codes of the last clean-clone run at all five. At ss_hot the code found moves from 12 to 13 and at ff_hot from 11 to 10, because those two shifts (-0.06% and +0.09%) carry the centring code across a count of the frequency meter (model runs on fits at each corner on the circuit of 628a24b). One fin more or less on the fixed pair moves every corner by about 0.1% and cannot put both back, since ss_hot needs a faster ring and ff_hot a slower one. We take the spread to come from the floating nodes' wire and switch capacitance, which does not follow the inversion capacitance of the fins it replaced over process; that has not been checked on its own. The lanes at ss_hot and ff_hot will therefore start one centring code away from before. The low range runs every band 1.15 to 1.20 times slower. With slow transistors and fast passives low band 2 (4.06 GHz, cold) and low band 1 (3.97 GHz, hot) now bracket the rate with two and one bands to spare (crossed corners, ring bands, on 0fa4790). Two more faults remain. The low range's top bands are weak at those crossings, 2 to 4 GHz above the rate: low band 30 swings 0.23 Vppd on c135 when cold, and low bands 29 to 31 do not oscillate when hot, so `phase_swing` misses at both. We suspect the switches' resistance in series with the pair, which the top bands' small gain margin cannot carry; it has not been traced. In the normal range the floating nodes follow the outputs and dip to 180 mV under vss at ff_cold (ring points with the nodes saved), where the open switch conducts weakly from its drain.
-- **Low range, second attempt.** The 8-fin range switches made the added capacitance lossy, and the low range's top bands stopped at the hot corners. The switches are now 32 fins and the fixed pair 546 fins, 3 fewer for the switches' larger drain capacitance in the normal range. Against the circuit of the first attempt the normal band nearest 4 GHz moves by -0.060% at tt (band 6), -0.026% at ss_hot (band 7), -0.130% at ss_cold (band 7), +0.030% at ff_hot (band 3) and -0.016% at ff_cold (band 5, both at the 2 ps step limit, where the new circuit's point stops at 4 ps), from ring points at the five locked corners on both circuits. With the switches alone the shift was -0.26% to -0.41%. The ring tables at tt, ss_hot, ss_cold and ff_hot move every normal band by -0.14% to +0.08% against the first attempt's. At ff_cold the two tables differ by -0.38% to +0.34%, because different points fell to the 2 ps step limit in each (the band 5 point and its centring code 17 in the new, the band 7 point in the old). With the model fitted at each corner on the first attempt's circuit and the bring-up run on the new table, rx_logic finds the first attempt's band and code at tt (6, 17), ss_hot (7, 13) and ff_hot (3, 10). At ss_cold the code moves from 4 to 5 with the slower ring. At ff_cold it moves from 21 to 24 in band 4, which follows the 2 ps points of the table rather than the circuit. The low range now runs every band with at least 0.543 Vppd at ss_hot, 0.633 Vppd at ff_hot (low bands 12 to 15), 0.526 Vppd at ss_fast_rc_cold (0.228 before) and 0.509 Vppd at ss_fast_rc_hot for low bands 0 to 7 (ring points over 3 ns). At ss_fast_rc_hot low bands 9 to 15 still die out, and 64 and 128 fins each kept only about one more band (low band 8 at 0.506 and 0.508 Vppd, band 9 at 0.49 and 0.50 Vppd and still falling), so the switches no longer limit there. The top bands lack gain, as normal bands 10 to 15 do at that crossing. A ring that does not start still rings down from its start values for a few ns with steady periods, and the crossed run of the first attempt at ss_fast_rc_hot took frequencies from such runs for low bands 22 to 28, whose swing falls by half or more within 3 ns in ring points on that circuit, and for normal bands 10 to 15, which die out the same way in the new run. A ring point now fails when its swing over the last whole period falls under 0.8 of that over the first, so the ring table raises, naming the band, and the crossed run counts the band as unsettled. In the crossed runs on the new circuit, ss_fast_rc_cold keeps low band 3 (4.03 GHz) with three spares and meets `phase_swing` (0.526 Vppd). ss_fast_rc_hot keeps low band 2 (3.95 GHz) with two spares, and `phase_swing` misses at 0.0005 Vppd (normal band 15), with normal bands 10 to 15 and low bands 9 to 15 dying out (crossed corners at both crossings on abc2fb2 with this change). With the switches at 32 fins, band 0 runs 1.22 to 1.24 times slower in the low range and band 15 1.18 to 1.21 times (ring points and tables at tt, ss_hot, ff_hot and ff_cold), where the 8-fin switches gave 1.20 at band 0 and 1.05 to 1.06 at band 15 at tt and ff_cold (ring points over 3 ns on the first attempt's circuit), so the wider switches mostly restore the top bands' share of the range pair.
+- **Low range, second attempt.** The 8-fin range switches made the added capacitance lossy, and the low range's top bands stopped at the hot corners. The switches are now 32 fins and the fixed pair 546 fins, 3 fewer for the switches' larger drain capacitance in the normal range. Against the circuit of the first attempt the normal band nearest 4 GHz moves by -0.060% at tt (band 6), -0.026% at ss_hot (band 7), -0.130% at ss_cold (band 7), +0.030% at ff_hot (band 3) and -0.016% at ff_cold (band 5, both at the 2 ps step limit, where the new circuit's point stops at 4 ps), from ring points at the five locked corners on both circuits. With the switches alone the shift was -0.26% to -0.41%. The ring tables at tt, ss_hot, ss_cold and ff_hot move every normal band by -0.14% to +0.08% against the first attempt's. At ff_cold the two tables differ by -0.38% to +0.34%, because different points fell to the 2 ps step limit in each (the band 5 point and its centring code 17 in the new, the band 7 point in the old). With the model fitted at each corner on the first attempt's circuit and the bring-up run on the new table, rx_logic finds the first attempt's band and code at tt (6, 17), ss_hot (7, 13) and ff_hot (3, 10). At ss_cold the code moves from 4 to 5 with the slower ring. At ff_cold it moves from 21 to 24 in band 4, which follows the 2 ps points of the table rather than the circuit. The low range now runs every band with at least 0.543 Vppd at ss_hot, 0.633 Vppd at ff_hot (low bands 12 to 15), 0.526 Vppd at ss_fast_rc_cold (0.228 before) and 0.509 Vppd at ss_fast_rc_hot for low bands 0 to 7 (ring points over 3 ns). At ss_fast_rc_hot low bands 9 to 15 still die out, and 64 and 128 fins each kept only about one more band (low band 8 at 0.506 and 0.508 Vppd, band 9 at 0.49 and 0.50 Vppd and still falling), so the switches no longer limit there. The top bands lack gain, as normal bands 10 to 15 do at that crossing. A ring that does not start still rings down from its start values for a few ns with steady periods, and the crossed run of the first attempt at ss_fast_rc_hot took frequencies from such runs for low bands 22 to 28, whose swing falls by about half or more within 3 ns in ring points on that circuit, and for normal bands 10 to 15, which die out the same way in the new run. A ring point now fails when its swing over the last whole period falls under 0.8 of that over the first, so the ring table raises, naming the band, and the crossed run counts the band as unsettled. In the crossed runs on the new circuit, ss_fast_rc_cold keeps low band 3 (4.03 GHz) with three spares and meets `phase_swing` (0.526 Vppd). ss_fast_rc_hot keeps low band 2 (3.95 GHz) with two spares, and `phase_swing` misses at 0.0005 Vppd (normal band 15), with normal bands 10 to 15 and low bands 9 to 15 dying out (crossed corners at both crossings on abc2fb2 with this change). With the switches at 32 fins, band 0 runs 1.22 to 1.24 times slower in the low range and band 15 1.18 to 1.21 times (ring points and tables at tt, ss_hot, ff_hot and ff_cold), where the 8-fin switches gave 1.20 at band 0 and 1.05 to 1.06 at band 15 at tt and ff_cold (ring points over 3 ns on the first attempt's circuit), so the wider switches mostly restore the top bands' share of the range pair.
 - **Top bands at ss_fast_rc_hot.** Bands 9 to 15 run at 6.7 to 7.8 GHz there, and band 15 oscillates with only 0.026 Vppd on c135, so `phase_swing` misses, although no band near 4 GHz is short of swing (crossed corners, ring bands at ss_fast_rc_hot).
 - **PD latches leak at ss_fast_rc_hot.** The PD latches leak 1.55% of their tails in hold against 1%, with a clock drive of 288 mV from their data buffer (347 mV when cold). They sit on vbgm, whose constant-gm diode carries 60 uA there against 40 uA at tt, which pushes the clock pair further out of weak inversion than at ss_hot (0.43%). A larger clock drive for the PD latches would mend it; moving them to vbn, as the other latches were, would change the PD's regeneration (crossed corners, latch bench at ss_fast_rc_hot).
 - **PD output falls with R.** With alternating data from the ideal source the PD output saturates at 173 mV with res_scale 1.2 and cap_scale 0.8 at tt, 50 mV with res_scale 0.8 and cap_scale 1.2, and 21 and 7 mV at ss_fast_rc_cold and ss_fast_rc_hot, where the summer's current slope is 0.58 and 0.45 uA/ps against 6.2 uA/ps at tt with res_scale 1.2. The linear region still meets its row (7.8 and 8.2 ps), but the loop gain falls about tenfold, and the damping, which follows its square root, was not measured at the crossings. Not traced yet (crossed corners, detector sweep).
