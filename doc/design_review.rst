@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. A reading of the corners and the offsets, with fixed-phase points in traffic and the PD latch's held output at speed, added P1 to P7, and a reading of the new PD latch and phase sum by a reader who had only the specification and the changed netlists, with its own decks at tt, ss_hot, ss_cold and ff_hot, added Q1 to Q5. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. A reading of the corners and the offsets, with fixed-phase points in traffic and the PD latch's held output at speed, added P1 to P7, and a reading of the new PD latch and phase sum by a reader who had only the specification and the changed netlists, with its own decks at tt, ss_hot, ss_cold and ff_hot, added Q1 to Q5. A reading of the ring's low range by a reader who had only the specification, the changed netlists and the sequencer, with its own ring decks at the crossings and the locked corners, added G1 to G4. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -200,13 +200,33 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - P6
      - With slow transistors and fast passives every ring band runs above 4 GHz (band 0 at 4.40 GHz at the middle code), so the band search ends in NO_BAND.
      - Serious
-     - A switched delay-capacitance range bit. Not built yet.
-     - The band found at every crossing of ``make crossed``, and ``ring_band_margin``, *not built yet*.
+     - A low range: a 256-fin delay pair on each ring output, switched to vss through 32-fin devices by the ``range`` pin, which runs band 0 1.22 to 1.24 times slower. The sequencer goes on into the low range where normal band 0 runs above the rate or would be kept, and BAND reports the range and a kept edge band.
+     - The band found at every crossing of ``make crossed`` (``doc/corners.md``), the logic bench's ``low_range`` and ``low_range_no_spare`` cases, and ``ring_band_margin`` at the locked corners.
    * - P7
      - Benches ran two or three simulations side by side inside signoff's parallel jobs, up to 14 ngspice processes on 8 cores, which raised the benches' CPU from 271 to 504 minutes, and the doubled-wire-load lanes started last.
      - Serious
      - Inside signoff a bench runs its simulations one after another (``sim.simulations``), the locked rows list the lanes first, and every lane prints the CPU of its parts.
      - The wall time and the benches' CPU minutes of the clean-clone run of ``.ci/run``, stated with the results.
+   * - G1
+     - The low range's 8-fin switches made the added capacitance lossy (84 to 130 uS at 4 GHz, 7 to 14% of the load), so the top low bands stopped oscillating at the hot corners (low bands 13 to 15 at ss_hot, 6 to 15 at ss 105 C with 0.8 passives).
+     - Serious
+     - Switches of 32 fins, with the fixed delay pair trimmed from 549 to 546 fins to hold the normal range within 0.13% at the locked corners. At ss 105 C with 0.8 passives low bands 9 to 15 still die out, for want of gain rather than switch resistance, and the bands kept there and their spares start.
+     - A ring point whose swing dies out fails the ring table and counts as unsettled in ``make crossed`` (``ring.sustained``, unit tests in ``tests/test_ring.py``), and ``phase_swing`` at every crossing.
+   * - G2
+     - The cell's comment gave one slow-down ratio for the low range, which held only near band 0.
+     - Minor
+     - The comment gives the band-0 and top-band ratios separately.
+     - None (reading).
+   * - G3
+     - Normal band 0 runs below 4 GHz at every locked corner, so CI never runs the ring in its low range.
+     - Minor
+     - None yet. The low range is measured where the band search would use it, at the crossings of ``make crossed``.
+     - ``make crossed`` at the slow-transistor, fast-passive crossings, outside CI.
+   * - G4
+     - At ss 105 C with 0.8 passives normal bands 11 to 15 do not oscillate (the ring before the low range does the same).
+     - Minor
+     - None. The band search goes on into the low range there and never reaches them, and a band that dies out no longer passes as a frequency.
+     - ``ring.sustained`` in the ring table, and ``make crossed``.
    * - Q1
      - Under PRBS7 holds the PD latch's regeneration pair moves the balance point 1.6 to 1.9 times its own threshold shift (0.9 to 1.0 with a 4 GHz alternating clock), so one-device sensitivities give 14.9 mV (ss_hot), 15.5 mV (ss_cold), 16.9 mV (tt) and 17.8 mV (ff_hot) at 3 sigma for the latch, and the mux's input pairs add 5 to 10 mV on the same held level. The mismatch bench clocks the latch at 4 GHz and reads 7.7 to 11.2 mV.
      - Serious
