@@ -274,10 +274,7 @@ def _static_slope(params):
     return np.polyfit(phase[near], current[near], 1)[0]
 
 
-@pytest.mark.parametrize("code", [31, pytest.param(-31, marks=pytest.mark.xfail(
-    strict=False, reason="listed miss: on the tt case fitted from fixed-phase points the "
-    "sinking end code moves the phase 0.0140 UI against 0.0101 UI from the linear slope "
-    "about the zero, 39% against 35%, because the curve is shallower on that side"))])
+@pytest.mark.parametrize("code", [31, -31])
 def test_dac_offset_follows_the_pd_curve(params, folder, code):
     bits = np.random.default_rng(7).integers(0, 2, 127)
     figures = model.segment(params, folder, bits, [(200, 600), (1100, 1500)], code,
