@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. A reading of the corners and the offsets, with fixed-phase points in traffic and the PD latch's held output at speed, added P1 to P7, and a reading of the new PD latch and phase sum by a reader who had only the specification and the changed netlists, with its own decks at tt, ss_hot, ss_cold and ff_hot, added Q1 to Q5. A reading of the ring's low range by a reader who had only the specification, the changed netlists and the sequencer, with its own ring decks at the crossings and the locked corners, added G1 to G4. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. A reading of the corners and the offsets, with fixed-phase points in traffic and the PD latch's held output at speed, added P1 to P7, and a reading of the new PD latch and phase sum by a reader who had only the specification and the changed netlists, with its own decks at tt, ss_hot, ss_cold and ff_hot, added Q1 to Q5. A reading of the ring's low range by a reader who had only the specification, the changed netlists and the sequencer, with its own ring decks at the crossings and the locked corners, added G1 to G4, and a reading of a trial linear summer and smaller DAC, which was not kept, added U1 to U4. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - P1
      - In PRBS7 traffic the PD voltage keeps rising out to -102 and +94 mV, 31 ps before and 47 ps after its zero (tt), but the summer's current clips at -18.4 and +19.1 uA within 7 to 8 ps of the zero. Code 31 of the DAC moves the lock point 1.5 ps, and even a DAC as large as the summer's reach would stop at 0.06 to 0.09 UI, far short of the eye edges.
      - Serious
-     - A summer whose current follows the PD voltage out to its peak, with the loop gain restored by its scale, and a DAC sized to it, so that the lock point moves at least 0.20 UI each way. Not built yet.
+     - A summer whose current follows the PD voltage out to its peak, with the loop gain restored by its scale, and a DAC sized to it, so that the lock point moves at least 0.20 UI each way. A first attempt (one degenerated pair, no preamp) reached 0.015 to 0.102 UI and was not kept (U1 to U4). Not built yet.
      - Row ``dac_phase_reach`` (``blocks.dac_phase_reach_ui``, pending at 0.006 to 0.040 UI), ``model_offset_agreement`` at end code +31, and the logic bench's ``scan_open`` and ``scan_open_wide_dac`` cases, which report the range run out on both sides of the model's open eye.
    * - P2
      - A +5 mV threshold shift on the regeneration device Nrp of both PD latches (1.4 sigma for its 18 fins) moved the PD's zero in PRBS7 traffic from +2.0 to -10.2 ps at tt, because the regeneration pair's DC imbalance in hold outweighed the held signal (balance point 8 times the shift).
@@ -227,6 +227,26 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Minor
      - None. The band search goes on into the low range there and never reaches them, and a band that dies out no longer passes as a frequency.
      - ``ring.sustained`` in the ring table, and ``make crossed``.
+   * - U1
+     - On the trial linear summer the DAC's end codes hold only 13 to 22 mV of PD mean at vctrl 0.35 V (0.03 to 0.12 UI), and 2.5 mV at ss_hot with vctrl 0.5 V, because the DAC is sized to the 0.8 rule at ss_hot, where the PD's reach in traffic is a quarter of that at tt.
+     - Serious
+     - The trial was not kept. A DAC whose unit follows the summer's gain, or a step of the PD's summed phase from a register, is the next attempt.
+     - Row ``dac_phase_reach`` at every corner, pending.
+   * - U2
+     - The trial summer's proportional step I x Rz is 37.6 to 42.8 mV, 2.2 to 2.8% of the ring's frequency against the 0.5% of the loop's budget, which scales the bang-bang dither to about 0.13 to 0.17 UI pp.
+     - Serious
+     - The trial was not kept. A summer with about a sixth of the current at the same linear range gives 0.35 to 0.48% in the reader's variant.
+     - ``clock_jitter`` and ``lane_settled`` in the lanes, and the loop rows at every corner.
+   * - U3
+     - The trial summer's zero-input current moves with vctrl (+8.6 to -13.2 uA at ff_hot over 0.2 to 0.5 V, 22.6 mV of PD mean), five to seven times the old summer's spread, because its output devices sit at their limits.
+     - Serious
+     - The trial was not kept. Mirrors of higher output impedance (stacked) halve the spread.
+     - ``loop_phase_offset`` at vctrl 0.35 V and ``lane_mean_phase`` at every corner. A row over the vctrl range is *not built yet*.
+   * - U4
+     - The binary offset DAC is not monotonic under the mismatch rule: the 15 to 16 step has a sigma of 0.98 to 1.67 LSB and goes negative in 16 to 28% of draws.
+     - Minor
+     - None yet. Unary cells for the upper bits, when the DAC is resized.
+     - None yet; the DAC's linearity figures are taken on the nominal die.
    * - Q1
      - Under PRBS7 holds the PD latch's regeneration pair moves the balance point 1.6 to 1.9 times its own threshold shift (0.9 to 1.0 with a 4 GHz alternating clock), so one-device sensitivities give 14.9 mV (ss_hot), 15.5 mV (ss_cold), 16.9 mV (tt) and 17.8 mV (ff_hot) at 3 sigma for the latch, and the mux's input pairs add 5 to 10 mV on the same held level. The mismatch bench clocks the latch at 4 GHz and reads 7.7 to 11.2 mV.
      - Serious
