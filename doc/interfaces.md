@@ -29,7 +29,7 @@ CML stages use resistive loads to vdd with a tail swing of I·R = 0.30 V, so a f
 | latch and mux outputs | upper, full swing | CML loads |
 | polarity and select inputs inside the detector | lower | a stage with a common-mode drop |
 
-Controls (band, centring, DAC, hold, fd_en) are CMOS levels, 0 or vdd.
+Controls (band, range, centring, DAC, hold, fd_en) are CMOS levels, 0 or vdd.
 
 ## Bias lines
 
@@ -57,6 +57,7 @@ The bias block turns the bench current (50 uA into `ibias_in`) into two gate-vol
 | ring centre | 4 GHz at vctrl = 0.35 V with a middle band and centring code |
 | ring gain | about 2 GHz/V, so that 0.20 to 0.50 V covers at least +/-8% |
 | bands | 16, at most 6% apart, the band that brackets 4 GHz near the middle |
+| range | low with `range` high: a switched delay pair runs band 0 about 1.23 times and band 15 about 1.19 times slower, for corners where normal band 0 runs above 4 GHz |
 | centring | 5 bits, LSB at most 0.5%, range wider than one band step |
 | PD current into vctrl | +/-19 uA, reached at the PD's saturated output through the summer's gain stage |
 | FD current into vctrl | about +/-19 uA while gated on, from a tail 1.5 times the PD pair's |
