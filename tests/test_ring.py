@@ -867,3 +867,46 @@ def test_band_point_outside_the_bands_raises():
     for band in (-1, ring.BANDS):
         with pytest.raises(RingError):
             ring.band_point("tt", band)
+
+
+# ONE SETTING A SWEEP
+
+def _table_with_settings(monkeypatch, tmp_path, late):
+    """ring.table on stub points: band b runs at 3.2 GHz x 1.04^b, the sweep points at the
+    settings of late (point -> TRIES index) on their first run, and a point run from a later
+    setting reads 0.4% higher, as the tighter settings do at ff_cold."""
+    calls = []
+
+    def run_split(folder, corner, points, saves=None, first=0, **kwargs):
+        calls.append((Path(folder).name, list(points), first))
+        found = []
+        for band, cen, vctrl in points:
+            index = max(first, late.get((band, cen, vctrl), 0))
+            scale = 1.004 if index else 1.0
+            found.append({"freq": 3.2e9 * 1.04 ** (band % 16) * (1 + (cen - 16) * 1e-3)
+                          * (1 + (vctrl - 0.35)) * scale, "setting": ring.TRIES[index],
+                          "swing": {}, **{key: 0.1 for key in ring.DRIVE_KEYS}})
+        return found
+
+    monkeypatch.setattr(ring, "_run_split", run_split)
+    monkeypatch.setattr(ring.sim, "run_dir", lambda tag: tmp_path / tag)
+    monkeypatch.setattr(ring.sim, "current_corner",
+                        lambda name=None: ring.sim.Corner("tt", "tt", 0.7, 25.0))
+    return ring.table(), calls
+
+
+def test_table_runs_a_mixed_sweep_again_at_one_setting(monkeypatch, tmp_path):
+    tab, calls = _table_with_settings(monkeypatch, tmp_path, {(6, 24, 0.35): 4})
+    assert [name for name, _points, _first in calls] == ["bands", "trim", "trim_even"]
+    name, points, first = calls[-1]
+    assert first == 4 and (6, 16, 0.35) in points and (6, 24, 0.35) in points
+    assert len(points) == len(ring.CEN_SWEEP) + len(ring.VCTRL_SWEEP) - 1
+    assert tab["cen_freq"][24] / tab["cen_freq"][16] == pytest.approx(1.008, rel=1e-9)
+
+
+def test_table_keeps_a_sweep_run_at_one_setting(monkeypatch, tmp_path):
+    for late in ({}, {(6, c, 0.35): 2 for c in ring.CEN_SWEEP}
+                 | {(6, 16, v): 2 for v in ring.VCTRL_SWEEP}):
+        tab, calls = _table_with_settings(monkeypatch, tmp_path, late)
+        assert [name for name, _points, _first in calls] == ["bands", "trim"]
+        assert tab["cen_freq"][24] / tab["cen_freq"][16] == pytest.approx(1.008, rel=1e-9)

@@ -322,12 +322,12 @@ def _sweep_deck(corner, points, tstop=T_STOP, saves=("v(xring.p0)", "v(xring.n0)
 
 
 def _point_waves(folder, corner, points, saves, tstop=T_STOP, title="* ring sweep",
-                 whole=False):
+                 whole=False, first=0):
     """(time, saved columns, setting) of every point, in the table's fixture or with whole
-    set in the slice's. Points whose transient stops on a time step run again at the next
-    setting of TRIES."""
+    set in the slice's, starting at setting first of TRIES. Points whose transient stops on
+    a time step run again at the next setting."""
     waves = {}
-    for attempt, setting in enumerate(TRIES):
+    for attempt, setting in enumerate(TRIES[first:], first):
         todo = [index for index in range(len(points)) if index not in waves]
         if not todo:
             break
@@ -636,6 +636,15 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
     points = [(chosen, code, VCTRL_MID) for code in codes] + [(chosen, CEN_MID, v) for v in vctrls]
     fresh = [p for p in dict.fromkeys(points) if p not in known]
     known.update(zip(fresh, _run_split(folder / "trim", corner, fresh, TABLE_SAVES)))
+
+    # The sweeps are read as ratios to their middle point, so every point of them must run
+    # at one setting: at ff_cold a middle point that fell to the next setting alone moved
+    # every ratio by about 0.34%.
+    sweep = list(known)
+    latest = max(TRIES.index(tuple(known[p]["setting"])) for p in sweep)
+    if any(TRIES.index(tuple(known[p]["setting"])) != latest for p in sweep):
+        known.update(zip(sweep, _run_split(folder / "trim_even", corner, sweep, TABLE_SAVES,
+                                           first=latest)))
     every = dict(zip(band_points, band_figures))
     every.update(known)
 
