@@ -95,6 +95,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Half-swing phases at ss_hot.** The committed lane had c90 at 0.35 Vppd and s0 at 0.29 Vppd at ss_hot, and the ring table gave 0.175 Vppd on s0 and 0.200 Vppd on the c phases at band 15. The ring stage swings only 0.13 Vppd there and the one-stage buffer had a gain near 1.2. Two low-current gain stages now sit ahead of the output stage in phase_buf, and every phase is at least 0.555 Vppd at every corner and band (ring table before at ss_hot, after at every corner).
 - **One gain stage was not enough.** One 0.11 mA stage on 2.4 kohm loads gave 0.49 Vppd on c0 and 0.40 Vppd on s0 at band 7, because a weak-inversion stage at this swing has a gain near 2.5 at 4 GHz and the 48-fin output pair needs +/-0.3 V to switch fully. A second stage was added and the output pair widened to 96 fins (ring fixture and DC sweep at ss_hot).
 - **s0 output stage in triode.** With both gain stages the c phases reached 0.544 Vppd but s0 only 0.48 at band 15, because the on-side source follows the high gate level and the drain could not reach the lower level's low side. Lowering the second stage's level for the s0 buffer cut the swing and put that pair 27 mV below Vdsat, and a faster second stage changed nothing. Larger stage loads (3.3 and 3.9 kohm) raised s0 to 0.517 Vppd, and 40 ohm more load on s0 with a smaller drop resistor to 0.557 (ring fixture and headroom op at ss_hot).
+- **Ring table sweeps at mixed settings.** With the range pair's floating nodes the ring table's middle point at ff_cold (band 5, code 16, vctrl 0.35 V) stopped on a time step and ran at the 2 ps setting, while the other points of its centring and vctrl sweeps ran at 4 ps. The sweeps are read as ratios to that point, so every ratio moved by about 0.34%, rx_logic on the model took centring code 24 where it had taken 21, and the free-running ring in the ff_cold lane stood 0.60% off the model against the 0.5% of `ring_model_agreement` (lane at ff_cold on f0c4b7b, outside CI, schematic; 0 errors in 127 bits, 0.019 UI of settling error). A sweep whose points ran at different settings now runs again from the latest of them, every point at one setting. At ff_cold that put the whole sweep at 2 ps and raised the model's frequency at code 24 and vctrl 0.375 V by 0.56% (ring table at ff_cold on 8760eef, outside CI).
 
 ## Samplers and deserialiser
 
