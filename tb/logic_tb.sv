@@ -485,9 +485,22 @@ module logic_tb;
     lock_from(1.0 - START_OFFSET, "lock_latency_slow_us");
   endtask
 
+  // Start and wait for LOCKED through every state of the bring-up.
+  task automatic bring_up(output bit reached);
+    int used;
+    reg_write(CTRL, CTRL_START);
+    wait_state(LOCKED, BRINGUP_LIMIT, used);
+    check(rx.state_code === LOCKED,
+          $sformatf("no LOCKED within %0d reference cycles, state %0d cause %0d", BRINGUP_LIMIT,
+                    rx.state_code, fail_cause));
+    check_visits("01234");
+    reached = rx.state_code === LOCKED;
+  endtask
+
   // Whole bring-up with PRBS7, band and centring code against the model's table.
   task automatic case_bringup();
-    int used, expected_band, alternative_band, expected_cen;
+    int expected_band, alternative_band, expected_cen;
+    bit reached;
     logic [31:0] value, errors, bits;
     real low, high, target, product;
 
@@ -507,13 +520,8 @@ module logic_tb;
       end
     check(expected_band >= 0, "no band of the model's table brackets the target");
 
-    reg_write(CTRL, CTRL_START);
-    wait_state(LOCKED, BRINGUP_LIMIT, used);
-    check(rx.state_code === LOCKED,
-          $sformatf("no LOCKED within %0d reference cycles, state %0d cause %0d", BRINGUP_LIMIT,
-                    rx.state_code, fail_cause));
-    check_visits("01234");
-    if (rx.state_code !== LOCKED)
+    bring_up(reached);
+    if (!reached)
       return;
 
     reg_read(BAND, value);
@@ -602,7 +610,8 @@ module logic_tb;
   // The ring scaled so that one band sits at ratio times the target at the middle code; the search
   // must leave the normal range for the low one, lock there, and flag a kept low band 0.
   task automatic low_range_at(input int scaled_band, input real ratio);
-    int used, expected, alternative;
+    int expected, alternative;
+    bit reached;
     logic [31:0] value;
     real scale;
 
@@ -614,13 +623,8 @@ module logic_tb;
     low_range_band(expected, alternative);
     check(expected >= 0, "no band of the model's low range brackets the target");
 
-    reg_write(CTRL, CTRL_START);
-    wait_state(LOCKED, BRINGUP_LIMIT, used);
-    check(rx.state_code === LOCKED,
-          $sformatf("no LOCKED within %0d reference cycles, state %0d cause %0d", BRINGUP_LIMIT,
-                    rx.state_code, fail_cause));
-    check_visits("01234");
-    if (rx.state_code !== LOCKED)
+    bring_up(reached);
+    if (!reached)
       return;
 
     reg_read(BAND, value);
