@@ -20,7 +20,7 @@ Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/
 
 ## Loop and clock
 
-The ring's stage delay is its load resistance times the gate capacitance of an nmos_lvt pair in inversion on each output. Sixteen bands steer each stage's tail between a main and an auxiliary pair, a 5-bit centring DAC trims the tail line, and varactors on vctrl tune the ring within a band. The range pin selects the low range (band codes 16 to 31): it closes 32-fin switches that hold the channels of a further 256-fin pair on each output at vss. Band 0 then runs 1.22 to 1.24 times slower and band 15 1.18 to 1.21 times (ring points at tt, ss_hot, ff_hot and ff_cold). This serves slow transistors with fast passives, where normal band 0 runs at 4.40 GHz. With the switches open the pair hangs on floating nodes. Against the ring without the range pair the normal bands first moved by -0.12% to +0.09%, and the wider switches, with 3 fins fewer on the fixed pair, move the band nearest 4 GHz by a further -0.13% (ss_cold) to +0.03% (ff_hot) (ring points at the five locked corners). rx_logic on the model fitted at each corner finds the same band as without the range pair at every locked corner. The centring code it finds is 17 at tt as before, 13 at ss_hot (12 without the range pair), 10 at ff_hot (11), 5 at ss_cold (4), and 24 at ff_cold (21), where the middle point of the new table's centring sweep fell to the 2 ps step limit, which by itself moves it by about 0.34%. The lanes have not been run on the new ring. No locked corner runs the ring in the low range, because normal band 0 runs below 4 GHz at all five.
+The ring's stage delay is its load resistance times the gate capacitance of an nmos_lvt pair in inversion on each output. Sixteen bands steer each stage's tail between a main and an auxiliary pair, a 5-bit centring DAC trims the tail line, and varactors on vctrl tune the ring within a band. The range pin selects the low range (band codes 16 to 31): it closes 32-fin switches that hold the channels of a further 256-fin pair on each output at vss. Band 0 then runs 1.22 to 1.24 times slower and band 15 1.18 to 1.21 times (ring points at tt, ss_hot, ff_hot and ff_cold). This serves slow transistors with fast passives, where normal band 0 runs at 4.40 GHz. With the switches open the pair hangs on floating nodes. Against the ring without the range pair the normal bands first moved by -0.12% to +0.09%, and the wider switches, with 3 fins fewer on the fixed pair, move the band nearest 4 GHz by a further -0.13% (ss_cold) to +0.03% (ff_hot) (ring points at the five locked corners). rx_logic on the model fitted at each corner finds the same band as without the range pair at every locked corner. The centring code it finds is 17 at tt as before, 13 at ss_hot (12 without the range pair), 10 at ff_hot (11), 5 at ss_cold (4), and 24 at ff_cold (21), where the middle point of the new table's centring sweep fell to the 2 ps step limit, which by itself moves it by about 0.34%. In the clean-clone run on a2a7b9a every lane on the new ring carried 127 bits with no error, at every corner and with doubled wire loads, and at ff_cold, with the table's sweeps at one setting, rx_logic took code 21 as before. No locked corner runs the ring in the low range, because normal band 0 runs below 4 GHz at all five.
 
 Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 2:10:12:7 by their tail currents, which lie near cos(psi - phase) for psi about 7 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (9 to 10 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
 
@@ -110,6 +110,8 @@ and against the model over the same bits:
 | ff_cold | +0.010 | +4.5 | +0.0044 / -0.0064 | 245 |
 
 Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before), the lane's mean phase lies within 0.017 UI of it everywhere (0.092 UI at ss_cold before), and the samplers sit 0.009 to 0.028 UI from the eye centre, except at ss_cold, where they sit 0.032 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.37 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. The DAC still moves the phase only 0.004 to 0.029 UI at code +31, so the model's agreement misses at ss_hot, ss_cold and ff_cold, and the ff_cold lane was still settling through its checked bits (0.062 UI at the 2 ps step it runs at). These rows, the phase sum's error at ff_cold (3.20 ps), the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. Runs of the tt lane deck at 4, 2, 1 and 0.5 ps settle to phases within about 0.01 UI of each other after about 96 bits, so the loop figures that once moved with the transient's step limit moved with the start: the ring table, taken at a 4 ps step, runs about 0.4% slow at a given vctrl against a finer step, about 7 mV of vctrl. A lane that falls to a finer step therefore first runs the free ring at that step and corrects vctrl (`vctrl_retune_mv`), which took the ff_cold lane's settling error from 0.062 to 0.018 UI (lane bench at ff_cold on 3633766, outside CI, schematic).
+
+The clean-clone run on a2a7b9a, with the ring's low range, took 37.4 minutes on 8 cores and 203.0 CPU minutes in the benches (lanes 105.3, blocks 73.8, mismatch 13.7, logic 5.1, fd 5.0), still over the 200 of `bench_cpu_budget`. It ended SIGNOFF FAIL: at ss_hot the blocks bench stopped on a loop die whose PD latch draw found no balance point, so its rows gave no value there, and the ss_hot lane's mean phase (0.055 UI) and its distance from the model's (0.037 UI) missed their rows. These stand in `doc/failures.md` and `signoff/pending`. The tables above are from the runs they name.
 
 The run on 9634f4c took 46.1 minutes on 8 cores. Every bench ran its decks one after another inside signoff, so eight ngspice processes ran at a time, and the benches took 284 CPU minutes: the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3. That is over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine, and it stands in the pending list (`bench_cpu_budget`). The model's fit that every lane repeats takes 7.5 to 9 CPU minutes of each lane, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser.
 
