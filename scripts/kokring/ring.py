@@ -599,6 +599,16 @@ DRIVE_KEYS = ("amplitude_v", "common_v", "source_ohms", "frequency_hz", "phase_h
 
 # TABLE
 
+def _sweep_figures(corner, chosen, band_figures, known, codes, vctrls):
+    """Stage drive of the chosen band's point, and the centring and vctrl sweeps at that
+    band from known (figures by point)."""
+    drive = {key: float(band_figures[key]) for key in DRIVE_KEYS if key in band_figures}
+    drive["source_ohms"] = load_ohms(corner.res_scale)
+    drive["frequency_hz"] = float(band_figures["freq"])
+    return (drive, {int(c): float(known[(chosen, c, VCTRL_MID)]["freq"]) for c in codes},
+            {float(v): float(known[(chosen, CEN_MID, v)]["freq"]) for v in vctrls})
+
+
 def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
           f_target=F_TARGET, every_range=False):
     """Loaded ring frequency over bands, centring codes and vctrl at one corner.
@@ -648,10 +658,8 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
     every = dict(zip(band_points, band_figures))
     every.update(known)
 
-    drive = {key: float(band_figures[chosen][key]) for key in DRIVE_KEYS
-             if key in band_figures[chosen]}
-    drive["source_ohms"] = load_ohms(corner.res_scale)
-    drive["frequency_hz"] = float(band_figures[chosen]["freq"])
+    drive, cen_freq, vctrl_freq = _sweep_figures(corner, chosen, band_figures[chosen], known,
+                                                 codes, vctrls)
     result = {
         "corner": corner.name,
         "cen_mid": CEN_MID,
@@ -659,8 +667,8 @@ def table(corner_name=None, codes=CEN_SWEEP, vctrls=VCTRL_SWEEP, tag="table",
         "band_freq": [float(f) for f in band_freq],
         "low_band_freq": [float(f) for f in low_freq],
         "sweep_band": chosen,
-        "cen_freq": {int(c): float(known[(chosen, c, VCTRL_MID)]["freq"]) for c in codes},
-        "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]["freq"]) for v in vctrls},
+        "cen_freq": cen_freq,
+        "vctrl_freq": vctrl_freq,
         "phase_points": [{"band": b, "cen": c, "vctrl": v, "swing": dict(f["swing"])}
                          for (b, c, v), f in every.items()],
         "retried_points": [{"band": b, "cen": c, "vctrl": v, "rshunt_ohm": f["setting"][0],
@@ -786,16 +794,12 @@ def near_table(corner_name=None, f_target=F_TARGET, guess=DRIVE_GUESS, tag="near
     fresh = [p for p in dict.fromkeys(points) if p not in known]
     known.update(zip(fresh, _run_points(sim.run_dir(f"ring/{tag}_{corner.name}") / "trim",
                                         corner, fresh, TABLE_SAVES)))
-    drive = {key: float(found[chosen][key]) for key in DRIVE_KEYS if key in found[chosen]}
-    drive["source_ohms"] = load_ohms(corner.res_scale)
-    drive["frequency_hz"] = float(found[chosen]["freq"])
+    drive, cen_freq, vctrl_freq = _sweep_figures(corner, chosen, found[chosen], known,
+                                                 CEN_SWEEP, VCTRL_SWEEP)
     bands = sorted(found)
     return {"corner": corner.name, "cen_mid": CEN_MID, "vctrl_mid": VCTRL_MID,
             "bands": bands, "band_freq": [float(found[b]["freq"]) for b in bands],
-            "sweep_band": chosen,
-            "cen_freq": {int(c): float(known[(chosen, c, VCTRL_MID)]["freq"]) for c in CEN_SWEEP},
-            "vctrl_freq": {float(v): float(known[(chosen, CEN_MID, v)]["freq"])
-                           for v in VCTRL_SWEEP},
+            "sweep_band": chosen, "cen_freq": cen_freq, "vctrl_freq": vctrl_freq,
             "drive": drive, "method": METHOD, "max_step_s": MAX_STEP,
             "cpu_s": time.process_time() - start + _child_cpu() - child}
 
