@@ -64,6 +64,19 @@ def test_pd_copies_draw_the_pd_latch():
     assert len(latches) == 4 and all(" vbn vdd 0 pd_latch_pd" in line for line in latches)
 
 
+def test_pd_servo_starts_every_integrator_at_zero():
+    corner = sim.current_corner("tt")
+    drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}
+    _cells, _lines, records = mismatch.detector_copies(corner, drive, detector_text(), "pd", 2)
+    lines, saves = mismatch.pd_servo(records, {"a": 1e-9, "b": 1.125e-9})
+    pinned = [line for line in lines if line.startswith(".ic ")]
+    assert len(pinned) == len(records) == 4
+    for record in records:
+        tag = record["tag"]
+        assert f".ic v(x{tag})=0 v(a{tag})=0" in pinned
+        assert f"v(x{tag})" in saves and f"v(a{tag})" in saves
+
+
 def test_pd_copies_refuse_an_unlike_pair():
     corner = sim.current_corner("tt")
     drive = {"amplitude_v": 0.095, "common_v": 0.526, "source_ohms": 1000.0}

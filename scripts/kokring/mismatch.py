@@ -706,7 +706,11 @@ def pd_servo(records, mids):
                   f"Ba{tag} a{tag} 0 I=v(rs{g})*v(a{tag})-v(rd{g})*{gate}*{held}*"
                   f"{SERVO_CAP / (PERIOD / 2):.6e}",
                   f"Cx{tag} x{tag} 0 {SERVO_CAP:g}", f"Rx{tag} x{tag} 0 1e12",
-                  f"Bx{tag} x{tag} 0 I=v(ap{g})*tanh(v(a{tag})/{PD_SIGN_V:g})"]
+                  f"Bx{tag} x{tag} 0 I=v(ap{g})*tanh(v(a{tag})/{PD_SIGN_V:g})",
+                  # Both integrators hang on 1e12 ohm alone at DC, so an operating point
+                  # found by gmin stepping may leave them anywhere within ngspice's current
+                  # tolerance: 0.145 mV on one ss_hot die. They start from zero.
+                  f".ic v(x{tag})=0 v(a{tag})=0"]
         saves += [f"v(x{tag})", f"v(a{tag})"]
     return lines, saves
 
