@@ -5,20 +5,26 @@ R2 vdd outn {1000*res_scale}
 
 * DELAY CAPACITANCE
 * Gate capacitance sets the stage delay, so the period follows R and hardly cap_scale.
-Ncp vss outp vss vss nmos_lvt l=20n nfin=3 nf=182  ; 546 fins in inversion, about 20 fF; 6 fins give way to the range pair's floating nodes and switch drains
-Ncn vss outn vss vss nmos_lvt l=20n nfin=3 nf=182
+Ncp vss outp vss vss nmos_lvt l=20n nfin=3 nf=184  ; 552 fins in inversion, about 20 fF, as before the range pair, whose node capacitance and bleed resistors about cancel in the normal range
+Ncn vss outn vss vss nmos_lvt l=20n nfin=3 nf=184
 
 * RANGE CAPACITANCE
 * A high range pin closes Nsp and Nsn, which hold the channels of Nrp and Nrn at vss, so the pair
 * inverts. Band 0 then runs 1.22 to 1.24 times slower and band 15 1.18 to 1.21 times, because the
 * switches' resistance in series with the pair counts for more at the top bands. Open, they leave each
-* channel on a floating node, whose own capacitance is all that the pair puts in series with the
+* channel on a node of its own, whose capacitance is all that the pair puts in series with the
 * output. The node follows the output and dips up to 0.18 V under vss at ff_cold, where the open
 * switch conducts a little.
+* Rbp and Rbn hold the node's mean at vss. Left to leakage alone it crept by 70 mV over 20 ns at
+* ss_hot and pulled the ring 0.15% slower as it went, so a ring measured in its first nanoseconds
+* was not the ring that the loop later held. The node now settles within about 3 ns. Seen through
+* the pair, each resistor loads its output like 100 kohm, which speeds the ring by about 0.75%.
 Nrp rsp outp rsp vss nmos_lvt l=20n nfin=4 nf=64  ; 256 fins
 Nrn rsn outn rsn vss nmos_lvt l=20n nfin=4 nf=64
 Nsp rsp range vss vss nmos_lvt l=20n nfin=4 nf=8  ; 32 fins, because 8 fins lose enough in series with the pair to stop the low range's top bands when hot
 Nsn rsn range vss vss nmos_lvt l=20n nfin=4 nf=8
+Rbp rsp vss {100k*res_scale}  ; about 1% of the load, settling in about 1.5 ns
+Rbn rsn vss {100k*res_scale}
 
 * TUNING VARACTORS
 * Source and drain sit on vctrl, so raising vctrl depletes the channel and speeds the ring.
