@@ -10,20 +10,22 @@ Ncn vss outn vss vss nmos_lvt l=20n nfin=3 nf=184
 
 * RANGE CAPACITANCE
 * A high range pin closes Nsp and Nsn, which hold the channels of Nrp and Nrn at vss, so the pair
-* inverts. Band 0 then runs 1.22 to 1.24 times slower and band 15 1.18 to 1.21 times, because the
+* inverts. Band 0 then runs 1.22 to 1.25 times slower and band 15 1.19 to 1.22 times, because the
 * switches' resistance in series with the pair counts for more at the top bands. Open, they leave each
 * channel on a node of its own, whose capacitance is all that the pair puts in series with the
-* output. The node follows the output and dips up to 0.18 V under vss at ff_cold, where the open
+* output. The node follows the output and dips up to 0.14 V under vss at ff_cold, where the open
 * switch conducts a little.
 * Rbp and Rbn hold the node's mean at vss. Left to leakage alone it crept by 70 mV over 20 ns at
 * ss_hot and pulled the ring 0.15% slower as it went, so a ring measured in its first nanoseconds
-* was not the ring that the loop later held. The node now settles within about 3 ns. Seen through
-* the pair, each resistor loads its output like 100 kohm, which speeds the ring by about 0.75%.
+* was not the ring that the loop later held. The node now settles to within 1 mV in 3 to 5 ns. Seen
+* through the pair, each resistor loads its output like 100 kohm, which speeds the ring by about
+* 0.8% and costs 1 to 2% of its swing near 4 GHz. At band 15 at ss_hot, where the stage has the
+* least gain, it costs 5 to 7%, and the phase buffers still give 0.55 Vppd.
 Nrp rsp outp rsp vss nmos_lvt l=20n nfin=4 nf=64  ; 256 fins
 Nrn rsn outn rsn vss nmos_lvt l=20n nfin=4 nf=64
 Nsp rsp range vss vss nmos_lvt l=20n nfin=4 nf=8  ; 32 fins, because 8 fins lose enough in series with the pair to stop the low range's top bands when hot
 Nsn rsn range vss vss nmos_lvt l=20n nfin=4 nf=8
-Rbp rsp vss {100k*res_scale}  ; about 1% of the load, settling in about 1.5 ns
+Rbp rsp vss {100k*res_scale}  ; fast enough to settle before the loop closes, light against the 1 kohm load
 Rbn rsn vss {100k*res_scale}
 
 * TUNING VARACTORS
