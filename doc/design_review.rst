@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. A reading of the corners and the offsets, with fixed-phase points in traffic and the PD latch's held output at speed, added P1 to P7, and a reading of the new PD latch and phase sum by a reader who had only the specification and the changed netlists, with its own decks at tt, ss_hot, ss_cold and ff_hot, added Q1 to Q5. A reading of the ring's low range by a reader who had only the specification, the changed netlists and the sequencer, with its own ring decks at the crossings and the locked corners, added G1 to G4, and a reading of a trial linear summer and smaller DAC, which was not kept, added U1 to U4. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand and with small numpy sums. A second reading of the plan and the specification added three cases (S1 to S3). A reading of the first transistor lane (its netlists, sign-off logs and stored waveforms) added six more (L1 to L6), a reading of the trained lane with the detector deck run at fixed phases added T1 to T6, and a reading of the repaired detector, offset DAC and loop filter, by a reader who had only the specification and the changed netlists and ran its own fixed-phase decks at every corner, added D1 to D6. A reading of the corners and the offsets, with fixed-phase points in traffic and the PD latch's held output at speed, added P1 to P7, and a reading of the new PD latch and phase sum by a reader who had only the specification and the changed netlists, with its own decks at tt, ss_hot, ss_cold and ff_hot, added Q1 to Q5. A reading of the ring's low range by a reader who had only the specification, the changed netlists and the sequencer, with its own ring decks at the crossings and the locked corners, added G1 to G4, and a reading of a trial linear summer and smaller DAC, which was not kept, added U1 to U4. A reading of the bleed resistors on the range pair's nodes, by a reader who had only the specification and the changed netlist, with its own ring decks over 20 ns at ss_hot, tt, ss_cold and ff_cold, added B1 to B4. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *not built yet* are covered by entries of the pending list until their part exists.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,26 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Minor
      - None. The band search goes on into the low range there and never reaches them, and a band that dies out no longer passes as a frequency.
      - ``ring.sustained`` in the ring table, and ``make crossed``.
+   * - B1
+     - At band 15 at ss_hot the bleed resistors cost 5 to 7% of the ring's swing (0.1254 against 0.1176 Vppd at vctrl 0.35 V), where the cell's comment gave about 1%. Near 4 GHz they cost 1 to 2%.
+     - Minor
+     - The resistors stay at 100 kohm, because the node must settle before the loop closes and 400 kohm took 12.6 ns to come within 1 mV. The comment gives the loss at both ends.
+     - ``phase_swing`` at every corner (blocks bench), 0.546 Vppd at ss_hot after the phase buffers.
+   * - B2
+     - A ring started from a kick still runs 0.21 to 0.26% below its settled frequency at band 8 over its first 1.5 ns, and 3.1% at band 15 at ss_hot.
+     - Minor
+     - None in the cell. The ring table starts each point on the ring's balanced operating point and its start swings, from which band 7 at ss_hot and band 6 at tt read within 0.03% of their frequency at 6.5 ns, as the ring without the range pair does.
+     - ``ring_model_agreement`` in every lane, the free-running ring in the slice against the table.
+   * - B3
+     - At ff_cold the low range runs band 0 1.250 times and band 15 1.224 times slower, outside the ratios in the cell's comment.
+     - Minor
+     - The comment gives 1.22 to 1.25 and 1.19 to 1.22. The band table is measured at each corner, so nothing reads the comment.
+     - None (reading).
+   * - B4
+     - The comments gave two settling times for the node (1.5 and 3 ns), and a dip to 0.18 V under vss at ff_cold that the reader's runs did not reach (122 mV settled, 137 mV at start-up).
+     - Minor
+     - The comment gives 3 to 5 ns to come within 1 mV and 0.14 V.
+     - None (reading).
    * - U1
      - On the trial linear summer the DAC's end codes hold only 13 to 22 mV of PD mean at vctrl 0.35 V (0.03 to 0.12 UI), and 2.5 mV at ss_hot with vctrl 0.5 V, because the DAC is sized to the 0.8 rule at ss_hot, where the PD's reach in traffic is a quarter of that at tt.
      - Serious

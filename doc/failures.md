@@ -96,7 +96,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **One gain stage was not enough.** One 0.11 mA stage on 2.4 kohm loads gave 0.49 Vppd on c0 and 0.40 Vppd on s0 at band 7, because a weak-inversion stage at this swing has a gain near 2.5 at 4 GHz and the 48-fin output pair needs +/-0.3 V to switch fully. A second stage was added and the output pair widened to 96 fins (ring fixture and DC sweep at ss_hot).
 - **s0 output stage in triode.** With both gain stages the c phases reached 0.544 Vppd but s0 only 0.48 at band 15, because the on-side source follows the high gate level and the drain could not reach the lower level's low side. Lowering the second stage's level for the s0 buffer cut the swing and put that pair 27 mV below Vdsat, and a faster second stage changed nothing. Larger stage loads (3.3 and 3.9 kohm) raised s0 to 0.517 Vppd, and 40 ohm more load on s0 with a smaller drop resistor to 0.557 (ring fixture and headroom op at ss_hot).
 - **Ring table sweeps at mixed settings.** With the range pair's floating nodes the ring table's middle point at ff_cold (band 5, code 16, vctrl 0.35 V) stopped on a time step and ran at the 2 ps setting, while the other points of its centring and vctrl sweeps ran at 4 ps. The sweeps are read as ratios to that point, so every ratio moved by about 0.34%, rx_logic on the model took centring code 24 where it had taken 21, and the free-running ring in the ff_cold lane stood 0.60% off the model against the 0.5% of `ring_model_agreement` (lane at ff_cold on f0c4b7b, outside CI, schematic; 0 errors in 127 bits, 0.019 UI of settling error). A sweep whose points ran at different settings now runs again from the latest of them, every point at one setting. At ff_cold that put the whole sweep at 2 ps and raised the model's frequency at code 24 and vctrl 0.375 V by 0.56% (ring table at ff_cold on 8760eef, outside CI), and in the clean-clone run on a2a7b9a rx_logic took code 21 again and the model's ring stood 0.012% from the free-running one.
-- **The ss_hot lane and loop die on the wider range switches.** In the clean-clone run on a2a7b9a, with the range switches at 32 fins and the fixed delay pair at 546 fins, every lane carried 127 bits with no error, but at ss_hot the lane's mean phase came to 0.055 UI against 0.05 (0.052 UI with doubled wire loads) and to 0.037 UI from the model's against 0.02, with 0.047 UI of settling error. The same lane on the 8-fin switches gave 0.025 UI of mean phase, 0.005 UI from the model and 0.042 UI of settling error (lane at ss_hot on 27b219f, outside CI). In the same run one of the blocks bench's loop dies at ss_hot, pd/die09/b, found no balance point, beside a singular-matrix warning at the internal drain node of that latch's output capacitance device in its deck, so the blocks bench stopped at its end and every row it judges at ss_hot gave no value. That die balanced in the run on 3633766. Neither has been traced further. Open.
+- **The ss_hot lane and loop die on the wider range switches.** In the clean-clone run on a2a7b9a, with the range switches at 32 fins and the fixed delay pair at 546 fins, every lane carried 127 bits with no error, but at ss_hot the lane's mean phase came to 0.055 UI against 0.05 (0.052 UI with doubled wire loads) and to 0.037 UI from the model's against 0.02, with 0.047 UI of settling error. The same lane on the 8-fin switches gave 0.025 UI of mean phase, 0.005 UI from the model and 0.042 UI of settling error (lane at ss_hot on 27b219f, outside CI). In the same run one of the blocks bench's loop dies at ss_hot, pd/die09/b, found no balance point, beside a singular-matrix warning at the internal drain node of that latch's output capacitance device in its deck, so the blocks bench stopped at its end and every row it judges at ss_hot gave no value. That die balanced in the run on 3633766. There were two causes. The loop die had no fault of its own. Its servo input started at 0.145 mV instead of zero, because both of the bisection's integrators hang on 1e12 ohm alone at DC, and an operating point found by gmin stepping after that warning may leave them anywhere within ngspice's current tolerance. The bench refuses a start more than half its resolution from zero. The integrators now start from zero by `.ic`, and the same deck balances that die at 1.25 mV (the blocks bench's loop PD deck at ss_hot from that run, rerun with the pins). The lane followed the range pair's channel nodes, which the open switches leave to leakage alone. At ss_hot, band 7, code 13, the node's mean crept from -51 to +17 mV over 20 ns while the ring slowed from 3.991 to 3.985 GHz (-0.15%), and both were still moving at the end. With the 8-fin switches the node crept from -70 to -13 mV and the ring slowed by 0.06%, and the ring before the range pair slowed by 0.025% and settled within 7 ns. The ring table reads its points between 0.4 and 1.5 ns, so the loop held a ring that kept slowing through the lane, and the ss_hot lane also stopped on a time step at 4 ps and ran at 2 ps. Bleed resistors of 100 kohm now hold each node at vss, and the node comes within 1 mV in 3 to 5 ns. Through the pair they load the outputs and speed the ring by about 0.8% (3.3% at 20 kohm and 1.4% at 50 kohm), which six more fixed fins (552) take back, leaving band 7 at ss_hot 0.12% and band 6 at tt 0.03% from the ring without them over the table's window (ring points of 20 ns at ss_hot and 8 ns at tt on 01631d9, with and without the resistors). The ss_hot lane then ran at 4 ps, with 0.025 UI of mean phase, 0.005 UI from the model's and 0.040 UI of settling error, and 0.032 UI of mean phase with doubled wire loads (lanes at ss_hot on 627f9b1, outside CI). The blocks bench at ss_hot balanced every loop die, with 0.038 UI of static phase offset at 3 sigma (blocks at ss_hot on 72db9ae, outside CI).
 
 ## Samplers and deserialiser
 
