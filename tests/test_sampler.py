@@ -340,3 +340,18 @@ def test_sampling_phase_raises_on_missing_or_garbled_input():
         sampler.sampling_phase({"even_s": float("nan"), "odd_s": 0.0}, drive)
     with pytest.raises(ValueError):
         sampler.sampling_phase({"even_s": 0.0, "odd_s": 0.0}, dict(drive, c90_to_s0_rise_s=200e-12))
+
+
+def test_an_operating_point_inside_the_rails_passes():
+    sampler.op_inside_supply({"tail": 0.247, "qp": 0.734, "vbn": 0.393, "low": -0.05}, 0.735)
+
+
+@pytest.mark.parametrize("value", [-2.4e32, 2.4e16, 0.9, -0.2, float("nan")])
+def test_an_operating_point_off_the_rails_fails(value):
+    with pytest.raises(ValueError):
+        sampler.op_inside_supply({"tail": 0.247, "qp": value}, 0.735)
+
+
+def test_no_operating_point_fails():
+    with pytest.raises(ValueError):
+        sampler.op_inside_supply({}, 0.7)

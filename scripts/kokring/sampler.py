@@ -1,6 +1,7 @@
 """Sampler benches: the chain of samp_latch, cml2cmos and deser_1to4 as it sits in the slice,
 and the samplers' own sampling instants."""
 
+import math
 import os
 
 import numpy as np
@@ -348,6 +349,21 @@ def sampling_window(corner, phases, drive=None):
     return passed
 
 
+OP_NODES = ("x1.tail", "x1.xs", "x1.xh", "qp", "qn", "vbn")
+OP_SLACK = 0.1                    # V beyond the rails that an operating point may reach
+
+
+def op_inside_supply(voltages, vdd, slack=OP_SLACK):
+    """Raise where an operating point put a node outside the rails by more than slack,
+    which ngspice can report as a solution after gmin stepping."""
+    if not voltages:
+        raise ValueError("no node voltages from the operating point")
+    outside = {name: value for name, value in voltages.items()
+               if not math.isfinite(value) or not -slack <= value <= vdd + slack}
+    if outside:
+        raise ValueError(f"operating point outside the supply: {outside}")
+
+
 def stack_headroom(corner, clock=None, margins=None):
     """Smallest Vds - vdssat (mV) of the tail, clock pair and data pair of samp_latch.
 
@@ -378,6 +394,8 @@ def stack_headroom(corner, clock=None, margins=None):
             vds = f"v({drain})" + (f"-v({source})" if source else "")
             control += [f"let margin = 1000*({vds}-@n.x1.{device}[vdssat])",
                         f'echo "{state}_{device} = $&margin"']
+        control += [f'echo "{state}_node_{node.replace(".", "_")} = $&v({node})"'
+                    for node in OP_NODES]
     body = f"""
 Vdd vdd 0 {vdd}
 Ibias vdd vbn {{40u/res_scale}}
@@ -389,13 +407,17 @@ Vckn ckn 0 {middle:.4f}
 * regenerated state for the hold point, qp high
 .nodeset v(qp)={vdd} v(qn)={vdd - 0.3:.4f}
 x1 dp dn ckp ckn qp qn vbn vdd 0 samp_latch
+* The hold point after the transparent one ran off to 1e32 V at ff_cold without node shunts.
+.options rshunt=1e12
 .control
 {chr(10).join(control)}
 .endc
 """
     names = [f"{state}_{device}" for state in states for device in devices[state]]
+    nodes = [f"{state}_node_{node.replace('.', '_')}" for state in states for node in OP_NODES]
     log = sim.run(sim.run_dir(f"sampler/headroom_{corner.name}"), corner, body,
                   cells=["samp_latch"])
+    op_inside_supply(sim.figures(log, nodes), vdd)
     found = sim.figures(log, names)
     if margins is not None:
         margins.update(found)
