@@ -166,3 +166,65 @@ def test_run_records_its_own_cpu_and_exit_code(tmp_path, monkeypatch):
     script.write_text("#!/bin/sh\nexit 3\n")
     code, _out, _err, seconds = sim._ngspice(deck)
     assert code == 3 and seconds < 0.5
+
+
+@pytest.fixture
+def kept(tmp_path, clean, monkeypatch):
+    """Kept runs in a store of their own, with ngspice replaced by a counter that writes
+    one data file whose text follows the deck."""
+    monkeypatch.setattr(sim, "KEPT", tmp_path / "kept")
+    calls = []
+
+    def fake(deck, code=0):
+        calls.append(deck.parent)
+        text = deck.read_text()
+        (deck.parent / "out.txt").write_text(f"{len(text)}\n")
+        return fake.code, "No. of Data Rows : 3\n", "", 1.5
+
+    fake.code = 0
+    monkeypatch.setattr(sim, "_ngspice", fake)
+    return calls, fake
+
+
+def test_a_deck_run_again_is_taken_from_the_kept_run(tmp_path, kept):
+    calls, _fake = kept
+    corner = sim.current_corner("tt")
+    first = sim.run(tmp_path / "a", corner, "V1 a 0 1", cells=["ring_cell"])
+    second = sim.run(tmp_path / "b", corner, "V1 a 0 1", cells=["ring_cell"])
+    assert calls == [tmp_path / "a"]
+    assert first == second
+    assert (tmp_path / "b" / "out.txt").read_text() == (tmp_path / "a" / "out.txt").read_text()
+    assert sim.run_cpu(tmp_path / "a") == 1.5 and sim.run_cpu(tmp_path / "b") == 0.0
+    sim.run(tmp_path / "c", corner, "V1 a 0 2", cells=["ring_cell"])
+    assert calls == [tmp_path / "a", tmp_path / "c"]
+
+
+def test_an_edited_include_runs_the_deck_again(tmp_path, kept):
+    calls, _fake = kept
+    corner = sim.current_corner("tt")
+    part = tmp_path / "part.sp"
+    part.write_text("R1 a 0 1k\n")
+    sim.run(tmp_path / "a", corner, f".include {part}", cells=["ring_cell"])
+    part.write_text("R1 a 0 2k\n")
+    sim.run(tmp_path / "b", corner, f".include {part}", cells=["ring_cell"])
+    assert calls == [tmp_path / "a", tmp_path / "b"]
+
+
+def test_a_failed_run_is_not_kept(tmp_path, kept):
+    calls, fake = kept
+    corner = sim.current_corner("tt")
+    fake.code = 1
+    with pytest.raises(sim.SimError):
+        sim.run(tmp_path / "a", corner, "V1 a 0 1", cells=["ring_cell"])
+    fake.code = 0
+    sim.run(tmp_path / "b", corner, "V1 a 0 1", cells=["ring_cell"])
+    assert calls == [tmp_path / "a", tmp_path / "b"]
+
+
+def test_a_kept_run_missing_a_file_fails(tmp_path, kept):
+    corner = sim.current_corner("tt")
+    sim.run(tmp_path / "a", corner, "V1 a 0 1", cells=["ring_cell"])
+    [store] = [p for p in sim.KEPT.iterdir() if p.is_dir()]
+    (store / "out.txt").unlink()
+    with pytest.raises(sim.SimError):
+        sim.run(tmp_path / "b", corner, "V1 a 0 1", cells=["ring_cell"])

@@ -468,11 +468,12 @@ def _cells():
 RETRIES = ((None, "chgtol=1e-15"), (2e-12, ""), (1e-12, ""))
 # Runs come from several threads, so a semaphore keeps two ngspice processes at most.
 SLOTS = sim.slots(2)
-RUN_SECONDS = {}        # analysis CPU seconds of each run, by corner and tag
+RUN_SECONDS = {}        # CPU seconds of each run with its retries, by corner and tag, none where kept
 
 
 def _run(tag, corner, text):
     folder = sim.run_dir(f"{AREA}/{corner.name}/{tag}")
+    spent_before = sim.RUN_CPU.get(str(folder), 0.0)
     retries = iter(RETRIES)
     first = text
     while True:
@@ -493,8 +494,7 @@ def _run(tag, corner, text):
                   f"{' with ' + retry[1] if retry[1] else ''}", file=sys.stderr)
     times, columns = sim.read_table(folder / "out.txt")
     current = -sim.figures(log, ["idd_ma"])["idd_ma"] * 1e3
-    spent = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    RUN_SECONDS[f"{corner.name}/{tag}"] = float(spent[-1]) if spent else float("nan")
+    RUN_SECONDS[f"{corner.name}/{tag}"] = sim.run_cpu(folder) - spent_before
     return times, columns, current
 
 
@@ -724,8 +724,7 @@ def pd_fixed(corner, drive, feed, patterns=True):
     driver, pads, channel and front end) at the detector pins, the summer current
     and PD output averaged over one whole PRBS7 period a point (fixed_curve keys).
     With patterns, the zero with alternating data and a PRBS31 stretch too, and the
-    spread of the three zeros (ps). The analysis CPU seconds of these runs go to
-    pd_fixed_cpu_s."""
+    spread of the three zeros (ps). The CPU seconds of these runs go to pd_fixed_cpu_s."""
     own = (f"{corner.name}/fixed_", f"{corner.name}/traffic_")
     for key in [key for key in RUN_SECONDS if key.startswith(own)]:
         del RUN_SECONDS[key]

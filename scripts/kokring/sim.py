@@ -1,6 +1,9 @@
 """Corner set-up and ngspice runs for the block and lane benches."""
 
+import fcntl
+import hashlib
 import os
+import shutil
 import re
 import subprocess
 import tempfile
@@ -276,19 +279,125 @@ RUN_CPU = {}            # CPU seconds of every ngspice run, by folder, retries a
 _RUN_CPU_LOCK = threading.Lock()
 
 
-def run(folder, corner, deck_body, title="* kokringcdr bench", cells=None):
-    """Run one ngspice deck in its own folder; return the log text."""
-    deck = prepare(folder, corner, deck_body, title, cells)
-    folder = deck.parent
-    code, out, err, seconds = _ngspice(deck)
+def _record_cpu(folder, seconds):
     with _RUN_CPU_LOCK:
         RUN_CPU[str(folder)] = RUN_CPU.get(str(folder), 0.0) + seconds
-    log = out + err
-    (folder / "ngspice.log").write_text(log)
-    if code != 0:
-        raise SimError(f"ngspice exit {code} in {folder}")
-    check_log(log, folder)
+
+
+def run(folder, corner, deck_body, title="* kokringcdr bench", cells=None):
+    """Run one ngspice deck in its own folder; return the log text. A deck that a bench
+    has already run to the letter, with the same included files, takes that run's output
+    instead (kept runs)."""
+    deck = prepare(folder, corner, deck_body, title, cells)
+    folder = deck.parent
+    key = run_key(folder)
+    with _kept_lock(key):
+        log = _restore(key, folder)
+        if log is not None:
+            _record_cpu(folder, 0.0)
+            return log
+        before = _stamps(folder)
+        code, out, err, seconds = _ngspice(deck)
+        _record_cpu(folder, seconds)
+        log = out + err
+        (folder / "ngspice.log").write_text(log)
+        if code != 0:
+            raise SimError(f"ngspice exit {code} in {folder}")
+        check_log(log, folder)
+        _keep(key, folder, before)
     return log
+
+
+# KEPT RUNS
+# At one corner the lane fits its model from decks that the blocks bench runs word for word
+# (the ring table, the detector's traffic points), and signoff runs both side by side. A run
+# that passed is kept under the hash of every file ngspice reads for it, and a bench that
+# asks for the same deck waits on the first one's lock and takes its output. A failed run
+# is never kept.
+KEPT = ROOT / "build" / "kept_runs"
+INPUTS = (".spiceinit", "header.spice", "cells.spice", "deck.sp")
+INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+(\S+)")
+
+
+def run_key(folder):
+    """Hash of a prepared run folder's inputs and of every file they include, found by
+    path and read whole, so that an edited cell or model file gives a new key."""
+    folder = Path(folder)
+    digest = hashlib.sha256()
+    seen = set()
+
+    def add(path, name):
+        digest.update(name.encode() + b"\0")
+        try:
+            text = path.read_bytes()
+        except OSError:
+            digest.update(b"missing\0")
+            return
+        digest.update(hashlib.sha256(text).digest())
+        for target in INCLUDE.findall(text.decode(errors="replace")):
+            target = target.strip("'\"")
+            child = (path.parent / target).resolve()
+            if child not in seen:
+                seen.add(child)
+                add(child, target)
+
+    for name in INPUTS:
+        add(folder / name, name)
+    return digest.hexdigest()
+
+
+class _kept_lock:
+    def __init__(self, key):
+        KEPT.mkdir(parents=True, exist_ok=True)
+        self.path = KEPT / f"{key}.lock"
+
+    def __enter__(self):
+        self.handle = open(self.path, "a")
+        fcntl.flock(self.handle, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        return False
+
+
+def _stamps(folder):
+    return {p.name: (p.stat().st_mtime_ns, p.stat().st_size)
+            for p in Path(folder).iterdir() if p.is_file()}
+
+
+def _keep(key, folder, before):
+    """Copy the files that the run wrote or changed, with ngspice's log, to the store."""
+    after = _stamps(folder)
+    names = sorted(name for name, stamp in after.items()
+                   if name not in INPUTS and before.get(name) != stamp)
+    if "ngspice.log" not in names:
+        raise SimError(f"no ngspice log to keep in {folder}")
+    staging = KEPT / f"{key}.part"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    for name in names:
+        shutil.copy2(Path(folder) / name, staging / name)
+    (staging / "manifest").write_text("\n".join(names) + "\n")
+    shutil.rmtree(KEPT / key, ignore_errors=True)
+    staging.rename(KEPT / key)
+
+
+def _restore(key, folder):
+    """The kept run's log, with its files copied into folder, or None where none is kept.
+    A kept run that lacks a file of its manifest is an error."""
+    store = KEPT / key
+    manifest = store / "manifest"
+    if not manifest.exists():
+        return None
+    names = manifest.read_text().split()
+    missing = [name for name in names if not (store / name).is_file()]
+    if missing or "ngspice.log" not in names:
+        raise SimError(f"kept run {key} lacks {missing or ['ngspice.log']}")
+    for name in names:
+        shutil.copy2(store / name, Path(folder) / name)
+    return (store / "ngspice.log").read_text()
 
 
 def _ngspice(deck):
