@@ -228,3 +228,14 @@ def test_a_kept_run_missing_a_file_fails(tmp_path, kept):
     (store / "out.txt").unlink()
     with pytest.raises(sim.SimError):
         sim.run(tmp_path / "b", corner, "V1 a 0 1", cells=["ring_cell"])
+
+
+def test_comment_lines_leave_the_key_alone(tmp_path):
+    for name, head in (("a", "* The cells of bench lane"), ("b", "* The cells of bench blocks")):
+        folder = tmp_path / name
+        folder.mkdir()
+        for input_name in sim.INPUTS:
+            (folder / input_name).write_text(f"{head}\nR1 a 0 1k\n")
+    assert sim.run_key(tmp_path / "a") == sim.run_key(tmp_path / "b")
+    (tmp_path / "b" / "cells.spice").write_text("* The cells of bench blocks\nR1 a 0 2k\n")
+    assert sim.run_key(tmp_path / "a") != sim.run_key(tmp_path / "b")

@@ -321,7 +321,8 @@ INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+(\S+)")
 
 def run_key(folder):
     """Hash of a prepared run folder's inputs and of every file they include, found by
-    path and read whole, so that an edited cell or model file gives a new key."""
+    path and read whole less their comment lines, so that an edited cell or model file
+    gives a new key."""
     folder = Path(folder)
     digest = hashlib.sha256()
     seen = set()
@@ -333,7 +334,9 @@ def run_key(folder):
         except OSError:
             digest.update(b"missing\0")
             return
-        digest.update(hashlib.sha256(text).digest())
+        # signoff heads each bench's netlist with its own comment line
+        kept_lines = [line for line in text.split(b"\n") if not line.lstrip().startswith(b"*")]
+        digest.update(hashlib.sha256(b"\n".join(kept_lines)).digest())
         for target in INCLUDE.findall(text.decode(errors="replace")):
             target = target.strip("'\"")
             child = (path.parent / target).resolve()

@@ -110,6 +110,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Sampler tail headroom with the real clock levels.** With the s0 high level at 0.5495 V the samp_latch tail margin was 11.4 mV at ss_hot and 14.0 mV at ss_cold, which the ideal +/-0.15 V bench clock had hidden. The s0 buffer now puts the high level near 0.565 V, where the tail and clock-pair margins are about equal, 24.1 and 22.8 mV at ss_hot (sampler headroom op at ss_hot and ss_cold).
 - **Clock delay measured before the bias line settled.** In a 2 ns delay run s0 swung only 0.30 Vppd and the delay was 0.8 ps off, because the chain bench's vbn (100 fF fed by 40 uA) takes about 2 ns to settle. The delay run is now 5 ns and its last four periods must agree within 2.5 ps (sampler clock run at ss_hot).
 - **Latch memory at speed.** A first offset servo with one geometrically shrinking step crawled slowly through a band of inputs where the decision stayed with the previous one, and its figure lay anywhere in that band. At 4 GHz the samp_latch keeps about 5 mV of its last decision (4.2 to 5.8 mV over the tt draws) and the full-regeneration det_latch about 0.7 mV. The bench now presets each test with a known decision and finds the thresholds after a high and after a low decision by two binary searches, and the offset is their midpoint (mismatch bench at tt).
+- **Hold point off the rails.** In the clean-clone run on 77f7545 the sampler's headroom deck at ff_cold, with the s0 levels of the ring with bleed resistors (0.631 and 0.282 V), solved the hold state after the transparent one with nodes at up to 1e32 V after gmin stepping, and ngspice reported that as a solution, so tail_headroom read -2.4e35 mV and missed. With 1e12 ohm node shunts the same deck gives 104.8 mV for the tail and 70.2 mV for the hold clock device, and the transparent state is unchanged to 0.01 mV. The deck now carries the shunts, and the bench fails where an operating point leaves a node more than 0.1 V outside the rails (that run's sampler headroom deck at ff_cold, rerun with and without the shunts).
 
 ## Logic and model
 
