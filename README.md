@@ -111,7 +111,7 @@ and against the model over the same bits:
 
 Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before), the lane's mean phase lies within 0.017 UI of it everywhere (0.092 UI at ss_cold before), and the samplers sit 0.009 to 0.028 UI from the eye centre, except at ss_cold, where they sit 0.032 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.37 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. The DAC still moves the phase only 0.004 to 0.029 UI at code +31, so the model's agreement misses at ss_hot, ss_cold and ff_cold, and the ff_cold lane was still settling through its checked bits (0.062 UI at the 2 ps step it runs at). These rows, the phase sum's error at ff_cold (3.20 ps), the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. Runs of the tt lane deck at 4, 2, 1 and 0.5 ps settle to phases within about 0.01 UI of each other after about 96 bits, so the loop figures that once moved with the transient's step limit moved with the start: the ring table, taken at a 4 ps step, runs about 0.4% slow at a given vctrl against a finer step, about 7 mV of vctrl. A lane that falls to a finer step therefore first runs the free ring at that step and corrects vctrl (`vctrl_retune_mv`), which took the ff_cold lane's settling error from 0.062 to 0.018 UI (lane bench at ff_cold on 3633766, outside CI, schematic).
 
-The clean-clone run on a2a7b9a, with the ring's low range, took 37.4 minutes on 8 cores and 203.0 CPU minutes in the benches (lanes 105.3, blocks 73.8, mismatch 13.7, logic 5.1, fd 5.0), still over the 200 of `bench_cpu_budget`. It ended SIGNOFF FAIL: at ss_hot the blocks bench stopped on a loop die whose PD latch draw found no balance point, so its rows gave no value there, and the ss_hot lane's mean phase (0.055 UI) and its distance from the model's (0.037 UI) missed their rows. These stand in `doc/failures.md` and `signoff/pending`. The tables above are from the runs they name.
+The clean-clone run on 77f7545, with the bleed resistors on the ring's range pair, took 36.2 minutes on 8 cores and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4). Every lane carried 127 bits with no error at every corner and with doubled wire loads, with 0.000 to 0.032 UI of mean phase, 0.001 to 0.015 UI between the model's mean phase and the lane's, and every lane but those at ff_cold at the 4 ps step. It ended SIGNOFF FAIL on one row outside the pending list: at ff_cold the sampler's hold operating point ran off the rails and tail_headroom read -2.4e35 mV (design failure 'Hold point off the rails'). The run before it, on a2a7b9a, took 37.4 minutes and 203.0 CPU minutes. Since then a passed ngspice run is kept under the hash of the files it reads (`sim.run_key`, `build/kept_runs`), and a bench that asks for the same deck takes its output, which the lane's fit does for the ring table, fixed-phase and sampler decks that the blocks bench runs at the same corner. The tables above are from the runs they name.
 
 The run on 9634f4c took 46.1 minutes on 8 cores. Every bench ran its decks one after another inside signoff, so eight ngspice processes ran at a time, and the benches took 284 CPU minutes: the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3. That is over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine, and it stands in the pending list (`bench_cpu_budget`). The model's fit that every lane repeats takes 7.5 to 9 CPU minutes of each lane, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser.
 
