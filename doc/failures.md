@@ -40,7 +40,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **The PD latch's offset servo read low.** A servo of fixed gain 1/9 over 24 cycles with a 0.05 mV settling test gave 120 mV at 3 sigma at tt and counted 14 of 30 draws as having no balance point, although at a held-output slope of 1.37 its error shrinks by only 0.85 a cycle, so most of those draws were still converging. Each draw's balance point is now found by bisection on the mean held output: ten steps from 128 mV, each read on the hold after one settling hold, which reaches 256 mV either way and leaves a bracket of 0.25 mV. With one, two and three settling holds the first four draws at tt agreed within 4 uV. At tt 29 of the 30 draws balance and give 112 mV at 3 sigma (sigma 34.2 mV, mean -9.5 mV, largest 76.6 mV). Draw pd/die04/a has no balance point: its mean held output is +78 mV at zero input and stays near +22 mV from -128 to -256 mV, so its held level is set by the regeneration pair and not by the input. Such a draw is left out of the statistics, printed and counted (`pd_unbalanced_draws`), and fails the bench. At ss_hot all 30 draws balance and give 102 mV (sigma 30.6 mV, largest 106 mV). Open (mismatch bench at tt and ss_hot, 2.8 and 3.4 CPU minutes).
 - **The summed phase turns a small offset into a large phase.** The PD latches' phase input (pc90p - pc90n) crosses zero at 18.3 mV/ps at tt, so 112 mV is 6.1 ps (0.049 UI) on that slope. Each edge waits about 20 ps on a plateau near -30 mV before its zero, and read along the edge the same offset is 27.9 ps (0.22 UI). At ss_hot the slope is 10.7 mV/ps, and 102 mV is 9.5 ps on it and 25.8 ps along the edge. The mismatch bench prints both, `pd_latch_phase_offset_3sigma_ps` on the slope and `pd_latch_phase_offset_along_3sigma_ps` along the edge, from a deck with the ring stage's sines through phase_buf, the detector's summing stages and both PD latches. Open (mismatch bench at tt and ss_hot).
 - **The summed PD phase was a staircase.** Four det_buf stages on shared loads (6:6:8:8 tail fingers) added c90 and c135 3:4, but they limit, so the sum crossed on c135's own crossing with a step from c90 before it. Measured as `phase_sum_error_ps` (the sum's crossing after c90, less the stages' delay from a twin run with c90 on every stage input, against the crossing of the same weighted sum of two sines 45 degrees apart, with the weights from the tails' currents), it was 10.2 ps at tt, 8.2 ps at ss_hot, 9.4 ps at ss_cold, 9.1 ps at ff_hot and 9.7 ps at ff_cold, with the sum 28 to 30 ps after c90 where 18 ps was intended. Degenerated stages alone do not cure it. The phase buffers limit, with edges of about 11 to 15 ps against the 31 ps between the phases, and degenerated c90 and c135 stages without a filter still erred by 7.7 ps at tt. The degeneration barely mattered (3.0 to 3.2 ps for 3 to 14 kohm in a filtered stage), while filtering did. Two filter poles near 4 to 5 GHz behind linear c90 and c135 stages (scaled copies of one unit, 3:4) brought the figure to -1.5 to +2.0 ps over the five corners, but at a stage delay of 32 ps (ff) to 62 ps (ss) and a sum of only 0.09 to 0.18 V peak. In PRBS7 traffic at ss_hot that design's PD output stayed between +3.0 and +12.5 mV from -42 to +36 ps at the pins, so the curve had no zero in the search grid (fixed-phase points at ss_hot, PD latches on vbn in a trial copy). The PD's phase now comes from four `phase_sum` stages on c0, c45, c90 and c135, 3:9:9:4 by their tail currents. These weights lie near cos(psi - phase) for psi 13.7 ps before c90, so the third and fifth harmonics of the limited phases cancel in the sum (at tt the sum holds 0.7% third, 0.4% fifth and 0.9% seventh harmonic against 24%, 10% and 6% on c90), and a light filter (an input pole and the load pole, 18 to 37 ps of delay) is enough. The figure is 1.31 ps at tt, 0.79 ps at ss_hot, 1.15 ps at ss_cold, 1.83 ps at ff_hot and 2.11 ps at ff_cold, the same for rising and falling edges within 0.07 ps (phase sum runs of the detector bench code at each corner on branch wt-phasesum, ring phases from the stage drive at the band nearest 4 GHz, 6 to 9 CPU seconds a corner). The first cut, 3:9:10:5 (psi 11.3 ps before c90), gave 0.83 to 2.24 ps, and 4:10:10:4 (psi 15.6 ps before c90) gave 3.08 ps at ff_cold. Most of what is left is the c90 waveform itself: its crossing lies about 3 ps before the zero of its own fundamental, which the twin's delay carries. The sum swings 0.12 V peak at ss_hot, 0.15 V at tt and 0.19 V at ff_cold, about a common mode 0.09 to 0.10 V under vdd (from the tails' currents and the loads). With the first cut's weights the stages' delay rose by 1.2 to 1.3 ps with three times the PD latches' input load (two more latch pairs on the summed phase at tt, ss_cold and ff_cold), and the figure did not change. The stages put 12, 36, 36 and 16 gate fins a side on c0, c45, c90 and c135, where the det_buf stages put 96 on c90 and on c135, each behind its input resistor and with 3 to 10 fF across the pair, and since c90 now carries the lightest load, c135 reaches the pins 30.1 to 31.3 ps after c90 (32.5 to 32.9 ps with the det_buf stages), c45 29.8 to 30.0 ps before it (31.0 ps) and c0 62.7 to 64.2 ps before it (62.2 to 62.3 ps). Every tail of the stages keeps at least 68.6 mV over Vdsat in every state (ss_hot, first cut; every stage is a copy of one unit, so the weights do not change it), but the on side of a stage sits only 1 mV over Vdsat at ss_hot when all four stages see the full static swing the same way, because it then carries 96% of both tails.
-- **The lock point followed the phase sum's filter.** With the PD latch on vbn, which samples about 19 ps earlier than the old det_latch, the phase sum's weights went to 8:11:7:-1 (psi 34 ps before c90). Its filter was ideal R and C (an input pole and a load pole), so its delay ran from about 18 ps at ff to 37 to 40 ps at ss, and the PD's PRBS7 zero was +7.7 ps at tt, +1.4 ps at ss_hot and -1.1 ps at ss_cold (fixed-phase points on a trial copy), with the samplers 0.042 UI (tt) and 0.050 UI (ss_hot) from the eye centre (blocks at tt and ss_hot on the same copy). The independent reading of the change put the spread at 28 ps between ss_cold and ff_hot. With the filter taken out, the sum's delay is 2.9 to 3.8 ps over the five corners and the PRBS7 zero +6.2, +9.1, +7.4 and +6.7 ps at tt, ss_hot, ss_cold and ff_hot (weights 2:10:12:7), but `phase_sum_error_ps` rises to 2.7 to 3.8 ps, because the seventh harmonic passes. A load pole of gate capacitance (24 lvt fins a unit a side) brings it to 2.3 to 2.7 ps at tt, ss_hot and ff_cold with a delay of 9.0 to 9.9 ps, and that is the design. The same pole at 3:10:11:6 (psi 10 ps before c90, third harmonic left at 1.6% by the integer weights) gave +3.2, +5.9, +4.3, +3.9 and +2.0 ps at the five corners, a spread of 3.9 ps, a PRBS7-to-alternating-to-PRBS31 spread of 0.4 to 1.4 ps, and the samplers 0.022 UI from the centre at tt and 0.054 UI at ss_hot, late, but 3.2 to 4.1 ps of phase sum error. 2:10:12:7 moves the lock point about 3.4 ps earlier than that (phase sum runs at every corner, fixed-phase points at ff_hot and ff_cold, blocks at tt and ss_hot, all on trial copies of the committed cells outside CI).
+- **The lock point followed the phase sum's filter.** With the PD latch on vbn, which samples about 19 ps earlier than the old det_latch, the phase sum's weights went to 8:11:7:-1 (psi 34 ps before c90). Its filter was ideal R and C (an input pole and a load pole), so its delay ran from about 18 ps at ff to 37 to 40 ps at ss, and the PD's PRBS7 zero was +7.7 ps at tt, +1.4 ps at ss_hot and -1.1 ps at ss_cold (fixed-phase points on a trial copy), with the samplers 0.042 UI (tt) and 0.050 UI (ss_hot) from the eye centre (blocks at tt and ss_hot on the same copy). The independent reading of the change put the spread at 28 ps between ss_cold and ff_hot. With the filter taken out, the sum's delay is 2.9 to 3.8 ps over the five corners and the PRBS7 zero +6.2, +9.1, +7.4 and +6.7 ps at tt, ss_hot, ss_cold and ff_hot (weights 2:10:12:7), but `phase_sum_error_ps` rises to 2.7 to 3.8 ps, because the seventh harmonic passes. A load pole of gate capacitance (24 lvt fins a unit a side) brings it to 2.3 to 2.7 ps at tt, ss_hot and ff_cold with a delay of 9.0 to 9.9 ps, and that is the design. The same pole at 3:10:11:6 (psi 10 ps before c90, third harmonic left at 1.6% by the integer weights) gave +3.2, +5.9, +4.3, +3.9 and +2.0 ps at the five corners, a spread of 3.9 ps, a PRBS7-to-alternating-to-PRBS31 spread of 0.4 to 1.4 ps, and the samplers 0.022 UI from the centre at tt and 0.054 UI at ss_hot, late, but 3.2 to 4.1 ps of phase sum error. 2:10:12:7 moves the lock point about 3.4 ps earlier than that (phase sum runs at every corner, fixed-phase points at ff_hot and ff_cold, blocks at tt and ss_hot, all on trial copies of the committed cells outside CI). In the clean-clone run on 50cc5ec, on the ring with the range pair and its bleed resistors, the phase sum's error is 2.34 to 2.85 ps at the five corners and 2.77 ps at ff_cold, where the runs on e868205 and 9634f4c gave 3.20 ps. We have not traced which change of the ring's waveforms moved it.
 - **PD latch offset in traffic.** The mismatch bench clocks the PD latch at 4 GHz, where one device's shift moves its balance point at most about 1.07 times. The independent reading of the new latch shifted one device at a time by 3 mV and read the balance point over whole PRBS7 periods: the regeneration pair then moves it 1.57 (ss_hot) to 1.93 (ff_hot) times, because in runs of up to 7 UI the held level decays towards the pair's own balance, and the latch's 3 sigma is 14.9 mV at ss_hot, 15.5 mV at ss_cold, 16.9 mV at tt and 17.8 mV at ff_hot, with 5 to 10 mV more from the PD mux's input pairs. Not mended. Wider sample and regeneration pairs at the same ratio, a hold gain nearer 1 without regeneration, and wider mux pairs are the candidates, and the bench needs a PRBS7-period draw to judge them (one-device runs of that reading at tt, ss_hot, ss_cold and ff_hot).
 - **A PD draw's bisection started off zero.** At ff_cold the servo's input of draw pd/die07/b had crept to 0.036 mV before the first step, and the check that the bisection starts at zero (within a tenth of the 0.25 mV resolution) failed the mismatch bench there (clean-clone run on e868205). The balance point is read between the windows' own inputs, so a start within half the resolution is now taken.
 
@@ -179,6 +179,7 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **CI time, fifth attempt.** The clean-clone run on e868205, the first with the linear phase sum and the new PD latch and with every bench running its decks one after another inside signoff, took 45.0 minutes on 8 cores, with eight ngspice processes at a time, but 284 CPU minutes in the benches: the ten lanes 168 (11.2 to 26.6 each, ff_cold the most at its 2 ps step), the blocks benches 89 (14.0 to 21.2 at the nominal wire loads, 21 at the slow corners with the sampler draws and at ff_cold), mismatch 17, fd 6.5 and logic 4. That is over the 200 CPU minutes that a 2-core machine can run inside 120 minutes. The tt lane took 18.8 CPU minutes against 15.1 with the old detector (fit 9.0, lane run 5.6, pull-in 2.4), so the four summing stages and the larger PD latches cost about 10% a lane. The model's fit that every lane repeats is still the largest share. Not mended. The clean-clone run on 9634f4c, with the two repairs above, took 46.1 minutes and 284 CPU minutes again (lanes 175, blocks 84, mismatch 15, fd 6.5, logic 3.4), with every figure of the run on e868205 the same where both ran.
 - **CI time, sixth attempt.** In the clean-clone run on e66c8e0 (267.8 CPU minutes) the five lanes with doubled wire loads spent 7.3 to 11.5 CPU minutes each on the model's whole fit, though no row judged there reads the model, and 30 detector runs stopped on a time step at 5 ps and ran again at 2 ps, nine of them the fixed-phase point at +36 ps. At doubled wire loads the lane now starts from `lock_start`: the codes nearest 4 GHz at the middle vctrl and the vctrl that puts them on it, read from the ring table by the model's own functions, and the PD's zero in PRBS7 traffic from the fewest fixed-phase points that bracket it (two to four), with no model run and no free-running ring (`--model` fits and runs the model there too). The tt lane with doubled wire loads took 5.9 CPU minutes against 12.8, with 0 errors in 127 bits, 279 mV and 0.89 UI of eye, 0.045 UIpp of jitter, 1.60 pJ/bit and +0.005 UI of mean phase as in the run on e66c8e0, started from band 6 and code 22 at -0.0036 UI where the model's training gave band 6, code 20 and +0.0024 UI (three fixed-phase points, lane bench at tt with doubled wire loads, schematic, outside CI). A detector run that stops on a time step now runs again at its own step limit with a charge tolerance of 1e-15 C before it drops to 2 ps. The +36 ps point at tt, which stopped on the bias pin at 4.17 ns, then ran through in 24 CPU seconds against about 50 at 2 ps. The curve is the same at either setting, because the points move along it: at tt the point aimed at +2 ps gave +0.74 ps and 2.43 uA at 5 ps, and the one aimed at 0 ps gave +0.63 ps and 2.44 uA at 1 ps (decks of the run on e66c8e0, outside CI). A 10 ps step limit stopped three of four points on a time step, and the ff_cold lane deck at 4 ps with the tighter charge tolerance stopped at 6.94 ns, so neither was kept. The DAC's 64 operating points at the cold corners fail Newton, gmin and source stepping and fall to ngspice's transient operating point (84 CPU seconds at ss_cold against 10 at ss_hot). 100 Gohm and 10 Tohm node shunts and `itl1=1000` did not mend it, and that is still open.
 - **CI time, seventh attempt.** We measured where the CPU goes with one ngspice run at a time (`KOKRING_SIMULATIONS=1`) on 3633766, schematic, on a machine that other runs shared at a load of 5 to 7, which inflates every CPU figure by up to a third between runs of the same deck (the tt lane run took 4.34 CPU minutes in one run and 5.79 in the next, with the same 50 figures). The blocks bench at ss_cold took 16.2 CPU minutes: the detector 7.9, the loop 3.4, the model 2.7 (of which the sampler draws for the bathtub 1.3), the ring 1.5 and the samplers 0.6. Its costliest decks were the DAC sweep (79.5 CPU seconds), the sampler draws (74.6), the ideal-source PD sweep (53.2, rerun after a time-step stop), the fixed-phase point at +36 ps (44.5, rerun), the loop's PD latch draws (64.2 in two decks), the 32 dies' code-zero DAC decks (42.6) and the two PRBS31 points (70.1). The tt lane took 14.1 CPU minutes: the fit 7.5 (the detector's two feed runs, eleven fixed-phase points and four FD runs 4.7, the ring table 1.5, the samplers' instants 0.7, the DAC sweep 0.5), the lane run 4.3, the pull-in 1.6, the model 0.3 and the free-running ring 0.25. The tt lane with doubled wire loads took 6.4, of which the ring table 1.8 and the lane run 3.1. Three cuts were kept: The clean-clone run on a2a7b9a, with these cuts and the ring's range pair, took 37.4 minutes on 8 cores and 203.0 CPU minutes in the benches: lanes 105.3 (4.0 to 7.7 each with doubled wire loads, 11.8 to 20.8 at the nominal loads), blocks 73.8, mismatch 13.7, logic 5.1 and fd 5.0, still over the 200. Its blocks bench at ss_hot stopped at its end on a loop die, after its runs.
+- **CI time, eighth attempt.** The clean-clone run on 77f7545 took 36.2 minutes and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4), under the 200, mostly because the ss_hot lane ran at the 4 ps step once the range pair's nodes were bled (11.4 against 18.8 CPU minutes). Every lane then fits its model from decks that the blocks bench runs to the letter at the same corner (the ring table, the detector's feed, fixed-phase and FD decks, the samplers' instants), and the mismatch and fd benches repeat some of the blocks bench's draws and FD runs. A passed ngspice run is now kept under the hash of every file it reads, comment lines left out, and a bench that asks for the same deck waits on the first run's lock and takes its output. The clean-clone run on 50cc5ec took 25.2 minutes on 8 cores and 149.6 CPU minutes (lanes 99.2, blocks 34.2, mismatch 9.9, logic 5.1, fd 1.3), ended SIGNOFF OPEN, and printed every lane figure of the run on 77f7545 to the last digit. signoff starts the lanes first, so the lanes run the shared decks and the other benches take them.
 
   | cut | run that shows it | figures | CPU saved |
   |---|---|---|---|
