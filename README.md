@@ -26,40 +26,40 @@ Each phase buffer limits: two low-current gain stages sit ahead of the CML outpu
 
 ## Results at the typical corner
 
-The figures below are from the `blocks`, `fd`, `mismatch`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit 9634f4c (46.1 minutes on 8 cores, with no other simulation on the machine, and 284 CPU minutes in the benches), which ended SIGNOFF OPEN. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, phase-sum, centring, lock-phase, tail, mean-phase, static-phase-offset and pull-in rows, which are the project's own.
+The figures below are from the `blocks`, `fd`, `mismatch`, `lane` and `logic` benches of `signoff run signoff/kokringcdr.toml` in one run of `.ci/run` on a clean clone of commit 50cc5ec (25.2 minutes on 8 cores, with no other simulation on the machine, and 149.6 CPU minutes in the benches), which ended SIGNOFF OPEN. Each row says where it comes from: the schematic (transistors; no layout is drawn on this kit), the model fitted at the corner in the same bench run, or rx_logic's RTL on the model. Limits are the specification's, except the FD, phase-swing, DAC, damping, phase-margin, leak, pattern, phase-sum, centring, lock-phase, tail, mean-phase, static-phase-offset and pull-in rows, which are the project's own.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
 | PRBS7 errors through the channel, from the logic's codes | 0 in 127 bits checked | 0 | schematic, lane |
 | eye height at the sampler input | 279 mVppd | at least 80 (slow corners) | schematic, lane |
 | eye width at the sampler input | 0.89 UI | at least 0.55 (slow corners) | schematic, lane |
-| recovered-clock jitter over the checked bits | 0.045 UIpp | at most 0.15 (slow corners) | schematic, lane |
-| phase error left after 32 settling bits | 0.003 UI | at most 0.05 | schematic, lane |
+| recovered-clock jitter over the checked bits | 0.044 UIpp | at most 0.15 (slow corners) | schematic, lane |
+| phase error left after 32 settling bits | 0.004 UI | at most 0.05 | schematic, lane |
 | energy, every block on vdd and the bias current | 1.59 pJ/bit | at most 5 | schematic, lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | schematic, blocks |
 | PD linear region, 0.25 Vppd with 30 ps edges | 10.6 ps | at least 4 (slow corners) | schematic, blocks |
 | largest hold leak of the detector latches | 0.048% | at most 1% | schematic, blocks |
-| PD zero spread over alternating, PRBS7 and PRBS31 data | 1.35 ps | at most 2 | schematic, blocks |
+| PD zero spread over alternating, PRBS7 and PRBS31 data | 1.27 ps | at most 2 | schematic, blocks |
 | summed phase's crossing against the same weighted sum of sines | 2.85 ps | at most 3 | schematic, blocks |
-| samplers' distance from the eye centre at DAC code zero | 0.028 UI | at most 0.03 | model from schematic benches, blocks |
+| samplers' distance from the eye centre at DAC code zero | 0.029 UI | at most 0.03 | model from schematic benches, blocks |
 | smallest tail Vds - Vdsat, every cell and state | 52.2 mV | at least 20 | schematic, blocks |
 | smallest Vds - Vdsat of the stacked devices | -163 mV | at least 20 | schematic, blocks |
 | DAC full scale over the PD's weaker reach in traffic less 3 sigma of offset | 0.41 | at most 0.8 | schematic, blocks |
-| loop damping (natural frequency), phase margin | 1.94 (43 MHz), 62 deg | at least 0.7, at least 45 | schematic, blocks |
+| loop damping (natural frequency), phase margin | 1.96 (44 MHz), 62 deg | at least 0.7, at least 45 | schematic, blocks |
 | static phase offset of the loop's and PD latches' draws, 3 sigma | 0.014 UI | at most 0.05 | schematic, blocks |
 | input offset of the samplers / detector latches, 3 sigma | 7.8 / 9.6 mV | at most 15 | schematic, mismatch |
 | FD pull through the summer at +/-3% and +/-6% | 1, 1 (-4.2 / +7.0 uA at +/-6%) | 1 | schematic, fd |
-| mean phase of the data edges from the c90 crossings | 0.004 UI | at most 0.05 | schematic, lane |
-| lock time from hold release, ring 6% fast / 6% slow | 0.26 / 0.32 us | at most 3 | model, blocks |
-| horizontal margin to the 1e-12 bathtub (estimate) | 0.324 UI | at least 0.20 | model, blocks |
+| mean phase of the data edges from the c90 crossings | 0.005 UI | at most 0.05 | schematic, lane |
+| lock time from hold release, ring 6% fast / 6% slow | 0.26 / 0.34 us | at most 3 | model, blocks |
+| horizontal margin to the 1e-12 bathtub (estimate) | 0.322 UI | at least 0.20 | model, blocks |
 | sinusoidal jitter tolerated at 20 MHz (estimate, stretch) | 0.70 UIpp | at least 0.15 | model, blocks |
-| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.50 ns | at most 20 | model, blocks |
-| model's mean phase at code zero against the lane's | 0.007 UI | at most 0.02 | schematic and model, lane |
-| ring frequency in the slice against the model, at the handed codes | 0.012% | at most 0.5% | schematic and model, lane |
+| pull-in from 0.15 UI to within 0.05 UI of the settled phase | 3.62 ns | at most 20 | model, blocks |
+| model's mean phase at code zero against the lane's | 0.008 UI | at most 0.02 | schematic and model, lane |
+| ring frequency in the slice against the model, at the handed codes | 0.002% | at most 0.5% | schematic and model, lane |
 | eye height, model against transistors, same bits | 0.3% | at most 20% | schematic and model, lane |
-| phase offset at DAC code +31, model against transistors | 17% (-0.0116 / -0.0140 UI) | at most 20% | schematic and model, lane |
-| pull-in time, model against transistors | 27% (3.50 / 2.75 ns) | at most 20% | schematic and model, lane |
-| failed checks of the logic bench, cases run | 0, 19 | 0, at least 6 | RTL on the model, logic (run on e428821) |
+| phase offset at DAC code +31, model against transistors | 20.3% (-0.0116 / -0.0146 UI) | at most 20% | schematic and model, lane |
+| pull-in time, model against transistors | 32% (3.62 / 2.75 ns) | at most 20% | schematic and model, lane |
+| failed checks of the logic bench, cases run | 0, 19 | 0, at least 6 | RTL on the model, logic |
 | outputs unknown after reset, every input but clock and reset at X | 0 | 0 | RTL in Icarus, logic |
 
 The margin and the jitter tolerance are estimates from the model, not error rates that a run has shown. The margin takes the eye of the pulse response at the sampler input, 0.01 UI rms random jitter on the data, the ring's phase noise from the delay cell's `.noise` output shaped by the loop, the model's own sampling instants over 4096 bits with the loop running, and each sampler's sampling instant measured on transistors at DAC code zero, and is the smaller of the even and odd samplers' distances to the bathtub at a Q of 7.03. The samplers' distance from the eye centre is taken against the midpoint of the two 1e-12 points of that bathtub. The jitter tolerance is the largest sinusoidal jitter at 20 MHz under which the model, with the same random jitter, makes no error in 8192 bits. The lock time runs from hold release with the centring code overridden 6% off, until the loop's phase stays within 0.1 UI of where it settles and the frequency within 0.1% for the rest of a 5 us run.
@@ -68,52 +68,52 @@ The block figures at every corner, schematic:
 
 | corner | PD linear (ps) | PD zero in PRBS7 / alternating (ps) | pattern spread (ps) | phase sum error (ps) | hold leak (%) | DAC/PD | damping (MHz), margin (deg) | FD at lock (mV) | tail / stack headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.6 | +0.2 / -1.1 | 1.35 | 2.85 | 0.048 | 0.41 | 1.94 (43), 62 | 0.00 | 52.2 / -163 |
+| tt | 10.6 | +0.2 / -1.0 | 1.27 | 2.85 | 0.048 | 0.41 | 1.96 (44), 62 | 0.00 | 52.2 / -163 |
 | ss_hot | 18.7 | +2.7 / +2.5 | 0.38 | 2.34 | 0.453 | 0.53 | 1.23 (19), 71 | 0.14 | 25.9 / -160 |
-| ss_cold | 10.4 | +1.3 / +0.1 | 1.20 | 2.61 | 0.011 | 0.44 | 2.14 (33), 61 | 0.00 | 30.2 / -164 |
-| ff_hot | 15.5 | +0.9 / +1.2 | 0.33 | 2.57 | 0.615 | 0.48 | 1.06 (37), 68 | 0.07 | 43.8 / -150 |
-| ff_cold | 7.6 | -0.8 / -2.0 | 1.13 | 3.20 | 0.013 | 0.39 | 2.01 (70), 59 | 0.00 | 61.2 / -174 |
+| ss_cold | 9.0 | +1.4 / +0.2 | 1.12 | 2.60 | 0.011 | 0.44 | 2.14 (33), 61 | 0.00 | 30.2 / -164 |
+| ff_hot | 15.5 | +0.9 / +1.2 | 0.33 | 2.56 | 0.615 | 0.48 | 1.06 (37), 68 | 0.07 | 43.8 / -150 |
+| ff_cold | 7.2 | -0.8 / -2.0 | 1.13 | 2.77 | 0.013 | 0.39 | 2.04 (71), 59 | 0.00 | 61.2 / -174 |
 
 The model's rows at every corner, each from the model fitted in that corner's `blocks` run:
 
 | corner | lock from +6% / -6% (us) | margin (UI) | samplers from the eye centre (UI) | static phase offset, 3 sigma (UI) | jitter tolerance at 20 MHz (UIpp) | pull-in (ns) | band, code |
 |---|---|---|---|---|---|---|---|
-| tt | 0.26 / 0.32 | 0.324 | 0.028 | 0.014 | 0.70 | 3.50 | 6, 17 |
-| ss_hot | 0.37 / 0.62 | 0.243 | 0.028 | 0.038 | 0.80 | 4.62 | 7, 12 |
-| ss_cold | 2.68 / 0.49 | 0.269 | 0.032 | 0.016 | 0.70 | 3.62 | 8, 4 |
-| ff_hot | 0.18 / 0.26 | 0.376 | 0.009 | 0.025 | 0.70 | 3.75 | 3, 11 |
-| ff_cold | 0.17 / 0.21 | 0.349 | 0.024 | 0.010 | 0.70 | 3.12 | 4, 21 |
+| tt | 0.26 / 0.34 | 0.322 | 0.029 | 0.014 | 0.70 | 3.62 | 6, 17 |
+| ss_hot | 0.35 / 0.60 | 0.240 | 0.029 | 0.038 | 0.70 | 4.62 | 7, 12 |
+| ss_cold | 2.68 / 0.51 | 0.266 | 0.033 | 0.016 | 0.70 | 3.62 | 8, 5 |
+| ff_hot | 0.18 / 0.25 | 0.375 | 0.009 | 0.025 | 0.70 | 4.00 | 3, 10 |
+| ff_cold | 0.17 / 0.21 | 0.346 | 0.025 | 0.010 | 0.70 | 3.12 | 4, 21 |
 
 The lane at every corner, schematic, each started from the codes that rx_logic found on the model fitted in that corner's own run:
 
 | corner | errors | eye height (mV) | eye width (UI) | jitter (UIpp) | settling error (UI) | mean phase (UI) | model's mean phase less the lane's (UI) | energy (pJ/bit) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 in 127 | 279 | 0.89 | 0.045 | 0.003 | +0.004 | -0.007 | 1.59 | 21 |
-| ss_hot | 0 in 127 | 300 | 0.85 | 0.050 | 0.037 | +0.016 | +0.005 | 1.18 | 16 |
-| ss_cold | 0 in 127 | 324 | 0.84 | 0.053 | 0.025 | +0.011 | -0.001 | 1.15 | 19 |
-| ff_hot | 0 in 127 | 220 | 0.92 | 0.027 | 0.015 | +0.012 | -0.011 | 2.25 | 17 |
-| ff_cold | 0 in 127 | 239 | 0.93 | 0.093 | 0.062 | -0.017 | +0.007 | 2.23 | 28 |
-| tt, wire loads doubled | 0 in 127 | 279 | 0.89 | 0.045 | 0.003 | +0.005 | -0.007 | 1.60 | 15 |
-| ss_hot, wire loads doubled | 0 in 127 | 299 | 0.85 | 0.054 | 0.039 | +0.017 | +0.005 | 1.18 | 13 |
-| ss_cold, wire loads doubled | 0 in 127 | 323 | 0.84 | 0.053 | 0.021 | +0.014 | -0.004 | 1.15 | 16 |
-| ff_hot, wire loads doubled | 0 in 127 | 220 | 0.92 | 0.028 | 0.016 | +0.012 | -0.010 | 2.25 | 13 |
-| ff_cold, wire loads doubled | 0 in 127 | 239 | 0.93 | 0.086 | 0.057 | -0.016 | +0.005 | 2.24 | 19 |
+| tt | 0 in 127 | 279 | 0.89 | 0.044 | 0.004 | +0.005 | -0.008 | 1.59 | 14 |
+| ss_hot | 0 in 127 | 299 | 0.85 | 0.047 | 0.040 | +0.025 | -0.005 | 1.18 | 12 |
+| ss_cold | 0 in 127 | 324 | 0.84 | 0.053 | 0.024 | +0.011 | -0.001 | 1.15 | 14 |
+| ff_hot | 0 in 127 | 220 | 0.92 | 0.029 | 0.013 | +0.016 | -0.015 | 2.24 | 11 |
+| ff_cold | 0 in 127 | 239 | 0.93 | 0.040 | 0.017 | -0.007 | -0.007 | 2.23 | 21 |
+| tt, wire loads doubled | 0 in 127 | 279 | 0.89 | 0.054 | 0.032 | +0.000 | not run | 1.57 | 5 |
+| ss_hot, wire loads doubled | 0 in 127 | 299 | 0.85 | 0.045 | 0.042 | +0.032 | not run | 1.18 | 5 |
+| ss_cold, wire loads doubled | 0 in 127 | 323 | 0.84 | 0.052 | 0.016 | +0.016 | not run | 1.15 | 5 |
+| ff_hot, wire loads doubled | 0 in 127 | 219 | 0.92 | 0.031 | 0.021 | +0.012 | not run | 2.23 | 4 |
+| ff_cold, wire loads doubled | 0 in 127 | 239 | 0.93 | 0.040 | 0.001 | -0.005 | not run | 2.22 | 8 |
 
 and against the model over the same bits:
 
 | corner | ring against the model (%) | eye height, model against transistors (%) | DAC +31 offset, transistors / model (UI) | error (%) |
 |---|---|---|---|---|
-| tt | +0.012 | +0.3 | -0.0140 / -0.0116 | 17 |
-| ss_hot | +0.054 | -2.0 | -0.0274 / -0.0364 | 33 |
-| ss_cold | +0.057 | -3.7 | -0.0109 / -0.0134 | 23 |
-| ff_hot | +0.013 | +5.2 | -0.0293 / -0.0246 | 16 |
-| ff_cold | +0.010 | +4.5 | +0.0044 / -0.0064 | 245 |
+| tt | +0.002 | +0.3 | -0.0146 / -0.0116 | 20.3 |
+| ss_hot | +0.023 | -1.6 | -0.0344 / -0.0363 | 5 |
+| ss_cold | +0.050 | -3.8 | -0.0109 / -0.0134 | 23 |
+| ff_hot | -0.014 | +4.9 | -0.0339 / -0.0257 | 24 |
+| ff_cold | +0.020 | +4.3 | -0.0073 / -0.0053 | 26 |
 
-Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before), the lane's mean phase lies within 0.017 UI of it everywhere (0.092 UI at ss_cold before), and the samplers sit 0.009 to 0.028 UI from the eye centre, except at ss_cold, where they sit 0.032 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.37 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. The DAC still moves the phase only 0.004 to 0.029 UI at code +31, so the model's agreement misses at ss_hot, ss_cold and ff_cold, and the ff_cold lane was still settling through its checked bits (0.062 UI at the 2 ps step it runs at). These rows, the phase sum's error at ff_cold (3.20 ps), the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. Runs of the tt lane deck at 4, 2, 1 and 0.5 ps settle to phases within about 0.01 UI of each other after about 96 bits, so the loop figures that once moved with the transient's step limit moved with the start: the ring table, taken at a 4 ps step, runs about 0.4% slow at a given vctrl against a finer step, about 7 mV of vctrl. A lane that falls to a finer step therefore first runs the free ring at that step and corrects vctrl (`vctrl_retune_mv`), which took the ff_cold lane's settling error from 0.062 to 0.018 UI (lane bench at ff_cold on 3633766, outside CI, schematic).
+Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before). The lane's mean phase lies within 0.025 UI of the c90 crossings at the nominal wire loads and within 0.032 UI with them doubled, both at ss_hot (0.092 UI at ss_cold before), and the model's mean phase comes within 0.015 UI of the lane's, at ff_hot the farthest. The samplers sit 0.009 to 0.029 UI from the eye centre, except at ss_cold, where they sit 0.033 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.35 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. From 6% slow it takes 0.21 to 0.60 us, the longest at ss_hot. Every lane leaves less than 0.05 UI of phase error after its 32 settling bits, and the ss_hot lanes leave the most (0.040 UI, and 0.042 UI with doubled wire loads). The DAC still moves the phase only 0.007 to 0.034 UI at code +31 on transistors, so 0.01 UI between two 127-bit means decides the model's agreement, which misses at tt (20.3%), ss_cold, ff_hot and ff_cold and is met only at ss_hot (5%). From the fixed-phase PRBS7 curves and the DAC sweeps the end codes move the lock point 0.006 UI (ff_cold) to 0.040 UI (ss_hot), against the 0.20 UI that the margin scan needs. These rows, the samplers' distance from the eye centre at ss_cold, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. The phase sum's error, 3.20 ps at ff_cold in the runs on e868205 and 9634f4c, is 2.34 to 2.85 ps at every corner in the run on 50cc5ec and has left the list. Runs of the tt lane deck at 4, 2, 1 and 0.5 ps settle to phases within about 0.01 UI of each other after about 96 bits, so the loop figures that once moved with the transient's step limit moved with the start: the ring table, taken at a 4 ps step, runs about 0.4% slow at a given vctrl against a finer step, about 7 mV of vctrl. A lane that falls to a finer step therefore first runs the free ring at that step and corrects vctrl (`vctrl_retune_mv`), which took the ff_cold lane's settling error from 0.062 to 0.018 UI (lane bench at ff_cold on 3633766, outside CI, schematic). In the run on 50cc5ec the ff_cold lanes, at 2 ps, retune vctrl by -5.9 mV (-5.0 mV with doubled wire loads) and leave 0.017 UI (0.001 UI) after the settling bits.
 
-The clean-clone run on 77f7545, with the bleed resistors on the ring's range pair, took 36.2 minutes on 8 cores and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4). Every lane carried 127 bits with no error at every corner and with doubled wire loads, with 0.000 to 0.032 UI of mean phase, 0.001 to 0.015 UI between the model's mean phase and the lane's, and every lane but those at ff_cold at the 4 ps step. It ended SIGNOFF FAIL on one row outside the pending list: at ff_cold the sampler's hold operating point ran off the rails and tail_headroom read -2.4e35 mV (design failure 'Hold point off the rails'). The run before it, on a2a7b9a, took 37.4 minutes and 203.0 CPU minutes. Since then a passed ngspice run is kept under the hash of the files it reads (`sim.run_key`, `build/kept_runs`), and a bench that asks for the same deck takes its output, which the lane's fit does for the ring table, fixed-phase and sampler decks that the blocks bench runs at the same corner. The tables above are from the runs they name.
+The clean-clone run on 77f7545, with the bleed resistors on the ring's range pair, took 36.2 minutes on 8 cores and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4). Every lane carried 127 bits with no error at every corner and with doubled wire loads, with 0.000 to 0.032 UI of mean phase, 0.001 to 0.015 UI between the model's mean phase and the lane's, and every lane but those at ff_cold at the 4 ps step. It ended SIGNOFF FAIL on one row outside the pending list: at ff_cold the sampler's hold operating point ran off the rails and tail_headroom read -2.4e35 mV (design failure 'Hold point off the rails'). The run before it, on a2a7b9a, took 37.4 minutes and 203.0 CPU minutes. Since then the sampler's headroom deck carries 1e12 ohm node shunts, and a passed ngspice run is kept under the hash of the files it reads (`sim.run_key`, `build/kept_runs`), so a bench that asks for the same deck takes its output. The lane's fit does this for the ring table, fixed-phase and sampler decks that the blocks bench runs at the same corner.
 
-The run on 9634f4c took 46.1 minutes on 8 cores. Every bench ran its decks one after another inside signoff, so eight ngspice processes ran at a time, and the benches took 284 CPU minutes: the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3. That is over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine, and it stands in the pending list (`bench_cpu_budget`). The model's fit that every lane repeats takes 7.5 to 9 CPU minutes of each lane, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser.
+The tables above are from the clean-clone run on 50cc5ec, with kept runs. It took 25.2 minutes on 8 cores and 149.6 CPU minutes in the benches: the ten lanes 99.2, the blocks benches 34.2, mismatch 9.9, logic 5.1 and fd 1.3. It ended SIGNOFF OPEN, with every row it missed in `signoff/pending`. signoff starts the lanes first, so the lanes run the shared decks and the blocks benches take them, and the blocks benches took 34.2 CPU minutes against 72.2 in the run on 77f7545, the lanes 99.2 against 95.3. Every lane printed the same figures as in the run on 77f7545. The sampler's tail headroom at ff_cold is 37.1 mV, and the tail row is met at every corner, 25.9 mV at ss_hot the least. The model's fit takes 6.0 to 10.8 CPU minutes of each lane at the nominal wire loads, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser. The run on 9634f4c, whose figures these tables held before, took 46.1 minutes on 8 cores and 284 CPU minutes (the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3), over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine. The runs on 77f7545 and 50cc5ec are under that budget, and `bench_cpu_budget` is no longer in the pending list.
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of the clean-clone run on a5c820f, before the PD latch and the phase sum changed, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
 
@@ -151,21 +151,21 @@ The decision input of a detector latch is its phase input. The data edge is its 
 
 A latch at 4 GHz keeps part of its last decision, about 5 mV in the sampler and 0.7 mV in the full-regeneration latch, so a binary latch is tested after a known decision. Windows of four cycles hold a 40 mV high preset, a test, a low preset and a test, and two binary searches of eight steps find the threshold after a high and after a low decision. The offset is their midpoint. The PD latch passes its held level to the mux, so each draw's balance point, the input at which the mean held output over a hold is zero, is found by ten steps of bisection from +-256 mV to a 0.25 mV bracket, each step read after one settling hold. A draw whose mean held output does not change sign in that range fails the bench and is counted (`pd_unbalanced_draws`). The bench also prints the lock-phase offset that the PD latch's |mean| + 3 sigma gives through the summed phase's slope at the latch input (`pd_latch_phase_offset_3sigma_ps`). The rows take |mean| + 3 sigma, untrimmed. The latches are clocked at 4 GHz here. Under the PRBS7 holds of traffic the PD latch's regeneration pair weighs 1.6 to 1.9 times more, and one-device sensitivities then give 14.9 to 17.8 mV for the PD latch, which stands in the pending list (`pd_offset_in_traffic`).
 
-Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on 9634f4c (schematic, 30 draws a kind, |mean| + 3 sigma):
+Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on 50cc5ec (schematic, 30 draws a kind, |mean| + 3 sigma):
 
 | corner | sampler (mV) | sampler memory, largest (mV) | full-regeneration latch (mV) | PD latch (mV) | PD latch as a lock phase (UI) | CPU (min) |
 |---|---|---|---|---|---|---|
-| tt | 7.81 | 5.6 | 9.55 | 8.66 | 0.0097 | 2.5 |
-| ss_hot | 9.13 | 7.0 | 10.21 | 9.64 | 0.0150 | 2.3 |
-| ss_cold | 7.97 | 6.0 | 9.39 | 7.66 | 0.0097 | 2.9 |
-| ff_hot | 8.88 | 6.1 | 9.66 | 11.52 | 0.0128 | 3.0 |
-| ff_cold | 7.39 | 4.7 | 9.47 | 8.54 | 0.0079 | 4.2 |
+| tt | 7.80 | 5.7 | 9.57 | 8.66 | 0.0097 | 2.4 |
+| ss_hot | 9.13 | 7.0 | 10.21 | 9.64 | 0.0151 | 0.8 |
+| ss_cold | 7.97 | 6.0 | 9.39 | 7.66 | 0.0097 | 0.9 |
+| ff_hot | 8.87 | 6.1 | 9.66 | 11.52 | 0.0128 | 2.4 |
+| ff_cold | 7.39 | 4.7 | 9.46 | 8.54 | 0.0079 | 3.3 |
 
 The sampler, the full-regeneration and the PD latches meet 15 mV at every corner with their clocks at 4 GHz, and every PD draw has a balance point inside the bisection's range. Through the summed phase's slope the PD latch's offset is 0.008 to 0.015 UI of lock phase. Under the PRBS7 holds of traffic its regeneration pair weighs more, as the pending item `pd_offset_in_traffic` records.
 
 The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, over the PD gain a phase, and each die's two PD latches, drawn under the mismatch bench's seed names and bisected as there, add their mean offset over the summed phase's slope. `loop_phase_offset_3sigma_ui` is |mean| + 3 sigma of that sum, held to 0.05 UI at every corner, and a die whose PD latch has no balance point fails the blocks bench. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
 
-In the run on 9634f4c the static phase offset at 3 sigma, with each die's summer, FD mux, DAC and PD latches together, is 0.0141 UI at tt, 0.0377 UI at ss_hot, 0.0162 UI at ss_cold, 0.0249 UI at ff_hot and 0.0102 UI at ff_cold, and the margin at the slow corners with both offsets is 0.243 UI at ss_hot and 0.269 UI at ss_cold, model from schematic benches, against at least 0.20.
+In the run on 50cc5ec the static phase offset at 3 sigma, with each die's summer, FD mux, DAC and PD latches together, is 0.0139 UI at tt, 0.0377 UI at ss_hot, 0.0161 UI at ss_cold, 0.0249 UI at ff_hot and 0.0100 UI at ff_cold, and the margin at the slow corners with both offsets is 0.240 UI at ss_hot and 0.266 UI at ss_cold, model from schematic benches, against at least 0.20.
 
 ## Running it
 
