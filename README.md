@@ -22,7 +22,7 @@ Every leaf block is one subcircuit in `spice/`, and `spice/detector.sp`, `spice/
 
 The ring's stage delay is its load resistance times the gate capacitance of an nmos_lvt pair in inversion on each output. Sixteen bands steer each stage's tail between a main and an auxiliary pair, a 5-bit centring DAC trims the tail line, and varactors on vctrl tune the ring within a band. The range pin selects the low range (band codes 16 to 31): it closes 32-fin switches that hold the channels of a further 256-fin pair on each output at vss. Band 0 then runs 1.22 to 1.25 times slower and band 15 1.19 to 1.22 times (ring points at tt, ss_hot, ff_hot and ff_cold). This serves slow transistors with fast passives, where normal band 0 runs at 4.40 GHz. With the switches open the pair's channels sit on nodes of their own, which 100 kohm bleed resistors hold at vss on average. Left to leakage those nodes crept through a lane and slowed the ring by 0.15% over 20 ns at ss_hot. Against the ring without the range pair the normal bands first moved by -0.12% to +0.09%, and the wider switches, with 3 fins fewer on the fixed pair, move the band nearest 4 GHz by a further -0.13% (ss_cold) to +0.03% (ff_hot) (ring points at the five locked corners). rx_logic on the model fitted at each corner finds the same band as without the range pair at every locked corner. The centring code it finds is 17 at tt as before, 13 at ss_hot (12 without the range pair), 10 at ff_hot (11), 5 at ss_cold (4), and 24 at ff_cold (21), where the middle point of the new table's centring sweep fell to the 2 ps step limit, which by itself moves it by about 0.34%. In the clean-clone run on a2a7b9a every lane on the new ring carried 127 bits with no error, at every corner and with doubled wire loads, and at ff_cold, with the table's sweeps at one setting, rx_logic took code 21 as before. The bleed resistors speed the ring by about 0.8% and the fixed pair went back to 552 fins, which leaves band 7 at ss_hot 0.12% and band 6 at tt 0.03% from the ring before them (ring points on 01631d9), and rx_logic then takes code 12 at ss_hot (blocks at ss_hot on 72db9ae). No locked corner runs the ring in the low range, because normal band 0 runs below 4 GHz at all five.
 
-Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.55 Vppd at every corner and every band, although the ring stage itself swings as little as 0.13 Vppd at the top band at ss_hot. Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.5% of a tail leaks through the tracking side 1 ns into a hold, and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 2:10:12:7 by their tail currents, which lie near cos(psi - phase) for psi about 7 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (9 to 10 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
+Each phase buffer limits: two low-current gain stages sit ahead of the CML output stage, so every detector phase and the samplers' clock reach at least 0.54 Vppd at every corner and every band, although the ring stage itself swings as little as 0.11 Vppd at the top band at ss_hot (0.546 Vppd at ss_hot, blocks in the run on 50cc5ec; the ring stage from ring decks over 20 ns with the bleed resistors). Every detector latch pair (EPD, PD, QPD, QPOL) takes the data through its own two-high CML buffer (`det_buf`) at 0.57 to 0.75 Vppd, which steers the latches' clock pairs hard enough that at most 0.61% of a tail leaks through the tracking side 1 ns into a hold (the PD latch at ff_hot), and the full-regeneration and FD latches sit on vbn, which does not rise when hot as the constant-gm line does. The PD's phase is an interpolated one: four linear `phase_sum` stages (degenerated pairs with split tails) add c0, c45, c90 and c135 on shared loads, 2:10:12:7 by their tail currents, which lie near cos(psi - phase) for psi about 7 ps before c90. These weights cancel the third and fifth harmonics of the limited ring phases, and a pole of gate capacitance on the loads takes out most of the seventh, so the sum crosses where the weights put it and its delay (8.3 to 9.2 ps) follows the devices, not the passives. The PD latches (`pd_latch`) sit on vbn. Each has an lvt 180-fin sample pair and a 54-fin regeneration pair whose sources carry 1200 ohm each, so that the hold gain stays at 0.77 to 0.92 over the corners and the held level is set by the sampled phase, not by the regeneration pair's threshold mismatch. The summer averages the PD output over about two UI, amplifies it in a gain stage and steers a 19 uA pair with it; its degenerated FD pair has a tail 1.5 times the PD pair's, because in PRBS7 traffic at ss_cold the PD's mean over a beat nearly cancelled the FD with the ring 6% slow. The offset DAC's full scale (58 reference units from vbn) is held under 0.8 of the weaker side of the PD's reach in PRBS7 traffic less 3 sigma of the summer's estimated offset current. The loop's PD gain is the slope of the summer current against phase at fixed phases in PRBS7 traffic, and the natural frequency, damping and phase margin follow from it, the ring gain, the filter (Rz 360 ohm, Cz 40 pF, Cr 0.2 pF) and the summer's measured lag, taken as a pole.
 
 ## Results at the typical corner
 
