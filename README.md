@@ -111,7 +111,7 @@ and against the model over the same bits:
 
 Every lane, at every corner and with the wire loads doubled, carries the 127 checked bits with no error from the logic's codes. With the linear phase sum and the PD latches on vbn, the PD's zero in PRBS7 traffic lies between -0.8 and +2.7 ps of the c90 crossing at every corner (it moved from -6.5 to +11.6 ps before). The lane's mean phase lies within 0.025 UI of the c90 crossings at the nominal wire loads and within 0.032 UI with them doubled, both at ss_hot (0.092 UI at ss_cold before), and the model's mean phase comes within 0.015 UI of the lane's, at ff_hot the farthest. The samplers sit 0.009 to 0.029 UI from the eye centre, except at ss_cold, where they sit 0.033 UI from it against 0.03. The model locks from 6% fast in 2.68 us at ss_cold, against 0.17 to 0.35 us at the other corners, inside the 3 us of the row but with little to spare, which has not been traced. From 6% slow it takes 0.21 to 0.60 us, the longest at ss_hot. Every lane leaves less than 0.05 UI of phase error after its 32 settling bits, and the ss_hot lanes leave the most (0.040 UI, and 0.042 UI with doubled wire loads). The DAC still moves the phase only 0.007 to 0.034 UI at code +31 on transistors, so 0.01 UI between two 127-bit means decides the model's agreement, which misses at tt (20.3%), ss_cold, ff_hot and ff_cold and is met only at ss_hot (5%). From the fixed-phase PRBS7 curves and the DAC sweeps the end codes move the lock point 0.006 UI (ff_cold) to 0.040 UI (ss_hot), against the 0.20 UI that the margin scan needs. These rows, the samplers' distance from the eye centre at ss_cold, the stack headroom, the pull-in agreement and the parts not built yet stand in `signoff/pending` with their figures and attempts. The phase sum's error, 3.20 ps at ff_cold in the runs on e868205 and 9634f4c, is 2.34 to 2.85 ps at every corner in the run on 50cc5ec and has left the list. Runs of the tt lane deck at 4, 2, 1 and 0.5 ps settle to phases within about 0.01 UI of each other after about 96 bits, so the loop figures that once moved with the transient's step limit moved with the start: the ring table, taken at a 4 ps step, runs about 0.4% slow at a given vctrl against a finer step, about 7 mV of vctrl. A lane that falls to a finer step therefore first runs the free ring at that step and corrects vctrl (`vctrl_retune_mv`), which took the ff_cold lane's settling error from 0.062 to 0.018 UI (lane bench at ff_cold on 3633766, outside CI, schematic). In the run on 50cc5ec the ff_cold lanes, at 2 ps, retune vctrl by -5.9 mV (-5.0 mV with doubled wire loads) and leave 0.017 UI (0.001 UI) after the settling bits.
 
-The clean-clone run on 77f7545, with the bleed resistors on the ring's range pair, took 36.2 minutes on 8 cores and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4). Every lane carried 127 bits with no error at every corner and with doubled wire loads, with 0.000 to 0.032 UI of mean phase, 0.001 to 0.015 UI between the model's mean phase and the lane's, and every lane but those at ff_cold at the 4 ps step. It ended SIGNOFF FAIL on one row outside the pending list: at ff_cold the sampler's hold operating point ran off the rails and tail_headroom read -2.4e35 mV (design failure 'Hold point off the rails'). The run before it, on a2a7b9a, took 37.4 minutes and 203.0 CPU minutes. Since then the sampler's headroom deck carries 1e12 ohm node shunts, and a passed ngspice run is kept under the hash of the files it reads (`sim.run_key`, `build/kept_runs`), so a bench that asks for the same deck takes its output. The lane's fit does this for the ring table, fixed-phase and sampler decks that the blocks bench runs at the same corner.
+The clean-clone run on 77f7545, with the bleed resistors on the ring's range pair, took 36.2 minutes on 8 cores and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4). Every lane carried 127 bits with no error at every corner and with doubled wire loads, with 0.000 to 0.032 UI of mean phase, 0.001 to 0.015 UI between the model's mean phase and the lane's, and every lane but those at ff_cold at the 4 ps step. It ended SIGNOFF FAIL on one row outside the pending list: at ff_cold the sampler's hold operating point ran off the rails and tail_headroom read -2.4e35 mV (design failure 'Hold point off the rails'). The run before it, on a2a7b9a, took 37.4 minutes and 203.0 CPU minutes. Since then the sampler's headroom deck carries 1e12 ohm node shunts, and a passed ngspice run is kept under the hash of the files it reads (`sim.run_key`, `build/kept_runs`), so a bench that asks for the same deck takes its output. The lane's fit does this for the ring table, fixed-phase and sampler decks that the blocks bench runs at the same corner. The key covers the deck, its header and cells and every file they include, comment lines left out, but not the ngspice binary or the kit's OSDI model, so `make clean` must clear `build/` after either changes.
 
 The tables above are from the clean-clone run on 50cc5ec, with kept runs. It took 25.2 minutes on 8 cores and 149.6 CPU minutes in the benches: the ten lanes 99.2, the blocks benches 34.2, mismatch 9.9, logic 5.1 and fd 1.3. It ended SIGNOFF OPEN, with every row it missed in `signoff/pending`. signoff starts the lanes first, so the lanes run the shared decks and the blocks benches take them, and the blocks benches took 34.2 CPU minutes against 72.2 in the run on 77f7545, the lanes 99.2 against 95.3. Every lane printed the same figures as in the run on 77f7545. The sampler's tail headroom at ff_cold is 37.1 mV, and the tail row is met at every corner, 25.9 mV at ss_hot the least. The model's fit takes 6.0 to 10.8 CPU minutes of each lane at the nominal wire loads, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser. The run on 9634f4c, whose figures these tables held before, took 46.1 minutes on 8 cores and 284 CPU minutes (the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3), over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine. The runs on 77f7545 and 50cc5ec are under that budget, and `bench_cpu_budget` is no longer in the pending list.
 
