@@ -127,6 +127,48 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - **Bring-up check at the held vctrl.** With the typical case fitted again from fixed-phase points and the summer modelled as built, the logic bench's bring-up case found centring code 17 where the table at the hold voltage gave 16, and failed. The summer's current flows through the hold switch, so vctrl sat at 0.3536 V during centring against a hold voltage of 0.3552 V, 0.09% of ring frequency, and code 17 read one count under the target there. The case now judges the code against the table at the vctrl held while centring, and passes (logic bench on the tt case written by `scripts/model_case.py` after the DAC went to 58 units).
 - **Open-eye scan short of the eye's edges.** The logic bench's scan on the model's own eye reported the range run out on both sides, with the sampling instant moved only +0.012 and -0.014 UI at codes -31 and +31 against eye edges at -0.434 and +0.433 UI at one error in 1024 bits. Scaling the model's DAC LSB by 3.07 as a bench stimulus (code 31 at 17.7 uA, 0.95 of the most that the PD draws through the summer) moved it only +0.065 and -0.071 UI, and with code 31 at 18.56 uA the loop lost lock at code -31 and the scan aborted. The summer saturates within about 6 to 11 ps of the PD's zero, so every DAC current that would move the lock point further lies within a few percent of the summer's saturated current, and beyond that current the loop has no lock point. The PD's fitted curve also ends 0.31 to 0.33 UI from its zero, inside the eye. No LSB scale alone brings the edges within the scan's reach on this parameter set, so the wide-DAC case ends in a ran-out report too. The logic needed no fix, but it gained an explicit ran-out report (SCAN_EDGES bits 7 and 15), and the case will judge reported edges once a refitted summer and DAC reach an eye edge (logic bench on 0b5f40b with the typical case, scan_open and scan_open_wide_dac; the 18.56 uA run was a build of scan_open_wide_dac before that commit with its LSB scale set by hand).
 
+### A circuit fault on a row of the model, first study
+
+Every model row reads the circuit through the fit, so a circuit fault reaches it only through a parameter that `fit.parameters` takes from a bench. We looked for a slip in one cell that fails a model row at every corner the row names, and at what a bench that computes only that row would cost in a patched copy, where no run is kept. All runs below were made outside CI on copies of 9601d15 without kept runs, one ngspice process each.
+
+The short path runs `fit.model_inputs` without the ring's phase noise and with the FD runs at 6% alone, then `fit.parameters`, the model's lock runs from 6% slow and fast, and its bring-up and pull-in runs. At tt on the unchanged circuit it gives the blocks bench's figures of the clean-clone run on 50cc5ec exactly (lock 0.336 and 0.264 us, pull-in 3.625 ns) for 7.6 CPU minutes, against 12.9 for the whole blocks bench at tt on another such copy:
+
+| Part at tt | CPU min |
+|---|---|
+| ring table | 1.72 |
+| detector (fixed-phase PD curve 3.76, feed delay and FD runs at +/-6% 0.34) | 4.10 |
+| summer states, step and transfer | 0.16 |
+| offset DAC sweep | 0.10 |
+| pulse response | 0.11 |
+| sampling instants | 0.76 |
+| filter values and held voltage | 0.00 |
+| model lock runs, 6% slow and fast | 0.35 |
+| model bring-up and pull-in | 0.32 |
+| total | 7.61 |
+
+Neither the lock rows nor the pull-in row need the phase noise, the FD runs at 3% (the fit takes only the sign at 6%), the DAC sweep or the sampling instants. With the DAC LSB raised from 0.186 to 1.0 uA, and with the sampling instants moved from 58.8 and 62.4 ps to 40 and 80 ps, all three figures stayed as they were (model runs on the tt parameter set above). `fit.parameters` still requires the DAC and sampling sections, so a bench without them needs the fit to accept their absence. The DAC sweep costs 1.72 CPU minutes at ss_cold and 1.31 at ff_cold. The pull-in row does not need the lock runs either. Most of the cost stays, because the fixed-phase PD curve, which every model row reads, is half of it.
+
+Three slips were planted, each in its own copy. The last column gives the summer's mean current over the beats in the detector's FD runs, which the FD bench's `fd_pull_6pct` judges (a current into vctrl speeds the ring up):
+
+| Slip | Corner | Model rows | Summer mean, ring 6% fast / slow |
+|---|---|---|---|
+| none (last column from the FD bench on 50cc5ec) | tt | lock 0.336 / 0.264 us from slow / fast, pull-in 3.625 ns | -4.25 / +7.01 uA |
+| summer FD degeneration `Rf1`, `Rf2` 68k for 6.8k | tt | lock from slow never settles (-6.28% left at 5 us), from fast 1.00 us, pull-in 3.625 ns | +0.97 / -0.63 uA |
+| same | ff_cold | lock from slow 1.06 us, from fast never settles (+5.52% left), pull-in 3.125 ns | +2.19 / -3.17 uA |
+| loop filter `Rz` 36 for 360 ohm | tt | pull-in 75.3 ns, lock 0.664 / 0.472 us | -4.25 / +7.01 uA |
+| same | ss_hot | pull-in 117.4 ns, lock 0.944 / 0.608 us | -2.76 / +6.39 uA |
+| same | ss_cold | pull-in 67.0 ns, lock 0.792 / 0.608 us | -2.57 / +7.36 uA |
+| same | ff_hot | pull-in 172.8 ns, lock 0.704 / 0.552 us | -6.43 / +6.00 uA |
+| FD mux tail 7 fins for 28 (`nfin=1`) | tt | lock 0.336 / 0.264 us, pull-in 3.625 ns | +0.25 / +0.83 uA |
+
+- **Weak FD in the summer.** The degeneration slip cuts the fitted FD current to 3.68 uA at tt (22.4 uA) and 4.54 uA at ff_cold (27.4 uA). The PD's mean over a beat then outweighs the FD, and which way it pushes depends on the fixed-phase curve, which was measured through the patched summer and came out different from the 50cc5ec curve. The failing row therefore changes with the corner. With the slip's FD currents put into the fits of the clean-clone run on 50cc5ec, the lock from slow failed at all five corners (4.01 us at ff_cold, where it settled), but the full fit at ff_cold locks from slow in 1.06 us. No single lock row fails at every corner, so this slip was not kept. `fd_pull_6pct` fails at both corners, since both means point away from the rate.
+- **Rz a tenth of its value.** Pull-in misses 20 ns at every corner run, by 3.4 times at ss_cold, the nearest. At ff_cold only the 50cc5ec fit with Rz put in was run, which gives 117 ns. At the other four corners the 50cc5ec fits with Rz put in gave the full fits' pull-in within 0.2 ns. The lock rows are met, except lock from 6% fast at ff_cold on that fit (4.96 us). The blocks bench would also fail `loop_damping` (0.10 to 0.20 against 0.7) and `loop_phase_margin` (8 to 17 degrees against 45) at every corner, from its own formulas on the 50cc5ec gains. The FD bench does not see the filter, and the lane was not run.
+- **FD mux tail a quarter.** The FD output's mean over the beats drops to -28.8 and +38.4 mV at 6% fast and slow (-80.3 and +107.1 mV), still of opposite sign, and the summer's mean with the ring 6% fast now pushes away from the rate, so `fd_pull_6pct` fails. The model rows do not move at all. The fit takes the FD current from the summer driven by ideal full-swing CML levels, and from the detector only the FD's sign, which the model follows, so a weak FD ahead of the summer does not reach a model row.
+
+The existing `summer_fd_crossed` patch turns the sign of the fitted FD current. With the FD current negated on the five 50cc5ec fits, neither lock run settled at any corner (5 us from both sides). That was a parameter change on the model alone, not a run of the patched circuit.
+
+We propose the Rz slip on `pull_in_model`. A short bench for it runs the ring table, the detector's feed delay, fixed-phase curve and FD runs at 6%, the summer's three decks, the filter values, the pulse response, and the model's bring-up and pull-in. In a patched copy the short path cost 8.2 CPU minutes at tt, 7.7 at ss_hot, 10.1 at ss_cold, 7.5 at ff_hot and 11.0 at ff_cold (that run with the degeneration slip), 44.6 in all with the DAC sweep, sampling instants and lock runs. Without them it comes to 6.9, 6.6, 7.4, 6.3 and 8.6 CPU minutes, 35.9 in all. With the benches at 150 CPU minutes a fault rerun fits inside 200 either way, with 14 or 5 minutes to spare before the short bench's own run in the clean run is counted, which was not measured. Naming the locked row itself would rerun the whole blocks bench, 12.9 CPU minutes at tt without kept runs and about 65 for five corners at that figure, which does not fit.
+
 ## Crossed corners
 
 - **Tails at slow transistors with fast passives.** At ss, 0.665 V and res_scale 0.8 the tails run below Vdsat in five blocks: the CTLE tail at -10.1 mV (cold) and -9.4 mV (hot), the samp_latch tail at -16.3 and -25.4 mV, the EPD mux tail at -3.3 and -20.1 mV, the summer's FD tail at 7.6 mV (cold) and its PD tail at -45.0 mV (hot), and the top unit of the centring DAC at 5.9 and -20.5 mV. Every tail on vbn mirrors 40 uA/res_scale, which holds the I*R of the loads, so at res_scale 0.8 the tails carry 1.25 times their tt current and 1.5 times what they carry at the locked slow corners, where slow devices come with res_scale 1.2. The slow devices need their largest Vgs and Vdsat for that current (the CTLE tail's Vdsat is 175 and 201 mV), while the node levels set by I*R and by the dividers stay where they were. With vbn held at 40 uA the CTLE tail margin is +17.7 and +21.9 mV, and with the CTLE tails and the bench's line diode both doubled (half the current density at the same current) it is +34.4 and +37.4 mV. A lower current density on vbn (wider tails with a wider line diode) would mend the tails; it is not applied (crossed corners, CTLE operating point at ss_fast_rc_cold and ss_fast_rc_hot).
