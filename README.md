@@ -113,7 +113,7 @@ Every lane, at every corner and with the wire loads doubled, carries the 127 che
 
 The clean-clone run on 77f7545, with the bleed resistors on the ring's range pair, took 36.2 minutes on 8 cores and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4). Every lane carried 127 bits with no error at every corner and with doubled wire loads, with 0.000 to 0.032 UI of mean phase, 0.001 to 0.015 UI between the model's mean phase and the lane's, and every lane but those at ff_cold at the 4 ps step. It ended SIGNOFF FAIL on one row outside the pending list: at ff_cold the sampler's hold operating point ran off the rails and tail_headroom read -2.4e35 mV (design failure 'Hold point off the rails'). The run before it, on a2a7b9a, took 37.4 minutes and 203.0 CPU minutes. Since then the sampler's headroom deck carries 1e12 ohm node shunts, and a passed ngspice run is kept under the hash of the files it reads (`sim.run_key`, `build/kept_runs`), so a bench that asks for the same deck takes its output. The lane's fit does this for the ring table, fixed-phase and sampler decks that the blocks bench runs at the same corner. The key covers the deck, its header and cells and every file they include, comment lines left out, but not the ngspice binary or the kit's OSDI model, so `make clean` must clear `build/` after either changes.
 
-The tables above are from the clean-clone run on 50cc5ec, with kept runs. It took 25.2 minutes on 8 cores and 149.6 CPU minutes in the benches: the ten lanes 99.2, the blocks benches 34.2, mismatch 9.9, logic 5.1 and fd 1.3. It ended SIGNOFF OPEN, with every row it missed in `signoff/pending`. signoff starts the lanes first, so the lanes run the shared decks and the blocks benches take them, and the blocks benches took 34.2 CPU minutes against 72.2 in the run on 77f7545, the lanes 99.2 against 95.3. Every lane printed the same figures as in the run on 77f7545. The sampler's tail headroom at ff_cold is 37.1 mV, and the tail row is met at every corner, 25.9 mV at ss_hot the least. The model's fit takes 6.0 to 10.8 CPU minutes of each lane at the nominal wire loads, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser. The run on 9634f4c, whose figures these tables held before, took 46.1 minutes on 8 cores and 284 CPU minutes (the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3), over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine. The runs on 77f7545 and 50cc5ec are under that budget, and `bench_cpu_budget` is no longer in the pending list.
+The tables above are from the clean-clone run on 50cc5ec, with kept runs. It took 25.2 minutes on 8 cores and 149.6 CPU minutes in the benches: the ten lanes 99.2, the blocks benches 34.2, mismatch 9.9, logic 5.1 and fd 1.3. It ended SIGNOFF OPEN, with every row it missed in `signoff/pending`. signoff starts the lanes first, so the lanes run the shared decks and the blocks benches take them, and the blocks benches took 34.2 CPU minutes against 72.2 in the run on 77f7545, the lanes 99.2 against 95.3. Every lane printed the same figures as in the run on 77f7545. The sampler's tail headroom at ff_cold is 37.1 mV, and the tail row is met at every corner, 25.9 mV at ss_hot the least. The model's fit takes 6.0 to 10.8 CPU minutes of each lane at the nominal wire loads, and the ff_cold lanes run at a 2 ps step, because at 4 ps they stop on a kit flop of the deserialiser. The run on 9634f4c, whose figures these tables held before, took 46.1 minutes on 8 cores and 284 CPU minutes (the ten lanes 175, the blocks benches 84, mismatch 15, fd 6.5 and logic 3), over the 200 CPU minutes that would let a run finish inside 120 minutes on a 2-core machine. The runs on 77f7545 and 50cc5ec are under that budget, and `bench_cpu_budget` is no longer in the pending list. A further clean-clone run on 060fc42, whose changes since 50cc5ec touch only the README, the design failures and the pending reasons, took 29.1 minutes and 172.5 CPU minutes (lanes 115.1, blocks 39.5, mismatch 10.7, logic 5.6, fd 1.5), ended SIGNOFF OPEN and printed the same figures. The lane runs took 1.08 CPU seconds a bit at tt against 0.82 on 50cc5ec, so the CPU figures of one set of decks move by about a sixth between runs on this machine.
 
 `doc/eye_tt.png` and `doc/lane_trace_tt.png` are drawn by `scripts/plot_lane.py` from the tt lane of the clean-clone run on a5c820f, before the PD latch and the phase sum changed, `doc/channel_loss.png` and `doc/channel_pulse.png` by `scripts/plot_channel.py` from the channel bench, and `doc/training_tt.png` by `scripts/plot_training.py` from the model on the typical case in `tests/cases/model_tt.json`.
 

@@ -269,7 +269,7 @@ Figures from the clean-clone run of `.ci/run` on e1b5232 (blocks, fd and lane be
 - **CI time, fifth attempt.** The clean-clone run on e868205, the first with the linear phase sum and the new PD latch and with every bench running its decks one after another inside signoff, took 45.0 minutes on 8 cores, with eight ngspice processes at a time, but 284 CPU minutes in the benches: the ten lanes 168 (11.2 to 26.6 each, ff_cold the most at its 2 ps step), the blocks benches 89 (14.0 to 21.2 at the nominal wire loads, 21 at the slow corners with the sampler draws and at ff_cold), mismatch 17, fd 6.5 and logic 4. That is over the 200 CPU minutes that a 2-core machine can run inside 120 minutes. The tt lane took 18.8 CPU minutes against 15.1 with the old detector (fit 9.0, lane run 5.6, pull-in 2.4), so the four summing stages and the larger PD latches cost about 10% a lane. The model's fit that every lane repeats is still the largest share. Not mended. The clean-clone run on 9634f4c, with the two repairs above, took 46.1 minutes and 284 CPU minutes again (lanes 175, blocks 84, mismatch 15, fd 6.5, logic 3.4), with every figure of the run on e868205 the same where both ran.
 - **CI time, sixth attempt.** In the clean-clone run on e66c8e0 (267.8 CPU minutes) the five lanes with doubled wire loads spent 7.3 to 11.5 CPU minutes each on the model's whole fit, though no row judged there reads the model, and 30 detector runs stopped on a time step at 5 ps and ran again at 2 ps, nine of them the fixed-phase point at +36 ps. At doubled wire loads the lane now starts from `lock_start`: the codes nearest 4 GHz at the middle vctrl and the vctrl that puts them on it, read from the ring table by the model's own functions, and the PD's zero in PRBS7 traffic from the fewest fixed-phase points that bracket it (two to four), with no model run and no free-running ring (`--model` fits and runs the model there too). The tt lane with doubled wire loads took 5.9 CPU minutes against 12.8, with 0 errors in 127 bits, 279 mV and 0.89 UI of eye, 0.045 UIpp of jitter, 1.60 pJ/bit and +0.005 UI of mean phase as in the run on e66c8e0, started from band 6 and code 22 at -0.0036 UI where the model's training gave band 6, code 20 and +0.0024 UI (three fixed-phase points, lane bench at tt with doubled wire loads, schematic, outside CI). A detector run that stops on a time step now runs again at its own step limit with a charge tolerance of 1e-15 C before it drops to 2 ps. The +36 ps point at tt, which stopped on the bias pin at 4.17 ns, then ran through in 24 CPU seconds against about 50 at 2 ps. The curve is the same at either setting, because the points move along it: at tt the point aimed at +2 ps gave +0.74 ps and 2.43 uA at 5 ps, and the one aimed at 0 ps gave +0.63 ps and 2.44 uA at 1 ps (decks of the run on e66c8e0, outside CI). A 10 ps step limit stopped three of four points on a time step, and the ff_cold lane deck at 4 ps with the tighter charge tolerance stopped at 6.94 ns, so neither was kept. The DAC's 64 operating points at the cold corners fail Newton, gmin and source stepping and fall to ngspice's transient operating point (84 CPU seconds at ss_cold against 10 at ss_hot). 100 Gohm and 10 Tohm node shunts and `itl1=1000` did not mend it, and that is still open.
 - **CI time, seventh attempt.** We measured where the CPU goes with one ngspice run at a time (`KOKRING_SIMULATIONS=1`) on 3633766, schematic, on a machine that other runs shared at a load of 5 to 7, which inflates every CPU figure by up to a third between runs of the same deck (the tt lane run took 4.34 CPU minutes in one run and 5.79 in the next, with the same 50 figures). The blocks bench at ss_cold took 16.2 CPU minutes: the detector 7.9, the loop 3.4, the model 2.7 (of which the sampler draws for the bathtub 1.3), the ring 1.5 and the samplers 0.6. Its costliest decks were the DAC sweep (79.5 CPU seconds), the sampler draws (74.6), the ideal-source PD sweep (53.2, rerun after a time-step stop), the fixed-phase point at +36 ps (44.5, rerun), the loop's PD latch draws (64.2 in two decks), the 32 dies' code-zero DAC decks (42.6) and the two PRBS31 points (70.1). The tt lane took 14.1 CPU minutes: the fit 7.5 (the detector's two feed runs, eleven fixed-phase points and four FD runs 4.7, the ring table 1.5, the samplers' instants 0.7, the DAC sweep 0.5), the lane run 4.3, the pull-in 1.6, the model 0.3 and the free-running ring 0.25. The tt lane with doubled wire loads took 6.4, of which the ring table 1.8 and the lane run 3.1. Three cuts were kept: The clean-clone run on a2a7b9a, with these cuts and the ring's range pair, took 37.4 minutes on 8 cores and 203.0 CPU minutes in the benches: lanes 105.3 (4.0 to 7.7 each with doubled wire loads, 11.8 to 20.8 at the nominal loads), blocks 73.8, mismatch 13.7, logic 5.1 and fd 5.0, still over the 200. Its blocks bench at ss_hot stopped at its end on a loop die, after its runs.
-- **CI time, eighth attempt.** The clean-clone run on 77f7545 took 36.2 minutes and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4), under the 200, mostly because the ss_hot lane ran at the 4 ps step once the range pair's nodes were bled (11.4 against 18.8 CPU minutes). Every lane then fits its model from decks that the blocks bench runs to the letter at the same corner (the ring table, the detector's feed, fixed-phase and FD decks, the samplers' instants), and the mismatch and fd benches repeat some of the blocks bench's draws and FD runs. A passed ngspice run is now kept under the hash of every file it reads, comment lines left out, and a bench that asks for the same deck waits on the first run's lock and takes its output. The clean-clone run on 50cc5ec took 25.2 minutes on 8 cores and 149.6 CPU minutes (lanes 99.2, blocks 34.2, mismatch 9.9, logic 5.1, fd 1.3), ended SIGNOFF OPEN, and printed every lane figure of the run on 77f7545 to the last digit. signoff starts the lanes first, so the lanes run the shared decks and the other benches take them.
+- **CI time, eighth attempt.** The clean-clone run on 77f7545 took 36.2 minutes and 191.1 CPU minutes in the benches (lanes 95.3, blocks 72.2, mismatch 12.6, logic 5.6, fd 5.4), under the 200, mostly because the ss_hot lane ran at the 4 ps step once the range pair's nodes were bled (11.4 against 18.8 CPU minutes). Every lane then fits its model from decks that the blocks bench runs to the letter at the same corner (the ring table, the detector's feed, fixed-phase and FD decks, the samplers' instants), and the mismatch and fd benches repeat some of the blocks bench's draws and FD runs. A passed ngspice run is now kept under the hash of every file it reads, comment lines left out, and a bench that asks for the same deck waits on the first run's lock and takes its output. The clean-clone run on 50cc5ec took 25.2 minutes on 8 cores and 149.6 CPU minutes (lanes 99.2, blocks 34.2, mismatch 9.9, logic 5.1, fd 1.3), ended SIGNOFF OPEN, and printed every lane figure of the run on 77f7545 to the last digit. signoff starts the lanes first, so the lanes run the shared decks and the other benches take them. A run on 060fc42 with only documents changed took 29.1 minutes and 172.5 CPU minutes with the same figures, the lanes at 1.08 CPU seconds a bit at tt against 0.82, so the margin to the 200 is about a sixth of the benches' CPU.
 
   | cut | run that shows it | figures | CPU saved |
   |---|---|---|---|
