@@ -37,7 +37,7 @@ The figures below are from the `blocks`, `fd`, `mismatch`, `lane` and `logic` be
 | phase error left after 32 settling bits | 0.004 UI | at most 0.05 | schematic, lane |
 | energy, every block on vdd and the bias current | 1.59 pJ/bit | at most 5 | schematic, lane |
 | channel loss at 4 GHz, pads excluded | 7.15 dB | 7.0 to 7.3 | schematic, blocks |
-| PD linear region, 0.25 Vppd with 30 ps edges | 10.6 ps | at least 4 (slow corners) | schematic, blocks |
+| PD linear region, 0.25 Vppd with 30 ps edges, alternating data; points within 10% of the saturated output of a line fitted within 2 ps of the zero | 10.6 ps | at least 4 (slow corners) | schematic, blocks |
 | largest hold leak of the detector latches | 0.048% | at most 1% | schematic, blocks |
 | PD zero spread over alternating, PRBS7 and PRBS31 data | 1.27 ps | at most 2 | schematic, blocks |
 | summed phase's crossing against the same weighted sum of sines | 2.85 ps | at most 3 | schematic, blocks |
@@ -47,7 +47,7 @@ The figures below are from the `blocks`, `fd`, `mismatch`, `lane` and `logic` be
 | DAC full scale over the PD's weaker reach in traffic less 3 sigma of offset | 0.41 | at most 0.8 | schematic, blocks |
 | loop damping (natural frequency), phase margin | 1.96 (44 MHz), 62 deg | at least 0.7, at least 45 | schematic, blocks |
 | static phase offset of the loop's and PD latches' draws, 3 sigma | 0.014 UI | at most 0.05 | schematic, blocks |
-| input offset of the samplers / detector latches, 3 sigma | 7.8 / 9.6 mV | at most 15 | schematic, mismatch |
+| input offset of the samplers / detector latches, 3 sigma | 7.8 / 9.6 mV with the latches clocked at 4 GHz; the PD latch under PRBS7 holds is unmet (`pd_offset_in_traffic`) | at most 15 | schematic, mismatch |
 | FD pull through the summer at +/-3% and +/-6% | 1, 1 (-4.2 / +7.0 uA at +/-6%) | 1 | schematic, fd |
 | mean phase of the data edges from the c90 crossings | 0.005 UI | at most 0.05 | schematic, lane |
 | lock time from hold release, ring 6% fast / 6% slow | 0.26 / 0.34 us | at most 3 | model, blocks |
@@ -73,6 +73,8 @@ The block figures at every corner, schematic:
 | ss_cold | 9.0 | +1.4 / +0.2 | 1.12 | 2.60 | 0.011 | 0.44 | 2.14 (33), 61 | 0.00 | 30.2 / -164 |
 | ff_hot | 15.5 | +0.9 / +1.2 | 0.33 | 2.56 | 0.615 | 0.48 | 1.06 (37), 68 | 0.07 | 43.8 / -150 |
 | ff_cold | 7.2 | -0.8 / -2.0 | 1.13 | 2.77 | 0.013 | 0.39 | 2.04 (71), 59 | 0.00 | 61.2 / -174 |
+
+PD linear: 0.25 Vppd with 30 ps edges, alternating data; points within 10% of the saturated output of a line fitted within 2 ps of the zero.
 
 The model's rows at every corner, each from the model fitted in that corner's `blocks` run:
 
@@ -161,7 +163,7 @@ Figures of the `mismatch` bench in the clean-clone run of `.ci/run` on 50cc5ec (
 | ff_hot | 8.87 | 6.1 | 9.66 | 11.52 | 0.0128 | 2.4 |
 | ff_cold | 7.39 | 4.7 | 9.46 | 8.54 | 0.0079 | 3.3 |
 
-The sampler, the full-regeneration and the PD latches meet 15 mV at every corner with their clocks at 4 GHz, and every PD draw has a balance point inside the bisection's range. Through the summed phase's slope the PD latch's offset is 0.008 to 0.015 UI of lock phase. Under the PRBS7 holds of traffic its regeneration pair weighs more, as the pending item `pd_offset_in_traffic` records.
+The sampler, the full-regeneration and the PD latches meet 15 mV at every corner with their clocks at 4 GHz, and every PD draw has a balance point inside the bisection's range; the PD latch under PRBS7 holds is unmet (`pd_offset_in_traffic`). Through the summed phase's slope the PD latch's offset is 0.008 to 0.015 UI of lock phase.
 
 The loop is drawn in the blocks bench, because its static phase offset needs the PD gain in traffic that the bench measures at the same corner. Thirty-two seeded dies of the summer, the FD mux and the offset DAC at lock give the offset current into vctrl, over the PD gain a phase, and each die's two PD latches, drawn under the mismatch bench's seed names and bisected as there, add their mean offset over the summed phase's slope. `loop_phase_offset_3sigma_ui` is |mean| + 3 sigma of that sum, held to 0.05 UI at every corner, and a die whose PD latch has no balance point fails the blocks bench. At ss_hot and ss_cold the blocks bench also runs the sampler draws, and the bathtub takes the 3-sigma sampler offset as the samplers' threshold and the 3-sigma static phase offset as a shift of both samplers, each with either sign, and `model_margin_ui` is the worst of the four. Each die's own even and odd thresholds give `model_margin_worst_draw_ui`.
 
